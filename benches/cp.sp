@@ -1,0 +1,141 @@
+cp bench: pump current per trim and output voltage, hiz leakage, charge of a locked pulse pair
+
+.param trim=0 upon=0 dnon=0 hzon=0 edge=50p width=0.2n
+
+vdd vdd 0 {vdd}
+
+* 20 uA into a reference device, as the bias block makes vbn
+ibias vdd vbn 20u
+xref vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
+
+* Static controls for the DC part, through 250 ohm like a PFD output
+vup upd 0 {upon*vdd}
+vupb upbd 0 {(1-upon)*vdd}
+vdn dnd 0 {dnon*vdd}
+vdnb dnbd 0 {(1-dnon)*vdd}
+rup upd up_a 250
+rupb upbd upb_a 250
+rdn dnd dn_a 250
+rdnb dnbd dnb_a 250
+vhz hiz 0 {hzon*vdd}
+vt0 t0 0 {trim*vdd}
+vt1 t1 0 {trim*vdd}
+vt2 t2 0 {trim*vdd}
+vt3 t3 0 {trim*vdd}
+
+* DC instance, output forced by the measuring source
+vo out_a 0 0.575
+vsup vdd vdd_a 0
+xdc up_a upb_a dn_a dnb_a hiz t0 t1 t2 t3 vbn out_a vdd_a 0 cp
+
+* Locked pulse pair every 5 ns, UP and DN on together for 0.2 ns, from 250 ohm with 50 ps edges
+vpu upp 0 PULSE(0 {vdd} 2n {edge} {edge} {width} 5n)
+vpub upbp 0 PULSE({vdd} 0 2n {edge} {edge} {width} 5n)
+vpd dnp 0 PULSE(0 {vdd} 2n {edge} {edge} {width} 5n)
+vpdb dnbp 0 PULSE({vdd} 0 2n {edge} {edge} {width} 5n)
+rpu upp up_b 250
+rpub upbp upb_b 250
+rpd dnp dn_b 250
+rpdb dnbp dnb_b 250
+vlo lo 0 0
+vt15 t15 0 {vdd}
+xtr up_b upb_b dn_b dnb_b lo t15 t15 t15 t15 vbn out_b vdd 0 cp
+
+* Filter load on out_b (R1 6 kohm, C1 72 pF, C2 2.4 pF). A 1 Mohm rppd from 0.575 V sets
+* its DC level and moves it by under 1 uV during the run.
+vam out_b fil 0
+xc2 fil 0 cap_cmim w=40u l=40u
+xr1 fil fr1 0 rppd w=1u l=23u
+xc1 fr1 0 cap_cmim w=219u l=219u
+vhold hold 0 0.575
+xrh fil hold 0 rppd w=0.5u l=1900u
+
+.options method=trap
+.control
+set num_threads=1
+set worst = 0
+
+foreach t 0 1
+  alterparam trim = $t
+  if $t = 0
+    set tn = t0
+  else
+    set tn = t15
+  end
+
+  alterparam upon = 1
+  alterparam dnon = 0
+  reset
+  dc vo 0.35 0.8 0.225
+  let u0 = i(vo)[0] * 1e6
+  let u1 = i(vo)[1] * 1e6
+  let u2 = i(vo)[2] * 1e6
+  set u0 = $&u0
+  set u1 = $&u1
+  set u2 = $&u2
+
+  alterparam upon = 0
+  alterparam dnon = 1
+  reset
+  dc vo 0.35 0.8 0.225
+  let d0 = -i(vo)[0] * 1e6
+  let d1 = -i(vo)[1] * 1e6
+  let d2 = -i(vo)[2] * 1e6
+  let u0 = $u0
+  let u1 = $u1
+  let u2 = $u2
+  echo iup_{$tn}_v035_ua = $&u0
+  echo iup_{$tn}_v0575_ua = $&u1
+  echo iup_{$tn}_v080_ua = $&u2
+  echo idn_{$tn}_v035_ua = $&d0
+  echo idn_{$tn}_v0575_ua = $&d1
+  echo idn_{$tn}_v080_ua = $&d2
+
+  let m0 = 200 * abs(u0 - d0) / (u0 + d0)
+  let m1 = 200 * abs(u1 - d1) / (u1 + d1)
+  let m2 = 200 * abs(u2 - d2) / (u2 + d2)
+  let worst = $worst
+  let worst = max(worst, max(m0, max(m1, m2)))
+  set worst = $&worst
+end
+let worst = $worst
+echo mismatch_pct = $&worst
+
+* Tri-state leakage with both drives high
+alterparam trim = 1
+alterparam upon = 1
+alterparam dnon = 1
+alterparam hzon = 1
+reset
+dc vo 0.35 0.8 0.225
+let leak = vecmax(abs(i(vo))) * 1e9
+echo leak_na = $&leak
+
+* Supply current of the DC instance at rest
+alterparam upon = 0
+alterparam dnon = 0
+alterparam hzon = 0
+foreach t 0 1
+  alterparam trim = $t
+  reset
+  op
+  let idd = i(vsup) * 1e6
+  if $t = 0
+    echo idd_t0_ua = $&idd
+  else
+    echo idd_t15_ua = $&idd
+  end
+end
+
+reset
+tran 1p 12n
+meas tran qnet integ i(vam) from=4.5n to=9.5n
+meas tran vdump_min min v(xtr.dump) from=4.5n to=9.5n
+meas tran vdump_max max v(xtr.dump) from=4.5n to=9.5n
+let q = qnet * 1e15
+let dsw = (vdump_max - vdump_min) * 1e3
+echo qnet_fc = $&q
+echo dump_swing_mv = $&dsw
+.endc
+
+.end

@@ -1,0 +1,162 @@
+// tsmeasure: bench figures from ngspice wrdata files
+#include "tilesynth/measure.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <string>
+
+using namespace tilesynth;
+
+namespace {
+
+const char* const usage =
+    "usage: tsmeasure freq|lock|pulses --file F [--name value ...]";
+
+class Options {
+public:
+    Options(int argc, char** argv, int first, const std::set<std::string>& allowed) {
+        for (int i = first; i < argc; i += 2) {
+            const std::string key = argv[i];
+            if (key.rfind("--", 0) != 0) throw MeasureError("unexpected argument '" + key + "'");
+            const std::string name = key.substr(2);
+            if (!allowed.count(name)) throw MeasureError("unknown option '" + key + "'");
+            if (i + 1 >= argc) throw MeasureError("option '" + key + "' has no value");
+            if (!values_.emplace(name, argv[i + 1]).second)
+                throw MeasureError("option '" + key + "' given twice");
+        }
+    }
+
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
+
+    const std::string& text(const std::string& name) const {
+        auto found = values_.find(name);
+        if (found == values_.end()) throw MeasureError("option '--" + name + "' is required");
+        return found->second;
+    }
+
+    double number(const std::string& name) const {
+        const std::string& word = text(name);
+        char* end = nullptr;
+        errno = 0;
+        const double value = std::strtod(word.c_str(), &end);
+        if (end == word.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+            throw MeasureError("option '--" + name + "' is not a number: '" + word + "'");
+        return value;
+    }
+
+    double number(const std::string& name, double fallback) const {
+        return has(name) ? number(name) : fallback;
+    }
+
+    int count(const std::string& name) const {
+        const std::string& word = text(name);
+        char* end = nullptr;
+        errno = 0;
+        const long value = std::strtol(word.c_str(), &end, 10);
+        if (end == word.c_str() || *end != '\0' || errno == ERANGE || value < 1 || value > 1000000)
+            throw MeasureError("option '--" + name + "' is not a positive whole number: '" + word +
+                               "'");
+        return static_cast<int>(value);
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+void print_figure(const char* name, double value) { std::printf("%s = %.7g\n", name, value); }
+void print_figure(const char* name, int value) { std::printf("%s = %d\n", name, value); }
+
+int run_freq(const Options& options) {
+    const Waveform waveform = read_wrdata_file(options.text("file"));
+    const auto& time = waveform.time();
+    const auto value = options.has("signaln")
+                           ? waveform.difference(options.text("signal"), options.text("signaln"))
+                           : waveform.column(options.text("signal"));
+
+    const double start = options.number("from", time.front());
+    const double stop = options.number("to", time.back());
+    const auto result = frequency(time, value, options.number("level", 0.0), start, stop);
+
+    print_figure("freq_ghz", result.hertz * 1e-9);
+    print_figure("cycles", result.cycles);
+    return 0;
+}
+
+int run_lock(const Options& options) {
+    const Waveform waveform = read_wrdata_file(options.text("file"));
+
+    LockInputs inputs;
+    inputs.time = waveform.time();
+    inputs.reference = waveform.column(options.text("ref"));
+    inputs.divider = waveform.column(options.text("div"));
+    inputs.oscillator_differential = options.has("oscn");
+    inputs.oscillator = inputs.oscillator_differential
+                            ? waveform.difference(options.text("osc"), options.text("oscn"))
+                            : waveform.column(options.text("osc"));
+    inputs.up = waveform.column(options.text("up"));
+    inputs.down = waveform.column(options.text("dn"));
+    inputs.supply_current = waveform.column(options.text("supply"));
+    inputs.vdd = options.number("vdd");
+    inputs.ratio = options.count("ratio");
+    inputs.cycles = options.count("cycles");
+    inputs.release = options.number("release");
+
+    const std::string& expect = options.text("expect");
+    if (expect == "up")
+        inputs.expected = Pump::up;
+    else if (expect == "dn")
+        inputs.expected = Pump::down;
+    else
+        throw MeasureError("option '--expect' must be up or dn, not '" + expect + "'");
+
+    const LockResult result = lock_figures(inputs);
+    print_figure("lock_error_ps", result.lock_error_seconds * 1e12);
+    print_figure("count_error", result.count_error);
+    print_figure("correction_sign", result.correction_sign);
+    print_figure("power_mw", result.power_watts * 1e3);
+    return 0;
+}
+
+int run_pulses(const Options& options) {
+    const Waveform waveform = read_wrdata_file(options.text("file"));
+    const auto& time = waveform.time();
+    const auto differential = waveform.difference(options.text("outp"), options.text("outn"));
+    const auto& half = waveform.column(options.text("half"));
+
+    const double start = options.number("from", time.front());
+    const double stop = options.number("to", time.back());
+    const auto result = pulse_widths(time, differential, half, options.number("vdd"),
+                                     options.number("period"), start, stop);
+
+    print_figure("min_pulse_pct", result.min_pulse_fraction * 100);
+    print_figure("pulses", result.pulses);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        if (argc < 2) throw MeasureError(usage);
+        const std::string command = argv[1];
+
+        if (command == "freq")
+            return run_freq(Options(argc, argv, 2, {"file", "signal", "signaln", "from", "to", "level"}));
+        if (command == "lock")
+            return run_lock(Options(argc, argv, 2,
+                                    {"file", "ref", "div", "osc", "oscn", "up", "dn", "supply",
+                                     "vdd", "ratio", "cycles", "release", "expect"}));
+        if (command == "pulses")
+            return run_pulses(Options(argc, argv, 2,
+                                      {"file", "outp", "outn", "half", "period", "vdd", "from", "to"}));
+        throw MeasureError("unknown command '" + command + "'; " + usage);
+    } catch (const std::exception& failure) {
+        std::fflush(stdout);
+        std::fprintf(stderr, "error: %s\n", failure.what());
+        return 1;
+    }
+}

@@ -1,0 +1,22 @@
+# bias, lpf and vmon benches through signoff, one bench and corner at a time
+
+BIAS_BENCHES := bias lpf vmon
+BIAS_CORNERS := tt slow fast
+BIAS_OUT := $(BUILD)/bias
+
+.PHONY: bias-benches bias-crossings
+
+bias-benches:
+	@for bench in $(BIAS_BENCHES); do for corner in $(BIAS_CORNERS); do \
+	  signoff sim signoff/tilesynth.toml $$bench --corner $$corner \
+	    --out $(BIAS_OUT)/$$bench-$$corner || exit 1; \
+	done; done
+
+# slow process cold, and fast process hot at low supply
+bias-crossings:
+	@for bench in $(BIAS_BENCHES); do \
+	  signoff sim signoff/tilesynth.toml $$bench --corner slow --at temp=-40 \
+	    --out $(BIAS_OUT)/$$bench-slow-cold || exit 1; \
+	  signoff sim signoff/tilesynth.toml $$bench --corner fast --at temp=125 --at vdd=1.14 \
+	    --out $(BIAS_OUT)/$$bench-fast-hot-low || exit 1; \
+	done

@@ -1,0 +1,10 @@
+# Tests and sign-off
+.PHONY: signoff loop
+test: measure-test signoff
+
+signoff: measure
+	@status=0; signoff run signoff/tilesynth.toml || status=$$?; \
+	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'; exit $$status
+
+loop: measure
+	signoff sim signoff/tilesynth.toml loop --corner tt --out $(BUILD)/sim/loop

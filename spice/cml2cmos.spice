@@ -1,0 +1,4 @@
+* cml2cmos
+.subckt cml2cmos a VDD VSS
+R1 a VSS 1k
+.ends

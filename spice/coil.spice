@@ -1,0 +1,4 @@
+* coil
+.subckt coil a VDD VSS
+R1 a VSS 1k
+.ends

@@ -1,0 +1,157 @@
+* cp: current-steering charge pump with replica dump buffer
+
+.subckt cp up upb dn dnb hiz t0 t1 t2 t3 vbn out VDD VSS
+
+* Reference copy of vbn. MCa holds node a at vbn (MD1/MD2 rebuild vbn plus one
+* cascode Vgs), so MNa runs at the Vds of the bias device and copies its 20 uA exactly.
+XMNa a vbn VSS VSS sg13_lv_nmos w=2u l=0.5u $ twin of the bias reference device
+XMCa vgp vcx a VSS sg13_lv_nmos w=8u l=0.26u $ cascode, twin of MD1
+XPSd xpd vgp VDD VDD sg13_lv_pmos w=8u l=0.5u $ PMOS unit, low Vov for headroom at 0.80 V
+XPCd vgp vcp xpd VDD sg13_lv_pmos w=24u l=0.4u $ wide-swing cascode diode
+
+* Cascode level for MCa
+XPS3 xp3 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u $ PMOS unit copy
+XPC3 vcx vcp xp3 VDD sg13_lv_pmos w=24u l=0.4u $ cascode unit
+XMD1 vcx vcx e VSS sg13_lv_nmos w=8u l=0.26u $ matches MCa
+XMD2 e e VSS VSS sg13_lv_nmos w=2u l=0.5u $ at 20 uA its Vgs equals vbn
+* The MNa/MD loop also rests with no current. This leak starts it and shifts e by about 1 mV.
+XMST vcx VSS VDD VDD sg13_lv_pmos w=0.15u l=8u $ weak start-up leak
+
+* PMOS cascode bias
+XMN3 vcp vbn VSS VSS sg13_lv_nmos w=2u l=0.5u $ about 20 uA, accuracy not needed
+XPCbias vcp vcp VDD VDD sg13_lv_pmos w=1.5u l=0.26u $ sets the PMOS unit Vsd near 0.15 V
+
+* NMOS cascode bias
+XPS4 xp4 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u $ PMOS unit copy
+XPC4 vcn vcp xp4 VDD sg13_lv_pmos w=24u l=0.4u $ cascode unit
+XNCbias vcn vcn VSS VSS sg13_lv_nmos w=1.2u l=0.26u $ sets the NMOS unit Vds near 0.15 V
+
+* NMOS unit gate, wide-swing diode fed by a PMOS copy
+XPS5 xp5 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u $ PMOS unit copy
+XPC5 vgn vcp xp5 VDD sg13_lv_pmos w=24u l=0.4u $ cascode unit
+XNC5 vgn vcn xn5 VSS sg13_lv_nmos w=12u l=0.4u $ NMOS cascode unit
+XNS5 xn5 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u $ NMOS source unit
+
+* Gate filters
+XCgp VDD vgp cap_cmim w=10u l=10u $ 0.15 pF, holds the PMOS gates against switch kick-back
+XCgn vgn VSS cap_cmim w=10u l=10u $ 0.15 pF
+XCcp vcp VSS cap_cmim w=10u l=10u $ 0.15 pF
+XCcn vcn VSS cap_cmim w=10u l=10u $ 0.15 pF
+
+* Trim decode
+XIt0p tb0 t0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ static inverter, minimum drive
+XIt0n tb0 t0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static inverter, minimum drive
+XIt1p tb1 t1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ static inverter, minimum drive
+XIt1n tb1 t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static inverter, minimum drive
+XIt2p tb2 t2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ static inverter, minimum drive
+XIt2n tb2 t2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static inverter, minimum drive
+XIt3p tb3 t3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ static inverter, minimum drive
+XIt3n tb3 t3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static inverter, minimum drive
+
+* Cascode gate selectors, one per trim segment and side
+XSn0a gcn0 t0 vcn VSS sg13_lv_nmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSn0b gcn0 tb0 vcn VDD sg13_lv_pmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSn0c gcn0 tb0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ parks the cascode gate off
+XSp0a gcp0 t0 vcp VSS sg13_lv_nmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSp0b gcp0 tb0 vcp VDD sg13_lv_pmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSp0c gcp0 t0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks the cascode gate off
+XSn1a gcn1 t1 vcn VSS sg13_lv_nmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSn1b gcn1 tb1 vcn VDD sg13_lv_pmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSn1c gcn1 tb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ parks the cascode gate off
+XSp1a gcp1 t1 vcp VSS sg13_lv_nmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSp1b gcp1 tb1 vcp VDD sg13_lv_pmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSp1c gcp1 t1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks the cascode gate off
+XSn2a gcn2 t2 vcn VSS sg13_lv_nmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSn2b gcn2 tb2 vcn VDD sg13_lv_pmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSn2c gcn2 tb2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ parks the cascode gate off
+XSp2a gcp2 t2 vcp VSS sg13_lv_nmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSp2b gcp2 tb2 vcp VDD sg13_lv_pmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSp2c gcp2 t2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks the cascode gate off
+XSn3a gcn3 t3 vcn VSS sg13_lv_nmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSn3b gcn3 tb3 vcn VDD sg13_lv_pmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSn3c gcn3 tb3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ parks the cascode gate off
+XSp3a gcp3 t3 vcp VSS sg13_lv_nmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSp3b gcp3 tb3 vcp VDD sg13_lv_pmos w=0.5u l=0.13u $ pass gate for a static cascode bias
+XSp3c gcp3 t3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks the cascode gate off
+
+* UP source array, 10 fixed units plus 1, 2, 4, 8
+XPSbase xpb vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=10 $ PMOS unit, 20 uA each
+XPCbase sp vcp xpb VDD sg13_lv_pmos w=24u l=0.4u m=10 $ cascode unit
+XPS0 xq0 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=1 $ PMOS unit, 20 uA each
+XPC0 sp gcp0 xq0 VDD sg13_lv_pmos w=24u l=0.4u m=1 $ cascode unit
+XPS1 xq1 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=2 $ PMOS unit, 20 uA each
+XPC1 sp gcp1 xq1 VDD sg13_lv_pmos w=24u l=0.4u m=2 $ cascode unit
+XPS2 xq2 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=4 $ PMOS unit, 20 uA each
+XPC2 sp gcp2 xq2 VDD sg13_lv_pmos w=24u l=0.4u m=4 $ cascode unit
+XPS3a xq3 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=8 $ PMOS unit, 20 uA each
+XPC3a sp gcp3 xq3 VDD sg13_lv_pmos w=24u l=0.4u m=8 $ cascode unit
+
+* DN sink array, same weights
+XNSbase xnb vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=10 $ NMOS unit, 20 uA each
+XNCbase sn vcn xnb VSS sg13_lv_nmos w=12u l=0.4u m=10 $ cascode unit
+XNS0 xm0 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=1 $ NMOS unit, 20 uA each
+XNC0 sn gcn0 xm0 VSS sg13_lv_nmos w=12u l=0.4u m=1 $ cascode unit
+XNS1 xm1 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=2 $ NMOS unit, 20 uA each
+XNC1 sn gcn1 xm1 VSS sg13_lv_nmos w=12u l=0.4u m=2 $ cascode unit
+XNS2 xm2 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=4 $ NMOS unit, 20 uA each
+XNC2 sn gcn2 xm2 VSS sg13_lv_nmos w=12u l=0.4u m=4 $ cascode unit
+XNS3 xm3 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=8 $ NMOS unit, 20 uA each
+XNC3 sn gcn3 xm3 VSS sg13_lv_nmos w=12u l=0.4u m=8 $ cascode unit
+
+* Switch drive gating with hiz
+XIhp hizb hiz VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ static, minimum drive
+XIhn hizb hiz VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static, minimum drive
+* gup_on = NAND(up, hizb)
+XAup1 gupon up VDD VDD sg13_lv_pmos w=6u l=0.13u $ drives the 48 um PMOS switch
+XAup2 gupon hizb VDD VDD sg13_lv_pmos w=6u l=0.13u $ drives the 48 um PMOS switch
+XAun1 gupon up xa1 VSS sg13_lv_nmos w=6u l=0.13u $ drives the 48 um PMOS switch
+XAun2 xa1 hizb VSS VSS sg13_lv_nmos w=6u l=0.13u $ drives the 48 um PMOS switch
+* gup_off = NOR(upb, hiz)
+XBup1 xb1 hiz VDD VDD sg13_lv_pmos w=12u l=0.13u $ NOR sized for a rise close to the NAND fall
+XBup2 gupoff upb xb1 VDD sg13_lv_pmos w=12u l=0.13u $ NOR sized for a rise close to the NAND fall
+XBun1 gupoff upb VSS VSS sg13_lv_nmos w=3u l=0.13u $ NOR sized for a rise close to the NAND fall
+XBun2 gupoff hiz VSS VSS sg13_lv_nmos w=3u l=0.13u $ NOR sized for a rise close to the NAND fall
+* gdn_on = NOR(dnb, hiz)
+XCup1 xc1 hiz VDD VDD sg13_lv_pmos w=12u l=0.13u $ NOR sized for a rise close to the NAND fall
+XCup2 gdnon dnb xc1 VDD sg13_lv_pmos w=12u l=0.13u $ NOR sized for a rise close to the NAND fall
+XCun1 gdnon dnb VSS VSS sg13_lv_nmos w=3u l=0.13u $ NOR sized for a rise close to the NAND fall
+XCun2 gdnon hiz VSS VSS sg13_lv_nmos w=3u l=0.13u $ NOR sized for a rise close to the NAND fall
+* gdn_off = NAND(dn, hizb)
+XDup1 gdnoff dn VDD VDD sg13_lv_pmos w=6u l=0.13u $ drives the 20 um NMOS switch
+XDup2 gdnoff hizb VDD VDD sg13_lv_pmos w=6u l=0.13u $ drives the 20 um NMOS switch
+XDun1 gdnoff dn xd1 VSS sg13_lv_nmos w=6u l=0.13u $ drives the 20 um NMOS switch
+XDun2 xd1 hizb VSS VSS sg13_lv_nmos w=6u l=0.13u $ drives the 20 um NMOS switch
+
+* Steering switches
+XMPon out gupon sp VDD sg13_lv_pmos w=48u l=0.13u ng=8 $ about 50 mV drop at 500 uA
+XMPoff dump gupoff sp VDD sg13_lv_pmos w=48u l=0.13u ng=8 $ twin of MPon
+XMNon out gdnon sn VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ about 40 mV drop at 500 uA
+XMNoff dump gdnoff sn VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ twin of MNon
+
+* Dump buffer, NMOS half for the upper part of the window
+XBNt tn vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=2 $ 40 uA tail
+XBN1 bn1 out tn VSS sg13_lv_nmos w=8u l=0.26u $ input pair, low Vgs for Vout down to 0.5 V
+XBN2 dump dump tn VSS sg13_lv_nmos w=8u l=0.26u $ input pair, low Vgs for Vout down to 0.5 V
+XBP3 bn1 bn1 VDD VDD sg13_lv_pmos w=4u l=0.5u $ mirror load
+XBP4 dump bn1 VDD VDD sg13_lv_pmos w=4u l=0.5u $ mirror load
+
+* Dump buffer, PMOS half for the lower part of the window
+XBPt tp vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=2 $ 40 uA tail
+XBP1 bp1 out tp VDD sg13_lv_pmos w=16u l=0.26u $ input pair, covers Vout up to 0.6 V
+XBP2 dump dump tp VDD sg13_lv_pmos w=16u l=0.26u $ input pair, covers Vout up to 0.6 V
+XBN3 bp1 bp1 VSS VSS sg13_lv_nmos w=2u l=0.5u $ mirror load
+XBN4 dump bp1 VSS VSS sg13_lv_nmos w=2u l=0.5u $ mirror load
+
+* The buffer sources or sinks at most its 80 uA of tail current, so during a long one-sided
+* pulse (acquisition) the dump node leaves Vout. This cap holds it for pulses up to about 1 ns.
+XCd dump VSS cap_cmim w=40u l=40u $ 2.4 pF, 0.2 V for 500 uA over 1 ns
+
+* Wire loads
+XWout out VSS cparasitic c=20f $ estimated wire
+XWup up VSS cparasitic c=3f $ estimated wire
+XWupb upb VSS cparasitic c=3f $ estimated wire
+XWdn dn VSS cparasitic c=3f $ estimated wire
+XWdnb dnb VSS cparasitic c=3f $ estimated wire
+XWvbn vbn VSS cparasitic c=10f $ estimated wire
+
+.ends

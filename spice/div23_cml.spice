@@ -1,0 +1,4 @@
+* div23_cml
+.subckt div23_cml a VDD VSS
+R1 a VSS 1k
+.ends

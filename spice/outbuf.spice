@@ -1,0 +1,4 @@
+* outbuf
+.subckt outbuf a VDD VSS
+R1 a VSS 1k
+.ends

@@ -1,0 +1,4 @@
+* pfd
+.subckt pfd a VDD VSS
+R1 a VSS 1k
+.ends

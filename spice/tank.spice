@@ -1,0 +1,4 @@
+* tank
+.subckt tank a VDD VSS
+R1 a VSS 1k
+.ends

@@ -1,0 +1,4 @@
+* vco
+.subckt vco a VDD VSS
+R1 a VSS 1k
+.ends
