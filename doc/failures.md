@@ -1,0 +1,50 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic simulations at the corner named.
+
+## Charge pump (`cp`)
+
+- Two instance names (`XPCB`, `XPCb`) collided, because ngspice ignores case. Renamed.
+- An uncascoded l=0.5u sink moved from 19.0 to 22.7 µA over the 0.35 to 0.80 V window. Both sides now have wide-swing cascodes.
+- The cascoded units ran 13% low, because a unit at Vds ≈ 0.2 V carries less than the reference at Vds = vbn. A copy device held at Vds = vbn by a small replica loop now sets the cascode mirrors. That loop has a second, zero-current state, so a weak leak device starts it.
+- At the slow corner with the output at 0.80 V the PMOS cascodes left saturation and UP fell by 3.8% (6.8% at trim 15). Longer and wider cascodes, a lower source Vds (about 0.15 V) and switches twice as wide fixed it.
+- The dump buffer sources or sinks only about 80 µA, so during a long one-sided pulse in acquisition the dump node leaves Vout. Locked pulses and the measured currents are not affected. Still open: a class-AB output stage would cost about 0.2 to 0.3 mA.
+
+## Bias (`bias`)
+
+- At the fast corner the start-up detector (w=1u l=0.13u, driven by `vbg`) never turned fully off and kept injecting current into the core. It is now a copy of the w=2u l=0.5u reference device, which turns off once about 1 µA flows at any corner.
+- The block drew 14 µA while disabled, because the pulled-up node fed the amplifier backwards through its input device. A footer switch on the amplifier load, gated by `en`, fixed it (0.01 µA at tt).
+- Start-up took 296 ns at tt and 500 ns at the slow corner. Doubling the core current and the amplifier tail and cutting the compensation capacitor to 0.38 pF gave 144, 233 and 95 ns (tt, slow, fast).
+
+## Loop filter (`lpf`)
+
+- Parking C1 at VDD/2 within 0.3 µs is impossible from a 0.05 mA divider (a 6 kΩ Thevenin source against 72 pF is a 430 ns time constant). The park divider now sits on C1 at 0.52 kΩ and draws about 0.6 mA only while parked.
+- The extracted C2 came out negative at the fast-hot crossing, because the park switch's leakage corrupted the 1 kHz point. The extraction now uses the 1 MHz and 60 MHz points only.
+- Still open: at the fast-hot crossing (ff, 1.14 V, 125 C) the open park switch leaks 461 nA onto C1, almost all of it subthreshold current in the NMOS footer. Stacking or lengthening the switch did not help.
+
+## Vctrl monitor (`vmon`)
+
+- `vhi` never tripped, because a w=1u l=3u PMOS load had too large a Vsg and pushed the pair out of saturation. It is now w=3u l=2u.
+
+## Measurement tool (`measure`)
+
+- A frequency test ended its window exactly at 2 ns, but the generated time axis stopped one rounding step short, so the tool rightly refused. The test now ends on the axis's last sample.
+- The first test set did not notice a wrong pump threshold. A test with a partial-swing UP pulse now catches it.
+
+## Output buffer (`outbuf`)
+
+- First attempt: latches stacked on `vbn` tail mirrors had no headroom at 1.2 V. Body effect raised the upper pairs' threshold by about 0.2 V and the lower pairs fell into triode, so the latch swing was about 0.1 V. Driving the latch clocks from a 6 GHz clock buffer did not help either, because the buffer was RC-limited and its output swung only 0.3 V peak-to-peak against the 0.6 V needed. The output never switched. The second attempt dropped the clock buffer and AC-couples the tank straight onto the clock devices, which sit at the bottom of every latch.
+- With single-ended ring latches compared against a reference (0.2 V of overdrive), the half-rate ring never resolved and settled into a small 6 GHz oscillation. The ring is now differential, with a kill device three times wider for the gating.
+- With the clock devices' DC level from a 1.5 µm diode at 20 µA (0.57 V) the clock peaks reached only 0.81 V and the latches barely switched. A 0.4 µm diode (about 0.75 V) made tt and fast work.
+- A 10 µm output mux pair loaded the ring too heavily at 6 GHz. It is now 6 µm, with the ring on 500 Ω loads at 800 µA.
+- At the slow corner the second attempt still emits 111 ps pulses (33% of the 333 ps half-rate period) about 0.5 ns after `en` falls at half rate, where the half-rate swing is only 0.25 V peak-to-peak (bench `buffer`, slow, `min_pulse_pct` 33.2).
+
+## Divider chain (`div2_cml`, `div23_cml`, `cml2cmos`, `div23_cmos`)
+
+- The first `div2_cml` never toggled, because its 4 µm latch pair at 0.5 mA had a loop gain gm·R of about 0.9. It now has a 12 µm latch pair, a 16 µm data pair and 450 Ω loads.
+- The `div2_cml` tails were starved. With a 0.67 V clock common mode the tail node sat at 0.04 V and the chain drew 0.8 mA instead of 2 mA. The clock common mode is now 0.8 VDD.
+- A perfectly balanced toggle ring stayed at its metastable point in simulation. The two output wire loads of `div2_cml` now differ by 1 fF, so every bench starts it.
+- The 2/3 cells at first divided by 2 only, because a 0.4 V CML swing was too small to switch the clock pairs. Loads of 1.6 kΩ give about 0.5 V.
+- At the slow corner the first 2/3 cell missed its divide-by-3, because the end-of-cycle latch read the weaker side of its input against `vref` with only 80 mV of margin. `vref` is now VDD − 0.18 V with reference devices twice as wide.
+- A level shifter on the cells' clock inputs starved the tails at the slow corner, and an AND latch with unequal load resistors in place of `vref` did not toggle. Both were dropped.
+- Still open: at the crossing of fast process, 125 C and 1.14 V the first CML 2/3 cell does not toggle (no output edges), most likely because the 0.26 V clock swing from `div2_cml` cannot turn the clock pairs fully off at low threshold and high temperature.
