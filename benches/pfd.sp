@@ -1,0 +1,157 @@
+* pfd bench: reset width, lock sampler thresholds, pulse guard and UP/DN skew
+
+.param t_per=5n t_ref=2n t_div=2n t_perd=5n n_ref=10000 v_guard=0
+.options method=trap
+
+Vdd vdd 0 {vdd}
+Vddref vdd_ref 0 {vdd}
+
+* reference and divider clocks, 50 ohm sources with 100 ps edges
+Vref ref_src 0 PULSE(0 {vdd} {t_ref} 100p 100p {t_per/2-100p} {t_per} {n_ref})
+Rref ref_src ref_in 50
+Vdiv div_src 0 PULSE(0 {vdd} {t_div} 100p 100p {t_perd/2-100p} {t_perd})
+Rdiv div_src div 50
+
+* clear for the first 1.5 ns, then guard at its run level
+Vclr clr_src 0 PWL(0 {vdd} 1.5n {vdd} 1.6n 0)
+Rclr clr_src clr 1k
+Vguard guard_src 0 {v_guard}
+Rguard guard_src guard 1k
+
+Xrefbuf ref_in ref vdd_ref 0 refbuf
+Xpfd ref div clr guard up upb dn dnb lock_hit vdd 0 pfd
+
+* loads: logic clock root on ref, pump switch gates on the outputs, logic input on lock_hit
+XLref ref 0 cparasitic c=5f
+XLup up 0 cparasitic c=15f
+XLupb upb 0 cparasitic c=15f
+XLdn dn 0 cparasitic c=15f
+XLdnb dnb 0 cparasitic c=15f
+XLhit lock_hit 0 cparasitic c=3f
+
+.control
+set num_threads=1
+
+* align the divider with ref at the detector pins
+tran 2p 10n 0 10p
+let vh = v(vdd)[0]/2
+set vh = "$&vh"
+let vdd_level = v(vdd)[0]
+set vdd_level = "$&vdd_level"
+meas tran a_ref when v(ref)=$vh rise=1
+meas tran a_div when v(div)=$vh rise=1
+let t_aligned = 2n + a_ref - a_div
+set t_aligned = "$&t_aligned"
+
+* zero phase error, guard high as in lock
+alterparam t_div = $t_aligned
+alterparam v_guard = $vdd_level
+reset
+tran 2p 70n 0 10p
+let hits = 0
+let k = 3
+while k <= 12
+  meas tran z_ref when v(ref)=$vh rise=$&k
+  let t_probe = z_ref + 2.5n
+  meas tran z_hit find v(lock_hit) at=$&t_probe
+  if z_hit > $vh
+    let hits = hits + 1
+  end
+  let k = k + 1
+end
+meas tran r_ref when v(ref)=$vh rise=8
+meas tran r_div when v(div)=$vh rise=8
+meas tran r_up_on when v(up)=$vh rise=8
+meas tran r_up_off when v(up)=$vh fall=8
+meas tran r_dn_on when v(dn)=$vh rise=8
+meas tran r_dn_off when v(dn)=$vh fall=8
+let reset_ps = 1e12 * ((r_up_off - r_up_on) + (r_dn_off - r_dn_on)) / 2
+let skew_on = 1e12 * ((r_up_on - r_ref) - (r_dn_on - r_div))
+let skew_off = 1e12 * (r_up_off - r_dn_off)
+let skew_ps = abs(skew_on)
+if abs(skew_off) > skew_ps
+  let skew_ps = abs(skew_off)
+end
+set reset_ps = "$&reset_ps"
+meas tran t_a when v(ref)=$vh rise=3
+meas tran t_b when v(ref)=$vh rise=13
+meas tran i_pfd avg i(vdd) from=$&t_a to=$&t_b
+meas tran i_ref avg i(vddref) from=$&t_a to=$&t_b
+let pfd_ua = -1e6 * i_pfd
+let refbuf_ua = -1e6 * i_ref
+set pfd_ua = "$&pfd_ua"
+set refbuf_ua = "$&refbuf_ua"
+set hit_zero = "$&hits"
+set skew_ps = "$&skew_ps"
+let width_up = 1e12 * (r_up_off - r_up_on)
+let width_dn = 1e12 * (r_dn_off - r_dn_on)
+set width_up = "$&width_up"
+set width_dn = "$&width_dn"
+
+* phase error walking from -400 ps to +400 ps in 10 ps steps
+let t_start = $t_aligned - 400p
+alterparam t_div = $&t_start
+alterparam t_perd = 5.01n
+alterparam v_guard = 0
+reset
+tran 2p 410n 0 10p
+let lead = 1
+let lag = 1
+let k = 1
+while k <= 80
+  meas tran s_ref when v(ref)=$vh rise=$&k
+  meas tran s_div when v(div)=$vh rise=$&k
+  let error = s_div - s_ref
+  let t_probe = s_ref + 2.5n
+  if error < 0
+    let t_probe = s_div + 2.5n
+  end
+  meas tran s_hit find v(lock_hit) at=$&t_probe
+  if s_hit > $vh
+    if error > 0
+      if error < lead
+        let lead = error
+      end
+    else
+      if -error < lag
+        let lag = -error
+      end
+    end
+  end
+  let k = k + 1
+end
+let hit_lead_ps = 1e12 * lead
+let hit_lag_ps = 1e12 * lag
+set hit_lead_ps = "$&hit_lead_ps"
+set hit_lag_ps = "$&hit_lag_ps"
+
+* reference stops after its fourth edge, guard high
+alterparam t_div = $t_aligned
+alterparam t_perd = 5n
+alterparam n_ref = 4
+alterparam v_guard = $vdd_level
+reset
+tran 2p 40n 0 10p
+meas tran g_div when v(div)=$vh rise=5
+meas tran g_off when v(dn)=$vh fall=1 td=$&g_div
+let guard_ns = 1e9 * (g_off - g_div)
+let t_hold = g_off + 0.5n
+meas tran g_hold max v(dn) from=$&t_hold to=40n
+meas tran g_up max v(up) from=$&t_hold to=40n
+set guard_ns = "$&guard_ns"
+set guard_hold = "$&g_hold"
+
+echo "reset_ps = $reset_ps"
+echo "reset_up_ps = $width_up"
+echo "reset_dn_ps = $width_dn"
+echo "hit_zero = $hit_zero"
+echo "hit_lead_ps = $hit_lead_ps"
+echo "hit_lag_ps = $hit_lag_ps"
+echo "guard_ns = $guard_ns"
+echo "guard_hold_v = $guard_hold"
+echo "up_dn_skew_ps = $skew_ps"
+echo "pfd_ua = $pfd_ua"
+echo "refbuf_ua = $refbuf_ua"
+.endc
+
+.end

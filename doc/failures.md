@@ -48,3 +48,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - At the slow corner the first 2/3 cell missed its divide-by-3, because the end-of-cycle latch read the weaker side of its input against `vref` with only 80 mV of margin. `vref` is now VDD − 0.18 V with reference devices twice as wide.
 - A level shifter on the cells' clock inputs starved the tails at the slow corner, and an AND latch with unequal load resistors in place of `vref` did not toggle. Both were dropped.
 - Still open: at the crossing of fast process, 125 C and 1.14 V the first CML 2/3 cell does not toggle (no output edges), most likely because the 0.26 V clock swing from `div2_cml` cannot turn the clock pairs fully off at low threshold and high temperature.
+
+## Phase detector (`pfd`)
+
+- A plain NAND, delay and NOR reset gave 464 ps pulses at zero phase error, because the kit flip-flop takes about 240 ps from reset to output while its clock is high. A C-element now resets both flip-flops and holds the reset until both have cleared, and a copy of it delayed by three inverters ends the outputs, which gives 164 ps at tt.
+- The first lock-hit sampling delay gave thresholds of 210 ps (reference leading) and 170 ps (divider leading) at tt. A shorter delay chain gives 160 and 130 ps.
+- With a 30 µm guard resistor the guard took 1.6 ns to force the pump off at tt. A 14 µm resistor gives 1.26 ns.
+- The pulse width at zero error tracks gate delay, so it is 220 ps at the slow corner and 112 ps at the fast one against the plan's 150 to 200 ps. Still open, with the pump's dead zone at the fast corner not yet measured.
