@@ -1,4 +1,27 @@
 * vco
-.subckt vco a VDD VSS
-R1 a VSS 1k
-.ends
+.include coil.spice
+.include tank.spice
+
+.subckt vco vctrl b0 b1 b2 b3 vbg outp outn VDD VSS
+Xcoil outp outn VDD VSS coil
+Xtank outp outn sp sn vctrl b0 b1 b2 b3 VDD VSS tank
+
+* common-gate core
+XM1 outp vg sp VSS sg13_lv_nmos w=400u l=0.13u ng=200 $ gm 40 mS at 3 mA, Cgs is part of Ce
+XM2 outn vg sn VSS sg13_lv_nmos w=400u l=0.13u ng=200 $ gm 40 mS at 3 mA, Cgs is part of Ce
+
+* tails
+* 4.5 mA a side, not 3 mA: the lowest band needs it to start at the slow corner.
+XT1 sp vbg VSS VSS sg13_lv_nmos w=2u l=0.5u m=225 $ 225 x 20 uA
+XT2 sn vbg VSS VSS sg13_lv_nmos w=2u l=0.5u m=225 $ 225 x 20 uA
+
+* gate bias, about 1.0 V
+XRt VDD vg VSS rppd w=0.5u l=9.6u $ 5 kohm
+XRb vg VSS VSS rppd w=0.5u l=48u $ 25 kohm
+XCg vg VSS cap_cmim w=36u l=36u $ 2 pF
+
+* wire loads
+XWp outp VSS cparasitic c=5f
+XWn outn VSS cparasitic c=5f
+XWb vbg VSS cparasitic c=5f
+.ends vco

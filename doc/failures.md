@@ -55,3 +55,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The first lock-hit sampling delay gave thresholds of 210 ps (reference leading) and 170 ps (divider leading) at tt. A shorter delay chain gives 160 and 130 ps.
 - With a 30 µm guard resistor the guard took 1.6 ns to force the pump off at tt. A 14 µm resistor gives 1.26 ns.
 - The pulse width at zero error tracks gate delay, so it is 220 ps at the slow corner and 112 ps at the fast one against the plan's 150 to 200 ps. Still open, with the pump's dead zone at the fast corner not yet measured.
+
+## Oscillator (`coil`, `tank`, `vco`)
+
+- The core did not start at w=160u and 3 mA a side, because the kit's device gives only gm/Id ≈ 10 there (28 mS). The core devices are now w=400u (40 mS at 3 mA).
+- One wide varactor with many fingers (ng = 50 to 90) under `rfmode=1` had a Q near 1.7 at 6 GHz and stopped start-up at low Vctrl. The varactors are now single 2 µm fingers repeated with `m`, for a Q of 25 to 70.
+- rppd bias resistors on the bank's off nodes loaded the tank. Long PMOS pull-ups and small NMOS pull-downs replace them.
+- Band 15 did not start at the slow corner with 8 to 16 µm switches per unit, because of switch loss and the coil's Q falling with frequency. The switches are now 48 µm and the tails 4.5 mA a side, which puts the oscillator at about 10.9 mW against a plan of 7.2 mW.
+- The large swing flattened the varactor's gain, so bands spanned only 80 to 90 MHz with m=32. The varactors are now m=48 with the Cc/Ce divider and bank re-sized.
+- Still open: the bench measures frequency 2.5 ns after the start while the gate-bias RC (about 8 ns) still settles, so a band can read up to about 10 MHz high. The top bands swing 1.5 to 1.6 V peak-to-peak on each tank node, so the drain peaks near 2.0 V, and the stress of the 1.2 V devices was not checked.
