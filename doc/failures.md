@@ -64,3 +64,6 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Band 15 did not start at the slow corner with 8 to 16 µm switches per unit, because of switch loss and the coil's Q falling with frequency. The switches are now 48 µm and the tails 4.5 mA a side, which puts the oscillator at about 10.9 mW against a plan of 7.2 mW.
 - The large swing flattened the varactor's gain, so bands spanned only 80 to 90 MHz with m=32. The varactors are now m=48 with the Cc/Ce divider and bank re-sized.
 - Still open: the bench measures frequency 2.5 ns after the start while the gate-bias RC (about 8 ns) still settles, so a band can read up to about 10 MHz high. The top bands swing 1.5 to 1.6 V peak-to-peak on each tank node, so the drain peaks near 2.0 V, and the stress of the 1.2 V devices was not checked.
+- The slow-corner runt above came from the kill devices. They were driven by latches with the same 0.4 V swing as the rest of the synchroniser, so their off level sat above threshold at 125 C, the leak weakened the ring and the last `b` half cycle sagged through zero. A wide-swing drive latch (about 0.85 V) for the two kill drivers fixed it: 42.6% at slow.
+- Raising the clock devices' DC level to add ring current made the slow corner worse (14%), because the sinusoidally driven devices then conduct in both phases and track overlaps hold. A lower level stopped the ring. The DC level has a narrow window and is not the lever.
+- Still open: under mismatch at tt, 2 of 10 samples emit a short pulse (10.6% and 12.9%) when the gate opens, only for writes at one phase of the clock.
