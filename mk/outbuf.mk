@@ -10,3 +10,13 @@ buffer-sim: measure
 
 buffer-mismatch: measure
 	signoff sim signoff/tilesynth.toml buffer --corner tt -j 2 --out $(BUILD)/outbuf/so_mismatch
+
+# planted select-phase fault, in a copy of the project, through the buffer bench at tt
+.PHONY: buffer-fault
+buffer-fault: measure
+	rm -rf $(BUILD)/outbuf/faultcopy && mkdir -p $(BUILD)/outbuf/faultcopy
+	tar -C $(ROOT) --exclude=./build --exclude=./.git -cf - . | tar -C $(BUILD)/outbuf/faultcopy -xf -
+	mkdir -p $(BUILD)/outbuf/faultcopy/build && cp -r $(MEASURE_BUILD) $(BUILD)/outbuf/faultcopy/build/
+	cd $(BUILD)/outbuf/faultcopy && patch -p1 < tests/faults/select_phase.patch
+	cd $(BUILD)/outbuf/faultcopy && signoff sim signoff/tilesynth.toml buffer --corner tt --samples 0 -j 1 \
+	  --out $(BUILD)/outbuf/so_fault

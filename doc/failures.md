@@ -67,3 +67,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The slow-corner runt above came from the kill devices. They were driven by latches with the same 0.4 V swing as the rest of the synchroniser, so their off level sat above threshold at 125 C, the leak weakened the ring and the last `b` half cycle sagged through zero. A wide-swing drive latch (about 0.85 V) for the two kill drivers fixed it: 42.6% at slow.
 - Raising the clock devices' DC level to add ring current made the slow corner worse (14%), because the sinusoidally driven devices then conduct in both phases and track overlaps hold. A lower level stopped the ring. The DC level has a narrow window and is not the lever.
 - Still open: under mismatch at tt, 2 of 10 samples emit a short pulse (10.6% and 12.9%) when the gate opens, only for writes at one phase of the clock.
+- The mismatch runt comes from the enable synchroniser. Its latches have their sources on VSS and a sine clock, so both clock devices conduct around the clock crossing, and an `en` edge that arrives there keeps steering the first latch for half its hold phase. That latch ends near zero, the next two follow the small level instead of resolving it, and the kill device is left half on while the ring tracks, which gives a 17 to 28 ps pulse. A tail device under the clock pair had no headroom (the tail node sat at 0.09 V), and a stronger hold side moved the aperture to the `en` falling edge at half rate (15.9% at tt). Both were reverted. Still open.
+- The planted select-phase fault (`tests/faults/select_phase.patch`, the last rate-select latch on the wrong clock phase) is not caught: 44.3% at tt. The buffer bench never changes `half` while the gate is open, and `en` reaches the ring a cycle after the select, so the swapped latch only makes the select earlier.
+
+### Recorded attempts on `runt_free_mismatch`
+
+Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also ran tt without mismatch and, where noted, slow.
+
+| Attempt | Change | Worst sample | Nominal tt | Slow |
+|---|---|---|---|---|
+| 1 | wide-swing drive latch for the kill drivers (kept) | 10.6% (2 of 10 under 40%) | 44.8% | 42.6% |
+| 2 | the same design on the 416 ns bench (adds `en` rising 20 ns after a gated rate change) | 8.3% (samples 1 and 6) | 44.8% | 42.6% |
+| 3 | tail device from `vbn` under the clock pair of the synchroniser and drive latches | not run, swings collapsed in the debug deck | | |
+| 4 | synchroniser hold side doubled | 45.7% on sample 1 (debug deck) | 15.95% | 43.3% |
