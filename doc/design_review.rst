@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
 
 Severity is *serious* where a row of the specification fails as planned, and *moderate* where the chip misbehaves in a way that no row catches.
 
@@ -74,3 +74,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
      - moderate
      - The lock detector accepts 31 to 33 edges a window, since ``lock_hit`` already catches slips. A logic bench case jitters the divider edge across the sampling instant.
      - Logic bench case (pending).
+   * - 13
+     - The park divider of about 0.05 mA has a 6 kΩ Thevenin resistance, so with R1 it parks C1 with a time constant near 860 ns, and the first band count starts before Vctrl has reached VDD/2.
+     - moderate
+     - The divider sits on C1 itself at 0.52 kΩ and draws about 0.6 mA only while parked, nothing once the switch opens. This departs from the plan's 0.05 mA for the filter.
+     - Row ``park_settle`` (bench ``lpf``, every corner, schematic).
