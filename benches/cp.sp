@@ -1,6 +1,7 @@
-cp bench: pump current per trim and output voltage, hiz leakage, charge of a locked pulse pair
+cp bench: pump current per trim and output voltage, hiz leakage, charge and static offset of a locked pulse pair
 
 .param trim=0 upon=0 dnon=0 hzon=0 edge=50p width=0.2n
+.param otrim=0 vset=0.575 oedge=40p owidth=160p
 
 vdd vdd 0 {vdd}
 
@@ -49,6 +50,32 @@ xr1 fil fr1 0 rppd w=1u l=23u
 xc1 fr1 0 cap_cmim w=219u l=219u
 vhold hold 0 0.575
 xrh fil hold 0 rppd w=0.5u l=1900u
+
+* Offset instance: UP and DN pulses of 160 ps at half swing, every 5 ns, from
+* 2u/1u inverters like the PFD output stage with its 10 fF wires (pin edges
+* 30 to 50 ps). Same filter load, held at vset by a 1 Mohm rppd.
+vtof tof 0 {otrim*vdd}
+von opn 0 PULSE({vdd} 0 1n {oedge} {oedge} {owidth-oedge} 5n)
+vop opp 0 PULSE(0 {vdd} 1n {oedge} {oedge} {owidth-oedge} 5n)
+xou1 up_c opn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xou2 up_c opn 0 0 sg13_lv_nmos w=1u l=0.13u
+xou3 upb_c opp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xou4 upb_c opp 0 0 sg13_lv_nmos w=1u l=0.13u
+xod1 dn_c opn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xod2 dn_c opn 0 0 sg13_lv_nmos w=1u l=0.13u
+xod3 dnb_c opp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xod4 dnb_c opp 0 0 sg13_lv_nmos w=1u l=0.13u
+xow1 up_c 0 cparasitic c=10f
+xow2 upb_c 0 cparasitic c=10f
+xow3 dn_c 0 cparasitic c=10f
+xow4 dnb_c 0 cparasitic c=10f
+xof up_c upb_c dn_c dnb_c lo tof tof tof tof vbn out_c vdd 0 cp
+vamc out_c filc 0
+xc2c filc 0 cap_cmim w=40u l=40u
+xr1c filc fr1c 0 rppd w=1u l=23u
+xc1c fr1c 0 cap_cmim w=219u l=219u
+vholdc holdc 0 {vset}
+xrhc filc holdc 0 rppd w=0.5u l=1900u
 
 .options method=trap
 .control
@@ -136,6 +163,46 @@ let q = qnet * 1e15
 let dsw = (vdump_max - vdump_min) * 1e3
 echo qnet_fc = $&q
 echo dump_swing_mv = $&dsw
+
+* Static offset: net charge of the second pulse pair over the nominal pump current
+set omax = -1000
+set omin = 1000
+foreach t 0 1
+  alterparam otrim = $t
+  foreach v 35 575 80
+    if $v = 35
+      alterparam vset = 0.35
+    end
+    if $v = 575
+      alterparam vset = 0.575
+    end
+    if $v = 80
+      alterparam vset = 0.80
+    end
+    reset
+    tran 1p 9n
+    meas tran qo integ i(vamc) from=5.5n to=9n
+    let ips = qo / ((10 + 15 * $t) * 20e-6) * 1e12
+    if $t = 0
+      echo offset_t0_v0{$v}_ps = $&ips
+    else
+      echo offset_t15_v0{$v}_ps = $&ips
+    end
+    let omax = max($omax, ips)
+    let omin = min($omin, ips)
+    set omax = $&omax
+    set omin = $&omin
+  end
+end
+let omax = $omax
+let omin = $omin
+let worst = omax
+if abs(omin) > abs(omax)
+  let worst = omin
+end
+echo offset_ps = $&worst
+echo offset_ps_max = $&omax
+echo offset_ps_min = $&omin
 .endc
 
 .end

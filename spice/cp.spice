@@ -101,26 +101,46 @@ XNC3 sn gcn3 xm3 VSS sg13_lv_nmos w=12u l=0.4u m=8 $ cascode unit
 * Switch drive gating with hiz
 XIhp hizb hiz VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ static, minimum drive
 XIhn hizb hiz VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static, minimum drive
-* gup_on = NAND(up, hizb)
-XAup1 gupon up VDD VDD sg13_lv_pmos w=6u l=0.13u $ drives the 48 um PMOS switch
-XAup2 gupon hizb VDD VDD sg13_lv_pmos w=6u l=0.13u $ drives the 48 um PMOS switch
-XAun1 gupon up xa1 VSS sg13_lv_nmos w=6u l=0.13u $ drives the 48 um PMOS switch
-XAun2 xa1 hizb VSS VSS sg13_lv_nmos w=6u l=0.13u $ drives the 48 um PMOS switch
-* gup_off = NOR(upb, hiz)
-XBup1 xb1 hiz VDD VDD sg13_lv_pmos w=12u l=0.13u $ NOR sized for a rise close to the NAND fall
-XBup2 gupoff upb xb1 VDD sg13_lv_pmos w=12u l=0.13u $ NOR sized for a rise close to the NAND fall
-XBun1 gupoff upb VSS VSS sg13_lv_nmos w=3u l=0.13u $ NOR sized for a rise close to the NAND fall
-XBun2 gupoff hiz VSS VSS sg13_lv_nmos w=3u l=0.13u $ NOR sized for a rise close to the NAND fall
-* gdn_on = NOR(dnb, hiz)
-XCup1 xc1 hiz VDD VDD sg13_lv_pmos w=12u l=0.13u $ NOR sized for a rise close to the NAND fall
-XCup2 gdnon dnb xc1 VDD sg13_lv_pmos w=12u l=0.13u $ NOR sized for a rise close to the NAND fall
-XCun1 gdnon dnb VSS VSS sg13_lv_nmos w=3u l=0.13u $ NOR sized for a rise close to the NAND fall
-XCun2 gdnon hiz VSS VSS sg13_lv_nmos w=3u l=0.13u $ NOR sized for a rise close to the NAND fall
-* gdn_off = NAND(dn, hizb)
-XDup1 gdnoff dn VDD VDD sg13_lv_pmos w=6u l=0.13u $ drives the 20 um NMOS switch
-XDup2 gdnoff hizb VDD VDD sg13_lv_pmos w=6u l=0.13u $ drives the 20 um NMOS switch
-XDun1 gdnoff dn xd1 VSS sg13_lv_nmos w=6u l=0.13u $ drives the 20 um NMOS switch
-XDun2 xd1 hizb VSS VSS sg13_lv_nmos w=6u l=0.13u $ drives the 20 um NMOS switch
+
+* Each PFD pin sees one small gate, so its edges stay sharp, and two inverters
+* follow so the switch gates swing fully even in a 0.15 ns pulse. The last stages
+* are skewed so each steering pair makes before it breaks. Otherwise sp or sn
+* moves while both switches are off and that charge ends up in the dump node.
+* up side: gupon = NAND(up, hizb), gupoff = NOR(upb, hiz)
+XGAp1 ua up VDD VDD sg13_lv_pmos w=1u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGAp2 ua hizb VDD VDD sg13_lv_pmos w=1u l=0.13u $ input gate, hiz leg
+XGAn1 ua up xa1 VSS sg13_lv_nmos w=1u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGAn2 xa1 hizb VSS VSS sg13_lv_nmos w=1u l=0.13u $ input gate, hiz leg
+XGAmp ub ua VDD VDD sg13_lv_pmos w=4u l=0.13u $ middle stage, fanout about 4
+XGAmn ub ua VSS VSS sg13_lv_nmos w=2u l=0.13u $ middle stage, fanout about 4
+XGAbp gupon ub VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ weak pull-up, make-before-break on the PMOS pair
+XGAbn gupon ub VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 $ strong pull-down: PMOS switches turn on fast and off slow
+XGBp1 xb1 hiz VDD VDD sg13_lv_pmos w=2u l=0.13u $ input gate, hiz leg
+XGBp2 uc upb xb1 VDD sg13_lv_pmos w=2u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGBn1 uc upb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGBn2 uc hiz VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, hiz leg
+XGBmp ud uc VDD VDD sg13_lv_pmos w=4u l=0.13u $ middle stage, fanout about 4
+XGBmn ud uc VSS VSS sg13_lv_nmos w=2u l=0.13u $ middle stage, fanout about 4
+XGBbp gupoff ud VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 $ sets when the UP pair steers to out, matched to gdnoff at tt
+XGBbn gupoff ud VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 $ strong pull-down: PMOS switches turn on fast and off slow
+
+* dn side: gdnon = NOR(dnb, hiz), gdnoff = NAND(dn, hizb)
+XGCp1 xc1 hiz VDD VDD sg13_lv_pmos w=2u l=0.13u $ input gate, hiz leg
+XGCp2 da dnb xc1 VDD sg13_lv_pmos w=2u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGCn1 da dnb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGCn2 da hiz VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, hiz leg
+XGCmp db da VDD VDD sg13_lv_pmos w=4u l=0.13u $ middle stage, fanout about 4
+XGCmn db da VSS VSS sg13_lv_nmos w=2u l=0.13u $ middle stage, fanout about 4
+XGCbp gdnon db VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 $ strong pull-up: NMOS switches turn on fast and off slow
+XGCbn gdnon db VSS VSS sg13_lv_nmos w=2u l=0.13u $ weak pull-down, make-before-break on the NMOS pair
+XGDp1 dc dn VDD VDD sg13_lv_pmos w=1u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGDp2 dc hizb VDD VDD sg13_lv_pmos w=1u l=0.13u $ input gate, hiz leg
+XGDn1 dc dn xd1 VSS sg13_lv_nmos w=1u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGDn2 xd1 hizb VSS VSS sg13_lv_nmos w=1u l=0.13u $ input gate, hiz leg
+XGDmp dd dc VDD VDD sg13_lv_pmos w=4u l=0.13u $ middle stage, fanout about 4
+XGDmn dd dc VSS VSS sg13_lv_nmos w=2u l=0.13u $ middle stage, fanout about 4
+XGDbp gdnoff dd VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 $ strong pull-up: NMOS switches turn on fast and off slow
+XGDbn gdnoff dd VSS VSS sg13_lv_nmos w=2u l=0.13u $ weak pull-down, make-before-break on the NMOS pair
 
 * Steering switches
 XMPon out gupon sp VDD sg13_lv_pmos w=48u l=0.13u ng=8 $ about 50 mV drop at 500 uA
@@ -129,20 +149,20 @@ XMNon out gdnon sn VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ about 40 mV drop at 500
 XMNoff dump gdnoff sn VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ twin of MNon
 
 * Dump buffer, NMOS half for the upper part of the window
-XBNt tn vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=2 $ 40 uA tail
-XBN1 bn1 out tn VSS sg13_lv_nmos w=8u l=0.26u $ input pair, low Vgs for Vout down to 0.5 V
-XBN2 dump dump tn VSS sg13_lv_nmos w=8u l=0.26u $ input pair, low Vgs for Vout down to 0.5 V
-XBP3 bn1 bn1 VDD VDD sg13_lv_pmos w=4u l=0.5u $ mirror load
-XBP4 dump bn1 VDD VDD sg13_lv_pmos w=4u l=0.5u $ mirror load
+XBNt tn vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=4 $ 80 uA tail
+XBN1 bn1 out tn VSS sg13_lv_nmos w=16u l=0.5u $ input pair, low Vgs for Vout down to 0.5 V
+XBN2 dump dump tn VSS sg13_lv_nmos w=16u l=0.5u $ input pair, low Vgs for Vout down to 0.5 V
+XBP3 bn1 bn1 VDD VDD sg13_lv_pmos w=32u l=0.5u $ wide mirror, low Vsg keeps the output swing up to 0.8 V
+XBP4 dump bn1 VDD VDD sg13_lv_pmos w=32u l=0.5u $ wide mirror, low Vsg keeps the output swing up to 0.8 V
 
 * Dump buffer, PMOS half for the lower part of the window
-XBPt tp vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=2 $ 40 uA tail
-XBP1 bp1 out tp VDD sg13_lv_pmos w=16u l=0.26u $ input pair, covers Vout up to 0.6 V
-XBP2 dump dump tp VDD sg13_lv_pmos w=16u l=0.26u $ input pair, covers Vout up to 0.6 V
-XBN3 bp1 bp1 VSS VSS sg13_lv_nmos w=2u l=0.5u $ mirror load
-XBN4 dump bp1 VSS VSS sg13_lv_nmos w=2u l=0.5u $ mirror load
+XBPt tp vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=4 $ 80 uA tail
+XBP1 bp1 out tp VDD sg13_lv_pmos w=32u l=0.5u $ input pair, covers Vout up to 0.6 V
+XBP2 dump dump tp VDD sg13_lv_pmos w=32u l=0.5u $ input pair, covers Vout up to 0.6 V
+XBN3 bp1 bp1 VSS VSS sg13_lv_nmos w=8u l=0.5u $ wide mirror, low Vgs for swing down to 0.35 V
+XBN4 dump bp1 VSS VSS sg13_lv_nmos w=8u l=0.5u $ wide mirror, low Vgs for swing down to 0.35 V
 
-* The buffer sources or sinks at most its 80 uA of tail current, so during a long one-sided
+* The buffer sources or sinks at most its 160 uA of tail current, so during a long one-sided
 * pulse (acquisition) the dump node leaves Vout. This cap holds it for pulses up to about 1 ns.
 XCd dump VSS cap_cmim w=40u l=40u $ 2.4 pF, 0.2 V for 500 uA over 1 ns
 

@@ -80,3 +80,10 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 | 2 | the same design on the 416 ns bench (adds `en` rising 20 ns after a gated rate change) | 8.3% (samples 1 and 6) | 44.8% | 42.6% |
 | 3 | tail device from `vbn` under the clock pair of the synchroniser and drive latches | not run, swings collapsed in the debug deck | | |
 | 4 | synchroniser hold side doubled | 45.7% on sample 1 (debug deck) | 15.95% | 43.3% |
+
+## Charge pump, static offset
+
+- Closed around the transistor detector at tt with behavioural oscillator and divider, the loop settled to a steady offset of about 52 ps with the divider late. Driven by the real detector, the UP switch gate fell only to 0.31 V (about 15 fF on each pin and a weak NAND driving a 48 µm switch), so the UP charge collected on the shared source node and went to the dump node: -72 fC a cycle at trim 15. A small input gate on each pin and two inverters to each switch gate brought it to -13 fC.
+- The DN pair at turn-on and the UP pair at turn-off were both open for about 8 ps, so the shared nodes moved and their charge ended in the dump node. The last driver stages are now skewed so that each pair connects before it disconnects (-7.6 fC).
+- The old pulse-pair test drove the pins from 250 Ω with 50 ps edges and hid all this. The bench now drives them from inverters like the detector's output stage and prints `offset_ps`, the net charge of an equal 160 ps pulse pair over the pump current.
+- Still open: each half of the dump buffer is a unity-gain five-transistor OTA, which cannot supply the off-state current imbalance without error, so the dump node sits +9, -7 and -25 mV from Vout at 0.35, 0.575 and 0.80 V (tt). Through charge sharing this leaves `offset_ps` at -26.4 ps at tt, -1.9 at slow and +21.7 at fast. A two-stage buffer holding the dump node within 1 mV is the next step.
