@@ -1,7 +1,6 @@
 // ngspice wrdata reader
 #include "tilesynth/measure.hpp"
 
-#include <cerrno>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -23,9 +22,10 @@ std::vector<std::string> split_words(const std::string& line) {
 bool parse_number(const std::string& word, double& number) {
     const char* begin = word.c_str();
     char* end = nullptr;
-    errno = 0;
     number = std::strtod(begin, &end);
-    return end != begin && *end == '\0' && errno != ERANGE && std::isfinite(number);
+    // ngspice writes subnormal values such as -8.7e-309, which strtod flags with
+    // ERANGE; only an overflow, which comes back infinite, is refused.
+    return end != begin && *end == '\0' && std::isfinite(number);
 }
 
 bool is_blank(const std::string& line) {

@@ -36,6 +36,10 @@ check::Register reader("reader", [] {
     CHECK_THROWS(good.column("v(b)"));
     CHECK_THROWS(good.column("v(A)"));
 
+    // subnormal values are numbers, an overflow is not
+    CHECK_NEAR(parse(header + " 0 1 2\n 1e-12 -8.7e-309 2\n").column("v(a)")[1], 0.0, 1e-300);
+    CHECK_THROWS(parse(header + " 0 1 2\n 1e-12 1e999 2\n"));
+
     // trailing blank lines are harmless
     CHECK(parse(header + " 0 1 2\n 1e-12 1 2\n\n\n").rows() == 2);
 
