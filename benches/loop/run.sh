@@ -11,9 +11,9 @@ main() {
 
   # Preset band, trim and Vctrl per corner, from the oscillator bench
   case "$SIGNOFF_CORNER" in
-    tt)   band=7;  trim=5; vctrl=0.675 ;;
-    slow) band=5;  trim=9; vctrl=0.528 ;;
-    fast) band=11; trim=4; vctrl=0.639 ;;
+    tt)   band=6;  trim=5; vctrl=0.511 ;;
+    slow) band=4;  trim=12; vctrl=0.678 ;;
+    fast) band=9;  trim=3; vctrl=0.614 ;;
     *) echo "error: no preset for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
   esac
   band=${LOOP_BAND:-$band}
@@ -77,5 +77,4 @@ main() {
   echo "preset_error_ps = $preset"
 }
 
-main "$@"
-exit
+main "$@"; exit
