@@ -1,0 +1,56 @@
+# Loop bench in two runs
+
+The whole loop on transistors costs about 10 CPU seconds per simulated ns, so a settling run from a 100 ps phase error would take close to an hour a corner. `run.sh` replaces it with two runs, as the specification allows. It is the command of the sign-off bench `loop` (`make loop-two-run`) and writes every deck into `$SIGNOFF_DIR`.
+
+## Fits
+
+Two short transistor runs at the corner come first.
+
+- `vcofit.sp` runs `vco` with the real `bias`, `div2_cml` and `outbuf` on its tank at the preset band and at the preset Vctrl and 60 mV either side. The frequency is taken over 8 to 12 ns, after most of the drift of the gate bias. A quadratic through the three points gives the model's f(Vctrl) and the Vctrl of 6 GHz (`fit_vlock_v`).
+- `divfit.sp` drives the divider chain, wired as in `pll_core`, from a tank stand-in at 6 GHz with the fitted swing and loads `div_clk` with the detector and the logic. It gives the delay from the tank edge to `div_clk` (`fit_div_delay_ps`) and the delay of `refbuf` from the source edge (`fit_ref_delay_ps`).
+
+## Settling run
+
+`settle.sp` has `bias`, `refbuf`, `pfd`, `cp`, `lpf` and `vmon` on transistors. The oscillator and the divide-by-30 are the subcircuits `tw_vco` and `tw_div30` of the deck itself. `tw_vco` integrates only the departure from 6 GHz, so its phase stays exact over a long run, and `tw_div30` rises when the cycle count, delayed by the fitted divider delay, passes a multiple of 30. The bias rails carry the gates of the tails that the models replace, and Vctrl carries an estimated 150 fF of varactor channel.
+
+The filter starts at the preset Vctrl with the detector held clear. At 12 ns the run stops, takes the divider period from its last two edges and places the reference so that its first edge after release leads the predicted divider edge by 100 ps, then resumes for 50 reference cycles. `lock_error_ps` comes from this run.
+
+## Ten cycles on transistors
+
+`incycle.sp` is `pll_core` whole, with the filter preset at `fit_vlock_v`, which is the value the settling run converges to. The script checks after both runs that the settling run ended within 20 mV of it. The reference is placed in the same way at 14 ns with the divider lagging by 20 ps, and ten reference cycles follow the release. `count_error`, `correction_sign` and `power_mw` come from this run.
+
+The two loop runs are independent and run at once, one thread each.
+
+## Presets
+
+Band, trim and Vctrl per corner are fixed in `run.sh` from the oscillator bench at that corner. The band is the one whose 6 GHz point is nearest the middle of the pump's window (0.35 to 0.80 V), and the trim brings the loop gain nearest 300 uA x 350 MHz/V at that band's gain.
+
+| Corner | Band | Vctrl of 6 GHz (V) | Gain at 6 GHz (MHz/V) | Trim | Pump (uA) |
+|---|---|---|---|---|---|
+| tt | 6 | 0.546 | 347 | 5 | 300 |
+| slow | 4 | 0.678 | 239 | 12 | 440 |
+| fast | 9 | 0.636 | 397 | 3 | 260 |
+
+## Figures
+
+| Figure | Run |
+|---|---|
+| `fit_f0_ghz`, `fit_kvco_mhz_v`, `fit_vlock_v` | vcofit (frequency at the preset Vctrl, gain and Vctrl at 6 GHz) |
+| `fit_div_delay_ps`, `fit_ref_delay_ps` | divfit |
+| `lock_error_ps`, `settle_preset_error_ps`, `settle_vctrl_v` | settle |
+| `count_error`, `correction_sign`, `power_mw`, `incycle_preset_error_ps` | incycle |
+| `fit_cpu_s`, `settle_cpu_s`, `incycle_cpu_s` | CPU seconds of each |
+
+Every run uses trapezoidal integration, one thread and a maximum step of 3.3 ps (1/50 of a 6 GHz cycle). All figures are from schematics.
+
+## Results
+
+Runs of `run.sh` with the environment set by hand (header and cells as the sign-off tool writes them), schematics.
+
+| Corner | lock_error_ps | count_error | correction_sign | power_mw | settle / incycle preset (ps) | CPU s (fits, settle, incycle) |
+|---|---|---|---|---|---|---|
+| tt | 33.0 | 0 | 1 | 23.9 | 100.0 / 34.5 | 118, 535, 613 |
+| fast | 22.3 | 0 | 1 | 28.4 | 100.0 / 33.7 | 101, 498, 560 |
+| slow | none | none | none | none | none | fit stopped |
+
+At tt the settling run reaches its largest undershoot near 75 ns and then holds a static offset of about 31 ps with the divider lagging. In lock the UP pulses are about 153 ps wide against 111 ps for DN, so the offset comes from the pump and detector. At slow the divider chain does not divide with the `bias` block on its rails (vbn 0.452 V against 0.482 V for 20 uA into the reference device), and the script stops with an error after the divider fit.
