@@ -9,18 +9,24 @@ tilesynth divider chain, N = 30, driven by a tank stand-in
 * The three 2/3 cells have p = 1 and the last modin is tied high, which gives 2 x 15.
 * The first cell's modulus output (div2modp, div2modn) has no user and stays open.
 
-.param fin=6e9
+.param fin=6e9 amp=0.35
 
 VDD vdd 0 {vdd}
 
-* bias, 20 uA into the reference device, from its own supply so that idd is the chain alone
+* bias block from its own supply, so that idd is the chain alone
+* vbg and vbn carry the estimated rest of the chip, 3 pF and 5 pF.
 VBS vbs 0 {vdd}
-IB vbs vbn 20u
-XMB vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
+Xen en vbs vbs 0 sg13g2_buf_1
+Xbias en vbn vbg vbs 0 bias
+XLBG vbg 0 cparasitic c=3p
+XLBN vbn 0 cparasitic c=5p
 
-* tank stand-in: 0.35 V per side around VDD, 100 ohm per side
-VTP tp 0 dc {vdd} sin({vdd} 0.35 {fin} 0 0 0)
-VTN tn 0 dc {vdd} sin({vdd} 0.35 {fin} 0 0 180)
+* Without these the operating point fails at the fast corner (trouble at xbias.enb).
+.nodeset v(vbn)=0.42 v(vbg)=0.42 v(xbias.vpn)=0.6 v(xbias.vpc)=0.7
+
+* tank stand-in, amp per side around VDD, 100 ohm per side
+VTP tp 0 dc {vdd} sin({vdd} {amp} {fin} 0 0 0)
+VTN tn 0 dc {vdd} sin({vdd} {amp} {fin} 0 0 180)
 RTP tp vco_p 100
 RTN tn vco_n 100
 
@@ -46,10 +52,11 @@ BOUT pout 0 v=v(div_clk)-v(vdd)/2
 .control
 set num_threads=1
 
-* 6 GHz run, 8 output periods with the last five measured
+* 6 GHz at 0.35 V, 9 output periods, rises 3 to 8 measured to leave room for a slow start
+* Every time starts at 0 before its measure, so a missed edge shows up as a large count_error.
 let fin = 6e9
 let tstep = 1/(50*fin)
-let tstop = 240/fin
+let tstop = 270/fin
 let to3 = 0
 let to4 = 0
 let to5 = 0
@@ -64,22 +71,22 @@ let tin = 0
 let iavg = 0
 tran $&tstep $&tstop
 meas tran to3 when v(pout)=0 rise=3
-meas tran to8 when v(pout)=0 rise=8
 meas tran to4 when v(pout)=0 rise=4
 meas tran to5 when v(pout)=0 rise=5
 meas tran to6 when v(pout)=0 rise=6
 meas tran to7 when v(pout)=0 rise=7
+meas tran to8 when v(pout)=0 rise=8
 let counts = vector(5)
 let counts[0] = (to4 - to3)*fin
 let counts[1] = (to5 - to4)*fin
 let counts[2] = (to6 - to5)*fin
 let counts[3] = (to7 - to6)*fin
 let counts[4] = (to8 - to7)*fin
-let ratio = (to8 - to3)*fin/5
+let ratio = floor((to8 - to3)*fin/5 + 0.5)
+let count_error = vecmax(abs(counts - 30))
 let spread = vecmax(counts) - vecmin(counts)
 
 * delay, walked back one stage at a time from an output edge
-* The start values stay put when a measure misses, which makes the figures visibly wrong.
 meas tran tcv when v(pcv)=0 rise=last to=$&to6
 meas tran td8 when v(pd8)=0 rise=last to=$&tcv
 meas tran td4 when v(pd4)=0 rise=last to=$&td8
@@ -90,41 +97,44 @@ let delay_ps = (to6 - tin)*1e12
 meas tran iavg avg i(VDD) from=$&to3 to=$&to8
 let idd_ma = -iavg*1e3
 echo "ratio = $&ratio"
+echo "count_error = $&count_error"
 echo "count_spread = $&spread"
 echo "delay_ps = $&delay_ps"
 echo "idd_ma = $&idd_ma"
 
-* 6.6 GHz run for the speed check
-setplot const
-let fin = 6.6e9
-alterparam fin = 6.6e9
-reset
-let tstep = 1/(50*fin)
-let tstop = 240/fin
-let tf3 = 0
-let tf4 = 0
-let tf5 = 0
-let tf6 = 0
-let tf7 = 0
-let tf8 = 0
-tran $&tstep $&tstop
-meas tran tf3 when v(pout)=0 rise=3
-meas tran tf4 when v(pout)=0 rise=4
-meas tran tf5 when v(pout)=0 rise=5
-meas tran tf6 when v(pout)=0 rise=6
-meas tran tf7 when v(pout)=0 rise=7
-meas tran tf8 when v(pout)=0 rise=8
-let fcounts = vector(5)
-let fcounts[0] = (tf4 - tf3)*fin
-let fcounts[1] = (tf5 - tf4)*fin
-let fcounts[2] = (tf6 - tf5)*fin
-let fcounts[3] = (tf7 - tf6)*fin
-let fcounts[4] = (tf8 - tf7)*fin
-let fmax_ok = 0
-if (vecmax(fcounts) < 30.1) & (vecmin(fcounts) > 29.9)
-  let fmax_ok = 1
+* range, 5.4 and 6.6 GHz at 0.3 and 0.75 V per side, 8 periods, rises 3 to 7 measured
+set range_error = 0
+foreach f 5.4e9 6.6e9
+  foreach a 0.3 0.75
+    alterparam fin = $f
+    alterparam amp = $a
+    reset
+    let tstep = 1/(50*$f)
+    let tstop = 240/$f
+    let tr3 = 0
+    let tr4 = 0
+    let tr5 = 0
+    let tr6 = 0
+    let tr7 = 0
+    tran $&tstep $&tstop
+    let fr = $f
+    meas tran tr3 when v(pout)=0 rise=3
+    meas tran tr4 when v(pout)=0 rise=4
+    meas tran tr5 when v(pout)=0 rise=5
+    meas tran tr6 when v(pout)=0 rise=6
+    meas tran tr7 when v(pout)=0 rise=7
+    let rcounts = vector(4)
+    let rcounts[0] = (tr4 - tr3)*fr
+    let rcounts[1] = (tr5 - tr4)*fr
+    let rcounts[2] = (tr6 - tr5)*fr
+    let rcounts[3] = (tr7 - tr6)*fr
+    let run_error = vecmax(abs(rcounts - 30))
+    echo "range run $f Hz, $a V: error $&run_error"
+    if run_error > $range_error
+      set range_error = "$&run_error"
+    end
+  end
 end
-
-echo "fmax_ok = $&fmax_ok"
+echo "range_error = $range_error"
 .endc
 .end

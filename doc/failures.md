@@ -87,3 +87,10 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - The DN pair at turn-on and the UP pair at turn-off were both open for about 8 ps, so the shared nodes moved and their charge ended in the dump node. The last driver stages are now skewed so that each pair connects before it disconnects (-7.6 fC).
 - The old pulse-pair test drove the pins from 250 Ω with 50 ps edges and hid all this. The bench now drives them from inverters like the detector's output stage and prints `offset_ps`, the net charge of an equal 160 ps pulse pair over the pump current.
 - Still open: each half of the dump buffer is a unity-gain five-transistor OTA, which cannot supply the off-state current imbalance without error, so the dump node sits +9, -7 and -25 mV from Vout at 0.35, 0.575 and 0.80 V (tt). Through charge sharing this leaves `offset_ps` at -26.4 ps at tt, -1.9 at slow and +21.7 at fast. A two-stage buffer holding the dump node within 1 mV is the next step.
+
+## Divider chain with the bias block
+
+- With the real `bias` block the tails carry 16.6 µA a unit at the slow corner instead of 20 µA, and the chain stopped after its first edge: the divide-by-2 output swung only ±0.16 V differential, too little to clock the first 2/3 cell. The divide-by-2 tails went from 1 mA to 1.5 mA with the 450 Ω loads kept, because a lower load (340 Ω) dropped the latch gain below one and left the ring at its balanced point.
+- At the slow corner the first 2/3 cell then swallowed twice at 5.4 GHz and failed at 6.6 GHz, because its high input stood only 0.18 V over `vref` and the AND latches steered weakly. The 2/3 tails went from 360 to 440 µA and `vref` moved to 0.23 V below VDD. Cutting the 2/3 loads to 1.2 kΩ instead stuck the second cell.
+- The divider bench now takes `vbn` from the `bias` block, because its ideal 20 µA had hidden the failure.
+- Still open: at the crossing of fast process, 125 C and 1.14 V the divide-by-2 stays at its balanced point at every frequency and amplitude.
