@@ -1,8 +1,28 @@
 # Loop runs
 
-Each closed-loop run is listed here with what it contained, its corner, its CPU time and its figures. The behavioural blocks are in `benches/behavioural/blocks.sp` and carry the same ports as the blocks under `spice/`. A mixed run takes the named blocks as transistors and the rest as behavioural stand-ins (`benches/behavioural/mixed.sh`). Every run uses trapezoidal integration, one thread, a maximum step of 3.3 ps (55 steps a 6 GHz cycle) and a 100 ps preset error with the divider lagging, so the first correction must be UP.
+Each closed-loop run is listed here with what it contained, its corner, its CPU time and its figures. Every run uses trapezoidal integration, one thread, a maximum step of 3.3 ps (55 steps a 6 GHz cycle) and a 100 ps preset error with the divider lagging, so the first correction must be UP. The four loop figures come from `tsmeasure lock` over the last ten reference cycles. All figures are from schematics; nothing here is extracted or from the loop model.
 
-The four figures come from `tsmeasure lock` over the last ten reference cycles. All figures are from schematics.
+## Whole loop on transistors (bench `loop`)
+
+Every block of `pll_core` on transistors, run by `signoff sim signoff/tilesynth.toml loop --corner C` through `benches/loop/run.sh`. A first pass holds the detector clear and measures the divider period, and the second places the reference 100 ps ahead of the predicted divider edge and releases the detector 2.5 ns before it. Thirty reference cycles follow the release. Presets are fixed per corner in `run.sh`.
+
+| Corner | Band, trim, Vctrl preset | Pump | CPU s | preset_error_ps | lock_error_ps | count_error | correction_sign | power_mw |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7, 5, 0.66 V | first cut | about 1680 | 104.0 | 44.3 | 0 | 1 | 23.8 |
+| tt | 6, 5, 0.511 V | rebuilt switch drivers | 1548 | 105.3 | 22.7 | 0 | 1 | 23.95 |
+| fast | 9, 3, 0.614 V | rebuilt switch drivers | 1470 | 104.8 | 22.3 | 0 | 1 | 28.5 |
+
+The first tt run ended with the error still falling (39 ps at 110 ns, 34.5 ps at the end), because its Vctrl preset was 18 mV from the locked value, and its first-cut pump left a static offset (UP pulse 177 ps against 106 ps for DN in lock). With the band centred, Vctrl preset within a few mV of lock and the rebuilt pump drivers, the whole deck settles inside the 30 reference cycles at tt and fast, under 30 CPU minutes a corner. The deck needs about 8.6 CPU seconds a simulated nanosecond at tt (mean step 2.5 ps).
+
+## Two-run form (`make loop-two-run`)
+
+`benches/tworun/run.sh` is the form that the specification allows where the whole deck passes 30 minutes a corner: a settling run with a behavioural oscillator and divide-by-30 fitted at the corner and every other block on transistors, and ten reference cycles of the whole transistor loop started in lock. Its own description is in `benches/tworun/README.md`. It was run with the environment set by hand, before the pump's dump buffer and the divider's slow-corner margin were changed.
+
+| Corner | lock_error_ps (settling run) | count_error, correction_sign, power_mw (ten cycles) | CPU s (fits, settling, ten cycles) |
+|---|---|---|---|
+| tt | 33.0 | 0, 1, 23.9 | 118, 535, 613 |
+| fast | 22.3 | 0, 1, 28.4 | 101, 498, 560 |
+| slow | stopped in the divider fit, because the chain did not divide with the bias block (since fixed) | | |
 
 ## Behavioural loop
 
@@ -12,7 +32,7 @@ The four figures come from `tsmeasure lock` over the last ten reference cycles. 
 |---|---|---|---|---|---|---|
 | pll.sp, 1.5 us | none | 3.7 | 2.2 | 0 | 1 | error under 30 ps after 65 ns, 10 % undershoot near 150 ns |
 
-## Mixed and transistor runs
+## Mixed runs, one block swapped at a time
 
 The mixed runs use the two-pass preset of the `loop` bench at tt with band 8, trim 5 and Vctrl 0.584 V (0.575 V for a behavioural oscillator).
 
@@ -29,18 +49,4 @@ With the behavioural dividers the transistor oscillator runs 6 MHz low at the pr
 
 With the transistor pump the loop settles to a steady offset of about 52 ps (divider late), against 16 ps with the ideal pump and 6.5 ps with the behavioural detector. In lock the UP pulse is 166 ps wide at VDD/2 and the DN pulse 108 ps, so the offset comes from the detector and pump pair, not from the loop.
 
-On every block the oscillator runs at 5.925 GHz in band 8 at 0.584 V, 75 MHz under the oscillator bench's figure for that band, because the divide-by-2 input loads the tank more than the 30 fF a side that the oscillator bench assumes. Band 7 gives 5.984 GHz at 0.62 V in the first pass, so the typical preset is band 7 at 0.66 V.
-
-## Whole loop on transistors
-
-`signoff sim signoff/tilesynth.toml loop --corner tt` runs the `loop` bench on every block (schematics). It was run once, at tt, with band 7, trim 5 and Vctrl preset at 0.66 V, and 30 reference cycles after release. The slow and fast corners have not been run.
-
-| Corner | CPU s | preset_error_ps | lock_error_ps | count_error | correction_sign | power_mw |
-|---|---|---|---|---|---|---|
-| tt | about 1680 (pass 2 alone 1453) | 104.0 | 44.3 | 0 | 1 | 23.8 |
-
-The first pass found 5.997 GHz at the preset, and the loop ended with Vctrl at 0.678 V. The error fell from 112 ps to 39 ps after 110 ns and to 34.5 ps at the end, still decaying slowly, so `lock_typical` (30 ps) is missed. Two causes add up. The preset was 18 mV short of the lock voltage, which puts a small frequency step on top of the phase step. In lock the UP pulse is 177 ps wide at VDD/2 against 106 ps for DN, which is the same detector and pump offset as in the mixed runs. The typical preset is now 0.675 V from this run, which has not been rerun.
-
-## CPU time
-
-The whole transistor deck runs at about 8.7 CPU seconds per simulated nanosecond at tt (71086 points written in pass 2, mean step 2.4 ps against the 3.3 ps limit). The tt run took about 28 minutes for 193 ns of simulated time in two passes, just under the 30 minutes the plan allows. A longer run would cross that limit, so a run that settles fully (about 60 cycles) needs the two-run scheme.
+On every block the oscillator ran at 5.925 GHz in band 8 at 0.584 V, 75 MHz under the oscillator bench's figure as that bench then stood, with an estimated 30 fF a side for the divider's input. The bench now loads the tank with the real `div2_cml` and `outbuf`, and its band 7 curve puts 6 GHz within about 0.04 V of where the whole loop locks.
