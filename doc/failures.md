@@ -94,3 +94,14 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - At the slow corner the first 2/3 cell then swallowed twice at 5.4 GHz and failed at 6.6 GHz, because its high input stood only 0.18 V over `vref` and the AND latches steered weakly. The 2/3 tails went from 360 to 440 µA and `vref` moved to 0.23 V below VDD. Cutting the 2/3 loads to 1.2 kΩ instead stuck the second cell.
 - The divider bench now takes `vbn` from the `bias` block, because its ideal 20 µA had hidden the failure.
 - Still open: at the crossing of fast process, 125 C and 1.14 V the divide-by-2 stays at its balanced point at every frequency and amplitude.
+
+## Closed loop (`pll_core`, benches `loop` and `loop-two-run`)
+
+- The oscillator models did not load, because the environment sets `PDK` to another kit and the kit's start-up file then found nothing. The loop scripts force `PDK=ihp-sg13g2` on every ngspice call.
+- A script stopped without a message, because `grep` found no match under `pipefail`: ngspice prints exponents with a capital E. The patterns are case-blind now.
+- The measurement refused the last reference edge, because the data ended exactly half a period after it. The run ends 1 ns later.
+- The window for the divider edges in the first pass (6 ns) could hold only one edge. It is 10.5 ns, from 18 ns.
+- Editing a loop script while a run was live broke the run, because bash reads a script as it goes. Each script now sits in one function that is called on its last line, so bash has read it all before a run starts.
+- With a Vctrl preset 18 mV from lock and the first-cut pump, the whole loop at tt ended at 44.3 ps, still falling. The presets now come from the oscillator bench at each corner with the band centred in the pump's window, and the pump drivers were rebuilt (see the pump's notes): 22.7 ps at tt.
+- The behavioural phase integrator of the two-run form had no operating point when the preset frequency was not exactly 6 GHz. It starts from an initial condition.
+- Still open: Vctrl carries about 85 mV peak-to-peak at 12 GHz from the varactor channels, which sit on Vctrl with only C3 and R3 behind them.
