@@ -1,4 +1,4 @@
-* cp: current-steering charge pump with replica dump buffer
+* cp: current-steering charge pump with dump buffer
 
 .subckt cp up upb dn dnb hiz t0 t1 t2 t3 vbn out VDD VSS
 
@@ -121,7 +121,7 @@ XGBn1 uc upb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, about 3 fF on the
 XGBn2 uc hiz VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, hiz leg
 XGBmp ud uc VDD VDD sg13_lv_pmos w=4u l=0.13u $ middle stage, fanout about 4
 XGBmn ud uc VSS VSS sg13_lv_nmos w=2u l=0.13u $ middle stage, fanout about 4
-XGBbp gupoff ud VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 $ sets when the UP pair steers to out, matched to gdnoff at tt
+XGBbp gupoff ud VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ slow edge: MPoff lets go later at high Vout, cancels most of the Vout slope
 XGBbn gupoff ud VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 $ strong pull-down: PMOS switches turn on fast and off slow
 
 * dn side: gdnon = NOR(dnb, hiz), gdnoff = NAND(dn, hizb)
@@ -140,7 +140,7 @@ XGDn2 xd1 hizb VSS VSS sg13_lv_nmos w=1u l=0.13u $ input gate, hiz leg
 XGDmp dd dc VDD VDD sg13_lv_pmos w=4u l=0.13u $ middle stage, fanout about 4
 XGDmn dd dc VSS VSS sg13_lv_nmos w=2u l=0.13u $ middle stage, fanout about 4
 XGDbp gdnoff dd VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 $ strong pull-up: NMOS switches turn on fast and off slow
-XGDbn gdnoff dd VSS VSS sg13_lv_nmos w=2u l=0.13u $ weak pull-down, make-before-break on the NMOS pair
+XGDbn gdnoff dd VSS VSS sg13_lv_nmos w=1u l=0.13u $ weak pull-down, sets the DN steering time against XGBbp at tt
 
 * Steering switches
 XMPon out gupon sp VDD sg13_lv_pmos w=48u l=0.13u ng=8 $ about 50 mV drop at 500 uA
@@ -148,21 +148,52 @@ XMPoff dump gupoff sp VDD sg13_lv_pmos w=48u l=0.13u ng=8 $ twin of MPon
 XMNon out gdnon sn VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ about 40 mV drop at 500 uA
 XMNoff dump gdnoff sn VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ twin of MNon
 
-* Dump buffer, NMOS half for the upper part of the window
-XBNt tn vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=4 $ 80 uA tail
-XBN1 bn1 out tn VSS sg13_lv_nmos w=16u l=0.5u $ input pair, low Vgs for Vout down to 0.5 V
-XBN2 dump dump tn VSS sg13_lv_nmos w=16u l=0.5u $ input pair, low Vgs for Vout down to 0.5 V
-XBP3 bn1 bn1 VDD VDD sg13_lv_pmos w=32u l=0.5u $ wide mirror, low Vsg keeps the output swing up to 0.8 V
-XBP4 dump bn1 VDD VDD sg13_lv_pmos w=32u l=0.5u $ wide mirror, low Vsg keeps the output swing up to 0.8 V
+* Dump buffer: two symmetric OTAs, one per input pair, sum their output currents
+* into z, and a common-source stage drives the dump node. The NMOS pair covers the
+* top of the window and the PMOS pair the bottom; in the middle both add.
+* Every mirror is a pump unit with its cascode at vcp or vcn, and the diode is taken
+* from the cascode drain. All mirror devices then sit at the same Vds whatever z does,
+* which keeps the systematic offset under 0.6 mV at every corner.
+XBNt tn vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=2 $ 40 uA tail
+XBN1 an1 out tn VSS sg13_lv_nmos w=16u l=0.5u $ input pair, low Vgs for Vout down to 0.5 V
+XBN2 an2 dump tn VSS sg13_lv_nmos w=16u l=0.5u $ input pair, low Vgs for Vout down to 0.5 V
+XBA1 sa1 an1 VDD VDD sg13_lv_pmos w=8u l=0.5u $ load diode, PMOS unit
+XBA1c an1 vcp sa1 VDD sg13_lv_pmos w=24u l=0.4u $ unit cascode
+XBA2 sa2 an2 VDD VDD sg13_lv_pmos w=8u l=0.5u $ load diode, PMOS unit
+XBA2c an2 vcp sa2 VDD sg13_lv_pmos w=24u l=0.4u $ unit cascode
+XBA3 sa3 an1 VDD VDD sg13_lv_pmos w=8u l=0.5u $ copy to the turnaround
+XBA3c ak vcp sa3 VDD sg13_lv_pmos w=24u l=0.4u $ unit cascode
+XBA4 sa4 an2 VDD VDD sg13_lv_pmos w=8u l=0.5u $ pulls z up
+XBA4c z vcp sa4 VDD sg13_lv_pmos w=24u l=0.4u $ unit cascode
+XBA5 sa5 ak VSS VSS sg13_lv_nmos w=2u l=0.5u $ turnaround diode, NMOS unit
+XBA5c ak vcn sa5 VSS sg13_lv_nmos w=12u l=0.4u $ unit cascode
+XBA6 sa6 ak VSS VSS sg13_lv_nmos w=2u l=0.5u $ pulls z down
+XBA6c z vcn sa6 VSS sg13_lv_nmos w=12u l=0.4u $ unit cascode
 
-* Dump buffer, PMOS half for the lower part of the window
-XBPt tp vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=4 $ 80 uA tail
+XBPt tp vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=2 $ 40 uA tail
 XBP1 bp1 out tp VDD sg13_lv_pmos w=32u l=0.5u $ input pair, covers Vout up to 0.6 V
-XBP2 dump dump tp VDD sg13_lv_pmos w=32u l=0.5u $ input pair, covers Vout up to 0.6 V
-XBN3 bp1 bp1 VSS VSS sg13_lv_nmos w=8u l=0.5u $ wide mirror, low Vgs for swing down to 0.35 V
-XBN4 dump bp1 VSS VSS sg13_lv_nmos w=8u l=0.5u $ wide mirror, low Vgs for swing down to 0.35 V
+XBP2 bp2 dump tp VDD sg13_lv_pmos w=32u l=0.5u $ input pair, covers Vout up to 0.6 V
+XBB1 sb1 bp1 VSS VSS sg13_lv_nmos w=2u l=0.5u $ load diode, NMOS unit
+XBB1c bp1 vcn sb1 VSS sg13_lv_nmos w=12u l=0.4u $ unit cascode
+XBB2 sb2 bp2 VSS VSS sg13_lv_nmos w=2u l=0.5u $ load diode, NMOS unit
+XBB2c bp2 vcn sb2 VSS sg13_lv_nmos w=12u l=0.4u $ unit cascode
+XBB3 sb3 bp1 VSS VSS sg13_lv_nmos w=2u l=0.5u $ copy to the turnaround
+XBB3c bk vcn sb3 VSS sg13_lv_nmos w=12u l=0.4u $ unit cascode
+XBB4 sb4 bp2 VSS VSS sg13_lv_nmos w=2u l=0.5u $ pulls z down
+XBB4c z vcn sb4 VSS sg13_lv_nmos w=12u l=0.4u $ unit cascode
+XBB5 sb5 bk VDD VDD sg13_lv_pmos w=8u l=0.5u $ turnaround diode, PMOS unit
+XBB5c bk vcp sb5 VDD sg13_lv_pmos w=24u l=0.4u $ unit cascode
+XBB6 sb6 bk VDD VDD sg13_lv_pmos w=8u l=0.5u $ pulls z up
+XBB6c z vcp sb6 VDD sg13_lv_pmos w=24u l=0.4u $ unit cascode
 
-* The buffer sources or sinks at most its 160 uA of tail current, so during a long one-sided
+* Output stage. The output device is eight NMOS units, so z rests near the mirror
+* diodes. Rc puts the Miller zero in the left half plane.
+XBO1 dump z VSS VSS sg13_lv_nmos w=2u l=0.5u m=8 $ NMOS units, 160 uA
+XBO2 dump vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=8 $ PMOS units, 160 uA load
+XBRc z zc VSS rppd w=1u l=6u $ about 1.6 kohm, above 1/gm of XBO1
+XBCc zc dump cap_cmim w=30u l=30u $ 1.35 pF, step overshoot at most 11 % with the 2.4 pF dump cap
+
+* The buffer sinks without limit but sources only its 160 uA load, so during a long one-sided
 * pulse (acquisition) the dump node leaves Vout. This cap holds it for pulses up to about 1 ns.
 XCd dump VSS cap_cmim w=40u l=40u $ 2.4 pF, 0.2 V for 500 uA over 1 ns
 

@@ -105,3 +105,6 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - With a Vctrl preset 18 mV from lock and the first-cut pump, the whole loop at tt ended at 44.3 ps, still falling. The presets now come from the oscillator bench at each corner with the band centred in the pump's window, and the pump drivers were rebuilt (see the pump's notes): 22.7 ps at tt.
 - The behavioural phase integrator of the two-run form had no operating point when the preset frequency was not exactly 6 GHz. It starts from an initial condition.
 - Still open: Vctrl carries about 85 mV peak-to-peak at 12 GHz from the varactor channels, which sit on Vctrl with only C3 and R3 behind them.
+- The two tied five-transistor OTAs of the first dump buffer had little gain, pulled against each other and saw unequal Vds in their mirrors, so the dump node sat up to 25 mV from Vout. The buffer is now two symmetric OTAs (NMOS and PMOS input) summing into one high-impedance node, every mirror a cascoded pump unit with its diode taken from the cascode drain, and a common-source output stage with a Miller capacitor and a nulling resistor. It holds the dump node within 0.6 mV of Vout from 0.35 to 0.80 V at every corner, for 0.21 mA more.
+- The first version of that buffer still rang (70% overshoot with a 0.94 pF Miller capacitor and a 120 µA output stage). 1.35 pF, 160 µA and the nulling resistor bring it to 11% at worst.
+- With the dump node held, the offset still rises with Vout, which the old buffer's error had hidden. Retuning two driver pull devices (`XGBbp` 5u, `XGDbn` 1u) gives `offset_ps` of 7.5 ps at tt and 3.2 ps at slow. Still open: at fast, trim 0 and Vout 0.80 V the offset is +23.4 ps (the other five fast points are within 6.3 ps).
