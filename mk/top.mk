@@ -1,5 +1,5 @@
 # Tests and sign-off
-.PHONY: signoff loop
+.PHONY: signoff loop loop-whole
 test: measure-test signoff
 
 signoff: measure
@@ -8,3 +8,6 @@ signoff: measure
 
 loop: measure
 	signoff sim signoff/tilesynth.toml loop --corner tt --out $(BUILD)/sim/loop
+
+loop-whole: measure
+	signoff sim signoff/tilesynth.toml loop_whole --corner tt --out $(BUILD)/sim/loop_whole
