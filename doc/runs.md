@@ -11,8 +11,10 @@ Every block of `pll_core` on transistors, run by `signoff sim signoff/tilesynth.
 | tt | 7, 5, 0.66 V | first cut | about 1680 | 104.0 | 44.3 | 0 | 1 | 23.8 |
 | tt | 6, 5, 0.511 V | rebuilt switch drivers | 1548 | 105.3 | 22.7 | 0 | 1 | 23.95 |
 | fast | 9, 3, 0.614 V | rebuilt switch drivers | 1470 | 104.8 | 22.3 | 0 | 1 | 28.5 |
+| tt | 6, 5, 0.511 V | rebuilt switch drivers, divider with slow-corner margin | 1756 | 104.4 | 43.0 | 0 | 1 | 25.4 |
+| slow | 4, 12, 0.678 V | rebuilt switch drivers, divider with slow-corner margin | 1777 | 103.6 | 226.4 | 0 | 1 | 22.0 |
 
-The first tt run ended with the error still falling (39 ps at 110 ns, 34.5 ps at the end), because its Vctrl preset was 18 mV from the locked value, and its first-cut pump left a static offset (UP pulse 177 ps against 106 ps for DN in lock). With the band centred, Vctrl preset within a few mV of lock and the rebuilt pump drivers, the whole deck settles inside the 30 reference cycles at tt and fast, under 30 CPU minutes a corner. The deck needs about 8.6 CPU seconds a simulated nanosecond at tt (mean step 2.5 ps).
+The first tt run ended with the error still falling (39 ps at 110 ns, 34.5 ps at the end), because its Vctrl preset was 18 mV from the locked value, and its first-cut pump left a static offset (UP pulse 177 ps against 106 ps for DN in lock). With the band centred, Vctrl preset within a few mV of lock and the rebuilt pump drivers, the whole deck settled inside the 30 reference cycles at tt and fast. The same deck with the divider's larger tails settled more slowly at tt: the error first grew from 100 to 112 ps, fell under 30 ps only after 27 cycles and was 25 ps and still falling at the end, so the last ten cycles read 43 ps. At slow the oscillator bench's preset (0.678 V) was 0.14 V above the lock point of the whole loop (about 0.535 V), and the frequency step swung the error to -226 ps before it began to recover. The deck needs about 8.6 CPU seconds a simulated nanosecond (mean step 2.5 ps), 26 to 30 CPU minutes for 30 cycles. A run long enough to settle at every corner (45 cycles or more) passes 30 minutes a corner, so bench `loop` runs the two-run form below, and the whole deck stays as bench `loop_whole` (`make loop-whole`).
 
 ## Two-run form (`make loop-two-run`)
 
