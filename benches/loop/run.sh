@@ -12,7 +12,7 @@ main() {
   # Preset band, trim and Vctrl per corner, from the oscillator bench
   case "$SIGNOFF_CORNER" in
     tt)   band=6;  trim=5; vctrl=0.511 ;;
-    slow) band=4;  trim=12; vctrl=0.678 ;;
+    slow) band=4;  trim=12; vctrl=0.540 ;;
     fast) band=9;  trim=3; vctrl=0.614 ;;
     *) echo "error: no preset for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
   esac

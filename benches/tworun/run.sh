@@ -118,10 +118,13 @@ main() {
   #   tt    band 6 at 0.546 V, 347 MHz/V (band 7 at 0.717 V)
   #   slow  band 4 at 0.678 V, 239 MHz/V (band 3 at 0.454 V)
   #   fast  band 9 at 0.636 V, 397 MHz/V (band 8 at 0.491 V)
+  # Vctrl is then set to the lock point of the whole loop at that corner, which sits
+  # below the bench's figure because the bias block's tail current differs from the
+  # bench's 20 uA: 35 mV at tt, 0.14 V at slow (doc/runs.md).
   case "$SIGNOFF_CORNER" in
-    tt)   band=6; trim=5;  vctrl=0.546 ;;
-    slow) band=4; trim=12; vctrl=0.678 ;;
-    fast) band=9; trim=3;  vctrl=0.636 ;;
+    tt)   band=6; trim=5;  vctrl=0.511 ;;
+    slow) band=4; trim=12; vctrl=0.540 ;;
+    fast) band=9; trim=3;  vctrl=0.614 ;;
     *) fail "no preset for corner $SIGNOFF_CORNER" ;;
   esac
   band=${LOOP_BAND:-$band}
