@@ -391,8 +391,9 @@ XLbn 0 vbn 0 0 sg13_lv_nmos w=2u l=0.5u m=262
 
 $loads
 
-* filter preset, and the model's phase from zero (it has no DC solution of its own)
-.ic v(cp)=$vctrl v(vctrl)=$vctrl v(xlpf.nc1)=$vctrl v(phase)=0
+* filter preset at the fitted 6 GHz point, so the run settles a phase step alone,
+* and the model's phase from zero (it has no DC solution of its own)
+.ic v(cp)=$vlock v(vctrl)=$vlock v(xlpf.nc1)=$vlock v(phase)=0
 
 END
     loop_control "v(ref_clk) v(div_clk) v(vco_p) v(vco_n) v(up) v(dn) v(vctrl) i(vdd)" \

@@ -13,7 +13,7 @@ Two short transistor runs at the corner come first.
 
 `settle.sp` has `bias`, `refbuf`, `pfd`, `cp`, `lpf` and `vmon` on transistors. The oscillator and the divide-by-30 are the subcircuits `tw_vco` and `tw_div30` of the deck itself. `tw_vco` integrates only the departure from 6 GHz, so its phase stays exact over a long run, and `tw_div30` rises when the cycle count, delayed by the fitted divider delay, passes a multiple of 30. The bias rails carry the gates of the tails that the models replace, and Vctrl carries an estimated 150 fF of varactor channel.
 
-The filter starts at the preset Vctrl with the detector held clear. At 12 ns the run stops, takes the divider period from its last two edges and places the reference so that its first edge after release leads the predicted divider edge by 100 ps, then resumes for 50 reference cycles. `lock_error_ps` comes from this run.
+The filter starts at the fitted 6 GHz point (`fit_vlock_v`) with the detector held clear, so the run settles the phase step alone. A Vctrl preset only 8 mV from that point at the slow corner left a slow tail of the loop's zero that still read 37 ps after 50 cycles. At 12 ns the run stops, takes the divider period from its last two edges and places the reference so that its first edge after release leads the predicted divider edge by 100 ps, then resumes for 50 reference cycles. `lock_error_ps` comes from this run.
 
 ## Ten cycles on transistors
 
