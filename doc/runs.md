@@ -2,7 +2,7 @@
 
 Each closed-loop run is listed here with what it contained, its corner, its CPU time and its figures. Every run uses trapezoidal integration, one thread, a maximum step of 3.3 ps (55 steps a 6 GHz cycle) and a 100 ps preset error with the divider lagging, so the first correction must be UP. The four loop figures come from `tsmeasure lock` over the last ten reference cycles. All figures are from schematics; nothing here is extracted or from the loop model.
 
-## Whole loop on transistors (bench `loop`)
+## Whole loop on transistors (bench `loop_whole`)
 
 Every block of `pll_core` on transistors, run by `signoff sim signoff/tilesynth.toml loop --corner C` through `benches/loop/run.sh`. A first pass holds the detector clear and measures the divider period, and the second places the reference 100 ps ahead of the predicted divider edge and releases the detector 2.5 ns before it. Thirty reference cycles follow the release. Presets are fixed per corner in `run.sh`.
 
@@ -16,15 +16,21 @@ Every block of `pll_core` on transistors, run by `signoff sim signoff/tilesynth.
 
 The first tt run ended with the error still falling (39 ps at 110 ns, 34.5 ps at the end), because its Vctrl preset was 18 mV from the locked value, and its first-cut pump left a static offset (UP pulse 177 ps against 106 ps for DN in lock). With the band centred, Vctrl preset within a few mV of lock and the rebuilt pump drivers, the whole deck settled inside the 30 reference cycles at tt and fast. The same deck with the divider's larger tails settled more slowly at tt: the error first grew from 100 to 112 ps, fell under 30 ps only after 27 cycles and was 25 ps and still falling at the end, so the last ten cycles read 43 ps. At slow the oscillator bench's preset (0.678 V) was 0.14 V above the lock point of the whole loop (about 0.535 V), and the frequency step swung the error to -226 ps before it began to recover. The deck needs about 8.6 CPU seconds a simulated nanosecond (mean step 2.5 ps), 26 to 30 CPU minutes for 30 cycles. A run long enough to settle at every corner (45 cycles or more) passes 30 minutes a corner, so bench `loop` runs the two-run form below, and the whole deck stays as bench `loop_whole` (`make loop-whole`).
 
-## Two-run form (`make loop-two-run`)
+## Two-run form (bench `loop`)
 
-`benches/tworun/run.sh` is the form that the specification allows where the whole deck passes 30 minutes a corner: a settling run with a behavioural oscillator and divide-by-30 fitted at the corner and every other block on transistors, and ten reference cycles of the whole transistor loop started in lock. Its own description is in `benches/tworun/README.md`. It was run with the environment set by hand, before the pump's dump buffer and the divider's slow-corner margin were changed.
+`benches/tworun/run.sh` (`make loop-two-run`, the command of bench `loop`) is the form that the specification allows where the whole deck passes 30 minutes a corner. A transistor fit at the corner (the oscillator at three Vctrl points with the real `bias`, `div2_cml` and `outbuf`, and the divider chain's delay) gives a behavioural oscillator and divide-by-30 for a settling run whose every other block is on transistors, started 100 ps from lock and run for 50 reference cycles. Ten reference cycles of the whole transistor loop, started at the fitted lock point with the divider 20 to 35 ps late, run beside it. `lock_error_ps` comes from the settling run; `count_error`, `correction_sign` and `power_mw` from the ten cycles on transistors. Its own description is in `benches/tworun/README.md`.
 
-| Corner | lock_error_ps (settling run) | count_error, correction_sign, power_mw (ten cycles) | CPU s (fits, settling, ten cycles) |
-|---|---|---|---|
-| tt | 33.0 | 0, 1, 23.9 | 118, 535, 613 |
-| fast | 22.3 | 0, 1, 28.4 | 101, 498, 560 |
-| slow | stopped in the divider fit, because the chain did not divide with the bias block (since fixed) | | |
+| Run | Corner | lock_error_ps (settling) | count_error, correction_sign, power_mw (ten cycles) | CPU s (fits, settling, ten cycles) |
+|---|---|---|---|---|
+| first pump, by hand | tt | 33.0 | 0, 1, 23.9 | 118, 535, 613 |
+| first pump, by hand | fast | 22.3 | 0, 1, 28.4 | 101, 498, 560 |
+| first pump, by hand | slow | none: the chain did not divide with the bias block | | |
+| two-stage dump buffer, divider margin, `signoff sim` | tt | 18.9 | 0, 1, 25.6 | 107, 602, 663 |
+| the same | fast | 9.9 | 0, 1, 30.7 | 112, 572, 660 |
+| the same, settling from Vctrl 0.678 V | slow | 111.8 | 0, 1, 22.2 | 105, 639, 623 |
+| the same, settling from Vctrl 0.540 V | slow | 37.2 | 0, 1, 22.2 | 117, 615, 604 |
+
+At slow the settling run fell to 20 ps after 100 ns and then rose again to 38 ps, the slow tail of the loop's zero (R1·C1 is about 530 ns at slow) excited by a preset only 8 mV from the lock point. The settling run now starts at the fitted 6 GHz point instead, so it settles the phase step alone, as at tt and fast.
 
 ## Behavioural loop
 
@@ -52,3 +58,11 @@ With the behavioural dividers the transistor oscillator runs 6 MHz low at the pr
 With the transistor pump the loop settles to a steady offset of about 52 ps (divider late), against 16 ps with the ideal pump and 6.5 ps with the behavioural detector. In lock the UP pulse is 166 ps wide at VDD/2 and the DN pulse 108 ps, so the offset comes from the detector and pump pair, not from the loop.
 
 On every block the oscillator ran at 5.925 GHz in band 8 at 0.584 V, 75 MHz under the oscillator bench's figure as that bench then stood, with an estimated 30 fF a side for the divider's input. The bench now loads the tank with the real `div2_cml` and `outbuf`, and its band 7 curve puts 6 GHz within about 0.04 V of where the whole loop locks.
+
+## Reference stopped while locked (`make ref-stop`)
+
+`benches/ref_stop.sp` runs `refbuf`, `pfd` and `cp` locked with `guard` high and the filter as a bench load, and stops the reference after an edge. At tt, with the pump's rebuilt drivers, the pump current falls under 10% of its full value 1.48 ns after the first missing reference edge (`tristate_ns`), and the pump node moves 87 mV over that time (`dv_mv`). With the first-cut pump the same deck gave 1.39 ns at tt, 1.88 ns at slow and 1.03 ns at fast. The node's move lands on C2 before it spreads into C1, so Vctrl behind R3 and C3 moves less; the effect on frequency is for the model's holdover row, which is not built yet.
+
+## Oscillator drift over temperature (by hand)
+
+At the typical process and 1.2 V, band 7 locks 6 GHz at 0.59 V at -40 C and needs 0.68 V at 125 C, a rise of 94 mV. Band 6, locked at 0.51 V at 125 C, needs 0.45 V at -40 C. A band accepted by the window check at its top (0.60 VDD, 0.72 V) would therefore end near 0.81 V when the die heats, just outside the pump's window. These were hand transients with an estimated divider load, not a bench, and the row that would hold this case is still open.
