@@ -4,7 +4,7 @@ Each closed-loop run is listed here with what it contained, its corner, its CPU 
 
 ## Whole loop on transistors (bench `loop_whole`)
 
-Every block of `pll_core` on transistors, run by `signoff sim signoff/tilesynth.toml loop --corner C` through `benches/loop/run.sh`. A first pass holds the detector clear and measures the divider period, and the second places the reference 100 ps ahead of the predicted divider edge and releases the detector 2.5 ns before it. Thirty reference cycles follow the release. Presets are fixed per corner in `run.sh`.
+Every block of `pll_core` on transistors, run by `signoff sim signoff/tilesynth.toml loop_whole --corner C` (`make loop-whole` at tt) through `benches/loop/run.sh`; the runs below were made while this deck was still the command of bench `loop`. A first pass holds the detector clear and measures the divider period, and the second places the reference 100 ps ahead of the predicted divider edge and releases the detector 2.5 ns before it. Thirty reference cycles follow the release. Presets are fixed per corner in `run.sh`.
 
 | Corner | Band, trim, Vctrl preset | Pump | CPU s | preset_error_ps | lock_error_ps | count_error | correction_sign | power_mw |
 |---|---|---|---|---|---|---|---|---|
