@@ -9,16 +9,9 @@ main() {
   tsmeasure=${TSMEASURE:-$root/build/measure/tsmeasure}
   [ -x "$tsmeasure" ] || { echo "error: $tsmeasure is not built" >&2; exit 1; }
 
-  # Preset band, trim and Vctrl per corner, from the oscillator bench
-  case "$SIGNOFF_CORNER" in
-    tt)   band=6;  trim=5; vctrl=0.511 ;;
-    slow) band=4;  trim=12; vctrl=0.540 ;;
-    fast) band=9;  trim=3; vctrl=0.614 ;;
-    *) echo "error: no preset for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
-  esac
-  band=${LOOP_BAND:-$band}
-  trim=${LOOP_TRIM:-$trim}
-  vctrl=${LOOP_VCTRL:-$vctrl}
+  # Preset band, trim and Vctrl per corner
+  source "$root/benches/loop/presets.sh"
+  loop_presets "$SIGNOFF_CORNER" || exit 1
 
   # Run length in reference cycles after release, and the preset error
   cycles=${LOOP_CYCLES:-30}

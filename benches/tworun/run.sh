@@ -111,28 +111,12 @@ main() {
   mkdir -p "$SIGNOFF_DIR"
   cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$SIGNOFF_DIR/.spiceinit"
 
-  # Presets per corner from the oscillator bench (benches/osc.sp) at that corner:
-  # the band whose 6 GHz point sits nearest the middle of 0.35 to 0.80 V, that
-  # point as Vctrl, and the trim that brings (10 + trim) x 20 uA times the band's
-  # gain at 6 GHz nearest 300 uA x 350 MHz/V.
-  #   tt    band 6 at 0.546 V, 347 MHz/V (band 7 at 0.717 V)
-  #   slow  band 4 at 0.678 V, 239 MHz/V (band 3 at 0.454 V)
-  #   fast  band 9 at 0.636 V, 397 MHz/V (band 8 at 0.491 V)
-  # Vctrl is then set to the lock point of the whole loop at that corner, which sits
-  # below the bench's figure because the bias block's tail current differs from the
-  # bench's 20 uA: 35 mV at tt, 0.14 V at slow (doc/runs.md).
-  case "$SIGNOFF_CORNER" in
-    tt)   band=6; trim=5;  vctrl=0.511 ;;
-    slow) band=4; trim=12; vctrl=0.540 ;;
-    fast) band=9; trim=3;  vctrl=0.614 ;;
-    *) fail "no preset for corner $SIGNOFF_CORNER" ;;
-  esac
-  band=${LOOP_BAND:-$band}
-  trim=${LOOP_TRIM:-$trim}
-  vctrl=${LOOP_VCTRL:-$vctrl}
+  # Preset band, trim and Vctrl per corner
+  source "$root/benches/loop/presets.sh"
+  loop_presets "$SIGNOFF_CORNER" || fail "no preset for corner $SIGNOFF_CORNER"
 
   # Run lengths in reference cycles after release, and the preset errors
-  settle_cycles=${SETTLE_CYCLES:-50}
+  settle_cycles=${SETTLE_CYCLES:-100}
   incycle_cycles=10
   settle_error=100e-12
   incycle_error=20e-12

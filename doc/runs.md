@@ -18,7 +18,7 @@ The first tt run ended with the error still falling (39 ps at 110 ns, 34.5 ps at
 
 ## Two-run form (bench `loop`)
 
-`benches/tworun/run.sh` (`make loop-two-run`, the command of bench `loop`) is the form that the specification allows where the whole deck passes 30 minutes a corner. A transistor fit at the corner (the oscillator at three Vctrl points with the real `bias`, `div2_cml` and `outbuf`, and the divider chain's delay) gives a behavioural oscillator and divide-by-30 for a settling run whose every other block is on transistors, started 100 ps from lock and run for 50 reference cycles. Ten reference cycles of the whole transistor loop, started at the fitted lock point with the divider 20 to 35 ps late, run beside it. `lock_error_ps` comes from the settling run; `count_error`, `correction_sign` and `power_mw` from the ten cycles on transistors. Its own description is in `benches/tworun/README.md`.
+`benches/tworun/run.sh` (`make loop-two-run`, the command of bench `loop`) is the form that the specification allows where the whole deck passes 30 minutes a corner. A transistor fit at the corner (the oscillator at three Vctrl points with the real `bias`, `div2_cml` and `outbuf`, and the divider chain's delay) gives a behavioural oscillator and divide-by-30 for a settling run whose every other block is on transistors, started 100 ps from lock and run for 100 reference cycles (50 in the runs before the last row of the table). Ten reference cycles of the whole transistor loop, started at the fitted lock point with the divider 20 to 35 ps late, run beside it. `lock_error_ps` comes from the settling run; `count_error`, `correction_sign` and `power_mw` from the ten cycles on transistors. Its own description is in `benches/tworun/README.md`.
 
 | Run | Corner | lock_error_ps (settling) | count_error, correction_sign, power_mw (ten cycles) | CPU s (fits, settling, ten cycles) |
 |---|---|---|---|---|
@@ -29,8 +29,11 @@ The first tt run ended with the error still falling (39 ps at 110 ns, 34.5 ps at
 | the same | fast | 9.9 | 0, 1, 30.7 | 112, 572, 660 |
 | the same, settling from Vctrl 0.678 V | slow | 111.8 | 0, 1, 22.2 | 105, 639, 623 |
 | the same, settling from Vctrl 0.540 V | slow | 37.2 | 0, 1, 22.2 | 117, 615, 604 |
+| settling from the fitted lock point, 50 cycles, clean clone through `.ci/run` | tt | 13.5 | 0, 1, 25.6 | 96, 534, 598 |
+| the same | fast | 2.2 | 0, 1, 30.7 | 93, 496, 559 |
+| the same | slow | 32.3 | 0, 1, 22.2 | 103, 569, 593 |
 
-At slow the settling run fell to 20 ps after 100 ns and then rose again to 38 ps, the slow tail of the loop's zero (R1·C1 is about 530 ns at slow) excited by a preset only 8 mV from the lock point. The settling run now starts at the fitted 6 GHz point instead, so it settles the phase step alone, as at tt and fast.
+At slow the settling run fell to 20 ps after 100 ns and then rose again to 38 ps, the slow tail of the loop's zero (R1·C1 is about 530 ns at slow) excited by a preset only 8 mV from the lock point. Started at the fitted 6 GHz point instead, it fell to 12 ps at 105 ns, rose to 34 ps at 196 ns as the same tail came back, and was at 28.8 ps and falling at 256 ns, so the last ten cycles read 32.3 ps. The settling run now lasts 100 reference cycles at every corner, because the tail of the loop's zero needs that long at slow.
 
 ## Behavioural loop
 

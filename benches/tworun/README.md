@@ -13,7 +13,7 @@ Two short transistor runs at the corner come first.
 
 `settle.sp` has `bias`, `refbuf`, `pfd`, `cp`, `lpf` and `vmon` on transistors. The oscillator and the divide-by-30 are the subcircuits `tw_vco` and `tw_div30` of the deck itself. `tw_vco` integrates only the departure from 6 GHz, so its phase stays exact over a long run, and `tw_div30` rises when the cycle count, delayed by the fitted divider delay, passes a multiple of 30. The bias rails carry the gates of the tails that the models replace, and Vctrl carries an estimated 150 fF of varactor channel.
 
-The filter starts at the fitted 6 GHz point (`fit_vlock_v`) with the detector held clear, so the run settles the phase step alone. A Vctrl preset only 8 mV from that point at the slow corner left a slow tail of the loop's zero that still read 37 ps after 50 cycles. At 12 ns the run stops, takes the divider period from its last two edges and places the reference so that its first edge after release leads the predicted divider edge by 100 ps, then resumes for 50 reference cycles. `lock_error_ps` comes from this run.
+The filter starts at the fitted 6 GHz point (`fit_vlock_v`) with the detector held clear, so the run settles the phase step alone. At 12 ns the run stops, takes the divider period from its last two edges and places the reference so that its first edge after release leads the predicted divider edge by 100 ps, then resumes for 100 reference cycles. At the slow corner R1·C1 is about 530 ns, and the loop's zero leaves a slow tail after the fast part of the step response: after 50 cycles the error still read 32 ps there and was falling by about 1.5 ps every three cycles. `lock_error_ps` comes from this run.
 
 ## Ten cycles on transistors
 
@@ -23,13 +23,13 @@ The two loop runs are independent and run at once, one thread each.
 
 ## Presets
 
-Band, trim and Vctrl per corner are fixed in `run.sh` from the oscillator bench at that corner. The band is the one whose 6 GHz point is nearest the middle of the pump's window (0.35 to 0.80 V), and the trim brings the loop gain nearest 300 uA x 350 MHz/V at that band's gain.
+Band, trim and Vctrl per corner are fixed in `benches/loop/presets.sh`, which the whole-loop bench shares. The band is the one whose 6 GHz point on the oscillator bench is nearest the middle of the pump's window (0.35 to 0.80 V), and the trim brings the loop gain nearest 300 uA x 350 MHz/V at that band's gain. Vctrl is the lock point of the whole loop, which sits below the oscillator bench's figure because the `bias` block's tail current differs from the bench's 20 uA. The fits start from this Vctrl, and both loop runs start from the fitted 6 GHz point.
 
-| Corner | Band | Vctrl of 6 GHz (V) | Gain at 6 GHz (MHz/V) | Trim | Pump (uA) |
+| Corner | Band | Vctrl preset (V) | Gain at 6 GHz on the oscillator bench (MHz/V) | Trim | Pump (uA) |
 |---|---|---|---|---|---|
-| tt | 6 | 0.546 | 347 | 5 | 300 |
-| slow | 4 | 0.678 | 239 | 12 | 440 |
-| fast | 9 | 0.636 | 397 | 3 | 260 |
+| tt | 6 | 0.511 | 347 | 5 | 300 |
+| slow | 4 | 0.540 | 239 | 12 | 440 |
+| fast | 9 | 0.614 | 397 | 3 | 260 |
 
 ## Figures
 
@@ -45,12 +45,4 @@ Every run uses trapezoidal integration, one thread and a maximum step of 3.3 ps 
 
 ## Results
 
-Runs of `run.sh` with the environment set by hand (header and cells as the sign-off tool writes them), schematics.
-
-| Corner | lock_error_ps | count_error | correction_sign | power_mw | settle / incycle preset (ps) | CPU s (fits, settle, incycle) |
-|---|---|---|---|---|---|---|
-| tt | 33.0 | 0 | 1 | 23.9 | 100.0 / 34.5 | 118, 535, 613 |
-| fast | 22.3 | 0 | 1 | 28.4 | 100.0 / 33.7 | 101, 498, 560 |
-| slow | none | none | none | none | none | fit stopped |
-
-At tt the settling run reaches its largest undershoot near 75 ns and then holds a static offset of about 31 ps with the divider lagging. In lock the UP pulses are about 153 ps wide against 111 ps for DN, so the offset comes from the pump and detector. At slow the divider chain does not divide with the `bias` block on its rails (vbn 0.452 V against 0.482 V for 20 uA into the reference device), and the script stops with an error after the divider fit.
+Every run of this bench is recorded, with its CPU time, in `doc/runs.md`.

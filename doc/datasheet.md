@@ -1,0 +1,67 @@
+# tilesynth datasheet
+
+tilesynth is a 6 GHz integer-N charge-pump PLL on IHP SG13G2 for the sampling clock of an ADC tile. A 195 to 205 MHz reference is multiplied by 30, and a CML buffer drives the converter's sampling buffer at the full rate or at half rate. This sheet gives the analog core (`pll_core`) as it stands: every figure is from ngspice simulations of the schematic netlists with the kit's models, and the bench, corner and run that made it are named. The start-up and calibration logic, the loop model and the tank layout are not built yet.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.2 V ± 5% |
+| Temperature | -40 to 125 C |
+| Reference | 195 to 205 MHz, CMOS |
+| Output | 5.85 to 6.15 GHz, or half that, CML differential into 50 fF a side plus wire |
+| Division | N = 30 (CML divide-by-2, then a 2/3 chain programmed to 15) |
+
+Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.14 V and 125 C with high R and C, and fast is the fast process at 1.26 V and -40 C with low R and C.
+
+## Pins of `pll_core`
+
+| Pin | Direction | Function |
+|---|---|---|
+| `VDD`, `VSS` | supply | 1.2 V |
+| `ref_in` | in | reference |
+| `ref_clk`, `div_clk` | out | buffered reference and divider output, to the logic |
+| `lock_hit` | out | UP or DN still high after the sampling delay of either edge |
+| `vlo`, `vhi` | out | Vctrl under 0.40 VDD or over 0.60 VDD |
+| `en` | in | bias enable |
+| `b0` to `b3` | in | bank code, 0 is the highest band |
+| `t0` to `t3` | in | pump trim, (10 + trim) × 20 µA |
+| `park`, `hiz`, `pfd_clr`, `guard` | in | Vctrl park at VDD/2, pump tri-state, detector clear, pulse guard |
+| `out_en`, `out_half` | in | output gate and half-rate select |
+| `clk_p`, `clk_n` | out | output clock |
+
+## Performance
+
+| Figure | tt | slow | fast | Limit | Bench |
+|---|---|---|---|---|---|
+| Lowest band at Vctrl 0.35 V (GHz) | 5.455 | 5.297 | 5.619 | ≤ 5.85 | `osc` |
+| Highest band at Vctrl 0.80 V (GHz) | 6.425 | 6.297 | 6.552 | ≥ 6.15 | `osc` |
+| Least overlap of adjacent bands (MHz) | 63.1 | 53.7 | 76.5 | ≥ 25 | `osc` |
+| Oscillator gain at 6 GHz, least to most over bands (MHz/V) | 305 to 358 | 249 to 295 | 361 to 403 | | `osc` |
+| Shortest output pulse through enable, disable and rate changes (%) | 44.8 | 42.6 | 45.9 | ≥ 40 | `buffer` |
+| Lock hit threshold, reference leading / divider leading (ps) | 160 / 130 | 270 / 190 | 120 / 110 | 50 to 300 | `pfd` |
+| Guard delay (ns) | 1.26 | 1.71 | 0.93 | 0.5 to 2 | `pfd` |
+| Pump current, trim 0 to 15 (µA) | 199 to 497 | 196 to 494 | 201 to 507 | | `cp` |
+| Pump static offset, worst over trims 0 and 15 and Vout 0.35 to 0.80 V (ps) | 7.5 | 3.2 | 23.4 | | `cp` |
+| Filter R1, C1, C2, C3 at Vctrl (kΩ, pF) | 5.97, 71.9, 2.44, 0.53 | 6.69, 79.1, 2.68, 0.58 | 5.32, 64.7, 2.19, 0.48 | | `lpf` |
+| Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
+| Park of C1 to 1% (ns) | 181 | 225 | 154 | ≤ 300 | `lpf` |
+
+The loop figures on transistors and their runs are in `doc/runs.md`. The output-buffer figures come from the bench as of its last design change, and the mismatch row of the buffer is not met (8.3% worst of ten samples at tt).
+
+## Power at tt
+
+| Block | Current (mA) | Source |
+|---|---|---|
+| Oscillator tails | 9.0 | mirror ratio, `vco` |
+| Divider chain | 5.9 | bench `divider` |
+| Output buffer | 5.1 | bench `buffer` |
+| Pump, trim 0 to 15 | 0.64 to 0.94 | bench `cp` |
+| Bias | 0.28 | bench `bias` |
+| Detector and reference buffer | 0.17 | bench `pfd` |
+| Vctrl monitor | 0.02 | bench `vmon` |
+| Whole core in lock, output on | 25.4 mW | whole loop on transistors, `doc/runs.md` |
+
+The specification's limit is 36 mW at tt with the buffer included. The logic is not yet counted.
+
+![Oscillator bands](plots/tuning.png)
