@@ -17,13 +17,13 @@ The oscillator is a differential common-gate Colpitts. Its MOS varactors and its
 
 ## Results
 
-Every figure below is from the schematic netlists, simulated by ngspice 45 with the kit's models. None comes from an extracted layout yet, and none from the loop model, which is not built yet. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
+Every figure below is from the schematic netlists, simulated by ngspice 45 with the kit's models in the sign-off run of `make test` on a clean clone. None comes from an extracted layout yet, and none from the loop model, which is not built yet. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.455 | 5.297 | 5.619 | `osc` |
-| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.425 | 6.297 | 6.552 | `osc` |
-| `band_overlap` | ≥ 25 MHz | 63.1 | 53.7 | 76.5 | `osc` |
+| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.454 | 5.290 | 5.612 | `osc` |
+| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.423 | 6.285 | 6.540 | `osc` |
+| `band_overlap` | ≥ 25 MHz | 63.4 | 53.8 | 76.4 | `osc` |
 | `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten cycles | ≤ 30 ps | 18.9 | SLOWLOCK | 9.9 | `loop`, settling run |
 | `divide_count` | 0 | 0 | 0 | 0 | `loop`, ten cycles on transistors |
 | `correction_sign` | 1 | 1 | 1 | 1 | `loop`, ten cycles on transistors |

@@ -1,6 +1,6 @@
 # tilesynth datasheet
 
-tilesynth is a 6 GHz integer-N charge-pump PLL on IHP SG13G2 for the sampling clock of an ADC tile. A 195 to 205 MHz reference is multiplied by 30, and a CML buffer drives the converter's sampling buffer at the full rate or at half rate. This sheet gives the analog core (`pll_core`) as it stands: every figure is from ngspice simulations of the schematic netlists with the kit's models, and the bench, corner and run that made it are named. The start-up and calibration logic, the loop model and the tank layout are not built yet.
+tilesynth is a 6 GHz integer-N charge-pump PLL on IHP SG13G2 for the sampling clock of an ADC tile. A 195 to 205 MHz reference is multiplied by 30, and a CML buffer drives the converter's sampling buffer at the full rate or at half rate. This sheet gives the analog core (`pll_core`) as it stands. Every figure is from ngspice simulations of the schematic netlists with the kit's models. The rows with a limit come from the sign-off run of `make test` on a clean clone, and the others from the block benches named, run by `signoff sim` at each corner. The start-up and calibration logic, the loop model and the tank layout are not built yet.
 
 ## Operating conditions
 
@@ -34,10 +34,10 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest band at Vctrl 0.35 V (GHz) | 5.455 | 5.297 | 5.619 | ≤ 5.85 | `osc` |
-| Highest band at Vctrl 0.80 V (GHz) | 6.425 | 6.297 | 6.552 | ≥ 6.15 | `osc` |
-| Least overlap of adjacent bands (MHz) | 63.1 | 53.7 | 76.5 | ≥ 25 | `osc` |
-| Oscillator gain at 6 GHz, least to most over bands (MHz/V) | 305 to 358 | 249 to 295 | 361 to 403 | | `osc` |
+| Lowest band at Vctrl 0.35 V (GHz) | 5.454 | 5.290 | 5.612 | ≤ 5.85 | `osc` |
+| Highest band at Vctrl 0.80 V (GHz) | 6.423 | 6.285 | 6.540 | ≥ 6.15 | `osc` |
+| Least overlap of adjacent bands (MHz) | 63.4 | 53.8 | 76.4 | ≥ 25 | `osc` |
+| Oscillator gain at 6 GHz, least to most over the bands that reach it (MHz/V) | 289 to 350 | 236 to 288 | 353 to 398 | | `osc` |
 | Shortest output pulse through enable, disable and rate changes (%) | 44.8 | 42.6 | 45.9 | ≥ 40 | `buffer` |
 | Lock hit threshold, reference leading / divider leading (ps) | 160 / 130 | 270 / 190 | 120 / 110 | 50 to 300 | `pfd` |
 | Guard delay (ns) | 1.26 | 1.71 | 0.93 | 0.5 to 2 | `pfd` |
@@ -60,7 +60,7 @@ The loop figures on transistors and their runs are in `doc/runs.md`. The output-
 | Bias | 0.28 | bench `bias` |
 | Detector and reference buffer | 0.17 | bench `pfd` |
 | Vctrl monitor | 0.02 | bench `vmon` |
-| Whole core in lock, output on | 25.4 mW | whole loop on transistors, `doc/runs.md` |
+| Whole core in lock, output on | 25.6 mW | ten reference cycles of the whole loop on transistors, bench `loop` in the sign-off run |
 
 The specification's limit is 36 mW at tt with the buffer included. The logic is not yet counted.
 
