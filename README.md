@@ -24,7 +24,7 @@ Every figure below is from the schematic netlists, simulated by ngspice 45 with 
 | `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.454 | 5.290 | 5.612 | `osc` |
 | `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.423 | 6.285 | 6.540 | `osc` |
 | `band_overlap` | ≥ 25 MHz | 63.4 | 53.8 | 76.4 | `osc` |
-| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten cycles | ≤ 30 ps | 18.9 | SLOWLOCK | 9.9 | `loop`, settling run |
+| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten cycles | ≤ 30 ps | 13.9 | 30.4 (unmet) | 3.6 | `loop`, settling run |
 | `divide_count` | 0 | 0 | 0 | 0 | `loop`, ten cycles on transistors |
 | `correction_sign` | 1 | 1 | 1 | 1 | `loop`, ten cycles on transistors |
 | `power` in lock, output buffer on | ≤ 36 mW | 25.6 | | | `loop`, ten cycles on transistors |
@@ -47,4 +47,4 @@ The project needs the `signoff` tool, which judges every figure against the spec
 | `make loop-whole` | the whole loop on transistors at the typical corner, 30 reference cycles (about 26 to 30 CPU minutes) |
 | `make test` | builds the measurements, runs their tests, runs `signoff run signoff/tilesynth.toml` whole and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what the build needs and calls `make test`. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`. `make plots` redraws the pictures under `doc/plots/` and needs gnuplot (Debian's `gnuplot-nox`).
+CI runs `.ci/run`, which installs what the build needs and calls `make test`. On 8 cores the whole run takes about 40 minutes, most of it the loop's settling run at each corner. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`. `make plots` redraws the pictures under `doc/plots/` and needs gnuplot (Debian's `gnuplot-nox`).

@@ -32,8 +32,11 @@ The first tt run ended with the error still falling (39 ps at 110 ns, 34.5 ps at
 | settling from the fitted lock point, 50 cycles, clean clone through `.ci/run` | tt | 13.5 | 0, 1, 25.6 | 96, 534, 598 |
 | the same | fast | 2.2 | 0, 1, 30.7 | 93, 496, 559 |
 | the same | slow | 32.3 | 0, 1, 22.2 | 103, 569, 593 |
+| settling for 100 cycles, clean clone through `.ci/run` | tt | 13.9 | 0, 1, 25.6 | fits, 1653 settling |
+| the same | fast | 3.6 | 0, 1, 30.7 | 118, 1582, 759 |
+| the same | slow | 30.4 | 0, 1, 22.2 | fits, 1774 settling |
 
-At slow the settling run fell to 20 ps after 100 ns and then rose again to 38 ps, the slow tail of the loop's zero (R1·C1 is about 530 ns at slow) excited by a preset only 8 mV from the lock point. Started at the fitted 6 GHz point instead, it fell to 12 ps at 105 ns, rose to 34 ps at 196 ns as the same tail came back, and was at 28.8 ps and falling at 256 ns, so the last ten cycles read 32.3 ps. The settling run now lasts 100 reference cycles at every corner, because the tail of the loop's zero needs that long at slow.
+At slow the settling run fell to 20 ps after 100 ns and then rose again to 38 ps, the slow tail of the loop's zero (R1·C1 is about 530 ns at slow) excited by a preset only 8 mV from the lock point. Started at the fitted 6 GHz point instead, it fell to 12 ps at 105 ns, rose to 34 ps at 196 ns as the same tail came back, and was at 28.8 ps and falling at 256 ns, so the last ten cycles read 32.3 ps. The settling run now lasts 100 reference cycles at every corner. At slow the error then holds at 30.0 to 30.3 ps from 345 ns to the end, a static offset rather than a tail, with UP pulses about 10 ps wider than DN at VDD/2; `lock_corners` misses by 0.4 ps there and stays pending. Part of that offset may come from the behavioural divider's output edge, whose shape differs from the CMOS cell's, because the offset is taken at `div_clk`; this has not been separated yet. The CPU times of the 100-cycle runs were taken with eight simulations sharing the cores.
 
 ## Behavioural loop
 
