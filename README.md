@@ -43,7 +43,7 @@ The project needs the `signoff` tool, which judges every figure against the spec
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: bench `loop` at the typical corner, printing its lock figures (about 23 CPU minutes in two runs at once) |
+| `make loop` | the main job: bench `loop` at the typical corner, printing its lock figures (about 30 minutes, its two runs at once on two cores) |
 | `make loop-whole` | the whole loop on transistors at the typical corner, 30 reference cycles (about 26 to 30 CPU minutes) |
 | `make test` | builds the measurements, runs their tests, runs `signoff run signoff/tilesynth.toml` whole and prints `signoff/pending` |
 
