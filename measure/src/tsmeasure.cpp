@@ -14,7 +14,7 @@ using namespace tilesynth;
 namespace {
 
 const char* const usage =
-    "usage: tsmeasure freq|lock|pulses --file F [--name value ...]";
+    "usage: tsmeasure freq|lock|pulses|offsets|compare [--name value ...]";
 
 class Options {
 public:
@@ -137,6 +137,39 @@ int run_pulses(const Options& options) {
     return 0;
 }
 
+// one line a cycle after release: cycle and offset in ps
+int run_offsets(const Options& options) {
+    const Waveform waveform = read_wrdata_file(options.text("file"));
+    const auto& time = waveform.time();
+    const double threshold = 0.5 * options.number("vdd");
+    if (!(threshold > 0)) throw MeasureError("vdd must be positive");
+    const auto reference = crossings(time, waveform.column(options.text("ref")), threshold, Edge::rising);
+    const auto divider = crossings(time, waveform.column(options.text("div")), threshold, Edge::rising);
+    const auto offsets = edge_offsets(reference, divider, options.number("release"),
+                                      options.count("cycles"), time.back());
+
+    const std::string& path = options.text("out");
+    std::FILE* out = std::fopen(path.c_str(), "w");
+    if (!out) throw MeasureError("cannot write " + path);
+    for (std::size_t k = 0; k < offsets.size(); ++k)
+        std::fprintf(out, "%zu %.6f\n", k, offsets[k] * 1e12);
+    if (std::fclose(out) != 0) throw MeasureError("cannot write " + path);
+
+    print_figure("step_ps", offsets.front() * 1e12);
+    print_figure("cycles", static_cast<int>(offsets.size()));
+    return 0;
+}
+
+int run_compare(const Options& options) {
+    const auto model = read_response_file(options.text("model"));
+    const auto reference = read_response_file(options.text("reference"));
+    const auto result = response_difference(model, reference, options.number("step"));
+    print_figure("model_error_pct", result.fraction * 100);
+    print_figure("compared_cycles", result.cycles);
+    print_figure("worst_cycle", result.worst_cycle);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -153,6 +186,11 @@ int main(int argc, char** argv) {
         if (command == "pulses")
             return run_pulses(Options(argc, argv, 2,
                                       {"file", "outp", "outn", "half", "period", "vdd", "from", "to"}));
+        if (command == "offsets")
+            return run_offsets(Options(argc, argv, 2,
+                                       {"file", "ref", "div", "vdd", "release", "cycles", "out"}));
+        if (command == "compare")
+            return run_compare(Options(argc, argv, 2, {"model", "reference", "step"}));
         throw MeasureError("unknown command '" + command + "'; " + usage);
     } catch (const std::exception& failure) {
         std::fflush(stdout);

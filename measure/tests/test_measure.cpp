@@ -376,6 +376,60 @@ check::Register pulses("pulses", [] {
                               some.time.back() + 1 * ns));
 });
 
+// phase-step responses
+
+check::Register response("response", [] {
+    // signed offsets after release, divider late then early
+    const auto reference = reference_edges(8);
+    const auto divider = shifted(reference, {900, 100, 60, -20, -35, 10, 5, 0});
+    const auto offsets = edge_offsets(reference, divider, 3 * ns, 5, 50 * ns);
+    CHECK(offsets.size() == 5);
+    CHECK_NEAR(offsets[0] / ps, 100, 1e-6);
+    CHECK_NEAR(offsets[2] / ps, -20, 1e-6);
+    CHECK_NEAR(offsets[3] / ps, -35, 1e-6);
+
+    // nearest edge: a divider edge just before the reference wins over the next one
+    const auto early = shifted(reference, {0, -40, -40, -40, -40, -40, -40, -40});
+    CHECK_NEAR(edge_offsets(reference, early, 0, 3, 50 * ns)[1] / ps, -40, 1e-6);
+
+    // too few edges, the data ending at an edge, no divider edge near
+    CHECK_THROWS(edge_offsets(reference, divider, 3 * ns, 7, 50 * ns));
+    CHECK_THROWS(edge_offsets(reference, divider, 3 * ns, 5, reference[5] + 1 * ns));
+    CHECK_THROWS(edge_offsets(reference, shifted(reference, {0, 3000, 3000, 3000, 3000, 3000, 3000, 3000}),
+                              0, 3, 50 * ns));
+    CHECK_THROWS(edge_offsets(reference, {}, 0, 3, 50 * ns));
+
+    // largest difference over the step, wherever it falls, in both orders
+    const std::vector<double> transistor{100, 60, 20, -5, -8, -2, 0};
+    const auto late = response_difference({100, 58, 24, -5, -20, -2, 0}, transistor, 100);
+    CHECK_NEAR(late.fraction, 0.12, 1e-9);
+    CHECK(late.worst_cycle == 4);
+    const auto first = response_difference({88, 58, 24, -5, -11, -2, 0}, transistor, 100);
+    CHECK_NEAR(first.fraction, 0.12, 1e-9);
+    CHECK(first.worst_cycle == 0);
+    CHECK_NEAR(response_difference(transistor, {100, 58, 24, -5, -20, -2, 0}, 100).fraction, 0.12, 1e-9);
+    CHECK_NEAR(response_difference({100, 58, 24, -5, -20, -2, 0}, transistor, -50).fraction, 0.24, 1e-9);
+
+    // only the common cycles count
+    const auto shorter = response_difference({100, 60, 20}, transistor, 100);
+    CHECK(shorter.cycles == 3);
+    CHECK_NEAR(shorter.fraction, 0, 1e-12);
+    CHECK_THROWS(response_difference({100}, transistor, 100));
+    CHECK_THROWS(response_difference(transistor, transistor, 0));
+
+    // response files
+    std::istringstream good("0 100.5\n1 60\n\n2 -3e1\n");
+    const auto read = read_response(good, "good");
+    CHECK(read.size() == 3);
+    CHECK_NEAR(read[2], -30, 1e-12);
+    std::istringstream skipped("0 1\n2 3\n"), garbled("0 1\n1 x\n"), extra("0 1 2\n"), empty("");
+    CHECK_THROWS(read_response(skipped, "skipped"));
+    CHECK_THROWS(read_response(garbled, "garbled"));
+    CHECK_THROWS(read_response(extra, "extra"));
+    CHECK_THROWS(read_response(empty, "empty"));
+    CHECK_THROWS(read_response_file("/nonexistent/response.txt"));
+});
+
 }  // namespace
 
 int main(int argc, char** argv) { return check::run(argc, argv); }

@@ -155,6 +155,40 @@ void test_lock_file() {
                   "--supply 'v(up)' --vdd 1.2 --ratio 30 --cycles 10 --release 3e-9 --expect up");
 }
 
+// The lock file's divider runs 7 ps late but 18 ps early at edge 6, so the
+// offsets after a release at 3 ns start at edge 1.
+void test_response_files() {
+    const std::string path = scratch + "/step.txt";
+    write_lock_file(path);
+    const std::string response = scratch + "/transistor.txt";
+    const Outcome offsets = run("offsets --file '" + path + "' --ref 'v(ref)' --div 'v(div)' --vdd 1.2"
+                                " --release 3e-9 --cycles 8 --out '" + response + "'");
+    CHECK(offsets.status == 0);
+    CHECK_NEAR(figure(offsets.out, "step_ps"), 7.0, 0.05);
+    CHECK(figure(offsets.out, "cycles") == 8);
+    const std::string written = contents(response);
+    CHECK(line_count(written) == 8);
+    CHECK(written.find("5 -18.0") != std::string::npos);
+
+    const std::string model = scratch + "/model.txt";
+    write_file(model, "0 7\n1 7\n2 7\n3 7\n4 7\n5 -16\n6 9\n");
+    const Outcome compared = run("compare --model '" + model + "' --reference '" + response + "' --step 20");
+    CHECK(compared.status == 0);
+    CHECK_NEAR(figure(compared.out, "model_error_pct"), 10.0, 0.05);
+    CHECK(figure(compared.out, "compared_cycles") == 7);
+    CHECK(figure(compared.out, "worst_cycle") == 5);
+
+    const std::string garbled = scratch + "/garbled_response.txt";
+    write_file(garbled, "0 7\n1 seven\n");
+    check_refused("compare --model '" + garbled + "' --reference '" + response + "' --step 20");
+    check_refused("compare --model '" + model + "' --reference '" + response + "' --step 0");
+    check_refused("compare --model '" + model + "' --reference '" + scratch + "/none.txt' --step 20");
+    check_refused("offsets --file '" + path + "' --ref 'v(ref)' --div 'v(div)' --vdd 1.2"
+                  " --release 3e-9 --cycles 12 --out '" + response + "'");
+    check_refused("offsets --file '" + path + "' --ref 'v(ref)' --div 'v(div)' --vdd 1.2"
+                  " --release 3e-9 --cycles 8 --out '" + scratch + "/no/such/folder.txt'");
+}
+
 void test_refusals() {
     const std::string file = "--file '" + cases + "/clock.txt'";
 
@@ -212,6 +246,7 @@ int main(int argc, char** argv) {
 
     test_case_file();
     test_lock_file();
+    test_response_files();
     test_refusals();
     std::printf("tool: %d failure(s)\n", check::failures);
     return check::failures == 0 ? 0 : 1;

@@ -92,6 +92,26 @@ struct LockResult {
 
 LockResult lock_figures(const LockInputs& inputs);
 
+// Phase-step response: signed offset (divider minus reference) of the nearest
+// divider edge at each of the first `cycles` reference edges after `release`
+std::vector<double> edge_offsets(const std::vector<double>& reference_edges,
+                                 const std::vector<double>& divider_edges, double release,
+                                 int cycles, double data_stop);
+
+// Largest difference of two responses over their common cycles, as a share of the step
+struct ResponseDifference {
+    double fraction;
+    int cycles;
+    int worst_cycle;
+};
+
+ResponseDifference response_difference(const std::vector<double>& model,
+                                       const std::vector<double>& reference, double step);
+
+// Responses stored one cycle a line as "cycle value"
+std::vector<double> read_response(std::istream& input, const std::string& source);
+std::vector<double> read_response_file(const std::string& path);
+
 // Output pulse widths
 struct PulseResult {
     double min_pulse_fraction;

@@ -11,6 +11,8 @@ Build it with `make measure` and test it with `make measure-test`. The library `
 | `freq` | `--file F --signal COL [--signaln COL] [--from T] [--to T] [--level V]` | `freq_ghz`, `cycles` |
 | `lock` | `--file F --ref COL --div COL --osc COL [--oscn COL] --up COL --dn COL --supply COL --vdd V --ratio N --cycles N --release T --expect up\|dn` | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw` |
 | `pulses` | `--file F --outp COL --outn COL --half COL --period T --vdd V [--from T] [--to T]` | `min_pulse_pct`, `pulses` |
+| `offsets` | `--file F --ref COL --div COL --vdd V --release T --cycles N --out FILE` | `step_ps`, `cycles`; writes the response to FILE |
+| `compare` | `--model FILE --reference FILE --step PS` | `model_error_pct`, `compared_cycles`, `worst_cycle` |
 
 Times are in seconds and voltages in volts, written as plain numbers (`166.667e-12`, not `166.667p`).
 
@@ -25,6 +27,8 @@ Crossings are found by linear interpolation between samples. Logic signals are j
 | `count_error` | over the last `cycles` divider periods, the largest departure from `ratio` of the number of oscillator rising crossings in a period |
 | `correction_sign` | 1 when the wider pump pulse (time above vdd/2) after the first reference or divider edge following `release` is the one named by `--expect`, else -1 |
 | `power_mw` | vdd times the mean of minus the supply current over the last `cycles` reference periods |
+| `step_ps` and the response file | for each of the first `cycles` reference rising edges after `release`, the signed time from the reference edge to the nearest divider rising edge (positive when the divider is late), one line `cycle offset_ps` a cycle; `step_ps` is the first |
+| `model_error_pct` | over the cycles that both response files hold, the largest absolute difference between them, as a share of `step` |
 | `min_pulse_pct` | the shortest time between consecutive zero crossings of outp − outn, as a share of the selected period |
 
 For `pulses`, the selected period is `--period` while `half` is under vdd/2 at the start of a pulse and twice that above. A pulse during which `half` changes is held to the shorter period.
