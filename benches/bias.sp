@@ -29,13 +29,33 @@ meas tran ibn_end avg ibn from=1.0u to=1.1u
 meas tran ibg_end avg ibg from=1.0u to=1.1u
 meas tran idd_end avg i(vddb) from=1.0u to=1.1u
 meas tran idd_off avg i(vddb) from=50n to=100n
+let ten = -1
 meas tran ten when v(en)=0.6 rise=1
+if ten < 0
+  echo "error: enable edge not found"
+  quit 1
+end
 
-* last time either current is outside 1% of its final value
-let ebn = abs(ibn/ibn_end - 1)
-let ebg = abs(ibg/ibg_end - 1)
-let eboth = (ebn + ebg + abs(ebn - ebg))/2
-meas tran tset when eboth=0.01 cross=last
+* Last time either current is outside 1% of its final value. Outputs that never
+* came up (under 1 uA at the end) have not started within the 1 us window, so that
+* window is reported as the start-up time.
+let up = 0
+if ibn_end > 1e-6 and ibg_end > 1e-6
+  let up = 1
+end
+let tset = -1
+if up > 0
+  let ebn = abs(ibn/ibn_end - 1)
+  let ebg = abs(ibg/ibg_end - 1)
+  let eboth = (ebn + ebg + abs(ebn - ebg))/2
+  meas tran tset when eboth=0.01 cross=last
+  if tset < 0
+    echo "error: start-up crossing not found"
+    quit 1
+  end
+else
+  let tset = 1.1e-6
+end
 
 let ibn_ua = ibn_end*1e6
 let ibg_ua = ibg_end*1e6
@@ -46,6 +66,7 @@ echo "ibn_ua = $&ibn_ua"
 echo "ibg_ua = $&ibg_ua"
 echo "idd_ma = $&idd_ma"
 echo "idd_off_ua = $&idd_off_ua"
+echo "bias_up = $&up"
 echo "startup_ns = $&startup_ns"
 .endc
 .end

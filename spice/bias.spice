@@ -1,57 +1,69 @@
-* bias: constant-gm core and rppd-referred current
+* bias: constant-gm core, Banba reference and its rppd-referred outputs
 
 .subckt bias en vbn vbg VDD VSS
 
 * enable inverter
-XMen_p enb en VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ drives five small gates
+XMen_p enb en VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ drives six small gates
 XMen_n enb en VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
 
-* constant-gm core, K = 4, 80 uA a branch
-XM1 vbg vbg VSS VSS sg13_lv_nmos w=2u l=0.5u m=4 $ reference device, 4 x 20 uA for speed into the vbg load
-XM2 vpc vbg rs VSS sg13_lv_nmos w=2u l=0.5u m=16 $ K = 4 against XM1
+* constant-gm core, K = 4, 80 uA a branch; it biases the error amplifier only
+XM1 vgm vgm VSS VSS sg13_lv_nmos w=2u l=0.5u m=4 $ reference device, 4 x 20 uA for speed
+XM2 vpc vgm rs VSS sg13_lv_nmos w=2u l=0.5u m=16 $ K = 4 against XM1
 XRs rs VSS VSS rppd w=2u l=9.5u $ 1.27 kohm sets 80 uA at typical
 XM3 vpc vpc VDD VDD sg13_lv_pmos w=2u l=1u m=8 $ 10 uA a unit, l=1u for output resistance
-XM4 vbg vpc VDD VDD sg13_lv_pmos w=2u l=1u m=8 $ matches XM3
+XM4 vgm vpc VDD VDD sg13_lv_pmos w=2u l=1u m=8 $ matches XM3
 
-* Start-up. XMst_n is a copy of the reference device, so st falls once about 1 uA flows
-* at every corner. A gate-voltage detector stayed half on at the fast corner.
+* Start-up of the core. XMst_n is a copy of the reference device, so st falls once
+* about 1 uA flows at every corner. A gate-voltage detector stayed half on at the fast corner.
 XMst_p st enb VDD VDD sg13_lv_pmos w=0.3u l=10u $ weak pull-up, under 1 uA
-XMst_n st vbg VSS VSS sg13_lv_nmos w=2u l=0.5u $ 20 uA copy of the core
+XMst_n st vgm VSS VSS sg13_lv_nmos w=2u l=0.5u $ 20 uA copy of the core
 XMst_k vpc st VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ kick into the PMOS mirror
 XMst_off st enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds st low while disabled
 
 * off state
 XMoff_pc vpc en VDD VDD sg13_lv_pmos w=1u l=0.13u $ switch, no static current
-XMoff_bg vbg enb VSS VSS sg13_lv_nmos w=1u l=0.13u $ switch, no static current
+XMoff_gm vgm enb VSS VSS sg13_lv_nmos w=1u l=0.13u $ switch, no static current
 XMoff_pn vpn en VDD VDD sg13_lv_pmos w=1u l=0.13u $ switch, no static current
 XMoff_bn vbn enb VSS VSS sg13_lv_nmos w=1u l=0.13u $ switch, no static current
+XMoff_bg vbg enb VSS VSS sg13_lv_nmos w=1u l=0.13u $ switch, no static current
 
-* reference at VDD/4, 10 uA
-XMdiv vdt enb VDD VDD sg13_lv_pmos w=4u l=0.13u $ about 150 ohm against 120 kohm
-XRdt vdt vref VSS rppd w=0.5u l=173u $ 90 kohm
-XRdb vref VSS VSS rppd w=0.5u l=57.6u $ 30 kohm
-XCref vref VSS cap_cmim w=20u l=20u $ 0.6 pF filters divider noise, 14 ns
+* Banba reference, 10 uA a branch. The branch current is (Vbe + (R1/R0) dVbe)/R1, with
+* R1/R0 set so the bracket is flat over temperature; every output is that bracket over
+* an rppd resistor, so the pump current times the filter's R1 holds over supply,
+* temperature and the resistor corner.
+XMba xa vpn VDD VDD sg13_lv_pmos w=4u l=1u $ 10 uA unit, wide for headroom over the diode node
+XMbb xb vpn VDD VDD sg13_lv_pmos w=4u l=1u $ matches XMba
+XQa VSS VSS xa pnpMPA a=9p p=12u ac=25p pc=20u $ 3 x 3 um emitter
+XQb VSS VSS xq pnpMPA a=9p p=12u ac=25p pc=20u m=8 $ ratio 8, dVbe about 55 mV
+XR0 xb xq VSS rppd w=1u l=60u $ R0, sets the PTAT part
+XR1a xa VSS VSS rppd w=1u l=498u $ R1, sets the CTAT part
+XR1b xb VSS VSS rppd w=1u l=498u $ matches XR1a
 
-* error amplifier, PMOS input for the 0.3 V common mode
-XMta ta vpc VDD VDD sg13_lv_pmos w=2u l=1u m=2 $ 20 uA tail from the core
-XMia da vx ta VDD sg13_lv_pmos w=1u l=2u $ long for matching and a gentle gm
-XMib vpn vref ta VDD sg13_lv_pmos w=1u l=2u $ matches XMia
-XMla da da ls VSS sg13_lv_nmos w=1u l=4u $ long load for gain, offset under 5 mV
-XMlb vpn da ls VSS sg13_lv_nmos w=1u l=4u $ matches XMla
+* Start-up of the reference. The detector looks at the diode node, which sits at
+* 0.5 V or more once any diode current flows, at every corner.
+XMsr_p sr enb VDD VDD sg13_lv_pmos w=0.3u l=10u $ weak pull-up, under 1 uA
+XMsr_n sr xa VSS VSS sg13_lv_nmos w=1u l=1u $ detector on the diode node
+XMsr_k vpn sr VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ kick into the reference mirror
+XMsr_off sr enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds sr low while disabled
 
-* Footer on the loads. While disabled vpn is pulled to VDD and would feed the
-* amplifier backwards through XMib, about 14 uA, without it.
-XMls ls en VSS VSS sg13_lv_nmos w=2u l=0.13u $ a few mV at 20 uA
-XCc vpn VDD cap_cmim w=16u l=16u $ 0.38 pF dominant pole, slews 0.7 V in 20 ns
+* error amplifier, NMOS input for the 0.6 to 0.9 V diode node
+XMta ta vgm VSS VSS sg13_lv_nmos w=2u l=0.5u $ 20 uA tail from the core
+XMia da xb ta VSS sg13_lv_nmos w=8u l=1u $ low Vgs keeps the tail saturated at 125 C
+XMib vpn xa ta VSS sg13_lv_nmos w=8u l=1u $ matches XMia
+XMla da da VDD VDD sg13_lv_pmos w=4u l=1u $ reference unit at 10 uA, so da rests at vpn
+XMlb vpn da VDD VDD sg13_lv_pmos w=4u l=1u $ matches XMla
+XCc vpn VDD cap_cmim w=10u l=10u $ dominant pole
 
-* resistor branch and output mirror
-XMp vx vpn VDD VDD sg13_lv_pmos w=2u l=1u m=4 $ 40 uA, same unit as the core mirror
-XRref vx VSS VSS rppd w=2u l=60.6u $ 7.9 kohm sets 40 uA at VDD/4
-XMo vbn vpn VDD VDD sg13_lv_pmos w=2u l=1u m=8 $ 80 uA, twice XMp
+* output mirrors, 80 uA into each reference device
+XMo vbn vpn VDD VDD sg13_lv_pmos w=4u l=1u m=8 $ 8 reference units
 XMn vbn vbn VSS VSS sg13_lv_nmos w=2u l=0.5u m=4 $ reference device, 4 x 20 uA into the vbn load
+XMog vbg vpn VDD VDD sg13_lv_pmos w=4u l=1u m=8 $ 8 reference units
+XMng vbg vbg VSS VSS sg13_lv_nmos w=2u l=0.5u m=4 $ reference device, 4 x 20 uA into the vbg load
 
 * wire loads
 XWbn vbn VSS cparasitic c=20f
 XWbg vbg VSS cparasitic c=20f
 XWen en VSS cparasitic c=5f
+XWxa xa VSS cparasitic c=10f
+XWxb xb VSS cparasitic c=10f
 .ends bias
