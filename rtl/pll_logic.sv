@@ -1,8 +1,14 @@
-// Start-up and calibration logic of the PLL, top level
+// Start-up and calibration logic of the PLL. It runs on ref/2, counts divider
+// edges for the band search and the lock detector, and watches the reference
+// from the divider side. Reset gates the output and opens the loop at once,
+// while band, trim, en and out_half wait for the gate-closed acknowledge.
 module pll_logic (
     input  logic       ref_clk,
     input  logic       div_clk,
+    // The divider samples rst_n as data on purpose, to align its phase
+    /* verilator lint_off SYNCASYNCNET */
     input  logic       rst_n,
+    /* verilator lint_on SYNCASYNCNET */
     input  logic       lock_hit,
     input  logic       vlo,
     input  logic       vhi,
@@ -25,23 +31,104 @@ module pll_logic (
     output logic       cal_fail
 );
 
-  // Placeholder that holds the loop open until the sequencer lands
-  logic unused;
-  assign unused = ^{ref_clk, div_clk, rst_n, lock_hit, vlo, vhi, gate_closed,
-                    reg_we, reg_addr, reg_wdata};
+  // Clocks and resets
+  logic clk;
+  // Sampled as data on purpose, to give in_reset
+  /* verilator lint_off SYNCASYNCNET */
+  logic rst_logic_n;
+  /* verilator lint_on SYNCASYNCNET */
+  logic rst_ref_n;
+  logic rst_div_n;
 
-  assign reg_rdata = 8'h00;
-  assign en        = 1'b0;
-  assign band      = 4'd0;
-  assign trim      = 4'd0;
-  assign park      = 1'b1;
-  assign hiz       = 1'b1;
-  assign pfd_clr   = 1'b1;
-  assign guard     = 1'b0;
-  assign out_en    = 1'b0;
-  assign out_half  = 1'b0;
-  assign lock      = 1'b0;
-  assign lor       = 1'b1;
-  assign cal_fail  = 1'b0;
+  ref_clock_divider u_clock (.ref_clk, .rst_n, .clk);
+
+  reset_sync u_logic_reset (.clk,             .rst_n, .rst_sync_n(rst_logic_n));
+  reset_sync u_ref_reset   (.clk(ref_clk),    .rst_n, .rst_sync_n(rst_ref_n));
+  reset_sync u_div_reset   (.clk(div_clk),    .rst_n, .rst_sync_n(rst_div_n));
+
+  // Reset seen on the logic clock, for flops that must not move asynchronously
+  logic [1:0] reset_history;
+  logic       in_reset;
+
+  always_ff @(posedge clk)
+    reset_history <= {reset_history[0], rst_logic_n};
+
+  assign in_reset = ~reset_history[1];
+
+  // Inputs
+  logic vlo_sync;
+  logic vhi_sync;
+  logic lor_sync;
+  logic hit;
+  logic [9:0] div_count;
+
+  sync_bit u_vlo_sync (.clk, .rst_n(rst_logic_n), .d(vlo), .q(vlo_sync));
+  sync_bit u_vhi_sync (.clk, .rst_n(rst_logic_n), .d(vhi), .q(vhi_sync));
+  sync_bit #(.RESET_VALUE(1'b1)) u_lor_sync (.clk, .rst_n(rst_logic_n), .d(lor), .q(lor_sync));
+
+  hit_capture u_hit (
+      .ref_clk, .ref_rst_n(rst_ref_n), .clk, .rst_n(rst_logic_n), .lock_hit, .hit
+  );
+
+  div_edge_counter u_edges (
+      .div_clk, .div_rst_n(rst_div_n), .clk, .rst_n(rst_logic_n), .count(div_count)
+  );
+
+  // Watchdog
+  ref_watchdog u_watchdog (
+      .ref_clk, .ref_rst_n(rst_ref_n), .div_clk, .div_rst_n(rst_div_n), .lor
+  );
+
+  // Registers
+  logic        enable;
+  logic        output_enable;
+  logic        half_rate;
+  logic        manual;
+  logic        recalibrate;
+  logic [3:0]  manual_band;
+  logic [3:0]  manual_trim;
+  logic [63:0] trim_table;
+  logic [7:0]  status;
+  logic        drift;
+  logic [3:0]  state_code;
+  logic        logic_lock;
+
+  assign status = {state_code, drift, cal_fail, lor_sync, logic_lock & ~lor_sync};
+
+  registers u_registers (
+      .clk, .rst_n(rst_logic_n), .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+      .band, .trim, .status, .enable, .output_enable, .half_rate, .manual,
+      .recalibrate, .manual_band, .manual_trim, .trim_table
+  );
+
+  // Sequencer and lock
+  logic gate_ok;
+  logic tracking;
+  logic sequencer_hiz;
+
+  gate_monitor u_gate (.clk, .gate_closed, .out_en, .gate_ok);
+
+  sequencer u_sequencer (
+      .clk, .rst_n(rst_logic_n), .in_reset, .enable, .manual, .recalibrate,
+      .manual_band, .manual_trim, .trim_table, .div_count,
+      .vlo(vlo_sync), .vhi(vhi_sync), .lor(lor_sync), .lock(logic_lock), .gate_ok,
+      .en, .band, .trim, .park, .hiz(sequencer_hiz), .pfd_clr, .tracking,
+      .cal_fail, .drift, .state_code
+  );
+
+  lock_detector u_lock (
+      .clk, .rst_n(rst_logic_n), .enable(tracking), .div_count, .hit, .lock(logic_lock)
+  );
+
+  output_control u_output (
+      .clk, .rst_n(rst_logic_n), .in_reset, .gate_ok,
+      .allow(tracking & logic_lock & output_enable), .half_rate, .out_en, .out_half
+  );
+
+  // Pins formed outside the logic clock, so that they follow the reference
+  // when the logic clock has stopped with it
+  assign guard = logic_lock;
+  assign hiz   = sequencer_hiz | lor;
+  assign lock  = logic_lock & ~lor;
 
 endmodule

@@ -1,0 +1,54 @@
+// Divider edges counted in Gray code on div_clk, read in binary on the logic clock
+module div_edge_counter (
+    input  logic       div_clk,
+    input  logic       div_rst_n,
+    input  logic       clk,
+    input  logic       rst_n,
+    output logic [9:0] count
+);
+
+  logic [9:0] binary;
+  logic [9:0] gray;
+  logic [9:0] next_binary;
+
+  assign next_binary = binary + 10'd1;
+
+  always_ff @(posedge div_clk or negedge div_rst_n)
+    if (!div_rst_n) begin
+      binary <= '0;
+      gray   <= '0;
+    end else begin
+      binary <= next_binary;
+      gray   <= next_binary ^ (next_binary >> 1);
+    end
+
+  // Gray sample, two stages
+  logic [9:0] gray_meta;
+  logic [9:0] gray_sync;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+    end else begin
+      gray_meta <= gray;
+      gray_sync <= gray_meta;
+    end
+
+  // Gray to binary
+  logic [9:0] decoded;
+
+  always_comb begin
+    logic parity;
+    parity = 1'b0;
+    for (int i = 9; i >= 0; i--) begin
+      parity     = parity ^ gray_sync[i];
+      decoded[i] = parity;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) count <= '0;
+    else        count <= decoded;
+
+endmodule
