@@ -148,8 +148,13 @@ module sequencer (
             band_loaded <= 1'b0;
             search_code <= '0;
             search_bit  <= 4'b1000;
-            target      <= manual ? manual_band : 4'b1000;
-            state       <= manual ? TRIM : TRIAL;
+            if (manual) begin
+              target <= manual_band;
+              state  <= TRIM;
+            end else begin
+              target <= 4'b1000;
+              state  <= TRIAL;
+            end
           end
         end
 
@@ -209,7 +214,8 @@ module sequencer (
           acquire_timer <= '0;
           if (timer == 9'd1) begin
             timer <= '0;
-            state <= stepped || manual_run ? TRACK : SETTLE;
+            if (stepped || manual_run) state <= TRACK;
+            else state <= SETTLE;
           end
         end
 

@@ -1,0 +1,21 @@
+# Start-up and calibration logic: lint, synthesis check and the reset test
+LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
+LOGIC_OUT := $(BUILD)/logic
+
+.PHONY: logic-lint logic-reset logic-bench
+
+logic-lint:
+	verilator --lint-only -Wall -Irtl --top-module pll_logic $(LOGIC_RTL)
+	mkdir -p $(LOGIC_OUT)
+	cd $(LOGIC_OUT) && TMPDIR=/tmp yosys -q -l yosys.log \
+	  -p "read_slang -I $(ROOT)/rtl --top pll_logic $(addprefix $(ROOT)/,$(LOGIC_RTL)); synth -top pll_logic"
+
+logic-reset:
+	mkdir -p $(LOGIC_OUT)/reset
+	iverilog -g2012 -Irtl -s reset_tb -o $(LOGIC_OUT)/reset/reset_tb.vvp benches/logic/reset_tb.sv $(LOGIC_RTL)
+	vvp -n $(LOGIC_OUT)/reset/reset_tb.vvp | tee $(LOGIC_OUT)/reset/reset.log
+	grep -qx 'reset_unknowns = 0' $(LOGIC_OUT)/reset/reset.log
+
+# the self-checking bench around the model, as signoff runs it
+logic-bench:
+	benches/logic/run.sh
