@@ -1,0 +1,81 @@
+// Oscillator curves and the loop filter's exact solution
+#pragma once
+
+#include <array>
+#include <vector>
+
+#include <Eigen/Dense>
+
+namespace tilesynth {
+
+class Params;
+
+// Monotone cubic (Fritsch-Butland slopes) through rising points, straight line outside
+class MonotoneCurve {
+ public:
+  MonotoneCurve() = default;
+  MonotoneCurve(std::vector<double> x, std::vector<double> y);
+  double value(double x) const;
+  double slope(double x) const;
+  double inverse(double y) const;  // needs rising y
+
+ private:
+  std::vector<double> x_, y_, m_;
+};
+
+class Oscillator {
+ public:
+  Oscillator() = default;
+  explicit Oscillator(const Params& params);
+  int bands() const { return static_cast<int>(curves_.size()); }
+  double frequency(int band, double vctrl) const;  // Hz, floored at 1 MHz
+  double gain(int band, double vctrl) const;       // Hz/V
+  double lock_point(int band, double frequency_hz) const;  // Vctrl, V
+
+ private:
+  std::vector<MonotoneCurve> curves_;  // GHz against V
+};
+
+struct FilterValues {
+  double r1, c1, c2, r3, c3, park_ohm, park_v, leak_a;
+  static FilterValues from(const Params& params);
+};
+
+// Node voltages: C1, pump node (C2), Vctrl (C3)
+using FilterState = Eigen::Vector3d;
+
+// The network is passive RC, so its matrix has real eigenvalues and the modal solution is exact
+class Filter {
+ public:
+  Filter() = default;
+  explicit Filter(const FilterValues& values);
+
+  // One stretch with the pump current and park constant
+  class Segment {
+   public:
+    FilterState at(double tau) const;
+    double vctrl(double tau) const;
+    double fastest_rate() const { return fastest_; }
+
+   private:
+    friend class Filter;
+    Eigen::Vector3d lambda_, start_, drive_;
+    const Eigen::Matrix3d* modes_ = nullptr;
+    double fastest_ = 0;
+  };
+
+  Segment segment(const FilterState& start, bool park, double pump_a) const;
+  Eigen::Matrix3d matrix(bool park) const;
+  Eigen::Vector3d input(bool park, double pump_a) const;
+
+ private:
+  struct Modes {
+    Eigen::Matrix3d vectors, inverse;
+    Eigen::Vector3d lambda;
+    double fastest = 0;
+  };
+  FilterValues values_{};
+  std::array<Modes, 2> modes_;
+};
+
+}  // namespace tilesynth

@@ -1,0 +1,98 @@
+// Figures of the loop model: the runs and sweeps behind the tsmodel commands
+#pragma once
+
+#include <array>
+#include <string>
+
+#include "tilesynth/linear.hpp"
+#include "tilesynth/model.hpp"
+
+namespace tilesynth {
+
+constexpr double kLockErrorLimit = 50e-12;   // s, 1% of the reference period
+constexpr double kLockConfirm = 2e-6;        // s
+constexpr double kWindowLow = 0.35, kWindowHigh = 0.80;  // pump's output window, V
+constexpr double kTargetLow = 5.85e9, kTargetHigh = 6.15e9;
+constexpr double kRefLow = 195e6, kRefHigh = 205e6;
+
+using TrimTable = std::array<unsigned, 16>;
+
+// Pump current of a trim, mean of UP and DN (A)
+double pump_current(const Params& params, unsigned trim);
+
+LoopGain loop_gain(const Params& params, int band, unsigned trim, double fref_hz);
+
+// TRIMTAB as the logic holds it after reset, read through the Verilated logic
+TrimTable logic_trim_table(const Params& params);
+
+// For each band, the trim whose Icp x Kvco at the band's 6 GHz point is nearest 300 uA x 350 MHz/V
+TrimTable choose_trims(const Params& params);
+std::string trim_table_text(const Params& params, const std::string& source);
+
+struct Bandwidth {
+  double min_hz = 0, max_hz = 0, peaking_db = 0;
+  int min_band = -1, max_band = -1, peaking_band = -1;
+  double min_fref_hz = 0, max_fref_hz = 0;
+  int points = 0;
+};
+Bandwidth bandwidth(const Params& params, const TrimTable& trims);
+
+// Band whose 6 GHz point sits nearest the middle of the monitor's window
+int typical_band(const Params& params);
+
+// Watches LOCK and the phase error from a start time on
+class LockWatch {
+ public:
+  explicit LockWatch(Loop& loop);
+  void start();
+  bool done() const;                // LOCK high, error under 50 ps, confirmed 2 us
+  double lock_time() const;         // from start, s
+ private:
+  Loop& loop_;
+  double start_ = 0, since_ = 0;
+  bool active_ = false, was_locked_ = false;
+};
+
+struct ColdStart {
+  bool locked = false;
+  double lock_s = 0;
+  unsigned band = 0, trim = 0;
+  double vctrl_v = 0, last_error_s = 0;
+};
+
+struct ReturnRun {
+  ColdStart cold;
+  bool lor_seen = false, returned = false;
+  double lor_periods = 0, return_s = 0;
+};
+
+struct Holdover {
+  bool locked = false, lor_seen = false;
+  int band = -1;
+  unsigned trim = 0;
+  double fref_hz = 0, lock_point_v = 0, departure_pct = 0, lor_periods = 0;
+  unsigned locked_band = 0;
+  double locked_vctrl_v = 0;
+};
+
+// Phase step as the transistor settling run starts it: codes held, filter at rest at vctrl,
+// detector live, and the divider edge error_s late on the first reference edge. Returns
+// the time of that first ref_clk edge.
+double start_phase_step(Loop& loop, const Params& params, const Controls& controls, double vctrl_v,
+                        double fref_hz, double error_s);
+
+ColdStart cold_start(const Params& params, double fref_hz, double limit_s = 40e-6);
+ReturnRun reference_return(const Params& params, double fref_hz, double limit_s = 40e-6);
+Holdover holdover(const Params& params, const TrimTable& trims, int stop_phase, double limit_s = 40e-6);
+
+struct Drift {
+  double margin_v = 0;
+  double cold_to_hot_v = 0, hot_to_cold_v = 0;
+  int worst_band = -1;
+  double worst_target_hz = 0;
+  int pairs = 0;
+};
+Drift drift(const Params& cold, const Params& hot);
+std::vector<std::string> drift_entries();
+
+}  // namespace tilesynth

@@ -1,0 +1,168 @@
+// Oscillator curves and the loop filter
+#include "tilesynth/blocks.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+#include <string>
+
+#include <Eigen/Eigenvalues>
+
+#include "tilesynth/model.hpp"
+
+namespace tilesynth {
+
+// Monotone cubic
+
+MonotoneCurve::MonotoneCurve(std::vector<double> x, std::vector<double> y)
+    : x_(std::move(x)), y_(std::move(y)) {
+  std::size_t n = x_.size();
+  if (n < 2 || y_.size() != n) throw std::invalid_argument("a curve needs two or more points");
+  std::vector<double> h(n - 1), d(n - 1);
+  for (std::size_t k = 0; k + 1 < n; ++k) {
+    h[k] = x_[k + 1] - x_[k];
+    if (!(h[k] > 0)) throw std::invalid_argument("curve points must rise");
+    d[k] = (y_[k + 1] - y_[k]) / h[k];
+  }
+
+  // End slopes are the end secants, so the straight lines outside continue the end chords.
+  m_.assign(n, 0.0);
+  m_[0] = d[0];
+  m_[n - 1] = d[n - 2];
+  for (std::size_t k = 1; k + 1 < n; ++k) {
+    if (d[k - 1] * d[k] <= 0) continue;
+    double w1 = 2 * h[k] + h[k - 1];
+    double w2 = h[k] + 2 * h[k - 1];
+    m_[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k]);
+  }
+}
+
+double MonotoneCurve::value(double x) const {
+  std::size_t n = x_.size();
+  if (x <= x_[0]) return y_[0] + m_[0] * (x - x_[0]);
+  if (x >= x_[n - 1]) return y_[n - 1] + m_[n - 1] * (x - x_[n - 1]);
+  std::size_t k = std::upper_bound(x_.begin(), x_.end(), x) - x_.begin() - 1;
+  double h = x_[k + 1] - x_[k];
+  double t = (x - x_[k]) / h;
+  double t2 = t * t, t3 = t2 * t;
+  return (2 * t3 - 3 * t2 + 1) * y_[k] + (t3 - 2 * t2 + t) * h * m_[k] +
+         (-2 * t3 + 3 * t2) * y_[k + 1] + (t3 - t2) * h * m_[k + 1];
+}
+
+double MonotoneCurve::slope(double x) const {
+  std::size_t n = x_.size();
+  if (x <= x_[0]) return m_[0];
+  if (x >= x_[n - 1]) return m_[n - 1];
+  std::size_t k = std::upper_bound(x_.begin(), x_.end(), x) - x_.begin() - 1;
+  double h = x_[k + 1] - x_[k];
+  double t = (x - x_[k]) / h;
+  double t2 = t * t;
+  return ((6 * t2 - 6 * t) * y_[k] + (-6 * t2 + 6 * t) * y_[k + 1]) / h +
+         (3 * t2 - 4 * t + 1) * m_[k] + (3 * t2 - 2 * t) * m_[k + 1];
+}
+
+double MonotoneCurve::inverse(double y) const {
+  std::size_t n = x_.size();
+  if (y <= y_[0]) return x_[0] + (y - y_[0]) / m_[0];
+  if (y >= y_[n - 1]) return x_[n - 1] + (y - y_[n - 1]) / m_[n - 1];
+  std::size_t k = std::upper_bound(y_.begin(), y_.end(), y) - y_.begin() - 1;
+  double low = x_[k], high = x_[k + 1];
+  for (int step = 0; step < 200 && high - low > 1e-15; ++step) {
+    double middle = 0.5 * (low + high);
+    (value(middle) < y ? low : high) = middle;
+  }
+  return 0.5 * (low + high);
+}
+
+// Oscillator
+
+Oscillator::Oscillator(const Params& params) {
+  const std::vector<double>& points = params.list("osc_vctrl_v");
+  for (int band = 0; band < 16; ++band)
+    curves_.emplace_back(points, params.list("osc_band" + std::to_string(band) + "_ghz"));
+}
+
+double Oscillator::frequency(int band, double vctrl) const {
+  return std::max(1e6, curves_.at(band).value(vctrl) * 1e9);
+}
+
+double Oscillator::gain(int band, double vctrl) const { return curves_.at(band).slope(vctrl) * 1e9; }
+
+double Oscillator::lock_point(int band, double frequency_hz) const {
+  return curves_.at(band).inverse(frequency_hz * 1e-9);
+}
+
+// Filter
+
+FilterValues FilterValues::from(const Params& params) {
+  return {params.number("lpf_r1_ohm"),   params.number("lpf_c1_f"),     params.number("lpf_c2_f"),
+          params.number("lpf_r3_ohm"),   params.number("lpf_c3_f"),     params.number("lpf_park_ohm"),
+          params.number("lpf_park_v"),   params.number("lpf_leak_na") * 1e-9};
+}
+
+Eigen::Matrix3d Filter::matrix(bool park) const {
+  const FilterValues& v = values_;
+  Eigen::Matrix3d a;
+  a << -1 / (v.r1 * v.c1), 1 / (v.r1 * v.c1), 0,
+       1 / (v.r1 * v.c2), -1 / (v.r1 * v.c2) - 1 / (v.r3 * v.c2), 1 / (v.r3 * v.c2),
+       0, 1 / (v.r3 * v.c3), -1 / (v.r3 * v.c3);
+  if (park) a(0, 0) -= 1 / (v.park_ohm * v.c1);
+  return a;
+}
+
+Eigen::Vector3d Filter::input(bool park, double pump_a) const {
+  const FilterValues& v = values_;
+  double into_c1 = park ? v.park_v / (v.park_ohm * v.c1) : v.leak_a / v.c1;
+  return Eigen::Vector3d(into_c1, pump_a / v.c2, 0);
+}
+
+Filter::Filter(const FilterValues& values) : values_(values) {
+  for (int park = 0; park < 2; ++park) {
+    Eigen::EigenSolver<Eigen::Matrix3d> solver(matrix(park != 0));
+    if (solver.info() != Eigen::Success) throw std::runtime_error("filter: eigen decomposition failed");
+    Modes& modes = modes_[park];
+    modes.vectors = solver.eigenvectors().real();
+    modes.lambda = solver.eigenvalues().real();
+    double largest = modes.lambda.cwiseAbs().maxCoeff();
+    if (solver.eigenvalues().imag().cwiseAbs().maxCoeff() > 1e-9 * largest)
+      throw std::runtime_error("filter: complex eigenvalues from an RC network");
+    // The unparked network has no path to ground; its zero mode must be exactly zero.
+    for (int k = 0; k < 3; ++k)
+      if (std::abs(modes.lambda[k]) < 1e-9 * largest) modes.lambda[k] = 0;
+    modes.inverse = modes.vectors.inverse();
+    modes.fastest = largest;
+  }
+}
+
+Filter::Segment Filter::segment(const FilterState& start, bool park, double pump_a) const {
+  const Modes& modes = modes_[park ? 1 : 0];
+  Segment segment;
+  segment.lambda_ = modes.lambda;
+  segment.start_ = modes.inverse * start;
+  segment.drive_ = modes.inverse * input(park, pump_a);
+  segment.modes_ = &modes.vectors;
+  segment.fastest_ = modes.fastest;
+  return segment;
+}
+
+namespace {
+inline double modal(double lambda, double start, double drive, double tau) {
+  if (lambda == 0) return start + drive * tau;
+  double x = lambda * tau;
+  return std::exp(x) * start + drive * std::expm1(x) / lambda;
+}
+}  // namespace
+
+FilterState Filter::Segment::at(double tau) const {
+  Eigen::Vector3d z;
+  for (int k = 0; k < 3; ++k) z[k] = modal(lambda_[k], start_[k], drive_[k], tau);
+  return (*modes_) * z;
+}
+
+double Filter::Segment::vctrl(double tau) const {
+  double sum = 0;
+  for (int k = 0; k < 3; ++k) sum += (*modes_)(2, k) * modal(lambda_[k], start_[k], drive_[k], tau);
+  return sum;
+}
+
+}  // namespace tilesynth

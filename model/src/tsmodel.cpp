@@ -1,0 +1,246 @@
+// tsmodel: command line of the loop model
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "tilesynth/figures.hpp"
+#include "tilesynth/noise.hpp"
+
+using namespace tilesynth;
+
+namespace {
+
+struct Failure : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+const char* kUsage =
+    "usage: tsmodel all --params P\n"
+    "       tsmodel cold --params P --fref HZ\n"
+    "       tsmodel step --params P --band B --trim T --vctrl V --fref HZ --error S --cycles K --out FILE\n"
+    "       tsmodel drift --cold P1 --hot P2\n"
+    "       tsmodel trimtab --params P\n";
+
+class Options {
+ public:
+  Options(int argc, char** argv, const std::set<std::string>& allowed) {
+    for (int k = 2; k < argc; k += 2) {
+      std::string key = argv[k];
+      if (key.rfind("--", 0) != 0 || !allowed.count(key.substr(2)))
+        throw Failure("unknown option '" + key + "'");
+      if (k + 1 >= argc) throw Failure("option '" + key + "' needs a value");
+      if (values_.count(key.substr(2))) throw Failure("option '" + key + "' given twice");
+      values_[key.substr(2)] = argv[k + 1];
+    }
+    for (const std::string& name : allowed)
+      if (!values_.count(name)) throw Failure("option '--" + name + "' is missing");
+  }
+
+  std::string text(const std::string& name) const { return values_.at(name); }
+
+  double number(const std::string& name, double low, double high) const {
+    const std::string& word = values_.at(name);
+    errno = 0;
+    char* end = nullptr;
+    double value = std::strtod(word.c_str(), &end);
+    if (end == word.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+      throw Failure("option '--" + name + "': '" + word + "' is not a number");
+    if (value < low || value > high)
+      throw Failure("option '--" + name + "': " + word + " lies outside " + std::to_string(low) + " to " +
+                    std::to_string(high));
+    return value;
+  }
+
+  unsigned whole(const std::string& name, unsigned low, unsigned high) const {
+    double value = number(name, low, high);
+    if (value != std::floor(value)) throw Failure("option '--" + name + "' must be a whole number");
+    return static_cast<unsigned>(value);
+  }
+
+ private:
+  std::map<std::string, std::string> values_;
+};
+
+void print(const std::string& name, double value) {
+  if (!std::isfinite(value)) throw Failure("figure " + name + " is not finite");
+  std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
+
+std::string mhz_name(double fref) { return std::to_string(static_cast<int>(std::lround(fref * 1e-6))); }
+
+// all
+
+int command_all(const Options& options) {
+  Params params = Params::load(options.text("params"));
+  int ratio = static_cast<int>(params.number("divide_ratio"));
+
+  // Bandwidth and peaking with the logic's own trim table
+  TrimTable trims = logic_trim_table(params);
+  Bandwidth bw = bandwidth(params, trims);
+  print("model_bw_min_mhz", bw.min_hz * 1e-6);
+  print("model_bw_max_mhz", bw.max_hz * 1e-6);
+  print("model_peaking_db", bw.peaking_db);
+  print("model_bw_min_margin_mhz", bw.min_hz * 1e-6 - 3);
+  print("model_bw_max_margin_mhz", 6 - bw.max_hz * 1e-6);
+  print("model_peaking_margin_db", 1.5 - bw.peaking_db);
+  print("model_bw_points", bw.points);
+  print("model_bw_min_band", bw.min_band);
+  print("model_bw_max_band", bw.max_band);
+  print("model_peaking_band", bw.peaking_band);
+
+  // Jitter estimate at the typical band's lock point
+  int band = typical_band(params);
+  double fref = 6e9 / ratio;
+  LoopGain gain = loop_gain(params, band, trims[band], fref);
+  double duty = params.number("pfd_reset_ps") * 1e-12 * fref;
+  NoiseReport noise = integrate_noise(params, gain, duty, ratio * fref);
+  print("model_jitter_ps", noise.jitter_ps);
+  for (const NoiseSource& source : noise.sources) print("model_jitter_" + source.name + "_ps", source.jitter_ps);
+  print("model_jitter_band", band);
+  std::printf("note: the jitter figures are estimates from device noise and simulated sensitivities\n");
+
+  // Cold start and reference return at both ends of the reference range
+  double cold = 0, back = 0, lor = 0;
+  for (double reference : {kRefLow, kRefHigh}) {
+    ReturnRun run = reference_return(params, reference);
+    if (!run.cold.locked)
+      throw Failure("no lock within 40 us of enable at " + mhz_name(reference) + " MHz (band " +
+                    std::to_string(run.cold.band) + ", Vctrl " + std::to_string(run.cold.vctrl_v) + " V)");
+    if (!run.lor_seen) throw Failure("LOR not set within 2 us of the reference stopping at " + mhz_name(reference) + " MHz");
+    if (!run.returned) throw Failure("no lock within 40 us of the reference's return at " + mhz_name(reference) + " MHz");
+    print("model_cold_lock_" + mhz_name(reference) + "_us", run.cold.lock_s * 1e6);
+    print("model_return_lock_" + mhz_name(reference) + "_us", run.return_s * 1e6);
+    print("model_cold_band_" + mhz_name(reference), run.cold.band);
+    cold = std::max(cold, run.cold.lock_s);
+    back = std::max(back, run.return_s);
+    lor = std::max(lor, run.lor_periods);
+  }
+  print("model_cold_lock_us", cold * 1e6);
+  print("model_return_lock_us", back * 1e6);
+
+  // Holdover, with the last reference edge on either watchdog phase
+  double departure = 0;
+  Holdover worst;
+  for (int phase = 0; phase < 2; ++phase) {
+    Holdover run = holdover(params, trims, phase);
+    if (!run.locked) throw Failure("holdover: no lock in band " + std::to_string(run.band) + " with manual codes");
+    if (!run.lor_seen) throw Failure("holdover: LOR not set within 2 us of the reference stopping");
+    lor = std::max(lor, run.lor_periods);
+    if (phase == 0 || run.departure_pct > departure) {
+      departure = run.departure_pct;
+      worst = run;
+    }
+  }
+  print("model_lor_periods", lor);
+  print("model_holdover_pct", departure);
+  print("model_holdover_band", worst.band);
+  print("model_holdover_fref_mhz", worst.fref_hz * 1e-6);
+  print("model_holdover_vctrl_v", worst.locked_vctrl_v);
+  print("model_holdover_locked_band", worst.locked_band);
+  print("model_cpu_s", cpu_seconds());
+  return 0;
+}
+
+int command_cold(const Options& options) {
+  Params params = Params::load(options.text("params"));
+  double fref = options.number("fref", 1e8, 4e8);
+  ColdStart run = cold_start(params, fref);
+  if (!run.locked)
+    throw Failure("no lock within 40 us of enable (band " + std::to_string(run.band) + ", Vctrl " +
+                  std::to_string(run.vctrl_v) + " V)");
+  print("cold_lock_us", run.lock_s * 1e6);
+  print("band", run.band);
+  print("trim", run.trim);
+  print("vctrl_v", run.vctrl_v);
+  print("model_cpu_s", cpu_seconds());
+  return 0;
+}
+
+int command_step(const Options& options) {
+  Params params = Params::load(options.text("params"));
+  Controls controls;
+  controls.band = options.whole("band", 0, 15);
+  controls.trim = options.whole("trim", 0, 15);
+  double vctrl = options.number("vctrl", 0, 1.4);
+  double fref = options.number("fref", 1e8, 4e8);
+  double error = options.number("error", -2e-9, 2e-9);
+  unsigned cycles = options.whole("cycles", 1, 1000000);
+  std::ofstream out(options.text("out"));
+  if (!out) throw Failure("cannot write " + options.text("out"));
+
+  Loop loop(params);
+  start_phase_step(loop, params, controls, vctrl, fref, error);
+  double start = loop.time();
+
+  std::vector<double> errors;
+  loop.on_phase_error([&](const Loop& l) { errors.push_back(l.last_phase_error()); });
+  bool done = loop.run_until([&](const Loop&) { return errors.size() >= cycles; }, (cycles + 2) / fref);
+  if (!done) throw Failure("the step run gave " + std::to_string(errors.size()) + " pulse pairs, not " + std::to_string(cycles));
+  out << "# cycle error_ps, tsmodel step, band " << controls.band << ", trim " << controls.trim << ", Vctrl "
+      << vctrl << " V, " << fref * 1e-6 << " MHz, step " << error * 1e12 << " ps\n";
+  char line[64];
+  for (unsigned k = 0; k < cycles; ++k) {
+    std::snprintf(line, sizeof line, "%u %.6g\n", k, errors[k] * 1e12);
+    out << line;
+  }
+  out.close();
+  if (!out) throw Failure("cannot write " + options.text("out"));
+  print("model_cpu_s", cpu_seconds());
+  print("model_sim_us", (loop.time() - start) * 1e6);
+  return 0;
+}
+
+int command_drift(const Options& options) {
+  Params cold = Params::load_subset(options.text("cold"), drift_entries());
+  Params hot = Params::load_subset(options.text("hot"), drift_entries());
+  Drift result = drift(cold, hot);
+  print("drift_margin_mv", result.margin_v * 1e3);
+  print("drift_cold_to_hot_mv", result.cold_to_hot_v * 1e3);
+  print("drift_hot_to_cold_mv", result.hot_to_cold_v * 1e3);
+  print("drift_worst_band", result.worst_band);
+  print("drift_worst_target_ghz", result.worst_target_hz * 1e-9);
+  print("drift_pairs", result.pairs);
+  return 0;
+}
+
+int command_trimtab(const Options& options) {
+  Params params = Params::load(options.text("params"));
+  std::cout << trim_table_text(params, options.text("params"));
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    if (argc < 2) throw Failure(std::string("no command\n") + kUsage);
+    std::string command = argv[1];
+    if (command == "all") return command_all(Options(argc, argv, {"params"}));
+    if (command == "cold") return command_cold(Options(argc, argv, {"params", "fref"}));
+    if (command == "step")
+      return command_step(
+          Options(argc, argv, {"params", "band", "trim", "vctrl", "fref", "error", "cycles", "out"}));
+    if (command == "drift") return command_drift(Options(argc, argv, {"cold", "hot"}));
+    if (command == "trimtab") return command_trimtab(Options(argc, argv, {"params"}));
+    throw Failure("unknown command '" + command + "'");
+  } catch (const std::exception& error) {
+    std::fflush(stdout);
+    std::string message = error.what();
+    for (char& c : message)
+      if (c == '\n') c = ' ';
+    std::fprintf(stderr, "error: %s\n", message.c_str());
+    return 1;
+  }
+}
