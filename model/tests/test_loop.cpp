@@ -1,6 +1,10 @@
 #include <doctest/doctest.h>
 
+#include <array>
 #include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <string>
 #include <vector>
 
 #include "tilesynth/blocks.hpp"
@@ -146,5 +150,85 @@ TEST_SUITE("cold_start") {
       CHECK(run.vctrl_v > 0.35);
       CHECK(run.vctrl_v < 0.80);
     }
+  }
+}
+
+namespace {
+
+// Continuous-time loop: pump current Icp e fref, divider error falling at Kvco dVctrl / f0
+std::vector<double> linear_step(const LoopGain& g, double error, int cycles) {
+  double period = 1 / g.fref_hz, f0 = g.divide_ratio * g.fref_hz, dt = period / 500;
+  auto derivative = [&](const std::array<double, 4>& s) {
+    double v1 = s[0], vp = s[1], vc = s[2], e = s[3];
+    double current = g.icp_a * e * g.fref_hz;
+    return std::array<double, 4>{(vp - v1) / (g.r1_ohm * g.c1_f),
+                                 (current - (vp - v1) / g.r1_ohm - (vp - vc) / g.r3_ohm) / g.c2_f,
+                                 (vp - vc) / (g.r3_ohm * g.c3_f), -g.kvco_hz_per_v * vc / f0};
+  };
+  std::array<double, 4> state{0, 0, 0, error};
+  std::vector<double> samples;
+  for (int cycle = 0; cycle < cycles; ++cycle) {
+    samples.push_back(state[3]);
+    for (int k = 0; k < 500; ++k) {
+      auto add = [](std::array<double, 4> a, const std::array<double, 4>& b, double h) {
+        for (int i = 0; i < 4; ++i) a[i] += h * b[i];
+        return a;
+      };
+      auto k1 = derivative(state);
+      auto k2 = derivative(add(state, k1, dt / 2));
+      auto k3 = derivative(add(state, k2, dt / 2));
+      auto k4 = derivative(add(state, k3, dt));
+      for (int i = 0; i < 4; ++i) state[i] += dt / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
+    }
+  }
+  return samples;
+}
+
+}  // namespace
+
+TEST_SUITE("step") {
+  TEST_CASE("a small phase step follows the linear loop") {
+    // No offset, dead zone, leak or pump mismatch, so only the sampling differs
+    std::filesystem::create_directories(TEST_SCRATCH);
+    std::string path = std::string(TEST_SCRATCH) + "/ideal_pump.txt";
+    {
+      std::ifstream in(std::string(TEST_CASES) + "/hand_tt.txt");
+      std::ofstream out(path);
+      std::string line;
+      while (std::getline(in, line)) {
+        if (line.rfind("cp_offset_ps", 0) == 0) line = "cp_offset_ps = 0";
+        if (line.rfind("cp_leak_na", 0) == 0) line = "cp_leak_na = 0";
+        if (line.rfind("lpf_leak_na", 0) == 0) line = "lpf_leak_na = 0";
+        if (line.rfind("pfd_dead_zone_ps", 0) == 0) line = "pfd_dead_zone_ps = 0";
+        if (line.rfind("cp_dn_ua", 0) == 0) line = "cp_dn_ua = 199 219 239 259 279 299 318 338 358 378 398 418 438 458 477 497";
+        out << line << "\n";
+      }
+    }
+    Params params = Params::load(path);
+    const int band = 6, cycles = 80;
+    const unsigned trim = 5;
+    const double fref = 200e6, error = 40e-12;
+    LoopGain gain = loop_gain(params, band, trim, fref);
+    CHECK(gain.icp_a == doctest::Approx(299e-6));
+    std::vector<double> expected = linear_step(gain, error, cycles);
+
+    Loop loop(params);
+    Controls controls;
+    controls.band = band;
+    controls.trim = trim;
+    double vctrl = Oscillator(params).lock_point(band, 30 * fref);
+    start_phase_step(loop, params, controls, vctrl, fref, error);
+    std::vector<double> errors;
+    loop.on_phase_error([&](const Loop& l) { errors.push_back(l.last_phase_error()); });
+    REQUIRE(loop.run_until([&](const Loop&) { return errors.size() >= cycles; }, 1e-6));
+
+    double worst = 0, undershoot = 0;
+    for (int k = 0; k < cycles; ++k) {
+      worst = std::max(worst, std::abs(errors[k] - expected[k]));
+      undershoot = std::min(undershoot, errors[k]);
+    }
+    CHECK(errors[0] == doctest::Approx(error).epsilon(1e-6));
+    CHECK(worst < 0.05 * error);
+    CHECK(undershoot < -0.02 * error);  // the third-order loop rings once
   }
 }
