@@ -1,9 +1,8 @@
 // Divider edges counted in Gray code on div_clk, read in binary on the logic clock
 module div_edge_counter (
     input  logic       div_clk,
-    input  logic       div_rst_n,
+    input  logic       div_reset,
     input  logic       clk,
-    input  logic       rst_n,
     output logic [9:0] count
 );
 
@@ -13,8 +12,8 @@ module div_edge_counter (
 
   assign next_binary = binary + 10'd1;
 
-  always_ff @(posedge div_clk or negedge div_rst_n)
-    if (!div_rst_n) begin
+  always_ff @(posedge div_clk or posedge div_reset)
+    if (div_reset) begin
       binary <= '0;
       gray   <= '0;
     end else begin
@@ -22,18 +21,15 @@ module div_edge_counter (
       gray   <= next_binary ^ (next_binary >> 1);
     end
 
-  // Gray sample, two stages
+  // Gray sample, two stages. The logic side has no reset, like every
+  // synchroniser into the sequencer, and loads known values within three edges.
   logic [9:0] gray_meta;
   logic [9:0] gray_sync;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-    end else begin
-      gray_meta <= gray;
-      gray_sync <= gray_meta;
-    end
+  always_ff @(posedge clk) begin
+    gray_meta <= gray;
+    gray_sync <= gray_meta;
+  end
 
   // Gray to binary
   logic [9:0] decoded;
@@ -47,8 +43,7 @@ module div_edge_counter (
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) count <= '0;
-    else        count <= decoded;
+  always_ff @(posedge clk)
+    count <= decoded;
 
 endmodule

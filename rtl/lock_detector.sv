@@ -3,7 +3,7 @@
 // in a row drop it. The detector restarts whenever it is not enabled.
 module lock_detector (
     input  logic       clk,
-    input  logic       rst_n,
+    input  logic       in_reset,
     input  logic       enable,
     input  logic [9:0] div_count,
     input  logic       hit,
@@ -22,15 +22,8 @@ module lock_detector (
   assign edges = div_count - window_start;
   assign good  = edges >= 10'd31 && edges <= 10'd33 && !window_hit && !hit;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      cycle        <= '0;
-      window_start <= '0;
-      window_hit   <= 1'b0;
-      good_windows <= '0;
-      bad_window   <= 1'b0;
-      lock         <= 1'b0;
-    end else if (!enable) begin
+  always_ff @(posedge clk)
+    if (in_reset || !enable) begin
       cycle        <= '0;
       window_start <= div_count;
       window_hit   <= 1'b0;

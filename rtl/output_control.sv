@@ -2,7 +2,7 @@
 // acknowledge, switches out_half and opens the gate two logic cycles later.
 module output_control (
     input  logic clk,
-    input  logic rst_n,
+    input  logic reset,
     input  logic in_reset,
     input  logic gate_ok,
     input  logic allow,
@@ -26,14 +26,13 @@ module output_control (
       out_half <= half_rate;
     end
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      out_en       <= 1'b0;
-      settled <= 1'b1;
-    end else begin
-      settled <= !changed;
-      if (!allow || rate_wrong || in_reset) out_en <= 1'b0;
-      else if (settled) out_en <= 1'b1;
-    end
+  always_ff @(posedge clk)
+    settled <= in_reset || !changed;
+
+  // Gated at once by the reset
+  always_ff @(posedge clk or posedge reset)
+    if (reset) out_en <= 1'b0;
+    else if (!allow || rate_wrong || in_reset) out_en <= 1'b0;
+    else if (settled) out_en <= 1'b1;
 
 endmodule

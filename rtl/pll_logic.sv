@@ -35,25 +35,25 @@ module pll_logic (
   logic clk;
   // Sampled as data on purpose, to give in_reset
   /* verilator lint_off SYNCASYNCNET */
-  logic rst_logic_n;
+  logic logic_reset;
   /* verilator lint_on SYNCASYNCNET */
-  logic rst_ref_n;
-  logic rst_div_n;
+  logic ref_reset;
+  logic div_reset;
 
   ref_clock_divider u_clock (.ref_clk, .rst_n, .clk);
 
-  reset_sync u_logic_reset (.clk,             .rst_n, .rst_sync_n(rst_logic_n));
-  reset_sync u_ref_reset   (.clk(ref_clk),    .rst_n, .rst_sync_n(rst_ref_n));
-  reset_sync u_div_reset   (.clk(div_clk),    .rst_n, .rst_sync_n(rst_div_n));
+  reset_sync u_logic_reset (.clk,          .rst_n, .reset(logic_reset));
+  reset_sync u_ref_reset   (.clk(ref_clk), .rst_n, .reset(ref_reset));
+  reset_sync u_div_reset   (.clk(div_clk), .rst_n, .reset(div_reset));
 
   // Reset seen on the logic clock, for flops that must not move asynchronously
   logic [1:0] reset_history;
   logic       in_reset;
 
   always_ff @(posedge clk)
-    reset_history <= {reset_history[0], rst_logic_n};
+    reset_history <= {reset_history[0], logic_reset};
 
-  assign in_reset = ~reset_history[1];
+  assign in_reset = reset_history[1];
 
   // Inputs
   logic vlo_sync;
@@ -62,21 +62,17 @@ module pll_logic (
   logic hit;
   logic [9:0] div_count;
 
-  sync_bit u_vlo_sync (.clk, .rst_n(rst_logic_n), .d(vlo), .q(vlo_sync));
-  sync_bit u_vhi_sync (.clk, .rst_n(rst_logic_n), .d(vhi), .q(vhi_sync));
-  sync_bit #(.RESET_VALUE(1'b1)) u_lor_sync (.clk, .rst_n(rst_logic_n), .d(lor), .q(lor_sync));
+  sync_bit u_vlo_sync (.clk, .d(vlo), .q(vlo_sync));
+  sync_bit u_vhi_sync (.clk, .d(vhi), .q(vhi_sync));
+  sync_bit u_lor_sync (.clk, .d(lor), .q(lor_sync));
 
-  hit_capture u_hit (
-      .ref_clk, .ref_rst_n(rst_ref_n), .clk, .rst_n(rst_logic_n), .lock_hit, .hit
-  );
+  hit_capture u_hit (.ref_clk, .clk, .lock_hit, .hit);
 
-  div_edge_counter u_edges (
-      .div_clk, .div_rst_n(rst_div_n), .clk, .rst_n(rst_logic_n), .count(div_count)
-  );
+  div_edge_counter u_edges (.div_clk, .div_reset, .clk, .count(div_count));
 
   // Watchdog
   ref_watchdog u_watchdog (
-      .ref_clk, .ref_rst_n(rst_ref_n), .div_clk, .div_rst_n(rst_div_n), .lor
+      .ref_clk, .ref_reset, .div_clk, .div_reset, .lor
   );
 
   // Registers
@@ -96,7 +92,7 @@ module pll_logic (
   assign status = {state_code, drift, cal_fail, lor_sync, logic_lock & ~lor_sync};
 
   registers u_registers (
-      .clk, .rst_n(rst_logic_n), .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+      .clk, .in_reset, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
       .band, .trim, .status, .enable, .output_enable, .half_rate, .manual,
       .recalibrate, .manual_band, .manual_trim, .trim_table
   );
@@ -109,7 +105,7 @@ module pll_logic (
   gate_monitor u_gate (.clk, .gate_closed, .out_en, .gate_ok);
 
   sequencer u_sequencer (
-      .clk, .rst_n(rst_logic_n), .in_reset, .enable, .manual, .recalibrate,
+      .clk, .reset(logic_reset), .in_reset, .enable, .manual, .recalibrate,
       .manual_band, .manual_trim, .trim_table, .div_count,
       .vlo(vlo_sync), .vhi(vhi_sync), .lor(lor_sync), .lock(logic_lock), .gate_ok,
       .en, .band, .trim, .park, .hiz(sequencer_hiz), .pfd_clr, .tracking,
@@ -117,18 +113,18 @@ module pll_logic (
   );
 
   lock_detector u_lock (
-      .clk, .rst_n(rst_logic_n), .enable(tracking), .div_count, .hit, .lock(logic_lock)
+      .clk, .in_reset, .enable(tracking), .div_count, .hit, .lock(logic_lock)
   );
 
   output_control u_output (
-      .clk, .rst_n(rst_logic_n), .in_reset, .gate_ok,
+      .clk, .reset(logic_reset), .in_reset, .gate_ok,
       .allow(tracking & logic_lock & output_enable), .half_rate, .out_en, .out_half
   );
 
   // Pins formed outside the logic clock, so that they follow the reference
-  // when the logic clock has stopped with it
-  assign guard = logic_lock;
+  // and the reset when the logic clock has stopped
+  assign guard = logic_lock & ~logic_reset;
   assign hiz   = sequencer_hiz | lor;
-  assign lock  = logic_lock & ~lor;
+  assign lock  = logic_lock & ~lor & ~logic_reset;
 
 endmodule

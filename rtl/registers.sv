@@ -1,7 +1,7 @@
 // Register block: writes synchronised to the logic clock, read-back by address
 module registers (
     input  logic        clk,
-    input  logic        rst_n,
+    input  logic        in_reset,
     input  logic        reg_we,
     input  logic [3:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
@@ -31,17 +31,18 @@ module registers (
   logic [2:0] we_history;
   logic       write;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) we_history <= '0;
-    else        we_history <= {we_history[1:0], reg_we};
+  always_ff @(posedge clk)
+    if (in_reset) we_history <= '0;
+    else          we_history <= {we_history[1:0], reg_we};
 
   assign write = we_history[1] & ~we_history[2];
 
-  // Registers
+  // Registers, reset on the clock so that the sequencer never sees them move
+  // between its edges
   logic [3:0] ctrl;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk)
+    if (in_reset) begin
       ctrl        <= '0;
       recalibrate <= 1'b0;
       manual_band <= '0;

@@ -6,7 +6,7 @@
 // gives up. Band, trim and en move only after the gate-closed acknowledge.
 module sequencer (
     input  logic        clk,
-    input  logic        rst_n,
+    input  logic        reset,
     input  logic        in_reset,
     input  logic        enable,
     input  logic        manual,
@@ -273,8 +273,8 @@ module sequencer (
     detector_free = loop_closed || (state == RELEASE && timer != '0);
   end
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
       park    <= 1'b1;
       pfd_clr <= 1'b1;
       hiz     <= 1'b1;

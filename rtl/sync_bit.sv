@@ -1,18 +1,16 @@
 // Two-flop synchroniser for a level
-module sync_bit #(
-    parameter logic RESET_VALUE = 1'b0
-) (
+module sync_bit (
     input  logic clk,
-    input  logic rst_n,
     input  logic d,
     output logic q
 );
 
+  // No reset: the stages load the input, which is known while the reset is
+  // held, and a reset here would reach the sequencer asynchronously
   logic [1:0] stages;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) stages <= {2{RESET_VALUE}};
-    else        stages <= {stages[0], d};
+  always_ff @(posedge clk)
+    stages <= {stages[0], d};
 
   assign q = stages[1];
 
