@@ -188,8 +188,6 @@ int command_step(const Options& options) {
   loop.on_phase_error([&](const Loop& l) { errors.push_back(l.last_phase_error()); });
   bool done = loop.run_until([&](const Loop&) { return errors.size() >= cycles; }, (cycles + 2) / fref);
   if (!done) throw Failure("the step run gave " + std::to_string(errors.size()) + " pulse pairs, not " + std::to_string(cycles));
-  out << "# cycle error_ps, tsmodel step, band " << controls.band << ", trim " << controls.trim << ", Vctrl "
-      << vctrl << " V, " << fref * 1e-6 << " MHz, step " << error * 1e12 << " ps\n";
   char line[64];
   for (unsigned k = 0; k < cycles; ++k) {
     std::snprintf(line, sizeof line, "%u %.6g\n", k, errors[k] * 1e12);

@@ -43,5 +43,14 @@ if ! grep -Eq "^localparam logic \[63:0\] TRIM_TABLE_RESET = 64'h[0-9a-f]{4}_[0-
   failures=$((failures + 1))
 fi
 
+# The step response is bare "cycle error_ps" lines from cycle 0, starting at the step
+"$tsmodel" step --params "$good" --band 6 --trim 5 --vctrl 0.546 --fref 200e6 --error 100e-12 --cycles 3 \
+  --out "$scratch/step.txt" >"$scratch/out" || { echo "FAIL: step"; failures=$((failures + 1)); }
+if [ "$(grep -Ec '^[0-9]+ -?[0-9.]+(e[-+]?[0-9]+)?$' "$scratch/step.txt")" != 3 ] \
+   || [ "$(head -1 "$scratch/step.txt")" != "0 100" ] || ! grep -q '^model_cpu_s = ' "$scratch/out"; then
+  echo "FAIL: step output"
+  failures=$((failures + 1))
+fi
+
 echo "failures = $failures"
 [ "$failures" = 0 ]
