@@ -19,7 +19,7 @@ Units are in the names. Currents into the filter are positive for UP.
 | Name | Range | Meaning |
 |---|---|---|
 | `osc_vctrl_v` | 4 to 8 values, rising, 0 to 1.4 | control voltages at which every band was run |
-| `osc_band0_ghz` ... `osc_band15_ghz` | one value per `osc_vctrl_v` point, 3 to 9 | frequency of the band at each point |
+| `osc_band0_ghz` ... `osc_band15_ghz` | one value per `osc_vctrl_v` point, rising, 3 to 9 | frequency of the band at each point |
 
 Between points the model uses a monotone cubic through them, and outside the points a straight line with the end slope.
 
@@ -66,7 +66,7 @@ Between points the model uses a monotone cubic through them, and outside the poi
 | Name | Range | Meaning |
 |---|---|---|
 | `vmon_lo_v` | 0.2 to 0.8 | Vctrl under which `vlo` is high |
-| `vmon_hi_v` | 0.3 to 1.0 | Vctrl over which `vhi` is high |
+| `vmon_hi_v` | 0.3 to 1.0, above `vmon_lo_v` | Vctrl over which `vhi` is high |
 | `bias_startup_ns` | 10 to 1000 | `en` to both bias outputs within 1% |
 | `out_gate_ns` | 0.1 to 100 | `out_en` falling to the gate-closed acknowledge |
 
