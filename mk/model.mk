@@ -2,7 +2,7 @@
 MODEL_BUILD := $(BUILD)/model
 MODEL_PARAMS := $(ROOT)/model/params/tt.txt
 
-.PHONY: model model-test model-tt
+.PHONY: model model-test model-tt model-trimtab
 all: model
 test: model-test
 signoff: model
@@ -19,3 +19,9 @@ model-tt: model
 	@test -f $(MODEL_PARAMS) || { echo "error: $(MODEL_PARAMS) is missing (make model-params writes it)" >&2; exit 1; }
 	$(MODEL_BUILD)/tsmodel cold --params $(MODEL_PARAMS) --fref 200e6
 	$(MODEL_BUILD)/tsmodel all --params $(MODEL_PARAMS)
+
+# Regenerates the logic's trim table from the committed tt file; commit the result with it
+model-trimtab: model
+	@test -f $(MODEL_PARAMS) || { echo "error: $(MODEL_PARAMS) is missing (make model-params writes it)" >&2; exit 1; }
+	$(MODEL_BUILD)/tsmodel trimtab --params model/params/tt.txt > $(MODEL_BUILD)/trim_table.svh
+	mv $(MODEL_BUILD)/trim_table.svh rtl/trim_table.svh
