@@ -660,6 +660,44 @@ void window_edge(Case& c, const Params& params, const Figures& figures) {
   }
 }
 
+// The lock point drifts slowly past the high tap while locked: the drift bit
+// is set, and LOCK and the band are left alone
+void drift(Case& c, const Params& params, const Figures& figures) {
+  Rig rig(params, c);
+  if (cold_lock(c, rig, figures, 200e6) <= 0) return;
+  unsigned band = rig.pins().band;
+  c.check((rig.recorder.read(kStatus) & 8) == 0, "drift bit set before any drift");
+  double start = figures.ratio * rig.fref / figures.frequency(band, rig.loop.vctrl());
+  double end = figures.ratio * rig.fref / figures.frequency(band, figures.vmon_hi + 0.03);
+  rig.recorder.clear_edges();
+  for (int step = 1; step <= 200; ++step) {
+    rig.loop.scale_oscillator(start + (end - start) * step / 200);
+    rig.loop.run_for(0.1 * kUs);
+  }
+  rig.loop.run_for(1 * kUs);
+  c.check(rig.loop.vctrl() > figures.vmon_hi, format("Vctrl %.3f V did not drift past the tap", rig.loop.vctrl()));
+  c.check((rig.recorder.read(kStatus) & 8) != 0, "drift bit not set");
+  c.check(rig.recorder.lock_falls().empty() && rig.pins().lock, "LOCK dropped by the drift");
+  c.check(rig.pins().band == band && rig.recorder.code_changes().empty(), "codes moved while locked");
+}
+
+// Enable cleared while locked: the gate closes first, then en and the codes
+// take their reset values
+void disable(Case& c, const Params& params, const Figures& figures) {
+  Rig rig(params, c);
+  if (cold_lock(c, rig, figures, 200e6) <= 0) return;
+  rig.recorder.clear_edges();
+  rig.recorder.write(kCtrl, 0);
+  rig.loop.run_for(1 * kUs);
+  Pins p = rig.pins();
+  c.check(!p.out_en && !p.en && p.band == 0 && p.trim == 0 && p.park && p.hiz && !p.lock,
+          "not back to idle after enable was cleared");
+  c.check(!rig.recorder.gate_closes().empty() && !rig.recorder.code_changes().empty() &&
+              rig.recorder.code_changes().front() > rig.recorder.gate_closes().front(),
+          "codes moved before the gate closed");
+  c.check(rig.recorder.state() == kIdle, "sequencer not idle");
+}
+
 // Manual codes and a recalibration
 void manual_codes(Case& c, const Params& params, const Figures& figures) {
   Rig reference(params, c);
@@ -711,6 +749,8 @@ int run(const std::string& path) {
       {"rate_change", [&](Case& c) { rate_change(c, params, figures); }},
       {"jitter_lock", [&](Case& c) { jitter_lock(c, params, figures); }},
       {"window_edge", [&](Case& c) { window_edge(c, params, figures); }},
+      {"drift", [&](Case& c) { drift(c, params, figures); }},
+      {"disable", [&](Case& c) { disable(c, params, figures); }},
       {"manual_codes", [&](Case& c) { manual_codes(c, params, figures); }},
   };
 
