@@ -108,3 +108,9 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - The two tied five-transistor OTAs of the first dump buffer had little gain, pulled against each other and saw unequal Vds in their mirrors, so the dump node sat up to 25 mV from Vout. The buffer is now two symmetric OTAs (NMOS and PMOS input) summing into one high-impedance node, every mirror a cascoded pump unit with its diode taken from the cascode drain, and a common-source output stage with a Miller capacitor and a nulling resistor. It holds the dump node within 0.6 mV of Vout from 0.35 to 0.80 V at every corner, for 0.21 mA more.
 - The first version of that buffer still rang (70% overshoot with a 0.94 pF Miller capacitor and a 120 µA output stage). 1.35 pF, 160 µA and the nulling resistor bring it to 11% at worst.
 - With the dump node held, the offset still rises with Vout, which the old buffer's error had hidden. Retuning two driver pull devices (`XGBbp` 5u, `XGDbn` 1u) gives `offset_ps` of 7.5 ps at tt and 3.2 ps at slow. Still open: at fast, trim 0 and Vout 0.80 V the offset is +23.4 ps (the other five fast points are within 6.3 ps).
+
+## Loop model (`model/`)
+
+- The first cold start on the model stalled in the bias wait, because LOR never fell. The watchdog then stepped a 2-bit code on every reference edge, rising and falling, so the code came round once a watchdog period and two samples a period apart matched whenever four reference edges fell between them (always in lock, and about three times in four at the parked frequency). With a code that repeats every 8 edges, as the logic now has, the model locks at 195 and 205 MHz.
+- The Verilated logic starts with every flop at zero, so a reset net made by a flop (the output of a reset synchroniser) is already low and never falls. Such flops take their reset value on their first clock edge with the reset low, not at once. The model therefore pulses `rst_n` at time 0 and the cold start resets again with the reference running, which is also what the chip sees.
+- The step response file first began with a comment line, which the loop bench's reader refuses as a line that is not `cycle value`. The file now holds bare `cycle error_ps` lines from cycle 0.

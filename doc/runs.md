@@ -72,3 +72,14 @@ On every block the oscillator ran at 5.925 GHz in band 8 at 0.584 V, 75 MHz unde
 ## Oscillator drift over temperature (by hand)
 
 At the typical process and 1.2 V, band 7 locks 6 GHz at 0.59 V at -40 C and needs 0.68 V at 125 C, a rise of 94 mV. Band 6, locked at 0.51 V at 125 C, needs 0.45 V at -40 C. A band accepted by the window check at its top (0.60 VDD, 0.72 V) would therefore end near 0.81 V when the die heats, just outside the pump's window. These were hand transients with an estimated divider load, not a bench, and the row that would hold this case is still open.
+
+## Loop model (`tsmodel`)
+
+Model runs, with the parameter file typed by hand from the block figures at tt (`tests/cases/model/hand_tt.txt`, mid-scale trims of 8 in the logic's table as it then stood). Its band curves and noise entries are rough estimates, so these figures show what the model does and how long it takes, not what the design gives. CPU seconds are for one core.
+
+| Run | CPU s | Figures |
+|---|---|---|
+| `tsmodel all` (cold start and return at 195 and 205 MHz, holdover at both watchdog phases, 37 bandwidth points) | 0.34 | bandwidth 2.68 to 3.51 MHz, peaking 1.28 dB, jitter 0.21 ps (estimate), cold start 9.01 µs (195 MHz, band 9) and 7.76 µs (205 MHz, band 4), return 8.39 µs, LOR 3.04 periods, holdover 0.24% (band 6 at 0.80 V, 202.9 MHz) |
+| `tsmodel step`, band 6, trim 5, Vctrl 0.546 V, 100 ps, 300 cycles (1.5 µs) | 0.009 | error under 30 ps after 15 cycles, about -13 ps at the end from the pump's static offset and the preset's frequency error |
+| test `step`: 40 ps step, no offset, leak or dead zone, against the continuous-time linear loop | under 0.01 | largest difference 3.3% of the step over 80 cycles, undershoot 12% |
+| logic bench (`benches/logic`) built into `build/model` on the same file | 1.8 | 20 cases, no failures |
