@@ -114,3 +114,10 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - The first cold start on the model stalled in the bias wait, because LOR never fell. The watchdog then stepped a 2-bit code on every reference edge, rising and falling, so the code came round once a watchdog period and two samples a period apart matched whenever four reference edges fell between them (always in lock, and about three times in four at the parked frequency). With a code that repeats every 8 edges, as the logic now has, the model locks at 195 and 205 MHz.
 - The Verilated logic starts with every flop at zero, so a reset net made by a flop (the output of a reset synchroniser) is already low and never falls. Such flops take their reset value on their first clock edge with the reset low, not at once. The model therefore pulses `rst_n` at time 0 and the cold start resets again with the reference running, which is also what the chip sees.
 - The step response file first began with a comment line, which the loop bench's reader refuses as a line that is not `cycle value`. The file now holds bare `cycle error_ps` lines from cycle 0.
+
+## Start-up and calibration logic (`rtl/`)
+
+- The watchdog first sampled a 2-bit Gray code stepped by both reference edges. Four edges come in each watchdog period, so the code came back to the same value at every sample and `lor` never fell. The code is now 3 bits (a 2-bit Johnson count of rising edges and a toggle of falling edges), which repeats only every 8 edges.
+- The model starts every flop at zero. With active-low internal resets the reset synchronisers' outputs were already low, so no flop saw a reset edge, and `lor` read low at power-up. The internal resets are active high now, so the first fall of `rst_n` gives them an edge. The model's own power-up pulse drives `rst_n` low from zero, which is no edge at all, so the logic bench gives a reset pulse of its own.
+- Case `reset_search` found a code that moved one cycle after the reset, with the gate already closed. The registers had an asynchronous reset, so CTRL's enable bit fell between clock edges and reached the sequencer's next-state logic. Registers, synchronisers and the lock detector are now reset on the logic clock, and only the pin flops that must act at once keep an asynchronous reset.
+- The first case with a loop that never locks used 2 ns of divider jitter. The divider's edges then crossed each other, the watchdog saw a period without a reference edge, and the resulting cold start reset the count of time-outs, so three searches ran before `cal_fail`. The case now uses 0.5 ns, which is past the lock hit's threshold and leaves the divider's edges in order.

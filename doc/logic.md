@@ -1,16 +1,150 @@
 # Start-up and calibration logic
 
-The logic is not built yet. This page holds the rules that it must keep, which the circuits already built rely on, so that nothing is lost before the RTL is written.
+The logic starts the loop, finds the oscillator's band, loads the pump trim, closes the loop and then watches lock, Vctrl and the reference. It is synthesisable SystemVerilog under `rtl/`, one module a file, with `pll_logic` as its top. Almost all of it runs on the logic clock, which is the reference divided by 2 (about 100 MHz) and is made from `ref_clk` inside the RTL. Because that clock stops with the reference, the loss-of-reference watchdog runs on the divider output divided by 2 instead, and the LOCK pin and the pump's tri-state are formed outside the logic clock.
 
-The logic runs on ref/2, made from `ref_clk` inside the RTL. It holds the start-up sequencer, the binary band search (counting divider edges over 128 of its cycles with Vctrl parked), the per-band pump trim table, lock and loss-of-lock detection, the loss-of-reference watchdog on the divider output divided by 2, and the register block.
+| Module | Clock | Function |
+|---|---|---|
+| `pll_logic` | | top, pin logic, reset distribution |
+| `ref_clock_divider` | `ref_clk` | logic clock at ref/2 |
+| `reset_sync` | each domain | reset that asserts at once and releases on the second edge |
+| `sequencer` | logic | start-up, band search, trim, release, window check, time-outs |
+| `div_edge_counter` | `div_clk`, logic | divider edges in Gray code, read on the logic clock |
+| `hit_capture` | `ref_clk` falling, logic | `lock_hit` taken once a reference period |
+| `lock_detector` | logic | lock from windows of 16 cycles |
+| `output_control` | logic | output gate and rate select |
+| `gate_monitor` | logic | gate-closed acknowledge, resolved |
+| `ref_watchdog` | `ref_clk`, `div_clk`/2 | loss of reference |
+| `registers` | logic | register block |
+| `sync_bit` | logic | two-flop synchroniser |
 
-## Rules taken from the circuits
+## Normal start-up
 
-| Rule | Why |
+After reset the sequencer waits in IDLE with the output gated, Vctrl parked and the pump tri-stated. Writing CTRL bit 0 starts a cold start. We raise `en` once the gate is seen closed, wait 32 logic cycles for the bias, and also wait until `lor` has fallen, because the watchdog only runs once the oscillator does.
+
+The band search is a successive approximation from the MSB with Vctrl parked. For each trial band we wait 8 cycles and then count divider edges over 128 cycles. At the target frequency that count is 256, and one count is about 23 MHz of oscillator frequency. A count of at least 256 means the trial band still reaches the target, so we keep the bit, which adds capacitance (band 0 is the fastest). The search therefore ends on the slowest band that is fast enough at the park voltage, and the loop will lock at or below the park voltage in it.
+
+For example, at 200 MHz on the model's hand-made typical parameters the trials are band 8 (count under 256, bit dropped), band 4 (kept), band 6 (kept) and band 7 (dropped), and the search ends on band 6, which locks at 0.548 V.
+
+A search that ends on band 0 or 15 counts that band once more. Band 0 is kept when the count is at least 253, and band 15 when it is at most 259, because the pump's window can still reach the target from the park voltage. Otherwise `cal_fail` is set. A search ending on any other band is not checked, and a real failure there is left to the acquisition time-out.
+
+The trim is then read from the TRIMTAB registers for the chosen band, and the loop is released over three cycles: the park switch opens, then the detector clear falls, then the pump leaves tri-state. The acquisition timer starts here.
+
+After 160 cycles of settling the sequencer reads the synchronised `vlo` and `vhi`. If `vhi` is high, Vctrl is too high and the oscillator is slow in this band, so we step to the next faster band (code - 1). If `vlo` is high we step to code + 1. To step, the loop is opened again (gate, park, tri-state), held parked for 32 cycles, given the new band and its trim, and released. There is one step only, since a band step moves Vctrl by more than the window is wide, and an end band cannot step outwards. After the release the sequencer tracks lock.
+
+## Lock, drift and time-outs
+
+The lock detector runs only while the sequencer tracks. It cuts time into windows of 16 logic cycles. A window is good when it counted 31 to 33 divider edges and saw no lock hit. Three good windows in a row raise lock and two bad ones in a row drop it. `guard` follows lock. The tolerance of one edge either way is needed because in lock the divider edge lands on the logic's sampling instant.
+
+`lock_hit` is a level that the detector's sampling flops hold until their next sample, which is once a reference period. We sample it on the falling edge of `ref_clk`, half a period away from the edges that move it, and the logic clock takes the last two samples, so every reference period is seen.
+
+While locked, a high `vlo` or `vhi` sets the drift bit in STATUS and leaves lock and the band alone. The bit is cleared when a cold start is asked for (enable, recalibrate or the reference's return).
+
+If lock has not been reached 400 logic cycles (4 µs at 200 MHz) after a release, or after it was lost, the sequencer runs a cold start again with the bias left on. A second time-out without lock in between sets `cal_fail`. With `cal_fail` the loop stays open and the output gated until CTRL asks for a recalibration or enable is cleared.
+
+## Output
+
+The output is enabled while the sequencer tracks, lock is high and CTRL bit 1 asks for it. When CTRL bit 2 differs from `out_half`, the gate is closed first. `out_half` changes only when the gate-closed acknowledge has been seen and `out_en` has been low for three cycles, and the gate opens again two logic cycles after the change. A write that enables the output and halves the rate together therefore switches the rate first.
+
+## Loss of reference
+
+The watchdog cannot use the logic clock, which stops with the reference. Every rising reference edge steps a 2-bit Johnson count and every falling edge a toggle, which together form a 3-bit Gray code that repeats every 8 edges. The watchdog clock is `div_clk` divided by 2, and both of its edges sample the code. When two samples one watchdog period apart are equal, no reference edge came in that period and `lor` is raised half a watchdog period later. `lor` falls after four watchdog periods in a row with edges.
+
+In lock both watchdog edges fall on rising reference edges, while the falling reference edges lie half a period away from them. A single missing reference pulse leaves a gap of 1.5 reference periods, and every watchdog period contains at least one falling edge, so one missing edge never raises `lor` even with the divider edge jittering across the reference edge. A stopped reference raises it at most about 3 reference periods after the first missing edge. A second sampling stage would add half a watchdog period, which could push the worst case to 4 periods, so the samples are used after one stage, with half a watchdog period to settle.
+
+`lor` resets asserted, so a reference that is missing at power-up is reported. It tri-states the pump directly (`hiz` is the sequencer's `hiz` OR `lor`), and the LOCK pin is the logic's lock AND NOT `lor`, so LOCK falls with the reference although the logic clock has stopped. When the reference returns, the synchronised `lor` sends the sequencer back to a full cold start with the bias on. The watchdog needs the oscillator, so with `en` low it holds its last state.
+
+## Reset
+
+`rst_n` low gates the output, parks Vctrl and tri-states the pump at once, through the asynchronous reset of those flops. It also drops LOCK and `guard`. Band, trim, `en` and `out_half` have no asynchronous reset. They take their reset values on the logic clock once the reset has been seen on that clock and the gate-closed acknowledge has been seen high, with `out_en` low, for two cycles. With no logic clock they hold, so a reset never moves the bank under a running output.
+
+Everything else that feeds the sequencer (registers, lock detector, synchronisers) is reset on the logic clock too, so no input of the sequencer moves between its clock edges when the reset arrives. Only the pin flops that must act at once are reset asynchronously. The internal resets are active high, because a simulator that starts every flop at zero then still sees an edge when `rst_n` first falls.
+
+The ref/2 divider has no reset, since it must run through a reset. Each edge of `rst_n`, once resolved on `ref_clk`, holds it low for one more reference period. That only stretches one low phase, and it gives the divider a known phase in simulation.
+
+## Registers
+
+Writes are taken on the rising edge of `reg_we` after two synchronising flops, so a write needs the reference. Reads are combinational from `reg_addr`.
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 output enable, 2 half rate, 3 manual codes, 4 recalibrate (self-clearing, reads 0) | 0 |
+| 1 | BAND | write: manual band; read: band in use | 0 |
+| 2 | TRIM | write: manual trim; read: trim in use | 0 |
+| 3 to 10 | TRIMTAB | two trims each, low nibble the even band (address 3 holds bands 0 and 1) | from `rtl/trim_table.svh` |
+| 11 | STATUS | 0 lock, 1 loss of reference, 2 calibration failed, 3 Vctrl drift, 7:4 sequencer state (read only) | |
+
+`rtl/trim_table.svh` holds one 64-bit constant, `TRIM_TABLE_RESET`, with the trim of band b in bits 4b+3 to 4b. `tsmodel trimtab --params model/params/tt.txt` regenerates it. The committed copy holds mid-scale trims (8) until then.
+
+With CTRL bit 3 the cold start loads BAND and TRIM instead of searching and skips the window check. A change of BAND, TRIM, TRIMTAB or the manual bit takes effect at the next cold start (recalibrate, enable, or the reference's return).
+
+| State | Code | Loop |
+|---|---|---|
+| IDLE | 0 | open, `en` low |
+| BIAS | 1 | open |
+| TRIAL | 2 | open, band set, settling |
+| COUNT | 3 | open, counting |
+| TRIM | 4 | open, band and trim loaded |
+| RELEASE | 5 | park, clear and tri-state released in turn |
+| SETTLE | 6 | closed |
+| STEP | 7 | open, band step |
+| TRACK | 8 | closed, lock detector on |
+| FAIL | 9 | open, `cal_fail` |
+
+## Clock domains
+
+| Clock | Source | Notes |
+|---|---|---|
+| `ref_clk` | reference buffer | ref/2 divider, watchdog's rising-edge count, reset synchroniser |
+| `ref_clk` falling | reference buffer | `lock_hit` samples, watchdog's falling-edge toggle |
+| logic clock | ref/2, generated in `ref_clock_divider` | everything else |
+| `div_clk` | divider chain, up to about 220 MHz while searching | divider-edge Gray counter, watchdog clock divider |
+| watchdog clock | `div_clk`/2, generated in `ref_watchdog`, both edges | watchdog samples and `lor` |
+
+The reference and divider domains are asynchronous to each other. Every crossing is either a Gray code (divider edges into the logic, reference edges into the watchdog), a two-flop synchroniser (`vlo`, `vhi`, `lor`, `gate_closed`, `reg_we`), or the `lock_hit` samples. The path from the falling-edge `lock_hit` samples to the logic clock is a half-period path inside the reference domain. The flow's constraints must declare the two generated clocks and treat the reference and divider domains as asynchronous.
+
+## Verification
+
+`make logic-lint` runs `verilator --lint-only -Wall` on `rtl/` and Yosys with `read_slang` and `synth -top pll_logic`. Verilator prints no warning. Its only waiver is SYNCASYNCNET on `rst_n` and on the logic-domain reset, which are sampled as data on purpose (by the divider's realignment and by `in_reset`). Yosys's generic synthesis gives 1136 cells, about 250 of them flops.
+
+`make logic-reset` runs the reset test in Icarus (`benches/logic/reset_tb.sv`). Every flop starts at X. The clocks run, `rst_n` is asserted for 2 µs while the testbench answers `gate_closed` 12 ns after `out_en` as the output path would, and after the release the test counts the output bits, and the read-back bits of all 16 addresses, that are X or Z, once 20 ns after the release and once 500 ns later. It prints `reset_unknowns = 0`. With the trim's clear taken out of the sequencer's reset branch, by hand, the same test printed `reset_unknowns = 8`.
+
+Bench `logic` (`benches/logic/run.sh`) builds the C++ bench in `benches/logic/bench.cpp` against the model library, runs it on `model/params/tt.txt` (or the file named by `LOGIC_PARAMS`), and then runs the reset test. It prints `failures`, the number of cases with any failed check, with one line for each such case, and `reset_unknowns`. Every case checks, after every evaluation of the logic, that the band moves only with the pump tri-stated, Vctrl parked and the output gated, that trim and `en` move only with the gate closed, that `out_half` moves only with the gate closed, that `lor` always has the pump tri-stated, that LOCK is never high with `lor`, and that `cal_fail` never has the output enabled. Every cold start is also checked against the search's expected outcome (the slowest band counting at least 256, within 1.5 counts, from straight lines through the parameter file's oscillator points) and against the window check (a step exactly when the settled Vctrl was outside the taps, towards the centre, at most once).
+
+| Case | What it does and checks |
 |---|---|
-| A lock window of 16 cycles is good when it counts 31 to 33 divider edges and saw no `lock_hit` | In lock the divider edge and the logic's sampling instant coincide, so a perfect lock can read 31, 32 or 33. `lock_hit` already catches a slip. A logic bench case jitters the divider edge across the sampling instant |
-| `lock_hit` is taken as a hit only from the PFD's own flip-flops, whose sampling delay is set from the measured end of the UP/DN pulse | At zero phase error UP and DN stay high until 0.30 to 0.40 ns after the edge. The threshold for each sign is measured by bench `pfd` at every corner and goes into the model |
-| `guard` is raised with LOCK and dropped with it | While `guard` is high the PFD tri-states the pump about 1 ns after a missing reference edge (bench `pfd`, row `guard_delay`) |
-| The band code changes only while the pump is tri-stated, Vctrl is parked and the output is gated | A bank step under a running output would emit a runt |
-| A rate change is applied first and the gate opens two logic cycles later | `outbuf` is safe on its own (row `runt_free` covers the combined write), and this order keeps it so |
-| The band accepted after settling leaves room for drift over the whole temperature range | Case 11 of the design review; the row that checks it is still open |
+| `cold_195`, `cold_205` | cold start to LOCK within 12 µs, LOCK held 2 µs, phase error under 50 ps, output on at full rate |
+| `end_band_0`, `end_band_15` | oscillator scaled so that band 0 counts 254.5, or band 15 counts 257.5, with Vctrl parked; the end band is kept and locks |
+| `cannot_reach` | oscillator scaled so that band 0 counts 250: `cal_fail`, output never opened, loop left open, STATUS bit 2 |
+| `never_locks` | 0.5 ns of divider jitter, past the lock hit's threshold: two searches, then `cal_fail` from the time-out, output never opened |
+| `missing_edge` | one reference pulse dropped in lock, on both parities of the watchdog clock: no `lor`, LOCK again |
+| `reference_stop` | reference stopped in lock at four phases: `lor` within 4 periods of the first missing edge, pump tri-stated, LOCK low, frequency within 2% for 2 µs |
+| `reference_return` | reference stopped for 3 µs, then back at 205 MHz: one full search, LOCK within 12 µs, output on again |
+| `no_reference` | no reference after power-up: `lor` high, nothing enabled; then a cold start |
+| `reset_search` | reset in the middle of a count: gated, parked and tri-stated at once, codes reset no sooner than two cycles after the gate is closed, CTRL and the sequencer reset, then a cold start |
+| `reset_locked` | the same with the output running, so the codes wait for the gate-closed acknowledge |
+| `reset_no_clock` | reset with the reference stopped: pins at once, codes held without a clock and reset once it returns |
+| `register_writes` | TRIMTAB, BAND, TRIM, STATUS and CTRL written during the search: read-back, lock, trim taken from the new table, half rate |
+| `rate_change` | half and full rate with the output running, and an enable written with half rate: one rate switch and one opening, two logic cycles apart at least |
+| `jitter_lock` | divider jittered by 0.6 of the lower lock-hit threshold, across the sampling instant: LOCK never falls in 8 µs |
+| `window_edge` | after the search the lock point is moved 30 mV outside and inside each tap: one step outside, none inside, LOCK held |
+| `drift` | the lock point drifts past the high tap over 20 µs: drift bit set, LOCK and codes untouched |
+| `disable` | enable cleared in lock: gate closed first, then `en`, band and trim reset, IDLE |
+| `manual_codes` | manual BAND and TRIM used without a search, then a recalibration reruns the cold start |
+
+### Results
+
+The model's own typical parameter file, `model/params/tt.txt`, did not exist yet when these runs were made, so the bench ran on the model's hand-made typical parameter file (typed from the datasheet's block figures, not a bench run). The figures below are from the model with that file and are not sign-off figures.
+
+| Figure | Value |
+|---|---|
+| `failures` (20 cases) | 0 |
+| `reset_unknowns` | 0 |
+| cold start at 195 MHz, write to LOCK | 9.0 µs |
+| cold start at 205 MHz | 7.8 µs |
+| end band 0 or 15 | 9.3 µs |
+| reference return, at 205 MHz | 7.7 µs |
+| `lor` after the first missing edge, worst of four phases | 3.04 reference periods |
+
+With the search-compare fault (`tests/faults/search_compare.patch`) applied to a copy of the project, the same bench printed `failures = 16`.
+
+Not run yet: the bench on parameters from the block benches, the OpenROAD flow, and any simulation of the logic with the transistor blocks.

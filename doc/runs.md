@@ -83,3 +83,14 @@ Model runs, with the parameter file typed by hand from the block figures at tt (
 | `tsmodel step`, band 6, trim 5, Vctrl 0.546 V, 100 ps, 300 cycles (1.5 µs) | 0.009 | error under 30 ps after 15 cycles, about -13 ps at the end from the pump's static offset and the preset's frequency error |
 | test `step`: 40 ps step, no offset, leak or dead zone, against the continuous-time linear loop | under 0.01 | largest difference 3.3% of the step over 80 cycles, undershoot 12% |
 | logic bench (`benches/logic`) built into `build/model` on the same file | 1.8 | 20 cases, no failures |
+
+## Logic bench (bench `logic`, model)
+
+Run by `benches/logic/run.sh` with `LOGIC_PARAMS` set to the model's hand-made typical parameter file, because `model/params/tt.txt` did not exist yet. The bench has no corner. CPU times are user seconds on one core, the build of the model and bench (about 48 s with two compile jobs) not counted.
+
+| Run | CPU s | Figures |
+|---|---|---|
+| logic bench, 20 cases | 1.3 | `failures` 0, `cold_195_lock_us` 9.005, `cold_205_lock_us` 7.756, `end_band_0_lock_us` 9.325, `end_band_15_lock_us` 9.325, `reference_return_us` 7.744, `lor_periods_worst` 3.04 |
+| reset test in Icarus | under 0.1 | `reset_unknowns` 0 |
+| reset test with the trim's clear taken out of the sequencer's reset branch, by hand | under 0.1 | `reset_unknowns` 8 |
+| logic bench on a copy with `tests/faults/search_compare.patch` | 1.3 | `failures` 16 (16 of 18 cases then in the bench) |
