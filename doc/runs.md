@@ -94,3 +94,4 @@ Run by `benches/logic/run.sh` with `LOGIC_PARAMS` set to the model's hand-made t
 | reset test in Icarus | under 0.1 | `reset_unknowns` 0 |
 | reset test with the trim's clear taken out of the sequencer's reset branch, by hand | under 0.1 | `reset_unknowns` 8 |
 | logic bench on a copy with `tests/faults/search_compare.patch` | 1.3 | `failures` 16 (16 of 18 cases then in the bench) |
+| logic bench on a copy with `tests/faults/search_compare.patch`, 20 cases | 1.4 | `failures` 18 |
