@@ -2,7 +2,7 @@
 LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_OUT := $(BUILD)/logic
 
-.PHONY: logic-lint logic-reset logic-bench
+.PHONY: logic-lint logic-reset logic-bench logic-fault
 
 logic-lint:
 	verilator --lint-only -Wall -Irtl --top-module pll_logic $(LOGIC_RTL)
@@ -19,3 +19,10 @@ logic-reset:
 # the self-checking bench around the model, as signoff runs it
 logic-bench:
 	benches/logic/run.sh
+
+# planted search-compare fault, in a copy of the project, through the logic bench
+logic-fault:
+	rm -rf $(LOGIC_OUT)/faultcopy && mkdir -p $(LOGIC_OUT)/faultcopy
+	tar -C $(ROOT) --exclude=./build --exclude=./.git -cf - . | tar -C $(LOGIC_OUT)/faultcopy -xf -
+	cd $(LOGIC_OUT)/faultcopy && patch -p1 < tests/faults/search_compare.patch
+	cd $(LOGIC_OUT)/faultcopy && benches/logic/run.sh

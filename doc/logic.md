@@ -145,6 +145,6 @@ The model's own typical parameter file, `model/params/tt.txt`, did not exist yet
 | reference return, at 205 MHz | 7.7 µs |
 | `lor` after the first missing edge, worst of four phases | 3.04 reference periods |
 
-With the search-compare fault (`tests/faults/search_compare.patch`) applied to a copy of the project, the same bench printed `failures = 16`.
+With the search-compare fault (`tests/faults/search_compare.patch`) applied to a copy of the project, the same bench printed `failures = 18` of 20 cases.
 
 Not run yet: the bench on parameters from the block benches, the OpenROAD flow, and any simulation of the logic with the transistor blocks.
