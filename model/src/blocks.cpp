@@ -126,7 +126,7 @@ Filter::Filter(const FilterValues& values) : values_(values) {
     double largest = modes.lambda.cwiseAbs().maxCoeff();
     if (solver.eigenvalues().imag().cwiseAbs().maxCoeff() > 1e-9 * largest)
       throw std::runtime_error("filter: complex eigenvalues from an RC network");
-    // The unparked network has no path to ground; its zero mode must be exactly zero.
+    // The unparked network has no path to ground, so its zero mode is set to exactly zero.
     for (int k = 0; k < 3; ++k)
       if (std::abs(modes.lambda[k]) < 1e-9 * largest) modes.lambda[k] = 0;
     modes.inverse = modes.vectors.inverse();

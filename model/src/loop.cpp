@@ -107,7 +107,8 @@ struct Loop::Impl {
     for (double value : params.list("cp_dn_ua")) dn_a.push_back(value * 1e-6);
     phase = ratio / 2;
 
-    // Every flop starts at zero, then an asynchronous reset pulse at time 0.
+    // Flops start at zero, so a reset net made by a flop starts low and never falls. Its
+    // flops take their reset on their first clock edge instead.
     context = std::make_unique<VerilatedContext>();
     context->randReset(0);
     logic = std::make_unique<Vpll_logic>(context.get(), "pll_logic");

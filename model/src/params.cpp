@@ -13,7 +13,7 @@ namespace {
 
 struct Entry {
   std::string name;
-  int count_min;  // 0 for one value a osc_vctrl_v point
+  int count_min;  // 0 for one value at each osc_vctrl_v point
   int count_max;
   double low;
   double high;
