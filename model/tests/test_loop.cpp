@@ -249,6 +249,25 @@ TEST_SUITE("figures") {
     CHECK(digits.back() == '4');   // band 0 in the bottom one
   }
 
+  TEST_CASE("the widest and narrowest loops are found in either band order") {
+    Params params = hand();
+    TrimTable low{}, high{};
+    high.fill(15);
+    for (int band : {5, 7}) {
+      CAPTURE(band);
+      TrimTable one_high = low, one_low = high;
+      one_high[band] = 15;
+      one_low[band] = 0;
+      Bandwidth widest = bandwidth(params, one_high);
+      Bandwidth narrowest = bandwidth(params, one_low);
+      CHECK(widest.max_band == band);
+      CHECK(narrowest.min_band == band);
+      CHECK(widest.max_hz > 1.8 * widest.min_hz);
+      CHECK(narrowest.max_hz > 1.8 * narrowest.min_hz);
+    }
+    CHECK(bandwidth(params, high).min_hz > bandwidth(params, low).max_hz);
+  }
+
   TEST_CASE("drift of a curve shifted 94 mV up when hot, both ways") {
     // Bands accepted inside 0.48 to 0.72 V when cold end 94 mV higher when hot, so the
     // worst reaches 0.80 V less 0.014 V (cold to hot), and the lowest accepted hot lock
