@@ -91,7 +91,7 @@ Options take SI units (Hz, s, V). Every command prints `name = number` lines and
 | `divider` | divider edges at a constant frequency every 15 cycles to 1 fs, and a doubled oscillator |
 | `detector` | UP and DN currents and widths for 100 ps of either sign, `lock_hit` on each side of each threshold, the guard |
 | `step` | a 40 ps phase step against the continuous-time linear loop, within 5% of the step (3.3% in the run of the commit) |
-| `figures` | the trims of the two end bands worked out by hand, and the drift of a curve moved 94 mV, both ways |
+| `figures` | the trims of the two end bands worked out by hand, the bandwidth sweep's extremes in either band order, and the drift of a curve moved 94 mV, both ways |
 | `cold_start` | enable to lock through the logic's search at 195 and 205 MHz on the hand-made file |
 | `linear_noise` | the linear loop and the noise estimate |
 | `tsmodel_errors` | the command line's refusals, the trim table's form and the step file's form |
