@@ -92,7 +92,7 @@ module pll_logic (
   assign status = {state_code, drift, cal_fail, lor_sync, logic_lock & ~lor_sync};
 
   registers u_registers (
-      .clk, .in_reset, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+      .clk, .reset(logic_reset), .in_reset, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
       .band, .trim, .status, .enable, .output_enable, .half_rate, .manual,
       .recalibrate, .manual_band, .manual_trim, .trim_table
   );

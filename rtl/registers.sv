@@ -1,6 +1,7 @@
 // Register block: writes synchronised to the logic clock, read-back by address
 module registers (
     input  logic        clk,
+    input  logic        reset,
     input  logic        in_reset,
     input  logic        reg_we,
     input  logic [3:0]  reg_addr,
@@ -47,7 +48,6 @@ module registers (
       recalibrate <= 1'b0;
       manual_band <= '0;
       manual_trim <= '0;
-      trim_table  <= TRIM_TABLE_RESET;
     end else begin
       recalibrate <= 1'b0;
       if (write) begin
@@ -57,10 +57,17 @@ module registers (
         end
         if (reg_addr == ADDR_BAND) manual_band <= reg_wdata[3:0];
         if (reg_addr == ADDR_TRIM) manual_trim <= reg_wdata[3:0];
-        for (int i = 0; i < 8; i++)
-          if (reg_addr == ADDR_TABLE + 4'(i)) trim_table[8*i +: 8] <= reg_wdata;
       end
     end
+
+  // The table alone resets at once, so that it reads its reset values before
+  // the reference runs. It reaches the sequencer only through trim, which a
+  // reset catches with the pump tri-stated and clears on the clock.
+  always_ff @(posedge clk or posedge reset)
+    if (reset) trim_table <= TRIM_TABLE_RESET;
+    else if (write)
+      for (int i = 0; i < 8; i++)
+        if (reg_addr == ADDR_TABLE + 4'(i)) trim_table[8*i +: 8] <= reg_wdata;
 
   assign enable        = ctrl[0];
   assign output_enable = ctrl[1];

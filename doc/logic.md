@@ -57,7 +57,7 @@ In lock both watchdog edges fall on rising reference edges, while the falling re
 
 `rst_n` low gates the output, parks Vctrl and tri-states the pump at once, through the asynchronous reset of those flops. It also drops LOCK and `guard`. Band, trim, `en` and `out_half` have no asynchronous reset. They take their reset values on the logic clock once the reset has been seen on that clock and the gate-closed acknowledge has been seen high, with `out_en` low, for two cycles. With no logic clock they hold, so a reset never moves the bank under a running output.
 
-Everything else that feeds the sequencer (registers, lock detector, synchronisers) is reset on the logic clock too, so no input of the sequencer moves between its clock edges when the reset arrives. Only the pin flops that must act at once are reset asynchronously. The internal resets are active high, because a simulator that starts every flop at zero then still sees an edge when `rst_n` first falls.
+Everything else that feeds the sequencer (CTRL, BAND, TRIM, the lock detector and the synchronisers) is reset on the logic clock too, so no input of the sequencer moves between its clock edges when the reset arrives. The pin flops that must act at once are reset asynchronously, and so is TRIMTAB, so that it reads its reset values before the reference runs. TRIMTAB reaches the sequencer only through `trim`, which a reset catches with the pump already tri-stated and clears on the clock two cycles later. The internal resets are active high, because a simulator that starts every flop at zero then still sees an edge when `rst_n` first falls.
 
 The ref/2 divider has no reset, since it must run through a reset. Each edge of `rst_n`, once resolved on `ref_clk`, holds it low for one more reference period. That only stretches one low phase, and it gives the divider a known phase in simulation.
 
