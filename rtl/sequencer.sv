@@ -89,20 +89,20 @@ module sequencer (
   // clock edge after the gate has closed, and hold when there is no clock.
   always_ff @(posedge clk) begin
     if (in_reset) begin
-      state       <= IDLE;
-      timer       <= '0;
-      cal_fail    <= 1'b0;
-      drift       <= 1'b0;
-      timed_out   <= 1'b0;
-      end_check   <= 1'b0;
-      band_loaded <= 1'b0;
-      manual_run  <= 1'b0;
-      stepped     <= 1'b0;
-      target      <= '0;
-      search_code <= '0;
-      search_bit  <= '0;
-      count_start <= '0;
+      state         <= IDLE;
+      timer         <= '0;
       acquire_timer <= '0;
+      cal_fail      <= 1'b0;
+      drift         <= 1'b0;
+      timed_out     <= 1'b0;
+      end_check     <= 1'b0;
+      band_loaded   <= 1'b0;
+      manual_run    <= 1'b0;
+      stepped       <= 1'b0;
+      target        <= '0;
+      search_code   <= '0;
+      search_bit    <= '0;
+      count_start   <= '0;
       if (gate_ok) begin
         en   <= 1'b0;
         band <= '0;
@@ -130,10 +130,10 @@ module sequencer (
 
       case (state)
         IDLE: begin
-          state    <= BIAS;
-          timer    <= '0;
-          cal_fail <= 1'b0;
-          drift    <= 1'b0;
+          state     <= BIAS;
+          timer     <= '0;
+          cal_fail  <= 1'b0;
+          drift     <= 1'b0;
           timed_out <= 1'b0;
         end
 
