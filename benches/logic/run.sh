@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Logic bench: the Verilator bench closed around the loop model, then the Icarus reset test
+# Logic bench: the Icarus reset test, then the Verilator bench closed around the loop model
 set -e -o pipefail
 
 fail() { echo "error: $*" >&2; exit 1; }
@@ -17,17 +17,7 @@ main() {
   root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
   out=${SIGNOFF_DIR:-$root/build/logic/bench}
   params=${LOGIC_PARAMS:-$root/model/params/tt.txt}
-  [ -f "$params" ] || fail "no parameter file $params"
   mkdir -p "$out"
-
-  # Verilator bench around the model
-  cmake -S "$root/benches/logic" -B "$out/build" -DCMAKE_BUILD_TYPE=Release > "$out/build.log" 2>&1 \
-    || fail "cmake configure failed, see $out/build.log"
-  cmake --build "$out/build" -j2 >> "$out/build.log" 2>&1 || fail "build failed, see $out/build.log"
-  "$out/build/logic_bench" "$params" > "$out/bench.log" 2>&1 || fail "logic_bench stopped, see $out/bench.log"
-  grep -E '^case ' "$out/bench.log" || true
-  grep -E '^[a-z0-9_]+ = ' "$out/bench.log" | grep -v '^failures = ' || true
-  figure_line failures "$out/bench.log"
 
   # Icarus reset test
   iverilog -g2012 -I "$root/rtl" -s reset_tb -o "$out/reset_tb.vvp" \
@@ -35,6 +25,16 @@ main() {
     || fail "iverilog failed, see $out/reset.log"
   vvp -n "$out/reset_tb.vvp" >> "$out/reset.log" 2>&1 || fail "vvp failed, see $out/reset.log"
   figure_line reset_unknowns "$out/reset.log"
+
+  # Verilator bench around the model
+  [ -f "$params" ] || fail "no parameter file $params"
+  cmake -S "$root/benches/logic" -B "$out/build" -DCMAKE_BUILD_TYPE=Release > "$out/build.log" 2>&1 \
+    || fail "cmake configure failed, see $out/build.log"
+  cmake --build "$out/build" -j2 >> "$out/build.log" 2>&1 || fail "build failed, see $out/build.log"
+  "$out/build/logic_bench" "$params" > "$out/bench.log" 2>&1 || fail "logic_bench stopped, see $out/bench.log"
+  grep -E '^case ' "$out/bench.log" || true
+  grep -E '^[a-z0-9_]+ = ' "$out/bench.log" | grep -v '^failures = ' || true
+  figure_line failures "$out/bench.log"
 }
 
 # One line, so that bash has read all of it before the run starts

@@ -108,7 +108,7 @@ The reference and divider domains are asynchronous to each other. Every crossing
 
 `make logic-reset` runs the reset test in Icarus (`benches/logic/reset_tb.sv`). Every flop starts at X. The clocks run, `rst_n` is asserted for 2 µs while the testbench answers `gate_closed` 12 ns after `out_en` as the output path would, and after the release the test counts the output bits, and the read-back bits of all 16 addresses, that are X or Z, once 20 ns after the release and once 500 ns later. It prints `reset_unknowns = 0`. With the trim's clear taken out of the sequencer's reset branch, by hand, the same test printed `reset_unknowns = 8`.
 
-Bench `logic` (`benches/logic/run.sh`) builds the C++ bench in `benches/logic/bench.cpp` against the model library, runs it on `model/params/tt.txt` (or the file named by `LOGIC_PARAMS`), and then runs the reset test. It prints `failures`, the number of cases with any failed check, with one line for each such case, and `reset_unknowns`. Every case checks, after every evaluation of the logic, that the band moves only with the pump tri-stated, Vctrl parked and the output gated, that trim and `en` move only with the gate closed, that `out_half` moves only with the gate closed, that `lor` always has the pump tri-stated, that LOCK is never high with `lor`, and that `cal_fail` never has the output enabled. Every cold start is also checked against the search's expected outcome (the slowest band counting at least 256, within 1.5 counts, from straight lines through the parameter file's oscillator points) and against the window check (a step exactly when the settled Vctrl was outside the taps, towards the centre, at most once).
+Bench `logic` (`benches/logic/run.sh`) runs the reset test, then builds the C++ bench in `benches/logic/bench.cpp` against the model library and runs it on `model/params/tt.txt` (or the file named by `LOGIC_PARAMS`). It prints `reset_unknowns`, then `failures`, the number of cases with any failed check, with one line for each such case. A missing parameter file, a failed build or a bench that stops ends the script with an error. Every case checks, after every evaluation of the logic, that the band moves only with the pump tri-stated, Vctrl parked and the output gated, that trim and `en` move only with the gate closed, that `out_half` moves only with the gate closed, that `lor` always has the pump tri-stated, that LOCK is never high with `lor`, and that `cal_fail` never has the output enabled. Every cold start is also checked against the search's expected outcome (the slowest band counting at least 256, within 1.5 counts, from straight lines through the parameter file's oscillator points) and against the window check (a step exactly when the settled Vctrl was outside the taps, towards the centre, at most once).
 
 | Case | What it does and checks |
 |---|---|
