@@ -415,18 +415,20 @@ void missing_edge(Case& c, const Params& params, const Figures& figures) {
   }
 }
 
-// The reference stops while locked, at four phases against the watchdog
+// The reference stops while locked, after a rising edge of either parity
+// against the watchdog clock and at five points of the period
 void reference_stop(Case& c, const Params& params, const Figures& figures) {
+  const double offsets[5] = {0.05, 0.3, 0.45, 0.55, 0.8};
   double worst = 0;
-  for (int variant = 0; variant < 4; ++variant) {
+  for (int variant = 0; variant < 10; ++variant) {
     Rig rig(params, c);
     if (cold_lock(c, rig, figures, 200e6) <= 0) return;
     double period = 1 / rig.fref;
     double locked = rig.loop.frequency();
 
-    std::uint64_t edges = rig.loop.reference_edges() + (variant / 2);
+    std::uint64_t edges = rig.loop.reference_edges() + variant % 2;
     rig.loop.run_until([&](const Loop& l) { return l.reference_edges() > edges; }, 1 * kUs);
-    rig.loop.run_for((variant % 2 ? 0.6 : 0.1) * period);
+    rig.loop.run_for(offsets[variant / 2] * period);
     double first_missing = rig.loop.last_reference_input() + period;
     rig.recorder.clear_edges();
     rig.loop.stop_reference();

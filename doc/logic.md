@@ -117,7 +117,7 @@ Bench `logic` (`benches/logic/run.sh`) runs the reset test, then builds the C++ 
 | `cannot_reach` | oscillator scaled so that band 0 counts 250: `cal_fail`, output never opened, loop left open, STATUS bit 2 |
 | `never_locks` | 0.5 ns of divider jitter, past the lock hit's threshold: two searches, then `cal_fail` from the time-out, output never opened |
 | `missing_edge` | one reference pulse dropped in lock, on both parities of the watchdog clock: no `lor`, LOCK again |
-| `reference_stop` | reference stopped in lock at four phases: `lor` within 4 periods of the first missing edge, pump tri-stated, LOCK low, frequency within 2% for 2 µs |
+| `reference_stop` | reference stopped in lock after a rising edge of either parity against the watchdog clock, at five points of the period: `lor` within 4 periods of the first missing edge, pump tri-stated, LOCK low, frequency within 2% for 2 µs |
 | `reference_return` | reference stopped for 3 µs, then back at 205 MHz: one full search, LOCK within 12 µs, output on again |
 | `no_reference` | no reference after power-up: `lor` high, nothing enabled; then a cold start |
 | `reset_search` | reset in the middle of a count: gated, parked and tri-stated at once, codes reset no sooner than two cycles after the gate is closed, CTRL and the sequencer reset, then a cold start |
@@ -143,7 +143,7 @@ The model's own typical parameter file, `model/params/tt.txt`, did not exist yet
 | cold start at 205 MHz | 7.8 µs |
 | end band 0 or 15 | 9.3 µs |
 | reference return, at 205 MHz | 7.7 µs |
-| `lor` after the first missing edge, worst of four phases | 3.04 reference periods |
+| `lor` after the first missing edge, worst of ten stops | 3.04 reference periods |
 
 With the search-compare fault (`tests/faults/search_compare.patch`) applied to a copy of the project, the same bench printed `failures = 18` of 20 cases.
 
