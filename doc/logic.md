@@ -104,7 +104,7 @@ The reference and divider domains are asynchronous to each other. Every crossing
 
 ## Verification
 
-`make logic-lint` runs `verilator --lint-only -Wall` on `rtl/` and Yosys with `read_slang` and `synth -top pll_logic`. Verilator prints no warning. Its only waiver is SYNCASYNCNET on `rst_n` and on the logic-domain reset, which are sampled as data on purpose (by the divider's realignment and by `in_reset`). Yosys's generic synthesis gives 1136 cells, about 250 of them flops.
+`make logic-lint` runs `verilator --lint-only -Wall` on `rtl/` and Yosys with `read_slang` and `synth -top pll_logic`. Verilator prints no warning. Its only waiver is SYNCASYNCNET on `rst_n` and on the logic-domain reset, which are sampled as data on purpose (by the divider's realignment and by `in_reset`). Yosys's generic synthesis gives 1129 cells, 260 of them flops.
 
 `make logic-reset` runs the reset test in Icarus (`benches/logic/reset_tb.sv`). Every flop starts at X. The clocks run, `rst_n` is asserted for 2 µs while the testbench answers `gate_closed` 12 ns after `out_en` as the output path would, and after the release the test counts the output bits, and the read-back bits of all 16 addresses, that are X or Z, once 20 ns after the release and once 500 ns later. It prints `reset_unknowns = 0`. With the trim's clear taken out of the sequencer's reset branch, by hand, the same test printed `reset_unknowns = 8`.
 
