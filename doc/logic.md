@@ -17,6 +17,26 @@ The logic starts the loop, finds the oscillator's band, loads the pump trim, clo
 | `registers` | logic | register block |
 | `sync_bit` | logic | two-flop synchroniser |
 
+## Ports
+
+| Port | Dir | Meaning |
+|---|---|---|
+| `ref_clk` | in | buffered reference from `pll_core`; the logic clock is made from it |
+| `div_clk` | in | divider output, 200 MHz in lock; the watchdog runs on it divided by 2 |
+| `rst_n` | in | asynchronous reset |
+| `lock_hit` | in | level from the detector's two sampling flops, held until their next sample |
+| `vlo`, `vhi` | in | Vctrl under or over the monitor's taps |
+| `gate_closed` | in | acknowledge from the output path that the gate is closed |
+| `reg_we`, `reg_addr[3:0]`, `reg_wdata[7:0]` | in | register write; `reg_we` is synchronised, address and data stable while it is high |
+| `reg_rdata[7:0]` | out | read-back of `reg_addr` |
+| `en` | out | bias enable |
+| `band[3:0]`, `trim[3:0]` | out | bank code (0 is the highest band) and pump trim |
+| `park`, `hiz`, `pfd_clr`, `guard` | out | Vctrl park, pump tri-state, detector clear, pulse guard |
+| `out_en`, `out_half` | out | output gate and half-rate select |
+| `lock` | out | LOCK pin, the logic's lock AND NOT `lor` |
+| `lor` | out | loss of reference, asserted from reset |
+| `cal_fail` | out | calibration failed |
+
 ## Normal start-up
 
 After reset the sequencer waits in IDLE with the output gated, Vctrl parked and the pump tri-stated. Writing CTRL bit 0 starts a cold start. We raise `en` once the gate is seen closed, wait 32 logic cycles for the bias, and also wait until `lor` has fallen, because the watchdog only runs once the oscillator does.
