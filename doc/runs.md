@@ -97,3 +97,4 @@ Run by `benches/logic/run.sh` with `LOGIC_PARAMS` set to the model's hand-made t
 | logic bench on a copy with `tests/faults/search_compare.patch`, 20 cases | 1.4 | `failures` 18 |
 
 The model was also set up as the behavioural loop above (`benches/behavioural/pll.sp`): a 300 µA pump with no offset, dead zone or leak, the plan's filter, 350 MHz/V through 6 GHz at 0.575 V and a 150 ps reset, with the same 100 ps step. `tsmodel step` (0.007 CPU s for 300 cycles) falls under 30 ps after 12 cycles (60 ns), against 65 ns in ngspice, and undershoots by 12% at 155 ns, against 10% near 150 ns.
+| reset test with TRIMTAB's reset taken out, by hand, on the final RTL | under 0.1 | `reset_unknowns` 128 (the trim's clear taken out instead: 8) |
