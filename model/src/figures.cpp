@@ -58,6 +58,7 @@ LoopGain loop_gain(const Params& params, int band, unsigned trim, double fref_hz
 
 TrimTable logic_trim_table(const Params& params) {
   Loop loop(params);
+  power_up(loop, 200e6);
   TrimTable table{};
   for (unsigned band = 0; band < 16; band += 2) {
     unsigned byte = loop.read_register(3 + band / 2);

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 #include <string>
 #include <vector>
 
@@ -247,6 +248,22 @@ TEST_SUITE("figures") {
     std::string digits = text.substr(text.find("64'h") + 4, 19);
     CHECK(digits.front() == 'b');  // band 15 in the top nibble
     CHECK(digits.back() == '4');   // band 0 in the bottom one
+  }
+
+  TEST_CASE("TRIMTAB read through the logic holds the reset table, band 0 in the low nibble") {
+    std::ifstream file(std::string(RTL_DIR) + "/trim_table.svh");
+    std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
+    std::size_t at = text.find("64'h");
+    REQUIRE(at != std::string::npos);
+    std::string digits;
+    for (char c : text.substr(at + 4, 19))
+      if (c != '_') digits += c;
+    REQUIRE(digits.size() == 16);
+    TrimTable table = logic_trim_table(hand());
+    for (int band = 0; band < 16; ++band) {
+      CAPTURE(band);
+      CHECK(table[band] == std::stoul(digits.substr(15 - band, 1), nullptr, 16));
+    }
   }
 
   TEST_CASE("the widest and narrowest loops are found in either band order") {
