@@ -121,3 +121,4 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - The model starts every flop at zero. With active-low internal resets the reset synchronisers' outputs were already low, so no flop saw a reset edge, and `lor` read low at power-up. The internal resets are active high now, so the first fall of `rst_n` gives them an edge. The model's own power-up pulse drives `rst_n` low from zero, which is no edge at all, so the logic bench gives a reset pulse of its own.
 - Case `reset_search` found a code that moved one cycle after the reset, with the gate already closed. The registers had an asynchronous reset, so CTRL's enable bit fell between clock edges and reached the sequencer's next-state logic. Registers, synchronisers and the lock detector are now reset on the logic clock, and only the pin flops that must act at once keep an asynchronous reset.
 - The first case with a loop that never locks used 2 ns of divider jitter. The divider's edges then crossed each other, the watchdog saw a period without a reference edge, and the resulting cold start reset the count of time-outs, so three searches ran before `cal_fail`. The case now uses 0.5 ns, which is past the lock hit's threshold and leaves the divider's edges in order.
+- The bandwidth sweep first read TRIMTAB from a freshly built logic with no clock. The table's flops then held their zero start value, and every band was judged at trim 0 (2.68 to 3.51 MHz on the hand-made file instead of 5.02 to 6.46 MHz). The model now pulses reset with the reference running before it reads the table, and a test holds the read-back against the table file.

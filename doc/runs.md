@@ -98,3 +98,5 @@ Run by `benches/logic/run.sh` with `LOGIC_PARAMS` set to the model's hand-made t
 
 The model was also set up as the behavioural loop above (`benches/behavioural/pll.sp`): a 300 µA pump with no offset, dead zone or leak, the plan's filter, 350 MHz/V through 6 GHz at 0.575 V and a 150 ps reset, with the same 100 ps step. `tsmodel step` (0.007 CPU s for 300 cycles) falls under 30 ps after 12 cycles (60 ns), against 65 ns in ngspice, and undershoots by 12% at 155 ns, against 10% near 150 ns.
 | reset test with TRIMTAB's reset taken out, by hand, on the final RTL | under 0.1 | `reset_unknowns` 128 (the trim's clear taken out instead: 8) |
+
+A correction to the first `tsmodel all` row above: that run read TRIMTAB from a logic that had never seen a clock, so every band got trim 0 rather than the table's 8, and its bandwidth, jitter and holdover figures belong to trim 0. Read after a reset with the reference running, on the same hand-made file, `tsmodel all` (0.32 CPU s) gives bandwidth 5.02 to 6.46 MHz, peaking 0.88 dB, jitter 0.18 ps (estimate) and holdover 0.42%, with the cold start, return and LOR figures unchanged.
