@@ -1,13 +1,22 @@
 cp bench: pump current per trim and output voltage, hiz leakage, charge and static offset of a locked pulse pair
 
-.param trim=0 upon=0 dnon=0 hzon=0 edge=50p width=0.2n
+.param tr0=0 tr1=0 tr2=0 tr3=0 upon=0 dnon=0 hzon=0 edge=50p width=0.2n
 .param otrim=0 vset=0.575 oedge=40p owidth=160p
 
 vdd vdd 0 {vdd}
 
-* 20 uA into a reference device, as the bias block makes vbn
-ibias vdd vbn 20u
-xref vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
+* bias block from its own supply, enabled through a kit buffer; vbn and vbg carry
+* the estimated rest of the chip (dividers, monitor, oscillator tails), 5 pF and 3 pF
+vbs vbs 0 {vdd}
+xen en_b vbs vbs 0 sg13g2_buf_1
+xbias en_b vbn vbg vbs 0 bias
+xlbn vbn 0 cparasitic c=5p
+xlbg vbg 0 cparasitic c=3p
+.nodeset v(vbn)=0.42 v(vbg)=0.42 v(xbias.vpn)=0.6 v(xbias.vpc)=0.7
+
+* the filter's R1 alone, read at the corner for the product Icp R1
+vr1 r1t 0 1
+xr1t r1t 0 0 rppd w=2u l=45.9u
 
 * Static controls for the DC part, through 250 ohm like a PFD output
 vup upd 0 {upon*vdd}
@@ -19,13 +28,13 @@ rupb upbd upb_a 250
 rdn dnd dn_a 250
 rdnb dnbd dnb_a 250
 vhz hiz 0 {hzon*vdd}
-vt0 t0 0 {trim*vdd}
-vt1 t1 0 {trim*vdd}
-vt2 t2 0 {trim*vdd}
-vt3 t3 0 {trim*vdd}
+vt0 t0 0 {tr0*vdd}
+vt1 t1 0 {tr1*vdd}
+vt2 t2 0 {tr2*vdd}
+vt3 t3 0 {tr3*vdd}
 
 * DC instance, output forced by the measuring source
-vo out_a 0 0.575
+vo out_a 0 {vdd/2}
 vsup vdd vdd_a 0
 xdc up_a upb_a dn_a dnb_a hiz t0 t1 t2 t3 vbn out_a vdd_a 0 cp
 
@@ -83,7 +92,10 @@ set num_threads=1
 set worst = 0
 
 foreach t 0 1
-  alterparam trim = $t
+  alterparam tr0 = $t
+  alterparam tr1 = $t
+  alterparam tr2 = $t
+  alterparam tr3 = $t
   if $t = 0
     set tn = t0
   else
@@ -128,8 +140,50 @@ end
 let worst = $worst
 echo mismatch_pct = $&worst
 
+* Every trim with the output at VDD/2
+alterparam hzon = 0
+foreach t 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let tv = $t
+  let bit0 = tv - 2*floor(tv/2)
+  let bit1 = floor(tv/2) - 2*floor(tv/4)
+  let bit2 = floor(tv/4) - 2*floor(tv/8)
+  let bit3 = floor(tv/8)
+  alterparam tr0 = $&bit0
+  alterparam tr1 = $&bit1
+  alterparam tr2 = $&bit2
+  alterparam tr3 = $&bit3
+  alterparam upon = 1
+  alterparam dnon = 0
+  reset
+  op
+  let u = i(vo) * 1e6
+  set uval = "$&u"
+  alterparam upon = 0
+  alterparam dnon = 1
+  reset
+  op
+  let d = -i(vo) * 1e6
+  echo iup{$t}_ua = $uval
+  echo idn{$t}_ua = $&d
+  if $t = 0
+    set icp0 = "$&d"
+  end
+  if $t = 15
+    set icp15 = "$&d"
+  end
+  if $t = 8
+    let r1 = -1/i(vr1)
+    let icpr1 = ($uval + d)/2 * 1e-6 * r1
+    echo r1_ohm = $&r1
+    echo icp8_r1_v = $&icpr1
+  end
+end
+
 * Tri-state leakage with both drives high
-alterparam trim = 1
+alterparam tr0 = 1
+alterparam tr1 = 1
+alterparam tr2 = 1
+alterparam tr3 = 1
 alterparam upon = 1
 alterparam dnon = 1
 alterparam hzon = 1
@@ -143,7 +197,10 @@ alterparam upon = 0
 alterparam dnon = 0
 alterparam hzon = 0
 foreach t 0 1
-  alterparam trim = $t
+  alterparam tr0 = $t
+  alterparam tr1 = $t
+  alterparam tr2 = $t
+  alterparam tr3 = $t
   reset
   op
   let idd = i(vsup) * 1e6
@@ -164,7 +221,7 @@ let dsw = (vdump_max - vdump_min) * 1e3
 echo qnet_fc = $&q
 echo dump_swing_mv = $&dsw
 
-* Static offset: net charge of the second pulse pair over the nominal pump current
+* Static offset: net charge of the second pulse pair over the DN current at VDD/2
 set omax = -1000
 set omin = 1000
 foreach t 0 1
@@ -182,7 +239,11 @@ foreach t 0 1
     reset
     tran 1p 9n
     meas tran qo integ i(vamc) from=5.5n to=9n
-    let ips = qo / ((10 + 15 * $t) * 20e-6) * 1e12
+    let icpnom = $icp0 * 1e-6
+    if $t = 1
+      let icpnom = $icp15 * 1e-6
+    end
+    let ips = qo / icpnom * 1e12
     if $t = 0
       echo offset_t0_v0{$v}_ps = $&ips
     else
