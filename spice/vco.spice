@@ -10,8 +10,9 @@ Xtank outp outn sp sn vctrl b0 b1 b2 b3 VDD VSS tank
 XM1 outp vg sp VSS sg13_lv_nmos w=400u l=0.13u ng=200 $ gm 40 mS at 3 mA, Cgs is part of Ce
 XM2 outn vg sn VSS sg13_lv_nmos w=400u l=0.13u ng=200 $ gm 40 mS at 3 mA, Cgs is part of Ce
 
-* tails
-* 4.5 mA a side, not 3 mA: the lowest band needs it to start at the slow corner.
+* Tails, 225 units of the bias block's vbg, which holds within 3% over temperature and
+* moves mostly with the resistor corner. 4.5 mA a side at typical, not 3 mA: at slow
+* (17.6 uA a unit, 4.0 mA a side) band 15 starts with only 0.3 V of swing.
 XT1 sp vbg VSS VSS sg13_lv_nmos w=2u l=0.5u m=225 $ 225 x 20 uA
 XT2 sn vbg VSS VSS sg13_lv_nmos w=2u l=0.5u m=225 $ 225 x 20 uA
 
