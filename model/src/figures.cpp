@@ -207,6 +207,7 @@ ColdStart cold_run(Loop& loop, LockWatch& watch, double fref_hz, double limit_s)
   Pins pins = loop.pins();
   run.band = pins.band;
   run.trim = pins.trim;
+  run.cal_fail = pins.cal_fail;
   run.vctrl_v = loop.vctrl();
   run.last_error_s = loop.last_phase_error();
   return run;

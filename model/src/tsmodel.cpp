@@ -117,7 +117,8 @@ int command_all(const Options& options) {
     ReturnRun run = reference_return(params, reference);
     if (!run.cold.locked)
       throw Failure("no lock within 40 us of enable at " + mhz_name(reference) + " MHz (band " +
-                    std::to_string(run.cold.band) + ", Vctrl " + std::to_string(run.cold.vctrl_v) + " V)");
+                    std::to_string(run.cold.band) + ", Vctrl " + std::to_string(run.cold.vctrl_v) + " V" +
+                    (run.cold.cal_fail ? ", calibration failed)" : ")"));
     if (!run.lor_seen) throw Failure("LOR not set within 2 us of the reference stopping at " + mhz_name(reference) + " MHz");
     if (!run.returned) throw Failure("no lock within 40 us of the reference's return at " + mhz_name(reference) + " MHz");
     print("model_cold_lock_" + mhz_name(reference) + "_us", run.cold.lock_s * 1e6);
@@ -159,7 +160,7 @@ int command_cold(const Options& options) {
   ColdStart run = cold_start(params, fref);
   if (!run.locked)
     throw Failure("no lock within 40 us of enable (band " + std::to_string(run.band) + ", Vctrl " +
-                  std::to_string(run.vctrl_v) + " V)");
+                  std::to_string(run.vctrl_v) + " V" + (run.cal_fail ? ", calibration failed)" : ")"));
   print("cold_lock_us", run.lock_s * 1e6);
   print("band", run.band);
   print("trim", run.trim);

@@ -54,7 +54,7 @@ class LockWatch {
 };
 
 struct ColdStart {
-  bool locked = false;
+  bool locked = false, cal_fail = false;
   double lock_s = 0;
   unsigned band = 0, trim = 0;
   double vctrl_v = 0, last_error_s = 0;
