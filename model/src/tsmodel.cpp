@@ -109,7 +109,8 @@ int command_all(const Options& options) {
   print("model_jitter_ps", noise.jitter_ps);
   for (const NoiseSource& source : noise.sources) print("model_jitter_" + source.name + "_ps", source.jitter_ps);
   print("model_jitter_band", band);
-  std::printf("note: the jitter figures are estimates from device noise and simulated sensitivities\n");
+  // Standard output carries figures only, so the label goes to standard error.
+  std::fprintf(stderr, "note: model_jitter_ps and model_jitter_<source>_ps are estimates from device noise and simulated sensitivities\n");
 
   // Cold start and reference return at both ends of the reference range
   double cold = 0, back = 0, lor = 0;

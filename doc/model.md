@@ -55,7 +55,7 @@ For the phase step, `hold_controls` puts fixed codes in place of the logic's out
 
 ## Command line
 
-Options take SI units (Hz, s, V). Every command prints `name = number` lines and exits non-zero with one `error: ...` line when a file, option or run cannot be used. A run that does not lock is such an error.
+Options take SI units (Hz, s, V). Every command prints only `name = number` lines on standard output (`all` adds a note on standard error that the jitter figures are estimates) and exits non-zero with one `error: ...` line when a file, option or run cannot be used. A run that does not lock is such an error.
 
 | Command | Prints |
 |---|---|
@@ -69,7 +69,7 @@ Options take SI units (Hz, s, V). Every command prints `name = number` lines and
 
 **Bandwidth and peaking.** For every band, and every reference from 195 to 205 MHz in 1 MHz steps plus those that put the lock point on 0.35 or 0.80 V, whose lock point lies in 0.35 to 0.80 V, we take the oscillator's gain at the lock point, the mean of the UP and DN current for the trim that the logic holds for that band (TRIMTAB read through the Verilated logic after reset), and the measured filter, and call `closed_loop()` of the linear model. The margins are to the specification's 3 and 6 MHz and 1.5 dB.
 
-**Jitter.** `integrate_noise()` at the lock point of the typical band (the band whose 6 GHz point is nearest the middle of the monitor's window) at 200 MHz, with a pump duty of `pfd_reset_ps` over the reference period. It is an estimate and is printed with a note saying so.
+**Jitter.** `integrate_noise()` at the lock point of the typical band (the band whose 6 GHz point is nearest the middle of the monitor's window) at 200 MHz, with a pump duty of `pfd_reset_ps` over the reference period. It is an estimate, and `tsmodel all` says so on standard error.
 
 **Cold start.** After a reset with the reference running, CTRL is written with enable and output enable. The lock time runs from the start of that write to the moment after which LOCK is high and every phase error is under 50 ps, confirmed over a further 2 µs. We run it at 195 and at 205 MHz and print the later.
 
@@ -101,3 +101,92 @@ The test parameter file, `tests/cases/model/hand_tt.txt`, is typed by hand from 
 ## What the model leaves out
 
 The pump current does not depend on Vctrl, and its switching transients are lumped into the static offset. The varactors' ripple on Vctrl and the monitor's hysteresis are not modelled. The model carries no noise in time, so a run's jitter is never random jitter. The oscillator follows Vctrl at once, with no amplitude settling after a band change.
+
+## Noise
+
+The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so we take device noise from `.noise` at chosen operating points and the oscillator's sensitivity from small charge kicks in one transient, and combine them in the linear loop. `benches/blocks/noise.sh` runs five decks in the bench's run folder and appends the twelve noise entries of the parameter file; `integrate_noise()` then does the loop part.
+
+### Conventions
+
+Every density is single-sided: the variance of a phase is the integral of its density from 0 to infinity, and the usual L(f) is half of it. Phases are in radians at the block's own output. The output jitter is
+
+    sigma = sqrt( integral from 10 kHz to 100 MHz of S_out(f) df ) / (2 pi f0)
+
+with S_out the density of the output phase and f0 the output frequency (6 GHz). The integral is Simpson's rule in log f, 500 intervals a decade.
+
+### Linear loop
+
+The open-loop gain is G(s) = (Icp / 2π) Z(s) (2π Kvco / s) / N, with Z the full third-order transimpedance from the pump to Vctrl (R1 and C1 in series and C2 on the pump node, R3 to Vctrl, C3 on Vctrl):
+
+    Z(s) = (1 + s R1 C1) / ( s [ (C1 + C2 + C3) + s (C1 C2 R1 + C1 C3 R1 + C1 C3 R3 + C2 C3 R3) + s^2 C1 C2 C3 R1 R3 ] )
+
+and H = N G / (1 + G) is the output phase over the reference phase. `closed_loop()` scans |H/N| from 100 Hz to 100 GHz at 400 points a decade, bisects the first fall below 1/√2 and refines the largest value by golden section. Peaking is that largest value in dB, and never below zero. The detector is taken as continuous, which holds while the bandwidth is small against the 200 MHz reference.
+
+For the plan's nominal loop (300 µA, 350 MHz/V, 6 kΩ, 72 pF, 2.4 pF, 5 kΩ, 0.5 pF, N = 30) this gives a crossover of 3.07 MHz with 62.6° of margin, a bandwidth of 4.95 MHz and 0.87 dB of peaking. The architecture document (Loop) quotes 2.9 MHz and about 4.3 MHz for the same values. A separate evaluation of the expanded form above gives our figures, and the tests hold them to it.
+
+### Transfer of each source
+
+| Source | Entries | Shaped by |
+|---|---|---|
+| `ref` | `noise_ref_*` | \|H\|² (a detector input phase) |
+| `div` | `noise_div_*` | \|H\|², the divider's output phase enters the detector like the reference's |
+| `cp` | `noise_cp_*` times the pump duty | (2π/Icp)² \|H\|², since a current i stands for a detector phase 2π i / Icp |
+| `lpf` | 4kTR of R1 and R3, from `lpf_r1_ohm`, `lpf_r3_ohm` and `temp_c` | each resistor's series voltage to Vctrl with the pump open, then (Kvco/f)² \|1 − H/N\|² |
+| `vco` | `noise_vco_*` | \|1 − H/N\|² |
+| `bias` | `noise_bias_cp_*` times the duty, `noise_bias_vco_*` | as the pump and as the oscillator |
+
+The pump's sources reach the filter only while they are switched on, so the model multiplies both parts of the pump densities by the duty, `pfd_reset_ps` over the reference period (about 0.036). R1's noise enters the pump node as e1/(R1 + 1/sC1) and reaches Vctrl through Z. R3's sees the pump node's impedance (R1-C1 with C2) behind it and C3 in front. The total is the root sum of squares of the six sources.
+
+### Pump (`noise_cp.sp`)
+
+The pump runs with the `bias` block, UP and DN both on through 250 Ω, trim 2 (300 µA), and its output held at VDD/2 by a source whose current is sensed by a CCVS of 1 Ω. The noise of that current is the output current noise with both sources on. A second pass holds `vbn` with 1 µF, which removes what arrives from the bias block and leaves the pump's own noise. The held pass gives `noise_cp_*`, and the difference of the two passes gives `noise_bias_cp_*`. Both are fitted as white + flicker/f over 10 kHz to 10 MHz by least squares on the relative error.
+
+### Reference and divider edges (`noise_ref.sp`, `noise_div.sp`)
+
+The reference path is the 50 Ω source, `refbuf` and the detector's input buffer, loaded by the whole detector. Three sweeps find the input level that puts the detector's clock node at VDD/2, and `.noise` there gives the input-referred noise and the chain's small-signal gain A(f). An edge's jitter is
+
+    sigma_t = sqrt( S_in,white × B ) / slope_in,    B = integral of |A(f)/A(0)|² df
+
+with slope_in the input slope of a real 100 ps edge at the threshold, from a transient. One edge a reference period is a sampled white phase, so S = 2 (2π fref sigma_t)² / fref. The flicker part of the input noise moves the threshold slowly and passes unchanged: S = (2π fref)² K_in / slope_in² / f. The divider takes the same steps on its CML-to-CMOS converter, driven by a stand-in for the second CML 2/3 cell (0.5 to 1.2 V a side through 1.6 kΩ, 60 ps edges, 750 MHz) and loaded by the CMOS 2/3 cell. The detector's flip-flops and output stage, the CML dividers and the CMOS 2/3 cell are not in these estimates. The small-signal bandwidth at the threshold (27 and 51 MHz) is narrower than that of a switching edge, so the white parts are likely low. Even 100 fs of edge jitter would add under 30 fs at the output, against 1.5 ps.
+
+### Oscillator (`noise_isf.sp`, `noise_tank.sp`)
+
+The kick deck runs the oscillator with the `bias` block, Vctrl through R3 and C3, and the divide-by-2 and output buffer on the tank, as the oscillator bench does. It picks the band by successive approximation from the MSB (or takes the band whose measured curve in the parameter file comes nearest 6 GHz at Vctrl = 0.575 V × VDD/1.2), then makes three runs in that band:
+
+1. Pushing. Two 3 ns runs with 1 µA taken from and put into `vbg` give the frequency against the tails' total current, K = df/dI.
+2. Kicks. One transient at 200 steps a cycle with 20 differential kicks (2 ps triangles into `outp` and out of `outn`), alternately 1 fC and 2 fC, 8.05 cycles apart, so that each lands 1/20 of a cycle later in the oscillation than the one before. For each kick we fit four rising crossings of `outp − outn` before it and four from 3.5 cycles after it, each group with its own period, and take the shift between the two lines. Δφ over the charge is the differential impulse sensitivity γ_d(x) in rad/C, and x is the kick's phase after the last rising crossing.
+
+A least-squares fit of harmonics 0 to 3 to the 20 points gives the complex coefficients γ_n. The 1 fC and 2 fC kicks are also fitted apart, and the ratio of their rms values (per unit charge) is printed as `noise_isf_linearity`, which is 1 when the phase shift scales with the charge.
+
+The tank deck holds both tank nodes at VDD, their operating point, through 0 V sources, so every noise current that reaches a tank node flows in its source: i_p, i_n and the sum. Vctrl comes straight from a source there, so R3's noise is counted once, in `lpf`. A pass with `vbg` held by 1 µF gives the oscillator's own noise, and the difference from the free pass is the bias block's. A noise pair splits into a differential part i_d = (i_p − i_n)/2, which γ_d weighs, and the sum, which moves the frequency through the pushing. With S_d = (2(S_p + S_n) − S_sum)/4 and every current density fitted as W + K/f,
+
+    f2 = [ |γ_0|² W_d + (2π K_push)² W_sum + 2 Σ_{n=1..3} |γ_n|² (S_p(n f0) + S_n(n f0))/4 ] / (4π²)
+    f3 = [ |γ_0|² K_d + (2π K_push)² K_sum ] / (4π²)
+
+which is the impulse-sensitivity formula S_φ(f) = Σ_n |γ_n|² S_i(n f0 ± f) / (2π f)² with the common mode taken as quasi-static pushing. The bias block's current reaches both tails alike, so it has no differential part: f2 = K_push² W_bias and f3 = K_push² K_bias. The device noise is taken at the DC operating point, not weighted over the cycle.
+
+### Figures at tt
+
+By hand, `measure_noise` on the schematic netlists of commit 79f8998, with the header and netlist that `signoff sim` writes for a command bench at tt (run folder `build/noise/final-tt`). All figures are estimates.
+
+| Deck | CPU s | Figures |
+|---|---|---|
+| `noise_isf.sp` | 157.3 | band 6, 6.010 GHz, 1.23 V tank swing, 9.27 mA from the oscillator's supply, pushing 13.5 GHz/A; impulse sensitivity nearly a sine of 1.28e-3 rad/fC amplitude with a 5e-5 rad/fC mean, rms 0.92e-3 rad/fC; linearity 1.08 |
+| `noise_tank.sp` | 3.8 | tank current sum 1.9e-20 A²/Hz + 3.6e-15 A²/f with `vbg` held, 5.8e-18 A²/Hz + 2.9e-12 A²/f with it free; 8.4e-22 A²/Hz a side at f0 |
+| `noise_cp.sp` | 2.9 | 1.53e-21 A²/Hz + 2.38e-15 A²/f (fit within 0.3%), bias block part under the simulator's resolution (1.1e-25 A²/Hz) |
+| `noise_ref.sp` | 9.2 | gain 8.9e4 at the threshold, 27 MHz noise bandwidth, 12 V/ns input slope, 4.1 fs an edge |
+| `noise_div.sp` | 14.2 | gain 2350, 51 MHz, 15 V/ns, 5.5 fs an edge |
+| whole `measure_noise` | 187.4 | |
+
+| Entry | Value |
+|---|---|
+| `noise_ref_white_rad2_hz`, `noise_ref_flicker_rad2` | 2.7e-19, 2.0e-11 |
+| `noise_div_white_rad2_hz`, `noise_div_flicker_rad2` | 4.9e-19, 1.0e-11 |
+| `noise_cp_white_a2_hz`, `noise_cp_flicker_a2` | 1.53e-21, 2.38e-15 |
+| `noise_bias_cp_white_a2_hz`, `noise_bias_cp_flicker_a2` | 1.1e-25, 0 |
+| `noise_vco_f2_rad2hz`, `noise_vco_f3_rad2hz2` | 12.6, 7.1e5 (L = -112 dBc/Hz at 1 MHz) |
+| `noise_bias_vco_f2_rad2hz`, `noise_bias_vco_f3_rad2hz2` | 1060, 5.3e8 (L = -93 dBc/Hz at 1 MHz) |
+
+Two entries lie outside the ranges of the parameter file: `noise_cp_flicker_a2` (limit 1e-15) and `noise_bias_vco_f3_rad2hz2` (limit 1e6). The model refuses such a file, so these ranges must be widened before the model can take the measured noise.
+
+Put through `integrate_noise()` with the nominal loop (300 µA, 343 MHz/V, band 6 at 6 GHz in a run of the oscillator bench at tt before it moved onto the bias block, the plan's filter, duty 0.036; 4.85 MHz, 0.88 dB), by a small driver outside the model's command line, these give 0.96 ps in all: bias 0.81, pump 0.50, filter resistors 0.09, oscillator 0.08, reference 0.009 and divider 0.007 ps (model, estimate). The bias block's noise on `vbg` reaches the tails 56 times over and pushes the oscillator, and it is most of the total. A low-pass on `vbg` ahead of the tails would remove most of it. The pump's part is mostly the flicker of its mirrors.
