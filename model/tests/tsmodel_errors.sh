@@ -52,5 +52,19 @@ if [ "$(grep -Ec '^[0-9]+ -?[0-9.]+(e[-+]?[0-9]+)?$' "$scratch/step.txt")" != 3 
   failures=$((failures + 1))
 fi
 
+# all prints figures only, and every figure of the table
+"$tsmodel" all --params "$good" >"$scratch/all.txt" 2>"$scratch/all.err" || { echo "FAIL: all"; failures=$((failures + 1)); }
+if grep -vqE '^[a-z0-9_]+ = -?[0-9.]+(e[-+]?[0-9]+)?$' "$scratch/all.txt"; then
+  echo "FAIL: all printed a line that is not a figure"
+  failures=$((failures + 1))
+fi
+for name in model_bw_min_mhz model_bw_max_mhz model_peaking_db model_bw_min_margin_mhz model_bw_max_margin_mhz \
+    model_peaking_margin_db model_jitter_ps model_jitter_vco_ps model_jitter_cp_ps model_jitter_lpf_ps \
+    model_jitter_ref_ps model_jitter_div_ps model_jitter_bias_ps model_cold_lock_us model_return_lock_us \
+    model_lor_periods model_holdover_pct; do
+  [ "$(grep -c "^$name = " "$scratch/all.txt")" = 1 ] || { echo "FAIL: all: no single $name"; failures=$((failures + 1)); }
+done
+grep -q "estimate" "$scratch/all.err" || { echo "FAIL: all: no estimate note"; failures=$((failures + 1)); }
+
 echo "failures = $failures"
 [ "$failures" = 0 ]
