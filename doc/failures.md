@@ -122,3 +122,11 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - Case `reset_search` found a code that moved one cycle after the reset, with the gate already closed. The registers had an asynchronous reset, so CTRL's enable bit fell between clock edges and reached the sequencer's next-state logic. Registers, synchronisers and the lock detector are now reset on the logic clock, and only the pin flops that must act at once keep an asynchronous reset.
 - The first case with a loop that never locks used 2 ns of divider jitter. The divider's edges then crossed each other, the watchdog saw a period without a reference edge, and the resulting cold start reset the count of time-outs, so three searches ran before `cal_fail`. The case now uses 0.5 ns, which is past the lock hit's threshold and leaves the divider's edges in order.
 - The bandwidth sweep first read TRIMTAB from a freshly built logic with no clock. The table's flops then held their zero start value, and every band was judged at trim 0 (2.68 to 3.51 MHz on the hand-made file instead of 5.02 to 6.46 MHz). The model now pulses reset with the reference running before it reads the table, and a test holds the read-back against the table file.
+
+## Noise decks of bench `blocks`
+
+- The first charge kicks were PULSE sources with a pulse width of 0. ngspice takes a zero width as the default, the stop time, so each "kick" was a 1 mA step held until the next one, and the phase drifted for nanoseconds after it. Charge integrated over the source showed 100 fC where 1 fC was meant. The kicks now have 1 fs of width, and their charge was checked the same way (1.001 and 2.002 fC).
+- Before that was found, the drift was taken for slow paths through Vctrl and `vbg`, and the deck held both stiff. With real 1 fC kicks the phase settles within two cycles with R3, C3 and a free `vbg`, so the holds were taken out again.
+- A `.noise` pass run after the `dc` sweeps that find the threshold left no spectrum and no message. `destroy all` before the noise pass cures it.
+- Vectors made by `let` after the first analysis live in that analysis's plot and are gone after the next one, so a failure count kept that way read zero. The decks count failures in a `set` variable.
+- Two measured entries lie outside the parameter file's ranges (`noise_cp_flicker_a2` 2.38e-15 against 1e-15, `noise_bias_vco_f3_rad2hz2` 5.3e8 against 1e6), so the model refuses the file until those ranges are widened. Nothing is clamped.

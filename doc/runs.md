@@ -100,3 +100,20 @@ The model was also set up as the behavioural loop above (`benches/behavioural/pl
 | reset test with TRIMTAB's reset taken out, by hand, on the final RTL | under 0.1 | `reset_unknowns` 128 (the trim's clear taken out instead: 8) |
 
 A correction to the first `tsmodel all` row above: that run read TRIMTAB from a logic that had never seen a clock, so every band got trim 0 rather than the table's 8, and its bandwidth, jitter and holdover figures belong to trim 0. Read after a reset with the reference running, on the same hand-made file, `tsmodel all` (0.32 CPU s) gives bandwidth 5.02 to 6.46 MHz, peaking 0.88 dB, jitter 0.18 ps (estimate) and holdover 0.42%, with the cold start, return and LOR figures unchanged.
+
+## Noise decks of bench `blocks` (by hand, tt)
+
+`measure_noise` from `benches/blocks/noise.sh`, run by hand in a folder of its own with the header and netlist that `signoff sim` writes for a command bench at tt, on the schematic netlists of commit 79f8998. CPU times are user seconds of ngspice on one core. Every figure is an estimate from `.noise` at operating points and from charge kicks; the Noise section of the loop model document explains each step.
+
+| Deck | CPU s | Figures |
+|---|---|---|
+| `noise_isf.sp` (band search, pushing, 20 kicks) | 157.3 | `isf_band` 6, `isf_f0_hz` 6.010e9, `isf_push_hz_per_a` 1.350e10, rms sensitivity 0.917e-3 rad/fC, linearity (2 fC over 1 fC) 1.079 |
+| `noise_tank.sp` | 3.8 | sum of the tank currents 1.9e-20 A²/Hz + 3.6e-15 A²/f with `vbg` held, 5.8e-18 A²/Hz + 2.9e-12 A²/f free |
+| `noise_cp.sp` | 2.9 | `noise_cp_white_a2_hz` 1.53e-21, `noise_cp_flicker_a2` 2.38e-15, bias part 1.1e-25 A²/Hz |
+| `noise_ref.sp` | 9.2 | 4.1 fs an edge, `noise_ref_flicker_rad2` 2.0e-11 |
+| `noise_div.sp` | 14.2 | 5.5 fs an edge, `noise_div_flicker_rad2` 1.0e-11 |
+| whole `measure_noise` | 187.4 | `noise_vco_f2_rad2hz` 12.6, `noise_vco_f3_rad2hz2` 7.1e5, `noise_bias_vco_f2_rad2hz` 1060, `noise_bias_vco_f3_rad2hz2` 5.3e8 |
+
+An earlier run on the working tree at 14:24 (before the pump's trim moved to 10 µA steps, with trim 5) took 190.6 CPU s and gave the same oscillator figures. These entries through `integrate_noise()` at the nominal loop give 0.96 ps (model, estimate), 0.81 ps of it from the bias block through the oscillator's tails.
+
+A second run the way bench `blocks` calls the script (`set -e -o pipefail`, an empty parameter file, so the band search ran) gave the same twelve entries in 150.1 CPU s, 120.8 of them in `noise_isf.sp`.
