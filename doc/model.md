@@ -143,7 +143,7 @@ The pump runs with the `bias` block, UP and DN both on through 250 Ω, trim 2 (3
 
 ### Reference and divider edges (`noise_ref.sp`, `noise_div.sp`)
 
-The reference path is the 50 Ω source, `refbuf` and the detector's input buffer, loaded by the whole detector. Three sweeps find the input level that puts the detector's clock node at VDD/2, and `.noise` there gives the input-referred noise and the chain's small-signal gain A(f). An edge's jitter is
+The reference path is the 50 Ω source, `refbuf` and the detector's input buffer, loaded by the whole detector. Four ever finer DC sweeps find the input level that puts the detector's clock node at VDD/2, and `.noise` there gives the input-referred noise and the chain's small-signal gain A(f). An edge's jitter is
 
     sigma_t = sqrt( S_in,white × B ) / slope_in,    B = integral of |A(f)/A(0)|² df
 
@@ -151,19 +151,19 @@ with slope_in the input slope of a real 100 ps edge at the threshold, from a tra
 
 ### Oscillator (`noise_isf.sp`, `noise_tank.sp`)
 
-The kick deck runs the oscillator with the `bias` block, Vctrl through R3 and C3, and the divide-by-2 and output buffer on the tank, as the oscillator bench does. It picks the band by successive approximation from the MSB (or takes the band whose measured curve in the parameter file comes nearest 6 GHz at Vctrl = 0.575 V × VDD/1.2), then makes three runs in that band:
+The kick deck runs the oscillator with the `bias` block, Vctrl through R3 and C3, and the divide-by-2 and output buffer on the tank, as the oscillator bench does. It picks the band by successive approximation from the MSB (or takes the band whose measured curve in the parameter file comes nearest 6 GHz at Vctrl = 0.575 V × VDD/1.2). In that band it then measures two things:
 
 1. Pushing. Two 3 ns runs with 1 µA taken from and put into `vbg` give the frequency against the tails' total current, K = df/dI.
 2. Kicks. One transient at 200 steps a cycle with 20 differential kicks (2 ps triangles into `outp` and out of `outn`), alternately 1 fC and 2 fC, 8.05 cycles apart, so that each lands 1/20 of a cycle later in the oscillation than the one before. For each kick we fit four rising crossings of `outp − outn` before it and four from 3.5 cycles after it, each group with its own period, and take the shift between the two lines. Δφ over the charge is the differential impulse sensitivity γ_d(x) in rad/C, and x is the kick's phase after the last rising crossing.
 
 A least-squares fit of harmonics 0 to 3 to the 20 points gives the complex coefficients γ_n. The 1 fC and 2 fC kicks are also fitted apart, and the ratio of their rms values (per unit charge) is printed as `noise_isf_linearity`, which is 1 when the phase shift scales with the charge.
 
-The tank deck holds both tank nodes at VDD, their operating point, through 0 V sources, so every noise current that reaches a tank node flows in its source: i_p, i_n and the sum. Vctrl comes straight from a source there, so R3's noise is counted once, in `lpf`. A pass with `vbg` held by 1 µF gives the oscillator's own noise, and the difference from the free pass is the bias block's. A noise pair splits into a differential part i_d = (i_p − i_n)/2, which γ_d weighs, and the sum, which moves the frequency through the pushing. With S_d = (2(S_p + S_n) − S_sum)/4 and every current density fitted as W + K/f,
+The tank deck holds both tank nodes at VDD, within a few mV of their operating point, through 0 V sources, so every noise current that reaches a tank node flows in its source: i_p, i_n and the sum. Vctrl comes straight from a source there, so R3's noise is counted once, in `lpf`. A pass with `vbg` held by 1 µF gives the oscillator's own noise, and the difference from the free pass is the bias block's. A noise pair splits into a differential part i_d = (i_p − i_n)/2, which γ_d weighs, and the sum, which moves the frequency through the pushing. With S_d = (2(S_p + S_n) − S_sum)/4 and every current density fitted as W + K/f,
 
     f2 = [ |γ_0|² W_d + (2π K_push)² W_sum + 2 Σ_{n=1..3} |γ_n|² (S_p(n f0) + S_n(n f0))/4 ] / (4π²)
     f3 = [ |γ_0|² K_d + (2π K_push)² K_sum ] / (4π²)
 
-which is the impulse-sensitivity formula S_φ(f) = Σ_n |γ_n|² S_i(n f0 ± f) / (2π f)² with the common mode taken as quasi-static pushing. The bias block's current reaches both tails alike, so it has no differential part: f2 = K_push² W_bias and f3 = K_push² K_bias. The device noise is taken at the DC operating point, not weighted over the cycle.
+which is the impulse-sensitivity formula S_φ(f) = Σ_n |γ_n|² S_i(n f0 ± f) / (2π f)² with the common mode taken as quasi-static pushing. At the harmonics the two sides are taken as uncorrelated. The bias block's current reaches both tails alike, so it has no differential part: f2 = K_push² W_bias and f3 = K_push² K_bias. The device noise is taken at the DC operating point, not weighted over the cycle.
 
 ### Figures at tt
 
