@@ -55,13 +55,13 @@ std::vector<Entry> entries() {
       {"noise_div_white_rad2_hz", 1, 1, 0, 1e-6},
       {"noise_div_flicker_rad2", 1, 1, 0, 1e-6},
       {"noise_cp_white_a2_hz", 1, 1, 0, 1e-15},
-      {"noise_cp_flicker_a2", 1, 1, 0, 1e-15},
+      {"noise_cp_flicker_a2", 1, 1, 0, 1e-12},
       {"noise_bias_cp_white_a2_hz", 1, 1, 0, 1e-15},
-      {"noise_bias_cp_flicker_a2", 1, 1, 0, 1e-15},
+      {"noise_bias_cp_flicker_a2", 1, 1, 0, 1e-12},
       {"noise_vco_f2_rad2hz", 1, 1, 0, 1e6},
-      {"noise_vco_f3_rad2hz2", 1, 1, 0, 1e6},
+      {"noise_vco_f3_rad2hz2", 1, 1, 0, 1e10},
       {"noise_bias_vco_f2_rad2hz", 1, 1, 0, 1e6},
-      {"noise_bias_vco_f3_rad2hz2", 1, 1, 0, 1e6},
+      {"noise_bias_vco_f3_rad2hz2", 1, 1, 0, 1e10},
   };
   for (int band = 0; band < kBands; ++band)
     table.push_back({"osc_band" + std::to_string(band) + "_ghz", 0, 0, 3, 9});

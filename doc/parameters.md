@@ -78,9 +78,9 @@ Each source is given as a power spectral density with a white part and a flicker
 |---|---|---|
 | `noise_ref_white_rad2_hz`, `noise_ref_flicker_rad2` | 0 to 1e-6 | reference buffer and detector, referred to the reference phase |
 | `noise_div_white_rad2_hz`, `noise_div_flicker_rad2` | 0 to 1e-6 | divider chain, phase of `div_clk` |
-| `noise_cp_white_a2_hz`, `noise_cp_flicker_a2` | 0 to 1e-15 | pump output current noise with both sources on, bias block noise removed |
-| `noise_bias_cp_white_a2_hz`, `noise_bias_cp_flicker_a2` | 0 to 1e-15 | pump output current noise from the bias block alone |
-| `noise_vco_f2_rad2hz`, `noise_vco_f3_rad2hz2` | 0 to 1e6 | free-running oscillator phase noise, bias block noise removed |
-| `noise_bias_vco_f2_rad2hz`, `noise_bias_vco_f3_rad2hz2` | 0 to 1e6 | oscillator phase noise from the bias block alone |
+| `noise_cp_white_a2_hz`, `noise_cp_flicker_a2` | 0 to 1e-15, 0 to 1e-12 | pump output current noise with both sources on, bias block noise removed |
+| `noise_bias_cp_white_a2_hz`, `noise_bias_cp_flicker_a2` | 0 to 1e-15, 0 to 1e-12 | pump output current noise from the bias block alone |
+| `noise_vco_f2_rad2hz`, `noise_vco_f3_rad2hz2` | 0 to 1e6, 0 to 1e10 | free-running oscillator phase noise, bias block noise removed |
+| `noise_bias_vco_f2_rad2hz`, `noise_bias_vco_f3_rad2hz2` | 0 to 1e6, 0 to 1e10 | oscillator phase noise from the bias block alone |
 
 The pump's noise flows only while its sources are switched to the filter, so the model scales it by the on-time of a locked cycle over the reference period.
