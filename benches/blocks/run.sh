@@ -1,0 +1,319 @@
+#!/usr/bin/env bash
+# Bench blocks: every block at the corner, the loop model's parameter file, then the model
+set -e -o pipefail
+
+fail() { echo "error: $*" >&2; exit 1; }
+
+# Lanes still running when the script stops are ended with every process under them.
+lanes=()
+osc_points=()
+declare -A osc_curve
+band_6ghz=
+kill_tree() {
+  local child
+  for child in $(awk -v parent="$1" '$4 == parent { print $1 }' /proc/[0-9]*/stat 2> /dev/null); do
+    kill_tree "$child"
+  done
+  kill "$1" 2> /dev/null || true
+}
+end_lanes() {
+  local lane
+  for lane in "${lanes[@]}"; do
+    kill_tree "$lane"
+  done
+}
+trap end_lanes EXIT
+
+calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+
+number_pattern='-?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?'
+
+# One figure from a log, or fail
+figure() {
+  local value
+  value=$(grep -iE "^$1 = $number_pattern\$" "$2" | tail -1 | awk '{ print $3 }' || true)
+  [ -n "$value" ] || fail "no figure $1 in $2"
+  echo "$value"
+}
+
+# Seconds of user plus system time of the children, from the second line of `times`
+cpu_seconds() {
+  awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.1f\n", u[1]*60 + u[2] + s[1]*60 + s[2] }' "$1"
+}
+
+# A project deck runs as a copy with the corner's header and netlist after its title line.
+copy_deck() {
+  local source=$1 name=$2
+  { head -n 1 "$source"
+    echo ".include header.spice"
+    echo ".include netlist.spice"
+    tail -n +2 "$source"; } > "$name.sp"
+}
+
+# Runs one deck in the run folder and keeps its exit code and CPU time
+simulate() {
+  local name=$1
+  ( set +e
+    PDK=ihp-sg13g2 ngspice -b "$name.sp" > "$name.log" 2>&1
+    echo $? > "$name.rc"
+    times > "$name.times" )
+}
+
+# A run fails on a non-zero exit, an aborted analysis or any error line, which is how
+# ngspice reports a measure that found nothing.
+check_run() {
+  local name=$1
+  [ -f "$name.rc" ] && [ "$(cat "$name.rc")" = 0 ] || fail "ngspice failed on $name.sp, see $SIGNOFF_DIR/$name.log"
+  if grep -qiE 'timestep too small|simulation\(s\) aborted|fatal|cannot open|could not find' "$name.log"; then
+    fail "$name.sp did not complete, see $SIGNOFF_DIR/$name.log"
+  fi
+  if grep -qE '^Error|failed!$' "$name.log"; then
+    fail "$name.sp reported an error: $(grep -m1 -E '^Error' "$name.log")"
+  fi
+}
+
+# Lane of decks run one after another
+run_lane() {
+  local name
+  for name in "$@"; do
+    simulate "$name"
+  done
+}
+
+# Parameter file entry, name = value or a list of values separated by spaces. Every
+# value is checked here, because a failed figure inside "$(...)" would not stop the script.
+entry() {
+  local name=$1 value
+  shift
+  [ $# -gt 0 ] || fail "no value for $name"
+  for value in "$@"; do
+    [[ $value =~ ^$number_pattern$ ]] || fail "value '$value' of $name is not a number"
+  done
+  echo "$name = $*" >> params.txt
+}
+
+# The noise decks run from their own script, in the run folder, into noise.txt
+noise_run() {
+  local root=$1
+  ( set +e
+    ( set -e
+      : > noise.txt
+      source "$root/benches/blocks/noise.sh"
+      measure_noise noise.txt ) > noise.log 2>&1
+    echo $? > noise.rc
+    times > noise.times )
+}
+
+# Oscillator curves from the copy of bench osc: osc_points, and osc_curve[band]
+read_curves() {
+  local k index
+  osc_points=()
+  for index in 0 1 2 3; do
+    osc_points+=("$(figure "osc_vctrl_v_$index" osc.log)")
+  done
+  [ "$(figure osc_failures osc.log)" = 0 ] || fail "bench osc found a band that did not oscillate"
+  for k in $(seq 0 15); do
+    osc_curve[$k]=""
+    for index in 0 1 2 3; do
+      osc_curve[$k]+=" $(figure "f${k}_v${index}_ghz" osc.log)"
+    done
+  done
+}
+
+# Band whose curve passes nearest 6 GHz at VDD/2
+band_near_6ghz() {
+  local k
+  for k in $(seq 0 15); do
+    echo "$k ${osc_points[*]} ${osc_curve[$k]}"
+  done | awk -v v="$(calc "$SIGNOFF_VDD/2")" '{
+    j = 0
+    for (i = 2; i < 5; i++) if (v >= $i && v <= $(i + 1)) { j = i; break }
+    if (!j) j = (v < $2) ? 2 : 4
+    f = $(j + 4) + ($(j + 5) - $(j + 4))*(v - $j)/($(j + 1) - $j)
+    d = f > 6 ? f - 6 : 6 - f
+    if (best == "" || d < best) { best = d; band = $1 }
+  } END { print band }'
+}
+
+run_decks() {
+  local root=$1 name
+  rm -f params.txt noise.txt ./*.rc ./*.times
+
+  # project decks and our own
+  for name in osc pfd vmon bias; do
+    copy_deck "$root/benches/$name.sp" "$name"
+  done
+  for name in pump filter detector delays outbuf_gate; do
+    cp "$root/benches/blocks/$name.sp" "$name.sp"
+  done
+
+  # The oscillator is the longest deck, so it has a lane of its own; the band for the
+  # delay and gate decks is taken from its curves.
+  run_lane osc &
+  local osc_lane=$!
+  lanes+=("$osc_lane")
+  ( run_lane pump filter detector pfd vmon bias; noise_run "$root" ) &
+  local block_lane=$!
+  lanes+=("$block_lane")
+  wait "$osc_lane" || fail "the oscillator lane did not finish"
+  check_run osc
+  read_curves
+  band_6ghz=$(band_near_6ghz)
+  [[ $band_6ghz =~ ^[0-9]+$ ]] || fail "no band from the oscillator curves"
+  local swing
+  swing=$(figure "swing${band_6ghz}_v" osc.log)
+  printf '.param b0=%d b1=%d b2=%d b3=%d amp=%s\n' $((band_6ghz & 1)) $(((band_6ghz >> 1) & 1)) \
+    $(((band_6ghz >> 2) & 1)) $(((band_6ghz >> 3) & 1)) "$(calc "$swing/2")" > delays.param
+  run_lane delays outbuf_gate
+
+  wait "$block_lane" || fail "the block lane did not finish"
+  lanes=()
+  for name in pump filter detector pfd vmon bias delays outbuf_gate; do
+    check_run "$name"
+  done
+  [ "$(cat noise.rc)" = 0 ] || fail "measure_noise failed, see $SIGNOFF_DIR/noise.log"
+}
+
+write_params() {
+  local k t name
+  [ "$(figure detector_missing_edges detector.log)" = 0 ] || fail "the detector deck missed a clock edge"
+  local cycles
+  cycles=$(figure div_period_cycles delays.log)
+  awk -v c="$cycles" 'BEGIN { exit !(c > 29.9 && c < 30.1) }' || fail "the divider chain gave $cycles tank cycles a period"
+
+  # corner
+  {
+    echo "# Generated by benches/blocks/run.sh (bench blocks) from the schematic netlists; do not edit."
+    echo "# corner $SIGNOFF_CORNER, process $SIGNOFF_PROCESS, vdd $SIGNOFF_VDD V, temperature $SIGNOFF_TEMP C"
+  } > params.txt
+  entry vdd_v "$SIGNOFF_VDD"
+  entry temp_c "$SIGNOFF_TEMP"
+  entry divide_ratio 30
+
+  # oscillator
+  entry osc_vctrl_v "${osc_points[@]}"
+  for k in $(seq 0 15); do
+    entry "osc_band${k}_ghz" ${osc_curve[$k]}
+  done
+
+  # pump
+  local up=() down=()
+  for t in $(seq 0 15); do
+    up+=("$(figure "pump_up${t}_ua" pump.log)")
+    down+=("$(figure "pump_dn${t}_ua" pump.log)")
+  done
+  entry cp_up_ua "${up[@]}"
+  entry cp_dn_ua "${down[@]}"
+  entry cp_leak_na "$(figure cp_leak_na filter.log)"
+  entry cp_offset_ps "$(figure cp_offset_ps detector.log)"
+
+  # detector
+  entry pfd_reset_ps "$(figure reset_ps pfd.log)"
+  entry pfd_dead_zone_ps "$(figure pfd_dead_zone_ps detector.log)"
+  entry pfd_hit_lead_ps "$(figure hit_lead_ps pfd.log)"
+  entry pfd_hit_lag_ps "$(figure hit_lag_ps pfd.log)"
+  entry pfd_guard_ns "$(figure guard_ns pfd.log)"
+
+  # dividers and reference buffer
+  entry div_delay_ps "$(figure div_delay_ps delays.log)"
+  entry ref_delay_ps "$(figure ref_delay_ps delays.log)"
+
+  # filter and park
+  for name in lpf_r1_ohm lpf_r3_ohm lpf_c1_f lpf_c2_f lpf_c3_f lpf_park_ohm lpf_park_v lpf_leak_na; do
+    entry "$name" "$(figure "$name" filter.log)"
+  done
+
+  # monitor, bias and output gate
+  entry vmon_lo_v "$(figure vlo_trip_v vmon.log)"
+  entry vmon_hi_v "$(figure vhi_trip_v vmon.log)"
+  entry bias_startup_ns "$(figure startup_ns bias.log)"
+  entry out_gate_ns "$(figure out_gate_ns outbuf_gate.log)"
+
+  # noise estimates
+  [ -s noise.txt ] || fail "measure_noise wrote no entries"
+  cat noise.txt >> params.txt
+}
+
+measure_blocks() {
+  local root=$1
+  cd "$SIGNOFF_DIR"
+  [ "$SIGNOFF_HEADER" -ef header.spice ] || ln -sf "$SIGNOFF_HEADER" header.spice
+  [ "$SIGNOFF_NETLIST" -ef netlist.spice ] || ln -sf "$SIGNOFF_NETLIST" netlist.spice
+  cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .spiceinit
+  echo "set num_threads=1" >> .spiceinit
+  run_decks "$root"
+  write_params
+}
+
+# Figures of every deck and of the parameter file, then the CPU time of each deck
+print_figures() {
+  local name total=0 seconds
+  sed -n 's/^\([a-z0-9_]*\) = \(.*\)$/\1 \2/p' params.txt | while read -r name values; do
+    set -- $values
+    if [ $# -eq 1 ]; then
+      echo "$name = $1"
+    else
+      local index=0 value
+      for value in "$@"; do
+        echo "${name}_$index = $value"
+        index=$((index + 1))
+      done
+    fi
+  done
+  echo "blocks_band_6ghz = $band_6ghz"
+  for name in osc pump filter detector pfd vmon bias delays outbuf_gate; do
+    seconds=$(cpu_seconds "$name.times")
+    echo "cpu_${name}_s = $seconds"
+    total=$(calc "$total + $seconds")
+  done
+  seconds=$(cpu_seconds noise.times)
+  echo "cpu_noise_s = $seconds"
+  total=$(calc "$total + $seconds")
+  echo "cpu_blocks_s = $total"
+}
+
+run_model() {
+  local root=$1 tsmodel=$2
+  ( set +e
+    "$tsmodel" all --params params.txt > model.log 2> model.err
+    echo $? > model.rc
+    times > model.times )
+  [ "$(cat model.rc)" = 0 ] || fail "tsmodel all failed: $(cat model.err)"
+  local name
+  for name in model_bw_min_mhz model_bw_max_mhz model_peaking_db model_jitter_ps \
+      model_cold_lock_us model_return_lock_us model_lor_periods model_holdover_pct; do
+    figure "$name" model.log > /dev/null
+  done
+  # figures and notes only; the model labels its noise figures as estimates in a note
+  local lines="^[a-z0-9_]+ = $number_pattern\$|^note: |^\$"
+  if grep -vqiE "$lines" model.log; then
+    fail "tsmodel printed a line that is neither a figure nor a note: $(grep -viE "$lines" model.log | head -1)"
+  fi
+  grep -iE "^[a-z0-9_]+ = $number_pattern\$|^note: " model.log
+  echo "cpu_model_s = $(cpu_seconds model.times)"
+}
+
+main() {
+  local mode=${1:-blocks}
+  local root
+  root=$(cd "$(dirname "$0")/../.." && pwd)
+  : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}"
+  [ -n "$PDK_ROOT" ] || fail "PDK_ROOT is not set"
+  local tsmodel=${TSMODEL:-$root/build/model/tsmodel}
+  [ -x "$tsmodel" ] || fail "$tsmodel is not built"
+  [ -f "$root/benches/blocks/noise.sh" ] || fail "benches/blocks/noise.sh is missing"
+  mkdir -p "$SIGNOFF_DIR"
+
+  case $mode in
+    blocks)
+      measure_blocks "$root"
+      print_figures
+      run_model "$root" "$tsmodel"
+      ;;
+    *)
+      fail "unknown mode $mode"
+      ;;
+  esac
+}
+
+main "$@"

@@ -1,0 +1,30 @@
+# Bench blocks: every block at the corner, the loop model's parameter file and the model
+BLOCKS_OUT := $(BUILD)/blocks
+BLOCKS_CONFIG ?= signoff/tilesynth.toml
+BLOCKS_RUN = $(BLOCKS_OUT)/$(1)/spec/blocks/$(2)
+
+.PHONY: blocks-sim model-params model-crossings
+
+blocks-sim: model
+	signoff sim $(BLOCKS_CONFIG) blocks --corner tt --out $(BLOCKS_OUT)/tt
+
+# The committed parameter file of the typical corner, with its generator named
+model-params: blocks-sim
+	{ echo "# Written by make model-params: bench blocks at tt (signoff sim $(BLOCKS_CONFIG) blocks --corner tt)."; \
+	  cat $(call BLOCKS_RUN,tt,tt)/params.txt; } > model/params/tt.txt
+
+# Typical process at both temperature ends and the two cross corners, outside CI.
+# Each entry is folder:corner:conditions.
+BLOCKS_CROSSINGS := tt-cold:tt:temp=-40 tt-hot:tt:temp=125 \
+  slow-cold:slow:temp=-40 fast-hot-low:fast:temp=125,vdd=1.14
+
+model-crossings: model
+	@for crossing in $(BLOCKS_CROSSINGS); do \
+	  IFS=: read -r name corner at <<< "$$crossing"; \
+	  signoff sim $(BLOCKS_CONFIG) blocks --corner $$corner --at $$at \
+	    --out $(BLOCKS_OUT)/$$name || exit 1; \
+	done
+	@for crossing in $(BLOCKS_CROSSINGS); do \
+	  name=$${crossing%%:*}; \
+	  grep -hE '^model_(bw|peaking)_[a-z_]* = ' $(BLOCKS_OUT)/$$name/spec/blocks/*/command.log | sed "s/^/$$name /"; \
+	done

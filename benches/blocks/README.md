@@ -1,0 +1,57 @@
+# Bench `blocks`
+
+Bench `blocks` measures every block of `pll_core` at one corner, writes what the loop model needs into `params.txt` in its run folder, and runs `build/model/tsmodel all` on that file. The entries and their meaning are listed in the model's parameter file page (`doc/parameters.md`). signoff runs it as a command bench with the corner's header and the schematic netlist of every cell, so each figure comes from the schematic at that corner; none is from an extracted layout. The model's rows (bandwidth, peaking, jitter, cold start, reference return, loss of reference and holdover) are judged on what `tsmodel` prints.
+
+```
+signoff sim signoff/tilesynth.toml blocks --corner tt --out build/blocks/tt   # make blocks-sim
+make model-params                                                            # and copy params.txt to model/params/tt.txt
+```
+
+Every deck runs in the run folder, where `header.spice` and `netlist.spice` are links to the corner's header and netlist. Our own decks include both after their title line. The project's block benches are run as copies with the two includes put after their title line, so the deck itself stays the one that its own bench runs. The decks that feed the model take their bias from the `bias` block, never from an ideal source.
+
+## Decks
+
+| Deck | Entries | How |
+|---|---|---|
+| `benches/osc.sp` (copy) | `osc_vctrl_v`, `osc_band0_ghz` ... `osc_band15_ghz` | every band at four control voltages, with the `bias` block, `div2_cml` and `outbuf` on the tank and the filter's R3 and C3 on Vctrl |
+| `pump.sp` | `cp_up_ua`, `cp_dn_ua` | operating point of the pump at VDD/2 for each trim, UP then DN, with the `bias` block |
+| `filter.sp` | `lpf_r1_ohm`, `lpf_r3_ohm`, `lpf_c1_f`, `lpf_c2_f`, `lpf_c3_f`, `lpf_park_ohm`, `lpf_park_v`, `lpf_leak_na`, `cp_leak_na` | see below |
+| `detector.sp` | `pfd_dead_zone_ps`, `cp_offset_ps` | see below |
+| `benches/pfd.sp` (copy) | `pfd_reset_ps`, `pfd_hit_lead_ps`, `pfd_hit_lag_ps`, `pfd_guard_ns` | its own `reset_ps`, `hit_lead_ps`, `hit_lag_ps`, `guard_ns` |
+| `benches/vmon.sp` (copy) | `vmon_lo_v`, `vmon_hi_v` | its trip points `vlo_trip_v`, `vhi_trip_v` on a slow sweep, with the `bias` block |
+| `benches/bias.sp` (copy) | `bias_startup_ns` | its `startup_ns` |
+| `delays.sp` | `div_delay_ps`, `ref_delay_ps` | see below |
+| `outbuf_gate.sp` | `out_gate_ns` | see below |
+| `noise.sh` and `noise_*.sp` | the noise entries | the noise estimates, appended by `measure_noise` |
+
+The filter's five elements come from the admittance of `lpf` alone, driven at its pump node at VDD/2. Its node ratios at 1 MHz give the two time constants, and the imaginary parts at 1 MHz and 60 MHz give C1 and C3, from which C2, R1 and R3 follow. The pump's output in hiz and the load on Vctrl (the monitor's input and the oscillator's varactors, band 8) are measured apart, each from its own source at VDD/2 at 3 MHz, and added to C2 and C3. We do not fit the whole node at once, because the pump's replica buffer and the monitor's input have a conductance that turns negative above a few MHz, and the fit then puts R3 20% high. The varactor's share is taken at the oscillator's operating point with the tank at rest, so it is an estimate of the average the loop sees while the tank swings. The park divider's Thevenin resistance and voltage come from the pump node forced to VDD/2 ± 0.1 V with the park switch closed (R1 taken off), and both leakages are the DC currents into the filter at VDD/2 with the park switch open and the pump in hiz.
+
+`detector.sp` drives the detector and the pump (trim 8, `bias` block) with the reference and a divider clock that both pass through a copy of `refbuf`, so they reach the detector with the same edge. After one cycle at zero error the divider edges are placed -30 to +30 ps from the reference edges, and the charge into the filter is integrated over each cycle. `cp_offset_ps` is the charge at zero error over the mean gain, and `pfd_dead_zone_ps` the largest error whose charge moves less than half as far as the gain predicts (0 when every step of 3 ps or more moves it). The gain itself is printed as `detector_gain_up_ua` and `detector_gain_dn_ua`.
+
+`delays.sp` drives the divider chain, wired as in `pll_core` and loaded by the detector, from a 6 GHz tank stand-in through 100 Ω a side, at the swing that bench `osc` prints for the band nearest 6 GHz at VDD/2. The output buffer's input stands on the tank as an estimated load. We tried the oscillator itself first, but with the chain on its tank ngspice found no operating point at tt. The last divider edge is walked back one stage at a time to the rising tank crossing that started it, which gives `div_delay_ps`, and `ref_delay_ps` runs from `ref_in` to `ref_clk`, both at VDD/2. The run also checks that the chain divides by 30.
+
+`outbuf_gate.sp` runs the whole `pll_core` with the band nearest 6 GHz, trim 8, Vctrl parked and the pump in hiz, drops `out_en` once the output runs, and gives `out_gate_ns`, the time from `out_en` falling at VDD/2 until the gate is closed.
+
+## Figures
+
+The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), every figure that `tsmodel all` prints, and the CPU seconds of each deck (`cpu_osc_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It fails on a deck that ngspice does not finish, a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
+
+The decks run in two lanes: the oscillator, then the delay and gate decks, in one, and the other decks, then the noise decks, in the other.
+
+## CPU time at tt
+
+Single-thread CPU seconds of each deck at the typical corner, schematic. The runs were made while the machine was shared, and the figures marked as by hand were taken from the decks run alone in a folder with the corner's header and netlist, before the whole bench ran.
+
+| Deck | CPU s |
+|---|---|
+| `osc.sp` | |
+| `pump.sp` | |
+| `filter.sp` | |
+| `detector.sp` | |
+| `pfd.sp` | |
+| `vmon.sp` | |
+| `bias.sp` | |
+| `delays.sp` | |
+| `outbuf_gate.sp` | |
+| noise decks | |
+| all | |
