@@ -1,17 +1,26 @@
-* tilesynth oscillator bench: every band at Vctrl 0.35 and 0.80 V
+* tilesynth oscillator bench: every band at four control voltages, with the bias block
 .param vc=0.35 bb0=0 bb1=0 bb2=0 bb3=0
 
 VDD vdd 0 {vdd}
+VDDO vddo 0 {vdd}
 
-* bias references, 20 uA into the reference device as in the bias block
-Ibg vdd vbg 20u
-XBG vbg vbg 0 0 sg13_lv_nmos w=2u l=0.5u
-Ibn vdd vbn 20u
-XBN vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u
+* bias block from its own supply, enabled through a kit buffer; vbn carries the
+* estimated rest of the chip (pump, dividers, monitor), 5 pF
+VBS vbs 0 {vdd}
+Xen en_b vbs vbs 0 sg13g2_buf_1
+Xbias en_b vbn vbg vbs 0 bias
+XWBN vbn 0 cparasitic c=5p
+.nodeset v(vbn)=0.42 v(vbg)=0.42 v(xbias.vpn)=0.6 v(xbias.vpc)=0.7
 
-* control voltage through the filter's R3 (5 kohm)
+* one tail unit at 0.6 V reads the current that the tails copy
+VIBG vsense dsense 0
+VSENSE vsense 0 0.6
+XSENSE dsense vbg 0 0 sg13_lv_nmos w=2u l=0.5u
+
+* control voltage through the filter's R3 and C3
 Vctl vcs 0 {vc}
-XR3 vcs vctrl 0 rppd w=0.5u l=9.6u
+XR3 vcs vctrl 0 rppd w=2u l=38.2u
+XC3 vctrl 0 cap_cmim w=15.3u l=15.3u
 
 * band code through 1 kohm drivers
 Vb0 d0 0 {bb0*vdd}
@@ -23,7 +32,8 @@ XRB1 d1 b1 0 rppd w=0.5u l=1.9u
 XRB2 d2 b2 0 rppd w=0.5u l=1.9u
 XRB3 d3 b3 0 rppd w=0.5u l=1.9u
 
-Xdut vctrl b0 b1 b2 b3 vbg outp outn vdd 0 vco
+* the oscillator has its own supply so that its current is read alone
+Xdut vctrl b0 b1 b2 b3 vbg outp outn vddo 0 vco
 
 * divide-by-2 with 10 fF of wire a side, its outputs loaded by an estimated 20 fF
 * standing in for the first 2/3 cell
@@ -46,15 +56,26 @@ XLON obn 0 cparasitic c=70f
 * kick the tank so that the run is short
 .ic v(outp)={vdd+0.1} v(outn)={vdd-0.1}
 
-.options method=trap
+* Plain trap stops on a too-small step at vctrl, where C3 meets the varactor channels,
+* at 0.35 V in some bands at fast. A tighter charge tolerance avoids it and moves the
+* tt figures by under 0.01%.
+.options method=trap chgtol=1e-18
 .control
 set num_threads=1
+let vpoints = vector(4)
+let vpoints[0] = 0.35
+let vpoints[1] = 0.5
+let vpoints[2] = 0.65
+let vpoints[3] = 0.8
+let freq = vector(64)
 let flo = vector(16)
 let fhi = vector(16)
 let amp = vector(16)
 let failures = 0
+let ibg_ua = 0
+let idd_ma = 0
 
-* every band at both ends of the pump window
+* every band at four points of the pump window
 * Frequency is taken over 12 cycles after 2.5 ns, once the amplitude has settled.
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let kv = $k
@@ -66,16 +87,21 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bb1 = $&bit1
   alterparam bb2 = $&bit2
   alterparam bb3 = $&bit3
-  foreach v 0.35 0.8
-    alterparam vc = $v
+  foreach i 0 1 2 3
+    let vnow = vpoints[$i]
+    alterparam vc = $&vnow
     reset
     tran 3p 5n 0 3p
     let t1 = -1
     let t2 = -1
     let pp = -1
+    let ib = -1
+    let io = 1
     meas tran t1 when v(outp)=v(outn) rise=1 td=2.5n
     meas tran t2 when v(outp)=v(outn) rise=13 td=2.5n
     meas tran pp pp v(outp) from=4n to=5n
+    meas tran ib avg i(vibg) from=4n to=5n
+    meas tran io avg i(vddo) from=4n to=5n
     if t1 < 0 or t2 < 0
       let failures = failures + 1
       let t1 = 0
@@ -84,13 +110,23 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let fr = 12/(t2 - t1)/1e9
     set fval = "$&fr"
     set ppval = "$&pp"
+    set ibval = "$&ib"
+    set ioval = "$&io"
     destroy
-    if $v < 0.5
-      let flo[$k] = $fval
+    let freq[4*$k + $i] = $fval
+    if $i = 0
       let amp[$k] = $ppval
-    else
-      let fhi[$k] = $fval
     end
+    if $k = 8 and $i = 1
+      let ibg_ua = $ibval * 1e6
+      let idd_ma = -$ioval * 1e3
+    end
+  end
+  let flo[$k] = freq[4*$k]
+  let fhi[$k] = freq[4*$k + 3]
+  foreach i 0 1 2 3
+    let fi = freq[4*$k + $i]
+    echo f{$k}_v{$i}_ghz = $&fi
   end
   let fl = flo[$k]
   let fh = fhi[$k]
@@ -101,8 +137,13 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo kvco{$k}_mhz_v = $&kk
   echo swing{$k}_v = $&a
 end
+foreach i 0 1 2 3
+  let vi = vpoints[$i]
+  echo osc_vctrl_v_{$i} = $&vi
+end
 
-* local gain around 6 GHz in the bands that reach it
+* Local gain around 6 GHz in the bands that reach it. The 6 GHz point is placed
+* linearly between the two measured points that bracket it.
 let k6min = 1e6
 let k6max = 0
 let n6 = 0
@@ -119,7 +160,14 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam bb1 = $&bit1
     alterparam bb2 = $&bit2
     alterparam bb3 = $&bit3
-    let v6 = 0.35 + (6 - fl)/(fh - fl)*0.45
+    let v6 = -1
+    foreach i 0 1 2
+      let fa = freq[4*$k + $i]
+      let fb = freq[4*$k + $i + 1]
+      if v6 < 0 and fa <= 6 and fb >= 6
+        let v6 = vpoints[$i] + (6 - fa)/(fb - fa)*0.15
+      end
+    end
     let va = v6 - 0.05
     let vb = v6 + 0.05
     if va < 0.35
@@ -200,6 +248,8 @@ echo f_high_ghz = $&fhigh
 echo overlap_mhz = $&ovl
 echo kvco6_min_mhz_v = $&k6min
 echo kvco6_max_mhz_v = $&k6max
+echo tail_unit_ua = $&ibg_ua
+echo vco_idd_ma = $&idd_ma
 .endc
 
 .end

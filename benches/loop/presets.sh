@@ -1,19 +1,17 @@
 # Loop presets per corner, sourced by the loop benches.
 #
-# Band and trim come from the oscillator bench (benches/osc.sp) at each corner: the band
-# whose 6 GHz point sits nearest the middle of 0.35 to 0.80 V, and the trim that brings
-# (10 + trim) x 20 uA times the band's gain at 6 GHz nearest 300 uA x 350 MHz/V.
-#   tt    band 6 at 0.546 V, 347 MHz/V (band 7 at 0.717 V)
-#   slow  band 4 at 0.678 V, 239 MHz/V (band 3 at 0.454 V)
-#   fast  band 9 at 0.636 V, 397 MHz/V (band 8 at 0.491 V)
-# Vctrl is the lock point of the whole loop at that corner, which sits below the bench's
-# figure because the bias block's tail current differs from the bench's 20 uA: 35 mV at
-# tt, 0.14 V at slow (doc/runs.md).
+# Band, trim and Vctrl come from the oscillator and pump benches (benches/osc.sp and
+# benches/cp.sp, both on the bias block) at each corner: the band whose 6 GHz point sits
+# nearest the middle of 0.35 to 0.80 V, that point as Vctrl, and the trim whose measured
+# pump current at VDD/2 times the band's gain at 6 GHz comes nearest 300 uA x 350 MHz/V.
+#   tt    band 6 at 0.568 V, 348 MHz/V, trim 4 (301 uA)
+#   slow  band 3 at 0.521 V, 347 MHz/V, trim 9 (305 uA)
+#   fast  band 9 at 0.588 V, 427 MHz/V, trim 0 (302 uA, the least the pump gives)
 loop_presets() {
   case "$1" in
-    tt)   band=6; trim=5;  vctrl=0.511 ;;
-    slow) band=4; trim=12; vctrl=0.540 ;;
-    fast) band=9; trim=3;  vctrl=0.614 ;;
+    tt)   band=6; trim=4;  vctrl=0.568 ;;
+    slow) band=3; trim=9;  vctrl=0.521 ;;
+    fast) band=9; trim=0;  vctrl=0.588 ;;
     *) echo "error: no loop preset for corner $1" >&2; return 1 ;;
   esac
   band=${LOOP_BAND:-$band}
