@@ -130,3 +130,11 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - A `.noise` pass run after the `dc` sweeps that find the threshold left no spectrum and no message. `destroy all` before the noise pass cures it.
 - Vectors made by `let` after the first analysis live in that analysis's plot and are gone after the next one, so a failure count kept that way read zero. The decks count failures in a `set` variable.
 - Two measured entries lie outside the parameter file's ranges (`noise_cp_flicker_a2` 2.38e-15 against 1e-15, `noise_bias_vco_f3_rad2hz2` 5.3e8 against 1e6), so the model refuses the file until those ranges are widened. Nothing is clamped.
+
+## Bench `blocks`
+
+- The first filter deck fitted R1, C1, C2, R3 and C3 to the pump node with the pump in hiz and the monitor and the oscillator's varactors on Vctrl, and read R3 as 6.45 kΩ where `lpf` alone gives 4.97 kΩ (tt). The pump's output in hiz and the monitor's input have a conductance that turns negative above a few MHz (-16 µS and -0.5 µS at 60 MHz), which a five-element fit cannot hold. The deck now fits `lpf` alone and adds the pump's output capacitance (0.16 pF) and the Vctrl load (0.59 pF), each measured from its own source at 3 MHz. Each group of instances has its own bias block and control nodes, because one shared 100 Ω control node carried the load's AC source into the pump.
+- The first detector deck walked the phase error through 31 cycles with a 1 ps maximum step and was on course for about 700 CPU seconds at tt. A PWL divider now places eleven edges from -30 to +30 ps, with a 10 ps maximum step (60 to 76 CPU seconds). Its first run read every error 9 ps late, from a 10 fF load on the divider clock that the reference clock did not have; both clocks now leave identical buffers with identical loads.
+- Reading the pump currents from a copy of bench `cp` cost over 300 CPU seconds at tt, most of it in transients the model does not use. A deck of 32 operating points gives the 16 UP and DN currents, first in 42 seconds, then in 17 once the sources were altered between points instead of re-parsing the deck.
+- The delay deck on the whole `pll_core` needed 218 CPU seconds for 17 ns at tt, and then, like a deck with the oscillator and the divider chain alone, found no operating point: Newton's steps ran the bias block's pnp (`xbias.xqa`) to NaN, and the committed divider bench fails the same way at tt. Node sets on `vbn`, `vbg` and the 2/3 cells' outputs and modulus nodes cure it; either set alone does not. The deck now drives the chain from a tank stand-in at the oscillator's swing and runs 13 ns (54 CPU seconds at 17 ns).
+- Still open: the whole bench needs about 1530 CPU seconds at tt against the 12 minutes it should stay under. Of that, the copies of benches `osc` (640 s) and `pfd` (334 s) and the noise decks (179 s) are other benches' decks run as they are; the gate deck on `pll_core` took 185 s for 12 ns, and the acknowledge measure now in work runs it for 32 ns.
