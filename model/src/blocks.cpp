@@ -25,10 +25,21 @@ MonotoneCurve::MonotoneCurve(std::vector<double> x, std::vector<double> y)
     d[k] = (y_[k + 1] - y_[k]) / h[k];
   }
 
-  // End slopes are the end secants, so the straight lines outside continue the end chords.
+  // End slopes from the three-point formula, as in PCHIP. They are kept to at least a tenth
+  // of the end chord, so that the straight lines outside still rise and can be inverted.
+  auto end_slope = [](double h0, double h1, double d0, double d1) {
+    double m = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1);
+    if (d0 * d1 < 0 && std::abs(m) > 3 * std::abs(d0)) m = 3 * d0;
+    if (m * d0 <= 0 || std::abs(m) < 0.1 * std::abs(d0)) m = 0.1 * d0;
+    return m;
+  };
   m_.assign(n, 0.0);
-  m_[0] = d[0];
-  m_[n - 1] = d[n - 2];
+  if (n == 2) {
+    m_[0] = m_[1] = d[0];
+  } else {
+    m_[0] = end_slope(h[0], h[1], d[0], d[1]);
+    m_[n - 1] = end_slope(h[n - 2], h[n - 3], d[n - 2], d[n - 3]);
+  }
   for (std::size_t k = 1; k + 1 < n; ++k) {
     if (d[k - 1] * d[k] <= 0) continue;
     double w1 = 2 * h[k] + h[k - 1];

@@ -93,28 +93,39 @@ TEST_SUITE("filter") {
 
 TEST_SUITE("curve") {
   TEST_CASE("monotone cubic through three points, worked out by hand") {
-    // Secants 1 and 3, so the middle slope is their harmonic mean 1.5 and the end slopes
-    // are the end secants. Hermite on [0, 1] at 0.5: 0.125 * 1 + 0.5 * 1 - 0.125 * 1.5.
-    MonotoneCurve curve({0, 1, 2}, {0, 1, 4});
+    // Secants 2 and 1, so the middle slope is their harmonic mean 4/3, and the end slopes
+    // from the three-point formula are (3 * 2 - 1) / 2 = 2.5 and (3 * 1 - 2) / 2 = 0.5.
+    // Hermite on [0, 1] at 0.5: 0.125 * 2.5 + 0.5 * 2 - 0.125 * 4/3, slope 3 - 0.625 - 1/3.
+    MonotoneCurve curve({0, 1, 2}, {0, 2, 3});
     CHECK(curve.value(0) == doctest::Approx(0));
-    CHECK(curve.value(1) == doctest::Approx(1));
-    CHECK(curve.value(2) == doctest::Approx(4));
-    CHECK(curve.value(0.5) == doctest::Approx(0.4375));
-    CHECK(curve.value(1.5) == doctest::Approx(2.3125));
-    CHECK(curve.slope(1) == doctest::Approx(1.5));
-    CHECK(curve.slope(0.5) == doctest::Approx(0.875));
-    CHECK(curve.inverse(2.3125) == doctest::Approx(1.5));
-    CHECK(curve.inverse(0.4375) == doctest::Approx(0.5));
+    CHECK(curve.value(1) == doctest::Approx(2));
+    CHECK(curve.value(2) == doctest::Approx(3));
+    CHECK(curve.value(0.5) == doctest::Approx(1.14583333333));
+    CHECK(curve.value(1.5) == doctest::Approx(2.60416666667));
+    CHECK(curve.slope(0) == doctest::Approx(2.5));
+    CHECK(curve.slope(1) == doctest::Approx(4.0 / 3));
+    CHECK(curve.slope(2) == doctest::Approx(0.5));
+    CHECK(curve.slope(0.5) == doctest::Approx(2.04166666667));
+    CHECK(curve.inverse(2.60416666667) == doctest::Approx(1.5));
+    CHECK(curve.inverse(1.14583333333) == doctest::Approx(0.5));
   }
 
   TEST_CASE("straight lines with the end slopes outside the points") {
+    MonotoneCurve curve({0, 1, 2}, {0, 2, 3});
+    CHECK(curve.value(3) == doctest::Approx(3.5));
+    CHECK(curve.value(-1) == doctest::Approx(-2.5));
+    CHECK(curve.slope(5) == doctest::Approx(0.5));
+    CHECK(curve.slope(-5) == doctest::Approx(2.5));
+    CHECK(curve.inverse(4) == doctest::Approx(4));
+    CHECK(curve.inverse(-5) == doctest::Approx(-2));
+  }
+
+  TEST_CASE("an end slope that the formula would flatten keeps a tenth of the chord") {
+    // (0, 0), (1, 1), (2, 4): the formula gives (3 * 1 - 3) / 2 = 0 at the low end
     MonotoneCurve curve({0, 1, 2}, {0, 1, 4});
-    CHECK(curve.value(3) == doctest::Approx(7));
-    CHECK(curve.value(-1) == doctest::Approx(-1));
-    CHECK(curve.slope(5) == doctest::Approx(3));
-    CHECK(curve.slope(-5) == doctest::Approx(1));
-    CHECK(curve.inverse(10) == doctest::Approx(4));
-    CHECK(curve.inverse(-2) == doctest::Approx(-2));
+    CHECK(curve.slope(-1) == doctest::Approx(0.1));
+    CHECK(curve.inverse(-0.2) == doctest::Approx(-2));
+    CHECK(curve.slope(3) == doctest::Approx(4));
   }
 
   TEST_CASE("no overshoot between a flat and a steep part") {
@@ -138,6 +149,8 @@ TEST_SUITE("curve") {
     // Band 0 is the highest, and every band rises with Vctrl
     CHECK(oscillator.frequency(0, 0.5) > oscillator.frequency(15, 0.5));
     CHECK(oscillator.gain(6, 0.55) > 0);
-    CHECK(oscillator.gain(6, 0.9) == doctest::Approx((6.0875 - 6.0371) / 0.15 * 1e9).epsilon(1e-9));
+    // Above the last point: (3 x the last chord - the one before) / 2
+    double last = (6.0875 - 6.0371) / 0.15, before = (6.0371 - 5.9833) / 0.15;
+    CHECK(oscillator.gain(6, 0.9) == doctest::Approx((3 * last - before) / 2 * 1e9).epsilon(1e-9));
   }
 }

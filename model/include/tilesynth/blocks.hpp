@@ -10,7 +10,7 @@ namespace tilesynth {
 
 class Params;
 
-// Monotone cubic (Fritsch-Butland slopes) through rising points, straight line outside
+// Monotone cubic through rising points (PCHIP slopes), straight line outside
 class MonotoneCurve {
  public:
   MonotoneCurve() = default;
