@@ -26,7 +26,7 @@ which is dx/dt = A x + b. A is an RC network's matrix, so its eigenvalues are re
 
 ## Oscillator and divider
 
-Each band's frequency against Vctrl is a monotone cubic through the `osc_vctrl_v` points (Fritsch-Butland slopes inside, the end chords at the ends) and a straight line with the end slope outside them. The oscillator runs from `bias_startup_ns` after `en` rises until `en` falls, and `scale_oscillator` multiplies every band for test cases.
+Each band's frequency against Vctrl is a monotone cubic through the `osc_vctrl_v` points and a straight line with the end slope outside them. The slopes are those of PCHIP: the weighted harmonic mean of the two chords at an inner point, and the three-point formula at the ends, kept to at least a tenth of the end chord so that the lines outside still rise. The oscillator runs from `bias_startup_ns` after `en` rises until `en` falls, and `scale_oscillator` multiplies every band for test cases.
 
 The divider counts oscillator cycles. The phase over a stretch between events is the integral of f(band, Vctrl(t)), taken by five-point Gauss-Legendre on pieces no longer than 1 ns or two time constants of the fastest filter mode. When the count reaches 15 or 30 cycles we find the crossing by Newton's method on that integral, bracketed by bisection, to 1e-9 of a cycle. `div_clk` then falls or rises `div_delay_ps` later, plus the fixed-seed uniform jitter of `jitter_divider` when it is set.
 
