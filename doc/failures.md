@@ -131,6 +131,14 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - Vectors made by `let` after the first analysis live in that analysis's plot and are gone after the next one, so a failure count kept that way read zero. The decks count failures in a `set` variable.
 - Two measured entries lie outside the parameter file's ranges (`noise_cp_flicker_a2` 2.38e-15 against 1e-15, `noise_bias_vco_f3_rad2hz2` 5.3e8 against 1e6), so the model refuses the file until those ranges are widened. Nothing is clamped.
 
+## Vctrl monitor taps (`vmon`, bench `drift`)
+
+- The first tap generator drew no current, so both taps sat at VDD. The second device of the amplifier's stacked tail had its gate on the first device's drain, which left the tail off. The first temperature sweep showed it, and the tail is now two stacked copies of the PMOS bias diode.
+- With l=4u NMOS loads the half-Vbe amplifier had 13 mV of systematic offset, because its output rests 0.4 V above its diode side. The loads are now l=10u. The offset is 3 to 9 mV over temperature and within 1 mV of that at every process corner, so the resistor ratios take it up.
+- Bench `vmon` read 374 mV of hysteresis on `vhi` at tt and -40 C. With the bias enabled at 100 ns, `vhi` starts high, and the first fall that the measure found was the start-up, not the trip. The trip points are now read after 1 us.
+- The taps were first cut for a drop that shrinks by 0.57 mV/K, the figure estimated in the plan. With the oscillator's tails on the bias block, the drift bench measured the 6 GHz points rising by 39 to 47 mV (slow), 56 to 60 mV (tt) and 72 to 74 mV (fast) from -40 to 125 C. A drop slope of 0.37 mV/K left the fast corner 6 mV short on its low edge at 1.14 V, so R_a and R_c were cut again for 0.44 mV/K on the high tap.
+- The 6 mV shortfall above is an estimate, not a drift bench run: the low trip point of bench `vmon` at fast process, 125 C and 1.14 V (0.418 V) less the 74 mV that the fast corner's bands rise. The drift bench was run at that crossing only with the recut taps (see the run record).
+
 ## Bench `blocks`
 
 - The first filter deck fitted R1, C1, C2, R3 and C3 to the pump node with the pump in hiz and the monitor and the oscillator's varactors on Vctrl, and read R3 as 6.45 kΩ where `lpf` alone gives 4.97 kΩ (tt). The pump's output in hiz and the monitor's input have a conductance that turns negative above a few MHz (-16 µS and -0.5 µS at 60 MHz), which a five-element fit cannot hold. The deck now fits `lpf` alone and adds the pump's output capacitance (0.16 pF) and the Vctrl load (0.59 pF), each measured from its own source at 3 MHz. Each group of instances has its own bias block and control nodes, because one shared 100 Ω control node carried the load's AC source into the pump.
@@ -138,3 +146,4 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - Reading the pump currents from a copy of bench `cp` cost over 300 CPU seconds at tt, most of it in transients the model does not use. A deck of 32 operating points gives the 16 UP and DN currents, first in 42 seconds, then in 17 once the sources were altered between points instead of re-parsing the deck.
 - The delay deck on the whole `pll_core` needed 218 CPU seconds for 17 ns at tt, and then, like a deck with the oscillator and the divider chain alone, found no operating point: Newton's steps ran the bias block's pnp (`xbias.xqa`) to NaN, and the committed divider bench fails the same way at tt. Node sets on `vbn`, `vbg` and the 2/3 cells' outputs and modulus nodes cure it; either set alone does not. The deck now drives the chain from a tank stand-in at the oscillator's swing and runs 13 ns (54 CPU seconds at 17 ns).
 - Still open: the whole bench needs about 1530 CPU seconds at tt against the 12 minutes it should stay under. Of that, the copies of benches `osc` (640 s) and `pfd` (334 s) and the noise decks (179 s) are other benches' decks run as they are; the gate deck on `pll_core` took 185 s for 12 ns, and the acknowledge measure now in work runs it for 32 ns.
+- Open: the trim rule (each band's trim from its gain at its 6 GHz point) fails on the oscillator curves of bench `blocks` at tt. The gain of a band rises and falls along its curve (band 9: 378, 450 and 323 MHz/V over the three chords), and bands 7 to 9 reach 6 GHz only above 0.80 V, so the rule reads the falling gain of their top chord, gives them trims of 11 to 15, and they lock near 5.85 GHz around 0.6 V where the gain is near 450 MHz/V. The model then gives up to 8.1 MHz of bandwidth. Taking the gain at the band's lock points in range, for example their geometric mean over 5.85 to 6.15 GHz inside the pump's window, is the change to try, and it belongs with the trim table's owners.

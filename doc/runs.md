@@ -117,3 +117,5 @@ A correction to the first `tsmodel all` row above: that run read TRIMTAB from a 
 An earlier run on the working tree at 14:24 (before the pump's trim moved to 10 µA steps, with trim 5) took 190.6 CPU s and gave the same oscillator figures. These entries through `integrate_noise()` at the nominal loop give 0.96 ps (model, estimate), 0.81 ps of it from the bias block through the oscillator's tails.
 
 A second run the way bench `blocks` calls the script (`set -e -o pipefail`, an empty parameter file, so the band search ran) gave the same twelve entries in 150.1 CPU s, 120.8 of them in `noise_isf.sp`.
+
+With the parameter file of a development run of bench `blocks` at tt (schematic, before its file was committed; run folder `build/blocks/tt2`), the model (0.24 CPU s for `tsmodel all`) gives, with the logic's mid-scale trim table: bandwidth 3.64 to 7.07 MHz (the widest in band 9 near 5.85 GHz), peaking 1.45 dB, jitter 0.92 ps (estimate), cold start 8.15 µs, reference return 8.14 µs, LOR after 2.03 periods and holdover 0.43%. `tsmodel cold` at 200 MHz locks in 7.96 µs in band 6, trim 8, at 0.562 V (0.017 CPU s). With the table that `tsmodel trimtab` makes from the same file (64'h4567_9bff_b223_4566), put into a scratch copy of the logic, the bandwidth spans 3.01 to 8.10 MHz with 1.96 dB of peaking. Both miss the 6 MHz limit, and the second is worse (see the failure note on the trim rule).
