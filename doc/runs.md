@@ -119,3 +119,5 @@ An earlier run on the working tree at 14:24 (before the pump's trim moved to 10 
 A second run the way bench `blocks` calls the script (`set -e -o pipefail`, an empty parameter file, so the band search ran) gave the same twelve entries in 150.1 CPU s, 120.8 of them in `noise_isf.sp`.
 
 With the parameter file of a development run of bench `blocks` at tt (schematic, before its file was committed; run folder `build/blocks/tt2`), the model (0.24 CPU s for `tsmodel all`) gives, with the logic's mid-scale trim table: bandwidth 3.64 to 7.07 MHz (the widest in band 9 near 5.85 GHz), peaking 1.45 dB, jitter 0.92 ps (estimate), cold start 8.15 µs, reference return 8.14 µs, LOR after 2.03 periods and holdover 0.43%. `tsmodel cold` at 200 MHz locks in 7.96 µs in band 6, trim 8, at 0.562 V (0.017 CPU s). With the table that `tsmodel trimtab` makes from the same file (64'h4567_9bff_b223_4566), put into a scratch copy of the logic, the bandwidth spans 3.01 to 8.10 MHz with 1.96 dB of peaking. Both miss the 6 MHz limit, and the second is worse (see the failure note on the trim rule).
+
+As a trial in a scratch copy only (not in the committed model), each band's trim was taken instead from the geometric mean of its gain over its lock points from 5.85 to 6.15 GHz inside 0.35 to 0.80 V. On the same file that table (64'h4567_9832_3577_6566) gives 3.14 to 6.25 MHz with 1.28 dB of peaking. What is left is the gain's spread along one band (1.39:1 in band 9), which a per-band trim cannot take out.
