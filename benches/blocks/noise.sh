@@ -85,39 +85,66 @@ noise_band_hint() {
 }
 
 # Harmonics 0 to 3 of the impulse sensitivity from the kick lines of the log, by least
-# squares. Prints "g0sq g1sq g2sq g3sq rms points" with g_n the complex coefficients,
-# rad/C; the charge filter picks one kick size (0 for all).
+# squares. A kick whose residual passes three times the rms residual is dropped once
+# and the fit repeated. Linearity is the least-squares scale of the larger kicks against
+# the fit over that of the smaller ones. Prints "g0sq g1sq g2sq g3sq rms kicks_used
+# linearity", with g_n the complex coefficients in rad/C.
 noise_isf_fit() {
   local log=$1 charge=$2
-  awk -v pick="$charge" '
-    BEGIN { IGNORECASE = 1 }
-    $2 == "=" && $1 ~ /^isf_kick[0-9]+_/ {
-      i = $1; sub(/^isf_kick/, "", i); sub(/_.*$/, "", i)
-      if ($1 ~ /_phase_rad$/) x[i] = $3
-      if ($1 ~ /_charge_c$/) q[i] = $3
-      if ($1 ~ /_dphi_rad$/) d[i] = $3
-    }
-    END {
-      n = 0
-      for (i in x) {
-        if (!((i in q) && (i in d))) continue
-        if (pick > 0 && (q[i] < 0.9 * pick || q[i] > 1.1 * pick)) continue
-        n++; g = d[i] / q[i]
-        b[1] = 1
-        for (h = 1; h <= 3; h++) { b[2 * h] = cos(h * x[i]); b[2 * h + 1] = sin(h * x[i]) }
-        for (r = 1; r <= 7; r++) { y[r] += b[r] * g; for (c = 1; c <= 7; c++) a[r, c] += b[r] * b[c] }
+  awk -v small="$charge" '
+    function solve(   p, r, c, best, t, m, total) {
+      for (r = 1; r <= 7; r++) { y[r] = 0; for (c = 1; c <= 7; c++) a[r, c] = 0 }
+      used = 0
+      for (i = 1; i <= n; i++) {
+        if (drop[i]) continue
+        used++
+        for (r = 1; r <= 7; r++) { y[r] += b[i, r] * g[i]; for (c = 1; c <= 7; c++) a[r, c] += b[i, r] * b[i, c] }
       }
-      if (n < 8) { print "error: only " n " usable kicks" > "/dev/stderr"; exit 1 }
+      if (used < 8) { print "error: only " used " usable kicks" > "/dev/stderr"; exit 1 }
       for (p = 1; p <= 7; p++) {
-        best = p; for (r = p + 1; r <= 7; r++) if ((a[r, p] < 0 ? -a[r, p] : a[r, p]) > (a[best, p] < 0 ? -a[best, p] : a[best, p])) best = r
-        for (c = 1; c <= 7; c++) { t = a[p, c]; a[p, c] = a[best, c]; a[best, c] = t } t = y[p]; y[p] = y[best]; y[best] = t
+        best = p
+        for (r = p + 1; r <= 7; r++) if ((a[r, p] < 0 ? -a[r, p] : a[r, p]) > (a[best, p] < 0 ? -a[best, p] : a[best, p])) best = r
+        for (c = 1; c <= 7; c++) { t = a[p, c]; a[p, c] = a[best, c]; a[best, c] = t }
+        t = y[p]; y[p] = y[best]; y[best] = t
         if (a[p, p] == 0) { print "error: kick phases do not cover the cycle" > "/dev/stderr"; exit 1 }
         for (r = p + 1; r <= 7; r++) { m = a[r, p] / a[p, p]; for (c = p; c <= 7; c++) a[r, c] -= m * a[p, c]; y[r] -= m * y[p] }
       }
-      for (p = 7; p >= 1; p--) { s = y[p]; for (c = p + 1; c <= 7; c++) s -= a[p, c] * z[c]; z[p] = s / a[p, p] }
+      for (p = 7; p >= 1; p--) { t = y[p]; for (c = p + 1; c <= 7; c++) t -= a[p, c] * z[c]; z[p] = t / a[p, p] }
+      total = 0
+      for (i = 1; i <= n; i++) {
+        fit[i] = 0; for (r = 1; r <= 7; r++) fit[i] += b[i, r] * z[r]
+        res[i] = g[i] - fit[i]
+        if (!drop[i]) total += res[i] * res[i]
+      }
+      spread = sqrt(total / used)
+    }
+    BEGIN { IGNORECASE = 1 }
+    $2 == "=" && $1 ~ /^isf_kick[0-9]+_/ {
+      k = $1; sub(/^isf_kick/, "", k); sub(/_.*$/, "", k)
+      if ($1 ~ /_phase_rad$/) x[k] = $3
+      if ($1 ~ /_charge_c$/) q[k] = $3
+      if ($1 ~ /_dphi_rad$/) d[k] = $3
+    }
+    END {
+      n = 0
+      for (k in x) {
+        if (!((k in q) && (k in d)) || !(q[k] > 0)) continue
+        n++; g[n] = d[k] / q[k]; big[n] = (q[k] > 1.5 * small)
+        b[n, 1] = 1
+        for (h = 1; h <= 3; h++) { b[n, 2 * h] = cos(h * x[k]); b[n, 2 * h + 1] = sin(h * x[k]) }
+      }
+      solve()
+      limit = 3 * spread; dropped = 0
+      for (i = 1; i <= n; i++) if ((res[i] < 0 ? -res[i] : res[i]) > limit) { drop[i] = 1; dropped++ }
+      if (dropped) solve()
+      for (i = 1; i <= n; i++) {
+        if (drop[i]) continue
+        if (big[i]) { pb += g[i] * fit[i]; qb += fit[i] * fit[i] } else { ps += g[i] * fit[i]; qs += fit[i] * fit[i] }
+      }
+      linearity = (qb > 0 && qs > 0 && ps != 0) ? (pb / qb) / (ps / qs) : 0
       g0 = z[1] * z[1]
       for (h = 1; h <= 3; h++) gh[h] = (z[2 * h] ^ 2 + z[2 * h + 1] ^ 2) / 4
-      printf "%.6e %.6e %.6e %.6e %.6e %d\n", g0, gh[1], gh[2], gh[3], sqrt(g0 + 2 * (gh[1] + gh[2] + gh[3])), n
+      printf "%.6e %.6e %.6e %.6e %.6e %d %.4f\n", g0, gh[1], gh[2], gh[3], sqrt(g0 + 2 * (gh[1] + gh[2] + gh[3])), used, linearity
     }' "$log"
 }
 
@@ -143,13 +170,12 @@ noise_edge() {
 
 # Oscillator phase noise from the differential ISF (harmonics 0 to 3), the tail pushing
 # and the held tank's noise currents; see the Noise section of the model document.
-# Takes the smaller kick's charge; prints "f2 f3 bias_f2 bias_f3 isf_rms_per_fc linearity".
+# Takes the smaller kick's charge; prints "f2 f3 bias_f2 bias_f3 isf_rms_per_fc kicks_used
+# linearity".
 noise_oscillator() {
-  local charge=$1 push all single double lf harmonics bias
+  local charge=$1 push fit lf harmonics bias
   push=$(noise_figure noise_isf.log isf_push_hz_per_a) || return 1
-  all=$(noise_isf_fit noise_isf.log 0) || return 1
-  single=$(noise_isf_fit noise_isf.log "$charge") || return 1
-  double=$(noise_isf_fit noise_isf.log "$(awk -v q="$charge" 'BEGIN { print 2 * q }')") || return 1
+  fit=$(noise_isf_fit noise_isf.log "$charge") || return 1
   lf=$(paste <(noise_spectrum noise_tank.log tank_psd tank_held_p_psd 1.01e7) \
              <(noise_spectrum noise_tank.log tank_psd tank_held_n_psd 1.01e7) \
              <(noise_spectrum noise_tank.log tank_psd tank_held_sum_psd 1.01e7))
@@ -167,10 +193,10 @@ noise_oscillator() {
   bias=$(paste <(noise_spectrum noise_tank.log tank_psd tank_free_sum_psd 1.01e7) \
                <(noise_spectrum noise_tank.log tank_psd tank_held_sum_psd 1.01e7) \
     | awk '{ d = $2 - $4; if (d < 0) d = 0; print $1, d }' | noise_fit) || return 1
-  awk -v push="$push" -v all="$all" -v single="$single" -v double="$double" -v dfit="$diff_fit" \
+  awk -v push="$push" -v fit="$fit" -v dfit="$diff_fit" \
       -v sfit="$sum_fit" -v harm="$harmonics" -v bfit="$bias" 'BEGIN {
     pi = 3.14159265358979
-    split(all, g, " "); split(single, g1, " "); split(double, g2, " ")
+    split(fit, g, " ")
     split(dfit, d, " "); split(sfit, s, " "); split(harm, h, " "); split(bfit, b, " ")
     cm = (2 * pi * push) ^ 2
     rf = 0
@@ -179,8 +205,7 @@ noise_oscillator() {
     f3 = (g[1] * d[2] + cm * s[2]) / (4 * pi * pi)
     bf2 = push * push * b[1]
     bf3 = push * push * b[2]
-    linearity = (g1[5] > 0) ? g2[5] / g1[5] : 0
-    printf "%.6e %.6e %.6e %.6e %.6e %.4f\n", f2, f3, bf2, bf3, g[5] * 1e-15, linearity }'
+    printf "%.6e %.6e %.6e %.6e %.6e %d %.4f\n", f2, f3, bf2, bf3, g[5] * 1e-15, g[6], g[7] }'
 }
 
 measure_noise() {
@@ -196,7 +221,7 @@ measure_noise() {
   noise_cpu_total=0
 
   # Run settings. The pump runs at trim 2 (300 uA at typical), the nominal loop gain.
-  local fref=200e6 f_target=6e9 kick_q=1e-15 kick_count=20 kick_cycles=8 kick_steps=200 push_a=1e-6 cp_trim=2
+  local fref=200e6 f_target=6e9 kick_q=2e-15 kick_count=20 kick_cycles=8 kick_steps=200 push_a=1e-6 cp_trim=2
   local vdd vctrl band
   vdd=$(awk '$1 == ".param" { for (i = 2; i <= NF; i++) if ($i ~ /^vdd=/) { sub(/^vdd=/, "", $i); print $i } }' header.spice | tail -n 1)
   [ -n "$vdd" ] || { echo "error: no vdd parameter in header.spice" >&2; return 1; }
@@ -246,12 +271,12 @@ EOF2
   vco_entries=$(noise_oscillator "$kick_q") || return 1
 
   local cp_white cp_flicker cp_error bias_white bias_flicker bias_error ref_white ref_flicker ref_jitter
-  local div_white div_flicker div_jitter vco_f2 vco_f3 bias_f2 bias_f3 isf_rms linearity
+  local div_white div_flicker div_jitter vco_f2 vco_f3 bias_f2 bias_f3 isf_rms kicks_used linearity
   read -r cp_white cp_flicker cp_error <<< "$cp_fit"
   read -r bias_white bias_flicker bias_error <<< "$bias_fit"
   read -r ref_white ref_flicker ref_jitter <<< "$ref_entries"
   read -r div_white div_flicker div_jitter <<< "$div_entries"
-  read -r vco_f2 vco_f3 bias_f2 bias_f3 isf_rms linearity <<< "$vco_entries"
+  read -r vco_f2 vco_f3 bias_f2 bias_f3 isf_rms kicks_used linearity <<< "$vco_entries"
 
   {
     echo "# noise estimates from benches/blocks/noise.sh: .noise at operating points and oscillator charge kicks"
@@ -275,6 +300,7 @@ EOF2
   echo "noise_div_edge_jitter_fs = $div_jitter"
   echo "noise_isf_band = $band"
   echo "noise_isf_rms_rad_per_fc = $isf_rms"
+  echo "noise_isf_kicks_used = $kicks_used"
   echo "noise_isf_linearity = $linearity"
   echo "noise_cpu_s = $noise_cpu_total"
 }

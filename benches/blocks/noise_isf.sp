@@ -101,18 +101,18 @@ while bit >= 1
   alterparam bb2 = $&b2v
   alterparam bb3 = $&b3v
   reset
-  tran 3p 2.3n 0 3p
+  tran 3p 2.6n 0 3p
   let t1 = -1
   let t2 = -1
   meas tran t1 when v(outp)=v(outn) rise=1 td=1.2n
-  meas tran t2 when v(outp)=v(outn) rise=7 td=1.2n
+  meas tran t2 when v(outp)=v(outn) rise=6 td=1.2n
   if t1 < 0 or t2 < 0
     let nf = $fails + 1
     set fails = "$&nf"
     let t1 = 0
     let t2 = 1
   end
-  let ft = 6/(t2 - t1)
+  let ft = 5/(t2 - t1)
   set ftval = "$&ft"
   destroy
   let fcode[trial] = $ftval
@@ -149,18 +149,18 @@ if other >= 0
   alterparam bb2 = $&b2v
   alterparam bb3 = $&b3v
   reset
-  tran 3p 2.3n 0 3p
+  tran 3p 2.6n 0 3p
   let t1 = -1
   let t2 = -1
   meas tran t1 when v(outp)=v(outn) rise=1 td=1.2n
-  meas tran t2 when v(outp)=v(outn) rise=7 td=1.2n
+  meas tran t2 when v(outp)=v(outn) rise=6 td=1.2n
   if t1 < 0 or t2 < 0
     let nf = $fails + 1
     set fails = "$&nf"
     let t1 = 0
     let t2 = 1
   end
-  let ft = 6/(t2 - t1)
+  let ft = 5/(t2 - t1)
   set ftval = "$&ft"
   destroy
   let fcode[other] = $ftval
@@ -192,7 +192,7 @@ foreach side 0 1
   let pv = (2*$side - 1)*push_a
   alterparam push = $&pv
   reset
-  tran 3p 3n 0 3p
+  tran 3p 3.2n 0 3p
   let t1 = -1
   let t2 = -1
   meas tran t1 when v(outp)=v(outn) rise=1 td=1.8n

@@ -153,10 +153,10 @@ with slope_in the input slope of a real 100 ps edge at the threshold, from a tra
 
 The kick deck runs the oscillator with the `bias` block, Vctrl through R3 and C3, and the divide-by-2 and output buffer on the tank, as the oscillator bench does. It picks the band by successive approximation from the MSB (or takes the band whose measured curve in the parameter file comes nearest 6 GHz at Vctrl = 0.575 V × VDD/1.2). In that band it then measures two things:
 
-1. Pushing. Two 3 ns runs with 1 µA taken from and put into `vbg` give the frequency against the tails' total current, K = df/dI.
-2. Kicks. One transient at 200 steps a cycle with 20 differential kicks (2 ps triangles into `outp` and out of `outn`), alternately 1 fC and 2 fC, 8.05 cycles apart, so that each lands 1/20 of a cycle later in the oscillation than the one before. For each kick we fit four rising crossings of `outp − outn` before it and four from 3.5 cycles after it, each group with its own period, and take the shift between the two lines. Δφ over the charge is the differential impulse sensitivity γ_d(x) in rad/C, and x is the kick's phase after the last rising crossing.
+1. Pushing. Two 3.2 ns runs with 1 µA taken from and put into `vbg` give the frequency against the tails' total current, K = df/dI.
+2. Kicks. One transient at 200 steps a cycle with 20 differential kicks (2 ps triangles into `outp` and out of `outn`), alternately 2 fC and 4 fC (under 6 mrad of phase each), 8.05 cycles apart, so that each lands 1/20 of a cycle later in the oscillation than the one before. For each kick we fit four rising crossings of `outp − outn` before it and four from 3.5 cycles after it, each group with its own period, and take the shift between the two lines. Δφ over the charge is the differential impulse sensitivity γ_d(x) in rad/C, and x is the kick's phase after the last rising crossing.
 
-A least-squares fit of harmonics 0 to 3 to the 20 points gives the complex coefficients γ_n. The 1 fC and 2 fC kicks are also fitted apart, and the ratio of their rms values (per unit charge) is printed as `noise_isf_linearity`, which is 1 when the phase shift scales with the charge.
+A least-squares fit of harmonics 0 to 3 to the 20 points gives the complex coefficients γ_n. A kick whose residual passes three times the rms residual is dropped once and the fit repeated, and `noise_isf_kicks_used` says how many remain. The least-squares scale of the 4 fC kicks against the fit, over that of the 2 fC kicks, is printed as `noise_isf_linearity`. It is 1 when the phase shift per unit charge does not depend on the charge.
 
 The tank deck holds both tank nodes at VDD, within a few mV of their operating point, through 0 V sources, so every noise current that reaches a tank node flows in its source: i_p, i_n and the sum. Vctrl comes straight from a source there, so R3's noise is counted once, in `lpf`. A pass with `vbg` held by 1 µF gives the oscillator's own noise, and the difference from the free pass is the bias block's. A noise pair splits into a differential part i_d = (i_p − i_n)/2, which γ_d weighs, and the sum, which moves the frequency through the pushing. With S_d = (2(S_p + S_n) − S_sum)/4 and every current density fitted as W + K/f,
 
@@ -165,28 +165,41 @@ The tank deck holds both tank nodes at VDD, within a few mV of their operating p
 
 which is the impulse-sensitivity formula S_φ(f) = Σ_n |γ_n|² S_i(n f0 ± f) / (2π f)² with the common mode taken as quasi-static pushing. At the harmonics the two sides are taken as uncorrelated. The bias block's current reaches both tails alike, so it has no differential part: f2 = K_push² W_bias and f3 = K_push² K_bias. The device noise is taken at the DC operating point, not weighted over the cycle.
 
-### Figures at tt
+### Figures
 
-By hand, `measure_noise` on the schematic netlists of commit 79f8998, with the header and netlist that `signoff sim` writes for a command bench at tt (run folder `build/noise/final-tt`). All figures are estimates.
+By hand, `measure_noise` the way bench `blocks` calls it, on the schematic netlists of commit 79f8998 with the header and netlist that `signoff sim` writes for a command bench at each corner (run folders `build/noise/q2-tt`, `q2-slow` and `q2-fast`). All figures are estimates.
 
-| Deck | CPU s | Figures |
-|---|---|---|
-| `noise_isf.sp` | 157.3 | band 6, 6.010 GHz, 1.23 V tank swing, 9.27 mA from the oscillator's supply, pushing 13.5 GHz/A; impulse sensitivity nearly a sine of 1.28e-3 rad/fC amplitude with a 5e-5 rad/fC mean, rms 0.92e-3 rad/fC; linearity 1.08 |
-| `noise_tank.sp` | 3.8 | tank current sum 1.9e-20 A²/Hz + 3.6e-15 A²/f with `vbg` held, 5.8e-18 A²/Hz + 2.9e-12 A²/f with it free; 8.4e-22 A²/Hz a side at f0 |
-| `noise_cp.sp` | 2.9 | 1.53e-21 A²/Hz + 2.38e-15 A²/f (fit within 0.3%), bias block part under the simulator's resolution (1.1e-25 A²/Hz) |
-| `noise_ref.sp` | 9.2 | gain 8.9e4 at the threshold, 27 MHz noise bandwidth, 12 V/ns input slope, 4.1 fs an edge |
-| `noise_div.sp` | 14.2 | gain 2350, 51 MHz, 15 V/ns, 5.5 fs an edge |
-| whole `measure_noise` | 187.4 | |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| CPU s: `noise_isf.sp` | 116.9 | 102.2 | 133.2 |
+| CPU s: `noise_tank.sp`, `noise_cp.sp`, `noise_ref.sp`, `noise_div.sp` | 3.1, 2.4, 9.1, 12.2 | 2.8, 1.8, 7.4, 12.4 | 3.5, 2.3, 13.4, 12.4 |
+| CPU s: whole `measure_noise` | 143.7 | 126.6 | 164.8 |
+| band, frequency in the kick run | 6, 6.010 GHz | 3, 6.015 GHz | 9, 6.014 GHz |
+| tank swing, oscillator supply current | 1.23 V, 9.27 mA | 1.08 V, 7.91 mA | 1.25 V, 10.65 mA |
+| pushing | 13.5 GHz/A | 10.4 GHz/A | 18.3 GHz/A |
+| impulse sensitivity rms, kicks used, linearity | 0.92e-3 rad/fC, 20, 1.08 | 0.94e-3 rad/fC, 19, 1.01 | 1.06e-3 rad/fC, 20, 1.02 |
+| edge jitter, reference and divider | 4.1 fs, 5.5 fs | 5.3 fs, 7.1 fs | 3.4 fs, 4.7 fs |
+| `noise_ref_white_rad2_hz`, `noise_ref_flicker_rad2` | 2.7e-19, 2.0e-11 | 4.5e-19, 3.1e-11 | 1.8e-19, 1.4e-11 |
+| `noise_div_white_rad2_hz`, `noise_div_flicker_rad2` | 4.9e-19, 1.0e-11 | 7.9e-19, 2.0e-11 | 3.5e-19, 6.0e-12 |
+| `noise_cp_white_a2_hz`, `noise_cp_flicker_a2` | 1.53e-21, 2.38e-15 | 1.50e-21, 1.82e-15 | 1.52e-21, 2.83e-15 |
+| `noise_bias_cp_white_a2_hz`, `noise_bias_cp_flicker_a2` | 1.1e-25, 0 | 1.3e-24, 1.1e-19 | 4.4e-25, 5.8e-20 |
+| `noise_vco_f2_rad2hz`, `noise_vco_f3_rad2hz2` | 12.6, 6.9e5 | 13.7, 3.3e5 | 15.7, 1.5e6 |
+| `noise_bias_vco_f2_rad2hz`, `noise_bias_vco_f3_rad2hz2` | 1060, 5.3e8 | 628, 2.9e8 | 1950, 1.1e9 |
 
-| Entry | Value |
-|---|---|
-| `noise_ref_white_rad2_hz`, `noise_ref_flicker_rad2` | 2.7e-19, 2.0e-11 |
-| `noise_div_white_rad2_hz`, `noise_div_flicker_rad2` | 4.9e-19, 1.0e-11 |
-| `noise_cp_white_a2_hz`, `noise_cp_flicker_a2` | 1.53e-21, 2.38e-15 |
-| `noise_bias_cp_white_a2_hz`, `noise_bias_cp_flicker_a2` | 1.1e-25, 0 |
-| `noise_vco_f2_rad2hz`, `noise_vco_f3_rad2hz2` | 12.6, 7.1e5 (L = -112 dBc/Hz at 1 MHz) |
-| `noise_bias_vco_f2_rad2hz`, `noise_bias_vco_f3_rad2hz2` | 1060, 5.3e8 (L = -93 dBc/Hz at 1 MHz) |
+At tt the oscillator's own noise is L = -112 dBc/Hz at 1 MHz and the bias block's part -93 dBc/Hz. The impulse sensitivity is nearly a sine of 1.30e-3 rad/fC amplitude with a mean of 4e-5 rad/fC. The bias block's part of the pump noise is at the simulator's resolution, which the fit's error of nearly 1 shows. Two earlier runs at tt with 1 fC and 2 fC kicks, whose kicks landed at other phases, gave `noise_vco_f2_rad2hz` 12.6 and 11.7, a spread of about 7%. Each figure above is one run.
 
-Two entries lie outside the ranges of the parameter file: `noise_cp_flicker_a2` (limit 1e-15) and `noise_bias_vco_f3_rad2hz2` (limit 1e6). The model refuses such a file, so these ranges must be widened before the model can take the measured noise.
+Three kinds of entry lie outside the ranges of the parameter file: `noise_cp_flicker_a2` at every corner (limit 1e-15), `noise_bias_vco_f3_rad2hz2` at every corner and `noise_vco_f3_rad2hz2` at fast (limit 1e6). The model refuses such a file, so these ranges must be widened before the model can take the measured noise.
 
-Put through `integrate_noise()` with the nominal loop (300 µA, 343 MHz/V, band 6 at 6 GHz in a run of the oscillator bench at tt before it moved onto the bias block, the plan's filter, duty 0.036; 4.85 MHz, 0.88 dB), by a small driver outside the model's command line, these give 0.96 ps in all: bias 0.81, pump 0.50, filter resistors 0.09, oscillator 0.08, reference 0.009 and divider 0.007 ps (model, estimate). The bias block's noise on `vbg` reaches the tails 56 times over and pushes the oscillator, and it is most of the total. A low-pass on `vbg` ahead of the tails would remove most of it. The pump's part is mostly the flicker of its mirrors.
+Put through `integrate_noise()` with the nominal loop (300 µA, 343 MHz/V, band 6 at 6 GHz in a run of the oscillator bench at tt before it moved onto the bias block, the plan's filter, duty 0.036, 27 C for the resistors; 4.85 MHz, 0.88 dB), by a small driver outside the model's command line, these give (model, estimate):
+
+| ps rms, 10 kHz to 100 MHz | tt | slow | fast |
+|---|---|---|---|
+| bias | 0.81 | 0.62 | 1.11 |
+| pump | 0.50 | 0.46 | 0.53 |
+| filter resistors | 0.09 | 0.09 | 0.09 |
+| oscillator | 0.08 | 0.08 | 0.09 |
+| reference | 0.009 | 0.012 | 0.008 |
+| divider | 0.007 | 0.009 | 0.005 |
+| total | 0.96 | 0.78 | 1.24 |
+
+The bias block's noise on `vbg` reaches the tails 56 times over and pushes the oscillator, and it is most of the total. A low-pass on `vbg` ahead of the tails would remove most of it. The pump's part is mostly the flicker of its mirrors.

@@ -121,3 +121,15 @@ A second run the way bench `blocks` calls the script (`set -e -o pipefail`, an e
 With the parameter file of a development run of bench `blocks` at tt (schematic, before its file was committed; run folder `build/blocks/tt2`), the model (0.24 CPU s for `tsmodel all`) gives, with the logic's mid-scale trim table: bandwidth 3.64 to 7.07 MHz (the widest in band 9 near 5.85 GHz), peaking 1.45 dB, jitter 0.92 ps (estimate), cold start 8.15 µs, reference return 8.14 µs, LOR after 2.03 periods and holdover 0.43%. `tsmodel cold` at 200 MHz locks in 7.96 µs in band 6, trim 8, at 0.562 V (0.017 CPU s). With the table that `tsmodel trimtab` makes from the same file (64'h4567_9bff_b223_4566), put into a scratch copy of the logic, the bandwidth spans 3.01 to 8.10 MHz with 1.96 dB of peaking. Both miss the 6 MHz limit, and the second is worse (see the failure note on the trim rule).
 
 As a trial in a scratch copy only (not in the committed model), each band's trim was taken instead from the geometric mean of its gain over its lock points from 5.85 to 6.15 GHz inside 0.35 to 0.80 V. On the same file that table (64'h4567_9832_3577_6566) gives 3.14 to 6.25 MHz with 1.28 dB of peaking. What is left is the gain's spread along one band (1.39:1 in band 9), which a per-band trim cannot take out.
+
+### Noise decks at the three corners, final script
+
+The same script after its last changes (kicks of 2 and 4 fC, the search's frequency over five periods, one outlying kick dropped from the fit), run the way bench `blocks` calls it, on the netlists of commit 79f8998 at each corner. Run folders `build/noise/q2-tt`, `q2-slow` and `q2-fast`. Estimates throughout.
+
+| Corner | CPU s (`noise_isf.sp`, whole) | Figures |
+|---|---|---|
+| tt | 116.9, 143.7 | band 6, pushing 13.5 GHz/A, sensitivity rms 0.92e-3 rad/fC (20 kicks, linearity 1.08), `noise_vco_f2_rad2hz` 12.6, `noise_vco_f3_rad2hz2` 6.9e5, `noise_bias_vco_f2_rad2hz` 1060, `noise_bias_vco_f3_rad2hz2` 5.3e8, `noise_cp_flicker_a2` 2.38e-15 |
+| slow | 102.2, 126.6 | band 3, pushing 10.4 GHz/A, 0.94e-3 rad/fC (19 kicks, 1.01), 13.7, 3.3e5, 628, 2.9e8, 1.82e-15 |
+| fast | 133.2, 164.8 | band 9, pushing 18.3 GHz/A, 1.06e-3 rad/fC (20 kicks, 1.02), 15.7, 1.5e6, 1950, 1.1e9, 2.83e-15 |
+
+Through `integrate_noise()` at the nominal loop these give 0.96, 0.78 and 1.24 ps (model, estimate), the bias block's part 0.81, 0.62 and 1.11 ps. The linearity in the first table of this heading (1.079) is the older definition, the ratio of two separate fits; the same kick lines give 1.04 by the present one.
