@@ -149,3 +149,4 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - Open: the trim rule (each band's trim from its gain at its 6 GHz point) fails on the oscillator curves of bench `blocks` at tt. The gain of a band rises and falls along its curve (band 9: 378, 450 and 323 MHz/V over the three chords), and bands 7 to 9 reach 6 GHz only above 0.80 V, so the rule reads the falling gain of their top chord, gives them trims of 11 to 15, and they lock near 5.85 GHz around 0.6 V where the gain is near 450 MHz/V. The model then gives up to 8.1 MHz of bandwidth. Taking the gain at the band's lock points in range, for example their geometric mean over 5.85 to 6.15 GHz inside the pump's window, is the change to try, and it belongs with the trim table's owners.
 - At slow the band search measured six periods in a window that holds under six at 5.4 GHz, so one search run found no seventh crossing and the script stopped with `isf_failures` 1. The search now takes five periods in a longer window, and the pushing runs a longer window too.
 - With 1 fC kicks the shift of one kick is about 25 fs, and single kicks scattered enough that the 2 fC kicks read 16% more phase per charge than the 1 fC ones in one run at tt. Kicks of 2 and 4 fC (still under 6 mrad) read within 8% at every corner. At tt the kick that lands near phase π reads low in every run.
+- The parameter file's ranges were widened afterwards (pump flicker to 1e-12 A², oscillator f3 to 1e10 rad²Hz²), and every entry of the three corners fits them.

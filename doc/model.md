@@ -188,7 +188,7 @@ By hand, `measure_noise` the way bench `blocks` calls it, on the schematic netli
 
 At tt the oscillator's own noise is L = -112 dBc/Hz at 1 MHz and the bias block's part -93 dBc/Hz. The impulse sensitivity is nearly a sine of 1.30e-3 rad/fC amplitude with a mean of 4e-5 rad/fC. The bias block's part of the pump noise is at the simulator's resolution, which the fit's error of nearly 1 shows. Two earlier runs at tt with 1 fC and 2 fC kicks, whose kicks landed at other phases, gave `noise_vco_f2_rad2hz` 12.6 and 11.7, a spread of about 7%. Each figure above is one run.
 
-Three kinds of entry lie outside the ranges of the parameter file: `noise_cp_flicker_a2` at every corner (limit 1e-15), `noise_bias_vco_f3_rad2hz2` at every corner and `noise_vco_f3_rad2hz2` at fast (limit 1e6). The model refuses such a file, so these ranges must be widened before the model can take the measured noise.
+Every entry of the three corners lies inside the parameter file's ranges. The flicker entries of the pump (up to 2.8e-15 A²) and the oscillator's f3 entries (up to 1.1e9 rad²Hz²) needed the wider ranges that the file now has. `tsmodel all` on the hand-made typical file with its noise entries replaced by the tt column above gives `model_jitter_ps` 0.86 (bias 0.74, pump 0.42), in 0.35 CPU s (model, estimate, other blocks from the hand-made file).
 
 Put through `integrate_noise()` with the nominal loop (300 µA, 343 MHz/V, band 6 at 6 GHz in a run of the oscillator bench at tt before it moved onto the bias block, the plan's filter, duty 0.036, 27 C for the resistors; 4.85 MHz, 0.88 dB), by a small driver outside the model's command line, these give (model, estimate):
 
