@@ -133,3 +133,5 @@ The same script after its last changes (kicks of 2 and 4 fC, the search's freque
 | fast | 133.2, 164.8 | band 9, pushing 18.3 GHz/A, 1.06e-3 rad/fC (20 kicks, 1.02), 15.7, 1.5e6, 1950, 1.1e9, 2.83e-15 |
 
 Through `integrate_noise()` at the nominal loop these give 0.96, 0.78 and 1.24 ps (model, estimate), the bias block's part 0.81, 0.62 and 1.11 ps. The linearity in the first table of this heading (1.079) is the older definition, the ratio of two separate fits; the same kick lines give 1.04 by the present one.
+
+`tsmodel all` on the hand-made typical file (`tests/cases/model/hand_tt.txt`) with its noise entries replaced by those of `build/noise/q2-tt`: `model_jitter_ps` 0.860 (vco 0.075, cp 0.421, lpf 0.088, ref 0.009, div 0.007, bias 0.741), 0.35 CPU s for the whole command (model, estimate; the other blocks are the hand-made file's).
