@@ -14,14 +14,15 @@ model-params: blocks-sim
 	  cat $(call BLOCKS_RUN,tt,tt)/params.txt; } > model/params/tt.txt
 
 # Typical process at both temperature ends and the two cross corners, outside CI.
-# Each entry is folder:corner:conditions.
+# Each entry is folder:corner:conditions, the conditions separated by commas.
 BLOCKS_CROSSINGS := tt-cold:tt:temp=-40 tt-hot:tt:temp=125 \
   slow-cold:slow:temp=-40 fast-hot-low:fast:temp=125,vdd=1.14
 
 model-crossings: model
 	@for crossing in $(BLOCKS_CROSSINGS); do \
-	  IFS=: read -r name corner at <<< "$$crossing"; \
-	  signoff sim $(BLOCKS_CONFIG) blocks --corner $$corner --at $$at \
+	  IFS=: read -r name corner conditions <<< "$$crossing"; \
+	  at=""; for condition in $${conditions//,/ }; do at="$$at --at $$condition"; done; \
+	  signoff sim $(BLOCKS_CONFIG) blocks --corner $$corner $$at \
 	    --out $(BLOCKS_OUT)/$$name || exit 1; \
 	done
 	@for crossing in $(BLOCKS_CROSSINGS); do \

@@ -42,9 +42,10 @@ XLref ref_clk 0 cparasitic c=10f
 XLdiv div_clk 0 cparasitic c=10f
 XLhit lock_hit 0 cparasitic c=5f
 
-* The bias and the 2/3 cells start near their running state; without this the
-* operating point fails (on the bias block's pnp).
-.nodeset v(vbn)=0.42 v(vbg)=0.42
+* The bias block starts from its own operating point (bias_nodeset.spice, from
+* bias_op.sp at this corner) and the 2/3 cells from one of their states. Without
+* both, Newton's steps run the bias block's pnp to NaN and no operating point is found.
+.include bias_nodeset.spice
 .nodeset v(d3a_p)={vdd} v(d3a_n)={vdd-0.5} v(d3b_p)={vdd} v(d3b_n)={vdd-0.5}
 .nodeset v(mod_a_p)={vdd} v(mod_a_n)={vdd-0.5} v(mod_b_p)={vdd} v(mod_b_n)={vdd-0.5}
 .options method=trap

@@ -49,9 +49,10 @@ XLgc gate_closed 0 cparasitic c=5f
 XSp clk_p 0 cparasitic c=70f
 XSn clk_n 0 cparasitic c=70f
 
-* The bias and the 2/3 cells start near their running state; without this the
-* operating point can fail (on the bias block's pnp).
-.nodeset v(xcore.vbn)=0.42 v(xcore.vbg)=0.42
+* The bias block starts from its own operating point (bias_nodeset_core.spice, from
+* bias_op.sp at this corner) and the 2/3 cells from one of their states. Without
+* both, Newton's steps can run the bias block's pnp to NaN.
+.include bias_nodeset_core.spice
 .nodeset v(xcore.d3a_p)={vdd} v(xcore.d3a_n)={vdd-0.5} v(xcore.d3b_p)={vdd} v(xcore.d3b_n)={vdd-0.5}
 .nodeset v(xcore.mod_a_p)={vdd} v(xcore.mod_a_n)={vdd-0.5} v(xcore.mod_b_p)={vdd} v(xcore.mod_b_n)={vdd-0.5}
 .ic v(xcore.vco_p)={vdd+0.1} v(xcore.vco_n)={vdd-0.1}

@@ -135,28 +135,41 @@ band_near_6ghz() {
   } END { print band }'
 }
 
+# Node sets of the bias block at its own operating point, for the decks with the
+# divider chain: by name for delays.sp, under xcore for the decks on pll_core
+bias_nodesets() {
+  [ -s bias_op.txt ] || fail "bias_op.sp wrote no operating point"
+  awk '$2 == "=" && $1 ~ /^(vbn|vbg|xbias\.[a-z0-9_]+)$/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' \
+    bias_op.txt > bias_nodeset.spice
+  grep -q 'v(vbn)=' bias_nodeset.spice && grep -q 'v(vbg)=' bias_nodeset.spice ||
+    fail "bias_op.sp gave no vbn or vbg"
+  sed 's/v(/v(xcore./' bias_nodeset.spice > bias_nodeset_core.spice
+}
+
 run_decks() {
   local root=$1 name
-  rm -f params.txt noise.txt ./*.rc ./*.times
+  rm -f params.txt noise.txt bias_op.txt bias_nodeset.spice bias_nodeset_core.spice ./*.rc ./*.times
 
   # project decks and our own
   for name in osc pfd vmon bias; do
     copy_deck "$root/benches/$name.sp" "$name"
   done
-  for name in pump filter detector delays outbuf_gate; do
+  for name in bias_op pump filter detector delays outbuf_gate; do
     cp "$root/benches/blocks/$name.sp" "$name.sp"
   done
 
   # The oscillator is the longest deck, so it has a lane of its own; the band for the
   # delay and gate decks is taken from its curves.
-  run_lane osc &
+  run_lane bias_op osc &
   local osc_lane=$!
   lanes+=("$osc_lane")
   ( run_lane pump filter detector pfd vmon bias; noise_run "$root" ) &
   local block_lane=$!
   lanes+=("$block_lane")
   wait "$osc_lane" || fail "the oscillator lane did not finish"
+  check_run bias_op
   check_run osc
+  bias_nodesets
   read_curves
   band_6ghz=$(band_near_6ghz)
   [[ $band_6ghz =~ ^[0-9]+$ ]] || fail "no band from the oscillator curves"
@@ -261,7 +274,7 @@ print_figures() {
     fi
   done
   echo "blocks_band_6ghz = $band_6ghz"
-  for name in osc pump filter detector pfd vmon bias delays outbuf_gate; do
+  for name in bias_op osc pump filter detector pfd vmon bias delays outbuf_gate; do
     seconds=$(cpu_seconds "$name.times")
     echo "cpu_${name}_s = $seconds"
     total=$(calc "$total + $seconds")

@@ -40,18 +40,20 @@ The decks run in two lanes: the oscillator, then the delay and gate decks, in on
 
 ## CPU time at tt
 
-Single-thread CPU seconds of each deck at the typical corner, schematic. The runs were made while the machine was shared, and the figures marked as by hand were taken from the decks run alone in a folder with the corner's header and netlist, before the whole bench ran.
+Single-thread CPU seconds of each deck at the typical corner, schematic, from the run recorded in `doc/runs.md` (commit 3a1f28a with the oscillator bench as it then stood, on a shared machine). The delay and pump decks were rerun by hand in the same folder after their last change.
 
 | Deck | CPU s |
 |---|---|
-| `osc.sp` | |
-| `pump.sp` | |
-| `filter.sp` | |
-| `detector.sp` | |
-| `pfd.sp` | |
-| `vmon.sp` | |
-| `bias.sp` | |
-| `delays.sp` | |
-| `outbuf_gate.sp` | |
-| noise decks | |
-| all | |
+| `osc.sp` | 640 |
+| `pfd.sp` | 334 |
+| `outbuf_gate.sp` (12 ns of `pll_core`) | 185 |
+| noise decks | 179 |
+| `detector.sp` | 76 |
+| `delays.sp` (17 ns; the deck now runs 13 ns) | 54 |
+| `pump.sp` | 17 |
+| `vmon.sp` | 11 |
+| `filter.sp` | 8 |
+| `bias.sp` | 3 |
+| all | about 1510 |
+
+The bench should stay under 12 CPU minutes a corner and does not yet. The two copies of block benches and the noise decks make up 1150 seconds of it.
