@@ -274,6 +274,14 @@ print_figures() {
     fi
   done
   echo "blocks_band_6ghz = $band_6ghz"
+
+  # figures behind the entries
+  local pair value
+  for pair in detector_gain_up_ua:detector detector_gain_dn_ua:detector cp_out_f:filter \
+      vctrl_load_f:filter div_period_cycles:delays; do
+    value=$(figure "${pair%%:*}" "${pair#*:}.log")
+    echo "${pair%%:*} = $value"
+  done
   for name in bias_op osc pump filter detector pfd vmon bias delays outbuf_gate; do
     seconds=$(cpu_seconds "$name.times")
     echo "cpu_${name}_s = $seconds"

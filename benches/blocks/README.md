@@ -23,18 +23,19 @@ Every deck runs in the run folder, where `header.spice` and `netlist.spice` are 
 | `delays.sp` | `div_delay_ps`, `ref_delay_ps` | see below |
 | `outbuf_gate.sp` | `out_gate_ns` | see below |
 | `noise.sh` and `noise_*.sp` | the noise entries | the noise estimates, appended by `measure_noise` |
+| `bias_op.sp` | none | the `bias` block's operating point at the corner, whose node voltages start the two decks with the divider chain |
 
 The filter's five elements come from the admittance of `lpf` alone, driven at its pump node at VDD/2. Its node ratios at 1 MHz give the two time constants, and the imaginary parts at 1 MHz and 60 MHz give C1 and C3, from which C2, R1 and R3 follow. The pump's output in hiz and the load on Vctrl (the monitor's input and the oscillator's varactors, band 8) are measured apart, each from its own source at VDD/2 at 3 MHz, and added to C2 and C3. We do not fit the whole node at once, because the pump's replica buffer and the monitor's input have a conductance that turns negative above a few MHz, and the fit then puts R3 20% high. The varactor's share is taken at the oscillator's operating point with the tank at rest, so it is an estimate of the average the loop sees while the tank swings. The park divider's Thevenin resistance and voltage come from the pump node forced to VDD/2 ± 0.1 V with the park switch closed (R1 taken off), and both leakages are the DC currents into the filter at VDD/2 with the park switch open and the pump in hiz.
 
-`detector.sp` drives the detector and the pump (trim 8, `bias` block) with the reference and a divider clock that both pass through a copy of `refbuf`, so they reach the detector with the same edge. After one cycle at zero error the divider edges are placed -30 to +30 ps from the reference edges, and the charge into the filter is integrated over each cycle. `cp_offset_ps` is the charge at zero error over the mean gain, and `pfd_dead_zone_ps` the largest error whose charge moves less than half as far as the gain predicts (0 when every step of 3 ps or more moves it). The gain itself is printed as `detector_gain_up_ua` and `detector_gain_dn_ua`.
+`detector.sp` drives the detector and the pump (trim 8, `bias` block) with the reference and a divider clock that both pass through a copy of `refbuf`, so they reach the detector with the same edge. After one cycle at zero error the divider edges are placed -30 to +30 ps from the reference edges, and the charge into the filter is integrated over each cycle. `cp_offset_ps` is the charge at zero error over the mean gain, and `pfd_dead_zone_ps` the largest error whose charge moves less than half as far as the gain predicts (0 when every step of 3 ps or more moves it). The gain itself is printed as `detector_gain_up_ua` and `detector_gain_dn_ua`. Note that in the tt run recorded in `doc/runs.md` it is 620 and 578 µA, while the same pump at trim 8 gives 337 and 340 µA at DC: for errors within 30 ps the pair moves about 1.8 times the charge that its DC current predicts, and the model, which takes the DC currents, sees the smaller loop gain.
 
-`delays.sp` drives the divider chain, wired as in `pll_core` and loaded by the detector, from a 6 GHz tank stand-in through 100 Ω a side, at the swing that bench `osc` prints for the band nearest 6 GHz at VDD/2. The output buffer's input stands on the tank as an estimated load. We tried the oscillator itself first, but with the chain on its tank ngspice found no operating point at tt. The last divider edge is walked back one stage at a time to the rising tank crossing that started it, which gives `div_delay_ps`, and `ref_delay_ps` runs from `ref_in` to `ref_clk`, both at VDD/2. The run also checks that the chain divides by 30.
+`delays.sp` drives the divider chain, wired as in `pll_core` and loaded by the detector, from a 6 GHz tank stand-in through 100 Ω a side, at the swing that bench `osc` prints for the band nearest 6 GHz at VDD/2. The output buffer's input stands on the tank as an estimated load. We tried the oscillator itself first, but with the chain on its tank ngspice found no operating point at tt. The chain with the `bias` block needs a start for Newton's steps too, so the deck sets the 2/3 cells' outputs to one of their states and every node of the `bias` block to the voltage it has alone at this corner (`bias_op.sp`). The last divider edge is walked back one stage at a time to the rising tank crossing that started it, which gives `div_delay_ps`, and `ref_delay_ps` runs from `ref_in` to `ref_clk`, both at VDD/2. The run also checks that the chain divides by 30.
 
 `outbuf_gate.sp` runs the whole `pll_core` with the band nearest 6 GHz, trim 8, Vctrl parked and the pump in hiz, drops `out_en` once the output runs, and gives `out_gate_ns`, the time from `out_en` falling at VDD/2 until the gate is closed.
 
 ## Figures
 
-The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), every figure that `tsmodel all` prints, and the CPU seconds of each deck (`cpu_osc_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It fails on a deck that ngspice does not finish, a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
+The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), a few figures behind the entries (the detector and pump's charge gain on each side, `detector_gain_up_ua` and `detector_gain_dn_ua`, the pump's output capacitance `cp_out_f`, the load on Vctrl `vctrl_load_f`, and the divider's period in tank cycles `div_period_cycles`), every figure that `tsmodel all` prints, and the CPU seconds of each deck (`cpu_osc_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It fails on a deck that ngspice does not finish, a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
 
 The decks run in two lanes: the oscillator, then the delay and gate decks, in one, and the other decks, then the noise decks, in the other.
 
@@ -54,6 +55,7 @@ Single-thread CPU seconds of each deck at the typical corner, schematic, from th
 | `vmon.sp` | 11 |
 | `filter.sp` | 8 |
 | `bias.sp` | 3 |
+| `bias_op.sp` | under 1 |
 | all | about 1510 |
 
 The bench should stay under 12 CPU minutes a corner and does not yet. The two copies of block benches and the noise decks make up 1150 seconds of it.
