@@ -135,3 +135,36 @@ The same script after its last changes (kicks of 2 and 4 fC, the search's freque
 Through `integrate_noise()` at the nominal loop these give 0.96, 0.78 and 1.24 ps (model, estimate), the bias block's part 0.81, 0.62 and 1.11 ps. The linearity in the first table of this heading (1.079) is the older definition, the ratio of two separate fits; the same kick lines give 1.04 by the present one.
 
 `tsmodel all` on the hand-made typical file (`tests/cases/model/hand_tt.txt`) with its noise entries replaced by those of `build/noise/q2-tt`: `model_jitter_ps` 0.860 (vco 0.075, cp 0.421, lpf 0.088, ref 0.009, div 0.007, bias 0.741), 0.35 CPU s for the whole command (model, estimate; the other blocks are the hand-made file's).
+
+## Bench `blocks`
+
+Bench `blocks` (`benches/blocks/run.sh`) measures the blocks at the corner, writes the model's parameter file and runs `tsmodel all` on it. All block figures are from the schematic; the loop figures are from the model, and the jitter is an estimate. CPU seconds are single-thread, on a machine shared with other runs.
+
+| Run | Tree | CPU s (decks, model) | Bandwidth MHz | Peaking dB | Jitter ps | Cold start µs | Return µs | LOR periods | Holdover % |
+|---|---|---|---|---|---|---|---|---|---|
+| `signoff sim ... blocks --corner tt` | commit 4505f17, the gate deck's `pll_core` instance on the committed ports (no `gate_closed` yet) | 1178, 0.3 | 3.58 to 6.87 | 1.37 | 0.93 | 8.15 | 8.14 | 2.03 | 0.41 |
+
+The tt run took 12.2 minutes of wall time in its two lanes. `bandwidth_high` is missed (6.87 MHz in band 9, against 6 MHz), and every other row of the model is met at tt. Per deck: `osc.sp` 505, `pfd.sp` 252, noise decks 159, `outbuf_gate.sp` 128, `delays.sp` 48, `detector.sp` 44, `pump.sp` 21, `vmon.sp` 13, `filter.sp` 5, `bias.sp` 2.5 and `bias_op.sp` 0.5 CPU seconds.
+
+Block figures of that run:
+
+| Figure | tt |
+|---|---|
+| pump UP, trim 0 to 15 (µA) | 262.4 to 404.0 |
+| pump DN, trim 0 to 15 (µA) | 264.6 to 405.2 |
+| pump leakage in hiz, park switch leakage into C1 (nA) | 0.03, 0.78 |
+| static offset of the detector and pump at trim 8 (ps) | -1.3 |
+| dead zone (ps, 3 ps steps) | 0 |
+| detector and pump charge gain at trim 8, UP and DN side (µA) | 620, 578 |
+| reset pulse, lock hit lead and lag (ps), guard (ns) | 164, 160, 130, 1.26 |
+| divider delay from the tank, reference buffer delay (ps) | 717.5, 123.2 |
+| R1, R3 (kΩ) | 5.97, 4.97 |
+| C1, C2, C3 (pF) | 71.9, 2.60, 0.97 |
+| pump output in hiz, Vctrl load of monitor and varactors (pF) | 0.16, 0.59 |
+| park divider (Ω, V) | 514, 0.600 |
+| monitor trip points (V) | 0.474, 0.690 |
+| bias start-up (ns), output gate (ns) | 61.7, 0.37 |
+
+Two figures here move the loop away from the plan. C3 is 0.97 pF, not about 0.5 pF, because the oscillator's varactors load Vctrl with 0.59 pF (taken with the tank at rest, so it is an estimate of what the swinging tank presents). And for phase errors within 30 ps the detector and pump move about 1.8 times the charge that the pump's DC current predicts (620 µA of gain against 337 µA at trim 8), while the model takes the DC currents.
+
+An earlier try at the crossing of slow process and -40 C (commit db9d439) stopped at the delay deck, which found no operating point. Started from the `bias` block's own operating point at that corner, the delay deck's operating point then converged by hand in 9 CPU seconds, but the gate deck on the whole `pll_core` still found none (4 CPU minutes), so that crossing gives no model figures yet.

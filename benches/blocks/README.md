@@ -41,21 +41,21 @@ The decks run in two lanes: the oscillator, then the delay and gate decks, in on
 
 ## CPU time at tt
 
-Single-thread CPU seconds of each deck at the typical corner, schematic, from the run recorded in `doc/runs.md` (commit 3a1f28a with the oscillator bench as it then stood, on a shared machine). The delay and pump decks were rerun by hand in the same folder after their last change.
+Single-thread CPU seconds of each deck at the typical corner, schematic, from the tt run recorded in `doc/runs.md` (`signoff sim` on commit 4505f17, on a shared machine, 12.2 minutes of wall time).
 
 | Deck | CPU s |
 |---|---|
-| `osc.sp` | 640 |
-| `pfd.sp` | 334 |
-| `outbuf_gate.sp` (12 ns of `pll_core`) | 185 |
-| noise decks | 179 |
-| `detector.sp` | 76 |
-| `delays.sp` (17 ns; the deck now runs 13 ns) | 54 |
-| `pump.sp` | 17 |
-| `vmon.sp` | 11 |
-| `filter.sp` | 8 |
-| `bias.sp` | 3 |
-| `bias_op.sp` | under 1 |
-| all | about 1510 |
+| `osc.sp` | 505 |
+| `pfd.sp` | 252 |
+| noise decks | 159 |
+| `outbuf_gate.sp` (12 ns of `pll_core`) | 128 |
+| `delays.sp` | 48 |
+| `detector.sp` | 44 |
+| `pump.sp` | 21 |
+| `vmon.sp` | 13 |
+| `filter.sp` | 5 |
+| `bias.sp` | 2.5 |
+| `bias_op.sp` | 0.5 |
+| all | 1178 |
 
-The bench should stay under 12 CPU minutes a corner and does not yet. The two copies of block benches and the noise decks make up 1150 seconds of it.
+The bench should stay under 12 CPU minutes a corner and does not yet. The two copies of block benches and the noise decks make up 916 seconds of it.
