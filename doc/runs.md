@@ -168,3 +168,63 @@ Block figures of that run:
 Two figures here move the loop away from the plan. C3 is 0.97 pF, not about 0.5 pF, because the oscillator's varactors load Vctrl with 0.59 pF (taken with the tank at rest, so it is an estimate of what the swinging tank presents). And for phase errors within 30 ps the detector and pump move about 1.8 times the charge that the pump's DC current predicts (620 µA of gain against 337 µA at trim 8), while the model takes the DC currents.
 
 An earlier try at the crossing of slow process and -40 C (commit db9d439) stopped at the delay deck, which found no operating point. Started from the `bias` block's own operating point at that corner, the delay deck's operating point then converged by hand in 9 CPU seconds, but the gate deck on the whole `pll_core` still found none (4 CPU minutes), so that crossing gives no model figures yet.
+
+## Monitor taps and temperature drift (benches `vmon` and `drift`)
+
+The monitor's taps sit below VDD by drops made of two currents through rppd: half the Vbe of an npn13G2 over a resistor, which falls with temperature, and the `bias` block's current from `vbn`, which does not. Bench `vmon` sweeps Vctrl from 0.3 to 0.9 V and back through R3 and C3, 20 us each way, with `vbn` from the `bias` block, and prints each trip point as the mean of its rising and falling crossing, in volts and as the drop below VDD. The rows below are `make vmon-benches vmon-crossings` on the schematic, with `spice/vmon.spice` as committed with the drift bench and `spice/bias.spice` with the Banba reference. CPU seconds are those of each `signoff sim` call.
+
+| Run | CPU s | vlo_trip_v | vhi_trip_v | vlo_drop_v | vhi_drop_v | window_v | vlo_hyst_mv, vhi_hyst_mv | idd_ua | cin_ff | taps_ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (typical, 1.2 V, 27 C) | 18.3 | 0.474 | 0.690 | 0.726 | 0.510 | 0.215 | 1.4, 0.6 | 30.9 | 17.7 | 272 |
+| slow (ss, 1.14 V, 125 C) | 21.3 | 0.463 | 0.684 | 0.677 | 0.456 | 0.221 | 1.7, 0.7 | 25.8 | 19.3 | 330 |
+| fast (ff, 1.26 V, -40 C) | 16.4 | 0.495 | 0.709 | 0.765 | 0.551 | 0.214 | 1.2, 0.6 | 37.4 | 15.6 | 215 |
+| ss, 1.14 V, -40 C | 21.4 | 0.407 | 0.610 | 0.733 | 0.530 | 0.203 | 1.9, 1.0 | 24.1 | 19.8 | 356 |
+| ff, 1.14 V, 125 C | 18.4 | 0.436 | 0.669 | 0.704 | 0.471 | 0.233 | 1.1, 0.5 | 37.1 | 17.1 | 216 |
+| tt, 1.2 V, -40 C | 16.6 | 0.450 | 0.660 | 0.750 | 0.540 | 0.209 | 1.4, 0.7 | 30.8 | 17.8 | 279 |
+| tt, 1.2 V, 125 C | 18.2 | 0.507 | 0.733 | 0.693 | 0.467 | 0.226 | 1.4, 0.6 | 31.7 | 17.6 | 260 |
+| tt, 1.14 V, 27 C | 15.0 | 0.417 | 0.633 | 0.723 | 0.507 | 0.216 | 1.4, 0.7 | 29.3 | 18.4 | 282 |
+| tt, 1.26 V, 27 C | 14.2 | 0.532 | 0.747 | 0.728 | 0.513 | 0.215 | 1.4, 0.6 | 32.1 | 17.0 | 263 |
+| ss, 1.26 V, 125 C | 13.9 | 0.577 | 0.796 | 0.683 | 0.464 | 0.220 | 1.7, 0.7 | 29.8 | 18.2 | 313 |
+| ff, 1.14 V, -40 C | 13.2 | 0.379 | 0.594 | 0.761 | 0.546 | 0.215 | 1.1, 0.6 | 37.1 | 17.7 | 232 |
+
+From -40 to 125 C at tt the high drop shrinks from 0.540 to 0.467 V (0.44 mV/K) and the low drop from 0.750 to 0.693 V (0.35 mV/K). The low drop moves less because the eight-device stack that carries the flat current gains about 8% on the reference device when hot. From 1.14 to 1.26 V at tt the drops move by 6 and 5 mV, so the taps follow VDD. At one temperature and supply the drops differ by about 10 mV either way between the process corners, mostly through the `bias` block's current. The high trip point lies 2 to 4 mV above its tap (comparator offset), and the hysteresis is the comparators' delay against the 30 mV/us sweep, as with the taps at 0.40 and 0.60 of VDD (1.1 and 0.6 mV, 24.4 uA and 17.7 fF at tt then). The comparators are unchanged, and the tap generator adds about 6.5 uA. `taps_ns` is the time from the bias enable to both taps within 1%. At slow process, 1.26 V and 125 C the high trip point is 0.796 V, 4 mV under the pump's limit, because there the taps rise faster with temperature than the slow corner's lock points.
+
+### Drift bench
+
+`benches/drift/run.sh` (bench `drift`) runs copies of `benches/osc.sp` and `benches/vmon.sp` at -40 and at 125 C with the corner's process and supply, writes the two parameter files and runs `tsmodel drift`, which judges the band and target pairs whose lock point lies inside the monitor's window at one end and prints the least distance of their lock point at the other end to 0.35 or 0.80 V. The temperature is a `.temp` line after the signoff header, which sets its own, and the script checks the temperature in each log. Each end runs its two decks one after the other, and the two ends run at once. The oscillator curves are the schematic's, taken with the `bias` block, `div2_cml` and `outbuf` on the tank and R3 and C3 on Vctrl. These runs used a copy of the work tree in which `benches/osc.sp` already printed every band at 0.35, 0.50, 0.65 and 0.80 V but was not yet committed, with the committed `spice/outbuf.spice` whose ports that deck still used, and `tsmodel` as built from the model's sources at that time. The margin is a model figure on schematic curves.
+
+| Taps | Corner | CPU s (wall s) | drift_margin_mv | cold to hot, hot to cold (mV) | worst band, target | trips at -40 C | trips at 125 C | widest band step at 6 GHz, -40 and 125 C |
+|---|---|---|---|---|---|---|---|---|
+| first cut, 0.37 mV/K | tt | 1156 (590) | 69.3 | 69.3, 75.6 | 7, 5.98 GHz | 0.445, 0.660 | 0.490, 0.722 | |
+| first cut, 0.37 mV/K | slow | 1159 (645) | 44.9 | 87.0, 44.9 | 5, 5.855 GHz | 0.404, 0.613 | 0.447, 0.675 | |
+| first cut, 0.37 mV/K | fast | 1138 (633) | 18.9 | 18.9, 107.9 | 8, 6.1 GHz | 0.488, 0.709 | 0.532, 0.769 | |
+| committed, 0.44 mV/K | tt | 963 (501) | 69.3 | 69.3, 87.6 | 7, 5.98 GHz | 0.450, 0.660 | 0.507, 0.733 | 0.167, 0.167 |
+| committed, 0.44 mV/K | slow | 832 (432) | 69.2 | 87.0, 69.2 | 5, 5.865 GHz | 0.407, 0.610 | 0.463, 0.684 | 0.181, 0.188 |
+| committed, 0.44 mV/K | fast | 993 (532) | 18.9 | 18.9, 91.8 | 8, 6.1 GHz | 0.495, 0.709 | 0.551, 0.782 | 0.135, 0.137 |
+| committed, 0.44 mV/K | fast process at 1.14 V | 1029 (523) | 19.8 | 91.6, 19.8 | 7, 6.045 GHz | 0.379, 0.594 | 0.436, 0.669 | 0.125, 0.134 |
+| committed, 0.44 mV/K | slow process at 1.26 V | 900 (485) | 24.0 | 33.7, 24.0 | 2, 6.135 GHz | 0.522, 0.725 | 0.577, 0.796 | 0.184, 0.190 |
+
+The row holds at the three corners and at both crossings of supply, with the least margin on the fast process, whose lock points rise most. There the high edge sets the margin at 1.26 V and the low edge at 1.14 V, and the two margins are within 1 mV of each other, so the taps cannot move to gain on one without losing on the other. On the slow process at 1.26 V the least margin (24 mV) comes from the high edge at 125 C, because the taps rise faster with temperature than that corner's lock points, which fall only 25 to 37 mV when cooled. The monitor's window is wider than the widest band step at 6 GHz at every end (by 22 mV at slow and -40 C, the narrowest case). The oscillator deck takes 400 to 500 CPU seconds an end, so the bench needs 14 to 17 CPU minutes and 7 to 9 minutes of wall time a corner on two cores.
+
+### Lock point drift of each band
+
+Each band's 6 GHz point from the drift bench's curves of the committed run, linear between the four measured points. Only bands whose 6 GHz point lies inside 0.35 to 0.80 V at both ends are listed. The figures are schematic.
+
+| Corner | Band | 6 GHz point at -40 C (V) | at 125 C (V) | drift (mV) |
+|---|---|---|---|---|
+| tt | 5 | 0.418 | 0.474 | 55.9 |
+| tt | 6 | 0.568 | 0.628 | 60.0 |
+| tt | 7 | 0.734 | 0.794 | 60.0 |
+| slow | 3 | 0.477 | 0.516 | 39.3 |
+| slow | 4 | 0.657 | 0.704 | 46.6 |
+| fast | 8 | 0.452 | 0.525 | 72.5 |
+| fast | 9 | 0.588 | 0.662 | 74.1 |
+| fast | 10 | 0.719 | 0.792 | 72.3 |
+| fast process at 1.14 V | 8 | 0.393 | 0.461 | 68.7 |
+| fast process at 1.14 V | 9 | 0.518 | 0.594 | 76.3 |
+| fast process at 1.14 V | 10 | 0.642 | 0.728 | 85.9 |
+| slow process at 1.26 V | 2 | 0.351 | 0.376 | 25.0 |
+| slow process at 1.26 V | 3 | 0.531 | 0.565 | 34.5 |
+| slow process at 1.26 V | 4 | 0.715 | 0.752 | 37.2 |
+
+The drift is 25 to 86 mV, against the 94 mV of the earlier hand transients at tt (Oscillator drift over temperature, above). It follows the process, so one drop slope cannot match it at every corner, and the taps take a slope near the fast corner's. The lock points also follow VDD less than one for one: at -40 C the 6 GHz points move 54 to 77 mV between 1.14 and 1.26 V on the slow and fast processes.
