@@ -150,3 +150,4 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - At slow the band search measured six periods in a window that holds under six at 5.4 GHz, so one search run found no seventh crossing and the script stopped with `isf_failures` 1. The search now takes five periods in a longer window, and the pushing runs a longer window too.
 - With 1 fC kicks the shift of one kick is about 25 fs, and single kicks scattered enough that the 2 fC kicks read 16% more phase per charge than the 1 fC ones in one run at tt. Kicks of 2 and 4 fC (still under 6 mrad) read within 8% at every corner. At tt the kick that lands near phase π reads low in every run.
 - The parameter file's ranges were widened afterwards (pump flicker to 1e-12 A², oscillator f3 to 1e10 rad²Hz²), and every entry of the three corners fits them.
+- The drift bench first stopped at slow process and 1.26 V on a run that had completed. Its log check matched any line with "failed", and ngspice had printed "Dynamic gmin stepping failed" on its way to an operating point it then found. The check now looks only for error lines and failed measures, and every figure must still be present and a number.
