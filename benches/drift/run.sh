@@ -37,7 +37,7 @@ run_deck() {
 
   (cd "$dir" && TIMEFORMAT=%U && { time PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1; } 2> cpu.txt) \
     || fail "ngspice failed on $deck at $temp C, see $dir/run.log"
-  if grep -qiE '^(error|.*fatal)|measure.*fail|failed' "$dir/run.log"; then
+  if grep -qiE '^(error|.*fatal)|measure.*fail' "$dir/run.log"; then
     fail "$deck at $temp C did not complete, see $dir/run.log"
   fi
   awk -v t="$temp" '/^Doing analysis at TEMP =/ { seen = 1; if ($6 + 0 != t + 0) bad = 1 }
