@@ -5,7 +5,7 @@
 * Tap string. Both taps sit below VDD by R_a (I_c + I_f), and the low tap by
 * R_b I_f more. I_c is half a Vbe over R_c and falls with temperature, so the
 * drops shrink by about 0.44 and 0.35 mV/K (high and low tap) and the window
-* follows the lock point, which follows VDD and rises with temperature. The low
+* moves with the lock point, which rises with temperature and with VDD. The low
 * tap moves less because the stacked flat current rises about 8% when hot. Both
 * currents are a voltage over rppd (half a Vbe here, the bias block's reference
 * there), so no drop follows the supply.

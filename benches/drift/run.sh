@@ -52,12 +52,17 @@ measure_end() {
 
   local osc=$SIGNOFF_DIR/osc-$end/run.log vmon=$SIGNOFF_DIR/vmon-$end/run.log
   [ "$(need osc_failures "$osc")" = 0 ] || fail "a band did not oscillate at $temp C, see $osc"
-  local points=() i=0
+  local points=() i=0 value
   while [ -n "$(figure "osc_vctrl_v_$i" "$osc")" ]; do
-    points+=("$(need "osc_vctrl_v_$i" "$osc")")
+    value=$(need "osc_vctrl_v_$i" "$osc")
+    points+=("$value")
     i=$((i + 1))
   done
   [ "${#points[@]}" -ge 4 ] || fail "the oscillator bench printed ${#points[@]} control voltages, 4 or more needed"
+
+  local low high
+  low=$(need vlo_trip_v "$vmon")
+  high=$(need vhi_trip_v "$vmon")
 
   local file=$SIGNOFF_DIR/$end.txt
   {
@@ -72,8 +77,8 @@ measure_end() {
       for i in "${!points[@]}"; do line+=" $(need "f${band}_v${i}_ghz" "$osc")"; done
       echo "$line"
     done
-    echo "vmon_lo_v = $(need vlo_trip_v "$vmon")"
-    echo "vmon_hi_v = $(need vhi_trip_v "$vmon")"
+    echo "vmon_lo_v = $low"
+    echo "vmon_hi_v = $high"
   } > "$file.tmp"
   mv "$file.tmp" "$file"
 }
@@ -138,14 +143,18 @@ main() {
     || fail "tsmodel drift failed: $(cat "$SIGNOFF_DIR/drift.txt")"
   need drift_margin_mv "$SIGNOFF_DIR/drift.txt" > /dev/null
 
+  local end deck low high cpu
   cat "$SIGNOFF_DIR/drift.txt"
   for end in cold hot; do
-    echo "vmon_lo_${end}_v = $(need vmon_lo_v "$SIGNOFF_DIR/$end.txt")"
-    echo "vmon_hi_${end}_v = $(need vmon_hi_v "$SIGNOFF_DIR/$end.txt")"
-    echo "window_${end}_v = $(awk -v lo="$(need vmon_lo_v "$SIGNOFF_DIR/$end.txt")" \
-      -v hi="$(need vmon_hi_v "$SIGNOFF_DIR/$end.txt")" 'BEGIN { printf "%.4f", hi - lo }')"
+    low=$(need vmon_lo_v "$SIGNOFF_DIR/$end.txt")
+    high=$(need vmon_hi_v "$SIGNOFF_DIR/$end.txt")
+    echo "vmon_lo_${end}_v = $low"
+    echo "vmon_hi_${end}_v = $high"
+    awk -v end="$end" -v lo="$low" -v hi="$high" 'BEGIN { printf "window_%s_v = %.4f\n", end, hi - lo }'
     for deck in osc vmon; do
-      echo "${deck}_${end}_cpu_s = $(tail -n 1 "$SIGNOFF_DIR/$deck-$end/cpu.txt")"
+      cpu=$(tail -n 1 "$SIGNOFF_DIR/$deck-$end/cpu.txt")
+      [[ "$cpu" =~ ^[0-9]+(\.[0-9]*)?$ ]] || fail "no CPU time for $deck at the $end end"
+      echo "${deck}_${end}_cpu_s = $cpu"
     done
   done
   band_drift
