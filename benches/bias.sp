@@ -10,9 +10,9 @@ Ven enin 0 pulse(0 {vdd} 100n 50p 50p 2u 4u)
 Xdrv en enin vdd 0 sg13g2_buf_1
 Xbias en vbn vbg vddb 0 bias
 
-* estimated mirror-gate loads of the pump, dividers, buffer and VCO
+* estimated mirror-gate loads: pump, dividers and buffer on vbn, the 450 oscillator tail units on vbg
 Xlbn vbn 0 cparasitic c=7p
-Xlbg vbg 0 cparasitic c=3p
+Xlbg vbg 0 cparasitic c=5p
 
 * w=2u l=0.5u mirrors at 0.6 V drain
 Vibn vdrain dbn 0
