@@ -27,10 +27,10 @@ XMoff_pn vpn en VDD VDD sg13_lv_pmos w=1u l=0.13u $ switch, no static current
 XMoff_bn vbn enb VSS VSS sg13_lv_nmos w=1u l=0.13u $ switch, no static current
 XMoff_bg vbg enb VSS VSS sg13_lv_nmos w=1u l=0.13u $ switch, no static current
 
-* Banba reference, 10 uA a branch. The branch current is (Vbe + (R1/R0) dVbe)/R1, with
-* R1/R0 set so the bracket is flat over temperature; every output is that bracket over
-* an rppd resistor, so the pump current times the filter's R1 holds over supply,
-* temperature and the resistor corner.
+* Banba reference, about 9.4 uA a branch. The branch current is (Vbe + (R1/R0) dVbe)/R1,
+* with R1/R0 set so that the bracket (about 1.2 V) is flat over temperature. Every output
+* is that bracket over rppd, so the pump current times the filter's R1 holds over supply,
+* temperature and the resistor corner, and the tails follow mostly the resistor corner.
 XMba xa vpn VDD VDD sg13_lv_pmos w=4u l=1u $ 10 uA unit, wide for headroom over the diode node
 XMbb xb vpn VDD VDD sg13_lv_pmos w=4u l=1u $ matches XMba
 XQa VSS VSS xa pnpMPA a=9p p=12u ac=25p pc=20u $ 3 x 3 um emitter
@@ -39,8 +39,8 @@ XR0 xb xq VSS rppd w=1u l=60u $ R0, sets the PTAT part
 XR1a xa VSS VSS rppd w=1u l=498u $ R1, sets the CTAT part
 XR1b xb VSS VSS rppd w=1u l=498u $ matches XR1a
 
-* Start-up of the reference. The detector looks at the diode node, which sits at
-* 0.5 V or more once any diode current flows, at every corner.
+* Start-up of the reference. The diode node sits at 0.58 V (125 C) to 0.85 V (-40 C) in
+* operation, well above the detector's threshold, and at VSS in the zero-current state.
 XMsr_p sr enb VDD VDD sg13_lv_pmos w=0.3u l=10u $ weak pull-up, under 1 uA
 XMsr_n sr xa VSS VSS sg13_lv_nmos w=1u l=1u $ detector on the diode node
 XMsr_k vpn sr VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ kick into the reference mirror
@@ -52,9 +52,9 @@ XMia da xb ta VSS sg13_lv_nmos w=8u l=1u $ low Vgs keeps the tail saturated at 1
 XMib vpn xa ta VSS sg13_lv_nmos w=8u l=1u $ matches XMia
 XMla da da VDD VDD sg13_lv_pmos w=4u l=1u $ reference unit at 10 uA, so da rests at vpn
 XMlb vpn da VDD VDD sg13_lv_pmos w=4u l=1u $ matches XMla
-XCc vpn VDD cap_cmim w=10u l=10u $ dominant pole
+XCc vpn VDD cap_cmim w=10u l=10u $ 0.15 pF dominant pole, settles within 100 ns at every corner
 
-* output mirrors, 80 uA into each reference device
+* output mirrors, 8 branch units into each reference device (20 uA a unit at 0.6 V)
 XMo vbn vpn VDD VDD sg13_lv_pmos w=4u l=1u m=8 $ 8 reference units
 XMn vbn vbn VSS VSS sg13_lv_nmos w=2u l=0.5u m=4 $ reference device, 4 x 20 uA into the vbn load
 XMog vbg vpn VDD VDD sg13_lv_pmos w=4u l=1u m=8 $ 8 reference units
