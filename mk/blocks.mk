@@ -8,8 +8,13 @@ BLOCKS_RUN = $(BLOCKS_OUT)/$(1)/spec/blocks/$(2)
 blocks-sim: model
 	signoff sim $(BLOCKS_CONFIG) blocks --corner tt --out $(BLOCKS_OUT)/tt
 
-# The committed parameter file of the typical corner, with its generator named
-model-params: blocks-sim
+# The committed parameter file of the typical corner, with its generator named. signoff
+# exits non-zero on a missed row too, so the bench's own log decides whether it ran.
+model-params: model
+	-signoff sim $(BLOCKS_CONFIG) blocks --corner tt --out $(BLOCKS_OUT)/tt
+	@log=$(call BLOCKS_RUN,tt,tt)/command.log; \
+	  if grep -q '^error:' $$log || ! grep -q '^model_bw_min_mhz = ' $$log; then \
+	    echo "error: bench blocks did not finish, see $$log" >&2; exit 1; fi
 	{ echo "# Written by make model-params: bench blocks at tt (signoff sim $(BLOCKS_CONFIG) blocks --corner tt)."; \
 	  cat $(call BLOCKS_RUN,tt,tt)/params.txt; } > model/params/tt.txt
 
