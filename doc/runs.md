@@ -228,3 +228,13 @@ Each band's 6 GHz point from the drift bench's curves of the committed run, line
 | slow process at 1.26 V | 4 | 0.715 | 0.752 | 37.2 |
 
 The drift is 25 to 86 mV, against the 94 mV of the earlier hand transients at tt (Oscillator drift over temperature, above). It follows the process, so one drop slope cannot match it at every corner, and the taps take a slope near the fast corner's. The lock points also follow VDD less than one for one: at -40 C the 6 GHz points move 54 to 77 mV between 1.14 and 1.26 V on the slow and fast processes.
+
+The committed `model/params/tt.txt` comes from a second tt run, `make model-params` in a copy of commit da12abd with the same one-line change to the gate deck's `pll_core` instance. signoff ended that run with exit 1 for the missed `bandwidth_high`, which stopped the target before its copy step, so the copy line of the target was run by hand on the finished run folder. Its model figures equal the first tt run's (3.58 to 6.87 MHz, 1.37 dB, 0.93 ps, 8.15 µs, 8.14 µs, 2.03 periods, 0.41%); the `bias` block's change between the two commits moved its start-up from 61.7 to 61.9 ns. It took 1017 CPU seconds in its decks (10.4 minutes of wall time): `osc.sp` 434, `pfd.sp` 201, noise decks 151, `outbuf_gate.sp` 106, `detector.sp` 47, `delays.sp` 43, `pump.sp` 16, `vmon.sp` 13, `filter.sp` 4, `bias.sp` 2 and `bias_op.sp` 0.3. The target now reads the bench's own log to tell a missed row from a failed run.
+
+Crossings of the bench (`make model-crossings` runs all four; these ran one at a time by `signoff sim` with the same change to the gate deck):
+
+| Conditions | Tree | CPU s (decks) | Bandwidth MHz | Peaking dB | Jitter ps | Cold start µs | Return µs | LOR periods | Holdover % |
+|---|---|---|---|---|---|---|---|---|---|
+| typical process, 1.2 V, -40 C | commit 4505f17 | 1130 | 3.33 to 6.76 | 1.30 | 0.97 | 8.15 | 8.14 | 2.03 | 0.38 |
+
+At -40 C the pump gives 265.8 to 409.4 µA (trim 0 and 15), the divider delay is 713.7 ps, the monitor trips at 0.450 and 0.660 V, and bench `pfd`'s deck reads the lock hit thresholds as 79.9 ps (reference leading) and 50 ps (divider leading) against 160 and 130 ps at 27 C.
