@@ -1,10 +1,11 @@
 # Bench `blocks`
 
-Bench `blocks` measures every block of `pll_core` at one corner, writes what the loop model needs into `params.txt` in its run folder, and runs `build/model/tsmodel all` on that file. The entries and their meaning are listed in the model's parameter file page (`doc/parameters.md`). signoff runs it as a command bench with the corner's header and the schematic netlist of every cell, so each figure comes from the schematic at that corner; none is from an extracted layout. The model's rows (bandwidth, peaking, jitter, cold start, reference return, loss of reference and holdover) are judged on what `tsmodel` prints.
+Bench `blocks` measures every block of `pll_core` at one corner, writes what the loop model needs into `params.txt` in its run folder, and runs `build/model/tsmodel all` on that file. The entries and their meaning are listed in the page Model parameter file. signoff runs it as a command bench with the corner's header and the schematic netlist of every cell, so each figure comes from the schematic at that corner; none is from an extracted layout. The model's rows (bandwidth, peaking, jitter, cold start, reference return, loss of reference and holdover) are judged on what `tsmodel` prints.
 
 ```
 signoff sim signoff/tilesynth.toml blocks --corner tt --out build/blocks/tt   # make blocks-sim
 make model-params                                                            # and copy params.txt to model/params/tt.txt
+make model-crossings                                                         # tt at -40 and 125 C, slow at -40 C, fast at 125 C and 1.14 V
 ```
 
 Every deck runs in the run folder, where `header.spice` and `netlist.spice` are links to the corner's header and netlist. Our own decks include both after their title line. The project's block benches are run as copies with the two includes put after their title line, so the deck itself stays the one that its own bench runs. The decks that feed the model take their bias from the `bias` block, never from an ideal source.
@@ -27,7 +28,7 @@ Every deck runs in the run folder, where `header.spice` and `netlist.spice` are 
 
 The filter's five elements come from the admittance of `lpf` alone, driven at its pump node at VDD/2. Its node ratios at 1 MHz give the two time constants, and the imaginary parts at 1 MHz and 60 MHz give C1 and C3, from which C2, R1 and R3 follow. The pump's output in hiz and the load on Vctrl (the monitor's input and the oscillator's varactors, band 8) are measured apart, each from its own source at VDD/2 at 3 MHz, and added to C2 and C3. We do not fit the whole node at once, because the pump's replica buffer and the monitor's input have a conductance that turns negative above a few MHz, and the fit then puts R3 20% high. The varactor's share is taken at the oscillator's operating point with the tank at rest, so it is an estimate of the average the loop sees while the tank swings. The park divider's Thevenin resistance and voltage come from the pump node forced to VDD/2 ± 0.1 V with the park switch closed (R1 taken off), and both leakages are the DC currents into the filter at VDD/2 with the park switch open and the pump in hiz.
 
-`detector.sp` drives the detector and the pump (trim 8, `bias` block) with the reference and a divider clock that both pass through a copy of `refbuf`, so they reach the detector with the same edge. After one cycle at zero error the divider edges are placed -30 to +30 ps from the reference edges, and the charge into the filter is integrated over each cycle. `cp_offset_ps` is the charge at zero error over the mean gain, and `pfd_dead_zone_ps` the largest error whose charge moves less than half as far as the gain predicts (0 when every step of 3 ps or more moves it). The gain itself is printed as `detector_gain_up_ua` and `detector_gain_dn_ua`. Note that in the tt run recorded in `doc/runs.md` it is 620 and 578 µA, while the same pump at trim 8 gives 337 and 340 µA at DC: for errors within 30 ps the pair moves about 1.8 times the charge that its DC current predicts, and the model, which takes the DC currents, sees the smaller loop gain.
+`detector.sp` drives the detector and the pump (trim 8, `bias` block) with the reference and a divider clock that both pass through a copy of `refbuf`, so they reach the detector with the same edge. After one cycle at zero error the divider edges are placed -30 to +30 ps from the reference edges, and the charge into the filter is integrated over each cycle. `cp_offset_ps` is the charge at zero error over the mean gain, and `pfd_dead_zone_ps` the largest error whose charge moves less than half as far as the gain predicts (0 when every step of 3 ps or more moves it). The gain itself is printed as `detector_gain_up_ua` and `detector_gain_dn_ua`. Note that in the tt run recorded in Loop runs (section Bench `blocks`) it is 620 and 578 µA, while the same pump at trim 8 gives 337 and 340 µA at DC: for errors within 30 ps the pair moves about 1.8 times the charge that its DC current predicts, and the model, which takes the DC currents, sees the smaller loop gain.
 
 `delays.sp` drives the divider chain, wired as in `pll_core` and loaded by the detector, from a 6 GHz tank stand-in through 100 Ω a side, at the swing that bench `osc` prints for the band nearest 6 GHz at VDD/2. The output buffer's input stands on the tank as an estimated load. We tried the oscillator itself first, but with the chain on its tank ngspice found no operating point at tt. The chain with the `bias` block needs a start for Newton's steps too, so the deck sets the 2/3 cells' outputs to one of their states and every node of the `bias` block to the voltage it has alone at this corner (`bias_op.sp`). The last divider edge is walked back one stage at a time to the rising tank crossing that started it, which gives `div_delay_ps`, and `ref_delay_ps` runs from `ref_in` to `ref_clk`, both at VDD/2. The run also checks that the chain divides by 30.
 
@@ -41,7 +42,7 @@ The decks run in two lanes: the oscillator, then the delay and gate decks, in on
 
 ## CPU time at tt
 
-Single-thread CPU seconds of each deck at the typical corner, schematic, from the tt run recorded in `doc/runs.md` (`signoff sim` on commit 4505f17, on a shared machine, 12.2 minutes of wall time).
+Single-thread CPU seconds of each deck at the typical corner, schematic, from the first tt run recorded in Loop runs, section Bench `blocks` (`signoff sim` on commit 4505f17, on a shared machine, 12.2 minutes of wall time).
 
 | Deck | CPU s |
 |---|---|
