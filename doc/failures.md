@@ -151,3 +151,11 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - With 1 fC kicks the shift of one kick is about 25 fs, and single kicks scattered enough that the 2 fC kicks read 16% more phase per charge than the 1 fC ones in one run at tt. Kicks of 2 and 4 fC (still under 6 mrad) read within 8% at every corner. At tt the kick that lands near phase π reads low in every run.
 - The parameter file's ranges were widened afterwards (pump flicker to 1e-12 A², oscillator f3 to 1e10 rad²Hz²), and every entry of the three corners fits them.
 - The drift bench first stopped at slow process and 1.26 V on a run that had completed. Its log check matched any line with "failed", and ngspice had printed "Dynamic gmin stepping failed" on its way to an operating point it then found. The check now looks only for error lines and failed measures, and every figure must still be present and a number.
+
+## Bias reference, pump trim and oscillator tail (`bias`, `cp`, `vco`, benches `bias`, `cp`, `osc`)
+
+- The first Banba amplifier (NMOS pair w=2u l=2u, loads w=2u l=2u) left 10 to 13 mV between the two diode nodes and let the current sag 7% at 125 C, because its gain was only about 12: the pair's tail lost saturation at the low input level and the load diode rested 0.16 V from the mirror gate. A w=8u l=1u pair and loads made of the reference's own PMOS unit, so that the diode side rests at the mirror gate, bring the offset under 2 mV and the current within 1.3% of its 27 C value over -40 to 125 C.
+- With the reference sized for 20 uA a unit at 0.6 V (the meaning of `vbn` to the dividers and the buffer), the pump's trim 0 read 244 uA at tt instead of 260 uA, because the pump's copy device runs at Vds = vbn (0.45 V), where a unit carries 18.8 uA. The pump now has 14 base units, which gives 262 to 404 uA at tt in steps of about 9.4 uA.
+- A 5 pF wire load named `XLBN` in the oscillator bench collided with the buffer's output load of the same name, and ngspice stopped. Renamed.
+- With the filter's C3 on Vctrl, plain trap stopped with a too-small step at Vctrl (4e-24 s, at 79 ps) in several runs at 0.35 V at the fast corner. Trap with xmu = 0.49 ran, but its damping lowered the swing by 2% and raised the gain at 6 GHz by 3 to 6% at tt, so it was dropped. Repeating a stopped run with reltol = 1e-4 gave figures, but sign-off still reads the aborted run in the log and the rows were not measured. A charge tolerance of 1e-16 (`chgtol`) still stopped in five runs at fast. At 1e-18 every run at every corner and crossing completes, and the tt figures move by under 0.01% against plain trap.
+- The ten-cycle run of bench `loop` at tt found no initial operating point with the new `bias` (gmin and source stepping failed, then "timestep too small" at Vctrl), while the settling run beside it completed. The same deck converges without its `.ic` on the filter nodes, and the earlier `bias` block fails it too at slow and fast once the present pump and oscillator cells and the tt presets are in it. Lengthening the new start-up detector from 1 to 1.1 um makes tt pass and fast fail, and eight other small changes to the two start-up circuits fail at tt, so the operating point of that deck, with the filter nodes and the tank held by `.ic` across the coil, is fragile and the block change only moved it. No change was kept in the block. Still open: the deck needs a start that does not hang on gmin stepping, for example nodesets from the bias bench's operating point or a first operating point without the `.ic`.
