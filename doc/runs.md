@@ -238,3 +238,5 @@ Crossings of the bench (`make model-crossings` runs all four; these ran one at a
 | typical process, 1.2 V, -40 C | commit 4505f17 | 1130 | 3.33 to 6.76 | 1.30 | 0.97 | 8.15 | 8.14 | 2.03 | 0.38 |
 
 At -40 C the pump gives 265.8 to 409.4 µA (trim 0 and 15), the divider delay is 713.7 ps, the monitor trips at 0.450 and 0.660 V, and bench `pfd`'s deck reads the lock hit thresholds as 79.9 ps (reference leading) and 50 ps (divider leading) against 160 and 130 ps at 27 C.
+
+`make model-tt` on the committed `model/params/tt.txt` (bench `blocks` at tt, schematic), with the logic's mid-scale trim table: `tsmodel cold` at 200 MHz locks in 7.96 µs in band 6, trim 8, at 0.565 V (0.03 CPU s), and `tsmodel all` (0.35 CPU s) gives bandwidth 3.58 to 6.87 MHz (narrowest in band 6, widest in band 9), peaking 1.37 dB, jitter 0.93 ps (estimate; bias 0.81, pump 0.44, filter 0.09, oscillator 0.08 ps), cold start 8.15 µs (195 MHz, band 9; 7.76 µs at 205 MHz, band 3), reference return 8.14 µs, LOR after 2.03 periods and holdover 0.41% (band 10 locked at 0.80 V from 195.4 MHz). All are model figures. In scratch copies of the logic, the table of the 6 GHz-point rule (64'h5678_adff_d334_5777, from `tsmodel trimtab` on this file) gives 3.06 to 7.89 MHz with 1.85 dB, and the trial rule over each band's lock points (64'h5678_aa42_3578_7777) 3.09 to 6.22 MHz with 1.29 dB.
