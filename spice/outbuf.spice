@@ -1,8 +1,23 @@
 * outbuf: CML output buffer with its own divide-by-2, glitch-free rate select and gate
 
-* Synchroniser latch, transparent while ck is high
+* Divider-clocked latch, transparent while ck is high
+* Same topology as the 2/3 cells, whose CML outputs clock it, so the clock pair sits on a tail.
+.subckt outbuf_div_latch d db ck ckb q qb vbn VDD VSS
+XRP VDD q VSS rppd w=1u l=7.4u $ 2 kohm, 0.48 V swing at 240 uA
+XRN VDD qb VSS rppd w=1u l=7.4u $ 2 kohm, 0.48 V swing at 240 uA
+XMD1 qb d s VSS sg13_lv_nmos w=2u l=0.13u $ steers 240 uA with 0.4 V
+XMD2 q db s VSS sg13_lv_nmos w=2u l=0.13u $ steers 240 uA with 0.4 V
+XMH1 qb q h VSS sg13_lv_nmos w=2u l=0.13u $ loop gain above 2
+XMH2 q qb h VSS sg13_lv_nmos w=2u l=0.13u $ loop gain above 2
+XMC1 s ck t VSS sg13_lv_nmos w=1u l=0.13u $ small, to keep the divider outputs lightly loaded
+XMC2 h ckb t VSS sg13_lv_nmos w=1u l=0.13u $ small, to keep the divider outputs lightly loaded
+XMT t vbn VSS VSS sg13_lv_nmos w=2u l=0.5u m=12 $ 240 uA tail
+.ends outbuf_div_latch
+
+* Tank-clocked latch, transparent while ck is high
 * The clock devices sit at the bottom with their sources on VSS and take the AC-coupled
-* tank swing on their gates, so only two devices stand between the loads and VSS.
+* tank swing on their gates, so only two devices stand between the loads and VSS. Its data
+* only ever changes at a fixed phase of the tank, launched by the divide-by-2 stage.
 .subckt outbuf_sync_latch d db ck ckb q qb VDD VSS
 XRP VDD q VSS rppd w=1u l=10u $ 2.6 kohm, 0.4 V swing at 150 uA
 XRN VDD qb VSS rppd w=1u l=10u $ 2.6 kohm, 0.4 V swing at 150 uA
@@ -14,22 +29,7 @@ XMC1 track ck VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ about 150 uA at the clock pe
 XMC2 hold ckb VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ about 150 uA at the clock peak
 .ends outbuf_sync_latch
 
-* Ring latch, transparent while ck is high, q = d AND NOT k
-* The kill device is three times the data device, so k high wins over d high by half the
-* swing while d toggles as a plain differential pair when k is low.
-.subckt outbuf_ring_latch d db k ck ckb q qb VDD VSS
-XRP VDD q VSS rppd w=1u l=1.9u $ 500 ohm, 0.4 V swing at 800 uA
-XRN VDD qb VSS rppd w=1u l=1.9u $ 500 ohm, 0.4 V swing at 800 uA
-XMD1 qb d track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ steers 800 uA with 0.4 V
-XMD2 q db track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ steers 800 uA with 0.4 V
-XMK q k track VSS sg13_lv_nmos w=15u l=0.13u ng=6 $ three times the data device
-XMH1 qb q hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ loop gain above 2
-XMH2 q qb hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ loop gain above 2
-XMC1 track ck VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ about 800 uA at the clock peak
-XMC2 hold ckb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ about 800 uA at the clock peak
-.ends outbuf_ring_latch
-
-* Kill driver, the last synchroniser latch, transparent while ck is high
+* Kill driver, the last tank-clocked latch, transparent while ck is high
 * Its low level sits near 0.35 V, well under threshold at every corner. With the 0.4 V
 * swing of the plain latch, the 15 um kill device leaked enough at 125 C to pull the
 * ring's high level down and cut the last half-rate pulse short.
@@ -44,7 +44,33 @@ XMC1 track ck VSS VSS sg13_lv_nmos w=4u l=0.13u $ about 500 uA at the clock peak
 XMC2 hold ckb VSS VSS sg13_lv_nmos w=4u l=0.13u $ about 500 uA at the clock peak
 .ends outbuf_drive_latch
 
-.subckt outbuf inp inn en half vbn outp outn VDD VSS
+* Ring latch, transparent while ck is high, q = d AND NOT k AND NOT kill
+* The kill device is three times the data device, so k high wins over d high by half the
+* swing while d toggles as a plain differential pair when k is low. The static kill sits
+* beside it on the track side, so a displayed half cycle always completes. With the tank
+* stopped both clock devices conduct and the kill still holds q low.
+.subckt outbuf_ring_latch d db k kill ck ckb q qb VDD VSS
+XRP VDD q VSS rppd w=1u l=1.9u $ 500 ohm, 0.4 V swing at 800 uA
+XRN VDD qb VSS rppd w=1u l=1.9u $ 500 ohm, 0.4 V swing at 800 uA
+XMD1 qb d track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ steers 800 uA with 0.4 V
+XMD2 q db track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ steers 800 uA with 0.4 V
+XMK q k track VSS sg13_lv_nmos w=15u l=0.13u ng=6 $ three times the data device
+XMH1 qb q hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ loop gain above 2
+XMH2 q qb hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ loop gain above 2
+XMST q kill track VSS sg13_lv_nmos w=15u l=0.13u ng=6 $ three times the data device, whose gate is also near VDD
+XMC1 track ck VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ about 800 uA at the clock peak
+XMC2 hold ckb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ about 800 uA at the clock peak
+.ends outbuf_ring_latch
+
+* Divider-clocked flip-flop, takes d on the rising edge of ck
+.subckt outbuf_div_flop d db ck ckb q qb vbn VDD VSS
+XM d db ckb ck m mb vbn VDD VSS outbuf_div_latch
+XS m mb ck ckb q qb vbn VDD VSS outbuf_div_latch
+XCM m VSS cparasitic c=2f
+XCMB mb VSS cparasitic c=2f
+.ends outbuf_div_flop
+
+.subckt outbuf inp inn d2p d2n d4p d4n d8 en half bias_en vbn outp outn gate_closed VDD VSS
 
 * tank clock, AC coupled onto the clock devices
 XCKP inp ckp cap_cmim w=10u l=10u $ 150 fF, about 2.5 times the clock gates on each side
@@ -54,36 +80,57 @@ XRKN ckn vck VSS rppd w=0.5u l=20u $ 10 kohm, 2 ns against a 167 ps period
 XCCP ckp VSS cparasitic c=8f
 XCCN ckn VSS cparasitic c=8f
 
-* clock DC level, a diode at the clock devices' current density
+* Clock DC level, a diode at the clock devices' current density. It comes from vbn, so the
+* tank-clocked core stays dead until the bias is up. Fed from VDD instead, the core ran
+* before the divider-clocked stages had current and sent a 225 mV pulse at power-up.
 XMCKM vck_mirror vbn VSS VSS sg13_lv_nmos w=2u l=0.5u $ 20 uA
 XMCKP1 vck_mirror vck_mirror VDD VDD sg13_lv_pmos w=4u l=0.5u $ mirror into the diode
 XMCKP2 vck vck_mirror VDD VDD sg13_lv_pmos w=4u l=0.5u $ mirror into the diode
 XMCK vck vck VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ 50 uA/um, puts the clock peak near 1 V so the slow corner still toggles
 XCVCK vck VSS cap_cmim w=10u l=10u $ holds vck against clock feedthrough
 
-* CMOS controls to rail-to-rail pairs
-XIE1 enb en VDD VSS sg13g2_inv_1
-XIE2 enp enb VDD VSS sg13g2_inv_1
-XIH1 halfb half VDD VSS sg13g2_inv_1
-XIH2 halfp halfb VDD VSS sg13g2_inv_1
+* Start-up. run rises on the third d8 edge after bias_en, and until then the kill holds the
+* ring off while every stage of the path fills with off. bias_en low kills it at once.
+XTIE one VDD VSS sg13g2_tiehi
+XK1 k1 k1b d8 one bias_en VDD VSS sg13g2_dfrbp_1
+XK2 k2 k2b d8 k1 bias_en VDD VSS sg13g2_dfrbp_1
+XK3 run runb d8 k2 bias_en VDD VSS sg13g2_dfrbp_1
+XKI kill run VDD VSS sg13g2_inv_4
 
-* enable synchroniser, four latches ending transparent on the clock-high phase
-* Enable takes one clock cycle more than half, so a write of both opens the gate only
-* after the rate has changed.
-XE1 enp enb ckn ckp e1 e1b VDD VSS outbuf_sync_latch
-XE2 e1 e1b ckp ckn e2 e2b VDD VSS outbuf_sync_latch
-XE3 e2 e2b ckn ckp e3 e3b VDD VSS outbuf_sync_latch
-XE4 e3 e3b ckp ckn es esb VDD VSS outbuf_drive_latch
+* en and half resolved on d8, en one stage behind half
+XE1 e1 e1b d8 en run VDD VSS sg13g2_dfrbp_1
+XE2 e2 e2b d8 e1 run VDD VSS sg13g2_dfrbp_1
+XE3 e3 e3b d8 e2 run VDD VSS sg13g2_dfrbp_1
+XH1 h1 h1b d8 half run VDD VSS sg13g2_dfrbp_1
+XH2 h2 h2b d8 h1 run VDD VSS sg13g2_dfrbp_1
 
-* half synchroniser, two latches ending transparent on the clock-low phase
-XH1 halfp halfb ckp ckn h1 h1b VDD VSS outbuf_sync_latch
-XH2 h1 h1b ckn ckp hs hsb VDD VSS outbuf_drive_latch
+* Gate-closed acknowledge. It falls with e3, before the gate can open, and rises one d8
+* edge after e3 falls, which is later than off takes to cross the path to the ring.
+XG1 g1 g1b d8 e3 run VDD VSS sg13g2_dfrbp_1
+XGO gate_closed e3 g1 VDD VSS sg13g2_nor2_1
+
+* retimed on the first 2/3 cell's output, then on the divide-by-2 output
+XE4 e3 e3b d4p d4n e4 e4b vbn VDD VSS outbuf_div_flop
+XH4 h2 h2b d4p d4n h4 h4b vbn VDD VSS outbuf_div_flop
+XE5 e4 e4b d2p d2n e5 e5b vbn VDD VSS outbuf_div_flop
+XH5 h4 h4b d2p d2n h5 h5b vbn VDD VSS outbuf_div_flop
+
+* On the tank clock. The divide-by-2 stage launches its data about 100 ps after a falling
+* tank crossing, inside the clock-high half cycle, so the first latch is transparent then
+* and closes about 60 ps after its data has settled. Half reaches its kill driver half a
+* cycle ahead of en.
+XE6 e5 e5b ckp ckn e6 e6b VDD VSS outbuf_sync_latch
+XE7 e6 e6b ckn ckp e7 e7b VDD VSS outbuf_sync_latch
+XE8 e7 e7b ckp ckn es esb VDD VSS outbuf_drive_latch
+XH6 h5 h5b ckp ckn h6 h6b VDD VSS outbuf_sync_latch
+XH7 h6 h6b ckn ckp hs hsb VDD VSS outbuf_drive_latch
 
 * Pattern ring. a sets the clock-high half cycles and b the clock-low ones, with
 * a = en AND NOT b and b = a AND half. Off gives 0 0, full rate 1 0, and half rate
-* toggles as a divide-by-2. Every output pulse is made of whole half cycles.
-XLA bb b esb ckn ckp a ab VDD VSS outbuf_ring_latch
-XLB a ab hsb ckp ckn b bb VDD VSS outbuf_ring_latch
+* toggles as a divide-by-2. Every output pulse is made of whole half cycles. The static
+* kill acts on a alone, so a half-rate pair already started still ends with its b.
+XLA bb b esb kill ckn ckp a ab VDD VSS outbuf_ring_latch
+XLB a ab hsb VSS ckp ckn b bb VDD VSS outbuf_ring_latch
 XCA a VSS cparasitic c=3f
 XCAB ab VSS cparasitic c=3f
 XCB b VSS cparasitic c=3f
@@ -104,6 +151,13 @@ XCOP outp VSS cparasitic c=5f
 XCON outn VSS cparasitic c=5f
 XCIP inp VSS cparasitic c=3f
 XCIN inn VSS cparasitic c=3f
+XC2P d2p VSS cparasitic c=3f
+XC2N d2n VSS cparasitic c=3f
+XC4P d4p VSS cparasitic c=3f
+XC4N d4n VSS cparasitic c=3f
+XC8 d8 VSS cparasitic c=5f
 XCEN en VSS cparasitic c=5f
 XCHF half VSS cparasitic c=5f
+XCBE bias_en VSS cparasitic c=5f
+XCGC gate_closed VSS cparasitic c=5f
 .ends outbuf

@@ -13,7 +13,7 @@
 .include outbuf.spice
 
 .subckt pll_core ref_in ref_clk div_clk lock_hit vlo vhi en b0 b1 b2 b3 t0 t1 t2 t3
-+ park hiz pfd_clr guard out_en out_half clk_p clk_n VDD VSS
++ park hiz pfd_clr guard out_en out_half clk_p clk_n gate_closed VDD VSS
 
 * bias
 Xbias en vbn vbg VDD VSS bias
@@ -38,7 +38,8 @@ Xdiv23b d3a_p d3a_n VDD mod_b_p mod_b_n vbn d3b_p d3b_n mod_a_p mod_a_n VDD VSS 
 Xcml2cmos d3b_p d3b_n vbn d3b_cmos VDD VSS cml2cmos
 Xdiv23c d3b_cmos VDD VDD div_clk mod_b_p mod_b_n VDD VSS div23_cmos
 
-* output
-Xoutbuf vco_p vco_n out_en out_half vbn clk_p clk_n VDD VSS outbuf
+* output, retimed on the divide-by-2, first 2/3 and CMOS clocks of the chain
+Xoutbuf vco_p vco_n d2_p d2_n d3a_p d3a_n d3b_cmos out_en out_half en vbn clk_p clk_n gate_closed
++ VDD VSS outbuf
 
 .ends pll_core
