@@ -402,7 +402,7 @@ $sources
 $controls
 
 Xcore ref_in ref_clk div_clk lock_hit vlo vhi en b0 b1 b2 b3 t0 t1 t2 t3 park hiz pfd_clr guard
-+ out_en out_half clk_p clk_n VDD 0 pll_core
++ out_en out_half clk_p clk_n gate_closed VDD 0 pll_core
 
 $loads
 XSp clk_p 0 cap_cmim w=5.77u l=5.77u
