@@ -1,41 +1,89 @@
-outbuf through enable, disable and rate changes at six clock phases
+outbuf through power-up, enable, disable, rate changes and reset, at the tank's least and greatest swing
 
-* supply and bias
+* swing_low and swing_high are the least and greatest tank swing a side that the oscillator
+* bench shows over bands and corners. The deck runs twice. The power-up run raises the
+* bias enable with the tank starting at swing_low. The main run starts with the bias up,
+* writes six blocks at swing_low and six at swing_high, then drops the bias enable with
+* the gate open.
+.param swing_low=0.3 swing_high=0.8
+.param powerup=0 tbias={powerup ? 0.5n : -1n} tbuf={powerup ? 0.5n : 1n} tdiv={powerup ? 2n : 0}
+.param tb={10n+10n/12} t0=8n tsw={t0+6*tb} t1={tsw+10n+5n/12} treset={t1+6*tb+12n}
+.param tstop={powerup ? 20n : treset+1n}
+
+* supply and bias block
 VSUP VDD 0 {vdd}
 VGND VSS 0 0
-IREF VDD vbn 20u
-XMREF vbn vbn VSS VSS sg13_lv_nmos w=2u l=0.5u $ bias reference device, 20 uA
+BBE be_src VSS V = {vdd}*min(1, max(0, (time - {tbias})/50p)) * (time < {treset} ? 1 : 0)
+BBB bb_src VSS V = {vdd}*min(1, max(0, (time - {tbuf})/50p)) * (time < {treset} ? 1 : 0)
+XRBE be_src bias_on VSS rppd w=1u l=3.62u
+XRBB bb_src bias_en VSS rppd w=1u l=3.62u
+XCBE bias_on VSS cparasitic c=10f
+XCBB bias_en VSS cparasitic c=10f
+Xbias bias_on vbn vbg VDD VSS bias
+XLBN vbn VSS cparasitic c=5p $ rest of the chip on vbn
+XLBG vbg VSS cparasitic c=3p $ oscillator tails on vbg
 
-* tank stand-in: 6 GHz, 0.35 V a side around VDD, 100 ohm a side
-VTP tankp 0 SIN({vdd} 0.35 6G)
-VTN tankn 0 SIN({vdd} -0.35 6G)
+* Tank stand-in at 6 GHz through 100 ohm a side, falling crossings at tdiv + k/6 GHz. In
+* the power-up run it starts with the bias enable and reaches swing_low in 20 ns.
+VAMP amp VSS PWL(0 {powerup ? 0 : swing_low} 0.5n {powerup ? 0 : swing_low} 20.5n {swing_low}
++ {tsw} {swing_low} {tsw+5n} {swing_high})
+BTP tankp VSS V = {vdd} - v(amp)*sin(6.2831853*6e9*(time - {tdiv}))
+BTN tankn VSS V = {vdd} + v(amp)*sin(6.2831853*6e9*(time - {tdiv}))
 XRTP tankp inp VSS rppd w=2u l=0.5u
 XRTN tankn inn VSS rppd w=2u l=0.5u
 
-* Register bits from the logic, 50 ps edges through 1 kohm. One block of writes repeats
-* six times. The block is 69 ns plus a sixth of a clock period, so each repeat meets the
-* clock one sixth of a period later. Times in the block, in ns:
-*   0 en up at full rate, 2 en down
-*   4 half up with the gate closed, 9 en up at half rate, 11 en down
-*  13 en up and half down together, 15 en down
-*  17 en up and half up together
-*  19 en down, 24 half down, 29 en up (rate change while running, half rate to full)
-*  31 en down, 36 half up, 41 en up (full rate to half)
-*  43 en down, 45 half down with the gate closed
-*  65 en up at full rate, 20 ns after that rate change, 67 en down
-* The logic never changes half while en is high, so neither does this bench.
-VEN en_src 0 PWL(0 0 0.05n {vdd} 2n {vdd} 2.05n 0 9n 0 9.05n {vdd} 11n {vdd} 11.05n 0
-+ 13n 0 13.05n {vdd} 15n {vdd} 15.05n 0 17n 0 17.05n {vdd} 19n {vdd} 19.05n 0
-+ 29n 0 29.05n {vdd} 31n {vdd} 31.05n 0 41n 0 41.05n {vdd} 43n {vdd} 43.05n 0
-+ 65n 0 65.05n {vdd} 67n {vdd} 67.05n 0 69.0277778n 0) r=0 td=2n
-VHALF half_src 0 PWL(0 0 4n 0 4.05n {vdd} 13n {vdd} 13.05n 0 17n 0 17.05n {vdd}
-+ 24n {vdd} 24.05n 0 36n 0 36.05n {vdd} 45n {vdd} 45.05n 0 69.0277778n 0) r=0 td=2n
-XREN en_src en VSS rppd w=1u l=3.62u
-XRHALF half_src half VSS rppd w=1u l=3.62u
-XCENW en VSS cparasitic c=10f
-XCHALFW half VSS cparasitic c=10f
+* Divider clocks from tdiv on, each through the output resistance of its cell. Edge times
+* in the 5 ns cycle are those of the divider chain driven by this stand-in at tt; its CML
+* edges move under 10 ps and its CMOS edge under 50 ps at slow and fast. The CML swings
+* are the least of the three corners.
+VD2P d2p_src VSS PULSE({vdd-0.32} {vdd} {tdiv+187p} 30p 30p 136.67p 333.33p)
+VD2N d2n_src VSS PULSE({vdd} {vdd-0.32} {tdiv+187p} 30p 30p 136.67p 333.33p)
+XRD2P d2p_src d2p VSS rppd w=2u l=3.2u
+XRD2N d2n_src d2n VSS rppd w=2u l=3.2u
+VD4P d4p_src VSS PWL(0p {vdd} 265p {vdd} 325p {vdd-0.45} 590p {vdd-0.45} 650p {vdd} 928p {vdd}
++ 988p {vdd-0.45} 1598p {vdd-0.45} 1658p {vdd} 1932p {vdd} 1992p {vdd-0.45} 2257p {vdd-0.45}
++ 2317p {vdd} 2599p {vdd} 2659p {vdd-0.45} 2923p {vdd-0.45} 2983p {vdd} 3266p {vdd}
++ 3326p {vdd-0.45} 3590p {vdd-0.45} 3650p {vdd} 3932p {vdd} 3992p {vdd-0.45} 4257p {vdd-0.45}
++ 4317p {vdd} 4599p {vdd} 4659p {vdd-0.45} 4923p {vdd-0.45} 4983p {vdd} 5000p {vdd}) r=0 td={tdiv}
+VD4N d4n_src VSS PWL(0p {vdd-0.45} 265p {vdd-0.45} 325p {vdd} 590p {vdd} 650p {vdd-0.45}
++ 928p {vdd-0.45} 988p {vdd} 1598p {vdd} 1658p {vdd-0.45} 1932p {vdd-0.45} 1992p {vdd}
++ 2257p {vdd} 2317p {vdd-0.45} 2599p {vdd-0.45} 2659p {vdd} 2923p {vdd} 2983p {vdd-0.45}
++ 3266p {vdd-0.45} 3326p {vdd} 3590p {vdd} 3650p {vdd-0.45} 3932p {vdd-0.45} 3992p {vdd}
++ 4257p {vdd} 4317p {vdd-0.45} 4599p {vdd-0.45} 4659p {vdd} 4923p {vdd} 4983p {vdd-0.45}
++ 5000p {vdd-0.45}) r=0 td={tdiv}
+XRD4P d4p_src d4p VSS rppd w=1u l=5.9u
+XRD4N d4n_src d4n VSS rppd w=1u l=5.9u
+VD8 d8_src VSS PWL(0p 0 158p 0 208p {vdd} 795p {vdd} 845p 0 2491p 0 2541p {vdd} 3130p {vdd}
++ 3180p 0 3825p 0 3875p {vdd} 4463p {vdd} 4513p 0 5000p 0) r=0 td={tdiv}
+XRD8 d8_src d8 VSS rppd w=1u l=3.62u
+XCD2P d2p VSS cparasitic c=12f $ first 2/3 cell's clock pairs
+XCD2N d2n VSS cparasitic c=12f
+XCD4P d4p VSS cparasitic c=12f $ second 2/3 cell's clock pairs
+XCD4N d4n VSS cparasitic c=12f
+XCD8 d8 VSS cparasitic c=10f $ CMOS 2/3 cell
 
-XDUT inp inn en half vbn outp outn VDD VSS outbuf
+* Register bits from the logic through 1 kohm. A write block of tb = 10 10/12 ns writes
+* en high together with a change of half (a combined write) at its start and en low
+* 2.4 ns later, and each block meets the 5 ns divider cycle 10/12 ns later than the one
+* before. The swing_high blocks are 5/12 ns later again, so the twelve blocks take twelve
+* phases. The reset block writes en and half high and the bias enable falls 10 ns later.
+VENA ena VSS PWL(0 0 0.05n {vdd} 2.4n {vdd} 2.45n 0 {tb} 0) r=0 td={t0}
+VENB enb VSS PWL(0 0 0.05n {vdd} 2.4n {vdd} 2.45n 0 {tb} 0) r=0 td={t1}
+VHA ha VSS PWL(0 0 0.05n {vdd} {tb} {vdd} {tb+0.05n} 0 {2*tb} 0) r=0 td={t0}
+VHB hb VSS PWL(0 0 0.05n {vdd} {tb} {vdd} {tb+0.05n} 0 {2*tb} 0) r=0 td={t1}
+BEN en_src VSS V = {powerup ? 0 : 1} * ((time < {tsw} ? v(ena) : 0)
++ + (time > {t1-1n} && time < {t1+6*tb-1n} ? v(enb) : 0)
++ + {vdd}*min(1, max(0, (time - ({treset-10n}))/50p)) * (time < {treset} ? 1 : 0))
+BHF half_src VSS V = {powerup ? 0 : 1} * ((time < {tsw} ? v(ha) : 0)
++ + (time > {t1-1n} && time < {t1+6*tb-1n} ? v(hb) : 0)
++ + {vdd}*min(1, max(0, (time - ({treset-10n}))/50p)))
+XREN en_src en VSS rppd w=1u l=3.62u
+XRHF half_src half VSS rppd w=1u l=3.62u
+XCENW en VSS cparasitic c=10f
+XCHFW half VSS cparasitic c=10f
+
+XDUT inp inn d2p d2n d4p d4n d8 en half bias_en vbn outp outn gate_closed VDD VSS outbuf
+XCGC gate_closed VSS cparasitic c=10f $ logic input and wire
 
 * sampler input and its wire, each side
 XCSP outp VSS cap_cmim w=5.77u l=5.77u
@@ -44,32 +92,93 @@ XCWP outp VSS cparasitic c=20f
 XCWN outn VSS cparasitic c=20f
 
 .options method=trap
-.tran 3.333p 416n 0 3.333p
+.tran 3.333p {tstop} 0 3.333p
 
 .control
 set num_threads=1
-run
 set wr_singlescale
 set wr_vecnames
-wrdata buffer.dat v(outp) v(outn) v(half)
 
-* whole run, and running at full rate (2.5 to 3.5 ns)
-meas tran supply_a avg i(vsup) from=2n to=416n
-meas tran supply_full_a avg i(vsup) from=2.5n to=3.5n
-let supply = -supply_a*1000
-let supply_full = -supply_full_a*1000
-echo "supply_ma = $&supply"
-echo "supply_full_ma = $&supply_full"
-
-* differential swing at full rate and at half rate (41 to 43 ns of the first block)
+* power-up run: the output must stay off while the kill releases and the bias comes up
+alterparam powerup=1
+reset
+tran 3.333p 20n 0 3.333p
 let out_diff = v(outp) - v(outn)
-meas tran full_high max out_diff from=2.5n to=3.5n
-meas tran full_low min out_diff from=2.5n to=3.5n
-meas tran half_high max out_diff from=44n to=45n
-meas tran half_low min out_diff from=44n to=45n
-let swing_full = full_high - full_low
-let swing_half = half_high - half_low
-echo "swing_full_vpp = $&swing_full"
-echo "swing_half_vpp = $&swing_half"
+meas tran powerup_max max out_diff from=1n to=20n
+let powerup_max_mv = powerup_max*1000
+echo "powerup_max_mv = $&powerup_max_mv"
+
+* main run
+alterparam powerup=0
+reset
+run
+wrdata buffer.dat v(outp) v(outn) v(half)
+let out_diff = v(outp) - v(outn)
+let vgate = v(gate_closed)
+
+* Each block: the gate-closed acknowledge after en falls, and the last output edge before it
+let tb = 10e-9 + 10e-9/12
+let t0 = 8e-9
+let t1 = t0 + 6*tb + 10e-9 + 5e-9/12
+let treset = t1 + 6*tb + 12e-9
+let gate_max = 0
+let ack_min = 1
+let swing_min = 10
+let k = 0
+while k < 12
+  if k < 6
+    let ts = t0 + k*tb
+  else
+    let ts = t1 + (k - 6)*tb
+  end
+  let tfall = ts + 2.4e-9
+  let tg = 0
+  let tl = 0
+  meas tran tg when vgate=0.6 rise=1 from=$&tfall
+  meas tran tl when out_diff=0 cross=last from=$&ts to=$&tg
+  let gate = tg - tfall
+  let ack = tg - tl
+  if gate > gate_max
+    let gate_max = gate
+  end
+  if ack < ack_min
+    let ack_min = ack
+  end
+
+  * swing over 0.7 ns from 0.3 ns after the gate opens, blocks 0 and 6 at half rate, 1 and 7 at full
+  if k = 0 | k = 1 | k = 6 | k = 7
+    let topen = 0
+    meas tran topen when out_diff=0 cross=1 from=$&ts
+    let wfrom = topen + 0.3e-9
+    let wto = topen + 1.0e-9
+    meas tran whi max out_diff from=$&wfrom to=$&wto
+    meas tran wlo min out_diff from=$&wfrom to=$&wto
+    let swing = (whi - wlo)*1000
+    echo "block $&k swing $&swing mVpp"
+    if swing < swing_min*1000
+      let swing_min = swing/1000
+    end
+    if k = 1
+      meas tran supply_a avg i(vsup) from=$&wfrom to=$&wto
+      let supply_full_ma = -supply_a*1000
+      echo "supply_full_ma = $&supply_full_ma"
+    end
+  end
+  echo "block $&k: gate closed $&gate s after en fell, $&ack s after the last output edge"
+  let k = k + 1
+end
+let out_gate_ns = gate_max*1e9
+let ack_margin_ns = ack_min*1e9
+let swing_min_mvpp = swing_min*1000
+echo "out_gate_ns = $&out_gate_ns"
+echo "ack_margin_ns = $&ack_margin_ns"
+echo "swing_min_mvpp = $&swing_min_mvpp"
+
+* reset: the bias enable falls with the gate open at half rate
+let tkfrom = treset - 1e-9
+let tkto = treset + 1e-9
+meas tran tk when out_diff=0 cross=last from=$&tkfrom to=$&tkto
+let kill_ns = (tk - treset)*1e9
+echo "kill_ns = $&kill_ns"
 .endc
 .end
