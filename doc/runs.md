@@ -240,3 +240,82 @@ Crossings of the bench (`make model-crossings` runs all four; these ran one at a
 At -40 C the pump gives 265.8 to 409.4 µA (trim 0 and 15), the divider delay is 713.7 ps, the monitor trips at 0.450 and 0.660 V, and bench `pfd`'s deck reads the lock hit thresholds as 79.9 ps (reference leading) and 50 ps (divider leading) against 160 and 130 ps at 27 C.
 
 `make model-tt` on the committed `model/params/tt.txt` (bench `blocks` at tt, schematic), with the logic's mid-scale trim table: `tsmodel cold` at 200 MHz locks in 7.96 µs in band 6, trim 8, at 0.565 V (0.03 CPU s), and `tsmodel all` (0.35 CPU s) gives bandwidth 3.58 to 6.87 MHz (narrowest in band 6, widest in band 9), peaking 1.37 dB, jitter 0.93 ps (estimate; bias 0.81, pump 0.44, filter 0.09, oscillator 0.08 ps), cold start 8.15 µs (195 MHz, band 9; 7.76 µs at 205 MHz, band 3), reference return 8.14 µs, LOR after 2.03 periods and holdover 0.41% (band 10 locked at 0.80 V from 195.4 MHz). All are model figures. In scratch copies of the logic, the table of the 6 GHz-point rule (64'h5678_adff_d334_5777, from `tsmodel trimtab` on this file) gives 3.06 to 7.89 MHz with 1.85 dB, and the trial rule over each band's lock points (64'h5678_aa42_3578_7777) 3.09 to 6.22 MHz with 1.29 dB.
+
+## Bias reference, pump trim and oscillator tail (benches `bias`, `cp`, `osc`, `loop`)
+
+These runs follow the change of the `bias` block to a Banba reference on pnpMPA diodes, whose branch current is a flat voltage (about 1.2 V) over rppd, with the pump's trim in steps of about 10 uA and the oscillator's tails on that reference. Every run is `signoff sim signoff/tilesynth.toml BENCH --corner C [--at ...]` on the schematics with one thread, in a copy of the committed tree plus these blocks and benches, because the output buffer's ports were being changed in the shared tree at the same time. The pump and oscillator benches take `vbn` and `vbg` from the `bias` block, and the oscillator bench has the filter's C3 on Vctrl behind R3. CPU seconds are the user time of the whole bench on a shared machine. Nothing here is extracted or from the loop model.
+
+### Bench `bias`
+
+`ibn_ua` and `ibg_ua` are read by a unit mirror at 0.6 V. Both outputs are copies of the same reference current, so they read the same.
+
+| Condition | ibn_ua = ibg_ua | idd_ma | startup_ns | CPU s |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 20.03 | 0.340 | 61.9 | 3.3 |
+| slow, 1.14 V, 125 C | 17.51 | 0.334 | 96.3 | 4.1 |
+| fast, 1.26 V, -40 C | 23.03 | 0.365 | 38.4 | 3.1 |
+| slow, 1.14 V, -40 C | 17.89 | 0.265 | 81.8 | 3.2 |
+| fast, 1.14 V, 125 C | 22.45 | 0.448 | 50.5 | 4.7 |
+| tt, 1.2 V, -40 C | 20.27 | 0.311 | 58.9 | 3.1 |
+| tt, 1.2 V, 125 C | 19.77 | 0.393 | 68.9 | 4.2 |
+
+From -40 to 125 C the unit current falls 2.5% at tt (about -3 nA/K, -150 ppm/K), close to the rise of rppd over that range, because the reference voltage itself is held flat. The slope is -2.3 nA/K on slow transistors (17.89 to 17.51 uA from -40 to 125 C, the two runs at 1.14 V) and -3.5 nA/K on fast ones (23.03 at -40 C and 1.26 V, 22.45 at 125 C and 1.14 V). Over supply it moves under 0.1% (1.14 to 1.26 V, DC sweeps by hand at each process). The block now draws 0.27 to 0.45 mA against 0.28 mA before, the constant-gm core being kept only to bias the error amplifier.
+
+With the start-up kick left out (`tests/faults/bias_startup.patch`, applied to a copy of the tree), the reference stays at zero current at tt, slow and fast: `bias_up` = 0, both outputs under 1 nA, and `startup_ns` is reported as the 1 us window (999.9, 999.9 and 999.9 ns), so row `bias_startup` is missed at every corner.
+
+### Bench `cp`
+
+Trim t gives 14 fixed units plus t/2 units of the bias unit current, so about (28 + t) x 10 uA times the unit's share of its nominal 20 uA. The pump's copy device runs at Vds = vbn, where a unit carries about 6% under the rated 20 uA. Icp R1 is the mean of UP and DN at trim 8 and VDD/2 times the filter's R1 (rppd w=2u l=45.9u) at the same corner.
+
+| Condition | UP / DN at trim 0 (uA) | UP / DN at trim 15 (uA) | R1 (ohm) | Icp R1 at trim 8 (V) | Against tt | leak_na | offset_ps | mismatch_pct | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 262.4 / 264.6 | 404.0 / 405.1 | 5966 | 2.020 | 1.000 | 0.06 | -5.8 | 1.68 | 745 |
+| slow, 1.14 V, 125 C | 230.2 / 231.8 | 354.3 / 354.0 | 6690 | 1.984 | 0.982 | 3.68 | 2.7 | 1.85 | 798 |
+| fast, 1.26 V, -40 C | 300.2 / 303.5 | 462.3 / 465.1 | 5324 | 2.065 | 1.022 | 0.13 | 14.2 | 1.79 | 667 |
+| slow, 1.14 V, -40 C | 234.7 / 236.0 | 361.5 / 360.9 | 6499 | 1.965 | 0.973 | 0.02 | 0.8 | 1.57 | 571 |
+| fast, 1.14 V, 125 C | 291.6 / 299.7 | 448.7 / 452.3 | 5479 | 2.071 | 1.025 | 4.54 | 6.3 | 4.30 | 494 |
+
+Icp R1 now moves -1.8% and +2.2% over the sign-off corners -2.7% on slow transistors at -40 C and +2.5% on fast ones at 125 C and 1.14 V, against 0.93 and 1.08 of typical with the VDD/4 reference. The pump bench was not run at typical process at -40 and 125 C; the unit current on the bias bench there is 20.27 and 19.77 uA (+1.2% and -1.3% of tt). The mean of UP and DN rises by 9.0 to 9.7 uA a step at tt (7.9 to 8.5 at slow, 10.3 to 11.3 at fast), monotonic at every condition run. UP and DN agree within 1.1% at VDD/2 at the sign-off corners and within 2.7% on fast transistors at 125 C and 1.14 V, where the worst mismatch over the 0.35 to 0.80 V window reaches 4.3%.
+
+### Bench `osc`
+
+Four Vctrl points a band (0.35, 0.50, 0.65 and 0.80 V) and the gain at 6 GHz from two more runs 50 mV either side of the 6 GHz point. The tail unit is read by a copy at 0.6 V, and the oscillator's supply current is taken in band 8 at 0.50 V.
+
+| Condition | f_low_ghz | f_high_ghz | overlap_mhz | Tail unit (uA) | Oscillator supply (mA) | Swing, band 0 / band 15 (V) | 6 GHz point: band, Vctrl (V), gain (MHz/V) | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 5.445 | 6.410 | 74.0 | 20.3 | 8.66 | 1.41 / 0.54 | 5: 0.413, 360; 6: 0.568, 348; 7: 0.736, 267 | 480 |
+| slow, 1.14 V, 125 C | 5.266 | 6.282 | 75.0 | 17.6 | 7.48 | 1.09 / 0.31 | 3: 0.521, 347; 4: 0.716, 260 | 402 |
+| fast, 1.26 V, -40 C | 5.623 | 6.536 | 81.3 | 23.5 | 10.37 | 1.60 / 0.77 | 8: 0.451, 396; 9: 0.588, 426; 10: 0.724, 375 | 473 |
+| slow, 1.14 V, -40 C | 5.276 | 6.282 | 68.6 | 18.0 | 6.82 | 1.18 / 0.42 | 3: 0.482, 334; 4: 0.672, 250 | 436 |
+| fast, 1.14 V, 125 C | 5.623 | 6.540 | 88.8 | 22.8 | 9.95 | 1.40 / 0.61 | 8: 0.461, 400; 9: 0.595, 416; 10: 0.733, 342 | 475 |
+| tt, 1.2 V, -40 C | 5.440 | 6.404 | 73.7 | 20.5 | 8.67 | 1.44 / 0.58 | 5: 0.419, 359; 6: 0.572, 341; 7: 0.744, 247 | 469 |
+| tt, 1.2 V, 125 C | 5.435 | 6.400 | 78.0 | 20.0 | 8.44 | 1.31 / 0.46 | 5: 0.474, 359; 6: 0.630, 350 | 435 |
+
+The loop-gain spread can be taken from the gains at 6 GHz above and Icp R1 from the pump bench. At the presets of `benches/loop/presets.sh`, Icp R1 Kvco is 1.13 of its tt value at slow (band 3, trim 9) and 1.10 at fast (band 9, trim 0, the least current the pump gives).
+
+Every band started at every condition run. The swing of band 15 is smallest on slow transistors (0.31 V at 125 C, 0.42 V at -40 C), and the top band's largest on fast ones at -40 C (1.60 V), against 1.62 V with the ideal 20 uA and 1.68 V with the constant-gm tails on fast transistors at 125 C before. With the tails on the reference the gain at 6 GHz rose at slow (334 to 347 MHz/V in band 3, against 236 to 288 with the ideal 20 uA before), because the tails there carry 17.6 uA a unit and the swing is smaller.
+
+The drift of each band's 6 GHz point from -40 to 125 C at tt, from the curves above (linear between the two points that bracket 6 GHz), is:
+
+| Band | 6 GHz point at -40 C (V) | at 27 C (V) | at 125 C (V) | Drift -40 to 125 C (mV) |
+|---|---|---|---|---|
+| 5 | 0.419 | 0.413 | 0.474 | 55 |
+| 6 | 0.572 | 0.568 | 0.630 | 58 |
+| 7 | 0.744 | 0.736 | outside |  |
+
+Bands 5 and 6 move 55 and 58 mV, against about 94 mV estimated by hand with the constant-gm tails (Oscillator drift over temperature, above). Band 7's 6 GHz point leaves the window (above 0.80 V) at 125 C.
+
+### Bench `loop` at tt
+
+`signoff sim signoff/tilesynth.toml loop --corner tt` in the same copy of the tree, with the presets of `benches/loop/presets.sh` (band 6, trim 4, Vctrl 0.568 V). The fits and the settling run completed and the ten-cycle run did not (Design failures, under this block), so the script stopped and the bench printed no figure. The settling run's figures below were read by hand from its log and, for the lock error, by `tsmeasure lock` on its waveform with the script's own arguments.
+
+| Run | Figures | CPU s |
+|---|---|---|
+| vcofit | 5.994, 6.015 and 6.035 GHz at 0.508, 0.568 and 0.628 V, so 6 GHz at 0.526 V and about 346 MHz/V | 40 |
+| divfit | tank to `div_clk` 634.5 ps, reference buffer 123.3 ps | 68 |
+| settle, 100 reference cycles | `preset_error_ps` 100.0, `lock_error_ps` 13.7, final Vctrl 0.526 V | 1148 |
+| incycle | no initial operating point | 64 |
+
+`lock_typical` (at most 30 ps) is met by the settling run at 13.7 ps against 13.9 ps before the change, but the bench as run in CI gives no figure until its ten-cycle deck finds an operating point.
+
+To check the rest of that run, the ten-cycle deck was run by hand at tt on a copy of its netlist in which the reference's start-up detector is 1.1 um long instead of 1 um. That device is off in operation, and `vbn` and `vbg` are the same to 1e-7 V. There the deck found its operating point and gave `count_error` 0, `correction_sign` 1 and `power_mw` 25.75 (25.6 before), from a preset error of 23.2 ps, in 517 CPU s.
