@@ -86,9 +86,9 @@ int command_all(const Options& options) {
   Params params = Params::load(options.text("params"));
   int ratio = static_cast<int>(params.number("divide_ratio"));
 
-  // Bandwidth and peaking with the logic's own trim table
+  // Bandwidth and peaking where calibration leaves the loop, with the logic's own trim table
   TrimTable trims = logic_trim_table(params);
-  Bandwidth bw = bandwidth(params, trims);
+  Bandwidth bw = calibrated_bandwidth(params);
   print("model_bw_min_mhz", bw.min_hz * 1e-6);
   print("model_bw_max_mhz", bw.max_hz * 1e-6);
   print("model_peaking_db", bw.peaking_db);
@@ -99,6 +99,12 @@ int command_all(const Options& options) {
   print("model_bw_min_band", bw.min_band);
   print("model_bw_max_band", bw.max_band);
   print("model_peaking_band", bw.peaking_band);
+
+  // The same table over every lock point inside the pump's window, for comparison
+  Bandwidth window = bandwidth(params, trims);
+  print("model_bw_window_min_mhz", window.min_hz * 1e-6);
+  print("model_bw_window_max_mhz", window.max_hz * 1e-6);
+  print("model_peaking_window_db", window.peaking_db);
 
   // Jitter estimate at the typical band's lock point
   int band = typical_band(params);

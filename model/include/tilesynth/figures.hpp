@@ -14,6 +14,8 @@ constexpr double kLockConfirm = 2e-6;        // s
 constexpr double kWindowLow = 0.35, kWindowHigh = 0.80;  // pump's output window, V
 constexpr double kTargetLow = 5.85e9, kTargetHigh = 6.15e9;
 constexpr double kRefLow = 195e6, kRefHigh = 205e6;
+constexpr double kBandwidthTarget = 4.24e6;   // Hz, geometric middle of 3 to 6 MHz
+constexpr int kCalibrationSteps = 40;         // cold starts from 195 to 205 MHz, less one
 
 using TrimTable = std::array<unsigned, 16>;
 
@@ -36,6 +38,7 @@ struct Bandwidth {
   int points = 0;
 };
 Bandwidth bandwidth(const Params& params, const TrimTable& trims);
+Bandwidth calibrated_bandwidth(const Params& params);
 
 // Band whose 6 GHz point sits nearest the middle of the monitor's window
 int typical_band(const Params& params);
