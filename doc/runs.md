@@ -319,3 +319,9 @@ Bands 5 and 6 move 55 and 58 mV, against about 94 mV estimated by hand with the 
 `lock_typical` (at most 30 ps) is met by the settling run at 13.7 ps against 13.9 ps before the change, but the bench as run in CI gives no figure until its ten-cycle deck finds an operating point.
 
 To check the rest of that run, the ten-cycle deck was run by hand at tt on a copy of its netlist in which the reference's start-up detector is 1.1 um long instead of 1 um. That device is off in operation, and `vbn` and `vbg` are the same to 1e-7 V. There the deck found its operating point and gave `count_error` 0, `correction_sign` 1 and `power_mw` 25.75 (25.6 before), from a preset error of 23.2 ps, in 517 CPU s.
+
+| Conditions | Tree | CPU s (decks) | Bandwidth MHz | Peaking dB | Jitter ps | Cold start µs | Return µs | LOR periods | Holdover % |
+|---|---|---|---|---|---|---|---|---|---|
+| typical process, 1.2 V, 125 C | commit da12abd | 1151 | 4.12 to 6.77 | 1.39 | 1.01 | 8.15 | 8.14 | 2.03 | 0.46 |
+
+At 125 C the pump gives 259.1 to 398.8 µA, the divider delay is 718.2 ps, the monitor trips at 0.507 and 0.733 V, and the lock hit thresholds read 280 and 240 ps. Across the three typical-process runs (-40, 27 and 125 C) the bandwidth spans 3.33 to 6.87 MHz, so `bandwidth_high` is missed at every temperature and `bandwidth_low` keeps at least 0.33 MHz. The cross corners (slow process at -40 C, fast process at 125 C and 1.14 V) were not run to the end: the first stops in the gate deck on `pll_core`, as above, and at the second the divider chain is listed as not dividing.
