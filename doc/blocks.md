@@ -19,7 +19,38 @@ Every analog block is one `.subckt` in `spice/NAME.spice`, written by hand on th
 | `div23_cml` | `inp inn p modinp modinn vbn outp outn modoutp modoutn VDD VSS` | CML 2/3 cell, used twice |
 | `cml2cmos` | `inp inn vbn out VDD VSS` | CML to CMOS converter |
 | `div23_cmos` | `clk p modin out modoutp modoutn VDD VSS` | static-CMOS 2/3 cell, last in the chain; `out` is the divider clock |
-| `outbuf` | `inp inn en half vbn outp outn VDD VSS` | CML output buffer, its own divide-by-2, glitch-free select and gate |
-| `pll_core` | `ref_in ref_clk div_clk lock_hit vlo vhi en b0 b1 b2 b3 t0 t1 t2 t3 park hiz pfd_clr guard out_en out_half clk_p clk_n VDD VSS` | the analog top, which only instantiates the blocks above |
+| `outbuf` | `inp inn d2p d2n d4p d4n d8 en half bias_en vbn outp outn gate_closed VDD VSS` | CML output buffer, its own divide-by-2, glitch-free select and gate. `en` and `half` are resolved in kit flip-flops on `d8` (the CMOS copy of the second 2/3 cell's output) and retimed on `d4p`/`d4n` (first 2/3 cell) and `d2p`/`d2n` (divide-by-2) up to the tank clock. `bias_en` low kills the ring at once; `gate_closed` is high once the gate is closed |
+| `pll_core` | `ref_in ref_clk div_clk lock_hit vlo vhi en b0 b1 b2 b3 t0 t1 t2 t3 park hiz pfd_clr guard out_en out_half clk_p clk_n gate_closed VDD VSS` | the analog top, which only instantiates the blocks above |
 
 Band code 0 is the highest frequency, so a bank bit at 1 switches its capacitor in.
+
+## Output buffer
+
+The buffer's 6 GHz core is a two-latch pattern ring clocked by the tank through AC coupling. Latch `a` shows during the clock-high half cycles and latch `b` during the clock-low ones, with a = en AND NOT b and b = a AND half, and an output mux steers 1 mA into 300 Ω a side from whichever latch is showing. Every output pulse is therefore made of whole half cycles, provided the ring's two kill inputs (`en` to `a`, `half` to `b`) only ever change at a fixed phase of the tank.
+
+The register bits reach the ring through the divider chain, one cell at a time, so that no latch ever samples an edge that is asynchronous to its own clock:
+
+| Stage | Clock | Elements | Launches its data |
+|---|---|---|---|
+| resolve | `d8`, CMOS copy of the second 2/3 cell's output, 1.33 or 2.33 ns periods | kit flip-flops, three for `en`, two for `half` | about 0.2 to 0.5 ns after a rising `d8` edge |
+| first CML step | `d4p`/`d4n`, first 2/3 cell, 0.67 or 1.0 ns periods | CML flip-flop on the rising edge | about 80 ps after a rising `d4` edge |
+| second CML step | `d2p`/`d2n`, divide-by-2, 333 ps | CML flip-flop on the rising edge | about 100 ps after a falling tank crossing |
+| tank | tank through 150 fF | `en`: two latches and a kill driver, `half`: one latch and a kill driver | on a tank clock phase |
+
+We chose each capture edge from the divider chain's own edges at tt, slow and fast (hand runs of the chain with the bias block, recorded in `doc/runs.md`). A CMOS `d8` edge follows the `d4` edge that made it by 185 ps (fast) to 239 ps (slow), and the next rising `d4` edge comes 667 ps after that `d4` edge. With an estimated 100 to 280 ps from `d8` to the flip-flop's output, which was not measured on its own, the first CML step keeps about 150 ps of setup at slow and 290 ps of hold at fast. The CML delays of the chain move under 10 ps between corners, so the later steps keep their margins everywhere. The first tank latch is transparent during the clock-high half cycle in which the divide-by-2 data arrives and closes about 60 ps after it has settled.
+
+`en` has one resolving flip-flop more than `half`. A write of both is then seen by the ring with `half` first, even when the two bits are resolved on different `d8` edges, so the gate never opens at the old rate.
+
+The path only moves while the dividers run, so the ring also has a static kill on latch `a`. It is set at once while `bias_en` (the bias enable) is low, which also resets the flip-flops to "off", and it is released on the third `d8` edge after `bias_en` rises, once "off" has crossed every stage. The kill acts on the track side of `a` only, so a half cycle already on show always completes, and a half-rate pair already started still ends with its `b`.
+
+`gate_closed` goes to the logic. It falls with the last `en` flip-flop, before the gate can open, and rises one `d8` edge after that flip-flop falls, which is later than "off" takes to reach the ring. It is high while the kill is set. The logic changes band, trim and `en` only while it is high.
+
+| Figure at tt, schematic, bench `buffer` (`signoff sim`, nominal) | Value |
+|---|---|
+| `en` falling to `gate_closed` high (`out_gate_ns`), worst of twelve phases | 7.5 ns |
+| last output edge to `gate_closed` high (`ack_margin_ns`), least | 0.66 ns |
+| `bias_en` falling with the gate open to the last output edge (`kill_ns`) | 0.37 ns |
+| largest differential output while the kill holds at power-up (`powerup_max_mv`) | 0.6 mV |
+| least differential output swing, full and half rate, tank at 0.3 and 0.8 V a side (`swing_min_mvpp`) | 449 mVpp |
+
+At slow with the tank at 0.3 V a side the tank-clocked core is starved, because its clock devices take their current from the tank's swing. The half-rate output then swings 159 mVpp and the full-rate 273 mVpp, so the output swing row is not met there, while the shortest pulse is still 41.8% of the period (`signoff sim` at slow, schematic). The fast corner was not run on this design.

@@ -159,3 +159,23 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - A 5 pF wire load named `XLBN` in the oscillator bench collided with the buffer's output load of the same name, and ngspice stopped. Renamed.
 - With the filter's C3 on Vctrl, plain trap stopped with a too-small step at Vctrl (4e-24 s, at 79 ps) in several runs at 0.35 V at the fast corner. Trap with xmu = 0.49 ran, but its damping lowered the swing by 2% and raised the gain at 6 GHz by 3 to 6% at tt, so it was dropped. Repeating a stopped run with reltol = 1e-4 gave figures, but sign-off still reads the aborted run in the log and the rows were not measured. A charge tolerance of 1e-16 (`chgtol`) still stopped in five runs at fast. At 1e-18 every run at every corner and crossing completes, and the tt figures move by under 0.01% against plain trap.
 - The ten-cycle run of bench `loop` at tt found no initial operating point with the new `bias` (gmin and source stepping failed, then "timestep too small" at Vctrl), while the settling run beside it completed. The same deck converges without its `.ic` on the filter nodes, and the earlier `bias` block fails it too at slow and fast once the present pump and oscillator cells and the tt presets are in it. Lengthening the new start-up detector from 1 to 1.1 um makes tt pass and fast fail, and eight other small changes to the two start-up circuits fail at tt, so the operating point of that deck, with the filter nodes and the tank held by `.ic` across the coil, is fragile and the block change only moved it. No change was kept in the block. Still open: the deck needs a start that does not hang on gmin stepping, for example nodesets from the bias bench's operating point or a first operating point without the `.ic`.
+
+## Output buffer synchronisers on divider clocks (`outbuf`, bench `buffer`)
+
+- The chain and the new buffer together in one deck ran at about 6.4 CPU s a simulated ns, because the kit flip-flops (34 devices each) outnumber every other device. The bench now drives the divider clocks from stand-ins that carry the chain's own edge times, measured by hand runs of the chain with the bias block at tt, slow and fast, and the flip-flops were cut from eleven to nine (three for the kill, three for `en`, two for `half`, one for the acknowledge).
+- ngspice pastes a `{...}` expression into a B-source as text, so `time - {treset-10n}` became `time - treset - 10n` and the reset block of the bench never wrote. The expression is bracketed now.
+- With the bias enable falling while the gate was open (the bench's reset case), the first static kill device (4 µm beside the 10 µm data device of ring latch `a`) took less than half of the track current, because the data device's gate is also near VDD. The ring kept running for up to 0.9 ns and, as the bias collapsed, the output crossed zero with 54 ps and 16 to 37 ps pulses (19.9% in mismatch sample 1, 7.8% in sample 4, 11.1% in one nominal run at tt). The kill device is now 15 µm, three times the data device, like the `k` device beside it.
+- Feeding the clock diode from VDD instead of a mirror of `vbn` kept the tank-clocked core alive while the bias collapsed, but it also ran the core at power-up before the divider-clocked stages had current, and the output sent a 225 mV pulse 12 ns after the kill released (power-up run, tt). Reverted.
+- Moving the whole tank-clocked core (synchroniser, kill driver and ring latches, output mux) onto `vbn` tails with clock pairs on a 0.8 VDD common mode, as in `div2_cml`, did not work as built: the half-rate output swing fell to 44 mVpp at tt and 12 mVpp at slow (hand runs of the bench). Reverted without finding the cause.
+- With the static kill on both tails of both ring latches (the first version), slow with the tank at 0.3 V a side gave 31 to 38% half-rate pulses just before the gate closed (`min_pulse_pct` 31.1, hand run). With the kill on the track side of `a` alone, slow gives 41.8%.
+- Still open: at slow with the tank at 0.3 V a side the sine-clocked core is starved. The half-rate output swings 159 mVpp and the full-rate 273 mVpp, against 515 and 444 mVpp at 0.8 V a side (`swing_min_mvpp` 159, row `output_swing` unmet). The core's current comes from the tank's swing on clock devices whose sources sit on VSS, so it needs a clock limiter or tails that hold the current; the attempt with tails above did not work as built.
+
+### Recorded attempts on `runt_free_mismatch`, divider-clocked synchronisers
+
+Bench `buffer` as it now stands (tank at 0.3 and 0.8 V a side, twelve write phases, power-up and reset), schematic, `signoff sim` at tt. "Writes" is `min_pulse_pct` up to the moment the bias enable falls, taken with `tsmeasure pulses --to` from the same waveform.
+
+| Attempt | Change | Worst sample | Writes, worst sample | Nominal tt |
+|---|---|---|---|---|
+| 5 | `en` and `half` resolved in kit flip-flops on `d8` and retimed on `d4`, `d2` and the tank; 4 µm static kill | 7.8% (sample 4) and 19.9% (sample 1), both after the bias enable fell; samples 2, 3 and 5 at 43.7 to 44.2%; samples 6 to 10 not run | 43.7% (samples 1 to 5) | 44.3% |
+| 6 | clock diode fed from VDD | 4.6% (sample 1), after the bias enable fell | not taken | 44.2%, with a 225 mV pulse at power-up |
+| 7 | clock diode from `vbn` again, 15 µm static kill (this design) | 43.7% (sample 2) and 44.1% (sample 1); samples 3 to 10 not run for want of time | 43.7% | 44.3%; slow 41.8% |

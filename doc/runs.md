@@ -325,3 +325,29 @@ To check the rest of that run, the ten-cycle deck was run by hand at tt on a cop
 | typical process, 1.2 V, 125 C | commit da12abd | 1151 | 4.12 to 6.77 | 1.39 | 1.01 | 8.15 | 8.14 | 2.03 | 0.46 |
 
 At 125 C the pump gives 259.1 to 398.8 µA, the divider delay is 718.2 ps, the monitor trips at 0.507 and 0.733 V, and the lock hit thresholds read 280 and 240 ps. Across the three typical-process runs (-40, 27 and 125 C) the bandwidth spans 3.33 to 6.87 MHz, so `bandwidth_high` is missed at every temperature and `bandwidth_low` keeps at least 0.33 MHz. The cross corners (slow process at -40 C, fast process at 125 C and 1.14 V) were not run to the end: the first stops in the gate deck on `pll_core`, as above, and at the second the divider chain is listed as not dividing.
+
+## Output buffer (bench `buffer`) and the divider edges it is timed on
+
+Hand runs of the divider chain (`div2_cml`, two `div23_cml`, `cml2cmos`, `div23_cmos`) with the `bias` block, driven by a 6 GHz tank stand-in at 0.35 V a side through 100 Ω, 30 ns (tt, slow) or 300 ns from the bias enable (fast, whose operating point with the bias on did not converge). The edges are given from a falling tank crossing; they set the stand-in clocks of bench `buffer` and the capture edges of the buffer's path.
+
+| Corner | CPU s | tank to `d2` edge | `d2` to `d4` edge | `d4` to `d8` (CML) edge | `d8` to CMOS `d8` edge |
+|---|---|---|---|---|---|
+| tt | 44 | 35 ps | 93 ps | 74 ps | 156 ps |
+| slow | 44 | 38 ps | 82 ps | 78 ps | 161 ps |
+| fast | 435 | 33 ps | 86 ps | 69 ps | 116 ps |
+
+Bench `buffer` runs twice in one deck: a 20 ns power-up run and a 161 ns main run (twelve write blocks, six with the tank at 0.3 V a side and six at 0.8 V, then the bias enable falling with the gate open at half rate). The CPU times below are the wall-clock times of single-thread runs sharing the machine. Every figure is from the schematic.
+
+| Run | Corner | CPU s | min_pulse_pct | swing_min_mvpp | out_gate_ns | ack_margin_ns | kill_ns | powerup_max_mv |
+|---|---|---|---|---|---|---|---|---|
+| nine flip-flops, static kill on both tails of both ring latches, 40 ns power-up, by hand | tt | 919 | 44.5 | 446 | 7.55 | 0.66 | not measured (reset block not written) | 0.87 |
+| the same | slow | 907 | 31.1 | 137 | 7.70 | 0.80 | not measured | 0.38 |
+| nine flip-flops, reset case at the end, `signoff sim` (window to 3 ns after the reset) | tt | 808 | 11.1 (the reset, see failures); 44.3 up to the reset | 449 | 7.47 | 0.66 | 1.6 | 0.30 |
+| the same with `tests/faults/select_phase.patch` | tt | 815 | 9.5; 43.7 up to the reset | 440 | 7.47 | 0.66 | 1.6 | 0.31 |
+| core on `vbn` tails with clock pairs, by hand | tt | 620 | not taken | 44 | 7.47 | 0.66 | 0.37 | 0.31 |
+| the same | slow | 586 | not taken | 12 | 7.61 | 0.79 | 0.66 | 0.18 |
+| window to 1 ns after the reset, ten samples asked, stopped after five | tt nominal | 603 | 44.3 | 449 | 7.47 | 0.66 | 0.37 | 0.30 |
+| the same | tt samples 1 to 5 | 605 to 663 | 19.9, 43.7, 44.1, 7.8, 44.2 | 441 to 484 | 7.47 | 0.66 | 0.37 to 0.98 | 0.30 to 0.31 |
+| clock diode from VDD, two samples asked, stopped after one | tt nominal, sample 1 | 595, 596 | 44.2, 4.6 | 457, 489 | 7.47 | 0.66 | 0.37, 0.94 | 225, -322 |
+| 15 µm static kill on `a` alone, clock diode from `vbn`, two samples (this design) | tt nominal, samples 1 and 2 | about 600 each | 44.3, 44.1, 43.7 | 449, 483, 441 | 7.47 | 0.66 | 0.37 | 0.60 to 0.62 |
+| the same | slow | about 700 | 41.8 | 159 | 7.61 | 0.80 | 0.70 | 0.25 |
