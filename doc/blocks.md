@@ -53,4 +53,4 @@ The path only moves while the dividers run, so the ring also has a static kill o
 | largest differential output while the kill holds at power-up (`powerup_max_mv`) | 0.6 mV |
 | least differential output swing, full and half rate, tank at 0.3 and 0.8 V a side (`swing_min_mvpp`) | 449 mVpp |
 
-At slow with the tank at 0.3 V a side the tank-clocked core is starved, because its clock devices take their current from the tank's swing. The half-rate output then swings 159 mVpp and the full-rate 273 mVpp, so the output swing row is not met there, while the shortest pulse is still 41.8% of the period (`signoff sim` at slow, schematic). The fast corner was not run on this design.
+At slow with the tank at 0.3 V a side the tank-clocked core is starved, because its clock devices take their current from the tank's swing. The half-rate output then swings 159 mVpp and the full-rate 273 mVpp, so the output swing row is not met there, while the shortest pulse is still 41.8% of the period (`signoff sim` at slow, schematic). At fast the write blocks at 0.3 V a side give runts as the gate opens and closes (19.9% worst), which is not understood yet (see `doc/failures.md`).

@@ -179,3 +179,4 @@ Bench `buffer` as it now stands (tank at 0.3 and 0.8 V a side, twelve write phas
 | 5 | `en` and `half` resolved in kit flip-flops on `d8` and retimed on `d4`, `d2` and the tank; 4 µm static kill | 7.8% (sample 4) and 19.9% (sample 1), both after the bias enable fell; samples 2, 3 and 5 at 43.7 to 44.2%; samples 6 to 10 not run | 43.7% (samples 1 to 5) | 44.3% |
 | 6 | clock diode fed from VDD | 4.6% (sample 1), after the bias enable fell | not taken | 44.2%, with a 225 mV pulse at power-up |
 | 7 | clock diode from `vbn` again, 15 µm static kill (this design) | 43.7% (sample 2) and 44.1% (sample 1); samples 3 to 10 not run for want of time | 43.7% | 44.3%; slow 41.8% |
+- Still open: at fast the final design gives runts within the write blocks at 0.3 V a side (bench `buffer`, `signoff sim`, schematic): 19.9% as the gate closes at full rate (26.14 ns), 32.9% at 69.8 ns, and 34 to 39% half-rate pulses as the gate opens or closes (13.5, 34.8 and 56.1 ns). `runt_free` is therefore missed at fast (19.9%). Neither tt nor slow shows these, and the cause has not been looked at yet.

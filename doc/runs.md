@@ -351,3 +351,6 @@ Bench `buffer` runs twice in one deck: a 20 ns power-up run and a 161 ns main ru
 | clock diode from VDD, two samples asked, stopped after one | tt nominal, sample 1 | 595, 596 | 44.2, 4.6 | 457, 489 | 7.47 | 0.66 | 0.37, 0.94 | 225, -322 |
 | 15 µm static kill on `a` alone, clock diode from `vbn`, two samples (this design) | tt nominal, samples 1 and 2 | about 600 each | 44.3, 44.1, 43.7 | 449, 483, 441 | 7.47 | 0.66 | 0.37 | 0.60 to 0.62 |
 | the same | slow | about 700 | 41.8 | 159 | 7.61 | 0.80 | 0.70 | 0.25 |
+| the same | fast | 565 | 19.9 | 571 | 7.37 | 0.57 | 0.36 | 0.95 |
+
+The slow run of this design took 599 s and the tt runs 596 to 646 s (wall clock, single thread), not "about 700" as in the row above.
