@@ -354,3 +354,4 @@ Bench `buffer` runs twice in one deck: a 20 ns power-up run and a 161 ns main ru
 | the same | fast | 565 | 19.9 | 571 | 7.37 | 0.57 | 0.36 | 0.95 |
 
 The slow run of this design took 599 s and the tt runs 596 to 646 s (wall clock, single thread), not "about 700" as in the row above.
+The fast run of this design took 605 s (wall clock), not 565.
