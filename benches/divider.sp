@@ -48,6 +48,10 @@ BD8 pd8 0 v=v(div8p)-v(div8n)
 BCV pcv 0 v=v(div8c)-v(vdd)/2
 BOUT pout 0 v=v(div_clk)-v(vdd)/2
 
+* Each 2/3 cell starts from one of its states. Without it Newton's steps wander
+* through the bias block's pnp and no operating point is found at tt.
+.nodeset v(div4p)={vdd} v(div4n)={vdd-0.5} v(div8p)={vdd} v(div8n)={vdd-0.5}
+.nodeset v(div4modp)={vdd} v(div4modn)={vdd-0.5} v(div8modp)={vdd} v(div8modn)={vdd-0.5}
 .options method=trap
 .control
 set num_threads=1

@@ -74,11 +74,12 @@ XSp3a gcp3 t3 vcp VSS sg13_lv_nmos w=0.5u l=0.13u $ pass gate for a static casco
 XSp3b gcp3 tb3 vcp VDD sg13_lv_pmos w=0.5u l=0.13u $ pass gate for a static cascode bias
 XSp3c gcp3 t3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks the cascode gate off
 
-* UP source array, 14 fixed units plus 0.5, 1, 2, 4 for a 10 uA trim step. The copy
+* UP source array, 10 fixed units plus 0.5, 1, 2, 4 for a 10 uA trim step. The copy
 * device MNa runs at Vds = vbn, where a bias unit carries about 6% under its 20 uA
-* (rated at 0.6 V), so the range is about 263 to 404 uA at tt.
-XPSbase xpb vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=14 $ PMOS unit, 20 uA each
-XPCbase sp vcp xpb VDD sg13_lv_pmos w=24u l=0.4u m=14 $ cascode unit
+* (rated at 0.6 V), so the range is about 188 to 329 uA at tt, which spans the 175 to
+* 291 uA that sets 4.24 MHz in each band at tt with the measured filter.
+XPSbase xpb vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=10 $ PMOS unit, 20 uA each
+XPCbase sp vcp xpb VDD sg13_lv_pmos w=24u l=0.4u m=10 $ cascode unit
 XPS0 xq0 vgp VDD VDD sg13_lv_pmos w=4u l=0.5u m=1 $ half unit, 10 uA
 XPC0 sp gcp0 xq0 VDD sg13_lv_pmos w=12u l=0.4u m=1 $ half cascode
 XPS1 xq1 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=1 $ PMOS unit, 20 uA each
@@ -89,8 +90,8 @@ XPS3a xq3 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=4 $ PMOS unit, 20 uA each
 XPC3a sp gcp3 xq3 VDD sg13_lv_pmos w=24u l=0.4u m=4 $ cascode unit
 
 * DN sink array, same weights
-XNSbase xnb vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=14 $ NMOS unit, 20 uA each
-XNCbase sn vcn xnb VSS sg13_lv_nmos w=12u l=0.4u m=14 $ cascode unit
+XNSbase xnb vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=10 $ NMOS unit, 20 uA each
+XNCbase sn vcn xnb VSS sg13_lv_nmos w=12u l=0.4u m=10 $ cascode unit
 XNS0 xm0 vgn VSS VSS sg13_lv_nmos w=1u l=0.5u m=1 $ half unit, 10 uA
 XNC0 sn gcn0 xm0 VSS sg13_lv_nmos w=6u l=0.4u m=1 $ half cascode
 XNS1 xm1 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=1 $ NMOS unit, 20 uA each

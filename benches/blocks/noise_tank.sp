@@ -38,7 +38,8 @@ XREN ven oen 0 rppd w=0.5u l=1.9u
 XRHF half 0 0 rppd w=0.5u l=1.9u
 XLBP outp 0 cparasitic c=10f
 XLBN outn 0 cparasitic c=10f
-Xob outp outn oen half vbn obp obn vdd 0 outbuf
+Xob outp outn d2p d2n d2p d2n 0 oen half ven vbn obp obn obgc vdd 0 outbuf
+XLGC obgc 0 cparasitic c=5f
 XLOP obp 0 cparasitic c=70f
 XLON obn 0 cparasitic c=70f
 

@@ -1,86 +1,112 @@
-blocks: output gate on pll_core, out_en falling to the gate-closed acknowledge
+blocks: output gate alone, out_en falling to the gate-closed acknowledge
 .include header.spice
 .include netlist.spice
-.include delays.param
 
-Vdd vdd 0 {vdd}
+* Supply, bias, tank stand-in, divider clocks, register bits and loads as in the buffer bench,
+* which runs the same drive through twelve write blocks; this deck runs its first block only.
+.param swing_low=0.3 swing_high=0.8
+.param powerup=0 tbias={powerup ? 0.5n : -1n} tbuf={powerup ? 0.5n : 1n} tdiv={powerup ? 2n : 0}
+.param tb={10n+10n/12} t0=8n tsw={t0+6*tb} t1={tsw+10n+5n/12} treset={t1+6*tb+12n}
+.param tstop={powerup ? 20n : treset+1n}
 
-* controls from kit buffers: bias on, band from delays.param, trim 8, Vctrl parked at
-* VDD/2 with the pump in hiz and the detector clear
-Vhigh hi_in 0 {vdd}
-Vlow lo_in 0 0
-Vb0 b0_in 0 {b0*vdd}
-Vb1 b1_in 0 {b1*vdd}
-Vb2 b2_in 0 {b2*vdd}
-Vb3 b3_in 0 {b3*vdd}
-Xen en hi_in vdd 0 sg13g2_buf_1
-Xb0 b0 b0_in vdd 0 sg13g2_buf_1
-Xb1 b1 b1_in vdd 0 sg13g2_buf_1
-Xb2 b2 b2_in vdd 0 sg13g2_buf_1
-Xb3 b3 b3_in vdd 0 sg13g2_buf_1
-Xt0 t0 lo_in vdd 0 sg13g2_buf_1
-Xt1 t1 lo_in vdd 0 sg13g2_buf_1
-Xt2 t2 lo_in vdd 0 sg13g2_buf_1
-Xt3 t3 hi_in vdd 0 sg13g2_buf_1
-Xpark park hi_in vdd 0 sg13g2_buf_1
-Xhiz hiz hi_in vdd 0 sg13g2_buf_1
-Xclr pfd_clr hi_in vdd 0 sg13g2_buf_1
-Xguard guard lo_in vdd 0 sg13g2_buf_1
-Xhalf out_half lo_in vdd 0 sg13g2_buf_1
+* supply and bias block
+VSUP VDD 0 {vdd}
+VGND VSS 0 0
+BBE be_src VSS V = {vdd}*min(1, max(0, (time - {tbias})/50p)) * (time < {treset} ? 1 : 0)
+BBB bb_src VSS V = {vdd}*min(1, max(0, (time - {tbuf})/50p)) * (time < {treset} ? 1 : 0)
+XRBE be_src bias_on VSS rppd w=1u l=3.62u
+XRBB bb_src bias_en VSS rppd w=1u l=3.62u
+XCBE bias_on VSS cparasitic c=10f
+XCBB bias_en VSS cparasitic c=10f
+Xbias bias_on vbn vbg VDD VSS bias
+XLBN vbn VSS cparasitic c=5p $ rest of the chip on vbn
+XLBG vbg VSS cparasitic c=3p $ oscillator tails on vbg
 
-* out_en falls at 20 ns with a 50 ps edge at the buffer input. The gate opens about
-* 10 ns after the start, once the dividers run and the kill has released.
-Vgate gate_in 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
-Xout_en out_en gate_in vdd 0 sg13g2_buf_1
+* Tank stand-in at 6 GHz through 100 ohm a side, falling crossings at tdiv + k/6 GHz. In
+* the power-up run it starts with the bias enable and reaches swing_low in 20 ns.
+VAMP amp VSS PWL(0 {powerup ? 0 : swing_low} 0.5n {powerup ? 0 : swing_low} 20.5n {swing_low}
++ {tsw} {swing_low} {tsw+5n} {swing_high})
+BTP tankp VSS V = {vdd} - v(amp)*sin(6.2831853*6e9*(time - {tdiv}))
+BTN tankn VSS V = {vdd} + v(amp)*sin(6.2831853*6e9*(time - {tdiv}))
+XRTP tankp inp VSS rppd w=2u l=0.5u
+XRTN tankn inn VSS rppd w=2u l=0.5u
 
-* reference through 50 ohm with 100 ps edges, first edge at 4 ns
-Vref ref_src 0 pulse(0 {vdd} 4n 100p 100p 2.4n 5n)
-Rref ref_src ref_in 50
+* Divider clocks from tdiv on, each through the output resistance of its cell. Edge times
+* in the 5 ns cycle are those of the divider chain driven by this stand-in at tt; its CML
+* edges move under 10 ps and its CMOS edge under 50 ps at slow and fast. The CML swings
+* are the least of the three corners.
+VD2P d2p_src VSS PULSE({vdd-0.32} {vdd} {tdiv+187p} 30p 30p 136.67p 333.33p)
+VD2N d2n_src VSS PULSE({vdd} {vdd-0.32} {tdiv+187p} 30p 30p 136.67p 333.33p)
+XRD2P d2p_src d2p VSS rppd w=2u l=3.2u
+XRD2N d2n_src d2n VSS rppd w=2u l=3.2u
+VD4P d4p_src VSS PWL(0p {vdd} 265p {vdd} 325p {vdd-0.45} 590p {vdd-0.45} 650p {vdd} 928p {vdd}
++ 988p {vdd-0.45} 1598p {vdd-0.45} 1658p {vdd} 1932p {vdd} 1992p {vdd-0.45} 2257p {vdd-0.45}
++ 2317p {vdd} 2599p {vdd} 2659p {vdd-0.45} 2923p {vdd-0.45} 2983p {vdd} 3266p {vdd}
++ 3326p {vdd-0.45} 3590p {vdd-0.45} 3650p {vdd} 3932p {vdd} 3992p {vdd-0.45} 4257p {vdd-0.45}
++ 4317p {vdd} 4599p {vdd} 4659p {vdd-0.45} 4923p {vdd-0.45} 4983p {vdd} 5000p {vdd}) r=0 td={tdiv}
+VD4N d4n_src VSS PWL(0p {vdd-0.45} 265p {vdd-0.45} 325p {vdd} 590p {vdd} 650p {vdd-0.45}
++ 928p {vdd-0.45} 988p {vdd} 1598p {vdd} 1658p {vdd-0.45} 1932p {vdd-0.45} 1992p {vdd}
++ 2257p {vdd} 2317p {vdd-0.45} 2599p {vdd-0.45} 2659p {vdd} 2923p {vdd} 2983p {vdd-0.45}
++ 3266p {vdd-0.45} 3326p {vdd} 3590p {vdd} 3650p {vdd-0.45} 3932p {vdd-0.45} 3992p {vdd}
++ 4257p {vdd} 4317p {vdd-0.45} 4599p {vdd-0.45} 4659p {vdd} 4923p {vdd} 4983p {vdd-0.45}
++ 5000p {vdd-0.45}) r=0 td={tdiv}
+XRD4P d4p_src d4p VSS rppd w=1u l=5.9u
+XRD4N d4n_src d4n VSS rppd w=1u l=5.9u
+VD8 d8_src VSS PWL(0p 0 158p 0 208p {vdd} 795p {vdd} 845p 0 2491p 0 2541p {vdd} 3130p {vdd}
++ 3180p 0 3825p 0 3875p {vdd} 4463p {vdd} 4513p 0 5000p 0) r=0 td={tdiv}
+XRD8 d8_src d8 VSS rppd w=1u l=3.62u
+XCD2P d2p VSS cparasitic c=12f $ first 2/3 cell's clock pairs
+XCD2N d2n VSS cparasitic c=12f
+XCD4P d4p VSS cparasitic c=12f $ second 2/3 cell's clock pairs
+XCD4N d4n VSS cparasitic c=12f
+XCD8 d8 VSS cparasitic c=10f $ CMOS 2/3 cell
 
-Xcore ref_in ref_clk div_clk lock_hit vlo vhi en b0 b1 b2 b3 t0 t1 t2 t3
-+ park hiz pfd_clr guard out_en out_half clk_p clk_n gate_closed vdd 0 pll_core
+* Register bits from the logic through 1 kohm. A write block of tb = 10 10/12 ns writes
+* en high together with a change of half (a combined write) at its start and en low
+* 2.4 ns later, and each block meets the 5 ns divider cycle 10/12 ns later than the one
+* before. The swing_high blocks are 5/12 ns later again, so the twelve blocks take twelve
+* phases. The reset block writes en and half high and the bias enable falls 10 ns later.
+VENA ena VSS PWL(0 0 0.05n {vdd} 2.4n {vdd} 2.45n 0 {tb} 0) r=0 td={t0}
+VENB enb VSS PWL(0 0 0.05n {vdd} 2.4n {vdd} 2.45n 0 {tb} 0) r=0 td={t1}
+VHA ha VSS PWL(0 0 0.05n {vdd} {tb} {vdd} {tb+0.05n} 0 {2*tb} 0) r=0 td={t0}
+VHB hb VSS PWL(0 0 0.05n {vdd} {tb} {vdd} {tb+0.05n} 0 {2*tb} 0) r=0 td={t1}
+BEN en_src VSS V = {powerup ? 0 : 1} * ((time < {tsw} ? v(ena) : 0)
++ + (time > {t1-1n} && time < {t1+6*tb-1n} ? v(enb) : 0)
++ + {vdd}*min(1, max(0, (time - ({treset-10n}))/50p)) * (time < {treset} ? 1 : 0))
+BHF half_src VSS V = {powerup ? 0 : 1} * ((time < {tsw} ? v(ha) : 0)
++ + (time > {t1-1n} && time < {t1+6*tb-1n} ? v(hb) : 0)
++ + {vdd}*min(1, max(0, (time - ({treset-10n}))/50p)))
+XREN en_src en VSS rppd w=1u l=3.62u
+XRHF half_src half VSS rppd w=1u l=3.62u
+XCENW en VSS cparasitic c=10f
+XCHFW half VSS cparasitic c=10f
 
-* logic inputs, and the sampling buffer (50 fF a side) with 20 fF of wire
-XLref ref_clk 0 cparasitic c=10f
-XLdiv div_clk 0 cparasitic c=10f
-XLhit lock_hit 0 cparasitic c=5f
-XLlo vlo 0 cparasitic c=5f
-XLhi vhi 0 cparasitic c=5f
-XLgc gate_closed 0 cparasitic c=5f
-XSp clk_p 0 cparasitic c=70f
-XSn clk_n 0 cparasitic c=70f
+XDUT inp inn d2p d2n d4p d4n d8 en half bias_en vbn outp outn gate_closed VDD VSS outbuf
+XCGC gate_closed VSS cparasitic c=10f $ logic input and wire
 
-* The bias and the 2/3 cells start near their running state; without this the
-* operating point can fail (on the bias block's pnp).
-.nodeset v(xcore.vbn)=0.42 v(xcore.vbg)=0.42
-.nodeset v(xcore.d3a_p)={vdd} v(xcore.d3a_n)={vdd-0.5} v(xcore.d3b_p)={vdd} v(xcore.d3b_n)={vdd-0.5}
-.nodeset v(xcore.mod_a_p)={vdd} v(xcore.mod_a_n)={vdd-0.5} v(xcore.mod_b_p)={vdd} v(xcore.mod_b_n)={vdd-0.5}
-.ic v(xcore.vco_p)={vdd+0.1} v(xcore.vco_n)={vdd-0.1}
+* sampler input and its wire, each side
+XCSP outp VSS cap_cmim w=5.77u l=5.77u
+XCSN outn VSS cap_cmim w=5.77u l=5.77u
+XCWP outp VSS cparasitic c=20f
+XCWN outn VSS cparasitic c=20f
+
 .options method=trap
 .control
 set num_threads=1
-save v(vdd) v(clk_p) v(clk_n) v(out_en) v(gate_closed)
-tran 3p 32n 0 3p
-let vh = v(vdd)[0]/2
-set vh = "$&vh"
+save v(outp) v(outn) v(en) v(gate_closed) v(VDD)
+tran 3.333p 20n 0 3.333p
+let vh = v(VDD)[0]/2
+let out_diff = v(outp) - v(outn)
+let vgate = v(gate_closed)
 let t_off = -1
 let t_ack = -1
-let t_quiet = -1
-let amp = -1
-let vdiff = abs(v(clk_p) - v(clk_n))
-meas tran t_off when v(out_en)=$vh fall=1
-let run_from = t_off - 1e-9
-meas tran amp max vdiff from=$&run_from to=$&t_off
-let level = 0.1*amp
-meas tran t_ack when v(gate_closed)=$vh rise=1 from=$&t_off
-meas tran t_quiet when vdiff=$&level cross=last from=$&t_off to=$&t_ack
-
-* The acknowledge must come after the output has stopped.
+let t_last = -1
+meas tran t_off when v(en)=$&vh fall=1 from=8n
+meas tran t_ack when vgate=$&vh rise=1 from=$&t_off
+meas tran t_last when out_diff=0 cross=last from=8n to=$&t_ack
 let out_gate_ns = (t_ack - t_off)*1e9
-let gate_ack_margin_ns = (t_ack - t_quiet)*1e9
-let gate_swing_v = amp
+let gate_ack_margin_ns = (t_ack - t_last)*1e9
 echo "out_gate_ns = $&out_gate_ns"
 echo "gate_ack_margin_ns = $&gate_ack_margin_ns"
-echo "gate_swing_v = $&gate_swing_v"
 .endc
 .end

@@ -6,6 +6,7 @@ fail() { echo "error: $*" >&2; exit 1; }
 
 # Lanes still running when the script stops are ended with every process under them.
 lanes=()
+loop_lane=
 osc_points=()
 declare -A osc_curve
 band_6ghz=
@@ -18,7 +19,7 @@ kill_tree() {
 }
 end_lanes() {
   local lane
-  for lane in "${lanes[@]}"; do
+  for lane in "${lanes[@]}" $loop_lane; do
     kill_tree "$lane"
   done
 }
@@ -330,6 +331,18 @@ main() {
       measure_blocks "$root"
       print_figures
       run_model "$root" "$tsmodel"
+      ;;
+    loop)
+      # The transistor loop runs beside the block decks in a folder of its own.
+      local tsmeasure=${TSMEASURE:-$root/build/measure/tsmeasure}
+      [ -x "$tsmeasure" ] || fail "$tsmeasure is not built"
+      source "$root/benches/blocks/loop.sh"
+      transistor_loop "$SIGNOFF_DIR/loop" &
+      loop_lane=$!
+      measure_blocks "$root"
+      wait "$loop_lane" || fail "the transistor loop did not finish"
+      loop_lane=
+      compare_loop "$SIGNOFF_DIR/params.txt" "$SIGNOFF_DIR/loop"
       ;;
     *)
       fail "unknown mode $mode"

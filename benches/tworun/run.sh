@@ -103,6 +103,28 @@ quit
 END
 }
 
+# With the filter held at the lock point the whole core's operating point is fragile: gmin
+# and source stepping fail for some solver settings and not for others, at no fixed pattern.
+# A 20 ps probe of the ten-cycle deck tries the settings in a fixed order, and the first
+# that finds the point is kept for the run (incycle_op_setting, 1 for the default).
+incycle_start() {
+  local setting index=0
+  for setting in "" "gmin=1e-10" "klu gmin=1e-10" "klu"; do
+    index=$((index + 1))
+    echo "${setting:+.options $setting}" > incycle_op.spice
+    { sed '/^\.control/,$d' incycle.sp
+      printf '.control\nset num_threads=1\ntran 1p 20p\nquit\n.endc\n.end\n'; } > incycle_probe.sp
+    PDK=ihp-sg13g2 ngspice -b incycle_probe.sp > incycle_probe.log 2>&1 || continue
+    if ! grep -qiE 'op failed|could not be simulated|simulation\(s\) aborted' incycle_probe.log; then
+      echo "$index" > incycle_op.setting
+      return 0
+    fi
+  done
+  echo "no solver setting finds the ten-cycle deck's operating point, see incycle_probe.log" > incycle.log
+  echo 1 > incycle.rc
+  return 1
+}
+
 main() {
   root=$(cd "$(dirname "$0")/../.." && pwd)
   : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
@@ -161,7 +183,8 @@ Xvco vctrl b0 b1 b2 b3 vbg vco_p vco_n VDD 0 vco
 Xdiv2 vco_p vco_n vbn d2_p d2_n VDD 0 div2_cml
 XLd2p d2_p 0 cparasitic c=20f
 XLd2n d2_n 0 cparasitic c=20f
-Xoutbuf vco_p vco_n out_en out_half vbn clk_p clk_n VDD 0 outbuf
+Xoutbuf vco_p vco_n d2_p d2_n d2_p d2_n 0 out_en out_half en vbn clk_p clk_n gate_closed VDD 0 outbuf
+XLgc gate_closed 0 cparasitic c=5f
 XSp clk_p 0 cap_cmim w=5.77u l=5.77u
 XSn clk_n 0 cap_cmim w=5.77u l=5.77u
 XWp clk_p 0 cparasitic c=20f
@@ -391,6 +414,7 @@ END
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".options method=trap"
+    echo ".include incycle_op.spice"
     cat <<END
 
 * the controls have their own source, so i(vdd) is the core alone
@@ -413,6 +437,10 @@ XWn clk_n 0 cparasitic c=20f
 .ic v(xcore.cp)=$vlock v(xcore.vctrl)=$vlock v(xcore.xlpf.nc1)=$vlock
 .ic v(xcore.vco_p)=$(calc "$vdd + 0.1") v(xcore.vco_n)=$(calc "$vdd - 0.1")
 
+* each 2/3 cell starts from one of its states
+.nodeset v(xcore.d3a_p)={vdd} v(xcore.d3a_n)={vdd-0.5} v(xcore.d3b_p)={vdd} v(xcore.d3b_n)={vdd-0.5}
+.nodeset v(xcore.mod_a_p)={vdd} v(xcore.mod_a_n)={vdd-0.5} v(xcore.mod_b_p)={vdd} v(xcore.mod_b_n)={vdd-0.5}
+
 END
     loop_control "v(ref_clk) v(div_clk) v(xcore.vco_p) v(xcore.vco_n) v(xcore.up) v(xcore.dn) v(xcore.vctrl) i(vdd)" \
       "v(div_clk)" "v(ref_clk)" "v(xcore.vctrl)" 14e-9 "$incycle_cycles" "$incycle_error" "$(calc "$ref_delay + 50e-12")" incycle.txt
@@ -422,7 +450,7 @@ END
   rm -f settle.txt incycle.txt settle.rc incycle.rc
   simulate settle &
   settle_job=$!
-  simulate incycle &
+  { incycle_start && simulate incycle; } &
   incycle_job=$!
   wait "$settle_job" || true
   wait "$incycle_job" || true
@@ -459,6 +487,7 @@ correction_sign = $(figure correction_sign incycle.fig)
 power_mw = $(figure power_mw incycle.fig)
 incycle_preset_error_ps = $(figure preset_error_ps incycle.log)
 incycle_cpu_s = $(cpu_seconds incycle.times)
+incycle_op_setting = $(cat incycle_op.setting)
 END
 }
 
