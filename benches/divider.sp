@@ -11,7 +11,10 @@ tilesynth divider chain, N = 30, driven by a tank stand-in
 
 .param fin=6e9 amp=0.35
 
-VDD vdd 0 {vdd}
+* The chain's supply rises over the first ns while the bias block's is up from the start.
+* With both up at the operating point, Newton's steps through the regenerative cells and
+* the bias block's reference fail to converge at one corner or another.
+VDD vdd 0 PWL(0 0 1n {vdd})
 
 * bias block from its own supply, so that idd is the chain alone
 * vbg and vbn carry the estimated rest of the chip, 3 pF and 5 pF.
@@ -22,7 +25,7 @@ XLBG vbg 0 cparasitic c=3p
 XLBN vbn 0 cparasitic c=5p
 
 * Without these the operating point fails at the fast corner (trouble at xbias.enb).
-.nodeset v(vbn)=0.42 v(vbg)=0.42 v(xbias.vpn)=0.6 v(xbias.vpc)=0.7
+.nodeset v(vbn)=0.42 v(vbg)=0.42
 
 * tank stand-in, amp per side around VDD, 100 ohm per side
 VTP tp 0 dc {vdd} sin({vdd} {amp} {fin} 0 0 0)
@@ -48,10 +51,6 @@ BD8 pd8 0 v=v(div8p)-v(div8n)
 BCV pcv 0 v=v(div8c)-v(vdd)/2
 BOUT pout 0 v=v(div_clk)-v(vdd)/2
 
-* Each 2/3 cell starts from one of its states. Without it Newton's steps wander
-* through the bias block's pnp and no operating point is found at tt.
-.nodeset v(div4p)={vdd} v(div4n)={vdd-0.5} v(div8p)={vdd} v(div8n)={vdd-0.5}
-.nodeset v(div4modp)={vdd} v(div4modn)={vdd-0.5} v(div8modp)={vdd} v(div8modn)={vdd-0.5}
 .options method=trap
 .control
 set num_threads=1

@@ -43,17 +43,13 @@ Xd2 outp outn vbn d2p d2n vdd 0 div2_cml
 XLD2P d2p 0 cparasitic c=20f
 XLD2N d2n 0 cparasitic c=20f
 
-* Output buffer on the tank with its divider clock held, so its ring stays killed
-* as it is while the band search runs; 10 fF of wire a side, sampler load on its outputs.
-Ven ven 0 {vdd}
-XREN ven en 0 rppd w=0.5u l=1.9u
-XRHF half 0 0 rppd w=0.5u l=1.9u
+* The output buffer's tank side is an estimated 67 fF a side (its AC coupling onto the
+* clock devices), which puts band 0 at 0.5 V within 5 MHz of the real outbuf at tt. The
+* real outbuf, with its divider-clocked path, costs about 13 times the CPU of a run.
 XLBP outp 0 cparasitic c=10f
 XLBN outn 0 cparasitic c=10f
-Xob outp outn d2p d2n d2p d2n 0 en half ven vbn obp obn obgc vdd 0 outbuf
-XLGC obgc 0 cparasitic c=5f
-XLOP obp 0 cparasitic c=70f
-XLON obn 0 cparasitic c=70f
+XOBP outp 0 cparasitic c=67f
+XOBN outn 0 cparasitic c=67f
 
 * kick the tank so that the run is short
 .ic v(outp)={vdd+0.1} v(outn)={vdd-0.1}

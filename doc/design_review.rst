@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
 
 Severity is *serious* where a row of the specification fails as planned, and *moderate* where the chip misbehaves in a way that no row catches.
 
@@ -79,3 +79,68 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
      - moderate
      - The divider sits on C1 itself at 0.52 kΩ and draws about 0.6 mA only while parked, nothing once the switch opens. This departs from the plan's 0.05 mA for the filter.
      - Row ``park_settle`` (bench ``lpf``, every corner, schematic).
+   * - 14
+     - With the rppd-referred pump (VDD/4 across rppd), Icp·R1 follows VDD (0.93 and 1.08 of typical at slow and fast), the oscillator's gain at 6 GHz follows the process, and with the 20 µA trim step the best trim table leaves the 3 to 6 MHz window no margin.
+     - serious
+     - The pump is referred to a Banba reference on pnpMPA diodes across rppd, so Icp·R1 is 0.98 and 1.02 of typical at slow and fast (bench ``cp``). The trim step is half a unit (about 9.4 µA at tt) on 10 fixed units. Each band's table entry is the trim whose model bandwidth is nearest 4.24 MHz where the band locks in the middle of the monitor's window at tt, and the bandwidth rows are taken where the calibration leaves the loop, by a cold start through the logic at 41 references from 195 to 205 MHz. The gain count of finding 24 is not built.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` (bench ``blocks``, model, every corner), with their margins printed. Model runs at the cross corners: ``make model-crossings`` (``doc/runs.md``).
+   * - 15
+     - ``benches/cp.sp`` and ``benches/osc.sp`` took 20 µA from an ideal source, so the model would be fitted to currents the ``bias`` block does not give at slow and fast.
+     - serious
+     - Every deck that feeds the model or a row takes its bias from the ``bias`` block: ``cp``, ``osc``, ``vmon``, ``buffer`` and the decks of bench ``blocks``.
+     - Bench ``blocks`` (its netlist holds ``bias``), benches ``cp`` and ``osc`` at every corner.
+   * - 16
+     - A band's lock point rises with temperature, so a band accepted at one end of the temperature range can leave the pump's window at the other.
+     - serious
+     - The monitor's taps are referred down from VDD by a drop that shrinks with temperature (half a Vbe of an npn13G2 over rppd, plus a flat part from ``vbn``), about 0.44 and 0.35 mV/K. With the tail on the reference the 6 GHz points move 25 to 86 mV from -40 to 125 C.
+     - Project row ``temperature_drift`` (bench ``drift``, oscillator curves and taps at -40 and 125 C, judged by the model, every corner).
+   * - 17
+     - The top bands swing each tank node 1.5 to 1.7 V peak-to-peak around VDD, over the rating of the 1.2 V devices, and nothing measures it.
+     - serious
+     - Not in this part. The tank is redesigned and drawn in the next part, with a row on the device voltages.
+     - Listed in ``signoff/pending`` (``tank_stress``).
+   * - 18
+     - The enable and rate synchronisers were 6 GHz latches clocked by the tank's sine, so 2 of 10 mismatch samples held the output near zero for about 400 ps, and the buffer bench drove a 0.35 V stand-in where the oscillator gives 0.3 to 0.8 V a side.
+     - serious
+     - ``en`` and ``half`` are resolved in kit flip-flops on the CMOS divider output and retimed one divider cell at a time up to the ring. The bench drives the tank's least and greatest swing at twelve write phases, with power-up and reset cases, and a row holds the output swing.
+     - Rows ``runt_free``, ``runt_free_mismatch`` and ``output_swing`` (bench ``buffer``). At fast the 0.3 V blocks give 19.9% and at slow the half-rate swing is 159 mVpp, both still open.
+   * - 19
+     - The planted select-phase fault cannot be caught, because the logic never changes the rate with the gate open.
+     - moderate
+     - Kept as a listed miss, remade for the retimed buffer (43.7% at tt). The second circuit fault is a ``bias`` block without its reference's start-up kick.
+     - ``[[fault]]`` on ``bias_startup`` (``tests/faults/bias_startup.patch``), and the logic bench's check that ``out_half`` changes only with the gate closed.
+   * - 20
+     - The varactor channels ripple Vctrl by about 85 mV at 12 GHz, and the oscillator bench had no C3.
+     - moderate
+     - The oscillator bench now has the filter's C3 on Vctrl behind R3. Moving part of C3 to the varactors' node goes with the tank's redesign.
+     - Bench ``osc``; the effect on the curves is measured with the tank's redesign.
+   * - 21
+     - Taps fixed in volts or in plain fractions of VDD cannot hold the acceptance window at both supply ends.
+     - serious
+     - Taps referred down from VDD with a temperature slope (finding 16). Their drops move 5 to 6 mV from 1.14 to 1.26 V.
+     - Row ``temperature_drift`` at every corner, and bench ``drift`` at the supply crossings (``doc/runs.md``).
+   * - 22
+     - With ``en`` resolved on divider clocks, a ring that powers up open sends pulses before the path moves, and on reset band, trim and ``en`` can change before the gate has closed.
+     - serious
+     - A static kill on the ring, held while the bias enable is low and released on the third divider edge after it rises; a gate-closed acknowledge (``gate_closed``) to the logic, which changes band, trim and ``en`` only two logic cycles after it.
+     - Bench ``buffer`` (power-up and reset cases, ``output_powerup``, ``output_kill`` and ``ack_margin_ns``), and the logic bench's reset cases.
+   * - 23
+     - A constant-gm pump, mostly a temperature term, against the varactor's process term reaches a loop gain of 1.37 on fast transistors at 125 C and 0.75 on slow ones at -40 C.
+     - serious
+     - The pump is not referred to the constant-gm core (finding 14). The reference current moves about -150 ppm/K at tt.
+     - Benches ``bias``, ``cp`` and ``osc`` at the cross corners, and ``make model-crossings`` (``doc/runs.md``).
+   * - 24
+     - A gain count at two park levels on the divider output moves only 4.5 to 7.7 counts, too coarse to trim.
+     - moderate
+     - Not built: the spread is carried in the bandwidth rows' margins instead.
+     - Rows ``bandwidth_low`` and ``bandwidth_high`` with their margins.
+   * - 25
+     - An enable written together with a rate change near a divider edge can resolve ``en`` one divider period before ``half``.
+     - moderate
+     - ``en`` has one flip-flop more than ``half`` on the CMOS divider clock.
+     - Bench ``buffer``, the combined write at twelve phases.
+   * - 26
+     - The oscillator's tails were 225 units of the constant-gm current, which moves 2.4:1 between the cross corners, and the swing, gain and lock point followed it.
+     - serious
+     - The tails take their current from the Banba reference (``vbg``), 17.5 to 23.0 µA a unit over the corners and cross corners (bench ``bias``).
+     - Bench ``osc`` with the ``bias`` block at every corner and its crossing runs (``doc/runs.md``), and row ``temperature_drift``.

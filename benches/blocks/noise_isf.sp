@@ -41,15 +41,10 @@ XLDN outn 0 cparasitic c=10f
 Xd2 outp outn vbn d2p d2n vdd 0 div2_cml
 XLD2P d2p 0 cparasitic c=20f
 XLD2N d2n 0 cparasitic c=20f
-Ven ven 0 {vdd}
-XREN ven oen 0 rppd w=0.5u l=1.9u
-XRHF half 0 0 rppd w=0.5u l=1.9u
 XLBP outp 0 cparasitic c=10f
 XLBN outn 0 cparasitic c=10f
-Xob outp outn d2p d2n d2p d2n 0 oen half ven vbn obp obn obgc vdd 0 outbuf
-XLGC obgc 0 cparasitic c=5f
-XLOP obp 0 cparasitic c=70f
-XLON obn 0 cparasitic c=70f
+XOBP outp 0 cparasitic c=67f
+XOBN outn 0 cparasitic c=67f
 
 * Differential charge kicks, 2 ps triangles into outp and out of outn, alternately
 * kick_q and twice kick_q, each a fraction of a cycle later than the one before.

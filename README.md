@@ -10,10 +10,12 @@ The oscillator is a differential common-gate Colpitts. Its MOS varactors and its
                 │    │     │ hiz   park           │                                 ▼
                 │    │     trim[3:0]        vmon ─┘ vlo, vhi        div2_cml ─► div23_cml ─► div23_cml ─► cml2cmos ─► div23_cmos
                 │    └──────────────────────────── div_clk (200 MHz) ◄──────────────────────────────────────────────┘
-                └─► ref_clk, div_clk, lock_hit, vlo, vhi ─► start-up and calibration logic (not built yet)
+                └─► ref_clk, div_clk, lock_hit, vlo, vhi, gate_closed ─► start-up and calibration logic (rtl/)
 ```
 
-`bias` feeds every block: a constant-gm current for the oscillator's tail and an rppd-referred current for the pump and the CML tails, so that the pump current times the filter resistor moves only with the supply. The ports of every block are listed in `doc/blocks.md`, and the analog top `spice/pll_core.spice` only instantiates the blocks.
+`bias` feeds every block from a Banba reference on the kit's pnpMPA diodes, whose branch current is a flat voltage over rppd. The pump current times the filter's R1 therefore holds over supply, temperature and the resistor corner, and the oscillator's tails no longer follow the constant-gm current. The ports of every block are listed in `doc/blocks.md`, and the analog top `spice/pll_core.spice` only instantiates the blocks.
+
+The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/logic.md`) runs on ref/2. It enables the bias, parks Vctrl, searches the band by successive approximation on a 128-cycle count of divider edges, takes the pump trim from a per-band table, steps the band once if Vctrl settles outside the monitor's window, and declares lock on three clean windows of divider edges. A watchdog on the divider output flags a lost reference within four reference periods and tri-states the pump. The loop model (`model/`, C++, described in `doc/model.md`) runs that same logic through Verilator against the blocks' measured figures, so that cold start, reference loss, bandwidth, peaking and jitter can be judged at every corner.
 
 ## Results
 
@@ -43,8 +45,11 @@ The project needs the `signoff` tool, which judges every figure against the spec
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: bench `loop` at the typical corner, printing its lock figures (about 30 minutes, its two runs at once on two cores) |
+| `make model-tt` | the main job: the loop model at tt from `model/params/tt.txt` (written by bench `blocks` at tt), a cold start with the logic to lock, then bandwidth, peaking and the jitter estimate, in about a second |
+| `make loop` | bench `loop` at the typical corner on transistors: the block decks, the two runs of the loop and the model's phase step against them (about 30 minutes) |
 | `make loop-whole` | the whole loop on transistors at the typical corner, 30 reference cycles (about 26 to 30 CPU minutes) |
-| `make test` | builds the measurements, runs their tests, runs `signoff run signoff/tilesynth.toml` whole and prints `signoff/pending` |
+| `make blocks-sim` | bench `blocks` at tt: every block measured, the model's parameter file written and the model run |
+| `make logic-lint`, `make logic-bench` | Verilator lint and Yosys read of the logic; the logic bench around the model with the Icarus reset test |
+| `make test` | builds the measurements and the model, runs their tests, runs `signoff run signoff/tilesynth.toml` whole and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs what the build needs and calls `make test`. On 8 cores the whole run takes about 40 minutes, most of it the loop's settling run at each corner. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`. `make plots` redraws the pictures under `doc/plots/` and needs gnuplot (Debian's `gnuplot-nox`).

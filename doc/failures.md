@@ -180,3 +180,11 @@ Bench `buffer` as it now stands (tank at 0.3 and 0.8 V a side, twelve write phas
 | 6 | clock diode fed from VDD | 4.6% (sample 1), after the bias enable fell | not taken | 44.2%, with a 225 mV pulse at power-up |
 | 7 | clock diode from `vbn` again, 15 µm static kill (this design) | 43.7% (sample 2) and 44.1% (sample 1); samples 3 to 10 not run for want of time | 43.7% | 44.3%; slow 41.8% |
 - Still open: at fast the final design gives runts within the write blocks at 0.3 V a side (bench `buffer`, `signoff sim`, schematic): 19.9% as the gate closes at full rate (26.14 ns), 32.9% at 69.8 ns, and 34 to 39% half-rate pulses as the gate opens or closes (13.5, 34.8 and 56.1 ns). `runt_free` is therefore missed at fast (19.9%). Neither tt nor slow shows these, and the cause has not been looked at yet.
+
+## Integration of the Banba bias, the retimed buffer and the loop model
+
+- With the Banba `bias` block, the divider bench found no operating point at tt (gmin and source stepping fail in the regenerative 2/3 cells and the reference), and nodesets on the cells' states or KLU fixed one corner while breaking another. The chain's supply now rises over the first nanosecond while the bias block is up from the start, so the operating point is a trivial one, and the chain divides at tt, slow and fast (range_error 0.013, 0.013 and 0.017 cycles by hand).
+- The ten-cycle deck of the loop bench found no operating point at tt with the filter held at the lock point. A 20 ps probe of the deck now tries the default solver, a larger gmin, KLU with it and KLU alone, in that order, and the first that finds the point runs; the 2/3 cells start from one of their states. At tt the default setting finds it.
+- With the retimed `outbuf` on the tank, one 5 ns run of the oscillator bench took 35 to 50 CPU seconds against about 6 before, so the bench, which runs 74 of them and runs inside benches `blocks`, `loop` and `drift` too, would have taken hours of CI. The oscillator bench and the noise decks now load the tank with an estimated 67 fF a side for the buffer's AC-coupled clock inputs, which puts band 0 at 0.5 V within 5 MHz of the real buffer at tt (40 fF gave 56 MHz high, 80 fF 58 MHz low). The loop benches keep the real buffer.
+- The pump's 14 fixed units with the measured filter (C3 0.97 pF with the varactors) put every band from 6 to 15 at trim 0 and still above 4.24 MHz at tt, so the table could not centre the bandwidth. The pump has 10 fixed units now (about 188 to 329 uA at tt).
+- The first trim rule took each band's gain at its 6 GHz point, which lies above 0.80 V for bands 7 to 9 at tt, so those bands were trimmed for a gain they never have where they lock (3.06 to 7.89 MHz on the tt file). The table now sets each band's bandwidth nearest 4.24 MHz where it locks in the middle of the monitor's window, and the rows are taken where calibration leaves the loop.
