@@ -12,7 +12,9 @@ transistor_loop() {
 # Phase step of the model at the transistor run's band, trim, preset error and length
 compare_loop() {
   local params=$1 folder=$2
-  local cycles=${SETTLE_CYCLES:-100}
+  # The settling run ends one reference edge short of a whole last cycle, so its last cycle
+  # is left out of the comparison.
+  local cycles=$(( ${SETTLE_CYCLES:-100} - 1 ))
 
   source "$root/benches/loop/presets.sh"
   loop_presets "$SIGNOFF_CORNER" || fail "no loop preset for corner $SIGNOFF_CORNER"
@@ -24,7 +26,7 @@ compare_loop() {
   step_ps=$(figure step_ps "$folder/transistor_step.fig")
 
   "$tsmodel" step --params "$params" --band "$band" --trim "$trim" \
-    --vctrl "$(figure fit_vlock_v "$folder/tworun.fig")" --fref 200e6 \
+    --vctrl lock --fref 200e6 \
     --error "$(calc "$step_ps*1e-12")" --cycles "$cycles" --out "$folder/model_step.txt" \
     > "$folder/model_step.fig" || fail "the model's phase step failed"
 
@@ -44,6 +46,7 @@ model_error_pct = $(figure model_error_pct "$folder/compare.fig")
 model_compared_cycles = $(figure compared_cycles "$folder/compare.fig")
 model_worst_cycle = $(figure worst_cycle "$folder/compare.fig")
 model_step_ps = $step_ps
+model_vctrl_v = $(figure model_vctrl_v "$folder/model_step.fig")
 model_cpu_s_per_us = $(calc "$model_cpu/$model_us")
 ngspice_cpu_s_per_us = $(calc "$settle_cpu/$settle_us")
 model_speed_ratio = $(calc "($settle_cpu/$settle_us)/($model_cpu/$model_us)")

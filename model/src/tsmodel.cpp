@@ -13,6 +13,7 @@
 #include <string>
 #include <vector>
 
+#include "tilesynth/blocks.hpp"
 #include "tilesynth/figures.hpp"
 #include "tilesynth/noise.hpp"
 
@@ -181,8 +182,13 @@ int command_step(const Options& options) {
   Controls controls;
   controls.band = options.whole("band", 0, 15);
   controls.trim = options.whole("trim", 0, 15);
-  double vctrl = options.number("vctrl", 0, 1.4);
   double fref = options.number("fref", 1e8, 4e8);
+  // "lock" starts the step at the band's own lock point on the model's curve, so that the
+  // step is a phase step alone, as the transistor run starts at its own fitted lock point.
+  double vctrl = options.text("vctrl") == "lock"
+                     ? Oscillator(params).lock_point(static_cast<int>(controls.band),
+                                                     params.number("divide_ratio") * fref)
+                     : options.number("vctrl", 0, 1.4);
   double error = options.number("error", -2e-9, 2e-9);
   unsigned cycles = options.whole("cycles", 1, 1000000);
   std::ofstream out(options.text("out"));
@@ -203,6 +209,7 @@ int command_step(const Options& options) {
   }
   out.close();
   if (!out) throw Failure("cannot write " + options.text("out"));
+  print("model_vctrl_v", vctrl);
   print("model_cpu_s", cpu_seconds());
   print("model_sim_us", (loop.time() - start) * 1e6);
   return 0;

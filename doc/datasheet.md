@@ -1,6 +1,6 @@
 # tilesynth datasheet
 
-tilesynth is a 6 GHz integer-N charge-pump PLL on IHP SG13G2 for the sampling clock of an ADC tile. A 195 to 205 MHz reference is multiplied by 30, and a CML buffer drives the converter's sampling buffer at the full rate or at half rate. This sheet gives the analog core (`pll_core`) as it stands. Every figure is from ngspice simulations of the schematic netlists with the kit's models. The rows with a limit come from the sign-off run of `make test` on a clean clone, and the others from the block benches named, run by `signoff sim` at each corner. The start-up and calibration logic, the loop model and the tank layout are not built yet.
+tilesynth is a 6 GHz integer-N charge-pump PLL on IHP SG13G2 for the sampling clock of an ADC tile. A 195 to 205 MHz reference is multiplied by 30, and a CML buffer drives the converter's sampling buffer at the full rate or at half rate. This sheet gives the analog core (`pll_core`) as it stands. Every figure is from ngspice simulations of the schematic netlists with the kit's models. The rows with a limit come from the sign-off run of `make test` on a clean clone, and the others from the block benches named, run by `signoff sim` at each corner. The start-up and calibration logic (`rtl/`) and the loop model (`model/`) are built, and the loop rows below that name the model come from it; the tank layout is not drawn yet.
 
 ## Operating conditions
 
@@ -22,13 +22,14 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | `ref_in` | in | reference |
 | `ref_clk`, `div_clk` | out | buffered reference and divider output, to the logic |
 | `lock_hit` | out | UP or DN still high after the sampling delay of either edge |
-| `vlo`, `vhi` | out | Vctrl under 0.40 VDD or over 0.60 VDD |
+| `vlo`, `vhi` | out | Vctrl under or over the monitor's taps, which sit below VDD by drops that shrink with temperature (0.474 and 0.690 V at tt) |
 | `en` | in | bias enable |
 | `b0` to `b3` | in | bank code, 0 is the highest band |
-| `t0` to `t3` | in | pump trim, (10 + trim) × 20 µA |
+| `t0` to `t3` | in | pump trim, (10 + trim/2) units of the bias block's reference current, about 188 to 329 µA at tt |
 | `park`, `hiz`, `pfd_clr`, `guard` | in | Vctrl park at VDD/2, pump tri-state, detector clear, pulse guard |
 | `out_en`, `out_half` | in | output gate and half-rate select |
 | `clk_p`, `clk_n` | out | output clock |
+| `gate_closed` | out | high once the output gate is closed, the logic's acknowledge |
 
 ## Performance
 
@@ -41,8 +42,8 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Shortest output pulse through enable, disable and rate changes (%) | 44.8 | 42.6 | 45.9 | ≥ 40 | `buffer` |
 | Lock hit threshold, reference leading / divider leading (ps) | 160 / 130 | 270 / 190 | 120 / 110 | 50 to 300 | `pfd` |
 | Guard delay (ns) | 1.26 | 1.71 | 0.93 | 0.5 to 2 | `pfd` |
-| Pump current, trim 0 to 15 (µA) | 199 to 497 | 196 to 494 | 201 to 507 | | `cp` |
-| Pump static offset, worst over trims 0 and 15 and Vout 0.35 to 0.80 V (ps) | 7.5 | 3.2 | 23.4 | | `cp` |
+| Pump current, trim 0 to 15 (µA), UP at VDD/2 | 187 to 329 | | | | `blocks`, integration run (`doc/runs.md`) |
+| Pump static offset, worst over trims 0 and 15 and Vout 0.35 to 0.80 V (ps), pump before its base change | 7.5 | 3.2 | 23.4 | | `cp` |
 | Filter R1, C1, C2, C3 at Vctrl (kΩ, pF) | 5.97, 71.9, 2.44, 0.53 | 6.69, 79.1, 2.68, 0.58 | 5.32, 64.7, 2.19, 0.48 | | `lpf` |
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
 | Park of C1 to 1% (ns) | 181 | 225 | 154 | ≤ 300 | `lpf` |

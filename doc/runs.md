@@ -355,3 +355,18 @@ Bench `buffer` runs twice in one deck: a 20 ns power-up run and a 161 ns main ru
 
 The slow run of this design took 599 s and the tt runs 596 to 646 s (wall clock, single thread), not "about 700" as in the row above.
 The fast run of this design took 605 s (wall clock), not 565.
+
+## Integration runs before the sign-off run
+
+These runs were made with `signoff sim` on the work tree after the Banba `bias`, the retimed `outbuf`, the new monitor and the loop model came together (schematic; CPU seconds on a shared machine, one thread a simulation). Each was run once.
+
+| Run | Corner | Figures | CPU s |
+|---|---|---|---|
+| bench `divider`, chain supply rising over 1 ns | tt, slow, fast | `range_error` 0.0127, 0.0131, 0.0167 cycles (by hand on the same deck: 264, 255, 252 CPU s) | 250 to 265 |
+| bench `osc`, buffer load estimated at 67 fF a side | slow | `f_low_ghz` 5.246, `f_high_ghz` 6.236, `overlap_mhz` 72.3, gain at 6 GHz 285 to 340 MHz/V | |
+| the same | fast | `f_low_ghz` 5.614, `f_high_ghz` 6.510, `overlap_mhz` 78.6 | |
+| one oscillator run (band 0, 0.5 V, 5 ns) with the real `outbuf` against estimated loads | tt | 6.3225 GHz with `outbuf`, 6.378 (40 fF), 6.336 (50 fF), 6.317 (70 fF), 6.265 (80 fF) | 40 against 3 |
+| bench `blocks` (run folder `build/integ/blocks-tt2`), logic's mid-scale table | tt | model: bandwidth 3.44 to 5.13 MHz, peaking 1.21 dB, jitter 1.23 ps (estimate), cold start 8.73 µs, return 8.71 µs, LOR 3.03 periods, holdover 0.21%; blocks: pump 187 to 329 µA, C3 0.97 pF, reset pulse 164 ps, divider delay 718 ps, gate 7.43 ns | 944 decks, 1.5 model |
+| `tsmodel all` on that file with the table regenerated from it (`rtl/trim_table.svh`) | tt | bandwidth 3.69 to 4.48 MHz, peaking 1.17 dB, jitter 1.21 ps (estimate), cold start 8.57 µs, return 8.55 µs, LOR 3.03 periods, holdover 0.24% (model) | 1.5 |
+
+The file of the `blocks` run above is the committed `model/params/tt.txt`, and the trim table in the logic is generated from it.
