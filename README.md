@@ -19,21 +19,28 @@ The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/log
 
 ## Results
 
-Every figure below is from the schematic netlists, simulated by ngspice 45 with the kit's models in the sign-off run of `make test` on a clean clone. None comes from an extracted layout yet, and none from the loop model, which is not built yet. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
+Every figure below comes from the schematic netlists, simulated by ngspice 45 with the kit's models; none comes from an extracted layout yet. The figures of the oscillator, the buffer and the model rows are from the sign-off run of `.ci/run` on a clean clone of commit d19c605, and those of the loop on transistors from the runs named in `doc/runs.md`. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.454 | 5.290 | 5.612 | `osc` |
-| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.423 | 6.285 | 6.540 | `osc` |
-| `band_overlap` | ≥ 25 MHz | 63.4 | 53.8 | 76.4 | `osc` |
-| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten cycles | ≤ 30 ps | 13.9 | 30.4 (unmet) | 3.6 | `loop`, settling run |
-| `divide_count` | 0 | 0 | 0 | 0 | `loop`, ten cycles on transistors |
-| `correction_sign` | 1 | 1 | 1 | 1 | `loop`, ten cycles on transistors |
-| `power` in lock, output buffer on | ≤ 36 mW | 25.6 | | | `loop`, ten cycles on transistors |
-| `runt_free`, shortest output pulse | ≥ 40% | 44.8 | 42.6 | 45.9 | `buffer` |
-| `runt_free_mismatch`, ten samples at tt | ≥ 40% | 8.3 (unmet) | | | `buffer` |
+| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.431 | 5.246 | 5.614 | `osc` |
+| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.373 | 6.236 | 6.510 | `osc` |
+| `band_overlap` | ≥ 25 MHz | 71.2 | 72.3 | 78.6 | `osc` |
+| `bandwidth_low`, `bandwidth_high`, where calibration leaves the loop | 3 to 6 MHz | 3.69 to 4.48 | 3.97 to 4.73 | 3.41 to 4.52 | `blocks`, model |
+| `peaking` | ≤ 1.5 dB | 1.17 | 1.01 | 1.41 | `blocks`, model |
+| `jitter`, 10 kHz to 100 MHz (estimate) | ≤ 1.5 ps | 1.21 | | | `blocks`, model |
+| `jitter_stretch` (estimate, stretch) | ≤ 1.2 ps | 1.21 (unmet) | | | `blocks`, model |
+| `cold_start`, later of 195 and 205 MHz | ≤ 12 µs | 8.57 | 9.10 | 8.15 | `blocks`, model |
+| `reference_return` | ≤ 12 µs | 8.55 | 9.08 | 8.14 | `blocks`, model |
+| `lor_detect` | ≤ 4 periods | 3.03 | 2.04 | 3.03 | `blocks`, model |
+| `holdover`, 2 µs after the flag | ≤ 2% | 0.24 | 0.34 | 0.19 | `blocks`, model |
+| `runt_free`, shortest output pulse, tank at 0.3 and 0.8 V a side | ≥ 40% | 44.3 | 41.8 | 19.9 (unmet) | `buffer` |
+| `output_swing`, least differential swing at both rates | ≥ 400 mVpp | 449 | 159 (unmet) | 571 | `buffer` |
+| `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
 
-The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. The whole deck is kept as bench `loop_whole`; at tt it settled to 22.7 ps in 30 cycles in one run and read 43 ps, still falling, in another. `doc/runs.md` holds each loop run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The rows of the loop model (bandwidth, peaking, jitter, cold start, reference return, loss of reference and holdover), the reference spur, the logic and its flow are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+The jitter estimate at tt is 1.21 ps, of which the bias block's noise on the oscillator's tails gives 1.14 ps, the pump 0.37 ps and the oscillator's own devices 0.10 ps (model, estimate). The loop rows on transistors (`lock_typical`, `lock_corners`, `divide_count`, `correction_sign`, `power`) and the model's agreement with the transistor step (`model_agreement`) are listed in `doc/runs.md` with the run that made each figure.
+
+The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures the blocks as bench `blocks` does and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The reference spur and the logic's flow are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 ![Oscillator bands](doc/plots/tuning.png)
 
@@ -52,4 +59,4 @@ The project needs the `signoff` tool, which judges every figure against the spec
 | `make logic-lint`, `make logic-bench` | Verilator lint and Yosys read of the logic; the logic bench around the model with the Icarus reset test |
 | `make test` | builds the measurements and the model, runs their tests, runs `signoff run signoff/tilesynth.toml` whole and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what the build needs and calls `make test`. On 8 cores the whole run takes about 40 minutes, most of it the loop's settling run at each corner. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`. `make plots` redraws the pictures under `doc/plots/` and needs gnuplot (Debian's `gnuplot-nox`).
+CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus and Yosys from the machine image) and calls `make test`. The whole run on 8 cores was not timed to its end on this tree; the bench CPU times are in `doc/runs.md`. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`. `make plots` redraws the pictures under `doc/plots/` and needs gnuplot (Debian's `gnuplot-nox`).

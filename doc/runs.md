@@ -370,3 +370,18 @@ These runs were made with `signoff sim` on the work tree after the Banba `bias`,
 | `tsmodel all` on that file with the table regenerated from it (`rtl/trim_table.svh`) | tt | bandwidth 3.69 to 4.48 MHz, peaking 1.17 dB, jitter 1.21 ps (estimate), cold start 8.57 µs, return 8.55 µs, LOR 3.03 periods, holdover 0.24% (model) | 1.5 |
 
 The file of the `blocks` run above is the committed `model/params/tt.txt`, and the trim table in the logic is generated from it.
+
+## Sign-off run stopped before its end, and the loop mode's first run
+
+`.ci/run` ran on a clean clone of commit d19c605 with shared/ beside it, an empty HOME and CI=true, from 17:52 to 18:21 UTC on 8 cores. It was stopped after benches `osc`, `blocks` and `buffer` had run at every corner, because its loop bench carried a fault of the comparison step (it asked for one reference edge more than the settling run has) that would have failed it after the settling run, and the run would not have ended within the time left. The figures of the README's table come from this run; nothing in it ran after the stop (the loop, `pfd`, `cp`, `bias`, `lpf`, `vmon`, `divider`, `drift`, `logic` and the planted faults).
+
+| Bench | Corner | Figures | CPU s |
+|---|---|---|---|
+| `osc` | tt, slow, fast | `f_low_ghz` 5.431, 5.246, 5.614; `f_high_ghz` 6.373, 6.236, 6.510; `overlap_mhz` 71.2, 72.3, 78.6 | |
+| `blocks` | tt | model: bandwidth 3.69 to 4.48 MHz, peaking 1.17 dB, jitter 1.21 ps (estimate; bias 1.14, pump 0.37, oscillator 0.10, filter 0.09), cold start 8.57 µs, return 8.55 µs, LOR 3.03 periods, holdover 0.24% | 953 decks, 1.3 model |
+| `blocks` | slow | bandwidth 3.97 to 4.73 MHz, peaking 1.01 dB, jitter 0.65 ps, cold start 9.10 µs, return 9.08 µs, LOR 2.04 periods, holdover 0.34% | 938, 1.2 |
+| `blocks` | fast | bandwidth 3.41 to 4.52 MHz, peaking 1.41 dB, jitter 1.16 ps, cold start 8.15 µs, return 8.14 µs, LOR 3.03 periods, holdover 0.19% | 947, 1.3 |
+| `buffer` | tt, slow, fast | `min_pulse_pct` 44.3, 41.8, 19.9; `swing_min_mvpp` 449, 159, 571; `ack_margin_ns` 0.66, 0.80, 0.57; `kill_ns` 0.37, 0.70, 0.36; `powerup_max_mv` 0.60, 0.25, 0.95; `out_gate_ns` 7.47, 7.61, 7.37 | about 600 each |
+| `buffer`, mismatch | tt, samples 1 to 5 | `min_pulse_pct` 44.06, 43.69, 44.15, 44.65, 44.31; samples 6 to 10 were stopped with the run | about 600 each |
+
+The loop mode of bench `blocks` (`benches/blocks/run.sh loop`) ran once at tt with a 10-cycle settling run (`SETTLE_CYCLES=10 signoff sim signoff/tilesynth.toml loop --corner tt`): oscillator fit 308 CPU s, settling run 188 CPU s, ten cycles on transistors 1259 CPU s with the default solver setting found by the probe, `count_error` 0, `correction_sign` 1, `power_mw` 27.09. Its comparison step stopped on the fault above; run again by hand on the same run folder with the corrected script, the model's phase step (0.077 CPU s a simulated µs) against the settling run's (2938 CPU s a simulated µs, the model 38,000 times faster) differs by 15.3% of the 99.9 ps step over the 9 whole cycles, the model falling more slowly. On the 100-cycle tt settling run of the pump before its base change (band 6, trim 4, `build/bias/loop-tt`), the model on the parameter file of that pump differs by 28.4% at cycle 33: the transistor loop settles to a static +13 ps while the model rings through -15 ps to -3 ps.

@@ -23,13 +23,15 @@ The two loop runs are independent and run at once, one thread each.
 
 ## Presets
 
-Band, trim and Vctrl per corner are fixed in `benches/loop/presets.sh`, which the whole-loop bench shares. The band is the one whose 6 GHz point on the oscillator bench is nearest the middle of the pump's window (0.35 to 0.80 V), and the trim brings the loop gain nearest 300 uA x 350 MHz/V at that band's gain. Vctrl is the lock point of the whole loop, which sits below the oscillator bench's figure because the `bias` block's tail current differs from the bench's 20 uA. The fits start from this Vctrl, and both loop runs start from the fitted 6 GHz point.
+Band, trim and Vctrl per corner are fixed in `benches/loop/presets.sh`, which the whole-loop bench shares. The band is the one whose 6 GHz point on the oscillator bench is nearest the middle of the pump's window (0.35 to 0.80 V), Vctrl is that point, and the trim is the logic's own table entry for the band (`rtl/trim_table.svh`). The fits start from this Vctrl, and both loop runs start from the fitted 6 GHz point.
 
-| Corner | Band | Vctrl preset (V) | Gain at 6 GHz on the oscillator bench (MHz/V) | Trim | Pump (uA) |
-|---|---|---|---|---|---|
-| tt | 6 | 0.511 | 347 | 5 | 300 |
-| slow | 4 | 0.540 | 239 | 12 | 440 |
-| fast | 9 | 0.614 | 397 | 3 | 260 |
+| Corner | Band | Vctrl preset (V) | Trim |
+|---|---|---|---|
+| tt | 6 | 0.568 | 9 |
+| slow | 3 | 0.521 | 12 |
+| fast | 9 | 0.588 | 2 |
+
+The ten-cycle deck's operating point is found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10 and KLU alone in that order; `incycle_op_setting` prints which one ran (1 to 4).
 
 ## Figures
 
