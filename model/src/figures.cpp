@@ -112,6 +112,25 @@ std::string trim_table_text(const Params& params, const std::string& source) {
   return text.str();
 }
 
+// One lock point into the extremes of a sweep
+static void add_point(Bandwidth& result, const ClosedLoop& figures, int band, double fref) {
+  ++result.points;
+  if (figures.bandwidth_hz < result.min_hz) {
+    result.min_hz = figures.bandwidth_hz;
+    result.min_band = band;
+    result.min_fref_hz = fref;
+  }
+  if (figures.bandwidth_hz > result.max_hz) {
+    result.max_hz = figures.bandwidth_hz;
+    result.max_band = band;
+    result.max_fref_hz = fref;
+  }
+  if (result.peaking_band < 0 || figures.peaking_db > result.peaking_db) {
+    result.peaking_db = figures.peaking_db;
+    result.peaking_band = band;
+  }
+}
+
 // Bandwidth and peaking over every band that locks in range
 
 Bandwidth bandwidth(const Params& params, const TrimTable& trims) {
@@ -130,22 +149,7 @@ Bandwidth bandwidth(const Params& params, const TrimTable& trims) {
     for (double fref : references) {
       double vctrl = oscillator.lock_point(band, ratio * fref);
       if (vctrl < kWindowLow - 1e-9 || vctrl > kWindowHigh + 1e-9) continue;
-      ClosedLoop figures = closed_loop(loop_gain(params, band, trims[band], fref));
-      ++result.points;
-      if (figures.bandwidth_hz < result.min_hz) {
-        result.min_hz = figures.bandwidth_hz;
-        result.min_band = band;
-        result.min_fref_hz = fref;
-      }
-      if (figures.bandwidth_hz > result.max_hz) {
-        result.max_hz = figures.bandwidth_hz;
-        result.max_band = band;
-        result.max_fref_hz = fref;
-      }
-      if (result.peaking_band < 0 || figures.peaking_db > result.peaking_db) {
-        result.peaking_db = figures.peaking_db;
-        result.peaking_band = band;
-      }
+      add_point(result, closed_loop(loop_gain(params, band, trims[band], fref)), band, fref);
     }
   }
   if (result.points == 0) throw std::runtime_error("no band locks anywhere in 5.85 to 6.15 GHz inside 0.35 to 0.80 V");
@@ -163,22 +167,7 @@ Bandwidth calibrated_bandwidth(const Params& params) {
     if (!run.locked || run.cal_fail)
       throw std::runtime_error("no calibrated lock at " + std::to_string(fref * 1e-6) + " MHz");
     int band = static_cast<int>(run.band);
-    ClosedLoop figures = closed_loop(loop_gain(params, band, run.trim, fref));
-    ++result.points;
-    if (figures.bandwidth_hz < result.min_hz) {
-      result.min_hz = figures.bandwidth_hz;
-      result.min_band = band;
-      result.min_fref_hz = fref;
-    }
-    if (figures.bandwidth_hz > result.max_hz) {
-      result.max_hz = figures.bandwidth_hz;
-      result.max_band = band;
-      result.max_fref_hz = fref;
-    }
-    if (result.peaking_band < 0 || figures.peaking_db > result.peaking_db) {
-      result.peaking_db = figures.peaking_db;
-      result.peaking_band = band;
-    }
+    add_point(result, closed_loop(loop_gain(params, band, run.trim, fref)), band, fref);
   }
   return result;
 }

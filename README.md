@@ -19,7 +19,7 @@ The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/log
 
 ## Results
 
-Every figure below comes from the schematic netlists, simulated by ngspice 45 with the kit's models; none comes from an extracted layout yet. The figures of the oscillator, the buffer and the model rows are from the sign-off run of `.ci/run` on a clean clone of commit d19c605, and those of the loop on transistors from the runs named in `doc/runs.md`. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
+Every figure below comes from the schematic netlists, simulated by ngspice 45 with the kit's models; none comes from an extracted layout yet. The figures of the oscillator, the buffer and the model rows are from a run of `.ci/run` on a clean clone of commit d19c605 that was stopped after those benches (`doc/runs.md`), and the others from the runs named there. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -36,6 +36,7 @@ Every figure below comes from the schematic netlists, simulated by ngspice 45 wi
 | `holdover`, 2 µs after the flag | ≤ 2% | 0.24 | 0.34 | 0.19 | `blocks`, model |
 | `runt_free`, shortest output pulse, tank at 0.3 and 0.8 V a side | ≥ 40% | 44.3 | 41.8 | 19.9 (unmet) | `buffer` |
 | `output_swing`, least differential swing at both rates | ≥ 400 mVpp | 449 | 159 (unmet) | 571 | `buffer` |
+| `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 69.3 | 69.2 | 13.0 | `drift`, model on schematic curves (tt and slow before the buffer's load estimate, `doc/runs.md`) |
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
 
 The jitter estimate at tt is 1.21 ps, of which the bias block's noise on the oscillator's tails gives 1.14 ps, the pump 0.37 ps and the oscillator's own devices 0.10 ps (model, estimate). The loop rows on transistors (`lock_typical`, `lock_corners`, `divide_count`, `correction_sign`, `power`) and the model's agreement with the transistor step (`model_agreement`) are listed in `doc/runs.md` with the run that made each figure.

@@ -385,3 +385,5 @@ The file of the `blocks` run above is the committed `model/params/tt.txt`, and t
 | `buffer`, mismatch | tt, samples 1 to 5 | `min_pulse_pct` 44.06, 43.69, 44.15, 44.65, 44.31; samples 6 to 10 were stopped with the run | about 600 each |
 
 The loop mode of bench `blocks` (`benches/blocks/run.sh loop`) ran once at tt with a 10-cycle settling run (`SETTLE_CYCLES=10 signoff sim signoff/tilesynth.toml loop --corner tt`): oscillator fit 308 CPU s, settling run 188 CPU s, ten cycles on transistors 1259 CPU s with the default solver setting found by the probe, `count_error` 0, `correction_sign` 1, `power_mw` 27.09. Its comparison step stopped on the fault above; run again by hand on the same run folder with the corrected script, the model's phase step (0.077 CPU s a simulated µs) against the settling run's (2938 CPU s a simulated µs, the model 38,000 times faster) differs by 15.3% of the 99.9 ps step over the 9 whole cycles, the model falling more slowly. On the 100-cycle tt settling run of the pump before its base change (band 6, trim 4, `build/bias/loop-tt`), the model on the parameter file of that pump differs by 28.4% at cycle 33: the transistor loop settles to a static +13 ps while the model rings through -15 ps to -3 ps.
+
+Bench `drift` at fast after the oscillator bench took its estimated buffer load (`signoff sim signoff/tilesynth.toml drift --corner fast`): `drift_margin_mv` 13.0 (cold to hot, band 11 at 5.93 GHz; hot to cold 101.6), window 0.214 V cold and 0.230 V hot, band step at 6 GHz 0.143 V cold and 0.162 V hot, the 6 GHz points of bands 8 and 9 rising 76 and 81 mV; oscillator runs 275 and 257 CPU s. Schematic curves, judged by the model.
