@@ -103,25 +103,26 @@ quit
 END
 }
 
-# With the filter held at the lock point the whole core's operating point is fragile: gmin
-# and source stepping fail for some solver settings and not for others, at no fixed pattern.
-# A 20 ps probe of the ten-cycle deck tries the settings in a fixed order, and the first
-# that finds the point is kept for the run (incycle_op_setting, 1 for the default).
-incycle_start() {
-  local setting index=0
+# The operating points of the divider and ten-cycle decks are fragile with the bias block's
+# reference and the regenerative 2/3 cells: gmin and source stepping fail for some solver
+# settings and not for others, at no fixed pattern over the corners. A 20 ps probe of the
+# deck tries the settings in a fixed order, and the first that finds the point is kept for
+# the run (NAME_op_setting, 1 for the default).
+op_start() {
+  local name=$1 setting index=0
   for setting in "" "gmin=1e-10" "klu gmin=1e-10" "klu"; do
     index=$((index + 1))
-    echo "${setting:+.options $setting}" > incycle_op.spice
-    { sed '/^\.control/,$d' incycle.sp
-      printf '.control\nset num_threads=1\ntran 1p 20p\nquit\n.endc\n.end\n'; } > incycle_probe.sp
-    PDK=ihp-sg13g2 ngspice -b incycle_probe.sp > incycle_probe.log 2>&1 || continue
-    if ! grep -qiE 'op failed|could not be simulated|simulation\(s\) aborted' incycle_probe.log; then
-      echo "$index" > incycle_op.setting
+    echo "${setting:+.options $setting}" > "${name}_op.spice"
+    { sed '/^\.control/,$d' "$name.sp"
+      printf '.control\nset num_threads=1\ntran 1p 20p\nquit\n.endc\n.end\n'; } > "${name}_probe.sp"
+    PDK=ihp-sg13g2 ngspice -b "${name}_probe.sp" > "${name}_probe.log" 2>&1 || continue
+    if ! grep -qiE 'op failed|could not be simulated|simulation\(s\) aborted' "${name}_probe.log"; then
+      echo "$index" > "${name}_op.setting"
       return 0
     fi
   done
-  echo "no solver setting finds the ten-cycle deck's operating point, see incycle_probe.log" > incycle.log
-  echo 1 > incycle.rc
+  echo "no solver setting finds the operating point of $name.sp, see ${name}_probe.log" > "$name.log"
+  echo 1 > "$name.rc"
   return 1
 }
 
@@ -244,6 +245,7 @@ END
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".options method=trap"
+    echo ".include divfit_op.spice"
     cat <<END
 
 Vdd VDD 0 {vdd}
@@ -318,7 +320,7 @@ quit
 .end
 END
   } > divfit.sp
-  simulate divfit
+  op_start divfit && simulate divfit
   check_run divfit
   div_period=$(figure div_period_s divfit.log)
   div_delay=$(figure div_delay_s divfit.log)
@@ -450,7 +452,7 @@ END
   rm -f settle.txt incycle.txt settle.rc incycle.rc
   simulate settle &
   settle_job=$!
-  { incycle_start && simulate incycle; } &
+  { op_start incycle && simulate incycle; } &
   incycle_job=$!
   wait "$settle_job" || true
   wait "$incycle_job" || true
@@ -487,6 +489,7 @@ correction_sign = $(figure correction_sign incycle.fig)
 power_mw = $(figure power_mw incycle.fig)
 incycle_preset_error_ps = $(figure preset_error_ps incycle.log)
 incycle_cpu_s = $(cpu_seconds incycle.times)
+divfit_op_setting = $(cat divfit_op.setting)
 incycle_op_setting = $(cat incycle_op.setting)
 END
 }
