@@ -36,6 +36,9 @@ Every figure below comes from the schematic netlists, simulated by ngspice 45 wi
 | `holdover`, 2 µs after the flag | ≤ 2% | 0.24 | 0.34 | 0.19 | `blocks`, model |
 | `runt_free`, shortest output pulse, tank at 0.3 and 0.8 V a side | ≥ 40% | 44.3 | 41.8 | 19.9 (unmet) | `buffer` |
 | `output_swing`, least differential swing at both rates | ≥ 400 mVpp | 449 | 159 (unmet) | 571 | `buffer` |
+| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten of 100 cycles | ≤ 30 ps | | 25.9 | | `loop`, settling run (`doc/runs.md`) |
+| `divide_count`, `correction_sign` | 0, 1 | 0, 1 | 0, 1 | | `loop`, ten cycles on transistors |
+| `power` in lock, output buffer on | ≤ 36 mW | 27.1 | | | `loop`, ten cycles on transistors |
 | `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 69.3 | 69.2 | 13.0 | `drift`, model on schematic curves (tt and slow before the buffer's load estimate, `doc/runs.md`) |
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
 

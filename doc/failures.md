@@ -188,3 +188,4 @@ Bench `buffer` as it now stands (tank at 0.3 and 0.8 V a side, twelve write phas
 - With the retimed `outbuf` on the tank, one 5 ns run of the oscillator bench took 35 to 50 CPU seconds against about 6 before, so the bench, which runs 74 of them and runs inside benches `blocks`, `loop` and `drift` too, would have taken hours of CI. The oscillator bench and the noise decks now load the tank with an estimated 67 fF a side for the buffer's AC-coupled clock inputs, which puts band 0 at 0.5 V within 5 MHz of the real buffer at tt (40 fF gave 56 MHz high, 80 fF 58 MHz low). The loop benches keep the real buffer.
 - The pump's 14 fixed units with the measured filter (C3 0.97 pF with the varactors) put every band from 6 to 15 at trim 0 and still above 4.24 MHz at tt, so the table could not centre the bandwidth. The pump has 10 fixed units now (about 188 to 329 uA at tt).
 - The first trim rule took each band's gain at its 6 GHz point, which lies above 0.80 V for bands 7 to 9 at tt, so those bands were trimmed for a gain they never have where they lock (3.06 to 7.89 MHz on the tt file). The table now sets each band's bandwidth nearest 4.24 MHz where it locks in the middle of the monitor's window, and the rows are taken where calibration leaves the loop.
+- The loop bench's divider fit found no operating point at fast with the Banba `bias` block (the same failure as the divider bench). It takes the same probe of solver settings as the ten-cycle deck.

@@ -387,3 +387,5 @@ The file of the `blocks` run above is the committed `model/params/tt.txt`, and t
 The loop mode of bench `blocks` (`benches/blocks/run.sh loop`) ran once at tt with a 10-cycle settling run (`SETTLE_CYCLES=10 signoff sim signoff/tilesynth.toml loop --corner tt`): oscillator fit 308 CPU s, settling run 188 CPU s, ten cycles on transistors 1259 CPU s with the default solver setting found by the probe, `count_error` 0, `correction_sign` 1, `power_mw` 27.09. Its comparison step stopped on the fault above; run again by hand on the same run folder with the corrected script, the model's phase step (0.077 CPU s a simulated µs) against the settling run's (2938 CPU s a simulated µs, the model 38,000 times faster) differs by 15.3% of the 99.9 ps step over the 9 whole cycles, the model falling more slowly. On the 100-cycle tt settling run of the pump before its base change (band 6, trim 4, `build/bias/loop-tt`), the model on the parameter file of that pump differs by 28.4% at cycle 33: the transistor loop settles to a static +13 ps while the model rings through -15 ps to -3 ps.
 
 Bench `drift` at fast after the oscillator bench took its estimated buffer load (`signoff sim signoff/tilesynth.toml drift --corner fast`): `drift_margin_mv` 13.0 (cold to hot, band 11 at 5.93 GHz; hot to cold 101.6), window 0.214 V cold and 0.230 V hot, band step at 6 GHz 0.143 V cold and 0.162 V hot, the 6 GHz points of bands 8 and 9 rising 76 and 81 mV; oscillator runs 275 and 257 CPU s. Schematic curves, judged by the model.
+
+The two-run loop at slow on this tree (`signoff sim` of bench `loop` with the two-run script alone, band 3, trim 12, 100 settling cycles): fits 269 CPU s (the divider fit with the default solver setting), settling run 1392 CPU s, `lock_error_ps` 25.9 at 0.417 V, ten cycles on transistors 885 CPU s with `count_error` 0, `correction_sign` 1 and `power_mw` 21.3. The model's phase step on the slow parameter file of the stopped sign-off run differs from this settling run by 42.5% of the 100.0 ps step (cycle 35). At fast the same bench's divider fit found no operating point with the default solver, and with the probe of solver settings it found one with KLU and gmin 1e-10; that run did not reach its loop runs before the end of this work, so the loop rows at fast were not run on this tree (3.6 ps, 0, 1 on the tree before).
