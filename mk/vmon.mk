@@ -25,31 +25,27 @@ VMON_TIME := /usr/bin/time -f "cpu_s = %U"
 
 .PHONY: vmon-benches vmon-crossings drift-benches drift-crossings
 
-vmon-benches:
-	@for corner in $(VMON_CORNERS); do \
-	  $(VMON_TIME) signoff sim signoff/tilesynth.toml vmon --corner $$corner \
-	    --out $(VMON_OUT)/vmon-$$corner || exit 1; \
+# $(call vmon_runs,BENCH,CORNERS) and $(call vmon_crossings,BENCH,name:corner:conditions ...)
+vmon_runs = for corner in $(2); do \
+	  $(VMON_TIME) signoff sim signoff/tilesynth.toml $(1) --corner $$corner \
+	    --out $(VMON_OUT)/$(1)-$$corner || exit 1; \
+	done
+vmon_crossings = for crossing in $(2); do \
+	  name=$${crossing%%:*}; rest=$${crossing\#*:}; corner=$${rest%%:*}; \
+	  at=$$(echo $${rest\#*:} | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
+	  $(VMON_TIME) signoff sim signoff/tilesynth.toml $(1) --corner $$corner $$at \
+	    --out $(VMON_OUT)/$(1)-$$name || exit 1; \
 	done
 
+vmon-benches:
+	@$(call vmon_runs,vmon,$(VMON_CORNERS))
+
 vmon-crossings:
-	@for crossing in $(VMON_CROSSINGS); do \
-	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; \
-	  at=$$(echo $${rest#*:} | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
-	  $(VMON_TIME) signoff sim signoff/tilesynth.toml vmon --corner $$corner $$at \
-	    --out $(VMON_OUT)/vmon-$$name || exit 1; \
-	done
+	@$(call vmon_crossings,vmon,$(VMON_CROSSINGS))
 
 # both need build/model/tsmodel; each run holds two simulations at once
 drift-benches:
-	@for corner in $(VMON_CORNERS); do \
-	  $(VMON_TIME) signoff sim signoff/tilesynth.toml drift --corner $$corner \
-	    --out $(VMON_OUT)/drift-$$corner || exit 1; \
-	done
+	@$(call vmon_runs,drift,$(VMON_CORNERS))
 
 drift-crossings:
-	@for crossing in $(DRIFT_CROSSINGS); do \
-	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; \
-	  at=$$(echo $${rest#*:} | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
-	  $(VMON_TIME) signoff sim signoff/tilesynth.toml drift --corner $$corner $$at \
-	    --out $(VMON_OUT)/drift-$$name || exit 1; \
-	done
+	@$(call vmon_crossings,drift,$(DRIFT_CROSSINGS))
