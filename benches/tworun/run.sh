@@ -50,7 +50,7 @@ check_run() {
 # error, and resumes. The reference source and the detector clear only change
 # after tlook, so the stopped run is the same circuit as a fresh one would be.
 loop_control() {
-  local saves=$1 div=$2 ref=$3 vctrl=$4 tlook=$5 cycles=$6 error=$7 delay=$8 out=$9
+  local saves=$1 div=$2 ref=$3 vctrl=$4 tlook=$5 cycles=$6 error=$7 delay=$8 out=$9 step=${10}
   cat <<END
 .control
 set num_threads=1
@@ -58,7 +58,7 @@ set wr_singlescale
 set wr_vecnames
 save $saves
 stop when time > ${tlook}
-tran 1p $(calc "$tlook + 16e-9 + $cycles*5e-9") 0 ${tmax}
+tran 1p $(calc "$tlook + 16e-9 + $cycles*5e-9") 0 ${step}
 let div_a = -1
 let div_b = -1
 meas tran div_a when $div=$vhalf rise=last
@@ -144,6 +144,9 @@ main() {
   settle_error=100e-12
   incycle_error=20e-12
   tmax=3.3p
+  # With no tank in the settling run the step is set by the detector and pump edges. Against
+  # 3.3 ps, 10 ps moved no offset of the first nine cycles at tt by more than 0.3 ps, at half the CPU.
+  settle_tmax=10p
   fref=200e6
   ftarget=$(calc "30*$fref")
   vdd=$SIGNOFF_VDD
@@ -357,13 +360,11 @@ Rclr clr_src pfd_clr 100"
 
 * Oscillator fitted at this corner, f = f0 + gain (v - v0) + curve (v - v0)^2.
 * The integrator holds only the phase in cycles away from ${ftarget} Hz, so the step
-* control sees the phase error itself.
-.subckt tw_vco vctrl outp outn phase VSS
+* control sees the phase error itself. Nothing here runs at the tank's rate.
+.subckt tw_vco vctrl phase VSS
 Bdev VSS phase i = $f0 + $gain*(v(vctrl) - $vctrl) + $curve*(v(vctrl) - $vctrl)^2 - $ftarget
 Cdev phase VSS 1
 Rdev phase VSS 1e12
-Bp outp VSS v = $vcm + $amp*sin(2*pi*($ftarget*time + v(phase)))
-Bn outn VSS v = $vcm - $amp*sin(2*pi*($ftarget*time + v(phase)))
 * varactor channels and wire, estimated
 XCv vctrl VSS cap_cmim w=10u l=10u
 .ends tw_vco
@@ -391,7 +392,7 @@ Xlpf cp vctrl park VDD 0 lpf
 Xvmon vctrl vbn vlo vhi VDD 0 vmon
 
 * behavioural blocks
-Xvco vctrl vco_p vco_n phase 0 tw_vco
+Xvco vctrl phase 0 tw_vco
 Xdiv phase div_clk VDD 0 tw_div30
 
 * gates of the oscillator tails and the divider and buffer tails on the bias rails
@@ -405,8 +406,8 @@ $loads
 .ic v(cp)=$vlock v(vctrl)=$vlock v(xlpf.nc1)=$vlock v(phase)=0
 
 END
-    loop_control "v(ref_clk) v(div_clk) v(vco_p) v(vco_n) v(up) v(dn) v(vctrl) i(vdd)" \
-      "v(div_clk)" "v(ref_clk)" "v(vctrl)" 12e-9 "$settle_cycles" "$settle_error" "$(calc "$ref_delay + 50e-12")" settle.txt
+    loop_control "v(ref_clk) v(div_clk) v(up) v(dn) v(vctrl) i(vdd)" \
+      "v(div_clk)" "v(ref_clk)" "v(vctrl)" 12e-9 "$settle_cycles" "$settle_error" "$(calc "$ref_delay + 50e-12")" settle.txt "$settle_tmax"
   } > settle.sp
 
   # Ten cycles on transistors, started at the Vctrl the settling run converges to
@@ -445,7 +446,7 @@ XWn clk_n 0 cparasitic c=20f
 
 END
     loop_control "v(ref_clk) v(div_clk) v(xcore.vco_p) v(xcore.vco_n) v(xcore.up) v(xcore.dn) v(xcore.vctrl) i(vdd)" \
-      "v(div_clk)" "v(ref_clk)" "v(xcore.vctrl)" 14e-9 "$incycle_cycles" "$incycle_error" "$(calc "$ref_delay + 50e-12")" incycle.txt
+      "v(div_clk)" "v(ref_clk)" "v(xcore.vctrl)" 14e-9 "$incycle_cycles" "$incycle_error" "$(calc "$ref_delay + 50e-12")" incycle.txt "$tmax"
   } > incycle.sp
 
   # The two runs are independent, one thread each
@@ -461,8 +462,8 @@ END
   [ -s settle.txt ] && [ -s incycle.txt ] || fail "a loop run wrote no waveforms"
 
   "$tsmeasure" lock --file settle.txt --ref 'v(ref_clk)' --div 'v(div_clk)' \
-    --osc 'v(vco_p)' --oscn 'v(vco_n)' --up 'v(up)' --dn 'v(dn)' \
-    --supply 'i(vdd)' --vdd "$vdd" --ratio 30 --cycles 10 --release "$(figure release_s settle.log)" --expect up \
+    --up 'v(up)' --dn 'v(dn)' \
+    --supply 'i(vdd)' --vdd "$vdd" --cycles 10 --release "$(figure release_s settle.log)" --expect up \
     > settle.fig
   "$tsmeasure" lock --file incycle.txt --ref 'v(ref_clk)' --div 'v(div_clk)' \
     --osc 'v(xcore.vco_p)' --oscn 'v(xcore.vco_n)' --up 'v(xcore.up)' --dn 'v(xcore.dn)' \

@@ -151,12 +151,16 @@ LockResult lock_figures(const LockInputs& inputs) {
 
     const auto reference_edges = crossings(time, inputs.reference, threshold, Edge::rising);
     const auto divider_edges = crossings(time, inputs.divider, threshold, Edge::rising);
-    const auto oscillator_edges = crossings(time, inputs.oscillator, oscillator_level, Edge::rising);
 
     LockResult result{};
     result.lock_error_seconds =
         lock_error(reference_edges, divider_edges, inputs.cycles, time.front(), time.back());
-    result.count_error = count_error(divider_edges, oscillator_edges, inputs.ratio, inputs.cycles);
+    if (inputs.has_oscillator) {
+        const auto oscillator_edges =
+            crossings(time, inputs.oscillator, oscillator_level, Edge::rising);
+        result.count_error =
+            count_error(divider_edges, oscillator_edges, inputs.ratio, inputs.cycles);
+    }
     result.correction_sign = correction_sign(time, inputs.reference, inputs.divider, inputs.up,
                                              inputs.down, inputs.vdd, inputs.release,
                                              inputs.expected);

@@ -93,15 +93,23 @@ int run_lock(const Options& options) {
     inputs.time = waveform.time();
     inputs.reference = waveform.column(options.text("ref"));
     inputs.divider = waveform.column(options.text("div"));
+    // without an oscillator column (a behavioural oscillator) there is no count to take
+    inputs.has_oscillator = options.has("osc");
     inputs.oscillator_differential = options.has("oscn");
-    inputs.oscillator = inputs.oscillator_differential
-                            ? waveform.difference(options.text("osc"), options.text("oscn"))
-                            : waveform.column(options.text("osc"));
+    if (inputs.has_oscillator)
+        inputs.oscillator = inputs.oscillator_differential
+                                ? waveform.difference(options.text("osc"), options.text("oscn"))
+                                : waveform.column(options.text("osc"));
+    else if (inputs.oscillator_differential)
+        throw MeasureError("option '--oscn' needs '--osc'");
     inputs.up = waveform.column(options.text("up"));
     inputs.down = waveform.column(options.text("dn"));
     inputs.supply_current = waveform.column(options.text("supply"));
     inputs.vdd = options.number("vdd");
-    inputs.ratio = options.count("ratio");
+    if (inputs.has_oscillator)
+        inputs.ratio = options.count("ratio");
+    else if (options.has("ratio"))
+        throw MeasureError("option '--ratio' needs '--osc'");
     inputs.cycles = options.count("cycles");
     inputs.release = options.number("release");
 
@@ -115,7 +123,7 @@ int run_lock(const Options& options) {
 
     const LockResult result = lock_figures(inputs);
     print_figure("lock_error_ps", result.lock_error_seconds * 1e12);
-    print_figure("count_error", result.count_error);
+    if (inputs.has_oscillator) print_figure("count_error", result.count_error);
     print_figure("correction_sign", result.correction_sign);
     print_figure("power_mw", result.power_watts * 1e3);
     return 0;

@@ -146,6 +146,20 @@ void test_lock_file() {
                                      " --cycles 10 --release 3e-9 --expect up";
     CHECK(figure(run(single_ended).out, "count_error") == 30);
 
+    // a behavioural oscillator: no oscillator column and no count
+    const std::string no_oscillator = "lock --file '" + path +
+                                      "' --ref 'v(ref)' --div 'v(div)' --up 'v(up)' --dn 'v(dn)'"
+                                      " --supply 'i(vdd)' --vdd 1.2 --cycles 10 --release 3e-9"
+                                      " --expect up";
+    const Outcome alone = run(no_oscillator);
+    CHECK(alone.status == 0);
+    CHECK(line_count(alone.out) == 3);
+    CHECK(alone.out.find("count_error") == std::string::npos);
+    CHECK_NEAR(figure(alone.out, "lock_error_ps"), 18.0, 0.05);
+    CHECK(figure(alone.out, "correction_sign") == 1);
+    check_refused(no_oscillator + " --ratio 30");
+    check_refused(no_oscillator + " --oscn 'v(outn)'");
+
     check_refused(common + " --expect both");
     check_refused(common);
     check_refused(common + " --expect up --cycles 12");

@@ -73,6 +73,7 @@ struct LockInputs {
     std::vector<double> divider;
     std::vector<double> oscillator;  // differential, or single-ended
     bool oscillator_differential = true;
+    bool has_oscillator = true;      // without it the count error is not taken
     std::vector<double> up;
     std::vector<double> down;
     std::vector<double> supply_current;

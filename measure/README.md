@@ -9,7 +9,7 @@ Build it with `make measure` and test it with `make measure-test`. The library `
 | Command | Options | Prints |
 |---|---|---|
 | `freq` | `--file F --signal COL [--signaln COL] [--from T] [--to T] [--level V]` | `freq_ghz`, `cycles` |
-| `lock` | `--file F --ref COL --div COL --osc COL [--oscn COL] --up COL --dn COL --supply COL --vdd V --ratio N --cycles N --release T --expect up\|dn` | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw` |
+| `lock` | `--file F --ref COL --div COL [--osc COL [--oscn COL] --ratio N] --up COL --dn COL --supply COL --vdd V --cycles N --release T --expect up\|dn` | `lock_error_ps`, `count_error` (with `--osc` only), `correction_sign`, `power_mw` |
 | `pulses` | `--file F --outp COL --outn COL --half COL --period T --vdd V [--from T] [--to T]` | `min_pulse_pct`, `pulses` |
 | `offsets` | `--file F --ref COL --div COL --vdd V --release T --cycles N --out FILE` | `step_ps`, `cycles`; writes the response to FILE |
 | `compare` | `--model FILE --reference FILE --step PS` | `model_error_pct`, `compared_cycles`, `worst_cycle` |

@@ -43,7 +43,7 @@ The ten-cycle deck's operating point is found by a 20 ps probe that tries the de
 | `count_error`, `correction_sign`, `power_mw`, `incycle_preset_error_ps` | incycle |
 | `fit_cpu_s`, `settle_cpu_s`, `incycle_cpu_s` | CPU seconds of each |
 
-Every run uses trapezoidal integration, one thread and a maximum step of 3.3 ps (1/50 of a 6 GHz cycle). All figures are from schematics.
+Every run uses trapezoidal integration and one thread. The fits and the ten cycles on transistors take a maximum step of 3.3 ps (1/50 of a 6 GHz cycle). The settling run has nothing at the tank's rate, since `tw_vco` gives only the phase, so it takes 10 ps; against 3.3 ps on the same deck at tt this moved the offsets of the first nine reference cycles by under 0.3 ps and halved the CPU time (98 against about 190 CPU s for ten cycles), and its `lock_error_ps` is taken without an oscillator column. All figures are from schematics.
 
 ## Results
 
