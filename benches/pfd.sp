@@ -88,17 +88,17 @@ let width_dn = 1e12 * (r_dn_off - r_dn_on)
 set width_up = "$&width_up"
 set width_dn = "$&width_dn"
 
-* phase error walking from -400 ps to +400 ps in 10 ps steps
-let t_start = $t_aligned - 400p
+* phase error walking from -300 ps to +300 ps in 10 ps steps, which covers the rows' 50 to 300 ps
+let t_start = $t_aligned - 300p
 alterparam t_div = $&t_start
 alterparam t_perd = 5.01n
 alterparam v_guard = 0
 reset
-tran 2p 410n 0 10p
+tran 2p 315n 0 10p
 let lead = 1
 let lag = 1
 let k = 1
-while k <= 80
+while k <= 61
   meas tran s_ref when v(ref)=$vh rise=$&k
   meas tran s_div when v(div)=$vh rise=$&k
   let error = s_div - s_ref
