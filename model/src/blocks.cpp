@@ -103,6 +103,47 @@ double Oscillator::lock_point(int band, double frequency_hz) const {
   return curves_.at(band).inverse(frequency_hz * 1e-9);
 }
 
+// Detector curve
+
+DetectorCurve::DetectorCurve(std::vector<double> error_s, std::vector<double> charge_s)
+    : error_(std::move(error_s)), charge_(std::move(charge_s)) {
+  std::size_t n = error_.size();
+  if (n < 2 || charge_.size() != n) throw std::invalid_argument("a detector curve needs two or more points");
+  for (std::size_t k = 1; k < n; ++k) {
+    if (!(error_[k] > error_[k - 1])) throw std::invalid_argument("detector curve errors must rise");
+    if (charge_[k] < charge_[k - 1]) throw std::invalid_argument("detector curve charges must not fall");
+  }
+  if (!(error_.front() < 0 && error_.back() > 0))
+    throw std::invalid_argument("detector curve needs points on both sides of zero error");
+}
+
+DetectorCurve::DetectorCurve(const Params& params) {
+  std::vector<double> error, charge;
+  for (double value : params.list("pfd_error_ps")) error.push_back(value * 1e-12);
+  for (double value : params.list("pfd_charge_ps")) charge.push_back(value * 1e-12);
+  *this = DetectorCurve(std::move(error), std::move(charge));
+}
+
+double DetectorCurve::charge(double error_s) const {
+  std::size_t n = error_.size();
+  if (error_s <= error_[0]) return charge_[0] + (error_s - error_[0]);
+  if (error_s >= error_[n - 1]) return charge_[n - 1] + (error_s - error_[n - 1]);
+  std::size_t k = std::upper_bound(error_.begin(), error_.end(), error_s) - error_.begin() - 1;
+  double t = (error_s - error_[k]) / (error_[k + 1] - error_[k]);
+  return charge_[k] + t * (charge_[k + 1] - charge_[k]);
+}
+
+// Chord between the innermost points at least 1 ps either side of zero. A point at zero
+// carries only the offset's share of the charge, so it is passed over.
+double DetectorCurve::gain() const {
+  const double skip = 1e-12;
+  std::size_t above = std::upper_bound(error_.begin(), error_.end(), 0.0) - error_.begin();
+  std::size_t below = std::lower_bound(error_.begin(), error_.end(), 0.0) - error_.begin() - 1;
+  if (above + 1 < error_.size() && error_[above] < skip) ++above;
+  if (below > 0 && error_[below] > -skip) --below;
+  return (charge_[above] - charge_[below]) / (error_[above] - error_[below]);
+}
+
 // Filter
 
 FilterValues FilterValues::from(const Params& params) {

@@ -45,11 +45,17 @@ double pump_current(const Params& params, unsigned trim) {
   return 0.5e-6 * (params.list("cp_up_ua").at(trim) + params.list("cp_dn_ua").at(trim));
 }
 
+// The pump's mean current times the detector's small-signal gain, which is what a small
+// phase error moves per unit of error
+double loop_current(const Params& params, unsigned trim) {
+  return pump_current(params, trim) * DetectorCurve(params).gain();
+}
+
 LoopGain loop_gain(const Params& params, int band, unsigned trim, double fref_hz) {
   Oscillator oscillator(params);
   int ratio = static_cast<int>(params.number("divide_ratio"));
   double vctrl = oscillator.lock_point(band, ratio * fref_hz);
-  return {pump_current(params, trim),    oscillator.gain(band, vctrl), params.number("lpf_r1_ohm"),
+  return {loop_current(params, trim),    oscillator.gain(band, vctrl), params.number("lpf_r1_ohm"),
           params.number("lpf_c1_f"),     params.number("lpf_c2_f"),    params.number("lpf_r3_ohm"),
           params.number("lpf_c3_f"),     ratio,                        fref_hz};
 }
@@ -83,7 +89,7 @@ TrimTable choose_trims(const Params& params) {
     double fref = oscillator.frequency(band, middle) / ratio;
     double best = std::numeric_limits<double>::infinity();
     for (unsigned trim = 0; trim < 16; ++trim) {
-      LoopGain gain{pump_current(params, trim), oscillator.gain(band, middle), params.number("lpf_r1_ohm"),
+      LoopGain gain{loop_current(params, trim), oscillator.gain(band, middle), params.number("lpf_r1_ohm"),
                     params.number("lpf_c1_f"),  params.number("lpf_c2_f"),    params.number("lpf_r3_ohm"),
                     params.number("lpf_c3_f"),  ratio,                        fref};
       double distance = std::abs(std::log(closed_loop(gain).bandwidth_hz / kBandwidthTarget));

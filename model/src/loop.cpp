@@ -44,6 +44,7 @@ struct Loop::Impl {
 
   // block figures
   Oscillator oscillator;
+  DetectorCurve detector;
   Filter filter;
   double ratio;
   std::vector<double> up_a, dn_a;
@@ -76,6 +77,7 @@ struct Loop::Impl {
   unsigned ref_generation = 0, div_generation = 0, pfd_generation = 0, bias_generation = 0;
 
   bool up = false, dn = false, up_on = false, dn_on = false, forced_off = false;
+  double overlap_a = 0;
   bool hit_ref = false, hit_div = false;
   double up_time = 0, dn_time = 0, last_error = 0;
   std::uint64_t pairs = 0, ref_edges = 0;
@@ -87,6 +89,7 @@ struct Loop::Impl {
   Impl(Loop* loop, const Params& params, std::uint64_t seed)
       : owner(loop),
         oscillator(params),
+        detector(params),
         filter(FilterValues::from(params)),
         ratio(params.number("divide_ratio")),
         leak_a(params.number("cp_leak_na") * 1e-9),
@@ -139,7 +142,7 @@ struct Loop::Impl {
     if (forced_off) return 0;
     bool up_drive = up && up_on, dn_drive = dn && dn_on;
     unsigned trim = applied.trim & 15;
-    if (up_drive && dn_drive) return 0.5 * (up_a[trim] + dn_a[trim]) * offset_s / reset_s;
+    if (up_drive && dn_drive) return overlap_a;
     if (up_drive) return up_a[trim];
     if (dn_drive) return -dn_a[trim];
     return 0;
@@ -275,9 +278,21 @@ struct Loop::Impl {
 
   // detector
 
+  // While both pulses are on, the pump delivers what the detector curve and the static
+  // offset give for this error, less what the lone pulse has already delivered.
+  double overlap_current() const {
+    unsigned trim = applied.trim & 15;
+    double error = dn_time - up_time;
+    double side = error >= 0 ? up_a[trim] : dn_a[trim];
+    double lone = std::max(0.0, std::abs(error) - dead_s) * (error >= 0 ? side : -side);
+    double target = side * detector.charge(error) + 0.5 * (up_a[trim] + dn_a[trim]) * offset_s;
+    return (target - lone) / reset_s;
+  }
+
   void start_pulse(bool is_up) {
     if (up && dn) {
       up_on = dn_on = true;
+      overlap_a = overlap_current();
       schedule(now + reset_s, Kind::pfd_reset, pfd_generation);
       return;
     }

@@ -13,10 +13,11 @@ namespace {
 
 struct Entry {
   std::string name;
-  int count_min;  // 0 for one value at each osc_vctrl_v point
+  int count_min;  // 0 for one value at each point of the list named in per
   int count_max;
   double low;
   double high;
+  std::string per = "osc_vctrl_v";
 };
 
 const int kBands = 16;
@@ -36,6 +37,8 @@ std::vector<Entry> entries() {
       {"pfd_hit_lead_ps", 1, 1, 20, 500},
       {"pfd_hit_lag_ps", 1, 1, 20, 500},
       {"pfd_guard_ns", 1, 1, 0.2, 5},
+      {"pfd_error_ps", 5, 32, -2000, 2000},
+      {"pfd_charge_ps", 0, 0, -2000, 2000, "pfd_error_ps"},
       {"div_delay_ps", 1, 1, 0, 2000},
       {"ref_delay_ps", 1, 1, 0, 2000},
       {"lpf_r1_ohm", 1, 1, 1e3, 2e4},
@@ -149,13 +152,12 @@ void read(const std::string& path, const std::vector<std::string>* required,
     if (!values.count(name)) fail(path, name, "entry '" + name + "' is missing");
   }
 
-  // counts and ranges
-  int points = values.count("osc_vctrl_v") ? static_cast<int>(values["osc_vctrl_v"].size()) : -1;
-  // osc_vctrl_v first, because the band curves are counted against it
+  // counts and ranges, the lists that others are counted against first
   std::vector<std::string> order;
-  if (values.count("osc_vctrl_v")) order.push_back("osc_vctrl_v");
+  for (const char* first : {"osc_vctrl_v", "pfd_error_ps"})
+    if (values.count(first)) order.push_back(first);
   for (const auto& item : values)
-    if (item.first != "osc_vctrl_v") order.push_back(item.first);
+    if (item.first != "osc_vctrl_v" && item.first != "pfd_error_ps") order.push_back(item.first);
   for (const std::string& name : order) {
     const auto& item = *values.find(name);
     const Entry& entry = known[item.first];
@@ -163,12 +165,13 @@ void read(const std::string& path, const std::vector<std::string>* required,
     std::string where = path + ":" + std::to_string(line_of[item.first]);
     int count = static_cast<int>(list.size());
     if (entry.count_min == 0) {
-      if (points < 0)
-        fail(where, "osc_vctrl_v", "entry '" + item.first + "' needs entry 'osc_vctrl_v', which is missing");
+      if (!values.count(entry.per))
+        fail(where, entry.per, "entry '" + item.first + "' needs entry '" + entry.per + "', which is missing");
+      int points = static_cast<int>(values[entry.per].size());
       if (count != points)
         fail(where, item.first, "entry '" + item.first + "' has " + std::to_string(count) +
                                     " values, one for each of the " + std::to_string(points) +
-                                    " points of osc_vctrl_v");
+                                    " points of " + entry.per);
     } else if (count < entry.count_min || count > entry.count_max) {
       std::string expected = entry.count_min == entry.count_max
                                  ? std::to_string(entry.count_min)
@@ -180,11 +183,21 @@ void read(const std::string& path, const std::vector<std::string>* required,
       if (value < entry.low || value > entry.high)
         fail(where, item.first, "entry '" + item.first + "' value " + format(value) +
                                     " lies outside " + format(entry.low) + " to " + format(entry.high));
-    bool rising = item.first == "osc_vctrl_v" || entry.count_min == 0;
-    for (std::size_t k = 1; rising && k < list.size(); ++k)
-      if (!(list[k] > list[k - 1]))
+
+    // Point lists and band curves rise. The detector's charges may stay level across a dead zone.
+    bool rising = item.first == "osc_vctrl_v" || item.first == "pfd_error_ps" ||
+                  (entry.count_min == 0 && entry.per == "osc_vctrl_v");
+    bool level_allowed = item.first == "pfd_charge_ps";
+    for (std::size_t k = 1; k < list.size(); ++k) {
+      if (level_allowed && list[k] < list[k - 1])
+        fail(where, item.first, "entry '" + item.first + "' must not fall from point to point");
+      if (rising && !(list[k] > list[k - 1]))
         fail(where, item.first, "entry '" + item.first + "' must rise from point to point");
+    }
   }
+  if (values.count("pfd_error_ps") && !(values["pfd_error_ps"].front() < 0 && values["pfd_error_ps"].back() > 0))
+    fail(path + ":" + std::to_string(line_of["pfd_error_ps"]), "pfd_error_ps",
+         "entry 'pfd_error_ps' needs points on both sides of zero");
   if (values.count("vmon_lo_v") && values.count("vmon_hi_v") &&
       !(values["vmon_lo_v"][0] < values["vmon_hi_v"][0]))
     fail(path + ":" + std::to_string(line_of["vmon_hi_v"]), "vmon_hi_v",

@@ -100,6 +100,7 @@ int command_all(const Options& options) {
   print("model_bw_min_band", bw.min_band);
   print("model_bw_max_band", bw.max_band);
   print("model_peaking_band", bw.peaking_band);
+  print("model_detector_gain", DetectorCurve(params).gain());
 
   // The same table over every lock point inside the pump's window, for comparison
   Bandwidth window = bandwidth(params, trims);

@@ -140,6 +140,21 @@ TEST_SUITE("curve") {
     CHECK(curve.value(2.5) >= 1);
   }
 
+  TEST_CASE("the detector curve between, beyond and through zero") {
+    DetectorCurve curve({-100e-12, -10e-12, 0.2e-12, 10e-12, 100e-12}, {-120e-12, -18e-12, 0.5e-12, 22e-12, 130e-12});
+    CHECK(curve.charge(55e-12) == doctest::Approx(76e-12).epsilon(1e-12));
+    CHECK(curve.charge(-55e-12) == doctest::Approx(-69e-12).epsilon(1e-12));
+    // slope one past the ends
+    CHECK(curve.charge(300e-12) == doctest::Approx(330e-12).epsilon(1e-12));
+    CHECK(curve.charge(-300e-12) == doctest::Approx(-320e-12).epsilon(1e-12));
+    // the chord from -10 to 10 ps, passing over the point at 0.2 ps
+    CHECK(curve.gain() == doctest::Approx(2.0).epsilon(1e-12));
+    CHECK_THROWS_AS(DetectorCurve({-10e-12, 10e-12}, {-10e-12}), std::invalid_argument);
+    CHECK_THROWS_AS(DetectorCurve({-10e-12, 10e-12, 5e-12}, {-10e-12, 0, 10e-12}), std::invalid_argument);
+    CHECK_THROWS_AS(DetectorCurve({-10e-12, 0, 10e-12}, {0, -1e-12, 10e-12}), std::invalid_argument);
+    CHECK_THROWS_AS(DetectorCurve({1e-12, 5e-12, 10e-12}, {0, 4e-12, 9e-12}), std::invalid_argument);
+  }
+
   TEST_CASE("the oscillator reads the band's own points, in Hz") {
     Params params = Params::load(std::string(TEST_CASES) + "/hand_tt.txt");
     Oscillator oscillator(params);

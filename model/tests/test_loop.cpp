@@ -37,13 +37,28 @@ std::vector<double> divider_edges(double scale, double first_edge) {
   return edges;
 }
 
+// The hand-made file with its detector curve replaced
+std::string with_curve(const std::string& name, const std::string& charges) {
+  std::filesystem::create_directories(TEST_SCRATCH);
+  std::string path = std::string(TEST_SCRATCH) + "/" + name + ".txt";
+  std::ifstream in(std::string(TEST_CASES) + "/hand_tt.txt");
+  std::ofstream out(path);
+  std::string line;
+  while (std::getline(in, line)) {
+    if (line.rfind("pfd_charge_ps", 0) == 0) line = "pfd_charge_ps = " + charges;
+    out << line << "\n";
+  }
+  return path;
+}
+
 // Pump current at a time after the first reference edge of a phase step
 struct Step {
-  Params params = hand();
-  Loop loop{params};
+  Params params;
+  Loop loop;
   double first_edge;
 
-  Step(double error, bool guard) {
+  Step(double error, bool guard, const std::string& path = std::string(TEST_CASES) + "/hand_tt.txt")
+      : params(Params::load(path)), loop(params) {
     Controls controls;
     controls.band = 6;
     controls.trim = 5;
@@ -58,7 +73,11 @@ struct Step {
 };
 
 const double kUp = 299e-6, kDown = 300e-6;
-const double kOverlap = 0.5 * (kUp + kDown) * 7.5 / 164;  // offset charge spread over the reset width
+const double kOffset = 0.5 * (kUp + kDown) * 7.5e-12;  // static offset's charge
+// While both pulses are on, the pump makes up the 5 ps that the dead zone held back on the
+// leading side, so the cycle moves the curve's charge, and adds the offset's.
+const double kOverlapUp = (kUp * 5e-12 + kOffset) / 164e-12;
+const double kOverlapDown = (-kDown * 5e-12 + kOffset) / 164e-12;
 
 }  // namespace
 
@@ -91,8 +110,8 @@ TEST_SUITE("detector") {
     Step step(100e-12, false);
     CHECK(step.current_at(2e-12) == 0);  // inside the 5 ps dead zone
     CHECK(step.current_at(50e-12) == doctest::Approx(kUp));
-    CHECK(step.current_at(110e-12) == doctest::Approx(kOverlap));
-    CHECK(step.current_at(263e-12) == doctest::Approx(kOverlap));
+    CHECK(step.current_at(110e-12) == doctest::Approx(kOverlapUp));
+    CHECK(step.current_at(263e-12) == doctest::Approx(kOverlapUp));
     CHECK(step.current_at(265e-12) == 0);
     CHECK(step.loop.last_phase_error() == doctest::Approx(100e-12).epsilon(1e-6));
     CHECK(step.loop.phase_errors() == 1);
@@ -105,12 +124,33 @@ TEST_SUITE("detector") {
     Step step(-100e-12, false);
     CHECK(step.current_at(-98e-12) == 0);
     CHECK(step.current_at(-50e-12) == doctest::Approx(-kDown));
-    CHECK(step.current_at(10e-12) == doctest::Approx(kOverlap));
-    CHECK(step.current_at(163e-12) == doctest::Approx(kOverlap));
+    CHECK(step.current_at(10e-12) == doctest::Approx(kOverlapDown));
+    CHECK(step.current_at(163e-12) == doctest::Approx(kOverlapDown));
     CHECK(step.current_at(165e-12) == 0);
     CHECK(step.loop.last_phase_error() == doctest::Approx(-100e-12).epsilon(1e-6));
     step.current_at(400e-12);
     CHECK_FALSE(step.loop.lock_hit());  // 100 ps is under the 130 ps lag threshold
+  }
+
+  TEST_CASE("a curve of twice the error moves twice the charge, either sign") {
+    // Charge 2e inside the table; past 100 ps the slope is one again, so 150 ps gives 250 ps.
+    std::string doubled = with_curve("doubled", "-200 -60 0 60 200");
+    Step lead(100e-12, false, doubled);
+    CHECK(lead.current_at(50e-12) == doctest::Approx(kUp));
+    CHECK(lead.current_at(110e-12) == doctest::Approx((kUp * 105e-12 + kOffset) / 164e-12));
+    Step lag(-30e-12, false, doubled);
+    CHECK(lag.current_at(-10e-12) == doctest::Approx(-kDown));
+    CHECK(lag.current_at(10e-12) == doctest::Approx((-kDown * 35e-12 + kOffset) / 164e-12));
+    Step far(150e-12, false, doubled);
+    CHECK(far.current_at(160e-12) == doctest::Approx((kUp * 105e-12 + kOffset) / 164e-12));
+  }
+
+  TEST_CASE("the curve's small-signal gain scales the linear loop's current") {
+    Params ideal = hand();
+    Params doubled = Params::load(with_curve("doubled_gain", "-200 -60 0 60 200"));
+    CHECK(loop_current(ideal, 5) == doctest::Approx(pump_current(ideal, 5)));
+    CHECK(loop_current(doubled, 5) == doctest::Approx(2 * pump_current(doubled, 5)));
+    CHECK(loop_gain(doubled, 6, 5, 200e6).icp_a == doctest::Approx(2 * loop_gain(ideal, 6, 5, 200e6).icp_a));
   }
 
   TEST_CASE("lock_hit from each threshold, for each sign") {
@@ -243,7 +283,7 @@ TEST_SUITE("figures") {
     Oscillator oscillator(params);
     double middle = 0.5 * (params.number("vmon_lo_v") + params.number("vmon_hi_v"));
     auto bw_of = [&](int band, unsigned trim) {
-      LoopGain gain{pump_current(params, trim), oscillator.gain(band, middle), params.number("lpf_r1_ohm"),
+      LoopGain gain{loop_current(params, trim), oscillator.gain(band, middle), params.number("lpf_r1_ohm"),
                     params.number("lpf_c1_f"),  params.number("lpf_c2_f"),    params.number("lpf_r3_ohm"),
                     params.number("lpf_c3_f"),  30,                           oscillator.frequency(band, middle) / 30};
       return closed_loop(gain).bandwidth_hz;

@@ -110,6 +110,30 @@ TEST_SUITE("params") {
     refused(variant("window", "vmon_hi_v", "vmon_hi_v = 0.45"), "vmon_hi_v", "above");
   }
 
+  TEST_CASE("the detector curve's entries are checked like the others") {
+    refused(variant("no_errors", "pfd_error_ps", ""), "pfd_error_ps", "missing");
+    refused(variant("no_charges", "pfd_charge_ps", ""), "pfd_charge_ps", "missing");
+    refused(variant("garbled_errors", "pfd_error_ps", "pfd_error_ps = -100 -30 O 30 100"), "pfd_error_ps",
+            "not a number");
+    refused(variant("garbled_charges", "pfd_charge_ps", "pfd_charge_ps = -100 -30 0 30 1e"), "pfd_charge_ps",
+            "not a number");
+    refused(variant("wide_errors", "pfd_error_ps", "pfd_error_ps = -2500 -30 0 30 100"), "pfd_error_ps", "outside");
+    refused(variant("wide_charges", "pfd_charge_ps", "pfd_charge_ps = -100 -30 0 30 2100"), "pfd_charge_ps",
+            "outside");
+    refused(variant("few_errors", "pfd_error_ps", "pfd_error_ps = -30 0 30"), "pfd_error_ps", "5 to 32");
+    refused(variant("short_charges", "pfd_charge_ps", "pfd_charge_ps = -100 -30 0 30"), "pfd_charge_ps",
+            "pfd_error_ps");
+    refused(variant("errors_back", "pfd_error_ps", "pfd_error_ps = -100 0 -30 30 100"), "pfd_error_ps", "rise");
+    refused(variant("charges_back", "pfd_charge_ps", "pfd_charge_ps = -100 -30 0 40 30"), "pfd_charge_ps",
+            "not fall");
+    refused(variant("one_side", "pfd_error_ps", "pfd_error_ps = 1 2 3 30 100"), "pfd_error_ps", "both sides");
+  }
+
+  TEST_CASE("detector charges may stay level, as across a dead zone") {
+    Params params = Params::load(variant("level", "pfd_charge_ps", "pfd_charge_ps = -95 -25 0 0 95"));
+    CHECK(params.list("pfd_charge_ps")[3] == 0);
+  }
+
   TEST_CASE("a missing file is refused") {
     CHECK_THROWS_AS(Params::load(std::string(TEST_SCRATCH) + "/none.txt"), ParamError);
   }

@@ -61,7 +61,7 @@ fi
 for name in model_bw_min_mhz model_bw_max_mhz model_peaking_db model_bw_min_margin_mhz model_bw_max_margin_mhz \
     model_peaking_margin_db model_jitter_ps model_jitter_vco_ps model_jitter_cp_ps model_jitter_lpf_ps \
     model_jitter_ref_ps model_jitter_div_ps model_jitter_bias_ps model_cold_lock_us model_return_lock_us \
-    model_lor_periods model_holdover_pct; do
+    model_lor_periods model_holdover_pct model_detector_gain; do
   [ "$(grep -c "^$name = " "$scratch/all.txt")" = 1 ] || { echo "FAIL: all: no single $name"; failures=$((failures + 1)); }
 done
 grep -q "estimate" "$scratch/all.err" || { echo "FAIL: all: no estimate note"; failures=$((failures + 1)); }

@@ -36,6 +36,21 @@ class Oscillator {
   std::vector<MonotoneCurve> curves_;  // GHz against V
 };
 
+// Net charge of a pulse pair against phase error, as the detector deck measures it, over
+// the leading side's pump current. Straight lines of slope one continue it past its ends,
+// where the longer pulse is fully formed.
+class DetectorCurve {
+ public:
+  DetectorCurve() = default;
+  DetectorCurve(std::vector<double> error_s, std::vector<double> charge_s);
+  explicit DetectorCurve(const Params& params);
+  double charge(double error_s) const;  // s of the leading side's current
+  double gain() const;                  // small-signal slope through zero error
+
+ private:
+  std::vector<double> error_, charge_;
+};
+
 struct FilterValues {
   double r1, c1, c2, r3, c3, park_ohm, park_v, leak_a;
   static FilterValues from(const Params& params);

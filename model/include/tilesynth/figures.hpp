@@ -22,6 +22,9 @@ using TrimTable = std::array<unsigned, 16>;
 // Pump current of a trim, mean of UP and DN (A)
 double pump_current(const Params& params, unsigned trim);
 
+// That current times the detector curve's small-signal gain: the linear loop's Icp (A)
+double loop_current(const Params& params, unsigned trim);
+
 LoopGain loop_gain(const Params& params, int band, unsigned trim, double fref_hz);
 
 // TRIMTAB as the logic holds it after reset, read through the Verilated logic

@@ -40,10 +40,16 @@ The reference reaches `ref_clk` `ref_delay_ps` after the input edge. A rising `r
 | guard has forced the pump off | 0 |
 | UP alone, after the dead zone | UP current of the trim |
 | DN alone, after the dead zone | minus the DN current of the trim |
-| both set | mean current × `cp_offset_ps` / `pfd_reset_ps` |
+| both set | the rest of the cycle's charge, spread over `pfd_reset_ps` |
 | neither | 0 |
 
-The leading side starts to deliver current only `pfd_dead_zone_ps` after its edge, so an error under the dead zone moves no net charge. While both are set we spread the measured static offset over the reset width, so that every pulse pair at zero error leaves the offset's charge, as on the pump bench.
+The leading side starts to deliver current only `pfd_dead_zone_ps` after its edge. Once both are set, the error e of the pair is known, and the model gives the cycle exactly the charge that the detector deck measured for it:
+
+    Q(e) = I_lead × C(e) + I_mean × cp_offset_ps
+
+where C is the detector curve (`pfd_error_ps`, `pfd_charge_ps`), linear between its points and of slope one past its ends, I_lead is the trim's UP current for e ≥ 0 and its DN current otherwise, and I_mean is the mean of the two. What the lone pulse has not already delivered flows while both are set. An ideal detector has C(e) = e, and then the overlap carries only the offset.
+
+The curve is there because our pulses are not ideal. Near lock both pulses last about the reset width (164 ps at tt, 220 ps at slow), while the detector's outputs take 110 to 160 ps to rise, so neither pulse is fully formed at the pump's switches. In the detector deck at tt, run once with its internal nodes saved (schematic), each ps of error moved the pulse-width difference at the detector's pins by 1.43 ps and the net charge by 1.7 to 2.0 times what the pump's DC current gives. The detector deck (`benches/blocks/detector.sp`) places the divider edge -100 to +100 ps from the reference edge, in rising order, runs the pump at trim 8 into the filter with its output held near VDD/2, and integrates the current into the filter over each cycle. The bench's script divides each charge, less the charge at zero error, by the DC current of the leading side at trim 8 from the pump deck, and the charge at zero error by the mean of the two for `cp_offset_ps`. We take the curve's shape to hold at every trim.
 
 `lock_hit` comes from two sampling flops. The reference flop samples UP `pfd_reset_ps + pfd_hit_lead_ps` after each `ref_clk` edge and the divider flop samples DN `pfd_reset_ps + pfd_hit_lag_ps` after each `div_clk` edge, so a reference-leading error over `pfd_hit_lead_ps` or a divider-leading one over `pfd_hit_lag_ps` gives a hit, which holds until that flop samples again. With `guard` high, a lone UP or DN that is still set `pfd_guard_ns` after its edge turns the pump off until the next reference edge.
 
@@ -59,7 +65,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 
 | Command | Prints |
 |---|---|
-| `tsmodel all --params P` | `model_bw_min_mhz`, `model_bw_max_mhz`, `model_peaking_db` and their margins (`model_bw_min_margin_mhz`, `model_bw_max_margin_mhz`, `model_peaking_margin_db`), `model_jitter_ps` and `model_jitter_<source>_ps` (estimates), `model_cold_lock_us`, `model_return_lock_us`, `model_lor_periods`, `model_holdover_pct`, with the band and reference behind each and `model_cpu_s` |
+| `tsmodel all --params P` | `model_bw_min_mhz`, `model_bw_max_mhz`, `model_peaking_db` and their margins (`model_bw_min_margin_mhz`, `model_bw_max_margin_mhz`, `model_peaking_margin_db`), `model_jitter_ps` and `model_jitter_<source>_ps` (estimates), `model_cold_lock_us`, `model_return_lock_us`, `model_lor_periods`, `model_holdover_pct`, with the band and reference behind each, `model_detector_gain` and `model_cpu_s` |
 | `tsmodel cold --params P --fref F` | `cold_lock_us`, the final `band`, `trim` and `vctrl_v` |
 | `tsmodel step --params P --band B --trim T --vctrl V --fref F --error E --cycles K --out FILE` | writes `cycle error_ps` for K reference cycles to FILE; prints `model_cpu_s` and `model_sim_us` |
 | `tsmodel drift --cold P1 --hot P2` | `drift_margin_mv`, both directions (`drift_cold_to_hot_mv`, `drift_hot_to_cold_mv`) and the worst band and target |
@@ -67,7 +73,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 
 ## Figures
 
-**Bandwidth and peaking.** For every band, and every reference from 195 to 205 MHz in 1 MHz steps plus those that put the lock point on 0.35 or 0.80 V, whose lock point lies in 0.35 to 0.80 V, we take the oscillator's gain at the lock point, the mean of the UP and DN current for the trim that the logic holds for that band (TRIMTAB read through the Verilated logic after reset), and the measured filter, and call `closed_loop()` of the linear model. The margins are to the specification's 3 and 6 MHz and 1.5 dB.
+**Bandwidth and peaking.** For every band, and every reference from 195 to 205 MHz in 1 MHz steps plus those that put the lock point on 0.35 or 0.80 V, whose lock point lies in 0.35 to 0.80 V, we take the oscillator's gain at the lock point, the mean of the UP and DN current for the trim that the logic holds for that band (TRIMTAB read through the Verilated logic after reset) times the detector's small-signal gain, and the measured filter, and call `closed_loop()` of the linear model. The small-signal gain is the chord of the detector curve between its innermost points at least 1 ps either side of zero (`model_detector_gain`); a point at zero is passed over, because it holds only the offset. The margins are to the specification's 3 and 6 MHz and 1.5 dB.
 
 **Jitter.** `integrate_noise()` at the lock point of the typical band (the band whose 6 GHz point is nearest the middle of the monitor's window) at 200 MHz, with a pump duty of `pfd_reset_ps` over the reference period. It is an estimate, and `tsmodel all` says so on standard error.
 
@@ -79,28 +85,28 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 
 **Drift.** From the oscillator curves and monitor trip points of two files only, for each band and each target from 5.85 to 6.15 GHz in 5 MHz steps whose lock point at the first temperature lies inside that file's monitor window, we find the band's lock point at the second temperature and its distance to 0.35 or 0.80 V. The least over both directions is `drift_margin_mv`, negative when Vctrl leaves the pump's window.
 
-**Trim table.** For each band, the trim whose mean pump current times the band's gain at its 6 GHz point comes nearest 300 µA × 350 MHz/V. Bands that cannot reach 6 GHz use the end slope of their curve.
+**Trim table.** For each band, the trim whose loop bandwidth comes nearest 4.24 MHz with the band locked in the middle of the monitor's window, with the pump's mean current times the detector's small-signal gain, as for the bandwidth rows.
 
 ## Tests
 
 | Suite | Known answer |
 |---|---|
-| `params` | each kind of bad entry (missing, repeated, unknown, garbled, wrong count, out of range, not rising) is refused with its name |
+| `params` | each kind of bad entry (missing, repeated, unknown, garbled, wrong count, out of range, not rising) is refused with its name, the detector curve's two entries included |
 | `filter` | a current step into the filter against the ramp and branch offsets worked out by hand, the first picoseconds on C2 alone, park and leak, and the augmented matrix exponential |
-| `curve` | the monotone cubic through three points against a hand-computed Hermite value and slope, the straight lines outside, no overshoot |
+| `curve` | the monotone cubic through three points against a hand-computed Hermite value and slope, the straight lines outside, no overshoot; the detector curve between, past and through zero |
 | `divider` | divider edges at a constant frequency every 15 cycles to 1 fs, and a doubled oscillator |
-| `detector` | UP and DN currents and widths for 100 ps of either sign, `lock_hit` on each side of each threshold, the guard |
+| `detector` | UP and DN currents and widths for 100 ps of either sign, the charge that makes up the dead zone and the offset, a curve of twice the error inside and past its points, the curve's gain in the linear loop's current, `lock_hit` on each side of each threshold, the guard |
 | `step` | a 40 ps phase step against the continuous-time linear loop, within 5% of the step (3.3% in the run of the commit) |
 | `figures` | the trims of the two end bands worked out by hand, the bandwidth sweep's extremes in either band order, and the drift of a curve moved 94 mV, both ways |
 | `cold_start` | enable to lock through the logic's search at 195 and 205 MHz on the hand-made file |
 | `linear_noise` | the linear loop and the noise estimate |
 | `tsmodel_errors` | the command line's refusals, the trim table's form and the step file's form |
 
-The test parameter file, `tests/cases/model/hand_tt.txt`, is typed by hand from the block figures at tt. Its band curves and noise entries are rough estimates, so figures from it say nothing about the design.
+The test parameter file, `tests/cases/model/hand_tt.txt`, is typed by hand from the block figures at tt. Its band curves and noise entries are rough estimates, and its detector curve is ideal (charge equal to error), so figures from it say nothing about the design.
 
 ## What the model leaves out
 
-The pump current does not depend on Vctrl, and its switching transients are lumped into the static offset. The varactors' ripple on Vctrl and the monitor's hysteresis are not modelled. The model carries no noise in time, so a run's jitter is never random jitter. The oscillator follows Vctrl at once, with no amplitude settling after a band change.
+The pump current does not depend on Vctrl, and its switching transients reach the filter only as the charge that the detector curve and the static offset give each cycle, measured at one trim with the output at VDD/2. The varactors' ripple on Vctrl and the monitor's hysteresis are not modelled. The model carries no noise in time, so a run's jitter is never random jitter. The oscillator follows Vctrl at once, with no amplitude settling after a band change.
 
 ## Noise
 

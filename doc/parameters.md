@@ -30,17 +30,21 @@ Between points the model uses a monotone cubic through them, and outside the poi
 | `cp_up_ua` | 16 values, 50 to 1000 | UP current for trim 0 to 15, output at VDD/2 |
 | `cp_dn_ua` | 16 values, 50 to 1000 | DN current for trim 0 to 15, output at VDD/2 |
 | `cp_leak_na` | -1000 to 1000 | current into the filter with `hiz` high, output at VDD/2 |
-| `cp_offset_ps` | -100 to 100 | static offset of a locked pulse pair, net charge over the pump current |
+| `cp_offset_ps` | -100 to 100 | net charge of a pulse pair at zero error (detector deck) over the mean DC current of the deck's trim |
 
-## Phase detector (bench `pfd` decks)
+## Phase detector (bench `pfd` decks, and the detector deck with the pump and filter)
 
 | Name | Range | Meaning |
 |---|---|---|
 | `pfd_reset_ps` | 50 to 500 | UP and DN pulse width at zero phase error |
 | `pfd_dead_zone_ps` | 0 to 100 | smallest phase error that moves net charge |
+| `pfd_error_ps` | 5 to 32 values, rising, -2000 to 2000, with points below and above zero | phase errors of the detector deck's cycles, divider edge less reference edge at VDD/2 |
+| `pfd_charge_ps` | one value per `pfd_error_ps` point, never falling, -2000 to 2000 | net charge of that cycle less the charge at zero error, over the DC current of the leading side at the deck's trim (UP for errors from zero up) |
 | `pfd_hit_lead_ps` | 20 to 500 | smallest reference-leading error that gives `lock_hit` |
 | `pfd_hit_lag_ps` | 20 to 500 | smallest divider-leading error that gives `lock_hit` |
 | `pfd_guard_ns` | 0.2 to 5 | divider edge to pump forced off, `guard` high |
+
+The detector deck runs the pump at trim 8, and the bench's script divides its charges by that trim's DC currents from the pump deck. The model multiplies the curve by the DC current of the trim in use, so the curve's shape is taken to hold at every trim. It is linear between its points and continues with slope one past its ends. An ideal detector has `pfd_charge_ps` equal to `pfd_error_ps`; ours does not. For example, in the deck at tt (schematic, this tree) a 5.9 ps error moves 13.1 ps of the DC current's charge and a 100 ps error 136 ps.
 
 ## Dividers and reference buffer
 
