@@ -1,4 +1,4 @@
-blocks: detector and pump, net charge per cycle at small phase errors
+blocks: detector and pump, net charge per cycle against phase error
 .include header.spice
 .include netlist.spice
 
@@ -7,24 +7,29 @@ Xbias vdd vbn vbg vdd 0 bias
 
 * Reference and divider clocks from 50 ohm with 100 ps edges, each through a copy of
 * the reference buffer, so both reach the detector with the same edge and delay.
-* After one cycle at zero error the divider edges are placed -30, -20, -12, -6, -3,
-* 0, 3, 6, 12, 20 and 30 ps from the reference edges (positive: divider late).
+* After one cycle at zero error the divider edges are placed -100, -60, -30, -20, -12,
+* -6, -3, 0, 3, 6, 12, 20, 30, 60 and 100 ps from the reference edges (positive: divider
+* late), in rising order, so that each cycle follows one much like it, as in a settling loop.
 Vref ref_src 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)
 Rref ref_src ref_in 50
 Xrefbuf ref_in ref_clk vdd 0 refbuf
 Vdiv div_src 0 pwl(0 0
 + 2000p 0 2100p {vdd} 4500p {vdd} 4600p 0
-+ 6970p 0 7070p {vdd} 9470p {vdd} 9570p 0
-+ 11980p 0 12080p {vdd} 14480p {vdd} 14580p 0
-+ 16988p 0 17088p {vdd} 19488p {vdd} 19588p 0
-+ 21994p 0 22094p {vdd} 24494p {vdd} 24594p 0
-+ 26997p 0 27097p {vdd} 29497p {vdd} 29597p 0
-+ 32000p 0 32100p {vdd} 34500p {vdd} 34600p 0
-+ 37003p 0 37103p {vdd} 39503p {vdd} 39603p 0
-+ 42006p 0 42106p {vdd} 44506p {vdd} 44606p 0
-+ 47012p 0 47112p {vdd} 49512p {vdd} 49612p 0
-+ 52020p 0 52120p {vdd} 54520p {vdd} 54620p 0
-+ 57030p 0 57130p {vdd} 59530p {vdd} 59630p 0)
++ 6900p 0 7000p {vdd} 9400p {vdd} 9500p 0
++ 11940p 0 12040p {vdd} 14440p {vdd} 14540p 0
++ 16970p 0 17070p {vdd} 19470p {vdd} 19570p 0
++ 21980p 0 22080p {vdd} 24480p {vdd} 24580p 0
++ 26988p 0 27088p {vdd} 29488p {vdd} 29588p 0
++ 31994p 0 32094p {vdd} 34494p {vdd} 34594p 0
++ 36997p 0 37097p {vdd} 39497p {vdd} 39597p 0
++ 42000p 0 42100p {vdd} 44500p {vdd} 44600p 0
++ 47003p 0 47103p {vdd} 49503p {vdd} 49603p 0
++ 52006p 0 52106p {vdd} 54506p {vdd} 54606p 0
++ 57012p 0 57112p {vdd} 59512p {vdd} 59612p 0
++ 62020p 0 62120p {vdd} 64520p {vdd} 64620p 0
++ 67030p 0 67130p {vdd} 69530p {vdd} 69630p 0
++ 72060p 0 72160p {vdd} 74560p {vdd} 74660p 0
++ 77100p 0 77200p {vdd} 79600p {vdd} 79700p 0)
 Rdiv div_src div_in 50
 Xdivbuf div_in div_clk vdd 0 refbuf
 
@@ -49,15 +54,16 @@ Xrh cp hold 0 rppd w=0.5u l=1900u
 .control
 set num_threads=1
 save v(vdd) v(ref_clk) v(div_clk) i(vam)
-tran 2p 61n 0 10p
+tran 2p 81n 0 10p
 let vh = v(vdd)[0]/2
 set vh = "$&vh"
 
+
 * charge into the filter over each cycle, 2 ns before to 3 ns after the reference edge
-let cycles = 11
+let cycles = 15
 let missing = 0
-let error_ps = vector(11)
-let charge_fc = vector(11)
+let error_ps = vector(15)
+let charge_fc = vector(15)
 let k = 0
 while k < cycles
   let kk = k + 2
@@ -98,12 +104,13 @@ let n_up = 0
 let n_dn = 0
 let k = 0
 while k < cycles
-  if error_ps[k] >= 10
-    let s_up = s_up + (charge_fc[k] - q0)/error_ps[k]
+  let e = error_ps[k]
+  if e >= 10 and e <= 35
+    let s_up = s_up + (charge_fc[k] - q0)/e
     let n_up = n_up + 1
   end
-  if error_ps[k] <= -10
-    let s_dn = s_dn + (charge_fc[k] - q0)/error_ps[k]
+  if e <= -10 and e >= -35
+    let s_dn = s_dn + (charge_fc[k] - q0)/e
     let n_dn = n_dn + 1
   end
   let k = k + 1
@@ -111,13 +118,13 @@ end
 let gain_up = s_up/n_up
 let gain_dn = s_dn/n_dn
 
-* dead zone: the largest error whose charge, less the zero-error charge, is under
-* half of what that side's gain gives
+* dead zone: the largest error up to 35 ps whose charge, less the zero-error charge, is
+* under half of what that side's gain gives
 let dead = 0
 let k = 0
 while k < cycles
   let e = error_ps[k]
-  if abs(e) > 1
+  if abs(e) > 1 and abs(e) <= 35
     let g = gain_up
     if e < 0
       let g = gain_dn
@@ -133,12 +140,25 @@ end
 let gain_up_ua = 1000*gain_up
 let gain_dn_ua = 1000*gain_dn
 let pfd_dead_zone_ps = dead
-let cp_offset_ps = q0/(0.5*(gain_up + gain_dn))
 echo "detector_missing_edges = $&missing"
+echo "detector_trim = 8"
 echo "pfd_dead_zone_ps = $&pfd_dead_zone_ps"
-echo "cp_offset_ps = $&cp_offset_ps"
 echo "detector_charge0_fc = $&q0"
 echo "detector_gain_up_ua = $&gain_up_ua"
 echo "detector_gain_dn_ua = $&gain_dn_ua"
+
+* Net charge of each cycle less the zero-error charge. Over the DC current of the trim's
+* leading side (pump deck) it is the model's detector curve, and the zero-error charge
+* over the mean DC current is its static offset.
+echo "detector_points = $&cycles"
+let k = 0
+while k < cycles
+  let e = error_ps[k]
+  let moved = charge_fc[k] - q0
+  set index = "$&k"
+  echo "pfd_error{$index}_ps = $&e"
+  echo "pfd_charge{$index}_fc = $&moved"
+  let k = k + 1
+end
 .endc
 .end
