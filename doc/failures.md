@@ -189,3 +189,25 @@ Bench `buffer` as it now stands (tank at 0.3 and 0.8 V a side, twelve write phas
 - The pump's 14 fixed units with the measured filter (C3 0.97 pF with the varactors) put every band from 6 to 15 at trim 0 and still above 4.24 MHz at tt, so the table could not centre the bandwidth. The pump has 10 fixed units now (about 188 to 329 uA at tt).
 - The first trim rule took each band's gain at its 6 GHz point, which lies above 0.80 V for bands 7 to 9 at tt, so those bands were trimmed for a gain they never have where they lock (3.06 to 7.89 MHz on the tt file). The table now sets each band's bandwidth nearest 4.24 MHz where it locks in the middle of the monitor's window, and the rows are taken where calibration leaves the loop.
 - The loop bench's divider fit found no operating point at fast with the Banba `bias` block (the same failure as the divider bench). It takes the same probe of solver settings as the ten-cycle deck.
+
+## Model against the transistor loop
+
+The model's phase step differed from the two-run bench's settling run by 42.5% of the step at slow. Three separate causes were found in the waveforms, each with its own fix.
+
+- **Detector and pump gain.** Near lock both detector pulses last about the reset width (164 ps at tt, 220 ps at slow), while the detector's outputs take 110 ps (tt) to 160 ps (slow) to rise from 10 to 90%, so neither pulse is fully formed at the pump's switches. The detector deck at tt, run with its internal nodes saved (`build/h-model/det-tt`, schematic), shows the pulse-width difference at the detector's pins moving 1.43 ps for each ps of error over ±30 ps, 1.66 ps at the pump's switch gates, and the net charge 1.7 to 2.0 times what the 263 µA DC current of trim 8 gives. In the slow settling run the width difference at the detector's pins moves 1.2 to 1.5 ps for each ps of error between 100 and 6 ps. The model used the DC current for every ps of error. Fix: the detector deck now measures the net charge per cycle from -100 to +100 ps, and the model gives each cycle that charge (the detector curve, `pfd_error_ps` and `pfd_charge_ps`). Its slope at zero error, 2.18 at tt and 2.17 at slow, is now the linear loop's gain too, which puts the model's bandwidth at 7.5 to 8.7 MHz and its peaking at 2.3 to 3.2 dB (tt and slow). The design, not the model, has to change for those rows: a reset long enough for both pulses to form fully, or a pump range about half as large.
+- **Static offset, an artefact of the two-run bench.** The settling run's behavioural divide-by-30 drives `div_clk` from a tanh source through 100 Ω, with a 10 to 90% rise of 35 ps, while `refbuf` gives `ref_clk` 118 ps at slow (80 ps at tt). The detector's input buffer is slower on the slower edge, so in the slow settling run `ref_clk` to UP takes 775.7 ps and `div_clk` to DN 751.5 ps, and the loop settles where the pulses balance at the detector's outputs: +25.9 ps between the VDD/2 crossings (+13 ps at tt, where the two delays differ by 7 ps). In the ten cycles on transistors the real chain's `div_clk` rises in 100 ps at slow (68 ps at tt), and the two delays are 774.7 and 776.4 ps (547.9 and 550.8 ps at tt). With the behavioural divider driving `div_clk` through the chain's own output cell (a kit `sg13g2_buf_2` with 5 fF, as in `div23_cmos`), its edge is 98 ps at slow and 67 ps at tt, the two delays agree within 0.4 ps, and 100-cycle settling runs end at +1.7 ps (slow) and -1.3 ps (tt) (`build/h-model/tw-slow-buf`, `tw-tt-buf`, schematic). The detector deck drives both inputs through `refbuf`, so it already sees edges like the real chain's, and the model keeps its small offset. The bench's divider needs the change above.
+- **Oscillator gain.** The model's curves from the oscillator bench (estimated 67 fF buffer load, frequency from 2.5 ns) put 6 GHz at 0.655 V in band 6 at tt and 0.650 V in band 3 at slow, with 282 and 281 MHz/V there. The two-run bench's fit of the same bands with the real output buffer, taken over 8 to 12 ns, puts it at 0.517 and 0.417 V, with 360 and 387 MHz/V, and the ten cycles on transistors hold lock at the fitted point (count error 0, Vctrl 0.41 to 0.43 V at slow). The model's loop gain is therefore 0.78 (tt) and 0.73 (slow) of the transistor loop's from the oscillator alone. This is for the oscillator bench to settle; the model takes its curves as they come.
+
+### Recorded attempts on `model_agreement`
+
+Every figure is the model's phase step (`tsmodel step --vctrl lock`, band 6 trim 9 at tt, band 3 trim 12 at slow) against a 100-cycle settling run on schematics, compared over 99 cycles with `tsmeasure compare`; the worst cycle is in brackets. "Bench as it stands" is the slow settling run of the sign-off tree (`build/integ/tw-slow`); "divider through its output cell" are the runs `build/h-model/tw-slow-buf` and `tw-tt-buf` above. The parameter files are those of the stopped sign-off run, with the detector deck's entries of this tree where the attempt uses them.
+
+| Attempt | Model | Bench as it stands, slow | Divider through its output cell, slow | Same, tt |
+|---|---|---|---|---|
+| 1 | DC pump currents, offset from the old detector deck | 42.5% (35) | 52.1% (14) | 32.9% (15) |
+| 2 | detector curve and offset from the new detector deck (this model) | 41.7% (29) | 28.8% (13) | 13.1% (13) |
+| 3 | as 2, with the loop band's curve replaced by the two-run bench's oscillator fit | 35.3% (23) | 7.5% (10) | 6.4% (19) |
+
+Attempt 3 is not a change to the model: it shows what is left once the oscillator bench agrees with the loop's oscillator. The row is met at tt once the bench's divider has its output cell, and at slow only when the oscillator bench's curves are right as well. On the ten-cycle settling run at tt of the bench as it stands (`build/integ/loop-tt10c`), attempt 1 gives 15.3% and attempt 2 5.5% over 9 cycles.
+
+The +13 ps settled offset at tt quoted above is from the 100-cycle tt run of the pump before its base change (`build/bias/loop-tt`), because the ten-cycle tt run on this pump does not settle. In the ten cycles on transistors at slow, Vctrl runs from 0.40 to 0.43 V, and the model's gain at its own 6 GHz points is about 280 MHz/V in both bands.

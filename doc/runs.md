@@ -389,3 +389,33 @@ The loop mode of bench `blocks` (`benches/blocks/run.sh loop`) ran once at tt wi
 Bench `drift` at fast after the oscillator bench took its estimated buffer load (`signoff sim signoff/tilesynth.toml drift --corner fast`): `drift_margin_mv` 13.0 (cold to hot, band 11 at 5.93 GHz; hot to cold 101.6), window 0.214 V cold and 0.230 V hot, band step at 6 GHz 0.143 V cold and 0.162 V hot, the 6 GHz points of bands 8 and 9 rising 76 and 81 mV; oscillator runs 275 and 257 CPU s. Schematic curves, judged by the model.
 
 The two-run loop at slow on this tree (`signoff sim` of bench `loop` with the two-run script alone, band 3, trim 12, 100 settling cycles): fits 269 CPU s (the divider fit with the default solver setting), settling run 1392 CPU s, `lock_error_ps` 25.9 at 0.417 V, ten cycles on transistors 885 CPU s with `count_error` 0, `correction_sign` 1 and `power_mw` 21.3. The model's phase step on the slow parameter file of the stopped sign-off run differs from this settling run by 42.5% of the 100.0 ps step (cycle 35). At fast the same bench's divider fit found no operating point with the default solver, and with the probe of solver settings it found one with KLU and gmin 1e-10; that run did not reach its loop runs before the end of this work, so the loop rows at fast were not run on this tree (3.6 ps, 0, 1 on the tree before).
+
+## Model against the transistor loop
+
+Runs by hand in `build/h-model`, one thread each, on the schematic netlists of this tree with the headers of the stopped sign-off run and of the two-run bench's folders. Every figure is from the schematic except those marked model.
+
+| Run | Corner | What | CPU s | Figures |
+|---|---|---|---|---|
+| detector deck as it was, internal nodes saved (`det-tt`) | tt | errors -30 to +30 ps | 85.7 | pulse-width difference at the detector's pins 1.43 ps a ps of error, at the pump's switch gates 1.66; net charge 448 µA·ps a ps over ±30 ps and 535 near zero, against 263 µA DC at trim 8 |
+| detector deck of this tree (`det-new`) | tt | errors -100 to +100 ps, trim 8, output near VDD/2 | 87.8 | charge at zero error 0.016 fC (`cp_offset_ps` 0.06); curve slope at zero 2.18; `detector_gain_up_ua`, `_dn_ua` 510, 513 |
+| same | slow | same | 93.0 | charge at zero error -1.25 fC (`cp_offset_ps` -5.41); slope at zero 2.17; gains 460, 472 µA |
+| same | fast | same | 112.6 | charge at zero error 1.64 fC (`cp_offset_ps` 5.45); slope at zero 2.75; gains 666, 822 µA |
+| settling run of the two-run bench, 100 cycles, divider through a kit `sg13g2_buf_2` (`tw-slow-buf`) | slow, band 3, trim 12 | the bench's deck of `build/integ/tw-slow` with that one change | 2004.7 | `div_clk` rise 98 ps (10 to 90%); `ref_clk` to UP 775.7 ps, `div_clk` to DN 775.3 ps; last cycles +1.7 ps; Vctrl 0.4175 V |
+| same (`tw-tt-buf`) | tt, band 6, trim 9 | the deck of `build/integ/loop-tt10c` run for 100 cycles with that change | 1945.3 | `div_clk` rise 67 ps; both delays 549.3 ps; least error -15.3 ps at cycle 22, last cycles -1.3 ps; Vctrl 0.5164 V |
+
+The settling run of the bench as it stands at slow (`build/integ/tw-slow`) has `div_clk` rising in 35 ps, `ref_clk` to UP 775.7 ps and `div_clk` to DN 751.5 ps at its end, and settles at +25.9 ps. Its ten cycles on transistors have 774.7 and 776.4 ps with the real chain's 100 ps edge.
+
+The model's figures below are `tsmodel all` (model) on the parameter files of the stopped sign-off run, before this change and with the detector deck's entries above written in by the bench's script with its detector-curve change. Both use the logic's present trim table.
+
+| Figure (model) | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| `model_detector_gain` | 1 | 2.18 | 1 | 2.17 | 1 | 2.75 |
+| `model_bw_min_mhz`, `model_bw_max_mhz` | 3.69, 4.48 | 7.54, 8.69 | 3.97, 4.73 | 7.55, 8.57 | 3.41, 4.52 | 8.88, 10.8 |
+| `model_peaking_db` | 1.17 | 2.30 | 1.01 | 3.23 | 1.41 | 2.62 |
+| `model_jitter_ps` (estimate) | 1.21 | 0.88 | 0.65 | 0.45 | 1.16 | 0.78 |
+| `model_cold_lock_us`, `model_return_lock_us` | 8.57, 8.55 | 8.57, 8.55 | 9.10, 9.08 | 9.10, 9.08 | 8.15, 8.14 | 8.15, 8.14 |
+| `model_lor_periods`, `model_holdover_pct` | 3.03, 0.24 | 3.03, 0.28 | 2.04, 0.34 | 2.04, 0.34 | 3.03, 0.19 | 3.03, 0.19 |
+
+With the detector's gain, `tsmodel trimtab` gives trim 0 for every band at all three corners (`64'h0000_0000_0000_0000`), and the bandwidth still lies above 6 MHz there. The table in the logic is left as it is. The logic bench (`benches/logic/run.sh`, 20 cases) runs with no failures on the model and the tt parameter file of this change.
+
+The model's phase step against these settling runs is in the design failures under "Model against the transistor loop". On the new slow and tt files it differs from the runs with the divider through its output cell by 28.8% (cycle 13) and 13.1% (cycle 13) of the 100 ps step, and from the slow run of the bench as it stands by 41.7% (cycle 29).
