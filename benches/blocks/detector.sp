@@ -58,7 +58,6 @@ tran 2p 81n 0 10p
 let vh = v(vdd)[0]/2
 set vh = "$&vh"
 
-
 * charge into the filter over each cycle, 2 ns before to 3 ns after the reference edge
 let cycles = 15
 let missing = 0
