@@ -136,7 +136,7 @@ For the plan's nominal loop (300 µA, 350 MHz/V, 6 kΩ, 72 pF, 2.4 pF, 5 kΩ, 0.
 |---|---|---|
 | `ref` | `noise_ref_*` | \|H\|² (a detector input phase) |
 | `div` | `noise_div_*` | \|H\|², the divider's output phase enters the detector like the reference's |
-| `cp` | `noise_cp_*` times the pump duty | (2π/Icp)² \|H\|², since a current i stands for a detector phase 2π i / Icp |
+| `cp` | `noise_cp_*` times the pump duty | (2π/Icp)² \|H\|², since a current i stands for a detector phase 2π i / Icp, with Icp the pump's mean current times the detector's gain |
 | `lpf` | 4kTR of R1 and R3, from `lpf_r1_ohm`, `lpf_r3_ohm` and `temp_c` | each resistor's series voltage to Vctrl with the pump open, then (Kvco/f)² \|1 − H/N\|² |
 | `vco` | `noise_vco_*` | \|1 − H/N\|² |
 | `bias` | `noise_bias_cp_*` times the duty, `noise_bias_vco_*` | as the pump and as the oscillator |
