@@ -91,8 +91,10 @@ XCSN outn VSS cap_cmim w=5.77u l=5.77u
 XCWP outp VSS cparasitic c=20f
 XCWN outn VSS cparasitic c=20f
 
+* A 5 ps step (33 points a 6 GHz cycle) gave the same figures as 3.333 ps at tt within
+* 0.3% (min_pulse_pct 44.32 against 44.3) with about 30% fewer time points.
 .options method=trap
-.tran 3.333p {tstop} 0 3.333p
+.tran 5p {tstop} 0 5p
 
 .control
 set num_threads=1
@@ -102,7 +104,7 @@ set wr_vecnames
 * power-up run: the output must stay off while the kill releases and the bias comes up
 alterparam powerup=1
 reset
-tran 3.333p 20n 0 3.333p
+tran 5p 20n 0 5p
 let out_diff = v(outp) - v(outn)
 meas tran powerup_max max out_diff from=1n to=20n
 let powerup_max_mv = powerup_max*1000

@@ -94,7 +94,7 @@ XCWN outn VSS cparasitic c=20f
 .control
 set num_threads=1
 save v(outp) v(outn) v(en) v(gate_closed) v(VDD)
-tran 3.333p 20n 0 3.333p
+tran 5p 20n 0 5p
 let vh = v(VDD)[0]/2
 let out_diff = v(outp) - v(outn)
 let vgate = v(gate_closed)
