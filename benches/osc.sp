@@ -73,9 +73,23 @@ let failures = 0
 let ibg_ua = 0
 let idd_ma = 0
 
+* Bench blocks runs the bands in two lanes, band_first to band_last set on the command
+* line (ngspice -D); a lane prints the curves alone.
+if $?band_first
+  let kfirst = $band_first
+  let klast = $band_last
+  let summary = 0
+else
+  let kfirst = 0
+  let klast = 15
+  let summary = 1
+end
+
 * every band at four points of the pump window
 * Frequency is taken over 12 cycles after 2.5 ns, once the amplitude has settled.
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+let kband = kfirst
+while kband <= klast
+  set k = "$&kband"
   let kv = $k
   let bit0 = kv - 2*floor(kv/2)
   let bit1 = floor(kv/2) - 2*floor(kv/4)
@@ -134,11 +148,15 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo f{$k}_hi_ghz = $&fh
   echo kvco{$k}_mhz_v = $&kk
   echo swing{$k}_v = $&a
+  let kband = kband + 1
 end
 foreach i 0 1 2 3
   let vi = vpoints[$i]
   echo osc_vctrl_v_{$i} = $&vi
 end
+if summary = 0
+  echo osc_failures = $&failures
+else
 
 * Local gain around 6 GHz in the bands that reach it. The 6 GHz point is placed
 * linearly between the two measured points that bracket it.
@@ -248,6 +266,7 @@ echo kvco6_min_mhz_v = $&k6min
 echo kvco6_max_mhz_v = $&k6max
 echo tail_unit_ua = $&ibg_ua
 echo vco_idd_ma = $&idd_ma
+end
 .endc
 
 .end

@@ -51,11 +51,13 @@ copy_deck() {
     tail -n +2 "$source"; } > "$name.sp"
 }
 
-# Runs one deck in the run folder and keeps its exit code and CPU time
+# Runs one deck in the run folder and keeps its exit code and CPU time: a run's name, and
+# for a second run of a deck, the deck and ngspice's options
 simulate() {
-  local name=$1
+  local name=$1 deck=${2:-$1}
+  shift $(( $# > 1 ? 2 : 1 ))
   ( set +e
-    PDK=ihp-sg13g2 ngspice -b "$name.sp" > "$name.log" 2>&1
+    PDK=ihp-sg13g2 ngspice "$@" -b "$deck.sp" > "$name.log" 2>&1
     echo $? > "$name.rc"
     times > "$name.times" )
 }
@@ -105,18 +107,22 @@ noise_run() {
     times > noise.times )
 }
 
-# Oscillator curves from the copy of bench osc: osc_points, and osc_curve[band]
+# Oscillator curves from the two lanes of bench osc's copy: osc_points, and osc_curve[band]
+osc_log() { if [ "$1" -lt 8 ]; then echo osc_low.log; else echo osc_high.log; fi; }
 read_curves() {
-  local k index
+  local k index log
   osc_points=()
   for index in 0 1 2 3; do
-    osc_points+=("$(figure "osc_vctrl_v_$index" osc.log)")
+    osc_points+=("$(figure "osc_vctrl_v_$index" osc_low.log)")
   done
-  [ "$(figure osc_failures osc.log)" = 0 ] || fail "bench osc found a band that did not oscillate"
+  for log in osc_low.log osc_high.log; do
+    [ "$(figure osc_failures $log)" = 0 ] || fail "bench osc found a band that did not oscillate ($log)"
+  done
   for k in $(seq 0 15); do
+    log=$(osc_log "$k")
     osc_curve[$k]=""
     for index in 0 1 2 3; do
-      osc_curve[$k]+=" $(figure "f${k}_v${index}_ghz" osc.log)"
+      osc_curve[$k]+=" $(figure "f${k}_v${index}_ghz" "$log")"
     done
   done
 }
@@ -159,28 +165,41 @@ run_decks() {
     cp "$root/benches/blocks/$name.sp" "$name.sp"
   done
 
-  # The oscillator is the longest deck, so it has a lane of its own; the band for the
-  # delay and gate decks is taken from its curves.
-  run_lane bias_op osc &
+  # The oscillator is the longest deck, so its bands run in two lanes of their own; the
+  # band for the delay and gate decks is taken from its curves.
+  { run_lane bias_op; simulate osc_low osc -D band_first=0 -D band_last=7; } &
   local osc_lane=$!
   lanes+=("$osc_lane")
-  ( run_lane pump filter detector pfd vmon bias; noise_run "$root" ) &
+  simulate osc_high osc -D band_first=8 -D band_last=15 &
+  local osc_high_lane=$!
+  lanes+=("$osc_high_lane")
+  run_lane pump filter detector pfd &
   local block_lane=$!
   lanes+=("$block_lane")
+  { run_lane vmon bias; noise_run "$root"; } &
+  local noise_lane=$!
+  lanes+=("$noise_lane")
   wait "$osc_lane" || fail "the oscillator lane did not finish"
+  wait "$osc_high_lane" || fail "the second oscillator lane did not finish"
   check_run bias_op
-  check_run osc
+  check_run osc_low
+  check_run osc_high
   bias_nodesets
   read_curves
   band_6ghz=$(band_near_6ghz)
   [[ $band_6ghz =~ ^[0-9]+$ ]] || fail "no band from the oscillator curves"
   local swing
-  swing=$(figure "swing${band_6ghz}_v" osc.log)
+  swing=$(figure "swing${band_6ghz}_v" "$(osc_log "$band_6ghz")")
   printf '.param b0=%d b1=%d b2=%d b3=%d amp=%s\n' $((band_6ghz & 1)) $(((band_6ghz >> 1) & 1)) \
     $(((band_6ghz >> 2) & 1)) $(((band_6ghz >> 3) & 1)) "$(calc "$swing/2")" > delays.param
-  run_lane delays outbuf_gate
+  simulate outbuf_gate &
+  local gate_lane=$!
+  lanes+=("$gate_lane")
+  simulate delays
+  wait "$gate_lane" || fail "the gate deck did not finish"
 
   wait "$block_lane" || fail "the block lane did not finish"
+  wait "$noise_lane" || fail "the noise lane did not finish"
   lanes=()
   for name in pump filter detector pfd vmon bias delays outbuf_gate; do
     check_run "$name"
@@ -283,7 +302,7 @@ print_figures() {
     value=$(figure "${pair%%:*}" "${pair#*:}.log")
     echo "${pair%%:*} = $value"
   done
-  for name in bias_op osc pump filter detector pfd vmon bias delays outbuf_gate; do
+  for name in bias_op osc_low osc_high pump filter detector pfd vmon bias delays outbuf_gate; do
     seconds=$(cpu_seconds "$name.times")
     echo "cpu_${name}_s = $seconds"
     total=$(calc "$total + $seconds")

@@ -36,9 +36,9 @@ The filter's five elements come from the admittance of `lpf` alone, driven at it
 
 ## Figures
 
-The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), a few figures behind the entries (the detector and pump's charge gain on each side, `detector_gain_up_ua` and `detector_gain_dn_ua`, the pump's output capacitance `cp_out_f`, the load on Vctrl `vctrl_load_f`, and the divider's period in tank cycles `div_period_cycles`), every figure that `tsmodel all` prints, and the CPU seconds of each deck (`cpu_osc_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It fails on a deck that ngspice does not finish, a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
+The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), a few figures behind the entries (the detector and pump's charge gain on each side, `detector_gain_up_ua` and `detector_gain_dn_ua`, the pump's output capacitance `cp_out_f`, the load on Vctrl `vctrl_load_f`, and the divider's period in tank cycles `div_period_cycles`), every figure that `tsmodel all` prints, and the CPU seconds of each deck (`cpu_osc_low_s`, `cpu_osc_high_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It fails on a deck that ngspice does not finish, a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
 
-The decks run in two lanes: the oscillator, then the delay and gate decks, in one, and the other decks, then the noise decks, in the other.
+The decks run in four lanes: bands 0 to 7 of the oscillator deck in the first, bands 8 to 15 in the second (set by `ngspice -D band_first=8 -D band_last=15`), the pump, filter, detector and `pfd` decks in the third, and the monitor, bias and noise decks in the fourth. The delay and gate decks follow the oscillator, side by side, on the band its curves give.
 
 ## CPU time at tt
 
