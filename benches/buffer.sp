@@ -91,8 +91,8 @@ XCSN outn VSS cap_cmim w=5.77u l=5.77u
 XCWP outp VSS cparasitic c=20f
 XCWN outn VSS cparasitic c=20f
 
-* A 5 ps step (33 points a 6 GHz cycle) gave the same figures as 3.333 ps at tt within
-* 0.3% (min_pulse_pct 44.32 against 44.3) with about 30% fewer time points.
+* A 5 ps step (33 points a 6 GHz cycle) gave every figure of the 3.333 ps step at tt within
+* 0.2% (min_pulse_pct 44.318 against 44.316) with 28% fewer time points.
 .options method=trap
 .tran 5p {tstop} 0 5p
 
