@@ -419,3 +419,14 @@ The model's figures below are `tsmodel all` (model) on the parameter files of th
 With the detector's gain, `tsmodel trimtab` gives trim 0 for every band at all three corners (`64'h0000_0000_0000_0000`), and the bandwidth still lies above 6 MHz there. The table in the logic is left as it is. The logic bench (`benches/logic/run.sh`, 20 cases) runs with no failures on the model and the tt parameter file of this change.
 
 The model's phase step against these settling runs is in the design failures under "Model against the transistor loop". On the new slow and tt files it differs from the runs with the divider through its output cell by 28.8% (cycle 13) and 13.1% (cycle 13) of the 100 ps step, and from the slow run of the bench as it stands by 41.7% (cycle 29).
+
+## Shorter benches for the sign-off run
+
+The sign-off run of `.ci/run` took about 91 minutes on 8 cores, against 60. Four benches were shortened, each checked against its earlier form on the same deck (schematic, tt, one thread; CPU seconds were taken on a machine shared with other runs, so they are approximate).
+
+| Change | Check | Figures, earlier form against new | Cost |
+|---|---|---|---|
+| Two-run loop: settling run without the tank-rate sine of the behavioural oscillator, at a 10 ps step instead of 3.3 ps | ten-cycle settling run of `build/integ/loop-tt10c` (band 6, trim 9) | reference-to-divider offset of cycles 0 to 8 within 0.3 ps of a 100 ps step (99.93 against 100.03 ps preset, 55.60 against 55.89 ps at cycle 8); a 25 ps step moved them by up to 6 ps and was not taken | 98 against 188 CPU s |
+| Bench `pfd`: the phase error walks over ±300 ps instead of ±400 ps, which spans the rows' 50 to 300 ps | `signoff sim ... pfd --corner tt` | `hit_lead_ps` 160 and `hit_lag_ps` 129.97, as before (160, 130) | 61 instead of 80 reference cycles in the walk |
+| Bench `buffer` and the gate deck of bench `blocks`: 5 ps step instead of 3.333 ps | the deck of the sign-off run at tt, by hand | `min_pulse_pct` 44.318 against 44.316, `swing_min_mvpp` 448.1 against 448.9, `ack_margin_ns` 0.6617 against 0.6616, `kill_ns` 0.3684 against 0.3683, `out_gate_ns` 7.4686 against 7.4685 | 42,417 against 58,703 time points |
+| Bench `blocks` in four lanes, the oscillator's sixteen bands in two runs (`ngspice -D band_first=8 -D band_last=15`) | `signoff sim ... blocks --corner tt` | curves of bands 8 to 15 equal to the last digit; bandwidth 3.685 to 4.480 MHz, peaking 1.168 dB, jitter 1.208 ps (estimate), cold start 8.571 µs, as before (model) | wall time of the bench set by the longer oscillator lane and the gate deck |
