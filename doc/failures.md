@@ -211,3 +211,5 @@ Every figure is the model's phase step (`tsmodel step --vctrl lock`, band 6 trim
 Attempt 3 is not a change to the model: it shows what is left once the oscillator bench agrees with the loop's oscillator. The row is met at tt once the bench's divider has its output cell, and at slow only when the oscillator bench's curves are right as well. On the ten-cycle settling run at tt of the bench as it stands (`build/integ/loop-tt10c`), attempt 1 gives 15.3% and attempt 2 5.5% over 9 cycles.
 
 The +13 ps settled offset at tt quoted above is from the 100-cycle tt run of the pump before its base change (`build/bias/loop-tt`), because the ten-cycle tt run on this pump does not settle. In the ten cycles on transistors at slow, Vctrl runs from 0.40 to 0.43 V, and the model's gain at its own 6 GHz points is about 280 MHz/V in both bands.
+
+At fast the two-run bench with the divider through its output cell (a copy of its script with that change alone, `build/h-model/tworun/fast`, schematic) settles from 99.5 ps to -1.8 ps over 100 cycles, and the model differs from it by 27.4% of the step (cycle 14) with the DC currents and by 5.8% (cycle 23) with the detector curve. There the oscillator bench's gain at the model's lock point (0.619 V) is close to the fit's 359 MHz/V at 0.557 V. The same copy's ten cycles on transistors found no operating point with any of the four solver settings, as the bench's own run at fast did before.

@@ -430,3 +430,5 @@ The sign-off run of `.ci/run` took about 91 minutes on 8 cores, against 60. Four
 | Bench `pfd`: the phase error walks over ±300 ps instead of ±400 ps, which spans the rows' 50 to 300 ps | `signoff sim ... pfd --corner tt` | `hit_lead_ps` 160 and `hit_lag_ps` 129.97, as before (160, 130) | 61 instead of 80 reference cycles in the walk |
 | Bench `buffer` and the gate deck of bench `blocks`: 5 ps step instead of 3.333 ps | the deck of the sign-off run at tt, by hand | `min_pulse_pct` 44.318 against 44.316, `swing_min_mvpp` 448.1 against 448.9, `ack_margin_ns` 0.6617 against 0.6616, `kill_ns` 0.3684 against 0.3683, `out_gate_ns` 7.4686 against 7.4685 | 42,417 against 58,703 time points |
 | Bench `blocks` in four lanes, the oscillator's sixteen bands in two runs (`ngspice -D band_first=8 -D band_last=15`) | `signoff sim ... blocks --corner tt` | curves of bands 8 to 15 equal to the last digit; bandwidth 3.685 to 4.480 MHz, peaking 1.168 dB, jitter 1.208 ps (estimate), cold start 8.571 µs, as before (model) | wall time of the bench set by the longer oscillator lane and the gate deck |
+
+The two-run bench at fast, from a copy of its script whose divider drives `div_clk` through a kit `sg13g2_buf_2` (`build/h-model/tworun/fast`, schematic, band 9, trim 2): oscillator fit 265.9 CPU s (6 GHz at 0.557 V, 359 MHz/V), divider fit 104.8 CPU s with the third solver setting (KLU and gmin 1e-10), settling run 642.1 CPU s, preset 99.5 ps, last cycles -1.8 ps, `div_clk` rise 46 ps against `ref_clk`'s 56 ps, `ref_clk` to UP 395.6 ps and `div_clk` to DN 395.3 ps. The ten cycles on transistors found no operating point with any solver setting of the probe, so the script stopped there. The model's phase step (model) differs from the settling run by 27.4% (cycle 14) on the fast file of the stopped sign-off run and by 5.8% (cycle 23) with the detector deck's entries.
