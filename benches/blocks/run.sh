@@ -238,7 +238,12 @@ write_params() {
   entry cp_up_ua "${up[@]}"
   entry cp_dn_ua "${down[@]}"
   entry cp_leak_na "$(figure cp_leak_na filter.log)"
-  entry cp_offset_ps "$(figure cp_offset_ps detector.log)"
+  # The detector deck runs the pump at one trim; its charges are taken over that trim's DC currents.
+  local detector_trim up_dc down_dc
+  detector_trim=$(figure detector_trim detector.log)
+  up_dc=$(figure "pump_up${detector_trim}_ua" pump.log)
+  down_dc=$(figure "pump_dn${detector_trim}_ua" pump.log)
+  entry cp_offset_ps "$(calc "1000*$(figure detector_charge0_fc detector.log)/(0.5*($up_dc + $down_dc))")"
 
   # detector
   entry pfd_reset_ps "$(figure reset_ps pfd.log)"
@@ -246,6 +251,15 @@ write_params() {
   entry pfd_hit_lead_ps "$(figure hit_lead_ps pfd.log)"
   entry pfd_hit_lag_ps "$(figure hit_lag_ps pfd.log)"
   entry pfd_guard_ns "$(figure guard_ns pfd.log)"
+  local errors=() charges=() error charge
+  for k in $(seq 0 $(($(figure detector_points detector.log) - 1))); do
+    error=$(figure "pfd_error${k}_ps" detector.log)
+    charge=$(figure "pfd_charge${k}_fc" detector.log)
+    errors+=("$error")
+    charges+=("$(calc "1000*$charge/($error >= 0 ? $up_dc : $down_dc)")")
+  done
+  entry pfd_error_ps "${errors[@]}"
+  entry pfd_charge_ps "${charges[@]}"
 
   # dividers and reference buffer
   entry div_delay_ps "$(figure div_delay_ps delays.log)"
@@ -297,7 +311,8 @@ print_figures() {
 
   # figures behind the entries
   local pair value
-  for pair in detector_gain_up_ua:detector detector_gain_dn_ua:detector cp_out_f:filter \
+  for pair in detector_gain_up_ua:detector detector_gain_dn_ua:detector detector_charge0_fc:detector \
+      cp_out_f:filter \
       vctrl_load_f:filter div_period_cycles:delays; do
     value=$(figure "${pair%%:*}" "${pair#*:}.log")
     echo "${pair%%:*} = $value"
