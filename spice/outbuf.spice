@@ -50,8 +50,8 @@ XMC2 hold ckb VSS VSS sg13_lv_nmos w=4u l=0.13u $ about 500 uA at the clock peak
 * beside it on the track side, so a displayed half cycle always completes. With the tank
 * stopped both clock devices conduct and the kill still holds q low.
 .subckt outbuf_ring_latch d db k kill ck ckb q qb VDD VSS
-XRP VDD q VSS rppd w=1u l=1.9u $ 500 ohm, 0.4 V swing at 800 uA
-XRN VDD qb VSS rppd w=1u l=1.9u $ 500 ohm, 0.4 V swing at 800 uA
+XRP VDD q VSS rppd w=1u l=2.4u $ 620 ohm, for a loop gain that still toggles the ring at 125 C
+XRN VDD qb VSS rppd w=1u l=2.4u $ 620 ohm, for a loop gain that still toggles the ring at 125 C
 XMD1 qb d track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ steers 800 uA with 0.4 V
 XMD2 q db track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ steers 800 uA with 0.4 V
 XMK q k track VSS sg13_lv_nmos w=15u l=0.13u ng=6 $ three times the data device
@@ -61,6 +61,22 @@ XMST q kill track VSS sg13_lv_nmos w=15u l=0.13u ng=6 $ three times the data dev
 XMC1 track ck VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ about 800 uA at the clock peak
 XMC2 hold ckb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ about 800 uA at the clock peak
 .ends outbuf_ring_latch
+
+* Ring latch b, transparent while ck is high, q = d AND NOT k
+* At full rate k stays high against d high, and b is shown for a whole clock-low half cycle,
+* so its kill device is about five times the data device to hold b well down. The static
+* kill acts on ring latch a alone.
+.subckt outbuf_ring_latch_half d db k ck ckb q qb VDD VSS
+XRP VDD q VSS rppd w=1u l=2.4u $ 620 ohm, as in ring latch a
+XRN VDD qb VSS rppd w=1u l=2.4u $ 620 ohm, as in ring latch a
+XMD1 qb d track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ as in ring latch a
+XMD2 q db track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ as in ring latch a
+XMK q k track VSS sg13_lv_nmos w=24u l=0.13u ng=8 $ five times the data device
+XMH1 qb q hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ as in ring latch a
+XMH2 q qb hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ as in ring latch a
+XMC1 track ck VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ as in ring latch a
+XMC2 hold ckb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ as in ring latch a
+.ends outbuf_ring_latch_half
 
 * Divider-clocked flip-flop, takes d on the rising edge of ck
 .subckt outbuf_div_flop d db ck ckb q qb vbn VDD VSS
@@ -115,14 +131,18 @@ XH4 h2 h2b d4p d4n h4 h4b vbn VDD VSS outbuf_div_flop
 XE5 e4 e4b d2p d2n e5 e5b vbn VDD VSS outbuf_div_flop
 XH5 h4 h4b d2p d2n h5 h5b vbn VDD VSS outbuf_div_flop
 
-* On the tank clock. The divide-by-2 stage launches its data about 100 ps after a falling
-* tank crossing, inside the clock-high half cycle, so the first latch is transparent then
-* and closes about 60 ps after its data has settled. Half reaches its kill driver half a
-* cycle ahead of en.
-XE6 e5 e5b ckp ckn e6 e6b VDD VSS outbuf_sync_latch
-XE7 e6 e6b ckn ckp e7 e7b VDD VSS outbuf_sync_latch
-XE8 e7 e7b ckp ckn es esb VDD VSS outbuf_drive_latch
-XH6 h5 h5b ckp ckn h6 h6b VDD VSS outbuf_sync_latch
+* On the tank clock. The flops on the divide-by-2 output swing slowly, and their data
+* crosses zero 150 to 165 ps after a falling tank crossing, at the very end of the next
+* clock-high half cycle. A latch open then caught it half way at the fast corner and passed
+* a half-strength kill to the ring, so the first latches open in the clock-low half that
+* follows. At 125 C the data is still only half way at the end of that half too, so en
+* takes three plain latches before its kill driver to settle fully. Half takes two latches
+* in the first clock-low half and reaches its kill driver a cycle and a half ahead of en.
+XE6 e5 e5b ckn ckp e6 e6b VDD VSS outbuf_sync_latch
+XE7 e6 e6b ckp ckn e7 e7b VDD VSS outbuf_sync_latch
+XE9 e7 e7b ckn ckp e9 e9b VDD VSS outbuf_sync_latch
+XE8 e9 e9b ckp ckn es esb VDD VSS outbuf_drive_latch
+XH6 h5 h5b ckn ckp h6 h6b VDD VSS outbuf_sync_latch
 XH7 h6 h6b ckn ckp hs hsb VDD VSS outbuf_drive_latch
 
 * Pattern ring. a sets the clock-high half cycles and b the clock-low ones, with
@@ -130,19 +150,19 @@ XH7 h6 h6b ckn ckp hs hsb VDD VSS outbuf_drive_latch
 * toggles as a divide-by-2. Every output pulse is made of whole half cycles. The static
 * kill acts on a alone, so a half-rate pair already started still ends with its b.
 XLA bb b esb kill ckn ckp a ab VDD VSS outbuf_ring_latch
-XLB a ab hsb VSS ckp ckn b bb VDD VSS outbuf_ring_latch
+XLB a ab hsb ckp ckn b bb VDD VSS outbuf_ring_latch_half
 XCA a VSS cparasitic c=3f
 XCAB ab VSS cparasitic c=3f
 XCB b VSS cparasitic c=3f
 XCBB bb VSS cparasitic c=3f
 
 * output mux, a while the clock is high and b while it is low
-XMSA ma ckp VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 $ about 1 mA at the clock peak
-XMSB mb ckn VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 $ about 1 mA at the clock peak
-XMA1 outn a ma VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ steers 1 mA with 0.4 V, small to keep the ring fast
-XMA2 outp ab ma VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ steers 1 mA with 0.4 V, small to keep the ring fast
-XMB1 outn b mb VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ steers 1 mA with 0.4 V, small to keep the ring fast
-XMB2 outp bb mb VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ steers 1 mA with 0.4 V, small to keep the ring fast
+XMSA ma ckp VSS VSS sg13_lv_nmos w=14u l=0.13u ng=4 $ 400 mVpp at full rate at 125 C with the tank at 0.3 V a side
+XMSB mb ckn VSS VSS sg13_lv_nmos w=14u l=0.13u ng=4 $ 400 mVpp at full rate at 125 C with the tank at 0.3 V a side
+XMA1 outn a ma VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ keeps ma high enough for the clock device to stay out of triode
+XMA2 outp ab ma VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ keeps ma high enough for the clock device to stay out of triode
+XMB1 outn b mb VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ keeps mb high enough for the clock device to stay out of triode
+XMB2 outp bb mb VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ keeps mb high enough for the clock device to stay out of triode
 XRO1 VDD outp VSS rppd w=2u l=2.3u $ 300 ohm, 0.3 V swing, 25 ps with the sampler load
 XRO2 VDD outn VSS rppd w=2u l=2.3u $ 300 ohm, 0.3 V swing, 25 ps with the sampler load
 
