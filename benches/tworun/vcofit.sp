@@ -1,0 +1,59 @@
+Oscillator fit for the two-run loop bench
+.include header.spice
+.include netlist.spice
+.include tworun_params.spice
+.options method=trap
+.param vc=vc_mid
+
+Vdd VDD 0 {vdd}
+Vctl ctl_hi 0 {vdd}
+.include controls.spice
+Xbias en vbn vbg VDD 0 bias
+
+* control voltage through a copy of R3
+Vc vc_src 0 {vc}
+XR3 vc_src vctrl 0 rppd w=2u l=38.2u
+
+* oscillator with its loads in pll_core
+* The first 2/3 cell's input is an estimated 20 fF.
+Xvco vctrl b0 b1 b2 b3 vbg vco_p vco_n VDD 0 vco
+Xdiv2 vco_p vco_n vbn d2_p d2_n VDD 0 div2_cml
+XLd2p d2_p 0 cparasitic c=20f
+XLd2n d2_n 0 cparasitic c=20f
+Xoutbuf vco_p vco_n d2_p d2_n d2_p d2_n 0 out_en out_half en vbn clk_p clk_n gate_closed VDD 0 outbuf
+XLgc gate_closed 0 cparasitic c=5f
+XSp clk_p 0 cap_cmim w=5.77u l=5.77u
+XSn clk_n 0 cap_cmim w=5.77u l=5.77u
+XWp clk_p 0 cparasitic c=20f
+XWn clk_n 0 cparasitic c=20f
+.ic v(vco_p)={vkick_p} v(vco_n)={vkick_n}
+
+* Vctrl at the preset and 60 mV either side, one waveform file each
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+alterparam vc = vc_low
+reset
+save v(vco_p) v(vco_n)
+tran 1p 12n 0 $tmax
+wrdata vcofit0.txt v(vco_p) v(vco_n)
+destroy all
+
+alterparam vc = vc_mid
+reset
+save v(vco_p) v(vco_n)
+tran 1p 12n 0 $tmax
+wrdata vcofit1.txt v(vco_p) v(vco_n)
+destroy all
+
+alterparam vc = vc_high
+reset
+save v(vco_p) v(vco_n)
+tran 1p 12n 0 $tmax
+wrdata vcofit2.txt v(vco_p) v(vco_n)
+destroy all
+quit
+.endc
+.end

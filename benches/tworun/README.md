@@ -1,6 +1,37 @@
 # Loop bench in two runs
 
-The whole loop on transistors costs about 10 CPU seconds per simulated ns, so a settling run from a 100 ps phase error would take close to an hour a corner. `run.sh` replaces it with two runs, as the specification allows. It is the command of the sign-off bench `loop` (`make loop-two-run`) and writes every deck into `$SIGNOFF_DIR`.
+The whole loop on transistors costs about 10 CPU seconds per simulated ns, so a settling run from a 100 ps phase error would take close to an hour a corner. `run.sh` replaces it with two runs, as the specification allows. It is the command of the sign-off bench `loop` (`make loop-two-run`) and runs the four decks of this folder in `$SIGNOFF_DIR`.
+
+## Decks and parameters
+
+Each deck (`vcofit.sp`, `divfit.sp`, `settle.sp`, `incycle.sp`) is a plain ngspice deck. It includes `header.spice` and `netlist.spice`, which the script links into the run folder from the corner's files, `controls.spice` for the control pins, and `tworun_params.spice`, the only file the script writes for the circuit. The parameter file holds the values that change with the corner or come from an earlier run:
+
+| Parameter | Meaning | Written |
+|---|---|---|
+| `band0` to `band3`, `trim0` to `trim3` | band and trim bits of the preset, each pin tied to a rail through 100 ohm | at the start |
+| `fref`, `ftarget` | 200 MHz reference and 6 GHz target | at the start |
+| `vkick_p`, `vkick_n` | tank start-up `.ic`, 0.1 V either side of the supply | at the start |
+| `vc_low`, `vc_mid`, `vc_high` | Vctrl points of the oscillator fit, `vc_mid` being the preset | at the start |
+| `vcm`, `amp` | common mode and amplitude of the tank swing at the preset | after vcofit |
+| `fit_f0`, `fit_gain`, `fit_curve`, `fit_vlock` | fitted oscillator and its 6 GHz point, which presets both loop filters | after vcofit |
+| `div_delay_cycles` | divider delay in tank cycles, for `tw_div30` | after divfit |
+
+Values that only the control blocks need are control-language variables, given on the command line with `ngspice -D name=value`, because `.param` values are not visible inside `.control`:
+
+| Variable | settle | incycle | Use |
+|---|---|---|---|
+| `tlook` | 12e-9 | 14e-9 | time at which the reference is placed |
+| `tstop` | tlook + 16 ns + 5 ns a cycle | same | `tran` stop time |
+| `cycles` | `SETTLE_CYCLES` (100) | 10 | reference cycles after release |
+| `error` | 100e-12 | 20e-12 | preset lead of the reference |
+| `delay` | `refbuf` delay + 50 ps | same | reference buffer allowance |
+| `vsupply`, `vhalf` | 1.2, 0.6 | same | reference pulse level and crossing threshold |
+| `out` | settle.txt | incycle.txt | waveform file |
+| `tmax` | 10p | 3.3p | maximum step |
+
+`vcofit.sp` takes `tmax` and `divfit.sp` takes `tmax` and `vhalf`. The divider and ten-cycle decks include `divfit_op.spice` and `incycle_op.spice`, which hold the solver's `.options` line chosen by the probe, and both run the probe's 20 ps `tran` instead of their own analysis when `probe` is defined (`-D probe=1`).
+
+A deck can be run by hand in a run folder of the script, for example `ngspice -D tlook=12e-9 -D tstop=7.8e-08 -D cycles=10 -D error=100e-12 -D delay=<delay> -D vsupply=1.2 -D vhalf=0.6 -D out=settle.txt -D tmax=10p -b settle.sp`.
 
 ## Fits
 
@@ -31,7 +62,7 @@ Band, trim and Vctrl per corner are fixed in `benches/loop/presets.sh`, which th
 | slow | 3 | 0.521 | 12 |
 | fast | 9 | 0.588 | 2 |
 
-The ten-cycle deck's operating point is found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10 and KLU alone in that order; `incycle_op_setting` prints which one ran (1 to 4).
+The operating points of the divider and ten-cycle decks are found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10 and KLU alone in that order; `divfit_op_setting` and `incycle_op_setting` print which one ran (1 to 4).
 
 ## Figures
 
@@ -42,6 +73,7 @@ The ten-cycle deck's operating point is found by a 20 ps probe that tries the de
 | `lock_error_ps`, `settle_preset_error_ps`, `settle_vctrl_v` | settle |
 | `count_error`, `correction_sign`, `power_mw`, `incycle_preset_error_ps` | incycle |
 | `fit_cpu_s`, `settle_cpu_s`, `incycle_cpu_s` | CPU seconds of each |
+| `divfit_op_setting`, `incycle_op_setting` | solver setting found by the probe |
 
 Every run uses trapezoidal integration and one thread. The fits and the ten cycles on transistors take a maximum step of 3.3 ps (1/50 of a 6 GHz cycle). The settling run has nothing at the tank's rate, since `tw_vco` gives only the phase, so it takes 10 ps; against 3.3 ps on the same deck at tt this moved the offsets of the first nine reference cycles by under 0.3 ps and halved the CPU time (98 against about 190 CPU s for ten cycles), and its `lock_error_ps` is taken without an oscillator column. All figures are from schematics.
 
