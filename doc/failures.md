@@ -213,3 +213,47 @@ Attempt 3 is not a change to the model: it shows what is left once the oscillato
 The +13 ps settled offset at tt quoted above is from the 100-cycle tt run of the pump before its base change (`build/bias/loop-tt`), because the ten-cycle tt run on this pump does not settle. In the ten cycles on transistors at slow, Vctrl runs from 0.40 to 0.43 V, and the model's gain at its own 6 GHz points is about 280 MHz/V in both bands.
 
 At fast the two-run bench with the divider through its output cell (a copy of its script with that change alone, `build/h-model/tworun/fast`, schematic) settles from 99.5 ps to -1.8 ps over 100 cycles, and the model differs from it by 27.4% of the step (cycle 14) with the DC currents and by 5.8% (cycle 23) with the detector curve. There the oscillator bench's gain at the model's lock point (0.619 V) is close to the fit's 359 MHz/V at 0.557 V. The same copy's ten cycles on transistors found no operating point with any of the four solver settings, as the bench's own run at fast did before.
+
+## Output buffer at the oscillator's real swing
+
+The two rows the buffer missed with the tank at 0.3 V a side (`runt_free` at fast, `output_swing` at slow) had three separate causes. We found them with a short copy of bench `buffer` in `build/h-buf` that runs only the main run up to 28 ns (write blocks 0 and 1, half and full rate at 0.3 V a side) and saves the inner nodes of the buffer. Figures from that deck are marked "short deck" below. The swing there is taken over 14.5 to 15.5 ns (half rate) and 25 to 26 ns (full rate), which is later than the bench's window, and the least pulse is read from the waveform by the rule of `min_pulse_pct`. Everything is from the schematic.
+
+- Runts at fast. The flops on the divide-by-2 output (`XE5`, `XH5`) take 200 to 300 ps to swing, and their data crossed zero 150 to 165 ps after a falling tank crossing, right at the end of the clock-high half cycle in which the first tank latch (`XE6`, `XH6`) was open. That latch closed on a half-way level at every corner (`e6` stalled near 0.1 V at tt and 0.05 V at slow). At fast the chain carried it on, so the kill driver's output `es` took about 250 ps to fall, ring latch `a` was only half killed in one clock-low half and sat near 0.1 V for the next, and the mux showed it as the 33 ps pulse (short deck, fast). The same happened as the gate opened. The first tank latches now open in the clock-low half that follows.
+- Swing at slow, half rate. At 125 C the ring did not regenerate. `a` and `b` swung only ±0.1 V as a small linear oscillation, because the 500 Ω loads left each latch with a loop gain near one there. With 620 Ω loads the ring swings ±0.35 V at slow (short deck).
+- Swing at slow, full rate. The 6 µm steering devices of the mux needed about 0.9 V of gate drive at 125 C, which pulled `ma` and `mb` down to 0.15 V at the clock peak and left the 10 µm clock devices in triode. Wider steering devices (8 µm) and clock devices (14 µm) fix it. Ring latch `b` also sits only half way down at full rate, because its kill device fights `a` high, and the mux then steers the clock-low half less fully than the clock-high half. That narrows the negative half cycles to about 42% at slow, and it got worse (39 to 40%) as the mux current rose. Ring latch `b` is now its own cell with a 24 µm kill device (about five times the data device) and without the static kill device, whose gate was tied to VSS.
+- Runt at slow as the gate closes at full rate. With 620 Ω loads the hold pair of ring latch `a` held `a` at +0.15 V for a whole cycle against its kill, while `en` was still resolving in the single plain latch before the kill driver: at 125 C the divide-by-2 flop's data is still only half way at the end of the clock-low half in which that latch is open. Three plain latches before the kill driver let `en` settle fully (17.3% before, no pulse under 42% after, short deck, slow). This moves the gate by one tank cycle, and `ack_margin_ns` falls by about 0.17 ns.
+
+### Recorded attempts on `runt_free` at fast and `output_swing` at slow
+
+Bench `buffer` run with `signoff sim` (`--samples 0` for the corner runs), schematic. The CPU seconds are read from `ps` on single-thread runs sharing the machine with a sign-off run.
+
+| Attempt | Change | Corner | `min_pulse_pct` | `swing_min_mvpp` | Other rows | CPU s |
+|---|---|---|---|---|---|---|
+| runt 1 | first tank latches of `en` and `half` opened in the clock-low half (`XE6` and `XH6` moved, `XE7` dropped) | fast | 44.7 | 579 | ack 0.73 ns, kill 0.20 ns, power-up 0.95 mV, 7.63 mA | about 925 |
+| swing 1 | runt 1, with 620 Ω ring loads, mux steering devices 8 µm and clock devices 14 µm, ring latch `b` with a 24 µm kill device and no static kill | slow | 14.5 (gate closing at full rate, 0.3 and 0.8 V a side) | 419 | ack 0.82 ns, kill 0.54 ns, power-up 0.35 mV, 5.49 mA | 826 |
+| | the same | tt | 42.5 | 626 | ack 0.83 ns, kill 0.53 ns, power-up 0.89 mV, 6.85 mA | 867 |
+| | the same | fast | 42.2 | 770 | ack 0.73 ns, kill 0.20 ns, power-up 1.39 mV, 8.16 mA | 876 |
+| swing 2 (kept) | swing 1, with three plain latches (`XE6`, `XE7`, `XE9`) before the `en` kill driver | slow | 42.6 | 410 | ack 0.80 ns, kill 0.71 ns, power-up 0.36 mV, 5.85 mA | 624 |
+| | the same | tt | 42.5 | 614 | ack 0.66 ns, kill 0.37 ns, power-up 0.88 mV, 7.30 mA | 625 |
+| | the same | fast | 42.4 | 755 | ack 0.57 ns, kill 0.36 ns, power-up 1.39 mV, 8.69 mA | 625 |
+
+Attempt runt 1 was run at fast only; the design kept carries it and was run at all three corners as swing 2. The slow swing of the kept design (410 mVpp, full rate at 0.3 V a side) leaves only 10 mV to the limit.
+
+Variants tried in the short deck on the way, each against the one before it:
+
+| Variant | Corner | Least pulse | Swing, half and full rate (mVpp) | Result |
+|---|---|---|---|---|
+| design before these changes | fast, tt, slow | 19.9 (fast, 26.14 ns), 44.5, 41.8 | 693 and 573, 566 and 453, 121 and 277 | the runt and the starved ring above |
+| `half` kill driver fed straight from the divide-by-2 flop, `en` through one plain latch | slow | 39.1 | 139 and 259 | the drive latch took the flop's 0.25 V swing at 125 C, so `hsb` sat lower and ring latch `b` was weaker, full-rate duty worse |
+| two plain latches in the same clock-low half on both paths | tt | 38.2 (13.48 ns, gate opening) | 567 and 453 | two latches in one half cycle finish too late for the kill driver |
+| `en` through one plain latch, `half` through two (runt 1) | fast, tt, slow | 45.9, 44.5, 42.1 | 698 and 584, 572 and 461, 126 and 281 | kept as runt 1 |
+| static kill device removed from ring latch `b` | slow | not taken (16 ns run) | 107 | no help alone |
+| ring loads 620 Ω | slow | 13.5 (26.15 ns, gate closing) | 454 and 312 | ring regenerates; closing runt, see above |
+| and 400 Ω output loads | slow | 39.8 | 542 and 339 | duty worse, little swing |
+| and mux 8 µm steering, 14 µm clock devices | slow | 40.4 | 597 and 401 | duty at the limit |
+| and mux clock devices 14 µm alone | slow | 38.9 | 530 and 337 | |
+| mux change, ring latch `b` with a 24 µm kill (swing 1) | slow | 17.3 (26.15 ns) | 598 and 425 | steady duty 43.4%; the closing runt was missed in the short deck at first |
+| the same with a 30 µm kill | slow | 20.0 (26.15 ns) | 593 and 432 | |
+| swing 1 with a 24 µm kill in ring latch `a` too | slow | 28.1 (26.14 ns) | 590 and 432 | |
+| swing 1 with ring latch `a` back at 500 Ω | slow | 45.1 | 413 and 410 | works, with little swing margin |
+| swing 1 with three plain latches for `en` (swing 2) | slow | 43.3 | 589 and 423 | kept |

@@ -432,3 +432,35 @@ The sign-off run of `.ci/run` took about 91 minutes on 8 cores, against 60. Four
 | Bench `blocks` in four lanes, the oscillator's sixteen bands in two runs (`ngspice -D band_first=8 -D band_last=15`) | `signoff sim ... blocks --corner tt` | curves of bands 8 to 15 equal to the last digit; bandwidth 3.685 to 4.480 MHz, peaking 1.168 dB, jitter 1.208 ps (estimate), cold start 8.571 µs, as before (model) | wall time of the bench set by the longer oscillator lane and the gate deck |
 
 The two-run bench at fast, from a copy of its script whose divider drives `div_clk` through a kit `sg13g2_buf_2` (`build/h-model/tworun/fast`, schematic, band 9, trim 2): oscillator fit 265.9 CPU s (6 GHz at 0.557 V, 359 MHz/V), divider fit 104.8 CPU s with the third solver setting (KLU and gmin 1e-10), settling run 642.1 CPU s, preset 99.5 ps, last cycles -1.8 ps, `div_clk` rise 46 ps against `ref_clk`'s 56 ps, `ref_clk` to UP 395.6 ps and `div_clk` to DN 395.3 ps. The ten cycles on transistors found no operating point with any solver setting of the probe, so the script stopped there. The model's phase step (model) differs from the settling run by 27.4% (cycle 14) on the fast file of the stopped sign-off run and by 5.8% (cycle 23) with the detector deck's entries.
+
+## Output buffer at the oscillator's real swing (bench `buffer`)
+
+Runs in `build/h-buf`, one thread each, sharing the machine with a sign-off run. The bench runs are `signoff sim signoff/tilesynth.toml buffer --corner C --samples 0 -j 1` on this tree, and their CPU seconds are read from `ps`. Every figure is from the schematic.
+
+| Run | Corner | CPU s | min_pulse_pct | swing_min_mvpp | out_gate_ns | ack_margin_ns | kill_ns | powerup_max_mv | supply_full_ma |
+|---|---|---|---|---|---|---|---|---|---|
+| first tank latches in the clock-low half (runt 1 in the design failures) | fast | about 925 | 44.7 | 579 | 7.37 | 0.73 | 0.20 | 0.95 | 7.63 |
+| runt 1 with the ring and mux changes (swing 1) | slow | 826 | 14.5 | 419 | 7.62 | 0.82 | 0.54 | 0.35 | 5.49 |
+| the same | tt | 867 | 42.5 | 626 | 7.47 | 0.83 | 0.53 | 0.89 | 6.85 |
+| the same | fast | 876 | 42.2 | 770 | 7.37 | 0.73 | 0.20 | 1.39 | 8.16 |
+| swing 1 with three plain latches for `en` (swing 2, this design) | slow | 624 | 42.6 | 410 | 7.62 | 0.80 | 0.71 | 0.36 | 5.85 |
+| the same | tt | 625 | 42.5 | 614 | 7.47 | 0.66 | 0.37 | 0.88 | 7.30 |
+| the same | fast | 625 | 42.4 | 755 | 7.37 | 0.57 | 0.36 | 1.39 | 8.69 |
+
+The first fast and slow runs also started the ten mismatch samples of their corner, which stopped within 20 s without figures, and a tt run that had started its samples was stopped and run again. The runs after them leave the samples out. The supply current at full rate was 6.68, 5.34 and 7.84 mA (tt, slow, fast) before these changes, so the buffer now draws 0.5 to 0.85 mA more, mostly in the wider mux.
+
+The swing of this design per block (blocks 0 and 1 at 0.3 V a side, half and full rate, blocks 6 and 7 at 0.8 V) is 588, 410, 820 and 605 mVpp at slow, 904, 614, 1169 and 877 at tt, and 1050, 755, 1379 and 1097 at fast.
+
+The tank-side load was taken from the same deck cut at 28 ns with a 0 V source in series with the stand-in's 100 Ω on `inp`, as the 6 GHz component of its current over that of the voltage on `inp` (tt, 0.3 V a side). It is 56.3 to 57.0 fF before these changes and 60.4 to 61.9 fF now, with the gate closed, at half rate and at full rate (about 170 CPU s each). The oscillator bench's 67 fF a side still covers it.
+
+The short deck (main run to 28 ns, inner nodes saved) took 120 to 190 s a run at slow, tt and fast (wall clock, single thread), about 80 s for 16 ns. Its figures are in the design failures under "Output buffer at the oscillator's real swing".
+
+The tt run of this design was `--samples 3 -j 1`, which ran the nominal deck above and three mismatch samples after it:
+
+| Run | CPU s | min_pulse_pct | swing_min_mvpp | out_gate_ns | ack_margin_ns | kill_ns | powerup_max_mv | supply_full_ma |
+|---|---|---|---|---|---|---|---|---|
+| tt sample 1 | 641 | 41.1 (full rate at 0.8 V a side, steady) | 622 | 7.47 | 0.66 | 0.37 | 0.95 | 7.84 |
+| tt sample 2 | 602 | 42.7 | 607 | 7.47 | 0.66 | 0.37 | 0.90 | 7.10 |
+| tt sample 3 | about 650 | 42.9 | 618 | 7.48 | 0.67 | 0.37 | 0.86 | 7.47 |
+
+Samples 4 to 10 of row `runt_free_mismatch` were not run. The planted select-phase fault, remade for this netlist (`XH7` on the clock-high phase) and applied to a copy of the tree, gives 42.5% at tt (`signoff sim` at tt, 576 CPU s, swing 611 mVpp, every buffer row met), so it is still not caught.
