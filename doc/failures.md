@@ -257,3 +257,17 @@ Variants tried in the short deck on the way, each against the one before it:
 | swing 1 with a 24 µm kill in ring latch `a` too | slow | 28.1 (26.14 ns) | 590 and 432 | |
 | swing 1 with ring latch `a` back at 500 Ω | slow | 45.1 | 413 and 410 | works, with little swing margin |
 | swing 1 with three plain latches for `en` (swing 2) | slow | 43.3 | 589 and 423 | kept |
+
+## Charge pump range against the detector's gain (`cp`, bench `blocks`)
+
+- With the detector curve in the model, the 10-unit pump put the loop at 7.5 to 8.7 MHz at tt and slow and 8.9 to 10.8 MHz at fast, with 2.3 to 3.2 dB of peaking, and even trim 0 left every band above 6 MHz. The cause is in the detector, whose outputs rise in 110 to 160 ps against a 164 ps reset, so near lock the pulses are not fully formed and the net charge moves about 2.2 times (tt) to 2.75 times (fast) the DC current's. The pump was scaled down to 4.5 fixed units (nine half units) with trims of 0.25, 0.5, 1 and 2 units, about 85 to 155 µA at tt, so that the table can set 4.24 MHz again.
+- The smaller half and quarter units do not scale exactly. At fast the pump's trim 0 gives 110.6 µA, 0.52 of the 10-unit pump's rather than 0.45, and at slow the DN array gives 69 to 129 µA against 85 to 148 µA for UP, because the 1 µm NMOS half units lose more to the narrow-width effect than the PMOS. The detector's gain at zero error also rises as the current falls (2.59, 2.51 and 3.33 at tt, slow and fast, from 2.18, 2.17 and 2.75), since part of the excess charge does not scale with the current.
+- With the table regenerated from the tt parameter file of this pump (`tsmodel trimtab`), the model gives 3.71 to 4.53 MHz at tt and 3.81 to 4.60 MHz at slow, but 5.04 to 6.46 MHz at fast (bench `blocks` of each corner on the same tree, schematic, model figures), so `bandwidth_high` is missed at fast. A bandwidth target of 3.9 MHz instead of 4.24 MHz in the table does not move the fast maximum, because the band that gives it is already at trim 0. The spread comes from the detector's gain, which is 1.29 times higher at fast than at tt; the fix belongs in the detector (outputs that form fully within the reset, so its gain is near 1 at every corner), and a pump with a lower floor only trades it against `bandwidth_low` at slow.
+
+## Operating point of the ten-cycle loop deck at fast (bench `loop`)
+
+- At fast the whole-`pll_core` deck of the two-run bench found no operating point with any of the four solver settings of its probe (default, gmin 1e-10, KLU with it, KLU), so bench `loop` stopped at fast and its rows there were not measured (a run of `.ci/run` on a clean clone of the tree before these changes, stopped once this was seen). Without the `.ic` lines the deck fails too, and node sets from the `bias` block's own operating point do not help. The singular nodes are in the pump's reference loop (`xcp.xmd1`), which rests with no current, in the CMOS 2/3 cell's output and in the buffer's kill flip-flops. A shunt of 10 GΩ from every node to ground (`.options rshunt=1e10`) lets dynamic gmin stepping finish (3 CPU minutes for the probe at fast); its 55 pA at Vctrl moves C1 by under 0.1 mV over the run. The probe now tries it after the four settings.
+
+## Two-run loop bench as plain decks
+
+At tt with `SETTLE_CYCLES=10`, the script stops on its check that the settling run ends within 20 mV of the fitted lock point (0.538549 V against 0.51651 V). This happens with the script of the previous commit as well as with the plain decks. The average is taken over the last 50 ns, which for a ten-cycle run is the whole time after release, when the step still holds Vctrl away from the lock point. The check is kept as it is. A ten-cycle run will only pass it when the step moves Vctrl by less than 20 mV on average. The 100-cycle run of the sign-off bench was not run in this change.

@@ -464,3 +464,29 @@ The tt run of this design was `--samples 3 -j 1`, which ran the nominal deck abo
 | tt sample 3 | about 650 | 42.9 | 618 | 7.48 | 0.67 | 0.37 | 0.86 | 7.47 |
 
 Samples 4 to 10 of row `runt_free_mismatch` were not run. The planted select-phase fault, remade for this netlist (`XH7` on the clock-high phase) and applied to a copy of the tree, gives 42.5% at tt (`signoff sim` at tt, 576 CPU s, swing 611 mVpp, every buffer row met), so it is still not caught.
+
+## Two-run loop bench as plain decks
+
+The two-run loop bench now runs four plain decks with a parameter file and `-D` control variables instead of decks written by its script. Both forms were run at tt on the corner files of `build/speed/blocks/spec/blocks/tt` with `SETTLE_CYCLES=10`, one after the other in part and never more than two simulations at once: the script of the previous commit in `build/h-tworun/old` and the new one in `build/h-tworun/new`. All figures are from the schematic netlist.
+
+| Figure | Script before | Plain decks |
+|---|---|---|
+| `fit_f0_ghz` | 6.01817 | 6.01817 |
+| `fit_kvco_mhz_v` | 359.752 | 359.752 |
+| `fit_vlock_v` | 0.51651 | 0.51651 |
+| `fit_div_delay_ps` | 634.51 | 634.51 |
+| `fit_ref_delay_ps` | 123.301 | 123.301 |
+| divider period (s) | 5.00008E-09 | 5.00008E-09 |
+| `lock_error_ps` | 100.0273 | 100.0273 |
+| `settle_preset_error_ps` | 100.03 | 100.03 |
+| `settle_vctrl_v` | 0.538549 | 0.538549 |
+| `count_error` | 0 | 0 |
+| `correction_sign` | 1 | 1 |
+| `power_mw` | 27.14807 | 27.14807 |
+| `incycle_preset_error_ps` | 23.47 | 23.47 |
+| `divfit_op_setting`, `incycle_op_setting` | 1, 4 | 1, 4 |
+| `fit_cpu_s`, `settle_cpu_s`, `incycle_cpu_s` | 357, 66.9, 1153.1 | 376.9, 96.7, 1152.8 |
+
+Both scripts stopped on the check of the settling run's end (0.538549 V against the fitted 0.51651 V), so neither printed its figure block. The figures above were read back from each run folder (`vcofit*.fig`, `divfit.log`, `settle.log`, `settle.fig`, `incycle.log`, `incycle.fig`) with the script's own arithmetic.
+
+The per-cycle offsets of the settling run (`tsmeasure offsets`, 9 cycles from release at 1.79457E-08 s) are the same to every printed digit: 100.027312, 98.802836, 95.049458, 89.665846, 82.566146, 74.640368, 66.226985, 57.464786 and 48.637501 ps for cycles 0 to 8. The waveform files of the oscillator fit and of the ten cycles on transistors are byte for byte the same. The settling run's `settle.txt` has the same 6,910 time points, and its values differ by at most one unit in the ninth printed digit (1e-8 V on `div_clk`, 1e-9 V on Vctrl). This is expected because the fitted constants of `tw_vco` and `tw_div30` now reach ngspice through the parameter file as 16-digit numbers instead of the script's shorter literals.
