@@ -40,12 +40,13 @@ check_run() {
 
 # The operating points of the divider and ten-cycle decks are fragile with the bias block's
 # reference and the regenerative 2/3 cells: gmin and source stepping fail for some solver
-# settings and not for others, at no fixed pattern over the corners. A 20 ps probe of the
+# settings and not for others, at no fixed pattern over the corners. A 10 Gohm shunt on every
+# node is the last resort: it moves C1 by under 0.1 mV over a run. A 20 ps probe of the
 # deck (its probe branch) tries the settings in a fixed order, and the first that finds the
 # point is kept for the run (NAME_op_setting, 1 for the default).
 op_start() {
   local name=$1 setting index=0
-  for setting in "" "gmin=1e-10" "klu gmin=1e-10" "klu"; do
+  for setting in "" "gmin=1e-10" "klu gmin=1e-10" "klu" "rshunt=1e10"; do
     index=$((index + 1))
     echo "${setting:+.options $setting}" > "${name}_op.spice"
     PDK=ihp-sg13g2 ngspice -D probe=1 -b "$name.sp" > "${name}_probe.log" 2>&1 || continue

@@ -19,7 +19,11 @@ XCv vctrl VSS cap_cmim w=10u l=10u
 * cycle count, taken div_delay_cycles back, passes a multiple of 30.
 .subckt tw_div30 phase out VDD VSS
 Bout drive VSS v = v(VDD)/2*(1 + tanh(50*sin(2*pi*({fref}*time + (v(phase) - {div_delay_cycles})/30))))
-Rout drive out 100
+Rout drive mid 100
+* The chain's own output cell gives div_clk the edge of div23_cmos. The detector's input
+* buffer is slower on a slower edge, so a sharper one would shift the lock point.
+Xob out mid VDD VSS sg13g2_buf_2
+Xwo out VSS cparasitic c=5f
 .ends tw_div30
 
 Vdd VDD 0 {vdd}
