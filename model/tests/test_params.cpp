@@ -100,6 +100,8 @@ TEST_SUITE("params") {
     refused(variant("high_r3", "lpf_r3_ohm", "lpf_r3_ohm = 25000"), "lpf_r3_ohm", "outside");
     refused(variant("low_c1", "lpf_c1_f", "lpf_c1_f = 5e-12"), "lpf_c1_f", "outside");
     refused(variant("ratio", "divide_ratio", "divide_ratio = 15"), "divide_ratio", "outside");
+    refused(variant("pump_low", "cp_dn_ua", "cp_dn_ua = 9 219 239 259 279 299 318 338 358 378 398 418 438 458 477 497"),
+            "cp_dn_ua", "outside");
     refused(variant("pump_trim", "cp_up_ua", "cp_up_ua = 199 219 239 259 279 299 318 338 358 378 398 418 438 458 477 1200"),
             "cp_up_ua", "outside");
   }

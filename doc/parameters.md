@@ -27,8 +27,8 @@ Between points the model uses a monotone cubic through them, and outside the poi
 
 | Name | Range | Meaning |
 |---|---|---|
-| `cp_up_ua` | 16 values, 50 to 1000 | UP current for trim 0 to 15, output at VDD/2 |
-| `cp_dn_ua` | 16 values, 50 to 1000 | DN current for trim 0 to 15, output at VDD/2 |
+| `cp_up_ua` | 16 values, 10 to 1000 | UP current for trim 0 to 15, output at VDD/2 |
+| `cp_dn_ua` | 16 values, 10 to 1000 | DN current for trim 0 to 15, output at VDD/2 |
 | `cp_leak_na` | -1000 to 1000 | current into the filter with `hiz` high, output at VDD/2 |
 | `cp_offset_ps` | -100 to 100 | net charge of a pulse pair at zero error (detector deck) over the mean DC current of the deck's trim |
 
