@@ -82,7 +82,7 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 14
      - With the rppd-referred pump (VDD/4 across rppd), Icp·R1 follows VDD (0.93 and 1.08 of typical at slow and fast), the oscillator's gain at 6 GHz follows the process, and with the 20 µA trim step the best trim table leaves the 3 to 6 MHz window no margin.
      - serious
-     - The pump is referred to a Banba reference on pnpMPA diodes across rppd, so Icp·R1 is 0.98 and 1.02 of typical at slow and fast (bench ``cp``). The trim step is half a unit (about 9.4 µA at tt) on 10 fixed units. Each band's table entry is the trim whose model bandwidth is nearest 4.24 MHz where the band locks in the middle of the monitor's window at tt, and the bandwidth rows are taken where the calibration leaves the loop, by a cold start through the logic at 41 references from 195 to 205 MHz. The gain count of finding 24 is not built.
+     - The pump is referred to a Banba reference on pnpMPA diodes across rppd, so Icp·R1 is 0.98 and 1.02 of typical at slow and fast (bench ``cp``). The model takes the detector's measured charge curve, whose slope near lock is 2.5 to 3.5 times the pump's DC current, so the pump has 3.5 fixed units and a trim step of a quarter unit (about 67 to 140 µA, 4.7 µA steps at tt). Each band's table entry is the trim whose model bandwidth is nearest 4.24 MHz where the band locks in the middle of the monitor's window at tt, and the bandwidth rows are taken where the calibration leaves the loop, by a cold start through the logic at 41 references from 195 to 205 MHz. The gain count of finding 24 is not built.
      - Rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` (bench ``blocks``, model, every corner), with their margins printed. Model runs at the cross corners: ``make model-crossings`` (``doc/runs.md``).
    * - 15
      - ``benches/cp.sp`` and ``benches/osc.sp`` took 20 µA from an ideal source, so the model would be fitted to currents the ``bias`` block does not give at slow and fast.
@@ -103,11 +103,11 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
      - The enable and rate synchronisers were 6 GHz latches clocked by the tank's sine, so 2 of 10 mismatch samples held the output near zero for about 400 ps, and the buffer bench drove a 0.35 V stand-in where the oscillator gives 0.3 to 0.8 V a side.
      - serious
      - ``en`` and ``half`` are resolved in kit flip-flops on the CMOS divider output and retimed one divider cell at a time up to the ring. The bench drives the tank's least and greatest swing at twelve write phases, with power-up and reset cases, and a row holds the output swing.
-     - Rows ``runt_free``, ``runt_free_mismatch`` and ``output_swing`` (bench ``buffer``). At fast the 0.3 V blocks give 19.9% and at slow the half-rate swing is 159 mVpp, both still open.
+     - Rows ``runt_free``, ``runt_free_mismatch`` and ``output_swing`` (bench ``buffer``, every corner, ten mismatch samples at tt, schematic). The first tank latches open in the half cycle after the divide-by-2 data settles, which removed the runts at fast, and the ring's loads and the output stage were resized for the 0.3 V tank at 125 C (``doc/failures.md``, Output buffer at the oscillator's real swing).
    * - 19
      - The planted select-phase fault cannot be caught, because the logic never changes the rate with the gate open.
      - moderate
-     - Kept as a listed miss, remade for the retimed buffer (43.7% at tt). The second circuit fault is a ``bias`` block without its reference's start-up kick.
+     - Kept as a listed miss, remade for the retimed buffer (42.5% at tt on the present buffer). The second circuit fault is a ``bias`` block without its reference's start-up kick.
      - ``[[fault]]`` on ``bias_startup`` (``tests/faults/bias_startup.patch``), and the logic bench's check that ``out_half`` changes only with the gate closed.
    * - 20
      - The varactor channels ripple Vctrl by about 85 mV at 12 GHz, and the oscillator bench had no C3.

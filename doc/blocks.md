@@ -35,11 +35,11 @@ The register bits reach the ring through the divider chain, one cell at a time, 
 | resolve | `d8`, CMOS copy of the second 2/3 cell's output, 1.33 or 2.33 ns periods | kit flip-flops, three for `en`, two for `half` | about 0.2 to 0.5 ns after a rising `d8` edge |
 | first CML step | `d4p`/`d4n`, first 2/3 cell, 0.67 or 1.0 ns periods | CML flip-flop on the rising edge | about 80 ps after a rising `d4` edge |
 | second CML step | `d2p`/`d2n`, divide-by-2, 333 ps | CML flip-flop on the rising edge | about 100 ps after a falling tank crossing |
-| tank | tank through 150 fF | `en`: two latches and a kill driver, `half`: one latch and a kill driver | on a tank clock phase |
+| tank | tank through 150 fF | `en`: three latches and a kill driver, `half`: two latches in one clock-low half and a kill driver | on a tank clock phase |
 
-We chose each capture edge from the divider chain's own edges at tt, slow and fast (hand runs of the chain with the bias block, recorded in `doc/runs.md`). A CMOS `d8` edge follows the `d4` edge that made it by 185 ps (fast) to 239 ps (slow), and the next rising `d4` edge comes 667 ps after that `d4` edge. With an estimated 100 to 280 ps from `d8` to the flip-flop's output, which was not measured on its own, the first CML step keeps about 150 ps of setup at slow and 290 ps of hold at fast. The CML delays of the chain move under 10 ps between corners, so the later steps keep their margins everywhere. The first tank latch is transparent during the clock-high half cycle in which the divide-by-2 data arrives and closes about 60 ps after it has settled.
+We chose each capture edge from the divider chain's own edges at tt, slow and fast (hand runs of the chain with the bias block, recorded in `doc/runs.md`). A CMOS `d8` edge follows the `d4` edge that made it by 185 ps (fast) to 239 ps (slow), and the next rising `d4` edge comes 667 ps after that `d4` edge. With an estimated 100 to 280 ps from `d8` to the flip-flop's output, which was not measured on its own, the first CML step keeps about 150 ps of setup at slow and 290 ps of hold at fast. The CML delays of the chain move under 10 ps between corners, so the later steps keep their margins everywhere. The divide-by-2 data crosses zero 150 to 165 ps after a falling tank crossing, and its flip-flops take 200 to 300 ps to swing, so the first tank latches open in the clock-low half after it rather than in the half in which it arrives, which would close them on a half-way level.
 
-`en` has one resolving flip-flop more than `half`. A write of both is then seen by the ring with `half` first, even when the two bits are resolved on different `d8` edges, so the gate never opens at the old rate.
+`en` has one resolving flip-flop more than `half`, and `half` reaches the ring a cycle and a half ahead of `en`. A write of both is then seen by the ring with `half` first, even when the two bits are resolved on different `d8` edges, so the gate never opens at the old rate.
 
 The path only moves while the dividers run, so the ring also has a static kill on latch `a`. It is set at once while `bias_en` (the bias enable) is low, which also resets the flip-flops to "off", and it is released on the third `d8` edge after `bias_en` rises, once "off" has crossed every stage. The kill acts on the track side of `a` only, so a half cycle already on show always completes, and a half-rate pair already started still ends with its `b`.
 
@@ -47,10 +47,10 @@ The path only moves while the dividers run, so the ring also has a static kill o
 
 | Figure at tt, schematic, bench `buffer` (`signoff sim`, nominal) | Value |
 |---|---|
-| `en` falling to `gate_closed` high (`out_gate_ns`), worst of twelve phases | 7.5 ns |
 | last output edge to `gate_closed` high (`ack_margin_ns`), least | 0.66 ns |
 | `bias_en` falling with the gate open to the last output edge (`kill_ns`) | 0.37 ns |
-| largest differential output while the kill holds at power-up (`powerup_max_mv`) | 0.6 mV |
-| least differential output swing, full and half rate, tank at 0.3 and 0.8 V a side (`swing_min_mvpp`) | 449 mVpp |
+| largest differential output while the kill holds at power-up (`powerup_max_mv`) | 0.88 mV |
+| least differential output swing, full and half rate, tank at 0.3 and 0.8 V a side (`swing_min_mvpp`) | 614 mVpp |
+| shortest output pulse as a share of the selected period (`min_pulse_pct`) | 42.5% |
 
-At slow with the tank at 0.3 V a side the tank-clocked core is starved, because its clock devices take their current from the tank's swing. The half-rate output then swings 159 mVpp and the full-rate 273 mVpp, so the output swing row is not met there, while the shortest pulse is still 41.8% of the period (`signoff sim` at slow, schematic). At fast the write blocks at 0.3 V a side give runts as the gate opens and closes (19.9% worst), which is not understood yet (see `doc/failures.md`).
+The ring's latches have 620 Ω loads and the output stage 8 µm steering and 14 µm clock devices, so that at slow, with the tank at 0.3 V a side, the ring still regenerates at 125 C and the output swings 410 mVpp at full rate, the least of any corner (42.6% shortest pulse). At fast the shortest pulse is 42.4% and the swing 755 mVpp (`signoff sim` at each corner, schematic). The buffer draws 7.3 mA at tt at full rate.

@@ -25,7 +25,7 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | `vlo`, `vhi` | out | Vctrl under or over the monitor's taps, which sit below VDD by drops that shrink with temperature (0.474 and 0.690 V at tt) |
 | `en` | in | bias enable |
 | `b0` to `b3` | in | bank code, 0 is the highest band |
-| `t0` to `t3` | in | pump trim, (10 + trim/2) units of the bias block's reference current, about 188 to 329 µA at tt |
+| `t0` to `t3` | in | pump trim, (3.5 + trim/4) units of the bias block's reference current, about 67 to 140 µA at tt |
 | `park`, `hiz`, `pfd_clr`, `guard` | in | Vctrl park at VDD/2, pump tri-state, detector clear, pulse guard |
 | `out_en`, `out_half` | in | output gate and half-rate select |
 | `clk_p`, `clk_n` | out | output clock |
@@ -42,7 +42,7 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Shortest output pulse through enable, disable and rate changes (%) | 44.8 | 42.6 | 45.9 | ≥ 40 | `buffer` |
 | Lock hit threshold, reference leading / divider leading (ps) | 160 / 130 | 270 / 190 | 120 / 110 | 50 to 300 | `pfd` |
 | Guard delay (ns) | 1.26 | 1.71 | 0.93 | 0.5 to 2 | `pfd` |
-| Pump current, trim 0 to 15 (µA), UP at VDD/2 | 187 to 329 | | | | `blocks`, integration run (`doc/runs.md`) |
+| Pump current, trim 0 to 15 (µA), UP at VDD/2 | 67 to 140 | 59 to 122 | 77 to 160 | | `blocks`, pump attempt 3 (`doc/runs.md`) |
 | Pump static offset, worst over trims 0 and 15 and Vout 0.35 to 0.80 V (ps), pump before its base change | 7.5 | 3.2 | 23.4 | | `cp` |
 | Filter R1, C1, C2, C3 at Vctrl (kΩ, pF) | 5.97, 71.9, 2.44, 0.53 | 6.69, 79.1, 2.68, 0.58 | 5.32, 64.7, 2.19, 0.48 | | `lpf` |
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |

@@ -260,9 +260,17 @@ Variants tried in the short deck on the way, each against the one before it:
 
 ## Charge pump range against the detector's gain (`cp`, bench `blocks`)
 
-- With the detector curve in the model, the 10-unit pump put the loop at 7.5 to 8.7 MHz at tt and slow and 8.9 to 10.8 MHz at fast, with 2.3 to 3.2 dB of peaking, and even trim 0 left every band above 6 MHz. The cause is in the detector, whose outputs rise in 110 to 160 ps against a 164 ps reset, so near lock the pulses are not fully formed and the net charge moves about 2.2 times (tt) to 2.75 times (fast) the DC current's. The pump was scaled down to 4.5 fixed units (nine half units) with trims of 0.25, 0.5, 1 and 2 units, about 85 to 155 µA at tt, so that the table can set 4.24 MHz again.
-- The smaller half and quarter units do not scale exactly. At fast the pump's trim 0 gives 110.6 µA, 0.52 of the 10-unit pump's rather than 0.45, and at slow the DN array gives 69 to 129 µA against 85 to 148 µA for UP, because the 1 µm NMOS half units lose more to the narrow-width effect than the PMOS. The detector's gain at zero error also rises as the current falls (2.59, 2.51 and 3.33 at tt, slow and fast, from 2.18, 2.17 and 2.75), since part of the excess charge does not scale with the current.
-- With the table regenerated from the tt parameter file of this pump (`tsmodel trimtab`), the model gives 3.71 to 4.53 MHz at tt and 3.81 to 4.60 MHz at slow, but 5.04 to 6.46 MHz at fast (bench `blocks` of each corner on the same tree, schematic, model figures), so `bandwidth_high` is missed at fast. A bandwidth target of 3.9 MHz instead of 4.24 MHz in the table does not move the fast maximum, because the band that gives it is already at trim 0. The spread comes from the detector's gain, which is 1.29 times higher at fast than at tt; the fix belongs in the detector (outputs that form fully within the reset, so its gain is near 1 at every corner), and a pump with a lower floor only trades it against `bandwidth_low` at slow.
+- With the detector curve in the model, the 10-unit pump put the loop at 7.5 to 8.7 MHz at tt and slow and 8.9 to 10.8 MHz at fast, with 2.3 to 3.2 dB of peaking, and even trim 0 left every band above 6 MHz. The cause is in the detector, whose outputs rise in 110 to 160 ps against a 164 ps reset, so near lock the pulses are not fully formed and the net charge moves about 2.2 times (tt) to 2.75 times (fast) the DC current's. The pump's range was scaled down instead, in three attempts, each run through bench `blocks` at the corners named (schematic, model figures with the trim table regenerated from that attempt's tt file by `tsmodel trimtab`).
+
+| Attempt | Pump | Corner | Trim 0 to 15, UP / DN (µA) | Detector gain at zero | Bandwidth (MHz), peaking (dB) |
+|---|---|---|---|---|---|
+| 1 | 4.5 fixed units as nine half units (1 µm NMOS), trims 0.25, 0.5, 1, 2 units | tt, slow, fast | slow 85 to 148 / 69 to 129 | 2.59, 2.51, 3.33 | 3.71 to 4.53, 3.81 to 4.60, 5.04 to 6.46 (fast misses 6 MHz); peaking at most 1.16 |
+| 2 | as 1 with seven half units (3.5 units) | tt, fast | tt 75 to 148 / 62 to 131 | 2.70, 3.48 | 3.67 to 4.52, 4.40 to 5.92; UP and DN 18% apart at trim 0, not kept |
+| 3 (kept) | 3 whole units and one half unit fixed, trims 0.25, 0.5, 1, 2 units | tt, slow, fast | tt 67 to 140 / 66 to 135 | 2.69, 2.54, 3.45 | 3.56 to 4.42, 3.69 to 4.45, 4.34 to 5.73; peaking 1.19, 1.03, 1.23 |
+
+- The narrow half and quarter units do not carry a half or a quarter of a unit's current: nine 1 µm NMOS half units gave 18% less than the PMOS side, and at fast seven half units gave 0.52 of the 10-unit pump where 0.45 was meant. The fixed part is therefore made of whole units, and only the trim's lower bits use the small devices.
+- The detector's gain at zero error rises as the pump's current falls (2.18 to 2.69 at tt), since part of its excess charge does not scale with the current, and it is 1.28 times higher at fast than at tt. Attempt 3 meets the rows at every corner, with 0.27 MHz left at fast. The spread comes from the detector, whose outputs should form fully within the reset so that its gain is near 1 at every corner; that is left for the detector.
+- The pump's floor is 67 µA at tt. The pump-mirror fault (`tests/faults/pump_mirror.patch`) was remade for the new arrays: the model on attempt 3's tt file with the currents scaled as the patch scales them gives 1.85 to 2.90 MHz (model, not a run of the patched netlist).
 
 ## Operating point of the ten-cycle loop deck at fast (bench `loop`)
 

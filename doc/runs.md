@@ -490,3 +490,20 @@ The two-run loop bench now runs four plain decks with a parameter file and `-D` 
 Both scripts stopped on the check of the settling run's end (0.538549 V against the fitted 0.51651 V), so neither printed its figure block. The figures above were read back from each run folder (`vcofit*.fig`, `divfit.log`, `settle.log`, `settle.fig`, `incycle.log`, `incycle.fig`) with the script's own arithmetic.
 
 The per-cycle offsets of the settling run (`tsmeasure offsets`, 9 cycles from release at 1.79457E-08 s) are the same to every printed digit: 100.027312, 98.802836, 95.049458, 89.665846, 82.566146, 74.640368, 66.226985, 57.464786 and 48.637501 ps for cycles 0 to 8. The waveform files of the oscillator fit and of the ten cycles on transistors are byte for byte the same. The settling run's `settle.txt` has the same 6,910 time points, and its values differ by at most one unit in the ninth printed digit (1e-8 V on `div_clk`, 1e-9 V on Vctrl). This is expected because the fitted constants of `tw_vco` and `tw_div30` now reach ngspice through the parameter file as 16-digit numbers instead of the script's shorter literals.
+
+## Pump range against the detector curve (bench `blocks`)
+
+Bench `blocks` by `signoff sim` at each corner on a copy of the tree with each pump attempt (schematic; model figures with the trim table regenerated from that attempt's tt file, by `tsmodel all` on the bench's parameter file; jitter is an estimate). The attempts are described under "Charge pump range against the detector's gain" in `doc/failures.md`. CPU seconds are those of the decks, with three to five benches sharing the machine.
+
+| Attempt | Corner | Pump trim 0 to 15, UP (µA) | Detector gain | Bandwidth (MHz) | Peaking (dB) | Jitter (ps) | Decks, CPU s |
+|---|---|---|---|---|---|---|---|
+| 1 | tt | | 2.59 | 3.71 to 4.53 | 1.16 | 1.16 | |
+| 1 | slow | 85 to 148 | 2.51 | 3.81 to 4.60 | 1.02 | 0.56 | |
+| 1 | fast | 111 to 194 | 3.33 | 5.04 to 6.46 | 1.14 | 0.96 | |
+| 2 | tt | 75 to 148 | 2.70 | 3.67 to 4.52 | 1.17 | 1.16 | |
+| 2 | fast | 86 to 169 | 3.48 | 4.40 to 5.92 | 1.22 | 1.01 | |
+| 3 | tt | 67 to 140 | 2.69 | 3.56 to 4.42 | 1.19 | 1.17 | 1093 |
+| 3 | slow | 59 to 122 | 2.54 | 3.69 to 4.45 | 1.03 | 0.54 | 1129 |
+| 3 | fast | 77 to 160 | 3.45 | 4.34 to 5.73 | 1.23 | 1.00 | 1051 |
+
+Attempt 3's tt parameter file is the committed `model/params/tt.txt`, and its trim table (`64'h0000_0123_5789_aa98`) is in `rtl/trim_table.svh`. On it the logic bench passes its 20 cases (`signoff sim ... logic`).
