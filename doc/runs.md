@@ -497,13 +497,13 @@ Bench `blocks` by `signoff sim` at each corner on a copy of the tree with each p
 
 | Attempt | Corner | Pump trim 0 to 15, UP (µA) | Detector gain | Bandwidth (MHz) | Peaking (dB) | Jitter (ps) | Decks, CPU s |
 |---|---|---|---|---|---|---|---|
-| 1 | tt | | 2.59 | 3.71 to 4.53 | 1.16 | 1.16 | |
+| 1 | tt | 97 to 170 | 2.59 | 3.71 to 4.53 | 1.16 | 1.16 | |
 | 1 | slow | 85 to 148 | 2.51 | 3.81 to 4.60 | 1.02 | 0.56 | |
 | 1 | fast | 111 to 194 | 3.33 | 5.04 to 6.46 | 1.14 | 0.96 | |
 | 2 | tt | 75 to 148 | 2.70 | 3.67 to 4.52 | 1.17 | 1.16 | |
 | 2 | fast | 86 to 169 | 3.48 | 4.40 to 5.92 | 1.22 | 1.01 | |
-| 3 | tt | 67 to 140 | 2.69 | 3.56 to 4.42 | 1.19 | 1.17 | 1093 |
-| 3 | slow | 59 to 122 | 2.54 | 3.69 to 4.45 | 1.03 | 0.54 | 1129 |
-| 3 | fast | 77 to 160 | 3.45 | 4.34 to 5.73 | 1.23 | 1.00 | 1051 |
+| 3 | tt | 67 to 140 | 2.69 | 3.56 to 4.42 | 1.19 | 1.17 | 1054 |
+| 3 | slow | 59 to 122 | 2.54 | 3.69 to 4.45 | 1.03 | 0.54 | 1041 |
+| 3 | fast | 77 to 160 | 3.45 | 4.34 to 5.73 | 1.23 | 1.00 | 1022 |
 
 Attempt 3's tt parameter file is the committed `model/params/tt.txt`, and its trim table (`64'h0000_0123_5789_aa98`) is in `rtl/trim_table.svh`. On it the logic bench passes its 20 cases (`signoff sim ... logic`).
