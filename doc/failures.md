@@ -274,7 +274,7 @@ Variants tried in the short deck on the way, each against the one before it:
 
 ## Operating point of the ten-cycle loop deck at fast (bench `loop`)
 
-- At fast the whole-`pll_core` deck of the two-run bench found no operating point with any of the four solver settings of its probe (default, gmin 1e-10, KLU with it, KLU), so bench `loop` stopped at fast and its rows there were not measured (a run of `.ci/run` on a clean clone of the tree before these changes, stopped once this was seen). Without the `.ic` lines the deck fails too, and node sets from the `bias` block's own operating point do not help. The singular nodes are in the pump's reference loop (`xcp.xmd1`), which rests with no current, in the CMOS 2/3 cell's output and in the buffer's kill flip-flops. A shunt of 10 GΩ from every node to ground (`.options rshunt=1e10`) lets dynamic gmin stepping finish (3 CPU minutes for the probe at fast); its 55 pA at Vctrl moves C1 by under 0.1 mV over the run. The probe now tries it after the four settings.
+- At fast the whole-`pll_core` deck of the two-run bench found no operating point with any of the four solver settings of its probe (default, gmin 1e-10, KLU with it, KLU), so bench `loop` stopped at fast and its rows there were not measured (a run of `.ci/run` on a clean clone of the tree before these changes, stopped once this was seen). Without the `.ic` lines the deck fails too, and node sets from the `bias` block's own operating point do not help. The singular nodes are in the pump's reference loop (`xcp.xmd1`), which rests with no current, in the CMOS 2/3 cell's output and in the buffer's kill flip-flops. A shunt of 10 GΩ from every node to ground (`.options rshunt=1e10`) lets dynamic gmin stepping finish (3 CPU minutes for the probe at fast); its 55 pA at Vctrl moves C1 by under 0.1 mV over the run. The probe now tries it after the four settings. With the pump of 3.5 units (above) the default setting finds the point at every corner in the sign-off run, so the shunt has not been used in a run to the end.
 
 ## Two-run loop bench as plain decks
 

@@ -507,3 +507,27 @@ Bench `blocks` by `signoff sim` at each corner on a copy of the tree with each p
 | 3 | fast | 77 to 160 | 3.45 | 4.34 to 5.73 | 1.23 | 1.00 | 1022 |
 
 Attempt 3's tt parameter file is the committed `model/params/tt.txt`, and its trim table (`64'h0000_0123_5789_aa98`) is in `rtl/trim_table.svh`. On it the logic bench passes its 20 cases (`signoff sim ... logic`).
+
+## Sign-off run of the pump of 3.5 units
+
+`.ci/run` on a clean clone of commit 7785104 with shared/ beside it, an empty HOME and CI=true, 8 cores, from 22:55 to 00:00 UTC: 65.1 minutes of wall time and 425.5 CPU minutes, ending in SIGNOFF OPEN (spec 32 of 38 items, 3208 s; faults 3 of 3, 634 s). Everything is from the schematic; the rows named *model* are the loop model on the parameter file of the same run's bench `blocks` at that corner, and the jitter is an estimate.
+
+| Bench | tt | slow | fast | CPU s a corner |
+|---|---|---|---|---|
+| `osc`: `f_low_ghz`, `f_high_ghz`, `overlap_mhz` | 5.431, 6.373, 71.2 | 5.246, 6.236, 72.3 | 5.614, 6.510, 78.6 | about 270 (two lanes in bench `blocks`: 267, 239, 262) |
+| `blocks` (model): bandwidth, peaking | 3.56 to 4.42 MHz, 1.19 dB | 3.69 to 4.45, 1.03 | 4.34 to 5.73, 1.23 | 959, 943, 921 (decks), 1.0 to 1.5 (model) |
+| `blocks` (model): cold start, return, LOR, holdover | 9.04 µs, 9.02 µs, 3.02 periods, 0.08% | 9.10, 9.08, 3.03, 0.11 | 8.15, 8.14, 3.02, 0.07 | |
+| `blocks` (model): jitter (estimate) | 1.17 ps (bias 1.15, pump 0.15, oscillator 0.10, filter 0.09) | 0.54 | 1.00 | |
+| `buffer`: `min_pulse_pct`, `swing_min_mvpp` | 42.5, 614 | 42.6, 410 | 42.4, 755 | |
+| `buffer`: ack, kill, power-up, supply at full rate | 0.66 ns, 0.37 ns, 0.88 mV, 7.30 mA | 0.80, 0.71, 0.36, 5.85 | 0.57, 0.36, 1.39, 8.69 | |
+| `buffer`, ten mismatch samples at tt: `min_pulse_pct` | 41.08, 42.66, 42.85, 43.07, 41.43, 41.14, 42.23, 42.69, 42.01, 42.92 | | | |
+| `loop`: `lock_error_ps` (settling run), Vctrl at its end | 22.6, 0.540 V | 13.6, 0.441 | 16.0, 0.579 | fits 322, 298, 292; settling 583, 586, 540 |
+| `loop`: `count_error`, `correction_sign`, `power_mw` (ten cycles on transistors) | 0, 1, 27.6 | 0, 1, 21.6 | 0, 1, 34.2 | 1075, 908, 1097 |
+| `loop`: `model_error_pct` (worst cycle) | 20.6 (20) | 19.9 (19) | 4.8 (50) | |
+| `loop`: CPU seconds a simulated µs, model and ngspice (settling run) | 0.0126, 1134 (90,000 times) | 0.0116, 1139 | 0.0120, 1051 | |
+| `pfd`: lock hit lead, lag, guard | 160 ps, 130 ps, 1.26 ns | 270, 190, 1.71 | 120, 110, 0.93 | |
+| `bias` start-up, `lpf` park, `divider` range error | 61.9 ns, 181 ns, 0.0127 | 96.3, 225, 0.0132 | 38.4, 154, 0.0167 | |
+| `drift`: `drift_margin_mv` | 60.5 | 67.7 | 13.0 | oscillator 302 and 306 (tt), 247 and 251 (slow), 281 and 280 (fast) |
+| `logic`: failures, reset unknowns | 0, 0 | | | |
+
+The planted faults were all caught: the pump mirror gave `bandwidth_low` 2.18 MHz at tt and 2.67 MHz at slow. The run took 65 minutes against the aim of 60: the loop benches start after the buffer's thirteen runs have been given cores, and each then needs about 25 minutes for its fits and its ten cycles on transistors.

@@ -62,7 +62,7 @@ Band, trim and Vctrl per corner are fixed in `benches/loop/presets.sh`, which th
 | slow | 3 | 0.521 | 12 |
 | fast | 9 | 0.588 | 2 |
 
-The operating points of the divider and ten-cycle decks are found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10, KLU alone and a 10 GΩ shunt on every node (`rshunt=1e10`) in that order; `divfit_op_setting` and `incycle_op_setting` print which one ran (1 to 5). At fast the ten-cycle deck needs the shunt.
+The operating points of the divider and ten-cycle decks are found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10, KLU alone and a 10 GΩ shunt on every node (`rshunt=1e10`) in that order; `divfit_op_setting` and `incycle_op_setting` print which one ran (1 to 5). With the 10-unit pump only the shunt found the ten-cycle deck's point at fast; with the present pump the default setting finds it at every corner.
 
 ## Figures
 
