@@ -39,7 +39,8 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Highest band at Vctrl 0.80 V (GHz) | 6.423 | 6.285 | 6.540 | ≥ 6.15 | `osc` |
 | Least overlap of adjacent bands (MHz) | 63.4 | 53.8 | 76.4 | ≥ 25 | `osc` |
 | Oscillator gain at 6 GHz, least to most over the bands that reach it (MHz/V) | 289 to 350 | 236 to 288 | 353 to 398 | | `osc` |
-| Shortest output pulse through enable, disable and rate changes (%) | 44.8 | 42.6 | 45.9 | ≥ 40 | `buffer` |
+| Shortest output pulse through enable, disable and rate changes (%) | 42.5 | 42.6 | 42.4 | ≥ 40 | `buffer` |
+| Least differential output swing at full and half rate (mVpp) | 614 | 410 | 755 | ≥ 400 | `buffer` |
 | Lock hit threshold, reference leading / divider leading (ps) | 160 / 130 | 270 / 190 | 120 / 110 | 50 to 300 | `pfd` |
 | Guard delay (ns) | 1.26 | 1.71 | 0.93 | 0.5 to 2 | `pfd` |
 | Pump current, trim 0 to 15 (µA), UP at VDD/2 | 67 to 140 | 59 to 122 | 77 to 160 | | `blocks`, pump attempt 3 (`doc/runs.md`) |
@@ -48,7 +49,7 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
 | Park of C1 to 1% (ns) | 181 | 225 | 154 | ≤ 300 | `lpf` |
 
-The loop figures on transistors and their runs are in `doc/runs.md`. The output-buffer figures come from the bench as of its last design change, and the mismatch row of the buffer is not met (8.3% worst of ten samples at tt).
+The loop figures on transistors and their runs are in `doc/runs.md`. The output-buffer figures and its ten mismatch samples at tt (41.1 to 43.1%) come from the sign-off run of commit 7785104.
 
 ## Power at tt
 
@@ -56,7 +57,7 @@ The loop figures on transistors and their runs are in `doc/runs.md`. The output-
 |---|---|---|
 | Oscillator tails | 9.0 | mirror ratio, `vco` |
 | Divider chain | 5.9 | bench `divider` |
-| Output buffer | 5.1 | bench `buffer` |
+| Output buffer | 7.3 | bench `buffer` |
 | Pump, trim 0 to 15 | 0.64 to 0.94 | bench `cp` |
 | Bias | 0.28 | bench `bias` |
 | Detector and reference buffer | 0.17 | bench `pfd` |

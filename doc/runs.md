@@ -530,4 +530,4 @@ Attempt 3's tt parameter file is the committed `model/params/tt.txt`, and its tr
 | `drift`: `drift_margin_mv` | 60.5 | 67.7 | 13.0 | oscillator 302 and 306 (tt), 247 and 251 (slow), 281 and 280 (fast) |
 | `logic`: failures, reset unknowns | 0, 0 | | | |
 
-The planted faults were all caught: the pump mirror gave `bandwidth_low` 2.18 MHz at tt and 2.67 MHz at slow. The run took 65 minutes against the aim of 60: the loop benches start after the buffer's thirteen runs have been given cores, and each then needs about 25 minutes for its fits and its ten cycles on transistors.
+The planted faults were all caught: the pump mirror gave `bandwidth_low` 2.18 MHz at tt and 2.67 MHz at slow. The run took 65 minutes against the aim of 60: the loop benches start after the buffer's thirteen runs have been given cores, and each then needs about 30 minutes for its fits and its ten cycles on transistors.
