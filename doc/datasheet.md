@@ -58,11 +58,11 @@ The loop figures on transistors and their runs are in `doc/runs.md`. The output-
 | Oscillator tails | 9.0 | mirror ratio, `vco` |
 | Divider chain | 5.9 | bench `divider` |
 | Output buffer | 7.3 | bench `buffer` |
-| Pump, trim 0 to 15 | 0.64 to 0.94 | bench `cp` |
+| Pump, trim 0 to 15 | not measured on the 3.5-unit pump (0.64 to 0.94 on the 10-unit one) | bench `cp` |
 | Bias | 0.28 | bench `bias` |
 | Detector and reference buffer | 0.17 | bench `pfd` |
 | Vctrl monitor | 0.02 | bench `vmon` |
-| Whole core in lock, output on | 25.6 mW | ten reference cycles of the whole loop on transistors, bench `loop` in the sign-off run |
+| Whole core in lock, output on | 27.6 mW | ten reference cycles of the whole loop on transistors, bench `loop` in the sign-off run of commit 7785104 |
 
 The specification's limit is 36 mW at tt with the buffer included. The logic is not yet counted.
 
