@@ -17,7 +17,7 @@ Every deck runs in the run folder, where `header.spice` and `netlist.spice` are 
 | `benches/osc.sp` (copy) | `osc_vctrl_v`, `osc_band0_ghz` ... `osc_band15_ghz` | every band at four control voltages, with the `bias` block, `div2_cml` and `outbuf` on the tank and the filter's R3 and C3 on Vctrl |
 | `pump.sp` | `cp_up_ua`, `cp_dn_ua` | operating point of the pump at VDD/2 for each trim, UP then DN, with the `bias` block |
 | `filter.sp` | `lpf_r1_ohm`, `lpf_r3_ohm`, `lpf_c1_f`, `lpf_c2_f`, `lpf_c3_f`, `lpf_park_ohm`, `lpf_park_v`, `lpf_leak_na`, `cp_leak_na` | see below |
-| `detector.sp` | `pfd_dead_zone_ps`, `cp_offset_ps` | see below |
+| `detector.sp` | `pfd_dead_zone_ps`, `cp_offset_ps`, `pfd_error_ps`, `pfd_charge_ps` | see below |
 | `benches/pfd.sp` (copy) | `pfd_reset_ps`, `pfd_hit_lead_ps`, `pfd_hit_lag_ps`, `pfd_guard_ns` | its own `reset_ps`, `hit_lead_ps`, `hit_lag_ps`, `guard_ns` |
 | `benches/vmon.sp` (copy) | `vmon_lo_v`, `vmon_hi_v` | its trip points `vlo_trip_v`, `vhi_trip_v` on a slow sweep, with the `bias` block |
 | `benches/bias.sp` (copy) | `bias_startup_ns` | its `startup_ns` |
@@ -28,7 +28,7 @@ Every deck runs in the run folder, where `header.spice` and `netlist.spice` are 
 
 The filter's five elements come from the admittance of `lpf` alone, driven at its pump node at VDD/2. Its node ratios at 1 MHz give the two time constants, and the imaginary parts at 1 MHz and 60 MHz give C1 and C3, from which C2, R1 and R3 follow. The pump's output in hiz and the load on Vctrl (the monitor's input and the oscillator's varactors, band 8) are measured apart, each from its own source at VDD/2 at 3 MHz, and added to C2 and C3. We do not fit the whole node at once, because the pump's replica buffer and the monitor's input have a conductance that turns negative above a few MHz, and the fit then puts R3 20% high. The varactor's share is taken at the oscillator's operating point with the tank at rest, so it is an estimate of the average the loop sees while the tank swings. The park divider's Thevenin resistance and voltage come from the pump node forced to VDD/2 ± 0.1 V with the park switch closed (R1 taken off), and both leakages are the DC currents into the filter at VDD/2 with the park switch open and the pump in hiz.
 
-`detector.sp` drives the detector and the pump (trim 8, `bias` block) with the reference and a divider clock that both pass through a copy of `refbuf`, so they reach the detector with the same edge. After one cycle at zero error the divider edges are placed -30 to +30 ps from the reference edges, and the charge into the filter is integrated over each cycle. `cp_offset_ps` is the charge at zero error over the mean gain, and `pfd_dead_zone_ps` the largest error whose charge moves less than half as far as the gain predicts (0 when every step of 3 ps or more moves it). The gain itself is printed as `detector_gain_up_ua` and `detector_gain_dn_ua`. Note that in the tt run recorded in Loop runs (section Bench `blocks`) it is 620 and 578 µA, while the same pump at trim 8 gives 337 and 340 µA at DC: for errors within 30 ps the pair moves about 1.8 times the charge that its DC current predicts, and the model, which takes the DC currents, sees the smaller loop gain.
+`detector.sp` drives the detector and the pump (trim 8, `bias` block) with the reference and a divider clock that both pass through a copy of `refbuf`, so they reach the detector with the same edge. After one cycle at zero error the divider edges are placed from -100 to +100 ps from the reference edges, in rising order, and the charge into the filter is integrated over each cycle. The script divides each charge by the trim-8 DC current of `pump.sp` on its side (UP for a positive error, DN for a negative one), which gives the detector curve `pfd_error_ps` and `pfd_charge_ps` in equivalent picoseconds, and `cp_offset_ps` is the charge at zero error (`detector_charge0_fc`) over the mean of the two DC currents. `pfd_dead_zone_ps` is the largest error whose charge moves less than half as far as the gain predicts (0 when every step of 3 ps or more moves it). The gain near zero is printed as `detector_gain_up_ua` and `detector_gain_dn_ua`: near lock the detector's pulses are not fully formed at the pump's switches, and the pair moves about 2.7 times (tt) the charge that its DC current predicts, which the model takes from the curve.
 
 `delays.sp` drives the divider chain, wired as in `pll_core` and loaded by the detector, from a 6 GHz tank stand-in through 100 Ω a side, at the swing that bench `osc` prints for the band nearest 6 GHz at VDD/2. The output buffer's input stands on the tank as an estimated load. We tried the oscillator itself first, but with the chain on its tank ngspice found no operating point at tt. The chain with the `bias` block needs a start for Newton's steps too, so the deck sets the 2/3 cells' outputs to one of their states and every node of the `bias` block to the voltage it has alone at this corner (`bias_op.sp`). The last divider edge is walked back one stage at a time to the rising tank crossing that started it, which gives `div_delay_ps`, and `ref_delay_ps` runs from `ref_in` to `ref_clk`, both at VDD/2. The run also checks that the chain divides by 30.
 
