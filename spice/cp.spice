@@ -79,7 +79,7 @@ XSp3c gcp3 t3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks the cascode gate off
 * at 0.6 V), so the range is about 67 to 140 uA at tt. Near lock the detector's pulses are
 * not fully formed and move about 2.7 times the DC current's charge (detector curve of bench
 * blocks), so this spans the loop gain that sets 4.24 MHz in each band at tt. The fixed part
-* is made of whole units, because nine 1 um NMOS half units carried 18% less than the PMOS.
+* is three whole units and one half unit, because nine 1 um NMOS half units carried 18% less than the PMOS.
 XPSbase xpb vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=3 $ PMOS unit, 20 uA each
 XPCbase sp vcp xpb VDD sg13_lv_pmos w=24u l=0.4u m=3 $ cascode unit
 XPSbh xph vgp VDD VDD sg13_lv_pmos w=4u l=0.5u m=1 $ half unit, 10 uA

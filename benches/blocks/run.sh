@@ -108,7 +108,8 @@ noise_run() {
 }
 
 # Oscillator curves from the two lanes of bench osc's copy: osc_points, and osc_curve[band]
-osc_log() { if [ "$1" -lt 8 ]; then echo osc_low.log; else echo osc_high.log; fi; }
+osc_split=8
+osc_log() { if [ "$1" -lt "$osc_split" ]; then echo osc_low.log; else echo osc_high.log; fi; }
 read_curves() {
   local k index log
   osc_points=()
@@ -167,10 +168,10 @@ run_decks() {
 
   # The oscillator is the longest deck, so its bands run in two lanes of their own; the
   # band for the delay and gate decks is taken from its curves.
-  { run_lane bias_op; simulate osc_low osc -D band_first=0 -D band_last=7; } &
+  { run_lane bias_op; simulate osc_low osc -D band_first=0 -D band_last=$((osc_split - 1)); } &
   local osc_lane=$!
   lanes+=("$osc_lane")
-  simulate osc_high osc -D band_first=8 -D band_last=15 &
+  simulate osc_high osc -D band_first=$osc_split -D band_last=15 &
   local osc_high_lane=$!
   lanes+=("$osc_high_lane")
   run_lane pump filter detector pfd &
