@@ -87,20 +87,37 @@ double MonotoneCurve::inverse(double y) const {
 
 // Oscillator
 
-Oscillator::Oscillator(const Params& params) {
+Oscillator::Oscillator(const Params& params) : path_(params.path()) {
   const std::vector<double>& points = params.list("osc_vctrl_v");
-  for (int band = 0; band < 16; ++band)
-    curves_.emplace_back(points, params.list("osc_band" + std::to_string(band) + "_ghz"));
+  for (int band = 0; band < 16; ++band) {
+    std::string name = "osc_band" + std::to_string(band) + "_ghz";
+    bool present = params.has(name);
+    curves_.push_back(present ? MonotoneCurve(points, params.list(name)) : MonotoneCurve());
+    present_.push_back(present);
+  }
+}
+
+bool Oscillator::has_band(int band) const {
+  return band >= 0 && band < bands() && present_[static_cast<std::size_t>(band)];
+}
+
+const MonotoneCurve& Oscillator::curve(int band) const {
+  if (band < 0 || band >= bands()) throw std::out_of_range("band " + std::to_string(band) + " is not a band");
+  if (!has_band(band)) {
+    std::string name = "osc_band" + std::to_string(band) + "_ghz";
+    throw ParamError(name, path_ + ": entry '" + name + "' is missing");
+  }
+  return curves_[static_cast<std::size_t>(band)];
 }
 
 double Oscillator::frequency(int band, double vctrl) const {
-  return std::max(1e6, curves_.at(band).value(vctrl) * 1e9);
+  return std::max(1e6, curve(band).value(vctrl) * 1e9);
 }
 
-double Oscillator::gain(int band, double vctrl) const { return curves_.at(band).slope(vctrl) * 1e9; }
+double Oscillator::gain(int band, double vctrl) const { return curve(band).slope(vctrl) * 1e9; }
 
 double Oscillator::lock_point(int band, double frequency_hz) const {
-  return curves_.at(band).inverse(frequency_hz * 1e-9);
+  return curve(band).inverse(frequency_hz * 1e-9);
 }
 
 // Detector curve

@@ -338,6 +338,13 @@ std::vector<std::string> drift_entries() {
   return names;
 }
 
+std::vector<std::string> step_entries(int band) {
+  return {"vdd_v", "temp_c", "divide_ratio", "osc_vctrl_v", "osc_band" + std::to_string(band) + "_ghz",
+          "cp_up_ua", "cp_dn_ua", "cp_leak_na", "cp_offset_ps", "pfd_reset_ps", "pfd_dead_zone_ps",
+          "pfd_error_ps", "pfd_charge_ps", "div_delay_ps", "ref_delay_ps", "lpf_r1_ohm", "lpf_r3_ohm",
+          "lpf_c1_f", "lpf_c2_f", "lpf_c3_f", "lpf_park_ohm", "lpf_park_v", "lpf_leak_na"};
+}
+
 Drift drift(const Params& cold, const Params& hot) {
   Drift result;
   result.margin_v = std::numeric_limits<double>::infinity();

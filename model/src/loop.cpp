@@ -5,6 +5,7 @@
 #include <cmath>
 #include <limits>
 #include <queue>
+#include <string>
 
 #include "Vpll_logic.h"
 #include "verilated.h"
@@ -48,6 +49,12 @@ struct Loop::Impl {
   Filter filter;
   double ratio;
   std::vector<double> up_a, dn_a;
+  // The lock sampler, guard, monitor, bias start-up and output gate serve the logic alone.
+  // A file for a phase step with the logic held may leave them out (NaN here): the samplers
+  // then stay idle, and a run that lets the logic drive, or holds the guard on, stops with
+  // the name of the first entry missing.
+  std::string missing_logic_entry, params_path;
+
   double leak_a, offset_s, reset_s, dead_s, hit_lead_s, hit_lag_s, guard_s;
   double div_delay_s, ref_delay_s, vmon_lo, vmon_hi, bias_s, gate_s;
 
@@ -96,15 +103,15 @@ struct Loop::Impl {
         offset_s(params.number("cp_offset_ps") * 1e-12),
         reset_s(params.number("pfd_reset_ps") * 1e-12),
         dead_s(params.number("pfd_dead_zone_ps") * 1e-12),
-        hit_lead_s(params.number("pfd_hit_lead_ps") * 1e-12),
-        hit_lag_s(params.number("pfd_hit_lag_ps") * 1e-12),
-        guard_s(params.number("pfd_guard_ns") * 1e-9),
+        hit_lead_s(logic_entry(params, "pfd_hit_lead_ps", 1e-12)),
+        hit_lag_s(logic_entry(params, "pfd_hit_lag_ps", 1e-12)),
+        guard_s(logic_entry(params, "pfd_guard_ns", 1e-9)),
         div_delay_s(params.number("div_delay_ps") * 1e-12),
         ref_delay_s(params.number("ref_delay_ps") * 1e-12),
-        vmon_lo(params.number("vmon_lo_v")),
-        vmon_hi(params.number("vmon_hi_v")),
-        bias_s(params.number("bias_startup_ns") * 1e-9),
-        gate_s(params.number("out_gate_ns") * 1e-9),
+        vmon_lo(logic_entry(params, "vmon_lo_v", 1)),
+        vmon_hi(logic_entry(params, "vmon_hi_v", 1)),
+        bias_s(logic_entry(params, "bias_startup_ns", 1e-9)),
+        gate_s(logic_entry(params, "out_gate_ns", 1e-9)),
         random_state(seed) {
     for (double value : params.list("cp_up_ua")) up_a.push_back(value * 1e-6);
     for (double value : params.list("cp_dn_ua")) dn_a.push_back(value * 1e-6);
@@ -122,6 +129,20 @@ struct Loop::Impl {
   }
 
   ~Impl() { logic->final(); }
+
+  // An entry of the logic's alone, or NaN with its name kept when the file leaves it out
+  double logic_entry(const Params& params, const char* name, double scale) {
+    if (params_path.empty()) params_path = params.path();
+    if (params.has(name)) return params.number(name) * scale;
+    if (missing_logic_entry.empty()) missing_logic_entry = name;
+    return std::numeric_limits<double>::quiet_NaN();
+  }
+
+  void need_logic_entries(const std::string& what) const {
+    if (!missing_logic_entry.empty())
+      throw ParamError(missing_logic_entry, params_path + ": entry '" + missing_logic_entry +
+                                                "' is missing, and " + what + " needs it");
+  }
 
   void schedule(double time, Kind kind, unsigned generation = 0, bool level = false) {
     events.push({time, order++, kind, generation, level});
@@ -180,6 +201,7 @@ struct Loop::Impl {
 
   // One event, or one divider threshold, or the limit. Returns false at the limit.
   bool step(double limit) {
+    if (!held) need_logic_entries("a run driven by the logic");
     double next = events.empty() ? kNever : events.top().time;
     double stop = std::max(now, std::min(next, limit));
     Filter::Segment segment = filter.segment(nodes, applied.park, pump());
@@ -230,7 +252,7 @@ struct Loop::Impl {
         if (ref_clk) {
           ++ref_edges;
           reference_edge();
-          schedule(now + reset_s + hit_lead_s, Kind::sample_ref);
+          if (!std::isnan(hit_lead_s)) schedule(now + reset_s + hit_lead_s, Kind::sample_ref);
         }
         evaluate();
         return;
@@ -239,7 +261,7 @@ struct Loop::Impl {
         div_clk = event.level;
         if (div_clk) {
           divider_edge();
-          schedule(now + reset_s + hit_lag_s, Kind::sample_div);
+          if (!std::isnan(hit_lag_s)) schedule(now + reset_s + hit_lag_s, Kind::sample_div);
         }
         evaluate();
         return;
@@ -300,7 +322,7 @@ struct Loop::Impl {
       schedule(now + dead_s, Kind::dead_zone, pfd_generation, is_up);
     else
       (is_up ? up_on : dn_on) = true;
-    schedule(now + guard_s, Kind::guard, pfd_generation, is_up);
+    if (!std::isnan(guard_s)) schedule(now + guard_s, Kind::guard, pfd_generation, is_up);
   }
 
   void reference_edge() {
@@ -364,6 +386,7 @@ struct Loop::Impl {
   }
 
   void apply(const Controls& next, bool at_once) {
+    if (next.guard) need_logic_entries("the guard");
     if (next.en != applied.en) {
       ++bias_generation;
       oscillator_on = false;

@@ -179,9 +179,11 @@ int command_cold(const Options& options) {
 }
 
 int command_step(const Options& options) {
-  Params params = Params::load(options.text("params"));
   Controls controls;
   controls.band = options.whole("band", 0, 15);
+  // The step holds the logic in one band, so the file needs that band's curve alone and
+  // no noise entries; every entry it holds is still checked.
+  Params params = Params::load_subset(options.text("params"), step_entries(static_cast<int>(controls.band)));
   controls.trim = options.whole("trim", 0, 15);
   double fref = options.number("fref", 1e8, 4e8);
   // "lock" starts the step at the band's own lock point on the model's curve, so that the

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <doctest/doctest.h>
 
 #include <array>
@@ -271,6 +272,53 @@ TEST_SUITE("step") {
     CHECK(errors[0] == doctest::Approx(error).epsilon(1e-6));
     CHECK(worst < 0.05 * error);
     CHECK(undershoot < -0.02 * error);  // the third-order loop rings once
+  }
+
+  TEST_CASE("a file of the step's entries alone gives the same step, and stops a run the logic drives") {
+    std::filesystem::create_directories(TEST_SCRATCH);
+    std::string path = std::string(TEST_SCRATCH) + "/step_only.txt";
+    {
+      std::ifstream in(std::string(TEST_CASES) + "/hand_tt.txt");
+      std::ofstream out(path);
+      std::vector<std::string> keep = step_entries(6);
+      std::string line;
+      while (std::getline(in, line)) {
+        std::string name = line.substr(0, line.find(' '));
+        if (std::find(keep.begin(), keep.end(), name) != keep.end()) out << line << "\n";
+      }
+    }
+    Params whole = hand();
+    Params part = Params::load_subset(path, step_entries(6));
+    CHECK_FALSE(part.has("pfd_hit_lead_ps"));
+    CHECK_FALSE(part.has("osc_band5_ghz"));
+
+    Controls controls;
+    controls.band = 6;
+    controls.trim = 5;
+    std::vector<double> a, b;
+    for (const Params* params : {&whole, &part}) {
+      Loop loop(*params);
+      start_phase_step(loop, *params, controls, 0.546, 200e6, 100e-12);
+      std::vector<double>& errors = params == &whole ? a : b;
+      loop.on_phase_error([&](const Loop& l) { errors.push_back(l.last_phase_error()); });
+      REQUIRE(loop.run_until([&](const Loop&) { return errors.size() >= 30; }, 1e-6));
+    }
+    // The idle samplers split the filter's exact solution at fewer instants, so the two
+    // differ by rounding alone.
+    REQUIRE(a.size() == b.size());
+    double worst = 0;
+    for (std::size_t k = 0; k < a.size(); ++k) worst = std::max(worst, std::abs(b[k] - a[k]));
+    CHECK(worst < 1e-18);  // s
+
+    // the guard held on, or the logic let loose, needs the entries left out
+    Loop guarded(part);
+    controls.guard = true;
+    CHECK_THROWS_AS(guarded.hold_controls(controls), ParamError);
+    Loop free(part);
+    free.start_reference(200e6);
+    CHECK_THROWS_AS(free.run_for(10e-9), ParamError);
+    // and a band without its curve stops by name
+    CHECK_THROWS_AS(Oscillator(part).frequency(5, 0.5), ParamError);
   }
 }
 

@@ -52,6 +52,22 @@ if [ "$(grep -Ec '^[0-9]+ -?[0-9.]+(e[-+]?[0-9]+)?$' "$scratch/step.txt")" != 3 
   failures=$((failures + 1))
 fi
 
+# A step reads the entries of its own band alone: a file without the noise entries and
+# the other bands' curves serves it, and one without its band's curve stops it by name.
+grep -vE '^(noise_|osc_band([0-57-9]|1[0-5])_ghz)' "$good" >"$scratch/band6.txt"
+"$tsmodel" step --params "$scratch/band6.txt" --band 6 --trim 5 --vctrl lock --fref 200e6 --error 100e-12 \
+  --cycles 3 --out "$scratch/step6.txt" >"$scratch/out" || { echo "FAIL: step on one band's entries"; failures=$((failures + 1)); }
+"$tsmodel" step --params "$good" --band 6 --trim 5 --vctrl lock --fref 200e6 --error 100e-12 --cycles 3 \
+  --out "$scratch/step6_whole.txt" >/dev/null || { echo "FAIL: step on the whole file"; failures=$((failures + 1)); }
+if ! cmp -s "$scratch/step6.txt" "$scratch/step6_whole.txt"; then
+  echo "FAIL: step on one band's entries differs from the step on the whole file"
+  failures=$((failures + 1))
+fi
+refuse "step in a band with no curve" step --params "$scratch/band6.txt" --band 7 --trim 5 --vctrl lock \
+  --fref 200e6 --error 100e-12 --cycles 3 --out "$scratch/step7.txt"
+grep -q "osc_band7_ghz" "$scratch/err" || { echo "FAIL: the missing curve is not named"; failures=$((failures + 1)); }
+refuse "all on one band's entries" all --params "$scratch/band6.txt"
+
 # all prints figures only, and every figure of the table
 "$tsmodel" all --params "$good" >"$scratch/all.txt" 2>"$scratch/all.err" || { echo "FAIL: all"; failures=$((failures + 1)); }
 if grep -vqE '^[a-z0-9_]+ = -?[0-9.]+(e[-+]?[0-9]+)?$' "$scratch/all.txt"; then

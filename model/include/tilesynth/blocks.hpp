@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <string>
 #include <vector>
 
 #include <Eigen/Dense>
@@ -28,12 +29,19 @@ class Oscillator {
   Oscillator() = default;
   explicit Oscillator(const Params& params);
   int bands() const { return static_cast<int>(curves_.size()); }
+  bool has_band(int band) const;
   double frequency(int band, double vctrl) const;  // Hz, floored at 1 MHz
   double gain(int band, double vctrl) const;       // Hz/V
   double lock_point(int band, double frequency_hz) const;  // Vctrl, V
 
  private:
+  const MonotoneCurve& curve(int band) const;
+
+  // A file loaded for one band's phase step may hold that band's curve alone; a band
+  // with no curve stops any use of it with the entry's name.
   std::vector<MonotoneCurve> curves_;  // GHz against V
+  std::vector<bool> present_;
+  std::string path_;
 };
 
 // Net charge of a pulse pair against phase error, as the detector deck measures it, over

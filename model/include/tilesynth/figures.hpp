@@ -101,4 +101,9 @@ struct Drift {
 Drift drift(const Params& cold, const Params& hot);
 std::vector<std::string> drift_entries();
 
+// Entries of a phase step in one band with the logic held: the band's curve, the pump,
+// detector, dividers and filter; no other band, no noise, and none of the entries that only
+// the logic's inputs and timing use (lock sampler, guard, monitor, bias start-up, gate).
+std::vector<std::string> step_entries(int band);
+
 }  // namespace tilesynth
