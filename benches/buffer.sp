@@ -91,10 +91,11 @@ XCSN outn VSS cap_cmim w=5.77u l=5.77u
 XCWP outp VSS cparasitic c=20f
 XCWN outn VSS cparasitic c=20f
 
-* A 5 ps step (33 points a 6 GHz cycle) gave every figure of the 3.333 ps step at tt within
-* 0.2% (min_pulse_pct 44.318 against 44.316) with 28% fewer time points.
+* A 6.667 ps step (25 points a 6 GHz cycle) gave every figure of the 5 ps step at tt within
+* 0.1% (min_pulse_pct 42.496 against 42.534, swing_min_mvpp 613.3 against 613.7) with 20%
+* fewer time points; the 5 ps step had matched the 3.333 ps step as closely.
 .options method=trap
-.tran 5p {tstop} 0 5p
+.tran 6.667p {tstop} 0 6.667p
 
 .control
 set num_threads=1
@@ -104,7 +105,7 @@ set wr_vecnames
 * power-up run: the output must stay off while the kill releases and the bias comes up
 alterparam powerup=1
 reset
-tran 5p 20n 0 5p
+tran 6.667p 20n 0 6.667p
 let out_diff = v(outp) - v(outn)
 meas tran powerup_max max out_diff from=1n to=20n
 let powerup_max_mv = powerup_max*1000

@@ -73,19 +73,23 @@ let failures = 0
 let ibg_ua = 0
 let idd_ma = 0
 
-* Bench blocks runs the bands in two lanes, band_first to band_last set on the command
-* line (ngspice -D); a lane prints the curves alone.
+* Benches blocks and drift run the bands in lanes, band_first to band_last set on the
+* command line (ngspice -D); a lane prints the curves alone, at four points of the pump
+* window. Run alone, the deck prints the rows, which need each band's ends alone (the
+* two outer points) and the local gain at 6 GHz.
 if $?band_first
   let kfirst = $band_first
   let klast = $band_last
   let summary = 0
+  set ipoints = ( 0 1 2 3 )
 else
   let kfirst = 0
   let klast = 15
   let summary = 1
+  set ipoints = ( 0 3 )
 end
 
-* every band at four points of the pump window
+* every band at the points of the pump window
 * Frequency is taken over 12 cycles after 2.5 ns, once the amplitude has settled.
 let kband = kfirst
 while kband <= klast
@@ -99,7 +103,7 @@ while kband <= klast
   alterparam bb1 = $&bit1
   alterparam bb2 = $&bit2
   alterparam bb3 = $&bit3
-  foreach i 0 1 2 3
+  foreach i $ipoints
     let vnow = vpoints[$i]
     alterparam vc = $&vnow
     reset
@@ -129,14 +133,14 @@ while kband <= klast
     if $i = 0
       let amp[$k] = $ppval
     end
-    if $k = 8 and $i = 1
+    if $k = 8 and $i = 0
       let ibg_ua = $ibval * 1e6
       let idd_ma = -$ioval * 1e3
     end
   end
   let flo[$k] = freq[4*$k]
   let fhi[$k] = freq[4*$k + 3]
-  foreach i 0 1 2 3
+  foreach i $ipoints
     let fi = freq[4*$k + $i]
     echo f{$k}_v{$i}_ghz = $&fi
   end
@@ -159,7 +163,7 @@ if summary = 0
 else
 
 * Local gain around 6 GHz in the bands that reach it. The 6 GHz point is placed
-* linearly between the two measured points that bracket it.
+* linearly between the band's ends, and the gain taken over 0.1 V around it.
 let k6min = 1e6
 let k6max = 0
 let n6 = 0
@@ -176,14 +180,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam bb1 = $&bit1
     alterparam bb2 = $&bit2
     alterparam bb3 = $&bit3
-    let v6 = -1
-    foreach i 0 1 2
-      let fa = freq[4*$k + $i]
-      let fb = freq[4*$k + $i + 1]
-      if v6 < 0 and fa <= 6 and fb >= 6
-        let v6 = vpoints[$i] + (6 - fa)/(fb - fa)*0.15
-      end
-    end
+    let v6 = vpoints[0] + (6 - fl)/(fh - fl)*(vpoints[3] - vpoints[0])
     let va = v6 - 0.05
     let vb = v6 + 0.05
     if va < 0.35

@@ -32,6 +32,16 @@ XLhit lock_hit 0 cparasitic c=3f
 .control
 set num_threads=1
 
+* Bench blocks runs the deck in three processes, set on the command line (ngspice -D
+* part=N): the zero-error and guard runs (part 1), and the phase walk's divider-leading
+* half (part 2, -300 to 0 ps) and reference-leading half (part 3, 0 to +300 ps). With no
+* part the deck runs all of it, the walk in one run.
+if $?part
+  let runpart = $part
+else
+  let runpart = 0
+end
+
 * align the divider with ref at the detector pins
 tran 2p 10n 0 10p
 let vh = v(vdd)[0]/2
@@ -43,6 +53,7 @@ meas tran a_div when v(div)=$vh rise=1
 let t_aligned = 2n + a_ref - a_div
 set t_aligned = "$&t_aligned"
 
+if runpart = 0 or runpart = 1
 * zero phase error, guard high as in lock
 alterparam t_div = $t_aligned
 alterparam v_guard = $vdd_level
@@ -87,18 +98,34 @@ let width_up = 1e12 * (r_up_off - r_up_on)
 let width_dn = 1e12 * (r_dn_off - r_dn_on)
 set width_up = "$&width_up"
 set width_dn = "$&width_dn"
+end
 
-* phase error walking from -300 ps to +300 ps in 10 ps steps, which covers the rows' 50 to 300 ps
-let t_start = $t_aligned - 300p
+if runpart = 0 or runpart = 2 or runpart = 3
+* phase error walking from -300 ps to +300 ps in 10 ps steps, which covers the rows' 50 to
+* 300 ps; a half walk takes 31 of the 61 steps
+* (the step count is a variable, as a vector made here is not seen after the next tran)
+let w_from = -300p
+set w_steps = 61
+let w_stop = 315n
+if runpart = 2
+  set w_steps = 31
+  let w_stop = 165n
+end
+if runpart = 3
+  let w_from = 0
+  set w_steps = 31
+  let w_stop = 165n
+end
+let t_start = $t_aligned + w_from
 alterparam t_div = $&t_start
 alterparam t_perd = 5.01n
 alterparam v_guard = 0
 reset
-tran 2p 315n 0 10p
+tran 2p $&w_stop 0 10p
 let lead = 1
 let lag = 1
 let k = 1
-while k <= 61
+while k <= $w_steps
   meas tran s_ref when v(ref)=$vh rise=$&k
   meas tran s_div when v(div)=$vh rise=$&k
   let error = s_div - s_ref
@@ -124,7 +151,9 @@ let hit_lead_ps = 1e12 * lead
 let hit_lag_ps = 1e12 * lag
 set hit_lead_ps = "$&hit_lead_ps"
 set hit_lag_ps = "$&hit_lag_ps"
+end
 
+if runpart = 0 or runpart = 1
 * reference stops after its fourth edge, guard high
 alterparam t_div = $t_aligned
 alterparam t_perd = 5n
@@ -140,18 +169,27 @@ meas tran g_hold max v(dn) from=$&t_hold to=40n
 meas tran g_up max v(up) from=$&t_hold to=40n
 set guard_ns = "$&guard_ns"
 set guard_hold = "$&g_hold"
+end
 
-echo "reset_ps = $reset_ps"
-echo "reset_up_ps = $width_up"
-echo "reset_dn_ps = $width_dn"
-echo "hit_zero = $hit_zero"
-echo "hit_lead_ps = $hit_lead_ps"
-echo "hit_lag_ps = $hit_lag_ps"
-echo "guard_ns = $guard_ns"
-echo "guard_hold_v = $guard_hold"
-echo "up_dn_skew_ps = $skew_ps"
-echo "pfd_ua = $pfd_ua"
-echo "refbuf_ua = $refbuf_ua"
+if runpart = 0 or runpart = 1
+  echo "reset_ps = $reset_ps"
+  echo "reset_up_ps = $width_up"
+  echo "reset_dn_ps = $width_dn"
+  echo "hit_zero = $hit_zero"
+end
+if runpart = 0 or runpart = 3
+  echo "hit_lead_ps = $hit_lead_ps"
+end
+if runpart = 0 or runpart = 2
+  echo "hit_lag_ps = $hit_lag_ps"
+end
+if runpart = 0 or runpart = 1
+  echo "guard_ns = $guard_ns"
+  echo "guard_hold_v = $guard_hold"
+  echo "up_dn_skew_ps = $skew_ps"
+  echo "pfd_ua = $pfd_ua"
+  echo "refbuf_ua = $refbuf_ua"
+end
 .endc
 
 .end

@@ -4,19 +4,19 @@ set -e -o pipefail
 
 fail() { echo "error: $*" >&2; exit 1; }
 
-# Lanes still running when the script stops are ended with every process under them.
-lanes=()
-loop_lane=
+# Bench blocks measures every band and the noise. Its loop mode measures what the model's
+# phase step reads (tsmodel step, with the logic held): the preset band's curve alone
+# (step_band, osc_bands), no noise and none of the entries that only the logic uses.
 osc_points=()
 declare -A osc_curve
 band_6ghz=
-kill_tree() {
-  local child
-  for child in $(awk -v parent="$1" '$4 == parent { print $1 }' /proc/[0-9]*/stat 2> /dev/null); do
-    kill_tree "$child"
-  done
-  kill "$1" 2> /dev/null || true
-}
+osc_bands=$(echo $(seq 0 15))
+step_band=
+
+# Lanes still running when the script stops are ended with every process under them.
+source "$(dirname "$0")/../lib/processes.sh"
+lanes=()
+loop_lane=
 end_lanes() {
   local lane
   for lane in "${lanes[@]}" $loop_lane; do
@@ -107,19 +107,31 @@ noise_run() {
     times > noise.times )
 }
 
-# Oscillator curves from the two lanes of bench osc's copy: osc_points, and osc_curve[band]
-osc_split=8
-osc_log() { if [ "$1" -lt "$osc_split" ]; then echo osc_low.log; else echo osc_high.log; fi; }
+# Oscillator curves from the lanes of bench osc's copy: osc_points, and osc_curve[band].
+# The sixteen bands run in four lanes of osc_lane_bands each (osc_0 to osc_3); the loop
+# mode's one band runs in osc_step.
+osc_lane_bands=4
+osc_log() {
+  if [ -n "$step_band" ]; then echo osc_step.log; else echo "osc_$(($1 / osc_lane_bands)).log"; fi
+}
+osc_logs() {
+  local lane
+  if [ -n "$step_band" ]; then
+    echo osc_step.log
+  else
+    for lane in $(seq 0 $((16 / osc_lane_bands - 1))); do echo "osc_$lane.log"; done
+  fi
+}
 read_curves() {
   local k index log
   osc_points=()
   for index in 0 1 2 3; do
-    osc_points+=("$(figure "osc_vctrl_v_$index" osc_low.log)")
+    osc_points+=("$(figure "osc_vctrl_v_$index" "$(osc_log "${osc_bands%% *}")")")
   done
-  for log in osc_low.log osc_high.log; do
-    [ "$(figure osc_failures $log)" = 0 ] || fail "bench osc found a band that did not oscillate ($log)"
+  for log in $(osc_logs); do
+    [ "$(figure osc_failures "$log")" = 0 ] || fail "bench osc found a band that did not oscillate ($log)"
   done
-  for k in $(seq 0 15); do
+  for k in $osc_bands; do
     log=$(osc_log "$k")
     osc_curve[$k]=""
     for index in 0 1 2 3; do
@@ -166,46 +178,78 @@ run_decks() {
     cp "$root/benches/blocks/$name.sp" "$name.sp"
   done
 
-  # The oscillator is the longest deck, so its bands run in two lanes of their own; the
-  # band for the delay and gate decks is taken from its curves.
-  { run_lane bias_op; simulate osc_low osc -D band_first=0 -D band_last=$((osc_split - 1)); } &
-  local osc_lane=$!
-  lanes+=("$osc_lane")
-  simulate osc_high osc -D band_first=$osc_split -D band_last=15 &
-  local osc_high_lane=$!
-  lanes+=("$osc_high_lane")
-  run_lane pump filter detector pfd &
-  local block_lane=$!
-  lanes+=("$block_lane")
-  { run_lane vmon bias; noise_run "$root"; } &
-  local noise_lane=$!
-  lanes+=("$noise_lane")
-  wait "$osc_lane" || fail "the oscillator lane did not finish"
-  wait "$osc_high_lane" || fail "the second oscillator lane did not finish"
+  # The oscillator's bands and the detector bench's phase walk are the longest runs, so the
+  # bands take four lanes and each half of the walk (pfd.sp parts 2 and 3) one of its own.
+  # The band for the delay and gate decks is the one nearest 6 GHz. The loop mode runs the
+  # preset band, the pump, detector, filter and delays, and part 1 of pfd.sp for the reset.
+  local osc_lanes=() other_lanes=() log lane first
+  if [ -n "$step_band" ]; then
+    { run_lane bias_op; simulate osc_step osc -D band_first="$step_band" -D band_last="$step_band"; } &
+    osc_lanes+=($!)
+    { run_lane pump filter detector; simulate pfd pfd -D part=1; } &
+    other_lanes+=($!)
+  else
+    { run_lane bias_op; simulate osc_0 osc -D band_first=0 -D band_last=$((osc_lane_bands - 1)); } &
+    osc_lanes+=($!)
+    for lane in $(seq 1 $((16 / osc_lane_bands - 1))); do
+      first=$((lane * osc_lane_bands))
+      simulate "osc_$lane" osc -D band_first=$first -D band_last=$((first + osc_lane_bands - 1)) &
+      osc_lanes+=($!)
+    done
+    run_lane pump filter detector &
+    other_lanes+=($!)
+    simulate pfd pfd -D part=1 &
+    other_lanes+=($!)
+    simulate pfd_lag pfd -D part=2 &
+    other_lanes+=($!)
+    simulate pfd_lead pfd -D part=3 &
+    other_lanes+=($!)
+    { run_lane vmon bias; noise_run "$root"; } &
+    other_lanes+=($!)
+  fi
+  lanes+=("${osc_lanes[@]}" "${other_lanes[@]}")
+  for lane in "${osc_lanes[@]}"; do
+    wait "$lane" || fail "an oscillator lane did not finish"
+  done
   check_run bias_op
-  check_run osc_low
-  check_run osc_high
+  for log in $(osc_logs); do
+    check_run "${log%.log}"
+  done
   bias_nodesets
   read_curves
-  band_6ghz=$(band_near_6ghz)
+  if [ -n "$step_band" ]; then
+    band_6ghz=$step_band
+  else
+    band_6ghz=$(band_near_6ghz)
+  fi
   [[ $band_6ghz =~ ^[0-9]+$ ]] || fail "no band from the oscillator curves"
   local swing
   swing=$(figure "swing${band_6ghz}_v" "$(osc_log "$band_6ghz")")
   printf '.param b0=%d b1=%d b2=%d b3=%d amp=%s\n' $((band_6ghz & 1)) $(((band_6ghz >> 1) & 1)) \
     $(((band_6ghz >> 2) & 1)) $(((band_6ghz >> 3) & 1)) "$(calc "$swing/2")" > delays.param
-  simulate outbuf_gate &
-  local gate_lane=$!
-  lanes+=("$gate_lane")
+  if [ -z "$step_band" ]; then
+    simulate outbuf_gate &
+    other_lanes+=($!)
+    lanes+=($!)
+  fi
   simulate delays
-  wait "$gate_lane" || fail "the gate deck did not finish"
-
-  wait "$block_lane" || fail "the block lane did not finish"
-  wait "$noise_lane" || fail "the noise lane did not finish"
+  for lane in "${other_lanes[@]}"; do
+    wait "$lane" || fail "a lane of block decks did not finish"
+  done
   lanes=()
-  for name in pump filter detector pfd vmon bias delays outbuf_gate; do
+  for name in $(deck_runs); do
     check_run "$name"
   done
-  [ "$(cat noise.rc)" = 0 ] || fail "measure_noise failed, see $SIGNOFF_DIR/noise.log"
+  [ -n "$step_band" ] || [ "$(cat noise.rc)" = 0 ] || fail "measure_noise failed, see $SIGNOFF_DIR/noise.log"
+}
+
+# Runs of the block decks besides the oscillator's, in either mode
+deck_runs() {
+  if [ -n "$step_band" ]; then
+    echo pump filter detector pfd delays
+  else
+    echo pump filter detector pfd pfd_lag pfd_lead vmon bias delays outbuf_gate
+  fi
 }
 
 write_params() {
@@ -217,8 +261,13 @@ write_params() {
 
   # corner
   {
-    echo "# Generated by benches/blocks/run.sh (bench blocks) from the schematic netlists; do not edit."
+    if [ -n "$step_band" ]; then
+      echo "# Generated by benches/blocks/run.sh (bench loop) from the schematic netlists; do not edit."
+    else
+      echo "# Generated by benches/blocks/run.sh (bench blocks) from the schematic netlists; do not edit."
+    fi
     echo "# corner $SIGNOFF_CORNER, process $SIGNOFF_PROCESS, vdd $SIGNOFF_VDD V, temperature $SIGNOFF_TEMP C"
+    [ -z "$step_band" ] || echo "# for a phase step in band $step_band with the logic held: the entries that tsmodel step reads"
   } > params.txt
   entry vdd_v "$SIGNOFF_VDD"
   entry temp_c "$SIGNOFF_TEMP"
@@ -226,7 +275,7 @@ write_params() {
 
   # oscillator
   entry osc_vctrl_v "${osc_points[@]}"
-  for k in $(seq 0 15); do
+  for k in $osc_bands; do
     entry "osc_band${k}_ghz" ${osc_curve[$k]}
   done
 
@@ -249,9 +298,11 @@ write_params() {
   # detector
   entry pfd_reset_ps "$(figure reset_ps pfd.log)"
   entry pfd_dead_zone_ps "$(figure pfd_dead_zone_ps detector.log)"
-  entry pfd_hit_lead_ps "$(figure hit_lead_ps pfd.log)"
-  entry pfd_hit_lag_ps "$(figure hit_lag_ps pfd.log)"
-  entry pfd_guard_ns "$(figure guard_ns pfd.log)"
+  if [ -z "$step_band" ]; then
+    entry pfd_hit_lead_ps "$(figure hit_lead_ps pfd_lead.log)"
+    entry pfd_hit_lag_ps "$(figure hit_lag_ps pfd_lag.log)"
+    entry pfd_guard_ns "$(figure guard_ns pfd.log)"
+  fi
   local errors=() charges=() error charge
   for k in $(seq 0 $(($(figure detector_points detector.log) - 1))); do
     error=$(figure "pfd_error${k}_ps" detector.log)
@@ -270,6 +321,9 @@ write_params() {
   for name in lpf_r1_ohm lpf_r3_ohm lpf_c1_f lpf_c2_f lpf_c3_f lpf_park_ohm lpf_park_v lpf_leak_na; do
     entry "$name" "$(figure "$name" filter.log)"
   done
+
+  # The loop mode's file ends here: the logic's entries and the noise serve bench blocks.
+  [ -z "$step_band" ] || return 0
 
   # monitor, bias and output gate
   entry vmon_lo_v "$(figure vlo_trip_v vmon.log)"
@@ -318,14 +372,22 @@ print_figures() {
     value=$(figure "${pair%%:*}" "${pair#*:}.log")
     echo "${pair%%:*} = $value"
   done
-  for name in bias_op osc_low osc_high pump filter detector pfd vmon bias delays outbuf_gate; do
+  print_cpu
+}
+
+# CPU seconds of each deck that ran, and their sum
+print_cpu() {
+  local name total=0 seconds log names=(bias_op)
+  for log in $(osc_logs); do
+    names+=("${log%.log}")
+  done
+  names+=($(deck_runs))
+  [ -n "$step_band" ] || names+=(noise)
+  for name in "${names[@]}"; do
     seconds=$(cpu_seconds "$name.times")
     echo "cpu_${name}_s = $seconds"
     total=$(calc "$total + $seconds")
   done
-  seconds=$(cpu_seconds noise.times)
-  echo "cpu_noise_s = $seconds"
-  total=$(calc "$total + $seconds")
   echo "cpu_blocks_s = $total"
 }
 
@@ -350,6 +412,11 @@ run_model() {
   echo "cpu_model_s = $(cpu_seconds model.times)"
 }
 
+# The transistor loop of the loop mode is the longest chain of the sign-off run, so the
+# block decks yield to it when cores are short: the script lowers its own priority, which
+# every deck started after it inherits. This orders the runs and changes no figure.
+lower_priority() { renice -n 10 -p $$ > /dev/null 2>&1 || true; }
+
 main() {
   local mode=${1:-blocks}
   local root
@@ -363,6 +430,7 @@ main() {
 
   case $mode in
     blocks)
+      lower_priority
       measure_blocks "$root"
       print_figures
       run_model "$root" "$tsmodel"
@@ -372,12 +440,18 @@ main() {
       local tsmeasure=${TSMEASURE:-$root/build/measure/tsmeasure}
       [ -x "$tsmeasure" ] || fail "$tsmeasure is not built"
       source "$root/benches/blocks/loop.sh"
+      source "$root/benches/loop/presets.sh"
+      loop_presets "$SIGNOFF_CORNER" || fail "no loop preset for corner $SIGNOFF_CORNER"
+      step_band=$band
+      osc_bands=$band
       transistor_loop "$SIGNOFF_DIR/loop" &
       loop_lane=$!
+      lower_priority
       measure_blocks "$root"
       wait "$loop_lane" || fail "the transistor loop did not finish"
       loop_lane=
       compare_loop "$SIGNOFF_DIR/params.txt" "$SIGNOFF_DIR/loop"
+      print_cpu
       ;;
     *)
       fail "unknown mode $mode"
@@ -385,4 +459,5 @@ main() {
   esac
 }
 
-main "$@"
+# One line, so that bash has read all of it before the long runs start
+main "$@"; exit

@@ -21,9 +21,11 @@ need() {
 }
 
 # Copy of a signoff deck with the corner's header, the netlist and the temperature
-# after its title line. The header sets .temp itself, and the later line wins.
+# after its title line, then ngspice's options. The header sets .temp itself, and the
+# later line wins.
 run_deck() {
   local deck=$1 temp=$2 dir=$3
+  shift 3
   mkdir -p "$dir"
   cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/.spiceinit"
   echo "set num_threads=1" >> "$dir/.spiceinit"
@@ -35,7 +37,7 @@ run_deck() {
     echo ".temp $temp"
     tail -n +2 "$root/benches/$deck.sp"; } > "$dir/run.sp"
 
-  (cd "$dir" && TIMEFORMAT=%U && { time PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1; } 2> cpu.txt) \
+  (cd "$dir" && TIMEFORMAT=%U && { time PDK=ihp-sg13g2 ngspice "$@" -b run.sp > run.log 2>&1; } 2> cpu.txt) \
     || fail "ngspice failed on $deck at $temp C, see $dir/run.log"
   if grep -qiE '^(error|.*fatal)|measure.*fail' "$dir/run.log"; then
     fail "$deck at $temp C did not complete, see $dir/run.log"
@@ -47,7 +49,8 @@ run_deck() {
 # oscillator curves and trip points at one end, written as a parameter file
 measure_end() {
   local end=$1 temp=$2
-  run_deck osc "$temp" "$SIGNOFF_DIR/osc-$end"
+  # every band's curve at four points, without the rows of the oscillator bench
+  run_deck osc "$temp" "$SIGNOFF_DIR/osc-$end" -D band_first=0 -D band_last=15
   run_deck vmon "$temp" "$SIGNOFF_DIR/vmon-$end"
 
   local osc=$SIGNOFF_DIR/osc-$end/run.log vmon=$SIGNOFF_DIR/vmon-$end/run.log
@@ -127,6 +130,10 @@ main() {
   : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}" "${PDK_ROOT:?}"
   tsmodel=${TSMODEL:-$root/build/model/tsmodel}
   [ -x "$tsmodel" ] || fail "$tsmodel is not built"
+
+  # The bench is not on the sign-off run's longest chain (the transistor loop), so its
+  # runs yield to it when cores are short; this orders the runs and changes no figure.
+  renice -n 10 -p $$ > /dev/null 2>&1 || true
 
   # both ends at once, one simulation each
   measure_end cold -40 > "$SIGNOFF_DIR/cold.out" 2>&1 &

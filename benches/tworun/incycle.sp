@@ -9,8 +9,10 @@ Ten reference cycles of the loop on transistors, started in lock
 Vdd VDD 0 {vdd}
 Vctl ctl_hi 0 {vdd}
 
-* reference, 200 MHz through 50 ohm with 100 ps edges, idle until placed
-Vref ref_src 0 pulse(0 {vdd} 1 100p 100p 2.4n 5n)
+* reference, 200 MHz through 50 ohm with 100 ps edges. Until it is placed it runs from
+* 1 ns with the detector held clear, so that the run takes the reference buffer's delay
+* from its own edges; its pulses end before tlook.
+Vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 Rref ref_src ref_in 50
 
 * detector held clear until release
@@ -52,10 +54,11 @@ if $?probe
   quit
 end
 
-* Stop at tlook, take the divider period from the last two divider edges and place the
-* reference so that its first edge after release leads the predicted divider edge by the
-* preset error, then resume. The reference and the detector clear only change after
-* tlook, so the stopped run is the same circuit as a fresh one would be.
+* Stop at tlook, take the reference buffer's delay from the third early pulse (as the
+* divider fit takes it from a rising edge after the first) and the divider period from the last two divider edges, and place
+* the reference so that its first edge after release leads the predicted divider edge by
+* the preset error, then resume. The placed reference and the detector clear only change
+* after tlook, so the stopped run is the same circuit as a fresh one would be.
 save v(ref_clk) v(div_clk) v(xcore.vco_p) v(xcore.vco_n) v(xcore.up) v(xcore.dn) v(xcore.vctrl) i(vdd)
 stop when time > $tlook
 tran 1p $tstop 0 $tmax
@@ -66,9 +69,15 @@ let search_end = div_a - 2.5e-9
 set search_end = "$&search_end"
 meas tran div_b when v(div_clk)=$vhalf rise=last to=$search_end
 let period = div_a - div_b
+let ref_b = -1
+meas tran ref_b when v(ref_clk)=$vhalf rise=3
+let ref_delay = ref_b - 11.05e-9
+echo ref_delay_s = $&ref_delay
+* the reference buffer's allowance, as in the settling run: its delay and 50 ps
+let ref_allow = ref_delay + 50e-12
 let steps = floor(($tlook + 6.5e-9 - div_a)/period) + 1
 let target = div_a + steps*period
-let tref = target - $error - $delay - 5e-9
+let tref = target - $error - ref_allow - 5e-9
 let trel = tref + 2.5e-9
 let tclr = trel + 100e-12
 let tend = trel + $cycles*5e-9 + 1e-9

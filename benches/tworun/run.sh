@@ -19,13 +19,20 @@ figure() {
 
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
-# Runs one deck with its own CPU count, then ngspice's options (the -D variables)
+# The ten-cycle run goes on in the background while the script fits the divider, so a
+# script that stops ends it with every process under it.
+incycle_job=
+source "$(dirname "$0")/../lib/processes.sh"
+trap '[ -z "$incycle_job" ] || kill_tree "$incycle_job"' EXIT
+
+# Runs one deck with its own CPU count, then ngspice's options (the -D variables). The run's
+# name is the deck's, or another given in from_deck=NAME before the call.
 simulate() {
   local name=$1
   shift
   ( cd "$SIGNOFF_DIR"
     set +e
-    PDK=ihp-sg13g2 ngspice "$@" -b "$name.sp" > "$name.log" 2>&1
+    PDK=ihp-sg13g2 ngspice "$@" -b "${from_deck:-$name}.sp" > "$name.log" 2>&1
     echo $? > "$name.rc"
     times > "$name.times" )
 }
@@ -111,8 +118,16 @@ main() {
 
   step=0.06
   echo ".param vc_low=$(calc "$vctrl - $step") vc_mid=$vctrl vc_high=$(calc "$vctrl + $step")" >> $params
-  simulate vcofit -D tmax=$tmax
-  check_run vcofit
+  # the three points in three processes at once
+  local point jobs=()
+  for point in 0 1 2; do
+    from_deck=vcofit simulate vcofit$point -D tmax=$tmax -D point=$point &
+    jobs+=($!)
+  done
+  for point in 0 1 2; do
+    wait "${jobs[$point]}" || true
+    check_run vcofit$point
+  done
 
   # Frequency over 8 to 12 ns, after most of the gate-bias drift
   freqs=()
@@ -138,9 +153,23 @@ main() {
   [ -n "$kvco" ] || fail "the oscillator fit has no 6 GHz point near $vctrl V (${freqs[*]} GHz)"
   awk -v v="$vlock" 'BEGIN { exit !(v > 0.3 && v < 0.85) }' || fail "6 GHz needs Vctrl = $vlock V, out of the pump's window"
 
-  # Divider and reference buffer delays
+  # The fitted oscillator and the tank swing complete the parameter file of every deck.
+  {
+    echo ".param vcm=$vcm amp=$amp"
+    echo ".param fit_f0=$f0 fit_gain=$gain fit_curve=$curve fit_vlock=$vlock"
+  } >> $params
 
-  echo ".param vcm=$vcm amp=$amp" >> $params
+  # The ten cycles on transistors need only the fit: they take the reference buffer's delay
+  # from their own run, so they start now, beside the divider fit and the settling run.
+  incycle_options=(-D tlook=$incycle_look -D tstop="$(calc "$incycle_look + 16e-9 + $incycle_cycles*5e-9")"
+    -D cycles="$incycle_cycles" -D error="$incycle_error"
+    -D vsupply="$SIGNOFF_VDD" -D vhalf="$vhalf" -D out=incycle.txt -D tmax="$tmax")
+  rm -f settle.txt incycle.txt settle.rc incycle.rc
+  { op_start incycle && simulate incycle "${incycle_options[@]}"; } &
+  incycle_job=$!
+
+  # Divider and reference buffer delays, for the settling run
+
   op_start divfit && simulate divfit -D tmax=$tmax -D vhalf=$vhalf
   check_run divfit
   div_period=$(figure div_period_s divfit.log)
@@ -151,32 +180,28 @@ main() {
   awk -v d="$div_delay" 'BEGIN { exit !(d > 0 && d < 2e-9) }' || fail "divider delay $div_delay s is not plausible"
   # The walk-back ends on a falling tank edge, so the rising edge the model counts from is half a cycle earlier.
   delay_cycles=$(calc "$div_delay*$ftarget + 0.5")
-  fit_cpu=$(calc "$(cpu_seconds vcofit.times) + $(cpu_seconds divfit.times)")
+  fit_cpu=$(calc "$(cpu_seconds vcofit0.times) + $(cpu_seconds vcofit1.times) + $(cpu_seconds vcofit2.times) + $(cpu_seconds divfit.times)")
 
-  # Both loop runs: the fitted oscillator, the lock point and the divider delay in tank cycles
-  {
-    echo ".param fit_f0=$f0 fit_gain=$gain fit_curve=$curve fit_vlock=$vlock"
-    echo ".param div_delay_cycles=$delay_cycles"
-  } >> $params
+  # The settling run's divider delay in tank cycles, in a file of its own (the ten-cycle run
+  # has already read the parameter file)
+  echo ".param div_delay_cycles=$delay_cycles" > divfit_params.spice
   place_delay=$(calc "$ref_delay + 50e-12")
   settle_options=(-D tlook=$settle_look -D tstop="$(calc "$settle_look + 16e-9 + $settle_cycles*5e-9")"
     -D cycles="$settle_cycles" -D error="$settle_error" -D delay="$place_delay"
     -D vsupply="$SIGNOFF_VDD" -D vhalf="$vhalf" -D out=settle.txt -D tmax="$settle_tmax")
-  incycle_options=(-D tlook=$incycle_look -D tstop="$(calc "$incycle_look + 16e-9 + $incycle_cycles*5e-9")"
-    -D cycles="$incycle_cycles" -D error="$incycle_error" -D delay="$place_delay"
-    -D vsupply="$SIGNOFF_VDD" -D vhalf="$vhalf" -D out=incycle.txt -D tmax="$tmax")
 
-  # The two runs are independent, one thread each
-  rm -f settle.txt incycle.txt settle.rc incycle.rc
+  # The two loop runs are independent, one thread each
   simulate settle "${settle_options[@]}" &
   settle_job=$!
-  { op_start incycle && simulate incycle "${incycle_options[@]}"; } &
-  incycle_job=$!
   wait "$settle_job" || true
   wait "$incycle_job" || true
+  incycle_job=
   check_run settle
   check_run incycle
   [ -s settle.txt ] && [ -s incycle.txt ] || fail "a loop run wrote no waveforms"
+  incycle_ref_delay=$(figure ref_delay_s incycle.log)
+  awk -v d="$incycle_ref_delay" 'BEGIN { exit !(d > 0 && d < 1e-9) }' ||
+    fail "the ten-cycle run's reference buffer delay $incycle_ref_delay s is not plausible"
 
   "$tsmeasure" lock --file settle.txt --ref 'v(ref_clk)' --div 'v(div_clk)' \
     --up 'v(up)' --dn 'v(dn)' \
@@ -197,6 +222,7 @@ fit_kvco_mhz_v = $(calc "$kvco/1e6")
 fit_vlock_v = $vlock
 fit_div_delay_ps = $(calc "$div_delay*1e12")
 fit_ref_delay_ps = $(calc "$ref_delay*1e12")
+incycle_ref_delay_ps = $(calc "$incycle_ref_delay*1e12")
 fit_cpu_s = $fit_cpu
 lock_error_ps = $(figure lock_error_ps settle.fig)
 settle_preset_error_ps = $(figure preset_error_ps settle.log)

@@ -2,6 +2,7 @@ Loop settling with behavioural oscillator and dividers
 .include header.spice
 .include netlist.spice
 .include tworun_params.spice
+.include divfit_params.spice
 .options method=trap
 
 * Oscillator fitted at this corner, f = f0 + gain (v - v0) + curve (v - v0)^2.

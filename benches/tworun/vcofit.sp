@@ -28,32 +28,27 @@ XWp clk_p 0 cparasitic c=20f
 XWn clk_n 0 cparasitic c=20f
 .ic v(vco_p)={vkick_p} v(vco_n)={vkick_n}
 
-* Vctrl at the preset and 60 mV either side, one waveform file each
+* Vctrl at the preset (point 1) and 60 mV below and above it (points 0 and 2). Each point
+* is its own run and process, set on the command line (ngspice -D point=N), and writes its
+* own waveform file.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-alterparam vc = vc_low
+if $point = 0
+  alterparam vc = vc_low
+end
+if $point = 1
+  alterparam vc = vc_mid
+end
+if $point = 2
+  alterparam vc = vc_high
+end
 reset
 save v(vco_p) v(vco_n)
 tran 1p 12n 0 $tmax
-wrdata vcofit0.txt v(vco_p) v(vco_n)
-destroy all
-
-alterparam vc = vc_mid
-reset
-save v(vco_p) v(vco_n)
-tran 1p 12n 0 $tmax
-wrdata vcofit1.txt v(vco_p) v(vco_n)
-destroy all
-
-alterparam vc = vc_high
-reset
-save v(vco_p) v(vco_n)
-tran 1p 12n 0 $tmax
-wrdata vcofit2.txt v(vco_p) v(vco_n)
-destroy all
+wrdata vcofit{$point}.txt v(vco_p) v(vco_n)
 quit
 .endc
 .end

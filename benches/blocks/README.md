@@ -14,11 +14,11 @@ Every deck runs in the run folder, where `header.spice` and `netlist.spice` are 
 
 | Deck | Entries | How |
 |---|---|---|
-| `benches/osc.sp` (copy) | `osc_vctrl_v`, `osc_band0_ghz` ... `osc_band15_ghz` | every band at four control voltages, with the `bias` block, `div2_cml` and `outbuf` on the tank and the filter's R3 and C3 on Vctrl |
+| `benches/osc.sp` (copy) | `osc_vctrl_v`, `osc_band0_ghz` ... `osc_band15_ghz` | every band at four control voltages, in four runs of four bands (`ngspice -D band_first=N -D band_last=M`), with the `bias` block and `div2_cml` on the tank, the output buffer's input as an estimated 67 fF a side, and the filter's R3 and C3 on Vctrl |
 | `pump.sp` | `cp_up_ua`, `cp_dn_ua` | operating point of the pump at VDD/2 for each trim, UP then DN, with the `bias` block |
 | `filter.sp` | `lpf_r1_ohm`, `lpf_r3_ohm`, `lpf_c1_f`, `lpf_c2_f`, `lpf_c3_f`, `lpf_park_ohm`, `lpf_park_v`, `lpf_leak_na`, `cp_leak_na` | see below |
 | `detector.sp` | `pfd_dead_zone_ps`, `cp_offset_ps`, `pfd_error_ps`, `pfd_charge_ps` | see below |
-| `benches/pfd.sp` (copy) | `pfd_reset_ps`, `pfd_hit_lead_ps`, `pfd_hit_lag_ps`, `pfd_guard_ns` | its own `reset_ps`, `hit_lead_ps`, `hit_lag_ps`, `guard_ns` |
+| `benches/pfd.sp` (copy) | `pfd_reset_ps`, `pfd_hit_lead_ps`, `pfd_hit_lag_ps`, `pfd_guard_ns` | its own `reset_ps` and `guard_ns` from its part 1 (`-D part=1`, run `pfd`), `hit_lag_ps` from the divider-leading half of its phase walk (`-D part=2`, run `pfd_lag`) and `hit_lead_ps` from the reference-leading half (`-D part=3`, run `pfd_lead`); bench `pfd` runs the deck whole in one process, the walk in one run |
 | `benches/vmon.sp` (copy) | `vmon_lo_v`, `vmon_hi_v` | its trip points `vlo_trip_v`, `vhi_trip_v` on a slow sweep, with the `bias` block |
 | `benches/bias.sp` (copy) | `bias_startup_ns` | its `startup_ns` |
 | `delays.sp` | `div_delay_ps`, `ref_delay_ps` | see below |
@@ -36,9 +36,13 @@ The filter's five elements come from the admittance of `lpf` alone, driven at it
 
 ## Figures
 
-The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), a few figures behind the entries (the detector and pump's charge gain on each side, `detector_gain_up_ua` and `detector_gain_dn_ua`, the pump's output capacitance `cp_out_f`, the load on Vctrl `vctrl_load_f`, and the divider's period in tank cycles `div_period_cycles`), every figure that `tsmodel all` prints, and the CPU seconds of each deck (`cpu_osc_low_s`, `cpu_osc_high_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It fails on a deck that ngspice does not finish, a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
+The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), a few figures behind the entries (the detector and pump's charge gain on each side, `detector_gain_up_ua` and `detector_gain_dn_ua`, the pump's output capacitance `cp_out_f`, the load on Vctrl `vctrl_load_f`, and the divider's period in tank cycles `div_period_cycles`), every figure that `tsmodel all` prints, and the CPU seconds of each deck run (`cpu_osc_0_s` ... `cpu_osc_3_s`, `cpu_pfd_s`, `cpu_pfd_lag_s`, `cpu_pfd_lead_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It fails on a deck that ngspice does not finish, a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
 
-The decks run in four lanes: bands 0 to 7 of the oscillator deck in the first, bands 8 to 15 in the second (set by `ngspice -D band_first=8 -D band_last=15`), the pump, filter, detector and `pfd` decks in the third, and the monitor, bias and noise decks in the fourth. The delay and gate decks follow the oscillator, side by side, on the band its curves give.
+The decks run in nine lanes: four bands of the oscillator deck in each of the first four, the pump, filter and detector decks in the fifth, part 1 of the `pfd` deck in the sixth, a half of the `pfd` deck's phase walk in each of the seventh and eighth, and the monitor, bias and noise decks in the ninth. The delay and gate decks follow the oscillator, side by side, on the band its curves give. The script lowers its own priority (`renice`, which every deck inherits), so that its decks yield cores to the transistor loop of bench `loop` when cores are short; this orders the runs and changes no figure.
+
+## Loop mode
+
+Bench `loop` runs this script as `run.sh loop`. Beside the corner's transistor loop (the two-run bench, `benches/tworun`), it measures what the model's phase step reads (`tsmodel step`, with the logic held; see the page Loop model, section "Monitor, gate and logic"): the preset band's curve from the oscillator deck run on that band alone (`osc_step`), the pump, filter and detector decks, part 1 of the `pfd` deck for the reset width, and the delay deck on the preset band. It writes those entries alone into `params.txt` (its second comment line says so), runs the step, and prints the comparison with the transistor loop and the CPU seconds of each deck run. The noise decks, the monitor, bias and gate decks, the phase walk and the other bands' curves serve bench `blocks` alone and do not run here. The transistor loop asks for a higher priority (`renice -n -5`, which is allowed where the run is privileged and otherwise left at the usual one).
 
 ## CPU time at tt
 

@@ -4,7 +4,7 @@ The whole loop on transistors costs about 10 CPU seconds per simulated ns, so a 
 
 ## Decks and parameters
 
-Each deck (`vcofit.sp`, `divfit.sp`, `settle.sp`, `incycle.sp`) is a plain ngspice deck. It includes `header.spice` and `netlist.spice`, which the script links into the run folder from the corner's files, `controls.spice` for the control pins, and `tworun_params.spice`, the only file the script writes for the circuit. The parameter file holds the values that change with the corner or come from an earlier run:
+Each deck (`vcofit.sp`, `divfit.sp`, `settle.sp`, `incycle.sp`) is a plain ngspice deck. It includes `header.spice` and `netlist.spice`, which the script links into the run folder from the corner's files, `controls.spice` for the control pins, and `tworun_params.spice`, which the script writes for the circuit; the settling run also includes `divfit_params.spice`, written after the divider fit, which the ten-cycle run does not wait for. The parameter files hold the values that change with the corner or come from an earlier run:
 
 | Parameter | Meaning | Written |
 |---|---|---|
@@ -14,7 +14,7 @@ Each deck (`vcofit.sp`, `divfit.sp`, `settle.sp`, `incycle.sp`) is a plain ngspi
 | `vc_low`, `vc_mid`, `vc_high` | Vctrl points of the oscillator fit, `vc_mid` being the preset | at the start |
 | `vcm`, `amp` | common mode and amplitude of the tank swing at the preset | after vcofit |
 | `fit_f0`, `fit_gain`, `fit_curve`, `fit_vlock` | fitted oscillator and its 6 GHz point, which presets both loop filters | after vcofit |
-| `div_delay_cycles` | divider delay in tank cycles, for `tw_div30` | after divfit |
+| `div_delay_cycles` | divider delay in tank cycles, for `tw_div30` | after divfit, in `divfit_params.spice` |
 
 Values that only the control blocks need are control-language variables, given on the command line with `ngspice -D name=value`, because `.param` values are not visible inside `.control`:
 
@@ -24,12 +24,12 @@ Values that only the control blocks need are control-language variables, given o
 | `tstop` | tlook + 16 ns + 5 ns a cycle | same | `tran` stop time |
 | `cycles` | `SETTLE_CYCLES` (100) | 10 | reference cycles after release |
 | `error` | 100e-12 | 20e-12 | preset lead of the reference |
-| `delay` | `refbuf` delay + 50 ps | same | reference buffer allowance |
+| `delay` | `refbuf` delay of divfit + 50 ps | not given: the deck takes the delay from its own early reference edges, as divfit does, and adds 50 ps | reference buffer allowance |
 | `vsupply`, `vhalf` | 1.2, 0.6 | same | reference pulse level and crossing threshold |
 | `out` | settle.txt | incycle.txt | waveform file |
 | `tmax` | 10p | 3.3p | maximum step |
 
-`vcofit.sp` takes `tmax` and `divfit.sp` takes `tmax` and `vhalf`. The divider and ten-cycle decks include `divfit_op.spice` and `incycle_op.spice`, which hold the solver's `.options` line chosen by the probe, and both run the probe's 20 ps `tran` instead of their own analysis when `probe` is defined (`-D probe=1`).
+`vcofit.sp` takes `tmax` and `point` and `divfit.sp` takes `tmax` and `vhalf`. The divider and ten-cycle decks include `divfit_op.spice` and `incycle_op.spice`, which hold the solver's `.options` line chosen by the probe, and both run the probe's 20 ps `tran` instead of their own analysis when `probe` is defined (`-D probe=1`).
 
 A deck can be run by hand in a run folder of the script, for example `ngspice -D tlook=12e-9 -D tstop=7.8e-08 -D cycles=10 -D error=100e-12 -D delay=<delay> -D vsupply=1.2 -D vhalf=0.6 -D out=settle.txt -D tmax=10p -b settle.sp`.
 
@@ -37,7 +37,7 @@ A deck can be run by hand in a run folder of the script, for example `ngspice -D
 
 Two short transistor runs at the corner come first.
 
-- `vcofit.sp` runs `vco` with the real `bias`, `div2_cml` and `outbuf` on its tank at the preset band and at the preset Vctrl and 60 mV either side. The frequency is taken over 8 to 12 ns, after most of the drift of the gate bias. A quadratic through the three points gives the model's f(Vctrl) and the Vctrl of 6 GHz (`fit_vlock_v`).
+- `vcofit.sp` runs `vco` with the real `bias`, `div2_cml` and `outbuf` on its tank at the preset band and at the preset Vctrl and 60 mV either side, one point a process at once (`-D point=0`, `1` or `2`, runs `vcofit0` to `vcofit2`). The frequency is taken over 8 to 12 ns, after most of the drift of the gate bias. A quadratic through the three points gives the model's f(Vctrl) and the Vctrl of 6 GHz (`fit_vlock_v`).
 - `divfit.sp` drives the divider chain, wired as in `pll_core`, from a tank stand-in at 6 GHz with the fitted swing and loads `div_clk` with the detector and the logic. It gives the delay from the tank edge to `div_clk` (`fit_div_delay_ps`) and the delay of `refbuf` from the source edge (`fit_ref_delay_ps`).
 
 ## Settling run
@@ -48,9 +48,9 @@ The filter starts at the fitted 6 GHz point (`fit_vlock_v`) with the detector he
 
 ## Ten cycles on transistors
 
-`incycle.sp` is `pll_core` whole, with the filter preset at `fit_vlock_v`, which is the value the settling run converges to. The script checks after both runs that the settling run ended within 20 mV of it. The reference is placed in the same way at 14 ns with the divider lagging by 20 ps, and ten reference cycles follow the release. `count_error`, `correction_sign` and `power_mw` come from this run.
+`incycle.sp` is `pll_core` whole, with the filter preset at `fit_vlock_v`, which is the value the settling run converges to. The script checks after both runs that the settling run ended within 20 mV of it. Until it is placed, the reference runs from 1 ns with the detector held clear, and its third rising edge (11 ns) gives the reference buffer's delay (`incycle_ref_delay_ps`, taken as divfit takes it); an extra source for these pulses, in series with the reference, left the deck with no operating point under any solver setting of the probe at tt, so the reference source itself carries them, so the run needs only the oscillator fit and starts beside the divider fit. The reference is placed in the same way at 14 ns with the divider lagging by 20 ps, and ten reference cycles follow the release. `count_error`, `correction_sign` and `power_mw` come from this run.
 
-The two loop runs are independent and run at once, one thread each.
+The two loop runs are independent and run at once, one thread each; the ten-cycle run, the longest, starts as soon as the oscillator fit is done.
 
 ## Presets
 
@@ -70,6 +70,7 @@ The operating points of the divider and ten-cycle decks are found by a 20 ps pro
 |---|---|
 | `fit_f0_ghz`, `fit_kvco_mhz_v`, `fit_vlock_v` | vcofit (frequency at the preset Vctrl, gain and Vctrl at 6 GHz) |
 | `fit_div_delay_ps`, `fit_ref_delay_ps` | divfit |
+| `incycle_ref_delay_ps` | incycle, the reference buffer's delay from its third early edge |
 | `lock_error_ps`, `settle_preset_error_ps`, `settle_vctrl_v` | settle |
 | `count_error`, `correction_sign`, `power_mw`, `incycle_preset_error_ps` | incycle |
 | `fit_cpu_s`, `settle_cpu_s`, `incycle_cpu_s` | CPU seconds of each |
