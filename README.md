@@ -46,7 +46,7 @@ Every figure below comes from the schematic netlists, simulated by ngspice 45 wi
 
 The jitter estimate at tt is 1.17 ps, of which the bias block's noise on the oscillator's tails gives 1.15 ps, the pump 0.15 ps and the oscillator's own devices 0.10 ps (model, estimate). The model takes the detector's measured charge for each phase error: near lock the detector's pulses are not fully formed and move 2.5 to 3.5 times the pump's DC current's charge, so the pump runs at 67 to 140 µA (tt). The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
 
-The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures the blocks as bench `blocks` does and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The reference spur and the logic's flow are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures what the model's phase step reads (the loop's band, the pump, the detector, the filter and the delays) and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The reference spur and the logic's flow are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 ![Oscillator bands](doc/plots/tuning.png)
 

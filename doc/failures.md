@@ -279,3 +279,9 @@ Variants tried in the short deck on the way, each against the one before it:
 ## Two-run loop bench as plain decks
 
 At tt with `SETTLE_CYCLES=10`, the script stops on its check that the settling run ends within 20 mV of the fitted lock point (0.538549 V against 0.51651 V). This happens with the script of the previous commit as well as with the plain decks. The average is taken over the last 50 ns, which for a ten-cycle run is the whole time after release, when the step still holds Vctrl away from the lock point. The check is kept as it is. A ten-cycle run will only pass it when the step moves Vctrl by less than 20 mV on average. The 100-cycle run of the sign-off bench was not run in this change.
+
+## Sign-off run within 60 minutes (benches `loop`, `blocks`, `pfd`)
+
+- The ten-cycle deck of the two-run bench was to take the reference buffer's delay from its own run, so that it need not wait for the divider fit. A second pulse source in series with the reference, for two pulses before the reference is placed, left the deck with no operating point at tt under all five solver settings of its probe (the unchanged deck finds it with the first). The fix keeps the deck's circuit as it was: the reference source itself now runs from 1 ns with the detector held clear, its pulses end before the reference is placed at 14 ns, and the deck takes the delay from the third rising edge. The probe then finds the operating point with the first setting at tt, slow and fast (on the corner files of the earlier sign-off run).
+- The detector bench's phase walk, split in two halves for bench `blocks`, first gave no lock hit in either half (`hit_lead_ps` and `hit_lag_ps` 1e12, and the model refused the file). The half's step count was a vector made after the bench's first `tran`, and a vector made in one analysis's plot is not seen after the next `tran`, so the walk's loop ran no step. It is a control-language variable now; the halves give 129.97 ps (lag, as the whole walk) and 159.99 ps (lead, against 160 for the whole walk, whose lead side follows the lag side instead of starting at zero error).
+- The incycle deck at a 5 ps step instead of 3.3 ps, tried for its CPU time, stopped at 0.18 ns with "timestep too small" on Vctrl, with and without the oscillator bench's `chgtol=1e-18`; it keeps 3.3 ps.

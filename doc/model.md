@@ -59,6 +59,8 @@ The curve is there because our pulses are not ideal. Near lock both pulses last 
 
 For the phase step, `hold_controls` puts fixed codes in place of the logic's outputs (band, trim, pump and detector live, park open, guard low), with the oscillator already running.
 
+A step reads only what it uses (`step_entries`): the stepped band's curve, the pump, the detector's reset, dead zone and curve, the dividers' delays and the filter. The lock sampler's thresholds, the guard delay, the monitor's trip points, the bias start-up, the output gate's delay, the noise entries and the other bands' curves may be left out, as the loop mode of bench `blocks` leaves them out. With them left out the lock samplers and the guard stay idle; a run that the logic drives, a guard held high, or a band with no curve then stops with the name of the missing entry. With every entry present the step is the same, to rounding (a test holds it within 1e-18 s over 30 cycles).
+
 ## Command line
 
 Options take SI units (Hz, s, V). Every command prints only `name = number` lines on standard output (`all` adds a note on standard error that the jitter figures are estimates) and exits non-zero with one `error: ...` line when a file, option or run cannot be used. A run that does not lock is such an error.
@@ -96,11 +98,11 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 | `curve` | the monotone cubic through three points against a hand-computed Hermite value and slope, the straight lines outside, no overshoot; the detector curve between, past and through zero |
 | `divider` | divider edges at a constant frequency every 15 cycles to 1 fs, and a doubled oscillator |
 | `detector` | UP and DN currents and widths for 100 ps of either sign, the charge that makes up the dead zone and the offset, a curve of twice the error inside and past its points, the curve's gain in the linear loop's current, `lock_hit` on each side of each threshold, the guard |
-| `step` | a 40 ps phase step against the continuous-time linear loop, within 5% of the step (3.3% in the run of the commit) |
+| `step` | a 40 ps phase step against the continuous-time linear loop, within 5% of the step (3.3% in the run of the commit); a file of the step's entries alone gives the same step, and stops a run driven by the logic, a guard held high and a band with no curve |
 | `figures` | the trims of the two end bands worked out by hand, the bandwidth sweep's extremes in either band order, and the drift of a curve moved 94 mV, both ways |
 | `cold_start` | enable to lock through the logic's search at 195 and 205 MHz on the hand-made file |
 | `linear_noise` | the linear loop and the noise estimate |
-| `tsmodel_errors` | the command line's refusals, the trim table's form and the step file's form |
+| `tsmodel_errors` | the command line's refusals, the trim table's form and the step file's form; a step on a file with one band's curve and no noise entries, equal to the step on the whole file, and refused in a band with no curve |
 
 The test parameter file, `tests/cases/model/hand_tt.txt`, is typed by hand from the block figures at tt. Its band curves and noise entries are rough estimates, and its detector curve is ideal (charge equal to error), so figures from it say nothing about the design.
 

@@ -2,7 +2,7 @@
 
 Bench `blocks` measures every block at its corner and writes what the loop model needs into one text file, `params.txt`, in its own run folder. The model reads nothing else. A parameter file is plain text with one `name = value` line a parameter. A value is a number, or for a list several numbers separated by spaces. Lines starting with `#` are comments, and the first comment lines of a committed file name the generator and the run that made it.
 
-The model stops with a message that names the entry, and a non-zero exit, when an entry is missing, appears twice, is not known, does not parse as a number, has the wrong count of numbers, or lies outside the range given below.
+The model stops with a message that names the entry, and a non-zero exit, when an entry is missing, appears twice, is not known, does not parse as a number, has the wrong count of numbers, or lies outside the range given below. `tsmodel drift` and `tsmodel step` need fewer entries (the oscillator curves and monitor trip points; the step's own, listed in "Loop model", section "Monitor, gate and logic"), and the loop mode of bench `blocks` writes only the step's entries; every entry a file holds is still checked.
 
 Units are in the names. Currents into the filter are positive for UP.
 

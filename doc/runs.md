@@ -531,3 +531,20 @@ Attempt 3's tt parameter file is the committed `model/params/tt.txt`, and its tr
 | `logic`: failures, reset unknowns | 0, 0 | | | |
 
 The planted faults were all caught: the pump mirror gave `bandwidth_low` 2.18 MHz at tt and 2.67 MHz at slow. The run took 65 minutes against the aim of 60: the loop benches start after the buffer's thirteen runs have been given cores, and each then needs about 30 minutes for its fits and its ten cycles on transistors.
+
+## Sign-off run within 60 minutes
+
+`.ci/run` of the 3.5-unit pump passed in CI in 4,714 seconds (78.6 minutes) on 8 cores, against 60. Its local runs took 65 to 68 minutes and about 425 CPU minutes. signoff runs eight benches at once in the order of the rows (oscillator, `blocks`, the buffer's thirteen runs, then `loop`), then the planted faults, two corners at a time for the pump fault's bench `blocks`. So the loop's chain of transistor runs started after about 19 minutes and ended the spec check, and the pump fault's three runs of bench `blocks` added 12 minutes after it. The changes below cut work that no row needs and let the long runs start sooner; each was checked against its earlier form on the same files (schematic, tt unless named). CPU seconds were taken with other runs on the machine, so they are approximate.
+
+| Change | Check | Earlier form against new | Cost |
+|---|---|---|---|
+| Bench `loop` measures what the model's phase step reads, not every block: the preset band's curve, pump, filter, detector, the `pfd` deck's part 1 and the delay deck (`tsmodel step` loads those entries alone) | model tests: the step on a file of those entries equals the step on the whole file within 1e-18 s over 30 cycles; refused in a band with no curve, with the guard held high, and when the logic drives | the loop mode's parameter file at tt holds the same values as bench `blocks`' for the entries it has (band 6 curve, pump, detector, filter, delays 717.57 and 123.178 ps) | about 260 CPU s a corner instead of about 950 |
+| Oscillator bench run alone measures each band's ends (two points) for its rows, and the local gain at 6 GHz between them; benches `blocks` and `drift` run it in lanes at four points | `signoff`'s deck at tt, schematic | `f_low_ghz` 5.43062, `f_high_ghz` 6.37285, `overlap_mhz` 71.17, as before; `kvco6_min_mhz_v` 273.4 against 284.1 (the 6 GHz point is now placed between the band's ends) | 180 CPU s against 505 |
+| Bench `drift` runs the oscillator deck's curves without the oscillator bench's gain runs | none beyond the deck's own (the curves are the same runs) | | about 8% less a temperature |
+| Bench `buffer` at a 6.667 ps step instead of 5 ps | the tt deck of the earlier sign-off run | `min_pulse_pct` 42.496 against 42.534, `swing_min_mvpp` 613.3 against 613.7, `ack_margin_ns` 0.6599 against 0.6598, `kill_ns` 0.3696 against 0.3695, `supply_full_ma` 7.301 against 7.299, `powerup_max_mv` 0.8845 against 0.8845 | 33,784 against 42,417 time points |
+| Bench `blocks` in nine lanes: the oscillator's bands four to a lane, the `pfd` deck in three runs (zero error and guard, and each half of the phase walk) | `signoff sim ... blocks --corner tt` | every entry of the tt parameter file as before but `pfd_hit_lead_ps` 159.99 against 160 (the lead half of the walk starts at zero error); bandwidth 3.5567 to 4.42116 MHz, peaking 1.19041 dB, jitter 1.16688 ps (estimate), cold start 9.039 µs, as before (model) | about 7 minutes of wall time beside a loop run, against 12 alone |
+| Oscillator fit of the two-run bench in three processes, one a point | the loop bench at tt | `vcofit` frequencies 5.988333, 6.009489 and 6.029683 GHz, as in the earlier sign-off run's fit (6.00949 GHz at the preset) | about 80 s of wall time against 240 |
+| Ten cycles on transistors take the reference buffer's delay from their own run and start after the oscillator fit, beside the divider fit and the settling run | operating-point probe at tt, slow and fast: the first setting finds it, as for the earlier deck | see the loop run below | about 100 s off the longest chain a corner |
+| Bench `blocks` and bench `drift` lower their own priority, and the loop's transistor runs ask for a higher one | none needed: priority orders the runs and changes no figure | | |
+
+Tried and not taken: KLU as the solver (the buffer's main run took as long as with the default solver, the oscillator deck 3 to 20% less and `pfd.sp` 7% less, not worth a change of every deck's solver); `pfd.sp` at a 25 ps step (145 against 291 CPU s, but `reset_ps` 169.4 against 163.8 and `hit_lag_ps` 119.5 against 130.0); the ten cycles on transistors at a 5 ps step (no run: "timestep too small" on Vctrl at 0.18 ns, with and without `chgtol=1e-18`).
