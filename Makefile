@@ -2,6 +2,7 @@
 SHELL := /bin/bash
 ROOT := $(abspath .)
 BUILD := $(ROOT)/build
+JOBS := $(shell nproc)
 export PDK := ihp-sg13g2
 
 .PHONY: all test

@@ -6,7 +6,7 @@ all: measure
 
 measure:
 	cmake -S $(ROOT)/measure -B $(MEASURE_BUILD) -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(MEASURE_BUILD) -j2
+	cmake --build $(MEASURE_BUILD) -j$(JOBS)
 
 measure-test: measure
 	ctest --test-dir $(MEASURE_BUILD) --output-on-failure

@@ -9,7 +9,7 @@ signoff: model
 
 model:
 	cmake -S $(ROOT)/model -B $(MODEL_BUILD) -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(MODEL_BUILD) -j2
+	cmake --build $(MODEL_BUILD) -j$(JOBS)
 
 model-test: model
 	ctest --test-dir $(MODEL_BUILD) --output-on-failure

@@ -412,11 +412,6 @@ run_model() {
   echo "cpu_model_s = $(cpu_seconds model.times)"
 }
 
-# The transistor loop of the loop mode is the longest chain of the sign-off run, so the
-# block decks yield to it when cores are short: the script lowers its own priority, which
-# every deck started after it inherits. This orders the runs and changes no figure.
-lower_priority() { renice -n 10 -p $$ > /dev/null 2>&1 || true; }
-
 main() {
   local mode=${1:-blocks}
   local root
@@ -430,7 +425,6 @@ main() {
 
   case $mode in
     blocks)
-      lower_priority
       measure_blocks "$root"
       print_figures
       run_model "$root" "$tsmodel"
@@ -446,7 +440,6 @@ main() {
       osc_bands=$band
       transistor_loop "$SIGNOFF_DIR/loop" &
       loop_lane=$!
-      lower_priority
       measure_blocks "$root"
       wait "$loop_lane" || fail "the transistor loop did not finish"
       loop_lane=

@@ -493,7 +493,7 @@ The per-cycle offsets of the settling run (`tsmeasure offsets`, 9 cycles from re
 
 ## Pump range against the detector curve (bench `blocks`)
 
-Bench `blocks` by `signoff sim` at each corner on a copy of the tree with each pump attempt (schematic; model figures with the trim table regenerated from that attempt's tt file, by `tsmodel all` on the bench's parameter file; jitter is an estimate). The attempts are described under "Charge pump range against the detector's gain" in `doc/failures.md`. CPU seconds are those of the decks, with three to five benches sharing the machine.
+Bench `blocks` by `signoff sim` at each corner on a copy of the tree with each pump attempt (schematic; model figures with the trim table regenerated from that attempt's tt file, by `tsmodel all` on the bench's parameter file; jitter is an estimate). The attempts are described under "Charge pump range against the detector's gain" in Design failures. CPU seconds are those of the decks, with three to five benches sharing the machine.
 
 | Attempt | Corner | Pump trim 0 to 15, UP (µA) | Detector gain | Bandwidth (MHz) | Peaking (dB) | Jitter (ps) | Decks, CPU s |
 |---|---|---|---|---|---|---|---|
@@ -545,6 +545,8 @@ The planted faults were all caught: the pump mirror gave `bandwidth_low` 2.18 MH
 | Bench `blocks` in nine lanes: the oscillator's bands four to a lane, the `pfd` deck in three runs (zero error and guard, and each half of the phase walk) | `signoff sim ... blocks --corner tt` | every entry of the tt parameter file as before but `pfd_hit_lead_ps` 159.99 against 160 (the lead half of the walk starts at zero error); bandwidth 3.5567 to 4.42116 MHz, peaking 1.19041 dB, jitter 1.16688 ps (estimate), cold start 9.039 µs, as before (model) | about 7 minutes of wall time beside a loop run, against 12 alone |
 | Oscillator fit of the two-run bench in three processes, one a point | the loop bench at tt | `vcofit` frequencies 5.988333, 6.009489 and 6.029683 GHz, as in the earlier sign-off run's fit (6.00949 GHz at the preset) | about 80 s of wall time against 240 |
 | Ten cycles on transistors take the reference buffer's delay from their own run and start after the oscillator fit, beside the divider fit and the settling run | operating-point probe at tt, slow and fast: the first setting finds it, as for the earlier deck | see the loop run below | about 100 s off the longest chain a corner |
-| Bench `blocks` and bench `drift` lower their own priority, and the loop's transistor runs ask for a higher one | none needed: priority orders the runs and changes no figure | | |
+| The loop's transistor runs ask for a higher priority (`renice -n -5`, where the run is allowed to) | none needed: priority orders the runs and changes no figure | | |
+| Bench `drift` runs each temperature's bands in two halves at once | `signoff sim ... drift --corner tt` | `drift_margin_mv` 60.4526, as before | about 120 and 100 CPU s a half against 300 for the whole |
+| The C++ builds use every core (`make` passes `nproc` to `cmake --build`) | the model and measurement tests | all pass | |
 
 Tried and not taken: KLU as the solver (the buffer's main run took as long as with the default solver, the oscillator deck 3 to 20% less and `pfd.sp` 7% less, not worth a change of every deck's solver); `pfd.sp` at a 25 ps step (145 against 291 CPU s, but `reset_ps` 169.4 against 163.8 and `hit_lag_ps` 119.5 against 130.0); the ten cycles on transistors at a 5 ps step (no run: "timestep too small" on Vctrl at 0.18 ns, with and without `chgtol=1e-18`).

@@ -38,7 +38,7 @@ The filter's five elements come from the admittance of `lpf` alone, driven at it
 
 The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), a few figures behind the entries (the detector and pump's charge gain on each side, `detector_gain_up_ua` and `detector_gain_dn_ua`, the pump's output capacitance `cp_out_f`, the load on Vctrl `vctrl_load_f`, and the divider's period in tank cycles `div_period_cycles`), every figure that `tsmodel all` prints, and the CPU seconds of each deck run (`cpu_osc_0_s` ... `cpu_osc_3_s`, `cpu_pfd_s`, `cpu_pfd_lag_s`, `cpu_pfd_lead_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It fails on a deck that ngspice does not finish, a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
 
-The decks run in nine lanes: four bands of the oscillator deck in each of the first four, the pump, filter and detector decks in the fifth, part 1 of the `pfd` deck in the sixth, a half of the `pfd` deck's phase walk in each of the seventh and eighth, and the monitor, bias and noise decks in the ninth. The delay and gate decks follow the oscillator, side by side, on the band its curves give. The script lowers its own priority (`renice`, which every deck inherits), so that its decks yield cores to the transistor loop of bench `loop` when cores are short; this orders the runs and changes no figure.
+The decks run in nine lanes: four bands of the oscillator deck in each of the first four, the pump, filter and detector decks in the fifth, part 1 of the `pfd` deck in the sixth, a half of the `pfd` deck's phase walk in each of the seventh and eighth, and the monitor, bias and noise decks in the ninth. The delay and gate decks follow the oscillator, side by side, on the band its curves give.
 
 ## Loop mode
 

@@ -80,4 +80,4 @@ Every run uses trapezoidal integration and one thread. The fits and the ten cycl
 
 ## Results
 
-Every run of this bench is recorded, with its CPU time, in `doc/runs.md`.
+Every run of this bench is recorded, with its CPU time, in Loop runs.
