@@ -550,3 +550,9 @@ The planted faults were all caught: the pump mirror gave `bandwidth_low` 2.18 MH
 | The C++ builds use every core (`make` passes `nproc` to `cmake --build`) | the model and measurement tests | all pass | |
 
 Tried and not taken: KLU as the solver (the buffer's main run took as long as with the default solver, the oscillator deck 3 to 20% less and `pfd.sp` 7% less, not worth a change of every deck's solver); `pfd.sp` at a 25 ps step (145 against 291 CPU s, but `reset_ps` 169.4 against 163.8 and `hit_lag_ps` 119.5 against 130.0); the ten cycles on transistors at a 5 ps step (no run: "timestep too small" on Vctrl at 0.18 ns, with and without `chgtol=1e-18`).
+
+A `.ci/run` on a clean clone of b5f5641 (the changes above, with benches `blocks` and `drift` at a lowered priority) took 55.5 minutes on 8 cores: 77 s of builds and tests, the spec check 2,816 s and the faults 436 s, SIGNOFF OPEN with the same open items as before. The spec check ran at close to full use of the cores: the CPU seconds of its benches add up to about 22,400, which is 46.7 minutes on 8 cores. The lowered priority of bench `blocks` kept its three runs in their slots for 18 minutes while the buffer's runs took the cores, and the loop benches, which wait for those slots, started only then; the priority was taken off again. The pump fault's bench `blocks` ran at tt and slow together in 300 s and at fast alone in 136 s. CPU seconds of that run, schematic: bench `blocks` 1,063, 1,063 and 1,044 (tt, slow, fast); bench `loop` oscillator and divider fits 328, 307 and 311, settling run 667, 668 and 634, ten cycles on transistors 1,302, 1,046 and 1,296, block decks 311, 329 and 299; bench `drift` 639, 601 and 618; bench `buffer` about 460 to 540 a run (wall time, thirteen runs).
+
+By hand at tt, on the corner files of that run (schematic): the oscillator bench's deck with band 6 at 0.5 V run for 12 ns gives 5.9512, 5.9502, 5.9481, 5.9461 and 5.9443 GHz over 1.5 to 3.5, 2.5 to 4.5, 4 to 6, 6 to 8 and 8 to 12 ns, so the bench's 2.5 ns window reads 6 MHz above the settled oscillator. The two-run bench's fit of the same band with the real output buffer reads 5.9883 GHz at 0.508 V over 8 to 12 ns, about 5.9855 GHz at 0.5 V with its 352 MHz/V. The oscillator bench is therefore 41 MHz low there, which is the 0.12 V by which the model's 6 GHz point in band 6 lies above the fit's; the bench's estimated 67 fF for the buffer's load was set to match band 0 within 5 MHz. A 4 ns run of the deck (frequency from 1.5 ns, swing from 3 to 4 ns) was tried for its CPU time on bands 3 to 9: the frequencies moved by -2.0 to +2.7 MHz and the swings by 1.9 to 3.4%, so it was not taken.
+
+Two more changes were tried on their own decks at tt and not taken. The ten cycles on transistors with ngspice's truncation-error tolerance loosened (`trtol` 10 and 12 against the default 7) took 907 and 902 CPU s against 1,302, with the same count (0), sign (1) and power (27.573 and 27.575 mW against 27.567), but the reference-to-divider offset after release grew to 36.0 and 38.7 ps by cycle 8, against 27.9 ps, a frequency error of about 2 MHz in the simulated oscillator. The divider bench with `trtol` 12 gave the same figures in the same time, because its step is held at 3.3 ps. The settling run at a 15 ps step instead of 10 ps took 415 against 563 CPU s, but moved the per-cycle offsets by up to 1.32 ps of the 100 ps step and `lock_error_ps` from 22.58 to 22.29 ps; the model's agreement with it would have moved from 20.58% to 20.12%, so a coarser reference would have carried the model's row towards its limit.
