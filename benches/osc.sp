@@ -90,7 +90,8 @@ else
 end
 
 * every band at the points of the pump window
-* Frequency is taken over 12 cycles after 2.5 ns, once the amplitude has settled.
+* Frequency is taken over 12 cycles after 2.5 ns, once the start-up has died down; it
+* still falls by about 6 MHz up to 12 ns (band 6 at tt) as the gate bias settles.
 let kband = kfirst
 while kband <= klast
   set k = "$&kband"

@@ -19,7 +19,7 @@ The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/log
 
 ## Results
 
-Every figure below comes from the schematic netlists, simulated by ngspice 45 with the kit's models; none comes from an extracted layout yet. The figures are from a run of `.ci/run` on a clean clone of commit 7785104 (`doc/runs.md`). Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
+Every figure below comes from the schematic netlists, simulated by ngspice 45 with the kit's models; none comes from an extracted layout yet. The figures are from a run of `.ci/run` on a clean clone of commit db842e5 (Loop runs, section "Sign-off run within 60 minutes"). Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -34,9 +34,9 @@ Every figure below comes from the schematic netlists, simulated by ngspice 45 wi
 | `reference_return` | ≤ 12 µs | 9.02 | 9.08 | 8.14 | `blocks`, model |
 | `lor_detect` | ≤ 4 periods | 3.02 | 3.03 | 3.02 | `blocks`, model |
 | `holdover`, 2 µs after the flag | ≤ 2% | 0.08 | 0.11 | 0.07 | `blocks`, model |
-| `runt_free`, shortest output pulse, tank at 0.3 and 0.8 V a side | ≥ 40% | 42.5 | 42.6 | 42.4 | `buffer` |
-| `runt_free_mismatch`, ten samples at tt | ≥ 40% | 41.1 to 43.1 | | | `buffer` |
-| `output_swing`, least differential swing at both rates | ≥ 400 mVpp | 614 | 410 | 755 | `buffer` |
+| `runt_free`, shortest output pulse, tank at 0.3 and 0.8 V a side | ≥ 40% | 42.5 | 42.5 | 42.4 | `buffer` |
+| `runt_free_mismatch`, ten samples at tt | ≥ 40% | 41.0 to 43.1 | | | `buffer` |
+| `output_swing`, least differential swing at both rates | ≥ 400 mVpp | 613 | 410 | 751 | `buffer` |
 | `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten of 100 cycles | ≤ 30 ps | 22.6 | 13.6 | 16.0 | `loop`, settling run |
 | `divide_count`, `correction_sign` | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `loop`, ten cycles on transistors |
 | `power` in lock, output buffer on | ≤ 36 mW | 27.6 | | | `loop`, ten cycles on transistors |
@@ -59,10 +59,10 @@ The project needs the `signoff` tool, which judges every figure against the spec
 | Command | What it does |
 |---|---|
 | `make model-tt` | the main job: the loop model at tt from `model/params/tt.txt` (written by bench `blocks` at tt), a cold start with the logic to lock, then bandwidth, peaking and the jitter estimate, in about a second |
-| `make loop` | bench `loop` at the typical corner on transistors: the block decks, the two runs of the loop and the model's phase step against them (about 30 minutes) |
+| `make loop` | bench `loop` at the typical corner on transistors: the block decks of the phase step, the two runs of the loop and the model's phase step against them (about 25 minutes) |
 | `make loop-whole` | the whole loop on transistors at the typical corner, 30 reference cycles (about 26 to 30 CPU minutes) |
 | `make blocks-sim` | bench `blocks` at tt: every block measured, the model's parameter file written and the model run |
 | `make logic-lint`, `make logic-bench` | Verilator lint and Yosys read of the logic; the logic bench around the model with the Icarus reset test |
 | `make test` | builds the measurements and the model, runs their tests, runs `signoff run signoff/tilesynth.toml` whole and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus and Yosys from the machine image) and calls `make test`. The whole run took about 65 minutes on this machine's 8 cores; the bench CPU times are in `doc/runs.md`. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`. `make plots` redraws the pictures under `doc/plots/` and needs gnuplot (Debian's `gnuplot-nox`).
+CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus and Yosys from the machine image) and calls `make test`. The whole run took about 46 minutes on this machine's 8 cores; the bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`. `make plots` redraws the pictures under `doc/plots/` and needs gnuplot (Debian's `gnuplot-nox`).

@@ -556,3 +556,26 @@ A `.ci/run` on a clean clone of b5f5641 (the changes above, with benches `blocks
 By hand at tt, on the corner files of that run (schematic): the oscillator bench's deck with band 6 at 0.5 V run for 12 ns gives 5.9512, 5.9502, 5.9481, 5.9461 and 5.9443 GHz over 1.5 to 3.5, 2.5 to 4.5, 4 to 6, 6 to 8 and 8 to 12 ns, so the bench's 2.5 ns window reads 6 MHz above the settled oscillator. The two-run bench's fit of the same band with the real output buffer reads 5.9883 GHz at 0.508 V over 8 to 12 ns, about 5.9855 GHz at 0.5 V with its 352 MHz/V. The oscillator bench is therefore 41 MHz low there, which is the 0.12 V by which the model's 6 GHz point in band 6 lies above the fit's; the bench's estimated 67 fF for the buffer's load was set to match band 0 within 5 MHz. A 4 ns run of the deck (frequency from 1.5 ns, swing from 3 to 4 ns) was tried for its CPU time on bands 3 to 9: the frequencies moved by -2.0 to +2.7 MHz and the swings by 1.9 to 3.4%, so it was not taken.
 
 Two more changes were tried on their own decks at tt and not taken. The ten cycles on transistors with ngspice's truncation-error tolerance loosened (`trtol` 10 and 12 against the default 7) took 907 and 902 CPU s against 1,302, with the same count (0), sign (1) and power (27.573 and 27.575 mW against 27.567), but the reference-to-divider offset after release grew to 36.0 and 38.7 ps by cycle 8, against 27.9 ps, a frequency error of about 2 MHz in the simulated oscillator. The divider bench with `trtol` 12 gave the same figures in the same time, because its step is held at 3.3 ps. The settling run at a 15 ps step instead of 10 ps took 415 against 563 CPU s, but moved the per-cycle offsets by up to 1.32 ps of the 100 ps step and `lock_error_ps` from 22.58 to 22.29 ps; the model's agreement with it would have moved from 20.58% to 20.12%, so a coarser reference would have carried the model's row towards its limit.
+
+### Sign-off run of db842e5
+
+`.ci/run` on a clean clone of db842e5 with shared/ beside it, an empty HOME and CI=true, 8 cores, from 05:13 to 05:59 UTC: 45.6 minutes (2,735 s), exit 0, SIGNOFF OPEN (spec 32 of 38 items in 2,338 s, faults 3 of 3 in 356 s). The builds and tests before signoff took about 40 s. The loop benches started 14 minutes into the run, against 19 in the run of b5f5641, and the spec check ended at 39.7 minutes with the divider and drift benches. Everything is from the schematic; the rows named *model* in the README's table are the loop model on this run's parameter files, and the jitter is an estimate. The row figures are those of the README's table, and agree with the run of 7785104 except the buffer's, which moved with its step: `runt_free` 42.50, 42.55 and 42.38% (tt, slow, fast), ten mismatch samples 41.00 to 43.06%, `output_swing` 613, 410 and 751 mVpp. The planted faults were caught as before: the pump mirror gave `bandwidth_low` 2.13 MHz at fast (2.13 to 2.67 MHz over the corners), the search's compare 19 failures of the logic bench, and the bias start-up device 999.9 ns.
+
+CPU seconds of each bench a corner, tt, slow and fast (single-thread, with the other benches on the machine). signoff runs the deck benches itself and prints no CPU time for them, so their rows give wall times, from the run of b5f5641 where those runs had a core to themselves, or from this run where it says so:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| `osc` (wall, b5f5641) | 161 | 147 | 160 |
+| `blocks`, decks and model | 933 | 944 | 909 |
+| `buffer`, each of thirteen runs (wall, b5f5641, runs with a core) | 472, samples 460 to 544 | 454 | 454 |
+| `loop`, oscillator and divider fits | 294 | 274 | 266 |
+| `loop`, settling run | 452 | 487 | 445 |
+| `loop`, ten cycles on transistors | 1,043 | 892 | 1,069 |
+| `loop`, block decks of the phase step | 235 | 244 | 218 |
+| `pfd` (wall, this run) | 258 | 252 | 408 |
+| `divider` (wall, this run) | 474 | 468 | 486 |
+| `drift`, oscillator halves and monitor at both ends | 630 | 567 | 590 |
+| `logic` | under 90 | | |
+| pump fault, bench `blocks` at the three corners | 5.9 minutes for the three, two at a time | | |
+
+The model ran the loop's phase step 87,600, 78,000 and 92,100 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond: 0.0100 against 879 at tt).
