@@ -190,10 +190,8 @@ main() {
     -D cycles="$settle_cycles" -D error="$settle_error" -D delay="$place_delay"
     -D vsupply="$SIGNOFF_VDD" -D vhalf="$vhalf" -D out=settle.txt -D tmax="$settle_tmax")
 
-  # The two loop runs are independent, one thread each
-  simulate settle "${settle_options[@]}" &
-  settle_job=$!
-  wait "$settle_job" || true
+  # The settling run, beside the ten cycles started above
+  simulate settle "${settle_options[@]}"
   wait "$incycle_job" || true
   incycle_job=
   check_run settle
