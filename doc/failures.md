@@ -285,3 +285,9 @@ At tt with `SETTLE_CYCLES=10`, the script stops on its check that the settling r
 - The ten-cycle deck of the two-run bench was to take the reference buffer's delay from its own run, so that it need not wait for the divider fit. A second pulse source in series with the reference, for two pulses before the reference is placed, left the deck with no operating point at tt under all five solver settings of its probe (the unchanged deck finds it with the first). The fix keeps the deck's circuit as it was: the reference source itself now runs from 1 ns with the detector held clear, its pulses end before the reference is placed at 14 ns, and the deck takes the delay from the third rising edge. The probe then finds the operating point with the first setting at tt, slow and fast (on the corner files of the earlier sign-off run).
 - The detector bench's phase walk, split in two halves for bench `blocks`, first gave no lock hit in either half (`hit_lead_ps` and `hit_lag_ps` 1e12, and the model refused the file). The half's step count was a vector made after the bench's first `tran`, and a vector made in one analysis's plot is not seen after the next `tran`, so the walk's loop ran no step. It is a control-language variable now; the halves give 129.97 ps (lag, as the whole walk) and 159.99 ps (lead, against 160 for the whole walk, whose lead side follows the lag side instead of starting at zero error).
 - The incycle deck at a 5 ps step instead of 3.3 ps, tried for its CPU time, stopped at 0.18 ns with "timestep too small" on Vctrl, with and without the oscillator bench's `chgtol=1e-18`; it keeps 3.3 ps.
+
+## Tank layout
+
+- The first DRC run of the drawn tank found two rules broken. The bank's gate-contact pads on Metal1 were 0.29 by 0.26 um (0.075 um² against M1.d's 0.09), and where the vertical ptap strips met the top and bottom edges of the substrate ring their Metal1 left 0.1 um notches (M1.b). The pads are now 0.36 um wide and the strips' Metal1 runs through the joints. DRC then found no error.
+- The first LVS run found 35 MIM capacitors in the layout against 13 in the schematic (parallel ones merged) and 42 nets against 20. Each unit had its own x and y nodes, but the schematic's m=2, 4 and 8 make the x (and the y) of one bit a single net, so the units were not parallel and could not merge. Metal3 lines now join the x nodes and the y nodes of each bit's units, and LVS matches.
+- The first version of the MSB fault set the row count to 14. That moved the ring's top edge down onto the varactor columns, and LVS failed on vctrl shorted to VSS instead of on the MSB. The patch now leaves the top unit out of the list of drawn units and keeps the floorplan, and LVS reports XS3 at W=336 against 384 and XC3p and XC3n at 219.52 against 250.88 um².

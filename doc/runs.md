@@ -579,3 +579,26 @@ CPU seconds of each bench a corner, tt, slow and fast (single-thread, with the o
 | pump fault, bench `blocks` at the three corners | 5.9 minutes for the three, two at a time | | |
 
 The model ran the loop's phase step 87,600, 78,000 and 92,100 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond: 0.0100 against 879 at tt).
+
+## Tank layout runs
+
+The drawn tank is `build/layout/tank.gds` from `make layout`, with the layout of the commit that added these lines. Each run below was made once, one at a time, with `signoff` on `signoff/tank.toml`. CPU seconds are user plus system time of the whole command (KLayout's DRC runs on more than one thread).
+
+| Run | CPU s | Wall s | Result |
+|---|---|---|---|
+| DRC, `--only drc` (the kit's KLayout deck; density and antenna rules not run) | 21.9 | 9.5 | no error |
+| LVS, `--only lvs` (Magic and netgen) | 3.5 | 3.0 | match |
+| extraction, `signoff extract signoff/tank.toml tank` (capacitance only) | 3.5 | 3.0 | `build/extracted/tank.spice` |
+| faults, `--only faults` (`tests/faults/bank_msb.patch`) | 15.8 | 14.8 | caught by LVS |
+
+The cell measures 54.40 by 189.00 um (10,282 um², `tank.area_um2`), and the extracted netlist holds 696.8 fF of wiring capacitance in all (`tank.wiring_fF`). The schematic carries no wiring capacitance, because its estimated wire loads were taken out for the drawn cell, and its MIM sizes are the same as drawn. So the wiring capacitance of each port below, summed from the capacitors of the extracted netlist, is what the layout adds to the schematic.
+
+| Net | Wiring capacitance (fF, extracted layout) | Largest parts (fF) |
+|---|---|---|
+| p | 77.9 | VSS 40.4, vctrl 12.8, x3 10.1, x2 5.1 |
+| n | 87.1 | VSS 44.5, vctrl 13.3, y3 12.7, y2 5.9 |
+| sp | 18.6 | VSS 12.3, p 4.1, sn 1.9 |
+| sn | 17.5 | VSS 11.2, n 4.3, sp 1.9 |
+| vctrl | 98.0 | VSS 70.7, n 13.3, p 12.8 |
+
+n carries 9 fF more than p because the schematic puts n on the lower plate of the n-side units (`XC0n y0 n`), so the Metal5 sheet under those units is on n, while on the p side the lower plates are on the x nodes. Inside each unit the switch's interleaved fingers couple x to y by 7.9 fF (x0 to y0; 63.5 fF between x3 and y3), which adds to the switch's off capacitance and which the schematic does not have. The varactors come out as 96 single-finger sg13_lv_nmos (w=2u l=0.15u) with `rfmode=1` carried over from the schematic and `ad=0.68p pd=4.68u` each. Magic puts the source area and perimeter of the whole vctrl diffusion on one of them (`as=0.11539n ps=1.22112m`, the others 0), which is more than the 130.6 um² drawn, and it lands on vctrl against VSS, not on the tank.
