@@ -602,3 +602,17 @@ The cell measures 54.40 by 189.00 um (10,282 um², `tank.area_um2`), and the ext
 | vctrl | 98.0 | VSS 70.7, n 13.3, p 12.8 |
 
 n carries 9 fF more than p because the schematic puts n on the lower plate of the n-side units (`XC0n y0 n`), so the Metal5 sheet under those units is on n, while on the p side the lower plates are on the x nodes. Inside each unit the switch's interleaved fingers couple x to y by 7.9 fF (x0 to y0; 63.5 fF between x3 and y3), which adds to the switch's off capacitance and which the schematic does not have. The varactors come out as 96 single-finger sg13_lv_nmos (w=2u l=0.15u) with `rfmode=1` carried over from the schematic and `ad=0.68p pd=4.68u` each. Magic puts the source area and perimeter of the whole vctrl diffusion on one of them (`as=0.11539n ps=1.22112m`, the others 0), which is more than the 130.6 um² drawn, and it lands on vctrl against VSS, not on the tank.
+
+### Tank capacitance, schematic against extracted layout
+
+A probe deck outside the project's benches drove 1 A of AC current at 6 GHz from n into p, with p and n fed from VDD and sp and sn from 0.45 V through 1 H each, vctrl and the band code from ideal sources, and the tt models. It read the differential capacitance Im(1/v(p,n))/ω of the schematic tank (`spice/tank.spice`), of the extracted tank (`build/extracted/tank.spice` of the runs above) and of the extracted tank with its wiring capacitors taken out. The core and the coil were not in the deck. Each run took 0.2 CPU s on the schematic and 1.3 to 2.2 CPU s on the extracted netlist.
+
+| Differential capacitance (fF, tt) | Schematic | Extracted | Extracted, no wiring |
+|---|---|---|---|
+| code 0, vctrl 0.35 V | 390.4 | 444.4 | 366.1 |
+| code 0, vctrl 0.80 V | 327.3 | 393.8 | 315.6 |
+| code 1, vctrl 0.35 V | 405.2 | 456.4 | 380.2 |
+| code 15, vctrl 0.35 V | 611.9 | 621.8 | 577.6 |
+| code 15, vctrl 0.80 V | 548.8 | 571.3 | 527.0 |
+
+So the extracted tank has a varactor range of 50.6 fF against 63.1 in the schematic, a bank step of 12.0 fF against 14.8 and a bank range of 177.5 fF against 221.4, and it sits 10 to 66 fF higher. The device-only column shows where this comes from. signoff writes `pre_layout=0` on the extracted devices, which shortens the model's gate overlap and drops its fringe term, and that alone narrows the varactor range to 50.6 fF. The wiring then adds about 78 fF in the lowest band and 44 fF in the highest, most of it in the switches' off state (7.9 fF between x and y in each unit).
