@@ -1,4 +1,7 @@
 * tilesynth oscillator bench: every band at four control voltages, with the bias block
+.include spice/bias.spice
+.include spice/div2_cml.spice
+.include spice/vco.spice
 .param vc=0.35 bb0=0 bb1=0 bb2=0 bb3=0
 
 VDD vdd 0 {vdd}
@@ -17,10 +20,10 @@ VIBG vsense dsense 0
 VSENSE vsense 0 0.6
 XSENSE dsense vbg 0 0 sg13_lv_nmos w=2u l=0.5u
 
-* control voltage through the filter's R3 and C3
+* control voltage through the filter's R3 and its part of C3 (the rest is in the tank)
 Vctl vcs 0 {vc}
 XR3 vcs vctrl 0 rppd w=2u l=38.2u
-XC3 vctrl 0 cap_cmim w=15.3u l=15.3u
+XC3 vctrl 0 cap_cmim w=11.6u l=11.6u
 
 * band code through 1 kohm drivers
 Vb0 d0 0 {bb0*vdd}
@@ -73,6 +76,11 @@ let failures = 0
 let ibg_ua = 0
 let idd_ma = 0
 
+* largest device voltages over the settled cycles: core, tails, varactors, bank switches
+* and the bank's bias devices (pull-ups to vm, pull-downs), gate-source, gate-drain and
+* drain-source
+let stress = vector(16)*0
+
 * Benches blocks and drift run the bands in lanes, band_first to band_last set on the
 * command line (ngspice -D); a lane prints the curves alone, at four points of the pump
 * window. Run alone, the deck prints the rows, which need each band's ends alone (the
@@ -119,6 +127,46 @@ while kband <= klast
     meas tran pp pp v(outp) from=4n to=5n
     meas tran ib avg i(vibg) from=4n to=5n
     meas tran io avg i(vddo) from=4n to=5n
+    let settled = time gt 3e-9
+    let vq = vector(16)*0
+    let vq[0] = vecmax(abs(v(xdut.vg) - v(xdut.sp))*settled)
+    let vq[1] = vecmax(abs(v(xdut.vg) - v(outp))*settled)
+    let vq[2] = vecmax(abs(v(outp) - v(xdut.sp))*settled)
+    let vq[3] = vecmax(abs(v(vbg))*settled)
+    let vq[4] = vecmax(abs(v(vbg) - v(xdut.sp))*settled)
+    let vq[5] = vecmax(abs(v(xdut.sp))*settled)
+    let vq[6] = vecmax(abs(v(outp) - v(vctrl))*settled)
+    foreach side 1 2
+      if $side = 2
+        let vq[0] = vecmax(abs(v(xdut.vg) - v(xdut.sn))*settled)
+        let vq[1] = vecmax(abs(v(xdut.vg) - v(outn))*settled)
+        let vq[2] = vecmax(abs(v(outn) - v(xdut.sn))*settled)
+        let vq[4] = vecmax(abs(v(vbg) - v(xdut.sn))*settled)
+        let vq[5] = vecmax(abs(v(xdut.sn))*settled)
+        let vq[6] = vecmax(abs(v(outn) - v(vctrl))*settled)
+      end
+      foreach q 0 1 2 3 4 5 6
+        if vq[$q] > stress[$q]
+          let stress[$q] = vq[$q]
+        end
+      end
+    end
+    foreach bit 0 1 2 3
+      let vq[7] = vecmax(abs(v(b$bit) - v(xdut.xtank.y$bit))*settled)
+      let vq[8] = vecmax(abs(v(b$bit) - v(xdut.xtank.x$bit))*settled)
+      let vq[9] = vecmax(abs(v(xdut.xtank.x$bit) - v(xdut.xtank.y$bit))*settled)
+      let vq[10] = vecmax(abs(v(b$bit))*settled)
+      let vq[11] = vecmax(abs(v(b$bit) - v(xdut.xtank.vm))*settled)
+      let vq[12] = vecmax(abs(v(xdut.xtank.x$bit))*settled)
+      let vq[13] = vecmax(abs(v(xdut.xtank.y$bit))*settled)
+      let vq[14] = vecmax(abs(v(xdut.xtank.x$bit) - v(xdut.xtank.vm))*settled)
+      let vq[15] = vecmax(abs(v(xdut.xtank.y$bit) - v(xdut.xtank.vm))*settled)
+      foreach q 7 8 9 10 11 12 13 14 15
+        if vq[$q] > stress[$q]
+          let stress[$q] = vq[$q]
+        end
+      end
+    end
     if t1 < 0 or t2 < 0
       let failures = failures + 1
       let t1 = 0
@@ -264,6 +312,51 @@ echo kvco6_min_mhz_v = $&k6min
 echo kvco6_max_mhz_v = $&k6max
 echo tail_unit_ua = $&ibg_ua
 echo vco_idd_ma = $&idd_ma
+
+* Pull-ups (source at vm) and pull-downs (source at VSS) make the bank's bias devices
+let sw = stress
+let vals = vector(13)*0
+foreach q 0 1 2 3 4 5 6 7 8 9
+  let vals[$q] = sw[$q]
+end
+let vals[10] = sw[10]
+if sw[11] > vals[10]
+  let vals[10] = sw[11]
+end
+let vals[11] = sw[7]
+if sw[8] > vals[11]
+  let vals[11] = sw[8]
+end
+let vals[12] = sw[12]
+foreach q 13 14 15
+  if sw[$q] > vals[12]
+    let vals[12] = sw[$q]
+  end
+end
+let q = 0
+foreach name core_vgs core_vgd core_vds tail_vgs tail_vgd tail_vds varactor_vgate switch_vgs switch_vgd switch_vds bankbias_vgs bankbias_vgd bankbias_vds
+  let vq = vals[q]
+  echo {$name}_max_v = $&vq
+  let q = q + 1
+end
+let gate_max = 0
+foreach q 0 1 3 4 6 7 8 10 11
+  if vals[$q] > gate_max
+    let gate_max = vals[$q]
+  end
+end
+let drain_max = 0
+foreach q 2 5 9 12
+  if vals[$q] > drain_max
+    let drain_max = vals[$q]
+  end
+end
+if failures > 0
+  let gate_max = 99
+  let drain_max = 99
+end
+echo device_gate_max_v = $&gate_max
+echo device_drain_max_v = $&drain_max
 end
 .endc
 

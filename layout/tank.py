@@ -192,15 +192,10 @@ def draw_row(row):
         # unit capacitor
         device("cmim", 9.0, ys - 1.8, side, w="5.6u", l="5.6u")
 
-    # p side: the top plate is on p, the plate below on x
-    box("Metal5", -8.45, ys + 0.1, -6.6, ys + 1.83)
-    box("TopMetal1", -16.6, ys - 1.52, -13.9, ys + 3.52)
-
-    # n side: the plate below is on n (a sheet), the top plate on y comes down through an island
-    box("Metal5", 6.6, ys + 0.1, 7.8, ys + 1.83)
-    via("TopVia1", 7.2, ys + 0.5, 0.42)
-    via("TopVia1", 7.2, ys + 1.4, 0.42)
-    box("TopMetal1", 6.38, ys - 0.15, 9.6, ys + 2.05)
+    # top plates on the tank nodes, the plates below on x and y
+    for side in (-1, 1):
+        half(side, "Metal5", 6.6, ys + 0.1, 8.45, ys + 1.83)
+        half(side, "TopMetal1", 13.9, ys - 1.52, 16.6, ys + 3.52)
 
 
 def draw_varactors(side):
@@ -224,8 +219,8 @@ def draw_varactors(side):
 
 
 def draw_tank_bus(side):
-    # Metal5 sheet (the n side's sheet is also the plate below every n-side unit)
-    half(side, "Metal5", 8.4 if side > 0 else 15.8, Y_BANK - 0.6, 23.3, Y_TOP)
+    # Metal5 sheet
+    half(side, "Metal5", 15.8, Y_BANK - 0.6, 23.3, Y_TOP)
     half(side, "TopMetal1", 16.5, Y_BANK - 0.6, 23.3, Y_CC + 1.0)
     half(side, "TopMetal2", 16.5, Y_BANK - 0.6, 23.3, Y_TOP)
     y = Y_BANK + 0.3
@@ -275,6 +270,15 @@ def draw_bias():
     via("TopVia1", 6.7, 6.6, 0.42)
     stack(6.7, 6.6, 3, 5)
     box("Metal3", BUS["vm"] - 0.25, 6.35, 6.95, 6.85)
+
+    # part of the filter's C3 at the varactors: the plate below joins the vm cap's (VSS),
+    # the top plate rises to the vctrl line
+    device("cmim", 9.5, 1.6, w="10u", l="10u")
+    box("Metal5", 5.0, 1.0, 9.5, 3.0)
+    box("TopMetal1", 12.0, 11.0, 14.0, 18.6)
+    box("Metal5", 12.4, 17.3, 13.6, 18.5)
+    via("TopVia1", 13.0, 17.9, 0.42)
+    stack(13.0, 17.9, 2, 5)
 
 
 def draw_divider(side):

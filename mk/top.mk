@@ -2,8 +2,10 @@
 .PHONY: signoff loop loop-whole
 test: measure-test signoff
 
-signoff: measure
-	@status=0; signoff run signoff/tilesynth.toml || status=$$?; \
+# The drawn tank first, then the synthesiser on its extracted netlist
+signoff: measure layout
+	@status=0; signoff run signoff/tank.toml || status=$$?; echo; \
+	signoff run signoff/tilesynth.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'; exit $$status
 
 loop: measure

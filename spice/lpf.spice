@@ -9,7 +9,7 @@ XC2 cp VSS cap_cmim w=40u l=40u $ 2.4 pF
 
 * R3 and C3 to Vctrl
 XR3 cp vctrl VSS rppd w=2u l=38.2u $ 5.0 kohm
-XC3 vctrl VSS cap_cmim w=15.3u l=15.3u $ 0.35 pF, plus about 0.15 pF outside
+XC3 vctrl VSS cap_cmim w=11.6u l=11.6u $ 0.20 pF; with the tank's 0.15 pF at the varactors, C3 is 0.35 pF, plus the varactors' own
 
 * park inverter
 XMpi_p parkb park VDD VDD sg13_lv_pmos w=2u l=0.13u $ drives the 64u header

@@ -21,10 +21,10 @@ XVn vctrl n vctrl VSS sg13_lv_nmos w=2u l=0.15u ng=1 m=48 rfmode=1 $ about 150 M
 * Off cells are pulled to vm, half the supply, by long PMOS and on cells to VSS by small
 * NMOS, which load the tank far less than rppd bias resistors would. An off cell's nodes
 * swing about 0.9 of the tank's swing around vm: held at VDD they put VDD plus that on the
-* switch's and the pull-down's gate oxide (1.83 V at tt in band 0), over the kit's 1.65 V.
+* switch's and the pull-down's gate oxide (1.65 V at tt and 1.73 V at fast, bench osc).
 XC0p p x0 cap_cmim w=5.6u l=5.6u m=1 $ 47.5 fF, about 80 MHz a unit near 6 GHz
 XS0 x0 b0 y0 VSS sg13_lv_nmos w=48u l=0.13u ng=24 m=1 $ 14 ohm, keeps the low bands starting at slow
-XC0n y0 n cap_cmim w=5.6u l=5.6u m=1
+XC0n n y0 cap_cmim w=5.6u l=5.6u m=1
 XU0x x0 b0 vm VDD sg13_lv_pmos w=0.3u l=2u m=1
 XU0y y0 b0 vm VDD sg13_lv_pmos w=0.3u l=2u m=1
 XD0x x0 b0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u m=1
@@ -32,7 +32,7 @@ XD0y y0 b0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u m=1
 
 XC1p p x1 cap_cmim w=5.6u l=5.6u m=2
 XS1 x1 b1 y1 VSS sg13_lv_nmos w=48u l=0.13u ng=24 m=2
-XC1n y1 n cap_cmim w=5.6u l=5.6u m=2
+XC1n n y1 cap_cmim w=5.6u l=5.6u m=2
 XU1x x1 b1 vm VDD sg13_lv_pmos w=0.3u l=2u m=2
 XU1y y1 b1 vm VDD sg13_lv_pmos w=0.3u l=2u m=2
 XD1x x1 b1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u m=2
@@ -40,7 +40,7 @@ XD1y y1 b1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u m=2
 
 XC2p p x2 cap_cmim w=5.6u l=5.6u m=4
 XS2 x2 b2 y2 VSS sg13_lv_nmos w=48u l=0.13u ng=24 m=4
-XC2n y2 n cap_cmim w=5.6u l=5.6u m=4
+XC2n n y2 cap_cmim w=5.6u l=5.6u m=4
 XU2x x2 b2 vm VDD sg13_lv_pmos w=0.3u l=2u m=4
 XU2y y2 b2 vm VDD sg13_lv_pmos w=0.3u l=2u m=4
 XD2x x2 b2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u m=4
@@ -48,7 +48,7 @@ XD2y y2 b2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u m=4
 
 XC3p p x3 cap_cmim w=5.6u l=5.6u m=8
 XS3 x3 b3 y3 VSS sg13_lv_nmos w=48u l=0.13u ng=24 m=8
-XC3n y3 n cap_cmim w=5.6u l=5.6u m=8
+XC3n n y3 cap_cmim w=5.6u l=5.6u m=8
 XU3x x3 b3 vm VDD sg13_lv_pmos w=0.3u l=2u m=8
 XU3y y3 b3 vm VDD sg13_lv_pmos w=0.3u l=2u m=8
 XD3x x3 b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u m=8
@@ -58,4 +58,7 @@ XD3y y3 b3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u m=8
 XRm1 VDD vm VSS rppd w=0.5u l=38.4u $ 20 kohm, 30 uA through the pair
 XRm2 vm VSS VSS rppd w=0.5u l=38.4u $ 20 kohm
 XCm vm VSS cap_cmim w=10u l=10u $ 150 fF; the x and y pull-ups swing in opposite phase and cancel at vm
+
+* part of the filter's C3, at the varactors' channels
+XCv vctrl VSS cap_cmim w=10u l=10u $ 150 fF of C3's 351 fF; takes the 12 GHz channel current next to the varactors
 .ends tank

@@ -36,11 +36,12 @@ END
   done
   sed -n '/^\.subckt pll_core/,/^\.ends/p' "$root/spice/pll_core.spice"
 } > "$dir/cells.spice"
+echo "* Written by benches/behavioural/mixed.sh: the top and its blocks are in cells.spice" > "$dir/levels.spice"
 
 [ -z "${MIXED_CELLS_ONLY:-}" ] || exit 0
 
 no_kick=1
 case " $* " in *" vco "*) no_kick= ;; esac
 SIGNOFF_HEADER=$dir/header.spice SIGNOFF_NETLIST=$dir/cells.spice SIGNOFF_DIR=$dir \
-  SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_SEED=1 LOOP_NO_KICK=$no_kick \
+  SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_SEED=1 LOOP_NO_KICK=$no_kick LOOP_LEVELS=$dir/levels.spice \
   "$root/benches/loop/run.sh"

@@ -1,6 +1,7 @@
 blocks: operating point of the bias block alone, the start for the divider decks
 .include header.spice
 .include netlist.spice
+.include levels.spice
 
 Vdd vdd 0 {vdd}
 Ren vdd en 100

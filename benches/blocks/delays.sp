@@ -1,6 +1,7 @@
 blocks: divider delay from the tank and reference buffer delay
 .include header.spice
 .include netlist.spice
+.include levels.spice
 .include delays.param
 
 Vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 blocks: detector and pump, net charge per cycle against phase error
 .include header.spice
 .include netlist.spice
+.include levels.spice
 
 Vdd vdd 0 {vdd}
 Xbias vdd vbn vbg vdd 0 bias

@@ -1,6 +1,7 @@
 blocks: filter impedance with the pump and Vctrl loads, park divider and leakage
 .include header.spice
 .include netlist.spice
+.include levels.spice
 
 Vdd vdd 0 {vdd}
 

@@ -212,7 +212,7 @@ measure_noise() {
   local params=$1
   [ -n "$params" ] || { echo "error: measure_noise needs the parameter file" >&2; return 1; }
   [ -f "$params" ] || { echo "error: parameter file $params does not exist" >&2; return 1; }
-  [ -e header.spice ] && [ -e netlist.spice ] || { echo "error: header.spice or netlist.spice missing in $PWD" >&2; return 1; }
+  [ -e header.spice ] && [ -e netlist.spice ] && [ -e levels.spice ] || { echo "error: header.spice, netlist.spice or levels.spice missing in $PWD" >&2; return 1; }
   if grep -qE '^noise_' "$params"; then
     echo "error: $params already holds noise entries" >&2; return 1
   fi

@@ -1,6 +1,7 @@
 tilesynth noise: pump output current noise at VDD/2, both sources on, with the bias block
 .include header.spice
 .include netlist.spice
+.include levels.spice
 .include noise.params
 
 .param chold=1e-18

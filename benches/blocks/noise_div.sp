@@ -1,6 +1,7 @@
 tilesynth noise: divider's CML to CMOS stage, noise at the threshold over the edge slope
 .include header.spice
 .include netlist.spice
+.include levels.spice
 .include noise.params
 
 .param vd=0

@@ -1,6 +1,7 @@
 tilesynth noise: oscillator impulse sensitivity from differential charge kicks, and its tail pushing
 .include header.spice
 .include netlist.spice
+.include levels.spice
 .include noise.params
 
 .param bb0=0 bb1=0 bb2=0 bb3=0 kick_on=0 kick_start=3n kick_period=2.3n push=0
@@ -17,10 +18,10 @@ XWBN vbn 0 cparasitic c=5p
 * tail pushing: a small current into vbg moves the tails
 Ipush vdd vbg {push}
 
-* control voltage through the filter's R3 and C3
+* control voltage through the filter's R3 and its part of C3 (the rest is in the tank)
 Vctl vcs 0 {vctrl_v}
 XR3 vcs vctrl 0 rppd w=2u l=38.2u
-XC3 vctrl 0 cap_cmim w=15.3u l=15.3u
+XC3 vctrl 0 cap_cmim w=11.6u l=11.6u
 
 * band code through 1 kohm drivers
 Vb0 d0 0 {bb0*vdd}

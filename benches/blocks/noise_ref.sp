@@ -1,6 +1,7 @@
 tilesynth noise: reference buffer and detector input, noise at the threshold over the edge slope
 .include header.spice
 .include netlist.spice
+.include levels.spice
 .include noise.params
 
 .param vin=0.6

@@ -1,6 +1,7 @@
 tilesynth noise: current noise into the held tank nodes at the oscillator's operating point
 .include header.spice
 .include netlist.spice
+.include levels.spice
 .include noise.params
 
 .param chold=1e-18

@@ -1,6 +1,7 @@
 blocks: output gate alone, out_en falling to the gate-closed acknowledge
 .include header.spice
 .include netlist.spice
+.include levels.spice
 
 * Supply, bias, tank stand-in, divider clocks, register bits and loads as in the buffer bench,
 * which runs the same drive through twelve write blocks; this deck runs its first block only.

@@ -1,6 +1,7 @@
 blocks: pump UP and DN current for every trim at VDD/2, with the bias block
 .include header.spice
 .include netlist.spice
+.include levels.spice
 
 Vdd vdd 0 {vdd}
 

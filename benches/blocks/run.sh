@@ -15,6 +15,7 @@ step_band=
 
 # Lanes still running when the script stops are ended with every process under them.
 source "$(dirname "$0")/../lib/processes.sh"
+source "$(dirname "$0")/../lib/levels.sh"
 lanes=()
 loop_lane=
 end_lanes() {
@@ -42,13 +43,15 @@ cpu_seconds() {
   awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.1f\n", u[1]*60 + u[2] + s[1]*60 + s[2] }' "$1"
 }
 
-# A project deck runs as a copy with the corner's header and netlist after its title line.
+# A project deck runs as a copy with the corner's header, netlist and upper levels after its
+# title line, in place of its own includes of the project's cells.
 copy_deck() {
   local source=$1 name=$2
   { head -n 1 "$source"
     echo ".include header.spice"
     echo ".include netlist.spice"
-    tail -n +2 "$source"; } > "$name.sp"
+    echo ".include levels.spice"
+    tail -n +2 "$source" | grep -v '^\.include spice/'; } > "$name.sp"
 }
 
 # Runs one deck in the run folder and keeps its exit code and CPU time: a run's name, and
@@ -341,6 +344,7 @@ measure_blocks() {
   cd "$SIGNOFF_DIR"
   [ "$SIGNOFF_HEADER" -ef header.spice ] || ln -sf "$SIGNOFF_HEADER" header.spice
   [ "$SIGNOFF_NETLIST" -ef netlist.spice ] || ln -sf "$SIGNOFF_NETLIST" netlist.spice
+  write_levels "$root" .
   cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .spiceinit
   echo "set num_threads=1" >> .spiceinit
   run_decks "$root"

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Lock point against the monitor's window at both temperature ends, judged by the model
 set -e -o pipefail
+source "$(dirname "$0")/../lib/levels.sh"
 
 fail() {
   echo "error: $*" >&2
@@ -20,9 +21,9 @@ need() {
   echo "$value"
 }
 
-# Copy of a signoff deck with the corner's header, the netlist and the temperature
-# after its title line, then ngspice's options. The header sets .temp itself, and the
-# later line wins.
+# Copy of a signoff deck with the corner's header, the netlist, the upper levels and the
+# temperature after its title line, in place of its own includes, then ngspice's options.
+# The header sets .temp itself, and the later line wins.
 run_deck() {
   local deck=$1 temp=$2 dir=$3
   shift 3
@@ -31,11 +32,13 @@ run_deck() {
   echo "set num_threads=1" >> "$dir/.spiceinit"
   ln -sf "$SIGNOFF_HEADER" "$dir/header.spice"
   ln -sf "$SIGNOFF_NETLIST" "$dir/netlist.spice"
+  write_levels "$root" "$dir"
   { head -n 1 "$root/benches/$deck.sp"
     echo ".include header.spice"
     echo ".include netlist.spice"
+    echo ".include levels.spice"
     echo ".temp $temp"
-    tail -n +2 "$root/benches/$deck.sp"; } > "$dir/run.sp"
+    tail -n +2 "$root/benches/$deck.sp" | grep -v '^\.include spice/'; } > "$dir/run.sp"
 
   (cd "$dir" && TIMEFORMAT=%U && { time PDK=ihp-sg13g2 ngspice "$@" -b run.sp > run.log 2>&1; } 2> cpu.txt) \
     || fail "ngspice failed on $deck at $temp C, see $dir/run.log"

@@ -34,13 +34,21 @@ main() {
     ic_lines+=$'\n'".ic v(xcore.vco_p)=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v + 0.1 }') v(xcore.vco_n)=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v - 0.1 }')"
   fi
 
+  # Upper levels (vco, pll_core), unless the caller's netlist holds them already
+  levels=${LOOP_LEVELS:-}
+  if [ -z "$levels" ]; then
+    source "$root/benches/lib/levels.sh"
+    write_levels "$root" "$SIGNOFF_DIR"
+    levels=$SIGNOFF_DIR/levels.spice
+  fi
+
   vhalf=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%g", v/2 }')
   deck=$SIGNOFF_DIR/loop.sp
-  awk -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" \
+  awk -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" -v levels="$levels" \
       -v controls="$control_lines" -v ic="$ic_lines" -v vhalf="$vhalf" \
       -v tstart="$tstart" -v tpass1="$(awk -v t=${tstart%n} 'BEGIN{print t+2 "n"}')" \
       -v tearly="$(awk -v t=${tstart%n} 'BEGIN{print t-10.5 "n"}')" -v tmax="$tmax" -v error="$error" -v cycles="$cycles" '
-    { gsub(/@HEADER@/, header); gsub(/@NETLIST@/, netlist); gsub(/@VHALF@/, vhalf)
+    { gsub(/@HEADER@/, header); gsub(/@NETLIST@/, netlist); gsub(/@LEVELS@/, levels); gsub(/@VHALF@/, vhalf)
       gsub(/@TSTART@/, tstart); gsub(/@TEARLY@/, tearly); gsub(/@TPASS1@/, tpass1); gsub(/@TMAX@/, tmax)
       gsub(/@ERROR@/, error); gsub(/@CYCLES@/, cycles)
       if ($0 == "@CONTROLS@") $0 = controls

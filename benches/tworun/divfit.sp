@@ -1,6 +1,7 @@
 Divider and reference buffer delays for the two-run loop bench
 .include header.spice
 .include netlist.spice
+.include levels.spice
 .include tworun_params.spice
 .options method=trap
 .include divfit_op.spice

@@ -1,6 +1,7 @@
 Ten reference cycles of the loop on transistors, started in lock
 .include header.spice
 .include netlist.spice
+.include levels.spice
 .include tworun_params.spice
 .options method=trap
 .include incycle_op.spice

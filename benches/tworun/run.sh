@@ -23,6 +23,7 @@ calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 # script that stops ends it with every process under it.
 incycle_job=
 source "$(dirname "$0")/../lib/processes.sh"
+source "$(dirname "$0")/../lib/levels.sh"
 trap '[ -z "$incycle_job" ] || kill_tree "$incycle_job"' EXIT
 
 # Runs one deck with its own CPU count, then ngspice's options (the -D variables). The run's
@@ -104,6 +105,7 @@ main() {
   cp "$root/benches/tworun/controls.spice" controls.spice
   [ "$SIGNOFF_HEADER" -ef header.spice ] || ln -sf "$SIGNOFF_HEADER" header.spice
   [ "$SIGNOFF_NETLIST" -ef netlist.spice ] || ln -sf "$SIGNOFF_NETLIST" netlist.spice
+  write_levels "$root" .
   params=tworun_params.spice
   {
     echo "* Written by benches/tworun/run.sh for corner $SIGNOFF_CORNER"

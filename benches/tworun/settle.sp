@@ -1,6 +1,7 @@
 Loop settling with behavioural oscillator and dividers
 .include header.spice
 .include netlist.spice
+.include levels.spice
 .include tworun_params.spice
 .include divfit_params.spice
 .options method=trap

@@ -1,6 +1,7 @@
 Oscillator fit for the two-run loop bench
 .include header.spice
 .include netlist.spice
+.include levels.spice
 .include tworun_params.spice
 .options method=trap
 .param vc=vc_mid

@@ -291,3 +291,11 @@ At tt with `SETTLE_CYCLES=10`, the script stops on its check that the settling r
 - The first DRC run of the drawn tank found two rules broken. The bank's gate-contact pads on Metal1 were 0.29 by 0.26 um (0.075 um² against M1.d's 0.09), and where the vertical ptap strips met the top and bottom edges of the substrate ring their Metal1 left 0.1 um notches (M1.b). The pads are now 0.36 um wide and the strips' Metal1 runs through the joints. DRC then found no error.
 - The first LVS run found 35 MIM capacitors in the layout against 13 in the schematic (parallel ones merged) and 42 nets against 20. Each unit had its own x and y nodes, but the schematic's m=2, 4 and 8 make the x (and the y) of one bit a single net, so the units were not parallel and could not merge. Metal3 lines now join the x nodes and the y nodes of each bit's units, and LVS matches.
 - The first version of the MSB fault set the row count to 14. That moved the ring's top edge down onto the varactor columns, and LVS failed on vctrl shorted to VSS instead of on the MSB. The patch now leaves the top unit out of the list of drawn units and keeps the floorplan, and LVS reports XS3 at W=336 against 384 and XC3p and XC3n at 219.52 against 250.88 um².
+
+## Tank settled for stress, and the drawn tank in the loop
+
+- The bank's off cells were held at VDD by their pull-ups, so each off cell's nodes swung about 0.9 of the tank's swing around VDD. With the device voltages now printed by bench `osc` (schematic), the largest gate voltage was 1.647 V at tt and 1.729 V at fast (switch gate to its node, and the pull-downs), and the largest drain-source voltage 1.586 V at tt and 1.711 V at fast (the pull-downs), over the kit's 1.65 V and 1.5 V. The off cells are now held at vm, half the supply, from an rppd divider in the tank with its own MIM cap. The same bench then gives 1.423 V and 1.037 V at tt, 1.246 and 0.939 V at slow and 1.582 and 1.139 V at fast (the varactor's gate now being the largest), and 1.544 and 1.049 V on fast transistors at 125 C. The top band moved down by 28 MHz at tt, from the off switches' larger junction capacitance at the smaller reverse bias, and the overlap stayed at 72 MHz.
+- The first version of the device-voltage measure in bench `osc` printed indices. In ngspice's control language `let settled = time > 3e-9` redirects the output to a file named 3e-9 instead of comparing, and `vector(N)` counts up from 0. The window is now `time gt 3e-9` and the maxima start from `vector(N)*0`.
+- Magic writes every finger of the drawn tank as its own transistor (516 in all), and one 5 ns run of the oscillator deck took about 64 CPU seconds against about 6 on the schematic, which would have multiplied the CPU time of every bench that holds the oscillator by about eight. `layout/merge_fingers.py` merges fingers with the same nets and size into one instance with m (22 instances) and keeps every wiring capacitor. On band 0 at tt the merged netlist gives 5.98501, 6.01977, 6.05336 and 6.08363 GHz at the four control voltages against 5.98511, 6.01955, 6.05327 and 6.08367 GHz on Magic's own netlist, in 23.6 CPU seconds against 257 (hand runs of the oscillator deck, coil of 1.0 nH). The varactors' source areas differ between the two: Magic gives the whole vctrl diffusion to one source and zero to the other 95, which the kit's model reads as "compute my own", and the merge gives each source its drain's area instead.
+- The extracted tank tuned 225 to 260 MHz lower at the top of the range than the schematic and 17 MHz lower at the bottom (bench `osc` on `signoff/tank.toml`, coil 1.0 nH): 5.414 to 6.084 GHz at tt, 5.224 to 5.941 at slow and 5.603 to 6.234 at fast, so `range_high` failed at slow. The wiring adds about 80 fF a tank node, and the switch fingers' x-to-y coupling raises the bank's off capacitance. The coil was made 0.922 nH at the same Q, which the inductor's design still leaves free. A first step to 0.926 nH gave 6.165 GHz at the top at slow against 5.809 GHz at the bottom at fast, and 0.922 nH gives 6.177 and 5.819 GHz, 27 and 31 MHz inside the limits.
+- `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so the Magic netlist that the merge reads is extracted through `layout/magic.toml`, which has no `extracted` key. The MSB fault's first build (`make layout`) failed in that extraction, which signoff counts as no catch. The fault now builds the GDS alone (`make layout-gds`), and its LVS fails on XS3 (W=336 against 384) and the b3 capacitors.
