@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, and cases 27 to 29 from the drawn tank. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
 
 Severity is *serious* where a row of the specification fails as planned, and *moderate* where the chip misbehaves in a way that no row catches.
 
@@ -92,13 +92,13 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 16
      - A band's lock point rises with temperature, so a band accepted at one end of the temperature range can leave the pump's window at the other.
      - serious
-     - The monitor's taps are referred down from VDD by a drop that shrinks with temperature (half a Vbe of an npn13G2 over rppd, plus a flat part from ``vbn``), about 0.44 and 0.35 mV/K. With the tail on the reference the 6 GHz points move 25 to 86 mV from -40 to 125 C.
-     - Project row ``temperature_drift`` (bench ``drift``, oscillator curves and taps at -40 and 125 C, judged by the model, every corner).
+     - The monitor's taps are referred down from VDD by a drop that shrinks with temperature (half a Vbe of an npn13G2 over rppd, plus a flat part from ``vbn``), about 0.44 and 0.35 mV/K. With the tail on the reference the 6 GHz points move 25 to 86 mV from -40 to 125 C on the schematic tank. On the extracted tank, whose gain is lower, they move 54 to 57 mV at slow and 81 to 96 mV at fast, and the least margin at fast falls from 13.0 to 3.0 mV (``doc/runs.md``, Tank settled, drawn and back in the loop).
+     - Project row ``temperature_drift`` (bench ``drift``, oscillator curves on the extracted tank and taps at -40 and 125 C, judged by the model, every corner).
    * - 17
      - The top bands swing each tank node 1.5 to 1.7 V peak-to-peak around VDD, over the rating of the 1.2 V devices, and nothing measures it.
      - serious
-     - Not in this part. The tank is redesigned and drawn in the next part, with a row on the device voltages.
-     - Listed in ``signoff/pending`` (``tank_stress``).
+     - Bench ``osc`` prints the largest gate-source, gate-drain and drain-source voltages of the core, tails, varactors, bank switches and bank bias devices. The off cells' nodes swing around their bias, and held at VDD they put 1.65 V (tt) and 1.73 V (fast) on the switches' and pull-downs' gate oxide and up to 1.71 V across the pull-downs. They are now held at half the supply from an rppd divider inside the tank. On the extracted tank the largest gate voltage is then 1.39, 1.20 and 1.56 V and the largest drain-source voltage 1.03, 0.93 and 1.13 V at tt, slow and fast, both set by the top band's swing (the varactor's gate and the core).
+     - Project rows ``device_gate_voltage`` (at most 1.65 V, the SG13G2 Process Specification's rating of its thin-oxide MOS, sections 2.1 and 2.2) and ``device_drain_voltage`` (at most 1.5 V, the maximum drain-source voltage in the kit's model library for these devices), bench ``osc`` on the extracted tank, every corner.
    * - 18
      - The enable and rate synchronisers were 6 GHz latches clocked by the tank's sine, so 2 of 10 mismatch samples held the output near zero for about 400 ps, and the buffer bench drove a 0.35 V stand-in where the oscillator gives 0.3 to 0.8 V a side.
      - serious
@@ -112,13 +112,13 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 20
      - The varactor channels ripple Vctrl by about 85 mV at 12 GHz, and the oscillator bench had no C3.
      - moderate
-     - The oscillator bench now has the filter's C3 on Vctrl behind R3. Moving part of C3 to the varactors' node goes with the tank's redesign.
-     - Bench ``osc``; the effect on the curves is measured with the tank's redesign.
+     - The oscillator bench has the filter's C3 on Vctrl behind R3. With it the channels ripple Vctrl by 26 to 110 mV peak-to-peak (bands 0, 8 and 15 at tt, schematic), and against Vctrl held from a 5 Ω source the curves move by -8 to +10 MHz. That ripple is the loop's too, since the loop has the same C3 on the node, so the curves are taken with it. 150 fF of C3's 351 fF now sits in the tank beside the varactors, so that their 12 GHz current returns inside the cell and not through the wire to the filter, which keeps 0.20 pF.
+     - Bench ``osc`` with the filter's R3 and its part of C3, on the extracted tank; the hand runs in ``doc/runs.md``.
    * - 21
      - Taps fixed in volts or in plain fractions of VDD cannot hold the acceptance window at both supply ends.
      - serious
-     - Taps referred down from VDD with a temperature slope (finding 16). Their drops move 5 to 6 mV from 1.14 to 1.26 V.
-     - Row ``temperature_drift`` at every corner, and bench ``drift`` at the supply crossings (``doc/runs.md``).
+     - Taps referred down from VDD with a temperature slope (finding 16). Their drops move 5 to 6 mV from 1.14 to 1.26 V. The band step stays near 0.17 V at slow on the extracted tank (0.170 V hot, 0.229 V cold between bands 2 and 3).
+     - Row ``temperature_drift`` at every corner on the extracted tank, and bench ``drift`` at the supply crossings (``doc/runs.md``).
    * - 22
      - With ``en`` resolved on divider clocks, a ring that powers up open sends pulses before the path moves, and on reset band, trim and ``en`` can change before the gate has closed.
      - serious
@@ -144,3 +144,18 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
      - serious
      - The tails take their current from the Banba reference (``vbg``), 17.5 to 23.0 µA a unit over the corners and cross corners (bench ``bias``).
      - Bench ``osc`` with the ``bias`` block at every corner and its crossing runs (``doc/runs.md``), and row ``temperature_drift``.
+   * - 27
+     - The extracted tank tunes 225 to 260 MHz lower at the top of the range than the schematic, from about 80 fF of wiring a tank node and the switch fingers' coupling in the off cells, so ``range_high`` fails at slow (5.941 GHz).
+     - serious
+     - The coil is made 0.922 nH at the same Q, which puts the extracted tank at 5.430 to 6.177 GHz at slow and 5.819 to 6.476 GHz at fast. The trim table and the loop presets were taken again from the extracted tank's curves.
+     - Rows ``range_low``, ``range_high`` and ``band_overlap`` (bench ``osc`` on the extracted tank, in ``signoff/tank.toml`` and ``signoff/tilesynth.toml``).
+   * - 28
+     - Magic writes each finger of the drawn tank as its own transistor, so every oscillator deck runs about ten times slower than on the schematic, and it counts the varactors' diffusion twice.
+     - moderate
+     - The simulated netlist is Magic's with parallel fingers merged into instances with m and each varactor source given its drain's area (``layout/merge_fingers.py``). On band 0 at tt it reads within 0.2 MHz of Magic's own netlist.
+     - signoff's ``pex`` check of the project's netlist against the schematic and Magic's capacitance, and the hand comparison in ``doc/failures.md``.
+   * - 29
+     - A bank bit drawn one unit short would pass every oscillator row while shifting the band plan.
+     - moderate
+     - The planted fault ``tests/faults/bank_msb.patch`` draws the MSB with seven units.
+     - ``[[fault]]`` in ``signoff/tank.toml``, caught by LVS (XS3 at W=336 against 384).
