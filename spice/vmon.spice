@@ -9,7 +9,7 @@
 * tap moves less because the stacked flat current rises about 8% when hot. Both
 * currents are a voltage over rppd (half a Vbe here, the bias block's reference
 * there), so no drop follows the supply.
-XRa VDD taphi VSS rppd w=0.5u l=202u $ R_a, 103 kohm: 0.33 V of I_c and 0.21 V of I_f at -40 C
+XRa VDD taphi VSS rppd w=0.5u l=210u $ R_a, 107 kohm: 0.34 V of I_c and 0.22 V of I_f at -40 C, which centres the fast and slow corners' drift margins
 XRb taphi taplo VSS rppd w=0.5u l=198u $ R_b, 101 kohm: the window, 0.21 to 0.22 V of I_f
 XCthi taphi VSS cap_cmim w=10u l=10u $ 0.15 pF holds the tap against kickback
 XCtlo taplo VSS cap_cmim w=10u l=10u $ same
