@@ -2,10 +2,13 @@
 .PHONY: signoff loop loop-whole
 test: measure-test signoff
 
-# The drawn tank first, then the synthesiser on its extracted netlist
+# The drawn tank beside the synthesiser, which simulates the tank's extracted netlist; the
+# tank's report follows the synthesiser's
 signoff: measure layout
-	@status=0; signoff run signoff/tank.toml || status=$$?; echo; \
+	@status=0; mkdir -p $(BUILD); \
+	signoff run signoff/tank.toml > $(BUILD)/signoff-tank.log 2>&1 & tank=$$!; \
 	signoff run signoff/tilesynth.toml || status=$$?; \
+	wait $$tank || status=$$?; echo; cat $(BUILD)/signoff-tank.log; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'; exit $$status
 
 loop: measure

@@ -22,7 +22,7 @@ set xrange [0.3:0.85]
 set yrange [5.3:6.6]
 set grid
 set key off
-set title "Oscillator bands, schematic, bench osc at tt"
+set title "Oscillator bands, extracted tank, bench osc at tt"
 set arrow from 0.3,5.85 to 0.85,5.85 nohead dt 2 lc rgb "gray40"
 set arrow from 0.3,6.15 to 0.85,6.15 nohead dt 2 lc rgb "gray40"
 plot "$data" using (0.35):2:(0.45):(\$3-\$2) with vectors nohead lw 2 lc rgb "navy"
