@@ -112,7 +112,7 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 20
      - The varactor channels ripple Vctrl by about 85 mV at 12 GHz, and the oscillator bench had no C3.
      - moderate
-     - The oscillator bench has the filter's C3 on Vctrl behind R3. With it the channels ripple Vctrl by 26 to 110 mV peak-to-peak (bands 0, 8 and 15 at tt, schematic), and against Vctrl held from a 5 Ω source the curves move by -8 to +10 MHz. That ripple is the loop's too, since the loop has the same C3 on the node, so the curves are taken with it. 150 fF of C3's 351 fF now sits in the tank beside the varactors, so that their 12 GHz current returns inside the cell and not through the wire to the filter, which keeps 0.20 pF.
+     - The oscillator bench has the filter's C3 on Vctrl behind R3. With it the channels ripple Vctrl by 26 to 110 mV peak-to-peak (bands 0, 8 and 15 at tt, schematic), and against Vctrl held from a 5 Ω source the curves move by -9 to +9 MHz. That ripple is the loop's too, since the loop has the same C3 on the node, so the curves are taken with it. 150 fF of C3's 351 fF now sits in the tank beside the varactors, so that their 12 GHz current returns inside the cell and not through the wire to the filter, which keeps 0.20 pF.
      - Bench ``osc`` with the filter's R3 and its part of C3, on the extracted tank; the hand runs in ``doc/runs.md``.
    * - 21
      - Taps fixed in volts or in plain fractions of VDD cannot hold the acceptance window at both supply ends.

@@ -1,6 +1,6 @@
 # tilesynth datasheet
 
-tilesynth is a 6 GHz integer-N charge-pump PLL on IHP SG13G2 for the sampling clock of an ADC tile. A 195 to 205 MHz reference is multiplied by 30, and a CML buffer drives the converter's sampling buffer at the full rate or at half rate. This sheet gives the analog core (`pll_core`) as it stands. Every figure is from ngspice simulations of the schematic netlists with the kit's models. The rows with a limit come from the sign-off run of `make test` on a clean clone, and the others from the block benches named, run by `signoff sim` at each corner. The start-up and calibration logic (`rtl/`) and the loop model (`model/`) are built, and the loop rows below that name the model come from it; the tank layout is not drawn yet.
+tilesynth is a 6 GHz integer-N charge-pump PLL on IHP SG13G2 for the sampling clock of an ADC tile. A 195 to 205 MHz reference is multiplied by 30, and a CML buffer drives the converter's sampling buffer at the full rate or at half rate. This sheet gives the analog core (`pll_core`) as it stands. Every figure is from ngspice simulations with the kit's models. The tank (bank, varactors and the Cc/Ce divider) is drawn, and every figure of a bench that holds the oscillator comes from its extracted netlist; the other blocks are schematic netlists. The figures come from the block benches named, run by `signoff sim` at each corner on the commit given with the table. The start-up and calibration logic (`rtl/`) and the loop model (`model/`) are built, and the loop rows below that name the model come from it.
 
 ## Operating conditions
 
@@ -35,19 +35,21 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest band at Vctrl 0.35 V (GHz) | 5.454 | 5.290 | 5.612 | ≤ 5.85 | `osc` |
-| Highest band at Vctrl 0.80 V (GHz) | 6.423 | 6.285 | 6.540 | ≥ 6.15 | `osc` |
-| Least overlap of adjacent bands (MHz) | 63.4 | 53.8 | 76.4 | ≥ 25 | `osc` |
-| Oscillator gain at 6 GHz, least to most over the bands that reach it (MHz/V) | 289 to 350 | 236 to 288 | 353 to 398 | | `osc` |
+| Lowest band at Vctrl 0.35 V (GHz), extracted tank | 5.625 | 5.430 | 5.819 | ≤ 5.85 | `osc` |
+| Highest band at Vctrl 0.80 V (GHz), extracted tank | 6.324 | 6.177 | 6.476 | ≥ 6.15 | `osc` |
+| Least overlap of adjacent bands (MHz), extracted tank | 58.1 | 61.4 | 63.1 | ≥ 25 | `osc` |
+| Oscillator gain at 6 GHz, least to most over the bands that reach it (MHz/V), extracted tank | 198 to 284 | 232 to 275 | 268 to 332 | | `osc` |
+| Largest gate voltage of the oscillator's devices (V), extracted tank | 1.39 | 1.20 | 1.56 | ≤ 1.65 | `osc` |
+| Largest drain-source voltage of the oscillator's devices (V), extracted tank | 1.03 | 0.93 | 1.13 | ≤ 1.5 | `osc` |
 | Shortest output pulse through enable, disable and rate changes (%) | 42.5 | 42.6 | 42.4 | ≥ 40 | `buffer` |
 | Least differential output swing at full and half rate (mVpp) | 614 | 410 | 755 | ≥ 400 | `buffer` |
 | Lock hit threshold, reference leading / divider leading (ps) | 160 / 130 | 270 / 190 | 120 / 110 | 50 to 300 | `pfd` |
 | Guard delay (ns) | 1.26 | 1.71 | 0.93 | 0.5 to 2 | `pfd` |
 | Pump current, trim 0 to 15 (µA), UP at VDD/2 | 67 to 140 | 59 to 122 | 77 to 160 | | `blocks`, pump attempt 3 (`doc/runs.md`) |
 | Pump static offset, worst over trims 0 and 15 and Vout 0.35 to 0.80 V (ps), pump before its base change | 7.5 | 3.2 | 23.4 | | `cp` |
-| Filter R1, C1, C2, C3 at Vctrl (kΩ, pF) | 5.97, 71.9, 2.44, 0.53 | 6.69, 79.1, 2.68, 0.58 | 5.32, 64.7, 2.19, 0.48 | | `lpf` |
+| Filter R1, C1, C2, C3 at Vctrl (kΩ, pF), without the tank's 0.15 pF of C3 | 5.97, 71.9, 2.44, 0.38 | 6.69, 79.1, 2.68, 0.42 | 5.32, 64.7, 2.19, 0.34 | | `lpf` |
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
-| Park of C1 to 1% (ns) | 181 | 225 | 154 | ≤ 300 | `lpf` |
+| Park of C1 to 1% (ns) | 181 | 224 | 153 | ≤ 300 | `lpf` |
 
 The loop figures on transistors and their runs are in `doc/runs.md`. The output-buffer figures and its ten mismatch samples at tt (41.1 to 43.1%) come from the sign-off run of commit 7785104.
 
@@ -67,3 +69,9 @@ The loop figures on transistors and their runs are in `doc/runs.md`. The output-
 The specification's limit is 36 mW at tt with the buffer included. The logic is not yet counted.
 
 ![Oscillator bands](plots/tuning.png)
+
+## Tank layout
+
+The tank is drawn by `layout/tank.py` on the kit's PCells: 54.40 by 189.00 µm (10,282 µm²), with the p and n halves mirrored about the centre line, the bank's fifteen unit rows interleaved by bit, the varactors in two columns a side under the tank nodes' top-metal bus, and the Cc/Ce capacitors at the top. It passes the kit's DRC deck (density and antenna rules not run) and matches the schematic in LVS (`signoff/tank.toml`). The layout adds about 80 fF of wiring to each tank node, and with the coil at 0.922 nH the bands move down by 11 to 55 MHz at the bottom of the range and by 254 to 279 MHz at the top against the schematic (`doc/runs.md`, section "Tank settled, drawn and back in the loop").
+
+![Tank layout](plots/tank_layout.png)

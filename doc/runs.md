@@ -616,3 +616,114 @@ A probe deck outside the project's benches drove 1 A of AC current at 6 GHz from
 | code 15, vctrl 0.80 V | 548.8 | 571.3 | 527.0 |
 
 So the extracted tank has a varactor range of 50.6 fF against 63.1 in the schematic, a bank step of 12.0 fF against 14.8 and a bank range of 177.5 fF against 221.4, and it sits 10 to 66 fF higher. The device-only column shows where this comes from. signoff writes `pre_layout=0` on the extracted devices, which shortens the model's gate overlap and drops its fringe term, and that alone narrows the varactor range to 50.6 fF. The wiring then adds about 78 fF in the lowest band and 44 fF in the highest, most of it in the switches' off state (7.9 fF between x and y in each unit).
+
+## Tank settled, drawn and back in the loop
+
+The runs below are `signoff sim` runs, one bench at one corner, each in its own folder, on the commits named. "Schematic" is `spice/tank.spice`; "extracted" is the drawn tank's netlist as the benches simulate it (Magic's extraction with the fingers merged, `make layout`). Every figure is from ngspice.
+
+### Device voltages (bench `osc`)
+
+The bench prints the largest gate-source, gate-drain and drain-source voltage of each device group over the settled cycles (3 to 5 ns) of every band at both ends of the pump window. The rows hold the largest gate voltage to 1.65 V and the largest drain-source voltage to 1.5 V.
+
+| Tank | Corner | Largest gate voltage (V) | Largest drain-source voltage (V) |
+|---|---|---|---|
+| schematic, off cells at VDD (tank of 73445b2, coil 1.0 nH, by hand on the corner files) | tt | 1.647 (switch, bank bias) | 1.586 (pull-down) |
+| same | fast | 1.729 (switch, bank bias) | 1.711 (pull-down) |
+| schematic, off cells at VDD/2 (4c61af7, coil 1.0 nH) | tt | 1.423 (varactor) | 1.037 (core) |
+| same | slow | 1.246 (varactor) | 0.939 (core) |
+| same | fast | 1.582 (varactor) | 1.139 (core) |
+| same, fast transistors at 125 C and 1.26 V | fast | 1.544 (varactor) | 1.049 (bank bias) |
+| extracted, coil 0.922 nH (29f393e) | tt | 1.393 | 1.027 |
+| same | slow | 1.205 | 0.930 |
+| same | fast | 1.564 | 1.127 |
+
+On the extracted tank at fast the groups read (V): core 0.765 / 0.900 / 1.127 (gate-source, gate-drain, drain-source), tail 0.448 / 0.412 / 0.847, varactor gate 1.564, bank switch 1.293 / 1.292 / 0.789 and bank bias devices 1.369 / 1.293 / 0.987. The bank bias devices' gate-source figure is the band code's own swing, which the switches' gates couple back through the 1 kΩ drivers of the bench.
+
+### Vctrl ripple and the curves (finding 20, by hand)
+
+Copies of the oscillator deck at tt (schematic tank of 4c61af7), bands 0, 8 and 15 at the four points, read the peak-to-peak ripple on Vctrl over 4 to 5 ns with the filter's R3 and C3 as the bench has them, and again with R3 made 5 Ω so that Vctrl is held by its source.
+
+| Band | Ripple with C3 (mV pp, 0.35 / 0.5 / 0.65 / 0.8 V) | Ripple, 5 Ω source (mV pp) | Curve moved by C3 (MHz, 0.35 / 0.8 V) |
+|---|---|---|---|
+| 0 | 76 / 57 / 53 / 45 | 9 / 6 / 6 / 5 | +8.0 / +7.3 |
+| 8 | 79 / 99 / 110 / 109 | 14 / 15 / 15 / 14 | -1.2 / +9.2 |
+| 15 | 26 / 39 / 61 / 58 | 5 / 6 / 9 / 8 | -5.2 / -9.1 |
+
+The curves move by at most 10 MHz, and the loop has the same ripple on its Vctrl, so the bench takes its curves with C3 in place. 150 fF of C3 now sits in the tank beside the varactors and the filter keeps 0.20 pF, so the node's total is unchanged and the simulated curves do not move.
+
+### Extracted netlist
+
+| Netlist of the tank | Transistor instances | 5 ns oscillator run (CPU s, tt) | Band 0 at 0.35 / 0.5 / 0.65 / 0.8 V (GHz, tt, coil 1.0 nH) |
+|---|---|---|---|
+| Magic's (`signoff extract`) | 516 | 64 | 5.98511 / 6.01955 / 6.05327 / 6.08367 |
+| fingers merged (`layout/merge_fingers.py`) | 22 | 5.9 | 5.98501 / 6.01977 / 6.05336 / 6.08363 |
+
+Bench `blocks` took 873 CPU s at tt on the extracted tank (tree of 29f393e), against 989 s in the sign-off run of 73445b2 on the schematic.
+
+### Bands, schematic against extracted
+
+Both columns have the coil of 0.922 nH (bench `osc` on `signoff/tank.toml`, with and without `--schematic`, 29f393e). Every band moves down; the top bands most, because the switches' finger coupling raises the off cells' capacitance.
+
+| Corner | Schematic range (GHz) | Extracted range (GHz) | Band 0 ends (MHz) | Band 7 ends (MHz) | Band 15 ends (MHz) | Overlap sch. / ext. (MHz) | Gain at 6 GHz sch. / ext. (MHz/V) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.642 to 6.594 | 5.625 to 6.324 | -234 / -271 | -125 / -161 | -17 / -49 | 74.3 / 58.1 | 294-445 / 198-284 |
+| slow | 5.453 to 6.456 | 5.430 to 6.177 | -242 / -279 | -128 / -163 | -23 / -55 | 76.3 / 61.4 | 279-381 / 232-275 |
+| fast | 5.830 to 6.730 | 5.819 to 6.476 | -218 / -254 | -115 / -155 | -11 / -40 | 81.5 / 63.1 | 351-434 / 268-332 |
+
+Each band's move from the schematic to the extracted tank (extracted less schematic, at Vctrl 0.35 and 0.80 V), and the extracted band at tt:
+
+| Band | tt, 0.35 / 0.80 V (MHz) | slow (MHz) | fast (MHz) | tt extracted, 0.35 to 0.80 V (GHz) |
+|---|---|---|---|---|
+| 0 | -234 / -271 | -242 / -279 | -218 / -254 | 6.221 to 6.324 |
+| 1 | -216 / -250 | -223 / -257 | -202 / -237 | 6.178 to 6.279 |
+| 2 | -200 / -232 | -206 / -238 | -188 / -221 | 6.135 to 6.236 |
+| 3 | -185 / -215 | -189 / -220 | -174 / -207 | 6.094 to 6.196 |
+| 4 | -173 / -203 | -178 / -207 | -163 / -196 | 6.050 to 6.155 |
+| 5 | -159 / -189 | -162 / -192 | -149 / -183 | 6.010 to 6.117 |
+| 6 | -141 / -173 | -144 / -176 | -131 / -167 | 5.973 to 6.084 |
+| 7 | -125 / -161 | -128 / -163 | -115 / -155 | 5.931 to 6.048 |
+| 8 | -109 / -149 | -114 / -151 | -100 / -142 | 5.890 to 6.012 |
+| 9 | -93 / -135 | -99 / -137 | -84 / -128 | 5.849 to 5.976 |
+| 10 | -79 / -121 | -85 / -124 | -71 / -114 | 5.808 to 5.938 |
+| 11 | -66 / -106 | -72 / -109 | -58 / -98 | 5.769 to 5.901 |
+| 12 | -51 / -89 | -58 / -94 | -44 / -81 | 5.732 to 5.865 |
+| 13 | -40 / -76 | -46 / -81 | -33 / -67 | 5.695 to 5.826 |
+| 14 | -27 / -61 | -33 / -66 | -20 / -52 | 5.661 to 5.791 |
+| 15 | -17 / -49 | -23 / -55 | -11 / -40 | 5.625 to 5.754 |
+
+Band 0 spans 139 MHz on the schematic and 103 MHz on the extracted tank at tt, band 15 161 and 129 MHz. With the coil at 1.0 nH the extracted tank gave 5.414 to 6.084 GHz at tt, 5.224 to 5.941 at slow and 5.603 to 6.234 at fast (overlap 56.4, 59.5 and 61.8 MHz), so `range_high` failed at slow.
+
+| Coil | Highest band at 0.8 V, slow (GHz) | Lowest band at 0.35 V, fast (GHz) |
+|---|---|---|
+| 1.0 nH | 5.941 | 5.603 |
+| 0.926 nH | 6.165 | 5.809 |
+| 0.922 nH | 6.177 | 5.819 |
+
+### Temperature drift on the extracted tank (bench `drift`)
+
+| Tree | Monitor taps | tt (mV) | slow (mV) | fast (mV) |
+|---|---|---|---|---|
+| sign-off run of 73445b2, schematic tank | R_a 103 kΩ | 60.5 | 67.7 | 13.0 |
+| 29f393e, extracted tank | R_a 103 kΩ | 44.1 (cold to hot) | 40.6 (hot to cold) | 3.0 (cold to hot) |
+| 49b4bc8, extracted tank | R_a 107 kΩ, both taps 19 mV lower | 48.6 (hot to cold) | 24.6 (hot to cold) | 17.5 (cold to hot) |
+
+The extracted tank's lower gain turns the same frequency drift into more volts: the 6 GHz points move 80 to 96 mV from -40 to 125 C at fast and 54 to 57 mV at slow, and the high tap rises only 73 mV at fast. At fast the band accepted at the top of the window when cold came within 3 mV of the pump's window when hot, while at slow the binding case is the other way, a band accepted at the bottom when hot and then cooled. Lowering both taps by 19 mV, with the window's width unchanged, moves margin from slow to fast. The trim table was taken again after the change, since its entries are the trims where each band locks in the middle of the window.
+
+### Loop and model rows on the extracted tank
+
+Benches `blocks` (model rows, tt from `make model-params` and slow and fast by `signoff sim`) and `loop` at each corner on 551f51c's tree, every oscillator on the extracted tank. The two-run bench's oscillator fit had the same wires as `pll_core` for these runs.
+
+| Row | tt | slow | fast |
+|---|---|---|---|
+| `bandwidth_low`, `bandwidth_high` (MHz, model) | 3.48 to 4.34 | 3.72 to 4.50 | 3.76 to 5.35 |
+| `peaking` (dB, model) | 1.20 | 1.02 | 1.32 |
+| `jitter` (ps, model, estimate) | 1.13 | | |
+| `cold_start` (µs, model) | 8.15 | 9.10 | 9.56 |
+| `lock_typical`, `lock_corners` (ps, settling run) | 25.5 | 15.2 | 21.4 |
+| `divide_count`, `correction_sign` | 0, 1 | 0, 1 | 0, 1 |
+| `power` (mW, ten cycles on transistors) | 27.4 | 21.5 | 33.9 |
+| `model_agreement` (%, model against the settling run) | 6.4 | 16.3 | 5.0 |
+| oscillator fit's 6 GHz point against bench `osc`'s (V) | 0.583 / 0.589 | 0.528 / 0.621 | 0.641 / 0.618 |
+| CPU s: fits, settling run, ten cycles (with the probe) | 365, 699, 1450 | 348, 727, 1104 | 343, 669, 1235 |
+
+The CPU seconds were taken with the three corners and other benches running at once on the 8 cores, so they read higher than in a run alone.

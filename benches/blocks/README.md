@@ -1,6 +1,6 @@
 # Bench `blocks`
 
-Bench `blocks` measures every block of `pll_core` at one corner, writes what the loop model needs into `params.txt` in its run folder, and runs `build/model/tsmodel all` on that file. The entries and their meaning are listed in the page Model parameter file. signoff runs it as a command bench with the corner's header and the schematic netlist of every cell, so each figure comes from the schematic at that corner; none is from an extracted layout. The model's rows (bandwidth, peaking, jitter, cold start, reference return, loss of reference and holdover) are judged on what `tsmodel` prints.
+Bench `blocks` measures every block of `pll_core` at one corner, writes what the loop model needs into `params.txt` in its run folder, and runs `build/model/tsmodel all` on that file. The entries and their meaning are listed in the page Model parameter file. signoff runs it as a command bench with the corner's header and the netlist of every listed cell, which is the drawn tank's extracted netlist and the schematic of every other block, so each figure that involves the oscillator comes from the extracted tank. The model's rows (bandwidth, peaking, jitter, cold start, reference return, loss of reference and holdover) are judged on what `tsmodel` prints.
 
 ```
 signoff sim signoff/tilesynth.toml blocks --corner tt --out build/blocks/tt   # make blocks-sim
@@ -8,13 +8,13 @@ make model-params                                                            # a
 make model-crossings                                                         # tt at -40 and 125 C, slow at -40 C, fast at 125 C and 1.14 V
 ```
 
-Every deck runs in the run folder, where `header.spice` and `netlist.spice` are links to the corner's header and netlist. Our own decks include both after their title line. The project's block benches are run as copies with the two includes put after their title line, so the deck itself stays the one that its own bench runs. The decks that feed the model take their bias from the `bias` block, never from an ideal source.
+Every deck runs in the run folder, where `header.spice` and `netlist.spice` are links to the corner's header and netlist, and `levels.spice` holds `vco` and `pll_core` (written by `benches/lib/levels.sh`). Those two are not listed cells, because a listed parent would bring its children's schematics and hide the tank's layout. Our own decks include all three after their title line. The project's block benches are run as copies with the three includes put after their title line in place of their own includes of `spice/`, so the deck itself stays the one that its own bench runs. The decks that feed the model take their bias from the `bias` block, never from an ideal source.
 
 ## Decks
 
 | Deck | Entries | How |
 |---|---|---|
-| `benches/osc.sp` (copy) | `osc_vctrl_v`, `osc_band0_ghz` ... `osc_band15_ghz` | every band at four control voltages, in four runs of four bands (`ngspice -D band_first=N -D band_last=M`), with the `bias` block and `div2_cml` on the tank, the output buffer's input as an estimated 67 fF a side, and the filter's R3 and C3 on Vctrl |
+| `benches/osc.sp` (copy) | `osc_vctrl_v`, `osc_band0_ghz` ... `osc_band15_ghz` | every band at four control voltages, in four runs of four bands (`ngspice -D band_first=N -D band_last=M`), with the `bias` block and `div2_cml` on the tank, the output buffer's input as an estimated 67 fF a side, and the filter's R3 and its part of C3 on Vctrl (the rest is in the tank) |
 | `pump.sp` | `cp_up_ua`, `cp_dn_ua` | operating point of the pump at VDD/2 for each trim, UP then DN, with the `bias` block |
 | `filter.sp` | `lpf_r1_ohm`, `lpf_r3_ohm`, `lpf_c1_f`, `lpf_c2_f`, `lpf_c3_f`, `lpf_park_ohm`, `lpf_park_v`, `lpf_leak_na`, `cp_leak_na` | see below |
 | `detector.sp` | `pfd_dead_zone_ps`, `cp_offset_ps`, `pfd_error_ps`, `pfd_charge_ps` | see below |

@@ -4,7 +4,7 @@ The whole loop on transistors costs about 10 CPU seconds per simulated ns, so a 
 
 ## Decks and parameters
 
-Each deck (`vcofit.sp`, `divfit.sp`, `settle.sp`, `incycle.sp`) is a plain ngspice deck. It includes `header.spice` and `netlist.spice`, which the script links into the run folder from the corner's files, `controls.spice` for the control pins, and `tworun_params.spice`, which the script writes for the circuit; the settling run also includes `divfit_params.spice`, written after the divider fit, which the ten-cycle run does not wait for. The parameter files hold the values that change with the corner or come from an earlier run:
+Each deck (`vcofit.sp`, `divfit.sp`, `settle.sp`, `incycle.sp`) is a plain ngspice deck. It includes `header.spice` and `netlist.spice`, which the script links into the run folder from the corner's files, `levels.spice` with `vco` and `pll_core`, `controls.spice` for the control pins, and `tworun_params.spice`, which the script writes for the circuit; the settling run also includes `divfit_params.spice`, written after the divider fit, which the ten-cycle run does not wait for. The parameter files hold the values that change with the corner or come from an earlier run:
 
 | Parameter | Meaning | Written |
 |---|---|---|
@@ -37,7 +37,7 @@ A deck can be run by hand in a run folder of the script, for example `ngspice -D
 
 Two short transistor runs at the corner come first.
 
-- `vcofit.sp` runs `vco` with the real `bias`, `div2_cml` and `outbuf` on its tank at the preset band and at the preset Vctrl and 60 mV either side, one point a process at once (`-D point=0`, `1` or `2`, runs `vcofit0` to `vcofit2`). The frequency is taken over 8 to 12 ns, after most of the drift of the gate bias. A quadratic through the three points gives the model's f(Vctrl) and the Vctrl of 6 GHz (`fit_vlock_v`).
+- `vcofit.sp` runs `vco` with the real `bias`, `div2_cml` and `outbuf` and the estimated wires of `pll_core` on its tank at the preset band and at the preset Vctrl and 60 mV either side, one point a process at once (`-D point=0`, `1` or `2`, runs `vcofit0` to `vcofit2`). The frequency is taken over 8 to 12 ns, after most of the drift of the gate bias. A quadratic through the three points gives the model's f(Vctrl) and the Vctrl of 6 GHz (`fit_vlock_v`).
 - `divfit.sp` drives the divider chain, wired as in `pll_core`, from a tank stand-in at 6 GHz with the fitted swing and loads `div_clk` with the detector and the logic. It gives the delay from the tank edge to `div_clk` (`fit_div_delay_ps`) and the delay of `refbuf` from the source edge (`fit_ref_delay_ps`).
 
 ## Settling run
@@ -76,7 +76,7 @@ The operating points of the divider and ten-cycle decks are found by a 20 ps pro
 | `fit_cpu_s`, `settle_cpu_s`, `incycle_cpu_s` | CPU seconds of each |
 | `divfit_op_setting`, `incycle_op_setting` | solver setting found by the probe |
 
-Every run uses trapezoidal integration and one thread. The fits and the ten cycles on transistors take a maximum step of 3.3 ps (1/50 of a 6 GHz cycle). The settling run has nothing at the tank's rate, since `tw_vco` gives only the phase, so it takes 10 ps; against 3.3 ps on the same deck at tt this moved the offsets of the first nine reference cycles by under 0.3 ps and halved the CPU time (98 against about 190 CPU s for ten cycles), and its `lock_error_ps` is taken without an oscillator column. All figures are from schematics.
+Every run uses trapezoidal integration and one thread. The fits and the ten cycles on transistors take a maximum step of 3.3 ps (1/50 of a 6 GHz cycle). The settling run has nothing at the tank's rate, since `tw_vco` gives only the phase, so it takes 10 ps; against 3.3 ps on the same deck at tt this moved the offsets of the first nine reference cycles by under 0.3 ps and halved the CPU time (98 against about 190 CPU s for ten cycles), and its `lock_error_ps` is taken without an oscillator column. The tank is the drawn tank's extracted netlist in every deck that holds it, and every other block is its schematic.
 
 ## Results
 
