@@ -19,40 +19,42 @@ The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/log
 
 ## Results
 
-Every figure below comes from the schematic netlists, simulated by ngspice 45 with the kit's models; none comes from an extracted layout yet. The figures are from a run of `.ci/run` on a clean clone of commit db842e5 (Loop runs, section "Sign-off run within 60 minutes"). Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
+Every figure below comes from ngspice 45 with the kit's models. The tank is drawn (`layout/tank.py`), and every bench that holds the oscillator simulates its extracted netlist; the other blocks are schematic netlists. The figures are from a run of `.ci/run` on a clean clone of commit 551f51c (Loop runs, section "Tank settled, drawn and back in the loop"). Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.431 | 5.246 | 5.614 | `osc` |
-| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.373 | 6.236 | 6.510 | `osc` |
-| `band_overlap` | ≥ 25 MHz | 71.2 | 72.3 | 78.6 | `osc` |
-| `bandwidth_low`, `bandwidth_high`, where calibration leaves the loop | 3 to 6 MHz | 3.56 to 4.42 | 3.69 to 4.45 | 4.34 to 5.73 | `blocks`, model |
-| `peaking` | ≤ 1.5 dB | 1.19 | 1.03 | 1.23 | `blocks`, model |
-| `jitter`, 10 kHz to 100 MHz (estimate) | ≤ 1.5 ps | 1.17 | | | `blocks`, model |
-| `jitter_stretch` (estimate, stretch) | ≤ 1.2 ps | 1.17 | | | `blocks`, model |
-| `cold_start`, later of 195 and 205 MHz | ≤ 12 µs | 9.04 | 9.10 | 8.15 | `blocks`, model |
-| `reference_return` | ≤ 12 µs | 9.02 | 9.08 | 8.14 | `blocks`, model |
+| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.625 | 5.430 | 5.819 | `osc`, extracted tank |
+| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.324 | 6.177 | 6.476 | `osc`, extracted tank |
+| `band_overlap` (also `signoff/tank.toml`) | ≥ 25 MHz | 58.1 | 61.4 | 63.1 | `osc`, extracted tank |
+| `device_gate_voltage`, largest gate-source or gate-drain voltage in the oscillator (project row) | ≤ 1.65 V | 1.39 | 1.20 | 1.56 | `osc`, extracted tank |
+| `device_drain_voltage`, largest drain-source voltage in the oscillator (project row) | ≤ 1.5 V | 1.03 | 0.93 | 1.13 | `osc`, extracted tank |
+| `bandwidth_low`, `bandwidth_high`, where calibration leaves the loop | 3 to 6 MHz | 3.48 to 4.34 | 3.72 to 4.50 | 3.76 to 5.35 | `blocks`, model |
+| `peaking` | ≤ 1.5 dB | 1.20 | 1.02 | 1.32 | `blocks`, model |
+| `jitter`, 10 kHz to 100 MHz (estimate) | ≤ 1.5 ps | 1.13 | | | `blocks`, model |
+| `jitter_stretch` (estimate, stretch) | ≤ 1.2 ps | 1.13 | | | `blocks`, model |
+| `cold_start`, later of 195 and 205 MHz | ≤ 12 µs | 8.15 | 9.10 | 9.56 | `blocks`, model |
+| `reference_return` | ≤ 12 µs | 8.14 | 9.08 | 9.54 | `blocks`, model |
 | `lor_detect` | ≤ 4 periods | 3.02 | 3.03 | 3.02 | `blocks`, model |
-| `holdover`, 2 µs after the flag | ≤ 2% | 0.08 | 0.11 | 0.07 | `blocks`, model |
+| `holdover`, 2 µs after the flag | ≤ 2% | 0.06 | 0.11 | 0.07 | `blocks`, model |
 | `runt_free`, shortest output pulse, tank at 0.3 and 0.8 V a side | ≥ 40% | 42.5 | 42.5 | 42.4 | `buffer` |
 | `runt_free_mismatch`, ten samples at tt | ≥ 40% | 41.0 to 43.1 | | | `buffer` |
 | `output_swing`, least differential swing at both rates | ≥ 400 mVpp | 613 | 410 | 751 | `buffer` |
-| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten of 100 cycles | ≤ 30 ps | 22.6 | 13.6 | 16.0 | `loop`, settling run |
+| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten of 100 cycles | ≤ 30 ps | 25.5 | 15.2 | 21.4 | `loop`, settling run |
 | `divide_count`, `correction_sign` | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `loop`, ten cycles on transistors |
-| `power` in lock, output buffer on | ≤ 36 mW | 27.6 | | | `loop`, ten cycles on transistors |
-| `model_agreement`, model's phase step against the settling run | ≤ 20% | 20.6 (unmet) | 19.9 | 4.8 | `loop`, model against schematic |
-| `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 60.5 | 67.7 | 13.0 | `drift`, model on schematic curves |
+| `power` in lock, output buffer on | ≤ 36 mW | 27.4 | | | `loop`, ten cycles on transistors |
+| `model_agreement`, model's phase step against the settling run | ≤ 20% | 6.4 | 16.3 | 5.0 | `loop`, model against transistors |
+| `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 48.6 | 24.6 | 17.5 | `drift`, model on the extracted tank's curves |
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
 
-The jitter estimate at tt is 1.17 ps, of which the bias block's noise on the oscillator's tails gives 1.15 ps, the pump 0.15 ps and the oscillator's own devices 0.10 ps (model, estimate). The model takes the detector's measured charge for each phase error: near lock the detector's pulses are not fully formed and move 2.5 to 3.5 times the pump's DC current's charge, so the pump runs at 67 to 140 µA (tt). The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
+The jitter estimate at tt is 1.13 ps, of which the bias block's noise on the oscillator's tails gives 1.11 ps, the pump 0.13 ps and the oscillator's own devices 0.10 ps (model, estimate). The model takes the detector's measured charge for each phase error: near lock the detector's pulses are not fully formed and move 2.5 to 3.5 times the pump's DC current's charge, so the pump runs at 67 to 140 µA (tt). The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
 
-The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures what the model's phase step reads (the loop's band, the pump, the detector, the filter and the delays) and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The reference spur and the logic's flow are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures what the model's phase step reads (the loop's band, the pump, the detector, the filter and the delays) and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The tank is the one cell drawn so far: 54.40 by 189.00 µm, clean in the kit's DRC deck and matched in LVS, and its extracted netlist, with Magic's fingers merged, is what every oscillator bench simulates. The reference spur and the logic's flow are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
 
 ![Oscillator bands](doc/plots/tuning.png)
 
 ## Sign-off
 
-The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml`, an exact copy of the locked file) and the project's own rows (`signoff/tilesynth.toml`). Only a last line of `SIGNOFF PASS` is signed off. While parts of the specification are still being built the run ends in `SIGNOFF OPEN`, and every row that fails is then listed, with its reason, in `signoff/pending`, which the test command prints.
+The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. While parts of the specification are still being built the synthesiser's run ends in `SIGNOFF OPEN`, and every row that fails is then listed, with its reason, in `signoff/pending`, which the test command prints after both verdicts.
 
 ## Commands
 
@@ -63,6 +65,7 @@ The project needs the `signoff` tool, which judges every figure against the spec
 | `make loop-whole` | the whole loop on transistors at the typical corner, 30 reference cycles (about 26 to 30 CPU minutes) |
 | `make blocks-sim` | bench `blocks` at tt: every block measured, the model's parameter file written and the model run |
 | `make logic-lint`, `make logic-bench` | Verilator lint and Yosys read of the logic; the logic bench around the model with the Icarus reset test |
-| `make test` | builds the measurements and the model, runs their tests, runs `signoff run signoff/tilesynth.toml` whole and prints `signoff/pending` |
+| `make layout` | draws the tank (`build/layout/tank.gds`), extracts it with Magic and writes the netlist the benches simulate (`build/layout/tank_extracted.spice`) |
+| `make test` | builds the measurements, the model and the layout, runs their tests, runs `signoff run` on `signoff/tank.toml` and `signoff/tilesynth.toml` side by side and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus and Yosys from the machine image) and calls `make test`. The whole run took about 46 minutes on this machine's 8 cores; the bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`. `make plots` redraws the pictures under `doc/plots/` and needs gnuplot (Debian's `gnuplot-nox`).
+CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run took about 57 minutes on this machine's 8 cores; the bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`. `make plots` redraws the pictures under `doc/plots/` and needs gnuplot (Debian's `gnuplot-nox`).

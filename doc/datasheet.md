@@ -51,7 +51,7 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
 | Park of C1 to 1% (ns) | 181 | 224 | 153 | ≤ 300 | `lpf` |
 
-The loop figures on transistors and their runs are in `doc/runs.md`. The output-buffer figures and its ten mismatch samples at tt (41.1 to 43.1%) come from the sign-off run of commit 7785104.
+The oscillator rows are from bench `osc` on the tree of 29f393e and the filter rows from bench `lpf` on 551f51c's, both equal to the sign-off run of 551f51c. The loop figures on transistors and their runs are in `doc/runs.md`. The output-buffer figures and its ten mismatch samples at tt (41.1 to 43.1%) come from the sign-off run of commit 7785104.
 
 ## Power at tt
 
@@ -64,7 +64,7 @@ The loop figures on transistors and their runs are in `doc/runs.md`. The output-
 | Bias | 0.28 | bench `bias` |
 | Detector and reference buffer | 0.17 | bench `pfd` |
 | Vctrl monitor | 0.02 | bench `vmon` |
-| Whole core in lock, output on | 27.6 mW | ten reference cycles of the whole loop on transistors, bench `loop` in the sign-off run of commit 7785104 |
+| Whole core in lock, output on | 27.4 mW | ten reference cycles of the whole loop on transistors with the extracted tank, bench `loop` in the sign-off run of commit 551f51c |
 
 The specification's limit is 36 mW at tt with the buffer included. The logic is not yet counted.
 

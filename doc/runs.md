@@ -727,3 +727,22 @@ Benches `blocks` (model rows, tt from `make model-params` and slow and fast by `
 | CPU s: fits, settling run, ten cycles (with the probe) | 365, 699, 1450 | 348, 727, 1104 | 343, 669, 1235 |
 
 The CPU seconds were taken with the three corners and other benches running at once on the 8 cores, so they read higher than in a run alone.
+
+### Sign-off run of 551f51c
+
+`.ci/run` on a clean clone of 551f51c with shared/ beside it, an empty HOME and CI=true, 8 cores, from 09:50 to 10:47 UTC: 57.2 minutes (3,431 s), exit 0. The drawn tank's run (`signoff/tank.toml`, beside the synthesiser's) ended in SIGNOFF PASS: DRC in 62 s, LVS 5 s, the extracted netlist 4 s, its two spec items (`band_overlap` on the extracted tank at the three corners) in 603 s and the MSB fault in 10 s. The synthesiser's ended in SIGNOFF OPEN: spec 35 of 40 items in 2,945 s, the five failing ones (`spur`, `spur_mismatch`, `flow_routed`, `flow_setup`, `flow_hold`) all in `signoff/pending`, and the faults 3 of 3 in 431 s. Every row figure equals that of the bench runs above and of the README's table, and `jitter_stretch` was printed at 1.125 ps (estimate). The spec check took 450 s longer than in the run of db842e5: the tank's own oscillator bench runs beside it (about 900 CPU s), and the ten cycles on transistors needed the second solver setting at tt and the third at fast (and the divider fit the third at fast), about 80 CPU s for each setting that failed.
+
+CPU seconds of each bench a corner, tt, slow and fast, with the other benches on the machine. For the deck benches signoff prints no CPU time, and the rows give the wall time of the run in this sign-off run, where eight or more runs shared the cores:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| `osc` (wall), and the same deck in `signoff/tank.toml` | 598, 594 | 563, 553 | 607, 599 |
+| `blocks`, decks and model | 1,059 | 1,038 | 1,033 |
+| `buffer`, main run (wall) | 873 | 900 | 500 |
+| `loop`, oscillator and divider fits | 338 | 322 | 341 |
+| `loop`, settling run | 590 | 686 | 584 |
+| `loop`, ten cycles on transistors, with the probe | 1,488 | 1,098 | 1,182 |
+| `loop`, block decks of the phase step | 292 | 325 | 299 |
+| `pfd` (wall) | 318 | 324 | 463 |
+| `divider` (wall) | 561 | 538 | 530 |
+| `drift`, oscillator halves and monitor at both ends | 716 | 662 | 698 |
