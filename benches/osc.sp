@@ -38,8 +38,10 @@ XRB3 d3 b3 0 rppd w=0.5u l=1.9u
 * the oscillator has its own supply so that its current is read alone
 Xdut vctrl b0 b1 b2 b3 vbg outp outn vddo 0 vco
 
-* divide-by-2 (its wire is in vco), its outputs loaded by an estimated 20 fF standing in
-* for the first 2/3 cell
+* divide-by-2 with 10 fF of wire a side, its outputs loaded by an estimated 20 fF
+* standing in for the first 2/3 cell
+XLDP outp 0 cparasitic c=10f
+XLDN outn 0 cparasitic c=10f
 Xd2 outp outn vbn d2p d2n vdd 0 div2_cml
 XLD2P d2p 0 cparasitic c=20f
 XLD2N d2n 0 cparasitic c=20f
@@ -47,6 +49,8 @@ XLD2N d2n 0 cparasitic c=20f
 * The output buffer's tank side is an estimated 67 fF a side (its AC coupling onto the
 * clock devices), which puts band 0 at 0.5 V within 5 MHz of the real outbuf at tt. The
 * real outbuf, with its divider-clocked path, costs about 13 times the CPU of a run.
+XLBP outp 0 cparasitic c=10f
+XLBN outn 0 cparasitic c=10f
 XOBP outp 0 cparasitic c=67f
 XOBN outn 0 cparasitic c=67f
 

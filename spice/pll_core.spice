@@ -30,6 +30,13 @@ Xvmon vctrl vbn vlo vhi VDD VSS vmon
 * oscillator
 Xvco vctrl b0 b1 b2 b3 vbg vco_p vco_n VDD VSS vco
 
+* Estimated wires from the tank to the divider and to the output buffer, 10 fF each a side,
+* as the oscillator bench has them
+XWdp vco_p VSS cparasitic c=10f
+XWdn vco_n VSS cparasitic c=10f
+XWbp vco_p VSS cparasitic c=10f
+XWbn vco_n VSS cparasitic c=10f
+
 * divide by 30: CML divide by 2, then a 2/3 chain programmed to 15
 * The modulus runs back from the last cell, whose own modulus input is tied high.
 Xdiv2 vco_p vco_n vbn d2_p d2_n VDD VSS div2_cml

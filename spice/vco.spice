@@ -21,8 +21,8 @@ XRt VDD vg VSS rppd w=0.5u l=9.6u $ 5 kohm
 XRb vg VSS VSS rppd w=0.5u l=48u $ 25 kohm
 XCg vg VSS cap_cmim w=36u l=36u $ 2 pF
 
-* wire loads: 5 fF at the tank, 10 fF to the divider and 10 fF to the output buffer
-XWp outp VSS cparasitic c=25f
-XWn outn VSS cparasitic c=25f
+* wire loads
+XWp outp VSS cparasitic c=5f
+XWn outn VSS cparasitic c=5f
 XWb vbg VSS cparasitic c=5f
 .ends vco

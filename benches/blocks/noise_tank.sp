@@ -29,9 +29,13 @@ XRB3 d3 b3 0 rppd w=0.5u l=1.9u
 Xdut vctrl b0 b1 b2 b3 vbg outp outn vdd 0 vco
 
 * loads as in the kick deck
+XLDP outp 0 cparasitic c=10f
+XLDN outn 0 cparasitic c=10f
 Xd2 outp outn vbn d2p d2n vdd 0 div2_cml
 XLD2P d2p 0 cparasitic c=20f
 XLD2N d2n 0 cparasitic c=20f
+XLBP outp 0 cparasitic c=10f
+XLBN outn 0 cparasitic c=10f
 XOBP outp 0 cparasitic c=67f
 XOBN outn 0 cparasitic c=67f
 

@@ -14,7 +14,7 @@ Every analog block is one `.subckt` in `spice/NAME.spice`, written by hand on th
 | `vmon` | `vctrl vbn vlo vhi VDD VSS` | `vlo` is high while Vctrl is under 0.40 VDD, `vhi` while it is over 0.60 VDD |
 | `coil` | `a b ct VSS` | center-tapped pi model, 0.922 nH, Q = 10 at 6 GHz; the only file with ideal L, R and C |
 | `tank` | `p n sp sn vctrl b0 b1 b2 b3 VDD VSS` | bank and varactors across `p`-`n`, the Cc/Ce divider to the sources `sp`, `sn`, 150 fF of the filter's C3 on `vctrl`; off bank cells are held at half the supply. Drawn (`layout/tank.py`), and simulated from its extracted netlist |
-| `vco` | `vctrl b0 b1 b2 b3 vbg outp outn VDD VSS` | Colpitts core, tail, `tank` and `coil`; `outp`, `outn` are the tank nodes, with the estimated wires to the divider and the output buffer |
+| `vco` | `vctrl b0 b1 b2 b3 vbg outp outn VDD VSS` | Colpitts core, tail, `tank` and `coil`; `outp`, `outn` are the tank nodes |
 | `div2_cml` | `inp inn vbn outp outn VDD VSS` | CML divide-by-2 at 6 GHz |
 | `div23_cml` | `inp inn p modinp modinn vbn outp outn modoutp modoutn VDD VSS` | CML 2/3 cell, used twice |
 | `cml2cmos` | `inp inn vbn out VDD VSS` | CML to CMOS converter |

@@ -299,5 +299,5 @@ At tt with `SETTLE_CYCLES=10`, the script stops on its check that the settling r
 - Magic writes every finger of the drawn tank as its own transistor (516 in all), and one 5 ns run of the oscillator deck took about 64 CPU seconds against about 6 on the schematic, which would have multiplied the CPU time of every bench that holds the oscillator by about eight. `layout/merge_fingers.py` merges fingers with the same nets and size into one instance with m (22 instances) and keeps every wiring capacitor. On band 0 at tt the merged netlist gives 5.98501, 6.01977, 6.05336 and 6.08363 GHz at the four control voltages against 5.98511, 6.01955, 6.05327 and 6.08367 GHz on Magic's own netlist, in 23.6 CPU seconds against 257 (hand runs of the oscillator deck, coil of 1.0 nH). The varactors' source areas differ between the two: Magic gives the whole vctrl diffusion to one source and zero to the other 95, which the kit's model reads as "compute my own", and the merge gives each source its drain's area instead.
 - The extracted tank tuned 225 to 260 MHz lower at the top of the range than the schematic and 17 MHz lower at the bottom (bench `osc` on `signoff/tank.toml`, coil 1.0 nH): 5.414 to 6.084 GHz at tt, 5.224 to 5.941 at slow and 5.603 to 6.234 at fast, so `range_high` failed at slow. The wiring adds about 80 fF a tank node, and the switch fingers' x-to-y coupling raises the bank's off capacitance. The coil was made 0.922 nH at the same Q, which the inductor's design still leaves free. A first step to 0.926 nH gave 6.165 GHz at the top at slow against 5.809 GHz at the bottom at fast, and 0.922 nH gives 6.177 and 5.819 GHz, 27 and 31 MHz inside the limits.
 - `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so the Magic netlist that the merge reads is extracted through `layout/magic.toml`, which has no `extracted` key. The MSB fault's first build (`make layout`) failed in that extraction, which signoff counts as no catch. The fault now builds the GDS alone (`make layout-gds`), and its LVS fails on XS3 (W=336 against 384) and the b3 capacitors.
-- The oscillator bench put 10 fF of wire a side for the divider and 10 fF for the output buffer on the tank, and `pll_core` had none, so the bench's curves sat 39 MHz (tt) to 68 MHz (slow) below the oscillator of the two-run bench at the same Vctrl, and the model's lock point 0.13 to 0.22 V above the fitted one (bench `loop` at tt and slow on the extracted tank, 29f393e). This was most of the model's 20.6% and 24.6% departure from the settling run. The wires first went into `pll_core` and a copy of them into the two-run bench's oscillator fit, and now sit once in `vco` itself (25 fF a side with its own 5 fF), which every bench and `pll_core` share, and the fit's 6 GHz point moves to 0.583 V at tt against the bench's 0.589 V, and the departure to 6.4, 16.3 and 5.0% at tt, slow and fast.
+- The oscillator bench put 10 fF of wire a side for the divider and 10 fF for the output buffer on the tank, and `pll_core` had none, so the bench's curves sat 39 MHz (tt) to 68 MHz (slow) below the oscillator of the two-run bench at the same Vctrl, and the model's lock point 0.13 to 0.22 V above the fitted one (bench `loop` at tt and slow on the extracted tank, 29f393e). This was most of the model's 20.6% and 24.6% departure from the settling run. `pll_core` and the two-run bench's oscillator fit now carry the same estimated wires as the bench, and the fit's 6 GHz point moves to 0.583 V at tt against the bench's 0.589 V, and the departure to 6.4, 16.3 and 5.0% at tt, slow and fast.
 - With the loop presets taken from the extracted tank, the ten-cycle deck of bench `loop` found its operating point at fast only with the third solver setting of its probe (KLU with gmin 1e-10) and at tt with the second; the divider fit at fast also took the third. A kick of ±0.05 V on the tank instead of ±0.1 V found the point at fast with the default setting in a hand probe, but the probe's settings were kept as they are, since they find the point at every corner. Each failed setting costs about 80 CPU seconds.

@@ -711,7 +711,7 @@ The extracted tank's lower gain turns the same frequency drift into more volts: 
 
 ### Loop and model rows on the extracted tank
 
-Benches `blocks` (model rows, tt from `make model-params` and slow and fast by `signoff sim`) and `loop` at each corner on 551f51c's tree, every oscillator on the extracted tank. The two-run bench's oscillator fit had the same wires as `pll_core` for these runs; they now sit in `vco` itself, which gives the same circuit in every deck.
+Benches `blocks` (model rows, tt from `make model-params` and slow and fast by `signoff sim`) and `loop` at each corner on 551f51c's tree, every oscillator on the extracted tank. The two-run bench's oscillator fit had the same wires as `pll_core` for these runs.
 
 | Row | tt | slow | fast |
 |---|---|---|---|

@@ -37,7 +37,7 @@ A deck can be run by hand in a run folder of the script, for example `ngspice -D
 
 Two short transistor runs at the corner come first.
 
-- `vcofit.sp` runs `vco` with the real `bias`, `div2_cml` and `outbuf` on its tank at the preset band and at the preset Vctrl and 60 mV either side, one point a process at once (`-D point=0`, `1` or `2`, runs `vcofit0` to `vcofit2`). The frequency is taken over 8 to 12 ns, after most of the drift of the gate bias. A quadratic through the three points gives the model's f(Vctrl) and the Vctrl of 6 GHz (`fit_vlock_v`).
+- `vcofit.sp` runs `vco` with the real `bias`, `div2_cml` and `outbuf` and the estimated wires of `pll_core` on its tank at the preset band and at the preset Vctrl and 60 mV either side, one point a process at once (`-D point=0`, `1` or `2`, runs `vcofit0` to `vcofit2`). The frequency is taken over 8 to 12 ns, after most of the drift of the gate bias. A quadratic through the three points gives the model's f(Vctrl) and the Vctrl of 6 GHz (`fit_vlock_v`).
 - `divfit.sp` drives the divider chain, wired as in `pll_core`, from a tank stand-in at 6 GHz with the fitted swing and loads `div_clk` with the detector and the logic. It gives the delay from the tank edge to `div_clk` (`fit_div_delay_ps`) and the delay of `refbuf` from the source edge (`fit_ref_delay_ps`).
 
 ## Settling run
