@@ -301,4 +301,4 @@ At tt with `SETTLE_CYCLES=10`, the script stops on its check that the settling r
 - `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so the Magic netlist that the merge reads is extracted through `layout/magic.toml`, which has no `extracted` key. The MSB fault's first build (`make layout`) failed in that extraction, which signoff counts as no catch. The fault now builds the GDS alone (`make layout-gds`), and its LVS fails on XS3 (W=336 against 384) and the b3 capacitors.
 - The oscillator bench put 10 fF of wire a side for the divider and 10 fF for the output buffer on the tank, and `pll_core` had none, so the bench's curves sat 39 MHz (tt) to 68 MHz (slow) below the oscillator of the two-run bench at the same Vctrl, and the model's lock point 0.13 to 0.22 V above the fitted one (bench `loop` at tt and slow on the extracted tank, 29f393e). This was most of the model's 20.6% and 24.6% departure from the settling run. `pll_core` and the two-run bench's oscillator fit now carry the same estimated wires as the bench, and the fit's 6 GHz point moves to 0.583 V at tt against the bench's 0.589 V, and the departure to 6.4, 16.3 and 5.0% at tt, slow and fast.
 - With the loop presets taken from the extracted tank, the ten-cycle deck of bench `loop` found its operating point at fast only with the third solver setting of its probe (KLU with gmin 1e-10) and at tt with the second; the divider fit at fast also took the third. A kick of ±0.05 V on the tank instead of ±0.1 V found the point at fast with the default setting in a hand probe, but the probe's settings were kept as they are, since they find the point at every corner. Each failed setting costs about 80 CPU seconds.
-- The tank-node wires were then moved into `vco` itself (one 25 fF element a side in place of 5 fF there and two 10 fF elements outside), the same capacitance on the same nodes. On a clean clone of that tree (fc2388d) the ten-cycle deck of bench `loop` found no operating point at tt under any of the five solver settings of its probe, so `.ci/run` stopped with the loop rows unmeasured; the other figures moved in their fourth or fifth digit (the jitter estimate from 1.1255 to 1.0802 ps, because the noise decks read the tank's current through sources between the oscillator and its bench loads). The change was reverted (e2cfe02), so the wires stand in `pll_core`, in the oscillator fit and in the benches, as before. The deck's operating point at the preset stays fragile.
+- The tank-node wires were then moved into `vco` itself (one 25 fF element a side in place of 5 fF there and two 10 fF elements outside), the same capacitance on the same nodes. On a clean clone of that tree (fc2388d) the ten-cycle deck of bench `loop` found no operating point at tt under any of the five solver settings of its probe, so `.ci/run` stopped with the loop rows unmeasured; the other figures moved in their fourth or fifth digit (the jitter estimate from 1.1255 to 1.0802 ps, for a reason not traced). The change was reverted (e2cfe02), so the wires stand in `pll_core`, in the oscillator fit and in the benches, as before. The deck's operating point at the preset stays fragile.
