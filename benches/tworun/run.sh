@@ -102,7 +102,7 @@ main() {
   for deck in vcofit divfit settle incycle; do
     cp "$root/benches/tworun/$deck.sp" "$deck.sp"
   done
-  cp "$root/benches/tworun/controls.spice" controls.spice
+  cp "$root/benches/tworun/controls.spice" "$root/benches/tworun/stand_ins.spice" .
   [ "$SIGNOFF_HEADER" -ef header.spice ] || ln -sf "$SIGNOFF_HEADER" header.spice
   [ "$SIGNOFF_NETLIST" -ef netlist.spice ] || ln -sf "$SIGNOFF_NETLIST" netlist.spice
   write_levels "$root" .

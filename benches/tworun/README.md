@@ -42,7 +42,7 @@ Two short transistor runs at the corner come first.
 
 ## Settling run
 
-`settle.sp` has `bias`, `refbuf`, `pfd`, `cp`, `lpf` and `vmon` on transistors. The oscillator and the divide-by-30 are the subcircuits `tw_vco` and `tw_div30` of the deck itself. `tw_vco` integrates only the departure from 6 GHz, so its phase stays exact over a long run, and `tw_div30` rises when the cycle count, delayed by the fitted divider delay, passes a multiple of 30. Its output drives `div_clk` through a kit `sg13g2_buf_2`, the output cell of `div23_cmos`, because the detector's input buffer is slower on a slower edge: from a bare source with a 35 ps edge, the settling run at slow held a static +25.9 ps that the real chain's 100 ps edge does not give. The bias rails carry the gates of the tails that the models replace, and Vctrl carries an estimated 150 fF of varactor channel.
+`settle.sp` has `bias`, `refbuf`, `pfd`, `cp`, `lpf` and `vmon` on transistors. The oscillator and the divide-by-30 are the subcircuits `tw_vco` and `tw_div30` of `stand_ins.spice`. `tw_vco` integrates only the departure from 6 GHz, so its phase stays exact over a long run, and `tw_div30` rises when the cycle count, delayed by the fitted divider delay, passes a multiple of 30. Its output drives `div_clk` through a kit `sg13g2_buf_2`, the output cell of `div23_cmos`, because the detector's input buffer is slower on a slower edge: from a bare source with a 35 ps edge, the settling run at slow held a static +25.9 ps that the real chain's 100 ps edge does not give. The bias rails carry the gates of the tails that the models replace, and Vctrl carries an estimated 150 fF of varactor channel.
 
 The filter starts at the fitted 6 GHz point (`fit_vlock_v`) with the detector held clear, so the run settles the phase step alone. At 12 ns the run stops, takes the divider period from its last two edges and places the reference so that its first edge after release leads the predicted divider edge by 100 ps, then resumes for 100 reference cycles. At the slow corner R1·C1 is about 530 ns, and the loop's zero leaves a slow tail after the fast part of the step response: after 50 cycles the error still read 32 ps there and was falling by about 1.5 ps every three cycles. `lock_error_ps` comes from this run.
 
