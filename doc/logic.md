@@ -120,7 +120,7 @@ With CTRL bit 3 the cold start loads BAND and TRIM instead of searching and skip
 | `div_clk` | divider chain, up to about 220 MHz while searching | divider-edge Gray counter, watchdog clock divider |
 | watchdog clock | `div_clk`/2, generated in `ref_watchdog`, both edges | watchdog samples and `lor` |
 
-The reference and divider domains are asynchronous to each other. Every crossing is either a Gray code (divider edges into the logic, reference edges into the watchdog), a two-flop synchroniser (`vlo`, `vhi`, `lor`, `gate_closed`, `reg_we`), or the `lock_hit` samples. The path from the falling-edge `lock_hit` samples to the logic clock is a half-period path inside the reference domain. The flow's constraints must declare the two generated clocks and treat the reference and divider domains as asynchronous.
+The reference and divider domains are asynchronous to each other. Every crossing is either a Gray code (divider edges into the logic, reference edges into the watchdog), a two-flop synchroniser (`vlo`, `vhi`, `lor`, `gate_closed`, `reg_we`), or the `lock_hit` samples. The path from the falling-edge `lock_hit` samples to the logic clock is a half-period path inside the reference domain. The flow's constraints declare both generated clocks and bound every crossing between the two domains, as described under Flow.
 
 ## Verification
 
@@ -167,4 +167,48 @@ The model's own typical parameter file, `model/params/tt.txt`, did not exist yet
 
 With the search-compare fault (`tests/faults/search_compare.patch`) applied to a copy of the project, the same bench printed `failures = 18` of 20 cases.
 
-Not run yet: the bench on parameters from the block benches, the OpenROAD flow, and any simulation of the logic with the transistor blocks.
+Not run yet: the bench on parameters from the block benches, and any simulation of the logic with the transistor blocks.
+
+## Flow
+
+`flow/run.sh` takes `pll_logic` through the stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform ihp-sg13g2) and then times the routed block itself. The flow's own slang front end reads `rtl/*.sv` with `rtl/` on the include path, so the RTL goes in as it is, with no conversion step. The floorplan is fixed at 30% core utilisation and a placement density of 0.5. The flow repairs setup and hold at the slow and fast corners together (`CORNERS = slow fast`) with a hold margin of 50 ps. `make flow` runs the script into `build/flow/`, and bench `flow` runs it under signoff for the rows `flow_routed`, `flow_setup` and `flow_hold`.
+
+### Clocks and crossings
+
+The constraints are in `flow/pll_logic.sdc`. Every clock is timed at the top of its range:
+
+| Clock | Source | Period | Notes |
+|---|---|---|---|
+| `ref_clk` | port | 4.878 ns | 205 MHz reference, both edges used |
+| `logic_clk` | `ref_clk`/2 | 9.756 ns | generated on the buffer after the divider flop |
+| `div_clk` | port | 4.545 ns | 220 MHz, the divider's fastest rate while the search counts the top band |
+| `watchdog_clk` | `div_clk`/2 | 9.091 ns | generated on the buffer after its flop, both edges used |
+
+`ref_clk` and `logic_clk` form one group and `div_clk` and `watchdog_clk` the other, and the two groups are asynchronous. The paths between them are the Gray counter into the logic, the reference's Gray code into the watchdog, the `lor` synchroniser, the `lor` flag on its way to `hiz` and `lock`, and the reset into the divider's reset synchroniser. They have no hold check and a `set_max_delay -ignore_clock_latency` of one divider period, which keeps a Gray code's skew under one period of either clock. Inside the reference group everything is timed as usual, including the half-period path from the falling-edge `lock_hit` samples to the logic clock.
+
+The inputs that land on synchronisers (`rst_n`, `vlo`, `vhi`, `gate_closed`, `reg_we`) and the register bus, which is held across the synchronised write strobe, get an input delay of a fifth of the logic period against `logic_clk` and no hold check. `lock_hit`, which moves about 0.3 ns after a reference edge, is given 0.2 to 1.0 ns after the rising edge of `ref_clk`. Outputs get a fifth of the logic period and 10 fF, and every input is driven by an `sg13g2_buf_4`. The clock uncertainty is 100 ps for setup and 50 ps for hold. The 5% derate (`set_timing_derate -early 0.95 -late 1.05`) is part of the SDC, so the flow already repairs against derated delays.
+
+Some settings work around the tools on this platform. The clock tree builder crashes on a generated clock defined on a flop's own output, so a hook after synthesis (`flow/clock_roots.tcl`) puts an `sg13g2_buf_4` behind each divider flop, and the SDC defines each generated clock on whatever drives its clock net, which is then that buffer. The hook also marks the two buffers as netlist cells, because the tree builder leaves a net alone when a buffer from timing repair drives it. The platform's routing tracks are replaced by the cells' own grid (0.48 by 0.42 µm, `flow/make_tracks.tcl`), the global router holds back 30% of each layer (`flow/fastroute.tcl`), and the fill cells include no decaps.
+
+### Slack and power
+
+`route_violations` is the detailed router's count of DRC violations plus the nets that break the antenna rule. With both corners in one session the flow mixes their clock latencies, so the row figures are taken afterwards by `flow/timing.tcl` with one corner loaded a session (slow: 1.08 V and 125 C, fast: 1.32 V and -40 C). Each session extracts the routed block with OpenRCX and reads the SDC with propagated clocks. The platform ships a single set of extraction rules, so we scale the extracted R and C by 1.1 at slow and by 0.9 at fast. The script prints the worst setup and hold slack over both corners, recovery and removal included, and stops with an error if `check_setup` reports anything (an unclocked register, an unconstrained endpoint, a loop). Slew, capacitance and fanout violations are counted as `electrical_violations`.
+
+The power is taken in a third session at typical (1.2 V, 25 C), vectorless, with 0.1 transitions per period of the fastest clock on every input and every clock at the rate of the table above. The two generated clocks get their rate on their buffers by hand, because the timer would otherwise carry the activity of the divider flop's data input onto the whole tree. Most of the power is the flops' and the trees' on the clock edges, so it changes little with the input activity.
+
+### Flow results
+
+Bench `flow`, run as `signoff sim signoff/tilesynth.toml flow --out build/flow/sim` on the tree of commit 0ef75b8 with the flow's files added. Every figure comes from the flow's routed layout, extracted by OpenRCX.
+
+| Figure | Value |
+|---|---|
+| `route_violations` | 0 |
+| `setup_slack_ns`, at slow (`rst_n` into the divider's reset synchroniser, against the crossing bound) | 1.204 |
+| `hold_slack_ns`, at fast (between the two stages of the `lor` synchroniser) | 0.055 |
+| `electrical_violations` | 0 |
+| cells, fill not counted | 1711 |
+| cell area | 29,177 µm² |
+| core area and utilisation | 79,485 µm², 36.7% |
+| `power_mw`, typical, vectorless | 3.78 |
+
+Of the power, 1.81 mW is in the flops, 1.79 mW in the clock trees and 0.17 mW in the other gates. With 0.2 transitions on every input instead of 0.1 the same layout gave 3.94 mW. The run took 509 CPU seconds and 368 s of wall time, with the flow on two threads. Detailed routing alone took 355 CPU seconds and global routing 66.
