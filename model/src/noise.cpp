@@ -87,10 +87,9 @@ NoiseReport integrate_noise(const Params& params, const LoopGain& gain, double p
   return integrate_noise(noise_densities(params), gain, pump_duty, f0_hz);
 }
 
-NoiseReport integrate_noise(const NoiseDensities& noise, const LoopGain& gain, double pump_duty, double f0_hz) {
+std::vector<SourceDensity> output_densities(const NoiseDensities& noise, const LoopGain& gain, double pump_duty) {
   check_loop_gain(gain);
   require(std::isfinite(pump_duty) && pump_duty >= 0.0 && pump_duty <= 1.0, "pump_duty must lie in 0 to 1");
-  require(std::isfinite(f0_hz) && f0_hz > 0.0, "f0_hz must be positive");
   const double entries[] = {noise.ref_white_rad2_hz, noise.ref_flicker_rad2, noise.div_white_rad2_hz,
                             noise.div_flicker_rad2, noise.cp_white_a2_hz, noise.cp_flicker_a2,
                             noise.bias_cp_white_a2_hz, noise.bias_cp_flicker_a2, noise.vco_f2_rad2hz,
@@ -115,27 +114,35 @@ NoiseReport integrate_noise(const NoiseDensities& noise, const LoopGain& gain, d
   const auto oscillator = free_running(noise.vco_f2_rad2hz, noise.vco_f3_rad2hz2);
   const auto bias_oscillator = free_running(noise.bias_vco_f2_rad2hz, noise.bias_vco_f3_rad2hz2);
   const double kt4 = 4.0 * boltzmann * (noise.temp_c + 273.15);
+  const double r1 = noise.r1_ohm, r3 = noise.r3_ohm;
 
-  auto variance = [&](const std::function<double(double)>& output) {
-    return integrate_log(output, jitter_band_low_hz, jitter_band_high_hz);
+  // The densities outlive this call, so they hold copies.
+  return {
+      {"vco", [=](double f) { return oscillator(f) * oscillator_to_output(gain, f); }},
+      {"cp", [=](double f) { return pump(f) * pump_to_output(gain, f); }},
+      {"lpf",
+       [=](double f) {
+         const double vctrl = kt4 * r1 * std::norm(r1_to_vctrl(gain, f)) + kt4 * r3 * std::norm(r3_to_vctrl(gain, f));
+         return vctrl * vctrl_to_output(gain, f);
+       }},
+      {"ref", [=](double f) { return reference(f) * reference_to_output(gain, f); }},
+      {"div", [=](double f) { return divider(f) * reference_to_output(gain, f); }},
+      {"bias",
+       [=](double f) {
+         return bias_pump(f) * pump_to_output(gain, f) + bias_oscillator(f) * oscillator_to_output(gain, f);
+       }},
   };
+}
+
+NoiseReport integrate_noise(const NoiseDensities& noise, const LoopGain& gain, double pump_duty, double f0_hz) {
+  const auto densities = output_densities(noise, gain, pump_duty);
+  require(std::isfinite(f0_hz) && f0_hz > 0.0, "f0_hz must be positive");
 
   NoiseReport report;
-  auto add = [&](const std::string& name, double phase_variance) {
-    report.sources.push_back({name, phase_to_jitter_ps(phase_variance, f0_hz)});
-  };
-  add("vco", variance([&](double f) { return oscillator(f) * oscillator_to_output(gain, f); }));
-  add("cp", variance([&](double f) { return pump(f) * pump_to_output(gain, f); }));
-  add("lpf", variance([&](double f) {
-        const double vctrl = kt4 * noise.r1_ohm * std::norm(r1_to_vctrl(gain, f)) +
-                             kt4 * noise.r3_ohm * std::norm(r3_to_vctrl(gain, f));
-        return vctrl * vctrl_to_output(gain, f);
-      }));
-  add("ref", variance([&](double f) { return reference(f) * reference_to_output(gain, f); }));
-  add("div", variance([&](double f) { return divider(f) * reference_to_output(gain, f); }));
-  add("bias", variance([&](double f) {
-        return bias_pump(f) * pump_to_output(gain, f) + bias_oscillator(f) * oscillator_to_output(gain, f);
-      }));
+  for (const auto& source : densities) {
+    const double variance = integrate_log(source.density, jitter_band_low_hz, jitter_band_high_hz);
+    report.sources.push_back({source.name, phase_to_jitter_ps(variance, f0_hz)});
+  }
 
   double total = 0.0;
   for (const auto& source : report.sources) total += source.jitter_ps * source.jitter_ps;

@@ -29,6 +29,7 @@ const char* kUsage =
     "usage: tsmodel all --params P\n"
     "       tsmodel cold --params P --fref HZ\n"
     "       tsmodel step --params P --band B --trim T --vctrl V --fref HZ --error S --cycles K --out FILE\n"
+    "       tsmodel spectrum --params P --out FILE\n"
     "       tsmodel drift --cold P1 --hot P2\n"
     "       tsmodel trimtab --params P\n";
 
@@ -81,11 +82,33 @@ double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC
 
 std::string mhz_name(double fref) { return std::to_string(static_cast<int>(std::lround(fref * 1e-6))); }
 
+// Lock point of the jitter estimate: the typical band at 200 MHz with the logic's trim
+struct NoisePoint {
+  int band;
+  LoopGain gain;
+  double duty, f0_hz;
+};
+
+NoisePoint noise_point(const Params& params, const TrimTable& trims) {
+  int ratio = static_cast<int>(params.number("divide_ratio"));
+  NoisePoint point;
+  point.band = typical_band(params);
+  double fref = 6e9 / ratio;
+  point.gain = loop_gain(params, point.band, trims[point.band], fref);
+  point.duty = params.number("pfd_reset_ps") * 1e-12 * fref;
+  point.f0_hz = ratio * fref;
+  return point;
+}
+
+void print_jitter(const NoiseReport& noise) {
+  print("model_jitter_ps", noise.jitter_ps);
+  for (const NoiseSource& source : noise.sources) print("model_jitter_" + source.name + "_ps", source.jitter_ps);
+}
+
 // all
 
 int command_all(const Options& options) {
   Params params = Params::load(options.text("params"));
-  int ratio = static_cast<int>(params.number("divide_ratio"));
 
   // Bandwidth and peaking where calibration leaves the loop, with the logic's own trim table
   TrimTable trims = logic_trim_table(params);
@@ -109,14 +132,9 @@ int command_all(const Options& options) {
   print("model_peaking_window_db", window.peaking_db);
 
   // Jitter estimate at the typical band's lock point
-  int band = typical_band(params);
-  double fref = 6e9 / ratio;
-  LoopGain gain = loop_gain(params, band, trims[band], fref);
-  double duty = params.number("pfd_reset_ps") * 1e-12 * fref;
-  NoiseReport noise = integrate_noise(params, gain, duty, ratio * fref);
-  print("model_jitter_ps", noise.jitter_ps);
-  for (const NoiseSource& source : noise.sources) print("model_jitter_" + source.name + "_ps", source.jitter_ps);
-  print("model_jitter_band", band);
+  NoisePoint point = noise_point(params, trims);
+  print_jitter(integrate_noise(params, point.gain, point.duty, point.f0_hz));
+  print("model_jitter_band", point.band);
   // Standard output carries figures only, so the label goes to standard error.
   std::fprintf(stderr, "note: model_jitter_ps and model_jitter_<source>_ps are estimates from device noise and simulated sensitivities\n");
 
@@ -218,6 +236,62 @@ int command_step(const Options& options) {
   return 0;
 }
 
+// Phase noise by source at the jitter estimate's lock point, in dBc/Hz
+int command_spectrum(const Options& options) {
+  Params params = Params::load(options.text("params"));
+  NoisePoint point = noise_point(params, logic_trim_table(params));
+  NoiseDensities densities = noise_densities(params);
+  std::vector<SourceDensity> sources = output_densities(densities, point.gain, point.duty);
+
+  std::ofstream out(options.text("out"));
+  if (!out) throw Failure("cannot write " + options.text("out"));
+  out << "# offset_hz total";
+  for (const SourceDensity& source : sources) out << " " << source.name;
+  out << "\n";
+
+  // Trapezoids in log f over the written points, as a check on the file against the estimate
+  constexpr int points_per_decade = 50;
+  const int decades = static_cast<int>(std::lround(std::log10(jitter_band_high_hz / jitter_band_low_hz)));
+  const int points = decades * points_per_decade + 1;
+  double variance = 0, last_total = 0, last_f = 0;
+  char cell[32];
+
+  // L(f) = S(f) / 2. A source with no noise is written as -400 dBc/Hz, so that every cell parses.
+  auto dbc = [](double density) { return density > 0 ? 10.0 * std::log10(density / 2.0) : -400.0; };
+  for (int k = 0; k < points; ++k) {
+    double f = jitter_band_low_hz * std::pow(10.0, static_cast<double>(k) / points_per_decade);
+    std::vector<double> values;
+    double total = 0;
+    for (const SourceDensity& source : sources) {
+      values.push_back(source.density(f));
+      total += values.back();
+    }
+    if (!std::isfinite(total) || total <= 0) throw Failure("phase noise at " + std::to_string(f) + " Hz is not positive");
+    if (k > 0) variance += 0.5 * (total * f + last_total * last_f) * std::log(f / last_f);
+    last_total = total;
+    last_f = f;
+
+    std::snprintf(cell, sizeof cell, "%.6g", f);
+    out << cell;
+    std::snprintf(cell, sizeof cell, " %.3f", dbc(total));
+    out << cell;
+    for (double value : values) {
+      std::snprintf(cell, sizeof cell, " %.3f", dbc(value));
+      out << cell;
+    }
+    out << "\n";
+  }
+  out.close();
+  if (!out) throw Failure("cannot write " + options.text("out"));
+
+  print_jitter(integrate_noise(densities, point.gain, point.duty, point.f0_hz));
+  print("model_jitter_band", point.band);
+  print("spectrum_points", points);
+  print("spectrum_jitter_ps", phase_to_jitter_ps(variance, point.f0_hz));
+  std::fprintf(stderr, "note: the spectrum and the jitter figures are estimates from device noise and simulated sensitivities\n");
+  return 0;
+}
+
 int command_drift(const Options& options) {
   Params cold = Params::load_subset(options.text("cold"), drift_entries());
   Params hot = Params::load_subset(options.text("hot"), drift_entries());
@@ -248,6 +322,7 @@ int main(int argc, char** argv) {
     if (command == "step")
       return command_step(
           Options(argc, argv, {"params", "band", "trim", "vctrl", "fref", "error", "cycles", "out"}));
+    if (command == "spectrum") return command_spectrum(Options(argc, argv, {"params", "out"}));
     if (command == "drift") return command_drift(Options(argc, argv, {"cold", "hot"}));
     if (command == "trimtab") return command_trimtab(Options(argc, argv, {"params"}));
     throw Failure("unknown command '" + command + "'");

@@ -1,5 +1,6 @@
 #include <doctest/doctest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -177,4 +178,35 @@ TEST_CASE("missing entries and unusable inputs are refused") {
   CHECK_THROWS_AS(tilesynth::integrate_noise(noise, g, 0.036, 0.0), std::invalid_argument);
   noise.cp_white_a2_hz = -1e-24;
   CHECK_THROWS_AS(tilesynth::integrate_noise(noise, g, 0.036, f0), std::invalid_argument);
+}
+
+TEST_CASE("output densities integrate to the reported jitter, source by source") {
+  const LoopGain g{300e-6, 350e6, 6e3, 72e-12, 2.4e-12, 5e3, 0.5e-12, 30, 200e6};
+  const auto noise = tilesynth::noise_densities(tilesynth::Params::load(parameter_file(true)));
+  const auto report = tilesynth::integrate_noise(noise, g, 0.036, f0);
+  const auto densities = tilesynth::output_densities(noise, g, 0.036);
+  REQUIRE(densities.size() == report.sources.size());
+
+  // Trapezoids in log f on a fine grid, independent of the Simpson sum behind the report
+  const int steps = 4 * 4000;
+  double total = 0.0;
+  for (std::size_t i = 0; i < densities.size(); ++i) {
+    CHECK(densities[i].name == report.sources[i].name);
+    double variance = 0.0, lowest = 1.0;
+    double last = densities[i].density(f_low) * f_low;
+    for (int k = 1; k <= steps; ++k) {
+      const double f = f_low * std::pow(f_high / f_low, static_cast<double>(k) / steps);
+      const double value = densities[i].density(f) * f;
+      lowest = std::min(lowest, value);
+      variance += 0.5 * (value + last) * std::log(f_high / f_low) / steps;
+      last = value;
+    }
+    CHECK(lowest > 0.0);
+    CHECK(jitter_ps(variance) == doctest::Approx(report.sources[i].jitter_ps).epsilon(1e-5));
+    total += variance;
+  }
+  CHECK(jitter_ps(total) == doctest::Approx(report.jitter_ps).epsilon(1e-5));
+
+  // the densities are refused on the same inputs as the report
+  CHECK_THROWS_AS(tilesynth::output_densities(noise, g, 1.5), std::invalid_argument);
 }

@@ -38,6 +38,15 @@ constexpr double jitter_band_high_hz = 1e8;
 
 NoiseDensities noise_densities(const Params& params);
 
+// Single-sided output phase density (rad^2/Hz) of one source, closed loop
+struct SourceDensity {
+  std::string name;
+  std::function<double(double)> density;
+};
+
+// Every source in the report's order; integrate_noise() integrates exactly these.
+std::vector<SourceDensity> output_densities(const NoiseDensities& noise, const LoopGain& gain, double pump_duty);
+
 // Estimate over 10 kHz to 100 MHz. pump_duty is the on-time of the pump sources in a
 // locked cycle over the reference period, f0_hz the output frequency.
 NoiseReport integrate_noise(const Params& params, const LoopGain& gain, double pump_duty, double f0_hz);

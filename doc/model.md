@@ -63,7 +63,7 @@ A step reads only what it uses (`step_entries`): the stepped band's curve, the p
 
 ## Command line
 
-Options take SI units (Hz, s, V). Every command prints only `name = number` lines on standard output (`all` adds a note on standard error that the jitter figures are estimates) and exits non-zero with one `error: ...` line when a file, option or run cannot be used. A run that does not lock is such an error.
+Options take SI units (Hz, s, V). Every command prints only `name = number` lines on standard output (`all` and `spectrum` add a note on standard error that the jitter figures are estimates) and exits non-zero with one `error: ...` line when a file, option or run cannot be used. A run that does not lock is such an error.
 
 | Command | Prints |
 |---|---|
@@ -72,6 +72,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 | `tsmodel step --params P --band B --trim T --vctrl V --fref F --error E --cycles K --out FILE` | writes `cycle error_ps` for K reference cycles to FILE; prints `model_cpu_s` and `model_sim_us` |
 | `tsmodel drift --cold P1 --hot P2` | `drift_margin_mv`, both directions (`drift_cold_to_hot_mv`, `drift_hot_to_cold_mv`) and the worst band and target |
 | `tsmodel trimtab --params P` | the text of `rtl/trim_table.svh` |
+| `tsmodel spectrum --params P --out FILE` | writes the closed-loop phase noise L(f) in dBc/Hz, the sum and each source, at 50 points a decade from 10 kHz to 100 MHz, at the jitter estimate's lock point; prints the jitter figures of `all` and `spectrum_jitter_ps`, the file's own integral (estimates) |
 
 ## Figures
 
@@ -101,7 +102,8 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 | `step` | a 40 ps phase step against the continuous-time linear loop, within 5% of the step (3.3% in the run of the commit); a file of the step's entries alone gives the same step, and stops a run driven by the logic, a guard held high and a band with no curve |
 | `figures` | the trims of the two end bands worked out by hand, the bandwidth sweep's extremes in either band order, and the drift of a curve moved 94 mV, both ways |
 | `cold_start` | enable to lock through the logic's search at 195 and 205 MHz on the hand-made file |
-| `linear_noise` | the linear loop and the noise estimate |
+| `linear_noise` | the linear loop and the noise estimate, and each source's output density integrated again on a finer grid against the jitter it reports |
+| `tsmodel_spectrum` | the spectrum file's form, its sum column against the sources, and its integral within 0.5% of `model_jitter_ps` from `all` |
 | `tsmodel_errors` | the command line's refusals, the trim table's form and the step file's form; a step on a file with one band's curve and no noise entries, equal to the step on the whole file, and refused in a band with no curve |
 
 The test parameter file, `tests/cases/model/hand_tt.txt`, is typed by hand from the block figures at tt. Its band curves and noise entries are rough estimates, and its detector curve is ideal (charge equal to error), so figures from it say nothing about the design.
