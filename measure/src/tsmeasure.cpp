@@ -14,7 +14,7 @@ using namespace tilesynth;
 namespace {
 
 const char* const usage =
-    "usage: tsmeasure freq|lock|pulses|offsets|compare [--name value ...]";
+    "usage: tsmeasure freq|lock|pulses|offsets|compare|spur [--name value ...]";
 
 class Options {
 public:
@@ -178,6 +178,29 @@ int run_compare(const Options& options) {
     return 0;
 }
 
+int run_spur(const Options& options) {
+    const Waveform waveform = read_wrdata_file(options.text("file"));
+    SpurInputs inputs;
+    inputs.reference_hz = options.number("fref");
+    inputs.gain_hz_per_volt = options.number("gain");
+    inputs.start = options.number("from");
+    inputs.periods = options.count("periods");
+    inputs.harmonics = options.has("harmonics") ? options.count("harmonics") : 3;
+    const SpurResult result =
+        reference_spur(waveform.time(), waveform.column(options.text("signal")), inputs);
+
+    print_figure("ref_spur_dbc", result.sideband_dbc.front());
+    print_figure("ripple_uv", result.amplitudes.front() * 1e6);
+    for (std::size_t k = 1; k < result.amplitudes.size(); ++k) {
+        const std::string prefix = "harmonic" + std::to_string(k + 1);
+        print_figure((prefix + "_dbc").c_str(), result.sideband_dbc[k]);
+        print_figure((prefix + "_uv").c_str(), result.amplitudes[k] * 1e6);
+    }
+    print_figure("drift_mv_us", result.slope * 1e-3);
+    print_figure("periods", inputs.periods);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -197,6 +220,9 @@ int main(int argc, char** argv) {
         if (command == "offsets")
             return run_offsets(Options(argc, argv, 2,
                                        {"file", "ref", "div", "vdd", "release", "cycles", "out"}));
+        if (command == "spur")
+            return run_spur(Options(argc, argv, 2,
+                                    {"file", "signal", "fref", "gain", "from", "periods", "harmonics"}));
         if (command == "compare")
             return run_compare(Options(argc, argv, 2, {"model", "reference", "step"}));
         throw MeasureError("unknown command '" + command + "'; " + usage);

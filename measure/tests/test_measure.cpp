@@ -430,6 +430,102 @@ check::Register response("response", [] {
     CHECK_THROWS(read_response_file("/nonexistent/response.txt"));
 });
 
+// reference spur
+
+struct Ripple {
+    std::vector<double> time, value;
+};
+
+// Control voltage at 0.55 V with a drift, a ripple of the given amplitudes at k fref
+// (phases 0.7 k), and uneven steps as a simulator takes them
+Ripple ripple(const std::vector<double>& amplitudes, double drift, double fref = 200e6) {
+    const double stop = 40 * ns;
+    Ripple result;
+    double t = 0;
+    for (int i = 0; t < stop; ++i) {
+        result.time.push_back(t);
+        t += (i % 3 == 0 ? 2.5 : 7.0) * ps;
+    }
+    result.value = sampled(result.time, [&](double at) {
+        double v = 0.55 + drift * at;
+        for (std::size_t k = 0; k < amplitudes.size(); ++k)
+            v += amplitudes[k] * std::cos(2 * pi * (k + 1) * fref * at + 0.7 * (k + 1));
+        return v;
+    });
+    return result;
+}
+
+SpurResult spur_of(const Ripple& signal, double start = 10 * ns, int periods = 4, int harmonics = 3,
+                   double fref = 200e6) {
+    SpurInputs inputs;
+    inputs.reference_hz = fref;
+    inputs.gain_hz_per_volt = 350e6;
+    inputs.start = start;
+    inputs.periods = periods;
+    inputs.harmonics = harmonics;
+    return reference_spur(signal.time, signal.value, inputs);
+}
+
+check::Register spur("spur", [] {
+    // 100 uV at fref through 350 MHz/V: 20 log10(350e6 * 1e-4 / 4e8) = -81.16 dBc
+    const auto plain = spur_of(ripple({100e-6}, 0));
+    CHECK_NEAR(plain.amplitudes.at(0), 100e-6, 0.1e-6);
+    CHECK_NEAR(plain.sideband_dbc.at(0), 20 * std::log10(350e6 * 1e-4 / 4e8), 0.01);
+    CHECK_NEAR(plain.amplitudes.at(1), 0, 0.05e-6);
+    CHECK_NEAR(plain.slope, 0, 1);
+
+    // harmonics stay apart, each sideband against k fref
+    const auto mixed = spur_of(ripple({100e-6, 40e-6, 10e-6}, 0));
+    CHECK_NEAR(mixed.amplitudes.at(0), 100e-6, 0.1e-6);
+    CHECK_NEAR(mixed.amplitudes.at(1), 40e-6, 0.1e-6);
+    CHECK_NEAR(mixed.amplitudes.at(2), 10e-6, 0.1e-6);
+    CHECK_NEAR(mixed.sideband_dbc.at(1), 20 * std::log10(350e6 * 40e-6 / 8e8), 0.02);
+
+    // ripple at 2 fref is not read as a spur at fref
+    const auto doubled = spur_of(ripple({1e-6, 100e-6}, 0));
+    CHECK_NEAR(doubled.amplitudes.at(0), 1e-6, 0.01e-6);
+    CHECK_NEAR(doubled.amplitudes.at(1), 100e-6, 0.1e-6);
+
+    // 100 uV at 200 MHz and 5 uV at 100 MHz, read at either frequency
+    const auto two_tones = ripple({5e-6, 100e-6}, 0, 100e6);
+    // The line takes a little of the 100 MHz tone, which leaks 0.3% into fref.
+    CHECK_NEAR(spur_of(two_tones).amplitudes.at(0), 100e-6, 0.5e-6);
+    const auto at_100mhz = spur_of(two_tones, 10 * ns, 2, 3, 100e6);
+    CHECK_NEAR(at_100mhz.amplitudes.at(0), 5e-6, 0.01e-6);
+    CHECK_NEAR(at_100mhz.amplitudes.at(1), 100e-6, 0.1e-6);
+    CHECK_NEAR(at_100mhz.sideband_dbc.at(0), 20 * std::log10(350e6 * 5e-6 / 2e8), 0.02);
+
+    // a drift of 2 mV/us, 400 times the ripple over the window, neither hides nor adds to it
+    const auto drifting = spur_of(ripple({20e-6}, 2e3));
+    CHECK_NEAR(drifting.amplitudes.at(0), 20e-6, 0.05e-6);
+    CHECK_NEAR(drifting.slope, 2e3, 1);
+    CHECK_NEAR(spur_of(ripple({1e-6}, 2e3)).amplitudes.at(0), 1e-6, 0.01e-6);
+    CHECK_THROWS(spur_of(ripple({0}, 2e3)));
+
+    // twice the ripple is 6 dB more, and the window's start does not matter
+    CHECK_NEAR(spur_of(ripple({200e-6}, 0)).sideband_dbc.at(0) - plain.sideband_dbc.at(0), 6.02, 0.01);
+    CHECK_NEAR(spur_of(ripple({100e-6}, 0), 12.3 * ns, 5).amplitudes.at(0), 100e-6, 0.1e-6);
+
+    // a window outside the data, no periods, a bad gain or harmonic count, no ripple
+    const auto signal = ripple({100e-6}, 0);
+    CHECK_THROWS(spur_of(signal, 25 * ns, 4));
+    CHECK_THROWS(spur_of(signal, -1 * ns, 2));
+    CHECK_THROWS(spur_of(signal, 10 * ns, 0));
+    CHECK_THROWS(spur_of(signal, 10 * ns, 4, 0));
+    CHECK_THROWS(spur_of(signal, 10 * ns, 4, 21));
+    CHECK_THROWS(spur_of(signal, 10 * ns, 4, 3, 0));
+    SpurInputs no_gain{200e6, 0, 10 * ns, 4, 3};
+    CHECK_THROWS(reference_spur(signal.time, signal.value, no_gain));
+    const std::vector<double> flat(signal.time.size(), 0.55);
+    SpurInputs good{200e6, 350e6, 10 * ns, 4, 3};
+    CHECK_THROWS(reference_spur(signal.time, flat, good));
+
+    // samples too coarse for the third harmonic
+    const auto coarse_time = time_axis(0, 40 * ns, 250 * ps);
+    const auto coarse = sampled(coarse_time, [](double t) { return 1e-4 * std::cos(2 * pi * 200e6 * t); });
+    CHECK_THROWS(reference_spur(coarse_time, coarse, good));
+});
+
 }  // namespace
 
 int main(int argc, char** argv) { return check::run(argc, argv); }

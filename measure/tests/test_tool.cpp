@@ -2,6 +2,7 @@
 #include "check.hpp"
 #include "signals.hpp"
 
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -203,6 +204,56 @@ void test_response_files() {
                   " --release 3e-9 --cycles 8 --out '" + scratch + "/no/such/folder.txt'");
 }
 
+// ripple.txt: 300 uV at 200 MHz and 50 uV at 400 MHz on 0.55 V, rising 1 mV/us
+void test_spur_file() {
+    const std::string file = "--file '" + cases + "/ripple.txt' --signal 'v(vctrl)'";
+    const std::string common = "spur " + file + " --fref 200e6 --gain 350e6";
+
+    const Outcome spur = run(common + " --from 5e-9 --periods 4");
+    CHECK(spur.status == 0);
+    CHECK(spur.err.empty());
+    CHECK(line_count(spur.out) == 8);
+    CHECK_NEAR(figure(spur.out, "ref_spur_dbc"), 20 * std::log10(350e6 * 300e-6 / 4e8), 0.02);
+    CHECK_NEAR(figure(spur.out, "ripple_uv"), 300, 0.3);
+    CHECK_NEAR(figure(spur.out, "harmonic2_uv"), 50, 0.1);
+    CHECK_NEAR(figure(spur.out, "harmonic2_dbc"), 20 * std::log10(350e6 * 50e-6 / 8e8), 0.02);
+    CHECK(figure(spur.out, "harmonic3_uv") < 0.1);
+    CHECK_NEAR(figure(spur.out, "drift_mv_us"), 1.0, 0.01);
+    CHECK(figure(spur.out, "periods") == 4);
+
+    // two harmonics, another window
+    const Outcome two = run(common + " --from 12e-9 --periods 3 --harmonics 2");
+    CHECK(two.status == 0);
+    CHECK(line_count(two.out) == 6);
+    CHECK_NEAR(figure(two.out, "ripple_uv"), 300, 0.3);
+
+    // Read at 100 MHz the file has nothing at fref, only harmonics, and the tool refuses it.
+    check_refused("spur " + file + " --fref 100e6 --gain 350e6 --from 5e-9 --periods 2 --harmonics 4");
+
+    check_refused(common + " --from 5e-9");
+    check_refused(common + " --from 20e-9 --periods 4");
+    check_refused(common + " --from 5e-9 --periods 0");
+    check_refused(common + " --from 5e-9 --periods 4 --harmonics 0");
+    check_refused("spur " + file + " --fref 200M --gain 350e6 --from 5e-9 --periods 4");
+    check_refused("spur " + file + " --fref 200e6 --gain -350e6 --from 5e-9 --periods 4");
+    check_refused("spur --file '" + cases + "/ripple.txt' --signal 'v(vc)' --fref 200e6 --gain 350e6"
+                  " --from 5e-9 --periods 4");
+    check_refused("spur --file '" + scratch + "/missing.txt' --signal 'v(vctrl)' --fref 200e6"
+                  " --gain 350e6 --from 5e-9 --periods 4");
+
+    // a garbled row and a file cut short
+    const std::string good = contents(cases + "/ripple.txt");
+    const std::size_t middle = good.find('\n', good.size() / 2) + 1;
+    const std::string garbled = scratch + "/ripple_garbled.txt";
+    write_file(garbled, good.substr(0, middle) + " 1.5e-8 0.55 0.1\n" + good.substr(middle));
+    check_refused("spur --file '" + garbled + "' --signal 'v(vctrl)' --fref 200e6 --gain 350e6"
+                  " --from 5e-9 --periods 4");
+    const std::string cut = scratch + "/ripple_cut.txt";
+    write_file(cut, good.substr(0, middle));
+    check_refused("spur --file '" + cut + "' --signal 'v(vctrl)' --fref 200e6 --gain 350e6"
+                  " --from 5e-9 --periods 4");
+}
+
 void test_refusals() {
     const std::string file = "--file '" + cases + "/clock.txt'";
 
@@ -261,6 +312,7 @@ int main(int argc, char** argv) {
     test_case_file();
     test_lock_file();
     test_response_files();
+    test_spur_file();
     test_refusals();
     std::printf("tool: %d failure(s)\n", check::failures);
     return check::failures == 0 ? 0 : 1;

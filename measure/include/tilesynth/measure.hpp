@@ -123,4 +123,24 @@ PulseResult pulse_widths(const std::vector<double>& time, const std::vector<doub
                          const std::vector<double>& half, double vdd, double period, double start,
                          double stop);
 
+// Reference spur: harmonics of fref in a control voltage over whole periods from `start`,
+// fitted together with a straight line, and the sidebands they give through the
+// oscillator's gain
+struct SpurInputs {
+    double reference_hz = 0;
+    double gain_hz_per_volt = 0;
+    double start = 0;
+    int periods = 0;
+    int harmonics = 1;
+};
+
+struct SpurResult {
+    std::vector<double> amplitudes;    // volts, at k fref for k = 1, 2, ...
+    std::vector<double> sideband_dbc;  // each against the carrier
+    double slope;                      // volts a second
+};
+
+SpurResult reference_spur(const std::vector<double>& time, const std::vector<double>& value,
+                          const SpurInputs& inputs);
+
 }  // namespace tilesynth
