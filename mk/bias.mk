@@ -12,14 +12,8 @@ bias-benches:
 	    --out $(BIAS_OUT)/$$bench-$$corner || exit 1; \
 	done; done
 
-# slow process cold, and fast process hot at low supply; the bias bench also at
-# typical process at both temperature ends, for the slope of its currents
-bias-crossings:
-	@for bench in $(BIAS_BENCHES); do \
-	  signoff sim signoff/tilesynth.toml $$bench --corner slow --at temp=-40 \
-	    --out $(BIAS_OUT)/$$bench-slow-cold || exit 1; \
-	  signoff sim signoff/tilesynth.toml $$bench --corner fast --at temp=125 --at vdd=1.14 \
-	    --out $(BIAS_OUT)/$$bench-fast-hot-low || exit 1; \
-	done
+# the crossing corners through make crossings, and the bias bench at typical process at
+# both temperature ends, for the slope of its currents
+bias-crossings: crossings-bias crossings-lpf crossings-vmon
 	signoff sim signoff/tilesynth.toml bias --corner tt --at temp=-40 --out $(BIAS_OUT)/bias-tt-cold
 	signoff sim signoff/tilesynth.toml bias --corner tt --at temp=125 --out $(BIAS_OUT)/bias-tt-hot

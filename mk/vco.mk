@@ -12,9 +12,7 @@ osc-bench:
 	  signoff sim signoff/tilesynth.toml osc --corner $$corner --out $(OSC_OUT)/$$corner || exit 1; \
 	done
 
-# slow process cold, fast process hot at low supply, and typical at both temperature ends
-osc-crossings:
-	signoff sim signoff/tilesynth.toml osc --corner slow --at temp=-40 --out $(OSC_OUT)/slow-cold
-	signoff sim signoff/tilesynth.toml osc --corner fast --at temp=125 --at vdd=1.14 --out $(OSC_OUT)/fast-hot-low
+# the crossing corners through make crossings, and typical at both temperature ends
+osc-crossings: crossings-osc
 	signoff sim signoff/tilesynth.toml osc --corner tt --at temp=-40 --out $(OSC_OUT)/tt-cold
 	signoff sim signoff/tilesynth.toml osc --corner tt --at temp=125 --out $(OSC_OUT)/tt-hot

@@ -3,10 +3,8 @@
 VMON_OUT := $(BUILD)/vmon
 VMON_CORNERS := tt slow fast
 
-# name, corner and --at settings of each crossing
+# name, corner and --at settings of the runs beside the crossing corners of make crossings
 VMON_CROSSINGS := \
-  slow-cold:slow:temp=-40 \
-  fast-hot-low:fast:temp=125,vdd=1.14 \
   tt-cold:tt:temp=-40 \
   tt-hot:tt:temp=125 \
   tt-low:tt:vdd=1.14 \
@@ -40,7 +38,7 @@ vmon_crossings = for crossing in $(2); do \
 vmon-benches:
 	@$(call vmon_runs,vmon,$(VMON_CORNERS))
 
-vmon-crossings:
+vmon-crossings: crossings-vmon
 	@$(call vmon_crossings,vmon,$(VMON_CROSSINGS))
 
 # both need build/model/tsmodel; each run holds two simulations at once

@@ -42,9 +42,9 @@ Two short transistor runs at the corner come first.
 
 ## Settling run
 
-`settle.sp` has `bias`, `refbuf`, `pfd`, `cp`, `lpf` and `vmon` on transistors. The oscillator and the divide-by-30 are the subcircuits `tw_vco` and `tw_div30` of `stand_ins.spice`. `tw_vco` integrates only the departure from 6 GHz, so its phase stays exact over a long run, and `tw_div30` rises when the cycle count, delayed by the fitted divider delay, passes a multiple of 30. Its output drives `div_clk` through a kit `sg13g2_buf_2`, the output cell of `div23_cmos`, because the detector's input buffer is slower on a slower edge: from a bare source with a 35 ps edge, the settling run at slow held a static +25.9 ps that the real chain's 100 ps edge does not give. The bias rails carry the gates of the tails that the models replace, and Vctrl carries an estimated 150 fF of varactor channel.
+`settle.sp` has `bias`, `refbuf`, `pfd`, `cp`, `lpf` and `vmon` on transistors. The oscillator and the divide-by-30 are the subcircuits `tw_vco` and `tw_div30` of `stand_ins.spice`. `tw_vco` integrates only the departure from 6 GHz, so its phase stays exact over a long run, and `tw_div30` rises when the cycle count, delayed by the fitted divider delay, passes a multiple of 30. Its output drives `div_clk` through a kit `sg13g2_buf_2`, the output cell of `div23_cmos`, because the detector's input buffer is slower on a slower edge: from a bare source with a 35 ps edge, the settling run at slow held a static +25.9 ps that the real chain's 100 ps edge does not give. With that cell the stand-in's edge on `div_clk` is within 2 ps of the real chain's at every corner (98, 67 and 46 ps against 100, 68 and 46 ps at slow, tt and fast). A run with `cml2cmos` and `div23_cmos` on transistors, clocked from a stand-in of the last CML cell's output, gave a `lock_error_ps` only 0.05, 0.07 and 0.08 ps above the bench's deck at slow, tt and fast, so the row judges the detector, the pump and the loop rather than the stand-in (Loop runs). The bias rails carry the gates of the tails that the models replace, and Vctrl carries an estimated 150 fF of varactor channel.
 
-The filter starts at the fitted 6 GHz point (`fit_vlock_v`) with the detector held clear, so the run settles the phase step alone. At 12 ns the run stops, takes the divider period from its last two edges and places the reference so that its first edge after release leads the predicted divider edge by 100 ps, then resumes for 100 reference cycles. At the slow corner R1·C1 is about 530 ns, and the loop's zero leaves a slow tail after the fast part of the step response: after 50 cycles the error still read 32 ps there and was falling by about 1.5 ps every three cycles. `lock_error_ps` comes from this run.
+The filter starts at the fitted 6 GHz point (`fit_vlock_v`) with the detector held clear, so the run settles the phase step alone. At 12 ns the run stops, takes the divider period from its last two edges and places the reference so that its first edge after release leads the predicted divider edge by 100 ps, then resumes for 100 reference cycles. At the slow corner R1·C1 is about 530 ns, and the loop's zero leaves a slow tail after the fast part of the step response. The error swings through zero after about 20 cycles to its deepest point, -23 ps (slow) to -30 ps (tt), between cycles 40 and 60, and is still recovering at cycle 100, towards the static offset of the detector and pump at the lock point (about -11 ps at slow and -14 ps at tt and fast, divider early). `lock_error_ps` comes from this run, so it holds that offset plus what is left of the tail, 4 to 12 ps.
 
 ## Ten cycles on transistors
 
@@ -58,11 +58,11 @@ Band, trim and Vctrl per corner are fixed in `benches/loop/presets.sh`, which th
 
 | Corner | Band | Vctrl preset (V) | Trim |
 |---|---|---|---|
-| tt | 6 | 0.568 | 9 |
-| slow | 3 | 0.521 | 12 |
-| fast | 9 | 0.588 | 2 |
+| tt | 7 | 0.589 | 10 |
+| slow | 3 | 0.621 | 15 |
+| fast | 12 | 0.618 | 4 |
 
-The operating points of the divider and ten-cycle decks are found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10, KLU alone and a 10 GΩ shunt on every node (`rshunt=1e10`) in that order; `divfit_op_setting` and `incycle_op_setting` print which one ran (1 to 5). With the 10-unit pump only the shunt found the ten-cycle deck's point at fast; with the present pump the default setting finds it at every corner.
+The operating points of the divider and ten-cycle decks are found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10, KLU alone and a 10 GΩ shunt on every node (`rshunt=1e10`) in that order; `divfit_op_setting` and `incycle_op_setting` print which one ran (1 to 5). With the 10-unit pump only the shunt found the ten-cycle deck's point at fast. On the extracted tank the ten-cycle deck takes the second setting at tt and the third at fast, and the divider fit the third at fast.
 
 ## Figures
 
