@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, and cases 27 to 29 from the drawn tank. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, cases 27 to 29 from the drawn tank, and cases 30 to 42 from a review of the logic, the model and the drawn tank, with runs at the crossings. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
 
 Severity is *serious* where a row of the specification fails as planned, and *moderate* where the chip misbehaves in a way that no row catches.
 
@@ -159,3 +159,68 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
      - moderate
      - The planted fault ``tests/faults/bank_msb.patch`` draws the MSB with seven units.
      - ``[[fault]]`` in ``signoff/tank.toml``, caught by LVS (XS3 at W=336 against 384).
+   * - 30
+     - Any lock at tt: the oscillator's tail gate is fed straight from the bias block's four-unit diode, so the 1:225 mirror multiplies the reference's noise, which gives 1.11 of the 1.13 ps jitter estimate.
+     - serious
+     - Planned: an rppd and MIM low-pass at the tails' gate inside ``vco`` (corner 10 to 50 kHz), bypassed while the bias settles after ``en``. Not built yet.
+     - The jitter estimate by source at every corner, with a project row ``jitter_corners``, when the filter is built.
+   * - 31
+     - Every lock and phase step: the detector's pulses are only partly formed near zero error, so its charge per ps is 2.5 to 3.5 times the pump's DC charge there and 1.2 to 1.4 beyond 30 ps, and the bandwidth rows hold only through that factor. On fast transistors at 125 C and 1.26 V the model gives 6.35 to 8.20 MHz.
+     - serious
+     - Planned: a longer overlap and stiffer output stages in ``pfd``, the pump back to 200 to 500 µA with its trim from DC currents, and the detector curve measured at three trims and two output voltages. Not built yet.
+     - A project row ``detector_linearity`` at every corner, and the bandwidth rows on the new curve at the corners and crossings, when built.
+   * - 32
+     - Slow corner, band 3: bench ``osc`` puts 6 GHz at 0.621 V on its 67 fF stand-in load read from 2.5 ns, and the loop bench's fit on the real buffer and divider at 0.528 V.
+     - serious
+     - Planned: curves on the real load, read after the core's gate bias has settled; drift row, trim table and parameter files taken again. Not built yet.
+     - A project row ``curve_agreement`` (10 mV at every corner), when built.
+   * - 33
+     - After lock the die's drift may take Vctrl to within 17.5 mV of the pump's window, where the model gives 2.18 MHz and 1.59 dB in band 10 at tt.
+     - serious
+     - Planned: the loop gain held over the whole window (a pump trim that follows Vctrl while locked, or a flatter varactor gain). Not built yet.
+     - The bandwidth and peaking rows over every Vctrl the drift row allows, when built.
+   * - 34
+     - A reference step from 195 to 205 MHz while locked: the model relocks at Vctrl 2.02 V, because its pump and curves have no bounds; a guarded lone UP pulse loses its pair's overlap charge.
+     - serious
+     - Planned: the pump's current against its output voltage and the oscillator's curves towards the rails bound Vctrl in the model; the guard state re-evaluated on divider edges. Not built yet.
+     - Logic bench cases of a reference step while locked, and model tests on the bound and the guard, when built.
+   * - 35
+     - Bands 0 to 3 sit at trim 15 at tt, and the slow corner locks in band 3 at trim 15.
+     - moderate
+     - Planned with the pump's re-sizing of finding 31. Not built yet.
+     - The model's crossing runs with each band's trim, when built.
+   * - 36
+     - Fast process, 125 C and 1.14 V: the CML divide-by-2 stays at its balanced point, so there is no ``div_clk``, the search ends in ``cal_fail`` and the output stays gated.
+     - serious
+     - Not mended yet. Swapping the divide-by-2's latch and data widths (16 and 12 µm) meets ``divider_range`` at the three corners and the four crossings, but bench ``blocks``' delay deck then finds no operating point at tt, and a clock common mode from a threshold replica miscounts by 16 to 20 cycles. The same stop was found with slow transistors and low R and C. Both cases stand under ``crossings`` in ``signoff/pending``.
+     - Bench ``divider`` at the crossings (``make crossings``, corners ``fast_hot_low`` and ``slow_low_rc`` of ``benches/crossings.toml``), recorded in ``doc/runs.md``.
+   * - 37
+     - The buffer bench drives its tank stand-in as an amplitude, so its least case is 0.6 V peak-to-peak a side against the oscillator's 0.34 V at slow; the power-up row takes a signed maximum; several measures are not reset.
+     - moderate
+     - Planned: the least and greatest swing of the bands that can lock, from bench ``osc``, as peak-to-peak a side; the power-up figure as a magnitude; every measure reset. Not built yet.
+     - Rows ``runt_free``, ``runt_free_mismatch``, ``output_swing`` and ``output_powerup`` on the new drive, when built.
+   * - 38
+     - Slow process, 1.26 V, -40 C: a 6 GHz gain run of bench ``osc`` stops on a too-small step at ``vctrl`` and the bench prints -59893.6 MHz/V.
+     - moderate
+     - Planned: the gain runs start as the band runs do, and a failed run prints no figure. Not built yet.
+     - Bench ``osc`` at the four crossings (``make crossings``), when built.
+   * - 39
+     - The settling run's static error (22 to 26 ps at tt) was thought to judge the stand-in divider's edge.
+     - moderate
+     - None needed in the bench: with ``cml2cmos`` and ``div23_cmos`` on transistors the error moves by under 0.1 ps at every corner, since the stand-in already drives ``div_clk`` through the chain's output cell. The error is the detector and pump's zero-error charge (11 to 14 ps) plus the step's slow tail left at cycle 90 (4 to 12 ps). Cutting that charge goes with finding 31.
+     - Rows ``lock_typical`` and ``lock_corners`` (bench ``loop``), and the split in ``doc/runs.md`` ("Lock error of the settling run, split by source").
+   * - 40
+     - A reference back within 2 µs of LOR starts a full search at once, and the frequency moves 1.9 to 3.0% while the output is gated.
+     - minor
+     - Planned: relock in the held band from the held Vctrl first, and search only if that fails. Not built yet.
+     - Row ``reference_return`` and a logic bench case, when built.
+   * - 41
+     - 190 and 210 MHz references lock in the end bands with nothing in the status.
+     - minor
+     - Planned: a status bit when the search ends on an end band with its count outside the band's window. Not built yet.
+     - A logic bench case, when built.
+   * - 42
+     - On a machine also running another 8-core job, the buffer bench's single run at tt and at slow passed signoff's 30-minute time-out and the spec stage failed.
+     - moderate
+     - Planned: the buffer deck split into shorter runs in lanes. Not built yet; at the crossing of slow process and -40 C the single run also passed 30 minutes on a loaded machine.
+     - The sign-off run's time, recorded in ``doc/runs.md``.

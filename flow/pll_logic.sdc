@@ -43,8 +43,9 @@ set_input_delay -clock logic_clk -max $io_budget $async_inputs
 set_input_delay -clock logic_clk -min 0 $async_inputs
 set_false_path -hold -from $async_inputs
 
-# lock_hit moves about 0.3 ns after a reference edge and is sampled on the falling edge
-set_input_delay -clock ref_clk -max 1.0 [get_ports lock_hit]
+# lock_hit moves 1.2 ns (tt) to 1.5 ns (slow process, -40 C) after a reference edge at the
+# detector (bench pfd) and is sampled on the falling edge
+set_input_delay -clock ref_clk -max 2.0 [get_ports lock_hit]
 set_input_delay -clock ref_clk -min 0.2 [get_ports lock_hit]
 
 set_output_delay -clock logic_clk -max $io_budget [all_outputs]

@@ -10,7 +10,7 @@ Every analog block is one `.subckt` in `spice/NAME.spice`, written by hand on th
 | `refbuf` | `ref_in ref VDD VSS` | CMOS buffer for the reference, driven through a real source impedance |
 | `pfd` | `ref div clr guard up upb dn dnb lock_hit VDD VSS` | tri-state PFD on kit flip-flops, reset delay, the 1 ns pulse guard while `guard` is high, and `lock_hit` |
 | `cp` | `up upb dn dnb hiz t0 t1 t2 t3 vbn out VDD VSS` | current-steering pump, (10 + trim) × 20 µA, with a replica buffer holding the dump node at `out` |
-| `lpf` | `cp vctrl park VDD VSS` | R1, C1 and C2 on the pump node `cp`, R3 to `vctrl`, C3 at `vctrl`, and the park switch to VDD/2 |
+| `lpf` | `cp vctrl park VDD VSS` | R1, C1 and C2 on the pump node `cp`, R3 to `vctrl`, C3 at `vctrl`, and the park switch to VDD/2, whose stacked devices hold their middle nodes at the far rail while open |
 | `vmon` | `vctrl vbn vlo vhi VDD VSS` | `vlo` is high while Vctrl is under 0.40 VDD, `vhi` while it is over 0.60 VDD |
 | `coil` | `a b ct VSS` | center-tapped pi model, 0.922 nH, Q = 10 at 6 GHz; the only file with ideal L, R and C |
 | `tank` | `p n sp sn vctrl b0 b1 b2 b3 VDD VSS` | bank and varactors across `p`-`n`, the Cc/Ce divider to the sources `sp`, `sn`, 150 fF of the filter's C3 on `vctrl`; off bank cells are held at half the supply. Drawn (`layout/tank.py`), and simulated from its extracted netlist |

@@ -50,8 +50,10 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Filter R1, C1, C2, C3 at Vctrl (kΩ, pF), without the tank's 0.15 pF of C3 | 5.97, 71.9, 2.44, 0.38 | 6.69, 79.1, 2.68, 0.42 | 5.32, 64.7, 2.19, 0.34 | | `lpf` |
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
 | Park of C1 to 1% (ns) | 181 | 224 | 153 | ≤ 300 | `lpf` |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms), model estimate (`jitter`) | 1.13 | | | ≤ 1.5 | `blocks`, model |
+| Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 1.13 | | | ≤ 1.2 | `blocks`, model |
 
-The oscillator rows are from bench `osc` on the tree of 29f393e and the filter rows from bench `lpf` on 551f51c's, both equal to the sign-off run of 551f51c. The loop figures on transistors and their runs are in `doc/runs.md`. The output-buffer figures and its ten mismatch samples at tt (41.1 to 43.1%) come from the sign-off run of commit 7785104.
+The oscillator rows are from bench `osc` on the tree of 29f393e and the filter rows from bench `lpf` on 551f51c's, both equal to the sign-off run of 551f51c. The loop figures on transistors and their runs are in `doc/runs.md`. The two jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. It comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt), run by `make plots` on the tree of 0ef75b8 with uncommitted changes, and equals what `tsmodel all` prints on that file. The specification states jitter at tt only. The output-buffer figures and its ten mismatch samples at tt (41.1 to 43.1%) come from the sign-off run of commit 7785104.
 
 ## Power at tt
 
@@ -68,10 +70,26 @@ The oscillator rows are from bench `osc` on the tree of 29f393e and the filter r
 
 The specification's limit is 36 mW at tt with the buffer included. The logic is not yet counted.
 
+## Plots
+
+`make plots` makes the runs behind these plots under `build/plots/`, one after another, and redraws them (about an hour of wall time on a shared machine, outside CI). Each plot names its command, corner and tree at the bottom.
+
+![Lock transient](plots/lock.png)
+
+The loop settles from a 100 ps phase step at tt. The blue trace is the settling run of bench `loop` (schematic blocks, with a behavioural oscillator and divide-by-30 fitted to transistor runs on the extracted tank), and the red one is the model's phase step from the same error (`tsmodel step`). Over the last ten of 100 cycles the error is 25.5 ps, and the model stays within 6.4% of the step. Run: `signoff sim signoff/tilesynth.toml loop --corner tt --out build/plots/loop` on the tree of 0ef75b8 with uncommitted changes (none under `spice/`).
+
+![Phase noise by source](plots/phase_noise.png)
+
+Closed-loop phase noise at tt by source, an estimate from the model (`tsmodel spectrum --params model/params/tt.txt`, band 7 locked at 6 GHz, same tree). Integrated from 10 kHz to 100 MHz it gives 1.13 ps, of which the bias block's noise on the oscillator's tails and the pump gives 1.11 ps. The pump's flicker noise leads below about 50 kHz.
+
 ![Oscillator bands](plots/tuning.png)
+
+The sixteen bands at tt on the extracted tank, each drawn through the four Vctrl points that the deck measures (0.35, 0.50, 0.65 and 0.80 V). Band 0 is the highest. The lowest band reaches 5.625 GHz at 0.35 V, the highest reaches 6.324 GHz at 0.80 V, and adjacent bands overlap by 58.1 MHz or more, which covers the 5.85 to 6.15 GHz range (dashed). Run: `signoff sim signoff/tilesynth.toml osc --corner tt --out build/plots/osc`, then the same deck again with every band at four points (`doc/plots/bands.sh`), on the same tree.
 
 ## Tank layout
 
 The tank is drawn by `layout/tank.py` on the kit's PCells: 54.40 by 189.00 µm (10,282 µm²), with the p and n halves mirrored about the centre line, the bank's fifteen unit rows interleaved by bit, the varactors in two columns a side under the tank nodes' top-metal bus, and the Cc/Ce capacitors at the top. It passes the kit's DRC deck (density and antenna rules not run) and matches the schematic in LVS (`signoff/tank.toml`). The layout adds about 80 fF of wiring to each tank node, and with the coil at 0.922 nH the bands move down by 11 to 55 MHz at the bottom of the range and by 254 to 279 MHz at the top against the schematic (`doc/runs.md`, section "Tank settled, drawn and back in the loop").
 
 ![Tank layout](plots/tank_layout.png)
+
+The picture is drawn from the cell's GDS by `layout/tank.py` (`make layout-png`, which `make plots` runs), on the same tree.

@@ -20,7 +20,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - Parking C1 at VDD/2 within 0.3 µs is impossible from a 0.05 mA divider (a 6 kΩ Thevenin source against 72 pF is a 430 ns time constant). The park divider now sits on C1 at 0.52 kΩ and draws about 0.6 mA only while parked.
 - The extracted C2 came out negative at the fast-hot crossing, because the park switch's leakage corrupted the 1 kHz point. The extraction now uses the 1 MHz and 60 MHz points only.
-- Still open: at the fast-hot crossing (ff, 1.14 V, 125 C) the open park switch leaks 461 nA onto C1, almost all of it subthreshold current in the NMOS footer. Stacking or lengthening the switch did not help.
+- At the fast-hot crossing (ff, 1.14 V, 125 C) the open park switch leaked 461 nA onto C1. Most of it was channel current of the 64 µm PMOS header (554 nA into C1 at 0.35 V, against 90 nA out through the NMOS footer), so stacking the footer alone could not help. Each switch is now a stack of two whose middle node is held at the far rail while open, and the device on the filter side then sits 0.35 V or more below threshold. The leak there is now 8.9 nA, nearly all of it the p+ junction of the filter-side PMOS (about 90 pA per µm hot), which is why that device is the narrower of the header's two. The stacks keep the old Ron, so the park time did not move.
 
 ## Vctrl monitor (`vmon`)
 
@@ -47,7 +47,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The 2/3 cells at first divided by 2 only, because a 0.4 V CML swing was too small to switch the clock pairs. Loads of 1.6 kΩ give about 0.5 V.
 - At the slow corner the first 2/3 cell missed its divide-by-3, because the end-of-cycle latch read the weaker side of its input against `vref` with only 80 mV of margin. `vref` is now VDD − 0.18 V with reference devices twice as wide.
 - A level shifter on the cells' clock inputs starved the tails at the slow corner, and an AND latch with unequal load resistors in place of `vref` did not toggle. Both were dropped.
-- Still open: at the crossing of fast process, 125 C and 1.14 V the first CML 2/3 cell does not toggle (no output edges), most likely because the 0.26 V clock swing from `div2_cml` cannot turn the clock pairs fully off at low threshold and high temperature.
+- Still open: at the crossing of fast process, 125 C and 1.14 V, and also on slow transistors at 125 C with low R and C, the chain stops at 5.4 GHz with the tank at 0.3 V a side (bench `divider`). It divides at 6 GHz and 0.35 V and at the other three points of the range. `div2_cml` toggles for about 7 ns while its clock common mode is still rising and then settles at its balanced point once that reaches 0.8 VDD, so the 1 fF start-up difference is not what is missing. Near each crossing of a slow, small clock both clock devices conduct, and the 12 µm latch pair loses to the 16 µm data pair there. With the two widths swapped the bench met `divider_range` at every corner and crossing, but the delay deck of bench `blocks` then found no operating point at tt (the bias block's pnp again), with or without a node set on the divide-by-2's outputs, so the swap was withdrawn. A clock common mode from a threshold replica (a resistor, a diode-connected NMOS and a resistor, 0.80 V at that crossing) kept every stage toggling at 0.3 V in short hand runs, but bench `divider` then miscounted at both crossings (`range_error` 19.5 and 15.8 cycles).
 
 ## Phase detector (`pfd`)
 
@@ -302,3 +302,26 @@ At tt with `SETTLE_CYCLES=10`, the script stops on its check that the settling r
 - The oscillator bench put 10 fF of wire a side for the divider and 10 fF for the output buffer on the tank, and `pll_core` had none, so the bench's curves sat 39 MHz (tt) to 68 MHz (slow) below the oscillator of the two-run bench at the same Vctrl, and the model's lock point 0.13 to 0.22 V above the fitted one (bench `loop` at tt and slow on the extracted tank, 29f393e). This was most of the model's 20.6% and 24.6% departure from the settling run. `pll_core` and the two-run bench's oscillator fit now carry the same estimated wires as the bench, and the fit's 6 GHz point moves to 0.583 V at tt against the bench's 0.589 V, and the departure to 6.4, 16.3 and 5.0% at tt, slow and fast.
 - With the loop presets taken from the extracted tank, the ten-cycle deck of bench `loop` found its operating point at fast only with the third solver setting of its probe (KLU with gmin 1e-10) and at tt with the second; the divider fit at fast also took the third. A kick of ±0.05 V on the tank instead of ±0.1 V found the point at fast with the default setting in a hand probe, but the probe's settings were kept as they are, since they find the point at every corner. Each failed setting costs about 80 CPU seconds.
 - The tank-node wires were then moved into `vco` itself (one 25 fF element a side in place of 5 fF there and two 10 fF elements outside), the same capacitance on the same nodes. On a clean clone of that tree (fc2388d) the ten-cycle deck of bench `loop` found no operating point at tt under any of the five solver settings of its probe, so `.ci/run` stopped with the loop rows unmeasured; the other figures moved in their fourth or fifth digit (the jitter estimate from 1.1255 to 1.0802 ps, for a reason not traced). The change was reverted (e2cfe02), so the wires stand in `pll_core`, in the oscillator fit and in the benches, as before. The deck's operating point at the preset stays fragile.
+
+## Lock error of the settling run (bench `loop`)
+
+- The settling run's `lock_error_ps` (15.2, 25.5 and 21.4 ps at slow, tt and fast, against the specification's 30 ps) was thought to judge partly the behavioural divider's edge. With `cml2cmos` and `div23_cmos` on transistors behind a stand-in of the last CML output it moves by under 0.1 ps, because the stand-in already drives `div_clk` through the chain's own output cell. The figure is the detector and pump's static offset at the loop's trim and lock voltage (11.1, 13.8 and 13.8 ps with the divider early) plus 4 to 12 ps of the step response's slow tail still left at cycle 90 (Loop runs, "Lock error of the settling run, split by source"). At tt the two leave the row 4.5 ps of margin.
+- The zero-error charge behind that offset is 3.0, 3.7 and 6.0 fC a cycle. The pump alone, driven with equal pulses of the lock's width (243, 175 and 116 ps), gives 2.3, 2.7 and 2.0 fC of it, and its charge moves from -3.6 to +5.1 fC as the width goes from 120 to 280 ps, while bench `cp` judges one 160 ps pair. The pump's DC UP/DN mismatch at the lock point (+3.8%, +2.9% and +1.0%) is only 36%, 15% and 2% of the total. Bench `blocks` measures the charge at trim 8 and VDD/2 only. Still open: `pfd` and `cp` need their zero-error charge cut at the loop's trims and lock voltages, and nothing was changed in either.
+
+## Block benches at the crossings (benches `osc`, `buffer`, `pfd`, `cp`)
+
+These were met by `make crossings` (Loop runs, "Block benches at the crossings"). None is mended in `spice/` yet, and each case stays listed here until it is.
+
+- **Output swing with slow transistors and low R.** At ss, 1.14 V, 125 C with bcs R and C, `output_swing` reads 208 mVpp against 400. At half rate the ring latches toggle with only -105 to 137 mV between `a` and `ab`, because their 620 Ω loads (about 560 Ω at bcs) leave too little loop gain with slow devices when hot, so the mux steers its current half way. At full rate the swing is 376 mVpp, set by the 300 Ω output loads at bcs. In a copy of the netlist, ring latch loads 2.9 µm long instead of 2.4 µm gave 577 and 396 mVpp, and with output loads 2.7 µm long instead of 2.3 µm as well, 636 and 424 mVpp (27 ns cut of the bench deck). The whole deck with both changes met every row there, but at ff, 1.26 V, -40 C with high R and C it cut the shortest pulse from 37.0 to 30.2%, so the change waits for the runt below. The netlist sizes both loads for 125 C, which the slow corner reaches with rppd at wcs, and they need sizing at the low-R crossing as well.
+- **Runt pulse with fast transistors and high R.** At ff, 1.26 V, -40 C with wcs R and C, `runt_free` reads 37.0% against 40, in every full-rate block with the tank at 0.8 V a side (positive half 97 to 104 ps, negative half 62 ps). At full rate ring latch b is held low only by its kill device outweighing a high data input, and its differential moves between -699 and -208 mV each cycle, so in the clock-low half the mux steers part of its current to the wrong side and the output's mean sits +153 mV off. A kill device 40 µm wide instead of 24 µm changed nothing (61.5 ps). Holding b low at full rate without fighting its data input, for example by gating the data pair's current with `half`, is the direction, and it was not tried.
+- **Lock-hit thresholds collapse when slow and cold.** At ss, 1.14 V, -40 C the detector's lock sampler flags hits at 10 ps (reference leading) and 0 ps (divider leading), against 50 to 300 ps. The sampling delay is two `sg13g2_dlygate4sd3_1` and two inverters, and the end of a zero-error pulse is set by the flip-flops, the C-element and the overlap inverters. At ss the sampling delay is 1098 ps at 125 C and 874 ps at -40 C, while the pulse ends at 777 and 772 ps, so the margin between them shrinks from 321 to 102 ps when cold. At ff the pulse path is faster (406 to 502 ps), which the delay cells follow only in part, and the thresholds span 0 to 300 ps over the four crossings. A sampling delay built from the pulse path's own gate types, so that it follows both process and temperature, is needed, and then a check at the slow, cold and the fast, hot, low-supply crossings, which bound it. Not tried.
+- **Pump offset at the fast crossings.** Bench `cp` has no row, but its locked pulse pair leaves a net charge worth 102.8 ps at ff, 1.26 V, -40 C with high R and C (trim 0, 0.80 V) and 43.9 ps at ff, 1.14 V, 125 C, against 86.0 ps at the fast corner, where the loop's lock rows are met. How it carries over to the lock error at the crossings was not traced, because bench `loop` was not run there.
+- **Oscillator bench stops at fast transistors with high R and C.** At ff, 1.26 V, -40 C with wcs R and C, bands 8, 10 and 11 at 0.35 V stop within 160 ps on a too-small step at `vctrl`, even with `chgtol=1e-18`, and the deck then fails every row. `method=gear` runs every band and meets every row, reading 4 to 16 MHz lower than trap. `rshunt=1e12` moved the stop to band 9. The deck also prints 1.2e-08 GHz as a failed run's band frequency (`f8_lo_ghz`, and `f8_v0_ghz` in lane mode) before it sets the rows to fail.
+- **Buffer bench against signoff's time limit.** At ss, 1.14 V, -40 C the buffer deck needed 838 CPU seconds but got only half a core, and signoff stopped it at 30 minutes. The same deck took 705 CPU seconds by hand and met every row.
+
+## Lock samplers at slow and cold
+
+- At slow process and -40 C (1.14 V, R and C at wcs) bench `pfd` gave `hit_lead_ps` 10 and `hit_lag_ps` 0, so the lock detector would have marked nearly every window bad. The samplers were clocked through two `sg13g2_dlygate4sd3_1` cells and two inverters. At zero error that edge came 839 ps after the reference edge at tt and 975 ps at slow and cold, while the pulse that the samplers read (`any_g`) ended at 650 and 893 ps. The delay cells' long-channel stages slowed by a factor of 1.16 between the two corners where the detector's own gates slowed by 1.37, so the 188 ps between pulse end and sampling edge shrank to 82 ps, and the sampling flip-flop's setup time took most of that. The outcome near zero error then depended on the previous cycles: a walk from 300 ps divider leading up to zero error still hit at zero. The bench's walk was not at fault.
+- Each sampler is now clocked from the Q_N of its own detector flip-flop through a copy of the path that ends the pulse (the C-element's two NANDs, the three reset-delay inverters with their 5 fF, and copies of `XLA` and `XLI1`), then five inverters loaded with 8 fF each. The sampling edge and the pulse end are then made of the same gates and move together, and the threshold is only the five margin stages plus the flip-flop's setup. Q_N was unused before, so the UP and DN path sees no new load (`reset_ps` moved by under 0.05 ps). The bench then gives lead and lag thresholds of 70 and 60 ps at fast up to 210 and 150 ps at slow and cold (table in Loop runs, "Lock samplers at slow and cold"). The detector draws about 23 µA more.
+- In the first try of the copy, the copy of `XLA` had both of its A inputs tied low, which holds its output high, so the samplers were never clocked and no error gave a hit. The copy of the O21AI now has A1 high and A2 low, as `XLA` has one of `qu` and `qd` high when the pulse ends.
+- Taken out again. With the new samplers in `pfd`, bench `loop` at fast stopped in bench `blocks`' delay deck, which holds the detector: its operating point was not found (timestep too small at the bias block's pnp, `xbias.xqa`), and no delays were measured (`signoff sim signoff/tilesynth.toml loop --corner fast`, schematic, the tree of f542133 with the new `pfd` and `lpf`). The same bench with the old `pfd` and the new `lpf` passed that deck. `spice/pfd.spice` is therefore as before, the miss at slow and cold stands under `crossings` in `signoff/pending`, and the new samplers wait until the delay deck's start is made robust, for example with node sets on the detector's new nodes.

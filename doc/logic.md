@@ -186,7 +186,7 @@ The constraints are in `flow/pll_logic.sdc`. Every clock is timed at the top of 
 
 `ref_clk` and `logic_clk` form one group and `div_clk` and `watchdog_clk` the other, and the two groups are asynchronous. The paths between them are the Gray counter into the logic, the reference's Gray code into the watchdog, the `lor` synchroniser, the `lor` flag on its way to `hiz` and `lock`, and the reset into the divider's reset synchroniser. They have no hold check and a `set_max_delay -ignore_clock_latency` of one divider period, which keeps a Gray code's skew under one period of either clock. Inside the reference group everything is timed as usual, including the half-period path from the falling-edge `lock_hit` samples to the logic clock.
 
-The inputs that land on synchronisers (`rst_n`, `vlo`, `vhi`, `gate_closed`, `reg_we`) and the register bus, which is held across the synchronised write strobe, get an input delay of a fifth of the logic period against `logic_clk` and no hold check. `lock_hit`, which moves about 0.3 ns after a reference edge, is given 0.2 to 1.0 ns after the rising edge of `ref_clk`. Outputs get a fifth of the logic period and 10 fF, and every input is driven by an `sg13g2_buf_4`. The clock uncertainty is 100 ps for setup and 50 ps for hold. The 5% derate (`set_timing_derate -early 0.95 -late 1.05`) is part of the SDC, so the flow already repairs against derated delays.
+The inputs that land on synchronisers (`rst_n`, `vlo`, `vhi`, `gate_closed`, `reg_we`) and the register bus, which is held across the synchronised write strobe, get an input delay of a fifth of the logic period against `logic_clk` and no hold check. `lock_hit`, which moves 1.2 ns (tt) to 1.5 ns (slow process at -40 C) after a reference edge in bench `pfd`, is given 0.2 to 2.0 ns after the rising edge of `ref_clk`. Outputs get a fifth of the logic period and 10 fF, and every input is driven by an `sg13g2_buf_4`. The clock uncertainty is 100 ps for setup and 50 ps for hold. The 5% derate (`set_timing_derate -early 0.95 -late 1.05`) is part of the SDC, so the flow already repairs against derated delays.
 
 Some settings work around the tools on this platform. The clock tree builder crashes on a generated clock defined on a flop's own output, so a hook after synthesis (`flow/clock_roots.tcl`) puts an `sg13g2_buf_4` behind each divider flop, and the SDC defines each generated clock on whatever drives its clock net, which is then that buffer. The hook also marks the two buffers as netlist cells, because the tree builder leaves a net alone when a buffer from timing repair drives it. The platform's routing tracks are replaced by the cells' own grid (0.48 by 0.42 µm, `flow/make_tracks.tcl`), the global router holds back 30% of each layer (`flow/fastroute.tcl`), and the fill cells include no decaps.
 

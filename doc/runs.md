@@ -746,3 +746,410 @@ CPU seconds of each bench a corner, tt, slow and fast, with the other benches on
 | `pfd` (wall) | 318 | 324 | 463 |
 | `divider` (wall) | 561 | 538 | 530 |
 | `drift`, oscillator halves and monitor at both ends | 716 | 662 | 698 |
+
+## Logic through the stock OpenROAD flow (bench `flow`)
+
+`flow/run.sh` on the tree of commit 0ef75b8 with the flow's files added, ORFS from the machine image (OpenROAD 26Q2, platform ihp-sg13g2). The flow ran on two threads and each timing session on one, while other runs kept the load average of the 8 cores at 12 to 14, so the wall times read long. Every figure comes from the flow's routed layout, extracted by OpenRCX, with the slack at slow and fast taken one corner a session.
+
+| Run | Settings | Result | Wall, CPU s |
+|---|---|---|---|
+| 1 | generated clocks on the divider flops' own outputs, 40% core utilisation | the clock tree builder crashed (signal 11) on the first clock after `div_clk` | 51, 47 |
+| 2 | a buffer after each divider flop carries the generated clock | routed clean after 19 iterations, most of them spent on one Metal3 spacing violation beside the `ref_clk` pin, but the tree builder skipped both generated clocks (CTS-0105), so the buffer after the ref/2 flop drove 211 clock pins | 727, 954 |
+| 3 | the two buffers marked as netlist cells | trees on all four clocks; stopped in detailed routing with 442 and then 143 violations | stopped |
+| 4 | 30% core utilisation, placement density 0.5 | routed clean after four iterations (363, 94, 53, 0 violations), setup slack 1.204 ns at slow, hold slack 0.0553 ns at fast | 493, 601 |
+| 5 | `signoff sim signoff/tilesynth.toml flow --out build/flow/sim`, power with the generated clocks' activity left to the timer | rows met, same layout figures, 1.90 mW | 447, 557 |
+| 6 | `make flow`, the same settings | same figures | 406, 520 |
+| 7 | `signoff sim`, the generated clocks at their own rate in the power session | rows met, power 3.78 mW | 377, 492 |
+| 8 | `signoff sim`, antenna-violating nets added to `route_violations` (none) | rows met, figures below | 368, 509 |
+
+The power of runs 5 and 6 was low because the timer carried the activity of the divider flop's data input onto the generated clocks' trees. With their rate set on the root buffers the power no longer follows the input activity through the clocks.
+
+Figures of run 8:
+
+| Figure | Value |
+|---|---|
+| `route_violations` | 0 |
+| `setup_slack_ns` (slow, `rst_n` into the divider's reset synchroniser against the crossing bound) | 1.204 |
+| `hold_slack_ns` (fast, between the stages of the `lor` synchroniser) | 0.0553 |
+| `electrical_violations` (slew, capacitance, fanout at slow and fast) | 0 |
+| cells, fill not counted | 1711 |
+| cell area | 29,177 µm² |
+| core area, utilisation | 79,485 µm², 36.7% |
+| `power_mw` (typical, vectorless, 0.1 transitions per 4.545 ns on every input, clocks at 205, 102.5, 220 and 110 MHz) | 3.78 |
+| power with 0.2 transitions on every input, same layout | 3.94 |
+| CPU s: detailed routing, global routing, whole script | 355, 66, 509 |
+
+The power is 1.81 mW in the flops, 1.79 mW in the clock trees and 0.17 mW in the other gates.
+
+## Datasheet plots
+
+The runs behind the four plots of the datasheet, made by the targets of `make plots` (`mk/plots.mk`) at tt on the tree of 0ef75b8 with uncommitted changes. Nothing under `spice/` had changed. The uncommitted changes were in `mk/`, `measure/`, `model/`, `doc/` and `signoff/tilesynth.toml` (two new benches, `flow` and `spur`), with `benches/spur/` and `flow/` untracked. `tsmeasure` and `tsmodel` were built into `build/plots/measure` and `build/plots/model`. Between 10 and 14 ngspice runs of other parts shared the 8 cores the whole time, so the CPU and wall times read high.
+
+| Run | Command | Source | Figures | CPU s | Wall s |
+|---|---|---|---|---|---|
+| bench `loop` | `signoff sim signoff/tilesynth.toml loop --corner tt --out build/plots/loop` (the command of `make plots-loop`, run by hand with `TSMEASURE` and `TSMODEL` set) | settling run on schematic blocks with the oscillator and divider fitted on the extracted tank, and the model | `lock_error_ps` 25.5, `model_error_pct` 6.44 over 99 cycles (worst cycle 17), `count_error` 0, `correction_sign` 1, `power_mw` 27.4, every row of the bench met | 3,896 (fits 408, settling run 951, ten cycles 1,963, block decks 383) | 2,996 |
+| bench `osc` | `make plots-osc`: `signoff sim signoff/tilesynth.toml osc --corner tt --out build/plots/osc` | extracted tank | 5.625 to 6.324 GHz, least overlap 58.1 MHz, gate 1.39 V, drain-source 1.03 V, every row met | 282 | 283 |
+| bands at four points | `make plots-osc`: `doc/plots/bands.sh`, the same deck in two lanes of eight bands | extracted tank | end points equal to the bench's own run within 1 MHz | 432 | 253 |
+| spectrum | `make plots-noise`: `tsmodel spectrum --params model/params/tt.txt` | model, estimate | `model_jitter_ps` 1.125 (bias 1.110, pump 0.131, oscillator devices 0.098, filter 0.082, reference 0.009, divider 0.007), band 7, `spectrum_jitter_ps` 1.125 from the file's 201 points | under 0.1 | |
+| tank picture | `make layout-png` | drawn cell | 96,274 bytes, the same bytes as the committed picture | a few | |
+
+The bench `loop` figures match those of the sign-off run of 551f51c at tt. Its model ran the phase step about 142,000 times faster than ngspice ran the settling run (0.0131 against 1,849 CPU seconds a simulated microsecond). The first `make plots-osc` ran the bench in 232 CPU s, but both lanes of `bands.sh` failed at once: ngspice run by hand on signoff's deck did not load the kit's PSP models ("Unable to find definition of model"). The script now copies the kit's `.spiceinit` into the run folder, and the lanes then ran by hand in 450 CPU s with the same figures. `make plots-osc` was run again from the start after that, and the pictures come from that run. Bench `loop` ran once, so `make plots` has not been run end to end in one piece.
+
+## Reference spur (bench `spur`)
+
+Bench `spur` (`benches/spur/run.sh`, described in its README) measures the oscillator's gain at the corner with three short runs of `vco` on the extracted tank and the `bias` block. It then runs `bias`, `refbuf`, `pfd`, `cp`, `lpf` and `vmon` on transistors, closed through a behavioural oscillator and divide-by-30 with that gain. A fast type-I mode of the stand-in oscillator brings the loop to its static phase offset in six reference cycles, the stand-in then takes the measured gain, and one cycle later `tsmeasure spur` reads the 200 MHz component A of Vctrl over two reference periods. The figure is the narrow-band FM sideband 20 log10(Kvco A / (2 fref)), with Kvco the fitted gain at the 6 GHz point. The tank is the drawn tank's extracted netlist, every other transistor block is its schematic, and the oscillator and divider of the loop deck are behavioural.
+
+### Corners and mismatch samples
+
+`make spur-all`, that is `signoff sim -j 1 signoff/tilesynth.toml spur --corner slow,fast --samples 0` and `signoff sim -j 1 signoff/tilesynth.toml spur --corner tt --samples 10`. The tree was the working tree of commit 0ef75b8 with the bench, `tsmeasure spur` and the `spur` entry of `signoff/tilesynth.toml` uncommitted, and with the uncommitted `spice/div2_cml.spice` and `spice/lpf.spice` of 17:05 UTC (wider latch pairs in the divide-by-2, stacked park switches). Row `spur` (at most -42 dBc at every corner) and row `spur_mismatch` (each of ten samples at tt) are both met, by 33 dB in the worst sample and 40 dB at the corners.
+
+| Run | `ref_spur_dbc` | Ripple (µV) | Kvco (MHz/V) | Lock point (V) | Band | Static offset (ps) | Offset change (ps) | Gain fits | Gain CPU s | Loop CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -82.84 | 118.1 | 244.2 | 0.652 | 7 | -21.0 | -0.30 | 2 | 39.2 | 70.3 |
+| slow | -82.93 | 113.8 | 250.9 | 0.634 | 3 | -18.5 | -0.29 | 1 | 18.3 | 70.8 |
+| fast | -82.43 | 106.0 | 285.3 | 0.656 | 12 | -19.5 | 0.09 | 1 | 21.6 | 73.1 |
+| tt, sample 1 | -83.38 | 113.2 | 239.4 | 0.648 | 7 | -16.6 | -0.16 | 1 | 21.6 | 81.4 |
+| tt, sample 2 | -83.02 | 116.8 | 241.8 | 0.632 | 7 | -23.6 | -0.23 | 1 | 22.5 | 81.0 |
+| tt, sample 3 | -80.83 | 150.8 | 241.1 | 0.646 | 7 | -19.5 | -0.30 | 1 | 21.9 | 83.0 |
+| tt, sample 4 | -81.91 | 130.6 | 245.7 | 0.636 | 7 | 9.0 | 0.06 | 1 | 30.8 | 97.9 |
+| tt, sample 5 | -84.35 | 99.1 | 244.5 | 0.677 | 7 | -27.3 | -0.21 | 2 | 49.5 | 88.7 |
+| tt, sample 6 | -75.58 | 128.2 | 518.8 | 0.718 | 6 | -6.6 | 0.12 | 4 | 60.3 | 68.8 |
+| tt, sample 7 | -83.74 | 104.2 | 249.6 | 0.655 | 7 | -1.5 | -0.01 | 2 | 48.4 | 86.5 |
+| tt, sample 8 | -84.64 | 95.9 | 244.6 | 0.663 | 7 | -23.2 | -0.11 | 2 | 54.4 | 85.8 |
+| tt, sample 9 | -81.21 | 142.9 | 243.5 | 0.646 | 7 | -10.6 | -0.18 | 1 | 24.9 | 94.2 |
+| tt, sample 10 | -81.71 | 133.9 | 245.3 | 0.653 | 7 | -34.6 | -0.51 | 2 | 48.0 | 82.0 |
+
+The static offset is the divider's edge minus the reference's at the last measured edge, and the offset change is its change over the two measured periods. Gain fits are 2 where the 6 GHz point lay more than 60 mV from the preset and the fit was taken again around it, and 4 where the band was stepped as well. In sample 6 band 7 stays under 6 GHz up to 0.80 V (5.935, 5.968 and 5.992 GHz at 0.68, 0.74 and 0.80 V), so the bench stepped to band 6 with trim 12. There the lock point sits where the varactor is steep, and its 519 MHz/V gives the worst spur of the set from an ordinary ripple. The second and third harmonics lie 11 and 18 dB under the first at tt.
+
+The ripple of 96 to 151 µV is about 1% of the 13 mV that the limit allows at 250 MHz/V, and in band 7 the spur stays between -80.8 and -84.6 dBc while the static offset moves from -35 to +9 ps over the samples. No mend of `cp`, `pfd` or `lpf` is needed for this row.
+
+CPU seconds are the bench's own, taken while other simulations kept the 8 cores at a load of 11 to 14, so they read higher than on an idle machine. The thirteen runs took 1,525 CPU s (about 25 CPU minutes, 3.2 minutes of the 8 cores in CI), 117 s a run on average against the 90 s aimed at: 18 to 31 s for one gain fit, up to 60 s for four, and 69 to 98 s for the loop deck. The loop deck's 53 ns are 5 ns before release, 30 ns of the type-I mode, 5 ns of settling, 10 ns measured and 3 ns after.
+
+### Numerical floor and accuracy
+
+| Run | Tree | Figures | CPU s |
+|---|---|---|---|
+| `make spur-floor` (the pump tri-stated), tt | as above | Vctrl moves 11 nV peak to peak over the measured periods, so its 200 MHz part, which lies below the nine digits of the waveform file, gives at most -169.5 dBc | 83.3 (loop deck) |
+| the same by hand | 0ef75b8 with the earlier `lpf` and `div2_cml` | 93 nV peak to peak, at most -150.8 dBc | |
+| the bench's tt loop deck at a 5 ps step and `reltol=1e-4`, by hand | as in the row before | -82.81 dBc and 116.8 µV, against -82.72 dBc and 118.1 µV at the bench's 10 ps step | 194 |
+| the same at a 15 ps step | as in the row before | -82.56 dBc, 120.2 µV | 72 |
+| the loop without the type-I mode, from a zero phase error, 330 ns, gain 267 MHz/V | as in the row before | phase offset -8.3, -16.4, -20.7, -22.6 and -23.4 ps after 10, 20, 30, 40 and 58 cycles; 200 MHz ripple over four periods from cycle 0, 10, 20, 30, 40 and 56: 245, 176, 129, 120.0, 120.0 and 120.6 µV | 519 |
+
+The simulator's floor on Vctrl lies more than 100 dB under the limit, and the bench's tolerances move the figure by about 0.1 dB. Against the plain loop after 56 cycles (120.6 µV) the bench's short run reads 118.1 µV, 0.2 dB lower, with its window still 2 to 3 ps from the loop's rest.
+
+### Development runs at tt
+
+All at tt in band 7 with trim 10, on commit 0ef75b8 with the earlier `lpf` and `div2_cml`.
+
+| Run | Figures | CPU s |
+|---|---|---|
+| gain deck with the real `outbuf`, 5 ns, two runs at once | | 41.8, 43.3 |
+| gain deck with the 67 fF estimate, 8 ns, Vctrl 0.539 and 0.639 V | 5.9714 and 5.9974 GHz over 2 to 4 ns, 5.9706 and 5.9973 GHz over 4 to 8 ns | 7.9, 8.3 |
+| type-I mode at 3 times the gain for 8 cycles | phase offset -14.6 ps at the switch and still moving, -81.5 dBc 6 cycles later and still falling | 159 |
+| at 6 times for 8 cycles | -22.7 ps at the switch, -23.3 ps 4 cycles on, -81.73 to -81.82 dBc | 174 |
+| at 8 times for 6 cycles, reference placed one period sooner | -21.3 ps at the switch, -81.78 dBc | 139 |
+| at 10 times for 6 cycles | -24.4 ps at the switch, overshooting to -24.8 ps, -81.51 dBc | 133 |
+| 6 times for 8 cycles at a 25 ps step | rest -21.9 against -23.3 ps, -81.40 against -81.73 dBc | 63 |
+| the same at a 50 ps step | first edges placed 6.2 ps apart, -79.94 dBc | 47 |
+
+The type-I rows used 267 MHz/V, the chord of the two gain points above, so they read about 0.7 dB above runs at the quadratic's 244 to 248 MHz/V for the same ripple. The bench takes 8 times the gain for 6 cycles at a 10 ps step. In the first run of ten samples, sample 6 stopped the bench because its 6 GHz point left the pump's window. The band step was added then, and by hand on that sample's files (before the divider and filter changes) the bench ran in band 6 at 0.719 V and 518 MHz/V and gave -75.59 dBc.
+
+## Lock error of the settling run, split by source
+
+Runs in `build/lock` on the tree of 0ef75b8, whose `spice/` and `benches/tworun/` were unchanged in the working tree. Every block is its schematic, and the fits hold the extracted tank. The corner's header and cell netlist were written by `signoff sim signoff/tilesynth.toml loop --corner C`, stopped before its first simulation. The fits (`vcofit.sp` at three points, `divfit.sp`) ran as `benches/tworun/run.sh` runs them, one deck at a time and without the ten-cycle run, and the settling runs took the script's command line (100 cycles, 10 ps step, placement from the divider fit). The machine ran at a load of 12 to 14 on its 8 cores, so the settling runs of the bench's deck took 23 to 55% more CPU time than in the sign-off run of 551f51c (686, 590 and 584 s at slow, tt and fast).
+
+The bench's deck reproduces the sign-off figures: 15.22, 25.52 and 21.35 ps against 15.2, 25.5 and 21.4. To take the stand-in divider out of the question, a copy of the deck drives `div_clk` from `cml2cmos` and `div23_cmos` on transistors, wired as in `pll_core`. They are clocked by a behavioural differential source at 600 MHz in place of the last CML cell's output (`d3b_p`, `d3b_n`), run from the same phase through 1.6 kΩ a side, and the bias rail's stand-in load loses the 15 units of `cml2cmos`'s tail. Its swing, edge and delay are set from the divider fit at the corner, and the runs give `d3b_cmos` and `div_clk` within 2 ps of the divider fit's edges (`div_clk` rising in 100, 68 and 46 ps and `d3b_cmos` in 125, 90 and 64 ps at slow, tt and fast) and the fit's delay from `d3b_cmos` to `div_clk` within 1 ps.
+
+| Run | Corner, band, trim | Divider into `div_clk` | CPU s | `lock_error_ps` | Last ten offsets (ps) | `ref_clk` to UP, `div_clk` to DN (ps) | UP, DN width, last ten (ps) | `div_clk` rise (ps) | Vctrl at end (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| `slow/base` | slow, 3, 15 | bench's deck, `tw_div30` through `sg13g2_buf_2` | 917 | 15.22 | -15.22 to -14.68 | 776.7, 775.3 | 236.0, 259.0 | 98.4 | 0.5276 |
+| `slow/chain` | slow, 3, 15 | CML stand-in, `cml2cmos` and `div23_cmos` | 1353 | 15.27 | -15.27 to -14.75 | 776.8, 775.4 | 236.0, 259.1 | 101.1 | 0.5277 |
+| `tt/base` | tt, 7, 10 | bench's deck | 913 | 25.52 | -25.52 to -24.04 | 550.6, 549.3 | 165.5, 200.4 | 67.1 | 0.5823 |
+| `tt/chain` | tt, 7, 10 | CML stand-in, `cml2cmos` and `div23_cmos`, KLU with gmin 1e-10 | 1076 | 25.59 | -25.59 to -24.06 | 550.6, 549.4 | 165.5, 200.4 | 69.6 | 0.5823 |
+| `fast/base` | fast, 12, 4 | bench's deck | 720 | 21.35 | -21.35 to -20.05 | 396.2, 395.0 | 109.3, 139.4 | 45.5 | 0.6406 |
+| `fast/chain` | fast, 12, 4 | CML stand-in, `cml2cmos` and `div23_cmos`, KLU with gmin 1e-10 | 1071 | 21.43 | -21.43 to -20.16 | 396.2, 395.1 | 109.3, 139.4 | 47.3 | 0.6406 |
+
+The offset is taken as `div_clk` less `ref_clk`, so every run ends with the divider early and DN the wider pulse. The fits took 83.9, 85.9, 87.8 and 105.8 CPU s at slow (6 GHz at 0.528 V), 110.1, 118.4, 132.8 and 150.3 at tt (0.583 V) and 95.7, 101.8, 99.1 and 127.2 at fast (0.641 V). The divider fit at fast found its operating point with the third solver setting, and the chain deck at tt and fast needed KLU with gmin 1e-10.
+
+The static offset of the detector and pump comes from a copy of the detector deck of bench `blocks` with the pump at the loop's trim and the filter held at the settling run's final Vctrl. The phase error where the net charge of a cycle is zero is read from its curve. The DC currents come from the pump deck of bench `blocks` at the same trim and output voltage (operating points only, a few CPU seconds), and the DC mismatch's charge is their difference times the width of the pulses at zero error, from a straight line through the settling run's widths against its offsets from cycle 25 on.
+
+| Corner | Trim, output (V) | CPU s | Charge at zero error (fC) | Zero net charge at (ps) | UP, DN DC current (µA) | DC mismatch's charge (fC) | Pulse width at zero error (ps) |
+|---|---|---|---|---|---|---|---|
+| slow | 15, 0.5276 | 155 | 3.03 | -11.07 | 122.5, 118.0 | 1.09 | 243 |
+| tt | 10, 0.5823 | 101 | 3.70 | -13.80 | 115.4, 112.1 | 0.57 | 175 |
+| fast | 4, 0.6406 | 104 | 5.95 | -13.83 | 98.1, 97.1 | 0.12 | 116 |
+
+The pump alone was then driven with equal UP and DN pulses from inverters, as in the offset instance of bench `cp` (40 ps edges, 10 fF wires), at the same trim and held voltage, and the charge of one pulse pair was read (about 17 CPU s a run). Its charge follows the pulse width strongly and not in one direction, and at the 160 ps of bench `cp` it is near zero at slow.
+
+| Corner | Lock's pulse width (ps) | Pump alone at that width (fC) | Detector deck at zero error (fC) | Pump alone at 120, 160, 200, 243 and 280 ps (fC) |
+|---|---|---|---|---|
+| slow | 243 | 2.33 | 3.03 | 0.01, 0.01, -0.71, 2.33, 3.32 |
+| tt | 175 | 2.71 | 3.70 | -3.57, 1.71, 3.70, 4.47, 4.78 |
+| fast | 116 | 1.99 | 5.95 | not run, 4.59, not run, 5.09, 5.14 |
+
+The split of `lock_error_ps` is then as below. Every entry is in ps and counts towards a divider early. The tail is what remains at the worst of the last ten cycles (cycle 90 at every corner) once the static offset is taken off.
+
+| Corner | `lock_error_ps` | Real chain less the bench's deck | Detector and pump, static | Tail of the step response at cycle 90 |
+|---|---|---|---|---|
+| slow | 15.22 | +0.05 | 11.07 | 4.15 |
+| tt | 25.52 | +0.07 | 13.80 | 11.72 |
+| fast | 21.35 | +0.08 | 13.83 | 7.52 |
+
+The real chain moves the figure by under 0.1 ps at every corner, so the row judges the detector, the pump and the loop. The two detector delays differ by 1.2 to 1.4 ps at every corner, with the real chain as with the stand-in, and `div_clk` rises 8 to 20 ps faster than `ref_clk` out of `refbuf` in both. Only 36%, 15% and 2% of the zero-error charge (slow, tt, fast) is the pump's DC mismatch. The pump alone, with equal pulses of the lock's width, gives 77%, 73% and 33% of it, and the rest (0.7, 1.0 and 4.0 fC) comes from the detector's own pulses. An exponential fitted to the slow and fast runs' offsets from cycle 60 and 75 on ends at -13.4 and -14.3 ps, within 2.3 and 0.5 ps of the detector deck. At tt the run is too far from its end for a fit. The loop model at tt (`tsmodel step` built from the working tree, `model/params/tt.txt`, band 7, trim 10, the same 99.82 ps step, 1000 cycles, 0.016 CPU s) reads -28.2 ps at cycle 90 and -26.5 ps at cycle 99 against the settling run's -25.5 and -24.0, and settles to its own static offset of -15.75 ps only after about 600 cycles (3 µs).
+
+The settling deck was not changed, so its CPU time and the model comparison stay as in the sign-off run of 551f51c.
+
+## Block benches at the crossings (`make crossings`)
+
+Each block's shortest bench was run once at the four crossings of `benches/crossings.toml`, which the sign-off corners do not reach. `make -j3 crossings` runs `signoff sim benches/crossings.toml BENCH --corner C --samples 0 -j 1` for every bench and crossing, three runs at a time, and prints each run's rows with its exit status. Here it ran as `make -j3 crossings CROSSINGS_BENCHES="osc buffer pfd cp bias vmon"` from 15:55 to 17:29 UTC. Benches `divider` and `lpf` were left out because their blocks were being mended at the same time. These runs were held to three at a time by `-j3` alone. The lane locks in the target came afterwards, and `make -j4 crossings-bias CROSSINGS_LANES="1 2"` with them ran two at a time.
+
+| Crossing | Transistors | VDD | Temperature | R and C |
+|---|---|---|---|---|
+| `slow_cold` | ss | 1.14 V | -40 C | wcs (high) |
+| `fast_hot_low` | ff | 1.14 V | 125 C | bcs (low) |
+| `slow_low_rc` | ss | 1.14 V | 125 C | bcs (low) |
+| `fast_high_rc` | ff | 1.26 V | -40 C | wcs (high) |
+
+The block netlists, the six decks, the tank's layout script and the signoff configurations they read are those of commit 0ef75b8 and were not changed during the runs (HEAD moved to 0b7d7fa through commits that touch none of them). `mk/crossings.mk` was new and uncommitted. The buffer's post step used `build/measure/tsmeasure` as rebuilt at 16:32 from the working tree's uncommitted measure sources, and both binaries give 42.61482% on the `fast_hot_low` waveform. Bench `osc` simulates the extracted tank (`make layout` at 15:52), and every other block is the schematic. CPU seconds are user plus system time of the whole `signoff sim` call. The load average was 5 to 14 on the 8 cores, so a run's wall time was up to 2.2 times its CPU time.
+
+### Outcome and CPU time
+
+| Bench | `slow_cold` | `fast_hot_low` | `slow_low_rc` | `fast_high_rc` |
+|---|---|---|---|---|
+| `osc` | met, 211 s | met, 225 s | met, 244 s | failed, no figure (solver stop), 238 s |
+| `buffer` | failed, no figure (time-out), 841 s; the same deck by hand: met, 705 s | met, 731 s | `output_swing` missed, 776 s | `runt_free` missed, 720 s |
+| `pfd` | `lock_hit_lead` and `lock_hit_lag` missed, 461 s | met, 364 s | met, 328 s | met, 326 s |
+| `cp` (no rows) | ran, 1,053 s | ran, 940 s | ran, 983 s | ran, 975 s |
+| `bias` | met, 5.2 s | met, 5.1 s | met, 5.2 s | met, 7.5 s |
+| `vmon` (no rows) | ran, 27.0 s | ran, 25.9 s | ran, 27.3 s | ran, 24.0 s |
+
+`make` printed "5 of 24 runs failed" and stopped with an error. The 24 runs took 9,543 CPU seconds.
+
+### Bench `osc` (extracted tank)
+
+| Figure | Limit | `slow_cold` | `fast_hot_low` | `slow_low_rc` | `fast_high_rc`, copy with gear |
+|---|---|---|---|---|---|
+| `range_low`, `f_low_ghz` | ≤ 5.85 | 5.445 | 5.814 | 5.825 | 5.422 (5.436 with trap) |
+| `range_high`, `f_high_ghz` | ≥ 6.15 | 6.182 | 6.477 | 6.472 | 6.166 (6.166 with trap) |
+| `band_overlap`, `overlap_mhz` | ≥ 25 | 55.9 | 68.9 | 56.0 | 75.8 (62.9 with trap, 12 of 15 pairs) |
+| `device_gate_voltage` (V) | ≤ 1.65 | 1.228 | 1.370 | 1.353 | 1.419 |
+| `device_drain_voltage` (V) | ≤ 1.5 | 1.013 | 0.987 | 1.050 | 0.992 |
+| Tail unit (µA) | | 17.97 | 22.83 | 21.64 | 19.29 |
+| Oscillator supply, band 8 at 0.35 V (mA) | | 6.85 | 10.14 | 9.34 | 8.69 |
+| Swing a side, band 0 and band 15 (Vpp) | | 1.09, 0.46 | 1.36, 0.70 | 1.37, 0.69 | 1.22, 0.53 |
+| 6 GHz point: band, Vctrl (V), gain (MHz/V) | | 2: 0.405, 264; 3: 0.596, 229; 4: 0.795, 139 | 10: 0.405, 265; 11: 0.531, 330; 12: 0.646, 322; 13: 0.768, 263 | 10: 0.352, 290; 11: 0.496, 306; 12: 0.621, 263; 13: 0.749, 182 | 1: 0.366, 281; 2: 0.534, 294; 3: 0.689, 274 |
+
+At `fast_high_rc` three of the 32 band runs (bands 8, 10 and 11 at 0.35 V) stopped within their first 160 ps on "Timestep too small ... trouble with node vctrl", so the deck failed every row, as it is written to. The same deck run by hand on signoff's netlist (`build/crossings/mend-osc`, 95 CPU s for bands 8 to 11) stopped at the same three points. With `.options method=gear` in place of trap every band ran (322 CPU s for the whole deck) and every row was met. Gear reads 3.6 to 16.1 MHz lower than trap at the same points, most at low Vctrl. With `rshunt=1e12` added to trap, band 8 ran and band 9 stopped instead. The trap figures in the table are from the bands that ran in the signoff run, and `range_high` comes from band 0, which ran.
+
+### Bench `buffer` (schematic)
+
+| Figure | Limit | `slow_cold` (by hand) | `fast_hot_low` | `slow_low_rc` | `fast_high_rc` |
+|---|---|---|---|---|---|
+| `runt_free`, `min_pulse_pct` | ≥ 40 | 43.32 | 42.61 | 41.18 | 37.03 |
+| `output_swing`, `swing_min_mvpp` | ≥ 400 | 531 | 465 | 208 | 729 |
+| Swing of blocks 0, 1, 6 and 7 (mVpp) | | 806, 531, 988, 729 | 581, 465, 897, 700 | 208, 376, 640, 593 | 1142, 729, 1499, 1001 |
+| `gate_ack_order`, `ack_margin_ns` | ≥ 0.2 | 0.80 | 0.79 | 0.77 | 0.58 |
+| `output_kill`, `kill_ns` | ≤ 1 | 0.71 | 0.53 | 0.70 | 0.37 |
+| `output_powerup`, `powerup_max_mv` | -1000 to 30 | 0.64 | -0.10 | 0.31 | 1.57 |
+| `out_gate_ns` | | 7.61 | 7.43 | 7.57 | 7.39 |
+| `supply_full_ma` | | 5.97 | 7.49 | 6.53 | 7.61 |
+
+Blocks 0 and 1 run at half and full rate with the tank stand-in at 0.3 V a side, and blocks 6 and 7 at 0.8 V. At `slow_cold` signoff stopped ngspice at its 30-minute limit after 838 CPU seconds, because the run got about half a core. Its deck (`build/crossings/hand-buffer-slow_cold`, signoff's `run.sp` and `cells.spice` with the kit's start-up file) was then run by hand with no time limit and took 705 CPU seconds, and the post step's `tsmeasure pulses` with the bench's own arguments gave the runt figure. That run stands in for the signoff run, whose failure is the tool's time-out and not the block's.
+
+The two misses were traced on a 27 ns cut of the same deck with the ring latches' nodes saved (`build/crossings/mend-buffer`, 73 to 103 CPU s a run). The cut gives the full runs' swings and least pulses again.
+
+| Cut, block 0 (half rate) and block 1 (full rate) | Swing (mVpp) | Ring latch a, differential (mV) | Least positive and negative pulse (ps) |
+|---|---|---|---|
+| `slow_low_rc`, as committed | 208, 376 | -105 to 137, 428 to 485 | 151.5 and 165.8, 70.7 and 72.6 |
+| ring latch loads 2.9 µm long instead of 2.4 µm | 577, 396 | -332 to 374, 518 to 578 | 163.9 and 166.9, 74.8 and 71.7 |
+| output loads 2.7 µm long instead of 2.3 µm | 228, 403 | -104 to 137, 429 to 485 | 150.3 and 165.1, 70.0 and 71.8 |
+| both | 636, 424 | -329 to 371, 519 to 577 | 163.8 and 166.8, 74.3 and 70.7 |
+| `fast_high_rc`, tank at 0.8 V a side, as committed | 1498, 1001 | -778 to 778, 616 to 835 | 165.8 and 167.3, 96.7 and 61.8 |
+| the same, kill device of ring latch b 40 µm wide instead of 24 µm | 1480, 993 | -777 to 788, 616 to 835 | 165.4 and 167.7, 97.2 and 61.5 |
+
+The whole deck with both load changes was then run by hand at the two crossings (`build/crossings/mend-buffer-full-*`, post step as in the bench).
+
+| Whole deck, both load changes | CPU s | `min_pulse_pct` | `swing_min_mvpp` (blocks 0, 1, 6, 7) | `ack_margin_ns` | `kill_ns` | `powerup_max_mv` |
+|---|---|---|---|---|---|---|
+| `slow_low_rc` | 664 | 42.27 | 424 (636, 424, 826, 644) | 0.76 | 0.70 | 0.39 |
+| `fast_high_rc` | 678 | 30.20 | 729 (1261, 729, 1578, 928) | 0.57 | 0.38 | 1.83 |
+
+The larger loads meet every row at `slow_low_rc` but deepen the runt at `fast_high_rc` from 37.0 to 30.2%, so they cannot go in alone. At full rate the ring latch b differential at `fast_high_rc` moves between -699 and -208 mV every cycle instead of sitting low, and the output's mean is +153 mV against +75 mV at `fast_hot_low`. The wider kill device left that unchanged.
+
+### Bench `pfd` (schematic)
+
+| Figure | Limit | `slow_cold` | `fast_hot_low` | `slow_low_rc` | `fast_high_rc` |
+|---|---|---|---|---|---|
+| `lock_hit_zero`, `hit_zero` | 0 | 0 | 0 | 0 | 0 |
+| `lock_hit_lead`, `hit_lead_ps` | 50 to 300 | 10 | 300 | 270 | 120 |
+| `lock_hit_lag`, `hit_lag_ps` | 50 to 300 | 0 | 270 | 200 | 110 |
+| `guard_delay`, `guard_ns` | 0.5 to 2 | 1.75 | 1.08 | 1.52 | 1.09 |
+| `reset_ps` (UP, DN) | | 221 (216, 227) | 127 (133, 122) | 225 (222, 228) | 108 (117, 100) |
+| `up_dn_skew_ps` | | 5.6 | 6.0 | 3.5 | 8.9 |
+| `pfd_ua`, `refbuf_ua` | | 150.2, 11.3 | 159.1, 10.4 | 151.3, 10.1 | 171.2, 12.6 |
+| Sampler delay, `ref_i` to `ref_d` (ps) | | 874 | 835 | 1098 | 560 |
+| End of `any_g` after `ref_i`, both clocks at 2 ns (ps) | | 772 | 502 | 777 | 406 |
+
+The last two lines come from the deck's first 10 ns run with three more measures (`build/crossings/probe-pfd`, about 10 CPU s each). The walk steps 10 ps, so 300 ps at `fast_hot_low` is its last reference-leading step.
+
+### Bench `cp` (schematic)
+
+| Figure | `slow_cold` | `fast_hot_low` | `slow_low_rc` | `fast_high_rc` |
+|---|---|---|---|---|
+| UP and DN at VDD/2, trim 0 (µA) | 60.6, 58.1 | 74.3, 75.9 | 72.1, 70.5 | 62.8, 61.8 |
+| UP and DN at VDD/2, trim 15 (µA) | 126.4, 119.2 | 154.6, 152.5 | 149.9, 144.7 | 131.0, 127.8 |
+| `r1_ohm`, `icp8_r1_v` | 6499, 0.604 | 5479, 0.638 | 5479, 0.612 | 6499, 0.634 |
+| `mismatch_pct` | 6.50 | 3.97 | 5.09 | 3.79 |
+| `leak_na` | 0.02 | 4.55 | 3.68 | 0.12 |
+| `offset_ps` (least to greatest over trims 0 and 15 at 0.35, 0.575 and 0.80 V) | -0.1 to 0.4 | 5.3 to 43.9 | -34.2 to 9.5 | 20.1 to 102.8 |
+| `qnet_fc`, `dump_swing_mv` | 3.25, 5.5 | 3.99, 8.7 | 3.33, 7.0 | 3.65, 7.8 |
+| Supply at rest, trim 0 and 15 (µA) | 405, 470 | 540, 620 | 491, 569 | 474, 542 |
+
+Every trim step raised both currents at every crossing, by 1.4 µA at least. The offset is the net charge of one locked pulse pair over the DC current. At `fast_high_rc` it is 102.8 ps at trim 0 and 0.80 V (47.4 ps at 0.575 V, 27.2 ps at 0.35 V), and at `fast_hot_low` 43.9 ps at trim 0 and 0.80 V. For comparison the same bench at the sign-off fast corner (`signoff sim signoff/tilesynth.toml cp --corner fast --samples 0 -j 1`, 989 CPU s) gives 86.0 ps at that point and 20.2 ps at least, where the loop's lock rows are met, so the figure does not carry straight over to the lock error. It grows by a fifth at `fast_high_rc`.
+
+### Bench `bias` (schematic)
+
+| Figure | Limit | `slow_cold` | `fast_hot_low` | `slow_low_rc` | `fast_high_rc` |
+|---|---|---|---|---|---|
+| `bias_startup`, `startup_ns` | ≤ 300 | 81.8 | 50.5 | 69.5 | 56.2 |
+| `ibn_ua` = `ibg_ua` | | 17.89 | 22.45 | 21.27 | 19.05 |
+| `idd_ma` | | 0.265 | 0.448 | 0.419 | 0.292 |
+| `idd_off_ua` | | 0.00005 | 1.50 | 0.14 | 0.002 |
+
+The unit current follows the rppd corner. It is 21.27 µA with low R against 17.51 µA at slow, and 19.05 µA with high R against 23.03 µA at fast (Bench `bias`, above).
+
+### Bench `vmon` (schematic)
+
+| Figure | `slow_cold` | `fast_hot_low` | `slow_low_rc` | `fast_high_rc` |
+|---|---|---|---|---|
+| `vlo_trip_v`, `vhi_trip_v` | 0.387, 0.590 | 0.418, 0.650 | 0.435, 0.662 | 0.482, 0.691 |
+| `window_v` | 0.202 | 0.232 | 0.227 | 0.209 |
+| `vlo_drop_v`, `vhi_drop_v` | 0.753, 0.550 | 0.722, 0.490 | 0.705, 0.478 | 0.778, 0.569 |
+| `vlo_hyst_mv`, `vhi_hyst_mv` | 1.9, 1.1 | 1.1, 0.5 | 1.4, 0.7 | 1.4, 0.7 |
+| `idd_ua`, `cin_ff`, `taps_ns` | 24.3, 20.4, 368 | 37.3, 17.1, 225 | 30.9, 17.8, 232 | 30.7, 17.2, 325 |
+| Widest band step at 6 GHz, bench `osc` at the same crossing | 0.199 | 0.126 | 0.144 | 0.168 (gear) |
+
+Both trip points stay inside the pump's 0.35 to 0.80 V window at every crossing. The window is wider than the widest band step at 6 GHz everywhere, but at `slow_cold` by 3.8 mV only (bands 3 and 4, whose 6 GHz points 0.596 and 0.795 V are the deck's linear estimates between 0.35 and 0.80 V).
+
+### Not run
+
+The crossing runs of benches `divider` and `lpf` were not made here. `make crossings` with its default list runs them too (32 runs). The mends above were tried only in copies under `build/crossings/` and only at the crossings named with them. None was run at the sign-off corners or written into `spice/`.
+
+## Divider and park switch at the crossings (benches `divider`, `lpf`, `blocks`)
+
+These runs were made on the tree of 0ef75b8 with other uncommitted changes in `doc/`, `measure/`, `model/`, `mk/` and `signoff/`. The runs marked "before" had nothing under `spice/` changed. The runs marked "after" had the new `spice/lpf.spice` (stacked park switches whose middle nodes are held at the far rail while open) and a `spice/div2_cml.spice` with its latch pairs at 16 µm and data pairs at 12 µm (they are 12 and 16 µm as committed), and nothing else under `spice/` changed. That `div2_cml` was withdrawn after bench `blocks` (below), and `spice/div2_cml.spice` is back to the committed one. Every figure is from the schematic netlists. The sign-off corners ran with `signoff sim signoff/tilesynth.toml BENCH --corner C --out build/mend/...`, and the crossings with `signoff sim benches/crossings.toml BENCH --corner C --out build/mend/...` on the corners `slow_cold`, `fast_hot_low`, `slow_low_rc` and `fast_high_rc`. The row `fast, 125 C, 1.14 V` is `signoff sim signoff/tilesynth.toml BENCH --corner fast --at temp=125 --at vdd=1.14`, which gives the same figures as `fast_hot_low`. CPU seconds are those of each `signoff sim` call.
+
+### Bench `divider`
+
+Before the change the chain stopped at 5.4 GHz with the tank at 0.3 V a side on fast transistors at 125 C and 1.14 V, and also on slow transistors at 125 C with low R and C. There the measures after the third output edge found nothing, and the bench printed an error of 30 and 29 cycles for that point. With the swapped widths `divider_range` was met at every corner and crossing, but the change was withdrawn, so the row is still not met at the two crossings.
+
+| Corner | `range_error` before (cycles) | `range_error` after (cycles) | worst point after | `delay_ps` before, after | `idd_ma` before, after | CPU s before, after |
+|---|---|---|---|---|---|---|
+| tt | 0.0127 | 0.0146 | 5.4 GHz, 0.75 V | 655.9, 664.1 | 6.070, 6.074 | 462, 348 |
+| slow | 0.0132 | 0.0250 | 6.6 GHz, 0.3 V | 851.6, 863.7 | 5.021, 5.024 | 382, 396 |
+| fast | not run | 0.0193 | 6.6 GHz, 0.75 V | not run, 520.0 | not run, 7.149 | 391 |
+| slow_cold | 0.0111 | 0.0138 | 6.6 GHz, 0.3 V | 847.1, 854.6 | 4.915, 4.912 | 471, 420 |
+| fast_hot_low | no value (5.4 GHz, 0.3 V) | 0.0089 | 5.4 GHz, 0.75 V | 564.9, 587.8 | 6.793, 6.828 | not timed, 352 |
+| fast, 125 C, 1.14 V | | 0.0089 | 5.4 GHz, 0.75 V | 587.8 | 6.828 | 440 |
+| slow_low_rc | no value (5.4 GHz, 0.3 V) | 0.0733 | 5.4 GHz, 0.3 V | 784.4, 812.2 | 5.753, 5.785 | 544, 390 |
+| fast_high_rc | 0.0165 | 0.0200 | 6.6 GHz, 0.75 V | 554.9, 561.8 | 6.018, 6.018 | 515, 392 |
+
+With the swapped widths the divide-by-2 itself was a little slower, 42 ps from the falling tank crossing to its output's zero crossing against 35 ps at tt.
+
+Hand runs of the bench's chain deck (one transient of 240 input cycles, the swing of every stage read over its second half, 69 CPU s for the one that was timed) were used to look for the cause and to choose the change. In the table "toggles" means that every stage swung fully and "stops" that the divide-by-2's differential output stayed under 1 mV. `0.8 VDD` is the clock common mode as built.
+
+| Corner | Input | As built | Common mode 0.65 or 0.72 VDD | Common mode from a threshold replica | Widths swapped, common mode as built |
+|---|---|---|---|---|---|
+| fast_hot_low | 5.4 GHz, 0.3 V | stops after toggling from 4 to 11 ns | toggles (both) | toggles | toggles |
+| fast_hot_low | 5.4 GHz, 0.2 V | | stops (0.65) | stops | toggles |
+| fast_hot_low | 5.4 GHz, 0.15 V | | | | toggles |
+| fast_hot_low | 6.6 GHz, 0.2 V | | | toggles | |
+| slow_low_rc | 5.4 GHz, 0.3 V | stops | | | |
+| slow_low_rc | 5.4 GHz, 0.2 V | | | | toggles |
+| slow_cold | 6.6 GHz, 0.2 V | toggles | | toggles | toggles |
+| slow | 6.6 GHz, 0.2 V | | | | toggles |
+| slow | 7.5 GHz, 0.3 V | toggles | | | toggles |
+
+The replica (a resistor, a diode-connected NMOS and a resistor from VDD) put the common mode at 0.80 V at fast_hot_low and 0.88 V at slow_cold. Combined with the swapped widths it also toggled at fast_hot_low down to 0.15 V, but it moves the clock devices' bias and so the tank's load, and the swap alone was tried in `spice/`. The whole bench deck with the replica common mode and the committed widths, run by hand on the sign-off run's decks, miscounted: `range_error` 19.5 cycles at fast_hot_low (ratio 29, `count_error` 3.34 at 6 GHz) and 15.8 at slow_low_rc (6.6 GHz, 0.3 V), in 451 and 452 CPU s. The stage swings of the shorter runs therefore do not show a correct count. Hand runs of the whole bench deck with the swapped widths gave `range_error` 0.0146 at tt and 0.0250 at slow (415 and 421 CPU s), equal to the sign-off runs above. A third hand run meant for fast ran at 1.2 V instead of 1.26 V, because the deck copied from the tt run kept that run's supply, and is not counted.
+
+### Bench `lpf`
+
+The open-switch leak `leak_na` is the larger of the currents into C1 with Vctrl held at 0.35 and 0.8 V. Every run took about 2 CPU s.
+
+| Corner | `leak_na` before | `leak_na` after | `park_ns` before, after | `park_err_mv` before, after | `c1_pf` after |
+|---|---|---|---|---|---|
+| tt | 1.31 | 0.042 | 180.6, 181.0 | 0.10, 0.10 | 71.90 |
+| slow | 15.5 | 7.31 | 223.7, 223.6 | 0.32, 0.31 | 79.08 |
+| fast | 0.536 | 0.096 | 152.9, 152.9 | 1.53, 1.52 | 64.73 |
+| slow_cold | 0.0042 | 0.0054 | 224.6, 225.3 | 1.15, 1.16 | 79.03 |
+| fast_hot_low, and fast at 125 C and 1.14 V | 461 | 8.86 | 180.9, 180.7 | 3.52, 3.52 | 64.76 |
+| slow_low_rc | 15.5 | 7.31 | 151.8, 151.8 | 0.13, 0.11 | 64.77 |
+| fast_high_rc | 0.536 | 0.096 | 223.7, 223.6 | 1.43, 1.43 | 79.03 |
+
+`park_settle` (at most 300 ns) is met everywhere, with the least margin at slow_cold. Operating points of the switch devices alone at fast_hot_low put the old leak in the 64 µm PMOS header (554 nA into C1 at 0.35 V, 394 nA at 0.8 V) against 90 and 149 nA out through the 20 µm NMOS footer. What is left after the change is the reverse current of the filter-side PMOS's p+ junction to its well, about 90 pA per µm of width there. A thick-oxide PMOS leaks about 40 times less per µm but has nine times the Ron at the same width, so it was not used. Sizes tried on a copy of the cell at every corner:
+
+| Header devices (outer, filter side), footer devices (each) | `leak_na` at fast_hot_low | `park_ns` worst | `park_err_mv` worst |
+|---|---|---|---|
+| as built, one 64 µm header and one 20 µm footer | 461 | 224.6 | 3.52 |
+| 64 and 64 µm, 20 µm (fast_hot_low only) | 5.90 | no value | 6.94 |
+| 128 and 64 µm, 40 µm | 5.92 | no value at slow_cold and slow_low_rc, 355.7 at slow | 5.55 where measured |
+| 128 and 64 µm, 30 µm | 5.91 | 252.1 | 3.20 |
+| 128 and 128 µm, 40 µm | 11.8 | 225.2 | 3.52 |
+| 192 and 96 µm, 40 µm (kept) | 8.86 | 225.3 | 3.52 |
+
+### Bench `blocks` at tt
+
+`TSMODEL=build/mend/model/tsmodel signoff sim signoff/tilesynth.toml blocks --corner tt --out build/mend/blocks-tt`, with both changes in `spice/`, ran on two cores (`taskset -c 0,1`, because the bench starts its own lanes) in 1,505 CPU s and 769 s of wall time. The model was built from this tree into `build/mend/model`, since `build/model` held no build. The delay deck found no operating point ("timestep too small" at the bias block's pnp, `xbias.xqa`), so the bench wrote no parameter file and ran no model. Every other deck of the run finished. The delay deck, copied from that run and run alone, found its operating point with the committed `div2_cml` (`div_delay_ps` 717.3, as in `model/params/tt.txt`, 88 CPU s), did not with the swapped one, with or without an added node set on the divide-by-2's outputs (37 and 30 CPU s), and did with the replica common mode (717.7 ps, 115 CPU s).
+
+The filter deck of that run against `model/params/tt.txt`:
+
+| Entry | `model/params/tt.txt` | this run |
+|---|---|---|
+| `lpf_leak_na` | 0.784 | 0.020 |
+| `lpf_c1_f` | 71.867 pF | 71.894 pF |
+| `lpf_park_ohm` | 514.03 | 514.02 |
+| `lpf_park_v` | 0.59994 | 0.59993 |
+
+R1, R3, C2 and C3 agree to five digits. The model (`tsmodel all`, 2 CPU s) on `model/params/tt.txt` with the eight filter entries of this run in place gives a bandwidth of 3.476 to 4.340 MHz, peaking 1.199 dB, jitter 1.125 ps (estimate), cold start 8.154 µs, reference return 8.136 µs, LOR after 3.025 periods and holdover 0.0645%, each equal to the committed file's figures to the digits shown. These are model figures on a hand-edited copy of the parameter file, not a bench run, and bench `blocks` was not run again after the divider change was withdrawn.
+
+## Lock samplers at slow and cold
+
+At the crossing of slow process and -40 C (1.14 V, R and C at wcs) bench `pfd` gave `hit_lead_ps` 10 and `hit_lag_ps` 0 on the netlist of 0b7d7fa, so near lock every window would be marked bad. The runs below found the cause and tried the replacements, and the last ones judge the kept netlist. All figures are from the schematic. The trees are the working tree at 0b7d7fa, with `spice/pfd.spice` either as committed ("old") or with the samplers' clocks rebuilt as described in Design failures ("new"). The hand runs used the corner headers of the sign-off runs and the kit's standard-cell netlist, one ngspice process each.
+
+The hand probe is a coarse phase walk of 13 reference cycles a side (25 ps steps, from zero error up to 300 ps reference leading, or from 300 ps divider leading up to zero), read the same way as the bench, so its thresholds are the first 25 ps step with a hit. Times are after the reference edge at the detector's pin, at zero error.
+
+| Run | Netlist | Corner | Figures | CPU s |
+|---|---|---|---|---|
+| `ngspice -b -D part=3` on the bench deck | old | slow_cold | `hit_lead_ps` 30.02 (the whole walk gave 10) | 157 |
+| hand probe, both sides | old | tt | lead 175, lag 125. `any_g` falls at 650 ps, sampling edge at 839 ps | 73, 73 |
+| hand probe, both sides | old | slow_cold | lead 50, lag 25, and a hit at zero error at the end of the lag side. `any_g` falls at 893 ps, sampling edge at 975 ps | 75, 81 |
+| hand probe, both sides | copy of the reset path, copy of `XLA` wired with both A inputs low | tt, slow_cold | no hit at any error (the copy's output was stuck high) | 71, 75, 72, 69 |
+| hand probe, both sides | copy of the reset path and three inverters | tt, slow_cold | a hit at every step, zero error included. Sampling edge at 598 and 830 ps against a pulse end at 638 and 877 ps | 72, 71, 81, 78 |
+| hand probe, lead side | copy and nine inverters, 5 fF on eight | tt, slow_cold | 275, no hit up to 300 | 81, 89 |
+| hand probe, lead side | copy and seven inverters, 10 fF on six | tt, slow_cold | no hit up to 300 at either | 80, 95 |
+| hand probe, lead side | copy and seven inverters, 5 fF on five | tt, slow_cold | 150, 250 | 55, 64 |
+| hand probe, lead side | copy and five inverters, 7 fF on four | tt, slow_cold, fast, fast_hot_low, fast_high_rc, slow, slow_low_rc | 100, 175, 75, 100, 75, 200, 150 | 56, 65, 73, 65, 81, 90, 88 |
+| hand probe, both sides | new (copy and five inverters, 8 fF on four) | fast, slow | lead 75 and 225, lag 75 and 150 | 69, 73, 89, 86 |
+| bench deck in three runs (`-D part=1`, `2`, `3`) | new | tt | zero 0, lead 119.99, lag 90, guard 1.247 ns, reset 163.83 ps, skew 4.29 ps, 181.1 µA | 123, 170, 174 |
+| bench deck in three runs | new | slow | zero 0, lead 210, lag 150, guard 1.695 ns, reset 219.65 ps, skew 7.03 ps, 174.1 µA | 124, 177, 198 |
+| bench deck in three runs | new | fast | zero 0, lead 70, lag 59.9, guard 0.920 ns, reset 111.64 ps, skew 10.71 ps, 189.0 µA | 118, 153, 164 |
+
+The kept netlist was then written into `spice/pfd.spice` and judged by signoff, one run a corner (`signoff sim benches/crossings.toml pfd --corner C --out build/pfdmend/pfd-C` for the crossings, `signoff sim signoff/tilesynth.toml pfd --corner C --out build/pfdmend/pfd-C` for the sign-off corners). The old figures are from the crossing runs in `build/crossings/` and the last sign-off run.
+
+| Corner | `lock_hit_zero` | `lock_hit_lead` (ps) | `lock_hit_lag` (ps) | `guard_delay` (ns) | `reset_ps` | Detector current (µA) | Lead and lag, old (ps) | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 120 | 90 | 1.247 | 163.83 | 181.1 | 160, 130 | 411 |
+| slow | 0 | 210 | 150 | 1.695 | 219.65 | 174.1 | 270, 190 | 411 |
+| fast | 0 | 70 | 59.9 | 0.920 | 111.64 | 189.0 | 120, 110 | 376 |
+| slow_cold | 0 | 210 | 140.03 | 1.736 | 221.49 (221.47 old) | 173.3 (150.2 old) | 10, 0 | 472 |
+| fast_hot_low | 0 | 100 | 79.9 | 1.065 | 127.52 (127.48 old) | 176.6 (159.1 old) | 300, 270 | 415 |
+| slow_low_rc | 0 | 160 | 110.05 | 1.504 | 224.66 (224.61 old) | 170.8 (151.3 old) | 270, 200 | 419 |
+| fast_high_rc | 0 | 90 | 79.9 | 1.082 | 108.20 (108.17 old) | 195.5 (171.2 old) | 120, 110 | 404 |
+
+Every row is met at the three corners and the four crossings. The thresholds now span 60 ps (lag, fast) to 210 ps (lead, slow and slow_cold), against 0 to 300 ps before. The least margin is the lag at fast, 9.9 ps above the row's 50 ps. The lag side sits 10 to 70 ps below the lead side at every corner, as it did before. `reset_ps` and the UP/DN skew moved by under 0.2 ps at the crossings, where the old figures are at hand. `guard_delay` came out 8 to 16 ps shorter than in the crossing runs, although the guard's devices were not changed, and the cause was not traced. At zero error `lock_hit` rises about 1.17 ns after the reference edge at tt, as before, and 1.66 ns at slow and 1.78 ns at slow_cold (1.50 ns before), from the hand probes.
+
+The new samplers were taken out of `spice/pfd.spice` after bench `loop` at fast (`signoff sim signoff/tilesynth.toml loop --corner fast --samples 0`, tree of f542133 with the new `pfd` and `lpf`) stopped in its delay deck, which found no operating point (Design failures, "Lock samplers at slow and cold"). The rows above judge the netlist that was taken out, and the committed `pfd` still gives 10 and 0 ps at slow and cold.
+
+## Flow with the measured lock-hit timing
+
+Bench `pfd` puts `lock_hit` 1.2 ns after the reference edge at tt and 1.5 ns at slow process and -40 C, later than the 1.0 ns that the flow's constraints first allowed, so the SDC now gives it 0.2 to 2.0 ns. `flow/run.sh` on the tree of f542133 with that SDC (run folder `build/lead/flow`, machine otherwise nearly idle): `route_violations` 0, `setup_slack_ns` 0.339 (slow), `hold_slack_ns` 0.049 (fast), no electrical violation, 1,661 cells, 27,780 µm² of cells in a core of 79,485 µm² (35.0%), 3.27 mW at typical with the activity of the Flow section of `doc/logic.md`, 527 CPU s.
