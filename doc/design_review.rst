@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, cases 27 to 29 from the drawn tank, and cases 30 to 42 from a review of the logic, the model and the drawn tank, with runs at the crossings. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, cases 27 to 29 from the drawn tank, cases 30 to 42 from a review of the logic, the model and the drawn tank, and cases 43 to 46 from the block benches at the crossings. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
 
 Severity is *serious* where a row of the specification fails as planned, and *moderate* where the chip misbehaves in a way that no row catches.
 
@@ -224,3 +224,23 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
      - moderate
      - Planned: the buffer deck split into shorter runs in lanes. Not built yet; at the crossing of slow process and -40 C the single run also passed 30 minutes on a loaded machine.
      - The sign-off run's time, recorded in ``doc/runs.md``.
+   * - 43
+     - Fast process, 125 C and 1.14 V: the open park switch leaks 461 nA into C1, a static current that the pump must cancel every reference cycle.
+     - moderate
+     - The park switch's header and footer are each two devices in series whose middle node is held at the far rail while open, at the same on-resistance. Bench ``lpf`` gives 8.9 nA there and at most 7.3 nA elsewhere, with ``park_settle`` unchanged.
+     - Row ``park_settle`` and the leak figure of bench ``lpf`` at the corners and crossings (``make crossings``).
+   * - 44
+     - Slow process and -40 C: the lock samplers' delay cells slow less than the detector's gates, so the samplers hit at 10 ps (reference leading) and 0 ps (divider leading), and near lock nearly every window would be bad.
+     - serious
+     - Not mended yet. Samplers clocked through a copy of the reset path meet 50 to 300 ps at the three corners and the four crossings, but bench ``blocks``' delay deck then finds no operating point at fast, so they were taken out. Listed under ``crossings`` in ``signoff/pending``.
+     - Bench ``pfd`` at the crossings (``make crossings``).
+   * - 45
+     - Slow transistors with low R and C: the output buffer's ring latches barely toggle at half rate and the swing is 208 mVpp. Fast transistors with high R and C: ring latch ``b`` is held low only by its kill device and the shortest pulse is 37.0%.
+     - serious
+     - Not mended yet. Longer ring and output loads meet the first case (424 mVpp, 42.3%) but bring the second to 30.2%. Listed under ``crossings`` in ``signoff/pending``.
+     - Bench ``buffer`` at the crossings (``make crossings``).
+   * - 46
+     - Fast transistors with high R and C: bench ``osc`` stops on a too-small step at ``vctrl`` in bands 8, 10 and 11 at 0.35 V, so none of its rows is measured there.
+     - moderate
+     - Not mended yet. Gear integration runs every band and meets every row (4 to 16 MHz below trap). Goes with finding 38's repair of the bench. Listed under ``crossings`` in ``signoff/pending``.
+     - Bench ``osc`` at the crossings (``make crossings``).

@@ -48,7 +48,9 @@ Every figure below comes from ngspice 45 with the kit's models. The tank is draw
 
 The jitter estimate at tt is 1.13 ps, of which the bias block's noise on the oscillator's tails gives 1.11 ps, the pump 0.13 ps and the oscillator's own devices 0.10 ps (model, estimate). The model takes the detector's measured charge for each phase error: near lock the detector's pulses are not fully formed and move 2.5 to 3.5 times the pump's DC current's charge, so the pump runs at 67 to 140 µA (tt). The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
 
-The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures what the model's phase step reads (the loop's band, the pump, the detector, the filter and the delays) and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The tank is the one cell drawn so far: 54.40 by 189.00 µm, clean in the kit's DRC deck and matched in LVS, and its extracted netlist, with Magic's fingers merged, is what every oscillator bench simulates. The reference spur and the logic's flow are not built yet, and every row that is not met stands in `signoff/pending` with its reason.
+The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures what the model's phase step reads (the loop's band, the pump, the detector, the filter and the delays) and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The tank is the one cell drawn so far: 54.40 by 189.00 µm, clean in the kit's DRC deck and matched in LVS, and its extracted netlist, with Magic's fingers merged, is what every oscillator bench simulates.
+
+Bench `spur` measures the oscillator's gain at the corner on the extracted tank, then closes the detector, pump and filter on transistors through a behavioural oscillator with that gain and reads the reference frequency's part of Vctrl as the FM sideband 20·log10(Kvco·A/(2·fref)). Bench `flow` takes the logic through the kit's stock OpenROAD flow (`flow/`) and times the routed block at the slow and fast corners with a 5% derate, one corner a session. Every block's bench has also run at the four crossings of the specification's ranges that the sign-off corners do not reach (`make crossings`, corners in `benches/crossings.toml`): slow process at -40 C, fast process at 125 C and 1.14 V, and slow or fast transistors with the other end's R and C. Most blocks hold there. The park switch's leak at the fast and hot crossing (461 nA) was cut to 9 nA by stacking it. The divider, the lock samplers, the output buffer and the oscillator bench still miss at one or two crossings, and each case stands under `crossings` in `signoff/pending` with its figure.
 
 ![Oscillator bands](doc/plots/tuning.png)
 
@@ -65,7 +67,11 @@ The project needs the `signoff` tool, which judges every figure against the spec
 | `make loop-whole` | the whole loop on transistors at the typical corner, 30 reference cycles (about 26 to 30 CPU minutes) |
 | `make blocks-sim` | bench `blocks` at tt: every block measured, the model's parameter file written and the model run |
 | `make logic-lint`, `make logic-bench` | Verilator lint and Yosys read of the logic; the logic bench around the model with the Icarus reset test |
+| `make flow` | the logic through the kit's stock OpenROAD flow (`flow/run.sh`): route violations, setup and hold slack at slow and fast with the 5% derate, and the logic's power (about 9 CPU minutes) |
+| `make spur`, `make spur-all` | bench `spur` at tt, or at every corner with ten mismatch samples at tt |
+| `make -j3 crossings` | every block's bench at the four crossing corners of `benches/crossings.toml`, with a summary of each run's rows (about 3 CPU hours, outside CI) |
+| `make plots` | the runs behind the datasheet's plots (bench `loop` and bench `osc` at tt, the model's spectrum, the tank's picture) and the plots under `doc/plots/` (needs Debian's `gnuplot-nox`, outside CI) |
 | `make layout` | draws the tank (`build/layout/tank.gds`), extracts it with Magic and writes the netlist the benches simulate (`build/layout/tank_extracted.spice`) |
 | `make test` | builds the measurements, the model and the layout, runs their tests, runs `signoff run` on `signoff/tank.toml` and `signoff/tilesynth.toml` side by side and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run took about 57 minutes on this machine's 8 cores; the bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`. `make plots` redraws the pictures under `doc/plots/` and needs gnuplot (Debian's `gnuplot-nox`).
+CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run took about 57 minutes on this machine's 8 cores; the bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.
