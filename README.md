@@ -19,7 +19,7 @@ The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/log
 
 ## Results
 
-Every figure below comes from ngspice 45 with the kit's models. The tank is drawn (`layout/tank.py`), and every bench that holds the oscillator simulates its extracted netlist; the other blocks are schematic netlists. The figures are from a run of `.ci/run` on a clean clone of commit 551f51c (Loop runs, section "Tank settled, drawn and back in the loop"). Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
+Every figure below comes from ngspice 45 with the kit's models. The tank is drawn (`layout/tank.py`), and every bench that holds the oscillator simulates its extracted netlist; the other blocks are schematic netlists. The figures are from a run of `.ci/run` on a clean clone of commit b5f4b95 (Loop runs, section "Sign-off run of b5f4b95"), and every row that the run of 551f51c also judged gave the same figure there. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -44,7 +44,10 @@ Every figure below comes from ngspice 45 with the kit's models. The tank is draw
 | `power` in lock, output buffer on | ≤ 36 mW | 27.4 | | | `loop`, ten cycles on transistors |
 | `model_agreement`, model's phase step against the settling run | ≤ 20% | 6.4 | 16.3 | 5.0 | `loop`, model against transistors |
 | `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 48.6 | 24.6 | 17.5 | `drift`, model on the extracted tank's curves |
+| `spur`, reference spur | ≤ -42 dBc | -82.7 | -82.8 | -82.4 | `spur`, transistors closed through the measured gain |
+| `spur_mismatch`, ten samples at tt | ≤ -42 dBc | -84.5 to -75.6 | | | `spur` |
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
+| `flow_routed`, `flow_setup`, `flow_hold`: violations, worst slack at slow and fast with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.339, 0.049 | | | `flow` |
 
 The jitter estimate at tt is 1.13 ps, of which the bias block's noise on the oscillator's tails gives 1.11 ps, the pump 0.13 ps and the oscillator's own devices 0.10 ps (model, estimate). The model takes the detector's measured charge for each phase error: near lock the detector's pulses are not fully formed and move 2.5 to 3.5 times the pump's DC current's charge, so the pump runs at 67 to 140 µA (tt). The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
 
@@ -56,7 +59,7 @@ Bench `spur` measures the oscillator's gain at the corner on the extracted tank,
 
 ## Sign-off
 
-The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. While parts of the specification are still being built the synthesiser's run ends in `SIGNOFF OPEN`, and every row that fails is then listed, with its reason, in `signoff/pending`, which the test command prints after both verdicts.
+The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. The synthesiser's run (every row of the specification, the project's rows and the three circuit and logic faults) also ends in `SIGNOFF PASS` since the spur and flow benches were added. `signoff/pending`, which the test command prints after both verdicts, still lists the listed-miss fault and the cases where a block misses a row at a crossing of the ranges that the sign-off corners do not reach.
 
 ## Commands
 
@@ -74,4 +77,4 @@ The project needs the `signoff` tool, which judges every figure against the spec
 | `make layout` | draws the tank (`build/layout/tank.gds`), extracts it with Magic and writes the netlist the benches simulate (`build/layout/tank_extracted.spice`) |
 | `make test` | builds the measurements, the model and the layout, runs their tests, runs `signoff run` on `signoff/tank.toml` and `signoff/tilesynth.toml` side by side and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run took about 57 minutes on this machine's 8 cores; the bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.
+CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run took 86 minutes on this machine's 8 cores, over the 60 aimed at, since the spur and flow benches were added; the bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.

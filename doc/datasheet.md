@@ -50,10 +50,13 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Filter R1, C1, C2, C3 at Vctrl (kΩ, pF), without the tank's 0.15 pF of C3 | 5.97, 71.9, 2.44, 0.38 | 6.69, 79.1, 2.68, 0.42 | 5.32, 64.7, 2.19, 0.34 | | `lpf` |
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
 | Park of C1 to 1% (ns) | 181 | 224 | 153 | ≤ 300 | `lpf` |
+| Park switch leak into C1, switch open (nA) | 0.04 | 7.3 | 0.10 | | `lpf` |
+| Reference spur (dBc), `spur` | -82.7 | -82.8 | -82.4 | ≤ -42 | `spur` |
+| Reference spur, ten mismatch samples at tt (dBc), `spur_mismatch` | -84.5 to -75.6 | | | ≤ -42 | `spur` |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms), model estimate (`jitter`) | 1.13 | | | ≤ 1.5 | `blocks`, model |
 | Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 1.13 | | | ≤ 1.2 | `blocks`, model |
 
-The oscillator rows are from bench `osc` on the tree of 29f393e and the filter rows from bench `lpf` on 551f51c's, both equal to the sign-off run of 551f51c. The loop figures on transistors and their runs are in `doc/runs.md`. The two jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. It comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt), run by `make plots` on the tree of 0ef75b8 with uncommitted changes, and equals what `tsmodel all` prints on that file. The specification states jitter at tt only. The output-buffer figures and its ten mismatch samples at tt (41.1 to 43.1%) come from the sign-off run of commit 7785104.
+The oscillator rows are from bench `osc` on the tree of 29f393e and the filter rows from bench `lpf` on 551f51c's, both equal to the sign-off run of 551f51c. The loop figures on transistors and their runs are in `doc/runs.md`. The two jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. It comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt), run by `make plots` on the tree of 0ef75b8 with uncommitted changes, and equals what `tsmodel all` prints on that file. The specification states jitter at tt only. The spur rows come from bench `spur` in the sign-off run (`.ci/run`) of b5f4b95: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. In the worst sample the bench stepped to band 6, whose 519 MHz/V at the lock point gives -75.6 dBc from an ordinary ripple. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer figures and its ten mismatch samples at tt (41.1 to 43.1%) come from the sign-off run of commit 7785104.
 
 ## Power at tt
 
@@ -67,8 +70,26 @@ The oscillator rows are from bench `osc` on the tree of 29f393e and the filter r
 | Detector and reference buffer | 0.17 | bench `pfd` |
 | Vctrl monitor | 0.02 | bench `vmon` |
 | Whole core in lock, output on | 27.4 mW | ten reference cycles of the whole loop on transistors with the extracted tank, bench `loop` in the sign-off run of commit 551f51c |
+| Start-up and calibration logic | 3.3 mW | bench `flow` on the routed block at the typical corner, vectorless with 0.1 transitions a clock period on every input (`doc/logic.md`, Flow), sign-off run of b5f4b95 |
 
-The specification's limit is 36 mW at tt with the buffer included. The logic is not yet counted.
+The specification's limit is 36 mW at tt with the buffer included. The core and the logic together draw about 30.7 mW. The logic's figure is the flow's estimate, not a transistor simulation.
+
+## Crossings
+
+The sign-off corners tie the slow process to 125 C and the fast process to -40 C. Every block's bench has also been run at the four crossings that the specification's ranges allow and those corners do not reach (`make crossings`, corners in `benches/crossings.toml`, schematic blocks on the extracted tank). The table gives each bench's rows there. Runs and CPU times are in `doc/runs.md`, sections "Block benches at the crossings" and "Divider and park switch at the crossings".
+
+| Bench | slow process, -40 C, 1.14 V | fast process, 125 C, 1.14 V | slow transistors, low R and C | fast transistors, high R and C |
+|---|---|---|---|---|
+| `bias` | met | met | met | met |
+| `vmon` | window 3.8 mV wider than the widest band step | runs | runs | runs |
+| `cp` | runs | runs | runs | runs |
+| `lpf` | park 225 ns, leak 0.005 nA | park 181 ns, leak 8.9 nA | park 152 ns, leak 7.3 nA | park 224 ns, leak 0.1 nA |
+| `pfd` | lock-hit thresholds 10 / 0 ps, missed | met, 300 / 270 ps | met | met |
+| `divider` | met | the divide-by-2 stops at 5.4 GHz and 0.3 V a side, missed | stops in the same way, missed | met |
+| `osc` | met, top band 6.182 GHz | met | met | stops on a too-small step at `vctrl` (met with gear integration) |
+| `buffer` | met (deck run outside signoff's time limit) | met | `output_swing` 208 mVpp at half rate, missed | `runt_free` 37.0%, missed |
+
+The misses stand under `crossings` in `signoff/pending`, each with what has been tried.
 
 ## Plots
 

@@ -1153,3 +1153,11 @@ The new samplers were taken out of `spice/pfd.spice` after bench `loop` at fast 
 ## Flow with the measured lock-hit timing
 
 Bench `pfd` puts `lock_hit` 1.2 ns after the reference edge at tt and 1.5 ns at slow process and -40 C, later than the 1.0 ns that the flow's constraints first allowed, so the SDC now gives it 0.2 to 2.0 ns. `flow/run.sh` on the tree of f542133 with that SDC (run folder `build/lead/flow`, machine otherwise nearly idle): `route_violations` 0, `setup_slack_ns` 0.339 (slow), `hold_slack_ns` 0.049 (fast), no electrical violation, 1,661 cells, 27,780 µm² of cells in a core of 79,485 µm² (35.0%), 3.27 mW at typical with the activity of the Flow section of `doc/logic.md`, 527 CPU s.
+
+## Sign-off run of b5f4b95
+
+`.ci/run` on a clean clone of b5f4b95 with shared/ beside it, an empty HOME and CI=true, 8 cores, from 18:46 UTC: exit 0, with `SIGNOFF PASS tilesynth` (spec 40 of 40, faults 3 of 3 in 658 s) and `SIGNOFF PASS tank`. The spec check passed 40 of 40 items in 4,458 s, the benches `spur` and `flow` included for the first time. Every row figure equals that of the sign-off run of 551f51c (README, Results), so the stacked park switch moved none of them. The new rows gave `spur` -82.72, -82.82 and -82.41 dBc at tt, slow and fast, `spur_mismatch` -84.52 to -75.59 dBc over the ten samples at tt, and `flow_routed` 0, `flow_setup` 0.339 ns and `flow_hold` 0.049 ns, with the logic at 3.27 mW.
+
+The run took 86.4 minutes (5,182 s), over the 60 aimed at, though inside CI's 120. The spec check took 1,500 s longer than in the run of 551f51c. About 2,000 CPU s of that is new work (bench `spur` 13 runs of 100 to 150 CPU s, bench `flow` 635 CPU s), and the rest is the order in which signoff starts the benches: the loop bench's ten-cycle runs and the buffer's ten mismatch samples ran until about 62 minutes in, and only then did `divider`, `pfd`, `drift` and `flow` start. During the first 45 minutes the machine also ran a logic bench and the model's tests by hand (about 300 CPU s, at lower priority). Shortening it is open: the buffer deck in lanes (review case 42) and the spur samples' gain runs are the first candidates.
+
+CPU seconds from the benches' own logs in this run, at tt: `blocks` 1,513 (oscillator lanes 113 to 147, detector 132, noise 184); `loop` fits 485, settling run 814, ten cycles 1,598; `spur` gain runs 26 and loop deck 95; `flow` 635.
