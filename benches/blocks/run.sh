@@ -39,17 +39,6 @@ copy_deck() {
     tail -n +2 "$source" | grep -v '^\.include spice/'; } > "$name.sp"
 }
 
-# Runs one deck in the run folder and keeps its exit code and CPU time: a run's name, and
-# for a second run of a deck, the deck and ngspice's options
-simulate() {
-  local name=$1 deck=${2:-$1}
-  shift $(( $# > 1 ? 2 : 1 ))
-  ( set +e
-    PDK=ihp-sg13g2 ngspice "$@" -b "$deck.sp" > "$name.log" 2>&1
-    echo $? > "$name.rc"
-    times > "$name.times" )
-}
-
 # A run fails on a non-zero exit, an aborted analysis or any error line, which is how
 # ngspice reports a measure that found nothing.
 check_run() {

@@ -6,17 +6,6 @@ fail() { echo "error: $*" >&2; exit 1; }
 
 source "$(dirname "$0")/../lib/figures.sh"
 
-# Runs a deck in the run folder under a name of its own, with ngspice's -D options after the
-# name and the deck, and keeps the exit code and CPU time
-simulate() {
-  local name=$1 deck=$2
-  shift 2
-  ( set +e
-    PDK=ihp-sg13g2 ngspice "$@" -b "$deck.sp" > "$name.log" 2>&1
-    echo $? > "$name.rc"
-    times > "$name.times" )
-}
-
 # ngspice reports a failed measure or a missing vector on a line of its own and still exits 0.
 check_run() {
   local name=$1
