@@ -35,8 +35,9 @@ XRB1 d1 b1 0 rppd w=0.5u l=1.9u
 XRB2 d2 b2 0 rppd w=0.5u l=1.9u
 XRB3 d3 b3 0 rppd w=0.5u l=1.9u
 
-* the oscillator has its own supply so that its current is read alone
-Xdut vctrl b0 b1 b2 b3 vbg outp outn vddo 0 vco
+* the oscillator has its own supply so that its current is read alone; its tail
+* filter is in, bypass open, as in lock
+Xdut vctrl b0 b1 b2 b3 vbg 0 outp outn vddo 0 vco
 
 * divide-by-2 with 10 fF of wire a side, its outputs loaded by an estimated 20 fF
 * standing in for the first 2/3 cell
@@ -59,8 +60,10 @@ XOBN outn 0 cparasitic c=67f
 
 * Plain trap stops on a too-small step at vctrl, where C3 meets the varactor channels,
 * at 0.35 V in some bands at fast. A tighter charge tolerance avoids it and moves the
-* tt figures by under 0.01%.
-.options method=trap chgtol=1e-18
+* tt figures by under 0.01%. With the tails behind their filter, 1e-18 still stopped in
+* band 8 at fast, and 1e-20 runs it but stops in band 3 at 0.65 V there. A run that
+* stops short is therefore run once more with a 2 ps step, which got through there.
+.options method=trap chgtol=1e-20
 .control
 set num_threads=1
 let vpoints = vector(4)
@@ -117,6 +120,11 @@ while kband <= klast
     alterparam vc = $&vnow
     reset
     tran 3p 5n 0 3p
+    if vecmax(time) < 4.99e-9
+      reset
+      tran 3p 5n 0 2p
+      echo "note: band $k at point $i retried at a 2 ps step"
+    end
     let t1 = -1
     let t2 = -1
     let pp = -1
@@ -132,8 +140,8 @@ while kband <= klast
     let vq[0] = vecmax(abs(v(xdut.vg) - v(xdut.sp))*settled)
     let vq[1] = vecmax(abs(v(xdut.vg) - v(outp))*settled)
     let vq[2] = vecmax(abs(v(outp) - v(xdut.sp))*settled)
-    let vq[3] = vecmax(abs(v(vbg))*settled)
-    let vq[4] = vecmax(abs(v(vbg) - v(xdut.sp))*settled)
+    let vq[3] = vecmax(abs(v(xdut.vtail))*settled)
+    let vq[4] = vecmax(abs(v(xdut.vtail) - v(xdut.sp))*settled)
     let vq[5] = vecmax(abs(v(xdut.sp))*settled)
     let vq[6] = vecmax(abs(v(outp) - v(vctrl))*settled)
     foreach side 1 2
@@ -141,7 +149,7 @@ while kband <= klast
         let vq[0] = vecmax(abs(v(xdut.vg) - v(xdut.sn))*settled)
         let vq[1] = vecmax(abs(v(xdut.vg) - v(outn))*settled)
         let vq[2] = vecmax(abs(v(outn) - v(xdut.sn))*settled)
-        let vq[4] = vecmax(abs(v(vbg) - v(xdut.sn))*settled)
+        let vq[4] = vecmax(abs(v(xdut.vtail) - v(xdut.sn))*settled)
         let vq[5] = vecmax(abs(v(xdut.sn))*settled)
         let vq[6] = vecmax(abs(v(outn) - v(vctrl))*settled)
       end
@@ -249,6 +257,11 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       alterparam vc = $vval
       reset
       tran 3p 5n 0 3p
+      if vecmax(time) < 4.99e-9
+        reset
+        tran 3p 5n 0 2p
+        echo "note: gain run retried at a 2 ps step"
+      end
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(outp)=v(outn) rise=1 td=2.5n

@@ -1,4 +1,4 @@
-# output buffer bench at each corner; the pulse check runs as the bench's post step
+# output buffer bench at each corner; benches/buffer/run.sh runs the deck in three parts and the pulse check
 OUTBUF_CORNERS := tt slow fast
 
 .PHONY: buffer-sim buffer-mismatch

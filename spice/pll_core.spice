@@ -28,7 +28,7 @@ Xlpf cp vctrl park VDD VSS lpf
 Xvmon vctrl vbn vlo vhi VDD VSS vmon
 
 * oscillator
-Xvco vctrl b0 b1 b2 b3 vbg vco_p vco_n VDD VSS vco
+Xvco vctrl b0 b1 b2 b3 vbg park vco_p vco_n VDD VSS vco
 
 * Estimated wires from the tank to the divider and to the output buffer, 10 fF each a side,
 * as the oscillator bench has them

@@ -1,8 +1,9 @@
 * vco
 .include coil.spice
 .include tank.spice
+.include tailbias.spice
 
-.subckt vco vctrl b0 b1 b2 b3 vbg outp outn VDD VSS
+.subckt vco vctrl b0 b1 b2 b3 vbg park outp outn VDD VSS
 Xcoil outp outn VDD VSS coil
 Xtank outp outn sp sn vctrl b0 b1 b2 b3 VDD VSS tank
 
@@ -12,9 +13,11 @@ XM2 outn vg sn VSS sg13_lv_nmos w=400u l=0.13u ng=200 $ gm 40 mS at 3 mA, Cgs is
 
 * Tails, 225 units of the bias block's vbg, which holds within 3% over temperature and
 * moves mostly with the resistor corner. 4.5 mA a side at typical, not 3 mA: at slow
-* (17.6 uA a unit, 4.0 mA a side) band 15 starts with only 0.3 V of swing.
-XT1 sp vbg VSS VSS sg13_lv_nmos w=2u l=0.5u m=225 $ 225 x 20 uA
-XT2 sn vbg VSS VSS sg13_lv_nmos w=2u l=0.5u m=225 $ 225 x 20 uA
+* (17.6 uA a unit, 4.0 mA a side) band 15 starts with only 0.3 V of swing. The gates sit
+* behind a low-pass, because the 1:56 mirror would copy the bias block's noise onto the tank.
+Xtail vbg vtail park VDD VSS tailbias
+XT1 sp vtail VSS VSS sg13_lv_nmos w=2u l=0.5u m=225 $ 225 x 20 uA
+XT2 sn vtail VSS VSS sg13_lv_nmos w=2u l=0.5u m=225 $ 225 x 20 uA
 
 * gate bias, about 1.0 V
 XRt VDD vg VSS rppd w=0.5u l=9.6u $ 5 kohm

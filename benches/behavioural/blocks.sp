@@ -60,7 +60,7 @@ Bhi vhi VSS v = 0.6 + 0.6*tanh(50*(v(vctrl) - 0.72))
 
 * oscillator: f0 at v0 with gain kvco; the integrator keeps only the
 * deviation from f0, so the step control sees the phase itself
-.subckt vco vctrl b0 b1 b2 b3 vbg outp outn VDD VSS
+.subckt vco vctrl b0 b1 b2 b3 vbg park outp outn VDD VSS
 .param f0=6e9 v0=0.575 kvco=350e6 vcm=0.9 amp=0.3 phase0=0
 Bdev VSS phase i = kvco*(v(vctrl) - v0)
 Cdev phase VSS 1

@@ -31,7 +31,7 @@ END
     echo "* $block"
     grep -v '^\.include' "$root/spice/$block.spice"
     case $block in
-      vco) grep -hv '^\.include' "$root/spice/tank.spice" "$root/spice/coil.spice" ;;
+      vco) grep -hv '^\.include' "$root/spice/tank.spice" "$root/spice/coil.spice" "$root/spice/tailbias.spice" ;;
     esac
   done
   sed -n '/^\.subckt pll_core/,/^\.ends/p' "$root/spice/pll_core.spice"

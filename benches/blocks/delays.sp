@@ -49,9 +49,19 @@ XLhit lock_hit 0 cparasitic c=5f
 .include bias_nodeset.spice
 .nodeset v(d3a_p)={vdd} v(d3a_n)={vdd-0.5} v(d3b_p)={vdd} v(d3b_n)={vdd-0.5}
 .nodeset v(mod_a_p)={vdd} v(mod_a_n)={vdd-0.5} v(mod_b_p)={vdd} v(mod_b_n)={vdd-0.5}
+* Solver setting from the bench's probe. The detector's lock samplers leave a node of
+* their flip-flops floating while the detector is held clear, and at tt only KLU with a
+* larger gmin finds the point, while at slow only the default does.
+.include delays_op.spice
 .options method=trap
 .control
 set num_threads=1
+
+* operating-point probe of the solver settings
+if $?probe
+  tran 1p 20p
+  quit
+end
 save v(vdd) v(vco_p) v(vco_n) v(d2_p) v(d2_n) v(d3a_p) v(d3a_n) v(d3b_p) v(d3b_n) v(d3b_cmos) v(div_clk) v(ref_in) v(ref_clk)
 tran 3p 13n 0 3p
 let vh = v(vdd)[0]/2

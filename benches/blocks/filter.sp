@@ -28,7 +28,7 @@ Vl vload 0 dc {vdd/2} ac 1
 Xvmon vload vbn2 vlo vhi vdd 0 vmon
 XLvlo vlo 0 cparasitic c=5f
 XLvhi vhi 0 cparasitic c=5f
-Xvco vload lo2 lo2 lo2 hi2 vbg2 vco_p vco_n vdd 0 vco
+Xvco vload lo2 lo2 lo2 hi2 vbg2 lo2 vco_p vco_n vdd 0 vco
 
 * park closed, pump node forced, for the divider's Thevenin equivalent
 Vpk cpk 0 {vdd/2}

@@ -36,6 +36,24 @@ noise_fit() {
     }'
 }
 
+# Bound from above of a spectrum that falls at least as fast as 1/f from f_low: K through
+# the first positive point at or above f_low, W for any later point still above K/f. Reads
+# "f S" lines, prints "white flicker" like noise_fit; points at or under zero are left out.
+noise_bound() {
+  local f_low=$1
+  awk -v flow="$f_low" '
+    { if (!($1 > 0) || $2 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) bad = 1; if ($1 >= flow * 0.999) { total++; if ($2 > 0) { n++; f[n] = $1; s[n] = $2 } } }
+    END {
+      if (total < 3 || bad) { print "error: a garbled spectrum point, or fewer than three from " flow " Hz" > "/dev/stderr"; exit 1 }
+      if (n < 1) { printf "%.6e %.6e\n", 0, 0; exit 0 }
+      first = 1
+      for (i = 2; i <= n; i++) if (f[i] < f[first]) first = i
+      k = s[first] * f[first]; w = 0
+      for (i = 1; i <= n; i++) { e = s[i] - k / f[i]; if (e > w) w = e }
+      printf "%.6e %.6e\n", w, k
+    }'
+}
+
 # spectrum of one tag from a log: "f S" lines, for the points up to f_max
 noise_spectrum() {
   local log=$1 frequency_tag=$2 value_tag=$3 f_max=$4
@@ -190,9 +208,13 @@ noise_oscillator() {
     value_n=$(noise_figure noise_tank.log tank_h${n}_n_a2_hz) || return 1
     harmonics+=" $value_p $value_n"
   done
+  # The tails' gate sits behind the tail filter (corner about 36 kHz), so the bias block's
+  # part falls as 1/f^2 above it, which W + K/f cannot follow. It is bounded from 300 kHz
+  # up, a decade under the loop's bandwidth. It reads high above that and low below it,
+  # and through the loop it comes out above what the spectrum's own shape gives.
   bias=$(paste <(noise_spectrum noise_tank.log tank_psd tank_free_sum_psd 1.01e7) \
                <(noise_spectrum noise_tank.log tank_psd tank_held_sum_psd 1.01e7) \
-    | awk '{ d = $2 - $4; if (d < 0) d = 0; print $1, d }' | noise_fit) || return 1
+    | awk '{ d = $2 - $4; if (d < 0) d = 0; print $1, d }' | noise_bound 3e5) || return 1
   awk -v push="$push" -v fit="$fit" -v dfit="$diff_fit" \
       -v sfit="$sum_fit" -v harm="$harmonics" -v bfit="$bias" 'BEGIN {
     pi = 3.14159265358979
@@ -220,8 +242,8 @@ measure_noise() {
   [ -f .spiceinit ] || cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .spiceinit || return 1
   noise_cpu_total=0
 
-  # Run settings. The pump runs at trim 2 (300 uA at typical), the nominal loop gain.
-  local fref=200e6 f_target=6e9 kick_q=2e-15 kick_count=20 kick_cycles=8 kick_steps=200 push_a=1e-6 cp_trim=2
+  # Run settings. The pump runs at trim 6 (320 uA at typical), the typical band's trim at the nominal loop gain.
+  local fref=200e6 f_target=6e9 kick_q=2e-15 kick_count=20 kick_cycles=8 kick_steps=200 push_a=1e-6 cp_trim=6
   local vdd vctrl band
   vdd=$(awk '$1 == ".param" { for (i = 2; i <= NF; i++) if ($i ~ /^vdd=/) { sub(/^vdd=/, "", $i); print $i } }' header.spice | tail -n 1)
   [ -n "$vdd" ] || { echo "error: no vdd parameter in header.spice" >&2; return 1; }

@@ -32,6 +32,12 @@ Xdivc div8c vdd vdd div_clk modp modn vdd 0 div23_cmos
 XLIN div_clk 0 cparasitic c=10f
 XLWR div_clk 0 cparasitic c=20f
 
+* The 2/3 cell starts from one of its states. At the threshold its latches see a
+* mid-rail clock, and without a start the operating point of the noise pass ran the
+* bias block's pnp to NaN at slow process, -40 C and 1.14 V.
+.nodeset v(modp)={vdd} v(modn)=0 v(div_clk)=0 v(xdivc.fo)=0 v(xdivc.sw)={vdd}
+.nodeset v(xdivc.q1)=0 v(xdivc.d1)=0 v(xdivc.d3)=0 v(xdivc.d4)={vdd}
+
 .options method=trap
 .control
 set num_threads=1

@@ -33,8 +33,8 @@ XRB1 d1 b1 0 rppd w=0.5u l=1.9u
 XRB2 d2 b2 0 rppd w=0.5u l=1.9u
 XRB3 d3 b3 0 rppd w=0.5u l=1.9u
 
-* the oscillator has its own supply, to read the tail current
-Xdut vctrl b0 b1 b2 b3 vbg outp outn vddo 0 vco
+* the oscillator has its own supply, to read the tail current; tail filter in
+Xdut vctrl b0 b1 b2 b3 vbg 0 outp outn vddo 0 vco
 
 * divide-by-2 and output buffer on the tank, as in the oscillator bench
 XLDP outp 0 cparasitic c=10f

@@ -13,7 +13,11 @@ Xen en vdd vdd 0 sg13g2_buf_1
 Xbias en vbn vbg vdd 0 bias
 XWBN vbn 0 cparasitic c=5p
 .nodeset v(vbn)=0.42 v(vbg)=0.42 v(xbias.vpn)=0.6 v(xbias.vpc)=0.7
-Chold vbg 0 {chold}
+
+* The hold sits on the tails' gate inside the oscillator, behind the tail filter, so the
+* held passes keep the oscillator's own noise and the difference carries the bias block
+* and the filter's resistor, both through the filter.
+Chold xdut.vtail 0 {chold}
 Vctl vctrl 0 DC {vctrl_v} AC 1
 
 * band code of the kick deck through 1 kohm drivers
@@ -26,7 +30,8 @@ XRB1 d1 b1 0 rppd w=0.5u l=1.9u
 XRB2 d2 b2 0 rppd w=0.5u l=1.9u
 XRB3 d3 b3 0 rppd w=0.5u l=1.9u
 
-Xdut vctrl b0 b1 b2 b3 vbg outp outn vdd 0 vco
+* tail filter in, bypass open, as in lock
+Xdut vctrl b0 b1 b2 b3 vbg 0 outp outn vdd 0 vco
 
 * loads as in the kick deck
 XLDP outp 0 cparasitic c=10f
@@ -57,8 +62,8 @@ let f0 = @vpar_f0[dc]*1e9
 let f3 = 3*f0
 
 * Spectra land in noise1, noise3, ... (each pass also leaves a total plot).
-* Passes: free vbg at low frequency for p, n and the sum, then the same with vbg held,
-* then the harmonics of the oscillation with vbg held for p and n.
+* Passes: free tail gate at low frequency for p, n and the sum, then the same with it
+* held, then the harmonics of the oscillation, held, for p and n.
 alterparam chold = 1e-18
 reset
 noise v(isp) vctl dec 2 1e4 1e8

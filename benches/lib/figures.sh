@@ -27,3 +27,26 @@ simulate() {
     echo $? > "$name.rc"
     times > "$name.times" )
 }
+
+# Operating points of decks that hold the bias block's reference and the regenerative
+# divider cells are fragile: gmin and source stepping fail for some solver settings and
+# not for others, with no fixed pattern over the corners. The deck includes NAME_op.spice,
+# and a short run of its probe branch (ngspice -D probe=1) tries the settings given, in
+# order; the first that finds the point is kept in NAME_op.spice and its place in the list
+# in NAME_op.setting. With none, NAME.rc is 1 and NAME.log says so.
+op_probe() {
+  local name=$1 setting index=0
+  shift
+  for setting in "$@"; do
+    index=$((index + 1))
+    echo "${setting:+.options $setting}" > "${name}_op.spice"
+    PDK=ihp-sg13g2 ngspice -D probe=1 -b "$name.sp" > "${name}_probe$index.log" 2>&1 || continue
+    if ! grep -qiE 'op failed|could not be simulated|simulation\(s\) aborted|solution failed' "${name}_probe$index.log"; then
+      echo "$index" > "${name}_op.setting"
+      return 0
+    fi
+  done
+  echo "no solver setting finds the operating point of $name.sp, see ${name}_probe*.log" > "$name.log"
+  echo 1 > "$name.rc"
+  return 1
+}

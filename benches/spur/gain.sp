@@ -28,8 +28,8 @@ Vc vc_src 0 {vc}
 XR3 vc_src vctrl 0 rppd w=2u l=38.2u
 XC3 vctrl 0 cap_cmim w=11.6u l=11.6u
 
-* oscillator, its wires and its loads as in pll_core
-Xvco vctrl b0 b1 b2 b3 vbg vco_p vco_n VDD 0 vco
+* oscillator, its wires and its loads as in pll_core, tail filter in as in lock
+Xvco vctrl b0 b1 b2 b3 vbg 0 vco_p vco_n VDD 0 vco
 XWdp vco_p 0 cparasitic c=10f
 XWdn vco_n 0 cparasitic c=10f
 XWbp vco_p 0 cparasitic c=10f

@@ -4,6 +4,10 @@ set -e -o pipefail
 
 fail() { echo "error: $*" >&2; exit 1; }
 
+# op_probe and the shared helpers; the ones below replace the shared calc, figure,
+# cpu_seconds and simulate for this bench
+source "$(dirname "$0")/../lib/figures.sh"
+
 # Seconds of user plus system time from the second line of bash's `times`
 cpu_seconds() {
   awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.1f\n", u[1]*60 + u[2] + s[1]*60 + s[2] }' "$1"
@@ -46,26 +50,11 @@ check_run() {
   fi
 }
 
-# The operating points of the divider and ten-cycle decks are fragile with the bias block's
-# reference and the regenerative 2/3 cells: gmin and source stepping fail for some solver
-# settings and not for others, at no fixed pattern over the corners. A 10 Gohm shunt on every
-# node is the last resort: it moves C1 by under 0.1 mV over a run. A 20 ps probe of the
-# deck (its probe branch) tries the settings in a fixed order, and the first that finds the
-# point is kept for the run (NAME_op_setting, 1 for the default).
+# The divider and ten-cycle decks take their solver setting from a short probe
+# (op_probe, benches/lib/figures.sh). A 10 Gohm shunt on every node is the last resort: it
+# moves C1 by under 0.1 mV over a run.
 op_start() {
-  local name=$1 setting index=0
-  for setting in "" "gmin=1e-10" "klu gmin=1e-10" "klu" "rshunt=1e10"; do
-    index=$((index + 1))
-    echo "${setting:+.options $setting}" > "${name}_op.spice"
-    PDK=ihp-sg13g2 ngspice -D probe=1 -b "$name.sp" > "${name}_probe.log" 2>&1 || continue
-    if ! grep -qiE 'op failed|could not be simulated|simulation\(s\) aborted' "${name}_probe.log"; then
-      echo "$index" > "${name}_op.setting"
-      return 0
-    fi
-  done
-  echo "no solver setting finds the operating point of $name.sp, see ${name}_probe.log" > "$name.log"
-  echo 1 > "$name.rc"
-  return 1
+  op_probe "$1" "" "gmin=1e-10" "klu gmin=1e-10" "klu" "rshunt=1e10"
 }
 
 main() {
@@ -180,6 +169,8 @@ main() {
   awk -v p="$div_period" -v f="$ftarget" 'BEGIN { exit !(p*f > 29.9 && p*f < 30.1) }' ||
     fail "the divider chain gave a period of $div_period s at $ftarget Hz"
   awk -v d="$div_delay" 'BEGIN { exit !(d > 0 && d < 2e-9) }' || fail "divider delay $div_delay s is not plausible"
+  fit_rise=$(figure div_rise_s divfit.log)
+  fit_fall=$(figure div_fall_s divfit.log)
   # The walk-back ends on a falling tank edge, so the rising edge the model counts from is half a cycle earlier.
   delay_cycles=$(calc "$div_delay*$ftarget + 0.5")
   fit_cpu=$(calc "$(cpu_seconds vcofit0.times) + $(cpu_seconds vcofit1.times) + $(cpu_seconds vcofit2.times) + $(cpu_seconds divfit.times)")
@@ -212,6 +203,17 @@ main() {
     --supply 'i(vdd)' --vdd "$vdd" --ratio 30 --cycles 10 --release "$(figure release_s incycle.log)" --expect up \
     > incycle.fig
 
+  # The stand-in's edge on div_clk must be the chain's, because the detector's input
+  # buffer turns a slower edge into a later pulse and so into a static offset.
+  settle_rise=$(figure div_rise_s settle.log)
+  settle_fall=$(figure div_fall_s settle.log)
+  local pair
+  for pair in "rise $fit_rise $settle_rise" "fall $fit_fall $settle_fall"; do
+    read -r edge fitted settled <<< "$pair"
+    awk -v a="$fitted" -v b="$settled" 'BEGIN { exit !(a > 0 && b > 0 && b < 1.1*a && b > 0.9*a) }' ||
+      fail "div_clk's $edge time is $settled s in the settling run against $fitted s in the divider fit"
+  done
+
   settle_vctrl=$(figure final_vctrl_v settle.log)
   awk -v a="$settle_vctrl" -v b="$vlock" 'BEGIN { d = a - b; exit !(d < 0.02 && d > -0.02) }' ||
     fail "the settling run ended at $settle_vctrl V, not near the fitted lock point $vlock V"
@@ -222,11 +224,15 @@ fit_kvco_mhz_v = $(calc "$kvco/1e6")
 fit_vlock_v = $vlock
 fit_div_delay_ps = $(calc "$div_delay*1e12")
 fit_ref_delay_ps = $(calc "$ref_delay*1e12")
+fit_div_rise_ps = $(calc "$fit_rise*1e12")
+fit_div_fall_ps = $(calc "$fit_fall*1e12")
 incycle_ref_delay_ps = $(calc "$incycle_ref_delay*1e12")
 fit_cpu_s = $fit_cpu
 lock_error_ps = $(figure lock_error_ps settle.fig)
 settle_preset_error_ps = $(figure preset_error_ps settle.log)
 settle_vctrl_v = $settle_vctrl
+settle_div_rise_ps = $(calc "$settle_rise*1e12")
+settle_div_fall_ps = $(calc "$settle_fall*1e12")
 settle_cpu_s = $(cpu_seconds settle.times)
 count_error = $(figure count_error incycle.fig)
 correction_sign = $(figure correction_sign incycle.fig)

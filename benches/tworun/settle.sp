@@ -103,6 +103,26 @@ let tavg = tend - 50e-9
 set tavg = "$&tavg"
 meas tran vlast avg v(vctrl) from=$tavg to=$tend
 echo final_vctrl_v = $&vlast
+
+* edges of div_clk at the end, 10 to 90%, against the divider fit's
+let v10 = 0.2*$vhalf
+let v90 = 1.8*$vhalf
+set v10 = "$&v10"
+set v90 = "$&v90"
+let rise_top = -1
+let rise_foot = -1
+let fall_foot = -1
+let fall_top = -1
+meas tran rise_top when v(div_clk)=$v90 rise=last
+set before = "$&rise_top"
+meas tran rise_foot when v(div_clk)=$v10 rise=last to=$before
+meas tran fall_foot when v(div_clk)=$v10 fall=last
+set before = "$&fall_foot"
+meas tran fall_top when v(div_clk)=$v90 fall=last to=$before
+let div_rise = rise_top - rise_foot
+let div_fall = fall_foot - fall_top
+echo div_rise_s = $&div_rise
+echo div_fall_s = $&div_fall
 wrdata $out v(ref_clk) v(div_clk) v(up) v(dn) v(vctrl) i(vdd)
 quit
 .endc

@@ -17,7 +17,7 @@ XR3 vc_src vctrl 0 rppd w=2u l=38.2u
 
 * oscillator with its loads in pll_core
 * The first 2/3 cell's input is an estimated 20 fF.
-Xvco vctrl b0 b1 b2 b3 vbg vco_p vco_n VDD 0 vco
+Xvco vctrl b0 b1 b2 b3 vbg park vco_p vco_n VDD 0 vco
 XWdp vco_p 0 cparasitic c=10f
 XWdn vco_n 0 cparasitic c=10f
 XWbp vco_p 0 cparasitic c=10f

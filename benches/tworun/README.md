@@ -38,11 +38,11 @@ A deck can be run by hand in a run folder of the script, for example `ngspice -D
 Two short transistor runs at the corner come first.
 
 - `vcofit.sp` runs `vco` with the real `bias`, `div2_cml` and `outbuf` and the estimated wires of `pll_core` on its tank at the preset band and at the preset Vctrl and 60 mV either side, one point a process at once (`-D point=0`, `1` or `2`, runs `vcofit0` to `vcofit2`). The frequency is taken over 8 to 12 ns, after most of the drift of the gate bias. A quadratic through the three points gives the model's f(Vctrl) and the Vctrl of 6 GHz (`fit_vlock_v`).
-- `divfit.sp` drives the divider chain, wired as in `pll_core`, from a tank stand-in at 6 GHz with the fitted swing and loads `div_clk` with the detector and the logic. It gives the delay from the tank edge to `div_clk` (`fit_div_delay_ps`) and the delay of `refbuf` from the source edge (`fit_ref_delay_ps`).
+- `divfit.sp` drives the divider chain, wired as in `pll_core`, from a tank stand-in at 6 GHz with the fitted swing and loads `div_clk` with the detector and the logic. It gives the delay from the tank edge to `div_clk` (`fit_div_delay_ps`), the delay of `refbuf` from the source edge (`fit_ref_delay_ps`) and the 10 to 90% rise and fall of `div_clk` on its last edges (`fit_div_rise_ps`, `fit_div_fall_ps`).
 
 ## Settling run
 
-`settle.sp` has `bias`, `refbuf`, `pfd`, `cp`, `lpf` and `vmon` on transistors. The oscillator and the divide-by-30 are the subcircuits `tw_vco` and `tw_div30` of `stand_ins.spice`. `tw_vco` integrates only the departure from 6 GHz, so its phase stays exact over a long run, and `tw_div30` rises when the cycle count, delayed by the fitted divider delay, passes a multiple of 30. Its output drives `div_clk` through a kit `sg13g2_buf_2`, the output cell of `div23_cmos`, because the detector's input buffer is slower on a slower edge: from a bare source with a 35 ps edge, the settling run at slow held a static +25.9 ps that the real chain's 100 ps edge does not give. With that cell the stand-in's edge on `div_clk` is within 2 ps of the real chain's at every corner (98, 67 and 46 ps against 100, 68 and 46 ps at slow, tt and fast). A run with `cml2cmos` and `div23_cmos` on transistors, clocked from a stand-in of the last CML cell's output, gave a `lock_error_ps` only 0.05, 0.07 and 0.08 ps above the bench's deck at slow, tt and fast, so the row judges the detector, the pump and the loop rather than the stand-in (Loop runs). The bias rails carry the gates of the tails that the models replace, and Vctrl carries an estimated 150 fF of varactor channel.
+`settle.sp` has `bias`, `refbuf`, `pfd`, `cp`, `lpf` and `vmon` on transistors. The oscillator and the divide-by-30 are the subcircuits `tw_vco` and `tw_div30` of `stand_ins.spice`. `tw_vco` integrates only the departure from 6 GHz, so its phase stays exact over a long run, and `tw_div30` rises when the cycle count, delayed by the fitted divider delay, passes a multiple of 30. Its output drives `div_clk` through a kit `sg13g2_buf_2`, the output cell of `div23_cmos`, because the detector's input buffer is slower on a slower edge: from a bare source with a 35 ps edge, the settling run at slow held a static +25.9 ps that the real chain's 100 ps edge does not give. The settling run measures the rise and fall of `div_clk` on its last edges as the divider fit does (`settle_div_rise_ps`, `settle_div_fall_ps`), and the script stops when either differs from the fit's by more than 10%. On the tree of 0ef75b8 the two agreed within 3% at every corner: rise 98.4, 67.1 and 45.5 ps against 100.3, 68.4 and 45.7 ps, fall 82.7, 55.1 and 39.7 ps against 83.0, 54.7 and 38.7 ps at slow, tt and fast (read from the waveforms of the runs in Loop runs, section "Lock error of the settling run, split by source"). A run with `cml2cmos` and `div23_cmos` on transistors, clocked from a stand-in of the last CML cell's output, gave a `lock_error_ps` only 0.05, 0.07 and 0.08 ps above the bench's deck at slow, tt and fast, so the row judges the detector, the pump and the loop rather than the stand-in (Loop runs). The bias rails carry the gates of the tails that the models replace, and Vctrl carries an estimated 150 fF of varactor channel.
 
 The filter starts at the fitted 6 GHz point (`fit_vlock_v`) with the detector held clear, so the run settles the phase step alone. At 12 ns the run stops, takes the divider period from its last two edges and places the reference so that its first edge after release leads the predicted divider edge by 100 ps, then resumes for 100 reference cycles. At the slow corner R1·C1 is about 530 ns, and the loop's zero leaves a slow tail after the fast part of the step response. The error swings through zero after about 20 cycles to its deepest point, -23 ps (slow) to -30 ps (tt), between cycles 40 and 60, and is still recovering at cycle 100, towards the static offset of the detector and pump at the lock point (about -11 ps at slow and -14 ps at tt and fast, divider early). `lock_error_ps` comes from this run, so it holds that offset plus what is left of the tail, 4 to 12 ps.
 
@@ -69,9 +69,9 @@ The operating points of the divider and ten-cycle decks are found by a 20 ps pro
 | Figure | Run |
 |---|---|
 | `fit_f0_ghz`, `fit_kvco_mhz_v`, `fit_vlock_v` | vcofit (frequency at the preset Vctrl, gain and Vctrl at 6 GHz) |
-| `fit_div_delay_ps`, `fit_ref_delay_ps` | divfit |
+| `fit_div_delay_ps`, `fit_ref_delay_ps`, `fit_div_rise_ps`, `fit_div_fall_ps` | divfit |
 | `incycle_ref_delay_ps` | incycle, the reference buffer's delay from its third early edge |
-| `lock_error_ps`, `settle_preset_error_ps`, `settle_vctrl_v` | settle |
+| `lock_error_ps`, `settle_preset_error_ps`, `settle_vctrl_v`, `settle_div_rise_ps`, `settle_div_fall_ps` | settle |
 | `count_error`, `correction_sign`, `power_mw`, `incycle_preset_error_ps` | incycle |
 | `fit_cpu_s`, `settle_cpu_s`, `incycle_cpu_s` | CPU seconds of each |
 | `divfit_op_setting`, `incycle_op_setting` | solver setting found by the probe |
