@@ -162,13 +162,13 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 30
      - Any lock at tt: the oscillator's tail gate is fed straight from the bias block's four-unit diode, so the 1:225 mirror multiplies the reference's noise, which gives 1.11 of the 1.13 ps jitter estimate.
      - serious
-     - Planned: an rppd and MIM low-pass at the tails' gate inside ``vco`` (corner 10 to 50 kHz), bypassed while the bias settles after ``en``. Not built yet.
-     - The jitter estimate by source at every corner, with a project row ``jitter_corners``, when the filter is built.
+     - A block ``tailbias`` inside ``vco``: 330 kΩ of rppd and 9.5 pF of MIM, corner 30 to 42 kHz with the tails' gate, bypassed by an 8 µm NMOS (with a half-size dummy) while ``park`` is high, that is from reset through the bias wait and the whole band search. The noise decks hold the tails' gate, so the bias block's part is taken behind the filter. The estimate at tt fell from 1.13 to about 0.2 ps.
+     - Rows ``jitter`` and ``jitter_stretch`` at tt and the project row ``jitter_corners`` at slow and fast (bench ``blocks``, model, estimate, with each source printed); ``tail_settle_ns`` and the error at the first count in bench ``bias``.
    * - 31
      - Every lock and phase step: the detector's pulses are only partly formed near zero error, so its charge per ps is 2.5 to 3.5 times the pump's DC charge there and 1.2 to 1.4 beyond 30 ps, and the bandwidth rows hold only through that factor. On fast transistors at 125 C and 1.26 V the model gives 6.35 to 8.20 MHz.
      - serious
-     - Planned: a longer overlap and stiffer output stages in ``pfd``, the pump back to 200 to 500 µA with its trim from DC currents, and the detector curve measured at three trims and two output voltages. Not built yet.
-     - A project row ``detector_linearity`` at every corner, and the bandwidth rows on the new curve at the corners and crossings, when built.
+     - Partly mended. The detector has x2 flip-flops, a five-inverter reset delay (overlap 238 ps at tt, 170 ps at fast) and stiffer output stages, so the pump's switch gates reach their rails at zero error with the overlap 5.9 to 7.8 times their slowest edge. The slope near zero fell from 2.5 to 3.5 to 1.5 to 1.8 times the DC current, but the slope at ±100 ps is still 0.3 to 0.55 of it: the lagging pulse is about 8 ps shorter once one flip-flop leads than when both set together, because the C-element's NAND2 sees both inputs rise at once. The pump is 5 fixed units plus 1, 2, 4 and 8 (about 94 to 375 µA at tt), not the plan's 200 to 500 µA, because with the slope still 1.7 times the DC current 11 fixed units put every band at trim 0 with too much loop gain. The detector curve is measured at trims 0, 8 and 15 with the pump's output at 0.42 and 0.78 V out to ±300 ps, and the model interpolates it in trim and in the pump node's voltage.
+     - Project row ``detector_linearity`` (bench ``blocks``, every corner), unmet and listed in ``signoff/pending`` with its attempts; the bandwidth and peaking rows on the measured curves.
    * - 32
      - Slow corner, band 3: bench ``osc`` puts 6 GHz at 0.621 V on its 67 fF stand-in load read from 2.5 ns, and the loop bench's fit on the real buffer and divider at 0.528 V.
      - serious
@@ -187,8 +187,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 35
      - Bands 0 to 3 sit at trim 15 at tt, and the slow corner locks in band 3 at trim 15.
      - moderate
-     - Planned with the pump's re-sizing of finding 31. Not built yet.
-     - The model's crossing runs with each band's trim, when built.
+     - The trim table taken again from the model at tt with the re-sized pump and the measured curves (``rtl/trim_table.svh``), whose entries lie inside the range.
+     - ``make model-crossings`` (bench ``blocks`` at typical process at -40 and 125 C and at the four crossings, with each locking band's trim), recorded in ``doc/runs.md`` as far as it was run.
    * - 36
      - Fast process, 125 C and 1.14 V: the CML divide-by-2 stays at its balanced point, so there is no ``div_clk``, the search ends in ``cal_fail`` and the output stays gated.
      - serious
@@ -207,8 +207,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 39
      - The settling run's static error (22 to 26 ps at tt) was thought to judge the stand-in divider's edge.
      - moderate
-     - None needed in the bench: with ``cml2cmos`` and ``div23_cmos`` on transistors the error moves by under 0.1 ps at every corner, since the stand-in already drives ``div_clk`` through the chain's output cell. The error is the detector and pump's zero-error charge (11 to 14 ps) plus the step's slow tail left at cycle 90 (4 to 12 ps). Cutting that charge goes with finding 31.
-     - Rows ``lock_typical`` and ``lock_corners`` (bench ``loop``), and the split in ``doc/runs.md`` ("Lock error of the settling run, split by source").
+     - With ``cml2cmos`` and ``div23_cmos`` on transistors the error moves by under 0.1 ps at every corner, since the stand-in already drives ``div_clk`` through the chain's output cell. Both the settling run and the divider fit (the real chain) now measure the 10 to 90% edges at ``div_clk``, and bench ``loop`` fails if they differ by more than 10% (67.1 and 55.2 ps against 68.4 and 54.7 ps at tt). The error was the detector and pump's zero-error charge plus the step's slow tail at cycle 90; with the reworked detector it is 17.8 ps at tt.
+     - Rows ``lock_typical`` and ``lock_corners`` (bench ``loop``) with the edge check, and the split in ``doc/runs.md`` ("Lock error of the settling run, split by source").
    * - 40
      - A reference back within 2 µs of LOR starts a full search at once, and the frequency moves 1.9 to 3.0% while the output is gated.
      - minor
@@ -222,7 +222,7 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 42
      - On a machine also running another 8-core job, the buffer bench's single run at tt and at slow passed signoff's 30-minute time-out and the spec stage failed.
      - moderate
-     - Planned: the buffer deck split into shorter runs in lanes. Not built yet; at the crossing of slow process and -40 C the single run also passed 30 minutes on a loaded machine.
+     - Bench ``buffer`` runs its deck in three parts at once (power-up, the write blocks at 0.3 V, those at 0.8 V with the reset), each under 350 CPU s, with every figure as before; the mismatch samples leave out the power-up part.
      - The sign-off run's time, recorded in ``doc/runs.md``.
    * - 43
      - Fast process, 125 C and 1.14 V: the open park switch leaks 461 nA into C1, a static current that the pump must cancel every reference cycle.
@@ -232,7 +232,7 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 44
      - Slow process and -40 C: the lock samplers' delay cells slow less than the detector's gates, so the samplers hit at 10 ps (reference leading) and 0 ps (divider leading), and near lock nearly every window would be bad.
      - serious
-     - Not mended yet. Samplers clocked through a copy of the reset path meet 50 to 300 ps at the three corners and the four crossings, but bench ``blocks``' delay deck then finds no operating point at fast, so they were taken out. Listed under ``crossings`` in ``signoff/pending``.
+     - Each sampler is clocked by its own detector flip-flop's edge through five inverters and samples whether the other flip-flop is set yet, so the threshold no longer moves with the overlap: 210 and 120 ps at slow process and -40 C, 90 and 80 ps at fast. The delay deck of bench ``blocks`` now tries solver settings in a fixed order in a short probe and keeps the first that finds the operating point.
      - Bench ``pfd`` at the crossings (``make crossings``).
    * - 45
      - Slow transistors with low R and C: the output buffer's ring latches barely toggle at half rate and the swing is 208 mVpp. Fast transistors with high R and C: ring latch ``b`` is held low only by its kill device and the shortest pulse is 37.0%.

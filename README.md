@@ -49,7 +49,7 @@ Every figure below comes from ngspice 45 with the kit's models. The tank is draw
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
 | `flow_routed`, `flow_setup`, `flow_hold`: violations, worst slack at slow and fast with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.339, 0.049 | | | `flow` |
 
-The jitter estimate at tt is 1.13 ps, of which the bias block's noise on the oscillator's tails gives 1.11 ps, the pump 0.13 ps and the oscillator's own devices 0.10 ps (model, estimate). The model takes the detector's measured charge for each phase error: near lock the detector's pulses are not fully formed and move 2.5 to 3.5 times the pump's DC current's charge, so the pump runs at 67 to 140 µA (tt). The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
+The jitter estimate at tt is 1.13 ps, of which the bias block's noise on the oscillator's tails gives 1.11 ps, the pump 0.13 ps and the oscillator's own devices 0.10 ps (model, estimate). The model takes the detector's measured charge for each phase error from curves that bench `blocks` measures at trims 0, 8 and 15 with the pump's output held at 0.42 and 0.78 V, interpolated in trim and in the pump node's voltage, and the curves' small-signal gain at the lock point multiplies the pump's DC current in the bandwidth rows and in the trim table (page Loop model). With the detector and pump of the working tree after 758748c (pump 206 to 489 µA at tt, reset 238 ps), each ps of error near lock moves 1.67 to 1.80 times the DC current's charge, and the slope at ±100 ps is 0.43 to 0.50 of the slope near zero, under the 0.8 that the project's row `detector_linearity` asks (bench `blocks` at tt, schematic; Loop runs, section "Detector curves at three trims and two output voltages"). The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
 
 The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures what the model's phase step reads (the loop's band, the pump, the detector, the filter and the delays) and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The tank is the one cell drawn so far: 54.40 by 189.00 µm, clean in the kit's DRC deck and matched in LVS, and its extracted netlist, with Magic's fingers merged, is what every oscillator bench simulates.
 
@@ -65,7 +65,7 @@ The project needs the `signoff` tool, which judges every figure against the spec
 
 | Command | What it does |
 |---|---|
-| `make model-tt` | the main job: the loop model at tt from `model/params/tt.txt` (written by bench `blocks` at tt), a cold start with the logic to lock, then bandwidth, peaking and the jitter estimate, in about a second |
+| `make model-tt` | the main job: the loop model at tt from `model/params/tt.txt` (written by bench `blocks` at tt), a cold start with the logic to lock, then bandwidth, peaking and the jitter estimate, in about 2.4 CPU seconds |
 | `make loop` | bench `loop` at the typical corner on transistors: the block decks of the phase step, the two runs of the loop and the model's phase step against them (about 25 minutes) |
 | `make loop-whole` | the whole loop on transistors at the typical corner, 30 reference cycles (about 26 to 30 CPU minutes) |
 | `make blocks-sim` | bench `blocks` at tt: every block measured, the model's parameter file written and the model run |

@@ -63,7 +63,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - rppd bias resistors on the bank's off nodes loaded the tank. Long PMOS pull-ups and small NMOS pull-downs replace them.
 - Band 15 did not start at the slow corner with 8 to 16 µm switches per unit, because of switch loss and the coil's Q falling with frequency. The switches are now 48 µm and the tails 4.5 mA a side, which puts the oscillator at about 10.9 mW against a plan of 7.2 mW.
 - The large swing flattened the varactor's gain, so bands spanned only 80 to 90 MHz with m=32. The varactors are now m=48 with the Cc/Ce divider and bank re-sized.
-- Still open: the bench measures frequency 2.5 ns after the start while the gate-bias RC (about 8 ns) still settles, so a band can read up to about 10 MHz high. The top bands swing 1.5 to 1.6 V peak-to-peak on each tank node, so the drain peaks near 2.0 V, and the stress of the 1.2 V devices was not checked.
+- Still open: the bench measures frequency 2.5 ns after the start while the gate-bias RC (about 8 ns) still settles, so a band can read up to about 10 MHz high. The top bands swing 1.5 to 1.6 V peak-to-peak on each tank node, so the drain peaks near 2.0 V, and the stress of the 1.2 V devices was not checked. Superseded for the stress: bench `osc` now prints the largest device voltages, and with the bank's off cells held at half the supply they are within the kit's ratings at every corner (section "Tank settled for stress, and the drawn tank in the loop").
 - The slow-corner runt above came from the kill devices. They were driven by latches with the same 0.4 V swing as the rest of the synchroniser, so their off level sat above threshold at 125 C, the leak weakened the ring and the last `b` half cycle sagged through zero. A wide-swing drive latch (about 0.85 V) for the two kill drivers fixed it: 42.6% at slow.
 - Raising the clock devices' DC level to add ring current made the slow corner worse (14%), because the sinusoidally driven devices then conduct in both phases and track overlaps hold. A lower level stopped the ring. The DC level has a narrow window and is not the lever.
 - Still open: under mismatch at tt, 2 of 10 samples emit a short pulse (10.6% and 12.9%) when the gate opens, only for writes at one phase of the clock.
@@ -179,7 +179,7 @@ Bench `buffer` as it now stands (tank at 0.3 and 0.8 V a side, twelve write phas
 | 5 | `en` and `half` resolved in kit flip-flops on `d8` and retimed on `d4`, `d2` and the tank; 4 µm static kill | 7.8% (sample 4) and 19.9% (sample 1), both after the bias enable fell; samples 2, 3 and 5 at 43.7 to 44.2%; samples 6 to 10 not run | 43.7% (samples 1 to 5) | 44.3% |
 | 6 | clock diode fed from VDD | 4.6% (sample 1), after the bias enable fell | not taken | 44.2%, with a 225 mV pulse at power-up |
 | 7 | clock diode from `vbn` again, 15 µm static kill (this design) | 43.7% (sample 2) and 44.1% (sample 1); samples 3 to 10 not run for want of time | 43.7% | 44.3%; slow 41.8% |
-- Still open: at fast the final design gives runts within the write blocks at 0.3 V a side (bench `buffer`, `signoff sim`, schematic): 19.9% as the gate closes at full rate (26.14 ns), 32.9% at 69.8 ns, and 34 to 39% half-rate pulses as the gate opens or closes (13.5, 34.8 and 56.1 ns). `runt_free` is therefore missed at fast (19.9%). Neither tt nor slow shows these, and the cause has not been looked at yet.
+- Still open: at fast the final design gives runts within the write blocks at 0.3 V a side (bench `buffer`, `signoff sim`, schematic): 19.9% as the gate closes at full rate (26.14 ns), 32.9% at 69.8 ns, and 34 to 39% half-rate pulses as the gate opens or closes (13.5, 34.8 and 56.1 ns). `runt_free` is therefore missed at fast (19.9%). Neither tt nor slow shows these, and the cause has not been looked at yet. Superseded: the first tank latches of `en` and `half` closed on a half-way level and now open in the following clock-low half, and `runt_free` reads 42.4% at fast (section "Output buffer at the oscillator's real swing", attempt swing 2).
 
 ## Integration of the Banba bias, the retimed buffer and the loop model
 
@@ -325,3 +325,28 @@ These were met by `make crossings` (Loop runs, "Block benches at the crossings")
 - Each sampler is now clocked from the Q_N of its own detector flip-flop through a copy of the path that ends the pulse (the C-element's two NANDs, the three reset-delay inverters with their 5 fF, and copies of `XLA` and `XLI1`), then five inverters loaded with 8 fF each. The sampling edge and the pulse end are then made of the same gates and move together, and the threshold is only the five margin stages plus the flip-flop's setup. Q_N was unused before, so the UP and DN path sees no new load (`reset_ps` moved by under 0.05 ps). The bench then gives lead and lag thresholds of 70 and 60 ps at fast up to 210 and 150 ps at slow and cold (table in Loop runs, "Lock samplers at slow and cold"). The detector draws about 23 µA more.
 - In the first try of the copy, the copy of `XLA` had both of its A inputs tied low, which holds its output high, so the samplers were never clocked and no error gave a hit. The copy of the O21AI now has A1 high and A2 low, as `XLA` has one of `qu` and `qd` high when the pulse ends.
 - Taken out again. With the new samplers in `pfd`, bench `loop` at fast stopped in bench `blocks`' delay deck, which holds the detector: its operating point was not found (timestep too small at the bias block's pnp, `xbias.xqa`), and no delays were measured (`signoff sim signoff/tilesynth.toml loop --corner fast`, schematic, the tree of f542133 with the new `pfd` and `lpf`). The same bench with the old `pfd` and the new `lpf` passed that deck. `spice/pfd.spice` is therefore as before, the miss at slow and cold stands under `crossings` in `signoff/pending`, and the new samplers wait until the delay deck's start is made robust, for example with node sets on the detector's new nodes.
+
+## Detector and pump at 200 to 500 µA (`pfd`, `cp`)
+
+- The first output stage behind the detector's NAND3 had a 3u/1.5u first stage feeding a 6u/3u stage, a 3u/6u pass gate and 12u/6u drivers. The kit NAND3 and that first stage could not drive the load, and at fast their outputs swung in 75 to 100 ps. With the three-inverter reset delay the pulses at the pins were 72 ps wide at fast, the pump's `gupoff` and `gdnon` never rose above 20 mV there, and at tt `gupoff` reached only 0.92 V. The stages are now 2u/1u, 2u/1u and 6u/3u with a 1.5u/3u pass gate, the pump's NOR inputs have 6 µm series PMOS, and the reset delay has five inverters.
+- With 5 fF on two of the five reset-delay inverters the overlap was 166 ps at fast and 247 ps at tt. The slope probe then gave a charge slope near zero of 1.12 times the DC current at fast (trim 8), but only 0.66 and 0.70 of it at ±100 ps. With the filter node held by 1 nF and a 2 ps time step the curve was smooth, and the slope still fell from 0.53 fC/ps near zero to 0.36 fC/ps beyond 60 ps (DC current 0.41 mA). The UP switch's charge grew at 0.97 of its DC current for every error, while the DN pulse, lagging, was 8 ps shorter at 30 and 150 ps of error than at zero error, at the switch gates as at the detector's pins. The reset comes later when both flip-flops set together than when one has led, because the C-element's NAND2 sees both of its slow inputs rise at once.
+- The x2 flip-flops made qu and qd sharper and raised the ratio of the slopes (30 to 150 ps against 0 to 30 ps, filter node held) from 0.74 to 0.78 at fast. A dump capacitor three times larger (7.3 pF) raised the slope beyond 60 ps by about 5%, since the dump node then moves less while one pulse runs alone. Both are kept. The linearity is still not met (see Loop runs, "Detector and pump at 200 to 500 µA"). What remains is the lagging pulse's dependence on the error near zero, which a reset path insensitive to the arrival order (for example a C-element input stage with sharp, buffered inputs) would have to remove; that was not tried.
+- The pump of 11 fixed units (206 to 489 µA at tt) assumed a detector of slope one. With the slope near zero still 1.7 times the DC current, `tsmodel trimtab` put every band at trim 0, and bench `blocks` at slow, on the earlier table, gave 6.41 to 7.15 MHz and 2.12 dB of peaking (`signoff sim signoff/tilesynth.toml blocks --corner slow`, schematic, run folder `build/i13/blocks-slow`). The pump now has 5 fixed units and the same 1, 2, 4 and 8 unit segments (about 94 to 375 µA at tt), and the trim table was taken again. The pump-mirror fault (`tests/faults/pump_mirror.patch`) leaves 1 of the 5 fixed units.
+
+## Oscillator tail filter
+
+- The first filter had the sizes of the architecture, 440 kΩ of rppd and 20 pF of cap_cmim, with a 4 µm bypass switch and no dummy. While the bypass is closed the bias block charges the capacitor through its four-unit diode, with a time constant of the total capacitance over the diode's transconductance (43 ns at tt with the tails' 4 pF of gate). At slow the tails came within 1% of their final current only 451 ns after `en`, after the first band count starts at 400 ns, and `startup_ns` of bench `bias` rose to 418 ns against the row's 300 (hand runs of the bench's deck with the block and its 450 tail units). 13.5 pF still gave 293 ns. The capacitor is now 9.5 pF and the switch 8 µm (0.45 kΩ at slow), which give 192 ns and 199 ns there, and the corner is set by the resistor.
+- With 500 kΩ the tails' gate leakage (0.65 nA at tt, 1.5 nA at fast, 4.4 nA with fast transistors at 125 C in an operating point) dropped 0.74 mV across the resistor at fast once the bypass opened, and 2.2 mV at that crossing, so the locked tail current sat 0.66% under the counted one at fast (bench `bias`). The resistor is now 330 kΩ, which gives 0.43% at fast and 0.60% at the crossing, and the corner moves from 24 to 36 kHz at tt.
+- The bias block's part of the oscillator noise was fitted as W + K/f by least squares on relative error. Behind the filter it falls as 1/f² from the corner, which that form cannot follow: the fit kept the 10 kHz points and read 2 times low at 1 MHz, where its worst point was 99% off. A first bound, K through the 1 MHz point, gave 0.078 ps at tt where the spectrum's own shape, taken through the loop's error transfer, gives 0.10 ps, because it reads low between 100 kHz and 1 MHz. The bound now starts at 300 kHz.
+- With the filter in, bench `blocks` at fast stopped in band 8 of the oscillator deck at 0.35 V, on a too-small step at `vctrl` 1.05 ns into the run, where the committed oscillator ran. The deck's charge tolerance goes from 1e-18 to 1e-20, which runs that point at the same CPU, and benches `osc` at tt and fast then ran every band. Bench `blocks` at fast was not run again with it.
+
+## Detector curves at three trims and two output voltages
+
+- **Detector offset at the top of the pump's window.** Measured with the pump's output at 0.42 and 0.78 V, the detector and pump of 758748c left a charge at zero error worth 18 to 27 ps of the DC current at 0.42 V but 56 to 120 ps at 0.78 V (trims 15 and 0), where the single curve at VDD/2 had given 36 ps. With the curves interpolated in the pump node's voltage, the model's lock in band 12 near 0.80 V kept a static error over the 50 ps of its lock criterion, and `tsmodel all` stopped at the holdover run. The reworked detector and pump (pump 206 to 489 µA, reset 238 ps) give -13 to 13 ps over the same six curves, and the model ran through with them, with the delay deck's figures of the first run in place of the missing ones (an estimate; Loop runs, "Detector curves at three trims and two output voltages").
+- **Partly formed pulses remain.** With the reworked detector and pump the slope at ±100 ps is still only 0.43 to 0.50 of the slope near zero at tt, against the 0.8 to 1.25 of row `detector_linearity`, and each ps near lock moves 1.67 to 1.80 times the DC current's charge. Not mended here.
+
+## Oscillator and delay decks on the new tail filter and detector
+
+- Bench `blocks` at fast stopped in band 3 of the oscillator deck at 0.65 V (a too-small step at `vctrl` 0.95 ns into the run) with the charge tolerance at 1e-20, the setting that got band 8 through at 0.35 V. Retries of that run with `option chgtol=1e-18`, `chgtol=1e-16` or `method=gear` set in the deck's control section stopped at the same time point (whether an option set there reaches a reset run was not checked); at a 2 ps largest step it ran (6.3173 GHz, against 6.3159 GHz at 2.5 ps). The deck now runs a transient that stops short once more at a 2 ps step and says so in its log, and bench `blocks` accepts a stop only when such a retry follows it.
+- With the detector of x2 flip-flops and its new lock samplers, bench `blocks`' delay deck found no operating point at tt: gmin and source stepping failed, and ngspice's transient operating point ran 7 minutes without an end before it was stopped. The samplers' flip-flops leave a node floating while the detector is held clear (KLU reports a singular matrix there). KLU with gmin at 1e-10 finds the point at tt (`div_delay_ps` 717.38 against 717.26 before), but not at slow, where the default does (896.7 ps, as in the bench's run). The deck now takes its solver setting from a short probe that tries KLU with the larger gmin, the default, a larger gmin alone and a 10 Gohm shunt, in that order, as the ten-cycle deck of bench `loop` already did. Node sets on the CMOS 2/3 cell's state, as the divider's noise deck has them, made it fail at slow as well and were not kept.
+

@@ -1161,3 +1161,270 @@ Bench `pfd` puts `lock_hit` 1.2 ns after the reference edge at tt and 1.5 ns at 
 The run took 86.4 minutes (5,182 s), over the 60 aimed at, though inside CI's 120. The spec check took 1,500 s longer than in the run of 551f51c. About 2,000 CPU s of that is new work (bench `spur` 13 runs of 100 to 150 CPU s, bench `flow` 635 CPU s), and the rest is the order in which signoff starts the benches: the loop bench's ten-cycle runs and the buffer's ten mismatch samples ran until about 62 minutes in, and only then did `divider`, `pfd`, `drift` and `flow` start. During the first 45 minutes the machine also ran a logic bench and the model's tests by hand (about 300 CPU s, at lower priority). Shortening it is open: the buffer deck in lanes (review case 42) and the spur samples' gain runs are the first candidates.
 
 CPU seconds from the benches' own logs in this run, at tt: `blocks` 1,513 (oscillator lanes 113 to 147, detector 132, noise 184); `loop` fits 485, settling run 814, ten cycles 1,598; `spur` gain runs 26 and loop deck 95; `flow` 635.
+
+## Output buffer deck in three parts (bench `buffer`)
+
+Bench `buffer` runs `benches/buffer.sp` as three ngspice processes at once through `benches/buffer/run.sh`, a command bench in place of the deck bench with its `post` step: the power-up run (part 1), the main run's six blocks at 0.3 V a side (part 2), and its six blocks at 0.8 V a side with the reset (part 3). Part 3 starts at the state that the whole run has before block 6 and skips 75 ns, a whole number of divider cycles. Under a mismatch sample part 1 is left out, because only `runt_free_mismatch` is judged there (Output buffer bench, section Parts). The longest process is now part 3, about half of the whole deck's CPU time, so at 250 to 350 CPU s it has five times its length or more in hand against signoff's 30-minute time-out.
+
+Every run is from the schematic of `bias` and `outbuf`, one thread a process, on the tree of 758748c with the working changes of that evening, whose `bias`, `outbuf` and `tsmeasure` equal those of b5f4b95. The machine was shared with four other engineers' runs (load 9 to 11 on 8 cores), so the CPU seconds are high and approximate. The figures in brackets are those of the sign-off run of b5f4b95, whose deck was the one committed before the split.
+
+| Run (`signoff sim signoff/tilesynth.toml buffer ... -j 1`, run folder under `build/citime/`) | Corner | CPU s (wall s) | min_pulse_pct | pulses | swing_min_mvpp | out_gate_ns | ack_margin_ns | kill_ns | powerup_max_mv | supply_full_ma |
+|---|---|---|---|---|---|---|---|---|---|---|
+| deck bench before the split, `--samples 0` (`buffer-old-tt`) | tt | 690 (737) | 42.49513 | 273 | 613.323 | 7.46879 | 0.6599 | 0.369633 | 0.88446 | 7.30123 |
+| three parts, `--samples 0` (`buffer-new-tt`) | tt | 663 (371), parts 70, 270 and 321 | 42.49504 | 272 | 613.323 | 7.46879 | 0.65992 | 0.369653 | 0.88446 | 7.30123 |
+| three parts, `--samples 2`, part 1 in every run (`buffer-new-samples`) | tt sample 1 | 706 | 41.00229 (41.00214) | 272 | 622.347 (622.347) | 7.46638 (7.46638) | 0.65627 (0.6563) | 0.369423 (0.369433) | 0.947357 (0.947357) | 7.83708 (7.83708) |
+| the same | tt sample 2 | 694 | 42.63811 (42.63821) | 272 | 606.489 (606.489) | 7.47241 (7.47241) | 0.66342 (0.6635) | 0.370023 (0.370033) | 0.898114 (0.898114) | 7.1033 (7.1033) |
+| parts 2 and 3 alone under a sample, `--samples 2` (`buffer-skip-samples`) | tt samples 1 and 2 | 602 and 606 | 41.00229, 42.63811 | 272 | 622.347, 606.489 | as above | as above | as above | not run | as above |
+| three parts, `--samples 0` (`buffer-new-slow`) | slow | 696 (449), parts 70, 284 and 339 | 42.56389 (42.54963) | 274 (275) | 410.409 (410.409) | 7.61511 (7.61511) | 0.80051 (0.8005) | 0.707443 (0.707433) | 0.357648 (0.357648) | 5.85116 (5.85116) |
+| three parts, `--samples 0` (`buffer-new-fast`) | fast | 648 (552), parts 71, 262 and 313 | 42.37731 (42.3774) | 272 (273) | 750.829 (750.829) | 7.36978 (7.36978) | 0.56592 (0.5659) | 0.364443 (0.364433) | 1.38549 (1.38549) | 8.69072 (8.69072) |
+| the deck whole, no part given, by hand (`ngspice -b buffer.sp` in `whole-tt`, then `tsmeasure pulses`) | tt | 638 | 42.49513 | 273 | 613.323 | 7.46879 | 0.6599 | 0.369633 | 0.88446 | 7.30123 |
+
+The nominal runs of both `--samples 2` runs gave the figures of `buffer-new-tt` to the last digit (601 and 642 CPU s). Every figure of the parts equals the whole deck's within 0.1 ps for the gate, acknowledge and kill times and within 0.015 points of `min_pulse_pct` (under 0.05 ps of the pulse), against a time step of 6.667 ps. `pulses` counts one pulse less, the long gap between blocks 5 and 6 that the cut removes, and `supply_full_ma` and the least swing (block 1) come from part 2, which is the whole run up to 2.5 ns after block 5 and equals it in every digit. A hand run of part 3 alone before the bench was written (`build/citime/smoke/p3`) gave each of blocks 6 to 11 within 0.1 ps of the whole run (gate and acknowledge times) and the block 6 and 7 swings within 0.02%. The samples show that the parts draw the same mismatch as the whole deck: sample 1's `vbn_start_v` is 0.450781 V in both parts against 0.450103 V at nominal, and its figures agree with the b5f4b95 run's sample 1 as closely as the nominal ones do. signoff took the sample runs without `powerup_max_mv` and judged `runt_free_mismatch` on them. A run with an empty cell netlist stopped the script with exit 1 and the message that ngspice failed on part `powerup`.
+
+The split does not lower the bench's CPU time: the parts simulate 181.9 ns of circuit time against the whole deck's 181.4 ns (part 2's last 2.5 ns and part 3's first 8.4 ns stand for the 10.4 ns between blocks 5 and 6). Leaving part 1 out of the ten mismatch samples saves its 54 to 77 CPU s a sample, about 750 CPU s of the roughly 8,700 that the thirteen runs of bench `buffer` take under load. What the split changes is the wall time a run holds one of signoff's eight slots, which is set by part 3, about half the whole deck's. In the sign-off run of b5f4b95 the last five buffer samples held their slots for 1,580 to 1,600 s beside the loop runs, and `pfd`, `divider`, `drift`, `flow`, `bias` and `lpf` started only from then on, 3,350 to 3,840 s into the spec check, which ended at 4,455 s (file times of that run's folders). How much earlier the spec check now ends was not measured, because that needs a whole `.ci/run` with the machine to itself.
+
+## Divider edge of the settling run, the divider noise deck at the crossings, and the model's time
+
+Runs in `build/lockedge/` on the tree of 758748c with uncommitted changes. Nothing under `spice/` had changed from the commit when bench `loop` started. The uncommitted changes were the edge measures below in `benches/tworun/` (`divfit.sp`, `settle.sp`, `run.sh`) and a new project row in `signoff/tilesynth.toml`. Other parts were simulating on the machine at the same time.
+
+The settling run and the divider fit now both measure the 10 to 90% rise and fall of `div_clk` on its last edges, and `run.sh` stops when the settling run's differ from the fit's by more than 10%. The stand-in keeps driving `div_clk` through the chain's output cell (`sg13g2_buf_2` with 5 fF, as in `div23_cmos`). We did not put the whole `div23_cmos` into the settling run, because the cell then needs a 600 MHz clock stand-in and more CPU time, and the run with `cml2cmos` and `div23_cmos` on transistors (section "Lock error of the settling run, split by source") moved `lock_error_ps` by under 0.1 ps. Read back from that section's waveforms, the stand-in's edges were already within 3% of the real chain's at every corner:
+
+| Corner | Rise, divider fit (ps) | Rise, settling run (ps) | Fall, divider fit (ps) | Fall, settling run (ps) |
+|---|---|---|---|---|
+| slow | 100.3 | 98.4 | 83.0 | 82.7 |
+| tt | 68.4 | 67.1 | 54.7 | 55.1 |
+| fast | 45.7 | 45.5 | 38.7 | 39.7 |
+
+Bench `loop` at tt with the new measures, pinned to three cores (`taskset -c 0,1,2 signoff sim signoff/tilesynth.toml loop --corner tt --samples 0 --out build/lockedge/loop-tt`). The settling run is on schematic blocks with the oscillator and divider fitted on the extracted tank, and the model is `tsmodel step` on the bench's own parameter file. Every row of the bench was met.
+
+| Figure | Value |
+|---|---|
+| `lock_error_ps` (settling run) | 25.50 |
+| `model_error_pct` (model against the settling run, 99 cycles, worst cycle 17) | 6.44 |
+| `fit_div_rise_ps`, `settle_div_rise_ps` | 68.4, 67.1 (-1.9%) |
+| `fit_div_fall_ps`, `settle_div_fall_ps` | 54.72, 55.2 (+0.9%) |
+| `count_error`, `correction_sign`, `power_mw` (ten cycles on transistors) | 0, 1, 27.38 |
+| `fit_vlock_v`, `settle_vctrl_v` | 0.58303, 0.58232 |
+| `divfit_op_setting`, `incycle_op_setting` | 1, 3 |
+| CPU s: fits, settling run, ten cycles, block decks | 557.3, 803.5, 1368.0, 412.8 |
+| CPU s of the whole run (user and system), wall s | 3,443, 1,992 |
+| `model_speed_ratio` | 136,031 |
+
+The figures equal those of the sign-off run of b5f4b95 at tt (25.5 ps, 6.4%, 27.4 mW), and the settling run's CPU time stays at about 800 s. The edge check therefore adds nothing to the run's cost.
+
+Bench `loop` was run again at tt in the same way (`--out build/lockedge/loop-tt-2`) after `spice/pfd.spice` and `spice/cp.spice` had changed in the working tree (a new detector, and a pump of 11 to 26 units). The oscillator's tail filter (`spice/tailbias.spice`, with `vco`, `pll_core` and the oscillator fit changed for it) and other benches' changes were also uncommitted then. The two-run bench finished. The block decks did not: the delay deck (`delays.sp`, which holds the detector) was still in ngspice's transient operating-point search after 30 minutes of wall time and 1,024 CPU s, against 89 s in the first run, and it was stopped there. Signoff therefore reported every row of the bench as not measured, and `model_error_pct` has no figure from this tree.
+
+| Figure | Value |
+|---|---|
+| `lock_error_ps` (settling run, also read from its waveform with the script's own `tsmeasure lock` command before the run was stopped) | 17.76 |
+| `fit_div_rise_ps`, `settle_div_rise_ps` | 68.4, 67.5 (-1.3%) |
+| `fit_div_fall_ps`, `settle_div_fall_ps` | 54.72, 55.0 (+0.5%) |
+| `count_error`, `correction_sign`, `power_mw` (ten cycles on transistors) | 0, 1, 28.39 |
+| `fit_kvco_mhz_v`, `fit_vlock_v`, `settle_vctrl_v` | 264.1, 0.58929, 0.58902 |
+| `divfit_op_setting`, `incycle_op_setting` | 1, 1 |
+| CPU s: fits, settling run, ten cycles | 484.8, 713.0, 1517.6 |
+| CPU s of the block decks that finished (bias_op, osc_step, pump, filter, detector, pfd) | 331.3 |
+| CPU s of the whole run (user and system, the stopped delay deck included), wall s | 4,114, 2,193 |
+
+The machine ran at a load of 28 to 42 on its 8 cores during this run and of about 5 during the first, so this run's CPU times read high.
+
+Bench `blocks`' divider noise deck (`noise_div.sp`) found no operating point for its noise pass at slow process, -40 C and 1.14 V (R, C and HBT at wcs). The sweeps that find the converter's threshold ran, but the noise pass's own operating point at the threshold ran the bias block's pnp (`xbias.xqa`) to NaN, the deck printed `div_node_v` 8.06e-5 V from a failed point, and no spectrum followed. At the threshold the CMOS 2/3 cell's latches see a mid-rail clock, and the cell's state was left open. Node sets from `bias_op.sp` alone, as the delay deck has them, did not help: the same pass still failed. Node sets on the 2/3 cell's state (`modp` high, `div_clk` low and the cell's inner nodes to match) found the point with the deck's fixed bias node sets, so the deck does not wait for `bias_op.sp`, whose node-set file bench `blocks` writes only after the oscillator lanes. Each deck ran alone with ngspice in a copy of the files of a bench `blocks` run folder at tt (`build/mend/blocks-tt`), with the netlist of the bench `loop` run above and a header written for each corner. The committed deck ran at tt and at slow process, -40 C and 1.14 V, and a copy with the same node sets at the other five. All are from the schematic.
+
+| Corner | Deck before: CPU s, noise bandwidth (Hz), input slope (V/s) | Deck now: CPU s, noise bandwidth (Hz), input slope (V/s) |
+|---|---|---|
+| tt | 17.2, 5.14469e7, 1.49458e10 | 11.8, 5.14122e7, 1.49456e10 |
+| slow | 19.4, 3.93379e7, 1.34659e10 | 7.2, 3.93379e7, 1.34659e10 |
+| fast | 18.4, 7.36342e7, 1.67136e10 | 9.7, 7.36374e7, 1.67136e10 |
+| slow process, -40 C, 1.14 V | 61.1, no operating point, no spectrum | 8.7, 1.31031e7, 1.30580e10 |
+| slow process, -40 C, 1.26 V | 17.0, 2.75928e7, 1.32628e10 | 10.0, 2.76109e7, 1.32628e10 |
+| fast process, 125 C, 1.14 V | 15.0, 9.49367e7, 1.66626e10 | 12.6, 9.48309e7, 1.66628e10 |
+| fast process, 125 C, 1.26 V | 9.6, 1.24803e8, 1.70133e10 | 7.7, 1.24799e8, 1.70133e10 |
+
+The threshold, the DC gain and every input noise point are the same to the printed digit at each corner where both decks ran. The noise bandwidth moves by 0.07% at tt and by at most 0.11% elsewhere, because the 2/3 cell now always settles in the same state. The edge jitter that bench `blocks` derives from it moves by half that.
+
+`make model-crossings` now runs bench `blocks` at tt at -40 and 125 C and at the four crossings (slow process at -40 C and fast process at 125 C, each at 1.14 and 1.26 V), one after another, and prints for each the bandwidth and peaking rows and their window figures, the jitter estimate, and the band and trim that a cold start settles on at each reference from 195 to 205 MHz in 0.5 MHz steps. A crossing whose bench stops does not stop the others, but the target fails. The target was not run (about 9,000 CPU s). Its summary step (`make model-crossings-summary`) was tried on a folder that held `tsmodel all`'s output and `model/params/tt.txt` under five of the six crossings' names. It printed the figures and cold starts of the five, with bands 3 to 11 locking at trims 15, 14, 13, 12, 10, 8, 7, 5 and 5, and failed on the sixth while it held nothing. With every band of the file moved 450 MHz lower under the sixth name, it printed each reference whose cold start ended in `cal_fail` (197 to 205 MHz) and failed the target. The cold starts take about 0.05 CPU s each.
+
+`make model-tt` takes about 2.4 CPU s, not under one: `tsmodel all --params model/params/tt.txt` took 2.32 to 2.35 s user and 0.03 to 0.06 s system in three runs (2.44 s wall), and `tsmodel cold` 0.04 s (`build/model/tsmodel`, built from the model's sources of 0b7d7fa, on the committed `model/params/tt.txt`).
+
+## Oscillator tail filter (benches `bias`, `osc`, `blocks`)
+
+These runs follow the tail filter in `vco` (`tailbias`: 330 kΩ of rppd and 9.5 pF of cap_cmim between `vbg` and the tails' gate, an 8 µm NMOS bypass with a 4 µm dummy, closed while `park` is high) and the new `park` port of `vco`. Every run is `signoff sim CONFIG BENCH --corner C --out build/tail/...` from the project's root on the working tree of 758748c with these changes and with other parts' uncommitted edits of the detector and pump decks, the two-run bench and the buffer bench, one thread a run. The configuration is `signoff/tilesynth.toml`, and `benches/crossings.toml` for the four crossings. Every block but the tank is schematic, and benches `osc` and `blocks` hold the tank's extracted netlist. CPU seconds are user time of the whole bench, on three cores that other parts' runs shared. Jitter figures are estimates from the loop model.
+
+### Bench `bias`
+
+The bench now holds `tailbias` with the 450 tail units as its load (drains at 0.43 V) in place of the 5 pF that stood for their gates. `park` is high from the start and falls at 1.2 µs, 1.1 µs after `en`, and the run lasts 40 µs so that the tail gate settles behind the open bypass. The final tail current is the mean over the last microsecond.
+
+| Figure | tt | slow | fast | `slow_cold` | `fast_hot_low` | `slow_low_rc` | `fast_high_rc` |
+|---|---|---|---|---|---|---|---|
+| `startup_ns` (row `bias_startup`, ≤ 300) | 131.7 | 192.3 | 95.2 | 185.8 | 125.1 | 150.4 | 118.2 |
+| `tail_settle_ns`, `en` to the tail current's last 1% crossing | 131.2 | 198.5 | 92.2 | 207.1 | 116.4 | 158.3 | 116.0 |
+| `tail_error_400ns_pct`, at `en` + 400 ns | +0.22 | +0.08 | +0.41 | +0.11 | +0.61 | +0.08 | +0.50 |
+| `tail_release_step_pct` as the bypass opens | -0.020 | -0.010 | -0.055 | -0.003 | -0.048 | -0.008 | -0.058 |
+| `tail_gate_step_mv` as the bypass opens | -0.020 | -0.013 | -0.047 | -0.003 | -0.063 | -0.011 | -0.046 |
+| `tail_dc_step_pct`, settled open against parked | -0.22 | -0.09 | -0.43 | -0.10 | -0.60 | -0.08 | -0.49 |
+| `tail_ma`, both sides, bypass open | 8.38 | 7.37 | 9.59 | 7.43 | 9.46 | 9.00 | 7.88 |
+| CPU s | 3.4 | 3.3 | 2.9 | 3.3 | 3.2 | 3.5 | 3.8 |
+
+Before the filter the bench gave `startup_ns` 61.9, 96.3 and 38.4 ns at tt, slow and fast, with 5 pF on `vbg` (section "Bias reference, pump trim and oscillator tail"). The tail current has settled well before the first count at every corner and crossing, and what is left at `en` + 400 ns is the DC step of the gates' leakage through the resistor, which comes only after release. The step at opening is the switch's charge that the dummy does not take back, 0.04 to 0.85 fC on the 13.4 pF of the gate node. With the start-up fault applied (`tests/faults/bias_startup.patch`, on a copy of the tree) the deck gives `bias_up` 0, `startup_ns` 999.9 and `tail_settle_ns` 1100 (the window to park's fall), and the row is missed as before.
+
+Sizing runs, by hand on a copy of the bench's deck with corner headers as `signoff sim` writes them (schematic): with 440 kΩ, 20 pF, a 4 µm bypass and no dummy, `en` to the tails' last 1% crossing was 301, 451 and 208 ns at tt, slow and fast, and the bias outputs' 285, 418 and 200 ns; with 13.5 pF, 293 ns at slow for the outputs. With 9.5 pF and the 4 µm bypass the step at opening was -0.25% at tt, and the dummy cut it to -0.018%. At 500 kΩ an operating point of the block with its tails (`vbg` held at 0.45 V, drains at 0.43 V) put the gate 0.32, 0.15 and 0.74 mV under `vbg` at tt, slow and fast and 2.18 mV at fast process, 125 C and 1.14 V, all of it the tails' gate current, and bench `bias` gave `tail_dc_step_pct` -0.66% at fast. The filter's corner from an AC run of the block on its tails is 35.6, 30.1 and 41.8 kHz at tt, slow and fast, and its loss at 3 and 6 MHz is 38.5 and 44.5 dB at tt (37.1 to 46.0 dB over the three corners).
+
+### Bench `osc`
+
+Rows before the filter are those of the README (sign-off run of b5f4b95). The deck's charge tolerance is now 1e-20 (below).
+
+| Row | Limit | tt before | tt | fast before | fast | slow before | slow |
+|---|---|---|---|---|---|---|---|
+| `range_low` (GHz) | ≤ 5.85 | 5.625 | 5.629 | 5.819 | 5.825 | 5.430 | 5.432 |
+| `range_high` (GHz) | ≥ 6.15 | 6.324 | 6.313 | 6.476 | 6.465 | 6.177 | 6.173 |
+| `band_overlap` (MHz) | ≥ 25 | 58.1 | 59.7 | 63.1 | 62.5 | 61.4 | 63.7 |
+| `device_gate_voltage` (V) | ≤ 1.65 | 1.39 | 1.363 | 1.56 | 1.543 | 1.20 | 1.201 |
+| `device_drain_voltage` (V) | ≤ 1.5 | 1.03 | 1.027 | 1.13 | 1.128 | 0.93 | 0.927 |
+| CPU s | | | 233 | | 254 | | 192 |
+
+The tails' gate now sits on 13 pF instead of about 4 pF, so in the first nanoseconds after the kick it rises about 3.5 mV instead of 7 mV (hand run of the kick deck's circuit, band 7 at 0.575 V, tt, mean over 1.8 to 3.2 ns), and the top band reads 11 MHz lower. The device voltages read the tails' gate (`xdut.vtail`) in place of `vbg`.
+
+Bench `blocks` at fast (`build/tail/blocks-fast`, 814 CPU s) stopped in its third oscillator lane: band 8 at 0.35 V hit a too-small step at `vctrl` 1.05 ns into the run, with the deck's charge tolerance of 1e-18, and the bench failed every row. By hand on that run folder, band 8 stopped at the same point with the bypass open or closed, and ran with `reltol=1e-4` (2.3 times the CPU on band 9, and 3 to 6 MHz higher), with `xmu=0.49`, and with `chgtol=1e-20` at the same CPU and within 0.04 MHz of 1e-18 at the points where both ran. The committed oscillator ran the same point with 1e-18. The deck now has 1e-20, and bench `osc` at fast and tt above ran every band with it. Bench `blocks` at fast was not run again for want of time, so the jitter estimate at fast with the filter is not measured, and neither is bench `drift`, which runs the same deck.
+
+### Bench `blocks`
+
+`signoff sim signoff/tilesynth.toml blocks --corner C --out build/tail/blocks-C` under `taskset -c 5,6,7`, with the bias part of the oscillator noise bounded from 300 kHz up (`noise_bound` in `benches/blocks/noise.sh`). The tt and slow runs took the oscillator deck with its earlier charge tolerance, which ran every band at those corners.
+
+| Figure (model, estimate) | tt before | tt | slow |
+|---|---|---|---|
+| `model_jitter_ps` (row `jitter`, ≤ 1.5) | 1.125 | 0.226 | 0.187 |
+| bias | 1.110 | 0.145 | 0.042 |
+| pump | 0.131 | 0.121 | 0.133 |
+| oscillator devices | 0.098 | 0.099 | 0.086 |
+| filter resistors | 0.082 | 0.075 | 0.090 |
+| reference, divider | 0.009, 0.007 | 0.009, 0.007 | 0.012, 0.009 |
+| band | 7 | 7 | 2 |
+| `noise_bias_vco_f2_rad2hz`, `noise_bias_vco_f3_rad2hz2` | 1540, 7.7e8 | 0, 5.95e7 | 0, 5.64e6 |
+| `noise_vco_f2_rad2hz`, `noise_vco_f3_rad2hz2` | 14.6, 9.6e5 | 14.2, 1.04e6 | 12.0, 1.28e5 |
+| bandwidth (MHz), peaking (dB) | 3.48 to 4.34, 1.20 | 3.82 to 4.51, 1.14 | 4.16 to 4.77, 1.00 |
+| CPU s, whole bench | 1,513 | 1,507 | 1,474 |
+
+"Before" is `model/params/tt.txt` through the same model. Every row of the bench was met at tt and slow. The bandwidth moved with the other parts' detector and pump decks, which these runs held. A first run at tt with the bound from 1 MHz (`build/tail/blocks-tt0`, 1,610 CPU s) gave 0.190 ps, bias 0.078 ps, and the same noise decks.
+
+The bound was checked against the spectrum itself. The bias part of the tank's summed noise current (free pass less held pass, 10 kHz to 100 MHz at two points a decade), interpolated on log scales between its points, times the pushing squared over f², was put through the bias source's output weighting, taken from `tsmodel spectrum` on the run's own parameter file. This gives 0.101 ps at tt and 0.032 ps at slow, against the bound's 0.145 and 0.042 ps. The bound from 1 MHz gave 0.078 ps at tt, under the spectrum's own 0.101 ps, because between 100 kHz and 1 MHz the spectrum lies up to 13 times over K/f. Bounds from 100 kHz and 316 kHz give 0.286 and 0.145 ps at tt.
+
+Hand runs of `measure_noise` at tt (schematic, netlist of an earlier run at tt with `tailbias` added) gave 0.180 ps with 500 kΩ and 0.190 ps with 330 kΩ, both with the bound from 1 MHz (bias 0.040 and 0.060 ps), at 126 and 158 CPU s.
+
+### Other runs
+
+`signoff sim signoff/tilesynth.toml loop --corner tt --out build/tail/loop-tt` was stopped after 31 minutes, still in its block decks, because the three cores it shared were full, so the two-run bench and the ten cycles on transistors with `park` reaching the oscillator were not run. Bench `spur` (`gain.sp`) and the behavioural loop bench (`benches/behavioural/mixed.sh`) were not run either; `mixed.sh` with `MIXED_CELLS_ONLY=1` writes `tailbias` into its cells when `vco` is on transistors.
+
+## Detector curves at three trims and two output voltages
+
+Bench `blocks` now runs the detector deck six times, at trims 0, 8 and 15 with the pump's output held at 0.42 and 0.78 V, each walk from -300 to +300 ps, and divides each run's charges by the DC current of its own trim and output voltage from the pump deck. The model reads the six curves and interpolates them (page Loop model). Every run below is `signoff sim signoff/tilesynth.toml blocks --corner tt --out DIR`, started in a copy of the working tree (links to every file of `/work/main` but the changed script and model, which were copied in) and pinned by `taskset`, on a machine loaded by four other engineers' runs (load average 30 to 50). All figures are from schematics at tt. CPU seconds are single-thread user time of each run.
+
+| Run | Tree | Cores | Wall, CPU s | Result |
+|---|---|---|---|---|
+| `build/detcurve/blocks-dev-tt` | after 758748c, detector and pump of 758748c (pump 65 to 140 µA, reset 164 ps) | 2 | 1,594, 2,483 | every deck ran; `tsmodel all` stopped at holdover, no lock in band 12 |
+| `build/detcurve/blocks-tt` | after 758748c with the reworked detector and pump (`spice/pfd.spice`, `spice/cp.spice` of 22:58 UTC; pump 206 to 489 µA, reset 238 ps) | 3 | 2,874, 3,605 (1,408 of them the delay deck) | every deck but the delay deck ran; the delay deck was stopped by hand, so no parameter file and no model figures |
+
+Detector curves of the second run (`detector_<trim>_<lo|hi>`). The slope near zero is the chord between the cycles at -3 and +3 ps, the ratios are the chords over 60 to 150 ps of each sign over it, and the offset is the charge at zero error over the mean DC current. The filter node is the least and greatest pump output voltage over the walk.
+
+| Trim | Output | UP / DN DC (µA) | Slope near zero (µA) | Over DC | Ratio at +100 ps | Ratio at -100 ps | Charge at zero (fC) | Offset (ps) | Filter node (V) | Dead zone (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.42 V | 206.5 / 206.6 | 372 | 1.80 | 0.484 | 0.467 | -2.72 | -13.2 | 0.380 to 0.458 | 0 |
+| 0 | 0.78 V | 205.1 / 208.5 | 355 | 1.71 | 0.459 | 0.431 | 1.49 | 7.2 | 0.745 to 0.821 | 0 |
+| 8 | 0.42 V | 356.3 / 356.5 | 605 | 1.70 | 0.501 | 0.494 | 0.80 | 2.2 | 0.358 to 0.491 | 0 |
+| 8 | 0.78 V | 354.0 / 359.4 | 602 | 1.69 | 0.458 | 0.439 | 4.14 | 11.6 | 0.724 to 0.851 | 0 |
+| 15 | 0.42 V | 487.2 / 487.5 | 815 | 1.67 | 0.504 | 0.497 | 3.65 | 7.5 | 0.340 to 0.519 | 0 |
+| 15 | 0.78 V | 484.1 / 491.2 | 817 | 1.68 | 0.454 | 0.447 | 6.40 | 13.1 | 0.705 to 0.875 | 0 |
+
+`detector_linearity` is 0.431 (trim 0, 0.78 V, -100 ps side), under the row's 0.8, so the reworked detector still forms its pulses only partly near lock: each ps of error there moves 1.67 to 1.80 times the DC current's charge, and about 0.8 times past 60 ps. Slow and fast were not run.
+
+The first run, on the detector and pump of 758748c, gave ratios of 0.27 to 0.38 (`detector_linearity` 0.269, trim 0 at 0.42 V), slopes near zero 2.50 to 3.63 times the DC current, and offsets of 18 to 27 ps at 0.42 V against 56 to 120 ps at 0.78 V. With those offsets the model's locked phase error in band 12 near 0.80 V stayed over the 50 ps of its lock criterion, so `tsmodel all` stopped at the holdover run (Design failures, "Detector offset at the top of the pump's window").
+
+In the second run the delay deck (`delays.sp`, the divider chain with the `bias` block, loaded by the reworked detector) found no operating point (gmin and source stepping failed) and was still in ngspice's transient operating point after 23 CPU minutes, when its ngspice was stopped by hand. The delay deck of a bench `loop` run at tt on the same tree (`build/lockedge/loop-tt-2`) had then been in the same state for over 30 minutes. The parameter file of the working tree therefore comes from the first run, on the detector and pump of 758748c, and `tsmodel all` stops on it at the holdover run; the logic bench (`benches/logic/run.sh` with it, model of this change) gave 20 cases and 0 failures.
+
+With the delay deck's figures of the first run put in place of the missing ones (a mixed file in `build/detcurve/mixed`, not a bench run and not committed), `tsmodel all` ran through on the second run's curves (model, schematic, estimate of what the bench would give): bandwidth 7.19 to 8.37 MHz and peaking 2.05 dB with the logic's present trim table, over the specification's 6 MHz and 1.5 dB; `model_detector_gain` 1.69 (1.67 to 1.80 over the curves); jitter 0.36 ps, of which the pump gives 0.33 ps and the bias block 0.09 ps (estimate, duty 238 ps over 5 ns); cold start 8.15 µs, reference return 8.14 µs, LOR 3.03 periods, holdover 0.22%. `tsmodel trimtab` on that file puts every band at trim 0: with 1.7 times the DC current's charge near lock, even trim 0's 206 µA gives every band more loop gain than 4.24 MHz needs.
+
+CPU: the six detector runs took 949 s in the second run (156 to 161 s each) and 1,072 s in the first (174 to 185 s each), against 132 s for the single 81 ns run at trim 8 in the sign-off run of b5f4b95. The lane that holds the pump, the filter and the first detector run took 218 s of CPU in the second run, and the oscillator's first lane with the gate deck 229 s, so the detector runs did not lengthen the bench's longest lane. Bench `loop` runs two detector runs at its preset trim in place of one, about 160 CPU s more; it was not run.
+
+With a largest step of 5 ps in place of 10 ps, one run of the deck on the detector and pump of 758748c (trim 8, output at VDD/2) moved the slope near zero by 6% and the ratios by 7% (0.322 and 0.343 against 0.345 and 0.363) in 301 CPU s against 172 s; steps of 25 and 50 ps moved the ratios to 0.20 and 1.40, so the deck keeps 10 ps.
+
+The pump noise deck (`benches/blocks/noise.sh`) now runs at trim 6, 320 µA at tt: `tsmodel trimtab` on a parameter file with the reworked pump's DC currents and ideal detector curves gave trim 6 to band 7, the typical band at tt, with the oscillator curves of an earlier bench `blocks` run at tt (model).
+
+## Detector and pump at 200 to 500 µA (benches `pfd`, `cp`, slope probe, delay deck)
+
+These runs judge the detector with formed pulses and the pump back at 200 to 500 µA (Block interfaces, "Phase detector" and "Charge pump"; Design failures, "Detector and pump at 200 to 500 µA"). Every figure is from the schematic, on the working tree of 758748c with this change in `spice/pfd.spice`, `spice/cp.spice` and `benches/cp.sp` and with other uncommitted work elsewhere in the tree (the tail filter, the detector deck, the settling run), none of which these benches use. The bench runs are `signoff sim signoff/tilesynth.toml BENCH --corner C --out build/pfdcp/BENCH-C` (and `benches/crossings.toml` for the crossings), one thread each. CPU seconds are user time on a machine that other runs shared, which slowed every run.
+
+### Bench `pfd`
+
+| Corner | `lock_hit_zero` | `lock_hit_lead` (ps) | `lock_hit_lag` (ps) | `guard_delay` (ns) | `reset_ps` (UP, DN) | `up_dn_skew_ps` | `pfd_ua` | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 140 | 100.0 | 1.293 | 238.1 (239.3, 236.9) | 2.1 | 173.0 | 314 |
+| slow | 0 | 220 | 130.1 | 1.755 | 337.2 (331.4, 343.1) | 10.5 | 166.0 | 324 |
+| fast | 0 | 90 | 79.9 | 0.959 | 169.6 (174.9, 164.2) | 9.3 | 182.4 | 322 |
+| slow_cold | 0 | 210 | 120.0 | 1.792 | 325.5 (320.4, 330.7) | 9.3 | 164.9 | 294 |
+| fast_hot_low | 0 | 120 | 100.0 | 1.116 | 209.4 (211.9, 207.0) | 4.1 | 172.7 | 219 |
+| slow_low_rc | 0 | 200 | 120.1 | 1.573 | 329.8 (326.0, 333.7) | 6.8 | 163.9 | 222 |
+| fast_high_rc | 0 | 100 | 90.0 | 1.117 | 172.2 (176.4, 167.9) | 7.5 | 187.9 | 240 |
+
+Every lock row is met at the three corners and the four crossings. At slow process and -40 C, where the committed netlist gave 10 and 0 ps, the new samplers give 210 and 120 ps: each is clocked by its own flip-flop's edge through five inverters and samples the other flip-flop, so the threshold no longer depends on where the overlap ends. The overlap grew to 170 to 337 ps over the corners (164 ps at tt before), and the guard still cuts a lone pulse 0.96 to 1.79 ns after its edge.
+
+### Bench `cp`
+
+Currents at VDD/2 in µA, UP / DN. `mismatch_pct` is the worst UP/DN difference at trims 0 and 15 over 0.35, 0.575 and 0.80 V; the offset is the net charge of one 240 ps pulse pair over the DC current, at trims 0 and 15 and the same three voltages.
+
+| Corner | trim 0 | trim 8 | trim 15 | `mismatch_pct` | `leak_na` | `offset_ps` | `qnet_fc` | `dump_swing_mv` | supply at rest, trims 0 and 15 (µA) | `icp8_r1_v` | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 206.2 / 208.1 | 355.8 / 358.8 | 486.6 / 490.5 | 1.74 | 0.06 | -8.0 to 3.1 | -2.04 | 3.4 | 801, 1082 | 2.132 | 917 |
+| slow | 181.0 / 182.8 | 312.2 / 314.0 | 426.8 / 428.5 | 2.20 | 3.68 | -16.9 to -3.8 | -4.47 | 3.2 | 691, 937 | 2.095 | 950 |
+| fast | 235.9 / 238.5 | 407.2 / 411.6 | 556.9 / 562.9 | 1.82 | 0.13 | -3.4 to 6.4 | -0.97 | 4.3 | 941, 1262 | 2.180 | 951 |
+
+Every trim step raised both currents, by 18.7 µA at tt (16.4 at slow, 21.5 at fast). A deck of DC operating points on the same pump with the `bias` block (`build/pfdcp/slope/dc_C.sp`, 170 to 215 CPU s a corner) gave the same currents and a worst UP/DN difference of 1.7% (tt), 2.2% (slow) and 1.8% (fast) over every trim at 0.35, 0.42, 0.57 to 0.63, 0.78 and 0.80 V.
+
+### Overlap and switch-gate edges
+
+A hand deck (`build/pfdcp/edges/`) drives the detector and the pump at trim 8 through two copies of `refbuf` at zero error, with the `bias` block and the filter held near VDD/2, and reads the third cycle. The edges are 10 to 90% at `xcp.gupon`, `gupoff`, `gdnon` and `gdnoff`, on and off. The width is UP's at the detector's pin at half swing, and the shorter of `gupon`'s and `gdnon`'s pulses at half swing is compared with the slowest edge. Every switch gate reached its rail at zero error.
+
+| Corner | UP width at the pin (ps) | `gupon` on / off (ps) | `gupoff` on / off (ps) | `gdnon` on / off (ps) | `gdnoff` on / off (ps) | gate pulse over slowest edge | pin width over slowest edge | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 238 | 28.1 / 37.5 | 37.0 / 28.6 | 24.9 / 30.9 | 30.4 / 27.1 | 6.9 | 6.3 | 88.10 |
+| slow | 337 | 38.9 / 51.7 | 50.6 / 39.8 | 34.0 / 43.7 | 43.0 / 37.0 | 7.1 | 6.5 | 85.17 |
+| fast | 166 | 21.6 / 27.8 | 27.4 / 22.0 | 18.9 / 23.7 | 23.3 / 20.4 | 6.4 | 6.0 | 91.74 |
+| slow_cold | 325 | 33.2 / 44.7 | 43.9 / 33.8 | 28.6 / 37.3 | 36.8 / 31.2 | 7.8 | 7.3 | 81.59 |
+| fast_hot_low | 208 | 30.8 / 37.7 | 37.0 / 31.7 | 25.8 / 33.8 | 33.2 / 27.8 | 5.9 | 5.5 | 64.35 |
+| slow_low_rc | 330 | 39.1 / 51.8 | 50.7 / 40.0 | 34.1 / 43.7 | 43.0 / 37.2 | 6.9 | 6.4 | 67.46 |
+| fast_high_rc | 170 | 21.5 / 27.7 | 27.4 / 21.9 | 18.9 / 23.7 | 23.3 / 20.4 | 6.6 | 6.1 | 66.12 |
+
+The overlap is over 2.5 times the slowest switch-gate edge at every corner, and longer than that needs. It is set by the detector's own stages: with a shorter overlap (72 ps at fast) the NAND3 and the stages behind it did not swing fully, and the pump's switches did not switch at fast (Design failures).
+
+### Slope probe
+
+A copy of the detector deck of bench `blocks` (`build/pfdcp/slope/slope.sp`, from the working tree's `benches/blocks/detector.sp`) drives the detector and the pump with the `bias` block into the filter, whose node is held near the given voltage by 1 MΩ, with `-D trim` and `-D vout`. It walks the divider edge through -150, -100, -60, -30, -3, 0, 3, 30, 60, 100 and 150 ps, with a 3 ps maximum step instead of the deck's 10 ps. The slope near zero is the chord between -3 and +3 ps, and the slope at ±100 ps the chord between 60 and 150 ps of that sign, as the deck defines them. DC is the pump's DC current at the same trim and voltage from the DC deck above. The limit asked for is 0.8 to 1.25 for both ratios.
+| corner | trim | vout | DC UP/DN (uA) | slope0 (uA) | slope0/DC | ratio +100 | ratio -100 | charge0 (fC) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| fast | 0 | 0.42 | 236.4/236.8 | 430 | 1.82 | 0.467 | 0.406 | -4.56 | 153.67 |
+| fast | 15 | 0.78 | 554.6/563.7 | 939 | 1.68 | 0.475 | 0.397 | 5.60 | 151.79 |
+| fast | 8 | 0.42 | 407.9/408.9 | 729 | 1.78 | 0.468 | 0.410 | -1.93 | 199.23 |
+| fast | 8 | 0.78 | 405.5/412.3 | 699 | 1.71 | 0.472 | 0.389 | 4.00 | 192.58 |
+| slow | 8 | 0.42 | 312.5/312.0 | 525 | 1.68 | 0.516 | 0.474 | 4.12 | 212.82 |
+| slow | 8 | 0.78 | 309.9/314.7 | 215 | 0.69 | 1.080 | 1.269 | 5.10 | 210.73 |
+| tt | 0 | 0.42 | 206.5/206.6 | 360 | 1.74 | 0.500 | 0.418 | -2.02 | 247.52 |
+| tt | 0 | 0.78 | 205.1/208.5 | 312 | 1.51 | 0.530 | 0.484 | 2.06 | 244.49 |
+| tt | 8 | 0.42 | 356.3/356.5 | 615 | 1.73 | 0.495 | 0.423 | 1.60 | 255.19 |
+
+No point meets the limit. At eight of the nine points the slope near zero is 1.5 to 1.8 times the DC current, while from 60 to 150 ps the charge moves at 0.65 to 0.9 of it, so both ratios lie between 0.39 and 0.53. At slow and 0.78 V the DN side is flat near zero (-0.17 fC at -3 ps against 1.11 fC at +3 ps), the slope near zero is 0.69 of the DC current and the ratios are 1.08 and 1.27. With the filter node held by 1 nF and a 2 ps step (development deck on an earlier netlist with the x1 flip-flops, fast, trim 8) the curve is smooth and the ratios are 0.68 and 0.73, so the time step and the filter node's movement do not explain the miss. The cause found is in the detector's reset (Design failures). Nine of the eighteen points at the sign-off corners were run, and none at the crossings: tt at trim 8 and 0.78 V and at trim 15, slow at trims 0 and 15, and fast at trim 0 and 0.78 V and at trim 15 and 0.42 V were left out for lack of time on the shared machine. Compared with the committed pair, whose slope near zero was 2.5 to 3.5 times a DC current of 67 to 140 µA, the detector's gain near lock has come down to 1.5 to 1.8 times a DC current of 180 to 560 µA.
+
+The deck of bench `blocks` itself keeps a 10 ps maximum step. On this netlist that step scatters the cycle charges near zero error by about 1 fC (fast, trim 8, filter held: +3 and +6 ps gave 2.77 and 0.93 fC against 1.61 and 3.22 fC with a 2 ps step), which moves a slope taken over ±3 ps by about 30%.
+
+### Delay deck of bench `blocks`
+
+`benches/blocks/delays.sp` was run alone in a folder per corner (`build/pfdcp/delays-C`) on the corner's header, a netlist of the committed blocks with this `pfd` and `cp`, the level file of an earlier bench `blocks` run, and the node sets of `bias_op.sp` at that corner. The stand-in's swing is the tt one (amp 0.504 V) at all three corners, because the oscillator lanes were not run. The deck found its operating point at every corner.
+
+| Corner | `div_delay_ps` | `ref_delay_ps` | `div_period_cycles` | CPU s (bias_op, delays) |
+|---|---|---|---|---|
+| tt | 717.26 | 123.18 | 30.00 | 0.3, 71.9 |
+| slow | 898.71 | 169.18 | 30.00 | 0.3, 72.4 |
+| fast | 583.69 | 94.15 | 30.00 | 0.3, 74.5 |
+
+At tt the divider delay equals that of the committed parameter file (717.3 ps). Bench `loop`'s ten-cycle deck was not run.
+
+### Development runs
+
+About 40 hand runs of the detector and pump at fast, tt and slow (edge probes of 90 to 140 CPU s, slope decks of 150 to 600 CPU s, bench `pfd` by parts in 80 to 140 CPU s, waveforms with the switch currents) led to the netlists above. They are summarised in Design failures, and their decks and logs are in `build/pfdcp/dev/`.
