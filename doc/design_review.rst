@@ -167,8 +167,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 31
      - Every lock and phase step: the detector's pulses are only partly formed near zero error, so its charge per ps is 2.5 to 3.5 times the pump's DC charge there and 1.2 to 1.4 beyond 30 ps, and the bandwidth rows hold only through that factor. On fast transistors at 125 C and 1.26 V the model gives 6.35 to 8.20 MHz.
      - serious
-     - Partly mended. The detector has x2 flip-flops, a five-inverter reset delay (overlap 238 ps at tt, 170 ps at fast) and stiffer output stages, so the pump's switch gates reach their rails at zero error with the overlap 5.9 to 7.8 times their slowest edge. The slope near zero fell from 2.5 to 3.5 to 1.5 to 1.8 times the DC current, but the slope at ±100 ps is still 0.3 to 0.55 of it: the lagging pulse is about 8 ps shorter once one flip-flop leads than when both set together, because the C-element's NAND2 sees both inputs rise at once. The pump is 5 fixed units plus 1, 2, 4 and 8 (about 94 to 375 µA at tt), not the plan's 200 to 500 µA, because with the slope still 1.7 times the DC current 11 fixed units put every band at trim 0 with too much loop gain. The detector curve is measured at trims 0, 8 and 15 with the pump's output at 0.42 and 0.78 V out to ±300 ps, and the model interpolates it in trim and in the pump node's voltage.
-     - Project row ``detector_linearity`` (bench ``blocks``, every corner), unmet and listed in ``signoff/pending`` with its attempts; the bandwidth and peaking rows on the measured curves.
+     - Not mended. A detector with x2 flip-flops, a five-inverter reset delay and stiffer outputs brought its pulses to the rails at the pump's switch gates (overlap 5.9 to 7.8 times their slowest edge), but near zero error the lagging pulse is about 8 ps longer than once one flip-flop leads, because the C-element's NAND2 sees both inputs rise at once. That change of width within a few ps of zero kept the slope near zero at 1.5 to 2.2 times the DC current at tt, and the slope at ±100 ps at 0.38 to 0.51 of it. With the pump at 206 to 489 µA every band took trim 0 with too much loop gain; at 94 to 375 µA the same few fC weighed more against the current (slope near zero up to 7 times the DC current at trim 0), and bench ``blocks`` at fast gave 5.54 to 8.70 MHz and 1.54 dB of peaking. That detector and pump were withdrawn, and the design keeps the earlier pair. The detector deck and the model that read curves at trims 0, 8 and 15 and two output voltages went with them.
+     - Project row ``detector_linearity``, which comes with the detector that meets it; listed in ``signoff/pending`` with the attempts (``doc/failures.md``, "Detector and pump at 200 to 500 µA").
    * - 32
      - Slow corner, band 3: bench ``osc`` puts 6 GHz at 0.621 V on its 67 fF stand-in load read from 2.5 ns, and the loop bench's fit on the real buffer and divider at 0.528 V.
      - serious
@@ -187,8 +187,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 35
      - Bands 0 to 3 sit at trim 15 at tt, and the slow corner locks in band 3 at trim 15.
      - moderate
-     - The trim table taken again from the model at tt with the re-sized pump and the measured curves (``rtl/trim_table.svh``), whose entries lie inside the range.
-     - ``make model-crossings`` (bench ``blocks`` at typical process at -40 and 125 C and at the four crossings, with each locking band's trim), recorded in ``doc/runs.md`` as far as it was run.
+     - Not mended: it goes with finding 31's pump, which was withdrawn. ``make model-crossings`` is ready to record each locking band's trim at typical process at -40 and 125 C and at the four crossings.
+     - ``make model-crossings`` (bench ``blocks`` at typical process at -40 and 125 C and at the four crossings, with each locking band's trim), not yet run whole.
    * - 36
      - Fast process, 125 C and 1.14 V: the CML divide-by-2 stays at its balanced point, so there is no ``div_clk``, the search ends in ``cal_fail`` and the output stays gated.
      - serious
@@ -207,7 +207,7 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 39
      - The settling run's static error (22 to 26 ps at tt) was thought to judge the stand-in divider's edge.
      - moderate
-     - With ``cml2cmos`` and ``div23_cmos`` on transistors the error moves by under 0.1 ps at every corner, since the stand-in already drives ``div_clk`` through the chain's output cell. Both the settling run and the divider fit (the real chain) now measure the 10 to 90% edges at ``div_clk``, and bench ``loop`` fails if they differ by more than 10% (67.1 and 55.2 ps against 68.4 and 54.7 ps at tt). The error was the detector and pump's zero-error charge plus the step's slow tail at cycle 90; with the reworked detector it is 17.8 ps at tt.
+     - With ``cml2cmos`` and ``div23_cmos`` on transistors the error moves by under 0.1 ps at every corner, since the stand-in already drives ``div_clk`` through the chain's output cell. Both the settling run and the divider fit (the real chain) now measure the 10 to 90% edges at ``div_clk``, and bench ``loop`` fails if they differ by more than 10% (67.1 and 55.2 ps against 68.4 and 54.7 ps at tt). The error is the detector and pump's zero-error charge (11 to 14 ps) plus the step's slow tail at cycle 90; 25.5 ps at tt with the edge check in place. Cutting that charge goes with finding 31.
      - Rows ``lock_typical`` and ``lock_corners`` (bench ``loop``) with the edge check, and the split in ``doc/runs.md`` ("Lock error of the settling run, split by source").
    * - 40
      - A reference back within 2 µs of LOR starts a full search at once, and the frequency moves 1.9 to 3.0% while the output is gated.
@@ -232,7 +232,7 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 44
      - Slow process and -40 C: the lock samplers' delay cells slow less than the detector's gates, so the samplers hit at 10 ps (reference leading) and 0 ps (divider leading), and near lock nearly every window would be bad.
      - serious
-     - Each sampler is clocked by its own detector flip-flop's edge through five inverters and samples whether the other flip-flop is set yet, so the threshold no longer moves with the overlap: 210 and 120 ps at slow process and -40 C, 90 and 80 ps at fast. The delay deck of bench ``blocks`` now tries solver settings in a fixed order in a short probe and keeps the first that finds the operating point.
+     - Not mended yet. Samplers clocked through a copy of the reset path met 50 to 300 ps at the three corners and the four crossings but left bench ``blocks``' delay deck with no operating point at fast. Samplers clocked by each detector flip-flop's own edge through five inverters gave 210 and 120 ps at slow process and -40 C and met every corner and crossing, but came with the detector of finding 31 and were withdrawn with it. The delay deck now takes its solver setting from a short probe, which found the point for that detector at all three corners. Listed under ``crossings`` in ``signoff/pending``.
      - Bench ``pfd`` at the crossings (``make crossings``).
    * - 45
      - Slow transistors with low R and C: the output buffer's ring latches barely toggle at half rate and the swing is 208 mVpp. Fast transistors with high R and C: ring latch ``b`` is held low only by its kill device and the shortest pulse is 37.0%.

@@ -64,6 +64,14 @@ end
 reset
 save v(vco_p) v(vco_n)
 tran 1p $tstop 0 $tmax
+
+* a run that stops short on a too-small step is run once more at a 2 ps step
+let tend = $tstop
+if vecmax(time) < 0.999*tend
+  reset
+  tran 1p $tstop 0 2p
+  echo "note: point $point retried at a 2 ps step"
+end
 wrdata gain{$point}.txt v(vco_p) v(vco_n)
 quit
 .endc

@@ -10,9 +10,14 @@ source "$(dirname "$0")/../lib/figures.sh"
 check_run() {
   local name=$1
   [ -f "$name.rc" ] && [ "$(cat "$name.rc")" = 0 ] || fail "ngspice failed on $name, see $SIGNOFF_DIR/$name.log"
-  if grep -qiE '^error|fatal|timestep too small|simulation\(s\) aborted|measure .* failed|no such vector|no such variable' "$name.log"; then
-    fail "$name did not complete: $(grep -m1 -iE '^error|fatal|too small|aborted|failed|no such' "$name.log")"
+  if grep -qiE '^error|fatal|measure .* failed|no such vector|no such variable' "$name.log"; then
+    fail "$name did not complete: $(grep -m1 -iE '^error|fatal|failed|no such' "$name.log")"
   fi
+  # a transient that stopped short passes only when the deck ran it again and said so
+  local stopped retried
+  stopped=$(grep -ciE 'simulation\(s\) aborted' "$name.log" || true)
+  retried=$(grep -cE '^note: .* retried at a 2 ps step$' "$name.log" || true)
+  [ "$stopped" -le "$retried" ] || fail "$name did not complete: $(grep -m1 -iE 'too small|aborted' "$name.log")"
 }
 
 # Gain runs still going when the script stops are ended with every process under them.

@@ -43,6 +43,7 @@ XWn clk_n 0 cparasitic c=20f
 * each 2/3 cell starts from one of its states
 .nodeset v(xcore.d3a_p)={vdd} v(xcore.d3a_n)={vdd-0.5} v(xcore.d3b_p)={vdd} v(xcore.d3b_n)={vdd-0.5}
 .nodeset v(xcore.mod_a_p)={vdd} v(xcore.mod_a_n)={vdd-0.5} v(xcore.mod_b_p)={vdd} v(xcore.mod_b_n)={vdd-0.5}
+.include incycle_nodeset.spice
 
 .control
 set num_threads=1

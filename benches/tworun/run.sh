@@ -48,6 +48,11 @@ check_run() {
   if grep -qiE '^(error|.*fatal)|measure .* failed' "$SIGNOFF_DIR/$name.log"; then
     fail "$name.sp did not complete, see $SIGNOFF_DIR/$name.log"
   fi
+  # a transient that stopped short passes only when the deck ran it again and said so
+  local stopped retried
+  stopped=$(grep -ciE 'simulation\(s\) aborted' "$SIGNOFF_DIR/$name.log" || true)
+  retried=$(grep -cE '^note: .* retried at a 2 ps step$' "$SIGNOFF_DIR/$name.log" || true)
+  [ "$stopped" -le "$retried" ] || fail "$name.sp stopped short, see $SIGNOFF_DIR/$name.log"
 }
 
 # The divider and ten-cycle decks take their solver setting from a short probe
@@ -156,6 +161,16 @@ main() {
     -D cycles="$incycle_cycles" -D error="$incycle_error"
     -D vsupply="$SIGNOFF_VDD" -D vhalf="$vhalf" -D out=incycle.txt -D tmax="$tmax")
   rm -f settle.txt incycle.txt settle.rc incycle.rc
+
+  # The ten-cycle deck starts from the bias block's own operating point at this corner,
+  # with the tails' filtered gate at vbg; without it no solver setting found the point at tt.
+  cp "$root/benches/blocks/bias_op.sp" bias_op.sp
+  simulate bias_op
+  check_run bias_op
+  awk '$2 == "=" && $1 ~ /^(vbn|vbg|xbias\.[a-z0-9_]+)$/ { printf ".nodeset v(xcore.%s)=%s\n", $1, $3 }
+       $2 == "=" && $1 == "vbg" { printf ".nodeset v(xcore.xvco.vtail)=%s\n", $3 }' \
+    bias_op.txt > incycle_nodeset.spice
+  grep -q 'xvco.vtail' incycle_nodeset.spice || fail "bias_op.sp gave no vbg"
   { op_start incycle && simulate incycle "${incycle_options[@]}"; } &
   incycle_job=$!
 

@@ -53,6 +53,14 @@ end
 reset
 save v(vco_p) v(vco_n)
 tran 1p 12n 0 $tmax
+
+* Plain trap can stop on a too-small step at a control node (band bit b0, point 2 at fast,
+* with the tails behind their filter); such a run is run once more at a 2 ps step.
+if vecmax(time) < 11.99e-9
+  reset
+  tran 1p 12n 0 2p
+  echo "note: point $point retried at a 2 ps step"
+end
 wrdata vcofit{$point}.txt v(vco_p) v(vco_n)
 quit
 .endc

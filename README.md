@@ -19,23 +19,24 @@ The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/log
 
 ## Results
 
-Every figure below comes from ngspice 45 with the kit's models. The tank is drawn (`layout/tank.py`), and every bench that holds the oscillator simulates its extracted netlist; the other blocks are schematic netlists. The figures are from a run of `.ci/run` on a clean clone of commit b5f4b95 (Loop runs, section "Sign-off run of b5f4b95"), and every row that the run of 551f51c also judged gave the same figure there. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
+Every figure below comes from ngspice 45 with the kit's models. The tank is drawn (`layout/tank.py`), and every bench that holds the oscillator simulates its extracted netlist; the other blocks are schematic netlists. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The oscillator rows come from bench `osc` with the tail filter in (Loop runs, "Oscillator tail filter"); the model's rows, the lock-hit rows and the spur at tt from benches `blocks`, `loop` and `spur` on the tree of 894fc96 (Loop runs, "Sign-off rows on the tail filter"), with the model's rows taken again on the trim table of that commit; the rest from the run of `.ci/run` on a clean clone of b5f4b95 (Loop runs, "Sign-off run of b5f4b95"), whose blocks the tail filter does not touch. No whole sign-off run of 894fc96 was made. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.625 | 5.430 | 5.819 | `osc`, extracted tank |
-| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.324 | 6.177 | 6.476 | `osc`, extracted tank |
-| `band_overlap` (also `signoff/tank.toml`) | ≥ 25 MHz | 58.1 | 61.4 | 63.1 | `osc`, extracted tank |
-| `device_gate_voltage`, largest gate-source or gate-drain voltage in the oscillator (project row) | ≤ 1.65 V | 1.39 | 1.20 | 1.56 | `osc`, extracted tank |
+| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.629 | 5.432 | 5.825 | `osc`, extracted tank |
+| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.313 | 6.173 | 6.465 | `osc`, extracted tank |
+| `band_overlap` (also `signoff/tank.toml`) | ≥ 25 MHz | 59.7 | 63.7 | 62.5 | `osc`, extracted tank |
+| `device_gate_voltage`, largest gate-source or gate-drain voltage in the oscillator (project row) | ≤ 1.65 V | 1.36 | 1.20 | 1.54 | `osc`, extracted tank |
 | `device_drain_voltage`, largest drain-source voltage in the oscillator (project row) | ≤ 1.5 V | 1.03 | 0.93 | 1.13 | `osc`, extracted tank |
-| `bandwidth_low`, `bandwidth_high`, where calibration leaves the loop | 3 to 6 MHz | 3.48 to 4.34 | 3.72 to 4.50 | 3.76 to 5.35 | `blocks`, model |
-| `peaking` | ≤ 1.5 dB | 1.20 | 1.02 | 1.32 | `blocks`, model |
-| `jitter`, 10 kHz to 100 MHz (estimate) | ≤ 1.5 ps | 1.13 | | | `blocks`, model |
-| `jitter_stretch` (estimate, stretch) | ≤ 1.2 ps | 1.13 | | | `blocks`, model |
+| `bandwidth_low`, `bandwidth_high`, where calibration leaves the loop | 3 to 6 MHz | 3.74 to 4.39 | 3.80 to 4.61 | 3.48 to 5.28 | `blocks`, model |
+| `peaking` | ≤ 1.5 dB | 1.15 | 1.01 | 1.38 | `blocks`, model |
+| `jitter`, 10 kHz to 100 MHz (estimate) | ≤ 1.5 ps | 0.26 | | | `blocks`, model |
+| `jitter_stretch` (estimate, stretch) | ≤ 1.2 ps | 0.26 | | | `blocks`, model |
+| `jitter_corners`, the same at slow and fast (estimate, project row) | ≤ 1.5 ps | | 0.25 | 0.23 | `blocks`, model |
 | `cold_start`, later of 195 and 205 MHz | ≤ 12 µs | 8.15 | 9.10 | 9.56 | `blocks`, model |
 | `reference_return` | ≤ 12 µs | 8.14 | 9.08 | 9.54 | `blocks`, model |
 | `lor_detect` | ≤ 4 periods | 3.02 | 3.03 | 3.02 | `blocks`, model |
-| `holdover`, 2 µs after the flag | ≤ 2% | 0.06 | 0.11 | 0.07 | `blocks`, model |
+| `holdover`, 2 µs after the flag | ≤ 2% | 0.06 | 0.11 | 0.06 | `blocks`, model |
 | `runt_free`, shortest output pulse, tank at 0.3 and 0.8 V a side | ≥ 40% | 42.5 | 42.5 | 42.4 | `buffer` |
 | `runt_free_mismatch`, ten samples at tt | ≥ 40% | 41.0 to 43.1 | | | `buffer` |
 | `output_swing`, least differential swing at both rates | ≥ 400 mVpp | 613 | 410 | 751 | `buffer` |
@@ -49,7 +50,7 @@ Every figure below comes from ngspice 45 with the kit's models. The tank is draw
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
 | `flow_routed`, `flow_setup`, `flow_hold`: violations, worst slack at slow and fast with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.339, 0.049 | | | `flow` |
 
-The jitter estimate at tt is 1.13 ps, of which the bias block's noise on the oscillator's tails gives 1.11 ps, the pump 0.13 ps and the oscillator's own devices 0.10 ps (model, estimate). The model takes the detector's measured charge for each phase error from curves that bench `blocks` measures at trims 0, 8 and 15 with the pump's output held at 0.42 and 0.78 V, interpolated in trim and in the pump node's voltage, and the curves' small-signal gain at the lock point multiplies the pump's DC current in the bandwidth rows and in the trim table (page Loop model). With the detector and pump of the working tree after 758748c (pump 206 to 489 µA at tt, reset 238 ps), each ps of error near lock moves 1.67 to 1.80 times the DC current's charge, and the slope at ±100 ps is 0.43 to 0.50 of the slope near zero, under the 0.8 that the project's row `detector_linearity` asks (bench `blocks` at tt, schematic; Loop runs, section "Detector curves at three trims and two output voltages"). The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
+The oscillator's tails take `vbg` through a 330 kΩ, 9.5 pF low-pass (`spice/tailbias.spice`, corner 30 to 42 kHz), which `park` bypasses from reset through the band search, so the bias block's noise no longer dominates. The jitter estimate at tt fell from 1.13 to 0.26 ps, of which the pump gives 0.17 ps, the bias block 0.14 ps, the oscillator's own devices 0.10 ps and the filter's resistors 0.07 ps; at slow and fast it is 0.25 and 0.23 ps (model, estimate; `make model-tt` on `model/params/tt.txt`, and the plot below). The model takes the detector's measured charge for each phase error from a curve at trim 8 (page Loop model). Near lock the detector's pulses are not fully formed at the pump's switches, so the curve's small-signal gain is 2.5 to 3.5 times the pump's DC current over the corners (2.7 at tt), and the pump is sized for it (67 to 140 µA at tt). A detector whose pulses reach the rails was built and withdrawn: its gain near zero error still rose to 1.5 to 7 times the DC current, since the reset adds a few fC when both clocks arrive together, and no pump size held the bandwidth rows with it (Design failures, "Detector and pump at 200 to 500 µA"). The project's row on the detector's linearity therefore stands in `signoff/pending` as not built. The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
 
 The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures what the model's phase step reads (the loop's band, the pump, the detector, the filter and the delays) and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The tank is the one cell drawn so far: 54.40 by 189.00 µm, clean in the kit's DRC deck and matched in LVS, and its extracted netlist, with Magic's fingers merged, is what every oscillator bench simulates.
 
@@ -57,9 +58,11 @@ Bench `spur` measures the oscillator's gain at the corner on the extracted tank,
 
 ![Oscillator bands](doc/plots/tuning.png)
 
+![Phase noise by source](doc/plots/phase_noise.png)
+
 ## Sign-off
 
-The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. The synthesiser's run (every row of the specification, the project's rows and the three circuit and logic faults) also ends in `SIGNOFF PASS` since the spur and flow benches were added. `signoff/pending`, which the test command prints after both verdicts, still lists the listed-miss fault and the cases where a block misses a row at a crossing of the ranges that the sign-off corners do not reach.
+The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. The synthesiser's run (every row of the specification, the project's rows and the three circuit and logic faults) ended in `SIGNOFF PASS` on b5f4b95; the tree with the tail filter has had its benches `blocks`, `loop`, `spur`, `osc`, `bias` and `buffer` run one at a time, not the whole run. `signoff/pending`, which the test command prints after both verdicts, lists the listed-miss fault, the cases where a block misses a row at a crossing of the ranges that the sign-off corners do not reach, and the detector linearity and trim range that are not built yet.
 
 ## Commands
 

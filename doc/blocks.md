@@ -9,7 +9,7 @@ Every analog block is one `.subckt` in `spice/NAME.spice`, written by hand on th
 | `bias` | `en vbn vbg VDD VSS` | `vbn` is the rppd-referred gate bias and `vbg` the constant-gm one. Each is the gate of a reference `sg13_lv_nmos` w=2u l=0.5u carrying 20 µA at typical, so a consumer with `m=k` of that device sinks k × 20 µA. Both are pulled to `VSS` while `en` is low |
 | `refbuf` | `ref_in ref VDD VSS` | CMOS buffer for the reference, driven through a real source impedance |
 | `pfd` | `ref div clr guard up upb dn dnb lock_hit VDD VSS` | tri-state PFD on kit flip-flops, reset delay, the 1 ns pulse guard while `guard` is high, and `lock_hit` |
-| `cp` | `up upb dn dnb hiz t0 t1 t2 t3 vbn out VDD VSS` | current-steering pump, (5 + trim) units of about 18.7 µA at tt, with a replica buffer holding the dump node at `out` |
+| `cp` | `up upb dn dnb hiz t0 t1 t2 t3 vbn out VDD VSS` | current-steering pump, 3.5 fixed units and a trim of quarter units, about 67 to 140 µA at tt, with a replica buffer holding the dump node at `out` |
 | `lpf` | `cp vctrl park VDD VSS` | R1, C1 and C2 on the pump node `cp`, R3 to `vctrl`, C3 at `vctrl`, and the park switch to VDD/2, whose stacked devices hold their middle nodes at the far rail while open |
 | `vmon` | `vctrl vbn vlo vhi VDD VSS` | `vlo` is high while Vctrl is under 0.40 VDD, `vhi` while it is over 0.60 VDD |
 | `coil` | `a b ct VSS` | center-tapped pi model, 0.922 nH, Q = 10 at 6 GHz; the only file with ideal L, R and C |
@@ -43,40 +43,6 @@ The capacitor is small for a filter of this kind because the bias block charges 
 | total tail current, bypass open (`tail_ma`) | 8.38 mA | 7.37 mA | 9.59 mA |
 
 Bench `bias` holds the filter with its 450 tail units alone, `park` high from the start and falling 1.1 µs after `en`. The error at `en` + 400 ns is the leakage step above, and the settling itself is complete by then. In every oscillator deck outside `pll_core` the bypass is open, as in lock, and the noise decks hold the tails' gate rather than `vbg`, so that the difference of their two passes is the bias block and the filter's resistor together, seen through the filter. With the filter the loop model's jitter estimate at tt is 0.23 ps, of which the bias block gives 0.145 ps, against 1.13 and 1.11 ps before (model, estimate, bench `blocks`; the bias part is an upper bound, described in Loop model, "Oscillator").
-
-## Phase detector (`pfd`)
-
-The detector is a pair of kit flip-flops (`sg13g2_dfrbp_2`) reset together. A C-element `r` rises once both are set and falls only after both have cleared, and its delayed copy `r_dn` turns both outputs off through their NAND3s. The overlap, which is the width of both pulses at zero error, is therefore set by the C-element and five inverters, and not by the flip-flops' own reset, which arrives later. Each output leaves its NAND3 through three stages (2u/1u, 2u/1u, and a 6u/3u driver into 10 fF of wire and the pump's pin). `upb` and `dnb` pass through an always-on pass gate in place of the middle stage, so each complementary pair switches together.
-
-The overlap must be long enough that both pulses reach the rails at the pump's switch gates even at zero error. When they do not, the charge per ps of error near zero comes from pulses that grow in height as well as in width, and the detector's gain near lock was 2.5 to 5 times the pump's DC current. The switch-gate edges are under 28 ps at fast, so 70 ps of overlap would do at the gates, but the NAND3 and the flip-flops' outputs swing in 60 to 100 ps at fast, and the pulses need about 165 ps there to form inside the detector first. The overlap follows gate delay over the corners:
-
-| Figure (schematic) | tt | slow | fast |
-|---|---|---|---|
-| overlap at the detector's pins, bench `pfd` (`reset_ps`) | 238 ps | 337 ps | 170 ps |
-| UP and DN widths at zero error (`reset_up_ps`, `reset_dn_ps`) | 239, 237 ps | 331, 343 ps | 175, 164 ps |
-| slowest 10 to 90% edge at the pump's switch gates | 37.5 ps | 51.7 ps | 27.8 ps |
-| detector supply current (`pfd_ua`) | 173 µA | 166 µA | 182 µA |
-
-Both pulses are fully formed at the pump, but the detector's charge still steepens near zero error. When the two clocks arrive together the reset comes a few ps later than when one leads, so the lagging pulse shrinks as the error leaves zero, and the net charge moves more than the DC current over the first 30 ps. At tt the slope over ±3 ps is 1.5 to 1.7 times the DC current, while from 60 to 150 ps the charge moves at 0.73 to 0.87 of it, so the linearity asked for by the design review (the slope at ±100 ps within 0.8 to 1.25 of the slope at zero) is not met. The figures are in Loop runs, "Detector and pump at 200 to 500 µA".
-
-The lock samplers no longer copy the pulse's end. Each detector flip-flop's own edge, delayed by five inverters with 3 fF each, clocks a kit flip-flop that samples whether the other detector flip-flop has been set yet. A hit therefore means that one clock led the other by more than the delay less the sampler's setup time, and the threshold does not move with the overlap.
-
-| Lock sampler, bench `pfd` (schematic) | tt | slow | fast |
-|---|---|---|---|
-| `lock_hit_lead` (50 to 300 ps) | 140 ps | 220 ps | 90 ps |
-| `lock_hit_lag` (50 to 300 ps) | 100 ps | 130 ps | 80 ps |
-| `lock_hit_zero` | 0 | 0 | 0 |
-| `guard_delay` (0.5 to 2 ns) | 1.29 ns | 1.75 ns | 0.96 ns |
-
-## Charge pump (`cp`)
-
-The pump steers 5 fixed units and binary trim segments of 1, 2, 4 and 8 units, each a PMOS source (8u/0.5u) and cascode or an NMOS sink (2u/0.5u) and cascode copied from `vbn`. The copy device runs at Vds = vbn, where a unit carries about 6% less than the bias block's rated 20 µA, so the pump gives about (5 + trim) × 18.7 µA at tt. Every segment is made of whole units. The plan's 200 to 500 µA assumed a detector whose charge follows the DC current; ours still moves about 1.7 times it near lock, and with 11 fixed units the trim table put every band at trim 0 with too much loop gain, so the fixed part is 5 units and the table uses trims 1 to 6 at tt. UP and DN agree within 2.2% over 0.35 to 0.80 V at every trim and sign-off corner.
-
-| DC current at VDD/2, UP / DN (µA, schematic, bench `blocks`) | trim 0 | trim 8 | trim 15 | step |
-|---|---|---|---|---|
-| tt | 93.8 / 94.7 | 243.6 / 245.8 | 374.5 / 377.6 | 18.7 |
-
-Each switch gate is driven from the detector's pin through an input gate (about 6 fF on the pin), a middle stage and a 16 µm output stage. A switch turns on through the output stage's strong device and off through the one of the other type and the same width, about half as fast, so each steering pair makes before it breaks. The switches themselves are sized for 500 µA (48u PMOS, 20u NMOS). The dump buffer's output stage is 16 units on each side (300 µA), and the dump node carries 7.3 pF, because the buffer cannot follow a pulse: while one pulse runs alone the dump node moves at the steered current, and the switch sources carry that step to the output when the other pulse starts.
 
 ## Output buffer
 

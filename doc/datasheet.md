@@ -35,11 +35,11 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest band at Vctrl 0.35 V (GHz), extracted tank | 5.625 | 5.430 | 5.819 | ≤ 5.85 | `osc` |
-| Highest band at Vctrl 0.80 V (GHz), extracted tank | 6.324 | 6.177 | 6.476 | ≥ 6.15 | `osc` |
-| Least overlap of adjacent bands (MHz), extracted tank | 58.1 | 61.4 | 63.1 | ≥ 25 | `osc` |
+| Lowest band at Vctrl 0.35 V (GHz), extracted tank | 5.629 | 5.432 | 5.825 | ≤ 5.85 | `osc` |
+| Highest band at Vctrl 0.80 V (GHz), extracted tank | 6.313 | 6.173 | 6.465 | ≥ 6.15 | `osc` |
+| Least overlap of adjacent bands (MHz), extracted tank | 59.7 | 63.7 | 62.5 | ≥ 25 | `osc` |
 | Oscillator gain at 6 GHz, least to most over the bands that reach it (MHz/V), extracted tank | 198 to 284 | 232 to 275 | 268 to 332 | | `osc` |
-| Largest gate voltage of the oscillator's devices (V), extracted tank | 1.39 | 1.20 | 1.56 | ≤ 1.65 | `osc` |
+| Largest gate voltage of the oscillator's devices (V), extracted tank | 1.36 | 1.20 | 1.54 | ≤ 1.65 | `osc` |
 | Largest drain-source voltage of the oscillator's devices (V), extracted tank | 1.03 | 0.93 | 1.13 | ≤ 1.5 | `osc` |
 | Shortest output pulse through enable, disable and rate changes (%) | 42.5 | 42.6 | 42.4 | ≥ 40 | `buffer` |
 | Least differential output swing at full and half rate (mVpp) | 614 | 410 | 755 | ≥ 400 | `buffer` |
@@ -51,12 +51,13 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
 | Park of C1 to 1% (ns) | 181 | 224 | 153 | ≤ 300 | `lpf` |
 | Park switch leak into C1, switch open (nA) | 0.04 | 7.3 | 0.10 | | `lpf` |
-| Reference spur (dBc), `spur` | -82.7 | -82.8 | -82.4 | ≤ -42 | `spur` |
+| Reference spur (dBc), `spur` | -83.2 | SPURSLOW | SPURFAST | ≤ -42 | `spur` |
 | Reference spur, ten mismatch samples at tt (dBc), `spur_mismatch` | -84.5 to -75.6 | | | ≤ -42 | `spur` |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms), model estimate (`jitter`) | 1.13 | | | ≤ 1.5 | `blocks`, model |
-| Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 1.13 | | | ≤ 1.2 | `blocks`, model |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms), model estimate (`jitter`, `jitter_corners`) | 0.26 | 0.25 | 0.23 | ≤ 1.5 | `blocks`, model |
+| Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 0.26 | | | ≤ 1.2 | `blocks`, model |
+| Integrated jitter by source at tt / slow / fast (ps rms), model estimate: pump, bias block, oscillator devices, filter resistors | 0.17, 0.14, 0.10, 0.07 | 0.20, 0.04, 0.09, 0.09 | 0.16, 0.13, 0.08, 0.08 | | `blocks`, model |
 
-The oscillator rows are from bench `osc` on the tree of 29f393e and the filter rows from bench `lpf` on 551f51c's, both equal to the sign-off run of 551f51c. The loop figures on transistors and their runs are in `doc/runs.md`. The two jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. It comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt), run by `make plots` on the tree of 0ef75b8 with uncommitted changes, and equals what `tsmodel all` prints on that file. The specification states jitter at tt only. The spur rows come from bench `spur` in the sign-off run (`.ci/run`) of b5f4b95: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. In the worst sample the bench stepped to band 6, whose 519 MHz/V at the lock point gives -75.6 dBc from an ordinary ripple. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer figures and its ten mismatch samples at tt (41.1 to 43.1%) come from the sign-off run of commit 7785104.
+The oscillator's range, overlap and gate-voltage rows are from bench `osc` with the tail filter in (`signoff sim signoff/tilesynth.toml osc --corner C`, the working tree that became 271192a, whose `vco` 894fc96 keeps; Loop runs, "Oscillator tail filter"), and its gain row and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. At tt it comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt with the tail filter in), run by `make plots-noise` on the tree of 894fc96, and equals what `tsmodel all` prints on that file; at slow and fast it is `tsmodel all` on the parameter files of bench `blocks` at those corners (run folders `build/r13/blocks-C`) with the trim table of 894fc96. The specification states jitter at tt only. The spur rows come from bench `spur` in the sign-off run (`.ci/run`) of b5f4b95: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. In the worst sample the bench stepped to band 6, whose 519 MHz/V at the lock point gives -75.6 dBc from an ordinary ripple. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer figures and its ten mismatch samples at tt (41.1 to 43.1%) come from the sign-off run of commit 7785104.
 
 ## Power at tt
 
@@ -101,7 +102,7 @@ The loop settles from a 100 ps phase step at tt. The blue trace is the settling 
 
 ![Phase noise by source](plots/phase_noise.png)
 
-Closed-loop phase noise at tt by source, an estimate from the model (`tsmodel spectrum --params model/params/tt.txt`, band 7 locked at 6 GHz, same tree). Integrated from 10 kHz to 100 MHz it gives 1.13 ps, of which the bias block's noise on the oscillator's tails and the pump gives 1.11 ps. The pump's flicker noise leads below about 50 kHz.
+Closed-loop phase noise at tt by source, an estimate from the model (`tsmodel spectrum --params model/params/tt.txt`, band 7 locked at 6 GHz, `make plots-noise` on the tree of 894fc96, whose parameter file bench `blocks` wrote with the tail filter in). Integrated from 10 kHz to 100 MHz it gives 0.26 ps, of which the pump gives 0.17 ps and the bias block, now behind the tails' 30 to 42 kHz low-pass, 0.14 ps (1.11 ps before the filter). The pump's flicker noise leads below about 1 MHz.
 
 ![Oscillator bands](plots/tuning.png)
 

@@ -331,7 +331,7 @@ These were met by `make crossings` (Loop runs, "Block benches at the crossings")
 - The first output stage behind the detector's NAND3 had a 3u/1.5u first stage feeding a 6u/3u stage, a 3u/6u pass gate and 12u/6u drivers. The kit NAND3 and that first stage could not drive the load, and at fast their outputs swung in 75 to 100 ps. With the three-inverter reset delay the pulses at the pins were 72 ps wide at fast, the pump's `gupoff` and `gdnon` never rose above 20 mV there, and at tt `gupoff` reached only 0.92 V. The stages are now 2u/1u, 2u/1u and 6u/3u with a 1.5u/3u pass gate, the pump's NOR inputs have 6 µm series PMOS, and the reset delay has five inverters.
 - With 5 fF on two of the five reset-delay inverters the overlap was 166 ps at fast and 247 ps at tt. The slope probe then gave a charge slope near zero of 1.12 times the DC current at fast (trim 8), but only 0.66 and 0.70 of it at ±100 ps. With the filter node held by 1 nF and a 2 ps time step the curve was smooth, and the slope still fell from 0.53 fC/ps near zero to 0.36 fC/ps beyond 60 ps (DC current 0.41 mA). The UP switch's charge grew at 0.97 of its DC current for every error, while the DN pulse, lagging, was 8 ps shorter at 30 and 150 ps of error than at zero error, at the switch gates as at the detector's pins. The reset comes later when both flip-flops set together than when one has led, because the C-element's NAND2 sees both of its slow inputs rise at once.
 - The x2 flip-flops made qu and qd sharper and raised the ratio of the slopes (30 to 150 ps against 0 to 30 ps, filter node held) from 0.74 to 0.78 at fast. A dump capacitor three times larger (7.3 pF) raised the slope beyond 60 ps by about 5%, since the dump node then moves less while one pulse runs alone. Both are kept. The linearity is still not met (see Loop runs, "Detector and pump at 200 to 500 µA"). What remains is the lagging pulse's dependence on the error near zero, which a reset path insensitive to the arrival order (for example a C-element input stage with sharp, buffered inputs) would have to remove; that was not tried.
-- The pump of 11 fixed units (206 to 489 µA at tt) assumed a detector of slope one. With the slope near zero still 1.7 times the DC current, `tsmodel trimtab` put every band at trim 0, and bench `blocks` at slow, on the earlier table, gave 6.41 to 7.15 MHz and 2.12 dB of peaking (`signoff sim signoff/tilesynth.toml blocks --corner slow`, schematic, run folder `build/i13/blocks-slow`). The pump now has 5 fixed units and the same 1, 2, 4 and 8 unit segments (about 94 to 375 µA at tt), and the trim table was taken again. The pump-mirror fault (`tests/faults/pump_mirror.patch`) leaves 1 of the 5 fixed units.
+- The pump of 11 fixed units (206 to 489 µA at tt) assumed a detector of slope one. With the slope near zero still 1.7 times the DC current, `tsmodel trimtab` put every band at trim 0, and bench `blocks` at slow, on the earlier table, gave 6.41 to 7.15 MHz and 2.12 dB of peaking (`signoff sim signoff/tilesynth.toml blocks --corner slow`, schematic, run folder `build/i13/blocks-slow`). A pump of 5 fixed units (about 94 to 375 µA at tt) then gave trims 1 to 6 and 3.70 to 4.53 MHz with 1.16 dB at tt, but at fast 5.54 to 8.70 MHz and 1.54 dB (`build/i13/blocks-fast2`): the few fC that the detector's reset adds within a few ps of zero error weigh more against a smaller current, and the slope near zero there was 4.4 to 7.4 times the DC current at trim 0 and 2.4 at trim 8. Neither pump holds the bandwidth rows with this detector, so the detector and pump were withdrawn and the earlier pair (3.5 units, 67 to 140 µA, the old detector) stays, with its trim table. The detector deck's curves at three trims and two output voltages and the model that read them went with them, because with the earlier pump the curve at 0.78 V carries a static offset of 56 to 120 ps, with which the model's holdover run does not lock (below).
 
 ## Oscillator tail filter
 
@@ -345,8 +345,9 @@ These were met by `make crossings` (Loop runs, "Block benches at the crossings")
 - **Detector offset at the top of the pump's window.** Measured with the pump's output at 0.42 and 0.78 V, the detector and pump of 758748c left a charge at zero error worth 18 to 27 ps of the DC current at 0.42 V but 56 to 120 ps at 0.78 V (trims 15 and 0), where the single curve at VDD/2 had given 36 ps. With the curves interpolated in the pump node's voltage, the model's lock in band 12 near 0.80 V kept a static error over the 50 ps of its lock criterion, and `tsmodel all` stopped at the holdover run. The reworked detector and pump (pump 206 to 489 µA, reset 238 ps) give -13 to 13 ps over the same six curves, and the model ran through with them, with the delay deck's figures of the first run in place of the missing ones (an estimate; Loop runs, "Detector curves at three trims and two output voltages").
 - **Partly formed pulses remain.** With the reworked detector and pump the slope at ±100 ps is still only 0.43 to 0.50 of the slope near zero at tt, against the 0.8 to 1.25 of row `detector_linearity`, and each ps near lock moves 1.67 to 1.80 times the DC current's charge. Not mended here.
 
-## Oscillator and delay decks on the new tail filter and detector
+## Oscillator and delay decks on the tail filter and the withdrawn detector
 
 - Bench `blocks` at fast stopped in band 3 of the oscillator deck at 0.65 V (a too-small step at `vctrl` 0.95 ns into the run) with the charge tolerance at 1e-20, the setting that got band 8 through at 0.35 V. Retries of that run with `option chgtol=1e-18`, `chgtol=1e-16` or `method=gear` set in the deck's control section stopped at the same time point (whether an option set there reaches a reset run was not checked); at a 2 ps largest step it ran (6.3173 GHz, against 6.3159 GHz at 2.5 ps). The deck now runs a transient that stops short once more at a 2 ps step and says so in its log, and bench `blocks` accepts a stop only when such a retry follows it.
-- With the detector of x2 flip-flops and its new lock samplers, bench `blocks`' delay deck found no operating point at tt: gmin and source stepping failed, and ngspice's transient operating point ran 7 minutes without an end before it was stopped. The samplers' flip-flops leave a node floating while the detector is held clear (KLU reports a singular matrix there). KLU with gmin at 1e-10 finds the point at tt (`div_delay_ps` 717.38 against 717.26 before), but not at slow, where the default does (896.7 ps, as in the bench's run). The deck now takes its solver setting from a short probe that tries KLU with the larger gmin, the default, a larger gmin alone and a 10 Gohm shunt, in that order, as the ten-cycle deck of bench `loop` already did. Node sets on the CMOS 2/3 cell's state, as the divider's noise deck has them, made it fail at slow as well and were not kept.
+- With the detector of x2 flip-flops and its new lock samplers, bench `blocks`' delay deck found no operating point at tt: gmin and source stepping failed, and ngspice's transient operating point ran 7 minutes without an end before it was stopped. The samplers' flip-flops leave a node floating while the detector is held clear (KLU reports a singular matrix there). KLU with gmin at 1e-10 finds the point at tt (`div_delay_ps` 717.38 against 717.26 before), but not at slow, where the default does (896.7 ps, as in the bench's run). At fast only KLU alone found it (the default ran ngspice's transient operating point for over 9 minutes without an end). The deck now takes its solver setting from a short probe that tries the default, KLU with the larger gmin, KLU alone, a larger gmin and a 10 Gohm shunt, in that order, as the ten-cycle deck of bench `loop` already did, and keeps the first that finds the point. Node sets on the CMOS 2/3 cell's state, as the divider's noise deck has them, made it fail at slow as well and were not kept. A setting whose stepping fails can still fall back on the transient operating point and run for a long time; the default comes first because it found the point with the earlier detector at every corner.
+- With the tail filter in, the oscillator fit of bench `loop` at fast stopped 0.19 ns into its run at 60 mV above the preset, on a too-small step at the band bit `b0`, and the bench then failed on a window outside the data (`signoff sim signoff/tilesynth.toml loop --corner fast`, run folder `build/r13/loop-fast`). Run again at a 2 ps step it reached 12 ns and gave 6.0181 GHz, between the other two points' 5.9806 and 5.9983 GHz. The fit's deck and bench `spur`'s gain deck now run a stopped transient once more at a 2 ps step, as the oscillator deck does, and their scripts pass a stop only when that retry follows it.
 

@@ -1428,3 +1428,19 @@ At tt the divider delay equals that of the committed parameter file (717.3 ps). 
 ### Development runs
 
 About 40 hand runs of the detector and pump at fast, tt and slow (edge probes of 90 to 140 CPU s, slope decks of 150 to 600 CPU s, bench `pfd` by parts in 80 to 140 CPU s, waveforms with the switch currents) led to the netlists above. They are summarised in Design failures, and their decks and logs are in `build/pfdcp/dev/`.
+
+## Detector and pump of five fixed units, and their withdrawal
+
+Bench `blocks` on the detector of x2 flip-flops with the pump of 11 fixed units, then of 5, with the tail filter in (`signoff sim signoff/tilesynth.toml blocks --corner C --out build/i13/blocks-C`, schematic, extracted tank, the working tree after 758748c that became 271192a). The machine also ran other benches, so CPU seconds read high.
+
+| Run | Pump | Outcome |
+|---|---|---|
+| slow | 11 + trim units, 82 to 329 µA at slow | every deck ran; with the trim table of 758748c the model gave 6.41 to 7.15 MHz and 2.12 dB; jitter 0.31 ps (estimate); `detector_linearity` 0.323 |
+| fast, first | 5 + trim | stopped in the oscillator deck, band 3 at 0.65 V (charge tolerance 1e-20); the deck now retries such a run at a 2 ps step |
+| tt | 5 + trim, 93.8 to 374.5 µA (UP) | every deck ran, 2,531 CPU s (six detector runs 176 to 181 s each); the delay deck found its point with KLU and gmin 1e-10, where the default found none |
+| fast, second | 5 + trim | the delay deck found no point with the settings then probed (KLU with gmin 1e-10, the default, gmin 1e-10, a shunt); KLU alone finds it |
+| fast, third (`build/i13/blocks-fast2`) | 5 + trim, 107 to 429 µA (UP) | every deck ran (2,513 CPU s); with the trim table taken from the tt run: 5.54 to 8.70 MHz and 1.54 dB of peaking, both missed; detector gain near zero 4.38 and 7.36 at trim 0, 2.43 and 2.37 at trim 8, 1.83 and 2.05 at trim 15; `detector_linearity` 0.117 |
+
+On the tt run's parameter file, `tsmodel trimtab` gave trims 6, 6, 6, 6, 6, 6, 5, 5, 4, 3, 2, 2, 1, 1, 1 and 1 for bands 0 to 15, and `tsmodel all` with that table gave 3.70 to 4.53 MHz, 1.16 dB and a jitter estimate of 0.41 ps (pump 0.36, bias 0.14, oscillator 0.10, filter resistors 0.07 ps); the logic bench passed its 20 cases. The model first refused that file because `pfd_charge_ps_0_hi` fell between -12 and -6 ps (-0.67 against -6.60 ps), numerical scatter of about 1 fC that weighs most at trim 0; pooling the falling points made it readable. The fast run shows that the gain near zero rises as the pump current falls, since the extra charge near zero error is about fixed. Both pumps miss the bandwidth rows with this detector, so the detector, the pump, the detector curves at three trims and two voltages and the model that reads them were taken out again (Design failures, "Detector and pump at 200 to 500 µA"). A `.ci/run` on a clean clone of 8dadda2, which held them, was stopped in its spec stage once the fast result was known.
+
+Two crossings of the model's list were started beside those runs, bench `blocks` at slow process and -40 C (1.14 V) and at fast process and 125 C (1.26 V). Both were stopped with the withdrawal: the first in the delay deck's probe, which ran the default solver's transient operating point for over 13 minutes at low priority; the second after its noise and detector decks. Neither gave a parameter file.

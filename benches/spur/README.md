@@ -8,7 +8,7 @@ where A is the amplitude of the 200 MHz component of Vctrl and Kvco the gain in 
 
 ## Oscillator gain
 
-`gain.sp` runs `vco` on the corner's netlist (the drawn tank's extracted netlist), with the `bias` block, `div2_cml` and Vctrl behind copies of R3 and C3. The output buffer's tank side is the oscillator bench's estimate of 67 fF a side, because with the real `outbuf` a run costs about eight times the CPU. Three runs of 6 ns each hold Vctrl at the preset of `benches/loop/presets.sh` and 60 mV either side, two at once. The frequency is taken over 3 to 6 ns, and a quadratic through the three points gives the 6 GHz point (`vlock_v`) and the gain there (`kvco_mhz_v`). The core's gate bias still drifts then, by under 1.5 MHz from 2 to 8 ns at tt, but it moves the three points together.
+`gain.sp` runs `vco` on the corner's netlist (the drawn tank's extracted netlist), with the `bias` block, `div2_cml` and Vctrl behind copies of R3 and C3. The output buffer's tank side is the oscillator bench's estimate of 67 fF a side, because with the real `outbuf` a run costs about eight times the CPU. Three runs of 6 ns each hold Vctrl at the preset of `benches/loop/presets.sh` and 60 mV either side, two at once. A run that stops short on a too-small step is run once more at a 2 ps step. The frequency is taken over 3 to 6 ns, and a quadratic through the three points gives the 6 GHz point (`vlock_v`) and the gain there (`kvco_mhz_v`). The core's gate bias still drifts then, by under 1.5 MHz from 2 to 8 ns at tt, but it moves the three points together.
 
 Mismatch can move the 6 GHz point well away from the preset: in one of ten samples at tt, band 7 stayed under 6 GHz up to 0.80 V. Where the quadratic puts the 6 GHz point outside the three points, the fit is taken again around it, and where it lies outside the pump's window (0.35 to 0.80 V) the band is stepped once towards 6 GHz with that band's trim from the logic's reset table (`rtl/trim_table.svh`), as calibration would. Each fit is three runs, and `gain_fits` counts them.
 

@@ -62,7 +62,7 @@ Band, trim and Vctrl per corner are fixed in `benches/loop/presets.sh`, which th
 | slow | 3 | 0.621 | 15 |
 | fast | 12 | 0.618 | 4 |
 
-The operating points of the divider and ten-cycle decks are found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10, KLU alone and a 10 GΩ shunt on every node (`rshunt=1e10`) in that order; `divfit_op_setting` and `incycle_op_setting` print which one ran (1 to 5). With the 10-unit pump only the shunt found the ten-cycle deck's point at fast. On the extracted tank the ten-cycle deck takes the second setting at tt and the third at fast, and the divider fit the third at fast.
+A point of the oscillator fit whose transient stops short on a too-small step is run once more at a 2 ps step, and the log says so (`note: point N retried at a 2 ps step`); the script fails on any other stop. The operating points of the divider and ten-cycle decks are found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10, KLU alone and a 10 GΩ shunt on every node (`rshunt=1e10`) in that order; `divfit_op_setting` and `incycle_op_setting` print which one ran (1 to 5). With the 10-unit pump only the shunt found the ten-cycle deck's point at fast. On the extracted tank the ten-cycle deck takes the second setting at tt and the third at fast, and the divider fit the third at fast.
 
 ## Figures
 
