@@ -187,7 +187,7 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 35
      - Bands 0 to 3 sit at trim 15 at tt, and the slow corner locks in band 3 at trim 15.
      - moderate
-     - Not mended: it goes with finding 31's pump, which was withdrawn. ``make model-crossings`` is ready to record each locking band's trim at typical process at -40 and 125 C and at the four crossings.
+     - Not mended: it goes with finding 31's pump, which was withdrawn; bands 0 to 4 sit at trim 15 in the table taken again at tt. ``make model-crossings`` is ready to record each locking band's trim at typical process at -40 and 125 C and at the four crossings.
      - ``make model-crossings`` (bench ``blocks`` at typical process at -40 and 125 C and at the four crossings, with each locking band's trim), not yet run whole.
    * - 36
      - Fast process, 125 C and 1.14 V: the CML divide-by-2 stays at its balanced point, so there is no ``div_clk``, the search ends in ``cal_fail`` and the output stays gated.

@@ -56,10 +56,11 @@ check_run() {
 }
 
 # The divider and ten-cycle decks take their solver setting from a short probe
-# (op_probe, benches/lib/figures.sh). A 10 Gohm shunt on every node is the last resort: it
-# moves C1 by under 0.1 mV over a run.
+# (op_probe, benches/lib/figures.sh). A 10 Gohm shunt on every node moves C1 by under
+# 0.1 mV over a run; gmin at 1e-8 is the last resort, the one setting that found the
+# ten-cycle deck's point at fast with the tail filter in.
 op_start() {
-  op_probe "$1" "" "gmin=1e-10" "klu gmin=1e-10" "klu" "rshunt=1e10"
+  op_probe "$1" "" "gmin=1e-10" "klu gmin=1e-10" "klu" "rshunt=1e10" "gmin=1e-8"
 }
 
 main() {

@@ -45,7 +45,7 @@ Every figure below comes from ngspice 45 with the kit's models. The tank is draw
 | `power` in lock, output buffer on | ≤ 36 mW | 27.4 | | | `loop`, ten cycles on transistors |
 | `model_agreement`, model's phase step against the settling run | ≤ 20% | 6.4 | 16.3 | 5.0 | `loop`, model against transistors |
 | `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 48.6 | 24.6 | 17.5 | `drift`, model on the extracted tank's curves |
-| `spur`, reference spur | ≤ -42 dBc | -82.7 | -82.8 | -82.4 | `spur`, transistors closed through the measured gain |
+| `spur`, reference spur | ≤ -42 dBc | -83.2 | -83.0 | -84.4 | `spur`, transistors closed through the measured gain |
 | `spur_mismatch`, ten samples at tt | ≤ -42 dBc | -84.5 to -75.6 | | | `spur` |
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
 | `flow_routed`, `flow_setup`, `flow_hold`: violations, worst slack at slow and fast with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.339, 0.049 | | | `flow` |
@@ -80,4 +80,4 @@ The project needs the `signoff` tool, which judges every figure against the spec
 | `make layout` | draws the tank (`build/layout/tank.gds`), extracts it with Magic and writes the netlist the benches simulate (`build/layout/tank_extracted.spice`) |
 | `make test` | builds the measurements, the model and the layout, runs their tests, runs `signoff run` on `signoff/tank.toml` and `signoff/tilesynth.toml` side by side and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run took 86 minutes on this machine's 8 cores, over the 60 aimed at, since the spur and flow benches were added; the bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.
+CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run of b5f4b95 took 86 minutes on this machine's 8 cores, over the 60 aimed at, since the spur and flow benches were added; the bench CPU times are in Loop runs. Bench `buffer` now runs its deck in three parts at once and its mismatch samples leave out the power-up part, and the lock-hit rows read bench `blocks`' runs of the detector deck instead of a bench of their own, which together take about 2,000 CPU s off; the tail filter's decks and retries add a little. The present tree has not been run whole, so its time is not measured. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.

@@ -42,7 +42,7 @@ The capacitor is small for a filter of this kind because the bias block charges 
 | settled change from parked to open (`tail_dc_step_pct`) | -0.22% | -0.09% | -0.43% |
 | total tail current, bypass open (`tail_ma`) | 8.38 mA | 7.37 mA | 9.59 mA |
 
-Bench `bias` holds the filter with its 450 tail units alone, `park` high from the start and falling 1.1 µs after `en`. The error at `en` + 400 ns is the leakage step above, and the settling itself is complete by then. In every oscillator deck outside `pll_core` the bypass is open, as in lock, and the noise decks hold the tails' gate rather than `vbg`, so that the difference of their two passes is the bias block and the filter's resistor together, seen through the filter. With the filter the loop model's jitter estimate at tt is 0.23 ps, of which the bias block gives 0.145 ps, against 1.13 and 1.11 ps before (model, estimate, bench `blocks`; the bias part is an upper bound, described in Loop model, "Oscillator").
+Bench `bias` holds the filter with its 450 tail units alone, `park` high from the start and falling 1.1 µs after `en`. The error at `en` + 400 ns is the leakage step above, and the settling itself is complete by then. In every oscillator deck outside `pll_core` the bypass is open, as in lock, and the noise decks hold the tails' gate rather than `vbg`, so that the difference of their two passes is the bias block and the filter's resistor together, seen through the filter. With the filter the loop model's jitter estimate at tt is 0.26 ps, of which the bias block gives 0.14 ps, against 1.13 and 1.11 ps before (model, estimate, bench `blocks` on the tree of 894fc96, Loop runs, "Sign-off rows on the tail filter"; the bias part is an upper bound, described in Loop model, "Oscillator").
 
 ## Output buffer
 

@@ -51,7 +51,7 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
 | Park of C1 to 1% (ns) | 181 | 224 | 153 | ≤ 300 | `lpf` |
 | Park switch leak into C1, switch open (nA) | 0.04 | 7.3 | 0.10 | | `lpf` |
-| Reference spur (dBc), `spur` | -83.2 | SPURSLOW | SPURFAST | ≤ -42 | `spur` |
+| Reference spur (dBc), `spur` | -83.2 | -83.0 | -84.4 | ≤ -42 | `spur` |
 | Reference spur, ten mismatch samples at tt (dBc), `spur_mismatch` | -84.5 to -75.6 | | | ≤ -42 | `spur` |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms), model estimate (`jitter`, `jitter_corners`) | 0.26 | 0.25 | 0.23 | ≤ 1.5 | `blocks`, model |
 | Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 0.26 | | | ≤ 1.2 | `blocks`, model |

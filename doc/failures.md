@@ -350,4 +350,5 @@ These were met by `make crossings` (Loop runs, "Block benches at the crossings")
 - Bench `blocks` at fast stopped in band 3 of the oscillator deck at 0.65 V (a too-small step at `vctrl` 0.95 ns into the run) with the charge tolerance at 1e-20, the setting that got band 8 through at 0.35 V. Retries of that run with `option chgtol=1e-18`, `chgtol=1e-16` or `method=gear` set in the deck's control section stopped at the same time point (whether an option set there reaches a reset run was not checked); at a 2 ps largest step it ran (6.3173 GHz, against 6.3159 GHz at 2.5 ps). The deck now runs a transient that stops short once more at a 2 ps step and says so in its log, and bench `blocks` accepts a stop only when such a retry follows it.
 - With the detector of x2 flip-flops and its new lock samplers, bench `blocks`' delay deck found no operating point at tt: gmin and source stepping failed, and ngspice's transient operating point ran 7 minutes without an end before it was stopped. The samplers' flip-flops leave a node floating while the detector is held clear (KLU reports a singular matrix there). KLU with gmin at 1e-10 finds the point at tt (`div_delay_ps` 717.38 against 717.26 before), but not at slow, where the default does (896.7 ps, as in the bench's run). At fast only KLU alone found it (the default ran ngspice's transient operating point for over 9 minutes without an end). The deck now takes its solver setting from a short probe that tries the default, KLU with the larger gmin, KLU alone, a larger gmin and a 10 Gohm shunt, in that order, as the ten-cycle deck of bench `loop` already did, and keeps the first that finds the point. Node sets on the CMOS 2/3 cell's state, as the divider's noise deck has them, made it fail at slow as well and were not kept. A setting whose stepping fails can still fall back on the transient operating point and run for a long time; the default comes first because it found the point with the earlier detector at every corner.
 - With the tail filter in, the oscillator fit of bench `loop` at fast stopped 0.19 ns into its run at 60 mV above the preset, on a too-small step at the band bit `b0`, and the bench then failed on a window outside the data (`signoff sim signoff/tilesynth.toml loop --corner fast`, run folder `build/r13/loop-fast`). Run again at a 2 ps step it reached 12 ns and gave 6.0181 GHz, between the other two points' 5.9806 and 5.9983 GHz. The fit's deck and bench `spur`'s gain deck now run a stopped transient once more at a 2 ps step, as the oscillator deck does, and their scripts pass a stop only when that retry follows it.
+- With the tail filter in, the ten-cycle deck of bench `loop` found no operating point at tt and at fast with any of its five solver settings: each ran into ngspice's transient operating point and failed there (`build/r13/loop-tt`, `build/r13/loop-fast`). At slow the default setting still found it. The deck now starts from the bias block's own operating point at the corner (`bias_op.sp` run in the bench's folder, as bench `blocks` does for its divider decks), with the tails' filtered gate set to `vbg`. At tt the default setting then still failed and gmin at 1e-10, or KLU with it, found the point; the probe tries those in that order. At fast none of the five settings found it even with the node sets; of six more tried on the probe (gmin 1e-9 and 1e-8, KLU with gmin 1e-9, KLU or gmin 1e-10 with a shunt), only gmin at 1e-8 did, and the probe now tries it last.
 

@@ -1444,3 +1444,29 @@ Bench `blocks` on the detector of x2 flip-flops with the pump of 11 fixed units,
 On the tt run's parameter file, `tsmodel trimtab` gave trims 6, 6, 6, 6, 6, 6, 5, 5, 4, 3, 2, 2, 1, 1, 1 and 1 for bands 0 to 15, and `tsmodel all` with that table gave 3.70 to 4.53 MHz, 1.16 dB and a jitter estimate of 0.41 ps (pump 0.36, bias 0.14, oscillator 0.10, filter resistors 0.07 ps); the logic bench passed its 20 cases. The model first refused that file because `pfd_charge_ps_0_hi` fell between -12 and -6 ps (-0.67 against -6.60 ps), numerical scatter of about 1 fC that weighs most at trim 0; pooling the falling points made it readable. The fast run shows that the gain near zero rises as the pump current falls, since the extra charge near zero error is about fixed. Both pumps miss the bandwidth rows with this detector, so the detector, the pump, the detector curves at three trims and two voltages and the model that reads them were taken out again (Design failures, "Detector and pump at 200 to 500 µA"). A `.ci/run` on a clean clone of 8dadda2, which held them, was stopped in its spec stage once the fast result was known.
 
 Two crossings of the model's list were started beside those runs, bench `blocks` at slow process and -40 C (1.14 V) and at fast process and 125 C (1.26 V). Both were stopped with the withdrawal: the first in the delay deck's probe, which ran the default solver's transient operating point for over 13 minutes at low priority; the second after its noise and detector decks. Neither gave a parameter file.
+
+## Sign-off rows on the tail filter
+
+Benches `blocks`, `loop` and `spur` at the three corners on the tree that became 894fc96 and d216c0a (the tail filter, the earlier detector and pump, the solver probe of the delay deck, the oscillator deck's retry), one `signoff sim` a bench and corner with `--samples 0`, run folders `build/r13/BENCH-CORNER`, schematic blocks on the extracted tank. The machine ran up to seven of them at once, so CPU seconds read high. No whole sign-off run (`.ci/run`) of this tree was made.
+
+Bench `blocks` ran every deck at every corner (1,759, 1,712 and 1,736 CPU s at tt, slow and fast) and the delay deck's probe kept the default solver at all three. Its model rows below were taken with the trim table then committed (that of 758748c) and again, by `tsmodel all` on the same parameter files, with the table that `tsmodel trimtab` gives on the new tt file, which 894fc96 commits (bands 0 to 15: 15, 15, 15, 15, 15, 14, 12, 10, 8, 6, 5, 4, 4, 4, 3, 3). The new file's oscillator curves differ slightly from the earlier one's (tail filter, the oscillator deck's charge tolerance); which change moved which trim was not traced.
+
+| Row (model, estimate for jitter) | tt | slow | fast |
+|---|---|---|---|
+| bandwidth, earlier table (MHz) | 3.56 to 4.20 | 3.80 to 4.38 | 3.66 to 5.50 |
+| bandwidth, table of 894fc96 (MHz) | 3.74 to 4.39 | 3.80 to 4.61 | 3.48 to 5.28 |
+| peaking, earlier table / table of 894fc96 (dB) | 1.18 / 1.15 | 1.01 / 1.01 | 1.34 / 1.38 |
+| jitter, table of 894fc96 (ps) | 0.257 | 0.246 | 0.234 |
+| jitter by source: pump, bias, oscillator, filter resistors (ps) | 0.174, 0.144, 0.099, 0.074 | 0.205, 0.045, 0.089, 0.094 | 0.157, 0.130, 0.084, 0.077 |
+| cold start, return (µs) | 8.15, 8.14 | 9.10, 9.08 | 9.56, 9.54 |
+| LOR (periods), holdover (%) | 3.02, 0.060 | 3.03, 0.113 | 3.02, 0.062 |
+| lock hit lead / lag (ps), guard (ns), hits at zero | 160 / 130, 1.259, 0 | 270 / 190, 1.711, 0 | 120 / 110, 0.928, 0 |
+
+The logic bench with the table of 894fc96 passed its 20 cases (`make logic-bench`), and the model's tests passed 11 of 11. The pump's noise deck now runs at trim 10, the typical preset's trim (about 115 µA), where it ran at trim 2 (78 µA) while its comment said 300 µA; the pump's share of the jitter estimate at tt is 0.17 ps with it.
+
+Bench `spur`: -83.23, -82.97 and -84.42 dBc at tt, slow and fast (gain runs 77, 37 and 42 CPU s, loop deck 96, 123 and 111 CPU s), against -82.72, -82.82 and -82.41 dBc before the filter. The slow and fast runs had the gain deck's retry in place and did not need it.
+
+Bench `loop` at slow: lock error 15.96 ps, count 0, sign 1, model agreement 18.26% (16.3% before the filter), power 21.67 mW; the settling run's divider edges 98.4 and 82.8 ps against the fit's 100.3 and 83.0 ps; CPU s: fits 510, settling run 1,057, ten cycles 1,584. At tt and fast the first runs stopped: the oscillator fit at fast at +60 mV and the ten-cycle deck's operating point at tt and fast (Design failures, "Oscillator and delay decks on the tail filter and the withdrawn detector"). Both were mended and the two corners run again:
+
+- tt: the ten-cycle deck with the bias node sets found its point with the second setting (gmin 1e-10); the run was still going when this section was written, and its figures are not recorded here.
+- fast: with the node sets all five settings still failed; gmin 1e-8 found the point on the probe (Design failures), was added as a sixth setting, and the bench was started again; its figures are not recorded here.

@@ -62,7 +62,7 @@ Band, trim and Vctrl per corner are fixed in `benches/loop/presets.sh`, which th
 | slow | 3 | 0.621 | 15 |
 | fast | 12 | 0.618 | 4 |
 
-A point of the oscillator fit whose transient stops short on a too-small step is run once more at a 2 ps step, and the log says so (`note: point N retried at a 2 ps step`); the script fails on any other stop. The operating points of the divider and ten-cycle decks are found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10, KLU alone and a 10 GΩ shunt on every node (`rshunt=1e10`) in that order; `divfit_op_setting` and `incycle_op_setting` print which one ran (1 to 5). With the 10-unit pump only the shunt found the ten-cycle deck's point at fast. On the extracted tank the ten-cycle deck takes the second setting at tt and the third at fast, and the divider fit the third at fast.
+A point of the oscillator fit whose transient stops short on a too-small step is run once more at a 2 ps step, and the log says so (`note: point N retried at a 2 ps step`); the script fails on any other stop. The ten-cycle deck also takes node sets from the bias block's operating point at the corner (`bias_op.sp` of bench `blocks`, run in the bench's folder, `incycle_nodeset.spice`), with the tails' filtered gate at `vbg`. The operating points of the divider and ten-cycle decks are found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10, KLU alone, a 10 GΩ shunt on every node (`rshunt=1e10`) and gmin 1e-8 in that order; `divfit_op_setting` and `incycle_op_setting` print which one ran (1 to 6). With the 10-unit pump only the shunt found the ten-cycle deck's point at fast. On the extracted tank the ten-cycle deck takes the second setting at tt and the third at fast, and the divider fit the third at fast.
 
 ## Figures
 
