@@ -1468,5 +1468,5 @@ Bench `spur`: -83.23, -82.97 and -84.42 dBc at tt, slow and fast (gain runs 77, 
 
 Bench `loop` at slow: lock error 15.96 ps, count 0, sign 1, model agreement 18.26% (16.3% before the filter), power 21.67 mW; the settling run's divider edges 98.4 and 82.8 ps against the fit's 100.3 and 83.0 ps; CPU s: fits 510, settling run 1,057, ten cycles 1,584. At tt and fast the first runs stopped: the oscillator fit at fast at +60 mV and the ten-cycle deck's operating point at tt and fast (Design failures, "Oscillator and delay decks on the tail filter and the withdrawn detector"). Both were mended and the two corners run again:
 
-- tt: the ten-cycle deck with the bias node sets found its point with the second setting (gmin 1e-10); the run was still going when this section was written, and its figures are not recorded here.
+- tt: the ten-cycle deck with the bias node sets found its point with the second setting (gmin 1e-10). Every row met: lock error 27.73 ps (25.5 ps before the filter, 2.3 ps under the limit), count 0, sign 1, model agreement 9.74%, power 27.76 mW; the settling run's divider rise 67.2 ps against the fit's 68.4 ps.
 - fast: with the node sets all five settings still failed; gmin 1e-8 found the point on the probe (Design failures), was added as a sixth setting, and in the bench's next run the probe kept that sixth setting. That run was still going when this section was written, and its figures are not recorded here.
