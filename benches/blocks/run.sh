@@ -46,10 +46,7 @@ check_run() {
   [ -f "$name.rc" ] && [ "$(cat "$name.rc")" = 0 ] || fail "ngspice failed on $name.sp, see $SIGNOFF_DIR/$name.log"
   # The oscillator deck runs a transient that stops short once more at a finer step and
   # says so; every other stop fails the run.
-  local stopped retried
-  stopped=$(grep -ciE 'simulation\(s\) aborted' "$name.log" || true)
-  retried=$(grep -cE '^note: .* retried at a 2 ps step$' "$name.log" || true)
-  if [ "$stopped" -gt "$retried" ] || grep -qiE 'fatal|cannot open|could not find' "$name.log"; then
+  if stopped_short "$name.log" || grep -qiE 'fatal|cannot open|could not find' "$name.log"; then
     fail "$name.sp did not complete, see $SIGNOFF_DIR/$name.log"
   fi
   if grep -qE '^Error|failed!$' "$name.log"; then

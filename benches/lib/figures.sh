@@ -50,3 +50,12 @@ op_probe() {
   echo 1 > "$name.rc"
   return 1
 }
+
+# True when a log holds a transient that stopped short and was not run again. The decks
+# that retry a stopped run at a 2 ps step say so in a note line, and only such a stop passes.
+stopped_short() {
+  local stopped retried
+  stopped=$(grep -ciE 'simulation\(s\) aborted' "$1" || true)
+  retried=$(grep -cE '^note: .* retried at a 2 ps step$' "$1" || true)
+  [ "$stopped" -gt "$retried" ]
+}

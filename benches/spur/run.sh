@@ -14,10 +14,7 @@ check_run() {
     fail "$name did not complete: $(grep -m1 -iE '^error|fatal|failed|no such' "$name.log")"
   fi
   # a transient that stopped short passes only when the deck ran it again and said so
-  local stopped retried
-  stopped=$(grep -ciE 'simulation\(s\) aborted' "$name.log" || true)
-  retried=$(grep -cE '^note: .* retried at a 2 ps step$' "$name.log" || true)
-  [ "$stopped" -le "$retried" ] || fail "$name did not complete: $(grep -m1 -iE 'too small|aborted' "$name.log")"
+  ! stopped_short "$name.log" || fail "$name did not complete: $(grep -m1 -iE 'too small|aborted' "$name.log")"
 }
 
 # Gain runs still going when the script stops are ended with every process under them.

@@ -49,10 +49,7 @@ check_run() {
     fail "$name.sp did not complete, see $SIGNOFF_DIR/$name.log"
   fi
   # a transient that stopped short passes only when the deck ran it again and said so
-  local stopped retried
-  stopped=$(grep -ciE 'simulation\(s\) aborted' "$SIGNOFF_DIR/$name.log" || true)
-  retried=$(grep -cE '^note: .* retried at a 2 ps step$' "$SIGNOFF_DIR/$name.log" || true)
-  [ "$stopped" -le "$retried" ] || fail "$name.sp stopped short, see $SIGNOFF_DIR/$name.log"
+  ! stopped_short "$SIGNOFF_DIR/$name.log" || fail "$name.sp stopped short, see $SIGNOFF_DIR/$name.log"
 }
 
 # The divider and ten-cycle decks take their solver setting from a short probe
