@@ -49,9 +49,8 @@ XLhit lock_hit 0 cparasitic c=5f
 .include bias_nodeset.spice
 .nodeset v(d3a_p)={vdd} v(d3a_n)={vdd-0.5} v(d3b_p)={vdd} v(d3b_n)={vdd-0.5}
 .nodeset v(mod_a_p)={vdd} v(mod_a_n)={vdd-0.5} v(mod_b_p)={vdd} v(mod_b_n)={vdd-0.5}
-* Solver setting from the bench's probe. With a detector of x2 flip-flops and samplers
-* on their own edges, the default found no point at tt and fast, KLU with a larger gmin
-* none at slow and fast, and KLU alone found all three.
+* Solver setting from the bench's probe; the default finds the point at every sign-off
+* corner, and the others stand in where it does not.
 .include delays_op.spice
 .options method=trap
 .control
