@@ -1,7 +1,7 @@
 cp bench: pump current per trim and output voltage, hiz leakage, charge and static offset of a locked pulse pair
 
 .param tr0=0 tr1=0 tr2=0 tr3=0 upon=0 dnon=0 hzon=0 edge=50p width=0.2n
-.param otrim=0 vset=0.575 oedge=40p owidth=240p
+.param otrim=0 vset=0.575 oedge=40p owidth=160p
 
 vdd vdd 0 {vdd}
 
@@ -60,20 +60,20 @@ xc1 fr1 0 cap_cmim w=219u l=219u
 vhold hold 0 0.575
 xrh fil hold 0 rppd w=0.5u l=1900u
 
-* Offset instance: UP and DN pulses of 240 ps at half swing (the detector's overlap
-* at tt), every 5 ns, from 6u/3u inverters like the PFD output stage with its 10 fF
-* wires. Same filter load, held at vset by a 1 Mohm rppd.
+* Offset instance: UP and DN pulses of 160 ps at half swing, every 5 ns, from
+* 2u/1u inverters like the PFD output stage with its 10 fF wires (pin edges
+* 30 to 50 ps). Same filter load, held at vset by a 1 Mohm rppd.
 vtof tof 0 {otrim*vdd}
 von opn 0 PULSE({vdd} 0 1n {oedge} {oedge} {owidth-oedge} 5n)
 vop opp 0 PULSE(0 {vdd} 1n {oedge} {oedge} {owidth-oedge} 5n)
-xou1 up_c opn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xou2 up_c opn 0 0 sg13_lv_nmos w=3u l=0.13u
-xou3 upb_c opp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xou4 upb_c opp 0 0 sg13_lv_nmos w=3u l=0.13u
-xod1 dn_c opn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xod2 dn_c opn 0 0 sg13_lv_nmos w=3u l=0.13u
-xod3 dnb_c opp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xod4 dnb_c opp 0 0 sg13_lv_nmos w=3u l=0.13u
+xou1 up_c opn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xou2 up_c opn 0 0 sg13_lv_nmos w=1u l=0.13u
+xou3 upb_c opp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xou4 upb_c opp 0 0 sg13_lv_nmos w=1u l=0.13u
+xod1 dn_c opn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xod2 dn_c opn 0 0 sg13_lv_nmos w=1u l=0.13u
+xod3 dnb_c opp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xod4 dnb_c opp 0 0 sg13_lv_nmos w=1u l=0.13u
 xow1 up_c 0 cparasitic c=10f
 xow2 upb_c 0 cparasitic c=10f
 xow3 dn_c 0 cparasitic c=10f

@@ -167,8 +167,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 31
      - Every lock and phase step: the detector's pulses are only partly formed near zero error, so its charge per ps is 2.5 to 3.5 times the pump's DC charge there and 1.2 to 1.4 beyond 30 ps, and the bandwidth rows hold only through that factor. On fast transistors at 125 C and 1.26 V the model gives 6.35 to 8.20 MHz.
      - serious
-     - Not mended. A detector with x2 flip-flops, a five-inverter reset delay and stiffer outputs brought its pulses to the rails at the pump's switch gates (overlap 5.9 to 7.8 times their slowest edge), but near zero error the lagging pulse is about 8 ps longer than once one flip-flop leads, because the C-element's NAND2 sees both inputs rise at once. That change of width within a few ps of zero kept the slope near zero at 1.5 to 2.2 times the DC current at tt, and the slope at ±100 ps at 0.38 to 0.51 of it. With the pump at 206 to 489 µA every band took trim 0 with too much loop gain; at 94 to 375 µA the same few fC weighed more against the current (slope near zero up to 7 times the DC current at trim 0), and bench ``blocks`` at fast gave 5.54 to 8.70 MHz and 1.54 dB of peaking. That detector and pump were withdrawn, and the design keeps the earlier pair. The detector deck and the model that read curves at trims 0, 8 and 15 and two output voltages went with them.
-     - Project row ``detector_linearity``, which comes with the detector that meets it; listed in ``signoff/pending`` with the attempts (``doc/failures.md``, "Detector and pump at 200 to 500 µA").
+     - Not mended. A detector with x2 flip-flops, a five-inverter reset delay and stiffer outputs brought its pulses to the rails at the pump's switch gates (overlap 5.9 to 7.8 times their slowest edge), but near zero error the lagging pulse is about 8 ps longer than once one flip-flop leads, because the C-element's NAND2 sees both inputs rise at once. That change of width within a few ps of zero kept the slope near zero at 1.5 to 2.2 times the DC current at tt, and the slope at ±100 ps at 0.38 to 0.51 of it. With the pump at 206 to 489 µA every band took trim 0 with too much loop gain; at 94 to 375 µA the same few fC weighed more against the current (slope near zero up to 7 times the DC current at trim 0), and bench ``blocks`` at fast gave 5.54 to 8.70 MHz and 1.54 dB of peaking. That detector and pump were withdrawn, and the design keeps the earlier pair. The detector deck and the model that read curves at trims 0, 8 and 15 and two output voltages went with them. A second build found and mended the detector's own part: the node behind the NAND3 crept for 300 ps so an older pulse ended later, the second flip-flop saw a load that depended on the first, and the flip-flops' reset raced the pulse end; with a stiff NAND3 and first stage, the reset and guard on Q_N and the reset after the pulse end, the pins' width difference follows the error within 2%. Its curves at 0.42 V then met the row (0.91 to 0.99 at tt and fast), but at 0.78 V the dump buffer's memory of the walk's earlier cycles gave 0.74 at tt and 1.29 at fast, and bench ``blocks`` at fast gave 2.55 MHz and 1.68 dB, so it was taken out too (commit 1cf58ab).
+     - Project row ``detector_linearity``, which comes with the detector that meets it; listed in ``signoff/pending`` with the attempts (``doc/failures.md``, "Detector and pump at 200 to 500 µA" and "The detector's slope near zero: a second build, also withdrawn").
    * - 32
      - Slow corner, band 3: bench ``osc`` puts 6 GHz at 0.621 V on its 67 fF stand-in load read from 2.5 ns, and the loop bench's fit on the real buffer and divider at 0.528 V.
      - serious
@@ -187,8 +187,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 35
      - Bands 0 to 3 sit at trim 15 at tt, and the slow corner locks in band 3 at trim 15.
      - moderate
-     - Not mended: it goes with finding 31's pump, which was withdrawn; bands 0 to 4 sit at trim 15 in the table taken again at tt. ``make model-crossings`` is ready to record each locking band's trim at typical process at -40 and 125 C and at the four crossings.
-     - ``make model-crossings`` (bench ``blocks`` at typical process at -40 and 125 C and at the four crossings, with each locking band's trim), not yet run whole.
+     - Not mended: it goes with finding 31's pump, which was withdrawn; bands 0 to 4 sit at trim 15 in the table taken again at tt. ``make model-crossings`` ran on 98bba84: bands 2 to 5 lock at trim 15 at typical process at -40 and 125 C, and bands 0 to 6 at trims 14 and 15 at slow process, -40 C, 1.14 V (on a file whose lock-sampler entry was set in range); no crossing uses trim 0. At fast process and 125 C the bandwidth reaches 8.42 MHz, and at slow process, -40 C, 1.26 V the delay deck finds no operating point.
+     - ``make model-crossings`` (bench ``blocks`` at typical process at -40 and 125 C and at the four crossings, with each locking band's trim), recorded in ``doc/runs.md`` ("Model crossings"); the misses stand under ``trim_range`` and ``crossings`` in ``signoff/pending``.
    * - 36
      - Fast process, 125 C and 1.14 V: the CML divide-by-2 stays at its balanced point, so there is no ``div_clk``, the search ends in ``cal_fail`` and the output stays gated.
      - serious

@@ -74,80 +74,82 @@ XSp3a gcp3 t3 vcp VSS sg13_lv_nmos w=0.5u l=0.13u $ pass gate for a static casco
 XSp3b gcp3 tb3 vcp VDD sg13_lv_pmos w=0.5u l=0.13u $ pass gate for a static cascode bias
 XSp3c gcp3 t3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks the cascode gate off
 
-* UP source array: 8 fixed units, then 1, 2, 4 and 8 units for trim bits 0 to 3. The
-* copy device MNa runs at Vds = vbn, where a bias unit carries about 6% under its rated
-* 20 uA, so trim 0 gives about 150 uA and trim 15 about 430 uA at tt. The detector's
-* pulses are fully formed, so its charge per ps is 1.09 to 1.14 times the DC current near
-* zero error (row detector_linearity). With 11 fixed units (206 to 489 uA) the trim table
-* put bands 12 to 15 at trim 0; with 8 the bands take trims 3 to 10.
-* Every segment is made of whole units, because narrow half and quarter units did not
-* copy their share.
-XPSbase xpb vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=8 $ PMOS unit, 20 uA each
-XPCbase sp vcp xpb VDD sg13_lv_pmos w=24u l=0.4u m=8 $ cascode unit
-XPS0 xq0 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=1 $ PMOS unit
-XPC0 sp gcp0 xq0 VDD sg13_lv_pmos w=24u l=0.4u m=1 $ cascode unit
-XPS1 xq1 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=2 $ PMOS unit
-XPC1 sp gcp1 xq1 VDD sg13_lv_pmos w=24u l=0.4u m=2 $ cascode unit
-XPS2 xq2 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=4 $ PMOS unit
-XPC2 sp gcp2 xq2 VDD sg13_lv_pmos w=24u l=0.4u m=4 $ cascode unit
-XPS3a xq3 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=8 $ PMOS unit
-XPC3a sp gcp3 xq3 VDD sg13_lv_pmos w=24u l=0.4u m=8 $ cascode unit
+* UP source array, 3.5 fixed units plus 0.25, 0.5, 1, 2 for a 4.7 uA trim step. The copy
+* device MNa runs at Vds = vbn, where a bias unit carries about 6% under its 20 uA (rated
+* at 0.6 V), so the range is about 67 to 140 uA at tt. Near lock the detector's pulses are
+* not fully formed and move about 2.7 times the DC current's charge (detector curve of bench
+* blocks), so this spans the loop gain that sets 4.24 MHz in each band at tt. The fixed part
+* is three whole units and one half unit, because nine 1 um NMOS half units carried 18% less than the PMOS.
+XPSbase xpb vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=3 $ PMOS unit, 20 uA each
+XPCbase sp vcp xpb VDD sg13_lv_pmos w=24u l=0.4u m=3 $ cascode unit
+XPSbh xph vgp VDD VDD sg13_lv_pmos w=4u l=0.5u m=1 $ half unit, 10 uA
+XPCbh sp vcp xph VDD sg13_lv_pmos w=12u l=0.4u m=1 $ half cascode
+XPS0 xq0 vgp VDD VDD sg13_lv_pmos w=2u l=0.5u m=1 $ quarter unit, 5 uA
+XPC0 sp gcp0 xq0 VDD sg13_lv_pmos w=6u l=0.4u m=1 $ quarter cascode
+XPS1 xq1 vgp VDD VDD sg13_lv_pmos w=4u l=0.5u m=1 $ half unit, 10 uA
+XPC1 sp gcp1 xq1 VDD sg13_lv_pmos w=12u l=0.4u m=1 $ half cascode
+XPS2 xq2 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=1 $ PMOS unit, 20 uA each
+XPC2 sp gcp2 xq2 VDD sg13_lv_pmos w=24u l=0.4u m=1 $ cascode unit
+XPS3a xq3 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=2 $ PMOS unit, 20 uA each
+XPC3a sp gcp3 xq3 VDD sg13_lv_pmos w=24u l=0.4u m=2 $ cascode unit
 
 * DN sink array, same weights
-XNSbase xnb vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=8 $ NMOS unit, 20 uA each
-XNCbase sn vcn xnb VSS sg13_lv_nmos w=12u l=0.4u m=8 $ cascode unit
-XNS0 xm0 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=1 $ NMOS unit
-XNC0 sn gcn0 xm0 VSS sg13_lv_nmos w=12u l=0.4u m=1 $ cascode unit
-XNS1 xm1 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=2 $ NMOS unit
-XNC1 sn gcn1 xm1 VSS sg13_lv_nmos w=12u l=0.4u m=2 $ cascode unit
-XNS2 xm2 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=4 $ NMOS unit
-XNC2 sn gcn2 xm2 VSS sg13_lv_nmos w=12u l=0.4u m=4 $ cascode unit
-XNS3 xm3 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=8 $ NMOS unit
-XNC3 sn gcn3 xm3 VSS sg13_lv_nmos w=12u l=0.4u m=8 $ cascode unit
+XNSbase xnb vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=3 $ NMOS unit, 20 uA each
+XNCbase sn vcn xnb VSS sg13_lv_nmos w=12u l=0.4u m=3 $ cascode unit
+XNSbh xnh vgn VSS VSS sg13_lv_nmos w=1u l=0.5u m=1 $ half unit, 10 uA
+XNCbh sn vcn xnh VSS sg13_lv_nmos w=6u l=0.4u m=1 $ half cascode
+XNS0 xm0 vgn VSS VSS sg13_lv_nmos w=0.5u l=0.5u m=1 $ quarter unit, 5 uA
+XNC0 sn gcn0 xm0 VSS sg13_lv_nmos w=3u l=0.4u m=1 $ quarter cascode
+XNS1 xm1 vgn VSS VSS sg13_lv_nmos w=1u l=0.5u m=1 $ half unit, 10 uA
+XNC1 sn gcn1 xm1 VSS sg13_lv_nmos w=6u l=0.4u m=1 $ half cascode
+XNS2 xm2 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=1 $ NMOS unit, 20 uA each
+XNC2 sn gcn2 xm2 VSS sg13_lv_nmos w=12u l=0.4u m=1 $ cascode unit
+XNS3 xm3 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=2 $ NMOS unit, 20 uA each
+XNC3 sn gcn3 xm3 VSS sg13_lv_nmos w=12u l=0.4u m=2 $ cascode unit
 
 * Switch drive gating with hiz
 XIhp hizb hiz VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ static, minimum drive
 XIhn hizb hiz VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static, minimum drive
 
-* Each PFD pin sees one small gate, and two stages follow, so the switch gates swing
-* fully well inside the detector's shortest pulse. The last stages are skewed so each
-* steering pair makes before it breaks: a switch turns on through the output stage's
-* stronger device and off through the weaker one, about half as fast.
+* Each PFD pin sees one small gate, so its edges stay sharp, and two inverters
+* follow so the switch gates swing fully even in a 0.15 ns pulse. The last stages
+* are skewed so each steering pair makes before it breaks. Otherwise sp or sn
+* moves while both switches are off and that charge ends up in the dump node.
 * up side: gupon = NAND(up, hizb), gupoff = NOR(upb, hiz)
-XGAp1 ua up VDD VDD sg13_lv_pmos w=2u l=0.13u $ input gate, about 6 fF on the PFD pin
-XGAp2 ua hizb VDD VDD sg13_lv_pmos w=2u l=0.13u $ input gate, hiz leg
-XGAn1 ua up xa1 VSS sg13_lv_nmos w=2u l=0.13u $ input gate, about 6 fF on the PFD pin
-XGAn2 xa1 hizb VSS VSS sg13_lv_nmos w=2u l=0.13u $ input gate, hiz leg
-XGAmp ub ua VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ middle stage, fanout about 4
-XGAmn ub ua VSS VSS sg13_lv_nmos w=4u l=0.13u $ middle stage, fanout about 4
-XGAbp gupon ub VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ turns MPon off
-XGAbn gupon ub VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ turns MPon on, twice as fast
-XGBp1 xb1 hiz VDD VDD sg13_lv_pmos w=6u l=0.13u $ input gate, hiz leg
-XGBp2 uc upb xb1 VDD sg13_lv_pmos w=6u l=0.13u $ input gate, about 6 fF on the PFD pin
-XGBn1 uc upb VSS VSS sg13_lv_nmos w=1u l=0.13u $ input gate, about 6 fF on the PFD pin
-XGBn2 uc hiz VSS VSS sg13_lv_nmos w=1u l=0.13u $ input gate, hiz leg
-XGBmp ud uc VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ middle stage, fanout about 4
-XGBmn ud uc VSS VSS sg13_lv_nmos w=4u l=0.13u $ middle stage, fanout about 4
-XGBbp gupoff ud VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ turns MPoff off
-XGBbn gupoff ud VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ turns MPoff on, twice as fast
+XGAp1 ua up VDD VDD sg13_lv_pmos w=1u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGAp2 ua hizb VDD VDD sg13_lv_pmos w=1u l=0.13u $ input gate, hiz leg
+XGAn1 ua up xa1 VSS sg13_lv_nmos w=1u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGAn2 xa1 hizb VSS VSS sg13_lv_nmos w=1u l=0.13u $ input gate, hiz leg
+XGAmp ub ua VDD VDD sg13_lv_pmos w=4u l=0.13u $ middle stage, fanout about 4
+XGAmn ub ua VSS VSS sg13_lv_nmos w=2u l=0.13u $ middle stage, fanout about 4
+XGAbp gupon ub VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ weak pull-up, make-before-break on the PMOS pair
+XGAbn gupon ub VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 $ strong pull-down: PMOS switches turn on fast and off slow
+XGBp1 xb1 hiz VDD VDD sg13_lv_pmos w=2u l=0.13u $ input gate, hiz leg
+XGBp2 uc upb xb1 VDD sg13_lv_pmos w=2u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGBn1 uc upb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGBn2 uc hiz VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, hiz leg
+XGBmp ud uc VDD VDD sg13_lv_pmos w=4u l=0.13u $ middle stage, fanout about 4
+XGBmn ud uc VSS VSS sg13_lv_nmos w=2u l=0.13u $ middle stage, fanout about 4
+XGBbp gupoff ud VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ slow edge: MPoff lets go later at high Vout, cancels most of the Vout slope
+XGBbn gupoff ud VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 $ strong pull-down: PMOS switches turn on fast and off slow
 
 * dn side: gdnon = NOR(dnb, hiz), gdnoff = NAND(dn, hizb)
-XGCp1 xc1 hiz VDD VDD sg13_lv_pmos w=6u l=0.13u $ input gate, hiz leg
-XGCp2 da dnb xc1 VDD sg13_lv_pmos w=6u l=0.13u $ input gate, about 6 fF on the PFD pin
-XGCn1 da dnb VSS VSS sg13_lv_nmos w=1u l=0.13u $ input gate, about 6 fF on the PFD pin
-XGCn2 da hiz VSS VSS sg13_lv_nmos w=1u l=0.13u $ input gate, hiz leg
-XGCmp db da VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ middle stage, fanout about 4
-XGCmn db da VSS VSS sg13_lv_nmos w=4u l=0.13u $ middle stage, fanout about 4
-XGCbp gdnon db VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ turns MNon on
-XGCbn gdnon db VSS VSS sg13_lv_nmos w=4u l=0.13u $ turns MNon off, about half as fast
-XGDp1 dc dn VDD VDD sg13_lv_pmos w=2u l=0.13u $ input gate, about 6 fF on the PFD pin
-XGDp2 dc hizb VDD VDD sg13_lv_pmos w=2u l=0.13u $ input gate, hiz leg
-XGDn1 dc dn xd1 VSS sg13_lv_nmos w=2u l=0.13u $ input gate, about 6 fF on the PFD pin
-XGDn2 xd1 hizb VSS VSS sg13_lv_nmos w=2u l=0.13u $ input gate, hiz leg
-XGDmp dd dc VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ middle stage, fanout about 4
-XGDmn dd dc VSS VSS sg13_lv_nmos w=4u l=0.13u $ middle stage, fanout about 4
-XGDbp gdnoff dd VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ turns MNoff on
-XGDbn gdnoff dd VSS VSS sg13_lv_nmos w=4u l=0.13u $ turns MNoff off, about half as fast
+XGCp1 xc1 hiz VDD VDD sg13_lv_pmos w=2u l=0.13u $ input gate, hiz leg
+XGCp2 da dnb xc1 VDD sg13_lv_pmos w=2u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGCn1 da dnb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGCn2 da hiz VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input gate, hiz leg
+XGCmp db da VDD VDD sg13_lv_pmos w=4u l=0.13u $ middle stage, fanout about 4
+XGCmn db da VSS VSS sg13_lv_nmos w=2u l=0.13u $ middle stage, fanout about 4
+XGCbp gdnon db VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 $ strong pull-up: NMOS switches turn on fast and off slow
+XGCbn gdnon db VSS VSS sg13_lv_nmos w=2u l=0.13u $ weak pull-down, make-before-break on the NMOS pair
+XGDp1 dc dn VDD VDD sg13_lv_pmos w=1u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGDp2 dc hizb VDD VDD sg13_lv_pmos w=1u l=0.13u $ input gate, hiz leg
+XGDn1 dc dn xd1 VSS sg13_lv_nmos w=1u l=0.13u $ input gate, about 3 fF on the PFD pin
+XGDn2 xd1 hizb VSS VSS sg13_lv_nmos w=1u l=0.13u $ input gate, hiz leg
+XGDmp dd dc VDD VDD sg13_lv_pmos w=4u l=0.13u $ middle stage, fanout about 4
+XGDmn dd dc VSS VSS sg13_lv_nmos w=2u l=0.13u $ middle stage, fanout about 4
+XGDbp gdnoff dd VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 $ strong pull-up: NMOS switches turn on fast and off slow
+XGDbn gdnoff dd VSS VSS sg13_lv_nmos w=1u l=0.13u $ weak pull-down, sets the DN steering time against XGBbp at tt
 
 * Steering switches
 XMPon out gupon sp VDD sg13_lv_pmos w=48u l=0.13u ng=8 $ about 50 mV drop at 500 uA
@@ -193,20 +195,16 @@ XBB5c bk vcp sb5 VDD sg13_lv_pmos w=24u l=0.4u $ unit cascode
 XBB6 sb6 bk VDD VDD sg13_lv_pmos w=8u l=0.5u $ pulls z up
 XBB6c z vcp sb6 VDD sg13_lv_pmos w=24u l=0.4u $ unit cascode
 
-* Output stage. The output device is as many NMOS units as its PMOS load has, so z
-* rests near the mirror diodes. Rc puts the Miller zero in the left half plane.
-XBO1 dump z VSS VSS sg13_lv_nmos w=2u l=0.5u m=32 $ NMOS units, 600 uA, above the pump's largest current
-XBO2 dump vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=32 $ PMOS units, 600 uA load
+* Output stage. The output device is eight NMOS units, so z rests near the mirror
+* diodes. Rc puts the Miller zero in the left half plane.
+XBO1 dump z VSS VSS sg13_lv_nmos w=2u l=0.5u m=8 $ NMOS units, 160 uA
+XBO2 dump vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=8 $ PMOS units, 160 uA load
 XBRc z zc VSS rppd w=1u l=6u $ about 1.6 kohm, above 1/gm of XBO1
-XBCc zc dump cap_cmim w=30u l=30u $ 1.35 pF Miller capacitor
+XBCc zc dump cap_cmim w=30u l=30u $ 1.35 pF, step overshoot at most 11 % with the 2.4 pF dump cap
 
-* The buffer cannot follow a pulse, so while one pulse runs alone the dump node sags or
-* rises at the moved current over this cap. The switch sources then carry that step
-* when the other pulse starts, which takes charge from the output in proportion to the
-* error, and the buffer's recovery carries part of it into the next cycles. At 7.3 pF
-* the slope at +-100 ps was 0.80 to 0.94 of the slope near zero at trim 15 (slow, fast);
-* four times that gives 0.85 to 0.99.
-XCd dump VSS cap_cmim w=70u l=70u m=4 $ 29 pF, keeps the dump's step under 3 mV for 100 ps at 489 uA
+* The buffer sinks without limit but sources only its 160 uA load, so during a long one-sided
+* pulse (acquisition) the dump node leaves Vout. This cap holds it for pulses up to about 1 ns.
+XCd dump VSS cap_cmim w=40u l=40u $ 2.4 pF, 0.2 V for 500 uA over 1 ns
 
 * Wire loads
 XWout out VSS cparasitic c=20f $ estimated wire

@@ -49,20 +49,8 @@ XLhit lock_hit 0 cparasitic c=5f
 .include bias_nodeset.spice
 .nodeset v(d3a_p)={vdd} v(d3a_n)={vdd-0.5} v(d3b_p)={vdd} v(d3b_n)={vdd-0.5}
 .nodeset v(mod_a_p)={vdd} v(mod_a_n)={vdd-0.5} v(mod_b_p)={vdd} v(mod_b_n)={vdd-0.5}
-* The detector is held clear, so each of its nodes has a known level; node sets on them
-* keep Newton's steps off the guard's ramp, where the first runs of this detector found
-* the matrix singular.
-.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qu_n)={vdd} v(xpfd.qd_n)={vdd} v(xpfd.any)=0
-.nodeset v(xpfd.both_n)={vdd} v(xpfd.hold_n)={vdd} v(xpfd.r)=0 v(xpfd.rstb)=0
-.nodeset v(xpfd.r_d1)={vdd} v(xpfd.r_d2)=0 v(xpfd.r_d3)={vdd} v(xpfd.r_d4)=0 v(xpfd.r_dn)={vdd} v(xpfd.r_d6)=0
-.nodeset v(xpfd.any_n)={vdd} v(xpfd.ramp)=0 v(xpfd.ramp_top)=0 v(xpfd.ramp_n)={vdd} v(xpfd.long)=0 v(xpfd.kill_n)={vdd}
-.nodeset v(xpfd.su)={vdd} v(xpfd.sa)=0 v(xpfd.sb)={vdd} v(xpfd.sa_t)=0 v(up)=0 v(upb)={vdd}
-.nodeset v(xpfd.sd)={vdd} v(xpfd.da)=0 v(xpfd.db)={vdd} v(xpfd.da_t)=0 v(dn)=0 v(dnb)={vdd}
-.nodeset v(xpfd.clr_n)=0 v(xpfd.ref_d1)=0 v(xpfd.ref_d2)={vdd} v(xpfd.ref_d3)=0 v(xpfd.ref_d4)={vdd} v(xpfd.ref_d)=0
-.nodeset v(xpfd.div_d1)=0 v(xpfd.div_d2)={vdd} v(xpfd.div_d3)=0 v(xpfd.div_d4)={vdd} v(xpfd.div_d)=0
-.nodeset v(xpfd.hit_r)=0 v(xpfd.hit_d)=0 v(lock_hit)=0
-* Solver setting from the bench's probe, which tries the default first and keeps the
-* first setting that finds the point (delays_op.setting in the run folder).
+* Solver setting from the bench's probe; the default finds the point at every sign-off
+* corner, and the others stand in where it does not.
 .include delays_op.spice
 .options method=trap
 .control

@@ -13,12 +13,6 @@ band_6ghz=
 osc_bands=$(echo $(seq 0 15))
 step_band=
 
-# Detector curves: one run of detector.sp at each of these trims and pump output voltages.
-# The loop mode runs its preset trim alone.
-curve_trims="0 8 15"
-vout_lo=0.42
-vout_hi=0.78
-
 # Lanes still running when the script stops are ended with every process under them.
 source "$(dirname "$0")/../lib/processes.sh"
 source "$(dirname "$0")/../lib/levels.sh"
@@ -58,31 +52,6 @@ check_run() {
   if grep -qE '^Error|failed!$' "$name.log"; then
     fail "$name.sp reported an error: $(grep -m1 -E '^Error' "$name.log")"
   fi
-}
-
-# Runs of the detector deck, detector_<trim>_<lo|hi>
-detector_runs() {
-  local trim
-  for trim in $curve_trims; do
-    echo "detector_${trim}_lo detector_${trim}_hi"
-  done
-}
-
-detector_run() {
-  local name=$1 trim side
-  trim=${name#detector_}
-  side=${trim#*_}
-  trim=${trim%_*}
-  if [ "$side" = lo ]; then
-    simulate "$name" detector -D trim="$trim" -D vout="$vout_lo"
-  else
-    simulate "$name" detector -D trim="$trim" -D vout="$vout_hi"
-  fi
-}
-
-# The pump deck's DC currents at VDD/2 for every trim, and at the curves' trims and outputs
-pump_run() {
-  simulate pump pump -D curve_trims="$curve_trims" -D vout_lo="$vout_lo" -D vout_hi="$vout_hi"
 }
 
 # Lane of decks run one after another
@@ -178,7 +147,7 @@ bias_nodesets() {
 
 run_decks() {
   local root=$1 name
-  rm -f params.txt noise.txt bias_op.txt bias_nodeset.spice bias_nodeset_core.spice linearity.txt ./*.rc ./*.times
+  rm -f params.txt noise.txt bias_op.txt bias_nodeset.spice bias_nodeset_core.spice ./*.rc ./*.times
 
   # project decks and our own
   for name in osc pfd vmon bias; do
@@ -190,18 +159,13 @@ run_decks() {
 
   # The oscillator's bands and the detector bench's phase walk are the longest runs, so the
   # bands take four lanes and each half of the walk (pfd.sp parts 2 and 3) one of its own.
-  # The band for the delay and gate decks is the one nearest 6 GHz. A detector curve run
-  # is about as long as an oscillator lane, so the first follows the pump and filter decks
-  # and each other takes a lane of its own. The loop mode runs the preset band, the pump,
-  # its trim's two detector curves, the filter and delays, and part 1 of pfd.sp for the reset.
-  local osc_lanes=() other_lanes=() log lane first curves
-  curves=($(detector_runs))
+  # The band for the delay and gate decks is the one nearest 6 GHz. The loop mode runs the
+  # preset band, the pump, detector, filter and delays, and part 1 of pfd.sp for the reset.
+  local osc_lanes=() other_lanes=() log lane first
   if [ -n "$step_band" ]; then
     { run_lane bias_op; simulate osc_step osc -D band_first="$step_band" -D band_last="$step_band"; } &
     osc_lanes+=($!)
-    { pump_run; run_lane filter; detector_run "${curves[0]}"; } &
-    other_lanes+=($!)
-    { detector_run "${curves[1]}"; simulate pfd pfd -D part=1; } &
+    { run_lane pump filter detector; simulate pfd pfd -D part=1; } &
     other_lanes+=($!)
   else
     { run_lane bias_op; simulate osc_0 osc -D band_first=0 -D band_last=$((osc_lane_bands - 1)); } &
@@ -211,12 +175,8 @@ run_decks() {
       simulate "osc_$lane" osc -D band_first=$first -D band_last=$((first + osc_lane_bands - 1)) &
       osc_lanes+=($!)
     done
-    { pump_run; run_lane filter; detector_run "${curves[0]}"; } &
+    run_lane pump filter detector &
     other_lanes+=($!)
-    for name in "${curves[@]:1}"; do
-      detector_run "$name" &
-      other_lanes+=($!)
-    done
     simulate pfd pfd -D part=1 &
     other_lanes+=($!)
     simulate pfd_lag pfd -D part=2 &
@@ -251,7 +211,7 @@ run_decks() {
     other_lanes+=($!)
     lanes+=($!)
   fi
-  if op_probe delays "" "klu gmin=1e-10" "klu" "rshunt=1e10" "gmin=1e-10"; then
+  if op_probe delays "" "klu gmin=1e-10" "klu" "gmin=1e-10" "rshunt=1e10"; then
     simulate delays
   fi
   for lane in "${other_lanes[@]}"; do
@@ -267,17 +227,15 @@ run_decks() {
 # Runs of the block decks besides the oscillator's, in either mode
 deck_runs() {
   if [ -n "$step_band" ]; then
-    echo pump filter $(detector_runs) pfd delays
+    echo pump filter detector pfd delays
   else
-    echo pump filter $(detector_runs) pfd pfd_lag pfd_lead vmon bias delays outbuf_gate
+    echo pump filter detector pfd pfd_lag pfd_lead vmon bias delays outbuf_gate
   fi
 }
 
 write_params() {
   local k t name
-  for name in $(detector_runs); do
-    [ "$(figure detector_missing_edges "$name.log")" = 0 ] || fail "the detector deck missed a clock edge or a point ($name)"
-  done
+  [ "$(figure detector_missing_edges detector.log)" = 0 ] || fail "the detector deck missed a clock edge"
   local cycles
   cycles=$(figure div_period_cycles delays.log)
   awk -v c="$cycles" 'BEGIN { exit !(c > 29.9 && c < 30.1) }' || fail "the divider chain gave $cycles tank cycles a period"
@@ -311,21 +269,30 @@ write_params() {
   entry cp_up_ua "${up[@]}"
   entry cp_dn_ua "${down[@]}"
   entry cp_leak_na "$(figure cp_leak_na filter.log)"
+  # The detector deck runs the pump at one trim; its charges are taken over that trim's DC currents.
+  local detector_trim up_dc down_dc
+  detector_trim=$(figure detector_trim detector.log)
+  up_dc=$(figure "pump_up${detector_trim}_ua" pump.log)
+  down_dc=$(figure "pump_dn${detector_trim}_ua" pump.log)
+  entry cp_offset_ps "$(calc "1000*$(figure detector_charge0_fc detector.log)/(0.5*($up_dc + $down_dc))")"
 
   # detector
   entry pfd_reset_ps "$(figure reset_ps pfd.log)"
-  local dead=0 value
-  for name in $(detector_runs); do
-    value=$(figure pfd_dead_zone_ps "$name.log")
-    dead=$(calc "($value > $dead ? $value : $dead)")
-  done
-  entry pfd_dead_zone_ps "$dead"
+  entry pfd_dead_zone_ps "$(figure pfd_dead_zone_ps detector.log)"
   if [ -z "$step_band" ]; then
     entry pfd_hit_lead_ps "$(figure hit_lead_ps pfd_lead.log)"
     entry pfd_hit_lag_ps "$(figure hit_lag_ps pfd_lag.log)"
     entry pfd_guard_ns "$(figure guard_ns pfd.log)"
   fi
-  write_curves
+  local errors=() charges=() error charge
+  for k in $(seq 0 $(($(figure detector_points detector.log) - 1))); do
+    error=$(figure "pfd_error${k}_ps" detector.log)
+    charge=$(figure "pfd_charge${k}_fc" detector.log)
+    errors+=("$error")
+    charges+=("$(calc "1000*$charge/($error >= 0 ? $up_dc : $down_dc)")")
+  done
+  entry pfd_error_ps "${errors[@]}"
+  entry pfd_charge_ps "${charges[@]}"
 
   # dividers and reference buffer
   entry div_delay_ps "$(figure div_delay_ps delays.log)"
@@ -348,76 +315,6 @@ write_params() {
   # noise estimates
   [ -s noise.txt ] || fail "measure_noise wrote no entries"
   cat noise.txt >> params.txt
-}
-
-# Detector curves. Each run's charges are divided by the DC current of its own trim and
-# output voltage from the pump deck, on the leading side (UP for errors from zero up), and
-# its charge at zero error by the mean of the two. The curves share the first run's error
-# points, so every run must have placed its edges within 0.5 ps of them.
-write_curves() {
-  local name trim side errors=() points k error charge up_dc down_dc
-  entry pfd_curve_trims $curve_trims
-  [ "$(figure pump_vout_lo_v pump.log)" = "$vout_lo" ] && [ "$(figure pump_vout_hi_v pump.log)" = "$vout_hi" ] ||
-    fail "the pump deck ran at other output voltages than $vout_lo and $vout_hi"
-  entry pfd_curve_vout_v "$vout_lo" "$vout_hi"
-  local runs=($(detector_runs))
-  points=$(figure detector_points "${runs[0]}.log")
-  for k in $(seq 0 $((points - 1))); do
-    errors+=("$(figure "pfd_error${k}_ps" "${runs[0]}.log")")
-  done
-  entry pfd_error_ps "${errors[@]}"
-  for name in "${runs[@]}"; do
-    trim=${name#detector_}
-    side=${trim#*_}
-    trim=${trim%_*}
-    [ "$(figure detector_points "$name.log")" = "$points" ] || fail "detector run $name gave another count of points"
-    awk -v a="$(figure detector_trim "$name.log")" -v b="$trim" -v c="$(figure detector_vout_v "$name.log")" \
-      -v d="$([ "$side" = lo ] && echo "$vout_lo" || echo "$vout_hi")" \
-      'BEGIN { exit !(a == b && c - d < 1e-6 && d - c < 1e-6) }' || fail "detector run $name ran at another trim or output voltage"
-    up_dc=$(figure "pump_up${trim}_${side}_ua" pump.log)
-    down_dc=$(figure "pump_dn${trim}_${side}_ua" pump.log)
-    local charges=()
-    for k in $(seq 0 $((points - 1))); do
-      error=$(figure "pfd_error${k}_ps" "$name.log")
-      awk -v a="$error" -v b="${errors[$k]}" 'BEGIN { exit !(a - b < 0.5 && b - a < 0.5) }' ||
-        fail "detector run $name placed point $k at $error ps, not at ${errors[$k]} ps"
-      charge=$(figure "pfd_charge${k}_fc" "$name.log")
-      charges+=("$(calc "1000*$charge/(${errors[$k]} >= 0 ? $up_dc : $down_dc)")")
-    done
-    entry "pfd_charge_ps_${trim}_${side}" "${charges[@]}"
-    entry "pfd_offset_ps_${trim}_${side}" \
-      "$(calc "1000*$(figure detector_charge0_fc "$name.log")/(0.5*($up_dc + $down_dc))")"
-  done
-}
-
-# Detector linearity: each curve's charge slope at +100 and -100 ps over its slope near
-# zero (detector.sp), and over all curves the one ratio farthest from 1 in |ln ratio|. A
-# ratio at or under zero is the farthest of all.
-print_linearity() {
-  local name trim side up_dc down_dc slope ratio_up ratio_dn
-  for name in $(detector_runs); do
-    trim=${name#detector_}
-    side=${trim#*_}
-    trim=${trim%_*}
-    up_dc=$(figure "pump_up${trim}_${side}_ua" pump.log)
-    down_dc=$(figure "pump_dn${trim}_${side}_ua" pump.log)
-    slope=$(figure detector_slope0_ua "$name.log")
-    ratio_up=$(figure detector_ratio_up "$name.log")
-    ratio_dn=$(figure detector_ratio_dn "$name.log")
-    echo "pump_up_ua_${trim}_${side} = $up_dc"
-    echo "pump_dn_ua_${trim}_${side} = $down_dc"
-    echo "detector_charge0_fc_${trim}_${side} = $(figure detector_charge0_fc "$name.log")"
-    echo "detector_slope0_ua_${trim}_${side} = $slope"
-    echo "detector_gain_${trim}_${side} = $(calc "$slope/(0.5*($up_dc + $down_dc))")"
-    echo "detector_ratio_up_${trim}_${side} = $ratio_up"
-    echo "detector_ratio_dn_${trim}_${side} = $ratio_dn"
-    echo "$ratio_up $ratio_dn" >> linearity.txt
-  done
-  awk '{ for (i = 1; i <= NF; i++) {
-           d = $i > 0 ? log($i) : 1e30; if (d < 0) d = -d
-           if (n == 0 || d > worst) { worst = d; pick = $i }; n++ } }
-       END { if (n == 0) exit 1; print "detector_linearity = " pick }' linearity.txt ||
-    fail "no detector slope ratios"
 }
 
 measure_blocks() {
@@ -450,10 +347,10 @@ print_figures() {
   echo "blocks_band_6ghz = $band_6ghz"
 
   # figures behind the entries
-  rm -f linearity.txt
-  print_linearity
   local pair value
-  for pair in cp_out_f:filter vctrl_load_f:filter div_period_cycles:delays; do
+  for pair in detector_gain_up_ua:detector detector_gain_dn_ua:detector detector_charge0_fc:detector \
+      cp_out_f:filter \
+      vctrl_load_f:filter div_period_cycles:delays; do
     value=$(figure "${pair%%:*}" "${pair#*:}.log")
     echo "${pair%%:*} = $value"
   done
@@ -528,7 +425,6 @@ main() {
       loop_presets "$SIGNOFF_CORNER" || fail "no loop preset for corner $SIGNOFF_CORNER"
       step_band=$band
       osc_bands=$band
-      curve_trims=$trim
       transistor_loop "$SIGNOFF_DIR/loop" &
       loop_lane=$!
       measure_blocks "$root"

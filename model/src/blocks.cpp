@@ -134,6 +134,13 @@ DetectorCurve::DetectorCurve(std::vector<double> error_s, std::vector<double> ch
     throw std::invalid_argument("detector curve needs points on both sides of zero error");
 }
 
+DetectorCurve::DetectorCurve(const Params& params) {
+  std::vector<double> error, charge;
+  for (double value : params.list("pfd_error_ps")) error.push_back(value * 1e-12);
+  for (double value : params.list("pfd_charge_ps")) charge.push_back(value * 1e-12);
+  *this = DetectorCurve(std::move(error), std::move(charge));
+}
+
 double DetectorCurve::charge(double error_s) const {
   std::size_t n = error_.size();
   if (error_s <= error_[0]) return charge_[0] + (error_s - error_[0]);
@@ -152,91 +159,6 @@ double DetectorCurve::gain() const {
   if (above + 1 < error_.size() && error_[above] < skip) ++above;
   if (below > 0 && error_[below] > -skip) --below;
   return (charge_[above] - charge_[below]) / (error_[above] - error_[below]);
-}
-
-// Detector curves over trim and output voltage
-
-std::string Detector::charge_entry(unsigned trim, bool high) {
-  return "pfd_charge_ps_" + std::to_string(trim) + (high ? "_hi" : "_lo");
-}
-
-std::string Detector::offset_entry(unsigned trim, bool high) {
-  return "pfd_offset_ps_" + std::to_string(trim) + (high ? "_hi" : "_lo");
-}
-
-Detector::Detector(std::vector<Curve> curves) : curves_(std::move(curves)) {
-  if (curves_.empty() || curves_.size() % 2 != 0)
-    throw std::invalid_argument("the detector needs each trim's curve at two output voltages");
-  low_ = curves_[0].vout;
-  high_ = curves_[1].vout;
-  if (!(high_ > low_)) throw std::invalid_argument("the detector's output voltages must rise");
-  for (std::size_t k = 0; k < curves_.size(); k += 2) {
-    const Curve& a = curves_[k];
-    const Curve& b = curves_[k + 1];
-    if (a.trim != b.trim || a.vout != low_ || b.vout != high_)
-      throw std::invalid_argument("the detector needs each trim's curve at the same two output voltages");
-    if (!trims_.empty() && !(a.trim > trims_.back()))
-      throw std::invalid_argument("the detector's trims must rise");
-    trims_.push_back(a.trim);
-  }
-}
-
-Detector::Detector(const Params& params) {
-  std::vector<double> error;
-  for (double value : params.list("pfd_error_ps")) error.push_back(value * 1e-12);
-  const std::vector<double>& outputs = params.list("pfd_curve_vout_v");
-  std::vector<Curve> curves;
-  for (double value : params.list("pfd_curve_trims")) {
-    unsigned trim = static_cast<unsigned>(value);
-    for (int side = 0; side < 2; ++side) {
-      std::vector<double> charge;
-      for (double point : params.list(charge_entry(trim, side == 1))) charge.push_back(point * 1e-12);
-      curves.push_back({trim, outputs.at(side), DetectorCurve(error, std::move(charge)),
-                        params.number(offset_entry(trim, side == 1)) * 1e-12});
-    }
-  }
-  *this = Detector(std::move(curves));
-}
-
-// Bilinear weights of the curves around a trim and an output voltage, each clamped to the
-// measured range
-std::vector<Detector::Weight> Detector::weights(unsigned trim, double vout) const {
-  std::size_t below = 0, above = 0;
-  double along = 0;
-  if (trim >= trims_.back()) {
-    below = above = trims_.size() - 1;
-  } else if (trim > trims_.front()) {
-    above = std::upper_bound(trims_.begin(), trims_.end(), trim) - trims_.begin();
-    below = above - 1;
-    along = static_cast<double>(trim - trims_[below]) / (trims_[above] - trims_[below]);
-  }
-  double up = std::clamp((vout - low_) / (high_ - low_), 0.0, 1.0);
-  return {{2 * below, (1 - along) * (1 - up)},
-          {2 * below + 1, (1 - along) * up},
-          {2 * above, along * (1 - up)},
-          {2 * above + 1, along * up}};
-}
-
-double Detector::charge(unsigned trim, double vout, double error_s) const {
-  double sum = 0;
-  for (const Weight& w : weights(trim, vout))
-    if (w.weight != 0) sum += w.weight * curves_[w.index].curve.charge(error_s);
-  return sum;
-}
-
-double Detector::offset(unsigned trim, double vout) const {
-  double sum = 0;
-  for (const Weight& w : weights(trim, vout)) sum += w.weight * curves_[w.index].offset_s;
-  return sum;
-}
-
-// The curves share their error points, so the chord of the interpolated curve is the
-// interpolated chord.
-double Detector::gain(unsigned trim, double vout) const {
-  double sum = 0;
-  for (const Weight& w : weights(trim, vout))
-    if (w.weight != 0) sum += w.weight * curves_[w.index].curve.gain();
-  return sum;
 }
 
 // Filter

@@ -45,17 +45,17 @@ double pump_current(const Params& params, unsigned trim) {
   return 0.5e-6 * (params.list("cp_up_ua").at(trim) + params.list("cp_dn_ua").at(trim));
 }
 
-// The pump's mean current times the detector's small-signal gain at the trim and control
-// voltage, which is what a small phase error moves per unit of error
-double loop_current(const Params& params, unsigned trim, double vctrl) {
-  return pump_current(params, trim) * Detector(params).gain(trim, vctrl);
+// The pump's mean current times the detector's small-signal gain, which is what a small
+// phase error moves per unit of error
+double loop_current(const Params& params, unsigned trim) {
+  return pump_current(params, trim) * DetectorCurve(params).gain();
 }
 
 LoopGain loop_gain(const Params& params, int band, unsigned trim, double fref_hz) {
   Oscillator oscillator(params);
   int ratio = static_cast<int>(params.number("divide_ratio"));
   double vctrl = oscillator.lock_point(band, ratio * fref_hz);
-  return {loop_current(params, trim, vctrl), oscillator.gain(band, vctrl), params.number("lpf_r1_ohm"),
+  return {loop_current(params, trim),    oscillator.gain(band, vctrl), params.number("lpf_r1_ohm"),
           params.number("lpf_c1_f"),     params.number("lpf_c2_f"),    params.number("lpf_r3_ohm"),
           params.number("lpf_c3_f"),     ratio,                        fref_hz};
 }
@@ -89,7 +89,7 @@ TrimTable choose_trims(const Params& params) {
     double fref = oscillator.frequency(band, middle) / ratio;
     double best = std::numeric_limits<double>::infinity();
     for (unsigned trim = 0; trim < 16; ++trim) {
-      LoopGain gain{loop_current(params, trim, middle), oscillator.gain(band, middle), params.number("lpf_r1_ohm"),
+      LoopGain gain{loop_current(params, trim), oscillator.gain(band, middle), params.number("lpf_r1_ohm"),
                     params.number("lpf_c1_f"),  params.number("lpf_c2_f"),    params.number("lpf_r3_ohm"),
                     params.number("lpf_c3_f"),  ratio,                        fref};
       double distance = std::abs(std::log(closed_loop(gain).bandwidth_hz / kBandwidthTarget));
@@ -340,8 +340,8 @@ std::vector<std::string> drift_entries() {
 
 std::vector<std::string> step_entries(int band) {
   return {"vdd_v", "temp_c", "divide_ratio", "osc_vctrl_v", "osc_band" + std::to_string(band) + "_ghz",
-          "cp_up_ua", "cp_dn_ua", "cp_leak_na", "pfd_reset_ps", "pfd_dead_zone_ps", "pfd_curve_trims",
-          "pfd_curve_vout_v", "pfd_error_ps", "div_delay_ps", "ref_delay_ps", "lpf_r1_ohm", "lpf_r3_ohm",
+          "cp_up_ua", "cp_dn_ua", "cp_leak_na", "cp_offset_ps", "pfd_reset_ps", "pfd_dead_zone_ps",
+          "pfd_error_ps", "pfd_charge_ps", "div_delay_ps", "ref_delay_ps", "lpf_r1_ohm", "lpf_r3_ohm",
           "lpf_c1_f", "lpf_c2_f", "lpf_c3_f", "lpf_park_ohm", "lpf_park_v", "lpf_leak_na"};
 }
 

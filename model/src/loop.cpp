@@ -45,7 +45,7 @@ struct Loop::Impl {
 
   // block figures
   Oscillator oscillator;
-  Detector detector;
+  DetectorCurve detector;
   Filter filter;
   double ratio;
   std::vector<double> up_a, dn_a;
@@ -55,7 +55,7 @@ struct Loop::Impl {
   // the name of the first entry missing.
   std::string missing_logic_entry, params_path;
 
-  double leak_a, reset_s, dead_s, hit_lead_s, hit_lag_s, guard_s;
+  double leak_a, offset_s, reset_s, dead_s, hit_lead_s, hit_lag_s, guard_s;
   double div_delay_s, ref_delay_s, vmon_lo, vmon_hi, bias_s, gate_s;
 
   // logic
@@ -100,6 +100,7 @@ struct Loop::Impl {
         filter(FilterValues::from(params)),
         ratio(params.number("divide_ratio")),
         leak_a(params.number("cp_leak_na") * 1e-9),
+        offset_s(params.number("cp_offset_ps") * 1e-12),
         reset_s(params.number("pfd_reset_ps") * 1e-12),
         dead_s(params.number("pfd_dead_zone_ps") * 1e-12),
         hit_lead_s(logic_entry(params, "pfd_hit_lead_ps", 1e-12)),
@@ -300,16 +301,13 @@ struct Loop::Impl {
   // detector
 
   // While both pulses are on, the pump delivers what the detector curve and the static
-  // offset give for this error, at the trim and the pump node's voltage, less what the lone
-  // pulse has already delivered.
+  // offset give for this error, less what the lone pulse has already delivered.
   double overlap_current() const {
     unsigned trim = applied.trim & 15;
     double error = dn_time - up_time;
-    double vout = nodes[1];
     double side = error >= 0 ? up_a[trim] : dn_a[trim];
     double lone = std::max(0.0, std::abs(error) - dead_s) * (error >= 0 ? side : -side);
-    double target = side * detector.charge(trim, vout, error) +
-                    0.5 * (up_a[trim] + dn_a[trim]) * detector.offset(trim, vout);
+    double target = side * detector.charge(error) + 0.5 * (up_a[trim] + dn_a[trim]) * offset_s;
     return (target - lone) / reset_s;
   }
 

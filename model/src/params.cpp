@@ -5,36 +5,11 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
-#include <iostream>
 #include <set>
 #include <sstream>
 
 namespace tilesynth {
 namespace {
-
-// Pool-adjacent-violators: every run of points that falls is replaced by its mean, so
-// the list no longer falls. Returns the number of points that were pooled.
-int pool_falls(std::vector<double>& list) {
-  std::vector<double> sum;
-  std::vector<int> size;
-  for (double value : list) {
-    sum.push_back(value);
-    size.push_back(1);
-    while (sum.size() > 1 && sum[sum.size() - 1] / size[size.size() - 1] < sum[sum.size() - 2] / size[size.size() - 2]) {
-      sum[sum.size() - 2] += sum.back();
-      size[size.size() - 2] += size.back();
-      sum.pop_back();
-      size.pop_back();
-    }
-  }
-  int pooled = 0;
-  std::size_t k = 0;
-  for (std::size_t block = 0; block < sum.size(); ++block) {
-    if (size[block] > 1) pooled += size[block];
-    for (int i = 0; i < size[block]; ++i) list[k++] = sum[block] / size[block];
-  }
-  return pooled;
-}
 
 struct Entry {
   std::string name;
@@ -43,7 +18,6 @@ struct Entry {
   double low;
   double high;
   std::string per = "osc_vctrl_v";
-  bool optional = false;  // required only through another entry, checked after the counts
 };
 
 const int kBands = 16;
@@ -57,14 +31,14 @@ std::vector<Entry> entries() {
       {"cp_up_ua", 16, 16, 10, 1000},
       {"cp_dn_ua", 16, 16, 10, 1000},
       {"cp_leak_na", 1, 1, -1000, 1000},
+      {"cp_offset_ps", 1, 1, -100, 100},
       {"pfd_reset_ps", 1, 1, 50, 500},
       {"pfd_dead_zone_ps", 1, 1, 0, 100},
       {"pfd_hit_lead_ps", 1, 1, 20, 500},
       {"pfd_hit_lag_ps", 1, 1, 20, 500},
       {"pfd_guard_ns", 1, 1, 0.2, 5},
-      {"pfd_curve_trims", 1, 16, 0, 15},
-      {"pfd_curve_vout_v", 2, 2, 0, 1.4},
       {"pfd_error_ps", 5, 32, -2000, 2000},
+      {"pfd_charge_ps", 0, 0, -2000, 2000, "pfd_error_ps"},
       {"div_delay_ps", 1, 1, 0, 2000},
       {"ref_delay_ps", 1, 1, 0, 2000},
       {"lpf_r1_ohm", 1, 1, 1e3, 2e4},
@@ -94,13 +68,6 @@ std::vector<Entry> entries() {
   };
   for (int band = 0; band < kBands; ++band)
     table.push_back({"osc_band" + std::to_string(band) + "_ghz", 0, 0, 3, 9});
-  // One detector curve and offset for each trim that pfd_curve_trims lists, at each voltage
-  for (int trim = 0; trim < 16; ++trim) {
-    for (const char* side : {"_lo", "_hi"}) {
-      table.push_back({"pfd_charge_ps_" + std::to_string(trim) + side, 0, 0, -2000, 2000, "pfd_error_ps", true});
-      table.push_back({"pfd_offset_ps_" + std::to_string(trim) + side, 1, 1, -500, 500, "", true});
-    }
-  }
   return table;
 }
 
@@ -127,37 +94,6 @@ std::string format(double value) {
   std::ostringstream out;
   out << value;
   return out.str();
-}
-
-// Every trim that pfd_curve_trims lists has its curve and offset at both voltages, and no
-// curve is there for a trim it does not list.
-void check_curves(const std::string& path, const std::map<std::string, std::vector<double>>& values,
-                  std::map<std::string, int>& line_of) {
-  std::set<int> listed;
-  auto trims = values.find("pfd_curve_trims");
-  if (trims != values.end())
-    for (double value : trims->second) listed.insert(static_cast<int>(value));
-  for (const auto& item : values) {
-    const std::string& name = item.first;
-    bool charge = name.rfind("pfd_charge_ps_", 0) == 0, offset = name.rfind("pfd_offset_ps_", 0) == 0;
-    if (!charge && !offset) continue;
-    std::string where = path + ":" + std::to_string(line_of[name]);
-    if (trims == values.end())
-      fail(where, "pfd_curve_trims", "entry '" + name + "' needs entry 'pfd_curve_trims', which is missing");
-    int trim = std::stoi(name.substr(14));
-    if (!listed.count(trim))
-      fail(where, name, "entry '" + name + "' is for trim " + std::to_string(trim) +
-                            ", which pfd_curve_trims does not list");
-  }
-  if (trims == values.end()) return;
-  std::string where = path + ":" + std::to_string(line_of["pfd_curve_trims"]);
-  for (int trim : listed)
-    for (const char* kind : {"pfd_charge_ps_", "pfd_offset_ps_"})
-      for (const char* side : {"_lo", "_hi"}) {
-        std::string name = kind + std::to_string(trim) + side;
-        if (!values.count(name))
-          fail(where, name, "entry '" + name + "' is missing, and pfd_curve_trims lists trim " + std::to_string(trim));
-      }
 }
 
 void read(const std::string& path, const std::vector<std::string>* required,
@@ -209,23 +145,11 @@ void read(const std::string& path, const std::vector<std::string>* required,
   if (required) {
     wanted.insert(required->begin(), required->end());
   } else {
-    for (const auto& item : known)
-      if (!item.second.optional) wanted.insert(item.first);
+    for (const auto& item : known) wanted.insert(item.first);
   }
   for (const std::string& name : wanted) {
     if (!known.count(name)) throw std::logic_error("no parameter named " + name);
     if (!values.count(name)) fail(path, name, "entry '" + name + "' is missing");
-  }
-
-  // The detector deck's charges scatter by about 1 fC from cycle to cycle at its time
-  // step, several ps of charge at the lowest trims, so a curve can fall between points
-  // near zero. Such runs are pooled to their mean, with a note.
-  for (auto& item : values) {
-    if (item.first.rfind("pfd_charge_ps_", 0) != 0) continue;
-    int pooled = pool_falls(item.second);
-    if (pooled > 0)
-      std::cerr << "note: " << path << ":" << line_of[item.first] << ": entry '" << item.first << "' falls, "
-                << pooled << " points pooled to their mean\n";
   }
 
   // counts and ranges, the lists that others are counted against first
@@ -261,13 +185,9 @@ void read(const std::string& path, const std::vector<std::string>* required,
                                     " lies outside " + format(entry.low) + " to " + format(entry.high));
 
     // Point lists and band curves rise. The detector's charges may stay level across a dead zone.
-    bool rising = item.first == "osc_vctrl_v" || item.first == "pfd_error_ps" || item.first == "pfd_curve_trims" ||
-                  item.first == "pfd_curve_vout_v" || (entry.count_min == 0 && entry.per == "osc_vctrl_v");
-    bool level_allowed = item.first.rfind("pfd_charge_ps_", 0) == 0;
-    if (item.first == "pfd_curve_trims")
-      for (double value : list)
-        if (value != std::floor(value))
-          fail(where, item.first, "entry '" + item.first + "' value " + format(value) + " is not a whole trim");
+    bool rising = item.first == "osc_vctrl_v" || item.first == "pfd_error_ps" ||
+                  (entry.count_min == 0 && entry.per == "osc_vctrl_v");
+    bool level_allowed = item.first == "pfd_charge_ps";
     for (std::size_t k = 1; k < list.size(); ++k) {
       if (level_allowed && list[k] < list[k - 1])
         fail(where, item.first, "entry '" + item.first + "' must not fall from point to point");
@@ -278,7 +198,6 @@ void read(const std::string& path, const std::vector<std::string>* required,
   if (values.count("pfd_error_ps") && !(values["pfd_error_ps"].front() < 0 && values["pfd_error_ps"].back() > 0))
     fail(path + ":" + std::to_string(line_of["pfd_error_ps"]), "pfd_error_ps",
          "entry 'pfd_error_ps' needs points on both sides of zero");
-  check_curves(path, values, line_of);
   if (values.count("vmon_lo_v") && values.count("vmon_hi_v") &&
       !(values["vmon_lo_v"][0] < values["vmon_hi_v"][0]))
     fail(path + ":" + std::to_string(line_of["vmon_hi_v"]), "vmon_hi_v",

@@ -7,7 +7,6 @@
 #include <ctime>
 #include <fstream>
 #include <iostream>
-#include <limits>
 #include <map>
 #include <set>
 #include <stdexcept>
@@ -124,17 +123,7 @@ int command_all(const Options& options) {
   print("model_bw_min_band", bw.min_band);
   print("model_bw_max_band", bw.max_band);
   print("model_peaking_band", bw.peaking_band);
-  // Detector's small-signal gain at the jitter estimate's lock point, and its spread over the curves
-  Detector detector(params);
-  int typical = typical_band(params);
-  print("model_detector_gain", detector.gain(trims[typical], Oscillator(params).lock_point(typical, 6e9)));
-  double least = std::numeric_limits<double>::infinity(), greatest = 0;
-  for (const Detector::Curve& curve : detector.curves()) {
-    least = std::min(least, curve.curve.gain());
-    greatest = std::max(greatest, curve.curve.gain());
-  }
-  print("model_detector_gain_min", least);
-  print("model_detector_gain_max", greatest);
+  print("model_detector_gain", DetectorCurve(params).gain());
 
   // The same table over every lock point inside the pump's window, for comparison
   Bandwidth window = bandwidth(params, trims);

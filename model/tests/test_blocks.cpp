@@ -155,57 +155,6 @@ TEST_SUITE("curve") {
     CHECK_THROWS_AS(DetectorCurve({1e-12, 5e-12, 10e-12}, {0, 4e-12, 9e-12}), std::invalid_argument);
   }
 
-  TEST_CASE("the detector curves are interpolated over trim and output voltage, and held outside") {
-    // Ideal curves scaled by a known factor: trim 0 by 1 and 2, trim 8 by 3 and 5 (low and
-    // high voltage), with offsets of the same pattern in ps
-    auto curve = [](double scale) {
-      return DetectorCurve({-100e-12, -10e-12, 0, 10e-12, 100e-12},
-                           {-100e-12 * scale, -10e-12 * scale, 0, 10e-12 * scale, 100e-12 * scale});
-    };
-    Detector detector({{0, 0.4, curve(1), 1e-12},
-                       {0, 0.8, curve(2), 2e-12},
-                       {8, 0.4, curve(3), 3e-12},
-                       {8, 0.8, curve(5), 5e-12}});
-    // the measured points themselves
-    CHECK(detector.gain(0, 0.4) == doctest::Approx(1));
-    CHECK(detector.gain(8, 0.8) == doctest::Approx(5));
-    // halfway in voltage at trim 0: 1.5; at trim 8: 4; trim 2 is a quarter of the way: 2.125
-    CHECK(detector.gain(0, 0.6) == doctest::Approx(1.5));
-    CHECK(detector.gain(8, 0.6) == doctest::Approx(4));
-    CHECK(detector.gain(2, 0.6) == doctest::Approx(2.125));
-    CHECK(detector.charge(2, 0.6, 50e-12) == doctest::Approx(2.125 * 50e-12));
-    CHECK(detector.charge(2, 0.6, -55e-12) == doctest::Approx(-2.125 * 55e-12));
-    CHECK(detector.offset(2, 0.6) == doctest::Approx(2.125e-12));
-    // one axis at a time: trim 4 at the low voltage, trim 0 at three quarters
-    CHECK(detector.gain(4, 0.4) == doctest::Approx(2));
-    CHECK(detector.gain(0, 0.7) == doctest::Approx(1.75));
-    // held at the ends of both axes
-    CHECK(detector.gain(15, 0.6) == doctest::Approx(4));
-    CHECK(detector.gain(8, 1.1) == doctest::Approx(5));
-    CHECK(detector.gain(0, 0.1) == doctest::Approx(1));
-    CHECK(detector.offset(12, 0.2) == doctest::Approx(3e-12));
-    // past the curves' ends each continues with slope one, weighted the same way
-    CHECK(detector.charge(0, 0.6, 300e-12) == doctest::Approx(0.5 * (300e-12 + 400e-12)));
-
-    // The trims must rise, and each trim needs its curve at the same two voltages.
-    CHECK_THROWS_AS(Detector({{0, 0.4, curve(1), 0}}), std::invalid_argument);
-    CHECK_THROWS_AS(Detector({{8, 0.4, curve(1), 0}, {8, 0.8, curve(1), 0}, {0, 0.4, curve(1), 0}, {0, 0.8, curve(1), 0}}),
-                    std::invalid_argument);
-    CHECK_THROWS_AS(Detector({{0, 0.4, curve(1), 0}, {0, 0.8, curve(1), 0}, {8, 0.4, curve(1), 0}, {8, 0.7, curve(1), 0}}),
-                    std::invalid_argument);
-    CHECK_THROWS_AS(Detector({{0, 0.8, curve(1), 0}, {0, 0.4, curve(1), 0}}), std::invalid_argument);
-  }
-
-  TEST_CASE("the detector reads its curves from the parameter file by trim and voltage") {
-    Params params = Params::load(std::string(TEST_CASES) + "/hand_tt.txt");
-    Detector detector(params);
-    REQUIRE(detector.curves().size() == 6);
-    CHECK(detector.curves()[2].trim == 8);
-    CHECK(detector.curves()[3].vout == 0.78);
-    CHECK(detector.gain(5, 0.55) == doctest::Approx(1));
-    CHECK(detector.offset(5, 0.55) == doctest::Approx(7.5e-12));
-  }
-
   TEST_CASE("the oscillator reads the band's own points, in Hz") {
     Params params = Params::load(std::string(TEST_CASES) + "/hand_tt.txt");
     Oscillator oscillator(params);

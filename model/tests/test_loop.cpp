@@ -38,18 +38,15 @@ std::vector<double> divider_edges(double scale, double first_edge) {
   return edges;
 }
 
-// The hand-made file with its detector curves replaced: every curve, or those whose entry
-// names start with the prefix given
-std::string with_curve(const std::string& name, const std::string& charges,
-                       const std::string& prefix = "pfd_charge_ps_", const std::string& outputs = "") {
+// The hand-made file with its detector curve replaced
+std::string with_curve(const std::string& name, const std::string& charges) {
   std::filesystem::create_directories(TEST_SCRATCH);
   std::string path = std::string(TEST_SCRATCH) + "/" + name + ".txt";
   std::ifstream in(std::string(TEST_CASES) + "/hand_tt.txt");
   std::ofstream out(path);
   std::string line;
   while (std::getline(in, line)) {
-    if (line.rfind(prefix, 0) == 0) line = line.substr(0, line.find(' ')) + " = " + charges;
-    if (!outputs.empty() && line.rfind("pfd_curve_vout_v", 0) == 0) line = "pfd_curve_vout_v = " + outputs;
+    if (line.rfind("pfd_charge_ps", 0) == 0) line = "pfd_charge_ps = " + charges;
     out << line << "\n";
   }
   return path;
@@ -152,49 +149,9 @@ TEST_SUITE("detector") {
   TEST_CASE("the curve's small-signal gain scales the linear loop's current") {
     Params ideal = hand();
     Params doubled = Params::load(with_curve("doubled_gain", "-200 -60 0 60 200"));
-    CHECK(loop_current(ideal, 5, 0.6) == doctest::Approx(pump_current(ideal, 5)));
-    CHECK(loop_current(doubled, 5, 0.6) == doctest::Approx(2 * pump_current(doubled, 5)));
+    CHECK(loop_current(ideal, 5) == doctest::Approx(pump_current(ideal, 5)));
+    CHECK(loop_current(doubled, 5) == doctest::Approx(2 * pump_current(doubled, 5)));
     CHECK(loop_gain(doubled, 6, 5, 200e6).icp_a == doctest::Approx(2 * loop_gain(ideal, 6, 5, 200e6).icp_a));
-  }
-
-  TEST_CASE("the loop's gain follows the curves of the trim and the lock point's voltage") {
-    // Trim 8 doubled at both voltages, trim 0 ideal: trim 5 lies 5/8 of the way, so 1.625.
-    Params by_trim = Params::load(with_curve("trim_8_doubled", "-200 -60 0 60 200", "pfd_charge_ps_8_"));
-    CHECK(loop_current(by_trim, 5, 0.6) == doctest::Approx(1.625 * pump_current(by_trim, 5)));
-    CHECK(loop_current(by_trim, 8, 0.6) == doctest::Approx(2 * pump_current(by_trim, 8)));
-    // Trim 15 is ideal again, so trim 12 lies 4/7 of the way back down.
-    CHECK(loop_current(by_trim, 12, 0.6) == doctest::Approx((2 - 4.0 / 7) * pump_current(by_trim, 12)));
-
-    // Trim 15's high-voltage curve doubled: 0.6 V lies halfway from 0.42 to 0.78 V, and the
-    // ends hold outside.
-    Params by_voltage = Params::load(with_curve("high_doubled", "-200 -60 0 60 200", "pfd_charge_ps_15_hi"));
-    CHECK(loop_current(by_voltage, 15, 0.6) == doctest::Approx(1.5 * pump_current(by_voltage, 15)));
-    CHECK(loop_current(by_voltage, 15, 0.3) == doctest::Approx(pump_current(by_voltage, 15)));
-    CHECK(loop_current(by_voltage, 15, 0.9) == doctest::Approx(2 * pump_current(by_voltage, 15)));
-
-    // A band's loop gain takes the detector's gain at that band's lock point.
-    Oscillator oscillator(by_voltage);
-    double vctrl = oscillator.lock_point(6, 30 * 200e6);
-    double expected = 1 + std::clamp((vctrl - 0.42) / 0.36, 0.0, 1.0);
-    CHECK(loop_gain(by_voltage, 6, 15, 200e6).icp_a == doctest::Approx(expected * pump_current(by_voltage, 15)));
-  }
-
-  TEST_CASE("each cycle takes the charge of its trim's curves at the pump node's voltage") {
-    // Trim 8 doubled, trim 0 ideal: the step's trim 5 moves 1.625 times the error.
-    std::string by_trim = with_curve("step_trim_8_doubled", "-200 -60 0 60 200", "pfd_charge_ps_8_");
-    Step lead(100e-12, false, by_trim);
-    CHECK(lead.current_at(50e-12) == doctest::Approx(kUp));
-    CHECK(lead.current_at(110e-12) == doctest::Approx((kUp * (162.5e-12 - 95e-12) + kOffset) / 164e-12));
-
-    // The step starts at 0.546 V. With the voltages moved to 0.2 and 0.3 V it is past the
-    // high curves, and with them at 0.7 and 0.8 V below the low ones; only the high
-    // curves are doubled.
-    std::string past_high = with_curve("step_past_high", "-200 -60 0 60 200", "pfd_charge_ps_8_hi", "0.2 0.3");
-    Step high(100e-12, false, past_high);
-    CHECK(high.current_at(110e-12) == doctest::Approx((kUp * (162.5e-12 - 95e-12) + kOffset) / 164e-12));
-    std::string below_low = with_curve("step_below_low", "-200 -60 0 60 200", "pfd_charge_ps_8_hi", "0.7 0.8");
-    Step low(100e-12, false, below_low);
-    CHECK(low.current_at(110e-12) == doctest::Approx(kOverlapUp));
   }
 
   TEST_CASE("lock_hit from each threshold, for each sign") {
@@ -281,7 +238,7 @@ TEST_SUITE("step") {
       std::ofstream out(path);
       std::string line;
       while (std::getline(in, line)) {
-        if (line.rfind("pfd_offset_ps_", 0) == 0) line = line.substr(0, line.find(' ')) + " = 0";
+        if (line.rfind("cp_offset_ps", 0) == 0) line = "cp_offset_ps = 0";
         if (line.rfind("cp_leak_na", 0) == 0) line = "cp_leak_na = 0";
         if (line.rfind("lpf_leak_na", 0) == 0) line = "lpf_leak_na = 0";
         if (line.rfind("pfd_dead_zone_ps", 0) == 0) line = "pfd_dead_zone_ps = 0";
@@ -327,8 +284,7 @@ TEST_SUITE("step") {
       std::string line;
       while (std::getline(in, line)) {
         std::string name = line.substr(0, line.find(' '));
-        bool curve = name.rfind("pfd_charge_ps_", 0) == 0 || name.rfind("pfd_offset_ps_", 0) == 0;
-        if (curve || std::find(keep.begin(), keep.end(), name) != keep.end()) out << line << "\n";
+        if (std::find(keep.begin(), keep.end(), name) != keep.end()) out << line << "\n";
       }
     }
     Params whole = hand();
@@ -375,7 +331,7 @@ TEST_SUITE("figures") {
     Oscillator oscillator(params);
     double middle = 0.5 * (params.number("vmon_lo_v") + params.number("vmon_hi_v"));
     auto bw_of = [&](int band, unsigned trim) {
-      LoopGain gain{loop_current(params, trim, middle), oscillator.gain(band, middle), params.number("lpf_r1_ohm"),
+      LoopGain gain{loop_current(params, trim), oscillator.gain(band, middle), params.number("lpf_r1_ohm"),
                     params.number("lpf_c1_f"),  params.number("lpf_c2_f"),    params.number("lpf_r3_ohm"),
                     params.number("lpf_c3_f"),  30,                           oscillator.frequency(band, middle) / 30};
       return closed_loop(gain).bandwidth_hz;

@@ -54,11 +54,9 @@ std::string parameter_file(bool with_vco_noise) {
   for (int trim = 0; trim < 16; ++trim) out << " " << 200 + 20 * trim;
   out << "\ncp_dn_ua =";
   for (int trim = 0; trim < 16; ++trim) out << " " << 200 + 20 * trim;
-  out << "\ncp_leak_na = 0\n"
+  out << "\ncp_leak_na = 0\ncp_offset_ps = 0\n"
       << "pfd_reset_ps = 180\npfd_dead_zone_ps = 0\npfd_hit_lead_ps = 150\npfd_hit_lag_ps = 150\npfd_guard_ns = 1.2\n"
-      << "pfd_curve_trims = 8\npfd_curve_vout_v = 0.42 0.78\npfd_error_ps = -100 -30 0 30 100\n"
-      << "pfd_charge_ps_8_lo = -100 -30 0 30 100\npfd_charge_ps_8_hi = -100 -30 0 30 100\n"
-      << "pfd_offset_ps_8_lo = 0\npfd_offset_ps_8_hi = 0\n"
+      << "pfd_error_ps = -100 -30 0 30 100\npfd_charge_ps = -100 -30 0 30 100\n"
       << "div_delay_ps = 500\nref_delay_ps = 100\n"
       << "lpf_r1_ohm = 6000\nlpf_r3_ohm = 5000\nlpf_c1_f = 7.2e-11\nlpf_c2_f = 2.4e-12\nlpf_c3_f = 5e-13\n"
       << "lpf_park_ohm = 520\nlpf_park_v = 0.6\nlpf_leak_na = 0\n"

@@ -112,57 +112,28 @@ TEST_SUITE("params") {
     refused(variant("window", "vmon_hi_v", "vmon_hi_v = 0.45"), "vmon_hi_v", "above");
   }
 
-  TEST_CASE("the detector curves' entries are checked like the others") {
+  TEST_CASE("the detector curve's entries are checked like the others") {
     refused(variant("no_errors", "pfd_error_ps", ""), "pfd_error_ps", "missing");
-    refused(variant("no_trims", "pfd_curve_trims", ""), "pfd_curve_trims", "missing");
-    refused(variant("no_outputs", "pfd_curve_vout_v", ""), "pfd_curve_vout_v", "missing");
+    refused(variant("no_charges", "pfd_charge_ps", ""), "pfd_charge_ps", "missing");
     refused(variant("garbled_errors", "pfd_error_ps", "pfd_error_ps = -100 -30 O 30 100"), "pfd_error_ps",
             "not a number");
-    refused(variant("garbled_charges", "pfd_charge_ps_8_lo", "pfd_charge_ps_8_lo = -100 -30 0 30 1e"),
-            "pfd_charge_ps_8_lo", "not a number");
+    refused(variant("garbled_charges", "pfd_charge_ps", "pfd_charge_ps = -100 -30 0 30 1e"), "pfd_charge_ps",
+            "not a number");
     refused(variant("wide_errors", "pfd_error_ps", "pfd_error_ps = -2500 -30 0 30 100"), "pfd_error_ps", "outside");
-    refused(variant("wide_charges", "pfd_charge_ps_15_hi", "pfd_charge_ps_15_hi = -100 -30 0 30 2100"),
-            "pfd_charge_ps_15_hi", "outside");
+    refused(variant("wide_charges", "pfd_charge_ps", "pfd_charge_ps = -100 -30 0 30 2100"), "pfd_charge_ps",
+            "outside");
     refused(variant("few_errors", "pfd_error_ps", "pfd_error_ps = -30 0 30"), "pfd_error_ps", "5 to 32");
-    refused(variant("short_charges", "pfd_charge_ps_0_hi", "pfd_charge_ps_0_hi = -100 -30 0 30"),
-            "pfd_charge_ps_0_hi", "pfd_error_ps");
+    refused(variant("short_charges", "pfd_charge_ps", "pfd_charge_ps = -100 -30 0 30"), "pfd_charge_ps",
+            "pfd_error_ps");
     refused(variant("errors_back", "pfd_error_ps", "pfd_error_ps = -100 0 -30 30 100"), "pfd_error_ps", "rise");
-    Params pooled = Params::load(variant("charges_back", "pfd_charge_ps_8_hi", "pfd_charge_ps_8_hi = -100 -30 0 40 30"));
-    CHECK(pooled.list("pfd_charge_ps_8_hi")[2] == 0);
-    CHECK(pooled.list("pfd_charge_ps_8_hi")[3] == 35);
-    CHECK(pooled.list("pfd_charge_ps_8_hi")[4] == 35);
+    refused(variant("charges_back", "pfd_charge_ps", "pfd_charge_ps = -100 -30 0 40 30"), "pfd_charge_ps",
+            "not fall");
     refused(variant("one_side", "pfd_error_ps", "pfd_error_ps = 1 2 3 30 100"), "pfd_error_ps", "both sides");
-    refused(variant("wide_offset", "pfd_offset_ps_0_lo", "pfd_offset_ps_0_lo = 550"), "pfd_offset_ps_0_lo", "outside");
-  }
-
-  TEST_CASE("a missing detector curve is named") {
-    refused(variant("no_curve", "pfd_charge_ps_8_hi", ""), "pfd_charge_ps_8_hi", "missing");
-    refused(variant("no_low_curve", "pfd_charge_ps_15_lo", ""), "pfd_charge_ps_15_lo", "missing");
-    refused(variant("no_offset", "pfd_offset_ps_0_hi", ""), "pfd_offset_ps_0_hi", "missing");
-    // a trim listed with no curves at all
-    refused(variant("listed_alone", "pfd_curve_trims", "pfd_curve_trims = 0 4 8 15"), "pfd_charge_ps_4_lo", "missing");
-  }
-
-  TEST_CASE("the curves' trims and output voltages are checked") {
-    refused(variant("unlisted_curve", "pfd_curve_trims", "pfd_curve_trims = 0 8"), "pfd_charge_ps_15_hi",
-            "does not list");
-    refused(variant("half_trim", "pfd_curve_trims", "pfd_curve_trims = 0 8.5 15"), "pfd_curve_trims", "whole");
-    refused(variant("trims_back", "pfd_curve_trims", "pfd_curve_trims = 0 15 8"), "pfd_curve_trims", "rise");
-    refused(variant("trim_16", "pfd_curve_trims", "pfd_curve_trims = 0 8 16"), "pfd_curve_trims", "outside");
-    refused(variant("one_output", "pfd_curve_vout_v", "pfd_curve_vout_v = 0.42"), "pfd_curve_vout_v", "expected 2");
-    refused(variant("outputs_back", "pfd_curve_vout_v", "pfd_curve_vout_v = 0.78 0.42"), "pfd_curve_vout_v", "rise");
-    refused(variant("curve_16", "", "pfd_charge_ps_16_lo = -100 -30 0 30 100", true), "pfd_charge_ps_16_lo",
-            "not known");
-  }
-
-  TEST_CASE("a single-curve file of the earlier form is refused by name") {
-    refused(variant("old_curve", "", "pfd_charge_ps = -100 -30 0 30 100", true), "pfd_charge_ps", "not known");
-    refused(variant("old_offset", "", "cp_offset_ps = 7.5", true), "cp_offset_ps", "not known");
   }
 
   TEST_CASE("detector charges may stay level, as across a dead zone") {
-    Params params = Params::load(variant("level", "pfd_charge_ps_8_lo", "pfd_charge_ps_8_lo = -95 -25 0 0 95"));
-    CHECK(params.list("pfd_charge_ps_8_lo")[3] == 0);
+    Params params = Params::load(variant("level", "pfd_charge_ps", "pfd_charge_ps = -95 -25 0 0 95"));
+    CHECK(params.list("pfd_charge_ps")[3] == 0);
   }
 
   TEST_CASE("a missing file is refused") {

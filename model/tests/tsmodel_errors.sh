@@ -35,18 +35,6 @@ refuse "reference outside" cold --params "$good" --fref 200
 refuse "trim outside" step --params "$good" --band 6 --trim 16 --vctrl 0.55 --fref 200e6 --error 1e-10 --cycles 5 --out "$scratch/step.txt"
 refuse "drift with a file short of curves" drift --cold "$good" --hot "$scratch/garbled.txt"
 
-# A detector curve missing, or a file of the earlier single-curve form, is refused by name.
-grep -v '^pfd_charge_ps_8_hi ' "$good" >"$scratch/no_curve.txt"
-refuse "file without one detector curve" all --params "$scratch/no_curve.txt"
-grep -q "pfd_charge_ps_8_hi" "$scratch/err" || { echo "FAIL: the missing detector curve is not named"; failures=$((failures + 1)); }
-refuse "step without one detector curve" step --params "$scratch/no_curve.txt" --band 6 --trim 5 --vctrl lock \
-  --fref 200e6 --error 100e-12 --cycles 3 --out "$scratch/step_no_curve.txt"
-grep -q "pfd_charge_ps_8_hi" "$scratch/err" || { echo "FAIL: step: the missing detector curve is not named"; failures=$((failures + 1)); }
-{ grep -vE '^pfd_(charge|offset)_ps_|^pfd_curve_' "$good"; echo "pfd_charge_ps = -100 -30 0 30 100"; echo "cp_offset_ps = 7.5"; } \
-  >"$scratch/single_curve.txt"
-refuse "file of the single-curve form" trimtab --params "$scratch/single_curve.txt"
-grep -q "pfd_charge_ps" "$scratch/err" || { echo "FAIL: the single-curve entry is not named"; failures=$((failures + 1)); }
-
 # The trim table is one localparam line after its two comment lines
 "$tsmodel" trimtab --params "$good" >"$scratch/table.svh" || { echo "FAIL: trimtab"; failures=$((failures + 1)); }
 if ! grep -Eq "^localparam logic \[63:0\] TRIM_TABLE_RESET = 64'h[0-9a-f]{4}_[0-9a-f]{4}_[0-9a-f]{4}_[0-9a-f]{4};$" "$scratch/table.svh" \
@@ -89,7 +77,7 @@ fi
 for name in model_bw_min_mhz model_bw_max_mhz model_peaking_db model_bw_min_margin_mhz model_bw_max_margin_mhz \
     model_peaking_margin_db model_jitter_ps model_jitter_vco_ps model_jitter_cp_ps model_jitter_lpf_ps \
     model_jitter_ref_ps model_jitter_div_ps model_jitter_bias_ps model_cold_lock_us model_return_lock_us \
-    model_lor_periods model_holdover_pct model_detector_gain model_detector_gain_min model_detector_gain_max; do
+    model_lor_periods model_holdover_pct model_detector_gain; do
   [ "$(grep -c "^$name = " "$scratch/all.txt")" = 1 ] || { echo "FAIL: all: no single $name"; failures=$((failures + 1)); }
 done
 grep -q "estimate" "$scratch/all.err" || { echo "FAIL: all: no estimate note"; failures=$((failures + 1)); }

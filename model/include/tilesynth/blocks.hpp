@@ -51,48 +51,12 @@ class DetectorCurve {
  public:
   DetectorCurve() = default;
   DetectorCurve(std::vector<double> error_s, std::vector<double> charge_s);
+  explicit DetectorCurve(const Params& params);
   double charge(double error_s) const;  // s of the leading side's current
   double gain() const;                  // small-signal slope through zero error
 
  private:
   std::vector<double> error_, charge_;
-};
-
-// The detector curves measured at a few trims and two pump output voltages, each over the
-// DC current of its own trim and output voltage, with the charge at zero error over the
-// mean DC current. Between the measured trims and voltages the curves are interpolated
-// linearly, and outside them the nearest is held.
-class Detector {
- public:
-  struct Curve {
-    unsigned trim;
-    double vout;
-    DetectorCurve curve;
-    double offset_s;
-  };
-
-  Detector() = default;
-  explicit Detector(std::vector<Curve> curves);  // every trim at both voltages
-  explicit Detector(const Params& params);
-  double charge(unsigned trim, double vout, double error_s) const;  // s of the leading side's current
-  double offset(unsigned trim, double vout) const;                  // s of the mean current
-  double gain(unsigned trim, double vout) const;
-  const std::vector<Curve>& curves() const { return curves_; }
-
-  // Names of the entries of one curve
-  static std::string charge_entry(unsigned trim, bool high);
-  static std::string offset_entry(unsigned trim, bool high);
-
- private:
-  struct Weight {
-    std::size_t index;
-    double weight;
-  };
-  std::vector<Weight> weights(unsigned trim, double vout) const;
-
-  std::vector<Curve> curves_;  // by trim, low voltage first
-  std::vector<unsigned> trims_;
-  double low_ = 0, high_ = 0;
 };
 
 struct FilterValues {

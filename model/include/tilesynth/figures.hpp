@@ -22,8 +22,8 @@ using TrimTable = std::array<unsigned, 16>;
 // Pump current of a trim, mean of UP and DN (A)
 double pump_current(const Params& params, unsigned trim);
 
-// That current times the detector's small-signal gain at the trim and Vctrl: the linear loop's Icp (A)
-double loop_current(const Params& params, unsigned trim, double vctrl);
+// That current times the detector curve's small-signal gain: the linear loop's Icp (A)
+double loop_current(const Params& params, unsigned trim);
 
 LoopGain loop_gain(const Params& params, int band, unsigned trim, double fref_hz);
 
@@ -104,7 +104,6 @@ std::vector<std::string> drift_entries();
 // Entries of a phase step in one band with the logic held: the band's curve, the pump,
 // detector, dividers and filter; no other band, no noise, and none of the entries that only
 // the logic's inputs and timing use (lock sampler, guard, monitor, bias start-up, gate).
-// The detector curves of the trims that pfd_curve_trims lists are required with it.
 std::vector<std::string> step_entries(int band);
 
 }  // namespace tilesynth

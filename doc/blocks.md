@@ -9,7 +9,7 @@ Every analog block is one `.subckt` in `spice/NAME.spice`, written by hand on th
 | `bias` | `en vbn vbg VDD VSS` | `vbn` is the rppd-referred gate bias and `vbg` the constant-gm one. Each is the gate of a reference `sg13_lv_nmos` w=2u l=0.5u carrying 20 µA at typical, so a consumer with `m=k` of that device sinks k × 20 µA. Both are pulled to `VSS` while `en` is low |
 | `refbuf` | `ref_in ref VDD VSS` | CMOS buffer for the reference, driven through a real source impedance |
 | `pfd` | `ref div clr guard up upb dn dnb lock_hit VDD VSS` | tri-state PFD on kit flip-flops, reset delay, the 1 ns pulse guard while `guard` is high, and `lock_hit` |
-| `cp` | `up upb dn dnb hiz t0 t1 t2 t3 vbn out VDD VSS` | current-steering pump, (8 + trim) units of about 18.7 µA at tt (150 to 430 µA), with a replica buffer holding the dump node at `out` |
+| `cp` | `up upb dn dnb hiz t0 t1 t2 t3 vbn out VDD VSS` | current-steering pump, 3.5 fixed units and a trim of quarter units, about 67 to 140 µA at tt, with a replica buffer holding the dump node at `out` |
 | `lpf` | `cp vctrl park VDD VSS` | R1, C1 and C2 on the pump node `cp`, R3 to `vctrl`, C3 at `vctrl`, and the park switch to VDD/2, whose stacked devices hold their middle nodes at the far rail while open |
 | `vmon` | `vctrl vbn vlo vhi VDD VSS` | `vlo` is high while Vctrl is under 0.40 VDD, `vhi` while it is over 0.60 VDD |
 | `coil` | `a b ct VSS` | center-tapped pi model, 0.922 nH, Q = 10 at 6 GHz; the only file with ideal L, R and C |
@@ -43,27 +43,6 @@ The capacitor is small for a filter of this kind because the bias block charges 
 | total tail current, bypass open (`tail_ma`) | 8.38 mA | 7.37 mA | 9.59 mA |
 
 Bench `bias` holds the filter with its 450 tail units alone, `park` high from the start and falling 1.1 µs after `en`. The error at `en` + 400 ns is the leakage step above, and the settling itself is complete by then. In every oscillator deck outside `pll_core` the bypass is open, as in lock, and the noise decks hold the tails' gate rather than `vbg`, so that the difference of their two passes is the bias block and the filter's resistor together, seen through the filter. With the filter the loop model's jitter estimate at tt is 0.26 ps, of which the bias block gives 0.14 ps, against 1.13 and 1.11 ps before (model, estimate, bench `blocks` on the tree of 894fc96, Loop runs, "Sign-off rows on the tail filter"; the bias part is an upper bound, described in Loop model, "Oscillator").
-
-## Phase detector (`pfd`)
-
-The detector is a pair of kit flip-flops (`sg13g2_dfrbp_1`) reset together. Q drives only the output gate, a NAND3 of 3 µm devices; Q_N drives the C-element, the guard and the lock samplers. The C-element `r` rises once both are set and falls only after both have cleared, its delayed copy `r_dn` (five inverters) ends both pulses at once, and the flip-flops are cleared one inverter later (`r_d6`), so their own reset never ends a pulse. Each output leaves its NAND3 through an 8/4 µm first stage, a 4/2 µm second stage and a 6/3 µm driver into 10 fF of wire and the pump's pin; `upb` and `dnb` pass through an always-on pass gate in place of the middle stage, so each complementary pair switches together. The guard's ramp charges only while one flip-flop is set alone, so the overlap does not count towards its delay.
-
-Every node of the pulse path settles well inside the overlap, so a pulse ends at the same time after the reset whether it has run 390 ps or 540 ps, and the second flip-flop to set sees the same load whether the first set 0 or 30 ps before it. The pulse-width difference then follows the error within 2% from -30 to +150 ps (tt, Loop runs, "Detector of formed pulses, second build"), and the detector and pump move 1.09 to 1.14 times the pump's DC charge per ps near zero at tt, against 2.5 to 3.5 times with the earlier detector. The figures of each corner are in the README's table and in Loop runs.
-
-| Figure (schematic, bench `blocks` at tt) | |
-|---|---|
-| overlap at the detector's pins (`pfd_reset_ps`) | 392 ps |
-| slope near zero over the DC current, trims 0, 8, 15 at 0.42 / 0.78 V (`detector_gain_*`) | 1.09 / 1.14, 1.09 / 1.12, 1.09 / 1.10 |
-| `detector_linearity`, the ratio farthest from 1 | 0.844 |
-| `lock_hit_lead`, `lock_hit_lag`, `guard_delay` | 140 ps, 90 ps, 1.36 ns |
-
-The lock samplers take each detector flip-flop's own edge, through five inverters with 3 fF each, to a kit flip-flop that samples whether the other detector flip-flop has been set yet. A hit therefore means that one clock led the other by more than the delay less the sampler's setup time, and the threshold does not move with the overlap.
-
-## Charge pump (`cp`)
-
-The pump steers 8 fixed units and binary trim segments of 1, 2, 4 and 8 units, each a PMOS source (8u/0.5u) and cascode or an NMOS sink (2u/0.5u) and cascode copied from `vbn`. The copy device runs at Vds = vbn, where a unit carries about 6% less than the bias block's rated 20 µA, so the pump gives about (8 + trim) × 18.7 µA at tt, 150 to 430 µA. Every segment is made of whole units. With 11 fixed units (206 to 489 µA) the trim table put bands 12 to 15 at trim 0; with 8 it puts the sixteen bands at trims 3 to 10, and the bands that lock run at about 200 to 340 µA.
-
-Each switch gate is driven from the detector's pin through an input gate (about 6 fF on the pin), a middle stage and a 16 µm output stage. A switch turns on through the output stage's strong device and off through the one of the other type and the same width, about half as fast, so each steering pair makes before it breaks. The switches are sized for 500 µA (48u PMOS, 20u NMOS). While one pulse runs alone the dump node moves at the whole pump current over its capacitor, and the switch sources carry that step to the output when the other pulse starts; the buffer's recovery carries part of it into the next cycles. The dump node therefore carries 29 pF, and the buffer's output stage is 32 units a side (600 µA): with 7.3 pF and 300 µA the slope at ±100 ps was 0.80 to 0.94 of the slope near zero at trim 15 (slow, fast), with this one 0.85 to 0.99.
 
 ## Output buffer
 

@@ -353,16 +353,17 @@ These were met by `make crossings` (Loop runs, "Block benches at the crossings")
 - With the tail filter in, the ten-cycle deck of bench `loop` found no operating point at tt and at fast with any of its five solver settings: each ran into ngspice's transient operating point and failed there (`build/r13/loop-tt`, `build/r13/loop-fast`). At slow the default setting still found it. The deck now starts from the bias block's own operating point at the corner (`bias_op.sp` run in the bench's folder, as bench `blocks` does for its divider decks), with the tails' filtered gate set to `vbg`. At tt the default setting then still failed and gmin at 1e-10, or KLU with it, found the point; the probe tries those in that order. At fast none of the five settings found it even with the node sets; of six more tried on the probe (gmin 1e-9 and 1e-8, KLU with gmin 1e-9, KLU or gmin 1e-10 with a shunt), only gmin at 1e-8 did, and the probe now tries it last.
 
 
-## The detector's slope near zero, found and mended (`pfd`, `cp`, detector deck)
+## The detector's slope near zero: a second build, also withdrawn (`pfd`, `cp`, detector deck)
 
-The detector withdrawn above moved 1.5 to 2.2 times its DC charge per ps near zero error. Hand decks in `build/dlin/` split the cause (schematic, tt, trim 8, pump output at 0.42 V unless named):
+The detector withdrawn above moved 1.5 to 2.2 times its DC charge per ps near zero error. Hand decks in `build/dlin/` split the cause (schematic, tt, trim 8, pump output at 0.42 V unless named), and a second build mended the detector's part; it is kept in commit 1cf58ab and was taken out again for the reasons at the end of this section:
 
 - **Not the pump.** The pump alone, on ideal pulses with 30 ps edges and a 240 ps overlap and its output held by a source, moved 0.377 fC/ps near zero and 0.352 to 0.364 beyond 30 ps (ratio about 0.95).
-- **The lagging pulse ended early.** With the clocks repeating one error each cycle, the pins' pulses ended together at zero error, but at +150 ps the leading pulse ended 4.3 ps after the lagging one (2.3 ps at +30 ps). The node behind the kit NAND3, `sa`, was driven by a 2 µm PMOS into the second stage, a pass gate and the 9 µm `upb` driver behind it, and still crept towards VDD 300 ps after the pulse started; the older a pulse, the higher `sa` stood when the reset came and the later it fell. Mended by a NAND3 of 3 µm devices and an 8/4 µm first stage: both pulses now end within 0.05 ps of each other from 0 to 150 ps.
-- **The second flip-flop set late.** With the C-element's and the guard's gates on Q, the flip-flop that set 30 ps after the other saw a load that depended on the first one's state and set 1.2 to 2 ps late. The C-element, the guard and the lock samplers now take Q_N, and Q drives only its NAND3. The pin widths' difference then follows the error within 2% from -30 to +150 ps (1.02 to 1.04 near zero, 0.99 beyond 30 ps).
-- **The flip-flops' own reset raced the pulse end.** With the reset delay at five inverters the kit flip-flop's reset (200 to 250 ps) could clear Q before `r_dn` ended the pulse. The flip-flops are now cleared from `r_d6`, one inverter after `r_dn`, and Q falls about 150 ps after the pulses end (tt). The guard's ramp now charges only while one flip-flop is set alone, so the longer overlap does not count towards it.
-- **The dump node carried charge between cycles.** While one pulse runs alone the dump node moves at the whole pump current over its capacitor, and the buffer recovers over several ns. On the walk of the detector deck with the output held, the slope at ±100 ps over the slope near zero was 0.875 with the 7.3 pF capacitor and 300 µA output stage, 0.935 with four times the capacitor and 600 µA, and 0.975 with an ideal dump; at trim 15 at slow and fast the first gave 0.80 to 0.94 and the second 0.85 to 0.99 (3 ps step). The pump now has the second.
-- **The filter node moved with the walk.** With the loop filter on the pump's output and a 1 MΩ hold, as the deck had it, the walk moved the node by up to about 50 mV, and the ratios were 0.62 and 0.54 even with the mended detector and dump, 0.91 and 0.79 with an ideal dump. That mixes the filter's response and the pump's output compliance into the detector's curve, while the model takes the filter and the pump's output capacitance apart. The detector deck now holds the pump's output with a source at each of its two voltages.
-- **The deck's time step read the slope near zero wrong.** At the deck's 10 ps largest step the cycles at ±3 ps were off by about 1 fC, and bench `blocks` gave ratios of 1.15 to 1.59 (slope near zero 131 to 420 µA) on the mended detector. At 3 ps the same run gave 0.96 and 0.98, at 5 ps 0.91 and 0.92. The deck now runs at 3 ps on 15 error points instead of 21, about 390 CPU s a run against 160.
-- **The x2 flip-flops left the delay deck without an operating point.** With `sg13g2_dfrbp_2` the delay deck of bench `blocks` found no point at tt with the default solver, KLU with gmin 1e-10 or KLU alone, and gmin 1e-10 ran ngspice's transient operating point for over 9 minutes before it was stopped; a 10 GΩ shunt found it. With `sg13g2_dfrbp_1`, and nothing else changed, the default finds it. Q now drives one gate, so the x1 output is enough.
-- **The pump's noise weighs more.** The detector's gain near zero fell from 2.7 times to about 1.1 times the DC current and the overlap grew from 164 to about 390 ps at tt, so the pump's flicker noise, most of it from the bias copy that all its units share, gives 0.95 ps of the estimate at tt where it gave 0.18 ps (bench `blocks`, first run of this detector, still at the 10 ps step). Filtering the pump's gate lines, as the oscillator's tails are, would take a bypass for the start-up and was not tried.
+- **The lagging pulse ended early.** With the clocks repeating one error each cycle, the pins' pulses ended together at zero error, but at +150 ps the leading pulse ended 4.3 ps after the lagging one (2.3 ps at +30 ps). The node behind the kit NAND3, `sa`, was driven by a 2 µm PMOS into the second stage, a pass gate and the 9 µm `upb` driver behind it, and still crept towards VDD 300 ps after the pulse started; the older a pulse, the higher `sa` stood when the reset came and the later it fell. A NAND3 of 3 µm devices and an 8/4 µm first stage mend it: both pulses then end within 0.05 ps of each other from 0 to 150 ps.
+- **The second flip-flop set late.** With the C-element's and the guard's gates on Q, the flip-flop that set 30 ps after the other saw a load that depended on the first one's state and set 1.2 to 2 ps late. With the C-element, the guard and the lock samplers on Q_N and Q driving only its NAND3, the pin widths' difference follows the error within 2% from -30 to +150 ps (1.02 to 1.04 near zero, 0.99 beyond 30 ps).
+- **The flip-flops' own reset raced the pulse end.** With the reset delay at five inverters the kit flip-flop's reset (200 to 250 ps) could clear Q before `r_dn` ended the pulse. Cleared from `r_d6`, one inverter after `r_dn`, Q falls about 150 ps after the pulses end (tt). The guard's ramp was made to charge only while one flip-flop is set alone, so that the longer overlap does not count towards it.
+- **The dump node carried charge between cycles.** While one pulse runs alone the dump node moves at the whole pump current over its capacitor, and the buffer recovers over several ns. On the walk of the detector deck with the output held, the slope at ±100 ps over the slope near zero was 0.875 with the 7.3 pF capacitor and 300 µA output stage, 0.935 with four times the capacitor and 600 µA, and 0.975 with an ideal dump; at trim 15 at slow and fast the first gave 0.80 to 0.94 and the second 0.85 to 0.99 (3 ps step). The second build took the larger capacitor.
+- **The filter node moved with the walk.** With the loop filter on the pump's output and a 1 MΩ hold, as the deck had it, the walk moved the node by up to about 50 mV, and the ratios were 0.62 and 0.54 even with the mended detector and dump, 0.91 and 0.79 with an ideal dump. That mixes the filter's response and the pump's output compliance into the detector's curve, while the model takes the filter and the pump's output capacitance apart. The second build's detector deck held the pump's output with a source at each of its two voltages.
+- **The deck's time step read the slope near zero wrong.** At the deck's 10 ps largest step the cycles at ±3 ps were off by about 1 fC, and bench `blocks` gave ratios of 1.15 to 1.59 (slope near zero 131 to 420 µA) on the mended detector. At 3 ps the same run gave 0.96 and 0.98, at 5 ps 0.91 and 0.92. The second build ran the deck at 3 ps, first on 15 error points (about 410 CPU s a run against 160), then on 11.
+- **The x2 flip-flops left the delay deck without an operating point.** With `sg13g2_dfrbp_2` the delay deck of bench `blocks` found no point at tt with KLU and gmin 1e-10, KLU alone or the default solver, and gmin 1e-10 then ran ngspice's transient operating point for over 9 minutes before it was stopped; a 10 GΩ shunt found it. With `sg13g2_dfrbp_1`, and nothing else changed, the default found it in a run alone, and in the last two bench runs (tt, fast), whose probe tried the two KLU settings first and failed on them, the default found it too; in one earlier bench run at tt KLU alone found it. Q drives one gate there, so the x1 output is enough.
+- **The pump's noise weighs more.** The detector's gain near zero fell from 2.7 times to about 1.1 times the DC current and the overlap grew from 164 to about 390 ps at tt, so the pump's flicker noise, most of it from the bias copy that all its units share, gave 0.65 to 0.95 ps of the estimate at tt where it gives 0.18 ps (bench `blocks` runs of the second build). Filtering the pump's gate lines, as the oscillator's tails are, would take a bypass for the start-up and was not tried.
+- **Why the second build was taken out.** Bench `blocks` with the pump of 11 fixed units and the 15-point walk met every row at tt (`detector_linearity` 0.844, 3.65 to 4.58 MHz, 1.17 dB, jitter 0.75 ps), but the trim table then put bands 12 to 15 at trim 0, so the pump went to 8 fixed units (150 to 430 µA). With that pump and the 11-point walk, the curves at 0.42 V gave ratios of 0.91 to 0.99 at tt and fast, but those at 0.78 V gave 0.74 to 0.78 at tt and 1.03 to 1.29 at fast, where the slope near zero fell to 0.77 of the DC current at trim 0. The walk's larger jumps before its near-zero points (-60, -12, -3 ps against -30, -12, -3) moved the tt ratio at 0.78 V from 0.84 to 0.74, so the dump buffer's memory of the cycles before is still in the curve, and most at the top of the window, where the PMOS sources have the least headroom. With a trim table estimated from the tt run of 11 units, bench `blocks` at fast gave 2.55 to 3.56 MHz and 1.68 dB of peaking (`build/lin/blocks-fast`), where the design in place meets both. The detector, pump, deck and model were therefore taken out again. What is left to try: curves taken with each error held for two cycles or more, so that the near-zero points do not carry the walk's history; a dump buffer that recovers within a cycle with a small capacitor; and the UP source's headroom at 0.78 V.

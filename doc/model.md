@@ -43,15 +43,13 @@ The reference reaches `ref_clk` `ref_delay_ps` after the input edge. A rising `r
 | both set | the rest of the cycle's charge, spread over `pfd_reset_ps` |
 | neither | 0 |
 
-The leading side starts to deliver current only `pfd_dead_zone_ps` after its edge. Once both are set, the error e of the pair is known, and the model gives the cycle the charge that the detector deck measured for it at the trim in use and the pump node's voltage V at that moment:
+The leading side starts to deliver current only `pfd_dead_zone_ps` after its edge. Once both are set, the error e of the pair is known, and the model gives the cycle exactly the charge that the detector deck measured for it:
 
-    Q(e) = I_lead × C(trim, V, e) + I_mean × O(trim, V)
+    Q(e) = I_lead × C(e) + I_mean × cp_offset_ps
 
-where C is the detector curve and O its offset at zero error, I_lead is the trim's UP current at VDD/2 for e ≥ 0 and its DN current otherwise, and I_mean is the mean of the two. What the lone pulse has not already delivered flows while both are set. An ideal detector has C(e) = e, and then the overlap carries only the offset.
+where C is the detector curve (`pfd_error_ps`, `pfd_charge_ps`), linear between its points and of slope one past its ends, I_lead is the trim's UP current for e ≥ 0 and its DN current otherwise, and I_mean is the mean of the two. What the lone pulse has not already delivered flows while both are set. An ideal detector has C(e) = e, and then the overlap carries only the offset.
 
-The detector deck measures C and O at a few trims (`pfd_curve_trims`, 0, 8 and 15 in bench `blocks`) with the pump's output held at two voltages (`pfd_curve_vout_v`, 0.42 and 0.78 V), each curve over the DC current of its own trim and output voltage. The model interpolates both linearly in trim between the measured trims and linearly in V between the two voltages, and holds the nearest measured trim or voltage outside them (trim 12 lies 4/7 of the way from trim 8 to trim 15, and V = 0.3 V takes the 0.42 V curves). The curves share their error points, and each is linear between them and of slope one past its ends, so the interpolated curve is the same weighted sum at every error. In steady state V equals Vctrl, and the small-signal figures below use Vctrl at the lock point.
-
-The curves are there so that the model reads the detector as measured, at the trim and output voltage it runs at. Bench `blocks` prints each curve's slope near zero over the DC current (`detector_gain_<trim>_<lo|hi>`) and the ratio of its slopes at ±100 ps to that slope (`detector_linearity`, a project row, defined in the page Bench `blocks`). With the detector of formed pulses the slope near zero is 1.09 to 1.14 times the DC current at tt and the ratios lie at 0.84 to 0.91 (bench `blocks`, tt; the other corners are in Loop runs), where the earlier detector moved 2.5 to 3.5 times the DC current near zero. The detector deck (`benches/blocks/detector.sp`) places the divider edge -300 to +300 ps from the reference edge at eleven points, in rising order, runs the pump at the trim with its output held at the voltage by a source, and integrates the pump's output current over each cycle. The filter is the model's part: with the filter on the pump's node the walk moved that node by up to about 50 mV and mixed the filter's and the dump buffer's response into the curve (Design failures, "The detector's slope near zero, found and mended").
+The curve is there because our pulses are not ideal. Near lock both pulses last about the reset width (164 ps at tt, 220 ps at slow), while the detector's outputs take 110 to 160 ps to rise, so neither pulse is fully formed at the pump's switches. In the detector deck at tt, run once with its internal nodes saved (schematic), each ps of error moved the pulse-width difference at the detector's pins by 1.43 ps and the net charge by 1.7 to 2.0 times what the pump's DC current gives. The curve's chord between its innermost points at least 1 ps either side of zero, which the model uses as the small-signal gain (`model_detector_gain`), is 2.7 at tt, 2.5 at slow and 3.5 at fast in bench `blocks`. The detector deck (`benches/blocks/detector.sp`) places the divider edge -100 to +100 ps from the reference edge, in rising order, runs the pump at trim 8 into the filter with its output held near VDD/2, and integrates the current into the filter over each cycle. The bench's script divides each charge, less the charge at zero error, by the DC current of the leading side at trim 8 from the pump deck, and the charge at zero error by the mean of the two for `cp_offset_ps`. We take the curve's shape to hold at every trim.
 
 `lock_hit` comes from two sampling flops. The reference flop samples UP `pfd_reset_ps + pfd_hit_lead_ps` after each `ref_clk` edge and the divider flop samples DN `pfd_reset_ps + pfd_hit_lag_ps` after each `div_clk` edge, so a reference-leading error over `pfd_hit_lead_ps` or a divider-leading one over `pfd_hit_lag_ps` gives a hit, which holds until that flop samples again. With `guard` high, a lone UP or DN that is still set `pfd_guard_ns` after its edge turns the pump off until the next reference edge.
 
@@ -61,7 +59,7 @@ The curves are there so that the model reads the detector as measured, at the tr
 
 For the phase step, `hold_controls` puts fixed codes in place of the logic's outputs (band, trim, pump and detector live, park open, guard low), with the oscillator already running.
 
-A step reads only what it uses (`step_entries`): the stepped band's curve, the pump, the detector's reset, dead zone and curves (every curve of the trims that `pfd_curve_trims` lists, which in bench `loop` is the preset trim alone), the dividers' delays and the filter. The lock sampler's thresholds, the guard delay, the monitor's trip points, the bias start-up, the output gate's delay, the noise entries and the other bands' curves may be left out, as the loop mode of bench `blocks` leaves them out. With them left out the lock samplers and the guard stay idle; a run that the logic drives, a guard held high, or a band with no curve then stops with the name of the missing entry. With every entry present the step is the same, to rounding (a test holds it within 1e-18 s over 30 cycles).
+A step reads only what it uses (`step_entries`): the stepped band's curve, the pump, the detector's reset, dead zone and curve, the dividers' delays and the filter. The lock sampler's thresholds, the guard delay, the monitor's trip points, the bias start-up, the output gate's delay, the noise entries and the other bands' curves may be left out, as the loop mode of bench `blocks` leaves them out. With them left out the lock samplers and the guard stay idle; a run that the logic drives, a guard held high, or a band with no curve then stops with the name of the missing entry. With every entry present the step is the same, to rounding (a test holds it within 1e-18 s over 30 cycles).
 
 ## Command line
 
@@ -69,7 +67,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 
 | Command | Prints |
 |---|---|
-| `tsmodel all --params P` | `model_bw_min_mhz`, `model_bw_max_mhz`, `model_peaking_db` and their margins (`model_bw_min_margin_mhz`, `model_bw_max_margin_mhz`, `model_peaking_margin_db`), `model_jitter_ps` and `model_jitter_<source>_ps` (estimates), `model_cold_lock_us`, `model_return_lock_us`, `model_lor_periods`, `model_holdover_pct`, with the band and reference behind each, `model_detector_gain` (at the jitter estimate's lock point and trim) with its least and greatest over the measured curves (`model_detector_gain_min`, `model_detector_gain_max`), and `model_cpu_s` |
+| `tsmodel all --params P` | `model_bw_min_mhz`, `model_bw_max_mhz`, `model_peaking_db` and their margins (`model_bw_min_margin_mhz`, `model_bw_max_margin_mhz`, `model_peaking_margin_db`), `model_jitter_ps` and `model_jitter_<source>_ps` (estimates), `model_cold_lock_us`, `model_return_lock_us`, `model_lor_periods`, `model_holdover_pct`, with the band and reference behind each, `model_detector_gain` and `model_cpu_s` |
 | `tsmodel cold --params P --fref F` | `cold_lock_us`, the final `band`, `trim` and `vctrl_v` |
 | `tsmodel step --params P --band B --trim T --vctrl V --fref F --error E --cycles K --out FILE` | writes `cycle error_ps` for K reference cycles to FILE; prints `model_cpu_s` and `model_sim_us` |
 | `tsmodel drift --cold P1 --hot P2` | `drift_margin_mv`, both directions (`drift_cold_to_hot_mv`, `drift_hot_to_cold_mv`) and the worst band and target |
@@ -78,7 +76,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 
 ## Figures
 
-**Bandwidth and peaking.** For every band, and every reference from 195 to 205 MHz in 1 MHz steps plus those that put the lock point on 0.35 or 0.80 V, whose lock point lies in 0.35 to 0.80 V, we take the oscillator's gain at the lock point, the mean of the UP and DN current for the trim that the logic holds for that band (TRIMTAB read through the Verilated logic after reset) times the detector's small-signal gain at that trim and lock point, and the measured filter, and call `closed_loop()` of the linear model. The small-signal gain is the chord of the interpolated detector curve between its innermost points at least 1 ps either side of zero; a point at zero is passed over, because it holds only the offset. The margins are to the specification's 3 and 6 MHz and 1.5 dB.
+**Bandwidth and peaking.** For every band, and every reference from 195 to 205 MHz in 1 MHz steps plus those that put the lock point on 0.35 or 0.80 V, whose lock point lies in 0.35 to 0.80 V, we take the oscillator's gain at the lock point, the mean of the UP and DN current for the trim that the logic holds for that band (TRIMTAB read through the Verilated logic after reset) times the detector's small-signal gain, and the measured filter, and call `closed_loop()` of the linear model. The small-signal gain is the chord of the detector curve between its innermost points at least 1 ps either side of zero (`model_detector_gain`); a point at zero is passed over, because it holds only the offset. The margins are to the specification's 3 and 6 MHz and 1.5 dB.
 
 **Jitter.** `integrate_noise()` at the lock point of the typical band (the band whose 6 GHz point is nearest the middle of the monitor's window) at 200 MHz, with a pump duty of `pfd_reset_ps` over the reference period. It is an estimate, and `tsmodel all` says so on standard error.
 
@@ -90,29 +88,29 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 
 **Drift.** From the oscillator curves and monitor trip points of two files only, for each band and each target from 5.85 to 6.15 GHz in 5 MHz steps whose lock point at the first temperature lies inside that file's monitor window, we find the band's lock point at the second temperature and its distance to 0.35 or 0.80 V. The least over both directions is `drift_margin_mv`, negative when Vctrl leaves the pump's window.
 
-**Trim table.** For each band, the trim whose loop bandwidth comes nearest 4.24 MHz with the band locked in the middle of the monitor's window, with the pump's mean current times the detector's small-signal gain at that trim and voltage, as for the bandwidth rows.
+**Trim table.** For each band, the trim whose loop bandwidth comes nearest 4.24 MHz with the band locked in the middle of the monitor's window, with the pump's mean current times the detector's small-signal gain, as for the bandwidth rows.
 
 ## Tests
 
 | Suite | Known answer |
 |---|---|
-| `params` | each kind of bad entry (missing, repeated, unknown, garbled, wrong count, out of range, not rising) is refused with its name, the detector curves' entries included; a listed trim without its curve or offset at either voltage, a curve of a trim not listed, a trim that is not whole and a file of the earlier single-curve form are refused by name |
+| `params` | each kind of bad entry (missing, repeated, unknown, garbled, wrong count, out of range, not rising) is refused with its name, the detector curve's two entries included |
 | `filter` | a current step into the filter against the ramp and branch offsets worked out by hand, the first picoseconds on C2 alone, park and leak, and the augmented matrix exponential |
-| `curve` | the monotone cubic through three points against a hand-computed Hermite value and slope, the straight lines outside, no overshoot; the detector curve between, past and through zero; the curves interpolated by trim and output voltage against hand-worked weights, one axis at a time and both, and held at each end |
+| `curve` | the monotone cubic through three points against a hand-computed Hermite value and slope, the straight lines outside, no overshoot; the detector curve between, past and through zero |
 | `divider` | divider edges at a constant frequency every 15 cycles to 1 fs, and a doubled oscillator |
-| `detector` | UP and DN currents and widths for 100 ps of either sign, the charge that makes up the dead zone and the offset, a curve of twice the error inside and past its points, the curve's gain in the linear loop's current, the trim's and the lock point's share of it, a cycle's charge between two trims and past each end of the voltages, `lock_hit` on each side of each threshold, the guard |
+| `detector` | UP and DN currents and widths for 100 ps of either sign, the charge that makes up the dead zone and the offset, a curve of twice the error inside and past its points, the curve's gain in the linear loop's current, `lock_hit` on each side of each threshold, the guard |
 | `step` | a 40 ps phase step against the continuous-time linear loop, within 5% of the step (3.3% in the run of the commit); a file of the step's entries alone gives the same step, and stops a run driven by the logic, a guard held high and a band with no curve |
 | `figures` | the trims of the two end bands worked out by hand, the bandwidth sweep's extremes in either band order, and the drift of a curve moved 94 mV, both ways |
 | `cold_start` | enable to lock through the logic's search at 195 and 205 MHz on the hand-made file |
 | `linear_noise` | the linear loop and the noise estimate, and each source's output density integrated again on a finer grid against the jitter it reports |
 | `tsmodel_spectrum` | the spectrum file's form, its sum column against the sources, and its integral within 0.5% of `model_jitter_ps` from `all` |
-| `tsmodel_errors` | the command line's refusals, a file without one detector curve (for `all` and `step`) and one of the earlier single-curve form, each refused with the entry's name, the trim table's form and the step file's form; a step on a file with one band's curve and no noise entries, equal to the step on the whole file, and refused in a band with no curve |
+| `tsmodel_errors` | the command line's refusals, the trim table's form and the step file's form; a step on a file with one band's curve and no noise entries, equal to the step on the whole file, and refused in a band with no curve |
 
-The test parameter file, `tests/cases/model/hand_tt.txt`, is typed by hand from the block figures at tt. Its band curves and noise entries are rough estimates, and its detector curves are ideal (charge equal to error at trims 0, 8 and 15 and both voltages, 7.5 ps of offset), so figures from it say nothing about the design.
+The test parameter file, `tests/cases/model/hand_tt.txt`, is typed by hand from the block figures at tt. Its band curves and noise entries are rough estimates, and its detector curve is ideal (charge equal to error), so figures from it say nothing about the design.
 
 ## What the model leaves out
 
-The pump current does not depend on Vctrl, and its switching transients reach the filter only as the charge that the detector curves and their offsets give each cycle, measured at three trims and two output voltages and interpolated between them. The varactors' ripple on Vctrl and the monitor's hysteresis are not modelled. The model carries no noise in time, so a run's jitter is never random jitter. The oscillator follows Vctrl at once, with no amplitude settling after a band change.
+The pump current does not depend on Vctrl, and its switching transients reach the filter only as the charge that the detector curve and the static offset give each cycle, measured at one trim with the output at VDD/2. The varactors' ripple on Vctrl and the monitor's hysteresis are not modelled. The model carries no noise in time, so a run's jitter is never random jitter. The oscillator follows Vctrl at once, with no amplitude settling after a band change.
 
 ## Noise
 
@@ -147,11 +145,11 @@ For the plan's nominal loop (300 µA, 350 MHz/V, 6 kΩ, 72 pF, 2.4 pF, 5 kΩ, 0.
 | `vco` | `noise_vco_*` | \|1 − H/N\|² |
 | `bias` | `noise_bias_cp_*` times the duty, `noise_bias_vco_*` | as the pump and as the oscillator |
 
-The pump's sources reach the filter only while they are switched on, so the model multiplies both parts of the pump densities by the duty, `pfd_reset_ps` over the reference period (0.078 for the 392 ps overlap at tt at 200 MHz). The duty therefore follows the reset width that bench `pfd` measures at the corner. R1's noise enters the pump node as e1/(R1 + 1/sC1) and reaches Vctrl through Z. R3's sees the pump node's impedance (R1-C1 with C2) behind it and C3 in front. The total is the root sum of squares of the six sources.
+The pump's sources reach the filter only while they are switched on, so the model multiplies both parts of the pump densities by the duty, `pfd_reset_ps` over the reference period (about 0.036). R1's noise enters the pump node as e1/(R1 + 1/sC1) and reaches Vctrl through Z. R3's sees the pump node's impedance (R1-C1 with C2) behind it and C3 in front. The total is the root sum of squares of the six sources.
 
 ### Pump (`noise_cp.sp`)
 
-The pump runs with the `bias` block, UP and DN both on through 250 Ω, trim 8 (about 300 µA at tt, the trim of the typical corner's loop preset), and its output held at VDD/2 by a source whose current is sensed by a CCVS of 1 Ω. The noise of that current is the output current noise with both sources on. A second pass holds `vbn` with 1 µF, which removes what arrives from the bias block and leaves the pump's own noise. The held pass gives `noise_cp_*`, and the difference of the two passes gives `noise_bias_cp_*`. Both are fitted as white + flicker/f over 10 kHz to 10 MHz by least squares on the relative error.
+The pump runs with the `bias` block, UP and DN both on through 250 Ω, trim 10 (about 115 µA at tt, the trim of the typical corner's loop preset), and its output held at VDD/2 by a source whose current is sensed by a CCVS of 1 Ω. The noise of that current is the output current noise with both sources on. A second pass holds `vbn` with 1 µF, which removes what arrives from the bias block and leaves the pump's own noise. The held pass gives `noise_cp_*`, and the difference of the two passes gives `noise_bias_cp_*`. Both are fitted as white + flicker/f over 10 kHz to 10 MHz by least squares on the relative error.
 
 ### Reference and divider edges (`noise_ref.sp`, `noise_div.sp`)
 

@@ -30,6 +30,7 @@ Between points the model uses a monotone cubic through them, and outside the poi
 | `cp_up_ua` | 16 values, 10 to 1000 | UP current for trim 0 to 15, output at VDD/2 |
 | `cp_dn_ua` | 16 values, 10 to 1000 | DN current for trim 0 to 15, output at VDD/2 |
 | `cp_leak_na` | -1000 to 1000 | current into the filter with `hiz` high, output at VDD/2 |
+| `cp_offset_ps` | -100 to 100 | net charge of a pulse pair at zero error (detector deck) over the mean DC current of the deck's trim |
 
 ## Phase detector (bench `pfd` decks, and the detector deck with the pump and filter)
 
@@ -37,18 +38,13 @@ Between points the model uses a monotone cubic through them, and outside the poi
 |---|---|---|
 | `pfd_reset_ps` | 50 to 500 | UP and DN pulse width at zero phase error |
 | `pfd_dead_zone_ps` | 0 to 100 | smallest phase error that moves net charge |
-| `pfd_curve_trims` | 1 to 16 whole values, rising, 0 to 15 | trims at which the detector deck ran |
-| `pfd_curve_vout_v` | 2 values, rising, 0 to 1.4 | pump output voltages at which it ran, low then high |
-| `pfd_error_ps` | 5 to 32 values, rising, -2000 to 2000, with points below and above zero | phase errors of the detector deck's cycles, divider edge less reference edge at VDD/2, shared by every curve |
-| `pfd_charge_ps_<trim>_lo`, `pfd_charge_ps_<trim>_hi` | one value per `pfd_error_ps` point, -2000 to 2000; a run of points that falls is pooled to its mean on reading, with a note | net charge of that cycle less the charge at zero error, over the DC current of the leading side (UP for errors from zero up) at that trim and at the low or high output voltage |
-| `pfd_offset_ps_<trim>_lo`, `pfd_offset_ps_<trim>_hi` | -500 to 500 | net charge of a pulse pair at zero error over the mean DC current at that trim and output voltage |
+| `pfd_error_ps` | 5 to 32 values, rising, -2000 to 2000, with points below and above zero | phase errors of the detector deck's cycles, divider edge less reference edge at VDD/2 |
+| `pfd_charge_ps` | one value per `pfd_error_ps` point, never falling, -2000 to 2000 | net charge of that cycle less the charge at zero error, over the DC current of the leading side at the deck's trim (UP for errors from zero up) |
 | `pfd_hit_lead_ps` | 20 to 500 | smallest reference-leading error that gives `lock_hit` |
 | `pfd_hit_lag_ps` | 20 to 500 | smallest divider-leading error that gives `lock_hit` |
 | `pfd_guard_ns` | 0.2 to 5 | divider edge to pump forced off, `guard` high |
 
-Every trim that `pfd_curve_trims` lists needs its four curve entries (`pfd_charge_ps_8_lo`, `pfd_charge_ps_8_hi`, `pfd_offset_ps_8_lo` and `pfd_offset_ps_8_hi` for trim 8), and a curve entry of a trim that it does not list is refused, as is a file of the earlier form with one `pfd_charge_ps` curve and `cp_offset_ps`. Bench `blocks` runs the detector deck at trims 0, 8 and 15 with the pump's output held at 0.42 and 0.78 V, so its files hold six curves. The loop mode writes the two curves of its preset trim.
-
-A curve gives the detector's share of the charge. A detector whose pulses move exactly the charge of the DC current at that trim and output voltage would have each `pfd_charge_ps_<trim>_<lo|hi>` equal to `pfd_error_ps`. The model multiplies the curve by the trim's DC current at VDD/2 (`cp_up_ua`, `cp_dn_ua`), so the pump's own change of current with its output voltage is left out, as elsewhere in the model. Between the listed trims and between the two voltages the model interpolates the curves and offsets linearly, and outside them it holds the nearest. Each curve is linear between its points and continues with slope one past its ends, where the longer pulse is fully formed. The detector deck's cycle charges scatter by about 1 fC at its 10 ps time step, which is several ps of charge at the lowest trims, so a measured curve can fall between two points near zero error. The model then replaces each falling run of points by its mean (pool-adjacent-violators) and prints a note with the entry and the number of points pooled; at tt two points of `pfd_charge_ps_0_hi` are pooled (run of Loop runs, section "Detector and pump of five fixed units").
+The detector deck runs the pump at trim 8, and the bench's script divides its charges by that trim's DC currents from the pump deck. The model multiplies the curve by the DC current of the trim in use, so the curve's shape is taken to hold at every trim. It is linear between its points and continues with slope one past its ends. An ideal detector has `pfd_charge_ps` equal to `pfd_error_ps`; ours does not. For example, in the deck at tt (schematic, this tree) a 5.9 ps error moves 13.1 ps of the DC current's charge and a 100 ps error 136 ps.
 
 ## Dividers and reference buffer
 

@@ -1470,3 +1470,95 @@ Bench `loop` at slow: lock error 15.96 ps, count 0, sign 1, model agreement 18.2
 
 - tt: the ten-cycle deck with the bias node sets found its point with the second setting (gmin 1e-10). Every row met: lock error 27.73 ps (25.5 ps before the filter, 2.3 ps under the limit), count 0, sign 1, model agreement 9.74%, power 27.76 mW; the settling run's divider rise 67.2 ps against the fit's 68.4 ps.
 - fast: with the node sets all five settings still failed; gmin 1e-8 found the point on the probe (Design failures), was added as a sixth setting, and in the bench's next run the probe kept that sixth setting. That run was still going when this section was written, and its figures are not recorded here.
+
+## Detector of formed pulses, second build (hand decks, bench `blocks`)
+
+Every figure is from the schematic, ngspice 45, one thread a run, on the working tree after 98bba84 with the detector and pump of this section; CPU seconds are user time on a machine that other runs shared. The hand decks are in `build/dlin/` and the bench runs in `build/lin/`.
+
+### What moved the slope near zero (tt, trim 8, pump output at 0.42 V)
+
+`probe.sp` is the walk of the detector deck of 271192a (the divider edge at -150, -100, -60, -30, -3, 0, 3, 30, 60, 100 and 150 ps, in rising order, 3 ps largest step), with the detector and pump named in each row and its pump output either into the loop filter held by 1 MΩ (as that deck had it) or held by a source. The ratio is the slope at +100 (or -100) ps over the slope near zero, as row `detector_linearity` defines it.
+
+| Detector | Pump | Output node | Slope near zero (µA) | Ratio +100 | Ratio -100 | CPU s |
+|---|---|---|---|---|---|---|
+| withdrawn (x2 flip-flops, fast reset) | 11 fixed units, 7.3 pF dump | filter | 615 | 0.495 | 0.423 | 211 |
+| withdrawn | same | held | 491 | 0.696 | 0.703 | 189 |
+| flip-flops cleared after the pulse end, lone-pulse guard | same | filter | 583 | 0.492 | 0.437 | 218 |
+| same | same | held | 468 | 0.731 | 0.737 | 187 |
+| same | ideal dump (a source at `out`) | filter | 396 | 0.840 | 0.706 | 197 |
+| same | ideal dump | held | 428 | 0.818 | 0.825 | 195 |
+| same | 29 pF dump, 600 µA buffer stage | held | 443 | 0.785 | 0.786 | 207 |
+| stiff NAND3 and first stage, reset and guard on Q_N (x2 flip-flops) | 11 units, 7.3 pF dump | filter | 492 | 0.624 | 0.540 | 208 |
+| same | same | held | 400 | 0.874 | 0.877 | 199 |
+| same | 29 pF dump, 600 µA | filter | 512 | 0.606 | 0.511 | 204 |
+| same | 29 pF dump, 600 µA | held | 379 | 0.936 | 0.933 | 200 |
+| same | ideal dump | filter | 366 | 0.914 | 0.790 | 198 |
+| same | ideal dump | held | 366 | 0.974 | 0.977 | 195 |
+
+At trim 15 with the output held, the stiff detector (x2 flip-flops) gave 0.949 and 0.954 (fast, 0.42 V), 0.943 and 0.939 (fast, 0.78 V), 0.852 and 0.849 (slow, 0.42 V) and 0.976 and 0.990 (slow, 0.78 V) with the 29 pF dump, against 0.909 and 0.938 (fast, 0.42 V) and 0.821 and 0.803 (slow, 0.78 V) with the 7.3 pF one.
+
+The pump alone on ideal pulses (`ideal.sp`: 30 ps edges, 240 ps overlap, output held at 0.42 V, one error a run, charge of the third cycle) gave -2.92, -1.78 and -0.66 fC at -3, 0 and +3 ps, -12.84 and 9.54 fC at ∓30 ps, -23.64 and 20.46 fC at ∓60 ps and -56.09 and 52.18 fC at ∓150 ps: 0.377 fC/ps near zero and 0.352 to 0.364 beyond 30 ps.
+
+The detector with each cycle at the same error (`det.sp`, pins loaded by the pump or by 8 fF, widths at half swing in the third cycle) gave these pulse-width differences (UP less DN, ps):
+
+| Error (ps) | -30 | 0 | 3 | 30 | 150 |
+|---|---|---|---|---|---|
+| withdrawn detector with the fast reset moved to `r_d4` | -33.5 | 0.37 | 3.9 | 34.7 | 154.4 |
+| stiff NAND3 and first stage (reset on Q) | -31.4 | 0.53 | | 33.0 | 150.9 |
+| and reset, guard and samplers on Q_N (x2) | -30.37 | 0.25 | 3.32 | 30.94 | 150.55 |
+| the same with x1 flip-flops (the design) | -30.84 | 0.00 | 3.11 | 30.82 | 150.12 |
+
+In the first row the leading pulse ended 4.3 ps after the lagging one at 150 ps of error (2.3 ps at 30 ps); `sa` stood at 1.233 V on the leading side and 1.195 V on the lagging side when the reset reached it, against 1.200 V on both at zero error. In the design's row both pulses end within 0.03 ps of each other. The overlap at the pins was 250 ps at fast, 352 ps at tt and 499 ps at slow with the x2 flip-flops, and is 392 ps at tt with the x1 flip-flops (bench `pfd` deck in bench `blocks`).
+
+### The detector deck's time step (bench `blocks`' deck, tt, trim 8, 0.42 V, output held)
+
+| Largest step | Points | Slope near zero (µA) | Ratio +100 | Ratio -100 | CPU s |
+|---|---|---|---|---|---|
+| 10 ps | 21 | 279 | 1.269 | 1.298 | 159 |
+| 5 ps | 21 | 391 | 0.908 | 0.925 | 291 |
+| 3 ps | 21 | 369 | 0.959 | 0.978 | 451 |
+| 3 ps | 15 | 388 | 0.908 | 0.905 | 376 |
+
+The first two rows are the x2 detector, the last two the x1 detector. The deck now runs at 3 ps on eleven points.
+
+### Delay deck's operating point
+
+The delay deck of bench `blocks` holds the detector clear as the divider's load. The bench's probe then tried KLU with gmin 1e-10, KLU alone, the default, gmin 1e-10 and a 10 GΩ shunt, in that order. With the x2 flip-flops it failed on the first three at tt, ran ngspice's transient operating point with gmin 1e-10 for over 9 minutes until it was stopped by hand, and found the point with the shunt. Run alone on the same files (`build/lin/opx`, default solver, `timeout 300`), the netlist with x1 flip-flops found the point, the x2 one, one with the earlier samplers and one with the C-element on Q did not. With x1 flip-flops the bench found it with KLU alone in one run at tt and with the default in the final runs at tt and fast (KLU settings failed first in each).
+
+### Bench `blocks` on the second build
+
+`signoff sim signoff/tilesynth.toml blocks --corner C --out build/...` on the working tree of each row (schematic, extracted tank, model rows from `tsmodel` on the run's own parameter file and the trim table named). The machine ran two benches at once, so CPU seconds read high.
+
+| Run | Pump | Walk | Trim table | `detector_linearity` | Bandwidth (MHz) | Peaking (dB) | Jitter (ps, estimate) | Overlap (ps) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (`build/lin/blocks-tt2`) | 11 fixed, 206 to 487 µA | 15 points | of 271192a | 0.844 | 3.65 to 4.58 | 1.17 | 0.75 (pump 0.72) | 392 | 4,167 |
+| tt (`build/blocks/tt`, `make model-params`) | 8 fixed, 150 to 431 µA | 11 points | estimated, 64'h3333_4567_89aa_aaaa | 0.743 | 4.14 to 4.58 | 1.09 | 0.68 (pump 0.65) | 392 | 3,644 |
+| fast (`build/lin/blocks-fast`) | 8 fixed, 172 to 493 µA | 11 points | estimated | 1.288 | 2.55 to 3.56 | 1.68 | 0.93 (pump 0.90) | 281 | 3,750 |
+
+Ratios of each curve, +100 and -100 ps sides (slope near zero in µA):
+
+| Run | trim 0, 0.42 V | trim 0, 0.78 V | trim 8, 0.42 V | trim 8, 0.78 V | trim 15, 0.42 V | trim 15, 0.78 V |
+|---|---|---|---|---|---|---|
+| tt, 15 points, 11 units | 0.914, 0.907 (225) | 0.862, 0.844 (236) | 0.908, 0.905 (388) | 0.878, 0.859 (399) | 0.908, 0.904 (529) | 0.890, 0.869 (537) |
+| tt, 11 points, 8 units | 0.938, 0.918 (161) | 0.753, 0.743 (196) | 0.924, 0.916 (321) | 0.777, 0.767 (378) | 0.916, 0.908 (464) | 0.783, 0.772 (539) |
+| fast, 11 points, 8 units | 0.981, 0.985 (177) | 1.275, 1.288 (133) | 0.950, 0.967 (360) | 1.086, 1.095 (313) | 0.947, 0.967 (517) | 1.028, 1.035 (475) |
+
+The tt run of 8 units gives the trim table 64'h2223_3456_8899_a999 (trims 2 to 10), not the estimate scaled from the run of 11 units that the fast run used. With 11 units the table was 64'h0000_1234_5677_7777, bands 12 to 15 at trim 0. Every other row of bench `blocks` was met in the three runs but for those printed above (at fast: `bandwidth_low`, `peaking`, `detector_linearity`); the lock-hit rows gave 140 and 90 ps at tt and 90 and 70 ps at fast, the guard 1.36 and 1.01 ns. The logic bench passed its 20 cases with the parameter file of the first tt run (11 units) and the estimated table. Benches `loop`, `spur`, `cp` and `pfd` were not run on this build. It was taken out again (Design failures, "The detector's slope near zero: a second build, also withdrawn"); its netlists are in commit 1cf58ab.
+
+## Model crossings (`make model-crossings`) on the design in place
+
+Bench `blocks` at typical process at -40 and 125 C and at the four crossings of process, supply and temperature, on the tree of 98bba84 (the tail filter, the detector and pump of 3.5 units, the trim table 64'h3344_568a_ceff_ffff), schematic blocks on the extracted tank, model rows from `tsmodel` on each run's parameter file. The six runs were started three at a time by hand with the target's own `signoff sim ... blocks --corner C --at ...` commands (`build/blocks/NAME`), and `make model-crossings-summary` read them. Jitter is an estimate. CPU seconds are those of each run's decks (`cpu_blocks_s`), with three runs sharing the machine.
+
+| Crossing | Bandwidth (MHz) | Peaking (dB) | Jitter (ps) | Bands that lock, 195 to 205 MHz (band/trim) | Detector gain near zero | Lock samplers, lead / lag (ps) | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C | 3.80 to 4.72 | 1.15 | 0.19 | 2 to 5 at trim 15, 6/14, 7/12, 8/10, 9/8, 10/6, 11/5 | 2.97 | 80 / 50 | 1,890 |
+| tt, 125 C | 4.63 to 5.50 | 1.04 | 0.21 | 2 to 5 at trim 15, 6/14, 7/12, 8/10, 9/8, 10/6 | 3.16 | 280 / 240 | 1,841 |
+| slow, -40 C, 1.14 V | not measured (see below) | | | | | 30 / 0 | 1,960 |
+| slow, -40 C, 1.26 V | bench stopped in the delay deck | | | | | | |
+| fast, 125 C, 1.14 V | 6.20 to 8.42 | 1.51 | 0.19 | 7/12, 8/10, 9/8, 10/6, 11/5, 12/4, 13/4, 14/3, 15/3 | 5.45 | 300 / 270 | 1,471 |
+| fast, 125 C, 1.26 V | 5.93 to 8.34 | 1.49 | 0.21 | the same | 5.29 | 280 / 260 | 1,455 |
+
+- At slow process, -40 C and 1.14 V every deck ran, the divider's noise deck included, but the lock sampler's lag threshold came out at 0 ps (lead 30 ps), the known miss of the samplers there (`crossings` in `signoff/pending`), and `tsmodel` refused the file, since `pfd_hit_lag_ps` must lie in 20 to 500 ps. On a copy of the file with that one entry set to 20 ps, which no bandwidth, peaking or jitter figure reads, the model gave 3.21 to 3.92 MHz, 1.11 dB and 0.25 ps, and cold starts at 195 to 205 MHz ended in bands 0 to 6 at trims 14 and 15.
+- At slow process, -40 C and 1.26 V the delay deck found no operating point with any of the five solver settings of its probe, so the bench gave no parameter file.
+- At fast process and 125 C the bandwidth reaches 8.42 and 8.34 MHz against the 6 MHz row, and the peaking 1.51 dB at 1.14 V, in band 7 at trim 12: the detector's gain near zero is 5.3 to 5.4 times the pump's DC current there (2.7 at tt), the case that finding 31 names.
+- At typical process, bands 2 to 5 lock at trim 15 at both temperatures; no crossing uses trim 0.

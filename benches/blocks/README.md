@@ -15,9 +15,9 @@ Every deck runs in the run folder, where `header.spice` and `netlist.spice` are 
 | Deck | Entries | How |
 |---|---|---|
 | `benches/osc.sp` (copy) | `osc_vctrl_v`, `osc_band0_ghz` ... `osc_band15_ghz` | every band at four control voltages, in four runs of four bands (`ngspice -D band_first=N -D band_last=M`), with the `bias` block and `div2_cml` on the tank, the output buffer's input as an estimated 67 fF a side, and the filter's R3 and its part of C3 on Vctrl (the rest is in the tank) |
-| `pump.sp` | `cp_up_ua`, `cp_dn_ua` | operating point of the pump at VDD/2 for each trim, UP then DN, with the `bias` block, and at the detector curves' trims at their two output voltages (`-D curve_trims="0 8 15" -D vout_lo=0.42 -D vout_hi=0.78`) |
+| `pump.sp` | `cp_up_ua`, `cp_dn_ua` | operating point of the pump at VDD/2 for each trim, UP then DN, with the `bias` block |
 | `filter.sp` | `lpf_r1_ohm`, `lpf_r3_ohm`, `lpf_c1_f`, `lpf_c2_f`, `lpf_c3_f`, `lpf_park_ohm`, `lpf_park_v`, `lpf_leak_na`, `cp_leak_na` | see below |
-| `detector.sp` | `pfd_dead_zone_ps`, `pfd_curve_trims`, `pfd_curve_vout_v`, `pfd_error_ps`, `pfd_charge_ps_<trim>_<lo\|hi>`, `pfd_offset_ps_<trim>_<lo\|hi>` | see below; one run a trim and output voltage (`-D trim=N -D vout=V`, runs `detector_<trim>_<lo\|hi>`) |
+| `detector.sp` | `pfd_dead_zone_ps`, `cp_offset_ps`, `pfd_error_ps`, `pfd_charge_ps` | see below |
 | `benches/pfd.sp` (copy) | `pfd_reset_ps`, `pfd_hit_lead_ps`, `pfd_hit_lag_ps`, `pfd_guard_ns` | its own `reset_ps` and `guard_ns` from its part 1 (`-D part=1`, run `pfd`), `hit_lag_ps` from the divider-leading half of its phase walk (`-D part=2`, run `pfd_lag`) and `hit_lead_ps` from the reference-leading half (`-D part=3`, run `pfd_lead`); bench `pfd` runs the deck whole in one process, the walk in one run |
 | `benches/vmon.sp` (copy) | `vmon_lo_v`, `vmon_hi_v` | its trip points `vlo_trip_v`, `vhi_trip_v` on a slow sweep, with the `bias` block |
 | `benches/bias.sp` (copy) | `bias_startup_ns` | its `startup_ns` |
@@ -28,34 +28,21 @@ Every deck runs in the run folder, where `header.spice` and `netlist.spice` are 
 
 The filter's five elements come from the admittance of `lpf` alone, driven at its pump node at VDD/2. Its node ratios at 1 MHz give the two time constants, and the imaginary parts at 1 MHz and 60 MHz give C1 and C3, from which C2, R1 and R3 follow. The pump's output in hiz and the load on Vctrl (the monitor's input and the oscillator's varactors, band 8) are measured apart, each from its own source at VDD/2 at 3 MHz, and added to C2 and C3. We do not fit the whole node at once, because the pump's replica buffer and the monitor's input have a conductance that turns negative above a few MHz, and the fit then puts R3 20% high. The varactor's share is taken at the oscillator's operating point with the tank at rest, so it is an estimate of the average the loop sees while the tank swings. The park divider's Thevenin resistance and voltage come from the pump node forced to VDD/2 ± 0.1 V with the park switch closed (R1 taken off), and both leakages are the DC currents into the filter at VDD/2 with the park switch open and the pump in hiz.
 
-`detector.sp` drives the detector and the pump (`bias` block) with the reference and a divider clock that both pass through a copy of `refbuf`, so they reach the detector with the same edge. The pump's trim and the voltage at which a source holds its output node are parameters of the deck (`trim`, `vout`). After one cycle at zero error the divider edges are placed -300, -150, -60, -12, -3, 0, 3, 12, 60, 150 and 300 ps from the reference edges, in rising order, and the pump's output current is integrated over each 5 ns cycle, from 2 ns before to 3 ns after the reference edge. The guard is held low, so no lone pulse is cut, and a 300 ps pulse with its reset ends 4 ns before the next window. The output is held rather than left on the filter: with the filter on it, held only by 1 MΩ, the walk moved the node by up to about 50 mV, and the dump buffer's lag behind it carried part of each cycle's charge into the next cycles, which is the filter's and the pump's response and not the detector's curve (Design failures, "The detector's slope near zero, found and mended"). `detector_cp_low_v` and `detector_cp_high_v` print the node's least and greatest voltage over the walk.
+`detector.sp` drives the detector and the pump (trim 8, `bias` block) with the reference and a divider clock that both pass through a copy of `refbuf`, so they reach the detector with the same edge. After one cycle at zero error the divider edges are placed from -100 to +100 ps from the reference edges, in rising order, and the charge into the filter is integrated over each cycle. The script divides each charge by the trim-8 DC current of `pump.sp` on its side (UP for a positive error, DN for a negative one), which gives the detector curve `pfd_error_ps` and `pfd_charge_ps` in equivalent picoseconds, and `cp_offset_ps` is the charge at zero error (`detector_charge0_fc`) over the mean of the two DC currents. `pfd_dead_zone_ps` is the largest error whose charge moves less than half as far as the gain predicts (0 when every step of 3 ps or more moves it). The gain near zero is printed as `detector_gain_up_ua` and `detector_gain_dn_ua`: near lock the detector's pulses are not fully formed at the pump's switches, and the pair moves about 2.7 times (tt) the charge that its DC current predicts, which the model takes from the curve.
 
-The bench runs the deck at trims 0, 8 and 15, each with the output at 0.42 and 0.78 V (six runs). The script divides each run's charges, less its charge at zero error, by the DC current of the same trim at the same output voltage from `pump.sp`, on the leading side (UP for errors from zero up, DN below), which gives that run's curve `pfd_charge_ps_<trim>_<lo|hi>` in equivalent picoseconds on the first run's error points `pfd_error_ps` (every run must place its edges within 0.5 ps of them). The charge at zero error (`detector_charge0_fc`) over the mean of the two DC currents is the curve's static offset `pfd_offset_ps_<trim>_<lo|hi>`. `pfd_dead_zone_ps` is the largest over the six runs of the largest error up to 35 ps whose charge moves less than half as far as that side's gain at 12 to 30 ps predicts (0 when every step of 3 ps or more moves it).
-
-The detector's linearity is judged on the raw charges of each run (fC against ps of measured error):
-
-- the slope near zero is the chord between the innermost points at least 2 ps either side of zero (the cycles placed at -3 and +3 ps),
-- the slope at +100 ps is the chord between the points nearest +60 and +150 ps, and the slope at -100 ps the chord between the points nearest -150 and -60 ps,
-- each run gives two ratios, `detector_ratio_up_<trim>_<lo|hi>` and `detector_ratio_dn_<trim>_<lo|hi>`, each the slope at ±100 ps over the slope near zero,
-- `detector_linearity` is the one ratio of all twelve farthest from 1, compared as |ln ratio| (a ratio at or under zero counts as the farthest).
-
-The project's row `detector_linearity` holds it in 0.8 to 1.25 at every corner. A ratio under one means the detector moves more charge per ps near lock than far from it, as partly formed pulses do. The run also prints each curve's slope near zero (`detector_slope0_ua_<trim>_<lo|hi>`, fC/ps in µA) and that slope over the mean DC current of its trim and output voltage (`detector_gain_<trim>_<lo|hi>`), which is the factor by which a small error moves more charge than the DC current predicts.
-
-The deck runs with a largest step of 3 ps, about 400 CPU s a run at tt. At 10 ps the charge of the cycles at ±3 ps was off by about 1 fC and the slope near zero read 279 µA against 369 µA at 3 ps (trim 8, 0.42 V, tt, on the x2 detector), and the ratios read 1.27 and 1.30 against 0.96 and 0.98; at 5 ps they read 0.91 and 0.92. A finer step was not run, so the ratios carry a few percent of numerical error. The walk has eleven points, the ones the curve and the ratios need, against 21 before.
-
-`delays.sp` drives the divider chain, wired as in `pll_core` and loaded by the detector, from a 6 GHz tank stand-in through 100 Ω a side, at the swing that bench `osc` prints for the band nearest 6 GHz at VDD/2. The output buffer's input stands on the tank as an estimated load. We tried the oscillator itself first, but with the chain on its tank ngspice found no operating point at tt. The chain with the `bias` block needs a start for Newton's steps too, so the deck sets the 2/3 cells' outputs to one of their states and every node of the `bias` block to the voltage it has alone at this corner (`bias_op.sp`). The last divider edge is walked back one stage at a time to the rising tank crossing that started it, which gives `div_delay_ps`, and `ref_delay_ps` runs from `ref_in` to `ref_clk`, both at VDD/2. The run also checks that the chain divides by 30.
+`delays.sp` drives the divider chain, wired as in `pll_core` and loaded by the detector, from a 6 GHz tank stand-in through 100 Ω a side, at the swing that bench `osc` prints for the band nearest 6 GHz at VDD/2. The output buffer's input stands on the tank as an estimated load. We tried the oscillator itself first, but with the chain on its tank ngspice found no operating point at tt. The chain with the `bias` block needs a start for Newton's steps too, so the deck sets the 2/3 cells' outputs to one of their states and every node of the `bias` block to the voltage it has alone at this corner (`bias_op.sp`). Its operating point is also fragile with the detector as load, so a short probe of the deck (`-D probe=1`) tries the default solver, KLU with gmin at 1e-10, KLU alone, gmin at 1e-10 and a 10 GΩ shunt in that order and the run keeps the first that finds it (`delays_op.setting`, `op_probe` in `benches/lib/figures.sh`). The last divider edge is walked back one stage at a time to the rising tank crossing that started it, which gives `div_delay_ps`, and `ref_delay_ps` runs from `ref_in` to `ref_clk`, both at VDD/2. The run also checks that the chain divides by 30.
 
 `outbuf_gate.sp` runs the whole `pll_core` with the band nearest 6 GHz, trim 8, Vctrl parked and the pump in hiz, drops `out_en` once the output runs, and gives `out_gate_ns`, the time from `out_en` falling at VDD/2 until the gate is closed.
 
 ## Figures
 
-The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), a few figures behind the entries (for each detector curve the pump's DC currents `pump_up_ua_<trim>_<lo|hi>` and `pump_dn_ua_<trim>_<lo|hi>`, the charge at zero error, the slope near zero and its two linearity ratios as above, then `detector_linearity`; the pump's output capacitance `cp_out_f`, the load on Vctrl `vctrl_load_f`, and the divider's period in tank cycles `div_period_cycles`), every figure that `tsmodel all` prints, and the CPU seconds of each deck run (`cpu_osc_0_s` ... `cpu_osc_3_s`, `cpu_pfd_s`, `cpu_pfd_lag_s`, `cpu_pfd_lead_s`, `cpu_detector_0_lo_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It fails on a deck that ngspice does not finish, a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a detector run at another trim or output voltage than asked or with its edges placed elsewhere, a parameter file entry that is not a number, or any error from the model.
+The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), a few figures behind the entries (the detector and pump's charge gain on each side, `detector_gain_up_ua` and `detector_gain_dn_ua`, the pump's output capacitance `cp_out_f`, the load on Vctrl `vctrl_load_f`, and the divider's period in tank cycles `div_period_cycles`), every figure that `tsmodel all` prints, and the CPU seconds of each deck run (`cpu_osc_0_s` ... `cpu_osc_3_s`, `cpu_pfd_s`, `cpu_pfd_lag_s`, `cpu_pfd_lead_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It also prints `pfd_hit_zero`, the lock samplers' hits at zero error from part 1 of the `pfd` deck, so that the four lock-hit and guard rows are judged on this bench's runs of that deck. It fails on a deck that ngspice does not finish (an oscillator run that stops short is run once more at a 2 ps step and says so, and only such a stop is passed over), a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
 
-The decks run in fourteen lanes: four bands of the oscillator deck in each of the first four, the pump and filter decks and the first detector curve (trim 0 at 0.42 V) in the fifth, each other detector curve in a lane of its own, part 1 of the `pfd` deck in the tenth, a half of the `pfd` deck's phase walk in each of the eleventh and twelfth, and the monitor, bias and noise decks in the last. The delay and gate decks follow the oscillator, side by side, on the band its curves give. A detector curve takes about as long as an oscillator lane, so no lane is longer than the oscillator's with the gate deck after it.
+The decks run in nine lanes: four bands of the oscillator deck in each of the first four, the pump, filter and detector decks in the fifth, part 1 of the `pfd` deck in the sixth, a half of the `pfd` deck's phase walk in each of the seventh and eighth, and the monitor, bias and noise decks in the ninth. The delay and gate decks follow the oscillator, side by side, on the band its curves give.
 
 ## Loop mode
 
-Bench `loop` runs this script as `run.sh loop`. Beside the corner's transistor loop (the two-run bench, `benches/tworun`), it measures what the model's phase step reads (`tsmodel step`, with the logic held; see the page Loop model, section "Monitor, gate and logic"): the preset band's curve from the oscillator deck run on that band alone (`osc_step`), the pump and filter decks, the detector deck at the preset trim with the output at 0.42 and 0.78 V (two runs, `pfd_curve_trims` holds that trim alone), part 1 of the `pfd` deck for the reset width, and the delay deck on the preset band. It writes those entries alone into `params.txt` (its second comment line says so), runs the step, and prints the comparison with the transistor loop and the CPU seconds of each deck run. The noise decks, the monitor, bias and gate decks, the phase walk and the other bands' curves serve bench `blocks` alone and do not run here. The transistor loop asks for a higher priority (`renice -n -5`, which is allowed where the run is privileged and otherwise left at the usual one).
+Bench `loop` runs this script as `run.sh loop`. Beside the corner's transistor loop (the two-run bench, `benches/tworun`), it measures what the model's phase step reads (`tsmodel step`, with the logic held; see the page Loop model, section "Monitor, gate and logic"): the preset band's curve from the oscillator deck run on that band alone (`osc_step`), the pump, filter and detector decks, part 1 of the `pfd` deck for the reset width, and the delay deck on the preset band. It writes those entries alone into `params.txt` (its second comment line says so), runs the step, and prints the comparison with the transistor loop and the CPU seconds of each deck run. The noise decks, the monitor, bias and gate decks, the phase walk and the other bands' curves serve bench `blocks` alone and do not run here. The transistor loop asks for a higher priority (`renice -n -5`, which is allowed where the run is privileged and otherwise left at the usual one).
 
 ## CPU time at tt
 
@@ -76,4 +63,4 @@ Single-thread CPU seconds of each deck at the typical corner, schematic, from th
 | `bias_op.sp` | 0.5 |
 | all | 1178 |
 
-The six detector runs took 156 to 161 CPU s each, 949 s together, at the 10 ps step in bench `blocks` at tt on the working tree after 758748c (Loop runs, section "Detector curves at three trims and two output voltages"). At the 3 ps step on 15 points they took 396 to 432 CPU s each and the whole bench 4,167 CPU s (Loop runs, "Detector of formed pulses, second build"); the eleven-point walk takes about a quarter less. The bench should stay under 12 CPU minutes a corner and does not. The two copies of block benches and the noise decks make up 916 seconds of it.
+The bench should stay under 12 CPU minutes a corner and does not yet. The two copies of block benches and the noise decks make up 916 seconds of it.
