@@ -50,11 +50,11 @@ Every figure below comes from ngspice 45 with the kit's models. The tank is draw
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
 | `flow_routed`, `flow_setup`, `flow_hold`: violations, worst slack at slow and fast with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.339, 0.049 | | | `flow` |
 
-The oscillator's tails take `vbg` through a 330 kΩ, 9.5 pF low-pass (`spice/tailbias.spice`, corner 30 to 42 kHz), which `park` bypasses from reset through the band search, so the bias block's noise no longer dominates. The jitter estimate at tt fell from 1.13 to 0.26 ps, of which the pump gives 0.17 ps, the bias block 0.14 ps, the oscillator's own devices 0.10 ps and the filter's resistors 0.07 ps; at slow and fast it is 0.25 and 0.23 ps (model, estimate; `make model-tt` on `model/params/tt.txt`, and the plot below). The model takes the detector's measured charge for each phase error from a curve at trim 8 (page Loop model). Near lock the detector's pulses are not fully formed at the pump's switches, so the curve's small-signal gain is 2.5 to 3.5 times the pump's DC current over the corners (2.7 at tt), and the pump is sized for it (67 to 140 µA at tt). A detector whose pulses reach the rails was built and withdrawn: its gain near zero error still rose to 1.5 to 7 times the DC current, since the reset adds a few fC when both clocks arrive together, and no pump size held the bandwidth rows with it (Design failures, "Detector and pump at 200 to 500 µA"). The project's row on the detector's linearity therefore stands in `signoff/pending` as not built. The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
+The oscillator's tails take `vbg` through a 330 kΩ, 9.5 pF low-pass (`spice/tailbias.spice`, corner 30 to 42 kHz), which `park` bypasses from reset through the band search, so the bias block's noise no longer dominates. The jitter estimate at tt fell from 1.13 to 0.26 ps, of which the pump gives 0.17 ps, the bias block 0.14 ps, the oscillator's own devices 0.10 ps and the filter's resistors 0.07 ps; at slow and fast it is 0.25 and 0.23 ps (model, estimate; `make model-tt` on `model/params/tt.txt`, and the plot below). The model takes the detector's measured charge for each phase error from a curve at trim 8 (page Loop model). Near lock the detector's pulses are not fully formed at the pump's switches, so the curve's small-signal gain is 2.5 to 3.5 times the pump's DC current over the corners (2.7 at tt), and the pump is sized for it (67 to 140 µA at tt). A detector whose pulses reach the rails was built and withdrawn: its gain near zero error still rose to 1.5 to 7 times the DC current, since the reset adds a few fC when both clocks arrive together, and no pump size held the bandwidth rows with it (Design failures, "Detector and pump at 200 to 500 µA"). A second build found the detector's own part of that excess (a slow node behind its NAND3, the second flip-flop's load, and its reset racing the pulse end) and mended it, so that its pulse-width difference follows the error within 2%, but the pump's dump node still carries charge from one cycle into the next at the top of the window, and bench `blocks` at fast missed the bandwidth rows with it, so it was taken out too (Design failures, "The detector's slope near zero: a second build, also withdrawn"; commit 1cf58ab). The project's row on the detector's linearity therefore stands in `signoff/pending` as not built. The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
 
 The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures what the model's phase step reads (the loop's band, the pump, the detector, the filter and the delays) and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The tank is the one cell drawn so far: 54.40 by 189.00 µm, clean in the kit's DRC deck and matched in LVS, and its extracted netlist, with Magic's fingers merged, is what every oscillator bench simulates.
 
-Bench `spur` measures the oscillator's gain at the corner on the extracted tank, then closes the detector, pump and filter on transistors through a behavioural oscillator with that gain and reads the reference frequency's part of Vctrl as the FM sideband 20·log10(Kvco·A/(2·fref)). Bench `flow` takes the logic through the kit's stock OpenROAD flow (`flow/`) and times the routed block at the slow and fast corners with a 5% derate, one corner a session. Every block's bench has also run at the four crossings of the specification's ranges that the sign-off corners do not reach (`make crossings`, corners in `benches/crossings.toml`): slow process at -40 C, fast process at 125 C and 1.14 V, and slow or fast transistors with the other end's R and C. Most blocks hold there. The park switch's leak at the fast and hot crossing (461 nA) was cut to 9 nA by stacking it. The divider, the lock samplers, the output buffer and the oscillator bench still miss at one or two crossings, and each case stands under `crossings` in `signoff/pending` with its figure.
+Bench `spur` measures the oscillator's gain at the corner on the extracted tank, then closes the detector, pump and filter on transistors through a behavioural oscillator with that gain and reads the reference frequency's part of Vctrl as the FM sideband 20·log10(Kvco·A/(2·fref)). Bench `flow` takes the logic through the kit's stock OpenROAD flow (`flow/`) and times the routed block at the slow and fast corners with a 5% derate, one corner a session. Every block's bench has also run at the four crossings of the specification's ranges that the sign-off corners do not reach (`make crossings`, corners in `benches/crossings.toml`): slow process at -40 C, fast process at 125 C and 1.14 V, and slow or fast transistors with the other end's R and C. Most blocks hold there. The park switch's leak at the fast and hot crossing (461 nA) was cut to 9 nA by stacking it. The divider, the lock samplers, the output buffer and the oscillator bench still miss at one or two crossings, and each case stands under `crossings` in `signoff/pending` with its figure. Bench `blocks` with the model at typical process at -40 and 125 C and at the four crossings (`make model-crossings`, Loop runs, "Model crossings") holds the bandwidth and peaking rows at typical process (3.80 to 5.50 MHz, at most 1.15 dB), but at fast process and 125 C the detector's gain near zero rises to 5.4 times the DC current and the bandwidth to 8.42 MHz; at slow process and -40 C the lock samplers' 0 ps leaves the model no file at 1.14 V and the delay deck finds no operating point at 1.26 V. Bands 2 to 5 lock at trim 15 at typical process.
 
 ![Oscillator bands](doc/plots/tuning.png)
 
