@@ -19,7 +19,7 @@ The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/log
 
 ## Results
 
-Every figure below comes from ngspice 45 with the kit's models. The tank is drawn (`layout/tank.py`), and every bench that holds the oscillator simulates its extracted netlist; the other blocks are schematic netlists. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. The oscillator rows come from bench `osc` with the tail filter in (Loop runs, "Oscillator tail filter"); the model's rows, the lock-hit rows and the spur at tt from benches `blocks`, `loop` and `spur` on the tree of 894fc96 (Loop runs, "Sign-off rows on the tail filter"), with the model's rows taken again on the trim table of that commit; the rest from the run of `.ci/run` on a clean clone of b5f4b95 (Loop runs, "Sign-off run of b5f4b95"), whose blocks the tail filter does not touch. No whole sign-off run of 894fc96 was made. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
+Every figure below comes from ngspice 45 with the kit's models. The tank is drawn (`layout/tank.py`), and every bench that holds the oscillator simulates its extracted netlist; the other blocks are schematic netlists. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. Every figure of the table comes from one run of `.ci/run` on a clean clone of fc9cd35, whose code equals that of 98bba84 and of this tree, with the project's shared folder beside it and an empty HOME (8 cores, 5,178 s, `SIGNOFF PASS tilesynth` and `SIGNOFF PASS tank`; Loop runs, "Sign-off run of fc9cd35"). The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -40,15 +40,15 @@ Every figure below comes from ngspice 45 with the kit's models. The tank is draw
 | `runt_free`, shortest output pulse, tank at 0.3 and 0.8 V a side | ≥ 40% | 42.5 | 42.5 | 42.4 | `buffer` |
 | `runt_free_mismatch`, ten samples at tt | ≥ 40% | 41.0 to 43.1 | | | `buffer` |
 | `output_swing`, least differential swing at both rates | ≥ 400 mVpp | 613 | 410 | 751 | `buffer` |
-| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten of 100 cycles | ≤ 30 ps | 25.5 | 15.2 | 21.4 | `loop`, settling run |
+| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten of 100 cycles | ≤ 30 ps | 27.7 | 16.0 | 18.7 | `loop`, settling run |
 | `divide_count`, `correction_sign` | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `loop`, ten cycles on transistors |
-| `power` in lock, output buffer on | ≤ 36 mW | 27.4 | | | `loop`, ten cycles on transistors |
-| `model_agreement`, model's phase step against the settling run | ≤ 20% | 6.4 | 16.3 | 5.0 | `loop`, model against transistors |
-| `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 48.6 | 24.6 | 17.5 | `drift`, model on the extracted tank's curves |
+| `power` in lock, output buffer on | ≤ 36 mW | 27.8 | | | `loop`, ten cycles on transistors |
+| `model_agreement`, model's phase step against the settling run | ≤ 20% | 9.7 | 18.3 | 7.2 | `loop`, model against transistors |
+| `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 46.9 | 27.4 | 2.7 | `drift`, model on the extracted tank's curves |
 | `spur`, reference spur | ≤ -42 dBc | -83.2 | -83.0 | -84.4 | `spur`, transistors closed through the measured gain |
-| `spur_mismatch`, ten samples at tt | ≤ -42 dBc | -84.5 to -75.6 | | | `spur` |
+| `spur_mismatch`, ten samples at tt | ≤ -42 dBc | -85.5 to -75.7 | | | `spur` |
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
-| `flow_routed`, `flow_setup`, `flow_hold`: violations, worst slack at slow and fast with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.339, 0.049 | | | `flow` |
+| `flow_routed`, `flow_setup`, `flow_hold`: violations, worst slack at slow and fast with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.336, 0.057 | | | `flow` |
 
 The oscillator's tails take `vbg` through a 330 kΩ, 9.5 pF low-pass (`spice/tailbias.spice`, corner 30 to 42 kHz), which `park` bypasses from reset through the band search, so the bias block's noise no longer dominates. The jitter estimate at tt fell from 1.13 to 0.26 ps, of which the pump gives 0.17 ps, the bias block 0.14 ps, the oscillator's own devices 0.10 ps and the filter's resistors 0.07 ps; at slow and fast it is 0.25 and 0.23 ps (model, estimate; `make model-tt` on `model/params/tt.txt`, and the plot below). The model takes the detector's measured charge for each phase error from a curve at trim 8 (page Loop model). Near lock the detector's pulses are not fully formed at the pump's switches, so the curve's small-signal gain is 2.5 to 3.5 times the pump's DC current over the corners (2.7 at tt), and the pump is sized for it (67 to 140 µA at tt). A detector whose pulses reach the rails was built and withdrawn: its gain near zero error still rose to 1.5 to 7 times the DC current, since the reset adds a few fC when both clocks arrive together, and no pump size held the bandwidth rows with it (Design failures, "Detector and pump at 200 to 500 µA"). A second build found the detector's own part of that excess (a slow node behind its NAND3, the second flip-flop's load, and its reset racing the pulse end) and mended it, so that its pulse-width difference follows the error within 2%, but the pump's dump node still carries charge from one cycle into the next at the top of the window, and bench `blocks` at fast missed the bandwidth rows with it, so it was taken out too (Design failures, "The detector's slope near zero: a second build, also withdrawn"; commit 1cf58ab). The project's row on the detector's linearity therefore stands in `signoff/pending` as not built. The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
 
@@ -62,7 +62,7 @@ Bench `spur` measures the oscillator's gain at the corner on the extracted tank,
 
 ## Sign-off
 
-The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. The synthesiser's run (every row of the specification, the project's rows and the three circuit and logic faults) ended in `SIGNOFF PASS` on b5f4b95; the tree with the tail filter has had its benches `blocks`, `loop`, `spur`, `osc`, `bias` and `buffer` run one at a time, not the whole run. `signoff/pending`, which the test command prints after both verdicts, lists the listed-miss fault, the cases where a block misses a row at a crossing of the ranges that the sign-off corners do not reach, and the detector linearity and trim range that are not built yet.
+The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. The synthesiser's run (every row of the specification, the project's rows and the three circuit and logic faults) ended in `SIGNOFF PASS` on the clean-clone run of fc9cd35 named above (spec 41 of 41 in 4,443 s, faults 3 of 3 in 657 s). `signoff/pending`, which the test command prints after both verdicts, lists the listed-miss fault, the cases where a block misses a row at a crossing of the ranges that the sign-off corners do not reach, and the detector linearity and trim range that are not built yet.
 
 ## Commands
 
