@@ -43,8 +43,9 @@ set_input_delay -clock logic_clk -max $io_budget $async_inputs
 set_input_delay -clock logic_clk -min 0 $async_inputs
 set_false_path -hold -from $async_inputs
 
-# lock_hit moves 1.2 ns (tt) to 1.5 ns (slow process, -40 C) after a reference edge at the
-# detector (bench pfd) and is sampled on the falling edge
+# lock_hit moves 0.46 ns (fast, divider leading 300 ps) to 1.6 ns (slow) after a reference
+# edge at the detector, and up to 1.93 ns where the error sits at a sampler's threshold
+# (bench pfd); it is sampled on the falling edge
 set_input_delay -clock ref_clk -max 2.0 [get_ports lock_hit]
 set_input_delay -clock ref_clk -min 0.2 [get_ports lock_hit]
 

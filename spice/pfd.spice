@@ -3,8 +3,8 @@
 .subckt pfd ref div clr guard up upb dn dnb lock_hit VDD VSS
 
 * input buffers
-* Both clocks get the same edge inside, so the flip-flops and the sampler delay
-* lines see no difference between a sharp and a slow input.
+* Both clocks get the same edge inside, so the flip-flops see no difference
+* between a sharp and a slow input.
 XBR ref_i ref VDD VSS sg13g2_buf_1
 XBD div_i div VDD VSS sg13g2_buf_1
 
@@ -64,26 +64,60 @@ XDN2 dn dn_t VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 $ driver
 XDP3 dnb sd_n VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 $ driver
 XDN3 dnb sd_n VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 $ driver
 
-* lock samplers
-* The sampling delay is the end of a zero-error pulse plus about 0.15 ns. It is
-* built from the same kind of gates as the pulse path, so both move together
-* across corners and the threshold scales instead of collapsing.
-XLA any_g_n qu qd r_dn VDD VSS sg13g2_o21ai_1
-XLI1 any_g any_g_n VDD VSS sg13g2_inv_1
-XLCI clr_n clr VDD VSS sg13g2_inv_1
-XLDR1 ref_d1 ref_i VDD VSS sg13g2_dlygate4sd3_1
-XLDR2 ref_d2 ref_d1 VDD VSS sg13g2_dlygate4sd3_1
-XLDR3 ref_d3 ref_d2 VDD VSS sg13g2_inv_1
-XLDR4 ref_d ref_d3 VDD VSS sg13g2_inv_1
-XLDRC ref_d3 VSS cparasitic c=3f
-XLDD1 div_d1 div_i VDD VSS sg13g2_dlygate4sd3_1
-XLDD2 div_d2 div_d1 VDD VSS sg13g2_dlygate4sd3_1
-XLDD3 div_d3 div_d2 VDD VSS sg13g2_inv_1
-XLDD4 div_d div_d3 VDD VSS sg13g2_inv_1
-XLDDC div_d3 VSS cparasitic c=3f
-XLSR hit_r hit_r_n ref_d any_g clr_n VDD VSS sg13g2_dfrbp_1
-XLSD hit_d hit_d_n div_d any_g clr_n VDD VSS sg13g2_dfrbp_1
-XLO lock_hit hit_r hit_d VDD VSS sg13g2_or2_1
+* lock samplers clocked through a copy of the reset path
+* Each sampler is clocked from its own flip-flop's Q_N through a copy of the gates
+* that end the pulse, so at zero error its edge follows the fall of any_g at every
+* corner and only the five margin stages and the sampler's setup set the threshold.
+* The kit's delay cells slowed less than these gates towards slow and cold, which
+* left no threshold there. Q_N was unused, so the pulse path sees no new load.
+XLA any_g_n qu qd r_dn VDD VSS sg13g2_o21ai_1 $ any pulse still on, same cell as its copies
+XLI1 any_g any_g_n VDD VSS sg13g2_inv_1 $ sampled level, drives the two sampler D pins
+XLCI clr_n clr VDD VSS sg13g2_inv_1 $ holds the samplers clear with the detector
+
+* reference side, from qu_n
+XLRQ ref_q qu_n VDD VSS sg13g2_inv_1 $ as the flip-flop's own Q stage, so the copy starts on a rising edge as qu does
+XLRN1 ref_both_n ref_q VDD VDD VSS sg13g2_nand2_1 $ copy of XCN1, qu's pin, other input high
+XLRN2 ref_r ref_both_n VDD VDD VSS sg13g2_nand2_1 $ copy of XCN3, hold_n high as when r rises
+XLRD1 ref_r1 ref_r VDD VSS sg13g2_inv_1 $ copy of XRD1
+XLRD2 ref_r2 ref_r1 VDD VSS sg13g2_inv_1 $ copy of XRD2
+XLRD3 ref_r3 ref_r2 VDD VSS sg13g2_inv_1 $ copy of XRD3
+XLRDC ref_r2 VSS cparasitic c=5f $ copy of XRC1
+XLRA ref_a_n VDD VSS ref_r3 VDD VSS sg13g2_o21ai_1 $ copy of XLA with A1 high and A2 low, as one of qu and qd is high when the pulse ends
+XLRI ref_a ref_a_n VDD VSS sg13g2_inv_1 $ copy of XLI1
+XLRM1 ref_m1 ref_a VDD VSS sg13g2_inv_1 $ margin stage, the five with their 8 fF set the 50 to 300 ps threshold
+XLRM2 ref_m2 ref_m1 VDD VSS sg13g2_inv_1 $ margin stage
+XLRM3 ref_m3 ref_m2 VDD VSS sg13g2_inv_1 $ margin stage
+XLRM4 ref_m4 ref_m3 VDD VSS sg13g2_inv_1 $ margin stage
+XLRM5 ref_s ref_m4 VDD VSS sg13g2_inv_1 $ margin stage, drives the sampler clock
+XLRC1 ref_m1 VSS cparasitic c=8f $ margin load
+XLRC2 ref_m2 VSS cparasitic c=8f $ margin load
+XLRC3 ref_m3 VSS cparasitic c=8f $ margin load
+XLRC4 ref_m4 VSS cparasitic c=8f $ margin load
+
+* divider side, from qd_n
+XLDQ div_q qd_n VDD VSS sg13g2_inv_1 $ as the flip-flop's own Q stage
+XLDN1 div_both_n VDD div_q VDD VSS sg13g2_nand2_1 $ copy of XCN1, qd's pin, other input high
+XLDN2 div_r div_both_n VDD VDD VSS sg13g2_nand2_1 $ copy of XCN3
+XLDD1 div_r1 div_r VDD VSS sg13g2_inv_1 $ copy of XRD1
+XLDD2 div_r2 div_r1 VDD VSS sg13g2_inv_1 $ copy of XRD2
+XLDD3 div_r3 div_r2 VDD VSS sg13g2_inv_1 $ copy of XRD3
+XLDDC div_r2 VSS cparasitic c=5f $ copy of XRC1
+XLDA div_a_n VDD VSS div_r3 VDD VSS sg13g2_o21ai_1 $ copy of XLA, A1 high and A2 low
+XLDI div_a div_a_n VDD VSS sg13g2_inv_1 $ copy of XLI1
+XLDM1 div_m1 div_a VDD VSS sg13g2_inv_1 $ margin stage, as the reference side
+XLDM2 div_m2 div_m1 VDD VSS sg13g2_inv_1 $ margin stage
+XLDM3 div_m3 div_m2 VDD VSS sg13g2_inv_1 $ margin stage
+XLDM4 div_m4 div_m3 VDD VSS sg13g2_inv_1 $ margin stage
+XLDM5 div_s div_m4 VDD VSS sg13g2_inv_1 $ margin stage, drives the sampler clock
+XLDC1 div_m1 VSS cparasitic c=8f $ margin load
+XLDC2 div_m2 VSS cparasitic c=8f $ margin load
+XLDC3 div_m3 VSS cparasitic c=8f $ margin load
+XLDC4 div_m4 VSS cparasitic c=8f $ margin load
+
+* samplers
+XLSR hit_r hit_r_n ref_s any_g clr_n VDD VSS sg13g2_dfrbp_1 $ kit minimum, one per side
+XLSD hit_d hit_d_n div_s any_g clr_n VDD VSS sg13g2_dfrbp_1 $ kit minimum
+XLO lock_hit hit_r hit_d VDD VSS sg13g2_or2_1 $ drives the wire and the logic input
 
 * wire to the pump and the logic
 XW1 up VSS cparasitic c=10f
