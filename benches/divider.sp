@@ -9,11 +9,17 @@ tilesynth divider chain, N = 30, driven by a tank stand-in
 * The three 2/3 cells have p = 1 and the last modin is tied high, which gives 2 x 15.
 * The first cell's modulus output (div2modp, div2modn) has no user and stays open.
 
-.param fin=6e9 amp=0.35
+* Tank amplitude a side: 0.35 V for the count at 6 GHz, then the least and greatest of the
+* range. Every corner and crossing must divide at swing_low. A row sets it lower where bench
+* osc gives the tank less, as at the slow corner (band 15, 0.336 Vpp, so 0.168 V a side).
+.param fin=6e9 level=0 swing_low=0.2 swing_high=0.75
+.param amp_low={swing_low} amp_high={swing_high}
+.param amp={level == 1 ? amp_low : (level == 2 ? amp_high : 0.35)}
 
 * The chain's supply rises over the first ns while the bias block's is up from the start.
 * With both up at the operating point, Newton's steps through the regenerative cells and
-* the bias block's reference fail to converge at one corner or another.
+* the bias block's reference fail to converge at one corner or another. With the chain at
+* 0 V every latch starts from the same known state, and the bias block finds its own point.
 VDD vdd 0 PWL(0 0 1n {vdd})
 
 * bias block from its own supply, so that idd is the chain alone
@@ -23,9 +29,6 @@ Xen en vbs vbs 0 sg13g2_buf_1
 Xbias en vbn vbg vbs 0 bias
 XLBG vbg 0 cparasitic c=3p
 XLBN vbn 0 cparasitic c=5p
-
-* Without these the operating point fails at the fast corner (trouble at xbias.enb).
-.nodeset v(vbn)=0.42 v(vbg)=0.42
 
 * tank stand-in, amp per side around VDD, 100 ohm per side
 VTP tp 0 dc {vdd} sin({vdd} {amp} {fin} 0 0 0)
@@ -105,39 +108,54 @@ echo "count_spread = $&spread"
 echo "delay_ps = $&delay_ps"
 echo "idd_ma = $&idd_ma"
 
-* range, 5.4 and 6.6 GHz at 0.3 and 0.75 V per side, 8 periods, rises 3 to 7 measured
+* range, 5.4 and 6.6 GHz at swing_low and swing_high, 9 periods, rises 5 to 9 measured
+* The chain's supply ramp lifts vbn by about 15 mV for some 30 ns. With slow transistors and
+* low R and C the count from rise 3 still carried that start at 5.4 GHz and 0.2 V (1.3 cycles
+* out, then exact), so the count begins at rise 5.
 set range_error = 0
+set d2_swing_min = 10
 foreach f 5.4e9 6.6e9
-  foreach a 0.3 0.75
+  foreach point 1 2
     alterparam fin = $f
-    alterparam amp = $a
+    alterparam level = $point
     reset
     let tstep = 1/(50*$f)
-    let tstop = 240/$f
-    let tr3 = 0
-    let tr4 = 0
+    let tstop = 270/$f
     let tr5 = 0
     let tr6 = 0
     let tr7 = 0
+    let tr8 = 0
+    let tr9 = 0
+    let tank_pp = 0
+    let d2pp = 0
     tran $&tstep $&tstop
     let fr = $f
-    meas tran tr3 when v(pout)=0 rise=3
-    meas tran tr4 when v(pout)=0 rise=4
     meas tran tr5 when v(pout)=0 rise=5
     meas tran tr6 when v(pout)=0 rise=6
     meas tran tr7 when v(pout)=0 rise=7
+    meas tran tr8 when v(pout)=0 rise=8
+    meas tran tr9 when v(pout)=0 rise=9
+    meas tran tank_pp pp v(tp) from=$&tr5 to=$&tr9
+    meas tran d2pp pp v(pd2) from=$&tr5 to=$&tr9
     let rcounts = vector(4)
-    let rcounts[0] = (tr4 - tr3)*fr
-    let rcounts[1] = (tr5 - tr4)*fr
-    let rcounts[2] = (tr6 - tr5)*fr
-    let rcounts[3] = (tr7 - tr6)*fr
+    let rcounts[0] = (tr6 - tr5)*fr
+    let rcounts[1] = (tr7 - tr6)*fr
+    let rcounts[2] = (tr8 - tr7)*fr
+    let rcounts[3] = (tr9 - tr8)*fr
     let run_error = vecmax(abs(rcounts - 30))
-    echo "range run $f Hz, $a V: error $&run_error"
+    let tank_amp = tank_pp/2
+    let d2_mvpp = d2pp*1000
+    echo "range run $f Hz, $&tank_amp V a side: error $&run_error, divide-by-2 swing $&d2_mvpp mVpp differential"
     if run_error > $range_error
       set range_error = "$&run_error"
     end
+    if d2pp < $d2_swing_min
+      set d2_swing_min = "$&d2pp"
+    end
   end
 end
+let d2_swing_min_mvpp = $d2_swing_min*1000
+echo "d2_swing_min_mvpp = $&d2_swing_min_mvpp"
 echo "range_error = $range_error"
 .endc
 .end

@@ -16,10 +16,10 @@ XCV vcm VSS cap_cmim w=10u l=10u $ holds vcm against clock kickback
 * master latch, tracks while ckp is high
 XRMP VDD mp VSS rppd w=2u l=3.2u $ 450 ohm, 0.7 V swing at 1.5 mA, less R starves the latch gain
 XRMN VDD mn VSS rppd w=2u l=3.2u $ 450 ohm
-XMDM1 mn outn sm VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ data pair, wide for a low source node
-XMDM2 mp outp sm VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ data pair
-XMLM1 mn mp hm VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ latch pair, loop gain near 1.6
-XMLM2 mp mn hm VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ latch pair
+XMDM1 mn outn sm VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ data pair, narrower than the latch pair and still fast enough at 6.6 GHz, slow
+XMDM2 mp outp sm VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ data pair
+XMLM1 mn mp hm VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ latch pair, wider than the data pair so it holds near a slow clock crossing
+XMLM2 mp mn hm VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ latch pair
 XMCM1 sm ckp tm VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ clock pair
 XMCM2 hm ckn tm VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ clock pair
 XMTM tm vbn VSS VSS sg13_lv_nmos w=2u l=0.5u m=75 $ 1.5 mA tail, 1 mA starved the 2/3 clock at slow
@@ -27,10 +27,10 @@ XMTM tm vbn VSS VSS sg13_lv_nmos w=2u l=0.5u m=75 $ 1.5 mA tail, 1 mA starved th
 * slave latch, tracks while ckn is high
 XRSP VDD outp VSS rppd w=2u l=3.2u $ 450 ohm
 XRSN VDD outn VSS rppd w=2u l=3.2u $ 450 ohm
-XMDS1 outn mp ss VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ data pair
-XMDS2 outp mn ss VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ data pair
-XMLS1 outn outp hs VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ latch pair
-XMLS2 outp outn hs VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ latch pair
+XMDS1 outn mp ss VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ data pair
+XMDS2 outp mn ss VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ data pair
+XMLS1 outn outp hs VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ latch pair
+XMLS2 outp outn hs VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ latch pair
 XMCS1 ss ckn ts VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ clock pair
 XMCS2 hs ckp ts VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ clock pair
 XMTS ts vbn VSS VSS sg13_lv_nmos w=2u l=0.5u m=75 $ 1.5 mA tail
