@@ -1,10 +1,13 @@
-// Gate-closed acknowledge, resolved on the logic clock
+// Gate-closed acknowledge, resolved on the logic clock, and its time-out
 module gate_monitor (
     input  logic clk,
     input  logic gate_closed,
     input  logic out_en,
-    output logic gate_ok
+    output logic gate_ok,
+    output logic gate_timeout
 );
+
+  localparam int TIMEOUT_CYCLES = 32;
 
   // No reset here: this must run while the reset is held, because band, trim,
   // en and out_half wait for it before they take their reset values. Every
@@ -22,5 +25,15 @@ module gate_monitor (
     closed_history <= {closed_history[0], closed_now};
 
   assign gate_ok = closed_now & closed_history[0] & closed_history[1];
+
+  // The buffer answers on divider clocks, so a stopped divider never answers.
+  // A wait of 32 cycles is about six times the normal one.
+  logic [5:0] wait_cycles;
+
+  assign gate_timeout = wait_cycles == 6'(TIMEOUT_CYCLES);
+
+  always_ff @(posedge clk)
+    if (out_en || gate_ok) wait_cycles <= '0;
+    else if (!gate_timeout) wait_cycles <= wait_cycles + 6'd1;
 
 endmodule

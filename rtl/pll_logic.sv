@@ -2,6 +2,8 @@
 // edges for the band search and the lock detector, and watches the reference
 // from the divider side. Reset gates the output and opens the loop at once,
 // while band, trim, en and out_half wait for the gate-closed acknowledge.
+// Every wait on the divider domain is bounded, and a stopped divider ends in
+// cal_fail with the divider-stopped bit in FAULT.
 module pll_logic (
     input  logic       ref_clk,
     input  logic       div_clk,
@@ -85,31 +87,36 @@ module pll_logic (
   logic [3:0]  manual_trim;
   logic [63:0] trim_table;
   logic [7:0]  status;
+  logic [7:0]  fault;
   logic        drift;
+  logic        divider_stopped;
   logic [3:0]  state_code;
   logic        logic_lock;
 
   assign status = {state_code, drift, cal_fail, lor_sync, logic_lock & ~lor_sync};
+  assign fault  = {7'd0, divider_stopped};
 
   registers u_registers (
       .clk, .reset(logic_reset), .in_reset, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-      .band, .trim, .status, .enable, .output_enable, .half_rate, .manual,
+      .band, .trim, .status, .fault, .enable, .output_enable, .half_rate, .manual,
       .recalibrate, .manual_band, .manual_trim, .trim_table
   );
 
   // Sequencer and lock
   logic gate_ok;
+  logic gate_timeout;
   logic tracking;
+  logic halt;
   logic sequencer_hiz;
 
-  gate_monitor u_gate (.clk, .gate_closed, .out_en, .gate_ok);
+  gate_monitor u_gate (.clk, .gate_closed, .out_en, .gate_ok, .gate_timeout);
 
   sequencer u_sequencer (
       .clk, .reset(logic_reset), .in_reset, .enable, .manual, .recalibrate,
       .manual_band, .manual_trim, .trim_table, .div_count,
       .vlo(vlo_sync), .vhi(vhi_sync), .lor(lor_sync), .lock(logic_lock), .gate_ok,
-      .en, .band, .trim, .park, .hiz(sequencer_hiz), .pfd_clr, .tracking,
-      .cal_fail, .drift, .state_code
+      .gate_timeout, .en, .band, .trim, .park, .hiz(sequencer_hiz), .pfd_clr, .tracking,
+      .halt, .cal_fail, .divider_stopped, .drift, .state_code
   );
 
   lock_detector u_lock (
@@ -118,7 +125,7 @@ module pll_logic (
 
   output_control u_output (
       .clk, .reset(logic_reset), .in_reset, .gate_ok,
-      .allow(tracking & logic_lock & output_enable), .half_rate, .out_en, .out_half
+      .allow(tracking & logic_lock & output_enable & ~halt), .half_rate, .out_en, .out_half
   );
 
   // Pins formed outside the logic clock, so that they follow the reference

@@ -10,6 +10,7 @@ module registers (
     input  logic [3:0]  band,
     input  logic [3:0]  trim,
     input  logic [7:0]  status,
+    input  logic [7:0]  fault,
     output logic        enable,
     output logic        output_enable,
     output logic        half_rate,
@@ -27,6 +28,7 @@ module registers (
   localparam logic [3:0] ADDR_TRIM   = 4'd2;
   localparam logic [3:0] ADDR_TABLE  = 4'd3;
   localparam logic [3:0] ADDR_STATUS = 4'd11;
+  localparam logic [3:0] ADDR_FAULT  = 4'd12;
 
   // Write strobe on the rising edge of the synchronised reg_we
   logic [2:0] we_history;
@@ -83,6 +85,7 @@ module registers (
     for (int i = 0; i < 8; i++)
       if (reg_addr == ADDR_TABLE + 4'(i)) reg_rdata = trim_table[8*i +: 8];
     if (reg_addr == ADDR_STATUS) reg_rdata = status;
+    if (reg_addr == ADDR_FAULT)  reg_rdata = fault;
   end
 
 endmodule

@@ -3,7 +3,10 @@
 // with Vctrl parked, loads the band's pump trim and releases the loop. After
 // settling it may step the band once to bring Vctrl inside the monitor's
 // window, then tracks lock, with a time-out that recalibrates once and then
-// gives up. Band, trim and en move only after the gate-closed acknowledge.
+// gives up. Band, trim and en move only after the gate-closed acknowledge,
+// except when the divider domain stops answering (no divider edges, no
+// acknowledge, or lor held): en then drops at once, which kills the output,
+// and the sequencer stops in FAIL with divider_stopped set.
 module sequencer (
     input  logic        clk,
     input  logic        reset,
@@ -20,6 +23,7 @@ module sequencer (
     input  logic        lor,
     input  logic        lock,
     input  logic        gate_ok,
+    input  logic        gate_timeout,
     output logic        en,
     output logic [3:0]  band,
     output logic [3:0]  trim,
@@ -27,7 +31,9 @@ module sequencer (
     output logic        hiz,
     output logic        pfd_clr,
     output logic        tracking,
+    output logic        halt,
     output logic        cal_fail,
+    output logic        divider_stopped,
     output logic        drift,
     output logic [3:0]  state_code
 );
@@ -51,6 +57,8 @@ module sequencer (
   localparam int SETTLE_CYCLES  = 160;
   localparam int STEP_CYCLES    = 32;
   localparam int TIMEOUT_CYCLES = 400;
+  localparam int LOR_CYCLES     = 128;
+  localparam int IDLE_CYCLES    = 16;
 
   localparam logic [9:0] TARGET_COUNT = 10'd256;
   localparam logic [9:0] END_MARGIN   = 10'd3;
@@ -82,6 +90,31 @@ module sequencer (
 
   assign table_trim = trim_table[{target, 2'b00} +: 4];
 
+  // Divider watch
+  //
+  // From the trial band to tracking the divider gives about two edges a cycle,
+  // so 16 cycles without one mean it has stopped. It gives at most three in a
+  // cycle (220 MHz against 97.5 MHz), so the low three bits of the count show
+  // every change. In BIAS the oscillator may still be starting, so there we
+  // bound the wait for lor instead. A running divider clears lor about 20
+  // cycles after en, and the bias alone may take 31.
+  logic       watching;
+  logic [2:0] last_count;
+  logic [4:0] idle_cycles;
+  logic       divider_idle;
+  logic       lor_stuck;
+
+  assign watching     = state >= TRIAL && state <= TRACK;
+  assign divider_idle = idle_cycles == 5'(IDLE_CYCLES);
+  assign lor_stuck    = state == BIAS && en && lor && timer == 9'(LOR_CYCLES - 1);
+  assign halt         = divider_idle || gate_timeout || lor_stuck;
+
+  always_ff @(posedge clk) begin
+    last_count <= div_count[2:0];
+    if (in_reset || !watching || div_count[2:0] != last_count) idle_cycles <= '0;
+    else if (!divider_idle) idle_cycles <= idle_cycles + 5'd1;
+  end
+
   // Sequencer state, codes and timers
   //
   // These flops have no asynchronous reset. The reset reaches them through
@@ -89,52 +122,68 @@ module sequencer (
   // clock edge after the gate has closed, and hold when there is no clock.
   always_ff @(posedge clk) begin
     if (in_reset) begin
-      state         <= IDLE;
-      timer         <= '0;
-      acquire_timer <= '0;
-      cal_fail      <= 1'b0;
-      drift         <= 1'b0;
-      timed_out     <= 1'b0;
-      end_check     <= 1'b0;
-      band_loaded   <= 1'b0;
-      manual_run    <= 1'b0;
-      stepped       <= 1'b0;
-      target        <= '0;
-      search_code   <= '0;
-      search_bit    <= '0;
-      count_start   <= '0;
+      state           <= IDLE;
+      timer           <= '0;
+      acquire_timer   <= '0;
+      cal_fail        <= 1'b0;
+      drift           <= 1'b0;
+      timed_out       <= 1'b0;
+      end_check       <= 1'b0;
+      band_loaded     <= 1'b0;
+      manual_run      <= 1'b0;
+      stepped         <= 1'b0;
+      target          <= '0;
+      search_code     <= '0;
+      search_bit      <= '0;
+      count_start     <= '0;
+      divider_stopped <= 1'b0;
       if (gate_ok) begin
         en   <= 1'b0;
         band <= '0;
         trim <= '0;
+      end else if (gate_timeout) begin
+        en <= 1'b0;
       end
     end else if (!enable) begin
-      state    <= IDLE;
-      cal_fail <= 1'b0;
-      drift    <= 1'b0;
+      state           <= IDLE;
+      cal_fail        <= 1'b0;
+      drift           <= 1'b0;
+      divider_stopped <= 1'b0;
       if (gate_ok) begin
         en   <= 1'b0;
         band <= '0;
         trim <= '0;
+      end else if (gate_timeout) begin
+        en <= 1'b0;
       end
     end else if (recalibrate || (lor && state != BIAS && state != FAIL)) begin
       // Full cold start, bias left on
-      state     <= BIAS;
-      timer     <= '0;
-      cal_fail  <= 1'b0;
-      drift     <= 1'b0;
-      timed_out <= 1'b0;
+      state           <= BIAS;
+      timer           <= '0;
+      cal_fail        <= 1'b0;
+      drift           <= 1'b0;
+      timed_out       <= 1'b0;
+      divider_stopped <= 1'b0;
+    end else if (halt) begin
+      // The acknowledge needs divider clocks, so we cannot wait for it. en low
+      // sets the buffer's static kill, which ends the output on a whole half
+      // cycle and reports the gate closed.
+      state           <= FAIL;
+      cal_fail        <= 1'b1;
+      divider_stopped <= 1'b1;
+      en              <= 1'b0;
     end else begin
       timer <= timer + 9'd1;
       if (acquire_timer != '1) acquire_timer <= acquire_timer + 9'd1;
 
       case (state)
         IDLE: begin
-          state     <= BIAS;
-          timer     <= '0;
-          cal_fail  <= 1'b0;
-          drift     <= 1'b0;
-          timed_out <= 1'b0;
+          state           <= BIAS;
+          timer           <= '0;
+          cal_fail        <= 1'b0;
+          drift           <= 1'b0;
+          timed_out       <= 1'b0;
+          divider_stopped <= 1'b0;
         end
 
         BIAS: begin

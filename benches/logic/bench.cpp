@@ -17,7 +17,7 @@ using tilesynth::Params;
 using tilesynth::Pins;
 
 // Registers
-constexpr unsigned kCtrl = 0, kBand = 1, kTrim = 2, kTable = 3, kStatus = 11;
+constexpr unsigned kCtrl = 0, kBand = 1, kTrim = 2, kTable = 3, kStatus = 11, kFault = 12;
 constexpr unsigned kEnable = 1, kOutput = 2, kHalf = 4, kManual = 8, kRecalibrate = 16;
 
 // Sequencer states in STATUS bits 7:4
@@ -27,6 +27,11 @@ enum State : unsigned { kIdle = 0, kBias = 1, kTrial = 2, kCount = 3, kTrim_ = 4
 constexpr double kUs = 1e-6;
 constexpr double kColdLimit = 12 * kUs;
 constexpr double kErrorLimit = 50e-12;
+
+// Bounds on the divider domain, in logic cycles: from the last divider edge to
+// cal_fail, from out_en low to en low without an acknowledge, and from en high
+// to cal_fail with lor held
+constexpr double kStopCycles = 22, kGateCycles = 33, kLorCycles = 128;
 
 std::string format(const char* pattern, double a = 0, double b = 0, double c = 0) {
   char text[256];
@@ -113,7 +118,8 @@ class Recorder {
       violation(format("band moved at %.3f us without pump tri-stated, Vctrl parked and output gated", t / kUs));
     if (p.trim != last_.trim && !closed)
       violation(format("trim moved at %.3f us with the gate open", t / kUs));
-    if (p.en != last_.en && !closed)
+    // A stopped divider gives no acknowledge, and en may then fall on its own to kill the output
+    if (p.en != last_.en && !closed && !(stopped_ && !p.en))
       violation(format("en moved at %.3f us with the gate open", t / kUs));
     if (p.out_half != last_.out_half && !closed)
       violation(format("out_half moved at %.3f us while the gate was open", t / kUs));
@@ -123,10 +129,15 @@ class Recorder {
 
     // Edges of interest
     if (p.lor && !last_.lor) lor_rise_ = std::min(lor_rise_, t);
+    if (!p.lor && last_.lor) lor_falls_.push_back(t);
     if (p.out_half != last_.out_half) half_changes_.push_back(t);
     if (p.out_en && !last_.out_en) gate_opens_.push_back(t);
     if (p.gate_closed && !last_.gate_closed) gate_closes_.push_back(t);
     if (p.band != last_.band || p.trim != last_.trim || p.en != last_.en) code_changes_.push_back(t);
+    if (p.band != last_.band || p.trim != last_.trim) setting_changes_.push_back(t);
+    if (!p.en && last_.en) en_falls_.push_back(t);
+    if (!p.out_en && last_.out_en) gate_shuts_.push_back(t);
+    if (p.en && !last_.en) en_rises_.push_back(t);
     if (p.lock != last_.lock) (p.lock ? lock_rises_ : lock_falls_).push_back(t);
 
     // STATUS is read while the address rests on it
@@ -183,6 +194,11 @@ class Recorder {
     code_changes_.clear();
     lock_rises_.clear();
     lock_falls_.clear();
+    setting_changes_.clear();
+    en_falls_.clear();
+    gate_shuts_.clear();
+    en_rises_.clear();
+    lor_falls_.clear();
     changes_.clear();
   }
 
@@ -193,6 +209,12 @@ class Recorder {
   const std::vector<double>& gate_closes() const { return gate_closes_; }
   const std::vector<double>& code_changes() const { return code_changes_; }
   const std::vector<double>& lock_falls() const { return lock_falls_; }
+  const std::vector<double>& setting_changes() const { return setting_changes_; }
+  const std::vector<double>& en_falls() const { return en_falls_; }
+  const std::vector<double>& gate_shuts() const { return gate_shuts_; }
+  const std::vector<double>& en_rises() const { return en_rises_; }
+  const std::vector<double>& lor_falls() const { return lor_falls_; }
+  void divider_stopped() { stopped_ = true; }
   const std::vector<Change>& changes() const { return changes_; }
 
  private:
@@ -200,11 +222,13 @@ class Recorder {
   Pins last_{};
   bool seen_ = false;
   bool status_address_ = false;
+  bool stopped_ = false;
   unsigned state_ = 0;
   std::vector<std::string> violations_;
   std::size_t violation_count_ = 0;
   double lor_rise_ = INFINITY;
   std::vector<double> half_changes_, gate_opens_, gate_closes_, code_changes_, lock_rises_, lock_falls_;
+  std::vector<double> setting_changes_, en_falls_, gate_shuts_, en_rises_, lor_falls_;
   std::vector<Change> changes_;
 };
 
@@ -259,6 +283,11 @@ struct Rig {
     }
     c.check(!dropped, "LOCK dropped " + when);
     c.check(worst < kErrorLimit, format("phase error %.1f ps after lock, over 50 ps", worst * 1e12) + " " + when);
+  }
+
+  void stop_divider() {
+    loop.stop_divider();
+    recorder.divider_stopped();
   }
 
   // Drop the reference pulse after the next rising edge: the reference
@@ -350,6 +379,17 @@ void cold_start(Case& c, const Params& params, const Figures& figures, double fr
   Rig rig(params, c);
   double t = cold_lock(c, rig, figures, fref);
   if (t > 0) std::printf("%s_lock_us = %.3f\n", c.name.c_str(), t / kUs);
+
+  // The wait for lor after en, against its bound
+  const auto& rises = rig.recorder.en_rises();
+  const auto& falls = rig.recorder.lor_falls();
+  if (rises.empty() || falls.empty() || falls.front() < rises.front()) {
+    c.check(false, "lor did not fall after en rose");
+    return;
+  }
+  double cycles = (falls.front() - rises.front()) / rig.logic_cycle();
+  c.check(cycles < kLorCycles / 2, format("lor fell %.1f cycles after en, over half its bound", cycles));
+  std::printf("%s_lor_cycles = %.2f\n", c.name.c_str(), cycles);
 }
 
 // The oscillator scaled so that the end band counts `count` with Vctrl parked
@@ -724,6 +764,156 @@ void manual_codes(Case& c, const Params& params, const Figures& figures) {
   c.check(locked && reran, "recalibrate did not rerun the cold start to lock");
 }
 
+// What a stopped divider must leave: FAIL with cal_fail and the FAULT bit, the
+// loop open, and the output killed through en, with the gate reported closed
+void check_stopped(Case& c, Rig& rig, const std::string& when) {
+  rig.loop.run_for(1 * kUs);
+  Pins p = rig.pins();
+  unsigned status = rig.recorder.read(kStatus);
+  c.check(p.cal_fail && (status & 4) != 0 && (status >> 4) == kFail, "not in FAIL with cal_fail " + when);
+  c.check((rig.recorder.read(kFault) & 1) != 0, "FAULT does not show the stopped divider " + when);
+  c.check(p.hiz && p.park && p.pfd_clr, "loop not left open " + when);
+  c.check(!p.en && !p.out_en && p.gate_closed, "output not killed and reported closed " + when);
+  c.check(!p.lock, "LOCK high " + when);
+  c.check(rig.recorder.gate_opens().empty(), "the gate opened after the stop " + when);
+}
+
+// Logic cycles from a stop to cal_fail, or a negative number
+double wait_cal_fail(Rig& rig, double from) {
+  if (!rig.loop.run_until([](const Loop& l) { return l.pins().cal_fail; }, 4 * kUs)) return -1;
+  return (rig.loop.time() - from) / rig.logic_cycle();
+}
+
+// The divider stops while locked, with the output at full rate, at half rate
+// and disabled, at two points of the logic cycle
+void divider_stop(Case& c, const Params& params, const Figures& figures) {
+  const unsigned outputs[3] = {kOutput, kOutput | kHalf, 0};
+  double worst = 0;
+  for (int variant = 0; variant < 6; ++variant) {
+    Rig rig(params, c);
+    if (cold_lock(c, rig, figures, 200e6) <= 0) return;
+    unsigned ctrl = kEnable | outputs[variant % 3];
+    if (ctrl != (kEnable | kOutput)) rig.recorder.write(kCtrl, ctrl);
+    rig.loop.run_for(0.5 * kUs + (0.3 + 0.45 * (variant / 3)) * rig.logic_cycle());
+    Pins before = rig.pins();
+    c.check(before.lock && before.out_en == ((ctrl & kOutput) != 0),
+            format("not locked with the output as written before the stop (variant %.0f)", variant));
+
+    rig.recorder.clear_edges();
+    double stop = rig.loop.time();
+    rig.stop_divider();
+    double cycles = wait_cal_fail(rig, stop);
+    c.check(cycles >= 0, format("no cal_fail after the divider stopped (variant %.0f)", variant));
+    if (cycles < 0) continue;
+    worst = std::max(worst, cycles);
+    c.check(cycles <= kStopCycles + 0.01,
+            format("cal_fail %.1f cycles after the divider stopped (variant %.0f)", cycles, variant));
+    c.check(!rig.pins().en && !rig.pins().out_en, format("en or out_en high with cal_fail (variant %.0f)", variant));
+    check_stopped(c, rig, format("(variant %.0f)", variant));
+    c.check(rig.recorder.setting_changes().empty(), format("band or trim moved after the stop (variant %.0f)", variant));
+  }
+  std::printf("divider_stop_cycles_worst = %.2f\n", worst);
+}
+
+// The divider stops during the band count and while the loop settles
+void divider_stop_search(Case& c, const Params& params) {
+  for (unsigned state : {unsigned(kCount), unsigned(kSettle)}) {
+    Rig rig(params, c);
+    rig.start(200e6);
+    rig.recorder.write(kCtrl, kEnable | kOutput);
+    if (!rig.wait_state(state, kColdLimit)) {
+      c.check(false, format("state %.0f not reached", state));
+      continue;
+    }
+    rig.loop.run_for(0.3 * kUs);
+    rig.recorder.clear_edges();
+    double stop = rig.loop.time();
+    rig.stop_divider();
+    double cycles = wait_cal_fail(rig, stop);
+    if (cycles < 0)
+      c.check(false, format("no cal_fail after the divider stopped in state %.0f", state));
+    else
+      c.check(cycles <= kStopCycles + 0.01,
+              format("cal_fail %.1f cycles after the divider stopped in state %.0f", cycles, state));
+    check_stopped(c, rig, format("(state %.0f)", state));
+  }
+}
+
+// En falls on the gate time-out, which the buffer's kill answers, and only
+// then do band and trim move
+void check_gate_timeout(Case& c, Rig& rig, const std::string& when) {
+  double cycle = rig.logic_cycle();
+  const auto& shuts = rig.recorder.gate_shuts();
+  const auto& falls = rig.recorder.en_falls();
+  const auto& closes = rig.recorder.gate_closes();
+  if (shuts.size() != 1 || falls.size() != 1 || closes.empty()) {
+    c.check(false, "no single out_en fall, en fall and gate closing " + when);
+    return;
+  }
+  double cycles = (falls[0] - shuts[0]) / cycle;
+  c.check(cycles <= kGateCycles + 0.01, format("en fell %.1f cycles after out_en ", cycles) + when);
+  c.check(cycles >= kGateCycles - 1.01, format("en fell %.1f cycles after out_en, before the time-out ", cycles) + when);
+  c.check(closes.front() >= falls[0], "the gate was reported closed before en fell " + when);
+  for (double t : rig.recorder.setting_changes())
+    c.check(t >= closes.front() + 2 * cycle - 1e-12,
+            format("band or trim moved %.1f ns after the gate closed ", (t - closes.front()) * 1e9) + when);
+  std::printf("%s_gate_cycles = %.2f\n", c.name.c_str(), cycles);
+}
+
+// Reset with the divider stopped in lock. The next enable finds lor held,
+// because the divider's reset synchroniser never releases, and ends on the
+// bound of the wait for lor.
+void divider_stop_reset(Case& c, const Params& params, const Figures& figures) {
+  Rig rig(params, c);
+  if (cold_lock(c, rig, figures, 200e6) <= 0) return;
+  double cycle = rig.logic_cycle();
+  rig.recorder.clear_edges();
+  rig.stop_divider();
+  rig.loop.set_reset(true);
+  Pins p = rig.pins();
+  c.check(!p.out_en && p.park && p.hiz && p.pfd_clr, "reset did not gate, park and tri-state at once");
+  rig.loop.run_for(1 * kUs);
+  p = rig.pins();
+  c.check(p.band == 0 && p.trim == 0 && !p.en && p.gate_closed, "band, trim or en not reset with the divider stopped");
+  check_gate_timeout(c, rig, "in reset");
+  rig.loop.set_reset(false);
+  rig.loop.run_for(0.5 * kUs);
+  c.check(rig.recorder.state() == kIdle && !rig.pins().cal_fail && (rig.recorder.read(kFault) & 1) == 0,
+          "sequencer, cal_fail or FAULT not reset");
+
+  rig.recorder.clear_edges();
+  rig.recorder.write(kCtrl, kEnable | kOutput);
+  bool failed = rig.loop.run_until([](const Loop& l) { return l.pins().cal_fail; }, 4 * kUs);
+  c.check(failed, "no cal_fail on enable with the divider stopped");
+  if (!failed) return;
+  const auto& rises = rig.recorder.en_rises();
+  c.check(rises.size() == 1, "en did not rise once for the bias");
+  if (rises.size() == 1) {
+    double cycles = (rig.loop.time() - rises[0]) / cycle;
+    c.check(cycles <= kLorCycles + 0.01, format("cal_fail %.1f cycles after en rose with lor held", cycles));
+    std::printf("divider_stop_lor_cycles = %.2f\n", cycles);
+  }
+  c.check(rig.pins().lor, "lor not held with the divider stopped through a reset");
+  check_stopped(c, rig, "after the enable");
+}
+
+// Enable cleared just after the divider stopped, before the divider watch can
+// act: en falls on the gate time-out and the codes reset behind the kill
+void divider_stop_disable(Case& c, const Params& params, const Figures& figures) {
+  Rig rig(params, c);
+  if (cold_lock(c, rig, figures, 200e6) <= 0) return;
+  rig.recorder.clear_edges();
+  rig.stop_divider();
+  rig.recorder.write(kCtrl, 0);
+  rig.loop.run_for(1 * kUs);
+  Pins p = rig.pins();
+  c.check(!p.out_en && !p.en && p.band == 0 && p.trim == 0 && p.park && p.hiz && !p.lock && p.gate_closed,
+          "not back to idle with the divider stopped");
+  check_gate_timeout(c, rig, "after the disable");
+  c.check(rig.recorder.state() == kIdle && !p.cal_fail && (rig.recorder.read(kFault) & 1) == 0,
+          "not idle without flags after the disable");
+}
+
 struct Entry {
   const char* name;
   std::function<void(Case&)> run;
@@ -754,6 +944,10 @@ int run(const std::string& path) {
       {"drift", [&](Case& c) { drift(c, params, figures); }},
       {"disable", [&](Case& c) { disable(c, params, figures); }},
       {"manual_codes", [&](Case& c) { manual_codes(c, params, figures); }},
+      {"divider_stop", [&](Case& c) { divider_stop(c, params, figures); }},
+      {"divider_stop_search", [&](Case& c) { divider_stop_search(c, params); }},
+      {"divider_stop_reset", [&](Case& c) { divider_stop_reset(c, params, figures); }},
+      {"divider_stop_disable", [&](Case& c) { divider_stop_disable(c, params, figures); }},
   };
 
   int failures = 0;

@@ -73,6 +73,7 @@ struct Loop::Impl {
   double now = 0;
   FilterState nodes = FilterState::Zero();
   bool oscillator_on = false;
+  bool divider_stopped = false;
   double phase = 0;  // oscillator cycles into the divider period
   bool falling_done = true;
   double scale = 1;
@@ -206,7 +207,7 @@ struct Loop::Impl {
     double stop = std::max(now, std::min(next, limit));
     Filter::Segment segment = filter.segment(nodes, applied.park, pump());
 
-    if (oscillator_on) {
+    if (oscillator_on && !divider_stopped) {
       double target = falling_done ? ratio : ratio / 2;
       double need = target - phase;
       double total = cycles(segment, stop - now);
@@ -289,6 +290,7 @@ struct Loop::Impl {
         hit_div = dn;
         return;
       case Kind::gate:
+        if (divider_stopped) return;
         gate_closed = event.level;
         evaluate();
         return;
@@ -405,6 +407,8 @@ struct Loop::Impl {
       else
         schedule(now + gate_s, Kind::gate, 0, !next.out_en);
     }
+    // The buffer's static kill holds the gate closed while the bias is off
+    if (!next.en) gate_closed = true;
     applied = next;
   }
 
@@ -521,6 +525,12 @@ void Loop::release_controls() {
 }
 
 void Loop::preset_filter(double vctrl_v) { impl_->nodes = FilterState::Constant(vctrl_v); }
+
+// The buffer resolves out_en on divider clocks, so its acknowledge stops with the divider
+void Loop::stop_divider() {
+  ++impl_->div_generation;
+  impl_->divider_stopped = true;
+}
 
 void Loop::preset_divider_edge(double time_s) {
   Impl& m = *impl_;

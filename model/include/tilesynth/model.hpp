@@ -94,6 +94,7 @@ class Loop {
   void release_controls();
   void preset_filter(double vctrl_v);            // every filter node at rest at vctrl_v
   void preset_divider_edge(double time_s);       // next div_clk rising edge, at the present frequency
+  void stop_divider();                           // div_clk and the buffer's acknowledge hold from now on
 
  private:
   struct Impl;

@@ -7,12 +7,12 @@ The logic starts the loop, finds the oscillator's band, loads the pump trim, clo
 | `pll_logic` | | top, pin logic, reset distribution |
 | `ref_clock_divider` | `ref_clk` | logic clock at ref/2 |
 | `reset_sync` | each domain | reset that asserts at once and releases on the second edge |
-| `sequencer` | logic | start-up, band search, trim, release, window check, time-outs |
+| `sequencer` | logic | start-up, band search, trim, release, window check, time-outs, divider watch |
 | `div_edge_counter` | `div_clk`, logic | divider edges in Gray code, read on the logic clock |
 | `hit_capture` | `ref_clk` falling, logic | `lock_hit` taken once a reference period |
 | `lock_detector` | logic | lock from windows of 16 cycles |
 | `output_control` | logic | output gate and rate select |
-| `gate_monitor` | logic | gate-closed acknowledge, resolved |
+| `gate_monitor` | logic | gate-closed acknowledge, resolved, and its time-out |
 | `ref_watchdog` | `ref_clk`, `div_clk`/2 | loss of reference |
 | `registers` | logic | register block |
 | `sync_bit` | logic | two-flop synchroniser |
@@ -26,10 +26,10 @@ The logic starts the loop, finds the oscillator's band, loads the pump trim, clo
 | `rst_n` | in | asynchronous reset |
 | `lock_hit` | in | level from the detector's two sampling flops, held until their next sample |
 | `vlo`, `vhi` | in | Vctrl under or over the monitor's taps |
-| `gate_closed` | in | acknowledge from the output path that the gate is closed |
+| `gate_closed` | in | acknowledge from the output path that the gate is closed, resolved there on divider clocks and held high while `en` is low |
 | `reg_we`, `reg_addr[3:0]`, `reg_wdata[7:0]` | in | register write; `reg_we` is synchronised, address and data stable while it is high |
 | `reg_rdata[7:0]` | out | read-back of `reg_addr` |
-| `en` | out | bias enable |
+| `en` | out | bias enable; low also sets the output buffer's static kill |
 | `band[3:0]`, `trim[3:0]` | out | bank code (0 is the highest band) and pump trim |
 | `park`, `hiz`, `pfd_clr`, `guard` | out | Vctrl park, pump tri-state, detector clear, pulse guard |
 | `out_en`, `out_half` | out | output gate and half-rate select |
@@ -57,7 +57,7 @@ The lock detector runs only while the sequencer tracks. It cuts time into window
 
 `lock_hit` is a level that the detector's sampling flops hold until their next sample, which is once a reference period. We sample it on the falling edge of `ref_clk`, half a period away from the edges that move it, and the logic clock takes the last two samples, so every reference period is seen.
 
-While locked, a high `vlo` or `vhi` sets the drift bit in STATUS and leaves lock and the band alone. The bit is cleared when a cold start is asked for (enable, recalibrate or the reference's return).
+While locked, a high `vlo` or `vhi` sets the drift bit in STATUS and leaves lock and the band alone. The bit is cleared when a cold start is asked for (enable, recalibrate or the reference's return), and so are `cal_fail` and FAULT.
 
 If lock has not been reached 400 logic cycles (4 µs at 200 MHz) after a release, or after it was lost, the sequencer runs a cold start again with the bias left on. A second time-out without lock in between sets `cal_fail`. With `cal_fail` the loop stays open and the output gated until CTRL asks for a recalibration or enable is cleared.
 
@@ -73,9 +73,35 @@ In lock both watchdog edges fall on rising reference edges, while the falling re
 
 `lor` resets asserted, so a reference that is missing at power-up is reported. It tri-states the pump directly (`hiz` is the sequencer's `hiz` OR `lor`), and the LOCK pin is the logic's lock AND NOT `lor`, so LOCK falls with the reference although the logic clock has stopped. When the reference returns, the synchronised `lor` sends the sequencer back to a full cold start with the bias on. The watchdog needs the oscillator, so with `en` low it holds its last state.
 
+## Stopped divider
+
+The watchdog, the divider-edge counter and the output buffer's acknowledge all run on the divider chain, so when the chain stops they all freeze. `lor` keeps its last value, which is low in lock, the count stops, and `gate_closed` no longer follows `out_en`, because the buffer resolves `out_en` on divider clocks. A sequencer that waited for the acknowledge would then wait for ever with the output open at whatever frequency the oscillator drifts to. Every wait of the logic on the divider domain therefore has a bound:
+
+| Wait | Bound | Module |
+|---|---|---|
+| divider edges, from TRIAL to TRACK | 16 cycles without a change of the count | `sequencer` |
+| gate-closed acknowledge, for band, trim, `en` and `out_half` in every state | 32 cycles with `out_en` low and no acknowledge | `gate_monitor` |
+| `lor` falling in BIAS | 128 cycles after `en` rose or BIAS was entered | `sequencer` |
+| lock in TRACK | 400 cycles, the acquisition time-out | `sequencer` |
+
+In normal operation the divider gives about two edges a cycle, the acknowledge is seen within about 5 cycles of `out_en` falling (a few ns in the buffer, then two synchronising and two confirming cycles), and `lor` falls about 18 cycles after `en` rises at a cold start (bench `logic`). The bias row allows 300 ns of bias start-up, about 31 cycles.
+
+When a bound runs out while enabled, the sequencer goes to FAIL, sets `cal_fail` and the divider-stopped bit (FAULT bit 0), and drops `en` in the same cycle without waiting for the acknowledge. `en` low sets the buffer's static kill, which ends the output on a whole half cycle (0.37 ns from `en` to the last output edge at tt, bench `buffer`) and holds `gate_closed` high, so the gate is then reported closed. `out_en` falls in the same cycle. The loop is left open as in every FAIL (parked, detector cleared, pump tri-stated), LOCK is low and the bias is off. A recalibration runs the cold start again and fails the same way while the divider stays stopped.
+
+During a reset, or with enable cleared, a missing acknowledge drops `en` alone after 32 cycles, and band, trim and `out_half` then take their reset values behind the kill. No flag is set there, since the part is being turned off. The next enable finds the divider stopped. After a reset `lor` stays high, because only divider edges release the watchdog's reset, so BIAS ends on its bound. After a disable `lor` stays low and the edge watch acts in the trial band.
+
+The time to the flag is the figure to design against:
+
+| Divider stops | `cal_fail` and FAULT bit 0 at most | At 195 MHz |
+|---|---|---|
+| while locked, or from the trial band on | 22 cycles after its last rising edge | 226 ns |
+| before a cold start or during its bias wait | 128 cycles after `en` rises (or after the return of the reference) | 1.31 µs |
+
+The 22 cycles are 4 through the Gray synchroniser and the count register (one of them for a synchroniser that misses the edge), 1 to compare, 16 of equal counts and 1 to act. A divider that stops during the bias wait with `lor` frozen low leaves BIAS after 32 cycles and is caught by the edge watch 17 cycles later, inside the second bound.
+
 ## Reset
 
-`rst_n` low gates the output, parks Vctrl and tri-states the pump at once, through the asynchronous reset of those flops. It also drops LOCK and `guard`. Band, trim, `en` and `out_half` have no asynchronous reset. They take their reset values on the logic clock once the reset has been seen on that clock and the gate-closed acknowledge has been seen high, with `out_en` low, for two cycles. With no logic clock they hold, so a reset never moves the bank under a running output.
+`rst_n` low gates the output, parks Vctrl and tri-states the pump at once, through the asynchronous reset of those flops. It also drops LOCK and `guard`. Band, trim, `en` and `out_half` have no asynchronous reset. They take their reset values on the logic clock once the reset has been seen on that clock and the gate-closed acknowledge has been seen high, with `out_en` low, for two cycles. With no logic clock they hold, so a reset never moves the bank under a running output. If the acknowledge has not come 32 cycles after `out_en` fell, the divider has stopped and `en` falls alone, as described under Stopped divider.
 
 Everything else that feeds the sequencer (CTRL, BAND, TRIM, the lock detector and the synchronisers) is reset on the logic clock too, so no input of the sequencer moves between its clock edges when the reset arrives. The pin flops that must act at once are reset asynchronously, and so is TRIMTAB, so that it reads its reset values before the reference runs. TRIMTAB reaches the sequencer only through `trim`, which a reset catches with the pump already tri-stated and clears on the clock two cycles later. The internal resets are active high, because a simulator that starts every flop at zero then still sees an edge when `rst_n` first falls.
 
@@ -92,6 +118,7 @@ Writes are taken on the rising edge of `reg_we` after two synchronising flops, s
 | 2 | TRIM | write: manual trim; read: trim in use | 0 |
 | 3 to 10 | TRIMTAB | two trims each, low nibble the even band (address 3 holds bands 0 and 1) | from `rtl/trim_table.svh` |
 | 11 | STATUS | 0 lock, 1 loss of reference, 2 calibration failed, 3 Vctrl drift, 7:4 sequencer state (read only) | |
+| 12 | FAULT | 0 divider stopped, set with `cal_fail` when a bound on the divider domain runs out (read only) | 0 |
 
 `rtl/trim_table.svh` holds one 64-bit constant, `TRIM_TABLE_RESET`, with the trim of band b in bits 4b+3 to 4b. `tsmodel trimtab --params model/params/tt.txt` regenerates it. The committed copy holds mid-scale trims (8) until then.
 
@@ -108,7 +135,7 @@ With CTRL bit 3 the cold start loads BAND and TRIM instead of searching and skip
 | SETTLE | 6 | closed |
 | STEP | 7 | open, band step |
 | TRACK | 8 | closed, lock detector on |
-| FAIL | 9 | open, `cal_fail` |
+| FAIL | 9 | open, `cal_fail`; `en` low after a divider stop |
 
 ## Clock domains
 
@@ -124,11 +151,11 @@ The reference and divider domains are asynchronous to each other. Every crossing
 
 ## Verification
 
-`make logic-lint` runs `verilator --lint-only -Wall` on `rtl/` and Yosys with `read_slang` and `synth -top pll_logic`. Verilator prints no warning. Its only waiver is SYNCASYNCNET on `rst_n` and on the logic-domain reset, which are sampled as data on purpose (by the divider's realignment and by `in_reset`). Yosys's generic synthesis gives 1129 cells, 260 of them flops.
+`make logic-lint` runs `verilator --lint-only -Wall` on `rtl/` and Yosys with `read_slang` and `synth -top pll_logic`. Verilator prints no warning. Its only waiver is SYNCASYNCNET on `rst_n` and on the logic-domain reset, which are sampled as data on purpose (by the divider's realignment and by `in_reset`). Yosys's generic synthesis gives 1209 cells, 275 of them flops.
 
 `make logic-reset` runs the reset test in Icarus (`benches/logic/reset_tb.sv`). Every flop starts at X. The clocks run, `rst_n` is asserted for 2 µs while the testbench answers `gate_closed` 12 ns after `out_en` as the output path would, and after the release the test counts the output bits, and the read-back bits of all 16 addresses, that are X or Z, once 20 ns after the release and once 500 ns later. It prints `reset_unknowns = 0`. With the trim's clear taken out of the sequencer's reset branch, by hand, the same test printed `reset_unknowns = 8`.
 
-Bench `logic` (`benches/logic/run.sh`) runs the reset test, then builds the C++ bench in `benches/logic/bench.cpp` against the model library and runs it on `model/params/tt.txt` (or the file named by `LOGIC_PARAMS`). It prints `reset_unknowns`, then `failures`, the number of cases with any failed check, with one line for each such case. A missing parameter file, a failed build or a bench that stops ends the script with an error. Every case checks, after every evaluation of the logic, that the band moves only with the pump tri-stated, Vctrl parked and the output gated, that trim and `en` move only with the gate closed, that `out_half` moves only with the gate closed, that `lor` always has the pump tri-stated, that LOCK is never high with `lor`, and that `cal_fail` never has the output enabled. Every cold start is also checked against the search's expected outcome (the slowest band counting at least 256, within 1.5 counts, from straight lines through the parameter file's oscillator points) and against the window check (a step exactly when the settled Vctrl was outside the taps, towards the centre, at most once).
+Bench `logic` (`benches/logic/run.sh`) runs the reset test, then builds the C++ bench in `benches/logic/bench.cpp` against the model library and runs it on `model/params/tt.txt` (or the file named by `LOGIC_PARAMS`). It prints `reset_unknowns`, then `failures`, the number of cases with any failed check, with one line for each such case. A missing parameter file, a failed build or a bench that stops ends the script with an error. Every case checks, after every evaluation of the logic, that the band moves only with the pump tri-stated, Vctrl parked and the output gated, that trim and `en` move only with the gate closed (except that `en` may fall with the gate open once a case has stopped the divider), that `out_half` moves only with the gate closed, that `lor` always has the pump tri-stated, that LOCK is never high with `lor`, and that `cal_fail` never has the output enabled. The two cold-start cases also report how long `lor` took to fall after `en` rose, which must stay under half its bound of 128 cycles. Every cold start is checked against the search's expected outcome (the slowest band counting at least 256, within 1.5 counts, from straight lines through the parameter file's oscillator points) and against the window check (a step exactly when the settled Vctrl was outside the taps, towards the centre, at most once).
 
 | Case | What it does and checks |
 |---|---|
@@ -150,24 +177,32 @@ Bench `logic` (`benches/logic/run.sh`) runs the reset test, then builds the C++ 
 | `drift` | the lock point drifts past the high tap over 20 µs: drift bit set, LOCK and codes untouched |
 | `disable` | enable cleared in lock: gate closed first, then `en`, band and trim reset, IDLE |
 | `manual_codes` | manual BAND and TRIM used without a search, then a recalibration reruns the cold start |
+| `divider_stop` | divider stopped in lock, with the output at full rate, at half rate and disabled, at two points of the logic cycle: `cal_fail`, STATUS bit 2 and FAULT bit 0 within 22 cycles, FAIL with the loop parked, cleared and tri-stated, `en` and `out_en` low with `cal_fail`, gate reported closed, LOCK low, band and trim held |
+| `divider_stop_search` | the same, stopped during a band count and during settling |
+| `divider_stop_reset` | reset with the divider stopped in lock: gated, parked and tri-stated at once, `en` low 32 to 33 cycles after `out_en` on the gate time-out, band and trim reset only after the gate is reported closed; then an enable: `lor` held, and FAIL with both flags within 128 cycles of `en` rising |
+| `divider_stop_disable` | enable cleared just after the divider stopped: `en` low on the gate time-out, band and trim reset behind the kill, IDLE with no flag |
 
 ### Results
 
-The model's own typical parameter file, `model/params/tt.txt`, did not exist yet when these runs were made, so the bench ran on the model's hand-made typical parameter file (typed from the datasheet's block figures, not a bench run). The figures below are from the model with that file and are not sign-off figures.
+Bench `logic` on `model/params/tt.txt`, which bench `blocks` writes at tt from the schematic netlists, run as `signoff sim signoff/tilesynth.toml logic`. The figures are from the model and are not sign-off figures of the loop.
 
 | Figure | Value |
 |---|---|
-| `failures` (20 cases) | 0 |
+| `failures` (24 cases) | 0 |
 | `reset_unknowns` | 0 |
-| cold start at 195 MHz, write to LOCK | 9.0 µs |
-| cold start at 205 MHz | 7.8 µs |
-| end band 0 or 15 | 9.3 µs |
-| reference return, at 205 MHz | 7.7 µs |
-| `lor` after the first missing edge, worst of ten stops | 3.04 reference periods |
+| cold start at 195 MHz, write to LOCK | 8.15 µs |
+| cold start at 205 MHz | 7.76 µs |
+| end band 0 or 15 | 9.33 µs |
+| reference return, at 205 MHz | 7.74 µs |
+| `lor` after the first missing edge, worst of ten stops | 3.02 reference periods |
+| `lor` falling after `en` at a cold start (bound 128) | 17.8 and 18.7 cycles |
+| divider stop in lock to `cal_fail`, worst of six stops (bound 22) | 20.25 cycles |
+| `out_en` low to `en` low on the gate time-out, in reset and after a disable | 32.5 and 33 cycles |
+| `en` to `cal_fail` with `lor` held (bound 128) | 128 cycles |
 
-With the search-compare fault (`tests/faults/search_compare.patch`) applied to a copy of the project, the same bench printed `failures = 18` of 20 cases.
+With the search-compare fault (`tests/faults/search_compare.patch`) applied to a copy of the project, the same bench printed `failures = 22` of 24 cases: the 19 of the first 20 that the fault also fails on the logic before the divider bounds, and three divider-stop cases, whose cold start does not lock. Without the fault, the logic before the bounds fails the four divider-stop cases and passes the other 20, because no `cal_fail` comes within 4 µs of any stop.
 
-Not run yet: the bench on parameters from the block benches, and any simulation of the logic with the transistor blocks.
+Not run yet: any simulation of the logic with the transistor blocks.
 
 ## Flow
 
@@ -198,17 +233,17 @@ The power is taken in a third session at typical (1.2 V, 25 C), vectorless, with
 
 ### Flow results
 
-Bench `flow`, run as `signoff sim signoff/tilesynth.toml flow --out build/flow/sim` on the tree of commit 0ef75b8 with the flow's files added. Every figure comes from the flow's routed layout, extracted by OpenRCX.
+Bench `flow`, run as `signoff sim signoff/tilesynth.toml flow` on the tree with the divider bounds in place. Every figure comes from the flow's routed layout, extracted by OpenRCX. The same script on the logic before those bounds gave the second column.
 
-| Figure | Value |
-|---|---|
-| `route_violations` | 0 |
-| `setup_slack_ns`, at slow (`rst_n` into the divider's reset synchroniser, against the crossing bound) | 1.204 |
-| `hold_slack_ns`, at fast (between the two stages of the `lor` synchroniser) | 0.055 |
-| `electrical_violations` | 0 |
-| cells, fill not counted | 1711 |
-| cell area | 29,177 µm² |
-| core area and utilisation | 79,485 µm², 36.7% |
-| `power_mw`, typical, vectorless | 3.78 |
+| Figure | Value | Before the bounds |
+|---|---|---|
+| `route_violations` | 0 | 0 |
+| `setup_slack_ns`, at slow (`lock_hit` into its falling-edge sample, against the input's 2.0 ns) | 0.330 | 0.336 |
+| `hold_slack_ns`, at fast (between the two stages of the reset seen on the logic clock) | 0.056 | 0.057 |
+| `electrical_violations` | 0 | 0 |
+| cells, fill not counted | 1851 | 1729 |
+| cell area | 31,226 µm² | 29,143 µm² |
+| core area and utilisation | 85,502 µm², 36.5% | 79,485 µm², 36.7% |
+| `power_mw`, typical, vectorless | 4.00 | 3.76 |
 
-Of the power, 1.81 mW is in the flops, 1.79 mW in the clock trees and 0.17 mW in the other gates. With 0.2 transitions on every input instead of 0.1 the same layout gave 3.94 mW. The run took 509 CPU seconds and 368 s of wall time, with the flow on two threads. Detailed routing alone took 355 CPU seconds and global routing 66.
+Of the power, 1.93 mW is in the flops, 1.87 mW in the clock trees and 0.20 mW in the other gates. The bounds add 15 flops (the low bits of the last count, the idle and acknowledge counters and the flag), and these with their part of the clock trees make up the 0.24 mW. The run took 428 CPU seconds and 303 s of wall time, with the flow on two threads. Detailed routing alone took 327 CPU seconds.

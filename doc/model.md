@@ -55,7 +55,7 @@ The curve is there because our pulses are not ideal. Near lock both pulses last 
 
 ## Monitor, gate and logic
 
-`vlo` and `vhi` are Vctrl under `vmon_lo_v` and over `vmon_hi_v`, with no hysteresis. `gate_closed` follows NOT `out_en` after `out_gate_ns`. The Verilated `pll_logic` is evaluated at every edge of `ref_clk` and `div_clk`, at every change of `gate_closed`, on a reset and on a register access. Its outputs act on the analog side at once. Every flop starts at zero, and a reset pulse is applied at time 0. `write_register` holds `reg_we` for 4 logic cycles and runs 4 more, and `read_register` reads the combinational read-back.
+`vlo` and `vhi` are Vctrl under `vmon_lo_v` and over `vmon_hi_v`, with no hysteresis. `gate_closed` follows NOT `out_en` after `out_gate_ns`, and is high at once while `en` is low, as the buffer's static kill holds it. For the logic bench, `stop_divider` stops `div_clk` where it stands and freezes `gate_closed` except for the kill, because the buffer resolves `out_en` on divider clocks; the oscillator runs on. The Verilated `pll_logic` is evaluated at every edge of `ref_clk` and `div_clk`, at every change of `gate_closed`, on a reset and on a register access. Its outputs act on the analog side at once. Every flop starts at zero, and a reset pulse is applied at time 0. `write_register` holds `reg_we` for 4 logic cycles and runs 4 more, and `read_register` reads the combinational read-back.
 
 For the phase step, `hold_controls` puts fixed codes in place of the logic's outputs (band, trim, pump and detector live, park open, guard low), with the oscillator already running.
 
