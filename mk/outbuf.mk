@@ -8,6 +8,16 @@ buffer-sim: measure
 	    --out $(BUILD)/outbuf/so_$$corner || exit 1; \
 	done
 
+# the four crossings of benches/crossings.toml, outside CI
+OUTBUF_CROSSINGS := slow_cold fast_hot_low slow_low_rc fast_high_rc
+
+.PHONY: buffer-crossings
+buffer-crossings: measure
+	for corner in $(OUTBUF_CROSSINGS); do \
+	  signoff sim benches/crossings.toml buffer --corner $$corner --samples 0 -j 1 \
+	    --out $(BUILD)/outbuf/so_$$corner || exit 1; \
+	done
+
 buffer-mismatch: measure
 	signoff sim signoff/tilesynth.toml buffer --corner tt -j 2 --out $(BUILD)/outbuf/so_mismatch
 

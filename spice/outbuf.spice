@@ -29,7 +29,7 @@ XMC1 track ck VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ about 150 uA at the clock pe
 XMC2 hold ckb VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ about 150 uA at the clock peak
 .ends outbuf_sync_latch
 
-* Kill driver, the last tank-clocked latch, transparent while ck is high
+* Kill driver, and the latch before the en kill driver, transparent while ck is high
 * Its low level sits near 0.35 V, well under threshold at every corner. With the 0.4 V
 * swing of the plain latch, the 15 um kill device leaked enough at 125 C to pull the
 * ring's high level down and cut the last half-rate pulse short.
@@ -50,8 +50,8 @@ XMC2 hold ckb VSS VSS sg13_lv_nmos w=4u l=0.13u $ about 500 uA at the clock peak
 * beside it on the track side, so a displayed half cycle always completes. With the tank
 * stopped both clock devices conduct and the kill still holds q low.
 .subckt outbuf_ring_latch d db k kill ck ckb q qb VDD VSS
-XRP VDD q VSS rppd w=1u l=2.4u $ 620 ohm, for a loop gain that still toggles the ring at 125 C
-XRN VDD qb VSS rppd w=1u l=2.4u $ 620 ohm, for a loop gain that still toggles the ring at 125 C
+XRP VDD q VSS rppd w=1u l=2.9u $ 750 ohm, for a loop gain that still toggles the ring at 125 C with low R
+XRN VDD qb VSS rppd w=1u l=2.9u $ 750 ohm, for a loop gain that still toggles the ring at 125 C with low R
 XMD1 qb d track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ steers 800 uA with 0.4 V
 XMD2 q db track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ steers 800 uA with 0.4 V
 XMK q k track VSS sg13_lv_nmos w=15u l=0.13u ng=6 $ three times the data device
@@ -62,16 +62,18 @@ XMC1 track ck VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ about 800 uA at the clock
 XMC2 hold ckb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ about 800 uA at the clock peak
 .ends outbuf_ring_latch
 
-* Ring latch b, transparent while ck is high, q = d AND NOT k
-* At full rate k stays high against d high, and b is shown for a whole clock-low half cycle,
-* so its kill device is about five times the data device to hold b well down. The static
-* kill acts on ring latch a alone.
-.subckt outbuf_ring_latch_half d db k ck ckb q qb VDD VSS
-XRP VDD q VSS rppd w=1u l=2.4u $ 620 ohm, as in ring latch a
-XRN VDD qb VSS rppd w=1u l=2.4u $ 620 ohm, as in ring latch a
-XMD1 qb d track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ as in ring latch a
-XMD2 q db track VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ as in ring latch a
-XMK q k track VSS sg13_lv_nmos w=24u l=0.13u ng=8 $ five times the data device
+* Ring latch b, transparent while ck is high, q = d AND sel
+* The sel pair steers the track current either into the data pair or straight onto q, so at
+* full rate b is held fully low without a kill device fighting a high data input. Fought
+* that way, b sat only part way down at full rate and the mux steered part of the clock-low
+* half to the wrong side. The static kill acts on ring latch a alone.
+.subckt outbuf_ring_latch_half d db sel selb ck ckb q qb VDD VSS
+XRP VDD q VSS rppd w=1u l=2.9u $ as in ring latch a
+XRN VDD qb VSS rppd w=1u l=2.9u $ as in ring latch a
+XMD1 qb d pair VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ as in ring latch a
+XMD2 q db pair VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ as in ring latch a
+XMS pair sel track VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ in triode under the data pair, under 0.1 V at 800 uA
+XMK q selb track VSS sg13_lv_nmos w=10u l=0.13u ng=4 $ takes all 800 uA with sel low
 XMH1 qb q hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ as in ring latch a
 XMH2 q qb hold VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ as in ring latch a
 XMC1 track ck VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ as in ring latch a
@@ -105,10 +107,15 @@ XMCKP2 vck vck_mirror VDD VDD sg13_lv_pmos w=4u l=0.5u $ mirror into the diode
 XMCK vck vck VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ 50 uA/um, puts the clock peak near 1 V so the slow corner still toggles
 XCVCK vck VSS cap_cmim w=10u l=10u $ holds vck against clock feedthrough
 
-* Start-up. run rises on the third d8 edge after bias_en, and until then the kill holds the
-* ring off while every stage of the path fills with off. bias_en low kills it at once.
-XTIE one VDD VSS sg13g2_tiehi
-XK1 k1 k1b d8 one bias_en VDD VSS sg13g2_dfrbp_1
+* Start-up. run rises on the third d8 edge after the en path's drive latch shows off (es
+* low), and until then the kill holds the ring off while every stage of the path fills
+* with off. The tank-clocked core wakes only as its clock level follows vbn up, and with
+* run counted from bias_en alone the kill could already be gone then, so the waking ring
+* sent a 20 to 70 mV pulse at fast. Once run is up it holds itself. bias_en low kills it
+* at once.
+XAW awake es VDD VSS sg13g2_inv_1
+XKG kgo awake run VDD VSS sg13g2_or2_1
+XK1 k1 k1b d8 kgo bias_en VDD VSS sg13g2_dfrbp_1
 XK2 k2 k2b d8 k1 bias_en VDD VSS sg13g2_dfrbp_1
 XK3 run runb d8 k2 bias_en VDD VSS sg13g2_dfrbp_1
 XKI kill run VDD VSS sg13g2_inv_4
@@ -135,13 +142,19 @@ XH5 h4 h4b d2p d2n h5 h5b vbn VDD VSS outbuf_div_flop
 * crosses zero 150 to 165 ps after a falling tank crossing, at the very end of the next
 * clock-high half cycle. A latch open then caught it half way at the fast corner and passed
 * a half-strength kill to the ring, so the first latches open in the clock-low half that
-* follows. At 125 C the data is still only half way at the end of that half too, so en
-* takes three plain latches before its kill driver to settle fully. Half takes two latches
-* in the first clock-low half and reaches its kill driver a cycle and a half ahead of en.
+* follows. At 125 C the data is still only half way at the end of that half too. At slow
+* process and -40 C a plain latch at 150 uA is still slewing at the end of its track half,
+* so es was only half way over as the gate closed at full rate, and ring latch a sat at
+* +0.1 V for a cycle and sent a 17 ps runt. en therefore takes four plain latches and then
+* a second drive latch, whose larger and faster swing moves es sooner, and a then sits at
+* +0.03 V or less for that cycle, though one mismatch sample there still made a runt. Half
+* takes two latches in the first clock-low half and is two and a half cycles ahead of en.
 XE6 e5 e5b ckn ckp e6 e6b VDD VSS outbuf_sync_latch
 XE7 e6 e6b ckp ckn e7 e7b VDD VSS outbuf_sync_latch
 XE9 e7 e7b ckn ckp e9 e9b VDD VSS outbuf_sync_latch
-XE8 e9 e9b ckp ckn es esb VDD VSS outbuf_drive_latch
+XE10 e9 e9b ckp ckn e10 e10b VDD VSS outbuf_sync_latch
+XE11 e10 e10b ckn ckp e11 e11b VDD VSS outbuf_drive_latch
+XE8 e11 e11b ckp ckn es esb VDD VSS outbuf_drive_latch
 XH6 h5 h5b ckn ckp h6 h6b VDD VSS outbuf_sync_latch
 XH7 h6 h6b ckn ckp hs hsb VDD VSS outbuf_drive_latch
 
@@ -150,7 +163,7 @@ XH7 h6 h6b ckn ckp hs hsb VDD VSS outbuf_drive_latch
 * toggles as a divide-by-2. Every output pulse is made of whole half cycles. The static
 * kill acts on a alone, so a half-rate pair already started still ends with its b.
 XLA bb b esb kill ckn ckp a ab VDD VSS outbuf_ring_latch
-XLB a ab hsb ckp ckn b bb VDD VSS outbuf_ring_latch_half
+XLB a ab hs hsb ckp ckn b bb VDD VSS outbuf_ring_latch_half
 XCA a VSS cparasitic c=3f
 XCAB ab VSS cparasitic c=3f
 XCB b VSS cparasitic c=3f
@@ -163,8 +176,8 @@ XMA1 outn a ma VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ keeps ma high enough for the
 XMA2 outp ab ma VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ keeps ma high enough for the clock device to stay out of triode
 XMB1 outn b mb VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ keeps mb high enough for the clock device to stay out of triode
 XMB2 outp bb mb VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ keeps mb high enough for the clock device to stay out of triode
-XRO1 VDD outp VSS rppd w=2u l=2.3u $ 300 ohm, 0.3 V swing, 25 ps with the sampler load
-XRO2 VDD outn VSS rppd w=2u l=2.3u $ 300 ohm, 0.3 V swing, 25 ps with the sampler load
+XRO1 VDD outp VSS rppd w=2u l=2.7u $ 350 ohm, 400 mVpp at full rate with slow transistors and low R
+XRO2 VDD outn VSS rppd w=2u l=2.7u $ 350 ohm, 400 mVpp at full rate with slow transistors and low R
 
 * wire loads
 XCOP outp VSS cparasitic c=5f

@@ -17,11 +17,42 @@ parts=(powerup low high)
 # A run fails on a non-zero exit, an aborted analysis, or an error line from ngspice or from
 # the deck's own checks of its measures.
 check_run() {
-  local log=$1/buffer.log rc=$1/buffer.rc
-  [ -f "$rc" ] && [ "$(cat "$rc")" = 0 ] || fail "ngspice failed on part $1, see $SIGNOFF_DIR/$log"
+  local log=$1/${2:-buffer}.log rc=$1/${2:-buffer}.rc
+  [ -f "$rc" ] && [ "$(cat "$rc")" = 0 ] || fail "ngspice failed in $1, see $SIGNOFF_DIR/$log"
   if grep -qiE '^error|fatal|timestep too small|simulation\(s\) aborted|no such vector|cannot open|could not find' "$log"; then
-    fail "part $1 did not complete: $(grep -m1 -iE '^error|fatal|too small|aborted|no such|cannot|could not' "$log")"
+    fail "$1 did not complete: $(grep -m1 -iE '^error|fatal|too small|aborted|no such|cannot|could not' "$log")"
   fi
+}
+
+# Tank swing a side, peak-to-peak in V: the least and greatest over the bands that can lock
+# at the corner (the band's curve over 0.35 to 0.80 V reaches 5.85 to 6.15 GHz), read from
+# bench osc at that corner on the extracted tank (swingN_v, at 0.35 V), one signoff sim run
+# a corner (Loop runs, "Output buffer at the oscillator's swings"). A condition that is not
+# in the table fails the bench.
+#   corner        process  VDD   temp  least  greatest  bands of the run of bench osc
+swing_table='
+tt            tt       1.2   27    0.749  1.253     bands 12 and 2 of 2 to 12
+slow          ss       1.14  125   0.691  0.964     bands 7 and 0 of 0 to 7
+fast          ff       1.26  -40   0.892  1.407     bands 15 and 6 of 6 to 15
+slow_low_rc   ss       1.14  125   0.708  1.178     bands 15 and 6 of 6 to 15
+slow_cold     ss       1.14  -40   0.839  1.066     bands 7 and 0 of 0 to 7
+fast_hot_low  ff       1.14  125   0.702  1.183     bands 15 and 6 of 6 to 15
+fast_high_rc  ff       1.26  -40   0.914  1.208     bands 7 and 0 of 0 to 7
+'
+
+tank_swings() {
+  awk -v corner="$SIGNOFF_CORNER" -v process="$SIGNOFF_PROCESS" -v vdd="$SIGNOFF_VDD" -v temp="$SIGNOFF_TEMP" '
+    $1 == corner && $2 == process && $3 == vdd + 0 && $4 == temp + 0 { print $5, $6; found = 1 }
+    END { exit !found }' <<< "$swing_table"
+}
+
+# The bias block's operating point from bias_op.sp, as .ic lines on its nodes
+bias_start() {
+  [ -s start/bias_op.txt ] || fail "bias_op.sp wrote no operating point"
+  awk '$2 == "=" && $1 ~ /^(vbn|vbg|xbias\.[a-z0-9_]+)$/ { printf ".ic v(%s)=%s\n", $1, $3 }' \
+    start/bias_op.txt > start/bias_start.spice
+  grep -q 'v(vbn)=' start/bias_start.spice && grep -q 'v(vbg)=' start/bias_start.spice ||
+    fail "bias_op.sp gave no vbn or vbg"
 }
 
 # Least or greatest of numbers
@@ -37,6 +68,24 @@ main() {
   [ -x "$tsmeasure" ] || fail "$tsmeasure is not built"
   mkdir -p "$SIGNOFF_DIR"
   cd "$SIGNOFF_DIR"
+
+  local swings tank_low tank_high
+  swings=$(tank_swings) || fail "no tank swing for corner $SIGNOFF_CORNER ($SIGNOFF_PROCESS, $SIGNOFF_VDD V, $SIGNOFF_TEMP C)"
+  read -r tank_low tank_high <<< "$swings"
+  echo "tank_low_vpp = $tank_low"
+  echo "tank_high_vpp = $tank_high"
+
+  # bias block alone, for the main parts' start
+  rm -rf start
+  mkdir start
+  ln -s "$SIGNOFF_HEADER" start/header.spice
+  ln -s "$SIGNOFF_NETLIST" start/netlist.spice
+  cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" start/.spiceinit
+  printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n' >> start/.spiceinit
+  cp "$root/benches/buffer/bias_op.sp" start/bias_op.sp
+  ( cd start && simulate bias_op )
+  check_run start bias_op
+  bias_start
 
   # Under a mismatch sample (SIGNOFF_SEED set) only the pulse row is judged, so the power-up
   # run is left out there.
@@ -56,11 +105,17 @@ main() {
       echo ".include header.spice"
       echo ".include netlist.spice"
       tail -n +2 "$root/benches/buffer.sp"; } > "$part/buffer.sp"
+    if [ "$index" = 1 ]; then
+      echo "* bias enable low at the operating point" > "$part/bias_start.spice"
+    else
+      cp start/bias_start.spice "$part/bias_start.spice"
+    fi
   done
 
   for index in "${runs[@]}"; do
     part=${parts[index - 1]}
-    ( cd "$part" && simulate buffer buffer -D part="$index" ) &
+    ( cd "$part" && simulate buffer buffer -D part="$index" -D tank_low_vpp="$tank_low" \
+        -D tank_high_vpp="$tank_high" ) &
     lanes+=($!)
   done
   for index in "${!lanes[@]}"; do
@@ -98,9 +153,19 @@ main() {
     low[$name]=$(figure "$name" low/buffer.log)
     high[$name]=$(figure "$name" high/buffer.log)
   done
-  local kill powerup= supply
+  local kill powerup= supply bias_move
+  bias_move=$(figure vbn_move_mv low/buffer.log)
   kill=$(figure kill_ns high/buffer.log)
-  [ ${#runs[@]} = 2 ] || powerup=$(figure powerup_max_mv powerup/buffer.log)
+  # The power-up run must have lasted until the buffer was up.
+  local powerup_low= powerup_settle= powerup_release=
+  if [ ${#runs[@]} = 3 ]; then
+    powerup=$(figure powerup_max_mv powerup/buffer.log)
+    powerup_low=$(figure powerup_low_mv powerup/buffer.log)
+    powerup_settle=$(figure powerup_settle_mv powerup/buffer.log)
+    powerup_release=$(figure powerup_release_ns powerup/buffer.log)
+    awk -v d="$powerup_settle" 'BEGIN { exit !(d < 10 && d > -10) }' ||
+      fail "the clock level still moved $powerup_settle mV over the power-up run's last 10 ns"
+  fi
   supply=$(figure supply_full_ma low/buffer.log)
 
   echo "min_pulse_pct = $(least "${low[min_pulse_pct]}" "${high[min_pulse_pct]}")"
@@ -109,8 +174,14 @@ main() {
   echo "out_gate_ns = $(greatest "${low[out_gate_ns]}" "${high[out_gate_ns]}")"
   echo "ack_margin_ns = $(least "${low[ack_margin_ns]}" "${high[ack_margin_ns]}")"
   echo "kill_ns = $kill"
-  [ -z "$powerup" ] || echo "powerup_max_mv = $powerup"
+  if [ -n "$powerup" ]; then
+    echo "powerup_max_mv = $powerup"
+    echo "powerup_low_mv = $powerup_low"
+    echo "powerup_settle_mv = $powerup_settle"
+    echo "powerup_release_ns = $powerup_release"
+  fi
   echo "supply_full_ma = $supply"
+  echo "vbn_move_mv = $bias_move"
 
   local cpu_total=0 seconds
   for index in "${runs[@]}"; do
