@@ -18,13 +18,13 @@ model-params: model
 	{ echo "# Written by make model-params: bench blocks at tt (signoff sim $(BLOCKS_CONFIG) blocks --corner tt)."; \
 	  cat $(call BLOCKS_RUN,tt,tt)/params.txt; } > model/params/tt.txt
 
-# Typical process at both temperature ends and the four crossings of process, supply and
-# temperature that the sign-off corners do not reach, one after another and outside CI
-# (about 9,000 CPU seconds). Each entry is folder:corner:conditions, the conditions
-# separated by commas.
+# Typical process at both temperature ends and the four crossings of process, supply,
+# temperature and R and C that the sign-off corners do not reach (benches/crossings.toml),
+# one after another and outside CI (about 9,000 CPU seconds). Each entry is
+# folder:corner:conditions, the conditions separated by commas.
+BLOCKS_CROSSINGS_CONFIG ?= benches/crossings.toml
 BLOCKS_CROSSINGS := tt-cold:tt:temp=-40 tt-hot:tt:temp=125 \
-  slow-cold-low:slow:temp=-40,vdd=1.14 slow-cold-high:slow:temp=-40,vdd=1.26 \
-  fast-hot-low:fast:temp=125,vdd=1.14 fast-hot-high:fast:temp=125,vdd=1.26
+  slow-cold:slow_cold: fast-hot-low:fast_hot_low: slow-low-rc:slow_low_rc: fast-high-rc:fast_high_rc:
 
 # References of the cold starts that find each crossing's locking bands, in MHz. A band
 # spans about 2.7 MHz of reference, so half a MHz reaches every one.
@@ -37,8 +37,8 @@ model-crossings: model
 	@for crossing in $(BLOCKS_CROSSINGS); do \
 	  IFS=: read -r name corner conditions <<< "$$crossing"; \
 	  at=""; for condition in $${conditions//,/ }; do at="$$at --at $$condition"; done; \
-	  echo "signoff sim $(BLOCKS_CONFIG) blocks --corner $$corner$$at --out $(BLOCKS_OUT)/$$name"; \
-	  signoff sim $(BLOCKS_CONFIG) blocks --corner $$corner $$at \
+	  echo "signoff sim $(BLOCKS_CROSSINGS_CONFIG) blocks --corner $$corner$$at --out $(BLOCKS_OUT)/$$name"; \
+	  signoff sim $(BLOCKS_CROSSINGS_CONFIG) blocks --corner $$corner $$at \
 	    --out $(BLOCKS_OUT)/$$name > $(BLOCKS_OUT)/$$name.out 2>&1 || true; \
 	done
 	$(MAKE) -s model-crossings-summary

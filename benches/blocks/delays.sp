@@ -43,24 +43,17 @@ XLref ref_clk 0 cparasitic c=10f
 XLdiv div_clk 0 cparasitic c=10f
 XLhit lock_hit 0 cparasitic c=5f
 
-* The bias block starts from its own operating point (bias_nodeset.spice, from
-* bias_op.sp at this corner) and the 2/3 cells from one of their states. Without
-* both, Newton's steps run the bias block's pnp to NaN and no operating point is found.
-.include bias_nodeset.spice
-.nodeset v(d3a_p)={vdd} v(d3a_n)={vdd-0.5} v(d3b_p)={vdd} v(d3b_n)={vdd-0.5}
-.nodeset v(mod_a_p)={vdd} v(mod_a_n)={vdd-0.5} v(mod_b_p)={vdd} v(mod_b_n)={vdd-0.5}
-* Solver setting from the bench's probe; the default finds the point at every sign-off
-* corner, and the others stand in where it does not.
-.include delays_op.spice
+* Start: the bias block at its own operating point (bias_ic.spice, from bias_op.sp at
+* this corner), the chain in one of its states, the detector held clear and both clocks
+* static until their first edge.
+.include bias_ic.spice
+.include div2_state.spice
+.include chain_state.spice
+
 .options method=trap
 .control
 set num_threads=1
 
-* operating-point probe of the solver settings
-if $?probe
-  tran 1p 20p
-  quit
-end
 save v(vdd) v(vco_p) v(vco_n) v(d2_p) v(d2_n) v(d3a_p) v(d3a_n) v(d3b_p) v(d3b_n) v(d3b_cmos) v(div_clk) v(ref_in) v(ref_clk)
 tran 3p 13n 0 3p
 let vh = v(vdd)[0]/2

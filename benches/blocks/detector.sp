@@ -5,6 +5,7 @@ blocks: detector and pump, net charge per cycle against phase error
 
 Vdd vdd 0 {vdd}
 Xbias vdd vbn vbg vdd 0 bias
+.include bias_ic.spice
 
 * Reference and divider clocks from 50 ohm with 100 ps edges, each through a copy of
 * the reference buffer, so both reach the detector with the same edge and delay.

@@ -73,7 +73,7 @@ noise_deck() {
   local TIMEFORMAT=%U
   { time PDK=ihp-sg13g2 ngspice -b "$deck" > "$name.log" 2>&1; } 2> "$name.cpu" \
     || { echo "error: ngspice failed on $deck, see $PWD/$name.log" >&2; return 1; }
-  if grep -qiE 'fatal|aborted|no such (vector|variable)|can.t evaluate|RHS .* invalid|singular matrix|timestep too small|measure.*failed|out of interval' "$name.log"; then
+  if grep -qiE 'fatal|aborted|no such (vector|variable)|can.t evaluate|RHS .* invalid|singular matrix|timestep too small|measure.*failed|out of interval|on non-existent node' "$name.log"; then
     echo "error: $deck did not run cleanly, see $PWD/$name.log" >&2; return 1
   fi
   cpu=$(tail -n 1 "$name.cpu")

@@ -14,7 +14,7 @@ Xen en vdd vdd 0 sg13g2_buf_1
 Xbias en vbn vbg vdd 0 bias
 XWBN vbn 0 cparasitic c=5p
 XWBG vbg 0 cparasitic c=3p
-.nodeset v(vbn)=0.42 v(vbg)=0.42 v(xbias.vpn)=0.6 v(xbias.vpc)=0.7
+.include bias_nodeset.spice
 
 * The second pass holds vbn with 1 uF, which leaves the pump's own noise alone.
 Chold vbn 0 {chold}

@@ -13,7 +13,8 @@ Xen en vdd vdd 0 sg13g2_buf_1
 Xbias en vbn vbg vdd 0 bias
 XWBN vbn 0 cparasitic c=5p
 XWBG vbg 0 cparasitic c=3p
-.nodeset v(vbn)=0.42 v(vbg)=0.42 v(xbias.vpn)=0.6 v(xbias.vpc)=0.7
+.include bias_nodeset.spice
+.include bias_ic.spice
 
 * Stand-in for the second CML 2/3 cell: 0.5 to 1.2 V a side through its 1.6 kohm
 * loads, 750 MHz (6 GHz over 8). Vd offsets the p side for the noise pass.
@@ -34,9 +35,12 @@ XLWR div_clk 0 cparasitic c=20f
 
 * The 2/3 cell starts from one of its states. At the threshold its latches see a
 * mid-rail clock, and without a start the operating point of the noise pass ran the
-* bias block's pnp to NaN at slow process, -40 C and 1.14 V.
+* bias block's pnp to NaN at slow process, -40 C and 1.14 V. The op, sweep and noise
+* passes take node sets; the slope's transient, whose clock is low at t = 0, takes .ic.
 .nodeset v(modp)={vdd} v(modn)=0 v(div_clk)=0 v(xdivc.fo)=0 v(xdivc.sw)={vdd}
 .nodeset v(xdivc.q1)=0 v(xdivc.d1)=0 v(xdivc.d3)=0 v(xdivc.d4)={vdd}
+.ic v(xdivc.xp1.qint)=0 v(xdivc.xp1.qint_b)={vdd} v(xdivc.xp2.qint)=0 v(xdivc.xp2.qint_b)={vdd}
+.ic v(xdivc.xe1.qint)=0 v(xdivc.xe1.qint_b)={vdd} v(xdivc.xe2.qint)={vdd} v(xdivc.xe2.qint_b)=0
 
 .options method=trap
 .control

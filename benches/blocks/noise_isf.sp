@@ -13,7 +13,9 @@ VDDO vddo 0 {vdd}
 Xen en vdd vdd 0 sg13g2_buf_1
 Xbias en vbn vbg vdd 0 bias
 XWBN vbn 0 cparasitic c=5p
-.nodeset v(vbn)=0.42 v(vbg)=0.42 v(xbias.vpn)=0.6 v(xbias.vpc)=0.7
+* The bias point goes in as node sets, not as .ic: the pushing runs move vbg at the
+* operating point, and a held vbg would start them at the unpushed bias and read no push.
+.include bias_nodeset.spice
 
 * tail pushing: a small current into vbg moves the tails
 Ipush vdd vbg {push}
@@ -39,9 +41,10 @@ Xdut vctrl b0 b1 b2 b3 vbg 0 outp outn vddo 0 vco
 * divide-by-2 and output buffer on the tank, as in the oscillator bench
 XLDP outp 0 cparasitic c=10f
 XLDN outn 0 cparasitic c=10f
-Xd2 outp outn vbn d2p d2n vdd 0 div2_cml
-XLD2P d2p 0 cparasitic c=20f
-XLD2N d2n 0 cparasitic c=20f
+Xdiv2 outp outn vbn d2_p d2_n vdd 0 div2_cml
+XLD2P d2_p 0 cparasitic c=20f
+XLD2N d2_n 0 cparasitic c=20f
+.include div2_state.spice
 XLBP outp 0 cparasitic c=10f
 XLBN outn 0 cparasitic c=10f
 XOBP outp 0 cparasitic c=67f

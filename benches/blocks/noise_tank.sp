@@ -12,7 +12,7 @@ VDD vdd 0 {vdd}
 Xen en vdd vdd 0 sg13g2_buf_1
 Xbias en vbn vbg vdd 0 bias
 XWBN vbn 0 cparasitic c=5p
-.nodeset v(vbn)=0.42 v(vbg)=0.42 v(xbias.vpn)=0.6 v(xbias.vpc)=0.7
+.include bias_nodeset.spice
 
 * The hold sits on the tails' gate inside the oscillator, behind the tail filter, so the
 * held passes keep the oscillator's own noise and the difference carries the bias block
@@ -36,9 +36,12 @@ Xdut vctrl b0 b1 b2 b3 vbg 0 outp outn vdd 0 vco
 * loads as in the kick deck
 XLDP outp 0 cparasitic c=10f
 XLDN outn 0 cparasitic c=10f
-Xd2 outp outn vbn d2p d2n vdd 0 div2_cml
-XLD2P d2p 0 cparasitic c=20f
-XLD2N d2n 0 cparasitic c=20f
+Xdiv2 outp outn vbn d2_p d2_n vdd 0 div2_cml
+XLD2P d2_p 0 cparasitic c=20f
+XLD2N d2_n 0 cparasitic c=20f
+* The divide-by-2's latches hold either state on the static tank, so the noise passes'
+* operating point starts from one.
+.nodeset v(xdiv2.mp)={vdd-0.7} v(xdiv2.mn)={vdd} v(d2_p)={vdd} v(d2_n)={vdd-0.7}
 XLBP outp 0 cparasitic c=10f
 XLBN outn 0 cparasitic c=10f
 XOBP outp 0 cparasitic c=67f

@@ -22,6 +22,7 @@ XCBB bias_en VSS cparasitic c=10f
 Xbias bias_on vbn vbg VDD VSS bias
 XLBN vbn VSS cparasitic c=5p $ rest of the chip on vbn
 XLBG vbg VSS cparasitic c=3p $ oscillator tails on vbg
+.include bias_ic.spice
 
 * Tank stand-in at 6 GHz through 100 ohm a side, falling crossings at tdiv + k/6 GHz. In
 * the power-up run it starts with the bias enable and reaches swing_low in 20 ns.
@@ -82,7 +83,9 @@ XRHF half_src half VSS rppd w=1u l=3.62u
 XCENW en VSS cparasitic c=10f
 XCHFW half VSS cparasitic c=10f
 
-XDUT inp inn d2p d2n d4p d4n d8 en half bias_en vbn outp outn gate_closed VDD VSS outbuf
+Xoutbuf inp inn d2p d2n d4p d4n d8 en half bias_en vbn outp outn gate_closed VDD VSS outbuf
+* Its flip-flops are cleared while bias_en is low, and its latches start from the zeros they give.
+.include outbuf_off.spice
 XCGC gate_closed VSS cparasitic c=10f $ logic input and wire
 
 * sampler input and its wire, each side

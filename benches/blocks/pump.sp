@@ -11,6 +11,7 @@ Xen en en_in vdd 0 sg13g2_buf_1
 Xbias en vbn vbg vdd 0 bias
 XLbn vbn 0 cparasitic c=5p
 XLbg vbg 0 cparasitic c=3p
+.include bias_nodeset.spice
 
 * switch drives through 250 ohm, as from the detector's output stage
 Vup upd 0 0

@@ -49,6 +49,7 @@ check_run() {
   if stopped_short "$name.log" || grep -qiE 'fatal|cannot open|could not find' "$name.log"; then
     fail "$name.sp did not complete, see $SIGNOFF_DIR/$name.log"
   fi
+  ! start_missed "$name.log" || fail "a start line of $name.sp names no node: $(grep -m1 -i 'non-existent' "$name.log")"
   if grep -qE '^Error|failed!$' "$name.log"; then
     fail "$name.sp reported an error: $(grep -m1 -E '^Error' "$name.log")"
   fi
@@ -134,20 +135,20 @@ band_near_6ghz() {
   } END { print band }'
 }
 
-# Node sets of the bias block at its own operating point, for the decks with the
-# divider chain: by name for delays.sp, under xcore for the decks on pll_core
-bias_nodesets() {
-  [ -s bias_op.txt ] || fail "bias_op.sp wrote no operating point"
-  awk '$2 == "=" && $1 ~ /^(vbn|vbg|xbias\.[a-z0-9_]+)$/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' \
-    bias_op.txt > bias_nodeset.spice
-  grep -q 'v(vbn)=' bias_nodeset.spice && grep -q 'v(vbg)=' bias_nodeset.spice ||
-    fail "bias_op.sp gave no vbn or vbg"
-  sed 's/v(/v(xcore./' bias_nodeset.spice > bias_nodeset_core.spice
+# The bias block's own operating point at this corner starts every deck that holds the
+# block: as .ic lines for a transient, and as node sets for the decks of op, ac and noise
+# analyses, where .ic does not act.
+bias_start() {
+  simulate bias_op
+  check_run bias_op
+  bias_point ic "" > bias_ic.spice
+  bias_point nodeset "" > bias_nodeset.spice
+  grep -q 'v(vbn)=' bias_ic.spice && grep -q 'v(vbg)=' bias_ic.spice || fail "bias_op.sp gave no vbn or vbg"
 }
 
 run_decks() {
   local root=$1 name
-  rm -f params.txt noise.txt bias_op.txt bias_nodeset.spice bias_nodeset_core.spice ./*.rc ./*.times
+  rm -f params.txt noise.txt bias_op.txt bias_ic.spice bias_nodeset.spice ./*.rc ./*.times
 
   # project decks and our own
   for name in osc pfd vmon bias; do
@@ -156,6 +157,8 @@ run_decks() {
   for name in bias_op pump filter detector delays outbuf_gate; do
     cp "$root/benches/blocks/$name.sp" "$name.sp"
   done
+  cp "$root"/benches/lib/*_state.spice "$root/benches/lib/outbuf_off.spice" .
+  bias_start
 
   # The oscillator's bands and the detector bench's phase walk are the longest runs, so the
   # bands take four lanes and each half of the walk (pfd.sp parts 2 and 3) one of its own.
@@ -163,12 +166,12 @@ run_decks() {
   # preset band, the pump, detector, filter and delays, and part 1 of pfd.sp for the reset.
   local osc_lanes=() other_lanes=() log lane first
   if [ -n "$step_band" ]; then
-    { run_lane bias_op; simulate osc_step osc -D band_first="$step_band" -D band_last="$step_band"; } &
+    simulate osc_step osc -D band_first="$step_band" -D band_last="$step_band" &
     osc_lanes+=($!)
     { run_lane pump filter detector; simulate pfd pfd -D part=1; } &
     other_lanes+=($!)
   else
-    { run_lane bias_op; simulate osc_0 osc -D band_first=0 -D band_last=$((osc_lane_bands - 1)); } &
+    simulate osc_0 osc -D band_first=0 -D band_last=$((osc_lane_bands - 1)) &
     osc_lanes+=($!)
     for lane in $(seq 1 $((16 / osc_lane_bands - 1))); do
       first=$((lane * osc_lane_bands))
@@ -190,11 +193,9 @@ run_decks() {
   for lane in "${osc_lanes[@]}"; do
     wait "$lane" || fail "an oscillator lane did not finish"
   done
-  check_run bias_op
   for log in $(osc_logs); do
     check_run "${log%.log}"
   done
-  bias_nodesets
   read_curves
   if [ -n "$step_band" ]; then
     band_6ghz=$step_band
@@ -211,9 +212,7 @@ run_decks() {
     other_lanes+=($!)
     lanes+=($!)
   fi
-  if op_probe delays "" "klu gmin=1e-10" "klu" "gmin=1e-10" "rshunt=1e10"; then
-    simulate delays
-  fi
+  simulate delays
   for lane in "${other_lanes[@]}"; do
     wait "$lane" || fail "a lane of block decks did not finish"
   done

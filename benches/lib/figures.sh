@@ -28,27 +28,19 @@ simulate() {
     times > "$name.times" )
 }
 
-# Operating points of decks that hold the bias block's reference and the regenerative
-# divider cells are fragile: gmin and source stepping fail for some solver settings and
-# not for others, with no fixed pattern over the corners. The deck includes NAME_op.spice,
-# and a short run of its probe branch (ngspice -D probe=1) tries the settings given, in
-# order; the first that finds the point is kept in NAME_op.spice and its place in the list
-# in NAME_op.setting. With none, NAME.rc is 1 and NAME.log says so.
-op_probe() {
-  local name=$1 setting index=0
-  shift
-  for setting in "$@"; do
-    index=$((index + 1))
-    echo "${setting:+.options $setting}" > "${name}_op.spice"
-    PDK=ihp-sg13g2 ngspice -D probe=1 -b "$name.sp" > "${name}_probe$index.log" 2>&1 || continue
-    if ! grep -qiE 'op failed|could not be simulated|simulation\(s\) aborted|solution failed' "${name}_probe$index.log"; then
-      echo "$index" > "${name}_op.setting"
-      return 0
-    fi
-  done
-  echo "no solver setting finds the operating point of $name.sp, see ${name}_probe*.log" > "$name.log"
-  echo 1 > "$name.rc"
-  return 1
+# The bias block's own operating point (bias_op.txt, from bias_op.sp at the corner) as lines
+# of KIND (ic or nodeset), its node names under PREFIX
+bias_point() {
+  local kind=$1 prefix=$2
+  [ -s bias_op.txt ] || fail "bias_op.sp wrote no operating point"
+  awk -v kind="$kind" -v prefix="$prefix" '$2 == "=" && $1 ~ /^(vbn|vbg|xbias\.[a-z0-9_]+)$/ {
+    printf ".%s v(%s%s)=%s\n", kind, prefix, $1, $3 }' bias_op.txt
+}
+
+# True when a start line of a log's deck named a node that is not in the circuit, which
+# ngspice passes over with a warning and so leaves that latch or node free
+start_missed() {
+  grep -qiE '(ic|nodeset) on non-existent node' "$1"
 }
 
 # True when a log holds a transient that stopped short and was not run again. The decks

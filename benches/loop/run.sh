@@ -58,11 +58,25 @@ main() {
   # ngspice reads the kit's start-up file from the run folder
   cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$SIGNOFF_DIR/.spiceinit"
   cd "$SIGNOFF_DIR"
+
+  # The start: the bias block's own operating point at this corner, and the states of the
+  # divider chain and the output buffer, all under xcore
+  [ "$SIGNOFF_HEADER" -ef header.spice ] || ln -sf "$SIGNOFF_HEADER" header.spice
+  [ "$SIGNOFF_NETLIST" -ef netlist.spice ] || ln -sf "$SIGNOFF_NETLIST" netlist.spice
+  [ -f levels.spice ] || cp "$levels" levels.spice
+  cp "$root/benches/blocks/bias_op.sp" .
+  PDK=ihp-sg13g2 ngspice -b bias_op.sp > bias_op.log 2>&1 && [ -s bias_op.txt ] \
+    || { echo "error: bias_op.sp found no operating point, see $SIGNOFF_DIR/bias_op.log" >&2; exit 1; }
+  awk '$2 == "=" && $1 ~ /^(vbn|vbg|xbias\.[a-z0-9_]+)$/ { printf ".ic v(xcore.%s)=%s\n", $1, $3 }
+       $2 == "=" && $1 == "vbg" { printf ".ic v(xcore.xvco.vtail)=%s\n", $3 }' bias_op.txt > bias_ic_core.spice
+  grep -q 'xvco.vtail' bias_ic_core.spice || { echo "error: bias_op.sp gave no vbg" >&2; exit 1; }
+  sed 's/v(/v(xcore./g' "$root"/benches/lib/div2_state.spice "$root"/benches/lib/chain_state.spice \
+    "$root"/benches/lib/outbuf_on.spice > core_state.spice
   rm -f loop.txt
   TIMEFORMAT='ngspice_cpu_s = %U'
   { time PDK=ihp-sg13g2 ngspice -b loop.sp > loop.log 2>&1; } 2> cpu.txt \
     || { echo "error: ngspice failed, see $SIGNOFF_DIR/loop.log" >&2; exit 1; }
-  if grep -qiE '^(error|.*fatal)' loop.log || [ ! -s loop.txt ]; then
+  if grep -qiE '^(error|.*fatal)|on non-existent node' loop.log || [ ! -s loop.txt ]; then
     echo "error: simulation incomplete, see $SIGNOFF_DIR/loop.log" >&2; exit 1
   fi
 

@@ -22,6 +22,7 @@ Vb3 b3_src 0 {vdd*band3}
 Rb3 b3_src b3 100
 
 Xbias en vbn vbg VDD 0 bias
+.include bias_ic.spice
 
 * Vctrl behind copies of R3 and C3, as the varactors see the filter
 Vc vc_src 0 {vc}
@@ -38,6 +39,7 @@ Xdiv2 vco_p vco_n vbn d2_p d2_n VDD 0 div2_cml
 * first 2/3 cell's input, estimated
 XLd2p d2_p 0 cparasitic c=20f
 XLd2n d2_n 0 cparasitic c=20f
+.include div2_state.spice
 * The output buffer's tank side as the oscillator bench estimates it, 67 fF a side.
 * The real outbuf makes the run about eight times slower.
 XLBp vco_p 0 cparasitic c=67f

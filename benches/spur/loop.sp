@@ -33,6 +33,7 @@ Rclr clr_src pfd_clr 100
 
 * transistor blocks, wired as in pll_core
 Xbias en vbn vbg VDD 0 bias
+.include bias_ic.spice
 Xrefbuf ref_in ref_clk VDD 0 refbuf
 Xpfd ref_clk div_clk pfd_clr guard up upb dn dnb lock_hit VDD 0 pfd
 Xcp up upb dn dnb hiz t0 t1 t2 t3 vbn cp VDD 0 cp

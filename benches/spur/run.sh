@@ -15,6 +15,7 @@ check_run() {
   fi
   # a transient that stopped short passes only when the deck ran it again and said so
   ! stopped_short "$name.log" || fail "$name did not complete: $(grep -m1 -iE 'too small|aborted' "$name.log")"
+  ! start_missed "$name.log" || fail "a start line of $name names no node: $(grep -m1 -i 'non-existent' "$name.log")"
 }
 
 # Gain runs still going when the script stops are ended with every process under them.
@@ -128,9 +129,16 @@ main() {
 
   cd "$SIGNOFF_DIR"
   cp "$root/benches/spur/gain.sp" "$root/benches/spur/loop.sp" "$root/benches/spur/stand_in.spice" .
+  cp "$root/benches/blocks/bias_op.sp" "$root/benches/lib/div2_state.spice" .
   [ "$SIGNOFF_HEADER" -ef header.spice ] || ln -sf "$SIGNOFF_HEADER" header.spice
   [ "$SIGNOFF_NETLIST" -ef netlist.spice ] || ln -sf "$SIGNOFF_NETLIST" netlist.spice
   write_levels "$root" .
+
+  # Both decks start from the bias block's own operating point at this corner.
+  simulate bias_op
+  check_run bias_op
+  bias_point ic "" > bias_ic.spice
+  grep -q 'v(vbg)=' bias_ic.spice || fail "bias_op.sp gave no vbg"
   write_params
   gain_cpu=0
   fits=0

@@ -4,7 +4,6 @@ Divider and reference buffer delays for the two-run loop bench
 .include levels.spice
 .include tworun_params.spice
 .options method=trap
-.include divfit_op.spice
 
 Vdd VDD 0 {vdd}
 Vctl ctl_hi 0 {vdd}
@@ -35,16 +34,15 @@ XCref ref_clk 0 cparasitic c=10f
 XCdiv div_clk 0 cparasitic c=10f
 XClh lock_hit 0 cparasitic c=5f
 
+* start: the bias block at its own operating point, the chain in one of its states
+.include bias_ic.spice
+.include div2_state.spice
+.include chain_state.spice
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* operating-point probe of the solver settings
-if $?probe
-  tran 1p 20p
-  quit
-end
 
 save v(vco_p) v(vco_n) v(d2_p) v(d2_n) v(d3a_p) v(d3a_n) v(d3b_p) v(d3b_n) v(d3b_cmos) v(div_clk) v(ref_clk)
 tran 1p 22n 0 $tmax

@@ -4,7 +4,6 @@ Ten reference cycles of the loop on transistors, started in lock
 .include levels.spice
 .include tworun_params.spice
 .options method=trap
-.include incycle_op.spice
 
 * the controls have their own source, so i(vdd) is the core alone
 Vdd VDD 0 {vdd}
@@ -40,21 +39,16 @@ XWn clk_n 0 cparasitic c=20f
 .ic v(xcore.cp)={fit_vlock} v(xcore.vctrl)={fit_vlock} v(xcore.xlpf.nc1)={fit_vlock}
 .ic v(xcore.vco_p)={vkick_p} v(xcore.vco_n)={vkick_n}
 
-* each 2/3 cell starts from one of its states
-.nodeset v(xcore.d3a_p)={vdd} v(xcore.d3a_n)={vdd-0.5} v(xcore.d3b_p)={vdd} v(xcore.d3b_n)={vdd-0.5}
-.nodeset v(xcore.mod_a_p)={vdd} v(xcore.mod_a_n)={vdd-0.5} v(xcore.mod_b_p)={vdd} v(xcore.mod_b_n)={vdd-0.5}
-.include incycle_nodeset.spice
+* Start: the bias block at its own operating point with the tails' filtered gate at vbg
+* (bias_ic_core.spice), the divider chain in one of its states and the output buffer
+* running (core_state.spice), the detector held clear.
+.include bias_ic_core.spice
+.include core_state.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* operating-point probe of the solver settings
-if $?probe
-  tran 1p 20p
-  quit
-end
 
 * Stop at tlook, take the reference buffer's delay from the third early pulse (as the
 * divider fit takes it from a rising edge after the first) and the divider period from the last two divider edges, and place

@@ -4,8 +4,8 @@ set -e -o pipefail
 
 fail() { echo "error: $*" >&2; exit 1; }
 
-# op_probe and the shared helpers; the ones below replace the shared calc, figure,
-# cpu_seconds and simulate for this bench
+# The shared helpers; the ones below replace the shared calc, figure, cpu_seconds and
+# simulate for this bench
 source "$(dirname "$0")/../lib/figures.sh"
 
 # Seconds of user plus system time from the second line of bash's `times`
@@ -50,14 +50,7 @@ check_run() {
   fi
   # a transient that stopped short passes only when the deck ran it again and said so
   ! stopped_short "$SIGNOFF_DIR/$name.log" || fail "$name.sp stopped short, see $SIGNOFF_DIR/$name.log"
-}
-
-# The divider and ten-cycle decks take their solver setting from a short probe
-# (op_probe, benches/lib/figures.sh). A 10 Gohm shunt on every node moves C1 by under
-# 0.1 mV over a run; gmin at 1e-8 is the last resort, the one setting that found the
-# ten-cycle deck's point at fast with the tail filter in.
-op_start() {
-  op_probe "$1" "" "gmin=1e-10" "klu gmin=1e-10" "klu" "rshunt=1e10" "gmin=1e-8"
+  ! start_missed "$SIGNOFF_DIR/$name.log" || fail "a start line of $name.sp names no node, see $SIGNOFF_DIR/$name.log"
 }
 
 main() {
@@ -95,6 +88,8 @@ main() {
     cp "$root/benches/tworun/$deck.sp" "$deck.sp"
   done
   cp "$root/benches/tworun/controls.spice" "$root/benches/tworun/stand_ins.spice" .
+  cp "$root"/benches/lib/*_state.spice "$root/benches/lib/outbuf_on.spice" .
+  sed 's/v(/v(xcore./g' div2_state.spice chain_state.spice outbuf_on.spice > core_state.spice
   [ "$SIGNOFF_HEADER" -ef header.spice ] || ln -sf "$SIGNOFF_HEADER" header.spice
   [ "$SIGNOFF_NETLIST" -ef netlist.spice ] || ln -sf "$SIGNOFF_NETLIST" netlist.spice
   write_levels "$root" .
@@ -107,6 +102,16 @@ main() {
     echo ".param fref=$fref ftarget=$ftarget"
     echo ".param vkick_p=$(calc "$vdd + 0.1") vkick_n=$(calc "$vdd - 0.1")"
   } > $params
+
+  # Every deck starts from the bias block's own operating point at this corner, the ten-cycle
+  # deck with the tails' filtered gate at vbg as well.
+  cp "$root/benches/blocks/bias_op.sp" bias_op.sp
+  simulate bias_op
+  check_run bias_op
+  bias_point ic "" > bias_ic.spice
+  { bias_point ic xcore.
+    awk '$2 == "=" && $1 == "vbg" { printf ".ic v(xcore.xvco.vtail)=%s\n", $3 }' bias_op.txt; } > bias_ic_core.spice
+  grep -q 'xvco.vtail' bias_ic_core.spice || fail "bias_op.sp gave no vbg"
 
   # Oscillator fit
 
@@ -160,21 +165,12 @@ main() {
     -D vsupply="$SIGNOFF_VDD" -D vhalf="$vhalf" -D out=incycle.txt -D tmax="$tmax")
   rm -f settle.txt incycle.txt settle.rc incycle.rc
 
-  # The ten-cycle deck starts from the bias block's own operating point at this corner,
-  # with the tails' filtered gate at vbg; without it no solver setting found the point at tt.
-  cp "$root/benches/blocks/bias_op.sp" bias_op.sp
-  simulate bias_op
-  check_run bias_op
-  awk '$2 == "=" && $1 ~ /^(vbn|vbg|xbias\.[a-z0-9_]+)$/ { printf ".nodeset v(xcore.%s)=%s\n", $1, $3 }
-       $2 == "=" && $1 == "vbg" { printf ".nodeset v(xcore.xvco.vtail)=%s\n", $3 }' \
-    bias_op.txt > incycle_nodeset.spice
-  grep -q 'xvco.vtail' incycle_nodeset.spice || fail "bias_op.sp gave no vbg"
-  { op_start incycle && simulate incycle "${incycle_options[@]}"; } &
+  simulate incycle "${incycle_options[@]}" &
   incycle_job=$!
 
   # Divider and reference buffer delays, for the settling run
 
-  op_start divfit && simulate divfit -D tmax=$tmax -D vhalf=$vhalf
+  simulate divfit -D tmax=$tmax -D vhalf=$vhalf
   check_run divfit
   div_period=$(figure div_period_s divfit.log)
   div_delay=$(figure div_delay_s divfit.log)
@@ -252,8 +248,6 @@ correction_sign = $(figure correction_sign incycle.fig)
 power_mw = $(figure power_mw incycle.fig)
 incycle_preset_error_ps = $(figure preset_error_ps incycle.log)
 incycle_cpu_s = $(cpu_seconds incycle.times)
-divfit_op_setting = $(cat divfit_op.setting)
-incycle_op_setting = $(cat incycle_op.setting)
 END
 }
 

@@ -23,6 +23,7 @@ Rclr clr_src pfd_clr 100
 
 * transistor blocks, wired as in pll_core
 Xbias en vbn vbg VDD 0 bias
+.include bias_ic.spice
 Xrefbuf ref_in ref_clk VDD 0 refbuf
 Xpfd ref_clk div_clk pfd_clr guard up upb dn dnb lock_hit VDD 0 pfd
 Xcp up upb dn dnb hiz t0 t1 t2 t3 vbn cp VDD 0 cp
@@ -52,12 +53,6 @@ XChi vhi 0 cparasitic c=5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* operating-point probe of the solver settings
-if $?probe
-  tran 1p 20p
-  quit
-end
 
 * Stop at tlook, take the divider period from the last two divider edges and place the
 * reference so that its first edge after release leads the predicted divider edge by the

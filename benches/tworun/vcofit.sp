@@ -10,6 +10,7 @@ Vdd VDD 0 {vdd}
 Vctl ctl_hi 0 {vdd}
 .include controls.spice
 Xbias en vbn vbg VDD 0 bias
+.include bias_ic.spice
 
 * control voltage through a copy of R3
 Vc vc_src 0 {vc}
@@ -32,6 +33,10 @@ XSn clk_n 0 cap_cmim w=5.77u l=5.77u
 XWp clk_p 0 cparasitic c=20f
 XWn clk_n 0 cparasitic c=20f
 .ic v(vco_p)={vkick_p} v(vco_n)={vkick_n}
+
+* the divide-by-2 in one of its states and the output buffer running, as in lock
+.include div2_state.spice
+.include outbuf_on.spice
 
 * Vctrl at the preset (point 1) and 60 mV below and above it (points 0 and 2). Each point
 * is its own run and process, set on the command line (ngspice -D point=N), and writes its

@@ -5,7 +5,7 @@ Bench `blocks` measures every block of `pll_core` at one corner, writes what the
 ```
 signoff sim signoff/tilesynth.toml blocks --corner tt --out build/blocks/tt   # make blocks-sim
 make model-params                                                            # and copy params.txt to model/params/tt.txt
-make model-crossings                                                         # tt at -40 and 125 C, slow at -40 C and fast at 125 C, each at 1.14 and 1.26 V
+make model-crossings                                                         # tt at -40 and 125 C and the four crossings of benches/crossings.toml
 ```
 
 Every deck runs in the run folder, where `header.spice` and `netlist.spice` are links to the corner's header and netlist, and `levels.spice` holds `vco` and `pll_core` (written by `benches/lib/levels.sh`). Those two are not listed cells, because a listed parent would bring its children's schematics and hide the tank's layout. Our own decks include all three after their title line. The project's block benches are run as copies with the three includes put after their title line in place of their own includes of `spice/`, so the deck itself stays the one that its own bench runs. The decks that feed the model take their bias from the `bias` block, never from an ideal source.
@@ -24,21 +24,45 @@ Every deck runs in the run folder, where `header.spice` and `netlist.spice` are 
 | `delays.sp` | `div_delay_ps`, `ref_delay_ps` | see below |
 | `outbuf_gate.sp` | `out_gate_ns` | see below |
 | `noise.sh` and `noise_*.sp` | the noise entries | the noise estimates, appended by `measure_noise` |
-| `bias_op.sp` | none | the `bias` block's operating point at the corner, whose node voltages start the two decks with the divider chain |
+| `bias_op.sp` | none | the `bias` block alone, powered up over 10 ns and run for 1 µs; its node voltages at the end start every deck that holds the block |
 
 The filter's five elements come from the admittance of `lpf` alone, driven at its pump node at VDD/2. Its node ratios at 1 MHz give the two time constants, and the imaginary parts at 1 MHz and 60 MHz give C1 and C3, from which C2, R1 and R3 follow. The pump's output in hiz and the load on Vctrl (the monitor's input and the oscillator's varactors, band 8) are measured apart, each from its own source at VDD/2 at 3 MHz, and added to C2 and C3. We do not fit the whole node at once, because the pump's replica buffer and the monitor's input have a conductance that turns negative above a few MHz, and the fit then puts R3 20% high. The varactor's share is taken at the oscillator's operating point with the tank at rest, so it is an estimate of the average the loop sees while the tank swings. The park divider's Thevenin resistance and voltage come from the pump node forced to VDD/2 ± 0.1 V with the park switch closed (R1 taken off), and both leakages are the DC currents into the filter at VDD/2 with the park switch open and the pump in hiz.
 
 `detector.sp` drives the detector and the pump (trim 8, `bias` block) with the reference and a divider clock that both pass through a copy of `refbuf`, so they reach the detector with the same edge. After one cycle at zero error the divider edges are placed from -100 to +100 ps from the reference edges, in rising order, and the charge into the filter is integrated over each cycle. The script divides each charge by the trim-8 DC current of `pump.sp` on its side (UP for a positive error, DN for a negative one), which gives the detector curve `pfd_error_ps` and `pfd_charge_ps` in equivalent picoseconds, and `cp_offset_ps` is the charge at zero error (`detector_charge0_fc`) over the mean of the two DC currents. `pfd_dead_zone_ps` is the largest error whose charge moves less than half as far as the gain predicts (0 when every step of 3 ps or more moves it). The gain near zero is printed as `detector_gain_up_ua` and `detector_gain_dn_ua`: near lock the detector's pulses are not fully formed at the pump's switches, and the pair moves about 2.7 times (tt) the charge that its DC current predicts, which the model takes from the curve.
 
-`delays.sp` drives the divider chain, wired as in `pll_core` and loaded by the detector, from a 6 GHz tank stand-in through 100 Ω a side, at the swing that bench `osc` prints for the band nearest 6 GHz at VDD/2. The output buffer's input stands on the tank as an estimated load. We tried the oscillator itself first, but with the chain on its tank ngspice found no operating point at tt. The chain with the `bias` block needs a start for Newton's steps too, so the deck sets the 2/3 cells' outputs to one of their states and every node of the `bias` block to the voltage it has alone at this corner (`bias_op.sp`). Its operating point is also fragile with the detector as load, so a short probe of the deck (`-D probe=1`) tries the default solver, KLU with gmin at 1e-10, KLU alone, gmin at 1e-10 and a 10 GΩ shunt in that order and the run keeps the first that finds it (`delays_op.setting`, `op_probe` in `benches/lib/figures.sh`). The last divider edge is walked back one stage at a time to the rising tank crossing that started it, which gives `div_delay_ps`, and `ref_delay_ps` runs from `ref_in` to `ref_clk`, both at VDD/2. The run also checks that the chain divides by 30.
+`delays.sp` drives the divider chain, wired as in `pll_core` and loaded by the detector, from a 6 GHz tank stand-in through 100 Ω a side, at the swing that bench `osc` prints for the band nearest 6 GHz at VDD/2. The output buffer's input stands on the tank as an estimated load. We tried the oscillator itself first, but with the chain on its tank ngspice found no operating point at tt. The deck starts as described under Start below. The last divider edge is walked back one stage at a time to the rising tank crossing that started it, which gives `div_delay_ps`, and `ref_delay_ps` runs from `ref_in` to `ref_clk`, both at VDD/2. The run also checks that the chain divides by 30.
 
-`outbuf_gate.sp` runs the whole `pll_core` with the band nearest 6 GHz, trim 8, Vctrl parked and the pump in hiz, drops `out_en` once the output runs, and gives `out_gate_ns`, the time from `out_en` falling at VDD/2 until the gate is closed.
+`outbuf_gate.sp` runs the output buffer alone with the `bias` block, a 6 GHz tank stand-in and the divider clocks as in the buffer bench, drops `en` once the output runs, and gives `out_gate_ns`, the time from `en` falling at VDD/2 until the gate is closed.
+
+## Start
+
+Every deck that holds the `bias` block, a latch or a flip-flop starts from a known state, by one method and with no solver options of its own:
+
+1. `bias_op.sp` runs first, alone, at the corner. It powers the block up rather than taking a plain `op`, because the reference has another DC solution that an `op` can land on (in one mismatch sample at tt, `vbn` 0.383 V where the block powers up to 0.451 V). The script turns the node voltages at its end into `.ic` lines (`bias_ic.spice`) and, for decks whose analyses are `op`, `dc`, `ac` or `noise`, where `.ic` does not act, into node sets (`bias_nodeset.spice`).
+2. Every clock is static at t = 0: the tank stand-ins are sines that start at their DC level and the reference and divider sources have their first edge later.
+3. The detector is held clear, which also clears its lock samplers, and every other flip-flop or latch is given one of its states by `.ic` on both of its storage nodes. A CML latch has one output at VDD and the other at VDD minus its swing. The states are in `benches/lib`: `div2_state.spice` for the divide-by-2, `chain_state.spice` for the three 2/3 cells, and `outbuf_on.spice` and `outbuf_off.spice` for the output buffer running at full rate or off.
+4. Then one `tran` without `uic`. The `.ic` lines hold their nodes during the operating point and release them at t = 0. A deck whose operating point is not found fails, and so does a start line that names a node the circuit does not have, because ngspice only warns about it.
+
+With the tank static the divide-by-2's clock pairs are both half on, and its latch pairs, wider than its data pairs, then hold either state. Without a given state the solver had to pick one, and the delay deck's operating point came and went with small changes to the detector or the divider.
+
+| Deck | Start |
+|---|---|
+| `delays.sp` | bias `.ic`, `div2_state.spice`, `chain_state.spice`, detector held clear |
+| `detector.sp` | bias `.ic`, detector held clear for its first 1.5 ns, filter preset by `.ic` |
+| `outbuf_gate.sp` | bias `.ic`, `outbuf_off.spice` (its flip-flops are cleared while `bias_en` is low) |
+| `noise_isf.sp` | bias `.ic`, `div2_state.spice`, tank kicked by `.ic` |
+| `noise_div.sp` | bias node sets and the CMOS 2/3 cell's state as node sets for its `op`, `dc` and `noise` passes, and as `.ic` for the slope's transient |
+| `noise_tank.sp` | bias node sets and the divide-by-2's state as node sets (`noise` passes only) |
+| `noise_cp.sp`, `pump.sp` | bias node sets (`op` and `noise` only) |
+| `noise_ref.sp` | detector held clear; no `bias` block |
+| `filter.sp` | none: two `bias` blocks under other names, `op` and `ac` only |
+| project decks (`osc.sp`, `pfd.sp`, `vmon.sp`, `bias.sp`) | their own, as their own benches run them |
 
 ## Figures
 
 The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), a few figures behind the entries (the detector and pump's charge gain on each side, `detector_gain_up_ua` and `detector_gain_dn_ua`, the pump's output capacitance `cp_out_f`, the load on Vctrl `vctrl_load_f`, and the divider's period in tank cycles `div_period_cycles`), every figure that `tsmodel all` prints, and the CPU seconds of each deck run (`cpu_osc_0_s` ... `cpu_osc_3_s`, `cpu_pfd_s`, `cpu_pfd_lag_s`, `cpu_pfd_lead_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It also prints `pfd_hit_zero`, the lock samplers' hits at zero error from part 1 of the `pfd` deck, so that the four lock-hit and guard rows are judged on this bench's runs of that deck. It fails on a deck that ngspice does not finish (an oscillator run that stops short is run once more at a 2 ps step and says so, and only such a stop is passed over), a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
 
-The decks run in nine lanes: four bands of the oscillator deck in each of the first four, the pump, filter and detector decks in the fifth, part 1 of the `pfd` deck in the sixth, a half of the `pfd` deck's phase walk in each of the seventh and eighth, and the monitor, bias and noise decks in the ninth. The delay and gate decks follow the oscillator, side by side, on the band its curves give.
+`bias_op.sp` runs first, alone, because every deck that holds the `bias` block starts from its point. The other decks run in nine lanes: four bands of the oscillator deck in each of the first four, the pump, filter and detector decks in the fifth, part 1 of the `pfd` deck in the sixth, a half of the `pfd` deck's phase walk in each of the seventh and eighth, and the monitor, bias and noise decks in the ninth. The delay and gate decks follow the oscillator, side by side, on the band its curves give.
 
 ## Loop mode
 

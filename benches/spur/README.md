@@ -25,6 +25,10 @@ Left to itself from a zero phase error, the loop takes a long time to reach its 
 
 `offset_change_ps` is the change of the phase offset over the two measured periods, and `drift_mv_us` the slope of Vctrl there. Both show how close the loop was to rest.
 
+## Start
+
+Both decks start from the `bias` block's own operating point at the corner: the script runs `bias_op.sp` of bench `blocks` in its folder first and writes its node voltages as `.ic` lines (`bias_ic.spice`). `gain.sp` also gives the divide-by-2 one of its states (`div2_state.spice` of `benches/lib`), since on the kicked but static tank both its latches hold either state. `loop.sp` holds the detector clear until release, which also clears its lock samplers, and its reference is static until its first edge. Each deck then runs one `tran` with the default solver.
+
 ## Parameters and switches
 
 The script writes `spur_params.spice` (band and trim bits, `hiz`, `fref`, `spur_boost`, then `spur_gain`, `spur_curve` and `spur_vlock`) and, for each fit, `gain_points.spice` with the three control voltages. The loop deck takes `tlook`, `tstop`, `tmax`, `lock_cycles`, `vsupply`, `vhalf` and `out` as control-language variables (`ngspice -D`), as the two-run decks do.

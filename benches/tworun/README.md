@@ -29,7 +29,7 @@ Values that only the control blocks need are control-language variables, given o
 | `out` | settle.txt | incycle.txt | waveform file |
 | `tmax` | 10p | 3.3p | maximum step |
 
-`vcofit.sp` takes `tmax` and `point` and `divfit.sp` takes `tmax` and `vhalf`. The divider and ten-cycle decks include `divfit_op.spice` and `incycle_op.spice`, which hold the solver's `.options` line chosen by the probe, and both run the probe's 20 ps `tran` instead of their own analysis when `probe` is defined (`-D probe=1`).
+`vcofit.sp` takes `tmax` and `point` and `divfit.sp` takes `tmax` and `vhalf`.
 
 A deck can be run by hand in a run folder of the script, for example `ngspice -D tlook=12e-9 -D tstop=7.8e-08 -D cycles=10 -D error=100e-12 -D delay=<delay> -D vsupply=1.2 -D vhalf=0.6 -D out=settle.txt -D tmax=10p -b settle.sp`.
 
@@ -62,7 +62,18 @@ Band, trim and Vctrl per corner are fixed in `benches/loop/presets.sh`, which th
 | slow | 3 | 0.621 | 15 |
 | fast | 12 | 0.618 | 4 |
 
-A point of the oscillator fit whose transient stops short on a too-small step is run once more at a 2 ps step, and the log says so (`note: point N retried at a 2 ps step`); the script fails on any other stop. The ten-cycle deck also takes node sets from the bias block's operating point at the corner (`bias_op.sp` of bench `blocks`, run in the bench's folder, `incycle_nodeset.spice`), with the tails' filtered gate at `vbg`. The operating points of the divider and ten-cycle decks are found by a 20 ps probe that tries the default solver, gmin 1e-10, KLU with gmin 1e-10, KLU alone, a 10 GΩ shunt on every node (`rshunt=1e10`) and gmin 1e-8 in that order; `divfit_op_setting` and `incycle_op_setting` print which one ran (1 to 6). With the 10-unit pump only the shunt found the ten-cycle deck's point at fast. On the extracted tank the ten-cycle deck takes the second setting at tt and the third at fast, and the divider fit the third at fast.
+A point of the oscillator fit whose transient stops short on a too-small step is run once more at a 2 ps step, and the log says so (`note: point N retried at a 2 ps step`); the script fails on any other stop.
+
+## Start
+
+Every deck starts from a known state with the default solver, as the decks of bench `blocks` do (its page, section Start). The script first runs `bias_op.sp` of bench `blocks` in its folder and writes the `bias` block's node voltages as `.ic` lines, by name for the decks that hold the block themselves (`bias_ic.spice`) and under `xcore` for the ten-cycle deck (`bias_ic_core.spice`, with the tails' filtered gate `xvco.vtail` at `vbg`). The latch states come from `benches/lib`, under `xcore` in `core_state.spice` for the ten-cycle deck. Every clock is static at t = 0 and the detector is held clear until release, and each deck then runs one `tran`.
+
+| Deck | Start |
+|---|---|
+| `vcofit.sp` | bias `.ic`, tank kicked by `.ic`, `div2_state.spice`, `outbuf_on.spice` (the buffer's flip-flops are out of reset, since `bias_en` is `en`) |
+| `divfit.sp` | bias `.ic`, `div2_state.spice`, `chain_state.spice`, detector held clear |
+| `settle.sp` | bias `.ic`, filter and stand-in phase by `.ic`, detector held clear |
+| `incycle.sp` | bias `.ic` under `xcore`, filter and tank by `.ic`, the chain and the running buffer from `core_state.spice`, detector held clear |
 
 ## Figures
 
@@ -74,7 +85,6 @@ A point of the oscillator fit whose transient stops short on a too-small step is
 | `lock_error_ps`, `settle_preset_error_ps`, `settle_vctrl_v`, `settle_div_rise_ps`, `settle_div_fall_ps` | settle |
 | `count_error`, `correction_sign`, `power_mw`, `incycle_preset_error_ps` | incycle |
 | `fit_cpu_s`, `settle_cpu_s`, `incycle_cpu_s` | CPU seconds of each |
-| `divfit_op_setting`, `incycle_op_setting` | solver setting found by the probe |
 
 Every run uses trapezoidal integration and one thread. The fits and the ten cycles on transistors take a maximum step of 3.3 ps (1/50 of a 6 GHz cycle). The settling run has nothing at the tank's rate, since `tw_vco` gives only the phase, so it takes 10 ps; against 3.3 ps on the same deck at tt this moved the offsets of the first nine reference cycles by under 0.3 ps and halved the CPU time (98 against about 190 CPU s for ten cycles), and its `lock_error_ps` is taken without an oscillator column. The tank is the drawn tank's extracted netlist in every deck that holds it, and every other block is its schematic.
 
