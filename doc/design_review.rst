@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, cases 27 to 29 from the drawn tank, cases 30 to 42 from a review of the logic, the model and the drawn tank, and cases 43 to 46 from the block benches at the crossings. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, cases 27 to 29 from the drawn tank, cases 30 to 42 from a review of the logic, the model and the drawn tank, cases 43 to 46 from the block benches at the crossings, and cases 47 to 57 from a review after the flow, the spur bench, the crossings and the tail filter. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
 
 Severity is *serious* where a row of the specification fails as planned, and *moderate* where the chip misbehaves in a way that no row catches.
 
@@ -192,8 +192,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 36
      - Fast process, 125 C and 1.14 V: the CML divide-by-2 stays at its balanced point, so there is no ``div_clk``, the search ends in ``cal_fail`` and the output stays gated.
      - serious
-     - Not mended yet. Swapping the divide-by-2's latch and data widths (16 and 12 µm) meets ``divider_range`` at the three corners and the four crossings, but bench ``blocks``' delay deck then finds no operating point at tt, and a clock common mode from a threshold replica miscounts by 16 to 20 cycles. The same stop was found with slow transistors and low R and C. Both cases stand under ``crossings`` in ``signoff/pending``.
-     - Bench ``divider`` at the crossings (``make crossings``, corners ``fast_hot_low`` and ``slow_low_rc`` of ``benches/crossings.toml``), recorded in ``doc/runs.md``.
+     - Mended with case 49: the divide-by-2's latch pairs are 16 µm and its data pairs 12 µm, and the delay deck that could not start with them now starts by the one method of case 48. ``divider_range`` is met at 0.2 V a side at every corner and crossing.
+     - Rows ``divider_range_hot`` and ``divider_range_cold``, and ``divider_range`` in ``signoff/rc_crossings.toml``.
    * - 37
      - The buffer bench drives its tank stand-in as an amplitude, so its least case is 0.6 V peak-to-peak a side against the oscillator's 0.34 V at slow; the power-up row takes a signed maximum; several measures are not reset.
      - moderate
@@ -232,15 +232,35 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 44
      - Slow process and -40 C: the lock samplers' delay cells slow less than the detector's gates, so the samplers hit at 10 ps (reference leading) and 0 ps (divider leading), and near lock nearly every window would be bad.
      - serious
-     - Not mended yet. Samplers clocked through a copy of the reset path met 50 to 300 ps at the three corners and the four crossings but left bench ``blocks``' delay deck with no operating point at fast. Samplers clocked by each detector flip-flop's own edge through five inverters gave 210 and 120 ps at slow process and -40 C and met every corner and crossing, but came with the detector of finding 31 and were withdrawn with it. The delay deck now takes its solver setting from a short probe, which found the point for that detector at all three corners. Listed under ``crossings`` in ``signoff/pending``.
-     - Bench ``pfd`` at the crossings (``make crossings``).
+     - Mended with case 47. Samplers clocked through a copy of the reset path met 50 to 300 ps at the three corners and the four crossings but left bench ``blocks``' delay deck with no operating point at fast. Samplers clocked by each detector flip-flop's own edge through five inverters gave 210 and 120 ps at slow process and -40 C and met every corner and crossing, but came with the detector of finding 31 and were withdrawn with it. The first of these is back in ``pfd``, and the delay deck now starts by the one method of case 48.
+     - Rows ``lock_hit_*_cold`` and ``lock_hit_*_hot``, bench ``pfd``.
    * - 45
      - Slow transistors with low R and C: the output buffer's ring latches barely toggle at half rate and the swing is 208 mVpp. Fast transistors with high R and C: ring latch ``b`` is held low only by its kill device and the shortest pulse is 37.0%.
      - serious
-     - Not mended yet. Longer ring and output loads meet the first case (424 mVpp, 42.3%) but bring the second to 30.2%. Listed under ``crossings`` in ``signoff/pending``.
-     - Bench ``buffer`` at the crossings (``make crossings``).
+     - Mended with case 50: at the real swings the longer loads give 534 mVpp, and a select pair in ring latch b gives 46.9%. The runt that this brought at slow process and -40 C is mended with case 50.
+     - Rows ``runt_free`` and ``output_swing`` in ``signoff/rc_crossings.toml``.
    * - 46
      - Fast transistors with high R and C: bench ``osc`` stops on a too-small step at ``vctrl`` in bands 8, 10 and 11 at 0.35 V, so none of its rows is measured there.
      - moderate
-     - Not mended yet. Gear integration runs every band and meets every row (4 to 16 MHz below trap). Goes with finding 38's repair of the bench. Listed under ``crossings`` in ``signoff/pending``.
+     - No longer seen: bench ``osc`` on the tree with the one start ran every band there and met every row (range 5.439 to 6.152 GHz), with no change to its deck, so the cause was not traced. Finding 38's repair of the bench (a failed run prints no figure) is still open.
      - Bench ``osc`` at the crossings (``make crossings``).
+   * - 47
+     - Slow process and -40 C: the lock samplers hit at 10 ps (reference leading) and 0 ps (divider leading), so no window of the lock detector is good, LOCK never rises, the output gate stays shut and the sequencer ends in FAIL with ``cal_fail``, opening a loop that had settled.
+     - serious
+     - Each sampler is clocked from its own detector flip-flop's Q_N through a copy of the gates that end the pulse, then five margin inverters, so the sampling edge follows the pulse end at every corner. Bench ``pfd`` gives 70 to 210 ps (lead) and 69.9 to 160 ps (lag) at the three corners, the four crossings and both ends at 1.26 V, with the pulse path's reset width within 0.05 ps of the earlier detector. Bench ``blocks`` now runs at all four crossings and the model's cold start locks at each (Loop runs, "Model crossings on one start").
+     - Rows ``lock_hit_zero_cold``, ``lock_hit_lead_cold`` and ``lock_hit_lag_cold`` (slow process, -40 C, 1.14 and 1.26 V) and the same three ``_hot`` rows (fast process, 125 C), bench ``pfd``; ``make model-crossings``.
+   * - 48
+     - Three sound changes (the divide-by-2 with its latch and data widths swapped, the copied-path lock samplers and the x2 detector flip-flops) were taken out because a deck of bench ``blocks`` or ``loop`` found no operating point with them, and each deck tried up to six solver settings at about 80 CPU s a failed one.
+     - serious
+     - Every deck of benches ``blocks``, ``loop``, ``spur``, ``divider``, ``buffer`` and ``pfd`` starts one way: clocks static at t = 0, the detector and buffer flip-flops held clear, every other latch given a state by ``.ic``, and the bias block's own operating point (run alone at the corner) as ``.ic``, then one ``tran`` with the default solver. Decks of ``op`` and ``noise`` analyses, and the oscillator's pushing runs, take the bias point as node sets. The solver probe and its ladders are gone. With both withdrawn changes back in, every deck found its point at the three corners, the four crossings and both ends at 1.26 V (144 starts, Loop runs, "One start for every deck").
+     - The starts recorded in Loop runs; every bench run of the sign-off, where a deck that does not start fails its bench.
+   * - 49
+     - The divide-by-2 stops at 0.3 V a side at fast process, 125 C, 1.14 V and with slow transistors and low R and C, 50 mV from a dead chip. If it stops while locked, the watchdog freezes ``lor`` low, ``gate_ok`` never comes, and the sequencer waits in its trial state for ever with the output open, no ``cal_fail`` and no loss-of-reference flag.
+     - moderate
+     - The divide-by-2's latch pairs are 16 µm and its data pairs 12 µm, so the latch pair wins near a slow clock crossing: bench ``divider`` meets ``divider_range`` at 0.2 V a side at every corner and crossing (0.047 cycles at most) and at 0.15 V at slow, where bench ``osc`` gives the least band 0.168 V. In the logic every wait on the divider domain is bounded: from the trial band on the sequencer expects a divider edge at least every 16 cycles, the gate acknowledge gets 32 cycles and ``lor`` 128 cycles after ``en``. A bound that runs out while enabled ends in FAIL with ``cal_fail`` and FAULT bit 0, and drops ``en`` so the buffer's static kill ends the output. A divider that stops while locked raises both flags within 22 logic cycles (226 ns at 195 MHz).
+     - Rows ``divider_range``, ``divider_range_slow`` (0.15 V), ``divider_range_cold`` and ``divider_range_hot`` (1.14 and 1.26 V), and ``divider_range`` in ``signoff/rc_crossings.toml``; logic bench cases ``divider_stop``, ``divider_stop_search``, ``divider_stop_reset`` and ``divider_stop_disable``, which the logic before the fix fails.
+   * - 50
+     - Bench ``buffer`` drove the tank at 0.3 and 0.8 V a side everywhere, swings that the crossings do not have, and that alone withdrew the output-swing mend.
+     - moderate
+     - The bench takes each corner's least and greatest swing of the bands that can lock from bench ``osc`` (0.69 to 1.41 Vpp a side). The ring and output loads are longer (2.9 and 2.7 µm), ring latch b has a select pair so that at full rate it is held low without fighting its data input, and the start-up kill waits for the ``en`` path to show off. Every buffer row is met at tt, slow, fast and the four crossings. At slow process and -40 C these brought a runt as the gate closes (7.4%), which two more tank-clocked latches in the ``en`` path, the second a drive latch, mend to 44.6%; one of two mismatch samples there still gives 1.5% and is listed under ``crossings`` in ``signoff/pending``. The power-up row stays a signed maximum, because the buffer's off state is outp 0.4 to 0.8 V under outn, so a magnitude reads the off level and not a pulse.
+     - Rows ``runt_free``, ``runt_free_mismatch``, ``output_swing`` and ``output_powerup`` at the three corners, and ``runt_free`` and ``output_swing`` in ``signoff/rc_crossings.toml``; ``make buffer-crossings``.

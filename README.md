@@ -54,7 +54,7 @@ The oscillator's tails take `vbg` through a 330 kΩ, 9.5 pF low-pass (`spice/tai
 
 The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures what the model's phase step reads (the loop's band, the pump, the detector, the filter and the delays) and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The tank is the one cell drawn so far: 54.40 by 189.00 µm, clean in the kit's DRC deck and matched in LVS, and its extracted netlist, with Magic's fingers merged, is what every oscillator bench simulates.
 
-Bench `spur` measures the oscillator's gain at the corner on the extracted tank, then closes the detector, pump and filter on transistors through a behavioural oscillator with that gain and reads the reference frequency's part of Vctrl as the FM sideband 20·log10(Kvco·A/(2·fref)). Bench `flow` takes the logic through the kit's stock OpenROAD flow (`flow/`) and times the routed block at the slow and fast corners with a 5% derate, one corner a session. Every block's bench has also run at the four crossings of the specification's ranges that the sign-off corners do not reach (`make crossings`, corners in `benches/crossings.toml`): slow process at -40 C, fast process at 125 C and 1.14 V, and slow or fast transistors with the other end's R and C. Most blocks hold there. The park switch's leak at the fast and hot crossing (461 nA) was cut to 9 nA by stacking it. The divider, the lock samplers, the output buffer and the oscillator bench still miss at one or two crossings, and each case stands under `crossings` in `signoff/pending` with its figure. Bench `blocks` with the model at typical process at -40 and 125 C and at the four crossings (`make model-crossings`, Loop runs, "Model crossings") holds the bandwidth and peaking rows at typical process (3.80 to 5.50 MHz, at most 1.15 dB), but at fast process and 125 C the detector's gain near zero rises to 5.4 times the DC current and the bandwidth to 8.42 MHz; at slow process and -40 C the lock samplers' 0 ps leaves the model no file at 1.14 V and the delay deck finds no operating point at 1.26 V. Bands 2 to 5 lock at trim 15 at typical process.
+Bench `spur` measures the oscillator's gain at the corner on the extracted tank, then closes the detector, pump and filter on transistors through a behavioural oscillator with that gain and reads the reference frequency's part of Vctrl as the FM sideband 20·log10(Kvco·A/(2·fref)). Bench `flow` takes the logic through the kit's stock OpenROAD flow (`flow/`) and times the routed block at the slow and fast corners with a 5% derate, one corner a session. Every block's bench has also run at the four crossings of the specification's ranges that the sign-off corners do not reach (`make crossings`, corners in `benches/crossings.toml`): slow process at -40 C, fast process at 125 C and 1.14 V, and slow or fast transistors with the other end's R and C. Three blocks were mended for them. The lock samplers are clocked through a copy of the gates that end the detector's pulse, so their threshold follows the pulse path (70 to 210 ps at every corner and crossing, where the delay cells gave 10 and 0 ps at slow process and -40 C). The divide-by-2's latch pairs are wider than its data pairs, so it toggles at 0.2 V a side everywhere. The output buffer, driven at the least and greatest swing that bench `osc` gives the bands that can lock at each corner, has longer loads and a ring latch held low at full rate by a select pair instead of its kill device. Each mended case is a project row that CI judges: the lock-hit and `divider_range` rows at slow process and -40 C and at fast process and 125 C, at both supply ends, in `signoff/tilesynth.toml`, and at the two crossings of transistors against R and C, which `at` cannot reach, in `signoff/rc_crossings.toml`. The logic bounds every wait on the divider domain, so a divider that stops while locked ends in `cal_fail` and FAULT bit 0 within 22 logic cycles (`doc/logic.md`, "Stopped divider"). Every deck that holds latches, flip-flops or the bias block starts one way: clocks static at t = 0, latches held clear or given a state by `.ic`, and the bias block's own operating point as `.ic`, with no ladder of solver settings (Loop runs, "One start for every deck"). Bench `blocks` now runs at all four crossings and the model locks from a cold start at each (`make model-crossings`, Loop runs, "Model crossings on one start"), but the loop's bandwidth misses there: 2.79 MHz at typical process and -40 C, 8.17 MHz at fast process and 125 C, 2.17 MHz with 1.81 dB on slow transistors with low R and C and 7.07 MHz with 2.03 dB on fast transistors with high R and C. Those cases, and one mismatch sample of the buffer at slow process and -40 C that still gives a runt, stand under `crossings` in `signoff/pending`.
 
 ![Oscillator bands](doc/plots/tuning.png)
 
@@ -75,9 +75,11 @@ The project needs the `signoff` tool, which judges every figure against the spec
 | `make logic-lint`, `make logic-bench` | Verilator lint and Yosys read of the logic; the logic bench around the model with the Icarus reset test |
 | `make flow` | the logic through the kit's stock OpenROAD flow (`flow/run.sh`): route violations, setup and hold slack at slow and fast with the 5% derate, and the logic's power (about 9 CPU minutes) |
 | `make spur`, `make spur-all` | bench `spur` at tt, or at every corner with ten mismatch samples at tt |
+| `make model-crossings` | bench `blocks` at typical process at -40 and 125 C and at the four crossings, then the model's cold start at every reference from 195 to 205 MHz on each run's parameter file (about 4,600 CPU seconds, outside CI) |
+| `make buffer-crossings`, `make divider-crossings` | benches `buffer` and `divider` at the crossings, outside CI |
 | `make -j3 crossings` | every block's bench at the four crossing corners of `benches/crossings.toml`, with a summary of each run's rows (about 3 CPU hours, outside CI) |
 | `make plots` | the runs behind the datasheet's plots (bench `loop` and bench `osc` at tt, the model's spectrum, the tank's picture) and the plots under `doc/plots/` (needs Debian's `gnuplot-nox`, outside CI) |
 | `make layout` | draws the tank (`build/layout/tank.gds`), extracts it with Magic and writes the netlist the benches simulate (`build/layout/tank_extracted.spice`) |
-| `make test` | builds the measurements, the model and the layout, runs their tests, runs `signoff run` on `signoff/tank.toml` and `signoff/tilesynth.toml` side by side and prints `signoff/pending` |
+| `make test` | builds the measurements, the model and the layout, runs their tests, runs `signoff run` on `signoff/tank.toml`, `signoff/rc_crossings.toml` and `signoff/tilesynth.toml` side by side and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run of b5f4b95 took 86 minutes on this machine's 8 cores, over the 60 aimed at, since the spur and flow benches were added; the bench CPU times are in Loop runs. Bench `buffer` now runs its deck in three parts at once and its mismatch samples leave out the power-up part, and the lock-hit rows read bench `blocks`' runs of the detector deck instead of a bench of their own, which together take about 2,000 CPU s off; the tail filter's decks and retries add a little. The present tree has not been run whole, so its time is not measured. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.

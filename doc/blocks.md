@@ -8,7 +8,7 @@ Every analog block is one `.subckt` in `spice/NAME.spice`, written by hand on th
 |---|---|---|
 | `bias` | `en vbn vbg VDD VSS` | `vbn` is the rppd-referred gate bias and `vbg` the constant-gm one. Each is the gate of a reference `sg13_lv_nmos` w=2u l=0.5u carrying 20 µA at typical, so a consumer with `m=k` of that device sinks k × 20 µA. Both are pulled to `VSS` while `en` is low |
 | `refbuf` | `ref_in ref VDD VSS` | CMOS buffer for the reference, driven through a real source impedance |
-| `pfd` | `ref div clr guard up upb dn dnb lock_hit VDD VSS` | tri-state PFD on kit flip-flops, reset delay, the 1 ns pulse guard while `guard` is high, and `lock_hit` |
+| `pfd` | `ref div clr guard up upb dn dnb lock_hit VDD VSS` | tri-state PFD on kit flip-flops, reset delay, the 1 ns pulse guard while `guard` is high, and `lock_hit` from two lock samplers (see "Lock samplers") |
 | `cp` | `up upb dn dnb hiz t0 t1 t2 t3 vbn out VDD VSS` | current-steering pump, 3.5 fixed units and a trim of quarter units, about 67 to 140 µA at tt, with a replica buffer holding the dump node at `out` |
 | `lpf` | `cp vctrl park VDD VSS` | R1, C1 and C2 on the pump node `cp`, R3 to `vctrl`, C3 at `vctrl`, and the park switch to VDD/2, whose stacked devices hold their middle nodes at the far rail while open |
 | `vmon` | `vctrl vbn vlo vhi VDD VSS` | `vlo` is high while Vctrl is under 0.40 VDD, `vhi` while it is over 0.60 VDD |
@@ -16,7 +16,7 @@ Every analog block is one `.subckt` in `spice/NAME.spice`, written by hand on th
 | `tank` | `p n sp sn vctrl b0 b1 b2 b3 VDD VSS` | bank and varactors across `p`-`n`, the Cc/Ce divider to the sources `sp`, `sn`, 150 fF of the filter's C3 on `vctrl`; off bank cells are held at half the supply. Drawn (`layout/tank.py`), and simulated from its extracted netlist |
 | `tailbias` | `vbg vtail park VDD VSS` | low-pass from `vbg` to the oscillator's tail gates `vtail`, bypassed while `park` is high |
 | `vco` | `vctrl b0 b1 b2 b3 vbg park outp outn VDD VSS` | Colpitts core, tails behind `tailbias`, `tank` and `coil`; `outp`, `outn` are the tank nodes, `park` closes the tail filter's bypass |
-| `div2_cml` | `inp inn vbn outp outn VDD VSS` | CML divide-by-2 at 6 GHz |
+| `div2_cml` | `inp inn vbn outp outn VDD VSS` | CML divide-by-2 at 6 GHz, 16 µm latch pairs and 12 µm data pairs, so that each latch holds near a slow clock crossing. It divides down to 0.2 V a side of tank swing at every corner and crossing (0.15 V at slow) |
 | `div23_cml` | `inp inn p modinp modinn vbn outp outn modoutp modoutn VDD VSS` | CML 2/3 cell, used twice |
 | `cml2cmos` | `inp inn vbn out VDD VSS` | CML to CMOS converter |
 | `div23_cmos` | `clk p modin out modoutp modoutn VDD VSS` | static-CMOS 2/3 cell, last in the chain; `out` is the divider clock |
@@ -24,6 +24,12 @@ Every analog block is one `.subckt` in `spice/NAME.spice`, written by hand on th
 | `pll_core` | `ref_in ref_clk div_clk lock_hit vlo vhi en b0 b1 b2 b3 t0 t1 t2 t3 park hiz pfd_clr guard out_en out_half clk_p clk_n gate_closed VDD VSS` | the analog top, which only instantiates the blocks above |
 
 Band code 0 is the highest frequency, so a bank bit at 1 switches its capacitor in.
+
+## Lock samplers
+
+`lock_hit` tells the logic that the phase error of a cycle was larger than a threshold of 50 to 300 ps. Two kit flip-flops sample `any_g`, which is high while either of the detector's pulses is still on, and `lock_hit` is the OR of the two. The reference-side sampler is clocked from the Q_N of the reference flip-flop, the divider-side one from the Q_N of the divider flip-flop. Each clock passes an inverter that stands in for the flip-flop's own Q stage, then a copy of the gates that end the pulse (the C-element's two NAND2, the three reset-delay inverters with their 5 fF, and copies of `XLA` and `XLI1`), then five margin inverters, the first four loaded with 8 fF. At zero error the sampling edge therefore comes a fixed five stages after the pulse ends, made of the same gate types, and the threshold follows process and temperature together with the pulse. The samplers are held clear with the detector.
+
+Bench `pfd` gives thresholds from 69.9 ps (divider leading, fast) to 210 ps (reference leading, slow and slow process at -40 C) over the three corners, the four crossings and both crossings at 1.26 V, and no hit at zero error (Loop runs, "Lock samplers back in"). An earlier build clocked the samplers through two `sg13g2_dlygate4sd3_1` and two inverters from the input buffers. Those cells slowed less than the detector's own gates towards slow process and -40 C, where the thresholds fell to 10 and 0 ps (Design failures, "Lock samplers at slow and cold"). `lock_hit` changed 0.46 to 1.58 ns after a reference edge at the detector in those runs, about 1.8 ns at worst by a derivation from them, and up to 1.93 ns when the error sat at a threshold. The flow's constraint on it (0.2 to 2.0 ns) covers that.
 
 ## Oscillator tail filter
 
@@ -46,7 +52,7 @@ Bench `bias` holds the filter with its 450 tail units alone, `park` high from th
 
 ## Output buffer
 
-The buffer's 6 GHz core is a two-latch pattern ring clocked by the tank through AC coupling. Latch `a` shows during the clock-high half cycles and latch `b` during the clock-low ones, with a = en AND NOT b and b = a AND half, and an output mux steers 1 mA into 300 Ω a side from whichever latch is showing. Every output pulse is therefore made of whole half cycles, provided the ring's two kill inputs (`en` to `a`, `half` to `b`) only ever change at a fixed phase of the tank.
+The buffer's 6 GHz core is a two-latch pattern ring clocked by the tank through AC coupling. Latch `a` shows during the clock-high half cycles and latch `b` during the clock-low ones, with a = en AND NOT b and b = a AND half, and an output mux steers 1 mA into 350 Ω a side from whichever latch is showing. Latch `b` steers its track current through a select pair, into its data pair while `half` is high and straight onto its output while it is low, so at full rate `b` is held low without fighting a high data input. Every output pulse is therefore made of whole half cycles, provided the ring's two kill inputs (`en` to `a`, `half` to `b`) only ever change at a fixed phase of the tank.
 
 The register bits reach the ring through the divider chain, one cell at a time, so that no latch ever samples an edge that is asynchronous to its own clock:
 
@@ -55,22 +61,24 @@ The register bits reach the ring through the divider chain, one cell at a time, 
 | resolve | `d8`, CMOS copy of the second 2/3 cell's output, 1.33 or 2.33 ns periods | kit flip-flops, three for `en`, two for `half` | about 0.2 to 0.5 ns after a rising `d8` edge |
 | first CML step | `d4p`/`d4n`, first 2/3 cell, 0.67 or 1.0 ns periods | CML flip-flop on the rising edge | about 80 ps after a rising `d4` edge |
 | second CML step | `d2p`/`d2n`, divide-by-2, 333 ps | CML flip-flop on the rising edge | about 100 ps after a falling tank crossing |
-| tank | tank through 150 fF | `en`: three latches and a kill driver, `half`: two latches in one clock-low half and a kill driver | on a tank clock phase |
+| tank | tank through 150 fF | `en`: five latches and a kill driver, `half`: two latches in one clock-low half and a kill driver | on a tank clock phase |
 
-We chose each capture edge from the divider chain's own edges at tt, slow and fast (hand runs of the chain with the bias block, recorded in `doc/runs.md`). A CMOS `d8` edge follows the `d4` edge that made it by 185 ps (fast) to 239 ps (slow), and the next rising `d4` edge comes 667 ps after that `d4` edge. With an estimated 100 to 280 ps from `d8` to the flip-flop's output, which was not measured on its own, the first CML step keeps about 150 ps of setup at slow and 290 ps of hold at fast. The CML delays of the chain move under 10 ps between corners, so the later steps keep their margins everywhere. The divide-by-2 data crosses zero 150 to 165 ps after a falling tank crossing, and its flip-flops take 200 to 300 ps to swing, so the first tank latches open in the clock-low half after it rather than in the half in which it arrives, which would close them on a half-way level.
+We chose each capture edge from the divider chain's own edges at tt, slow and fast (hand runs of the chain with the bias block, recorded in Loop runs). A CMOS `d8` edge follows the `d4` edge that made it by 185 ps (fast) to 239 ps (slow), and the next rising `d4` edge comes 667 ps after that `d4` edge. With an estimated 100 to 280 ps from `d8` to the flip-flop's output, which was not measured on its own, the first CML step keeps about 150 ps of setup at slow and 290 ps of hold at fast. The CML delays of the chain move under 10 ps between corners, so the later steps keep their margins everywhere. The divide-by-2 data crosses zero 150 to 165 ps after a falling tank crossing, and its flip-flops take 200 to 300 ps to swing, so the first tank latches open in the clock-low half after it rather than in the half in which it arrives, which would close them on a half-way level.
 
-`en` has one resolving flip-flop more than `half`, and `half` reaches the ring a cycle and a half ahead of `en`. A write of both is then seen by the ring with `half` first, even when the two bits are resolved on different `d8` edges, so the gate never opens at the old rate.
+`en` has one resolving flip-flop more than `half`, and `half` reaches the ring two and a half cycles ahead of `en`. A write of both is then seen by the ring with `half` first, even when the two bits are resolved on different `d8` edges, so the gate never opens at the old rate.
 
-The path only moves while the dividers run, so the ring also has a static kill on latch `a`. It is set at once while `bias_en` (the bias enable) is low, which also resets the flip-flops to "off", and it is released on the third `d8` edge after `bias_en` rises, once "off" has crossed every stage. The kill acts on the track side of `a` only, so a half cycle already on show always completes, and a half-rate pair already started still ends with its `b`.
+The path only moves while the dividers run, so the ring also has a static kill on latch `a`. It is set at once while `bias_en` (the bias enable) is low, which also resets the flip-flops to "off". It is released on the third `d8` edge after the `en` path's drive latch shows "off" (`es` low), which is only once the tank-clocked core has woken behind the bias, and it then holds itself until `bias_en` falls. The kill acts on the track side of `a` only, so a half cycle already on show always completes, and a half-rate pair already started still ends with its `b`.
 
 `gate_closed` goes to the logic. It falls with the last `en` flip-flop, before the gate can open, and rises one `d8` edge after that flip-flop falls, which is later than "off" takes to reach the ring. It is high while the kill is set. The logic changes band, trim and `en` only while it is high.
 
 | Figure at tt, schematic, bench `buffer` (`signoff sim`, nominal) | Value |
 |---|---|
-| last output edge to `gate_closed` high (`ack_margin_ns`), least | 0.66 ns |
-| `bias_en` falling with the gate open to the last output edge (`kill_ns`) | 0.37 ns |
-| largest differential output while the kill holds at power-up (`powerup_max_mv`) | 0.88 mV |
-| least differential output swing, full and half rate, tank at 0.3 and 0.8 V a side (`swing_min_mvpp`) | 614 mVpp |
-| shortest output pulse as a share of the selected period (`min_pulse_pct`) | 42.5% |
+| last output edge to `gate_closed` high (`ack_margin_ns`), least | 0.50 ns |
+| `bias_en` falling with the gate open to the last output edge (`kill_ns`) | 0.54 ns |
+| largest differential output, `outp` over `outn`, over 80 ns of power-up (`powerup_max_mv`) | 0.046 mV |
+| least differential output swing, full and half rate, tank at the least and greatest swing of the bands that can lock, 0.749 and 1.253 Vpp a side (`swing_min_mvpp`) | 784 mVpp |
+| shortest output pulse as a share of the selected period (`min_pulse_pct`) | 47.8% |
 
-The ring's latches have 620 Ω loads and the output stage 8 µm steering and 14 µm clock devices, so that at slow, with the tank at 0.3 V a side, the ring still regenerates at 125 C and the output swings 410 mVpp at full rate, the least of any corner (42.6% shortest pulse). At fast the shortest pulse is 42.4% and the swing 755 mVpp (`signoff sim` at each corner, schematic). The buffer draws 7.3 mA at tt at full rate.
+The off state is not zero differential. With `a` and `b` low the mux pulls `outp` low in both half cycles, so off is `outp` 0.4 to 0.8 V under `outn`, and a pulse of either kind shows in `powerup_max_mv` as a rise towards or over zero.
+
+The ring's latches have 750 Ω loads and the output stage 350 Ω loads, 8 µm steering and 14 µm clock devices, so that the ring still regenerates with slow transistors at 125 C and low R, where the output swings 524 mVpp. At slow the least swing is 519 mVpp and the shortest pulse 44.9%, and at fast 1,075 mVpp and 49.0%. At slow process and -40 C, where the kill driver's input once settled too late and left a runt as the gate closed at full rate, the shortest pulse is 44.75% (`signoff sim` at each corner and crossing, schematic, Loop runs, "Output buffer at the tank swings of bench `osc`", and Design failures under the same title). The buffer draws 7.8 mA at tt at full rate.

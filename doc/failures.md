@@ -48,6 +48,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - At the slow corner the first 2/3 cell missed its divide-by-3, because the end-of-cycle latch read the weaker side of its input against `vref` with only 80 mV of margin. `vref` is now VDD − 0.18 V with reference devices twice as wide.
 - A level shifter on the cells' clock inputs starved the tails at the slow corner, and an AND latch with unequal load resistors in place of `vref` did not toggle. Both were dropped.
 - Still open: at the crossing of fast process, 125 C and 1.14 V, and also on slow transistors at 125 C with low R and C, the chain stops at 5.4 GHz with the tank at 0.3 V a side (bench `divider`). It divides at 6 GHz and 0.35 V and at the other three points of the range. `div2_cml` toggles for about 7 ns while its clock common mode is still rising and then settles at its balanced point once that reaches 0.8 VDD, so the 1 fF start-up difference is not what is missing. Near each crossing of a slow, small clock both clock devices conduct, and the 12 µm latch pair loses to the 16 µm data pair there. With the two widths swapped the bench met `divider_range` at every corner and crossing, but the delay deck of bench `blocks` then found no operating point at tt (the bias block's pnp again), with or without a node set on the divide-by-2's outputs, so the swap was withdrawn. A clock common mode from a threshold replica (a resistor, a diode-connected NMOS and a resistor, 0.80 V at that crossing) kept every stage toggling at 0.3 V in short hand runs, but bench `divider` then miscounted at both crossings (`range_error` 19.5 and 15.8 cycles).
+- Mended. The latch pairs are now 16 µm and the data pairs 12 µm, and with the one start of every deck the delay deck of bench `blocks` finds its operating point with them at the three corners, the four crossings and both crossings at 1.26 V (see "One start for every deck"). Bench `divider` now takes its least input at 0.2 V a side and meets `divider_range` at every corner and crossing, at worst 0.047 cycles (fast process, 125 C, 1.26 V, 5.4 GHz), and at the slow corner also at 0.15 V (0.0103 cycles, Loop runs, "Divide-by-2 at 0.2 V a side").
+- Below 0.2 V a side the chain still miscounts at 5.4 GHz with fast transistors at 125 C (counts of 16 to 34 a period at 0.15 to 0.18 V) and stops with slow transistors and low R and C (0.15 and 0.16 V), where the tank swings at least 0.35 V a side. Near each crossing of a small, slow clock both clock devices conduct and the latch pair decides. The slow corner is the only condition at which bench `osc` gives a band under 0.2 V a side (band 15, 0.168 V), and there the chain divides at 0.15 V. The threshold-replica common mode above is the next step if the least input must fall further at the hot, fast end.
+- Bench `divider` first counted each range point from the third output rise. At slow transistors with low R and C the period from rise 3 to rise 4 read 28.67, 30.99 or 12.8 input cycles at several points, while every later period read 29.96 to 30.00. The chain's supply ramp lifts `vbn` by about 15 mV (0.484 to 0.501 V), which takes some 30 ns to decay on the 5 pF rail, and at that slow point the chain had not settled by rise 3 (8.3 ns). The range points now count rises 5 to 9, 270 input cycles a point against 240.
+- The bench's node set on `vbn` and `vbg` was a leftover start aid. The deck finds its operating point without it at all nine conditions, so it was removed.
 
 ## Phase detector (`pfd`)
 
@@ -93,7 +97,7 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - With the real `bias` block the tails carry 16.6 µA a unit at the slow corner instead of 20 µA, and the chain stopped after its first edge: the divide-by-2 output swung only ±0.16 V differential, too little to clock the first 2/3 cell. The divide-by-2 tails went from 1 mA to 1.5 mA with the 450 Ω loads kept, because a lower load (340 Ω) dropped the latch gain below one and left the ring at its balanced point.
 - At the slow corner the first 2/3 cell then swallowed twice at 5.4 GHz and failed at 6.6 GHz, because its high input stood only 0.18 V over `vref` and the AND latches steered weakly. The 2/3 tails went from 360 to 440 µA and `vref` moved to 0.23 V below VDD. Cutting the 2/3 loads to 1.2 kΩ instead stuck the second cell.
 - The divider bench now takes `vbn` from the `bias` block, because its ideal 20 µA had hidden the failure.
-- Still open: at the crossing of fast process, 125 C and 1.14 V the divide-by-2 stays at its balanced point at every frequency and amplitude.
+- Still open: at the crossing of fast process, 125 C and 1.14 V the divide-by-2 stays at its balanced point at every frequency and amplitude. No longer seen with the 16 µm latch pairs, which divide there at every point of bench `divider`'s range (see "Divider chain").
 
 ## Closed loop (`pll_core`, benches `loop` and `loop-two-run`)
 
@@ -122,6 +126,9 @@ Bench `buffer` at tt with the 10 mismatch samples, schematic. Each attempt also 
 - Case `reset_search` found a code that moved one cycle after the reset, with the gate already closed. The registers had an asynchronous reset, so CTRL's enable bit fell between clock edges and reached the sequencer's next-state logic. Registers, synchronisers and the lock detector are now reset on the logic clock, and only the pin flops that must act at once keep an asynchronous reset.
 - The first case with a loop that never locks used 2 ns of divider jitter. The divider's edges then crossed each other, the watchdog saw a period without a reference edge, and the resulting cold start reset the count of time-outs, so three searches ran before `cal_fail`. The case now uses 0.5 ns, which is past the lock hit's threshold and leaves the divider's edges in order.
 - The bandwidth sweep first read TRIMTAB from a freshly built logic with no clock. The table's flops then held their zero start value, and every band was judged at trim 0 (2.68 to 3.51 MHz on the hand-made file instead of 5.02 to 6.46 MHz). The model now pulses reset with the reference running before it reads the table, and a test holds the read-back against the table file.
+- **A stopped divider hung the sequencer.** If the divide-by-2 stops while locked, the watchdog, clocked from the divider, freezes `lor` low, and the output gate cannot close because the buffer resolves `en` on divider clocks, so `gate_ok` never comes. The sequencer then waited in its trial state for ever with the output open, no `cal_fail` and no loss-of-reference flag. Every wait on the divider domain is now bounded. From the trial band to tracking, the low three bits of the divider count must change within 16 cycles, the gate-closed acknowledge gets 32 cycles after `out_en` falls, and `lor` gets 128 cycles after `en` rises in BIAS. A bound that runs out while enabled sends the sequencer to FAIL with `cal_fail` and FAULT bit 0 and drops `en` in the same cycle, so the buffer's static kill ends the output and reports the gate closed (Start-up and calibration logic, "Stopped divider"). The logic before the change fails all four of the bench's new divider-stop cases.
+- In the first build of the stop in TRACK, `cal_fail` and FAIL came one cycle before `out_en` fell, because the output control's `allow` follows the state flop. `allow` now also needs `~halt`, so both move on the same edge.
+- The first divider watch kept all 10 bits of the last count, 22 flops and 0.33 mW more in bench `flow` (4.09 against 3.76 mW). The divider gives at most three edges a logic cycle (220 MHz against 97.5 MHz), so the low three bits show every change, and the bounds now cost 15 flops and 0.24 mW.
 
 ## Noise decks of bench `blocks`
 
@@ -310,21 +317,25 @@ At tt with `SETTLE_CYCLES=10`, the script stops on its check that the settling r
 
 ## Block benches at the crossings (benches `osc`, `buffer`, `pfd`, `cp`)
 
-These were met by `make crossings` (Loop runs, "Block benches at the crossings"). None is mended in `spice/` yet, and each case stays listed here until it is.
+These were met by `make crossings` (Loop runs, "Block benches at the crossings"). None was mended in `spice/` at the time. Each case stays listed here, and a case mended since ends with its mend.
 
-- **Output swing with slow transistors and low R.** At ss, 1.14 V, 125 C with bcs R and C, `output_swing` reads 208 mVpp against 400. At half rate the ring latches toggle with only -105 to 137 mV between `a` and `ab`, because their 620 Ω loads (about 560 Ω at bcs) leave too little loop gain with slow devices when hot, so the mux steers its current half way. At full rate the swing is 376 mVpp, set by the 300 Ω output loads at bcs. In a copy of the netlist, ring latch loads 2.9 µm long instead of 2.4 µm gave 577 and 396 mVpp, and with output loads 2.7 µm long instead of 2.3 µm as well, 636 and 424 mVpp (27 ns cut of the bench deck). The whole deck with both changes met every row there, but at ff, 1.26 V, -40 C with high R and C it cut the shortest pulse from 37.0 to 30.2%, so the change waits for the runt below. The netlist sizes both loads for 125 C, which the slow corner reaches with rppd at wcs, and they need sizing at the low-R crossing as well.
-- **Runt pulse with fast transistors and high R.** At ff, 1.26 V, -40 C with wcs R and C, `runt_free` reads 37.0% against 40, in every full-rate block with the tank at 0.8 V a side (positive half 97 to 104 ps, negative half 62 ps). At full rate ring latch b is held low only by its kill device outweighing a high data input, and its differential moves between -699 and -208 mV each cycle, so in the clock-low half the mux steers part of its current to the wrong side and the output's mean sits +153 mV off. A kill device 40 µm wide instead of 24 µm changed nothing (61.5 ps). Holding b low at full rate without fighting its data input, for example by gating the data pair's current with `half`, is the direction, and it was not tried.
-- **Lock-hit thresholds collapse when slow and cold.** At ss, 1.14 V, -40 C the detector's lock sampler flags hits at 10 ps (reference leading) and 0 ps (divider leading), against 50 to 300 ps. The sampling delay is two `sg13g2_dlygate4sd3_1` and two inverters, and the end of a zero-error pulse is set by the flip-flops, the C-element and the overlap inverters. At ss the sampling delay is 1098 ps at 125 C and 874 ps at -40 C, while the pulse ends at 777 and 772 ps, so the margin between them shrinks from 321 to 102 ps when cold. At ff the pulse path is faster (406 to 502 ps), which the delay cells follow only in part, and the thresholds span 0 to 300 ps over the four crossings. A sampling delay built from the pulse path's own gate types, so that it follows both process and temperature, is needed, and then a check at the slow, cold and the fast, hot, low-supply crossings, which bound it. Not tried.
+- **Output swing with slow transistors and low R.** At ss, 1.14 V, 125 C with bcs R and C, `output_swing` reads 208 mVpp against 400. At half rate the ring latches toggle with only -105 to 137 mV between `a` and `ab`, because their 620 Ω loads (about 560 Ω at bcs) leave too little loop gain with slow devices when hot, so the mux steers its current half way. At full rate the swing is 376 mVpp, set by the 300 Ω output loads at bcs. In a copy of the netlist, ring latch loads 2.9 µm long instead of 2.4 µm gave 577 and 396 mVpp, and with output loads 2.7 µm long instead of 2.3 µm as well, 636 and 424 mVpp (27 ns cut of the bench deck). The whole deck with both changes met every row there, but at ff, 1.26 V, -40 C with high R and C it cut the shortest pulse from 37.0 to 30.2%, so the change waits for the runt below. The netlist sizes both loads for 125 C, which the slow corner reaches with rppd at wcs, and they need sizing at the low-R crossing as well. Mended with both loads at the tank swings of bench `osc`: 524 mVpp at that crossing (see "Output buffer at the tank swings of bench `osc`").
+- **Runt pulse with fast transistors and high R.** At ff, 1.26 V, -40 C with wcs R and C, `runt_free` reads 37.0% against 40, in every full-rate block with the tank at 0.8 V a side (positive half 97 to 104 ps, negative half 62 ps). At full rate ring latch b is held low only by its kill device outweighing a high data input, and its differential moves between -699 and -208 mV each cycle, so in the clock-low half the mux steers part of its current to the wrong side and the output's mean sits +153 mV off. A kill device 40 µm wide instead of 24 µm changed nothing (61.5 ps). Holding b low at full rate without fighting its data input, for example by gating the data pair's current with `half`, is the direction, and it was not tried. Mended with a select pair in ring latch b that takes the data pair's current at full rate: 46.9% at that crossing. The select pair then gave a runt at slow process and -40 C, mended in the `en` path (see "Output buffer at the tank swings of bench `osc`").
+- **Lock-hit thresholds collapse when slow and cold.** At ss, 1.14 V, -40 C the detector's lock sampler flags hits at 10 ps (reference leading) and 0 ps (divider leading), against 50 to 300 ps. The sampling delay is two `sg13g2_dlygate4sd3_1` and two inverters, and the end of a zero-error pulse is set by the flip-flops, the C-element and the overlap inverters. At ss the sampling delay is 1098 ps at 125 C and 874 ps at -40 C, while the pulse ends at 777 and 772 ps, so the margin between them shrinks from 321 to 102 ps when cold. At ff the pulse path is faster (406 to 502 ps), which the delay cells follow only in part, and the thresholds span 0 to 300 ps over the four crossings. A sampling delay built from the pulse path's own gate types, so that it follows both process and temperature, is needed, and then a check at the slow, cold and the fast, hot, low-supply crossings, which bound it. Not tried. Mended with the samplers clocked through a copy of the reset path (see "Lock samplers at slow and cold").
 - **Pump offset at the fast crossings.** Bench `cp` has no row, but its locked pulse pair leaves a net charge worth 102.8 ps at ff, 1.26 V, -40 C with high R and C (trim 0, 0.80 V) and 43.9 ps at ff, 1.14 V, 125 C, against 86.0 ps at the fast corner, where the loop's lock rows are met. How it carries over to the lock error at the crossings was not traced, because bench `loop` was not run there.
-- **Oscillator bench stops at fast transistors with high R and C.** At ff, 1.26 V, -40 C with wcs R and C, bands 8, 10 and 11 at 0.35 V stop within 160 ps on a too-small step at `vctrl`, even with `chgtol=1e-18`, and the deck then fails every row. `method=gear` runs every band and meets every row, reading 4 to 16 MHz lower than trap. `rshunt=1e12` moved the stop to band 9. The deck also prints 1.2e-08 GHz as a failed run's band frequency (`f8_lo_ghz`, and `f8_v0_ghz` in lane mode) before it sets the rows to fail.
+- **Oscillator bench stops at fast transistors with high R and C.** At ff, 1.26 V, -40 C with wcs R and C, bands 8, 10 and 11 at 0.35 V stop within 160 ps on a too-small step at `vctrl`, even with `chgtol=1e-18`, and the deck then fails every row. `method=gear` runs every band and meets every row, reading 4 to 16 MHz lower than trap. `rshunt=1e12` moved the stop to band 9. The deck also prints 1.2e-08 GHz as a failed run's band frequency (`f8_lo_ghz`, and `f8_v0_ghz` in lane mode) before it sets the rows to fail. Not met again: on the working tree after 98ee9f4 bench `osc` ran every band at that crossing with trap and met every row (Loop runs, "Output buffer at the tank swings of bench `osc`"). Nothing was changed for it, so the cause is not known.
 - **Buffer bench against signoff's time limit.** At ss, 1.14 V, -40 C the buffer deck needed 838 CPU seconds but got only half a core, and signoff stopped it at 30 minutes. The same deck took 705 CPU seconds by hand and met every row.
 
 ## Lock samplers at slow and cold
 
 - At slow process and -40 C (1.14 V, R and C at wcs) bench `pfd` gave `hit_lead_ps` 10 and `hit_lag_ps` 0, so the lock detector would have marked nearly every window bad. The samplers were clocked through two `sg13g2_dlygate4sd3_1` cells and two inverters. At zero error that edge came 839 ps after the reference edge at tt and 975 ps at slow and cold, while the pulse that the samplers read (`any_g`) ended at 650 and 893 ps. The delay cells' long-channel stages slowed by a factor of 1.16 between the two corners where the detector's own gates slowed by 1.37, so the 188 ps between pulse end and sampling edge shrank to 82 ps, and the sampling flip-flop's setup time took most of that. The outcome near zero error then depended on the previous cycles: a walk from 300 ps divider leading up to zero error still hit at zero. The bench's walk was not at fault.
-- Each sampler is now clocked from the Q_N of its own detector flip-flop through a copy of the path that ends the pulse (the C-element's two NANDs, the three reset-delay inverters with their 5 fF, and copies of `XLA` and `XLI1`), then five inverters loaded with 8 fF each. The sampling edge and the pulse end are then made of the same gates and move together, and the threshold is only the five margin stages plus the flip-flop's setup. Q_N was unused before, so the UP and DN path sees no new load (`reset_ps` moved by under 0.05 ps). The bench then gives lead and lag thresholds of 70 and 60 ps at fast up to 210 and 150 ps at slow and cold (table in Loop runs, "Lock samplers at slow and cold"). The detector draws about 23 µA more.
+- Each sampler is now clocked from the Q_N of its own detector flip-flop through a copy of the path that ends the pulse (the C-element's two NANDs, the three reset-delay inverters with their 5 fF, and copies of `XLA` and `XLI1`), then five inverters, the first four loaded with 8 fF each and the fifth driving only the sampler's clock pin. The sampling edge and the pulse end are then made of the same gates and move together, and the threshold is only the five margin stages plus the flip-flop's setup. Q_N was unused before, so the UP and DN path sees no new load (`reset_ps` moved by under 0.05 ps). The bench then gives lead and lag thresholds of 70 and 60 ps at fast up to 210 and 150 ps at slow and cold (table in Loop runs, "Lock samplers at slow and cold"). The detector draws about 23 µA more.
 - In the first try of the copy, the copy of `XLA` had both of its A inputs tied low, which holds its output high, so the samplers were never clocked and no error gave a hit. The copy of the O21AI now has A1 high and A2 low, as `XLA` has one of `qu` and `qd` high when the pulse ends.
 - Taken out again. With the new samplers in `pfd`, bench `loop` at fast stopped in bench `blocks`' delay deck, which holds the detector: its operating point was not found (timestep too small at the bias block's pnp, `xbias.xqa`), and no delays were measured (`signoff sim signoff/tilesynth.toml loop --corner fast`, schematic, the tree of f542133 with the new `pfd` and `lpf`). The same bench with the old `pfd` and the new `lpf` passed that deck. `spice/pfd.spice` is therefore as before, the miss at slow and cold stands under `crossings` in `signoff/pending`, and the new samplers wait until the delay deck's start is made robust, for example with node sets on the detector's new nodes.
+- Put back. Q_N falls when its flip-flop sets, and the copy of the pulse-end path is seven inverting gates, so a copy started straight from Q_N gives a falling edge after the five margin inverters, on which the samplers do not sample. An `sg13g2_inv_1` on each Q_N now stands in for the flip-flop's own Q stage, so every gate of the copy switches in the same direction as its original and the sampling edge rises. The delay deck's start that made the samplers leave is mended (see "One start for every deck"), and bench `pfd` now starts from its clear alone, with both clocks static and every flip-flop, the samplers' too, held reset through the operating point. It meets the rows at the three corners, the four crossings and both crossings at 1.26 V, with thresholds from 69.9 ps (lag, fast) to 210 ps (lead, slow and slow_cold) (Loop runs, "Lock samplers back in"). Bench `blocks` at slow_cold, run by `make model-crossings`, gives 210 and 140.03 ps and a parameter file the model accepts.
+- `guard_delay` came out 8 to 16 ps shorter with the copied-path samplers, though no guard device changed. In the committed detector `ref_i` and `div_i` also drove the first delay cell of each sampler line. Without that load the input buffers' edges are sharper and the detector flip-flops set about 12 ps sooner after the pin edge at tt (`qd` rose 292.7 against 304.6 ps and `dn` fell 1247.2 against 1259.2 ps after the fifth divider edge, hand runs of the bench's first part). UP and DN both turn on 12 ps sooner, so `reset_ps` and the skew do not move, while `guard_delay` is timed from the divider pin and takes the whole 12 ps. It is not a fault.
+- The first bench for the samplers' timing looked for a change of `lock_hit` after every step of the walk. Most steps have none, so that measure failed, and signoff voids a run in which a failed measure feeds other lines (three runs voided, with the same thresholds as the final ones in their logs). The change is now measured only in a cycle whose level differs from the last one, where a crossing must exist.
+- **The copied-path samplers move the detector's gain near zero.** With the new samplers the detector deck's gain near zero at tt (trim 8) is 209.7 µA (UP) and 252.6 µA (DN) against 240.1 and 239.8 µA with the earlier samplers, and the charge at zero error 4.14 against 3.77 fC. The deck gives the same figures with and without the bias block's `.ic` lines, so the start is not the cause. Two hand runs of the same deck split it: the new netlist with an `sg13g2_dlygate4sd3_1` input put back on each of `ref_i` and `div_i` as a dummy load gave 228.2 and 244.8 µA, and the earlier netlist with an inverter on each flip-flop's Q_N gave 227.8 and 244.9 µA. About half comes from the Q_N load and half from the sharper input-buffer edges now that the delay cells no longer load `ref_i` and `div_i`. The UP side of the curve is the more linear for it (0.21 fC/ps from 6 to 30 ps, against 0.30 falling to 0.21 before). Nothing was changed for it. Bench `blocks` meets the bandwidth rows with it at the sign-off corners (tt 3.37 to 4.20 MHz and 1.22 dB, slow 3.96 to 4.78 MHz and 1.00 dB, fast 3.58 to 5.36 MHz and 1.36 dB, against 3.74 to 4.39, 3.80 to 4.61 and 3.48 to 5.28 MHz before, model on each run's parameter file, Loop runs, "Bench `blocks` on the final tree"). At typical process and -40 C `bandwidth_low` falls to 2.79 MHz against the row's 3 MHz (3.80 MHz on the earlier samplers, bench `blocks` by `make model-crossings`, model), a miss that stands under `crossings`.
 
 ## Detector and pump at 200 to 500 µA (`pfd`, `cp`)
 
@@ -351,6 +362,7 @@ These were met by `make crossings` (Loop runs, "Block benches at the crossings")
 - With the detector of x2 flip-flops and its new lock samplers, bench `blocks`' delay deck found no operating point at tt: gmin and source stepping failed, and ngspice's transient operating point ran 7 minutes without an end before it was stopped. The samplers' flip-flops leave a node floating while the detector is held clear (KLU reports a singular matrix there). KLU with gmin at 1e-10 finds the point at tt (`div_delay_ps` 717.38 against 717.26 before), but not at slow, where the default does (896.7 ps, as in the bench's run). At fast only KLU alone found it (the default ran ngspice's transient operating point for over 9 minutes without an end). The deck now takes its solver setting from a short probe that tries the default, KLU with the larger gmin, KLU alone, a larger gmin and a 10 Gohm shunt, in that order, as the ten-cycle deck of bench `loop` already did, and keeps the first that finds the point. Node sets on the CMOS 2/3 cell's state, as the divider's noise deck has them, made it fail at slow as well and were not kept. A setting whose stepping fails can still fall back on the transient operating point and run for a long time; the default comes first because it found the point with the earlier detector at every corner.
 - With the tail filter in, the oscillator fit of bench `loop` at fast stopped 0.19 ns into its run at 60 mV above the preset, on a too-small step at the band bit `b0`, and the bench then failed on a window outside the data (`signoff sim signoff/tilesynth.toml loop --corner fast`, run folder `build/r13/loop-fast`). Run again at a 2 ps step it reached 12 ns and gave 6.0181 GHz, between the other two points' 5.9806 and 5.9983 GHz. The fit's deck and bench `spur`'s gain deck now run a stopped transient once more at a 2 ps step, as the oscillator deck does, and their scripts pass a stop only when that retry follows it.
 - With the tail filter in, the ten-cycle deck of bench `loop` found no operating point at tt and at fast with any of its five solver settings: each ran into ngspice's transient operating point and failed there (`build/r13/loop-tt`, `build/r13/loop-fast`). At slow the default setting still found it. The deck now starts from the bias block's own operating point at the corner (`bias_op.sp` run in the bench's folder, as bench `blocks` does for its divider decks), with the tails' filtered gate set to `vbg`. At tt the default setting then still failed and gmin at 1e-10, or KLU with it, found the point; the probe tries those in that order. At fast none of the five settings found it even with the node sets; of six more tried on the probe (gmin 1e-9 and 1e-8, KLU with gmin 1e-9, KLU or gmin 1e-10 with a shunt), only gmin at 1e-8 did, and the probe now tries it last.
+- Mended. Every deck of benches `blocks`, `loop` and `spur` now starts by one method, and the solver probes and their ladders are gone (see "One start for every deck"). The delay, divider-fit and ten-cycle decks, with the copied-path lock samplers and the divide-by-2 of wide latch pairs, find their points with the default solver at the three corners, the four crossings and both crossings at 1.26 V. On the same netlist at fast the ten-cycle deck's old ladder took 290 CPU s to find its point with the sixth setting and the divider fit's 761 CPU s, against 28 and 3.7 CPU s now (Loop runs, "One start for every deck").
 
 
 ## The detector's slope near zero: a second build, also withdrawn (`pfd`, `cp`, detector deck)
@@ -367,3 +379,23 @@ The detector withdrawn above moved 1.5 to 2.2 times its DC charge per ps near ze
 - **The x2 flip-flops left the delay deck without an operating point.** With `sg13g2_dfrbp_2` the delay deck of bench `blocks` found no point at tt with KLU and gmin 1e-10, KLU alone or the default solver, and gmin 1e-10 then ran ngspice's transient operating point for over 9 minutes before it was stopped; a 10 GΩ shunt found it. With `sg13g2_dfrbp_1`, and nothing else changed, the default found it in a run alone, and in the last two bench runs (tt, fast), whose probe tried the two KLU settings first and failed on them, the default found it too; in one earlier bench run at tt KLU alone found it. Q drives one gate there, so the x1 output is enough.
 - **The pump's noise weighs more.** The detector's gain near zero fell from 2.7 times to about 1.1 times the DC current and the overlap grew from 164 to about 390 ps at tt, so the pump's flicker noise, most of it from the bias copy that all its units share, gave 0.65 to 0.95 ps of the estimate at tt where it gives 0.18 ps (bench `blocks` runs of the second build). Filtering the pump's gate lines, as the oscillator's tails are, would take a bypass for the start-up and was not tried.
 - **Why the second build was taken out.** Bench `blocks` with the pump of 11 fixed units and the 15-point walk met every row at tt (`detector_linearity` 0.844, 3.65 to 4.58 MHz, 1.17 dB, jitter 0.75 ps), but the trim table then put bands 12 to 15 at trim 0, so the pump went to 8 fixed units (150 to 430 µA). With that pump and the 11-point walk, the curves at 0.42 V gave ratios of 0.91 to 0.99 at tt and fast, but those at 0.78 V gave 0.74 to 0.78 at tt and 1.03 to 1.29 at fast, where the slope near zero fell to 0.77 of the DC current at trim 0. The walk's larger jumps before its near-zero points (-60, -12, -3 ps against -30, -12, -3) moved the tt ratio at 0.78 V from 0.84 to 0.74, so the dump buffer's memory of the cycles before is still in the curve, and most at the top of the window, where the PMOS sources have the least headroom. With a trim table estimated from the tt run of 11 units, bench `blocks` at fast gave 2.55 to 3.56 MHz and 1.68 dB of peaking (`build/lin/blocks-fast`), where the design in place meets both. The detector, pump, deck and model were therefore taken out again. What is left to try: curves taken with each error held for two cycles or more, so that the near-zero points do not carry the walk's history; a dump buffer that recovers within a cycle with a small capacitor; and the UP source's headroom at 0.78 V.
+
+## Output buffer at the tank swings of bench `osc` (`outbuf`, benches `osc` and `buffer`)
+
+Bench `buffer` drove its tank stand-in at 0.3 and 0.8 V a side at every corner, that is 0.6 and 1.6 Vpp a side. Bench `osc` on the extracted tank gives the bands that can lock at a corner 0.69 to 0.91 Vpp a side at their least and 0.96 to 1.41 Vpp at their greatest over the three corners and four crossings, so the bench now takes each condition's own pair from a table in its script. With those swings the two crossing cases of the buffer were taken up again (see "Block benches at the crossings").
+
+- **Swing with slow transistors and low R.** Ring latch loads 2.9 µm long and output loads 2.7 µm long (750 and 350 Ω) raise `output_swing` at slow_low_rc to 534 mVpp (524 mVpp with the two latches of the runt's mend below). The committed buffer gives 375 mVpp there at the real swings, so the larger loads are needed.
+- **Full-rate pulse with fast transistors and high R.** With the larger loads alone the full-rate negative half at fast_high_rc is 57 to 60 ps (34.2%), because ring latch b is held low at full rate only by its kill device outweighing a high data input. Ring latch b now has a select pair: `hs` steers the track current into the data pair and `hsb` straight onto `q`, so at full rate b sits fully low, and the shortest pulse there is 46.9%.
+- **Runt at slow process and -40 C.** With b fully low, `bb` is fully high, and as the gate closes at full rate the kill device of ring latch a wins against its data device by only half the swing. At that crossing the drive latch's `es` also arrives late in its half cycle, so a cannot slew low within one track half, stays at +0.1 V for a cycle, and the output sends 12 to 17 ps pulses with the tank at its least swing (`runt_free` 7.4% against 40). A select pair in ring latch a as well removed that runt but left a so far down that the first pulse as the gate opens was 38 to 40%, and it gave a closing runt of 18 to 30% at slow_low_rc. A kill device of 30 or 45 µm in ring latch a gave 33.9 and 38.9%, and a faster drive latch did not bring `es` sooner. The committed buffer has no runt there (45.6%), so the miss came with the select pair in b. Mended in the `en` path, where the cause lay. After three plain latches the kill driver's input `e9` was still regenerating when the kill driver opened, so `es` was only half way over (-0.36 to -0.46 V of 0.85 V) through the track half in which ring latch a must fall. Two more plain tank-clocked latches (`XE10`, `XE11`), five in all, let the kill driver's input settle before it opens, and the shortest pulse at slow_cold is then the first one as the gate opens (75 ps, 44.75%), with every closing pulse a whole half cycle (84 to 86 ps). The gate acts one tank cycle later, so `ack_margin_ns` falls by 0.17 ns (0.40 ns at fast against the row's 0.2 ns), the buffer draws 0.28 to 0.35 mA more at full rate, and the tank sees 2.5 to 3 fF more a side.
+- **Kill released before the core woke.** The power-up run lasted 20 ns, but the tank-clocked core wakes only once its clock devices' DC level has followed `vbn` up, about 20 ns after the bias enable at fast and 40 to 50 ns at slow. `run` rose on the third `d8` edge after the bias enable (8 ns), so the kill was gone when the ring woke, and as the ring latches left the state with both outputs at VDD the output sent a pulse of 20.5 mV with the committed buffer and 69.2 mV with the larger loads and the select pair (fast, 80 ns hand runs of the power-up part). `run` now counts its three `d8` edges from the moment the `en` path's drive latch shows off (`es` low) and holds itself once high. The kill is released at 30 to 35 ns at fast and 51 to 61 ns at slow, after the output has reached its off level, and the largest rise is under 0.2 mV. The power-up run lasts 80 ns and checks that the kill was released within it and that the clock level moved under 10 mV over its last 10 ns.
+- **Power-up figure as a magnitude.** The buffer's off state is not zero. With a and b low the mux pulls `outp` low in both half cycles, so off is `outp` 0.4 to 0.8 V under `outn` with up to 0.3 V of ripple at the tank's rate. The largest magnitude of the differential output therefore reads the off level (118.7 mV at fast when the 20 ns run ended during the wake-up, 783 mV over 100 ns). A pulse of the wrong polarity shows as the output rising towards or over zero, so `output_powerup` keeps the signed maximum, and the magnitude that the design review asks for stands as an item not built.
+- With the clocks at rest, the flip-flops cleared, every CML latch held off by `.ic` and the bias block's point as `.ic`, every part of the bench found its operating point at every condition, through ngspice's own dynamic gmin stepping with no option set. `vbn` moves -0.01 to -0.25 mV between the held point and 7 ns, so the held point is the block's own.
+
+## One start for every deck (benches `blocks`, `loop`, `spur`)
+
+Every deck of the three benches that holds the bias block, a latch or a flip-flop now starts by one method. `bias_op.sp` powers the bias block up alone at the corner (supply ramped over 10 ns, 1 µs of transient), and its node voltages at the end become `.ic` lines. Every clock is static at t = 0, the detector is held clear, every other latch and flip-flop is given one of its states by `.ic`, and one `tran` follows with the default solver. If the operating point is not found the run fails and says so.
+
+- **The bias block's `op` can find another DC solution.** In the first mismatch sample of bench `spur` at tt, a plain `op` of the bias block alone gave `vbn` 0.383 V and the diode node `xa` 0.520 V, where the block powered up from a supply ramp in the same sample settles at 0.451 and 0.731 V. The gain deck, held at that point by `.ic`, stayed there and read -78.64 dBc in band 6 at trim 14 with a Kvco of 530.7 MHz/V. `bias_op.sp` now powers the block up, and both samples then read -84.80 and -84.67 dBc in band 7 at trim 10. At the nine conditions of the start table the two forms agree to six digits. With that sample's mismatch the reference has a second DC state, with the diode node about 0.2 V low, which Newton reaches from the guess of a plain `op`. A power-up from zero does not reach it. Whether that state is stable, and whether the start-up detector on `xa` can leave it, was not traced. Bench `buffer` still takes its bias point from a plain `op`.
+- **A start line on a missing node is only a warning.** A first state file for the ten-cycle deck put the `xcore` prefix on only the first node of each `.ic` line. ngspice printed "IC on non-existent node ..., ignored" and went on, so the deck's operating point failed with most latches free. Every script of the three benches now fails when a log holds that warning.
+- **`.ic` does not act in `op`, `dc`, `ac` or `noise`.** The pump deck and the noise decks, whose analyses are of those kinds, take the bias point as node sets, and the divider's noise deck takes it as node sets for those passes and as `.ic` for its slope transient. The filter deck, which holds two bias blocks and runs only `op` and `ac`, was left as it was and found its point in every run.
+- **The oscillator's pushing read no push with the bias point held.** The ISF deck of bench `blocks` first took the bias point as `.ic`. Its pushing runs add 1 µA into `vbg` and read the frequency 3.2 ns later. `.ic` held `vbg` at the unpushed value through the operating point, and the 5 pF node had not moved by the read, so the push read -2.52e8 Hz/A against 1.37e10 Hz/A with the bias point as node sets (tt, hand runs in one run folder). Through the model that took the bias block's part of the jitter estimate at tt from 0.150 to 0.008 ps and the oscillator's own flicker part from 0.10 to 0.076 ps. The deck now takes the bias point as node sets, because its own push must be in the operating point. Bench `blocks` at tt then gives a jitter estimate of 0.267 ps (bias 0.150, oscillator 0.102, pump 0.181, filter 0.076), 0.237 ps at slow and 0.233 ps at fast (model, estimates, Loop runs, "Bench `blocks` on the final tree").

@@ -1562,3 +1562,328 @@ Bench `blocks` at typical process at -40 and 125 C and at the four crossings of 
 - At slow process, -40 C and 1.26 V the delay deck found no operating point with any of the five solver settings of its probe, so the bench gave no parameter file.
 - At fast process and 125 C the bandwidth reaches 8.42 and 8.34 MHz against the 6 MHz row, and the peaking 1.51 dB at 1.14 V, in band 7 at trim 12: the detector's gain near zero is 5.3 to 5.4 times the pump's DC current there (2.7 at tt), the case that finding 31 names.
 - At typical process, bands 2 to 5 lock at trim 15 at both temperatures; no crossing uses trim 0.
+
+## Lock samplers back in (bench `pfd`)
+
+The lock samplers clocked through a copy of the reset path are back in `pfd`, now with an inverter on each flip-flop's Q_N as the flip-flop's own Q stage (Design failures, "Lock samplers at slow and cold"). The bench starts from its clear alone, with both clocks static until their first edge (1.7 ns at the earliest) and every flip-flop, the samplers' too, held reset through the operating point. It checks that each transient reached its stop time and that each measure found its value, and it prints no figure from a part that fails either check. Every run is `signoff sim benches/crossings.toml pfd --corner C [--at vdd=1.26]` on the schematic, on the working tree after 98ee9f4 with the copied-path samplers, one ngspice process a run and at most three at once. CPU seconds are user plus system of the whole `signoff sim`, with the machine at a load of 4 to 7 on 8 cores. Every operating point was found by ngspice's own dynamic gmin stepping with no option set, as the committed detector also needs in the same bench. The last column gives when `lock_hit` changed after the reference edge of its cycle over the walk.
+
+| Condition | `lock_hit_zero` | `lock_hit_lead` (ps) | `lock_hit_lag` (ps) | `guard_delay` (ns) | `reset_ps` | UP/DN skew (ps) | Detector current (µA) | `lock_hit` change, least and greatest (ns) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 120 | 100 | 1.247 | 163.83 | 4.30 | 181.37 | 0.787, 1.195 | 187.8 |
+| slow | 0 | 210 | 159.99 | 1.695 | 219.645 | 7.03 | 174.36 | 1.249, 1.933 | 185.4 |
+| fast | 0 | 70 | 69.9 | 0.920 | 111.64 | 10.71 | 189.33 | 0.470, 0.810 | 173.6 |
+| slow_cold | 0 | 210 | 140.03 | 1.736 | 221.48 | 5.60 | 173.58 | 1.222, 1.787 | 214.4 |
+| slow_cold, 1.26 V | 0 | 150 | 119.96 | 1.421 | 181.675 | 2.24 | 191.53 | 0.883, 1.468 | 202.7 |
+| fast_hot_low | 0 | 100 | 79.9 | 1.065 | 127.525 | 6.08 | 176.88 | 0.656, 1.008 | 176.6 |
+| fast_hot_low, 1.26 V | 0 | 80 | 69.9 | 0.950 | 111.45 | 7.84 | 195.70 | 0.515, 0.869 | 185.1 |
+| slow_low_rc | 0 | 160 | 120.06 | 1.504 | 224.655 | 3.51 | 171.07 | 1.190, 1.765 | 210.6 |
+| fast_high_rc | 0 | 90 | 90 | 1.082 | 108.20 | 9.10 | 195.78 | 0.497, 0.873 | 200.8 |
+
+Every row is met at every condition. The thresholds run from 69.9 ps (lag at fast and at fast_hot_low at 1.26 V, 19.9 ps over the row's 50) to 210 ps (lead at slow and slow_cold, 90 ps under the row's 300), and the lag side is 0 to 70 ps below the lead side everywhere. At the crossings `reset_ps` is within 0.05 ps of the figures of the committed detector in "Lock samplers at slow and cold".
+
+The committed detector was run in the committed bench for comparison, at the three corners, before `spice/pfd.spice` changed:
+
+| Corner | `reset_ps` (UP, DN) | UP/DN skew (ps) | Detector current (µA) | Lead / lag (ps) | `guard_delay` (ns) | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 163.83 (167.71, 159.95) | 4.26 | 159.15 | 160 / 129.97 | 1.259 | 247.3 |
+| slow | 219.62 (213.03, 226.21) | 7.03 | 151.49 | 270 / 190.04 | 1.711 | 241.3 |
+| fast | 111.62 (121.04, 102.20) | 10.53 | 168.22 | 120 / 109.99 | 0.928 | 217.7 |
+
+Against it the new detector moves `reset_ps` by 0.025 ps at most, so the load on Q_N does not reach the pulse path, and it draws 21 to 23 µA more (13 to 15%). `guard_delay` is 8 to 16 ps shorter. Hand runs of the bench's first part with the guard run's waveforms written out (about 60 CPU s each) traced that to the input buffers' lighter load (Design failures, "Lock samplers at slow and cold").
+
+Other runs of the bench:
+
+| Run | What | Result | CPU s |
+|---|---|---|---|
+| `signoff sim` at tt, slow_cold, fast | the final netlist with a first bench whose measure of the `lock_hit` change ran after every walk step | voided by signoff, because that measure found nothing in most steps and other figures rest on it. The logs held the final runs' thresholds | 171.4, 199.2, 162.1 |
+| ngspice by hand | the final bench with a second 0.5 V source across `vdd`, so that every operating point fails | four transients aborted, "stopped early" for each, every part "failed, no figures", no figure printed | under 5 |
+| ngspice by hand, tt | the final bench in the three parts that bench `blocks` runs (`-D part=1`, `2`, `3`) | part 1 gave the whole deck's figures to the last digit, part 2 lag 100 ps, part 3 lead 119.99 ps, no measure failed | 69.1, 96.2, 93.4 |
+| hand decks at the nine conditions | each run's corner header and cells, the bench's circuit, and a divider whose error goes 0, 0, +300, 0, -300, 0, +300, -300, +300, 0 ps cycle by cycle | table below | 44 to 58 each, 470 in all |
+
+The hand decks give the `lock_hit` timing for the flow's constraint, in ns after the reference edge at the detector's pin. The clean figures are changes far from a threshold. The walk's figures include the steps at the thresholds, where the sampler's data changes within 10 ps of its clock edge and the change came 110 to 380 ps later than the clean one. The stretch is most likely the sampler's clock-to-output near metastability, which was not checked on the waveforms.
+
+| Condition | Sampling edge at zero error (`any_g` falls) | `lock_hit` falls, zero error | rises, reference leading 300 ps | rises, divider leading 300 ps | Walk, least and greatest |
+|---|---|---|---|---|---|
+| tt | 0.792 (0.636) | 1.098 | 1.081 | 0.782 | 0.787, 1.195 |
+| slow | 1.142 (0.886) | 1.579 | 1.555 | 1.241 | 1.249, 1.933 |
+| fast | 0.553 (0.459) | 0.772 | 0.756 | 0.464 | 0.470, 0.810 |
+| slow_cold | 1.121 (0.873) | 1.546 | 1.524 | 1.213 | 1.222, 1.787 |
+| slow_cold, 1.26 V | 0.865 (0.677) | 1.193 | 1.179 | 0.878 | 0.883, 1.468 |
+| fast_hot_low | 0.696 (0.572) | 0.973 | 0.949 | 0.653 | 0.656, 1.008 |
+| fast_hot_low, 1.26 V | 0.591 (0.488) | 0.826 | 0.806 | 0.511 | 0.515, 0.869 |
+| slow_low_rc | 1.091 (0.877) | 1.519 | 1.490 | 1.184 | 1.190, 1.765 |
+| fast_high_rc | 0.577 (0.464) | 0.801 | 0.786 | 0.493 | 0.497, 0.873 |
+
+The earliest change is 0.464 ns (fast, divider leading 300 ps), against the constraint's 0.2 ns minimum. The latest clean change measured is 1.58 ns at slow. A later clean change comes when the divider sampler clears with the divider lagging just under the lead threshold and the reference sampler does not hit, about 1.383 + 0.21 + 0.18 = 1.77 ns at slow from the hand decks. That figure is derived and was not simulated. The walk at slow reached 1.933 ns at a threshold step, 67 ps inside the constraint's 2.0 ns maximum. The constraint's limits are unchanged, so the flow run in "Bounded waits on the divider domain" below holds for them, and the constraint's comment now gives these figures.
+
+## Divide-by-2 at 0.2 V a side (bench `divider`)
+
+The divide-by-2 keeps its 16 µm latch pairs and 12 µm data pairs (Design failures, "Divider chain"). The bench's least range input is now a parameter, `swing_low`, at 0.2 V a side by default, and the greatest stays at 0.75 V. It is 0.15 V at the slow corner, where row `divider_range_slow` sets it (`--at swing_low=0.15`), because bench `osc` gives band 15 only 0.336 Vpp (0.168 V a side) there, the one condition under 0.2 V a side. The range points count output rises 5 to 9 (270 input cycles), the bench's node set on `vbn` and `vbg` is gone, and each range point prints its amplitude, its error and the divide-by-2's least differential swing.
+
+Every run is on the schematic, on the working tree after 98ee9f4, with `signoff sim signoff/tilesynth.toml divider --corner C [--at ...]` for the sign-off corners and `signoff sim benches/crossings.toml divider --corner C [--at vdd=1.26]` for the crossings. CPU seconds are user plus system of the whole call, on a machine at a load of 5 to 9. `count_error`, `delay_ps` and `idd_ma` come from the unchanged 6 GHz count at 0.35 V a side, and `idd_ma` is the chain's own supply. Every run met `divider_range` (at most 0.5 cycles).
+
+| Condition | `range_error` (cycles) | Worst point | ÷2 swing, least (mVpp differential) | `count_error` | `delay_ps` | `idd_ma` | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 0.00634 | 5.4 GHz, 0.2 V | 766.9 | 0.0136 | 664.1 | 6.074 | 273.0 |
+| slow | 0.00815 | 6.6 GHz, 0.2 V | 608.5 | 0.0130 | 863.7 | 5.024 | 235.8 |
+| slow, `swing_low` 0.15 V | 0.01033 | 6.6 GHz, 0.15 V | 563.8 | 0.0130 | 863.7 | 5.024 | 238.0 |
+| fast | 0.00683 | 6.6 GHz, 0.2 V | 845.5 | 0.0172 | 520.0 | 7.149 | 289.7 |
+| slow_cold | 0.00617 | 6.6 GHz, 0.75 V | 689.0 | 0.0130 | 854.6 | 4.912 | 245.2 |
+| slow_cold, 1.26 V | 0.00842 | 6.6 GHz, 0.75 V | 768.0 | 0.0184 | 719.2 | 5.388 | 259.1 |
+| fast_hot_low | 0.01607 | 6.6 GHz, 0.2 V | 646.8 | 0.0018 | 587.8 | 6.827 | 241.1 |
+| fast_hot_low, 1.26 V | 0.04738 | 5.4 GHz, 0.2 V | 746.4 | 0.0053 | 531.3 | 7.420 | 248.1 |
+| slow_low_rc | 0.02644 | 5.4 GHz, 0.2 V | 545.4 | 0.0043 | 812.1 | 5.783 | 241.7 |
+| fast_high_rc | 0.00782 | 6.6 GHz, 0.75 V | 828.8 | 0.0167 | 561.8 | 6.017 | 262.4 |
+
+The fast corner at 125 C and 1.14 V and at 125 C and 1.26 V (`--at temp=125 --at vdd=...`, 248.3 and 236.8 CPU s) gave the figures of fast_hot_low and of fast_hot_low at 1.26 V to every digit. Each range point, as error in cycles and ÷2 swing in mVpp:
+
+| Condition | 5.4 GHz, least input | 5.4 GHz, 0.75 V | 6.6 GHz, least input | 6.6 GHz, 0.75 V |
+|---|---|---|---|---|
+| tt | 0.0063, 812 | 0.0056, 1069 | 0.0056, 767 | 0.0060, 1016 |
+| slow | 0.0003, 663 | 0.0026, 930 | 0.0081, 609 | 0.0034, 834 |
+| slow, 0.15 V | 0.0022, 607 | 0.0026, 930 | 0.0103, 564 | 0.0034, 834 |
+| fast | 0.0056, 893 | 0.0048, 1145 | 0.0068, 846 | 0.0066, 1108 |
+| slow_cold | 0.0056, 734 | 0.0056, 974 | 0.0061, 689 | 0.0062, 898 |
+| slow_cold, 1.26 V | 0.0069, 807 | 0.0070, 1054 | 0.0079, 768 | 0.0084, 988 |
+| fast_hot_low | 0.0047, 647 | 0.0029, 1020 | 0.0161, 695 | 0.0019, 965 |
+| fast_hot_low, 1.26 V | 0.0474, 746 | 0.0046, 1110 | 0.0062, 785 | 0.0020, 1060 |
+| slow_low_rc | 0.0264, 549 | 0.0005, 887 | 0.0243, 545 | 0.0048, 821 |
+| fast_high_rc | 0.0067, 877 | 0.0067, 1132 | 0.0069, 829 | 0.0078, 1067 |
+
+A copy of the deck without the node set ran `op` and a 4 ns transient at the nine conditions (2.5 to 3.0 CPU s each) and found the operating point at every one, with `vbn` at 0.385 (fast_hot_low) to 0.512 V (slow_cold). The deck's first form (least input 0.15 V at every condition, rises 3 to 7) missed at fast_hot_low (9.09 cycles at 5.4 GHz, the divide-by-2 swinging 510 mVpp but miscounting) and slow_low_rc (30 cycles at 5.4 GHz, chain stopped), and signoff voided those runs and the slow and slow_cold ones on a bookkeeping error of the swing figure since mended (201 to 208 CPU s each). Hand sweeps of the range points in copies of those run folders:
+
+| Condition | 5.4 GHz | 6.6 GHz | CPU s |
+|---|---|---|---|
+| fast_hot_low, rises 3 to 7 | 0.2 V: 0.080, 0.25 V: 0.016 | 0.2 V: 0.017, 0.25 V: 0.010 | 159.2 |
+| slow_low_rc, rises 3 to 7 | 0.2 V: 1.334 (first count 28.67, then 29.97 to 29.98), 0.25 V: 0.013 | 0.2 V: 0.024, 0.25 V: 1.334 (first count 28.67) | 159.0 |
+| fast_hot_low, rises 3 to 10 | 0.16 V: counts 16 to 23, 0.18 V: counts 21 to 30 | 0.16 V: 0.031 over rises 3 to 7 and 0.026 over rises 5 to 9, 0.18 V: 0.022 and 0.020 | 218.6 |
+| slow_low_rc, rises 3 to 10 | 0.16 V: stopped after rise 4, 0.18 V: counts 18.5 to 33.0 | 0.16 V: 0.99 over rises 3 to 7 (first count 30.99) and 0.037 over rises 5 to 9, 0.18 V: 17.2 (first count 12.8) and 0.029 | 216.5 |
+| slow_low_rc, 5.4 GHz, 0.2 V, 16 periods | counts 25.2, 13.9, 28.67, then 29.973 rising to 29.9995, `vbn` 0.501 V after the ramp settling to 0.4848 V by 86 ns | | 91.3 |
+| fast_hot_low, 5.4 GHz, 0.15 V, 16 periods | counts 16 to 34 throughout | | 90.5 |
+
+The new deck simulates 1,350 input cycles against 1,230. Run side by side with the committed deck on the same cell, it took 245.8 against 223.1 CPU s at tt (+10.2%) and 224.0 against 204.6 CPU s at fast (+9.5%), about 65 CPU s more over the three corners in CI. A repeated run gives the same figures to every digit. Bench `blocks` with the cell is in "Bench `blocks` on the final tree".
+
+## Bounded waits on the divider domain (benches `logic` and `flow`, model tests)
+
+The logic now bounds every wait on the divider domain and raises `cal_fail` and FAULT bit 0 when a bound runs out (Start-up and calibration logic, "Stopped divider"). The bench has four new cases (`divider_stop`, `divider_stop_search`, `divider_stop_reset`, `divider_stop_disable`). For them the model's loop can stop `div_clk` where it stands with the oscillator running on, and its `gate_closed` is high at once while `en` is low, as the buffer's static kill holds it. Runs on the working tree after 98ee9f4, CPU seconds user plus system. The bench's figures come from the RTL in the loop model and the flow's from the routed logic, not from transistor netlists. "Before" is a copy of the tree without the logic's changes.
+
+| Run | Command | Figures | CPU s | Result |
+|---|---|---|---|---|
+| logic bench, before | `benches/logic/run.sh` in the copy | 20 cases, no failure, no unknown at reset, cold start 8.154 µs at 195 MHz | 59.7 with the build | met |
+| lint | `make logic-lint` | Verilator `-Wall` without a warning, Yosys 1,209 cells and 275 flops (1,129 and 260 before) | 0.8 | met |
+| logic bench | `signoff sim signoff/tilesynth.toml logic` | rows `logic_bench` 0 and `logic_reset` 0, 24 cases, no failure. Stop to both flags at worst 20.25 cycles (bound 22), gate time-out 32.5 and 33 cycles in reset and after a disable (bound 33), `lor` bound 128 cycles (128), `lor` wait at cold starts 17.81 and 18.72 cycles, cold starts 8.154 and 7.756 µs, end bands 9.325 µs, `lor` 3.02 periods and reference return 7.744 µs as before | 46.0 | met |
+| new bench on the logic before | `run.sh` in a copy | 4 of 24 cases fail, the four divider-stop cases, with no `cal_fail` within 4 µs of a stop | 44.8 | the cases catch the hang |
+| search-compare fault | `make logic-fault` in a copy | 22 of 24 cases fail | 43.7 | caught |
+| the same fault, before | `run.sh` in a copy | 19 of 20 cases fail (18 of 20 recorded with the older hand-made parameter file) | 42.5 | caught |
+| model tests | `make model-test` | 11 of 11 passed | 12.6 (64.9 with the build) | met |
+| model at tt | `make model-tt` | cold lock 7.95512 µs, band 7, trim 12, Vctrl 0.609452 V, every figure equal to the tree before but the model's CPU time | 1.4 | met |
+| flow | `signoff sim signoff/tilesynth.toml flow` | `route_violations` 0, setup slack 0.3303 ns (slow, `lock_hit` into its falling-edge sample), hold slack 0.0562 ns (fast), no electrical violation, 1,851 cells, 31,226 µm² in a core of 85,502 µm² (36.5%), 4.00 mW | 427.8 | met |
+| flow, before | `flow/run.sh` in the copy | 0, 0.3358 ns, 0.0574 ns, 0, 1,729 cells, 29,143 µm² in 79,485 µm² (36.7%), 3.76 mW | 385.1 | met |
+| flow, first watch (all 10 bits of the count) | `signoff sim signoff/tilesynth.toml flow` | 0, 0.3447 ns, 0.065 ns, 1,880 cells, 4.09 mW | 269.6 | met, replaced |
+
+The flow gives 3.76 mW on the logic before the change, where 3.27 mW is recorded for the same script in "Flow with the measured lock-hit timing" and in the sign-off run of b5f4b95. The difference was not looked into, and the figures above are compared with the 3.76 mW run. The gate time-out while enabled is not reached in the bench, because the divider watch (22 cycles at most) always acts first. It is reached in reset and after a disable. A stopped divider is never restarted in the model, so recovery after a recalibration with a running divider is not exercised.
+
+## Output buffer at the tank swings of bench `osc` (benches `osc`, `buffer`)
+
+Bench `buffer` now takes the tank's swings at each condition from bench `osc`, the least and greatest swing of the bands that can lock there (Design failures, "Output buffer at the tank swings of bench `osc`"). Bench `osc` runs the extracted tank and bench `buffer` the schematic of `bias` and `outbuf`, on the working tree after 98ee9f4. CPU seconds are user plus system of the whole `signoff sim` call, on a machine at a load of 7 to 18 on 8 cores, so they read a little high.
+
+Bench `osc`, `signoff sim CONFIG osc --corner C --samples 0 -j 1` (CONFIG `signoff/tilesynth.toml` for the corners and `benches/crossings.toml` for the crossings). Every band ran at every condition with no failure and every row of the bench was met, fast_high_rc included (range 5.439 to 6.152 GHz, overlap 62.85 MHz), where the run of "Block benches at the crossings" stopped on a too-small step. A band can lock where its span from 0.35 to 0.80 V meets 5.85 to 6.15 GHz. Swings are the bench's peak-to-peak on one tank node at 0.35 V, the only point where it prints one.
+
+| Condition | Bands that can lock | Least swing (Vpp a side) | Greatest swing (Vpp a side) | Band 0, band 15 | CPU s |
+|---|---|---|---|---|---|
+| tt | 2 to 12 | 0.749 (band 12) | 1.253 (band 2) | 1.301, 0.615 | 197 |
+| slow | 0 to 7 | 0.691 (band 7) | 0.964 (band 0) | 0.964, 0.336 | 111 |
+| fast | 6 to 15 | 0.892 (band 15) | 1.407 (band 6) | 1.553, 0.892 | 150 |
+| slow_cold | 0 to 7 | 0.839 (band 7) | 1.066 (band 0) | 1.066, 0.470 | 124 |
+| fast_hot_low | 6 to 15 | 0.702 (band 15) | 1.183 (band 6) | 1.337, 0.702 | 141 |
+| slow_low_rc | 6 to 15 | 0.708 (band 15) | 1.178 (band 6) | 1.342, 0.708 | 146 |
+| fast_high_rc | 0 to 7 | 0.914 (band 7) | 1.208 (band 0) | 1.208, 0.543 | 127 |
+
+Bench `buffer`, `signoff sim CONFIG buffer --corner C --samples 0 -j 1` with the same configurations. The first attempt had the swing table, the new start and a 20 ns power-up run, on `outbuf` with both larger loads and the select pair in ring latch b:
+
+| Attempt 1 | `min_pulse_pct` | `swing_min_mvpp` (blocks 0, 1, 6, 7) | `ack_margin_ns` | `kill_ns` | `powerup_max_mv` (magnitude, 20 ns) | `supply_full_ma` | Result | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 47.81 | 798 (1094, 798, 1213, 1014) | 0.666 | 0.372 | 1.11 | 7.50 | met | 318 |
+| slow | 44.79 | 529 (786, 529, 846, 633) | 0.807 | 0.711 | 1.27 | 5.94 | met | 280 |
+| fast | 49.03 | 1094 (1327, 1094, 1454, 1311) | 0.572 | 0.366 | 118.7 | 9.15 | `output_powerup` missed | 329 |
+| slow_low_rc | 47.56 | 535 (672, 535, 768, 691) | 0.772 | 0.699 | 0.85 | 6.60 | met | 303 |
+| fast_high_rc | 46.94 | 1069 (1419, 1069, 1505, 1208) | 0.590 | 0.375 | 14.5 | 8.18 | met | 354 |
+
+The 118.7 and 14.5 mV were the output falling to its off level at the end of the 20 ns run, as the core woke. Hand runs of the power-up part alone, in copies of the run folders:
+
+| Netlist | Condition, length | Largest differential output | Off level after |
+|---|---|---|---|
+| attempt 1 | slow, 100 ns | +0.42 mV | -426 to -520 mV, core up by 50 to 70 ns |
+| attempt 1 | fast, 100 ns | +69.2 mV at 20.7 ns | -487 to -783 mV |
+| committed `outbuf` | fast, 80 ns | +20.5 mV at 20.5 ns | down to -723 mV |
+| attempt 2 (kill released after `es` shows off) | fast, 80 ns | +0.10 mV, kill released at 29.8 ns | down to -780 mV |
+| attempt 2 | slow, 80 ns | +0.007 mV, kill released at 57.6 ns | down to -515 mV |
+
+Attempt 2 adds that start-up to attempt 1, with the 80 ns power-up run and its signed figure. The CPU seconds give the three parts in brackets:
+
+| Attempt 2 | `min_pulse_pct` | `swing_min_mvpp` (blocks 0, 1, 6, 7) | `ack_margin_ns` | `kill_ns` | `powerup_max_mv` (off level, kill released) | `supply_full_ma` | Result | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt (nominal run of the mismatch call) | 47.81 | 798 (1094, 798, 1214, 1014) | 0.666 | 0.372 | 0.047 (-666 mV, 42.5 ns) | 7.50 | met | 424 (132, 132, 160) |
+| slow | 44.74 | 529 (786, 529, 846, 633) | 0.807 | 0.711 | 0.007 (-515 mV, 57.6 ns) | 5.94 | met | 449 (147, 142, 159) |
+| fast | 49.03 | 1094 (1327, 1094, 1454, 1311) | 0.572 | 0.367 | 0.099 (-780 mV, 29.8 ns) | 9.15 | met | 466 (152, 145, 167) |
+| slow_cold | **7.39** | 695 (948, 695, 986, 763) | 0.667 | 0.711 | 0.18 (-559 mV, 61.3 ns) | 6.22 | `runt_free` missed | 514 (163, 168, 182) |
+| fast_hot_low | 48.97 | 659 (879, 659, 986, 871) | 0.794 | 0.532 | -0.18 (-566 mV, 36.2 ns) | 7.55 | met | 446 (142, 143, 160) |
+| slow_low_rc | 47.54 | 534 (672, 534, 767, 691) | 0.772 | 0.700 | 0.010 (-474 mV, 51.3 ns) | 6.60 | met | 444 (140, 142, 160) |
+| fast_high_rc | 46.95 | 1069 (1419, 1069, 1505, 1208) | 0.590 | 0.375 | 0.094 (-816 mV, 34.8 ns) | 8.18 | met | 508 (166, 159, 182) |
+
+The clock level moved -2.5 to +6.4 mV over the power-up run's last 10 ns, under the bench's 10 mV. At slow_cold the runts are 12 to 17 ps positive pulses (7.4 to 10.4%) as the gate closes at full rate with the tank at its least swing (blocks 1, 3 and 5), and the blocks at the greatest swing give 44.7%. Against the committed design at the old amplitudes ("Block benches at the crossings"), `output_swing` at slow_low_rc went from 208 to 534 mVpp and `runt_free` at fast_high_rc from 37.0 to 46.9%.
+
+Two whole runs judged the parts of the change. The committed ring latch b with both larger loads and the new start-up gave 34.17% at fast_high_rc (full-rate negative halves of 57 to 60 ps at 1.208 Vpp), with 876 mVpp and every other row met (410 CPU s). The committed `outbuf`, in a copy of the tree, gave 375 mVpp at slow_low_rc (blocks 0, 1, 6, 7: 375, 421, 585, 540) with 44.02% and the other rows met (432 CPU s). So the larger loads are needed for the swing and the select pair for the full-rate pulse.
+
+Variants for the slow_cold runt ran on a 28 ns cut of the main run (blocks 0 and 1, tank at 0.839 Vpp a side, inner nodes saved), one ngspice each, about 60 to 90 CPU s a run. Pulses are the first full-rate pulse of block 1, the steady ones and the last.
+
+| Variant | slow_cold: first, steady, last (ps) | Least (%) | slow_low_rc |
+|---|---|---|---|
+| attempt 2 | 75, 82 to 86, 17 | 10.4 | 47.5% (bench) |
+| select pair in ring latch a as well, 16 and 10 µm | 64, 83 to 87, 82 | 38.2 | not run |
+| the same, 10 and 10 µm (A), and with 10 µm in a only (B) | 67, 83 to 87, 82 to 83 | 39.9 (A), 40.0 (B) | B: closing runt, 30.4% |
+| A with a drive latch of 6 µm devices and 1.2 kΩ loads | 64 to 66 | 38.3, 39.4 | not run |
+| B with ring latch a on 2.4 µm loads | 71, 83 to 85, 83 | 42.6 | closing runt, 18.2% |
+| attempt 2 with a 30 µm kill device in ring latch a | 70, 81 to 85, 57 | 33.9 | not run |
+| the same, 45 µm | 65, 81 to 85, 72 | 38.9 | not run |
+| committed ring latch b with the larger loads | 80, 72 and 95, no runt | 43.2 | not run (34.2% at fast_high_rc, above) |
+| committed `outbuf` | 82, 76 and 91, no runt | 45.6 | not run |
+
+None of these variants was kept. The runt came from the `en` path instead (Design failures, "Output buffer at the tank swings of bench `osc`"), and two more plain tank-clocked latches before the `en` kill driver (`XE10` on the clock-high half, `XE11` on the clock-low half) mend it. On the same cut at slow_cold, by hand with `tsmeasure pulses` on the cut's waveforms:
+
+| Cut | Block 1 at full rate, first and last pulses (ps) | Least (%) | CPU s |
+|---|---|---|---|
+| attempt 2 | +75 -83 +85 ... +86 -122 +17 | 10.38 | 73 |
+| attempt 2 with `XE10` and `XE11` | +75 -83 +85 ... +85 -81 +86 | 44.80 | 82 |
+
+Attempt 3, the design kept, is attempt 2 with those two latches. Its whole runs, `signoff sim CONFIG buffer --corner C --samples 0 -j 1` with the same configurations, two calls at once on a machine at a load of 3 to 25, CPU seconds with the three parts in brackets:
+
+| Attempt 3 | `min_pulse_pct` (parts 2, 3) | `swing_min_mvpp` (blocks 0, 1, 6, 7) | `ack_margin_ns` | `kill_ns` | `powerup_max_mv` (off level, kill released) | `supply_full_ma` | Result | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 47.76 (47.88, 47.76) | 784 (1087, 784, 1207, 1003) | 0.499 | 0.538 | 0.046 (-664 mV, 42.5 ns) | 7.78 | met | 499 (157, 156, 185) |
+| slow | 44.88 (44.88, 44.94) | 519 (782, 519, 842, 626) | 0.640 | 0.547 | 0.007 (-514 mV, 60.0 ns) | 6.19 | met | 476 (153, 145, 176) |
+| fast | 49.01 (49.01, 49.23) | 1075 (1318, 1075, 1448, 1299) | 0.405 | 0.200 | 0.099 (-777 mV, 29.8 ns) | 9.47 | met | 463 (149, 146, 166) |
+| slow_cold | 44.75 (44.80, 44.75) | 685 (944, 685, 982, 756) | 0.639 | 0.545 | 0.162 (-557 mV, 62.6 ns) | 6.50 | met | 485 (158, 143, 182) |
+| fast_hot_low | 48.96 (48.96, 49.09) | 646 (871, 646, 982, 861) | 0.627 | 0.369 | -0.180 (-565 mV, 36.2 ns) | 8.04 | met | 475 (152, 139, 182) |
+| slow_low_rc | 48.27 (48.27, 48.55) | 524 (663, 524, 764, 683) | 0.605 | 0.537 | 0.010 (-475 mV, 51.3 ns) | 6.88 | met | 417 (128, 124, 163) |
+| fast_high_rc | 44.87 (46.89, 44.87) | 1054 (1409, 1054, 1498, 1195) | 0.423 | 0.539 | 0.093 (-813 mV, 34.8 ns) | 8.46 | met | 496 (155, 158, 180) |
+
+Every buffer row is met at all seven conditions. At slow_cold every closing pulse of blocks 1, 3 and 5 is now 84 to 86 ps, and the shortest pulse is the first one as the gate opens. `ack_margin_ns` falls by 0.167 ns against attempt 2 (0.667 to 0.639 ns at slow_cold), because the gate acts one tank cycle later, and `swing_min_mvpp` by 10 to 15 mVpp, because the two latches load the stand-in's 100 Ω. `kill_ns` moved (0.71 to 0.55 ns at slow, 0.37 to 0.20 ns at fast, 0.375 to 0.539 ns at fast_high_rc), because the reset falls at another point of the shifted pattern. At fast_high_rc the least pulse is the last half-rate pulse cut by that reset in part 3 (150 ps of 333 ps), and the full-rate pulses there are 46.9%. The clock level moved -2.6 to +6.9 mV over the power-up run's last 10 ns.
+
+The tank-side load was read on the cut deck at tt with the tank at 0.6 Vpp a side, as the imaginary part of the 6 GHz current over the voltage on `inp`, over 1 ns windows with the gate closed, at half rate and at full rate (about 70 CPU s a run). Attempt 2 gave 60.96, 60.17 and 70.38 fF, attempt 3 63.49, 62.71 and 73.34 fF, so the two latches add 2.5 to 3.0 fF a side. The full-rate window reads about 9 fF more than the closed one for both netlists, where the earlier record of this load gives 60.4 to 61.9 fF in all three states. The window or swing of that earlier run was not found, so the full-rate figure may not compare with it, and bench `osc`'s estimate of 67 fF was not checked at full rate.
+
+Mismatch at tt, `signoff sim signoff/tilesynth.toml buffer --corner tt --samples 2 -j 1` on attempt 2, before the two latches, 972 CPU s for the call (271 and 278 CPU s for the samples, parts 2 and 3 only). Two samples were run where CI runs ten.
+
+| Sample | `min_pulse_pct` (parts 2, 3) | `swing_min_mvpp` | `ack_margin_ns` | `kill_ns` | `supply_full_ma` | `vbn` at start (V) | `vbn` move (mV) |
+|---|---|---|---|---|---|---|---|
+| 1 | 46.76 (46.90, 46.76) | 816 | 0.666 | 0.372 | 7.90 | 0.450781 | -0.12 |
+| 2 | 47.88 (47.88, 47.93) | 794 | 0.664 | 0.373 | 7.35 | 0.451264 | -0.11 |
+
+`runt_free_mismatch` was met with 46.76 to 47.88%. Sample 1 starts at the `vbn` that the whole deck gave for it in "Output buffer deck in three parts". The select-phase fault applied to a copy of the tree with attempt 2 gave 47.82% and 798 mVpp at tt with every row met (468 CPU s), so it was not caught.
+
+On attempt 3 the same mismatch call took 1,037 CPU s (285 and 293 CPU s for the samples), and `runt_free_mismatch` was met with 47.48 to 47.98%. Two samples were run where CI runs ten.
+
+| Sample | `min_pulse_pct` | `swing_min_mvpp` | `ack_margin_ns` | `supply_full_ma` |
+|---|---|---|---|---|
+| 1 | 47.98 | 804 | 0.498 | 8.18 |
+| 2 | 47.48 | 776 | 0.498 | 7.58 |
+
+The select-phase fault applied by `patch` to a copy of the tree with attempt 3 gave 47.78% and 784 mVpp at tt (ack 0.499 ns, kill 0.538 ns, power-up 0.070 mV), every row met (467 CPU s), so it is still not caught and stays a listed miss. Bench `blocks` ran at the three corners with attempt 2 ("Bench `blocks` on the final tree"). Benches `loop` and the two-run oscillator fit, which also hold `outbuf`, were not run on either attempt, and neither were `.ci/run` and `make crossings`. The state files that start `outbuf` in those benches hold no state for `XE10` and `XE11`, which are then free at the operating point.
+
+## One start for every deck (benches `blocks`, `loop`, `spur`)
+
+Every deck of the three benches now starts by one method with the default solver and no option of its own, and the solver probes of the delay, divider-fit and ten-cycle decks are gone (Design failures, "One start for every deck"). The bias block's point comes from `bias_op.sp`, which powers the block up alone at the corner. It becomes `.ic` lines in the transient decks and node sets in the decks of `op`, `dc` and `noise` analyses, where `.ic` does not act. The filter deck (`op` and `ac` only) was left as it was. The latches' and flip-flops' states are in shared files (`benches/lib/div2_state.spice`, `chain_state.spice`, `outbuf_on.spice`, `outbuf_off.spice`).
+
+The table gives the start alone of each deck, that is the operating point and 5 ps of transient (or the `op`), as CPU seconds of the whole ngspice process, from hand runs in run folders made of each condition's header and netlist. The netlists held the copied-path lock samplers and the divide-by-2 of 16 µm latch pairs, schematic blocks on the extracted tank, on the working tree after 98ee9f4. The machine ran at a load of 8 to 15, so the figures read high. Every one of the 144 starts found its point. A first pass of all 144 with the earlier `op` form of `bias_op.sp` also found every point, and the two forms give the same node voltages to six digits. ngspice still runs its own dynamic gmin stepping inside the operating point of most decks, with no option set.
+
+| Deck | tt | slow | fast | slow_cold | fast_hot_low | slow_low_rc | fast_high_rc | slow_cold, 1.26 V | fast_hot_low, 1.26 V |
+|---|---|---|---|---|---|---|---|---|---|
+| `blocks/delays.sp` | 3.1 | 2.9 | 3.4 | 3.0 | 2.7 | 3.1 | 3.5 | 4.7 | 3.0 |
+| `blocks/detector.sp` | 2.9 | 3.1 | 3.2 | 3.1 | 2.6 | 3.2 | 3.5 | 4.7 | 3.3 |
+| `blocks/outbuf_gate.sp` | 2.5 | 2.4 | 2.5 | 3.0 | 2.3 | 2.5 | 2.5 | 3.1 | 4.3 |
+| `blocks/noise_isf.sp` | 0.4 | 0.5 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.6 | 0.7 |
+| `blocks/noise_div.sp`, transient | 0.7 | 0.7 | 0.7 | 0.6 | 1.0 | 0.7 | 0.8 | 0.7 | 1.1 |
+| `blocks/noise_div.sp`, `op` | 0.7 | 0.6 | 0.6 | 0.7 | 0.8 | 0.6 | 1.1 | 1.3 | 0.9 |
+| `blocks/noise_tank.sp`, `op` | 0.3 | 0.4 | 0.3 | 0.4 | 0.5 | 0.4 | 0.7 | 0.3 | 0.5 |
+| `blocks/noise_cp.sp`, `op` | 0.9 | 0.9 | 0.8 | 0.8 | 0.9 | 0.9 | 0.9 | 1.3 | 1.2 |
+| `blocks/pump.sp`, `op` | 0.8 | 0.8 | 0.8 | 1.0 | 1.3 | 0.7 | 1.5 | 1.3 | 0.9 |
+| `tworun/vcofit.sp` | 3.0 | 2.0 | 2.0 | 3.3 | 2.1 | 2.0 | 2.6 | 3.5 | 3.2 |
+| `tworun/divfit.sp` | 2.9 | 3.2 | 3.4 | 2.9 | 3.1 | 2.9 | 4.0 | 3.9 | 3.5 |
+| `tworun/settle.sp` | 3.0 | 4.1 | 4.1 | 4.3 | 3.3 | 3.5 | 6.8 | 6.1 | 4.2 |
+| `tworun/incycle.sp` | 17.8 | 22.8 | 25.4 | 33.2 | 20.5 | 22.0 | 29.7 | 41.0 | 21.4 |
+| `spur/gain.sp` | 0.4 | 0.4 | 0.4 | 0.4 | 0.6 | 0.7 | 0.4 | 0.7 | 0.7 |
+| `spur/loop.sp` | 3.2 | 3.9 | 3.6 | 4.1 | 3.9 | 4.2 | 6.1 | 4.9 | 4.3 |
+| `loop/loop.sp.in` | 17.0 | 23.2 | 25.8 | 32.2 | 19.5 | 23.1 | 27.8 | 38.5 | 18.6 |
+
+The ISF deck of this table took the bias point as `.ic`. It now takes it as node sets (Design failures, "One start for every deck"), and its start was not timed again in that form.
+
+The old ladder's cost was measured on the same netlist at fast, with the decks and probe order of 98ee9f4. The ten-cycle deck failed the default (55.8 CPU s), gmin 1e-10 (63.4), KLU with gmin 1e-10 (28.1), KLU (36.1) and the 10 GΩ shunt (61.2), and found its point with gmin 1e-8 (45.8), 290 CPU s of start against 28.4 now. The divider fit failed the default (16.5 CPU s) and then sat in ngspice's transient operating point with gmin 1e-10 for 687 CPU s until it was stopped. KLU with gmin 1e-10 (17.1), KLU (8.5) and the shunt (19.5) failed, and gmin 1e-8 found it (11.8), 761 CPU s of start against 3.7 now. With these samplers and this divider the old ladder would have cost bench `loop` at fast about 1,050 CPU s of starts, against about 36 now.
+
+The detector deck run whole at tt with and without the bias `.ic` lines gave the same `detector_charge0_fc` (4.14224), `detector_gain_up_ua` (209.677) and `detector_gain_dn_ua` (252.595), in 63.8 and 66.8 CPU s. The same deck with the committed detector gives 3.7707 fC, 240.055 and 239.804 µA. The delay deck run whole at tt divided by 30.0022 with `div_delay_ps` 724.76 (43.8 CPU s).
+
+Bench `loop` at fast, `signoff sim signoff/tilesynth.toml loop --corner fast`, with the earlier `op` form of `bias_op.sp` (1,894 CPU s for the whole call, beside other runs). Every row of the bench was met.
+
+| Figure | This run | Sign-off run of fc9cd35 |
+|---|---|---|
+| `lock_error_ps` | 20.27 | 18.7 |
+| `count_error`, `correction_sign` | 0, 1 | 0, 1 |
+| `model_error_pct` | 3.88 | 7.2 |
+| `power_mw` | 34.49 | not in its table |
+| `fit_vlock_v`, `fit_kvco_mhz_v` | 0.62583, 289.16 | |
+| `fit_div_delay_ps`, `fit_ref_delay_ps` | 506.9, 94.27 | |
+| settling run's divider rise and fall against the fit's (ps) | 46.0 and 38.8 against 45.8 and 38.6 | |
+| CPU s: fits (three oscillator points and the divider fit), settling run, ten cycles | 264.6 (65.4, 65.9, 66.1, 67.2), 423.2, 990.7 | |
+| CPU s: block decks of the loop mode | 208.4 (delays 46.0, detector 70.6, `pfd` part 1 51.9, pump 17.0, oscillator step 17.2, filter 5.3, `bias_op` 0.4) | |
+
+The starts took about 36 CPU s of the run. In the sign-off run of fc9cd35 the divider fit at fast found its point with the third setting and the ten-cycle deck with the sixth.
+
+Bench `spur` at tt, `signoff sim signoff/tilesynth.toml spur --corner tt --samples 0` with the earlier `op` form (87 CPU s): `ref_spur_dbc` -83.237 (-83.23 in "Sign-off rows on the tail filter"), ripple 118.96 µV, harmonics -94.46 and -101.52 dBc, drift -75.3 mV/µs, Kvco 231.65 MHz/V, lock point 0.6727 V in band 7 at trim 10, static offset -22.36 ps, offset change -0.35 ps, first error -0.19 ps. CPU s: `bias_op` 0.3, gain runs 29.0 (two fits of three), loop deck 54.9. With two mismatch samples (`--samples 2 -j 2`, 236 CPU s) the plain `op` of the bias block landed on another DC solution in sample 1, which then read -78.64 dBc in band 6 at trim 14 with a Kvco of 530.7 MHz/V, against -84.78 dBc in band 7 for sample 2. With the power-up form (267 CPU s) the samples read -84.80 and -84.67 dBc in band 7 at trim 10 (Kvco 225.8 and 226.0 MHz/V) and the nominal run -83.26 dBc.
+
+Bench `loop_whole` ran once at tt with two cycles, to check its script's start (`LOOP_CYCLES=2`, 742 CPU s). The deck found its point and ran both passes (divider period 5.0004 ns, preset error 101.61 ps, release at 25.80 ns), and the bench then stopped as it must on `tsmeasure lock`'s ten cycles. Its 30-cycle run was not made. Bench `loop` at tt and slow, bench `spur` at slow and fast and with ten samples, and `.ci/run` were not run.
+
+## Bench `blocks` on the final tree
+
+Bench `blocks` at the three corners, `signoff sim signoff/tilesynth.toml blocks --corner C`, on the working tree after 98ee9f4 with the changes above (among them the copied-path lock samplers, the divide-by-2 of 16 µm latch pairs and the one start with the ISF deck on node sets). Its gate deck held the buffer of attempt 2, without the two latches that mend the runt at slow_cold, and was not run with them. Schematic blocks on the extracted tank, model rows from `tsmodel` on each run's own parameter file. Jitter is an estimate. The window figures are the model's bandwidth and peaking over the pump's window. CPU seconds are the whole call's.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| bandwidth (MHz) | 3.37387 to 4.19629 | 3.95797 to 4.78264 | 3.58019 to 5.35715 |
+| peaking (dB) | 1.21924 | 1.00336 | 1.36092 |
+| jitter (ps, estimate) | 0.267 | 0.237 | 0.233 |
+| cold start (µs) | 8.154 | 9.098 | 9.559 |
+| reference return (µs) | 8.136 | 9.076 | 9.541 |
+| LOR (periods), holdover (%) | 3.02, 0.059 | 3.03, 0.112 | 3.02, 0.061 |
+| bandwidth and peaking over the pump's window | 1.93 to 4.50 MHz, 1.72 dB | 2.27 to 4.84 MHz, 1.34 dB | 2.63 to 5.71 MHz, 1.64 dB |
+| lock samplers, lead / lag (ps) | 119.99 / 100 | 210 / 159.99 | 70 / 69.9 |
+| guard (ns) | 1.247 | 1.695 | 0.920 |
+| CPU s | 809 | 786 | 802 |
+
+Every row of the bench was met at the three corners. At tt the jitter estimate is the bias block 0.150 ps, the oscillator 0.102 ps, the pump 0.181 ps and the filter's resistors 0.076 ps. Against "Sign-off rows on the tail filter" (3.74 to 4.39, 3.80 to 4.61 and 3.48 to 5.28 MHz) the bandwidth at tt starts 0.37 MHz lower, because the new samplers change the detector's gain near zero (Design failures, "Lock samplers at slow and cold").
+
+Two earlier runs at tt, with the ISF deck on `.ic`, gave the same bandwidth, peaking and lock-sampler figures and a jitter estimate of 0.211 and 0.213 ps (775 and 722 CPU s, the second with the power-up `bias_op.sp`, `div_delay_ps` 725.24). Their estimate is low, because the held bias point took the push out of the oscillator's pushing runs. Hand runs of the ISF deck at tt in one run folder read the push as -2.52e8 Hz/A with the bias point as `.ic` and 1.37e10 Hz/A with it as node sets. Through the model the bias block's part at tt moved from 0.008 to 0.150 ps and the oscillator's flicker part from 0.076 to 0.10 ps (estimates).
+
+Two hand runs of the detector deck at tt split the move of its gain near zero (trim 8, about 65 CPU s each):
+
+| Netlist | UP (µA) | DN (µA) |
+|---|---|---|
+| committed detector | 240.1 | 239.8 |
+| committed detector with an inverter on each flip-flop's Q_N | 227.8 | 244.9 |
+| new detector with an `sg13g2_dlygate4sd3_1` input on each of `ref_i` and `div_i` as a dummy load | 228.2 | 244.8 |
+| new detector | 209.7 | 252.6 |
+
+At typical process and -40 C, bench `blocks` by `make model-crossings` on the new samplers gave `bandwidth_low` 2.79 MHz against the row's 3 MHz (model), where the earlier samplers gave 3.80 MHz.
+
+## Model crossings on one start
+
+`make model-crossings BLOCKS_OUT=build/lead/mc` on the working tree after 98ee9f4 with the copied-path lock samplers, the divide-by-2 of 16 µm latch pairs, the one start of every deck and the oscillator's pushing runs on node sets: bench `blocks` (schematic blocks, extracted tank) at typical process at -40 and 125 C and at the four crossings of `benches/crossings.toml`, one after another, then the model's cold start at every reference from 195 to 205 MHz in 0.5 MHz steps on each run's parameter file. Every deck of every run found its operating point with the one start, the chain divided by 30 in each, the model accepted all six files, and every cold start locked. Bandwidth, peaking and jitter are the model's (jitter an estimate); the lock-hit thresholds are bench `pfd`'s walk inside bench `blocks`.
+
+| Run | Bandwidth (MHz) | Peaking (dB) | Jitter (ps): whole, pump, oscillator, bias | Bands that lock (band/trim) | Lock hit, lead / lag (ps) | Rows missed | CPU s of the decks |
+|---|---|---|---|---|---|---|---|
+| typical process, -40 C | 2.79 to 3.59 | 1.37 | 0.227, 0.184, 0.071, 0.089 | 2 to 5 at 15, 6/14, 7/12, 8/10, 9/8, 10/6, 11/5 | 120 / 100.1 | `bandwidth_low` | 776 |
+| typical process, 125 C | 4.18 to 5.01 | 1.08 | 0.226, 0.157, 0.099, 0.095 | 2 to 5 at 15, 6/14, 7/12, 8/10, 9/8, 10/6 | 130 / 100.1 | none | 799 |
+| slow process, -40 C, 1.14 V | 3.37 to 4.10 | 1.08 | 0.238, 0.210, 0.069, 0.051 | 0 to 5 at 15, 6/14 | 210 / 140.03 | none | 810 |
+| fast process, 125 C, 1.14 V | 5.96 to 8.17 | 1.42 | 0.192, 0.116, 0.098, 0.084 | 7/12, 8/10, 9/8, 10/6, 11/5, 12/4, 13/4, 14/3, 15/3 | 99.99 / 79.9 | `bandwidth_high` | 757 |
+| slow transistors, low R and C | 2.17 to 3.36 | 1.81 | 0.360, 0.284, 0.130, 0.143 | 7/12, 8/10, 9/8, 10/6, 11/5, 12/4, 13/4, 14/3, 15/3 | 159.99 / 120.06 | `bandwidth_low`, `peaking` | 763 |
+| fast transistors, high R and C | 5.97 to 7.07 | 2.03 | 0.139, 0.099, 0.057, 0.056 | 0 to 5 at 15, 6/14 | 90.01 / 90 | `bandwidth_high`, `peaking` | 677 |
+
+These runs were made before the output buffer's `en` path took its two added latches ("Output buffer at the tank swings of bench `osc`"), which move the gate deck's delay by about one tank cycle and nothing else that the model reads. On 98bba84 the slow and cold run at 1.14 V had left the model no file (lock samplers at 0 ps) and the run at 1.26 V had stopped in the delay deck; both now run. The bandwidth at typical process and -40 C fell from 3.80 to 2.79 MHz with the copied-path samplers (Design failures, "The copied-path samplers move the detector's gain near zero"). Cold start, reference return, loss-of-reference and holdover rows were met in all six. The misses stand under `crossings` in `signoff/pending`.
