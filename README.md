@@ -19,38 +19,42 @@ The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/log
 
 ## Results
 
-Every figure below comes from ngspice 45 with the kit's models. The tank is drawn (`layout/tank.py`), and every bench that holds the oscillator simulates its extracted netlist; the other blocks are schematic netlists. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. Every figure of the table comes from one run of `.ci/run` on a clean clone of fc9cd35, whose code equals that of 98bba84 and of this tree, with the project's shared folder beside it and an empty HOME (8 cores, 5,178 s, `SIGNOFF PASS tilesynth` and `SIGNOFF PASS tank`; Loop runs, "Sign-off run of fc9cd35"). The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
+Every figure below comes from ngspice 45 with the kit's models. The tank is drawn (`layout/tank.py`), and every bench that holds the oscillator simulates its extracted netlist; the other blocks are schematic netlists. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. Every figure of the table comes from one run of `.ci/run` on a clean clone of c39f859, whose code equals that of this tree, with the project's shared folder beside it and an empty HOME (8 cores, 50 minutes, 380 CPU minutes; `SIGNOFF PASS tank`, `SIGNOFF PASS rc_crossings` and `SIGNOFF FAIL tilesynth` on `lock_typical` and `lock_corners` alone, which now stand in `signoff/pending`, so that a run of this tree ends in `SIGNOFF OPEN`, not run; Loop runs, "Sign-off run of c39f859"). The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.629 | 5.432 | 5.825 | `osc`, extracted tank |
-| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.313 | 6.173 | 6.465 | `osc`, extracted tank |
-| `band_overlap` (also `signoff/tank.toml`) | ≥ 25 MHz | 59.7 | 63.7 | 62.5 | `osc`, extracted tank |
+| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.628 | 5.434 | 5.824 | `osc`, extracted tank |
+| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.312 | 6.172 | 6.464 | `osc`, extracted tank |
+| `band_overlap` (also `signoff/tank.toml`) | ≥ 25 MHz | 59.4 | 63.5 | 62.3 | `osc`, extracted tank |
 | `device_gate_voltage`, largest gate-source or gate-drain voltage in the oscillator (project row) | ≤ 1.65 V | 1.36 | 1.20 | 1.54 | `osc`, extracted tank |
 | `device_drain_voltage`, largest drain-source voltage in the oscillator (project row) | ≤ 1.5 V | 1.03 | 0.93 | 1.13 | `osc`, extracted tank |
-| `bandwidth_low`, `bandwidth_high`, where calibration leaves the loop | 3 to 6 MHz | 3.74 to 4.39 | 3.80 to 4.61 | 3.48 to 5.28 | `blocks`, model |
-| `peaking` | ≤ 1.5 dB | 1.15 | 1.01 | 1.38 | `blocks`, model |
-| `jitter`, 10 kHz to 100 MHz (estimate) | ≤ 1.5 ps | 0.26 | | | `blocks`, model |
-| `jitter_stretch` (estimate, stretch) | ≤ 1.2 ps | 0.26 | | | `blocks`, model |
-| `jitter_corners`, the same at slow and fast (estimate, project row) | ≤ 1.5 ps | | 0.25 | 0.23 | `blocks`, model |
+| `bandwidth_low`, `bandwidth_high`, where calibration leaves the loop | 3 to 6 MHz | 3.37 to 4.20 | 3.96 to 4.78 | 3.58 to 5.36 | `blocks`, model |
+| `peaking` | ≤ 1.5 dB | 1.22 | 1.00 | 1.36 | `blocks`, model |
+| `jitter`, 10 kHz to 100 MHz (estimate) | ≤ 1.5 ps | 0.27 | | | `blocks`, model |
+| `jitter_stretch` (estimate, stretch) | ≤ 1.2 ps | 0.27 | | | `blocks`, model |
+| `jitter_corners`, the same at slow and fast (estimate, project row) | ≤ 1.5 ps | | 0.24 | 0.23 | `blocks`, model |
 | `cold_start`, later of 195 and 205 MHz | ≤ 12 µs | 8.15 | 9.10 | 9.56 | `blocks`, model |
 | `reference_return` | ≤ 12 µs | 8.14 | 9.08 | 9.54 | `blocks`, model |
 | `lor_detect` | ≤ 4 periods | 3.02 | 3.03 | 3.02 | `blocks`, model |
 | `holdover`, 2 µs after the flag | ≤ 2% | 0.06 | 0.11 | 0.06 | `blocks`, model |
-| `runt_free`, shortest output pulse, tank at 0.3 and 0.8 V a side | ≥ 40% | 42.5 | 42.5 | 42.4 | `buffer` |
-| `runt_free_mismatch`, ten samples at tt | ≥ 40% | 41.0 to 43.1 | | | `buffer` |
-| `output_swing`, least differential swing at both rates | ≥ 400 mVpp | 613 | 410 | 751 | `buffer` |
-| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten of 100 cycles | ≤ 30 ps | 27.7 | 16.0 | 18.7 | `loop`, settling run |
+| `runt_free`, shortest output pulse, tank at the least and greatest swing of the bands that can lock | ≥ 40% | 47.7 | 44.4 | 49.0 | `buffer` |
+| `runt_free_mismatch`, ten samples at tt | ≥ 40% | 46.8 to 48.2 | | | `buffer` |
+| `output_swing`, least differential swing at both rates | ≥ 400 mVpp | 774 | 513 | 1,062 | `buffer` |
+| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten of 100 cycles | ≤ 30 ps | **32.8, missed** | 18.3 | 23.8 | `loop`, settling run |
 | `divide_count`, `correction_sign` | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `loop`, ten cycles on transistors |
-| `power` in lock, output buffer on | ≤ 36 mW | 27.8 | | | `loop`, ten cycles on transistors |
-| `model_agreement`, model's phase step against the settling run | ≤ 20% | 9.7 | 18.3 | 7.2 | `loop`, model against transistors |
-| `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 46.9 | 27.4 | 2.7 | `drift`, model on the extracted tank's curves |
-| `spur`, reference spur | ≤ -42 dBc | -83.2 | -83.0 | -84.4 | `spur`, transistors closed through the measured gain |
-| `spur_mismatch`, ten samples at tt | ≤ -42 dBc | -85.5 to -75.7 | | | `spur` |
+| `power` in lock, output buffer on | ≤ 36 mW | 28.8 | | | `loop`, ten cycles on transistors |
+| `model_agreement`, model's phase step against the settling run | ≤ 20% | 10.3 | 17.3 | 7.4 | `loop`, model against transistors |
+| `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 36.8 | 30.7 | 8.3 | `drift`, model on the extracted tank's curves |
+| `spur`, reference spur | ≤ -42 dBc | -83.3 | -83.0 | -84.8 | `spur`, transistors closed through the measured gain |
+| `spur_mismatch`, ten samples at tt | ≤ -42 dBc | -85.3 to -82.1 | | | `spur` |
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
-| `flow_routed`, `flow_setup`, `flow_hold`: violations, worst slack at slow and fast with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.336, 0.057 | | | `flow` |
+| `flow_routed`, `flow_setup`, `flow_hold`: violations, worst slack at slow and fast with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.330, 0.056 | | | `flow` |
+| `lock_hit_lead`, `lock_hit_lag` at slow process, -40 C, 1.14 and 1.26 V (project rows) | 50 to 300 ps | | 150 to 210, 120 to 140 | | `pfd` |
+| the same at fast process, 125 C, 1.14 and 1.26 V (project rows) | 50 to 300 ps | | | 80 to 100, 69.9 to 79.9 | `pfd` |
+| `divider_range`, at 0.2 V a side (0.15 V at slow), and at slow process -40 C and fast process 125 C, both supplies (project rows) | ≤ 0.5 cycles | 0.006 | 0.010; cold 0.008 | 0.007; hot 0.047 | `divider` |
+| `divider_range`, `runt_free`, `output_swing` at slow transistors with low R and C, and fast transistors with high R and C (`signoff/rc_crossings.toml`) | as above | | 0.026, 48.2%, 516 mVpp | 0.008, 44.9%, 1,043 mVpp | `divider`, `buffer` |
 
-The oscillator's tails take `vbg` through a 330 kΩ, 9.5 pF low-pass (`spice/tailbias.spice`, corner 30 to 42 kHz), which `park` bypasses from reset through the band search, so the bias block's noise no longer dominates. The jitter estimate at tt fell from 1.13 to 0.26 ps, of which the pump gives 0.17 ps, the bias block 0.14 ps, the oscillator's own devices 0.10 ps and the filter's resistors 0.07 ps; at slow and fast it is 0.25 and 0.23 ps (model, estimate; `make model-tt` on `model/params/tt.txt`, and the plot below). The model takes the detector's measured charge for each phase error from a curve at trim 8 (page Loop model). Near lock the detector's pulses are not fully formed at the pump's switches, so the curve's small-signal gain is 2.5 to 3.5 times the pump's DC current over the corners (2.7 at tt), and the pump is sized for it (67 to 140 µA at tt). A detector whose pulses reach the rails was built and withdrawn: its gain near zero error still rose to 1.5 to 7 times the DC current, since the reset adds a few fC when both clocks arrive together, and no pump size held the bandwidth rows with it (Design failures, "Detector and pump at 200 to 500 µA"). A second build found the detector's own part of that excess (a slow node behind its NAND3, the second flip-flop's load, and its reset racing the pulse end) and mended it, so that its pulse-width difference follows the error within 2%, but the pump's dump node still carries charge from one cycle into the next at the top of the window, and bench `blocks` at fast missed the bandwidth rows with it, so it was taken out too (Design failures, "The detector's slope near zero: a second build, also withdrawn"; commit 1cf58ab). The project's row on the detector's linearity therefore stands in `signoff/pending` as not built. The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
+The oscillator's tails take `vbg` through a 330 kΩ, 9.5 pF low-pass (`spice/tailbias.spice`, corner 30 to 42 kHz), which `park` bypasses from reset through the band search, so the bias block's noise no longer dominates. The jitter estimate at tt fell from 1.13 to 0.27 ps, of which the pump gives 0.18 ps, the bias block 0.15 ps, the oscillator's own devices 0.10 ps and the filter's resistors 0.08 ps; at slow and fast it is 0.24 and 0.23 ps (model, estimate; `make model-tt` on `model/params/tt.txt`, from bench `blocks` on c39f859; the plot below is of the earlier tree). The model takes the detector's measured charge for each phase error from a curve at trim 8 (page Loop model). Near lock the detector's pulses are not fully formed at the pump's switches, so the curve's small-signal gain is 2.5 to 3.5 times the pump's DC current over the corners (2.7 at tt), and the pump is sized for it (67 to 140 µA at tt). A detector whose pulses reach the rails was built and withdrawn: its gain near zero error still rose to 1.5 to 7 times the DC current, since the reset adds a few fC when both clocks arrive together, and no pump size held the bandwidth rows with it (Design failures, "Detector and pump at 200 to 500 µA"). A second build found the detector's own part of that excess (a slow node behind its NAND3, the second flip-flop's load, and its reset racing the pulse end) and mended it, so that its pulse-width difference follows the error within 2%, but the pump's dump node still carries charge from one cycle into the next at the top of the window, and bench `blocks` at fast missed the bandwidth rows with it, so it was taken out too (Design failures, "The detector's slope near zero: a second build, also withdrawn"; commit 1cf58ab). The project's row on the detector's linearity therefore stands in `signoff/pending` as not built. The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
 
 The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures what the model's phase step reads (the loop's band, the pump, the detector, the filter and the delays) and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The tank is the one cell drawn so far: 54.40 by 189.00 µm, clean in the kit's DRC deck and matched in LVS, and its extracted netlist, with Magic's fingers merged, is what every oscillator bench simulates.
 
@@ -62,7 +66,7 @@ Bench `spur` measures the oscillator's gain at the corner on the extracted tank,
 
 ## Sign-off
 
-The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. The synthesiser's run (every row of the specification, the project's rows and the three circuit and logic faults) ended in `SIGNOFF PASS` on the clean-clone run of fc9cd35 named above (spec 41 of 41 in 4,443 s, faults 3 of 3 in 657 s). `signoff/pending`, which the test command prints after both verdicts, lists the listed-miss fault, the cases where a block misses a row at a crossing of the ranges that the sign-off corners do not reach, and the detector linearity and trim range that are not built yet.
+The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. The synthesiser's run (every row of the specification, the project's rows and the three circuit and logic faults) ended in `SIGNOFF PASS` on the clean-clone run of fc9cd35. On c39f859, with the copied-path lock samplers, the wide-latch divide-by-2 and the buffer at the real swings, it met 48 of 50 rows and 3 of 3 faults, and missed `lock_typical` and `lock_corners` with 32.8 ps at tt: the settling run's lock point moved from 0.583 to 0.623 V, where the detector and pump's zero-error charge is larger (design review, finding 51). Both rows stand in `signoff/pending` until that charge is cut, so the synthesiser is not signed off. The crossings of transistors against R and C have their own configuration, `signoff/rc_crossings.toml` (bench `divider` and bench `buffer` at those two corners), which passed. `signoff/pending`, which the test command prints after both verdicts, lists the listed-miss fault, the cases where a block misses a row at a crossing of the ranges that the sign-off corners do not reach, and the detector linearity and trim range that are not built yet.
 
 ## Commands
 
@@ -82,4 +86,4 @@ The project needs the `signoff` tool, which judges every figure against the spec
 | `make layout` | draws the tank (`build/layout/tank.gds`), extracts it with Magic and writes the netlist the benches simulate (`build/layout/tank_extracted.spice`) |
 | `make test` | builds the measurements, the model and the layout, runs their tests, runs `signoff run` on `signoff/tank.toml`, `signoff/rc_crossings.toml` and `signoff/tilesynth.toml` side by side and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run of b5f4b95 took 86 minutes on this machine's 8 cores, over the 60 aimed at, since the spur and flow benches were added; the bench CPU times are in Loop runs. Bench `buffer` now runs its deck in three parts at once and its mismatch samples leave out the power-up part, and the lock-hit rows read bench `blocks`' runs of the detector deck instead of a bench of their own, which together take about 2,000 CPU s off; the tail filter's decks and retries add a little. The present tree has not been run whole, so its time is not measured. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.
+CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run of c39f859 took 50 minutes on this machine's 8 cores and used 380 CPU minutes (user plus system), against 314 in the run of 98ee9f4: the new crossing rows (bench `pfd` four times, bench `divider` five times and `signoff/rc_crossings.toml`) and the buffer's longer power-up run add about 4,000 CPU s, and the one deck start took the solver ladders out. The bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.

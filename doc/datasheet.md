@@ -71,13 +71,13 @@ The oscillator's range, overlap and gate-voltage rows are from bench `osc` with 
 | Detector and reference buffer | 0.17 | bench `pfd` |
 | Vctrl monitor | 0.02 | bench `vmon` |
 | Whole core in lock, output on | 27.4 mW | ten reference cycles of the whole loop on transistors with the extracted tank, bench `loop` in the sign-off run of commit 551f51c |
-| Start-up and calibration logic | 3.3 mW | bench `flow` on the routed block at the typical corner, vectorless with 0.1 transitions a clock period on every input (`doc/logic.md`, Flow), sign-off run of b5f4b95 |
+| Start-up and calibration logic | 4.0 mW | bench `flow` on the routed block at the typical corner, vectorless with 0.1 transitions a clock period on every input (`doc/logic.md`, Flow), with the bounded waits on the divider domain (the same script gives 3.76 mW on the logic before them; the 3.27 mW of the sign-off run of b5f4b95 was not reproduced and the difference was not traced) |
 
 The specification's limit is 36 mW at tt with the buffer included. The core and the logic together draw about 30.7 mW. The logic's figure is the flow's estimate, not a transistor simulation.
 
 ## Crossings
 
-The sign-off corners tie the slow process to 125 C and the fast process to -40 C. Every block's bench has also been run at the four crossings that the specification's ranges allow and those corners do not reach (`make crossings`, corners in `benches/crossings.toml`, schematic blocks on the extracted tank). The table gives each bench's rows there. Runs and CPU times are in `doc/runs.md`, sections "Block benches at the crossings" and "Divider and park switch at the crossings".
+The sign-off corners tie the slow process to 125 C and the fast process to -40 C. Every block's bench has also been run at the four crossings that the specification's ranges allow and those corners do not reach (`make crossings`, corners in `benches/crossings.toml`, schematic blocks on the extracted tank), and the lock samplers, the divide-by-2 and the output buffer were mended for them. The table gives each bench's rows there on the present design. Runs and CPU times are in `doc/runs.md`, sections "Lock samplers back in", "Divide-by-2 at 0.2 V a side", "Output buffer at the tank swings of bench `osc`" and "Model crossings on one start", and for `bias`, `vmon`, `cp` and `lpf` "Block benches at the crossings" (earlier tree, blocks unchanged since).
 
 | Bench | slow process, -40 C, 1.14 V | fast process, 125 C, 1.14 V | slow transistors, low R and C | fast transistors, high R and C |
 |---|---|---|---|---|
@@ -85,12 +85,13 @@ The sign-off corners tie the slow process to 125 C and the fast process to -40 C
 | `vmon` | window 3.8 mV wider than the widest band step | runs | runs | runs |
 | `cp` | runs | runs | runs | runs |
 | `lpf` | park 225 ns, leak 0.005 nA | park 181 ns, leak 8.9 nA | park 152 ns, leak 7.3 nA | park 224 ns, leak 0.1 nA |
-| `pfd` | lock-hit thresholds 10 / 0 ps, missed | met, 300 / 270 ps | met | met |
-| `divider` | met | the divide-by-2 stops at 5.4 GHz and 0.3 V a side, missed | stops in the same way, missed | met |
-| `osc` | met, top band 6.182 GHz | met | met | stops on a too-small step at `vctrl` (met with gear integration) |
-| `buffer` | met (deck run outside signoff's time limit) | met | `output_swing` 208 mVpp at half rate, missed | `runt_free` 37.0%, missed |
+| `pfd` | met, 210 / 140 ps (150 / 120 ps at 1.26 V) | met, 100 / 80 ps (80 / 70 ps at 1.26 V) | met, 160 / 120 ps | met, 90 / 90 ps |
+| `divider` | met, 0.006 cycles (0.008 at 1.26 V) | met, 0.016 cycles (0.047 at 1.26 V) | met, 0.026 cycles | met, 0.008 cycles |
+| `osc` | met | met | met | met, range 5.439 to 6.152 GHz |
+| `buffer` | met, 44.6%, 678 mVpp; one of two mismatch samples 1.5%, missed | met, 49.0%, 637 mVpp | met, 48.2%, 516 mVpp | met, 44.9%, 1,043 mVpp |
+| `blocks`, model | 3.37 to 4.10 MHz, 1.08 dB, met | 5.96 to 8.17 MHz, `bandwidth_high` missed | 2.17 to 3.36 MHz, 1.81 dB, `bandwidth_low` and `peaking` missed | 5.97 to 7.07 MHz, 2.03 dB, `bandwidth_high` and `peaking` missed |
 
-The misses stand under `crossings` in `signoff/pending`, each with what has been tried.
+The lock-hit and divider rows at slow process and -40 C and at fast process and 125 C, at both supply ends, are rows of `signoff/tilesynth.toml`, and the divider and buffer rows at the two crossings of transistors against R and C are judged by `signoff/rc_crossings.toml`, so CI runs them. The misses stand under `crossings` in `signoff/pending`, each with what has been tried.
 
 ## Plots
 

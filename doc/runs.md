@@ -1887,3 +1887,6 @@ At typical process and -40 C, bench `blocks` by `make model-crossings` on the ne
 | fast transistors, high R and C | 5.97 to 7.07 | 2.03 | 0.139, 0.099, 0.057, 0.056 | 0 to 5 at 15, 6/14 | 90.01 / 90 | `bandwidth_high`, `peaking` | 677 |
 
 These runs were made before the output buffer's `en` path took its two added latches ("Output buffer at the tank swings of bench `osc`"), which move the gate deck's delay by about one tank cycle and nothing else that the model reads. On 98bba84 the slow and cold run at 1.14 V had left the model no file (lock samplers at 0 ps) and the run at 1.26 V had stopped in the delay deck; both now run. The bandwidth at typical process and -40 C fell from 3.80 to 2.79 MHz with the copied-path samplers (Design failures, "The copied-path samplers move the detector's gain near zero"). Cold start, reference return, loss-of-reference and holdover rows were met in all six. The misses stand under `crossings` in `signoff/pending`.
+## Sign-off run of c39f859
+
+`.ci/run` on a clean clone of c39f859 with shared/ beside it (write bits off), an empty HOME and CI=true, 8 cores, from 17:38 UTC: 50 minutes of wall time, 376.7 CPU minutes of user and 2.9 of system time (`time` of the whole run), exit 2. `SIGNOFF PASS tank` (DRC, LVS, pex, spec 2 of 2 in 671 s, fault 1 of 1), `SIGNOFF PASS rc_crossings` (spec 3 of 3 in 872 s: `divider_range` 0.026 and 0.008 cycles, `runt_free` 48.2 and 44.9%, `output_swing` 516 and 1,043 mVpp at slow transistors with low R and C and at fast transistors with high R and C), and `SIGNOFF FAIL tilesynth`: spec 48 of 50 in 2,665 s, faults 3 of 3 in 296 s. The two missed rows are `lock_typical` and `lock_corners`, 32.79 ps at tt (18.35 at slow, 23.84 at fast) against 30; the settling run's lock point at tt was 0.6226 V (`fit_vlock_v`), against about 0.583 V before. Both now stand in `signoff/pending`. Every other row was met; the README's table holds the figures of this run. The new rows gave the lock-hit thresholds 150 to 210 ps (lead) and 120 to 140 ps (lag) at slow process and -40 C and 80 to 100 and 69.9 to 79.9 ps at fast process and 125 C, at 1.14 and 1.26 V, and `divider_range` 0.0062 to 0.0084 cycles cold, 0.016 to 0.047 hot and 0.0103 at slow with 0.15 V a side. The run used 66 CPU minutes more than the run of 98ee9f4 (314); the split by bench is not tabled here.
