@@ -41,23 +41,23 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Oscillator gain at 6 GHz, least to most over the bands that reach it (MHz/V), extracted tank | 198 to 284 | 232 to 275 | 268 to 332 | | `osc` |
 | Largest gate voltage of the oscillator's devices (V), extracted tank | 1.36 | 1.20 | 1.54 | ≤ 1.65 | `osc` |
 | Largest drain-source voltage of the oscillator's devices (V), extracted tank | 1.03 | 0.93 | 1.13 | ≤ 1.5 | `osc` |
-| Shortest output pulse through enable, disable and rate changes (%) | 42.5 | 42.6 | 42.4 | ≥ 40 | `buffer` |
-| Least differential output swing at full and half rate (mVpp) | 614 | 410 | 755 | ≥ 400 | `buffer` |
-| Lock hit threshold, reference leading / divider leading (ps) | 160 / 130 | 270 / 190 | 120 / 110 | 50 to 300 | `pfd` |
-| Guard delay (ns) | 1.26 | 1.71 | 0.93 | 0.5 to 2 | `pfd` |
+| Shortest output pulse through enable, disable and rate changes (%) | 47.7 | 44.4 | 49.0 | ≥ 40 | `buffer` |
+| Least differential output swing at full and half rate (mVpp) | 774 | 513 | 1,062 | ≥ 400 | `buffer` |
+| Lock hit threshold, reference leading / divider leading (ps) | 120 / 100 | 210 / 160 | 70 / 69.9 | 50 to 300 | `pfd` |
+| Guard delay (ns) | 1.25 | 1.70 | 0.92 | 0.5 to 2 | `pfd` |
 | Pump current, trim 0 to 15 (µA), UP at VDD/2 | 67 to 140 | 59 to 122 | 77 to 160 | | `blocks`, pump attempt 3 (`doc/runs.md`) |
 | Pump static offset, worst over trims 0 and 15 and Vout 0.35 to 0.80 V (ps), pump before its base change | 7.5 | 3.2 | 23.4 | | `cp` |
 | Filter R1, C1, C2, C3 at Vctrl (kΩ, pF), without the tank's 0.15 pF of C3 | 5.97, 71.9, 2.44, 0.38 | 6.69, 79.1, 2.68, 0.42 | 5.32, 64.7, 2.19, 0.34 | | `lpf` |
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
 | Park of C1 to 1% (ns) | 181 | 224 | 153 | ≤ 300 | `lpf` |
 | Park switch leak into C1, switch open (nA) | 0.04 | 7.3 | 0.10 | | `lpf` |
-| Reference spur (dBc), `spur` | -83.2 | -83.0 | -84.4 | ≤ -42 | `spur` |
-| Reference spur, ten mismatch samples at tt (dBc), `spur_mismatch` | -84.5 to -75.6 | | | ≤ -42 | `spur` |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms), model estimate (`jitter`, `jitter_corners`) | 0.26 | 0.25 | 0.23 | ≤ 1.5 | `blocks`, model |
-| Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 0.26 | | | ≤ 1.2 | `blocks`, model |
-| Integrated jitter by source at tt / slow / fast (ps rms), model estimate: pump, bias block, oscillator devices, filter resistors | 0.17, 0.14, 0.10, 0.07 | 0.20, 0.04, 0.09, 0.09 | 0.16, 0.13, 0.08, 0.08 | | `blocks`, model |
+| Reference spur (dBc), `spur` | -83.3 | -83.0 | -84.8 | ≤ -42 | `spur` |
+| Reference spur, ten mismatch samples at tt (dBc), `spur_mismatch` | -85.3 to -82.1 | | | ≤ -42 | `spur` |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms), model estimate (`jitter`, `jitter_corners`) | 0.27 | 0.24 | 0.23 | ≤ 1.5 | `blocks`, model |
+| Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 0.27 | | | ≤ 1.2 | `blocks`, model |
+| Integrated jitter by source at tt / slow / fast (ps rms), model estimate: pump, bias block, oscillator devices, filter resistors | 0.18, 0.15, 0.10, 0.08 | 0.20, 0.04, 0.08, 0.09 | 0.15, 0.13, 0.08, 0.08 | | `blocks`, model |
 
-The oscillator's range, overlap and gate-voltage rows are from bench `osc` with the tail filter in (`signoff sim signoff/tilesynth.toml osc --corner C`, the working tree that became 271192a, whose `vco` 894fc96 keeps; Loop runs, "Oscillator tail filter"), and its gain row and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. At tt it comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt with the tail filter in), run by `make plots-noise` on the tree of 894fc96, and equals what `tsmodel all` prints on that file; at slow and fast it is `tsmodel all` on the parameter files of bench `blocks` at those corners (run folders `build/r13/blocks-C`) with the trim table of 894fc96. The specification states jitter at tt only. The spur rows come from bench `spur` in the sign-off run (`.ci/run`) of b5f4b95: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. In the worst sample the bench stepped to band 6, whose 519 MHz/V at the lock point gives -75.6 dBc from an ordinary ripple. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer figures and its ten mismatch samples at tt (41.1 to 43.1%) come from the sign-off run of commit 7785104.
+The oscillator's range, overlap and gate-voltage rows are from bench `osc` with the tail filter in (`signoff sim signoff/tilesynth.toml osc --corner C`, the working tree that became 271192a, whose `vco` 894fc96 keeps; Loop runs, "Oscillator tail filter"), and its gain row and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. At tt it comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt with the tail filter in), run by `make plots-noise` on the tree of 894fc96, and equals what `tsmodel all` prints on that file; at slow and fast it is `tsmodel all` on the parameter files of bench `blocks` at those corners (run folders `build/r13/blocks-C`) with the trim table of 894fc96. The specification states jitter at tt only. The spur rows come from bench `spur` in the sign-off run (`.ci/run`) of b5f4b95: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. In the worst sample the bench stepped to band 6, whose 519 MHz/V at the lock point gives -75.6 dBc from an ordinary ripple. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer, lock-hit, guard, jitter and spur rows, and the output buffer's ten mismatch samples at tt (46.8 to 48.2%), come from the sign-off run of c39f859 (Loop runs, "Sign-off run of c39f859"); the spur's worst sample no longer steps to band 6, which the sentence above describes for the earlier run.
 
 ## Power at tt
 
