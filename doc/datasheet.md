@@ -57,7 +57,7 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 0.27 | | | ≤ 1.2 | `blocks`, model |
 | Integrated jitter by source at tt / slow / fast (ps rms), model estimate: pump, bias block, oscillator devices, filter resistors | 0.18, 0.15, 0.10, 0.08 | 0.20, 0.04, 0.08, 0.09 | 0.15, 0.13, 0.08, 0.08 | | `blocks`, model |
 
-The oscillator's range, overlap and gate-voltage rows are from bench `osc` with the tail filter in (`signoff sim signoff/tilesynth.toml osc --corner C`, the working tree that became 271192a, whose `vco` 894fc96 keeps; Loop runs, "Oscillator tail filter"), and its gain row and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. At tt it comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt with the tail filter in), run by `make plots-noise` on the tree of 894fc96, and equals what `tsmodel all` prints on that file; at slow and fast it is `tsmodel all` on the parameter files of bench `blocks` at those corners (run folders `build/r13/blocks-C`) with the trim table of 894fc96. The specification states jitter at tt only. The spur rows come from bench `spur` in the sign-off run (`.ci/run`) of b5f4b95: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. In the worst sample the bench stepped to band 6, whose 519 MHz/V at the lock point gives -75.6 dBc from an ordinary ripple. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer, lock-hit, guard, jitter and spur rows, and the output buffer's ten mismatch samples at tt (46.8 to 48.2%), come from the sign-off run of c39f859 (Loop runs, "Sign-off run of c39f859").
+The oscillator's range, overlap and gate-voltage rows are from bench `osc` with the tail filter in (`signoff sim signoff/tilesynth.toml osc --corner C`, the working tree that became 271192a, whose `vco` 894fc96 keeps; Loop runs, "Oscillator tail filter"), and its gain row and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. At tt it comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt with the tail filter in), run by `make plots-noise` on the tree of 894fc96, and equals what `tsmodel all` prints on that file; at slow and fast it is `tsmodel all` on the parameter files of bench `blocks` at those corners (run folders `build/r13/blocks-C`) with the trim table of 894fc96. The specification states jitter at tt only. The spur rows come from bench `spur` in the sign-off run (`.ci/run`) of c39f859: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer, lock-hit, guard, jitter and spur rows, and the output buffer's ten mismatch samples at tt (46.8 to 48.2%), come from the sign-off run of c39f859 (Loop runs, "Sign-off run of c39f859").
 
 ## Power at tt
 
