@@ -22,6 +22,7 @@ check_run() {
   if grep -qiE '^error|fatal|timestep too small|simulation\(s\) aborted|no such vector|cannot open|could not find' "$log"; then
     fail "$1 did not complete: $(grep -m1 -iE '^error|fatal|too small|aborted|no such|cannot|could not' "$log")"
   fi
+  ! start_missed "$log" || fail "a start line in $1 names no node, see $SIGNOFF_DIR/$log"
 }
 
 # Tank swing a side, peak-to-peak in V: the least and greatest over the bands that can lock
@@ -48,9 +49,7 @@ tank_swings() {
 
 # The bias block's operating point from bias_op.sp, as .ic lines on its nodes
 bias_start() {
-  [ -s start/bias_op.txt ] || fail "bias_op.sp wrote no operating point"
-  awk '$2 == "=" && $1 ~ /^(vbn|vbg|xbias\.[a-z0-9_]+)$/ { printf ".ic v(%s)=%s\n", $1, $3 }' \
-    start/bias_op.txt > start/bias_start.spice
+  ( cd start && bias_point ic "" > bias_start.spice )
   grep -q 'v(vbn)=' start/bias_start.spice && grep -q 'v(vbg)=' start/bias_start.spice ||
     fail "bias_op.sp gave no vbn or vbg"
 }
