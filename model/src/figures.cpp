@@ -163,7 +163,9 @@ Bandwidth bandwidth(const Params& params, const TrimTable& trims) {
 }
 
 // Bandwidth and peaking where calibration leaves the loop: a cold start through the logic at
-// each reference from 195 to 205 MHz, with the band and trim that the logic chose.
+// each reference from 195 to 205 MHz, with the band and trim that the logic chose. A cold
+// start that ends on a band that search_lock_points does not hold at its reference stops
+// the run, since the rows are taken over those points.
 Bandwidth calibrated_bandwidth(const Params& params) {
   Bandwidth result;
   result.min_hz = std::numeric_limits<double>::infinity();
@@ -173,8 +175,94 @@ Bandwidth calibrated_bandwidth(const Params& params) {
     if (!run.locked || run.cal_fail)
       throw std::runtime_error("no calibrated lock at " + std::to_string(fref * 1e-6) + " MHz");
     int band = static_cast<int>(run.band);
+    bool held = false;
+    for (const LockPoint& point : search_lock_points(params, fref)) held = held || point.band == band;
+    if (!held)
+      throw std::runtime_error("the cold start at " + std::to_string(fref * 1e-6) + " MHz ended in band " +
+                               std::to_string(band) + ", which the band search's lock points do not hold");
     add_point(result, closed_loop(loop_gain(params, band, run.trim, fref)), band, fref);
   }
+  return result;
+}
+
+// Lock points of the band search and its window check
+
+namespace {
+
+// The sequencer's search constants (rtl/sequencer.sv)
+const double kTargetCount = 256, kEndMargin = 3;
+
+// The trial's count of divider edges over 128 cycles with Vctrl parked, 256 at the target
+double trial_count(const Oscillator& oscillator, int band, double park_v, double target_hz) {
+  return kTargetCount * oscillator.frequency(band, park_v) / target_hz;
+}
+
+// A true count c reads floor(c), and may read one high or one low: floor(c) - 1 to floor(c) + 1
+bool may_read_at_least(double count, double threshold) { return std::floor(count) + 1 >= threshold; }
+bool may_read_under(double count, double threshold) { return std::floor(count) - 1 < threshold; }
+bool may_read_at_most(double count, double threshold) { return std::floor(count) - 1 <= threshold; }
+
+// Bands the successive approximation can end on from code and bit on, the end-band count included
+void search_ends(const Oscillator& oscillator, double park_v, double target_hz, unsigned code, unsigned bit,
+                 std::vector<int>& ends) {
+  double count = trial_count(oscillator, static_cast<int>(code | bit), park_v, target_hz);
+  std::vector<unsigned> codes;
+  if (may_read_at_least(count, kTargetCount)) codes.push_back(code | bit);
+  if (may_read_under(count, kTargetCount)) codes.push_back(code);
+  for (unsigned next : codes) {
+    if (bit > 1) {
+      search_ends(oscillator, park_v, target_hz, next, bit >> 1, ends);
+      continue;
+    }
+    int band = static_cast<int>(next);
+    double end = trial_count(oscillator, band, park_v, target_hz);
+    if (band == 0 && !may_read_at_least(end, kTargetCount - kEndMargin)) continue;  // cal_fail
+    if (band == 15 && !may_read_at_most(end, kTargetCount + kEndMargin)) continue;  // cal_fail
+    if (std::find(ends.begin(), ends.end(), band) == ends.end()) ends.push_back(band);
+  }
+}
+
+}  // namespace
+
+std::vector<int> search_bands(const Params& params, double fref_hz) {
+  Oscillator oscillator(params);
+  double target = params.number("divide_ratio") * fref_hz;
+  std::vector<int> ends;
+  search_ends(oscillator, params.number("lpf_park_v"), target, 0, 8, ends);
+  std::sort(ends.begin(), ends.end());
+  return ends;
+}
+
+std::vector<LockPoint> search_lock_points(const Params& params, double fref_hz) {
+  Oscillator oscillator(params);
+  int ratio = static_cast<int>(params.number("divide_ratio"));
+  double target = ratio * fref_hz;
+  double low = params.number("vmon_lo_v"), high = params.number("vmon_hi_v");
+  std::vector<LockPoint> points;
+  for (int band : search_bands(params, fref_hz)) {
+    // Settled Vctrl against the monitor's taps, with one step towards the window's centre
+    double vctrl = oscillator.lock_point(band, target);
+    if (vctrl > high && band != 0) --band;
+    else if (vctrl < low && band != 15) ++band;
+    vctrl = oscillator.lock_point(band, target);
+    if (vctrl < kWindowLow || vctrl > kWindowHigh) continue;  // no lock: the acquisition time-out
+    bool seen = false;
+    for (const LockPoint& point : points) seen = seen || point.band == band;
+    if (!seen) points.push_back({band, fref_hz, vctrl});
+  }
+  return points;
+}
+
+Bandwidth search_bandwidth(const Params& params, const TrimTable& trims) {
+  Bandwidth result;
+  result.min_hz = std::numeric_limits<double>::infinity();
+  int steps = static_cast<int>(std::lround((kRefHigh - kRefLow) / kSearchStepHz));
+  for (int k = 0; k <= steps; ++k) {
+    double fref = kRefLow + k * kSearchStepHz;
+    for (const LockPoint& point : search_lock_points(params, fref))
+      add_point(result, closed_loop(loop_gain(params, point.band, trims[point.band], fref)), point.band, fref);
+  }
+  if (result.points == 0) throw std::runtime_error("the band search leaves no lock point in 195 to 205 MHz");
   return result;
 }
 

@@ -323,6 +323,68 @@ TEST_SUITE("step") {
 }
 
 TEST_SUITE("figures") {
+  TEST_CASE("a trial count within one of 256 may go either way, and the search ends where counts say") {
+    Params params = hand();
+    Oscillator oscillator(params);
+    double park = params.number("lpf_park_v");
+    auto count = [&](int band, double fref) { return 256 * oscillator.frequency(band, park) / (30 * fref); };
+    for (int k = 0; k <= 100; ++k) {
+      double fref = 195e6 + k * 0.1e6;
+      CAPTURE(fref);
+      std::vector<LockPoint> points = search_lock_points(params, fref);
+      REQUIRE(!points.empty());
+      for (const LockPoint& point : points) {
+        CHECK(point.fref_hz == fref);
+        CHECK(point.vctrl_v >= kWindowLow);
+        CHECK(point.vctrl_v <= kWindowHigh);
+        CHECK(oscillator.frequency(point.band, point.vctrl_v) == doctest::Approx(30 * fref).epsilon(1e-9));
+      }
+      // with every count exact, the slowest band counting 256 or more, or its window step
+      int exact = -1;
+      for (int band = 0; band < 16; ++band)
+        if (count(band, fref) >= 256) exact = band;
+      if (exact < 0 || exact == 15) continue;
+      double vctrl = oscillator.lock_point(exact, 30 * fref);
+      int stepped = vctrl > params.number("vmon_hi_v") ? exact - 1 : vctrl < params.number("vmon_lo_v") ? exact + 1 : exact;
+      bool found = false;
+      for (const LockPoint& point : points) found = found || point.band == stepped;
+      CHECK(found);
+    }
+    // A band whose count is 255.5 at park may be kept or dropped: the search may end on it
+    // or on the next faster band. At 257.5 it is kept, and the next slower band (about 2.6
+    // counts less on this file) is dropped.
+    double at_255 = oscillator.frequency(6, park) * 256 / 255.5 / 30;
+    CHECK(search_bands(params, at_255) == std::vector<int>{5, 6});
+    double at_257 = oscillator.frequency(6, park) * 256 / 257.5 / 30;
+    CHECK(search_bands(params, at_257) == std::vector<int>{6});
+  }
+
+  TEST_CASE("every cold start through the logic ends on one of the search's lock points") {
+    Params params = hand();
+    for (int k = 0; k <= 20; ++k) {
+      double fref = 195e6 + k * 0.5e6;
+      CAPTURE(fref);
+      ColdStart run = cold_start(params, fref);
+      REQUIRE(run.locked);
+      bool found = false;
+      for (const LockPoint& point : search_lock_points(params, fref))
+        found = found || (point.band == static_cast<int>(run.band) &&
+                          std::abs(point.vctrl_v - run.vctrl_v) < 0.01);
+      CHECK(found);
+    }
+  }
+
+  TEST_CASE("the search's bandwidth holds the calibrated sweep's") {
+    Params params = hand();
+    TrimTable trims = logic_trim_table(params);
+    Bandwidth search = search_bandwidth(params, trims);
+    Bandwidth swept = calibrated_bandwidth(params);
+    CHECK(search.points > swept.points);
+    CHECK(search.min_hz <= swept.min_hz * (1 + 1e-9));
+    CHECK(search.max_hz >= swept.max_hz * (1 - 1e-9));
+    CHECK(search.peaking_db >= swept.peaking_db - 1e-9);
+  }
+
   TEST_CASE("each band's trim puts its bandwidth nearest 4.24 MHz in the middle of the window") {
     // The chosen trim must beat every other trim of the band, and the bands' gains differ by
     // more than a trim step, so a rule that ignored the gain would pick one trim for all.

@@ -3,6 +3,7 @@
 
 #include <array>
 #include <string>
+#include <vector>
 
 #include "tilesynth/linear.hpp"
 #include "tilesynth/model.hpp"
@@ -16,6 +17,7 @@ constexpr double kTargetLow = 5.85e9, kTargetHigh = 6.15e9;
 constexpr double kRefLow = 195e6, kRefHigh = 205e6;
 constexpr double kBandwidthTarget = 4.24e6;   // Hz, geometric middle of 3 to 6 MHz
 constexpr int kCalibrationSteps = 40;         // cold starts from 195 to 205 MHz, less one
+constexpr double kSearchStepHz = 10e3;        // reference step of the search's lock points: 1 mV of Vctrl
 
 using TrimTable = std::array<unsigned, 16>;
 
@@ -42,6 +44,21 @@ struct Bandwidth {
 };
 Bandwidth bandwidth(const Params& params, const TrimTable& trims);
 Bandwidth calibrated_bandwidth(const Params& params);
+
+// A lock point that the band search and its window check can leave: the band and Vctrl
+struct LockPoint {
+  int band;
+  double fref_hz, vctrl_v;
+};
+// Bands the successive approximation can end on at one reference, with Vctrl parked and each
+// trial count free to read one high or one low (a true count c reads floor(c) - 1 to
+// floor(c) + 1), an end band that fails its second count left out
+std::vector<int> search_bands(const Params& params, double fref_hz);
+// The lock point of each such band, or of the band the window check steps to once towards
+// the window's centre; a band whose lock point leaves 0.35 to 0.80 V is left out
+std::vector<LockPoint> search_lock_points(const Params& params, double fref_hz);
+// Bandwidth and peaking over those points from 195 to 205 MHz in 10 kHz steps
+Bandwidth search_bandwidth(const Params& params, const TrimTable& trims);
 
 // Band whose 6 GHz point sits nearest the middle of the monitor's window
 int typical_band(const Params& params);
