@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, cases 27 to 29 from the drawn tank, cases 30 to 42 from a review of the logic, the model and the drawn tank, cases 43 to 46 from the block benches at the crossings, and cases 47 to 57 from a review after the flow, the spur bench, the crossings and the tail filter. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, cases 27 to 29 from the drawn tank, cases 30 to 42 from a review of the logic, the model and the drawn tank, cases 43 to 46 from the block benches at the crossings, cases 47 to 50 from a review after the flow, the spur bench, the crossings and the tail filter, and case 51 from the model's band search at every reference. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
 
 Severity is *serious* where a row of the specification fails as planned, and *moderate* where the chip misbehaves in a way that no row catches.
 
@@ -82,7 +82,7 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 14
      - With the rppd-referred pump (VDD/4 across rppd), Icp·R1 follows VDD (0.93 and 1.08 of typical at slow and fast), the oscillator's gain at 6 GHz follows the process, and with the 20 µA trim step the best trim table leaves the 3 to 6 MHz window no margin.
      - serious
-     - The pump is referred to a Banba reference on pnpMPA diodes across rppd, so Icp·R1 is 0.98 and 1.02 of typical at slow and fast (bench ``cp``). The model takes the detector's measured charge curve, whose slope near lock is 2.5 to 3.5 times the pump's DC current, so the pump has 3.5 fixed units and a trim step of a quarter unit (about 67 to 140 µA, 4.7 µA steps at tt). Each band's table entry is the trim whose model bandwidth is nearest 4.24 MHz where the band locks in the middle of the monitor's window at tt, and the bandwidth rows are taken where the calibration leaves the loop, by a cold start through the logic at 41 references from 195 to 205 MHz. The gain count of finding 24 is not built.
+     - The pump is referred to a Banba reference on pnpMPA diodes across rppd, so Icp·R1 is 0.98 and 1.02 of typical at slow and fast (bench ``cp``). The model takes the detector's measured charge curve, whose slope near lock is 2.5 to 3.5 times the pump's DC current, so the pump has 3.5 fixed units and a trim step of a quarter unit (about 67 to 140 µA, 4.7 µA steps at tt). The trim table and the bandwidth rows follow case 51. The gain count of finding 24 is not built.
      - Rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` (bench ``blocks``, model, every corner), with their margins printed. Model runs at the cross corners: ``make model-crossings`` (``doc/runs.md``).
    * - 15
      - ``benches/cp.sp`` and ``benches/osc.sp`` took 20 µA from an ideal source, so the model would be fitted to currents the ``bias`` block does not give at slow and fast.
@@ -264,3 +264,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
      - moderate
      - The bench takes each corner's least and greatest swing of the bands that can lock from bench ``osc`` (0.69 to 1.41 Vpp a side). The ring and output loads are longer (2.9 and 2.7 µm), ring latch b has a select pair so that at full rate it is held low without fighting its data input, and the start-up kill waits for the ``en`` path to show off. Every buffer row is met at tt, slow, fast and the four crossings. At slow process and -40 C these brought a runt as the gate closes (7.4%), which two more tank-clocked latches in the ``en`` path, the second a drive latch, mend to 44.6%; one of two mismatch samples there still gives 1.5% and is listed under ``crossings`` in ``signoff/pending``. The power-up row stays a signed maximum, because the buffer's off state is outp 0.4 to 0.8 V under outn, so a magnitude reads the off level and not a pulse.
      - Rows ``runt_free``, ``runt_free_mismatch``, ``output_swing`` and ``output_powerup`` at the three corners, and ``runt_free`` and ``output_swing`` in ``signoff/rc_crossings.toml``; ``make buffer-crossings``.
+   * - 51
+     - Calibration can leave the loop at the monitor's upper tap, where the oscillator's gain falls: 2.875 MHz at tt.
+     - serious
+     - Trims chosen over every such lock point, the corners first.
+     - Bandwidth rows, bench ``blocks``.

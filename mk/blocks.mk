@@ -8,20 +8,27 @@ BLOCKS_RUN = $(BLOCKS_OUT)/$(1)/spec/blocks/$(2)
 blocks-sim: model
 	signoff sim $(BLOCKS_CONFIG) blocks --corner tt --out $(BLOCKS_OUT)/tt
 
-# The committed parameter file of the typical corner, with its generator named. signoff
+# The committed parameter files of the sign-off corners, with their generator named. signoff
 # exits non-zero on a missed row too, so the bench's own log decides whether it ran.
+MODEL_CORNERS := tt slow fast
 model-params: model
-	-signoff sim $(BLOCKS_CONFIG) blocks --corner tt --out $(BLOCKS_OUT)/tt
-	@log=$(call BLOCKS_RUN,tt,tt)/command.log; \
+	@mkdir -p $(BLOCKS_OUT)
+	@for corner in $(MODEL_CORNERS); do \
+	  echo "signoff sim $(BLOCKS_CONFIG) blocks --corner $$corner --out $(BLOCKS_OUT)/$$corner"; \
+	  signoff sim $(BLOCKS_CONFIG) blocks --corner $$corner --out $(BLOCKS_OUT)/$$corner \
+	    > $(BLOCKS_OUT)/$$corner.out 2>&1 || true; \
+	  log=$(BLOCKS_OUT)/$$corner/spec/blocks/$$corner/command.log; \
 	  if grep -q '^error:' $$log || ! grep -q '^model_bw_min_mhz = ' $$log; then \
-	    echo "error: bench blocks did not finish, see $$log" >&2; exit 1; fi
-	{ echo "# Written by make model-params: bench blocks at tt (signoff sim $(BLOCKS_CONFIG) blocks --corner tt)."; \
-	  cat $(call BLOCKS_RUN,tt,tt)/params.txt; } > model/params/tt.txt
+	    echo "error: bench blocks did not finish at $$corner, see $$log" >&2; exit 1; fi; \
+	  { echo "# Written by make model-params: bench blocks at $$corner (signoff sim $(BLOCKS_CONFIG) blocks --corner $$corner)."; \
+	    cat $$(dirname $$log)/params.txt; } > model/params/$$corner.txt; \
+	done
 
 # Typical process at both temperature ends and the four crossings of process, supply,
 # temperature and R and C that the sign-off corners do not reach (benches/crossings.toml),
 # one after another and outside CI (about 9,000 CPU seconds). Each entry is
-# folder:corner:conditions, the conditions separated by commas.
+# folder:corner:conditions, the conditions separated by commas. Each run that finishes
+# writes its parameter file to model/params/crossings/, which the trim table reads.
 BLOCKS_CROSSINGS_CONFIG ?= benches/crossings.toml
 BLOCKS_CROSSINGS := tt-cold:tt:temp=-40 tt-hot:tt:temp=125 \
   slow-cold:slow_cold: fast-hot-low:fast_hot_low: slow-low-rc:slow_low_rc: fast-high-rc:fast_high_rc:
@@ -40,6 +47,12 @@ model-crossings: model
 	  echo "signoff sim $(BLOCKS_CROSSINGS_CONFIG) blocks --corner $$corner$$at --out $(BLOCKS_OUT)/$$name"; \
 	  signoff sim $(BLOCKS_CROSSINGS_CONFIG) blocks --corner $$corner $$at \
 	    --out $(BLOCKS_OUT)/$$name > $(BLOCKS_OUT)/$$name.out 2>&1 || true; \
+	  logs=($(BLOCKS_OUT)/$$name/spec/blocks/*/command.log); log=$${logs[0]}; \
+	  if [ $${#logs[@]} = 1 ] && [ -f "$$log" ] && ! grep -q '^error:' "$$log" && \
+	      grep -q '^model_bw_min_mhz = ' "$$log"; then \
+	    { echo "# Written by make model-crossings: bench blocks at the crossing $$name (signoff sim $(BLOCKS_CROSSINGS_CONFIG) blocks --corner $$corner$$at)."; \
+	      cat "$$(dirname "$$log")/params.txt"; } > model/params/crossings/$$name.txt; \
+	  fi; \
 	done
 	$(MAKE) -s model-crossings-summary
 

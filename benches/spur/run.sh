@@ -89,14 +89,6 @@ write_params() {
   } > spur_params.spice
 }
 
-# The logic's pump trim of a band, from its reset table (bits 4b+3 to 4b)
-table_trim() {
-  local table
-  table=$(grep -oE "64'h[0-9a-fA-F_]+" "$root/rtl/trim_table.svh" | head -1 | sed "s/64'h//; s/_//g")
-  [ ${#table} = 16 ] || fail "no trim table in rtl/trim_table.svh"
-  echo $(( 16#${table:$((15 - $1)):1} ))
-}
-
 main() {
   root=$(cd "$(dirname "$0")/../.." && pwd)
   : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
@@ -151,7 +143,7 @@ main() {
   if ! in_window; then
     if [ "$too_low" = 1 ]; then band=$((band - 1)); else band=$((band + 1)); fi
     [ $band -ge 0 ] && [ $band -le 15 ] || fail "no band next to the preset reaches 6 GHz"
-    trim=$(table_trim $band)
+    trim=$(table_trim $band) || fail "no trim table in rtl/trim_table.svh"
     write_params
     fit_near "$vctrl"
   fi

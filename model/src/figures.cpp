@@ -74,36 +74,93 @@ TrimTable logic_trim_table(const Params& params) {
   return table;
 }
 
-// Each band's trim sets the loop's bandwidth nearest the middle of 3 to 6 MHz where the
-// band locks in the middle of the monitor's window, which is where calibration leaves it.
 double window_middle(const Params& params) {
   return 0.5 * (params.number("vmon_lo_v") + params.number("vmon_hi_v"));
 }
 
-TrimTable choose_trims(const Params& params) {
+LockRanges search_ranges(const Params& params) {
+  LockRanges ranges{};
+  int steps = static_cast<int>(std::lround((kRefHigh - kRefLow) / kSearchStepHz));
+  for (int k = 0; k <= steps; ++k)
+    for (const LockPoint& point : search_lock_points(params, kRefLow + k * kSearchStepHz)) {
+      LockRange& range = ranges[point.band];
+      range.low = range.empty ? point.vctrl_v : std::min(range.low, point.vctrl_v);
+      range.high = range.empty ? point.vctrl_v : std::max(range.high, point.vctrl_v);
+      range.empty = false;
+    }
+  return ranges;
+}
+
+std::vector<ClosedLoop> trim_points(const Params& params, const LockRange& range, int band, unsigned trim) {
+  std::vector<ClosedLoop> loops;
+  if (range.empty) return loops;
   Oscillator oscillator(params);
   int ratio = static_cast<int>(params.number("divide_ratio"));
-  double middle = window_middle(params);
+  int steps = static_cast<int>(std::ceil((range.high - range.low) / kTrimPointStepV));
+  for (int k = 0; k <= steps; ++k) {
+    double vctrl = range.low + k * (range.high - range.low) / std::max(steps, 1);
+    LoopGain gain{loop_current(params, trim), oscillator.gain(band, vctrl), params.number("lpf_r1_ohm"),
+                  params.number("lpf_c1_f"),  params.number("lpf_c2_f"),   params.number("lpf_r3_ohm"),
+                  params.number("lpf_c3_f"),  ratio,                       oscillator.frequency(band, vctrl) / ratio};
+    loops.push_back(closed_loop(gain));
+  }
+  return loops;
+}
+
+double trim_distance(const std::vector<ClosedLoop>& loops) {
+  double worst = 0;
+  for (const ClosedLoop& loop : loops) worst = std::max(worst, std::abs(std::log(loop.bandwidth_hz / kBandwidthTarget)));
+  return worst;
+}
+
+TrimTable choose_trims(const std::vector<Params>& corners, const std::vector<Params>& crossings) {
+  if (corners.empty()) throw std::invalid_argument("the trim table needs a parameter file of a sign-off corner");
+  std::vector<Params> files = corners;
+  files.insert(files.end(), crossings.begin(), crossings.end());
+  std::vector<LockRanges> ranges;
+  for (const Params& params : files) ranges.push_back(search_ranges(params));
+  // A trim is admissible when every corner's lock point of the band lies inside 3 to 6 MHz
+  // with 5% to spare and its peaking 0.1 dB under 1.5 dB.
+  const double admissible =
+      std::min(std::log(6e6 / kBandwidthTarget), std::log(kBandwidthTarget / 3e6)) - std::log(kTrimBandwidthMargin);
   TrimTable table{};
   for (int band = 0; band < 16; ++band) {
-    double fref = oscillator.frequency(band, middle) / ratio;
-    double best = std::numeric_limits<double>::infinity();
+    // A band that no file's search reaches is trimmed for the middle of the first file's window.
+    bool reached = false;
+    for (const LockRanges& file : ranges) reached = reached || !file[band].empty;
+    double best_corners = std::numeric_limits<double>::infinity(), best_all = best_corners;
+    int by_corners = -1, by_all = -1;
     for (unsigned trim = 0; trim < 16; ++trim) {
-      LoopGain gain{loop_current(params, trim), oscillator.gain(band, middle), params.number("lpf_r1_ohm"),
-                    params.number("lpf_c1_f"),  params.number("lpf_c2_f"),    params.number("lpf_r3_ohm"),
-                    params.number("lpf_c3_f"),  ratio,                        fref};
-      double distance = std::abs(std::log(closed_loop(gain).bandwidth_hz / kBandwidthTarget));
-      if (distance < best) {
-        best = distance;
-        table[band] = trim;
+      std::vector<ClosedLoop> at_corners, at_all;
+      for (std::size_t k = 0; k < files.size(); ++k) {
+        LockRange range = ranges[k][band];
+        if (!reached && k == 0) range = {false, window_middle(files[0]), window_middle(files[0])};
+        std::vector<ClosedLoop> more = trim_points(files[k], range, band, trim);
+        if (k < corners.size()) at_corners.insert(at_corners.end(), more.begin(), more.end());
+        at_all.insert(at_all.end(), more.begin(), more.end());
+      }
+      double peaking = 0;
+      for (const ClosedLoop& loop : at_corners) peaking = std::max(peaking, loop.peaking_db);
+      double corner_distance = at_corners.empty() ? 0 : trim_distance(at_corners);
+      double all_distance = trim_distance(at_all);
+      if (corner_distance < best_corners) {
+        best_corners = corner_distance;
+        by_corners = static_cast<int>(trim);
+      }
+      bool fits = corner_distance <= admissible && peaking <= 1.5 - kTrimPeakingMarginDb;
+      if (fits && all_distance < best_all) {
+        best_all = all_distance;
+        by_all = static_cast<int>(trim);
       }
     }
+    table[band] = static_cast<unsigned>(by_all >= 0 ? by_all : by_corners);
   }
   return table;
 }
 
-std::string trim_table_text(const Params& params, const std::string& source) {
-  TrimTable table = choose_trims(params);
+std::string trim_table_text(const std::vector<Params>& corners, const std::vector<Params>& crossings,
+                            const std::string& command) {
+  TrimTable table = choose_trims(corners, crossings);
   std::string digits;
   for (int band = 15; band >= 0; --band) {
     const char* hex = "0123456789abcdef";
@@ -111,8 +168,11 @@ std::string trim_table_text(const Params& params, const std::string& source) {
     if (band % 4 == 0 && band > 0) digits += '_';
   }
   std::ostringstream text;
-  text << "// Generated by `tsmodel trimtab --params " << source << "` from " << source
-       << ", the trim whose loop bandwidth is nearest 4.24 MHz with the band locked in the middle of the monitor's window\n"
+  text << "// Generated by `" << command << "`\n"
+       << "// Each band's trim: of the trims that keep the band's lock points at the corners inside 3 to 6 MHz\n"
+       << "// with 5% to spare and 0.1 dB under 1.5 dB of peaking, the one whose worst lock point at the\n"
+       << "// corners and crossings has its bandwidth nearest 4.24 MHz; with none, the one nearest at the corners.\n"
+       << "// A lock point is one where the band search and its window check can leave the loop.\n"
        << "// Pump trim of band b in bits [4b+3:4b]\n"
        << "localparam logic [63:0] TRIM_TABLE_RESET = 64'h" << digits << ";\n";
   return text.str();

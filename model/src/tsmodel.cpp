@@ -31,7 +31,7 @@ const char* kUsage =
     "       tsmodel step --params P --band B --trim T --vctrl V --fref HZ --error S --cycles K --out FILE\n"
     "       tsmodel spectrum --params P --out FILE\n"
     "       tsmodel drift --cold P1 --hot P2\n"
-    "       tsmodel trimtab --params P\n";
+    "       tsmodel trimtab --params P --slow P2 --fast P3 --crossings P4,P5,...\n";
 
 class Options {
  public:
@@ -316,8 +316,21 @@ int command_drift(const Options& options) {
 }
 
 int command_trimtab(const Options& options) {
-  Params params = Params::load(options.text("params"));
-  std::cout << trim_table_text(params, options.text("params"));
+  std::vector<Params> corners, crossings;
+  std::string command = "tsmodel trimtab";
+  for (const char* name : {"params", "slow", "fast"}) {
+    corners.push_back(Params::load(options.text(name)));
+    command += std::string(" --") + name + " " + options.text(name);
+  }
+  std::string list = options.text("crossings");
+  command += " --crossings " + list;
+  for (std::size_t from = 0; from <= list.size();) {
+    std::size_t to = std::min(list.find(',', from), list.size());
+    if (to == from) throw Failure("option '--crossings' holds an empty file name");
+    crossings.push_back(Params::load(list.substr(from, to - from)));
+    from = to + 1;
+  }
+  std::cout << trim_table_text(corners, crossings, command);
   return 0;
 }
 
@@ -334,7 +347,7 @@ int main(int argc, char** argv) {
           Options(argc, argv, {"params", "band", "trim", "vctrl", "fref", "error", "cycles", "out"}));
     if (command == "spectrum") return command_spectrum(Options(argc, argv, {"params", "out"}));
     if (command == "drift") return command_drift(Options(argc, argv, {"cold", "hot"}));
-    if (command == "trimtab") return command_trimtab(Options(argc, argv, {"params"}));
+    if (command == "trimtab") return command_trimtab(Options(argc, argv, {"params", "slow", "fast", "crossings"}));
     throw Failure("unknown command '" + command + "'");
   } catch (const std::exception& error) {
     std::fflush(stdout);

@@ -17,6 +17,9 @@ constexpr double kTargetLow = 5.85e9, kTargetHigh = 6.15e9;
 constexpr double kRefLow = 195e6, kRefHigh = 205e6;
 constexpr double kBandwidthTarget = 4.24e6;   // Hz, geometric middle of 3 to 6 MHz
 constexpr int kCalibrationSteps = 40;         // cold starts from 195 to 205 MHz, less one
+constexpr double kTrimPointStepV = 5e-3;      // V, Vctrl step of each band's lock points in the trim choice
+constexpr double kTrimBandwidthMargin = 1.05; // the trim choice keeps the corners 5% inside 3 to 6 MHz
+constexpr double kTrimPeakingMarginDb = 0.1;  // and 0.1 dB under 1.5 dB of peaking
 constexpr double kSearchStepHz = 10e3;        // reference step of the search's lock points: 1 mV of Vctrl
 
 using TrimTable = std::array<unsigned, 16>;
@@ -31,10 +34,6 @@ LoopGain loop_gain(const Params& params, int band, unsigned trim, double fref_hz
 
 // TRIMTAB as the logic holds it after reset, read through the Verilated logic
 TrimTable logic_trim_table(const Params& params);
-
-// For each band, the trim whose Icp x Kvco at the band's 6 GHz point is nearest 300 uA x 350 MHz/V
-TrimTable choose_trims(const Params& params);
-std::string trim_table_text(const Params& params, const std::string& source);
 
 struct Bandwidth {
   double min_hz = 0, max_hz = 0, peaking_db = 0;
@@ -59,6 +58,30 @@ std::vector<int> search_bands(const Params& params, double fref_hz);
 std::vector<LockPoint> search_lock_points(const Params& params, double fref_hz);
 // Bandwidth and peaking over those points from 195 to 205 MHz in 10 kHz steps
 Bandwidth search_bandwidth(const Params& params, const TrimTable& trims);
+
+// Lowest and highest Vctrl of a band's search lock points over 195 to 205 MHz
+struct LockRange {
+  bool empty = true;
+  double low = 0, high = 0;
+};
+using LockRanges = std::array<LockRange, 16>;
+LockRanges search_ranges(const Params& params);
+
+// A band's closed loop at a trim over a range of Vctrl, in steps of at most 5 mV
+std::vector<ClosedLoop> trim_points(const Params& params, const LockRange& range, int band, unsigned trim);
+// The largest |ln(bandwidth / 4.24 MHz)| of those loops
+double trim_distance(const std::vector<ClosedLoop>& loops);
+
+// For each band, from the parameter files of the sign-off corners and of the crossings of the
+// ranges: of the trims whose corner lock points keep their bandwidth inside 3 to 6 MHz with
+// 5% to spare (trim_distance at most ln(4.24 MHz / 3 MHz) - ln(1.05)) and their peaking
+// 0.1 dB under 1.5 dB, the one of least trim_distance over the corners and crossings together;
+// with none, the one of least trim_distance over the corners. A band that no file's search
+// reaches takes the middle of the first file's monitor window.
+TrimTable choose_trims(const std::vector<Params>& corners, const std::vector<Params>& crossings);
+// The text of rtl/trim_table.svh, with the command that made it
+std::string trim_table_text(const std::vector<Params>& corners, const std::vector<Params>& crossings,
+                            const std::string& command);
 
 // Band whose 6 GHz point sits nearest the middle of the monitor's window
 int typical_band(const Params& params);

@@ -77,7 +77,7 @@ The specification's limit is 36 mW at tt with the buffer included. The core and 
 
 ## Crossings
 
-The sign-off corners tie the slow process to 125 C and the fast process to -40 C. Every block's bench has also been run at the four crossings that the specification's ranges allow and those corners do not reach (`make crossings`, corners in `benches/crossings.toml`, schematic blocks on the extracted tank), and the lock samplers, the divide-by-2 and the output buffer were mended for them. The table gives each bench's rows there on the present design. Runs and CPU times are in `doc/runs.md`, sections "Lock samplers back in", "Divide-by-2 at 0.2 V a side", "Output buffer at the tank swings of bench `osc`" and "Model crossings on one start", and for `bias`, `vmon`, `cp` and `lpf` "Block benches at the crossings" (earlier tree, blocks unchanged since).
+The sign-off corners tie the slow process to 125 C and the fast process to -40 C. Every block's bench has also been run at the four crossings that the specification's ranges allow and those corners do not reach (`make crossings`, corners in `benches/crossings.toml`, schematic blocks on the extracted tank), and the lock samplers, the divide-by-2 and the output buffer were mended for them. The table gives each bench's rows there on the present design. Runs and CPU times are in `doc/runs.md`, sections "Lock samplers back in", "Divide-by-2 at 0.2 V a side", "Output buffer at the tank swings of bench `osc`" and, for the model's rows with the trim table in place, "Bandwidth at the search's lock points", and for `bias`, `vmon`, `cp` and `lpf` "Block benches at the crossings" (earlier tree, blocks unchanged since).
 
 | Bench | slow process, -40 C, 1.14 V | fast process, 125 C, 1.14 V | slow transistors, low R and C | fast transistors, high R and C |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ The sign-off corners tie the slow process to 125 C and the fast process to -40 C
 | `divider` | met, 0.006 cycles (0.008 at 1.26 V) | met, 0.016 cycles (0.047 at 1.26 V) | met, 0.026 cycles | met, 0.008 cycles |
 | `osc` | met | met | met | met, range 5.439 to 6.152 GHz |
 | `buffer` | met, 44.6%, 678 mVpp; one of two mismatch samples 1.5%, missed | met, 49.0%, 637 mVpp | met, 48.2%, 516 mVpp | met, 44.9%, 1,043 mVpp |
-| `blocks`, model | 3.37 to 4.10 MHz, 1.08 dB, met | 5.96 to 8.17 MHz, `bandwidth_high` missed | 2.17 to 3.36 MHz, 1.81 dB, `bandwidth_low` and `peaking` missed | 5.97 to 7.07 MHz, 2.03 dB, `bandwidth_high` and `peaking` missed |
+| `blocks`, model, at every lock point the band search can leave | 3.12 to 4.16 MHz, 1.12 dB, met | 5.04 to 8.32 MHz, 1.47 dB, `bandwidth_high` missed | 2.21 to 3.51 MHz, 1.79 dB, `bandwidth_low` and `peaking` missed | 5.29 to 6.67 MHz, 1.78 dB, `bandwidth_high` and `peaking` missed |
 
 The lock-hit and divider rows at slow process and -40 C and at fast process and 125 C, at both supply ends, are rows of `signoff/tilesynth.toml`, and the divider and buffer rows at the two crossings of transistors against R and C are judged by `signoff/rc_crossings.toml`, so CI runs them. The misses stand under `crossings` in `signoff/pending`, each with what has been tried.
 

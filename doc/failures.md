@@ -399,3 +399,13 @@ Every deck of the three benches that holds the bias block, a latch or a flip-flo
 - **A start line on a missing node is only a warning.** A first state file for the ten-cycle deck put the `xcore` prefix on only the first node of each `.ic` line. ngspice printed "IC on non-existent node ..., ignored" and went on, so the deck's operating point failed with most latches free. Every script of the three benches now fails when a log holds that warning.
 - **`.ic` does not act in `op`, `dc`, `ac` or `noise`.** The pump deck and the noise decks, whose analyses are of those kinds, take the bias point as node sets, and the divider's noise deck takes it as node sets for those passes and as `.ic` for its slope transient. The filter deck, which holds two bias blocks and runs only `op` and `ac`, was left as it was and found its point in every run.
 - **The oscillator's pushing read no push with the bias point held.** The ISF deck of bench `blocks` first took the bias point as `.ic`. Its pushing runs add 1 µA into `vbg` and read the frequency 3.2 ns later. `.ic` held `vbg` at the unpushed value through the operating point, and the 5 pF node had not moved by the read, so the push read -2.52e8 Hz/A against 1.37e10 Hz/A with the bias point as node sets (tt, hand runs in one run folder). Through the model that took the bias block's part of the jitter estimate at tt from 0.150 to 0.008 ps and the oscillator's own flicker part from 0.10 to 0.076 ps. The deck now takes the bias point as node sets, because its own push must be in the operating point. Bench `blocks` at tt then gives a jitter estimate of 0.267 ps (bias 0.150, oscillator 0.102, pump 0.181, filter 0.076), 0.237 ps at slow and 0.233 ps at fast (model, estimates, Loop runs, "Bench `blocks` on the final tree").
+
+## Bandwidth where the band search leaves the loop (model, trim table)
+
+Figures are the model's, on the parameter files that bench `blocks` wrote from the schematic blocks and the extracted tank (runs in Loop runs, "Bandwidth at the search's lock points").
+
+- **The rows were taken where the search seldom leaves the loop.** The trim table set each band's loop gain where the band locks in the middle of the monitor's window at tt, and the rows were taken at 41 cold starts 0.25 MHz apart. The search keeps a band whose count reads 256 at the park voltage (0.600 V) while its frequency there is up to one count (about 23 MHz) under the target, so the loop can lock as high as the monitor's upper tap (0.670 V at tt), where the window check does not step and band 10's gain has fallen from 338 MHz/V at 0.56 V to 251 MHz/V. Over every reference from 195 to 205 MHz in 10 kHz steps, with each trial count one high or one low, the tt file gave 2.875 MHz in band 10 at 196.94 MHz (trim 6), under `bandwidth_low`.
+- **First fix: the trim for each band's own lock points at tt.** Each band's trim chosen for the worst of its search lock points at tt gave 3.54 to 4.91 MHz at tt, but 6.47 MHz at fast in band 11 (trim 5 to 10). Not kept.
+- **Second fix: the same over the three corners.** Chosen over the lock points of tt, slow and fast together (table 3222_78ab_dfff_ffff), the three corners held (3.17 to 4.40, 3.85 to 4.94 and 3.58 to 5.73 MHz), but slow transistors with low R and C fell from 2.09 to 1.88 MHz in band 12 (trim 4 to 2), over a tenth worse than the table in place at a case already missed there. Not kept. The same rule over the nine files of corners and crossings together gave 2.71 MHz at tt.
+- **Fix.** Of the trims that keep a band's lock points at the three corners 5% inside 3 to 6 MHz and 0.1 dB under 1.5 dB of peaking, the table takes the one whose worst lock point over the corners and the six crossings is nearest 4.24 MHz (table 3455_78ab_ccdd_ddbd, trims 3 to 13). The corners give 3.16 to 4.33, 3.46 to 4.47 and 3.58 to 5.73 MHz with at most 1.36 dB; at the four crossings already missed, each figure is better than with the table it replaced on the same points, except the greatest bandwidth at fast process, 125 C and 1.14 V over the calibrated cold starts (8.17 to 8.30 MHz).
+- **The loop benches ran tt at a trim that calibration never chose.** Their presets held band 7 at trim 10 at tt while the table held 12 for that band since fc9cd35, so bench `loop` judged the lock error at a pump current 7% under the loop's own. The presets now read the band's trim from `rtl/trim_table.svh`. On this table (band 7 at trim 12, band 3 at 13, band 12 at 5), bench `loop` gives 27.55 ps at tt where trim 10 gave 32.79 ps, and 18.33 and 22.79 ps at slow and fast.

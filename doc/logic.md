@@ -41,7 +41,7 @@ The logic starts the loop, finds the oscillator's band, loads the pump trim, clo
 
 After reset the sequencer waits in IDLE with the output gated, Vctrl parked and the pump tri-stated. Writing CTRL bit 0 starts a cold start. We raise `en` once the gate is seen closed, wait 32 logic cycles for the bias, and also wait until `lor` has fallen, because the watchdog only runs once the oscillator does.
 
-The band search is a successive approximation from the MSB with Vctrl parked. For each trial band we wait 8 cycles and then count divider edges over 128 cycles. At the target frequency that count is 256, and one count is about 23 MHz of oscillator frequency. A count of at least 256 means the trial band still reaches the target, so we keep the bit, which adds capacitance (band 0 is the fastest). The search therefore ends on the slowest band that is fast enough at the park voltage, and the loop will lock at or below the park voltage in it.
+The band search is a successive approximation from the MSB with Vctrl parked. For each trial band we wait 8 cycles and then count divider edges over 128 cycles. At the target frequency that count is 256, and one count is about 23 MHz of oscillator frequency. A count of at least 256 means the trial band still reaches the target, so we keep the bit, which adds capacitance (band 0 is the fastest). The search therefore ends on the slowest band whose count reads at least 256 at the park voltage. Since one count is about 23 MHz and a count can read one high or one low, that band may lie up to about one count under the target at the park voltage, and the loop then locks above the park voltage, as far as the monitor's upper tap (at tt up to about 0.07 V above the park voltage) before the window check steps it. Otherwise it locks below the park voltage, by up to about one band's spacing and one count. The trim table is chosen for all of these lock points (Loop model, "Trim table").
 
 For example, at 200 MHz on the model's hand-made typical parameters the trials are band 8 (count under 256, bit dropped), band 4 (kept), band 6 (kept) and band 7 (dropped), and the search ends on band 6, which locks at 0.548 V.
 
@@ -120,7 +120,7 @@ Writes are taken on the rising edge of `reg_we` after two synchronising flops, s
 | 11 | STATUS | 0 lock, 1 loss of reference, 2 calibration failed, 3 Vctrl drift, 7:4 sequencer state (read only) | |
 | 12 | FAULT | 0 divider stopped, set with `cal_fail` when a bound on the divider domain runs out (read only) | 0 |
 
-`rtl/trim_table.svh` holds one 64-bit constant, `TRIM_TABLE_RESET`, with the trim of band b in bits 4b+3 to 4b. `tsmodel trimtab --params model/params/tt.txt` regenerates it. The committed copy holds mid-scale trims (8) until then.
+`rtl/trim_table.svh` holds one 64-bit constant, `TRIM_TABLE_RESET`, with the trim of band b in bits 4b+3 to 4b. `make model-trimtab` regenerates it from the committed parameter files of the three sign-off corners and the six crossings (`model/params/`), as the file's header says.
 
 With CTRL bit 3 the cold start loads BAND and TRIM instead of searching and skips the window check. A change of BAND, TRIM, TRIMTAB or the manual bit takes effect at the next cold start (recalibrate, enable, or the reference's return).
 

@@ -71,7 +71,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 | `tsmodel cold --params P --fref F` | `cold_lock_us`, the final `band`, `trim` and `vctrl_v` |
 | `tsmodel step --params P --band B --trim T --vctrl V --fref F --error E --cycles K --out FILE` | writes `cycle error_ps` for K reference cycles to FILE; prints `model_cpu_s` and `model_sim_us` |
 | `tsmodel drift --cold P1 --hot P2` | `drift_margin_mv`, both directions (`drift_cold_to_hot_mv`, `drift_hot_to_cold_mv`) and the worst band and target |
-| `tsmodel trimtab --params P` | the text of `rtl/trim_table.svh` |
+| `tsmodel trimtab --params P --slow P2 --fast P3 --crossings P4,P5,...` | the text of `rtl/trim_table.svh`, from the typical, slow and fast files and the crossings' files |
 | `tsmodel spectrum --params P --out FILE` | writes the closed-loop phase noise L(f) in dBc/Hz, the sum and each source, at 50 points a decade from 10 kHz to 100 MHz, at the jitter estimate's lock point; prints the jitter figures of `all` and `spectrum_jitter_ps`, the file's own integral (estimates) |
 
 ## Figures
@@ -88,7 +88,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 
 **Drift.** From the oscillator curves and monitor trip points of two files only, for each band and each target from 5.85 to 6.15 GHz in 5 MHz steps whose lock point at the first temperature lies inside that file's monitor window, we find the band's lock point at the second temperature and its distance to 0.35 or 0.80 V. The least over both directions is `drift_margin_mv`, negative when Vctrl leaves the pump's window.
 
-**Trim table.** For each band, the trim whose loop bandwidth comes nearest 4.24 MHz with the band locked in the middle of the monitor's window, with the pump's mean current times the detector's small-signal gain, as for the bandwidth rows.
+**Trim table.** `make model-trimtab` runs `tsmodel trimtab` on the parameter files of bench `blocks` at the three sign-off corners and at the six crossings of `make model-crossings` (typical process at -40 and 125 C, slow process at -40 C, fast process at 125 C and 1.14 V, slow transistors with low R and C, fast transistors with high R and C), all committed under `model/params/`. For each band and file, the lock range is the lowest to the highest Vctrl of the band's search lock points over 195 to 205 MHz, taken in steps of at most 5 mV. A trim is admissible for a band when, at the three corners, every such point keeps its bandwidth within 5% inside 3 to 6 MHz (at most ln(4.24 MHz / 3 MHz) - ln(1.05) from 4.24 MHz in log, the nearer of the two limits) and its peaking 0.1 dB under 1.5 dB. Of the admissible trims the band takes the one whose worst point over the corners and crossings together lies nearest 4.24 MHz in log; with none admissible, the one whose worst point at the corners does. A band that no file's search reaches is trimmed for the middle of the typical file's monitor window. No one table holds every crossing inside 3 to 6 MHz (the model's bandwidth at four crossings is among the open items), so the crossings choose only among trims that hold the corners.
 
 ## Tests
 
@@ -100,7 +100,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 | `divider` | divider edges at a constant frequency every 15 cycles to 1 fs, and a doubled oscillator |
 | `detector` | UP and DN currents and widths for 100 ps of either sign, the charge that makes up the dead zone and the offset, a curve of twice the error inside and past its points, the curve's gain in the linear loop's current, `lock_hit` on each side of each threshold, the guard |
 | `step` | a 40 ps phase step against the continuous-time linear loop, within 5% of the step (3.3% in the run of the commit); a file of the step's entries alone gives the same step, and stops a run driven by the logic, a guard held high and a band with no curve |
-| `figures` | the trims of the two end bands worked out by hand, the bandwidth sweep's extremes in either band order, and the drift of a curve moved 94 mV, both ways |
+| `figures` | a trial count within one of 256 taking both branches and the search's lock points against exact counts; every cold start through the logic at 21 references on one of those points; each band's trim against every other trim under the rule above, with a crossing of a third more oscillator gain; the search's bandwidth holding the calibrated sweep's; the bandwidth sweep's extremes in either band order; and the drift of a curve moved 94 mV, both ways |
 | `cold_start` | enable to lock through the logic's search at 195 and 205 MHz on the hand-made file |
 | `linear_noise` | the linear loop and the noise estimate, and each source's output density integrated again on a finer grid against the jitter it reports |
 | `tsmodel_spectrum` | the spectrum file's form, its sum column against the sources, and its integral within 0.5% of `model_jitter_ps` from `all` |

@@ -1890,3 +1890,33 @@ These runs were made before the output buffer's `en` path took its two added lat
 ## Sign-off run of c39f859
 
 `.ci/run` on a clean clone of c39f859 with shared/ beside it (write bits off), an empty HOME and CI=true, 8 cores, from 17:38 UTC: 50 minutes of wall time, 376.7 CPU minutes of user and 2.9 of system time (`time` of the whole run), exit 2. `SIGNOFF PASS tank` (DRC, LVS, pex, spec 2 of 2 in 671 s, fault 1 of 1), `SIGNOFF PASS rc_crossings` (spec 3 of 3 in 872 s: `divider_range` 0.026 and 0.008 cycles, `runt_free` 48.2 and 44.9%, `output_swing` 516 and 1,043 mVpp at slow transistors with low R and C and at fast transistors with high R and C), and `SIGNOFF FAIL tilesynth`: spec 48 of 50 in 2,665 s, faults 3 of 3 in 296 s. The two missed rows are `lock_typical` and `lock_corners`, 32.79 ps at tt (18.35 at slow, 23.84 at fast) against 30; the settling run's lock point at tt was 0.6226 V (`fit_vlock_v`), against about 0.583 V before. Both now stand in `signoff/pending`. Every other row was met; the README's table holds the figures of this run. The new rows gave the lock-hit thresholds 150 to 210 ps (lead) and 120 to 140 ps (lag) at slow process and -40 C and 80 to 100 and 69.9 to 79.9 ps at fast process and 125 C, at 1.14 and 1.26 V, and `divider_range` 0.0062 to 0.0084 cycles cold, 0.016 to 0.047 hot and 0.0103 at slow with 0.15 V a side. The run used 66 CPU minutes more than the run of 98ee9f4 (314); the split by bench is not tabled here.
+
+## Bandwidth at the search's lock points
+
+Bench `blocks` (schematic blocks, extracted tank; `signoff sim signoff/tilesynth.toml blocks --corner C` at the three corners, `signoff sim benches/crossings.toml blocks --corner C [--at temp=T]` at the six crossings) on the tree of 1e7d012 with the model's new measure (b382345), one run a corner, 8 cores shared by three runs at a time. The parameter files they wrote are the ones committed under `model/params/`. At tt that run printed `model_bw_min_mhz = 2.87508` (band 10, 196.94 MHz, trim 6) with the table then in place, so `bandwidth_low` was missed there.
+
+The model's figures below are `tsmodel all` on those files (model): "search" is the rows' measure (every lock point that the band search and its window check can leave, 195 to 205 MHz in 10 kHz steps, each trial count one high or one low), "calibrated" the 41 cold starts through the logic. "Old" is the table 3344_568a_ceff_ffff, built from the tt file of 894fc96 for the middle of the monitor's window; "new" is 3455_78ab_ccdd_ddbd from `make model-trimtab` on the nine files.
+
+| File | Search, old table: MHz, dB | Search, new table | Calibrated, old table | Calibrated, new table | CPU s of bench `blocks` |
+|---|---|---|---|---|---|
+| tt | 2.875 to 4.245, 1.34 | 3.163 to 4.332, 1.26 | 3.374 to 4.196, 1.22 | 3.207 to 4.332, 1.25 | 1433 |
+| slow | 3.770 to 4.786, 1.02 | 3.464 to 4.475, 1.06 | 3.958 to 4.783, 1.00 | 3.680 to 4.464, 1.03 | 1391 |
+| fast | 3.580 to 5.358, 1.36 | 3.580 to 5.730, 1.36 | 3.580 to 5.357, 1.36 | 3.580 to 5.678, 1.36 | 1405 |
+| typical process, -40 C | 2.621 to 3.726, 1.42 | 2.851 to 3.835, 1.35 | 2.794 to 3.589, 1.37 | 2.975 to 3.704, 1.32 | 1684 |
+| typical process, 125 C | 3.741 to 5.014, 1.14 | 3.871 to 5.152, 1.12 | 4.181 to 5.008, 1.08 | 4.026 to 5.139, 1.10 | 1454 |
+| slow process, -40 C, 1.14 V | 3.375 to 4.466, 1.08 | 3.123 to 4.157, 1.12 | 3.375 to 4.099, 1.08 | 3.123 to 3.797, 1.12 | 1613 |
+| fast process, 125 C, 1.14 V | 4.815 to 8.462, 1.52 | 5.035 to 8.317, 1.47 | 5.958 to 8.165, 1.42 | 5.958 to 8.303, 1.46 | 1631 |
+| slow transistors, low R and C | 2.094 to 3.506, 1.86 | 2.207 to 3.506, 1.79 | 2.173 to 3.360, 1.81 | 2.401 to 3.396, 1.70 | 1718 |
+| fast transistors, high R and C | 5.966 to 7.067, 2.03 | 5.290 to 6.670, 1.78 | 5.966 to 7.067, 2.03 | 5.321 to 6.670, 1.78 | 1443 |
+
+Tables tried before it, on the same files and measure: each band's trim for its own lock points at tt gave 3.54 to 4.91 MHz at tt and 6.47 MHz at fast; the same over tt, slow and fast (3222_78ab_dfff_ffff) held the corners but gave 1.88 MHz with slow transistors and low R and C; the same over all nine files (3455_6789_89ff_ffff) gave 2.71 MHz at tt. `tsmodel trimtab` on the nine files takes about 70 CPU s, and `tsmodel all` about 3.5 CPU s where it took 1.6. The new table has no band at trim 0 or 15.
+
+With that table and the loop presets reading their trims from it (band 7 at trim 12 at tt, band 3 at 13 at slow, band 12 at 5 at fast; tt had run at trim 10), on the working tree of this commit, three runs at a time on 8 cores (schematic blocks, extracted tank):
+
+| Bench, corner | Figures | CPU s |
+|---|---|---|
+| `loop`, tt | lock error 27.55 ps (32.79 at trim 10), count 0, sign 1, model agreement 7.75%, power 28.76 mW, fit_vlock 0.6226 V | fits 523.6, settling 856.2, ten cycles 1795.0, block decks 416.8 |
+| `loop`, slow | 18.33 ps, 0, 1, 17.28%, 22.38 mW, 0.5720 V | 502.1, 886.2, 1534.6, 418.1 |
+| `loop`, fast | 22.79 ps, 0, 1, 7.30%, 35.53 mW, 0.6518 V | 521.4, 792.0, 1756.9, 413.8 |
+| `spur`, tt / slow / fast | -83.15 / -82.99 / -84.44 dBc; ten mismatch samples -84.67 to -82.13 / -84.26 to -81.77 / -85.16 to -78.49 dBc | gain 50.6 / 22.8 / 27.7, loop 109.6 / 103.0 / 91.6 (nominal run) |
+| `logic` | 0 failures, 0 reset unknowns | |

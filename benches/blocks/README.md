@@ -4,8 +4,9 @@ Bench `blocks` measures every block of `pll_core` at one corner, writes what the
 
 ```
 signoff sim signoff/tilesynth.toml blocks --corner tt --out build/blocks/tt   # make blocks-sim
-make model-params                                                            # and copy params.txt to model/params/tt.txt
-make model-crossings                                                         # tt at -40 and 125 C and the four crossings of benches/crossings.toml
+make model-params                                                            # tt, slow and fast, params.txt to model/params/C.txt
+make model-crossings                                                         # tt at -40 and 125 C and the four crossings of benches/crossings.toml, to model/params/crossings/
+make model-trimtab                                                           # rtl/trim_table.svh from those nine files
 ```
 
 Every deck runs in the run folder, where `header.spice` and `netlist.spice` are links to the corner's header and netlist, and `levels.spice` holds `vco` and `pll_core` (written by `benches/lib/levels.sh`). Those two are not listed cells, because a listed parent would bring its children's schematics and hide the tank's layout. Our own decks include all three after their title line. The project's block benches are run as copies with the three includes put after their title line in place of their own includes of `spice/`, so the deck itself stays the one that its own bench runs. The decks that feed the model take their bias from the `bias` block, never from an ideal source.
