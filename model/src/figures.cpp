@@ -197,6 +197,26 @@ static void add_point(Bandwidth& result, const ClosedLoop& figures, int band, do
   }
 }
 
+Bandwidth merge(const Bandwidth& a, const Bandwidth& b) {
+  Bandwidth both = a;
+  both.points = a.points + b.points;
+  if (b.min_hz < a.min_hz) {
+    both.min_hz = b.min_hz;
+    both.min_band = b.min_band;
+    both.min_fref_hz = b.min_fref_hz;
+  }
+  if (b.max_hz > a.max_hz) {
+    both.max_hz = b.max_hz;
+    both.max_band = b.max_band;
+    both.max_fref_hz = b.max_fref_hz;
+  }
+  if (b.peaking_db > a.peaking_db) {
+    both.peaking_db = b.peaking_db;
+    both.peaking_band = b.peaking_band;
+  }
+  return both;
+}
+
 // Bandwidth and peaking over every band that locks in range
 
 Bandwidth bandwidth(const Params& params, const TrimTable& trims) {
@@ -224,9 +244,9 @@ Bandwidth bandwidth(const Params& params, const TrimTable& trims) {
 
 // Bandwidth and peaking where calibration leaves the loop: a cold start through the logic at
 // each reference from 195 to 205 MHz, with the band and trim that the logic chose. A cold
-// start that ends on a band that search_lock_points does not hold at its reference stops
-// the run, since the rows are taken over those points.
-Bandwidth calibrated_bandwidth(const Params& params) {
+// start whose band search_lock_points does not hold at its reference (the window check read
+// Vctrl before it settled) is counted in outside.
+Bandwidth calibrated_bandwidth(const Params& params, int* outside) {
   Bandwidth result;
   result.min_hz = std::numeric_limits<double>::infinity();
   for (int k = 0; k <= kCalibrationSteps; ++k) {
@@ -237,9 +257,7 @@ Bandwidth calibrated_bandwidth(const Params& params) {
     int band = static_cast<int>(run.band);
     bool held = false;
     for (const LockPoint& point : search_lock_points(params, fref)) held = held || point.band == band;
-    if (!held)
-      throw std::runtime_error("the cold start at " + std::to_string(fref * 1e-6) + " MHz ended in band " +
-                               std::to_string(band) + ", which the band search's lock points do not hold");
+    if (!held && outside) ++*outside;
     add_point(result, closed_loop(loop_gain(params, band, run.trim, fref)), band, fref);
   }
   return result;

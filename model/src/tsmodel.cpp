@@ -111,9 +111,13 @@ int command_all(const Options& options) {
   Params params = Params::load(options.text("params"));
 
   // Bandwidth and peaking at every lock point that the band search and its window check can
-  // leave from 195 to 205 MHz, with the logic's own trim table
+  // leave from 195 to 205 MHz, and where the cold starts through the logic at 41 references
+  // ended, with the logic's own trim table
   TrimTable trims = logic_trim_table(params);
-  Bandwidth bw = search_bandwidth(params, trims);
+  Bandwidth search = search_bandwidth(params, trims);
+  int outside = 0;
+  Bandwidth calibrated = calibrated_bandwidth(params, &outside);
+  Bandwidth bw = merge(search, calibrated);
   print("model_bw_min_mhz", bw.min_hz * 1e-6);
   print("model_bw_max_mhz", bw.max_hz * 1e-6);
   print("model_peaking_db", bw.peaking_db);
@@ -127,13 +131,10 @@ int command_all(const Options& options) {
   print("model_bw_max_fref_mhz", bw.max_fref_hz * 1e-6);
   print("model_peaking_band", bw.peaking_band);
   print("model_detector_gain", DetectorCurve(params).gain());
-
-  // Cold starts through the logic at 41 references, each checked to end on one of the
-  // search's lock points at its reference
-  Bandwidth calibrated = calibrated_bandwidth(params);
   print("model_bw_calibrated_min_mhz", calibrated.min_hz * 1e-6);
   print("model_bw_calibrated_max_mhz", calibrated.max_hz * 1e-6);
   print("model_peaking_calibrated_db", calibrated.peaking_db);
+  print("model_bw_calibrated_outside", outside);
 
   // The same table over every lock point inside the pump's window, for comparison
   Bandwidth window = bandwidth(params, trims);

@@ -42,7 +42,11 @@ struct Bandwidth {
   int points = 0;
 };
 Bandwidth bandwidth(const Params& params, const TrimTable& trims);
-Bandwidth calibrated_bandwidth(const Params& params);
+// The extremes of two sets of lock points together
+Bandwidth merge(const Bandwidth& a, const Bandwidth& b);
+// The 41 cold starts through the logic; outside, if given, counts those that end off the
+// search's lock points at their reference
+Bandwidth calibrated_bandwidth(const Params& params, int* outside = nullptr);
 
 // A lock point that the band search and its window check can leave: the band and Vctrl
 struct LockPoint {

@@ -76,7 +76,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 
 ## Figures
 
-**Bandwidth and peaking.** The rows are taken at every lock point where the band search and its window check can leave the loop. For every reference from 195 to 205 MHz in 10 kHz steps (1 mV of Vctrl), `search_bands()` follows the successive approximation on the trial counts at the park voltage, 256 times the band's frequency there over the target, with every count free to read one high or one low (a true count c reads floor(c) - 1 to floor(c) + 1), so a count near 256 takes both branches. An end band that fails its second count (band 0 under 253, band 15 over 259) is left out, as calibration fails there. `search_lock_points()` then takes each end band's lock point and, where it lies above the monitor's upper tap or below its lower one, the lock point of the band one step towards the window's centre, as the window check does once; a point outside 0.35 to 0.80 V, where the loop would not lock, is left out. At each point we take the oscillator's gain, the mean of the UP and DN current for the trim that the logic holds for that band (TRIMTAB read through the Verilated logic after reset) times the detector's small-signal gain, and the measured filter, and call `closed_loop()` of the linear model. The small-signal gain is the chord of the detector curve between its innermost points at least 1 ps either side of zero (`model_detector_gain`); a point at zero is passed over, because it holds only the offset. `tsmodel all` prints the least and greatest bandwidth, the greatest peaking, their margins to the specification's 3 and 6 MHz and 1.5 dB, the number of points, and the band and reference of each extreme. A cold start through the logic at 41 references from 195 to 205 MHz (`model_bw_calibrated_*`) must end on one of these points at its reference, or the command stops with an error; the pump's whole window, every band at every lock point in 0.35 to 0.80 V, is printed for comparison (`model_bw_window_*`).
+**Bandwidth and peaking.** The rows are taken at every lock point where the band search and its window check can leave the loop. For every reference from 195 to 205 MHz in 10 kHz steps (1 mV of Vctrl), `search_bands()` follows the successive approximation on the trial counts at the park voltage, 256 times the band's frequency there over the target, with every count free to read one high or one low (a true count c reads floor(c) - 1 to floor(c) + 1), so a count near 256 takes both branches. An end band that fails its second count (band 0 under 253, band 15 over 259) is left out, as calibration fails there. `search_lock_points()` then takes each end band's lock point and, where it lies above the monitor's upper tap or below its lower one, the lock point of the band one step towards the window's centre, as the window check does once; a point outside 0.35 to 0.80 V, where the loop would not lock, is left out. At each point we take the oscillator's gain, the mean of the UP and DN current for the trim that the logic holds for that band (TRIMTAB read through the Verilated logic after reset) times the detector's small-signal gain, and the measured filter, and call `closed_loop()` of the linear model. The small-signal gain is the chord of the detector curve between its innermost points at least 1 ps either side of zero (`model_detector_gain`); a point at zero is passed over, because it holds only the offset. `tsmodel all` prints the least and greatest bandwidth, the greatest peaking, their margins to the specification's 3 and 6 MHz and 1.5 dB, the number of points, and the band and reference of each extreme. The cold starts through the logic at 41 references from 195 to 205 MHz are taken into the rows as well and printed apart (`model_bw_calibrated_*`), with the number that ended off the search's points at their reference (`model_bw_calibrated_outside`, where the window check read Vctrl before it settled, as under the planted pump fault at slow); the pump's whole window, every band at every lock point in 0.35 to 0.80 V, is printed for comparison (`model_bw_window_*`).
 
 **Jitter.** `integrate_noise()` at the lock point of the typical band (the band whose 6 GHz point is nearest the middle of the monitor's window) at 200 MHz, with a pump duty of `pfd_reset_ps` over the reference period. It is an estimate, and `tsmodel all` says so on standard error.
 
