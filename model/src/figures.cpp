@@ -80,14 +80,12 @@ double window_middle(const Params& params) {
 
 LockRanges search_ranges(const Params& params) {
   LockRanges ranges{};
-  int steps = static_cast<int>(std::lround((kRefHigh - kRefLow) / kSearchStepHz));
-  for (int k = 0; k <= steps; ++k)
-    for (const LockPoint& point : search_lock_points(params, kRefLow + k * kSearchStepHz)) {
-      LockRange& range = ranges[point.band];
-      range.low = range.empty ? point.vctrl_v : std::min(range.low, point.vctrl_v);
-      range.high = range.empty ? point.vctrl_v : std::max(range.high, point.vctrl_v);
-      range.empty = false;
-    }
+  for (const LockPoint& point : search_grid(params)) {
+    LockRange& range = ranges[point.band];
+    range.low = range.empty ? point.vctrl_v : std::min(range.low, point.vctrl_v);
+    range.high = range.empty ? point.vctrl_v : std::max(range.high, point.vctrl_v);
+    range.empty = false;
+  }
   return ranges;
 }
 
@@ -95,14 +93,11 @@ std::vector<ClosedLoop> trim_points(const Params& params, const LockRange& range
   std::vector<ClosedLoop> loops;
   if (range.empty) return loops;
   Oscillator oscillator(params);
-  int ratio = static_cast<int>(params.number("divide_ratio"));
+  double ratio = params.number("divide_ratio");
   int steps = static_cast<int>(std::ceil((range.high - range.low) / kTrimPointStepV));
   for (int k = 0; k <= steps; ++k) {
     double vctrl = range.low + k * (range.high - range.low) / std::max(steps, 1);
-    LoopGain gain{loop_current(params, trim), oscillator.gain(band, vctrl), params.number("lpf_r1_ohm"),
-                  params.number("lpf_c1_f"),  params.number("lpf_c2_f"),   params.number("lpf_r3_ohm"),
-                  params.number("lpf_c3_f"),  ratio,                       oscillator.frequency(band, vctrl) / ratio};
-    loops.push_back(closed_loop(gain));
+    loops.push_back(closed_loop(loop_gain(params, band, trim, oscillator.frequency(band, vctrl) / ratio)));
   }
   return loops;
 }
@@ -331,15 +326,22 @@ std::vector<LockPoint> search_lock_points(const Params& params, double fref_hz) 
   return points;
 }
 
+std::vector<LockPoint> search_grid(const Params& params) {
+  std::vector<LockPoint> points;
+  int steps = static_cast<int>(std::lround((kRefHigh - kRefLow) / kSearchStepHz));
+  for (int k = 0; k <= steps; ++k) {
+    std::vector<LockPoint> more = search_lock_points(params, kRefLow + k * kSearchStepHz);
+    points.insert(points.end(), more.begin(), more.end());
+  }
+  return points;
+}
+
 Bandwidth search_bandwidth(const Params& params, const TrimTable& trims) {
   Bandwidth result;
   result.min_hz = std::numeric_limits<double>::infinity();
-  int steps = static_cast<int>(std::lround((kRefHigh - kRefLow) / kSearchStepHz));
-  for (int k = 0; k <= steps; ++k) {
-    double fref = kRefLow + k * kSearchStepHz;
-    for (const LockPoint& point : search_lock_points(params, fref))
-      add_point(result, closed_loop(loop_gain(params, point.band, trims[point.band], fref)), point.band, fref);
-  }
+  for (const LockPoint& point : search_grid(params))
+    add_point(result, closed_loop(loop_gain(params, point.band, trims[point.band], point.fref_hz)), point.band,
+              point.fref_hz);
   if (result.points == 0) throw std::runtime_error("the band search leaves no lock point in 195 to 205 MHz");
   return result;
 }

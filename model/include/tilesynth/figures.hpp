@@ -60,7 +60,9 @@ std::vector<int> search_bands(const Params& params, double fref_hz);
 // The lock point of each such band, or of the band the window check steps to once towards
 // the window's centre; a band whose lock point leaves 0.35 to 0.80 V is left out
 std::vector<LockPoint> search_lock_points(const Params& params, double fref_hz);
-// Bandwidth and peaking over those points from 195 to 205 MHz in 10 kHz steps
+// Those points at every reference from 195 to 205 MHz in 10 kHz steps
+std::vector<LockPoint> search_grid(const Params& params);
+// Bandwidth and peaking over them
 Bandwidth search_bandwidth(const Params& params, const TrimTable& trims);
 
 // Lowest and highest Vctrl of a band's search lock points over 195 to 205 MHz
