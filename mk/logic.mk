@@ -11,9 +11,7 @@ logic-lint:
 	  -p "read_slang -I $(ROOT)/rtl --top pll_logic $(addprefix $(ROOT)/,$(LOGIC_RTL)); synth -top pll_logic"
 
 logic-reset:
-	mkdir -p $(LOGIC_OUT)/reset
-	iverilog -g2012 -Irtl -s reset_tb -o $(LOGIC_OUT)/reset/reset_tb.vvp benches/logic/reset_tb.sv $(LOGIC_RTL)
-	vvp -n $(LOGIC_OUT)/reset/reset_tb.vvp | tee $(LOGIC_OUT)/reset/reset.log
+	SIGNOFF_DIR=$(LOGIC_OUT)/reset benches/logic/run.sh reset
 	grep -qx 'reset_unknowns = 0' $(LOGIC_OUT)/reset/reset.log
 
 # the self-checking bench around the model, as signoff runs it

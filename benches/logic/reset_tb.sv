@@ -1,11 +1,18 @@
-// Reset test: every flop starts unknown, and no output may be unknown after reset
+// Reset test: every flop starts unknown, and no output may be unknown after reset.
+// START picks how rst_n begins:
+//   0  high, falling 200 ns after the clocks start
+//   1  low from time zero, set by an assignment at time zero (an event X to 0)
+//   2  low from time zero by its declaration, with no event at all
+// In each the reset is held for 2 us after it starts.
 `timescale 1ps / 1ps
 
-module reset_tb;
+module reset_tb #(
+    parameter int START = 0
+);
 
   logic       ref_clk = 1'b0;
   logic       div_clk = 1'b0;
-  logic       rst_n = 1'b1;
+  logic       rst_n = START == 0 ? 1'b1 : START == 2 ? 1'b0 : 1'bx;
   logic       lock_hit = 1'b0;
   logic       vlo = 1'b0;
   logic       vhi = 1'b0;
@@ -50,9 +57,13 @@ module reset_tb;
   initial begin
     unknowns = 0;
 
-    // Clocks run with every flop unknown, then reset for 2 us
-    #200000;
-    rst_n = 1'b0;
+    // Clocks run with every flop unknown and rst_n as START gives it, reset for 2 us
+    if (START == 0) begin
+      #200000;
+      rst_n = 1'b0;
+    end else if (START == 1) begin
+      rst_n = 1'b0;
+    end
     #2000000;
     rst_n = 1'b1;
 
@@ -61,7 +72,7 @@ module reset_tb;
     count_unknowns();
     #500000;
     count_unknowns();
-    $display("reset_unknowns = %0d", unknowns);
+    $display("start %0d: reset_unknowns = %0d", START, unknowns);
     $finish;
   end
 

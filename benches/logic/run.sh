@@ -12,6 +12,25 @@ figure_line() {
   grep -iE "^$1 = -?[0-9]+\$" "$2"
 }
 
+# The Icarus reset test at each of the reset's starts (reset_tb.sv), and their sum
+reset_test() {
+  local root=$1 out=$2 start count total=0
+  : > "$out/reset.log"
+  for start in 0 1 2; do
+    iverilog -g2012 -I "$root/rtl" -s reset_tb -P "reset_tb.START=$start" -o "$out/reset_tb_$start.vvp" \
+      "$root/benches/logic/reset_tb.sv" "$root"/rtl/*.sv >> "$out/reset.log" 2>&1 \
+      || fail "iverilog failed, see $out/reset.log"
+    vvp -n "$out/reset_tb_$start.vvp" > "$out/reset_$start.log" 2>&1 \
+      || fail "vvp failed, see $out/reset_$start.log"
+    count=$(grep -cE "^start $start: reset_unknowns = [0-9]+\$" "$out/reset_$start.log" || true)
+    [ "$count" = 1 ] || fail "expected one reset_unknowns line in $out/reset_$start.log, found $count"
+    count=$(grep -E "^start $start: reset_unknowns = " "$out/reset_$start.log" | awk '{print $NF}')
+    echo "start $start: reset_unknowns = $count" | tee -a "$out/reset.log"
+    total=$((total + count))
+  done
+  echo "reset_unknowns = $total" | tee -a "$out/reset.log"
+}
+
 main() {
   local root out params
   root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -19,12 +38,11 @@ main() {
   params=${LOGIC_PARAMS:-$root/model/params/tt.txt}
   mkdir -p "$out"
 
-  # Icarus reset test
-  iverilog -g2012 -I "$root/rtl" -s reset_tb -o "$out/reset_tb.vvp" \
-    "$root/benches/logic/reset_tb.sv" "$root"/rtl/*.sv > "$out/reset.log" 2>&1 \
-    || fail "iverilog failed, see $out/reset.log"
-  vvp -n "$out/reset_tb.vvp" >> "$out/reset.log" 2>&1 || fail "vvp failed, see $out/reset.log"
+  # Icarus reset test; "reset" runs it alone
+  reset_test "$root" "$out" > /dev/null
+  grep -E '^start ' "$out/reset.log"
   figure_line reset_unknowns "$out/reset.log"
+  [ "${1:-}" = reset ] && return
 
   # Verilator bench around the model
   [ -f "$params" ] || fail "no parameter file $params"
