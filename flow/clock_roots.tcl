@@ -1,4 +1,5 @@
-# A buffer after each divider flop (ref/2 and div/2) to carry its generated clock.
+# A buffer after the logic clock's select (ref/2) and the watchdog's divider flop (div/2)
+# to carry their generated clocks.
 # The clock tree builder crashes on a generated clock defined on a flop's own output.
 # The buffer takes over the net's name, so the SDC finds it as the net's driver.
 foreach net {clk u_watchdog.wd_clk} {

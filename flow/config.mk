@@ -11,6 +11,7 @@ export VERILOG_INCLUDE_DIRS = $(project_dir)/rtl
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(flow_dir)/pll_logic.sdc
 export POST_SYNTH_TCL = $(flow_dir)/clock_roots.tcl
+export POST_CTS_TCL = $(flow_dir)/bypass_clock.tcl
 # The flow reads no period from an SDC that sets it through a variable
 export ABC_CLOCK_PERIOD_IN_PS = 4545
 

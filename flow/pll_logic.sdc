@@ -13,11 +13,15 @@ create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 create_clock -name div_clk -period $div_period [get_ports div_clk]
 
 # Logic clock (ref/2) and watchdog clock (div/2) on the driver of each net, which is
-# the buffer that flow/clock_roots.tcl puts after the divider flop
-create_generated_clock -name logic_clk -source [get_ports ref_clk] -divide_by 2 \
-  [get_pins -of_objects [get_nets clk] -filter "direction == output"]
+# the buffer that flow/clock_roots.tcl puts after the logic clock's select and after
+# the watchdog's divider flop
+set logic_root [get_pins -of_objects [get_nets clk] -filter "direction == output"]
+create_generated_clock -name logic_clk -source [get_ports ref_clk] -divide_by 2 $logic_root
 create_generated_clock -name watchdog_clk -source [get_ports div_clk] -divide_by 2 \
   [get_pins -of_objects [get_nets u_watchdog.wd_clk] -filter "direction == output"]
+
+# While the reset is held the logic runs on the reference itself; flow/bypass_clock.tcl
+# adds that clock once the clock tree is built (flow/timing.tcl and the flow after CTS)
 
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]

@@ -24,9 +24,41 @@ read_spef $out/$corner.spef
 
 set ::clock_tree_built 1
 read_sdc $::env(TIMING_SDC)
+source [file join [file dirname [info script]] bypass_clock.tcl]
 
-# Constraint check
-check_setup -verbose > $out/$corner.check_setup.rpt
+# Constraint check. The logic's registers carry two clocks by design (ref/2, and the
+# reference while the reset is held); any other register pin with two clocks, or a
+# logic register without both, is written into the report as an error.
+check_setup -verbose -no_clock -unconstrained_endpoints -loops -generated_clocks \
+  > $out/$corner.check_setup.rpt
+check_setup -verbose -multiple_clock > $out/$corner.multiple_clock.rpt
+proc pin_names {pins} {
+  set names {}
+  foreach pin $pins { lappend names [get_full_name $pin] }
+  return [lsort $names]
+}
+set two_clocks {}
+set in_list 0
+set channel [open $out/$corner.multiple_clock.rpt]
+foreach line [split [read $channel] "\n"] {
+  if {[regexp {register/latch pins with multiple clocks} $line]} {
+    set in_list 1
+  } elseif {$in_list && [regexp {^\s+(\S+)\s*$} $line -> name]} {
+    lappend two_clocks $name
+  } elseif {[string trim $line] ne ""} {
+    set in_list 0
+  }
+}
+close $channel
+set two_clocks [lsort $two_clocks]
+set logic_pins [pin_names [all_registers -clock_pins -clock [get_clocks logic_clk]]]
+set bypass_pins [pin_names [all_registers -clock_pins -clock [get_clocks logic_bypass_clk]]]
+if {$two_clocks ne $logic_pins || $bypass_pins ne $logic_pins} {
+  set channel [open $out/$corner.check_setup.rpt a]
+  puts $channel "error: the register pins with two clocks ([llength $two_clocks]) are not the\
+    logic clock's ([llength $logic_pins]) and the bypass clock's ([llength $bypass_pins])"
+  close $channel
+}
 
 if {$corner eq "typ"} {
   # Vectorless, 0.1 transitions per period of the fastest clock on every input. The

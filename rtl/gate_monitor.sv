@@ -3,11 +3,10 @@ module gate_monitor (
     input  logic clk,
     input  logic gate_closed,
     input  logic out_en,
+    input  logic ref_rate,
     output logic gate_ok,
     output logic gate_timeout
 );
-
-  localparam int TIMEOUT_CYCLES = 32;
 
   // No reset here: this must run while the reset is held, because band, trim,
   // en and out_half wait for it before they take their reset values. Every
@@ -27,13 +26,17 @@ module gate_monitor (
   assign gate_ok = closed_now & closed_history[0] & closed_history[1];
 
   // The buffer answers on divider clocks, so a stopped divider never answers.
-  // A wait of 32 cycles is about six times the normal one.
-  logic [5:0] wait_cycles;
+  // The wait is 64 reference periods, 32 cycles of ref/2, about six times the
+  // normal one. It counts reference periods, two a cycle at ref/2 and one while
+  // ref_rate says that the logic clock is the reference (the reset is held).
+  localparam int TIMEOUT_PERIODS = 64;
 
-  assign gate_timeout = wait_cycles == 6'(TIMEOUT_CYCLES);
+  logic [6:0] wait_periods;
+
+  assign gate_timeout = wait_periods >= 7'(TIMEOUT_PERIODS);
 
   always_ff @(posedge clk)
-    if (out_en || gate_ok) wait_cycles <= '0;
-    else if (!gate_timeout) wait_cycles <= wait_cycles + 6'd1;
+    if (out_en || gate_ok) wait_periods <= '0;
+    else if (!gate_timeout) wait_periods <= wait_periods + (ref_rate ? 7'd1 : 7'd2);
 
 endmodule

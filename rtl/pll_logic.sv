@@ -1,13 +1,13 @@
-// Start-up and calibration logic of the PLL. It runs on ref/2, counts divider
-// edges for the band search and the lock detector, and watches the reference
-// from the divider side. Reset gates the output and opens the loop at once,
+// Start-up and calibration logic of the PLL. It runs on ref/2 (on the
+// reference itself while the reset is held), counts divider edges for the band
+// search and the lock detector, and watches the reference from the divider side. Reset gates the output and opens the loop at once,
 // while band, trim, en and out_half wait for the gate-closed acknowledge.
 // Every wait on the divider domain is bounded, and a stopped divider ends in
 // cal_fail with the divider-stopped bit in FAULT.
 module pll_logic (
     input  logic       ref_clk,
     input  logic       div_clk,
-    // The divider samples rst_n as data on purpose, to align its phase
+    // The clock divider samples rst_n as data on purpose, to select its bypass
     /* verilator lint_off SYNCASYNCNET */
     input  logic       rst_n,
     /* verilator lint_on SYNCASYNCNET */
@@ -35,6 +35,7 @@ module pll_logic (
 
   // Clocks and resets
   logic clk;
+  logic ref_rate;
   // Sampled as data on purpose, to give in_reset
   /* verilator lint_off SYNCASYNCNET */
   logic logic_reset;
@@ -42,7 +43,7 @@ module pll_logic (
   logic ref_reset;
   logic div_reset;
 
-  ref_clock_divider u_clock (.ref_clk, .rst_n, .clk);
+  ref_clock_divider u_clock (.ref_clk, .rst_n, .clk, .ref_rate);
 
   reset_sync u_logic_reset (.clk,          .rst_n, .reset(logic_reset));
   reset_sync u_ref_reset   (.clk(ref_clk), .rst_n, .reset(ref_reset));
@@ -109,7 +110,7 @@ module pll_logic (
   logic halt;
   logic sequencer_hiz;
 
-  gate_monitor u_gate (.clk, .gate_closed, .out_en, .gate_ok, .gate_timeout);
+  gate_monitor u_gate (.clk, .gate_closed, .out_en, .ref_rate, .gate_ok, .gate_timeout);
 
   sequencer u_sequencer (
       .clk, .reset(logic_reset), .in_reset, .enable, .manual, .recalibrate,

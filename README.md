@@ -15,7 +15,7 @@ The oscillator is a differential common-gate Colpitts. Its MOS varactors and its
 
 `bias` feeds every block from a Banba reference on the kit's pnpMPA diodes, whose branch current is a flat voltage over rppd. The pump current times the filter's R1 therefore holds over supply, temperature and the resistor corner, and the oscillator's tails no longer follow the constant-gm current. The ports of every block are listed in `doc/blocks.md`, and the analog top `spice/pll_core.spice` only instantiates the blocks.
 
-The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/logic.md`) runs on ref/2. It enables the bias, parks Vctrl, searches the band by successive approximation on a 128-cycle count of divider edges, takes the pump trim from a per-band table, steps the band once if Vctrl settles outside the monitor's window, and declares lock on three clean windows of divider edges. A watchdog on the divider output flags a lost reference within four reference periods and tri-states the pump. The loop model (`model/`, C++, described in `doc/model.md`) runs that same logic through Verilator against the blocks' measured figures, so that cold start, reference loss, bandwidth, peaking and jitter can be judged at every corner.
+The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/logic.md`) runs on ref/2, and on the reference itself while the reset is held. It enables the bias, parks Vctrl, searches the band by successive approximation on a 128-cycle count of divider edges, takes the pump trim from a per-band table, steps the band once if Vctrl settles outside the monitor's window, and declares lock on three clean windows of divider edges. A watchdog on the divider output flags a lost reference within four reference periods and tri-states the pump. The loop model (`model/`, C++, described in `doc/model.md`) runs that same logic through Verilator against the blocks' measured figures, so that cold start, reference loss, bandwidth, peaking and jitter can be judged at every corner.
 
 ## Results
 

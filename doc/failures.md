@@ -409,3 +409,12 @@ Figures are the model's, on the parameter files that bench `blocks` wrote from t
 - **Second fix: the same over the three corners.** Chosen over the lock points of tt, slow and fast together (table 3222_78ab_dfff_ffff), the three corners held (3.17 to 4.40, 3.85 to 4.94 and 3.58 to 5.73 MHz), but slow transistors with low R and C fell from 2.09 to 1.88 MHz in band 12 (trim 4 to 2), over a tenth worse than the table in place at a case already missed there. Not kept. The same rule over the nine files of corners and crossings together gave 2.71 MHz at tt.
 - **Fix.** Of the trims that keep a band's lock points at the three corners 5% inside 3 to 6 MHz and 0.1 dB under 1.5 dB of peaking, the table takes the one whose worst lock point over the corners and the six crossings is nearest 4.24 MHz (table 3455_78ab_ccdd_ddbd, trims 3 to 13). The corners give 3.16 to 4.33, 3.46 to 4.47 and 3.58 to 5.73 MHz with at most 1.36 dB; at the four crossings already missed, each figure is better than with the table it replaced on the same points, except the greatest bandwidth at fast process, 125 C and 1.14 V over the calibrated cold starts (8.17 to 8.30 MHz).
 - **The loop benches ran tt at a trim that calibration never chose.** Their presets held band 7 at trim 10 at tt while the table held 12 for that band since fc9cd35, so bench `loop` judged the lock error at a pump current 7% under the loop's own. The presets now read the band's trim from `rtl/trim_table.svh`. On this table (band 7 at trim 12, band 3 at 13, band 12 at 5), bench `loop` gives 27.55 ps at tt where trim 10 gave 32.79 ps, and 18.33 and 22.79 ps at slow and fast.
+
+## A reset held from power-up left the logic unknown (logic, reset test)
+
+Figures are from the Icarus reset test and bench `logic` on the model (`signoff sim signoff/tilesynth.toml logic`), and from `flow/run.sh`.
+
+- **The logic clock had no known phase through such a reset.** The ref/2 divider had no reset and took its phase from an edge of `rst_n` seen on the reference. With `rst_n` low from the first reference edge it saw no edge, so in simulation the logic clock stayed X for the whole reset, and band, trim, `en`, `out_half`, CTRL and the sequencer never took their reset values. The reset test dropped `rst_n` 200 ns after the clocks started, so it never saw this. With `rst_n` low from time zero it counted 24 unknown bits after the release (an event at time zero) and 169 (no event at all, where `park`, `pfd_clr`, `guard` and `out_en` stayed X too). No divider of the reference alone can be known in that case: with `rst_n` constant, its two phases are two equal starts of one machine, so the logic clock must come from the reference itself while the reset is held.
+- **Fix.** `ref_clock_divider` resolves `rst_n` on two rising reference edges and retimes it onto a falling edge; that select gives the logic the reference itself while the reset is held, with the ref/2 flop held low, so the select moves only with both inputs low. The reset test runs the three starts of the reset and gives 0 unknown bits at each.
+- **The gate's time-out halved in the reset.** Counted in logic cycles, it ran out after 16.5 cycles of ref/2 in bench `logic`'s case `divider_stop_reset` (bound 32 to 33). It now counts reference periods, two a cycle at ref/2 and one on the reference, and gives 32 cycles.
+- **The flow did not repair the reference-rate paths.** The clock tree builder stops on a second clock on one pin (CTS-0114), so the reference-rate clock was first added only in the timing sessions: the sequencer's paths to `count_start` missed by 0.207 ns at slow. The flow now adds that clock after the tree (`POST_CTS_TCL`), and its repair after global routing meets it with 0.59 ns at slow; worst setup slack 0.405 ns at fast, hold 0.062 ns.

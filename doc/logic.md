@@ -1,11 +1,11 @@
 # Start-up and calibration logic
 
-The logic starts the loop, finds the oscillator's band, loads the pump trim, closes the loop and then watches lock, Vctrl and the reference. It is synthesisable SystemVerilog under `rtl/`, one module a file, with `pll_logic` as its top. Almost all of it runs on the logic clock, which is the reference divided by 2 (about 100 MHz) and is made from `ref_clk` inside the RTL. Because that clock stops with the reference, the loss-of-reference watchdog runs on the divider output divided by 2 instead, and the LOCK pin and the pump's tri-state are formed outside the logic clock.
+The logic starts the loop, finds the oscillator's band, loads the pump trim, closes the loop and then watches lock, Vctrl and the reference. It is synthesisable SystemVerilog under `rtl/`, one module a file, with `pll_logic` as its top. Almost all of it runs on the logic clock, which is the reference divided by 2 (about 100 MHz) and is made from `ref_clk` inside the RTL; while the reset is held the logic clock is the reference itself. Because that clock stops with the reference, the loss-of-reference watchdog runs on the divider output divided by 2 instead, and the LOCK pin and the pump's tri-state are formed outside the logic clock.
 
 | Module | Clock | Function |
 |---|---|---|
 | `pll_logic` | | top, pin logic, reset distribution |
-| `ref_clock_divider` | `ref_clk` | logic clock at ref/2 |
+| `ref_clock_divider` | `ref_clk`, both edges | logic clock at ref/2, the reference itself while the reset is held |
 | `reset_sync` | each domain | reset that asserts at once and releases on the second edge |
 | `sequencer` | logic | start-up, band search, trim, release, window check, time-outs, divider watch |
 | `div_edge_counter` | `div_clk`, logic | divider edges in Gray code, read on the logic clock |
@@ -80,7 +80,7 @@ The watchdog, the divider-edge counter and the output buffer's acknowledge all r
 | Wait | Bound | Module |
 |---|---|---|
 | divider edges, from TRIAL to TRACK | 16 cycles without a change of the count | `sequencer` |
-| gate-closed acknowledge, for band, trim, `en` and `out_half` in every state | 32 cycles with `out_en` low and no acknowledge | `gate_monitor` |
+| gate-closed acknowledge, for band, trim, `en` and `out_half` in every state | 64 reference periods (32 cycles of ref/2) with `out_en` low and no acknowledge | `gate_monitor` |
 | `lor` falling in BIAS | 128 cycles after `en` rose or BIAS was entered | `sequencer` |
 | lock in TRACK | 400 cycles, the acquisition time-out | `sequencer` |
 
@@ -88,7 +88,7 @@ In normal operation the divider gives about two edges a cycle, the acknowledge i
 
 When a bound runs out while enabled, the sequencer goes to FAIL, sets `cal_fail` and the divider-stopped bit (FAULT bit 0), and drops `en` in the same cycle without waiting for the acknowledge. `en` low sets the buffer's static kill, which ends the output on a whole half cycle (0.37 ns from `en` to the last output edge at tt, bench `buffer`) and holds `gate_closed` high, so the gate is then reported closed. `out_en` falls in the same cycle. The loop is left open as in every FAIL (parked, detector cleared, pump tri-stated), LOCK is low and the bias is off. A recalibration runs the cold start again and fails the same way while the divider stays stopped.
 
-During a reset, or with enable cleared, a missing acknowledge drops `en` alone after 32 cycles, and band, trim and `out_half` then take their reset values behind the kill. No flag is set there, since the part is being turned off. The next enable finds the divider stopped. After a reset `lor` stays high, because only divider edges release the watchdog's reset, so BIAS ends on its bound. After a disable `lor` stays low and the edge watch acts in the trial band.
+During a reset, or with enable cleared, a missing acknowledge drops `en` alone after 64 reference periods (32 cycles of ref/2, while the logic runs on the reference in a reset), and band, trim and `out_half` then take their reset values behind the kill. No flag is set there, since the part is being turned off. The next enable finds the divider stopped. After a reset `lor` stays high, because only divider edges release the watchdog's reset, so BIAS ends on its bound. After a disable `lor` stays low and the edge watch acts in the trial band.
 
 The time to the flag is the figure to design against:
 
@@ -101,11 +101,11 @@ The 22 cycles are 4 through the Gray synchroniser and the count register (one of
 
 ## Reset
 
-`rst_n` low gates the output, parks Vctrl and tri-states the pump at once, through the asynchronous reset of those flops. It also drops LOCK and `guard`. Band, trim, `en` and `out_half` have no asynchronous reset. They take their reset values on the logic clock once the reset has been seen on that clock and the gate-closed acknowledge has been seen high, with `out_en` low, for two cycles. With no logic clock they hold, so a reset never moves the bank under a running output. If the acknowledge has not come 32 cycles after `out_en` fell, the divider has stopped and `en` falls alone, as described under Stopped divider.
+`rst_n` low gates the output, parks Vctrl and tri-states the pump at once, through the asynchronous reset of those flops. It also drops LOCK and `guard`. Band, trim, `en` and `out_half` have no asynchronous reset. They take their reset values on the logic clock once the reset has been seen on that clock and the gate-closed acknowledge has been seen high, with `out_en` low, for two cycles. With no logic clock they hold, so a reset never moves the bank under a running output. If the acknowledge has not come 64 reference periods (32 cycles of ref/2) after `out_en` fell, the divider has stopped and `en` falls alone, as described under Stopped divider.
 
 Everything else that feeds the sequencer (CTRL, BAND, TRIM, the lock detector and the synchronisers) is reset on the logic clock too, so no input of the sequencer moves between its clock edges when the reset arrives. The pin flops that must act at once are reset asynchronously, and so is TRIMTAB, so that it reads its reset values before the reference runs. TRIMTAB reaches the sequencer only through `trim`, which a reset catches with the pump already tri-stated and clears on the clock two cycles later. The internal resets are active high, because a simulator that starts every flop at zero then still sees an edge when `rst_n` first falls.
 
-The ref/2 divider has no reset, since it must run through a reset. Each edge of `rst_n`, once resolved on `ref_clk`, holds it low for one more reference period. That only stretches one low phase, and it gives the divider a known phase in simulation.
+While the reset is held the logic runs on the reference itself, so that band, trim, `en`, `out_half` and the flops reset on the clock take their reset values during the reset even when `rst_n` is low from power-up. A ref/2 divider cannot do that in simulation: with every flop unknown and `rst_n` low from the first edge, nothing tells one phase from the other, so its output stays unknown until `rst_n` moves. `ref_clock_divider` resolves `rst_n` on two rising reference edges and retimes it onto a falling edge, and that select switches the logic clock between the ref/2 flop and `ref_clk`. It moves only while the reference is low, and the ref/2 flop is held low while the reference is selected, so no clock pulse is shorter than the reference's half period and no two rising edges come closer than one reference period. The select follows `rst_n` by 1.5 to 2.5 reference periods; the pin flops that must act at once do not wait for it. The gate's time-out counts reference periods, two a cycle at ref/2 and one a cycle on the reference, so it lasts as long in the reset as after a disable.
 
 ## Registers
 
@@ -141,9 +141,9 @@ With CTRL bit 3 the cold start loads BAND and TRIM instead of searching and skip
 
 | Clock | Source | Notes |
 |---|---|---|
-| `ref_clk` | reference buffer | ref/2 divider, watchdog's rising-edge count, reset synchroniser |
-| `ref_clk` falling | reference buffer | `lock_hit` samples, watchdog's falling-edge toggle |
-| logic clock | ref/2, generated in `ref_clock_divider` | everything else |
+| `ref_clk` | reference buffer | ref/2 flop and the first two stages of its select, watchdog's rising-edge count, reset synchroniser |
+| `ref_clk` falling | reference buffer | `lock_hit` samples, watchdog's falling-edge toggle, the logic clock's select |
+| logic clock | ref/2 from `ref_clock_divider`, or `ref_clk` itself through its select while the reset is held | everything else |
 | `div_clk` | divider chain, up to about 220 MHz while searching | divider-edge Gray counter, watchdog clock divider |
 | watchdog clock | `div_clk`/2, generated in `ref_watchdog`, both edges | watchdog samples and `lor` |
 
@@ -151,11 +151,11 @@ The reference and divider domains are asynchronous to each other. Every crossing
 
 ## Verification
 
-`make logic-lint` runs `verilator --lint-only -Wall` on `rtl/` and Yosys with `read_slang` and `synth -top pll_logic`. Verilator prints no warning. Its only waiver is SYNCASYNCNET on `rst_n` and on the logic-domain reset, which are sampled as data on purpose (by the divider's realignment and by `in_reset`). Yosys's generic synthesis gives 1209 cells, 275 of them flops.
+`make logic-lint` runs `verilator --lint-only -Wall` on `rtl/` and Yosys with `read_slang` and `synth -top pll_logic`. Verilator prints no warning. Its only waiver is SYNCASYNCNET on `rst_n` and on the logic-domain reset, which are sampled as data on purpose (by the logic clock's select and by `in_reset`). Yosys's generic synthesis gives 1222 cells, 276 of them flops.
 
-`make logic-reset` runs the reset test in Icarus (`benches/logic/reset_tb.sv`). Every flop starts at X. The clocks run, `rst_n` is asserted for 2 µs while the testbench answers `gate_closed` 12 ns after `out_en` as the output path would, and after the release the test counts the output bits, and the read-back bits of all 16 addresses, that are X or Z, once 20 ns after the release and once 500 ns later. It prints `reset_unknowns = 0`. With the trim's clear taken out of the sequencer's reset branch, by hand, the same test printed `reset_unknowns = 8`.
+`make logic-reset` runs the reset test in Icarus (`benches/logic/reset_tb.sv`) at three starts of the reset: `rst_n` high and falling 200 ns after the clocks start, `rst_n` low from time zero by an assignment at time zero, and `rst_n` low from time zero by its declaration alone, with no event for the simulator. Every flop starts at X. The clocks run, `rst_n` is held low for 2 µs while the testbench answers `gate_closed` 12 ns after `out_en` as the output path would, and after the release the test counts the output bits, and the read-back bits of all 16 addresses, that are X or Z, once 20 ns after the release and once 500 ns later. It prints each start's count and their sum, `reset_unknowns = 0`. The logic that divided the reference with no select, taking its phase from an edge of `rst_n`, gave 0, 24 and 169 at the three starts. With the trim's clear taken out of the sequencer's reset branch, by hand, the test gives 8 at each start, `reset_unknowns = 24`.
 
-Bench `logic` (`benches/logic/run.sh`) runs the reset test, then builds the C++ bench in `benches/logic/bench.cpp` against the model library and runs it on `model/params/tt.txt` (or the file named by `LOGIC_PARAMS`). It prints `reset_unknowns`, then `failures`, the number of cases with any failed check, with one line for each such case. A missing parameter file, a failed build or a bench that stops ends the script with an error. Every case checks, after every evaluation of the logic, that the band moves only with the pump tri-stated, Vctrl parked and the output gated, that trim and `en` move only with the gate closed (except that `en` may fall with the gate open once a case has stopped the divider), that `out_half` moves only with the gate closed, that `lor` always has the pump tri-stated, that LOCK is never high with `lor`, and that `cal_fail` never has the output enabled. The two cold-start cases also report how long `lor` took to fall after `en` rose, which must stay under half its bound of 128 cycles. Every cold start is checked against the search's expected outcome (the slowest band counting at least 256, within 1.5 counts, from straight lines through the parameter file's oscillator points) and against the window check (a step exactly when the settled Vctrl was outside the taps, towards the centre, at most once).
+Bench `logic` (`benches/logic/run.sh`) runs the reset test, then builds the C++ bench in `benches/logic/bench.cpp` against the model library and runs it on `model/params/tt.txt` (or the file named by `LOGIC_PARAMS`). It prints each start's count and `reset_unknowns`, then `failures`, the number of cases with any failed check, with one line for each such case. A missing parameter file, a failed build or a bench that stops ends the script with an error. Every case checks, after every evaluation of the logic, that the band moves only with the pump tri-stated, Vctrl parked and the output gated, that trim and `en` move only with the gate closed (except that `en` may fall with the gate open once a case has stopped the divider), that `out_half` moves only with the gate closed, that `lor` always has the pump tri-stated, that LOCK is never high with `lor`, and that `cal_fail` never has the output enabled. The two cold-start cases also report how long `lor` took to fall after `en` rose, which must stay under half its bound of 128 cycles. Every cold start is checked against the search's expected outcome (the slowest band counting at least 256, within 1.5 counts, from straight lines through the parameter file's oscillator points) and against the window check (a step exactly when the settled Vctrl was outside the taps, towards the centre, at most once).
 
 | Case | What it does and checks |
 |---|---|
@@ -184,23 +184,23 @@ Bench `logic` (`benches/logic/run.sh`) runs the reset test, then builds the C++ 
 
 ### Results
 
-Bench `logic` on `model/params/tt.txt`, which bench `blocks` writes at tt from the schematic netlists, run as `signoff sim signoff/tilesynth.toml logic`. The figures are from the model and are not sign-off figures of the loop.
+Bench `logic` on `model/params/tt.txt`, which bench `blocks` writes at tt from the schematic netlists, run as `signoff sim signoff/tilesynth.toml logic` on the tree that runs the logic on the reference while the reset is held (43 CPU s with the build). The figures are from the model and are not sign-off figures of the loop.
 
 | Figure | Value |
 |---|---|
 | `failures` (24 cases) | 0 |
 | `reset_unknowns` | 0 |
-| cold start at 195 MHz, write to LOCK | 8.15 µs |
+| cold start at 195 MHz, write to LOCK | 8.16 µs |
 | cold start at 205 MHz | 7.76 µs |
-| end band 0 or 15 | 9.33 µs |
+| end band 0 or 15 | 9.32 µs |
 | reference return, at 205 MHz | 7.74 µs |
 | `lor` after the first missing edge, worst of ten stops | 3.02 reference periods |
-| `lor` falling after `en` at a cold start (bound 128) | 17.8 and 18.7 cycles |
+| `lor` falling after `en` at a cold start (bound 128) | 18.7 and 18.7 cycles |
 | divider stop in lock to `cal_fail`, worst of six stops (bound 22) | 20.25 cycles |
-| `out_en` low to `en` low on the gate time-out, in reset and after a disable | 32.5 and 33 cycles |
+| `out_en` low to `en` low on the gate time-out, in reset and after a disable | 32 and 33 cycles |
 | `en` to `cal_fail` with `lor` held (bound 128) | 128 cycles |
 
-With the search-compare fault (`tests/faults/search_compare.patch`) applied to a copy of the project, the same bench printed `failures = 22` of 24 cases: the 19 of the first 20 that the fault also fails on the logic before the divider bounds, and three divider-stop cases, whose cold start does not lock. Without the fault, the logic before the bounds fails the four divider-stop cases and passes the other 20, because no `cal_fail` comes within 4 µs of any stop.
+With the search-compare fault (`tests/faults/search_compare.patch`) applied to a copy of the project, the same bench printed `failures = 22` of 24 cases (again on the tree with the reset's clock select, `make logic-fault`): the 19 of the first 20 that the fault also fails on the logic before the divider bounds, and three divider-stop cases, whose cold start does not lock. Without the fault, the logic before the bounds fails the four divider-stop cases and passes the other 20, because no `cal_fail` comes within 4 µs of any stop.
 
 Not run yet: any simulation of the logic with the transistor blocks.
 
@@ -215,35 +215,37 @@ The constraints are in `flow/pll_logic.sdc`. Every clock is timed at the top of 
 | Clock | Source | Period | Notes |
 |---|---|---|---|
 | `ref_clk` | port | 4.878 ns | 205 MHz reference, both edges used |
-| `logic_clk` | `ref_clk`/2 | 9.756 ns | generated on the buffer after the divider flop |
+| `logic_clk` | `ref_clk`/2 | 9.756 ns | generated on the buffer after the logic clock's select |
+| `logic_bypass_clk` | `ref_clk` | 4.878 ns | the logic clock while the reset is held, on the same buffer, logically exclusive with `logic_clk` |
 | `div_clk` | port | 4.545 ns | 220 MHz, the divider's fastest rate while the search counts the top band |
 | `watchdog_clk` | `div_clk`/2 | 9.091 ns | generated on the buffer after its flop, both edges used |
 
-`ref_clk` and `logic_clk` form one group and `div_clk` and `watchdog_clk` the other, and the two groups are asynchronous. The paths between them are the Gray counter into the logic, the reference's Gray code into the watchdog, the `lor` synchroniser, the `lor` flag on its way to `hiz` and `lock`, and the reset into the divider's reset synchroniser. They have no hold check and a `set_max_delay -ignore_clock_latency` of one divider period, which keeps a Gray code's skew under one period of either clock. Inside the reference group everything is timed as usual, including the half-period path from the falling-edge `lock_hit` samples to the logic clock.
+`ref_clk`, `logic_clk` and `logic_bypass_clk` form one group and `div_clk` and `watchdog_clk` the other, and the two groups are asynchronous. The paths between them are the Gray counter into the logic, the reference's Gray code into the watchdog, the `lor` synchroniser, the `lor` flag on its way to `hiz` and `lock`, and the reset into the divider's reset synchroniser. They have no hold check and a `set_max_delay -ignore_clock_latency` of one divider period, which keeps a Gray code's skew under one period of either clock. Inside the reference group everything is timed as usual, including the half-period paths from the falling-edge `lock_hit` samples to the logic clock and from the select's falling-edge flop to the ref/2 flop. Every path inside the logic is timed against both logic clocks, so at the reference's period too; the ports are timed against `logic_clk` alone, since the reset ignores them.
 
 The inputs that land on synchronisers (`rst_n`, `vlo`, `vhi`, `gate_closed`, `reg_we`) and the register bus, which is held across the synchronised write strobe, get an input delay of a fifth of the logic period against `logic_clk` and no hold check. `lock_hit`, which moves 1.2 ns (tt) to 1.5 ns (slow process at -40 C) after a reference edge in bench `pfd`, is given 0.2 to 2.0 ns after the rising edge of `ref_clk`. Outputs get a fifth of the logic period and 10 fF, and every input is driven by an `sg13g2_buf_4`. The clock uncertainty is 100 ps for setup and 50 ps for hold. The 5% derate (`set_timing_derate -early 0.95 -late 1.05`) is part of the SDC, so the flow already repairs against derated delays.
 
-Some settings work around the tools on this platform. The clock tree builder crashes on a generated clock defined on a flop's own output, so a hook after synthesis (`flow/clock_roots.tcl`) puts an `sg13g2_buf_4` behind each divider flop, and the SDC defines each generated clock on whatever drives its clock net, which is then that buffer. The hook also marks the two buffers as netlist cells, because the tree builder leaves a net alone when a buffer from timing repair drives it. The platform's routing tracks are replaced by the cells' own grid (0.48 by 0.42 µm, `flow/make_tracks.tcl`), the global router holds back 30% of each layer (`flow/fastroute.tcl`), and the fill cells include no decaps.
+Some settings work around the tools on this platform. The clock tree builder crashes on a generated clock defined on a flop's own output, so a hook after synthesis (`flow/clock_roots.tcl`) puts an `sg13g2_buf_4` behind the logic clock's select and behind the watchdog's divider flop, and the SDC defines each generated clock on whatever drives its clock net, which is then that buffer. The tree builder also stops on a second clock on one pin (CTS-0114), so `logic_bypass_clk` is not in `flow/pll_logic.sdc`: `flow/bypass_clock.tcl` adds it, through the flow's hook after the clock tree (`POST_CTS_TCL`), which carries it into the constraints of global routing and its timing repair, and in each of the project's timing sessions. Synthesis, placement and the repair after the tree see `logic_clk` alone. The hook also marks the two buffers as netlist cells, because the tree builder leaves a net alone when a buffer from timing repair drives it. The platform's routing tracks are replaced by the cells' own grid (0.48 by 0.42 µm, `flow/make_tracks.tcl`), the global router holds back 30% of each layer (`flow/fastroute.tcl`), and the fill cells include no decaps.
 
 ### Slack and power
 
-`route_violations` is the detailed router's count of DRC violations plus the nets that break the antenna rule. With both corners in one session the flow mixes their clock latencies, so the row figures are taken afterwards by `flow/timing.tcl` with one corner loaded a session (slow: 1.08 V and 125 C, fast: 1.32 V and -40 C). Each session extracts the routed block with OpenRCX and reads the SDC with propagated clocks. The platform ships a single set of extraction rules, so we scale the extracted R and C by 1.1 at slow and by 0.9 at fast. The script prints the worst setup and hold slack over both corners, recovery and removal included, and stops with an error if `check_setup` reports anything (an unclocked register, an unconstrained endpoint, a loop). Slew, capacitance and fanout violations are counted as `electrical_violations`.
+`route_violations` is the detailed router's count of DRC violations plus the nets that break the antenna rule. With both corners in one session the flow mixes their clock latencies, so the row figures are taken afterwards by `flow/timing.tcl` with one corner loaded a session (slow: 1.08 V and 125 C, fast: 1.32 V and -40 C). Each session extracts the routed block with OpenRCX and reads the SDC with propagated clocks. The platform ships a single set of extraction rules, so we scale the extracted R and C by 1.1 at slow and by 0.9 at fast. The script prints the worst setup and hold slack over both corners, recovery and removal included, and stops with an error if `check_setup` reports anything (an unclocked register, an unconstrained endpoint, a loop, a generated clock with no path to its source). Registers with two clocks are reported apart, and the session writes an error into the same report unless they are exactly the registers of `logic_clk` and of `logic_bypass_clk`. Slew, capacitance and fanout violations are counted as `electrical_violations`.
 
 The power is taken in a third session at typical (1.2 V, 25 C), vectorless, with 0.1 transitions per period of the fastest clock on every input and every clock at the rate of the table above. The two generated clocks get their rate on their buffers by hand, because the timer would otherwise carry the activity of the divider flop's data input onto the whole tree. Most of the power is the flops' and the trees' on the clock edges, so it changes little with the input activity.
 
 ### Flow results
 
-Bench `flow`, run as `signoff sim signoff/tilesynth.toml flow` on the tree with the divider bounds in place. Every figure comes from the flow's routed layout, extracted by OpenRCX. The same script on the logic before those bounds gave the second column.
+Bench `flow`'s script (`flow/run.sh`), run on the tree that runs the logic on the reference while the reset is held. Every figure comes from the flow's routed layout, extracted by OpenRCX. The second column is bench `flow` (`signoff sim signoff/tilesynth.toml flow`) on the tree before that change, with the divider bounds in place, when the logic was timed at ref/2 alone.
 
-| Figure | Value | Before the bounds |
+| Figure | Value | Before the reset's clock select |
 |---|---|---|
 | `route_violations` | 0 | 0 |
-| `setup_slack_ns`, at slow (`lock_hit` into its falling-edge sample, against the input's 2.0 ns) | 0.330 | 0.336 |
-| `hold_slack_ns`, at fast (between the two stages of the reset seen on the logic clock) | 0.056 | 0.057 |
+| `setup_slack_ns`, worst of slow and fast (at fast, `lock_hit` into its falling-edge sample, against the input's 2.0 ns) | 0.405 | 0.330 (at slow, the same path) |
+| worst setup slack of `logic_bypass_clk` (at slow, the divider-edge count into the sequencer's `end_check`) | 0.59 | not timed |
+| `hold_slack_ns`, at fast (between two stages of a synchroniser on the logic clock) | 0.062 | 0.056 |
 | `electrical_violations` | 0 | 0 |
-| cells, fill not counted | 1851 | 1729 |
-| cell area | 31,226 µm² | 29,143 µm² |
-| core area and utilisation | 85,502 µm², 36.5% | 79,485 µm², 36.7% |
-| `power_mw`, typical, vectorless | 4.00 | 3.76 |
+| cells, fill not counted | 1785 | 1851 |
+| cell area | 30,727 µm² | 31,226 µm² |
+| core area and utilisation | 83,702 µm², 36.7% | 85,502 µm², 36.5% |
+| `power_mw`, typical, vectorless | 4.01 | 4.00 |
 
-Of the power, 1.93 mW is in the flops, 1.87 mW in the clock trees and 0.20 mW in the other gates. The bounds add 15 flops (the low bits of the last count, the idle and acknowledge counters and the flag), and these with their part of the clock trees make up the 0.24 mW. The run took 428 CPU seconds and 303 s of wall time, with the flow on two threads. Detailed routing alone took 327 CPU seconds.
+Of the power, 1.93 mW is in the flops, 1.87 mW in the clock trees and 0.21 mW in the other gates. The run took 338 CPU seconds (user and system) with the flow on two threads. The same script with `logic_bypass_clk` added only in the timing sessions, so that the flow repaired against `logic_clk` alone, left -0.207 ns at slow on the sequencer's paths to `count_start` at the reference's period; that is why the flow now adds the clock after the tree.

@@ -1920,3 +1920,23 @@ With that table and the loop presets reading their trims from it (band 7 at trim
 | `loop`, fast | 22.79 ps, 0, 1, 7.30%, 35.53 mW, 0.6518 V | 521.4, 792.0, 1756.9, 413.8 |
 | `spur`, tt / slow / fast | -83.15 / -82.99 / -84.44 dBc; ten mismatch samples -84.67 to -82.13 / -84.26 to -81.77 / -85.16 to -78.49 dBc | gain 50.6 / 22.8 / 27.7, loop 109.6 / 103.0 / 91.6 (nominal run) |
 | `logic` | 0 failures, 0 reset unknowns | |
+
+## Logic on the reference while the reset is held (bench `logic`, reset test, flow, model)
+
+Runs on the working tree of the change that gives the logic the reference itself while `rst_n` is held, one run at a time beside other work on 8 cores. Logic figures are RTL simulations (Icarus, and Verilator around the model); flow figures are the routed block extracted by OpenRCX.
+
+| Run | How | Figures | CPU s | Result |
+|---|---|---|---|---|
+| reset test, before | `benches/logic/run.sh reset` on the tree before the change | `reset_unknowns` 0, 24 and 169 at the three starts (falling after 200 ns, low from time zero with an event, low by declaration) | under 1 | missed, as the case requires |
+| reset test | the same on the change | 0, 0 and 0 | under 1 | met |
+| reset test with the trim's clear taken out of the sequencer's reset branch, by hand, in a copy | the same | 8 at each start, 24 | under 1 | caught |
+| logic bench, first build | `benches/logic/run.sh`, the gate's time-out still counted in logic cycles | 24 cases, 1 failure: `divider_stop_reset`, `en` low 16.5 cycles after `out_en` (bound 32 to 33) | about 40 | missed |
+| logic bench | `signoff sim signoff/tilesynth.toml logic` | rows `logic_bench` 0 and `logic_reset` 0, 24 cases; cold starts 8.159 and 7.761 µs (8.154 and 7.756 before), `lor` waits 18.74 and 18.72 cycles (17.81 and 18.72), end bands 9.320 µs (9.325), gate time-out 32.00 and 33.00 cycles (32.50 and 33.00), divider stop 20.25 cycles, `lor` 3.02 periods, reference return 7.744 µs | 48.8 with the build | met |
+| logic bench with `tests/faults/search_compare.patch` | `make logic-fault` | `failures` 22 of 24 | about 40 | caught |
+| model | `tsmodel all` on `model/params/{tt,slow,fast}.txt`, before and after | every figure equal to the digits printed; `model_cpu_s` 2.5 to 2.9 | 3 a file | unchanged |
+| model tests | `ctest` in `build/model` | 11 of 11 | about 35 s wall | passed |
+| lint | `make logic-lint` | Verilator no warning; Yosys generic synthesis 1222 cells, 276 flops | under 5 | clean |
+| flow, reference-rate clock in the timing sessions only | `flow/run.sh` | `setup_slack_ns` -0.207 (slow, sequencer to `count_start` at the reference's period), hold 0.062 | 386 | missed |
+| flow | `flow/run.sh`, the clock added after the tree | 0 route violations, setup 0.405 ns (fast, `lock_hit` sample), `logic_bypass_clk` 0.59 ns at slow, hold 0.062 ns, 0 electrical violations, 1785 cells, 4.01 mW | 338 | met |
+
+The first flow run with the two logic clocks in one constraint file stopped in the clock tree builder (CTS-0114, a second clock on one pin); a run with the rising-edge stage of the select on a falling edge gave -0.82 ns at slow from `rst_n`'s input delay into that half-period stage, so the select's first two stages are on rising edges.
