@@ -1,7 +1,8 @@
 // Start-up and calibration logic of the PLL. It runs on ref/2 (on the
 // reference itself while the reset is held), counts divider edges for the band
-// search and the lock detector, and watches the reference from the divider side. Reset gates the output and opens the loop at once,
-// while band, trim, en and out_half wait for the gate-closed acknowledge.
+// search and the lock detector, and watches the reference from the divider
+// side. Reset gates the output and opens the loop at once, while band, trim,
+// en and out_half wait for the gate-closed acknowledge.
 // Every wait on the divider domain is bounded, and a stopped divider ends in
 // cal_fail with the divider-stopped bit in FAULT.
 module pll_logic (

@@ -72,7 +72,7 @@ module reset_tb #(
     count_unknowns();
     #500000;
     count_unknowns();
-    $display("start %0d: reset_unknowns = %0d", START, unknowns);
+    $display("reset_unknowns = %0d", unknowns);
     $finish;
   end
 

@@ -22,9 +22,7 @@ reset_test() {
       || fail "iverilog failed, see $out/reset.log"
     vvp -n "$out/reset_tb_$start.vvp" > "$out/reset_$start.log" 2>&1 \
       || fail "vvp failed, see $out/reset_$start.log"
-    count=$(grep -cE "^start $start: reset_unknowns = [0-9]+\$" "$out/reset_$start.log" || true)
-    [ "$count" = 1 ] || fail "expected one reset_unknowns line in $out/reset_$start.log, found $count"
-    count=$(grep -E "^start $start: reset_unknowns = " "$out/reset_$start.log" | awk '{print $NF}')
+    count=$(figure_line reset_unknowns "$out/reset_$start.log" | awk '{print $NF}')
     echo "start $start: reset_unknowns = $count" | tee -a "$out/reset.log"
     total=$((total + count))
   done

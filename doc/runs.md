@@ -1927,14 +1927,14 @@ Runs on the working tree of the change that gives the logic the reference itself
 
 | Run | How | Figures | CPU s | Result |
 |---|---|---|---|---|
-| reset test, before | `benches/logic/run.sh reset` on the tree before the change | `reset_unknowns` 0, 24 and 169 at the three starts (falling after 200 ns, low from time zero with an event, low by declaration) | under 1 | missed, as the case requires |
+| reset test, before | `benches/logic/run.sh reset` on the tree before the change | `reset_unknowns` 0, 24 and 169 at the three starts (falling after 200 ns, low from time zero with an event, low by declaration) | not timed, under 1 s of wall time | missed, as the case requires |
 | reset test | the same on the change | 0, 0 and 0 | under 1 | met |
 | reset test with the trim's clear taken out of the sequencer's reset branch, by hand, in a copy | the same | 8 at each start, 24 | under 1 | caught |
-| logic bench, first build | `benches/logic/run.sh`, the gate's time-out still counted in logic cycles | 24 cases, 1 failure: `divider_stop_reset`, `en` low 16.5 cycles after `out_en` (bound 32 to 33) | about 40 | missed |
+| logic bench, first build | `benches/logic/run.sh`, the gate's time-out still counted in logic cycles | 24 cases, 1 failure: `divider_stop_reset`, `en` low 16.5 cycles after `out_en` (bound 32 to 33) | not timed | missed |
 | logic bench | `signoff sim signoff/tilesynth.toml logic` | rows `logic_bench` 0 and `logic_reset` 0, 24 cases; cold starts 8.159 and 7.761 µs (8.154 and 7.756 before), `lor` waits 18.74 and 18.72 cycles (17.81 and 18.72), end bands 9.320 µs (9.325), gate time-out 32.00 and 33.00 cycles (32.50 and 33.00), divider stop 20.25 cycles, `lor` 3.02 periods, reference return 7.744 µs | 48.8 with the build | met |
-| logic bench with `tests/faults/search_compare.patch` | `make logic-fault` | `failures` 22 of 24 | about 40 | caught |
+| logic bench with `tests/faults/search_compare.patch` | `make logic-fault` | `failures` 22 of 24 | not timed | caught |
 | model | `tsmodel all` on `model/params/{tt,slow,fast}.txt`, before and after | every figure equal to the digits printed; `model_cpu_s` 2.5 to 2.9 | 3 a file | unchanged |
-| model tests | `ctest` in `build/model` | 11 of 11 | about 35 s wall | passed |
+| model tests | `ctest` in `build/model` | 11 of 11 | not timed (34.8 s of wall time) | passed |
 | lint | `make logic-lint` | Verilator no warning; Yosys generic synthesis 1222 cells, 276 flops | under 5 | clean |
 | flow, reference-rate clock in the timing sessions only | `flow/run.sh` | `setup_slack_ns` -0.207 (slow, sequencer to `count_start` at the reference's period), hold 0.062 | 386 | missed |
 | flow | `flow/run.sh`, the clock added after the tree | 0 route violations, setup 0.405 ns (fast, `lock_hit` sample), `logic_bypass_clk` 0.59 ns at slow, hold 0.062 ns, 0 electrical violations, 1785 cells, 4.01 mW | 338 | met |
