@@ -12,9 +12,11 @@ XM1 outp vg sp VSS sg13_lv_nmos w=400u l=0.13u ng=200 $ gm 40 mS at 3 mA, Cgs is
 XM2 outn vg sn VSS sg13_lv_nmos w=400u l=0.13u ng=200 $ gm 40 mS at 3 mA, Cgs is part of Ce
 
 * Tails, 225 units of the bias block's vbg, which holds within 3% over temperature and
-* moves mostly with the resistor corner. 4.5 mA a side at typical, not 3 mA: at slow
-* (17.6 uA a unit, 4.0 mA a side) band 15 starts with only 0.3 V of swing. The gates sit
-* behind a low-pass, because the 1:56 mirror would copy the bias block's noise onto the tank.
+* moves mostly with the resistor corner. 4.5 mA a side at typical, not 3 mA, for start-up
+* at slow (17.6 uA a unit, 4.0 mA a side). Even so, at slow the lowest bands (band 15, and
+* 11 to 14 at low Vctrl) do not start; those points lie below 5.85 GHz there, so the range
+* does not need them. The gates sit behind a low-pass, because the 1:56 mirror would copy the bias
+* block's noise onto the tank.
 Xtail vbg vtail park VDD VSS tailbias
 XT1 sp vtail VSS VSS sg13_lv_nmos w=2u l=0.5u m=225 $ 225 x 20 uA
 XT2 sn vtail VSS VSS sg13_lv_nmos w=2u l=0.5u m=225 $ 225 x 20 uA

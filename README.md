@@ -15,7 +15,7 @@ The oscillator is a differential common-gate Colpitts. Its MOS varactors and its
 
 `bias` feeds every block from a Banba reference on the kit's pnpMPA diodes, whose branch current is a flat voltage over rppd. The pump current times the filter's R1 therefore holds over supply, temperature and the resistor corner, and the oscillator's tails no longer follow the constant-gm current. The ports of every block are listed in `doc/blocks.md`, and the analog top `spice/pll_core.spice` only instantiates the blocks.
 
-The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/logic.md`) runs on ref/2, and on the reference itself while the reset is held. It enables the bias, parks Vctrl, searches the band by successive approximation on a 128-cycle count of divider edges, takes the pump trim from a per-band table, steps the band once if Vctrl settles outside the monitor's window, and declares lock on three clean windows of divider edges. A watchdog on the divider output flags a lost reference within four reference periods and tri-states the pump. The loop model (`model/`, C++, described in `doc/model.md`) runs that same logic through Verilator against the blocks' measured figures, so that cold start, reference loss, bandwidth, peaking and jitter can be judged at every corner.
+The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/logic.md`) runs on ref/2, and on the reference itself while the reset is held. It enables the bias, parks Vctrl, searches the band by successive approximation on a 128-cycle count of divider edges, takes the pump trim from a per-band table, steps the band once if Vctrl settles outside the monitor's window, and declares lock on three clean windows of divider edges. A watchdog on the divider output flags a lost reference within four reference periods of the first missing rising edge and tri-states the pump. The loop model (`model/`, C++, described in `doc/model.md`) runs that same logic through Verilator against the blocks' measured figures, so that cold start, reference loss, bandwidth, peaking and jitter can be judged at every corner.
 
 ## Results
 
@@ -23,7 +23,7 @@ Every figure below comes from ngspice 45 with the kit's models. The tank is draw
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.628 | 5.434 | 5.824 | `osc`, extracted tank |
+| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.628 | 5.434, ringing of band 15, which does not start (below) | 5.824 | `osc`, extracted tank |
 | `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.312 | 6.172 | 6.464 | `osc`, extracted tank |
 | `band_overlap` (also `signoff/tank.toml`) | ≥ 25 MHz | 59.4 | 63.5 | 62.3 | `osc`, extracted tank |
 | `device_gate_voltage`, largest gate-source or gate-drain voltage in the oscillator (project row) | ≤ 1.65 V | 1.36 | 1.20 | 1.54 | `osc`, extracted tank |
@@ -35,7 +35,7 @@ Every figure below comes from ngspice 45 with the kit's models. The tank is draw
 | `jitter_corners`, the same at slow and fast (estimate, project row) | ≤ 1.5 ps | | 0.24 | 0.23 | `blocks`, model |
 | `cold_start`, later of 195 and 205 MHz | ≤ 12 µs | 8.15 | 9.10 | 9.56 | `blocks`, model |
 | `reference_return` | ≤ 12 µs | 8.14 | 9.08 | 9.54 | `blocks`, model |
-| `lor_detect` | ≤ 4 periods | 3.02 | 3.03 | 3.02 | `blocks`, model |
+| `lor_detect`, from the first missing rising edge | ≤ 4 periods | 3.02 | 3.03 | 3.02 | `blocks`, model |
 | `holdover`, 2 µs after the flag | ≤ 2% | 0.06 | 0.11 | 0.06 | `blocks`, model |
 | `runt_free`, shortest output pulse, tank at the least and greatest swing of the bands that can lock | ≥ 40% | 47.7 | 44.4 | 49.0 | `buffer` |
 | `runt_free_mismatch`, ten samples at tt | ≥ 40% | 46.8 to 48.2 | | | `buffer` |
@@ -53,6 +53,8 @@ Every figure below comes from ngspice 45 with the kit's models. The tank is draw
 | the same at fast process, 125 C, 1.14 and 1.26 V (project rows) | 50 to 300 ps | | | 80 to 100, 69.9 to 79.9 | `pfd` |
 | `divider_range`, at 0.2 V a side (0.15 V at slow), and at slow process -40 C and fast process 125 C, both supplies (project rows) | ≤ 0.5 cycles | 0.006 | 0.010; cold 0.008 | 0.007; hot 0.047 | `divider` |
 | `divider_range`, `runt_free`, `output_swing` at slow transistors with low R and C, and fast transistors with high R and C (`signoff/rc_crossings.toml`) | as above | | 0.026, 48.2%, 516 mVpp | 0.008, 44.9%, 1,043 mVpp | `divider`, `buffer` |
+
+At slow the lowest bands do not start: band 15, and bands 11 to 14 at the low Vctrl points. Bench `osc` reads each frequency over 12 cycles from 2.5 ns and does not check that the swing holds, so its `range_low` figure there (5.434 GHz) is the ringing of band 15 after the bench's kick, not an oscillation. At slow the points that do not start lie below 5.85 GHz and the band search never uses them; 5.85 to 6.15 GHz is covered there by the bands that do start.
 
 The oscillator's tails take `vbg` through a 330 kΩ, 9.5 pF low-pass (`spice/tailbias.spice`, corner 30 to 42 kHz), which `park` bypasses from reset through the band search, so the bias block's noise no longer dominates. The jitter estimate at tt fell from 1.13 to 0.27 ps, of which the pump gives 0.18 ps, the bias block 0.15 ps, the oscillator's own devices 0.10 ps and the filter's resistors 0.08 ps; at slow and fast it is 0.24 and 0.23 ps (model, estimate; `make model-tt` on `model/params/tt.txt`, from bench `blocks` on c39f859; the plot below is of the earlier tree). The model takes the detector's measured charge for each phase error from a curve at trim 8 (page Loop model). Near lock the detector's pulses are not fully formed at the pump's switches, so the curve's small-signal gain is 2.5 to 3.5 times the pump's DC current over the corners (2.7 at tt), and the pump is sized for it (67 to 140 µA at tt). A detector whose pulses reach the rails was built and withdrawn: its gain near zero error still rose to 1.5 to 7 times the DC current, since the reset adds a few fC when both clocks arrive together, and no pump size held the bandwidth rows with it (Design failures, "Detector and pump at 200 to 500 µA"). A second build found the detector's own part of that excess (a slow node behind its NAND3, the second flip-flop's load, and its reset racing the pulse end) and mended it, so that its pulse-width difference follows the error within 2%, but the pump's dump node still carries charge from one cycle into the next at the top of the window, and bench `blocks` at fast missed the bandwidth rows with it, so it was taken out too (Design failures, "The detector's slope near zero: a second build, also withdrawn"; commit 1cf58ab). The project's row on the detector's linearity therefore stands in `signoff/pending` as not built. The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
 

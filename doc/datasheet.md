@@ -24,7 +24,7 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | `lock_hit` | out | UP or DN still high after the sampling delay of either edge |
 | `vlo`, `vhi` | out | Vctrl under or over the monitor's taps, which sit below VDD by drops that shrink with temperature (0.474 and 0.690 V at tt) |
 | `en` | in | bias enable |
-| `b0` to `b3` | in | bank code, 0 is the highest band |
+| `b0` to `b3` | in | bank code, 0 is the highest band; driven from a logic cell (about 1 kΩ or more at the tank's frequency) and not decoupled, since a drive that is stiff at 6 GHz holds the bank switches' gates still and lowers the low bands' frequency and gain |
 | `t0` to `t3` | in | pump trim, (3.5 + trim/4) units of the bias block's reference current, about 67 to 140 µA at tt |
 | `park`, `hiz`, `pfd_clr`, `guard` | in | Vctrl park at VDD/2, pump tri-state, detector clear, pulse guard |
 | `out_en`, `out_half` | in | output gate and half-rate select |
@@ -35,7 +35,7 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest band at Vctrl 0.35 V (GHz), extracted tank | 5.629 | 5.432 | 5.825 | ≤ 5.85 | `osc` |
+| Lowest band at Vctrl 0.35 V (GHz), extracted tank | 5.629 | 5.432, ringing of band 15, which does not start (below) | 5.825 | ≤ 5.85 | `osc` |
 | Highest band at Vctrl 0.80 V (GHz), extracted tank | 6.313 | 6.173 | 6.465 | ≥ 6.15 | `osc` |
 | Least overlap of adjacent bands (MHz), extracted tank | 59.7 | 63.7 | 62.5 | ≥ 25 | `osc` |
 | Oscillator gain at 6 GHz, least to most over the bands that reach it (MHz/V), extracted tank | 198 to 284 | 232 to 275 | 268 to 332 | | `osc` |
@@ -57,7 +57,7 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 0.27 | | | ≤ 1.2 | `blocks`, model |
 | Integrated jitter by source at tt / slow / fast (ps rms), model estimate: pump, bias block, oscillator devices, filter resistors | 0.18, 0.15, 0.10, 0.08 | 0.20, 0.04, 0.08, 0.09 | 0.15, 0.13, 0.08, 0.08 | | `blocks`, model |
 
-The oscillator's range, overlap and gate-voltage rows are from bench `osc` with the tail filter in (`signoff sim signoff/tilesynth.toml osc --corner C`, the working tree that became 271192a, whose `vco` 894fc96 keeps; Loop runs, "Oscillator tail filter"), and its gain row and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. At tt it comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt with the tail filter in), run by `make plots-noise` on the tree of 894fc96, and equals what `tsmodel all` prints on that file; at slow and fast it is `tsmodel all` on the parameter files of bench `blocks` at those corners (run folders `build/r13/blocks-C`) with the trim table of 894fc96. The specification states jitter at tt only. The spur rows come from bench `spur` in the sign-off run (`.ci/run`) of c39f859: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer, lock-hit, guard, jitter and spur rows, and the output buffer's ten mismatch samples at tt (46.8 to 48.2%), come from the sign-off run of c39f859 (Loop runs, "Sign-off run of c39f859").
+The oscillator's range, overlap and gate-voltage rows are from bench `osc` with the tail filter in (`signoff sim signoff/tilesynth.toml osc --corner C`, the working tree that became 271192a, whose `vco` 894fc96 keeps; Loop runs, "Oscillator tail filter"), and its gain row and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). At slow the lowest bands do not start: band 15, and bands 11 to 14 at the low Vctrl points. Bench `osc` reads each frequency over 12 cycles from 2.5 ns and does not check that the swing holds, so the lowest band's figure there (5.432 GHz) is the ringing of band 15 after the bench's kick, not an oscillation. At slow the points that do not start lie below 5.85 GHz and the band search never uses them; 5.85 to 6.15 GHz is covered there by the bands that do start. The bench drives the bank code through about 1 kΩ, as a logic cell does, and the oscillator's curves, and so the trim table and the bandwidth rows, are measured with that drive. The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. At tt it comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt with the tail filter in), run by `make plots-noise` on the tree of 894fc96, and equals what `tsmodel all` prints on that file; at slow and fast it is `tsmodel all` on the parameter files of bench `blocks` at those corners (run folders `build/r13/blocks-C`) with the trim table of 894fc96. The specification states jitter at tt only. The spur rows come from bench `spur` in the sign-off run (`.ci/run`) of c39f859: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer, lock-hit, guard, jitter and spur rows, and the output buffer's ten mismatch samples at tt (46.8 to 48.2%), come from the sign-off run of c39f859 (Loop runs, "Sign-off run of c39f859").
 
 ## Power at tt
 

@@ -69,7 +69,7 @@ The output is enabled while the sequencer tracks, lock is high and CTRL bit 1 as
 
 The watchdog cannot use the logic clock, which stops with the reference. Every rising reference edge steps a 2-bit Johnson count and every falling edge a toggle, which together form a 3-bit Gray code that repeats every 8 edges. The watchdog clock is `div_clk` divided by 2, and both of its edges sample the code. When two samples one watchdog period apart are equal, no reference edge came in that period and `lor` is raised half a watchdog period later. `lor` falls after four watchdog periods in a row with edges.
 
-In lock both watchdog edges fall on rising reference edges, while the falling reference edges lie half a period away from them. A single missing reference pulse leaves a gap of 1.5 reference periods, and every watchdog period contains at least one falling edge, so one missing edge never raises `lor` even with the divider edge jittering across the reference edge. A stopped reference raises it at most about 3 reference periods after the first missing edge. A second sampling stage would add half a watchdog period, which could push the worst case to 4 periods, so the samples are used after one stage, with half a watchdog period to settle.
+In lock both watchdog edges fall on rising reference edges, while the falling reference edges lie half a period away from them. A single missing reference pulse leaves a gap of 1.5 reference periods, and every watchdog period contains at least one falling edge, so one missing edge never raises `lor` even with the divider edge jittering across the reference edge. A stopped reference raises it at most about 3 reference periods after the first missing rising edge. A reference that stops high misses its falling edge half a period before that, so after its first missing (falling) edge `lor` rises half a period later than the figures here say. A second sampling stage would add half a watchdog period, which could push the worst case to 4 periods, so the samples are used after one stage, with half a watchdog period to settle.
 
 `lor` resets asserted, so a reference that is missing at power-up is reported. It tri-states the pump directly (`hiz` is the sequencer's `hiz` OR `lor`), and the LOCK pin is the logic's lock AND NOT `lor`, so LOCK falls with the reference although the logic clock has stopped. When the reference returns, the synchronised `lor` sends the sequencer back to a full cold start with the bias on. The watchdog needs the oscillator, so with `en` low it holds its last state.
 
@@ -164,7 +164,7 @@ Bench `logic` (`benches/logic/run.sh`) runs the reset test, then builds the C++ 
 | `cannot_reach` | oscillator scaled so that band 0 counts 250: `cal_fail`, output never opened, loop left open, STATUS bit 2 |
 | `never_locks` | 0.5 ns of divider jitter, past the lock hit's threshold: two searches, then `cal_fail` from the time-out, output never opened |
 | `missing_edge` | one reference pulse dropped in lock, on both parities of the watchdog clock: no `lor`, LOCK again |
-| `reference_stop` | reference stopped in lock after a rising edge of either parity against the watchdog clock, at five points of the period: `lor` within 4 periods of the first missing edge, pump tri-stated, LOCK low, frequency within 2% for 2 µs |
+| `reference_stop` | reference stopped in lock after a rising edge of either parity against the watchdog clock, at five points of the period: `lor` within 4 periods of the first missing rising edge, pump tri-stated, LOCK low, frequency within 2% for 2 µs |
 | `reference_return` | reference stopped for 3 µs, then back at 205 MHz: one full search, LOCK within 12 µs, output on again |
 | `no_reference` | no reference after power-up: `lor` high, nothing enabled; then a cold start |
 | `reset_search` | reset in the middle of a count: gated, parked and tri-stated at once, codes reset no sooner than two cycles after the gate is closed, CTRL and the sequencer reset, then a cold start |
@@ -194,7 +194,7 @@ Bench `logic` on `model/params/tt.txt`, which bench `blocks` writes at tt from t
 | cold start at 205 MHz | 7.76 µs |
 | end band 0 or 15 | 9.32 µs |
 | reference return, at 205 MHz | 7.74 µs |
-| `lor` after the first missing edge, worst of ten stops | 3.02 reference periods |
+| `lor` after the first missing rising edge, worst of ten stops | 3.02 reference periods |
 | `lor` falling after `en` at a cold start (bound 128) | 18.7 and 18.7 cycles |
 | divider stop in lock to `cal_fail`, worst of six stops (bound 22) | 20.25 cycles |
 | `out_en` low to `en` low on the gate time-out, in reset and after a disable | 32 and 33 cycles |
