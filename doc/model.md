@@ -82,7 +82,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 
 **Cold start.** After a reset with the reference running, CTRL is written with enable and output enable. The lock time runs from the start of that write to the moment after which LOCK is high and every phase error is under 50 ps, confirmed over a further 2 µs. We run it at 195 and at 205 MHz and print the later.
 
-**Reference return and loss of reference.** From that lock the reference stops after a rising edge. `model_lor_periods` is the time from the first missing rising edge (one period after the last rising edge) to LOR, in reference periods. The reference stops high, so its falling edge goes missing half a period earlier, and LOR comes half a period later than this figure after that first missing edge. After LOR and 1 µs more the reference restarts, and the return time follows the same criterion from the restart.
+**Reference return and loss of reference.** From that lock the reference stops after a rising edge. `model_lor_periods` is the time from the first missing rising edge (one period after the last rising edge) to LOR, in reference periods. The reference stops high; what that means for the first missing falling edge is in Start-up and calibration logic, "Loss of reference". After LOR and 1 µs more the reference restarts, and the return time follows the same criterion from the restart.
 
 **Holdover.** Among the bands that lock in range, we take the lock point nearest 0.80 V (the reference chosen in 195 to 205 MHz to put it there, the highest-gain band on a tie), lock it with manual codes, and stop the reference after one edge and, in a second run, after two. In lock every reference edge sits on a divider edge and the watchdog toggles on each divider edge, so the two runs put the last reference edge on both watchdog phases. The figure is the largest frequency departure over 2 µs after LOR, sampled every 1 ns, in % of 30 times the reference. The LOR latency of these runs counts in `model_lor_periods` too.
 

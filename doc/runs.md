@@ -1940,3 +1940,29 @@ Runs on the working tree of the change that gives the logic the reference itself
 | flow | `flow/run.sh`, the clock added after the tree | 0 route violations, setup 0.405 ns (fast, `lock_hit` sample), `logic_bypass_clk` 0.59 ns at slow, hold 0.062 ns, 0 electrical violations, 1785 cells, 4.01 mW | 338 | met |
 
 The first flow run with the two logic clocks in one constraint file stopped in the clock tree builder (CTS-0114, a second clock on one pin); a run with the rising-edge stage of the select on a falling edge gave -0.82 ns at slow from `rst_n`'s input delay into that half-period stage, so the select's first two stages are on rising edges.
+
+## Sign-off run of b3a64c2
+
+`.ci/run` on a clean clone of b3a64c2 with an empty HOME, 8 cores, under `/usr/bin/time -v`: 57.3 minutes of wall time, 427.0 CPU minutes of user and 3.1 of system time, exit 0. `SIGNOFF PASS tilesynth` (spec 50 of 50 in 3,017 s, faults 3 of 3 in 353 s), `SIGNOFF PASS tank` (spec 2 of 2 in 686 s), `SIGNOFF PASS rc_crossings` (spec 3 of 3 in 971 s). The run is 250 CPU minutes over the 180 allowed, so on two cores it would not finish inside CI's 120 minutes.
+
+Neither signoff's report nor the benches' logs give CPU time by bench. The table gives each bench's time as the sum, over its run folders (`build/signoff/NAME/spec/BENCH/CORNER`), of the span between the oldest and the newest file time in the folder. That is wall time of a run folder while other benches ran beside it on the 8 cores. It is not CPU time, and it reads low for a bench that runs several ngspice processes at once in one folder.
+
+| Configuration, bench | Run folders | Sum of spans (min) |
+|---|---|---|
+| tilesynth, `buffer` | tt, slow, fast 8.5 to 8.6 each; ten samples at tt 7.8 to 13.7 | 132.1 |
+| tilesynth, `loop` | tt 22.7, slow 20.2, fast 21.6 | 64.4 |
+| tilesynth, `spur` | tt 6.7, slow 5.7, fast 4.3; ten samples at tt 2.1 to 4.5 | 43.7 |
+| tilesynth, `divider` | tt, fast, slow at 0.15 V a side, slow process at -40 C and fast process at 125 C each at 1.14 and 1.26 V | 36.0 |
+| tilesynth, `osc` | tt 11.5, slow 10.2, fast 11.5 | 33.2 |
+| tank, `osc` | tt 11.3, slow 10.4, fast 11.4 | 33.0 |
+| rc_crossings, `divider` | two crossings | 31.8 |
+| tilesynth, `blocks` | tt 10.4, slow 9.8, fast 10.2 | 30.4 |
+| rc_crossings, `buffer` | two crossings | 24.7 |
+| tilesynth, `pfd` | the same four crossings | 19.1 |
+| tilesynth, `drift` | tt, slow, fast | 12.1 |
+| tilesynth, `flow` | one | 5.4 |
+| tilesynth, `logic` | one | 1.7 |
+| tilesynth, `bias`, `lpf` | tt, slow, fast each | under 0.2 |
+
+The output buffer's thirteen runs are about 30% of the whole. Bench `osc` runs twice at each corner, once for each configuration that holds its rows.
+
