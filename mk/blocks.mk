@@ -8,25 +8,32 @@ BLOCKS_RUN = $(BLOCKS_OUT)/$(1)/spec/blocks/$(2)
 blocks-sim: model
 	signoff sim $(BLOCKS_CONFIG) blocks --corner tt --out $(BLOCKS_OUT)/tt
 
-# The committed parameter files of the sign-off corners, with their generator named. signoff
-# exits non-zero on a missed row too, so the bench's own log decides whether it ran.
+# The committed parameter files of the sign-off corners, with their generator named. The
+# three runs go side by side. signoff exits non-zero on a missed row too, so the bench's
+# own log decides whether it ran; a corner that fails does not stop the others, but fails
+# the target and leaves its file as it was.
 MODEL_CORNERS := tt slow fast
 model-params: model
+	@test -f $(BUILD)/layout/tank_extracted.spice || $(MAKE) layout
 	@mkdir -p $(BLOCKS_OUT)
 	@for corner in $(MODEL_CORNERS); do \
 	  echo "signoff sim $(BLOCKS_CONFIG) blocks --corner $$corner --out $(BLOCKS_OUT)/$$corner"; \
 	  signoff sim $(BLOCKS_CONFIG) blocks --corner $$corner --out $(BLOCKS_OUT)/$$corner \
-	    > $(BLOCKS_OUT)/$$corner.out 2>&1 || true; \
+	    > $(BLOCKS_OUT)/$$corner.out 2>&1 & \
+	done; wait; \
+	failed=""; \
+	for corner in $(MODEL_CORNERS); do \
 	  log=$(BLOCKS_OUT)/$$corner/spec/blocks/$$corner/command.log; \
-	  if grep -q '^error:' $$log || ! grep -q '^model_bw_min_mhz = ' $$log; then \
-	    echo "error: bench blocks did not finish at $$corner, see $$log" >&2; exit 1; fi; \
+	  if [ ! -f $$log ] || grep -q '^error:' $$log || ! grep -q '^model_bw_min_mhz = ' $$log; then \
+	    echo "error: bench blocks did not finish at $$corner, see $$log" >&2; failed="$$failed $$corner"; continue; fi; \
 	  { echo "# Written by make model-params: bench blocks at $$corner (signoff sim $(BLOCKS_CONFIG) blocks --corner $$corner)."; \
 	    cat $$(dirname $$log)/params.txt; } > model/params/$$corner.txt; \
-	done
+	done; \
+	[ -z "$$failed" ] || { echo "error: model-params failed at:$$failed" >&2; exit 1; }
 
 # Typical process at both temperature ends and the four crossings of process, supply,
 # temperature and R and C that the sign-off corners do not reach (benches/crossings.toml),
-# one after another and outside CI (about 9,000 CPU seconds). Each entry is
+# side by side and outside CI (about 9,000 CPU seconds). Each entry is
 # folder:corner:conditions, the conditions separated by commas. Each run that finishes
 # writes its parameter file to model/params/crossings/, which the trim table reads.
 BLOCKS_CROSSINGS_CONFIG ?= benches/crossings.toml
@@ -40,13 +47,18 @@ BLOCKS_CROSSING_REFS := $(shell seq 195 0.5 205)
 # signoff exits non-zero on a missed row too, so each run's own log decides whether the
 # bench finished. A crossing that fails does not stop the others, but fails the target.
 model-crossings: model
+	@test -f $(BUILD)/layout/tank_extracted.spice || $(MAKE) layout
 	@mkdir -p $(BLOCKS_OUT)
 	@for crossing in $(BLOCKS_CROSSINGS); do \
 	  IFS=: read -r name corner conditions <<< "$$crossing"; \
 	  at=""; for condition in $${conditions//,/ }; do at="$$at --at $$condition"; done; \
 	  echo "signoff sim $(BLOCKS_CROSSINGS_CONFIG) blocks --corner $$corner$$at --out $(BLOCKS_OUT)/$$name"; \
 	  signoff sim $(BLOCKS_CROSSINGS_CONFIG) blocks --corner $$corner $$at \
-	    --out $(BLOCKS_OUT)/$$name > $(BLOCKS_OUT)/$$name.out 2>&1 || true; \
+	    --out $(BLOCKS_OUT)/$$name > $(BLOCKS_OUT)/$$name.out 2>&1 & \
+	done; wait; \
+	for crossing in $(BLOCKS_CROSSINGS); do \
+	  IFS=: read -r name corner conditions <<< "$$crossing"; \
+	  at=""; for condition in $${conditions//,/ }; do at="$$at --at $$condition"; done; \
 	  logs=($(BLOCKS_OUT)/$$name/spec/blocks/*/command.log); log=$${logs[0]}; \
 	  if [ $${#logs[@]} = 1 ] && [ -f "$$log" ] && ! grep -q '^error:' "$$log" && \
 	      grep -q '^model_bw_min_mhz = ' "$$log"; then \

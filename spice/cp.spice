@@ -74,38 +74,38 @@ XSp3a gcp3 t3 vcp VSS sg13_lv_nmos w=0.5u l=0.13u $ pass gate for a static casco
 XSp3b gcp3 tb3 vcp VDD sg13_lv_pmos w=0.5u l=0.13u $ pass gate for a static cascode bias
 XSp3c gcp3 t3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks the cascode gate off
 
-* UP source array, 3.5 fixed units plus 0.25, 0.5, 1, 2 for a 4.7 uA trim step. The copy
-* device MNa runs at Vds = vbn, where a bias unit carries about 6% under its 20 uA (rated
-* at 0.6 V), so the range is about 67 to 140 uA at tt. Near lock the detector's pulses are
-* not fully formed and move about 2.7 times the DC current's charge (detector curve of bench
-* blocks), so this spans the loop gain that sets 4.24 MHz in each band at tt. The fixed part
-* is three whole units and one half unit, because nine 1 um NMOS half units carried 18% less than the PMOS.
-XPSbase xpb vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=3 $ PMOS unit, 20 uA each
-XPCbase sp vcp xpb VDD sg13_lv_pmos w=24u l=0.4u m=3 $ cascode unit
-XPSbh xph vgp VDD VDD sg13_lv_pmos w=4u l=0.5u m=1 $ half unit, 10 uA
-XPCbh sp vcp xph VDD sg13_lv_pmos w=12u l=0.4u m=1 $ half cascode
-XPS0 xq0 vgp VDD VDD sg13_lv_pmos w=2u l=0.5u m=1 $ quarter unit, 5 uA
-XPC0 sp gcp0 xq0 VDD sg13_lv_pmos w=6u l=0.4u m=1 $ quarter cascode
-XPS1 xq1 vgp VDD VDD sg13_lv_pmos w=4u l=0.5u m=1 $ half unit, 10 uA
-XPC1 sp gcp1 xq1 VDD sg13_lv_pmos w=12u l=0.4u m=1 $ half cascode
-XPS2 xq2 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=1 $ PMOS unit, 20 uA each
-XPC2 sp gcp2 xq2 VDD sg13_lv_pmos w=24u l=0.4u m=1 $ cascode unit
-XPS3a xq3 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=2 $ PMOS unit, 20 uA each
-XPC3a sp gcp3 xq3 VDD sg13_lv_pmos w=24u l=0.4u m=2 $ cascode unit
+* UP source array, 4 fixed units plus 0.5, 1, 2, 4 for a 10 uA trim step. The copy device
+* MNa runs at Vds = vbn, where a bias unit carries about 6% under its 20 uA (rated at 0.6 V),
+* so the range is about 76 to 218 uA at tt. Near lock the detector's pulses are not fully
+* formed: where the pump's zero-error charge sets the lock, 5 to 14 ps early, the detector
+* curve of bench blocks moves about 1.9 to 3 times the DC current's charge per unit of error
+* at the corners and at slow process, -40 C, 1.14 V. The range is set by that spread and the
+* oscillator's: the band search's lock points there need 3 to 6 MHz with 5% to spare from
+* trims 1 to 14. Every weight is made of the unit device, or of one half unit for the least
+* bit: an 11.2 um PMOS for 1.4 units carried 0.7 of its share, and narrow NMOS half units
+* carry 12 to 18% less than the PMOS.
+XPSbase xpb vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=4 $ PMOS unit, 20 uA each
+XPCbase sp vcp xpb VDD sg13_lv_pmos w=24u l=0.4u m=4 $ cascode unit
+XPS0 xq0 vgp VDD VDD sg13_lv_pmos w=4u l=0.5u m=1 $ half unit, 10 uA
+XPC0 sp gcp0 xq0 VDD sg13_lv_pmos w=12u l=0.4u m=1 $ half cascode
+XPS1 xq1 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=1 $ PMOS unit, 20 uA each
+XPC1 sp gcp1 xq1 VDD sg13_lv_pmos w=24u l=0.4u m=1 $ cascode unit
+XPS2 xq2 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=2 $ PMOS unit, 20 uA each
+XPC2 sp gcp2 xq2 VDD sg13_lv_pmos w=24u l=0.4u m=2 $ cascode unit
+XPS3a xq3 vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=4 $ PMOS unit, 20 uA each
+XPC3a sp gcp3 xq3 VDD sg13_lv_pmos w=24u l=0.4u m=4 $ cascode unit
 
 * DN sink array, same weights
-XNSbase xnb vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=3 $ NMOS unit, 20 uA each
-XNCbase sn vcn xnb VSS sg13_lv_nmos w=12u l=0.4u m=3 $ cascode unit
-XNSbh xnh vgn VSS VSS sg13_lv_nmos w=1u l=0.5u m=1 $ half unit, 10 uA
-XNCbh sn vcn xnh VSS sg13_lv_nmos w=6u l=0.4u m=1 $ half cascode
-XNS0 xm0 vgn VSS VSS sg13_lv_nmos w=0.5u l=0.5u m=1 $ quarter unit, 5 uA
-XNC0 sn gcn0 xm0 VSS sg13_lv_nmos w=3u l=0.4u m=1 $ quarter cascode
-XNS1 xm1 vgn VSS VSS sg13_lv_nmos w=1u l=0.5u m=1 $ half unit, 10 uA
-XNC1 sn gcn1 xm1 VSS sg13_lv_nmos w=6u l=0.4u m=1 $ half cascode
-XNS2 xm2 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=1 $ NMOS unit, 20 uA each
-XNC2 sn gcn2 xm2 VSS sg13_lv_nmos w=12u l=0.4u m=1 $ cascode unit
-XNS3 xm3 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=2 $ NMOS unit, 20 uA each
-XNC3 sn gcn3 xm3 VSS sg13_lv_nmos w=12u l=0.4u m=2 $ cascode unit
+XNSbase xnb vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=4 $ NMOS unit, 20 uA each
+XNCbase sn vcn xnb VSS sg13_lv_nmos w=12u l=0.4u m=4 $ cascode unit
+XNS0 xm0 vgn VSS VSS sg13_lv_nmos w=1u l=0.5u m=1 $ half unit, 10 uA
+XNC0 sn gcn0 xm0 VSS sg13_lv_nmos w=6u l=0.4u m=1 $ half cascode
+XNS1 xm1 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=1 $ NMOS unit, 20 uA each
+XNC1 sn gcn1 xm1 VSS sg13_lv_nmos w=12u l=0.4u m=1 $ cascode unit
+XNS2 xm2 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=2 $ NMOS unit, 20 uA each
+XNC2 sn gcn2 xm2 VSS sg13_lv_nmos w=12u l=0.4u m=2 $ cascode unit
+XNS3 xm3 vgn VSS VSS sg13_lv_nmos w=2u l=0.5u m=4 $ NMOS unit, 20 uA each
+XNC3 sn gcn3 xm3 VSS sg13_lv_nmos w=12u l=0.4u m=4 $ cascode unit
 
 * Switch drive gating with hiz
 XIhp hizb hiz VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ static, minimum drive

@@ -122,8 +122,8 @@ double Oscillator::lock_point(int band, double frequency_hz) const {
 
 // Detector curve
 
-DetectorCurve::DetectorCurve(std::vector<double> error_s, std::vector<double> charge_s)
-    : error_(std::move(error_s)), charge_(std::move(charge_s)) {
+DetectorCurve::DetectorCurve(std::vector<double> error_s, std::vector<double> charge_s, double offset_s)
+    : error_(std::move(error_s)), charge_(std::move(charge_s)), offset_(offset_s) {
   std::size_t n = error_.size();
   if (n < 2 || charge_.size() != n) throw std::invalid_argument("a detector curve needs two or more points");
   for (std::size_t k = 1; k < n; ++k) {
@@ -138,7 +138,7 @@ DetectorCurve::DetectorCurve(const Params& params) {
   std::vector<double> error, charge;
   for (double value : params.list("pfd_error_ps")) error.push_back(value * 1e-12);
   for (double value : params.list("pfd_charge_ps")) charge.push_back(value * 1e-12);
-  *this = DetectorCurve(std::move(error), std::move(charge));
+  *this = DetectorCurve(std::move(error), std::move(charge), params.number("cp_offset_ps") * 1e-12);
 }
 
 double DetectorCurve::charge(double error_s) const {
@@ -150,15 +150,39 @@ double DetectorCurve::charge(double error_s) const {
   return charge_[k] + t * (charge_[k + 1] - charge_[k]);
 }
 
-// Chord between the innermost points at least 1 ps either side of zero. A point at zero
-// carries only the offset's share of the charge, so it is passed over.
+// The curve rises, with slope one past its ends, so the crossing is found by halving. Across
+// a level stretch of the curve the middle of the stretch is taken.
+double DetectorCurve::lock_error() const {
+  const double target = -offset_;
+  const double low = std::min(error_.front(), error_.front() + target - charge_.front()) - 1e-12;
+  const double high = std::max(error_.back(), error_.back() + target - charge_.back()) + 1e-12;
+  // The least error whose charge reaches the target, or the first past it
+  auto edge = [&](bool reaches) {
+    double a = low, b = high;
+    for (int step = 0; step < 100; ++step) {
+      double middle = 0.5 * (a + b);
+      bool past = reaches ? charge(middle) >= target : charge(middle) > target;
+      (past ? b : a) = middle;
+    }
+    return 0.5 * (a + b);
+  };
+  return 0.5 * (edge(true) + edge(false));
+}
+
+// Chord between the innermost points at least 1 ps either side of the lock point, where a
+// small error about the lock moves the charge; past the curve's ends, its slope-one lines.
+// With no offset the point at zero error is passed over, as it carries only the offset's
+// share of the charge in the detector deck.
 double DetectorCurve::gain() const {
   const double skip = 1e-12;
-  std::size_t above = std::upper_bound(error_.begin(), error_.end(), 0.0) - error_.begin();
-  std::size_t below = std::lower_bound(error_.begin(), error_.end(), 0.0) - error_.begin() - 1;
-  if (above + 1 < error_.size() && error_[above] < skip) ++above;
-  if (below > 0 && error_[below] > -skip) --below;
-  return (charge_[above] - charge_[below]) / (error_[above] - error_[below]);
+  double lock = lock_error();
+  std::size_t n = error_.size();
+  double below = lock - skip, above = lock + skip;
+  for (std::size_t k = 0; k < n; ++k)
+    if (error_[k] <= lock - skip) below = error_[k];
+  for (std::size_t k = n; k-- > 0;)
+    if (error_[k] >= lock + skip) above = error_[k];
+  return (charge(above) - charge(below)) / (above - below);
 }
 
 // Filter

@@ -155,6 +155,30 @@ TEST_SUITE("curve") {
     CHECK_THROWS_AS(DetectorCurve({1e-12, 5e-12, 10e-12}, {0, 4e-12, 9e-12}), std::invalid_argument);
   }
 
+  TEST_CASE("the gain is the chord about the lock point, where the charge cancels the offset") {
+    std::vector<double> error{-100e-12, -30e-12, -10e-12, 0, 10e-12, 30e-12, 100e-12};
+    std::vector<double> charge{-120e-12, -50e-12, -20e-12, 0, 20e-12, 50e-12, 120e-12};
+    DetectorCurve centred(error, charge);
+    CHECK(std::abs(centred.lock_error()) < 1e-18);
+    CHECK(centred.gain() == doctest::Approx(2.0).epsilon(1e-12));
+    // 30 ps of offset: the charge is -30 ps two thirds of the way from -10 to -30 ps, on the
+    // chord of slope 1.5
+    DetectorCurve early(error, charge, 30e-12);
+    CHECK(early.lock_error() == doctest::Approx(-50e-12 / 3).epsilon(1e-9));
+    CHECK(early.gain() == doctest::Approx(1.5).epsilon(1e-12));
+    // a point within 1 ps of the lock point is passed over: the chord from -30 to 0 ps
+    DetectorCurve near_point(error, charge, 20.5e-12);
+    CHECK(near_point.lock_error() == doctest::Approx(-31e-12 / 3).epsilon(1e-9));
+    CHECK(near_point.gain() == doctest::Approx(5.0 / 3).epsilon(1e-12));
+    // past the curve's end, on its slope-one line
+    DetectorCurve beyond(error, charge, 200e-12);
+    CHECK(beyond.lock_error() == doctest::Approx(-180e-12).epsilon(1e-9));
+    CHECK(beyond.gain() == doctest::Approx(1.0).epsilon(1e-9));
+    // a level stretch, as across a dead zone, locks in its middle
+    DetectorCurve level({-10e-12, -2e-12, 4e-12, 10e-12}, {-8e-12, 0, 0, 6e-12});
+    CHECK(level.lock_error() == doctest::Approx(1e-12).epsilon(1e-9));
+  }
+
   TEST_CASE("the oscillator reads the band's own points, in Hz") {
     Params params = Params::load(std::string(TEST_CASES) + "/hand_tt.txt");
     Oscillator oscillator(params);

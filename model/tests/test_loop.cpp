@@ -248,6 +248,52 @@ std::vector<double> linear_step(const LoopGain& g, double error, int cycles) {
   return samples;
 }
 
+// Sampled loop: each reference edge puts Icp e into C2 at once, then the filter and the
+// oscillator run freely for one period. Unlike the continuous loop it keeps the reference's
+// sampling, which reads a loop gain about 1.5% high at 3 MHz on 200 MHz.
+std::vector<double> sampled_step(const LoopGain& g, double error, int cycles) {
+  double period = 1 / g.fref_hz, f0 = g.divide_ratio * g.fref_hz, dt = period / 500;
+  auto derivative = [&](const std::array<double, 4>& s) {
+    double v1 = s[0], vp = s[1], vc = s[2];
+    return std::array<double, 4>{(vp - v1) / (g.r1_ohm * g.c1_f),
+                                 (-(vp - v1) / g.r1_ohm - (vp - vc) / g.r3_ohm) / g.c2_f,
+                                 (vp - vc) / (g.r3_ohm * g.c3_f), -g.kvco_hz_per_v * vc / f0};
+  };
+  std::array<double, 4> state{0, 0, 0, error};
+  std::vector<double> samples;
+  for (int cycle = 0; cycle < cycles; ++cycle) {
+    samples.push_back(state[3]);
+    state[1] += g.icp_a * state[3] / g.c2_f;
+    for (int k = 0; k < 500; ++k) {
+      auto add = [](std::array<double, 4> a, const std::array<double, 4>& b, double h) {
+        for (int i = 0; i < 4; ++i) a[i] += h * b[i];
+        return a;
+      };
+      auto k1 = derivative(state);
+      auto k2 = derivative(add(state, k1, dt / 2));
+      auto k3 = derivative(add(state, k2, dt / 2));
+      auto k4 = derivative(add(state, k3, dt));
+      for (int i = 0; i < 4; ++i) state[i] += dt / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
+    }
+  }
+  return samples;
+}
+
+// Phase errors of the event-driven loop from a start at error_s, codes held
+std::vector<double> event_step(const Params& params, int band, unsigned trim, double fref, double error_s,
+                               int cycles) {
+  Loop loop(params);
+  Controls controls;
+  controls.band = band;
+  controls.trim = trim;
+  double vctrl = Oscillator(params).lock_point(band, 30 * fref);
+  start_phase_step(loop, params, controls, vctrl, fref, error_s);
+  std::vector<double> errors;
+  loop.on_phase_error([&](const Loop& l) { errors.push_back(l.last_phase_error()); });
+  REQUIRE(loop.run_until([&](const Loop&) { return errors.size() >= static_cast<std::size_t>(cycles); }, 20e-6));
+  return errors;
+}
+
 }  // namespace
 
 TEST_SUITE("step") {
@@ -294,6 +340,57 @@ TEST_SUITE("step") {
     CHECK(errors[0] == doctest::Approx(error).epsilon(1e-6));
     CHECK(worst < 0.05 * error);
     CHECK(undershoot < -0.02 * error);  // the third-order loop rings once
+  }
+
+  TEST_CASE("a small step about the lock point follows the sampled loop at the curve's gain there") {
+    // The curve is 1.5 from -30 to -10 ps and 2 about zero; 30 ps of offset locks the loop at
+    // -16.7 ps, on the flatter part.
+    std::filesystem::create_directories(TEST_SCRATCH);
+    std::string path = std::string(TEST_SCRATCH) + "/offset_lock.txt";
+    {
+      std::ifstream in(std::string(TEST_CASES) + "/hand_tt.txt");
+      std::ofstream out(path);
+      std::string line;
+      while (std::getline(in, line)) {
+        if (line.rfind("cp_offset_ps", 0) == 0) line = "cp_offset_ps = 30";
+        if (line.rfind("pfd_error_ps", 0) == 0) line = "pfd_error_ps = -100 -30 -10 0 10 30 100";
+        if (line.rfind("pfd_charge_ps", 0) == 0) line = "pfd_charge_ps = -120 -50 -20 0 20 50 120";
+        out << line << "\n";
+      }
+    }
+    Params params = Params::load(path);
+    DetectorCurve curve(params);
+    REQUIRE(curve.lock_error() == doctest::Approx(-50e-12 / 3).epsilon(1e-9));
+    REQUIRE(curve.gain() == doctest::Approx(1.5).epsilon(1e-12));
+    const int band = 6, cycles = 100;
+    const unsigned trim = 5;
+    const double fref = 200e6, step = 3e-12;
+    LoopGain gain = loop_gain(params, band, trim, fref);
+    CHECK(gain.icp_a == doctest::Approx(1.5 * pump_current(params, trim)));
+
+    // Where the loop settles from the lock point, with the leaks and the pump's mismatch
+    double settled = event_step(params, band, trim, fref, curve.lock_error(), 400).back();
+    CHECK(std::abs(settled - curve.lock_error()) < 0.2e-12);
+    std::vector<double> errors = event_step(params, band, trim, fref, settled + step, cycles);
+
+    // Misfit to the sampled loop, rms over the run, as a fraction of the step
+    auto misfit = [&](double scale) {
+      LoopGain scaled = gain;
+      scaled.icp_a *= scale;
+      std::vector<double> expected = sampled_step(scaled, step, cycles);
+      double sum = 0;
+      for (int k = 0; k < cycles; ++k) sum += std::pow(errors[k] - settled - expected[k], 2);
+      return std::sqrt(sum / cycles) / step;
+    };
+    double at_gain = misfit(1.0), low = misfit(0.95), high = misfit(1.05);
+    CAPTURE(at_gain);
+    CAPTURE(low);
+    CAPTURE(high);
+    CHECK(at_gain < 0.006);
+    // a gain 5% off either way fits clearly worse, and the gain about zero error far worse
+    CHECK(low > 1.5 * at_gain);
+    CHECK(high > 1.5 * at_gain);
+    CHECK(misfit(2.0 / 1.5) > 5 * at_gain);
   }
 
   TEST_CASE("a file of the step's entries alone gives the same step, and stops a run the logic drives") {
@@ -396,39 +493,64 @@ TEST_SUITE("figures") {
     }
   }
 
-  TEST_CASE("each band's trim holds the corners inside 3 to 6 MHz and is then nearest 4.24 MHz over all") {
-    // The hand-made file as the corner and a copy whose oscillator gain is a third higher as
-    // the crossing: the chosen trim must be admissible at the corner and the best admissible
-    // one over both files, or the best at the corner where none is admissible.
+  TEST_CASE("each band's trim holds the corners with margin, then the most crossings, then is nearest 4.24 MHz") {
+    // The hand-made file as the corner, and as crossings two copies whose oscillator gain is
+    // a third higher and half as high. The chosen trim must be admissible at the corner, lie
+    // in 1 to 14 where an admissible one does, hold the most crossings with the same margin,
+    // and of those be the nearest over all three files; or be the best at the corner where
+    // none is admissible.
     Params corner = hand();
     Params steep = Params::load(with_steeper_oscillator("steep_oscillator", 1.33));
-    TrimTable trims = choose_trims({corner}, {steep});
-    LockRanges at_corner = search_ranges(corner), at_crossing = search_ranges(steep);
+    Params shallow = Params::load(with_steeper_oscillator("shallow_oscillator", 0.5));
+    TrimTable trims = choose_trims({corner}, {steep, shallow});
+    LockRanges at_corner = search_ranges(corner), at_steep = search_ranges(steep), at_shallow = search_ranges(shallow);
     auto loops = [&](const Params& params, const LockRange& range, int band, unsigned trim) {
       return trim_points(params, range, band, trim);
     };
-    int reached = 0, admitted = 0;
+    auto with_margin = [](const std::vector<ClosedLoop>& points) {
+      double peaking = 0;
+      for (const ClosedLoop& loop : points) peaking = std::max(peaking, loop.peaking_db);
+      return trim_distance(points) <= std::log(4.24e6 / 3e6 / 1.05) + 1e-12 && peaking <= 1.4;
+    };
+    int reached = 0, admitted = 0, only_by_count = 0;
     for (int band = 0; band < 16; ++band) {
       CAPTURE(band);
       if (at_corner[band].empty) continue;
       ++reached;
       std::array<double, 16> corner_distance{}, all_distance{};
       std::array<bool, 16> fits{};
+      std::array<int, 16> held{};
       for (unsigned trim = 0; trim < 16; ++trim) {
         std::vector<ClosedLoop> own = loops(corner, at_corner[band], band, trim);
-        std::vector<ClosedLoop> all = own, more = loops(steep, at_crossing[band], band, trim);
-        all.insert(all.end(), more.begin(), more.end());
-        double peaking = 0;
-        for (const ClosedLoop& loop : own) peaking = std::max(peaking, loop.peaking_db);
+        std::vector<ClosedLoop> all = own;
+        for (const auto& [params, ranges] : {std::pair<const Params*, const LockRanges*>{&steep, &at_steep},
+                                             std::pair<const Params*, const LockRanges*>{&shallow, &at_shallow}}) {
+          std::vector<ClosedLoop> more = loops(*params, (*ranges)[band], band, trim);
+          if (!more.empty() && with_margin(more)) ++held[trim];
+          all.insert(all.end(), more.begin(), more.end());
+        }
         corner_distance[trim] = trim_distance(own);
         all_distance[trim] = trim_distance(all);
-        fits[trim] = corner_distance[trim] <= std::log(4.24e6 / 3e6 / 1.05) + 1e-12 && peaking <= 1.4;
+        fits[trim] = with_margin(own);
       }
       unsigned chosen = trims[band];
+      bool inner = false;
+      for (unsigned trim = 1; trim <= 14; ++trim) inner = inner || fits[trim];
+      if (inner) CHECK((chosen >= 1 && chosen <= 14));
       if (fits[chosen]) {
         ++admitted;
+        for (unsigned trim = inner ? 1 : 0; trim <= (inner ? 14u : 15u); ++trim) {
+          if (!fits[trim]) continue;
+          CHECK(held[chosen] >= held[trim]);
+          if (held[trim] == held[chosen]) CHECK(all_distance[chosen] <= all_distance[trim] + 1e-12);
+        }
+        // the nearest admissible trim over all three files, without the count
+        unsigned nearest = chosen;
         for (unsigned trim = 0; trim < 16; ++trim)
-          if (fits[trim]) CHECK(all_distance[chosen] <= all_distance[trim] + 1e-12);
+          if (fits[trim] && all_distance[trim] < all_distance[nearest]) nearest = trim;
+        if (!at_steep[band].empty && with_margin(loops(steep, at_steep[band], band, chosen)) &&
+            !with_margin(loops(steep, at_steep[band], band, nearest)))
+          ++only_by_count;
       } else {
         for (unsigned trim = 0; trim < 16; ++trim) {
           CHECK(!fits[trim]);
@@ -436,17 +558,20 @@ TEST_SUITE("figures") {
         }
       }
     }
+    // In some band the count keeps the steeper crossing, which the nearest trim over all three
+    // files would give up for the shallower one
+    CHECK(only_by_count >= 1);
     CHECK(reached >= 4);
     CHECK(admitted >= 1);
-    // the steeper crossing asks for less current in some band than the corner alone
-    TrimTable alone = choose_trims({corner}, {});
+    // the steeper crossing alone asks for less current in some band than the corner alone
+    TrimTable alone = choose_trims({corner}, {}), with_steep = choose_trims({corner}, {steep});
     bool less = false;
     for (int band = 0; band < 16; ++band) {
-      CHECK(trims[band] <= alone[band]);
-      less = less || trims[band] < alone[band];
+      CHECK(with_steep[band] <= alone[band]);
+      less = less || with_steep[band] < alone[band];
     }
     CHECK(less);
-    std::string text = trim_table_text({corner}, {steep}, "tsmodel trimtab --params hand_tt.txt");
+    std::string text = trim_table_text({corner}, {steep, shallow}, "tsmodel trimtab --params hand_tt.txt");
     CHECK(text.rfind("// Generated by `tsmodel trimtab --params hand_tt.txt`", 0) == 0);
     std::string digits = text.substr(text.find("64'h") + 4, 19);
     const char* hex = "0123456789abcdef";

@@ -46,17 +46,20 @@ class Oscillator {
 
 // Net charge of a pulse pair against phase error, as the detector deck measures it, over
 // the leading side's pump current. Straight lines of slope one continue it past its ends,
-// where the longer pulse is fully formed.
+// where the longer pulse is fully formed. The pump's static offset (cp_offset_ps, in s of
+// the mean current) adds to every pair, so the loop locks where the two cancel.
 class DetectorCurve {
  public:
   DetectorCurve() = default;
-  DetectorCurve(std::vector<double> error_s, std::vector<double> charge_s);
+  DetectorCurve(std::vector<double> error_s, std::vector<double> charge_s, double offset_s = 0);
   explicit DetectorCurve(const Params& params);
   double charge(double error_s) const;  // s of the leading side's current
-  double gain() const;                  // small-signal slope through zero error
+  double lock_error() const;            // error where charge + offset = 0, s
+  double gain() const;                  // small-signal slope about lock_error
 
  private:
   std::vector<double> error_, charge_;
+  double offset_ = 0;
 };
 
 struct FilterValues {

@@ -21,13 +21,14 @@ constexpr double kTrimPointStepV = 5e-3;      // V, Vctrl step of each band's lo
 constexpr double kTrimBandwidthMargin = 1.05; // the trim choice keeps the corners 5% inside 3 to 6 MHz
 constexpr double kTrimPeakingMarginDb = 0.1;  // and 0.1 dB under 1.5 dB of peaking
 constexpr double kSearchStepHz = 10e3;        // reference step of the search's lock points: 1 mV of Vctrl
+constexpr unsigned kTrimInnerLow = 1, kTrimInnerHigh = 14;  // trims the table keeps to where it can
 
 using TrimTable = std::array<unsigned, 16>;
 
 // Pump current of a trim, mean of UP and DN (A)
 double pump_current(const Params& params, unsigned trim);
 
-// That current times the detector curve's small-signal gain: the linear loop's Icp (A)
+// That current times the detector curve's small-signal gain about the lock point: the linear loop's Icp (A)
 double loop_current(const Params& params, unsigned trim);
 
 LoopGain loop_gain(const Params& params, int band, unsigned trim, double fref_hz);
@@ -81,9 +82,11 @@ double trim_distance(const std::vector<ClosedLoop>& loops);
 // For each band, from the parameter files of the sign-off corners and of the crossings of the
 // ranges: of the trims whose corner lock points keep their bandwidth inside 3 to 6 MHz with
 // 5% to spare (trim_distance at most ln(4.24 MHz / 3 MHz) - ln(1.05)) and their peaking
-// 0.1 dB under 1.5 dB, the one of least trim_distance over the corners and crossings together;
-// with none, the one of least trim_distance over the corners. A band that no file's search
-// reaches takes the middle of the first file's monitor window.
+// 0.1 dB under 1.5 dB, taken from trims 1 to 14 where any is and from 0 to 15 otherwise,
+// those that hold the most crossings' lock points of the band with the same margin, and of
+// these the one of least trim_distance over the corners and crossings together; with none,
+// the one of least trim_distance over the corners. A band that no file's search reaches takes
+// the middle of the first file's monitor window.
 TrimTable choose_trims(const std::vector<Params>& corners, const std::vector<Params>& crossings);
 // The text of rtl/trim_table.svh, with the command that made it
 std::string trim_table_text(const std::vector<Params>& corners, const std::vector<Params>& crossings,
