@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, cases 27 to 29 from the drawn tank, cases 30 to 42 from a review of the logic, the model and the drawn tank, cases 43 to 46 from the block benches at the crossings, cases 47 to 50 from a review after the flow, the spur bench, the crossings and the tail filter, case 51 from the model's band search at every reference, case 52 from a reset held from power-up in simulation, and case 53 from the documents read against the benches. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, cases 27 to 29 from the drawn tank, cases 30 to 42 from a review of the logic, the model and the drawn tank, cases 43 to 46 from the block benches at the crossings, cases 47 to 50 from a review after the flow, the spur bench, the crossings and the tail filter, case 51 from the model's band search at every reference, case 52 from a reset held from power-up in simulation, case 53 from the documents read against the benches, and case 54 from the model's own phase step about the lock point. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
 
 Severity is *serious* where a row of the specification fails as planned, and *moderate* where the chip misbehaves in a way that no row catches.
 
@@ -279,3 +279,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
      - moderate
      - Ringing marked; logic-cell drive stated; first missing rising edge.
      - None; documents only.
+   * - 54
+     - Detector gain taken at zero error; the offset locks the loop on a flatter stretch: 2.92 MHz at tt.
+     - serious
+     - Gain at the lock point; half-unit pump steps; trims 1 to 14.
+     - Model tests ``curve`` and ``step``; bandwidth rows.

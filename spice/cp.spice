@@ -76,12 +76,12 @@ XSp3c gcp3 t3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ parks the cascode gate off
 
 * UP source array, 4 fixed units plus 0.5, 1, 2, 4 for a 10 uA trim step. The copy device
 * MNa runs at Vds = vbn, where a bias unit carries about 6% under its 20 uA (rated at 0.6 V),
-* so the range is about 76 to 218 uA at tt. Near lock the detector's pulses are not fully
-* formed: where the pump's zero-error charge sets the lock, 5 to 14 ps early, the detector
-* curve of bench blocks moves about 1.9 to 3 times the DC current's charge per unit of error
+* so the range is about 75 to 217 uA at tt. Near lock the detector's pulses are not fully
+* formed: where the pump's zero-error charge sets the lock, 4 to 7 ps early, the detector
+* curve of bench blocks moves 2.1 to 3.4 times the DC current's charge per unit of error
 * at the corners and at slow process, -40 C, 1.14 V. The range is set by that spread and the
-* oscillator's: the band search's lock points there need 3 to 6 MHz with 5% to spare from
-* trims 1 to 14. Every weight is made of the unit device, or of one half unit for the least
+* oscillator's: trims 1 to 8 hold the band search's lock points there inside 3 to 6 MHz, with
+* 5% to spare outside bands 7 to 11. Every weight is made of the unit device, or of one half unit for the least
 * bit: an 11.2 um PMOS for 1.4 units carried 0.7 of its share, and narrow NMOS half units
 * carry 12 to 18% less than the PMOS.
 XPSbase xpb vgp VDD VDD sg13_lv_pmos w=8u l=0.5u m=4 $ PMOS unit, 20 uA each
@@ -203,7 +203,8 @@ XBRc z zc VSS rppd w=1u l=6u $ about 1.6 kohm, above 1/gm of XBO1
 XBCc zc dump cap_cmim w=30u l=30u $ 1.35 pF, step overshoot at most 11 % with the 2.4 pF dump cap
 
 * The buffer sinks without limit but sources only its 160 uA load, so during a long one-sided
-* pulse (acquisition) the dump node leaves Vout. This cap holds it for pulses up to about 1 ns.
+* pulse (acquisition), and during a lone UP pulse once the DN current passes 160 uA (above trim
+* 8 at tt, 6 at fast), the dump node leaves Vout. This cap holds it for pulses up to about 1 ns.
 XCd dump VSS cap_cmim w=40u l=40u $ 2.4 pF, 0.2 V for 500 uA over 1 ns
 
 * Wire loads

@@ -242,7 +242,8 @@ measure_noise() {
   [ -f .spiceinit ] || cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .spiceinit || return 1
   noise_cpu_total=0
 
-  # Run settings. The pump runs at trim 10 (about 115 uA at typical), the trim of the typical corner's loop preset.
+  # Run settings. The pump runs at trim 10 (about 170 uA at typical), above the trims 1 to 8 that
+  # the trim table holds, so its noise reads high against the loop's own trims.
   local fref=200e6 f_target=6e9 kick_q=2e-15 kick_count=20 kick_cycles=8 kick_steps=200 push_a=1e-6 cp_trim=10
   local vdd vctrl band
   vdd=$(awk '$1 == ".param" { for (i = 2; i <= NF; i++) if ($i ~ /^vdd=/) { sub(/^vdd=/, "", $i); print $i } }' header.spice | tail -n 1)

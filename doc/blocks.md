@@ -9,7 +9,7 @@ Every analog block is one `.subckt` in `spice/NAME.spice`, written by hand on th
 | `bias` | `en vbn vbg VDD VSS` | `vbn` is the rppd-referred gate bias and `vbg` the constant-gm one. Each is the gate of a reference `sg13_lv_nmos` w=2u l=0.5u carrying 20 µA at typical, so a consumer with `m=k` of that device sinks k × 20 µA. Both are pulled to `VSS` while `en` is low |
 | `refbuf` | `ref_in ref VDD VSS` | CMOS buffer for the reference, driven through a real source impedance |
 | `pfd` | `ref div clr guard up upb dn dnb lock_hit VDD VSS` | tri-state PFD on kit flip-flops, reset delay, the 1 ns pulse guard while `guard` is high, and `lock_hit` from two lock samplers (see "Lock samplers") |
-| `cp` | `up upb dn dnb hiz t0 t1 t2 t3 vbn out VDD VSS` | current-steering pump, 3.5 fixed units and a trim of quarter units, about 67 to 140 µA at tt, with a replica buffer holding the dump node at `out` |
+| `cp` | `up upb dn dnb hiz t0 t1 t2 t3 vbn out VDD VSS` | current-steering pump, 4 fixed units and a trim of half units, about 75 to 217 µA at tt, with a replica buffer holding the dump node at `out` |
 | `lpf` | `cp vctrl park VDD VSS` | R1, C1 and C2 on the pump node `cp`, R3 to `vctrl`, C3 at `vctrl`, and the park switch to VDD/2, whose stacked devices hold their middle nodes at the far rail while open |
 | `vmon` | `vctrl vbn vlo vhi VDD VSS` | `vlo` is high while Vctrl is under 0.40 VDD, `vhi` while it is over 0.60 VDD |
 | `coil` | `a b ct VSS` | center-tapped pi model, 0.922 nH, Q = 10 at 6 GHz; the only file with ideal L, R and C |

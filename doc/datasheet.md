@@ -25,7 +25,7 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | `vlo`, `vhi` | out | Vctrl under or over the monitor's taps, which sit below VDD by drops that shrink with temperature (0.474 and 0.690 V at tt) |
 | `en` | in | bias enable |
 | `b0` to `b3` | in | bank code, 0 is the highest band; driven from a logic cell (about 1 kΩ or more at the tank's frequency) and not decoupled, since a drive that is stiff at 6 GHz holds the bank switches' gates still and lowers the low bands' frequency and gain |
-| `t0` to `t3` | in | pump trim, (3.5 + trim/4) units of the bias block's reference current, about 67 to 140 µA at tt |
+| `t0` to `t3` | in | pump trim, (4 + trim/2) units of the bias block's reference current, about 75 to 217 µA at tt |
 | `park`, `hiz`, `pfd_clr`, `guard` | in | Vctrl park at VDD/2, pump tri-state, detector clear, pulse guard |
 | `out_en`, `out_half` | in | output gate and half-rate select |
 | `clk_p`, `clk_n` | out | output clock |
@@ -45,19 +45,19 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Least differential output swing at full and half rate (mVpp) | 774 | 513 | 1,062 | ≥ 400 | `buffer` |
 | Lock hit threshold, reference leading / divider leading (ps) | 120 / 100 | 210 / 160 | 70 / 69.9 | 50 to 300 | `pfd` |
 | Guard delay (ns) | 1.25 | 1.70 | 0.92 | 0.5 to 2 | `pfd` |
-| Pump current, trim 0 to 15 (µA), UP at VDD/2 | 67 to 140 | 59 to 122 | 77 to 160 | | `blocks`, pump attempt 3 (`doc/runs.md`) |
+| Pump current, trim 0 to 15 (µA), UP at VDD/2 | 75 to 217 | 66 to 190 | 86 to 248 | | `blocks` (Loop runs, "Bandwidth at the loop's lock point") |
 | Pump static offset, worst over trims 0 and 15 and Vout 0.35 to 0.80 V (ps), pump before its base change | 7.5 | 3.2 | 23.4 | | `cp` |
 | Filter R1, C1, C2, C3 at Vctrl (kΩ, pF), without the tank's 0.15 pF of C3 | 5.97, 71.9, 2.44, 0.38 | 6.69, 79.1, 2.68, 0.42 | 5.32, 64.7, 2.19, 0.34 | | `lpf` |
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
 | Park of C1 to 1% (ns) | 181 | 224 | 153 | ≤ 300 | `lpf` |
 | Park switch leak into C1, switch open (nA) | 0.04 | 7.3 | 0.10 | | `lpf` |
-| Reference spur (dBc), `spur` | -83.3 | -83.0 | -84.8 | ≤ -42 | `spur` |
-| Reference spur, ten mismatch samples at tt (dBc), `spur_mismatch` | -85.3 to -82.1 | | | ≤ -42 | `spur` |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms), model estimate (`jitter`, `jitter_corners`) | 0.27 | 0.24 | 0.23 | ≤ 1.5 | `blocks`, model |
-| Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 0.27 | | | ≤ 1.2 | `blocks`, model |
-| Integrated jitter by source at tt / slow / fast (ps rms), model estimate: pump, bias block, oscillator devices, filter resistors | 0.18, 0.15, 0.10, 0.08 | 0.20, 0.04, 0.08, 0.09 | 0.15, 0.13, 0.08, 0.08 | | `blocks`, model |
+| Reference spur (dBc), `spur` | -82.9 | -82.7 | -84.8 | ≤ -42 | `spur` |
+| Reference spur, ten mismatch samples at tt (dBc), `spur_mismatch` | -84.6 to -81.3 | | | ≤ -42 | `spur` |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms), model estimate (`jitter`, `jitter_corners`) | 0.34 | 0.32 | 0.27 | ≤ 1.5 | `blocks`, model |
+| Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 0.34 | | | ≤ 1.2 | `blocks`, model |
+| Integrated jitter by source at tt / slow / fast (ps rms), model estimate: pump, bias block, oscillator devices, filter resistors | 0.27, 0.15, 0.10, 0.08 | 0.29, 0.04, 0.08, 0.09 | 0.22, 0.13, 0.08, 0.07 | | `blocks`, model |
 
-The oscillator's range, overlap and gate-voltage rows are from bench `osc` with the tail filter in (`signoff sim signoff/tilesynth.toml osc --corner C`, the working tree that became 271192a, whose `vco` 894fc96 keeps; Loop runs, "Oscillator tail filter"), and its gain row and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). At slow the lowest bands do not start: band 15, and bands 11 to 14 at the low Vctrl points. Bench `osc` reads each frequency over 12 cycles from 2.5 ns and does not check that the swing holds, so the lowest band's figure there (5.432 GHz) is the ringing of band 15 after the bench's kick, not an oscillation. At slow the points that do not start lie below 5.85 GHz and the band search never uses them; 5.85 to 6.15 GHz is covered there by the bands that do start. The bench drives the bank code through about 1 kΩ, as a logic cell does, and the oscillator's curves, and so the trim table and the bandwidth rows, are measured with that drive. The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal. At tt it comes from `tsmodel spectrum --params model/params/tt.txt` (the parameter file that bench `blocks` wrote at tt with the tail filter in), run by `make plots-noise` on the tree of 894fc96, and equals what `tsmodel all` prints on that file; at slow and fast it is `tsmodel all` on the parameter files of bench `blocks` at those corners (run folders `build/r13/blocks-C`) with the trim table of 894fc96. The specification states jitter at tt only. The spur rows come from bench `spur` in the sign-off run (`.ci/run`) of c39f859: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer, lock-hit, guard, jitter and spur rows, and the output buffer's ten mismatch samples at tt (46.8 to 48.2%), come from the sign-off run of c39f859 (Loop runs, "Sign-off run of c39f859").
+The oscillator's range, overlap and gate-voltage rows are from bench `osc` with the tail filter in (`signoff sim signoff/tilesynth.toml osc --corner C`, the working tree that became 271192a, whose `vco` 894fc96 keeps; Loop runs, "Oscillator tail filter"), and its gain row and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). At slow the lowest bands do not start: band 15, and bands 11 to 14 at the low Vctrl points. Bench `osc` reads each frequency over 12 cycles from 2.5 ns and does not check that the swing holds, so the lowest band's figure there (5.432 GHz) is the ringing of band 15 after the bench's kick, not an oscillation. At slow the points that do not start lie below 5.85 GHz and the band search never uses them; 5.85 to 6.15 GHz is covered there by the bands that do start. The bench drives the bank code through about 1 kΩ, as a logic cell does, and the oscillator's curves, and so the trim table and the bandwidth rows, are measured with that drive. The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal: `tsmodel all` on the parameter files of bench `blocks` at each corner in the sign-off run of 1e07c8c, which equal the committed ones. The pump's noise is measured at trim 10, above the trims the table holds, so its share reads high. The specification states jitter at tt only. The spur rows come from bench `spur` in the same run: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer, lock-hit and guard rows, and the output buffer's ten mismatch samples at tt (46.8 to 48.2%), come from the sign-off run of c39f859 (Loop runs, "Sign-off run of c39f859"); the run of 1e07c8c gave the same figures (Loop runs, "Sign-off run of 1e07c8c").
 
 ## Power at tt
 
@@ -66,7 +66,7 @@ The oscillator's range, overlap and gate-voltage rows are from bench `osc` with 
 | Oscillator tails | 9.0 | mirror ratio, `vco` |
 | Divider chain | 5.9 | bench `divider` |
 | Output buffer | 7.3 | bench `buffer` |
-| Pump, trim 0 to 15 | not measured on the 3.5-unit pump (0.64 to 0.94 on the 10-unit one) | bench `cp` |
+| Pump, trim 0 to 15 | not measured on the pump of 4 fixed units and half-unit steps (0.64 to 0.94 on an earlier 10-unit one) | bench `cp` |
 | Bias | 0.28 | bench `bias` |
 | Detector and reference buffer | 0.17 | bench `pfd` |
 | Vctrl monitor | 0.02 | bench `vmon` |
@@ -77,7 +77,7 @@ The specification's limit is 36 mW at tt with the buffer included. The core and 
 
 ## Crossings
 
-The sign-off corners tie the slow process to 125 C and the fast process to -40 C. Every block's bench has also been run at the four crossings that the specification's ranges allow and those corners do not reach (`make crossings`, corners in `benches/crossings.toml`, schematic blocks on the extracted tank), and the lock samplers, the divide-by-2 and the output buffer were mended for them. The table gives each bench's rows there on the present design. Runs and CPU times are in `doc/runs.md`, sections "Lock samplers back in", "Divide-by-2 at 0.2 V a side", "Output buffer at the tank swings of bench `osc`" and, for the model's rows with the trim table in place, "Bandwidth at the search's lock points", and for `bias`, `vmon`, `cp` and `lpf` "Block benches at the crossings" (earlier tree, blocks unchanged since).
+The sign-off corners tie the slow process to 125 C and the fast process to -40 C. Every block's bench has also been run at the four crossings that the specification's ranges allow and those corners do not reach (`make crossings`, corners in `benches/crossings.toml`, schematic blocks on the extracted tank), and the lock samplers, the divide-by-2 and the output buffer were mended for them. The table gives each bench's rows there on the present design. Runs and CPU times are in `doc/runs.md`, sections "Lock samplers back in", "Divide-by-2 at 0.2 V a side", "Output buffer at the tank swings of bench `osc`" and, for the model's rows with the trim table in place, "Bandwidth at the loop's lock point", and for `bias`, `vmon`, `cp` and `lpf` "Block benches at the crossings" (earlier tree, blocks unchanged since).
 
 | Bench | slow process, -40 C, 1.14 V | fast process, 125 C, 1.14 V | slow transistors, low R and C | fast transistors, high R and C |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ The sign-off corners tie the slow process to 125 C and the fast process to -40 C
 | `divider` | met, 0.006 cycles (0.008 at 1.26 V) | met, 0.016 cycles (0.047 at 1.26 V) | met, 0.026 cycles | met, 0.008 cycles |
 | `osc` | met | met | met | met, range 5.439 to 6.152 GHz |
 | `buffer` | met, 44.6%, 678 mVpp; one of two mismatch samples 1.5%, missed | met, 49.0%, 637 mVpp | met, 48.2%, 516 mVpp | met, 44.9%, 1,043 mVpp |
-| `blocks`, model, at every lock point the band search can leave | 3.12 to 4.16 MHz, 1.12 dB, met | 5.04 to 8.32 MHz, 1.47 dB, `bandwidth_high` missed | 2.21 to 3.51 MHz, 1.79 dB, `bandwidth_low` and `peaking` missed | 5.29 to 6.67 MHz, 1.78 dB, `bandwidth_high` and `peaking` missed |
+| `blocks`, model, at every lock point the band search can leave, detector gain at the loop's lock point | 3.25 to 4.06 MHz, 1.10 dB, met | 5.01 to 8.87 MHz, 1.68 dB, `bandwidth_high` and `peaking` missed | 2.21 to 3.74 MHz, 1.79 dB, `bandwidth_low` and `peaking` missed | 6.46 to 7.80 MHz, 2.55 dB, `bandwidth_high` and `peaking` missed |
 
 The lock-hit and divider rows at slow process and -40 C and at fast process and 125 C, at both supply ends, are rows of `signoff/tilesynth.toml`, and the divider and buffer rows at the two crossings of transistors against R and C are judged by `signoff/rc_crossings.toml`, so CI runs them. The misses stand under `crossings` in `signoff/pending`, each with what has been tried.
 
@@ -103,7 +103,7 @@ The loop settles from a 100 ps phase step at tt. The blue trace is the settling 
 
 ![Phase noise by source](plots/phase_noise.png)
 
-Closed-loop phase noise at tt by source, an estimate from the model (`tsmodel spectrum --params model/params/tt.txt`, band 7 locked at 6 GHz, `make plots-noise` on the tree of 894fc96, whose parameter file bench `blocks` wrote with the tail filter in). Integrated from 10 kHz to 100 MHz it gives 0.26 ps, of which the pump gives 0.17 ps and the bias block, now behind the tails' 30 to 42 kHz low-pass, 0.14 ps (1.11 ps before the filter). The pump's flicker noise leads below about 1 MHz.
+Closed-loop phase noise at tt by source, an estimate from the model (`tsmodel spectrum --params model/params/tt.txt`, band 7 locked at 6 GHz, `make plots-noise` on the tree of 894fc96, whose parameter file bench `blocks` wrote with the tail filter in). Integrated from 10 kHz to 100 MHz it gives 0.26 ps, of which the pump gives 0.17 ps and the bias block, now behind the tails' 30 to 42 kHz low-pass, 0.14 ps (1.11 ps before the filter). The pump's flicker noise leads below about 1 MHz. On the present pump of 4 fixed units and half-unit steps, whose curve was not redrawn, the same estimate is 0.34 ps, of which the pump gives 0.27 ps (`tsmodel all` on the committed `model/params/tt.txt`).
 
 ![Oscillator bands](plots/tuning.png)
 

@@ -418,3 +418,17 @@ Figures are from the Icarus reset test and bench `logic` on the model (`signoff 
 - **Fix.** `ref_clock_divider` resolves `rst_n` on two rising reference edges and retimes it onto a falling edge; that select gives the logic the reference itself while the reset is held, with the ref/2 flop held low, so the select moves only with both inputs low. The reset test runs the three starts of the reset and gives 0 unknown bits at each.
 - **The gate's time-out halved in the reset.** Counted in logic cycles, it ran out after 16.5 cycles of ref/2 in bench `logic`'s case `divider_stop_reset` (bound 32 to 33). It now counts reference periods, two a cycle at ref/2 and one on the reference, and gives 32 cycles.
 - **The flow did not repair the reference-rate paths.** The clock tree builder stops on a second clock on one pin (CTS-0114), so the reference-rate clock was first added only in the timing sessions: the sequencer's paths to `count_start` missed by 0.207 ns at slow. The flow now adds that clock after the tree (`POST_CTS_TCL`), and its repair after global routing meets it with 0.59 ns at slow; worst setup slack 0.405 ns at fast, hold 0.062 ns.
+
+## Bandwidth at the loop's lock point (model, pump, trim table)
+
+Figures are the model's, on the parameter files that bench `blocks` wrote at the three corners and six crossings from the schematic blocks and the extracted tank, one set for each attempt (Loop runs, "Bandwidth at the loop's lock point").
+
+- **The rows took the detector's gain where the loop never locks.** The gain was the curve's chord about zero error, and the point at zero was passed over because it holds only the offset. But the offset adds its charge to every pulse pair, so the loop locks where the curve's charge cancels it, 7 to 18 ps early over the corners and crossings on the files of the earlier pump, where the curve is flatter: 2.37 against 2.56 at tt and 2.07 against 2.44 at slow process, -40 C, 1.14 V. The trim table (chosen with 5% to spare on the gain at zero) and the noise estimate used the same gain. The `step` test did not see it: it compares a 40 ps step with the continuous loop within 5% of the step, on a curve of one slope with no offset, where the two gains are the same. Taken at the lock point, the rows on that table gave 2.917 MHz at tt, 2.908 at slow and 2.627 at slow process, -40 C, 1.14 V.
+- **Fix of the measure.** `DetectorCurve` takes the offset, finds the lock point and gives the chord between the innermost points at least 1 ps either side of it. A model test steps the event-driven loop 3 ps about the lock point of a curve of slope 1.5 there and 2 about zero: it follows a linear loop that keeps the reference's sampling at the chord's gain within 0.48% of the step, rms, against 1.04% and 1.21% at 5% less and more gain. The continuous loop of the older test reads the gain about 1.5% high at 3 MHz on 200 MHz, too close to a 5% error to tell it.
+- **First attempt: trims alone.** Chosen with the new gain, the table held tt, slow and fast, but band 0 at slow process, -40 C, 1.14 V gave 2.84 MHz at trim 15, the top of the pump's range (67 to 140 µA at tt).
+- **Second attempt: 4.5 fixed units, quarter-unit step (86 to 159 µA at tt).** The corners held with 5% to spare, but at that crossing the curve measured at trim 8 with more current was flatter (gain 1.94), and band 0 gave 2.64 MHz at trim 11 and 3.03 MHz at trim 15.
+- **Third attempt: weights of 0.35, 0.7, 1.4 and 2.8 units.** The 11.2 µm PMOS of 1.4 units carried 0.7 of its share, so UP fell from trim 3 to 4 and from trim 7 to 8, and UP and DN were 11% apart at trim 8. Not kept.
+- **Fix.** Four fixed units and weights of 0.5, 1, 2 and 4 units, each of the unit device or, for the least bit, one half unit (75 to 217 µA at tt, UP and DN within 1.6%, monotonic). The trim rule keeps to trims 1 to 14 where the corners allow and counts the crossings held with 5% to spare before the distance over all, since crossings that no trim holds had pulled band 0 off the trim that holds slow process at -40 C. Table 1122_3456_6777_7778 (trims 1 to 8): 3.016 to 4.193 MHz at tt, 3.788 to 4.866 at slow, 3.579 to 5.827 at fast, 3.248 to 4.058 at slow process, -40 C, 1.14 V, and typical process at -40 C now held too (3.066 to 4.175).
+- **Still open.** In bands 7 to 11 no trim holds tt and fast together with 5% to spare: with this pump the detector's gain at the lock point is 2.29 at tt and 3.38 at fast, since fast locks 4.8 ps early, on the curve's steepest stretch. The table balances those bands between the two, which leaves `bandwidth_low` 0.5% of margin at tt (band 11, 195.7 MHz) and `bandwidth_high` 2.9% at fast. The model takes one curve, measured at trim 8, for every trim, and between the three pumps the gain at the lock point moved by 3 to 13% at each corner as the current at trim 8 changed, so the margin rests on that one curve.
+- **`model_agreement` missed at slow with the kept pump.** In the sign-off run of 1e07c8c the model's phase step at slow differs from the settling run on transistors by 23.0% of the step (limit 20; 17.3% with the earlier pump). The model's band 3 curve puts 6 GHz at 0.652 V, where the core on transistors locks at 0.572 V with about a fifth more gain; with the curve moved to the core's lock point the same step gives 15.0%. The pump raised that band's loop gain from 6.75 to 7.5 units, which made the curve's error show. Not mended here: the row stands in `signoff/pending` until the oscillator curves agree with the loop's own fit.
+- **The planted pump fault, ported at one of four units, was not caught.** With the pump at 0.25 to 0.74 of its current the model's loop did not lock at tt and fast, so bench `blocks` stopped with an error there, and signoff counts a fault as caught only when a row goes from pass to fail with a value. The fault at half the fixed mirrors, as it was on the earlier pump, is the fault entry; the one-unit case stays as a listed miss.

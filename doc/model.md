@@ -49,7 +49,7 @@ The leading side starts to deliver current only `pfd_dead_zone_ps` after its edg
 
 where C is the detector curve (`pfd_error_ps`, `pfd_charge_ps`), linear between its points and of slope one past its ends, I_lead is the trim's UP current for e ≥ 0 and its DN current otherwise, and I_mean is the mean of the two. What the lone pulse has not already delivered flows while both are set. An ideal detector has C(e) = e, and then the overlap carries only the offset.
 
-The curve is there because our pulses are not ideal. Near lock both pulses last about the reset width (164 ps at tt, 220 ps at slow), while the detector's outputs take 110 to 160 ps to rise, so neither pulse is fully formed at the pump's switches. In the detector deck at tt, run once with its internal nodes saved (schematic), each ps of error moved the pulse-width difference at the detector's pins by 1.43 ps and the net charge by 1.7 to 2.0 times what the pump's DC current gives. The curve's chord between its innermost points at least 1 ps either side of zero, which the model uses as the small-signal gain (`model_detector_gain`), is 2.7 at tt, 2.5 at slow and 3.5 at fast in bench `blocks`. The detector deck (`benches/blocks/detector.sp`) places the divider edge -100 to +100 ps from the reference edge, in rising order, runs the pump at trim 8 into the filter with its output held near VDD/2, and integrates the current into the filter over each cycle. The bench's script divides each charge, less the charge at zero error, by the DC current of the leading side at trim 8 from the pump deck, and the charge at zero error by the mean of the two for `cp_offset_ps`. We take the curve's shape to hold at every trim.
+The curve is there because our pulses are not ideal. Near lock both pulses last about the reset width (164 ps at tt, 220 ps at slow), while the detector's outputs take 110 to 160 ps to rise, so neither pulse is fully formed at the pump's switches. In the detector deck at tt, run once with its internal nodes saved (schematic), each ps of error moved the pulse-width difference at the detector's pins by 1.43 ps and the net charge by 1.7 to 2.0 times what the pump's DC current gives. The small-signal gain that the model takes from the curve (`model_detector_gain`, below) is 2.29 at tt, 2.55 at slow and 3.38 at fast in bench `blocks` (2.14 at slow process, -40 C, 1.14 V). The detector deck (`benches/blocks/detector.sp`) places the divider edge -100 to +100 ps from the reference edge, in rising order, runs the pump at trim 8 into the filter with its output held near VDD/2, and integrates the current into the filter over each cycle. The bench's script divides each charge, less the charge at zero error, by the DC current of the leading side at trim 8 from the pump deck, and the charge at zero error by the mean of the two for `cp_offset_ps`. We take the curve's shape to hold at every trim.
 
 `lock_hit` comes from two sampling flops. The reference flop samples UP `pfd_reset_ps + pfd_hit_lead_ps` after each `ref_clk` edge and the divider flop samples DN `pfd_reset_ps + pfd_hit_lag_ps` after each `div_clk` edge, so a reference-leading error over `pfd_hit_lead_ps` or a divider-leading one over `pfd_hit_lag_ps` gives a hit, which holds until that flop samples again. With `guard` high, a lone UP or DN that is still set `pfd_guard_ns` after its edge turns the pump off until the next reference edge.
 
@@ -76,7 +76,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 
 ## Figures
 
-**Bandwidth and peaking.** The rows are taken at every lock point where the band search and its window check can leave the loop. For every reference from 195 to 205 MHz in 10 kHz steps (1 mV of Vctrl), `search_bands()` follows the successive approximation on the trial counts at the park voltage, 256 times the band's frequency there over the target, with every count free to read one high or one low (a true count c reads floor(c) - 1 to floor(c) + 1), so a count near 256 takes both branches. An end band that fails its second count (band 0 under 253, band 15 over 259) is left out, as calibration fails there. `search_lock_points()` then takes each end band's lock point and, where it lies above the monitor's upper tap or below its lower one, the lock point of the band one step towards the window's centre, as the window check does once; a point outside 0.35 to 0.80 V, where the loop would not lock, is left out. At each point we take the oscillator's gain, the mean of the UP and DN current for the trim that the logic holds for that band (TRIMTAB read through the Verilated logic after reset) times the detector's small-signal gain, and the measured filter, and call `closed_loop()` of the linear model. The small-signal gain is the chord of the detector curve between its innermost points at least 1 ps either side of zero (`model_detector_gain`); a point at zero is passed over, because it holds only the offset. `tsmodel all` prints the least and greatest bandwidth, the greatest peaking, their margins to the specification's 3 and 6 MHz and 1.5 dB, the number of points, and the band and reference of each extreme. The cold starts through the logic at 41 references from 195 to 205 MHz are taken into the rows as well and printed apart (`model_bw_calibrated_*`), with the number that ended off the search's points at their reference (`model_bw_calibrated_outside`, where the window check read Vctrl before it settled, as under the planted pump fault at slow); the pump's whole window, every band at every lock point in 0.35 to 0.80 V, is printed for comparison (`model_bw_window_*`).
+**Bandwidth and peaking.** The rows are taken at every lock point where the band search and its window check can leave the loop. For every reference from 195 to 205 MHz in 10 kHz steps (1 mV of Vctrl), `search_bands()` follows the successive approximation on the trial counts at the park voltage, 256 times the band's frequency there over the target, with every count free to read one high or one low (a true count c reads floor(c) - 1 to floor(c) + 1), so a count near 256 takes both branches. An end band that fails its second count (band 0 under 253, band 15 over 259) is left out, as calibration fails there. `search_lock_points()` then takes each end band's lock point and, where it lies above the monitor's upper tap or below its lower one, the lock point of the band one step towards the window's centre, as the window check does once; a point outside 0.35 to 0.80 V, where the loop would not lock, is left out. At each point we take the oscillator's gain, the mean of the UP and DN current for the trim that the logic holds for that band (TRIMTAB read through the Verilated logic after reset) times the detector's small-signal gain, and the measured filter, and call `closed_loop()` of the linear model. The small-signal gain is taken where the loop locks. The static offset adds its charge to every pulse pair, so the loop settles where the curve's charge plus `cp_offset_ps` is zero (`DetectorCurve::lock_error()`), 4 to 7 ps early at the corners, where the curve's slope differs from its slope about zero error by up to 9%. The gain is the chord of the curve between its innermost points at least 1 ps either side of that lock point (`model_detector_gain`); a point within 1 ps of it is passed over. The same gain sets the trim table and the noise estimate. `tsmodel all` prints the least and greatest bandwidth, the greatest peaking, their margins to the specification's 3 and 6 MHz and 1.5 dB, the number of points, and the band and reference of each extreme. The cold starts through the logic at 41 references from 195 to 205 MHz are taken into the rows as well and printed apart (`model_bw_calibrated_*`), with the number that ended off the search's points at their reference (`model_bw_calibrated_outside`, where the window check read Vctrl before it settled, as under the planted pump fault at slow); the pump's whole window, every band at every lock point in 0.35 to 0.80 V, is printed for comparison (`model_bw_window_*`).
 
 **Jitter.** `integrate_noise()` at the lock point of the typical band (the band whose 6 GHz point is nearest the middle of the monitor's window) at 200 MHz, with a pump duty of `pfd_reset_ps` over the reference period. It is an estimate, and `tsmodel all` says so on standard error.
 
@@ -88,7 +88,7 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 
 **Drift.** From the oscillator curves and monitor trip points of two files only, for each band and each target from 5.85 to 6.15 GHz in 5 MHz steps whose lock point at the first temperature lies inside that file's monitor window, we find the band's lock point at the second temperature and its distance to 0.35 or 0.80 V. The least over both directions is `drift_margin_mv`, negative when Vctrl leaves the pump's window.
 
-**Trim table.** `make model-trimtab` runs `tsmodel trimtab` on the parameter files of bench `blocks` at the three sign-off corners and at the six crossings of `make model-crossings` (typical process at -40 and 125 C, slow process at -40 C, fast process at 125 C and 1.14 V, slow transistors with low R and C, fast transistors with high R and C), all committed under `model/params/`. For each band and file, the lock range is the lowest to the highest Vctrl of the band's search lock points over 195 to 205 MHz, taken in steps of at most 5 mV. A trim is admissible for a band when, at the three corners, every such point keeps its bandwidth within 5% inside 3 to 6 MHz (at most ln(4.24 MHz / 3 MHz) - ln(1.05) from 4.24 MHz in log, the nearer of the two limits) and its peaking 0.1 dB under 1.5 dB. Of the admissible trims the band takes the one whose worst point over the corners and crossings together lies nearest 4.24 MHz in log; with none admissible, the one whose worst point at the corners does. A band that no file's search reaches is trimmed for the middle of the typical file's monitor window. No one table holds every crossing inside 3 to 6 MHz (the model's bandwidth at four crossings is among the open items), so the crossings choose only among trims that hold the corners.
+**Trim table.** `make model-trimtab` runs `tsmodel trimtab` on the parameter files of bench `blocks` at the three sign-off corners and at the six crossings of `make model-crossings` (typical process at -40 and 125 C, slow process at -40 C, fast process at 125 C and 1.14 V, slow transistors with low R and C, fast transistors with high R and C), all committed under `model/params/`. For each band and file, the lock range is the lowest to the highest Vctrl of the band's search lock points over 195 to 205 MHz, taken in steps of at most 5 mV. A trim is admissible for a band when, at the three corners, every such point keeps its bandwidth within 5% inside 3 to 6 MHz (at most ln(4.24 MHz / 3 MHz) - ln(1.05) from 4.24 MHz in log, the nearer of the two limits) and its peaking 0.1 dB under 1.5 dB. The band takes its trim from trims 1 to 14 where one of them is admissible, so that mismatch has a step either way, and from 0 to 15 otherwise. Of the admissible trims it keeps those that hold the most crossings with the same margin, and of these the one whose worst point over the corners and crossings together lies nearest 4.24 MHz in log; with none admissible, the one whose worst point at the corners does. Counting the crossings held comes first because the nearest point over all lets a crossing that no trim holds pull a band off the trim that holds another crossing. A band that no file's search reaches is trimmed for the middle of the typical file's monitor window. No one table holds every crossing inside 3 to 6 MHz (the model's bandwidth at three crossings is among the open items), and in bands 7 to 11 no trim holds tt and fast together with 5% to spare, so those bands take the trim nearest 4.24 MHz at the corners.
 
 ## Tests
 
@@ -96,11 +96,11 @@ Options take SI units (Hz, s, V). Every command prints only `name = number` line
 |---|---|
 | `params` | each kind of bad entry (missing, repeated, unknown, garbled, wrong count, out of range, not rising) is refused with its name, the detector curve's two entries included |
 | `filter` | a current step into the filter against the ramp and branch offsets worked out by hand, the first picoseconds on C2 alone, park and leak, and the augmented matrix exponential |
-| `curve` | the monotone cubic through three points against a hand-computed Hermite value and slope, the straight lines outside, no overshoot; the detector curve between, past and through zero |
+| `curve` | the monotone cubic through three points against a hand-computed Hermite value and slope, the straight lines outside, no overshoot; the detector curve between, past and through zero; its lock point where the charge cancels the offset and the chord about it, with a point within 1 ps passed over, past the curve's end and across a level stretch |
 | `divider` | divider edges at a constant frequency every 15 cycles to 1 fs, and a doubled oscillator |
 | `detector` | UP and DN currents and widths for 100 ps of either sign, the charge that makes up the dead zone and the offset, a curve of twice the error inside and past its points, the curve's gain in the linear loop's current, `lock_hit` on each side of each threshold, the guard |
-| `step` | a 40 ps phase step against the continuous-time linear loop, within 5% of the step (3.3% in the run of the commit); a file of the step's entries alone gives the same step, and stops a run driven by the logic, a guard held high and a band with no curve |
-| `figures` | a trial count within one of 256 taking both branches and the search's lock points against exact counts; every cold start through the logic at 21 references on one of those points; each band's trim against every other trim under the rule above, with a crossing of a third more oscillator gain; the search's bandwidth holding the calibrated sweep's; the bandwidth sweep's extremes in either band order; and the drift of a curve moved 94 mV, both ways |
+| `step` | a 40 ps phase step against the continuous-time linear loop, within 5% of the step (3.3% in the run of the commit); a 3 ps step about the lock point of a curve whose slope there (1.5) is not its slope about zero (2) against a linear loop that keeps the reference's sampling, at the curve's gain there: within 0.6% of the step rms (0.48% in the run of the commit), and 5% more or less gain fits at least 1.5 times worse (1.04% and 1.21%); a file of the step's entries alone gives the same step, and stops a run driven by the logic, a guard held high and a band with no curve |
+| `figures` | a trial count within one of 256 taking both branches and the search's lock points against exact counts; every cold start through the logic at 21 references on one of those points; each band's trim against every other trim under the rule above, with crossings of a third more and of half the oscillator gain, and a band where counting the crossings held keeps one that the nearest trim over all would give up; the search's bandwidth holding the calibrated sweep's; the bandwidth sweep's extremes in either band order; and the drift of a curve moved 94 mV, both ways |
 | `cold_start` | enable to lock through the logic's search at 195 and 205 MHz on the hand-made file |
 | `linear_noise` | the linear loop and the noise estimate, and each source's output density integrated again on a finer grid against the jitter it reports |
 | `tsmodel_spectrum` | the spectrum file's form, its sum column against the sources, and its integral within 0.5% of `model_jitter_ps` from `all` |
@@ -149,7 +149,7 @@ The pump's sources reach the filter only while they are switched on, so the mode
 
 ### Pump (`noise_cp.sp`)
 
-The pump runs with the `bias` block, UP and DN both on through 250 Ω, trim 10 (about 115 µA at tt, the trim of the typical corner's loop preset), and its output held at VDD/2 by a source whose current is sensed by a CCVS of 1 Ω. The noise of that current is the output current noise with both sources on. A second pass holds `vbn` with 1 µF, which removes what arrives from the bias block and leaves the pump's own noise. The held pass gives `noise_cp_*`, and the difference of the two passes gives `noise_bias_cp_*`. Both are fitted as white + flicker/f over 10 kHz to 10 MHz by least squares on the relative error.
+The pump runs with the `bias` block, UP and DN both on through 250 Ω, trim 10 (about 170 µA at tt, above the trims 1 to 8 that the trim table holds, so the pump's noise reads high against the loop's own trims), and its output held at VDD/2 by a source whose current is sensed by a CCVS of 1 Ω. The noise of that current is the output current noise with both sources on. A second pass holds `vbn` with 1 µF, which removes what arrives from the bias block and leaves the pump's own noise. The held pass gives `noise_cp_*`, and the difference of the two passes gives `noise_bias_cp_*`. Both are fitted as white + flicker/f over 10 kHz to 10 MHz by least squares on the relative error.
 
 ### Reference and divider edges (`noise_ref.sp`, `noise_div.sp`)
 

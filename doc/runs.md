@@ -1966,3 +1966,79 @@ Neither signoff's report nor the benches' logs give CPU time by bench. The table
 
 The output buffer's thirteen runs are about 30% of the whole. Bench `osc` runs twice at each corner, once for each configuration that holds its rows.
 
+
+## Bandwidth at the loop's lock point
+
+The rows' figures below are the model's (`tsmodel all`, or the same search over the band search's lock points with a given table), with the detector's gain taken about the loop's lock point, on the parameter files that bench `blocks` wrote from the schematic blocks and the extracted tank at the three corners and six crossings. Each pump's files come from `make model-params` and `make model-crossings` run side by side on the tree of that attempt, one run a file (run folders `build/blocks/NAME`, overwritten by the next attempt), 8 cores shared by the nine runs. "Before" is the committed files and table of 764684d (3455_78ab_ccdd_ddbd) under the new measure. The attempts are described in Design failures, "Bandwidth at the loop's lock point". Min to max in MHz, then peaking in dB.
+
+| File | Before | 1: trims alone (5566_9abd_eeff_eeef) | 2: 4.5 units, quarter steps (2112_579a_befe_eeeb) | 3: weights 0.35 to 2.8 units (1112_4567_99dd_db69), not kept | 4: 4 units, half steps (1122_3456_6777_7778), kept |
+|---|---|---|---|---|---|
+| tt | 2.917 to 4.006, 1.33 | 3.151 to 4.369, 1.27 | 3.154 to 4.388, 1.27 | 3.146 to 4.513, 1.27 | 3.016 to 4.193, 1.30 |
+| slow | 2.908 to 3.805, 1.16 | 3.163 to 4.089, 1.11 | 3.649 to 5.006, 1.04 | 3.356 to 5.275, 1.12 | 3.788 to 4.866, 1.02 |
+| fast | 3.117 to 5.022, 1.48 | 3.477 to 5.473, 1.39 | 3.492 to 5.297, 1.38 | 3.748 to 5.746, 1.33 | 3.579 to 5.827, 1.36 |
+| slow process, -40 C, 1.14 V | 2.627 to 3.526, 1.24 | 2.841 to 3.802, 1.18 | 2.643 to 4.039, 1.24 | 3.237 to 5.053, 1.10 | 3.248 to 4.058, 1.10 |
+| typical process, -40 C | 2.894 to 3.893, 1.34 | 3.117 to 4.156, 1.28 | 3.275 to 4.342, 1.25 | 2.716 to 3.747, 1.39 | 3.066 to 4.175, 1.29 |
+| typical process, 125 C | 3.878 to 5.160, 1.12 | 4.157 to 5.423, 1.08 | 4.377 to 5.563, 1.06 | 4.123 to 5.529, 1.09 | 3.919 to 5.064, 1.11 |
+| fast process, 125 C, 1.14 V | 5.236 to 8.579, 1.57 | 5.542 to 9.066, 1.77 | 5.714 to 9.850, 2.13 | 5.169 to 8.699, 1.61 | 5.009 to 8.866, 1.68 |
+| slow transistors, low R and C | 1.952 to 3.062, 1.95 | 2.050 to 3.313, 1.89 | 2.100 to 3.545, 1.86 | 2.335 to 3.968, 1.73 | 2.209 to 3.739, 1.79 |
+| fast transistors, high R and C | 5.265 to 6.643, 1.76 | 5.761 to 7.038, 2.01 | 6.739 to 8.631, 3.20 | 5.752 to 8.167, 2.83 | 6.460 to 7.799, 2.55 |
+
+"Before" is the search over the band search's lock points by a scratch program on the model's library (at tt it equals `tsmodel all`, 2.917 to 4.006 MHz); attempt 1 is the first trim rule on the files of 764684d, and attempts 2 to 4 each attempt's files, all by `tsmodel all` with the table that `make model-trimtab` made from them, built into the logic. Attempt 2's table came from the rule before it kept to trims 1 to 14 (it holds trims 1 to 15), attempt 3's and 4's from the committed rule.
+
+Detector gain at the lock point (`model_detector_gain`) and the lock point, with the pump's offset (`cp_offset_ps`), on the kept pump's files: tt 2.294 at -6.66 ps (offset 15.9 ps; 2.410 about zero error), slow 2.546 at -4.27 ps (10.7; 2.469), fast 3.378 at -4.79 ps (15.7; 3.095), slow process at -40 C and 1.14 V 2.144 at -3.81 ps (8.2; 2.224), typical process at -40 C 2.238, at 125 C 2.588, fast process at 125 C and 1.14 V 5.153, slow transistors with low R and C 2.384, fast transistors with high R and C 4.234. On the files of 764684d the same gains were 2.37, 2.26 and 3.10 at tt, slow and fast and 2.07 at slow process, -40 C, 1.14 V. The kept pump's UP current at VDD/2 runs 75.1 to 217.0 µA at tt, 65.9 to 190.3 at slow and 85.9 to 248.2 at fast; UP and DN agree within 1.6% at every trim. Attempt 3's UP current fell from 108.3 to 105.6 µA from trim 3 to 4 and from 128.0 to 125.3 µA from trim 7 to 8 at tt, with DN 11% above UP at trim 8.
+
+Other model figures of the kept pump (estimates for jitter): jitter 0.340, 0.321 and 0.275 ps at tt, slow and fast (pump 0.274, 0.293, 0.217; bias block 0.154, 0.039, 0.128; oscillator devices 0.103, 0.085, 0.081; filter 0.077, 0.092, 0.074), cold start 8.159, 9.093 and 9.564 µs, reference return 8.136, 9.076 and 9.541 µs, LOR 3.027, 3.037 and 3.021 periods, holdover 0.066, 0.117 and 0.065%. The pump's noise is measured at trim 10 (about 170 µA at tt), above the trims the table holds, so its part of the estimate reads high.
+
+Model tests on the kept tree: `ctest` in `build/model`, 11 of 11 passed (40 s of wall time). With the count of crossings held taken out of `choose_trims` by hand, the `figures` suite fails on the trim rule's test, as it must. The step about the lock point gives 0.476% rms of the step at the chord's gain, 1.037% at 5% less and 1.207% at 5% more.
+
+| Run | CPU s (user + system) | Wall time |
+|---|---|---|
+| `make model-params`, attempt 2 | 2,498 + 28 | 16 min 9 s |
+| `make model-crossings`, attempt 2, beside it | 5,122 + 61 | 16 min 18 s |
+| `make model-params`, attempt 3 | 2,366 + 27 | 15 min 3 s |
+| `make model-crossings`, attempt 3 | 4,730 + 55 | 15 min 2 s |
+| `make model-params`, attempt 4 | 2,140 + 23 | 13 min 42 s |
+| `make model-crossings`, attempt 4 | 4,326 + 48 | 13 min 41 s |
+| `make model-trimtab` | about 38 | |
+
+## Sign-off run of 1e07c8c
+
+`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, under `/usr/bin/time -v`. The clone was of the commit before its message was amended into 1e07c8c; the two trees are the same. 46.9 minutes of wall time, 347.6 CPU minutes of user and 2.6 of system time, exit 2. `SIGNOFF FAIL tilesynth`: spec 49 of 50 in 2,431 s, missing `model_agreement` at slow (23.04%); faults 2 of 3 in 312 s, the pump fault then being one of four fixed units, under which bench `blocks` stopped at tt (holdover: no lock in band 12) and at fast (no calibrated lock at 195 MHz) and gave 2.11 MHz at slow. `SIGNOFF PASS tank` (spec 2 of 2 in 605 s), `SIGNOFF PASS rc_crossings` (spec 3 of 3 in 805 s). Model rows are `tsmodel` on the run's own parameter files; the jitter is an estimate.
+
+| Rows | tt | slow | fast |
+|---|---|---|---|
+| `bandwidth_low`, `bandwidth_high` (MHz), `peaking` (dB), model | 3.016 to 4.193, 1.30 | 3.788 to 4.866, 1.02 | 3.579 to 5.827, 1.36 |
+| `jitter`, `jitter_corners` (ps), model, estimate | 0.340 | 0.321 | 0.275 |
+| `cold_start`, `reference_return` (µs), `lor_detect` (periods), `holdover` (%), model | 8.159, 8.136, 3.027, 0.066 | 9.093, 9.076, 3.037, 0.117 | 9.564, 9.541, 3.021, 0.065 |
+| `lock_typical`, `lock_corners` (ps) | 18.37 | 10.29 | 17.43 |
+| `model_agreement` (%) | 13.86 | 23.04, missed | 8.08 |
+| `divide_count`, `correction_sign`, `power` (mW) | 0, 1, 28.77 | 0, 1, 22.39 | 0, 1, 35.53 |
+| `spur` (dBc); ten samples at tt | -82.88; -84.60 to -81.31 | -82.74 | -84.79 |
+| `flow_routed`, `flow_setup`, `flow_hold` | 0, 0.360 ns, 0.065 ns | | |
+
+Every other row gave the figure of the sign-off run of b3a64c2 to the digits written there (oscillator, buffer, divider, detector, bias, filter, drift and logic rows; the buffer's ten samples 46.84 to 48.18%).
+
+Bench `loop` at slow: the settling run locks at 0.572 V (`fit_vlock_v`, 289 MHz/V), while the model's step, on the band 3 curve that bench `osc`'s deck measured in the bench's own folder, starts at 0.652 V (`model_vctrl_v`), where that curve gives about 235 MHz/V. The model's step falls more slowly than the transistors' and differs most at cycle 21. With the band's curve moved by 20.5 MHz so that 6 GHz falls at 0.572 V (a copy of the run's parameter file, by hand), `tsmodel step` with the same band, trim and step against the same transistor step gives 15.0% at cycle 19 (`tsmeasure compare`). At tt the two lock points are 0.623 and 0.613 V, and at fast 0.652 and 0.599 V.
+
+CPU and wall time by bench. Bench `loop` prints its own CPU seconds: the oscillator and divider fits 216.7, 202.3 and 211.1 s, the settling run 359.3, 371.0 and 351.4 s, the ten cycles on transistors 849.5, 729.0 and 809.8 s, and its block decks 197.1, 196.3 and 188.7 s (tt, slow, fast). Bench `blocks` prints 734.8, 724.3 and 744.4 CPU s of decks and 1.98, 1.80 and 1.84 s of model. For the others, as in the run of b3a64c2, the sum over each bench's run folders of the span between the oldest and newest file time, which is wall time beside other benches and not CPU time:
+
+| Configuration, bench | Sum of spans (min) |
+|---|---|
+| tilesynth, `buffer` (three corners, ten samples at tt) | 100.2 |
+| tilesynth, `loop` | 49.8 |
+| tilesynth, `spur` (three corners, ten samples at tt) | 38.4 |
+| tilesynth, `divider` | 28.5 |
+| tank, `osc` | 28.5 |
+| tilesynth, `osc` | 28.4 |
+| rc_crossings, `divider` | 26.6 |
+| tilesynth, `blocks` | 26.3 |
+| rc_crossings, `buffer` | 21.7 |
+| tilesynth, `pfd` | 14.3 |
+| tilesynth, `drift` | 11.0 |
+| tilesynth, `flow` | 4.4 |
+| tilesynth, `logic` | 1.4 |
+| tilesynth, `bias`, `lpf` | under 0.2 |
+
+The run is 170 CPU minutes over the 180 allowed.
+
+The pump fault at half the fixed mirrors (`tests/faults/pump_mirror.patch`, two of four units), applied to a copy of this tree and run by hand with `signoff sim signoff/tilesynth.toml blocks --corner C` at the three corners side by side (`/tmp` copy, not kept): `model_bw_min_mhz` 1.923 at tt, 2.665 at slow and 1.793 at fast, each a `bandwidth_low` miss, and `tsmodel all` ran to its end at every corner. Not timed.
