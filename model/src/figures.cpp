@@ -145,18 +145,16 @@ TrimTable choose_trims(const std::vector<Params>& corners, const std::vector<Par
       all_distance[trim] = trim_distance(at_all);
       fits[trim] = with_margin(at_corners);
     }
-    // The trims one step inside either end come first, so that mismatch has a step to go.
+    // The trims one step inside either end come first, so that mismatch has a step to go. Of
+    // the admissible ones, the most crossings held, then the least distance over all.
     int by_all = -1, by_corners = 0;
     for (unsigned low : {kTrimInnerLow, 0u}) {
       unsigned high = low == 0 ? 15 : kTrimInnerHigh;
-      for (unsigned trim = low; trim <= high && by_all < 0; ++trim) {
+      for (unsigned trim = low; trim <= high; ++trim) {
         if (!fits[trim]) continue;
-        bool better = true;
-        for (unsigned other = low; other <= high; ++other)
-          if (fits[other] && (held[other] > held[trim] ||
-                              (held[other] == held[trim] && all_distance[other] < all_distance[trim])))
-            better = false;
-        if (better) by_all = static_cast<int>(trim);
+        if (by_all < 0 || held[trim] > held[by_all] ||
+            (held[trim] == held[by_all] && all_distance[trim] < all_distance[by_all]))
+          by_all = static_cast<int>(trim);
       }
       if (by_all >= 0) break;
     }

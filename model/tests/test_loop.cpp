@@ -219,56 +219,30 @@ TEST_SUITE("cold_start") {
 
 namespace {
 
-// Continuous-time loop: pump current Icp e fref, divider error falling at Kvco dVctrl / f0
-std::vector<double> linear_step(const LoopGain& g, double error, int cycles) {
+// Linear loop after a phase step, the divider error falling at Kvco dVctrl / f0. The
+// continuous form drives C2 with Icp e fref; the sampled form puts Icp e into C2 at each
+// reference edge and lets the filter and oscillator run freely for the period between. The
+// sampled form keeps the reference's sampling, which the continuous one reads as a loop gain
+// about 1.5% high at 3 MHz on 200 MHz.
+std::vector<double> linear_step(const LoopGain& g, double error, int cycles, bool sampled = false) {
   double period = 1 / g.fref_hz, f0 = g.divide_ratio * g.fref_hz, dt = period / 500;
   auto derivative = [&](const std::array<double, 4>& s) {
     double v1 = s[0], vp = s[1], vc = s[2], e = s[3];
-    double current = g.icp_a * e * g.fref_hz;
+    double current = sampled ? 0 : g.icp_a * e * g.fref_hz;
     return std::array<double, 4>{(vp - v1) / (g.r1_ohm * g.c1_f),
                                  (current - (vp - v1) / g.r1_ohm - (vp - vc) / g.r3_ohm) / g.c2_f,
                                  (vp - vc) / (g.r3_ohm * g.c3_f), -g.kvco_hz_per_v * vc / f0};
   };
-  std::array<double, 4> state{0, 0, 0, error};
-  std::vector<double> samples;
-  for (int cycle = 0; cycle < cycles; ++cycle) {
-    samples.push_back(state[3]);
-    for (int k = 0; k < 500; ++k) {
-      auto add = [](std::array<double, 4> a, const std::array<double, 4>& b, double h) {
-        for (int i = 0; i < 4; ++i) a[i] += h * b[i];
-        return a;
-      };
-      auto k1 = derivative(state);
-      auto k2 = derivative(add(state, k1, dt / 2));
-      auto k3 = derivative(add(state, k2, dt / 2));
-      auto k4 = derivative(add(state, k3, dt));
-      for (int i = 0; i < 4; ++i) state[i] += dt / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
-    }
-  }
-  return samples;
-}
-
-// Sampled loop: each reference edge puts Icp e into C2 at once, then the filter and the
-// oscillator run freely for one period. Unlike the continuous loop it keeps the reference's
-// sampling, which reads a loop gain about 1.5% high at 3 MHz on 200 MHz.
-std::vector<double> sampled_step(const LoopGain& g, double error, int cycles) {
-  double period = 1 / g.fref_hz, f0 = g.divide_ratio * g.fref_hz, dt = period / 500;
-  auto derivative = [&](const std::array<double, 4>& s) {
-    double v1 = s[0], vp = s[1], vc = s[2];
-    return std::array<double, 4>{(vp - v1) / (g.r1_ohm * g.c1_f),
-                                 (-(vp - v1) / g.r1_ohm - (vp - vc) / g.r3_ohm) / g.c2_f,
-                                 (vp - vc) / (g.r3_ohm * g.c3_f), -g.kvco_hz_per_v * vc / f0};
+  auto add = [](std::array<double, 4> a, const std::array<double, 4>& b, double h) {
+    for (int i = 0; i < 4; ++i) a[i] += h * b[i];
+    return a;
   };
   std::array<double, 4> state{0, 0, 0, error};
   std::vector<double> samples;
   for (int cycle = 0; cycle < cycles; ++cycle) {
     samples.push_back(state[3]);
-    state[1] += g.icp_a * state[3] / g.c2_f;
+    if (sampled) state[1] += g.icp_a * state[3] / g.c2_f;
     for (int k = 0; k < 500; ++k) {
-      auto add = [](std::array<double, 4> a, const std::array<double, 4>& b, double h) {
-        for (int i = 0; i < 4; ++i) a[i] += h * b[i];
-        return a;
-      };
       auto k1 = derivative(state);
       auto k2 = derivative(add(state, k1, dt / 2));
       auto k3 = derivative(add(state, k2, dt / 2));
@@ -377,7 +351,7 @@ TEST_SUITE("step") {
     auto misfit = [&](double scale) {
       LoopGain scaled = gain;
       scaled.icp_a *= scale;
-      std::vector<double> expected = sampled_step(scaled, step, cycles);
+      std::vector<double> expected = linear_step(scaled, step, cycles, true);
       double sum = 0;
       for (int k = 0; k < cycles; ++k) sum += std::pow(errors[k] - settled - expected[k], 2);
       return std::sqrt(sum / cycles) / step;
