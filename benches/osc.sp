@@ -1,8 +1,9 @@
 * tilesynth oscillator bench: every band at four control voltages, with the bias block
 .include spice/bias.spice
 .include spice/div2_cml.spice
+.include spice/outbuf.spice
 .include spice/vco.spice
-.param vc=0.35 bb0=0 bb1=0 bb2=0 bb3=0
+.param vc=0.35 bb0=0 bb1=0 bb2=0 bb3=0 load=0 cbuf=67f
 
 VDD vdd 0 {vdd}
 VDDO vddo 0 {vdd}
@@ -25,15 +26,15 @@ Vctl vcs 0 {vc}
 XR3 vcs vctrl 0 rppd w=2u l=38.2u
 XC3 vctrl 0 cap_cmim w=11.6u l=11.6u
 
-* band code through 1 kohm drivers
+* band code from kit logic cells, as the logic drives it (about 1 kohm at the tank's rate)
 Vb0 d0 0 {bb0*vdd}
 Vb1 d1 0 {bb1*vdd}
 Vb2 d2 0 {bb2*vdd}
 Vb3 d3 0 {bb3*vdd}
-XRB0 d0 b0 0 rppd w=0.5u l=1.9u
-XRB1 d1 b1 0 rppd w=0.5u l=1.9u
-XRB2 d2 b2 0 rppd w=0.5u l=1.9u
-XRB3 d3 b3 0 rppd w=0.5u l=1.9u
+XB0 b0 d0 vbs 0 sg13g2_buf_1
+XB1 b1 d1 vbs 0 sg13g2_buf_1
+XB2 b2 d2 vbs 0 sg13g2_buf_1
+XB3 b3 d3 vbs 0 sg13g2_buf_1
 
 * the oscillator has its own supply so that its current is read alone; its tail
 * filter is in, bypass open, as in lock
@@ -43,17 +44,33 @@ Xdut vctrl b0 b1 b2 b3 vbg 0 outp outn vddo 0 vco
 * standing in for the first 2/3 cell
 XLDP outp 0 cparasitic c=10f
 XLDN outn 0 cparasitic c=10f
-Xd2 outp outn vbn d2p d2n vdd 0 div2_cml
-XLD2P d2p 0 cparasitic c=20f
-XLD2N d2n 0 cparasitic c=20f
-
-* The output buffer's tank side is an estimated 67 fF a side (its AC coupling onto the
-* clock devices), which puts band 0 at 0.5 V within 5 MHz of the real outbuf at tt. The
-* real outbuf, with its divider-clocked path, costs about 13 times the CPU of a run.
+Xdiv2 outp outn vbn d2_p d2_n vdd 0 div2_cml
+XLD2P d2_p 0 cparasitic c=20f
+XLD2N d2_n 0 cparasitic c=20f
 XLBP outp 0 cparasitic c=10f
 XLBN outn 0 cparasitic c=10f
-XOBP outp 0 cparasitic c=67f
-XOBN outn 0 cparasitic c=67f
+
+* The output buffer's tank side. With load = 1 it is the buffer itself, running at full
+* rate as in lock into the sampler's input and wire, as in pll_core. It loads the tank
+* less than a fixed capacitor would as the swing grows (its clock devices' gates), by a
+* different amount at each corner, and a run with it costs about six times one without.
+* With load = 0 (the curves) it is cbuf a side, fitted to the buffer at the corner: see
+* the fit below.
+.if (load == 1)
+Rout_en vbs out_en 100
+Rout_half 0 out_half 100
+Xoutbuf outp outn d2_p d2_n d2_p d2_n 0 out_en out_half en_b vbn clk_p clk_n gate_closed vdd 0 outbuf
+XLgc gate_closed 0 cparasitic c=5f
+XSp clk_p 0 cap_cmim w=5.77u l=5.77u
+XSn clk_n 0 cap_cmim w=5.77u l=5.77u
+XWp clk_p 0 cparasitic c=20f
+XWn clk_n 0 cparasitic c=20f
+.include $ROOT/benches/lib/outbuf_on.spice
+.include $ROOT/benches/lib/div2_state.spice
+.else
+XOBP outp 0 cparasitic c={cbuf}
+XOBN outn 0 cparasitic c={cbuf}
+.endif
 
 * kick the tank so that the run is short
 .ic v(outp)={vdd+0.1} v(outn)={vdd-0.1}
@@ -87,7 +104,8 @@ let stress = vector(16)*0
 * Benches blocks and drift run the bands in lanes, band_first to band_last set on the
 * command line (ngspice -D); a lane prints the curves alone, at four points of the pump
 * window. Run alone, the deck prints the rows, which need each band's ends alone (the
-* two outer points) and the local gain at 6 GHz.
+* two outer points) and the local gain at 6 GHz. With fit_band set it runs that band's
+* fit of the stand-in alone.
 if $?band_first
   let kfirst = $band_first
   let klast = $band_last
@@ -99,10 +117,111 @@ else
   let summary = 1
   set ipoints = ( 0 3 )
 end
+if $?fit_band
+  set fitbands = ( $fit_band )
+  let kfirst = 1
+  let klast = 0
+  let summary = 0
+else
+  set fitbands = ( 3 7 12 )
+end
+
+* Stand-in fit. At bands 3, 7 and 12, in the middle of the pump window, the oscillator
+* runs once on the buffer itself (load = 1) and twice on the stand-in (67 and 50 fF a
+* side), each read as the curves are; cbuf is put where a straight line in C through the
+* stand-in's two frequencies meets the buffer's. A band between two fit bands takes
+* cbuf on a straight line in its code, a band outside them the nearer fit band's. Benches
+* blocks and drift run the three fits at once (-D fit_band=K) and give the lanes their
+* results (-D cfit3, cfit7 and cfit12, in fF); run alone, the deck fits all three first.
+let cfit = vector(16)*0
+let fitc = vector(3)
+let fitc[1] = 67
+let fitc[2] = 50
+let fitf = vector(3)
+if $?cfit3
+  let cfit[3] = $cfit3
+  let cfit[7] = $cfit7
+  let cfit[12] = $cfit12
+else
+  foreach kf $fitbands
+    let kv = $kf
+    let bit0 = kv - 2*floor(kv/2)
+    let bit1 = floor(kv/2) - 2*floor(kv/4)
+    let bit2 = floor(kv/4) - 2*floor(kv/8)
+    let bit3 = floor(kv/8)
+    alterparam bb0 = $&bit0
+    alterparam bb1 = $&bit1
+    alterparam bb2 = $&bit2
+    alterparam bb3 = $&bit3
+    alterparam vc = 0.575
+    foreach run 0 1 2
+      if $run = 0
+        alterparam load = 1
+      else
+        let cnow = fitc[$run]*1e-15
+        alterparam load = 0
+        alterparam cbuf = $&cnow
+      end
+      reset
+      tran 3p 5n 0 3p
+      if vecmax(time) < 4.99e-9
+        reset
+        tran 3p 5n 0 2p
+        echo "note: fit of band $kf, run $run retried at a 2 ps step"
+      end
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(outp)=v(outn) rise=1 td=2.5n
+      meas tran t2 when v(outp)=v(outn) rise=13 td=2.5n
+      if t1 < 0 or t2 < 0
+        let failures = failures + 1
+        let t1 = 0
+        let t2 = 1
+      end
+      let fr = 12/(t2 - t1)/1e9
+      set fval = "$&fr"
+      destroy
+      let fitf[$run] = $fval
+    end
+    let cf = fitc[1] + (fitf[0] - fitf[1])*(fitc[2] - fitc[1])/(fitf[2] - fitf[1])
+    let cfit[$kf] = cf
+    let f0 = fitf[0]
+    let f1 = fitf[1]
+    let f2 = fitf[2]
+    echo ffit{$kf}_buffer_ghz = $&f0
+    echo ffit{$kf}_67f_ghz = $&f1
+    echo ffit{$kf}_50f_ghz = $&f2
+    echo cfit{$kf}_ff = $&cf
+  end
+end
+alterparam load = 0
+
+* the stand-in of each band, in F
+let cband = vector(16)*0
+let kb = 0
+while kb < 16
+  if kb <= 3
+    let cb = cfit[3]
+  else
+    if kb <= 7
+      let cb = cfit[3] + (cfit[7] - cfit[3])*(kb - 3)/4
+    else
+      if kb <= 12
+        let cb = cfit[7] + (cfit[12] - cfit[7])*(kb - 7)/5
+      else
+        let cb = cfit[12]
+      end
+    end
+  end
+  let cband[kb] = cb*1e-15
+  let kb = kb + 1
+end
 
 * every band at the points of the pump window
-* Frequency is taken over 12 cycles after 2.5 ns, once the start-up has died down; it
-* still falls by about 6 MHz up to 12 ns (band 6 at tt) as the gate bias settles.
+* Frequency is taken over 12 cycles after 2.5 ns, once the start-up has died down. As the
+* core's gate bias settles it still falls, by 1 to 4 MHz up to 10 ns (bands 0 and 7 at tt,
+* band 12 at fast, band 3 at slow), on the buffer and on the stand-in alike, so the fit,
+* read in the same window, takes none of it into cbuf.
 let kband = kfirst
 while kband <= klast
   set k = "$&kband"
@@ -115,6 +234,10 @@ while kband <= klast
   alterparam bb1 = $&bit1
   alterparam bb2 = $&bit2
   alterparam bb3 = $&bit3
+  let cnow = cband[kv]
+  alterparam cbuf = $&cnow
+  let cff = cnow*1e15
+  echo cbuf{$k}_ff = $&cff
   foreach i $ipoints
     let vnow = vpoints[$i]
     alterparam vc = $&vnow
@@ -237,6 +360,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam bb1 = $&bit1
     alterparam bb2 = $&bit2
     alterparam bb3 = $&bit3
+    let cnow = cband[kv]
+    alterparam cbuf = $&cnow
     let v6 = vpoints[0] + (6 - fl)/(fh - fl)*(vpoints[3] - vpoints[0])
     let va = v6 - 0.05
     let vb = v6 + 0.05

@@ -7,4 +7,4 @@
 // point, where the curve's charge cancels the pump's static offset.
 // A lock point is one where the band search and its window check can leave the loop.
 // Pump trim of band b in bits [4b+3:4b]
-localparam logic [63:0] TRIM_TABLE_RESET = 64'h1122_3456_6777_7778;
+localparam logic [63:0] TRIM_TABLE_RESET = 64'h1122_3456_6777_7766;

@@ -37,6 +37,12 @@ compare_loop() {
   "$tsmeasure" compare --model "$folder/model_step.txt" --reference "$folder/transistor_step.txt" \
     --step "$step_ps" > "$folder/compare.fig"
 
+  # The model's 6 GHz point in the band against the core's, from the oscillator fit of the
+  # transistor run (the output buffer and divider on the tank)
+  local model_vctrl fit_vlock
+  model_vctrl=$(figure model_vctrl_v "$folder/model_step.fig")
+  fit_vlock=$(figure fit_vlock_v "$folder/tworun.fig")
+
   # CPU seconds per simulated microsecond, model against ngspice on the same step
   local settle_cpu model_cpu model_us settle_us
   settle_cpu=$(figure settle_cpu_s "$folder/tworun.fig")
@@ -50,7 +56,8 @@ model_error_pct = $(figure model_error_pct "$folder/compare.fig")
 model_compared_cycles = $(figure compared_cycles "$folder/compare.fig")
 model_worst_cycle = $(figure worst_cycle "$folder/compare.fig")
 model_step_ps = $step_ps
-model_vctrl_v = $(figure model_vctrl_v "$folder/model_step.fig")
+model_vctrl_v = $model_vctrl
+curve_lock_mv = $(calc "1000*($model_vctrl > $fit_vlock ? $model_vctrl - $fit_vlock : $fit_vlock - $model_vctrl)")
 model_cpu_s_per_us = $(calc "$model_cpu/$model_us")
 ngspice_cpu_s_per_us = $(calc "$settle_cpu/$settle_us")
 model_speed_ratio = $(calc "($settle_cpu/$settle_us)/($model_cpu/$model_us)")

@@ -29,14 +29,15 @@ trap end_lanes EXIT
 source "$(dirname "$0")/../lib/figures.sh"
 
 # A project deck runs as a copy with the corner's header, netlist and upper levels after its
-# title line, in place of its own includes of the project's cells.
+# title line, in place of its own includes of the project's cells, and with the project's
+# root for $ROOT, as signoff reads it.
 copy_deck() {
-  local source=$1 name=$2
+  local source=$1 name=$2 root=$3
   { head -n 1 "$source"
     echo ".include header.spice"
     echo ".include netlist.spice"
     echo ".include levels.spice"
-    tail -n +2 "$source" | grep -v '^\.include spice/'; } > "$name.sp"
+    tail -n +2 "$source" | grep -v '^\.include spice/' | sed "s|\$ROOT\b|$root|g"; } > "$name.sp"
 }
 
 # A run fails on a non-zero exit, an aborted analysis or any error line, which is how
@@ -91,6 +92,8 @@ noise_run() {
 # The sixteen bands run in four lanes of osc_lane_bands each (osc_0 to osc_3); the loop
 # mode's one band runs in osc_step.
 osc_lane_bands=4
+# Bands at which the oscillator's stand-in load is fitted to the output buffer (benches/osc.sp)
+osc_fit_bands="3 7 12"
 osc_log() {
   if [ -n "$step_band" ]; then echo osc_step.log; else echo "osc_$(($1 / osc_lane_bands)).log"; fi
 }
@@ -152,7 +155,7 @@ run_decks() {
 
   # project decks and our own
   for name in osc pfd vmon bias; do
-    copy_deck "$root/benches/$name.sp" "$name"
+    copy_deck "$root/benches/$name.sp" "$name" "$root"
   done
   for name in bias_op pump filter detector delays outbuf_gate; do
     cp "$root/benches/blocks/$name.sp" "$name.sp"
@@ -164,20 +167,13 @@ run_decks() {
   # bands take four lanes and each half of the walk (pfd.sp parts 2 and 3) one of its own.
   # The band for the delay and gate decks is the one nearest 6 GHz. The loop mode runs the
   # preset band, the pump, detector, filter and delays, and part 1 of pfd.sp for the reset.
-  local osc_lanes=() other_lanes=() log lane first
+  # The oscillator's lanes start once the fits of its stand-in load are done (osc_fit3,
+  # osc_fit7 and osc_fit12, at once), and take their results; the other lanes start first.
+  local osc_lanes=() other_lanes=() fit_lanes=() fit_options=() log lane first band
   if [ -n "$step_band" ]; then
-    simulate osc_step osc -D band_first="$step_band" -D band_last="$step_band" &
-    osc_lanes+=($!)
     { run_lane pump filter detector; simulate pfd pfd -D part=1; } &
     other_lanes+=($!)
   else
-    simulate osc_0 osc -D band_first=0 -D band_last=$((osc_lane_bands - 1)) &
-    osc_lanes+=($!)
-    for lane in $(seq 1 $((16 / osc_lane_bands - 1))); do
-      first=$((lane * osc_lane_bands))
-      simulate "osc_$lane" osc -D band_first=$first -D band_last=$((first + osc_lane_bands - 1)) &
-      osc_lanes+=($!)
-    done
     run_lane pump filter detector &
     other_lanes+=($!)
     simulate pfd pfd -D part=1 &
@@ -189,7 +185,31 @@ run_decks() {
     { run_lane vmon bias; noise_run "$root"; } &
     other_lanes+=($!)
   fi
-  lanes+=("${osc_lanes[@]}" "${other_lanes[@]}")
+  for band in $osc_fit_bands; do
+    simulate "osc_fit$band" osc -D fit_band="$band" &
+    fit_lanes+=($!)
+  done
+  lanes+=("${fit_lanes[@]}" "${other_lanes[@]}")
+  for lane in "${fit_lanes[@]}"; do
+    wait "$lane" || fail "a fit of the oscillator's stand-in load did not finish"
+  done
+  for band in $osc_fit_bands; do
+    check_run "osc_fit$band"
+    [ "$(figure osc_failures "osc_fit$band.log")" = 0 ] || fail "the oscillator did not start in the fit of band $band"
+    fit_options+=(-D "cfit$band=$(figure "cfit${band}_ff" "osc_fit$band.log")")
+  done
+  if [ -n "$step_band" ]; then
+    simulate osc_step osc -D band_first="$step_band" -D band_last="$step_band" "${fit_options[@]}" &
+    osc_lanes+=($!)
+  else
+    for lane in $(seq 0 $((16 / osc_lane_bands - 1))); do
+      first=$((lane * osc_lane_bands))
+      simulate "osc_$lane" osc -D band_first=$first -D band_last=$((first + osc_lane_bands - 1)) \
+        "${fit_options[@]}" &
+      osc_lanes+=($!)
+    done
+  fi
+  lanes+=("${osc_lanes[@]}")
   for lane in "${osc_lanes[@]}"; do
     wait "$lane" || fail "an oscillator lane did not finish"
   done
@@ -345,6 +365,12 @@ print_figures() {
   done
   echo "blocks_band_6ghz = $band_6ghz"
 
+  # the oscillator's stand-in load, fitted to the output buffer at each fit band
+  local band
+  for band in $osc_fit_bands; do
+    echo "osc_cfit${band}_ff = $(figure "cfit${band}_ff" "osc_fit$band.log")"
+  done
+
   # figures behind the entries
   local pair value
   for pair in detector_gain_up_ua:detector detector_gain_dn_ua:detector detector_charge0_fc:detector \
@@ -363,7 +389,10 @@ print_figures() {
 
 # CPU seconds of each deck that ran, and their sum
 print_cpu() {
-  local name total=0 seconds log names=(bias_op)
+  local name total=0 seconds log names=(bias_op) band
+  for band in $osc_fit_bands; do
+    names+=("osc_fit$band")
+  done
   for log in $(osc_logs); do
     names+=("${log%.log}")
   done

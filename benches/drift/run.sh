@@ -22,7 +22,8 @@ need() {
 }
 
 # Copy of a signoff deck with the corner's header, the netlist, the upper levels and the
-# temperature after its title line, in place of its own includes, then ngspice's options.
+# temperature after its title line, in place of its own includes, and the project's root
+# for $ROOT, as signoff reads it; then ngspice's options.
 # The header sets .temp itself, and the later line wins.
 run_deck() {
   local deck=$1 temp=$2 dir=$3
@@ -38,7 +39,7 @@ run_deck() {
     echo ".include netlist.spice"
     echo ".include levels.spice"
     echo ".temp $temp"
-    tail -n +2 "$root/benches/$deck.sp" | grep -v '^\.include spice/'; } > "$dir/run.sp"
+    tail -n +2 "$root/benches/$deck.sp" | grep -v '^\.include spice/' | sed "s|\$ROOT\b|$root|g"; } > "$dir/run.sp"
 
   (cd "$dir" && TIMEFORMAT=%U && { time PDK=ihp-sg13g2 ngspice "$@" -b run.sp > run.log 2>&1; } 2> cpu.txt) \
     || fail "ngspice failed on $deck at $temp C, see $dir/run.log"
@@ -49,16 +50,38 @@ run_deck() {
     END { exit !(seen && !bad) }' "$dir/run.log" || fail "$deck did not run at $temp C, see $dir/run.log"
 }
 
+# Bands at which the oscillator's stand-in load is fitted to the output buffer
+osc_fit_bands="3 7 12"
+
 # oscillator curves and trip points at one end, written as a parameter file
 measure_end() {
   local end=$1 temp=$2
+  # the fits of the oscillator's stand-in load to the output buffer (benches/osc.sp), at
+  # once, beside the monitor
+  local band fit_jobs=() fit_options=()
+  for band in $osc_fit_bands; do
+    run_deck osc "$temp" "$SIGNOFF_DIR/osc-$end-fit$band" -D fit_band="$band" &
+    fit_jobs+=($!)
+  done
+  run_deck vmon "$temp" "$SIGNOFF_DIR/vmon-$end" &
+  local vmon_job=$!
+  local job
+  for job in "${fit_jobs[@]}"; do
+    wait "$job" || fail "a fit of the oscillator's stand-in load failed at $temp C"
+  done
+  for band in $osc_fit_bands; do
+    [ "$(need osc_failures "$SIGNOFF_DIR/osc-$end-fit$band/run.log")" = 0 ] ||
+      fail "the oscillator did not start in the fit of band $band at $temp C"
+    fit_options+=(-D "cfit$band=$(need "cfit${band}_ff" "$SIGNOFF_DIR/osc-$end-fit$band/run.log")")
+  done
+
   # every band's curve at four points, without the rows of the oscillator bench, in two
   # halves at once (osc-END-low, bands 0 to 7, and osc-END-high)
-  run_deck osc "$temp" "$SIGNOFF_DIR/osc-$end-low" -D band_first=0 -D band_last=7 &
+  run_deck osc "$temp" "$SIGNOFF_DIR/osc-$end-low" -D band_first=0 -D band_last=7 "${fit_options[@]}" &
   local low_job=$!
-  run_deck osc "$temp" "$SIGNOFF_DIR/osc-$end-high" -D band_first=8 -D band_last=15 &
+  run_deck osc "$temp" "$SIGNOFF_DIR/osc-$end-high" -D band_first=8 -D band_last=15 "${fit_options[@]}" &
   local high_job=$!
-  run_deck vmon "$temp" "$SIGNOFF_DIR/vmon-$end"
+  wait "$vmon_job" || fail "the monitor failed at $temp C"
   wait "$low_job" || fail "the oscillator's bands 0 to 7 failed at $temp C"
   wait "$high_job" || fail "the oscillator's bands 8 to 15 failed at $temp C"
 
@@ -167,7 +190,7 @@ main() {
     echo "vmon_lo_${end}_v = $low"
     echo "vmon_hi_${end}_v = $high"
     awk -v end="$end" -v lo="$low" -v hi="$high" 'BEGIN { printf "window_%s_v = %.4f\n", end, hi - lo }'
-    for deck in osc-$end-low osc-$end-high vmon-$end; do
+    for deck in osc-$end-fit3 osc-$end-fit7 osc-$end-fit12 osc-$end-low osc-$end-high vmon-$end; do
       cpu=$(tail -n 1 "$SIGNOFF_DIR/$deck/cpu.txt")
       [[ "$cpu" =~ ^[0-9]+(\.[0-9]*)?$ ]] || fail "no CPU time for $deck"
       echo "${deck//-/_}_cpu_s = $cpu"

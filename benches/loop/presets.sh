@@ -5,9 +5,9 @@
 # middle of 0.35 to 0.80 V, and that point as Vctrl. The trim is the logic's own table entry
 # for that band, read from rtl/trim_table.svh, so the loop runs as calibration would leave it
 # and the model's phase step matches.
-#   tt    band 7 at 0.589 V
-#   slow  band 3 at 0.621 V
-#   fast  band 12 at 0.618 V
+#   tt    band 7 at 0.567 V
+#   slow  band 3 at 0.566 V
+#   fast  band 12 at 0.603 V
 presets_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 
 # The logic's pump trim of a band, from its reset table (bits 4b+3 to 4b)
@@ -23,9 +23,9 @@ table_trim() {
 
 loop_presets() {
   case "$1" in
-    tt)   band=7;  vctrl=0.589 ;;
-    slow) band=3;  vctrl=0.621 ;;
-    fast) band=12; vctrl=0.618 ;;
+    tt)   band=7;  vctrl=0.567 ;;
+    slow) band=3;  vctrl=0.566 ;;
+    fast) band=12; vctrl=0.603 ;;
     *) echo "error: no loop preset for corner $1" >&2; return 1 ;;
   esac
   band=${LOOP_BAND:-$band}

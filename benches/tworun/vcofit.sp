@@ -12,9 +12,11 @@ Vctl ctl_hi 0 {vdd}
 Xbias en vbn vbg VDD 0 bias
 .include bias_ic.spice
 
-* control voltage through a copy of R3
+* control voltage through copies of the filter's R3, C3 and wire
 Vc vc_src 0 {vc}
 XR3 vc_src vctrl 0 rppd w=2u l=38.2u
+XC3 vctrl 0 cap_cmim w=11.6u l=11.6u
+XWvc vctrl 0 cparasitic c=20f
 
 * oscillator with its loads in pll_core
 * The first 2/3 cell's input is an estimated 20 fF.

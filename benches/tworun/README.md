@@ -8,7 +8,7 @@ Each deck (`vcofit.sp`, `divfit.sp`, `settle.sp`, `incycle.sp`) is a plain ngspi
 
 | Parameter | Meaning | Written |
 |---|---|---|
-| `band0` to `band3`, `trim0` to `trim3` | band and trim bits of the preset, each pin tied to a rail through 100 ohm | at the start |
+| `band0` to `band3`, `trim0` to `trim3` | band and trim bits of the preset: each trim pin tied to a rail through 100 ohm, each band pin driven by a kit `sg13g2_buf_1` from a rail, as the logic drives the bank code | at the start |
 | `fref`, `ftarget` | 200 MHz reference and 6 GHz target | at the start |
 | `vkick_p`, `vkick_n` | tank start-up `.ic`, 0.1 V either side of the supply | at the start |
 | `vc_low`, `vc_mid`, `vc_high` | Vctrl points of the oscillator fit, `vc_mid` being the preset | at the start |
@@ -37,7 +37,7 @@ A deck can be run by hand in a run folder of the script, for example `ngspice -D
 
 Two short transistor runs at the corner come first.
 
-- `vcofit.sp` runs `vco` with the real `bias`, `div2_cml` and `outbuf` and the estimated wires of `pll_core` on its tank at the preset band and at the preset Vctrl and 60 mV either side, one point a process at once (`-D point=0`, `1` or `2`, runs `vcofit0` to `vcofit2`). The frequency is taken over 8 to 12 ns, after most of the drift of the gate bias. A quadratic through the three points gives the model's f(Vctrl) and the Vctrl of 6 GHz (`fit_vlock_v`).
+- `vcofit.sp` runs `vco` with the real `bias`, `div2_cml` and `outbuf`, the estimated wires of `pll_core` on its tank and copies of the filter's R3, C3 and wire on Vctrl, at the preset band and at the preset Vctrl and 60 mV either side, one point a process at once (`-D point=0`, `1` or `2`, runs `vcofit0` to `vcofit2`). The frequency is taken over 8 to 12 ns, after most of the drift of the gate bias. A quadratic through the three points gives the model's f(Vctrl) and the Vctrl of 6 GHz (`fit_vlock_v`). Bench `loop` sets that point against the 6 GHz point of the model's curve for the band (`curve_lock_mv`, row `curve_agreement`).
 - `divfit.sp` drives the divider chain, wired as in `pll_core`, from a tank stand-in at 6 GHz with the fitted swing and loads `div_clk` with the detector and the logic. It gives the delay from the tank edge to `div_clk` (`fit_div_delay_ps`), the delay of `refbuf` from the source edge (`fit_ref_delay_ps`) and the 10 to 90% rise and fall of `div_clk` on its last edges (`fit_div_rise_ps`, `fit_div_fall_ps`).
 
 ## Settling run
@@ -58,9 +58,9 @@ Band, trim and Vctrl per corner are fixed in `benches/loop/presets.sh`, which th
 
 | Corner | Band | Vctrl preset (V) | Trim |
 |---|---|---|---|
-| tt | 7 | 0.589 | 10 |
-| slow | 3 | 0.621 | 15 |
-| fast | 12 | 0.618 | 4 |
+| tt | 7 | 0.567 | 6 |
+| slow | 3 | 0.566 | 7 |
+| fast | 12 | 0.603 | 2 |
 
 A point of the oscillator fit whose transient stops short on a too-small step is run once more at a 2 ps step, and the log says so (`note: point N retried at a 2 ps step`); the script fails on any other stop.
 
