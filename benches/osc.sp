@@ -219,7 +219,7 @@ end
 
 * every band at the points of the pump window
 * Frequency is taken over 12 cycles after 2.5 ns, once the start-up has died down. As the
-* core's gate bias settles it still falls, by 1 to 4 MHz up to 10 ns (bands 0 and 7 at tt,
+* core's gate bias settles it still falls, by 0.4 to 3.8 MHz up to 10 ns (bands 0 and 7 at tt,
 * band 12 at fast, band 3 at slow), on the buffer and on the stand-in alike, so the fit,
 * read in the same window, takes none of it into cbuf.
 let kband = kfirst

@@ -12,11 +12,18 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .spiceinit
 echo "set num_threads=1" >> .spiceinit
 
 # The deck prints four points a band only when it runs as a lane (band_first and
-# band_last set), as bench blocks runs it. Two lanes of eight bands run at once.
+# band_last set), as bench blocks runs it. Two lanes of eight bands run at once, on the
+# stand-in load that the bench's own run fitted (cfit3_ff, cfit7_ff, cfit12_ff).
+fits=()
+for band in 3 7 12; do
+  value=$(awk -v name="cfit${band}_ff" '$1 == name && $2 == "=" { print $3 }' run.log | tail -n 1)
+  [[ "$value" =~ ^[0-9.]+$ ]] || { echo "error: no cfit${band}_ff in $folder/run.log" >&2; exit 1; }
+  fits+=(-D "cfit$band=$value")
+done
 lanes=()
 for lane in 0 1; do
   ( set +e
-    PDK=ihp-sg13g2 ngspice -D band_first=$((8 * lane)) -D band_last=$((8 * lane + 7)) -b run.sp \
+    PDK=ihp-sg13g2 ngspice -D band_first=$((8 * lane)) -D band_last=$((8 * lane + 7)) "${fits[@]}" -b run.sp \
       > "bands_$lane.log" 2>&1
     echo $? > "bands_$lane.rc"
     times > "bands_$lane.times" ) &
