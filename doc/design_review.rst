@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, cases 27 to 29 from the drawn tank, cases 30 to 42 from a review of the logic, the model and the drawn tank, cases 43 to 46 from the block benches at the crossings, cases 47 to 50 from a review after the flow, the spur bench, the crossings and the tail filter, case 51 from the model's band search at every reference, case 52 from a reset held from power-up in simulation, case 53 from the documents read against the benches, and case 54 from the model's own phase step about the lock point. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan, and fixed as each finding says. A second reading of the plan and the specification added cases 10 to 12, and case 13 came from the filter design. Cases 14 to 26 came from a review of the first closed loop's netlists and sign-off logs and from bench runs at the cross corners, cases 27 to 29 from the drawn tank, cases 30 to 42 from a review of the logic, the model and the drawn tank, cases 43 to 46 from the block benches at the crossings, cases 47 to 50 from a review after the flow, the spur bench, the crossings and the tail filter, case 51 from the model's band search at every reference, case 52 from a reset held from power-up in simulation, case 53 from the documents read against the benches, case 54 from the model's own phase step about the lock point, and case 55 from the model's phase step at slow. This table is kept with the design: a case whose test comes with a later part names that test, and the part stands in ``signoff/pending`` until it exists.
 
 Severity is *serious* where a row of the specification fails as planned, and *moderate* where the chip misbehaves in a way that no row catches.
 
@@ -172,8 +172,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 32
      - Slow corner, band 3: bench ``osc`` puts 6 GHz at 0.621 V on its 67 fF stand-in load read from 2.5 ns, and the loop bench's fit on the real buffer and divider at 0.528 V.
      - serious
-     - Planned: curves on the real load, read after the core's gate bias has settled; drift row, trim table and parameter files taken again. Not built yet.
-     - A project row ``curve_agreement`` (10 mV at every corner), when built.
+     - The stand-in is fitted to the buffer itself at bands 3, 7 and 12 at each corner, and the bank code comes from logic cells (case 55); parameter files, trim table and drift row taken again. The read window is kept: the gate bias moves the frequency 0.4 to 3.8 MHz more by 10 ns, on either load.
+     - Project row ``curve_agreement`` (10 mV at every corner, bench ``loop``).
    * - 33
      - After lock the die's drift may take Vctrl to within 17.5 mV of the pump's window, where the model gives 2.18 MHz and 1.59 dB in band 10 at tt.
      - serious
@@ -284,3 +284,8 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
      - serious
      - Gain at the lock point; half-unit pump steps; trims 1 to 14.
      - Model tests ``curve`` and ``step``; bandwidth rows.
+   * - 55
+     - ``model_agreement`` 23.0% at slow: the 67 fF stand-in outweighs the buffer by 22 MHz there, and the loop decks' 100 Ω bank drive lowered their bands by up to 14 MHz.
+     - serious
+     - Stand-in fitted at each corner; bank code from logic cells.
+     - ``curve_agreement``, ``model_agreement``.

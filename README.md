@@ -19,48 +19,49 @@ The start-up and calibration logic (`rtl/`, SystemVerilog, described in `doc/log
 
 ## Results
 
-Every figure below comes from ngspice 45 with the kit's models. The tank is drawn (`layout/tank.py`), and every bench that holds the oscillator simulates its extracted netlist; the other blocks are schematic netlists. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. Every figure of the table comes from one run of `.ci/run` on a clean clone of the tree of 1e07c8c, with the project's shared folder beside it and an empty HOME (8 cores, 47 minutes, 350 CPU minutes; `SIGNOFF PASS tank`, `SIGNOFF PASS rc_crossings` and `SIGNOFF FAIL tilesynth` on `model_agreement` at slow and on the planted pump fault; Loop runs, "Sign-off run of 1e07c8c"). Its circuits, benches, logic and model equal this tree's; since then comments, documents and the pending list changed, and the planted pump fault was set to half the fixed mirrors. `model_agreement` now stands in `signoff/pending`, so that a run of this tree is to end in `SIGNOFF OPEN`; that run is not recorded here. The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
+Every figure below comes from ngspice 45 with the kit's models. The tank is drawn (`layout/tank.py`), and every bench that holds the oscillator simulates its extracted netlist; the other blocks are schematic netlists. Rows marked *model* are the event-driven loop model on the parameter file that bench `blocks` measured at that corner, and the jitter is an estimate from device noise and simulated sensitivities. Every figure of the table comes from one run of `.ci/run` on a clean clone of 0828c61, with the project's shared folder beside it and an empty HOME (8 cores, 120 minutes, 887 CPU minutes; Loop runs, "Sign-off run of 0828c61"). That run ended in `SIGNOFF FAIL` for all three configurations on two causes mended since and not yet run whole again (below): signoff voided the oscillator deck's run at fast, whose log still printed every figure (the table gives those, unjudged), and the divider deck of `signoff/rc_crossings.toml` at fast transistors with high R and C ran out of time (the table gives that row's figure from the run of 1e07c8c). The corners are tt (typical process, 1.2 V, 27 C), slow (slow process, 1.14 V, 125 C, high R and C) and fast (fast process, 1.26 V, -40 C, low R and C).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.628 | 5.434, ringing of band 15, which does not start (below) | 5.824 | `osc`, extracted tank |
-| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.312 | 6.172 | 6.464 | `osc`, extracted tank |
-| `band_overlap` (also `signoff/tank.toml`) | ≥ 25 MHz | 59.4 | 63.5 | 62.3 | `osc`, extracted tank |
-| `device_gate_voltage`, largest gate-source or gate-drain voltage in the oscillator (project row) | ≤ 1.65 V | 1.36 | 1.20 | 1.54 | `osc`, extracted tank |
+| `range_low`, lowest band at Vctrl 0.35 V | ≤ 5.85 GHz | 5.633 | 5.443, ringing of band 15, which does not start (below) | 5.824 | `osc`, extracted tank |
+| `range_high`, highest band at Vctrl 0.80 V | ≥ 6.15 GHz | 6.330 | 6.196 | 6.475 | `osc`, extracted tank |
+| `band_overlap` (also `signoff/tank.toml`) | ≥ 25 MHz | 58.8 | 62.6 | 61.5 | `osc`, extracted tank |
+| `device_gate_voltage`, largest gate-source or gate-drain voltage in the oscillator (project row) | ≤ 1.65 V | 1.37 | 1.20 | 1.55 | `osc`, extracted tank |
 | `device_drain_voltage`, largest drain-source voltage in the oscillator (project row) | ≤ 1.5 V | 1.03 | 0.93 | 1.13 | `osc`, extracted tank |
-| `bandwidth_low`, `bandwidth_high`, at every lock point the band search can leave, detector gain at the loop's lock point | 3 to 6 MHz | 3.016 to 4.193 | 3.788 to 4.866 | 3.579 to 5.827 | `blocks`, model |
-| `peaking` | ≤ 1.5 dB | 1.30 | 1.02 | 1.36 | `blocks`, model |
+| `bandwidth_low`, `bandwidth_high`, at every lock point the band search can leave, detector gain at the loop's lock point | 3 to 6 MHz | 3.006 to 4.199 | 3.673 to 4.858 | 3.604 to 5.797 | `blocks`, model |
+| `peaking` | ≤ 1.5 dB | 1.30 | 1.03 | 1.36 | `blocks`, model |
 | `jitter`, 10 kHz to 100 MHz (estimate) | ≤ 1.5 ps | 0.34 | | | `blocks`, model |
 | `jitter_stretch` (estimate, stretch) | ≤ 1.2 ps | 0.34 | | | `blocks`, model |
 | `jitter_corners`, the same at slow and fast (estimate, project row) | ≤ 1.5 ps | | 0.32 | 0.27 | `blocks`, model |
 | `cold_start`, later of 195 and 205 MHz | ≤ 12 µs | 8.16 | 9.09 | 9.56 | `blocks`, model |
 | `reference_return` | ≤ 12 µs | 8.14 | 9.08 | 9.54 | `blocks`, model |
 | `lor_detect`, from the first missing rising edge | ≤ 4 periods | 3.03 | 3.04 | 3.02 | `blocks`, model |
-| `holdover`, 2 µs after the flag | ≤ 2% | 0.07 | 0.12 | 0.07 | `blocks`, model |
+| `holdover`, 2 µs after the flag | ≤ 2% | 0.07 | 0.11 | 0.07 | `blocks`, model |
 | `runt_free`, shortest output pulse, tank at the least and greatest swing of the bands that can lock | ≥ 40% | 47.7 | 44.4 | 49.0 | `buffer` |
 | `runt_free_mismatch`, ten samples at tt | ≥ 40% | 46.8 to 48.2 | | | `buffer` |
 | `output_swing`, least differential swing at both rates | ≥ 400 mVpp | 774 | 513 | 1,062 | `buffer` |
-| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten of 100 cycles | ≤ 30 ps | 18.4 | 10.3 | 17.4 | `loop`, settling run |
+| `lock_typical`, `lock_corners`: reference-to-divider offset over the last ten of 100 cycles | ≤ 30 ps | 13.5 | 10.5 | 12.0 | `loop`, settling run |
 | `divide_count`, `correction_sign` | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `loop`, ten cycles on transistors |
 | `power` in lock, output buffer on | ≤ 36 mW | 28.8 | | | `loop`, ten cycles on transistors |
-| `model_agreement`, model's phase step against the settling run | ≤ 20% | 13.9 | **23.0, missed** (below) | 8.1 | `loop`, model against transistors |
-| `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 36.8 | 30.7 | 8.3 | `drift`, model on the extracted tank's curves |
-| `spur`, reference spur | ≤ -42 dBc | -82.9 | -82.7 | -84.8 | `spur`, transistors closed through the measured gain |
+| `model_agreement`, model's phase step against the settling run | ≤ 20% | 9.8 | 11.1 | 17.6 | `loop`, model against transistors |
+| `curve_agreement`, the model's 6 GHz point against the core's in the loop's preset band (project row) | ≤ 10 mV | 7.3 | 4.0 | 0.7 | `loop`, model's curve against the oscillator fit on transistors |
+| `temperature_drift`, Vctrl's least distance to the pump's window after the die heats or cools (project row) | ≥ 0 mV | 41.5 | 32.6 | 5.8 | `drift`, model on the extracted tank's curves |
+| `spur`, reference spur | ≤ -42 dBc | -82.9 | -82.8 | -83.2 | `spur`, transistors closed through the measured gain |
 | `spur_mismatch`, ten samples at tt | ≤ -42 dBc | -84.6 to -81.3 | | | `spur` |
 | `logic_bench`, `logic_reset` | 0, 0 | 0, 0 | | | `logic` |
-| `flow_routed`, `flow_setup`, `flow_hold`: violations, worst slack at slow and fast with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.360, 0.065 | | | `flow` |
+| `flow_routed`, `flow_setup`, `flow_hold`: violations, worst slack at slow and fast with a 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.402, 0.061 | | | `flow` |
 | `lock_hit_lead`, `lock_hit_lag` at slow process, -40 C, 1.14 and 1.26 V (project rows) | 50 to 300 ps | | 150 to 210, 120 to 140 | | `pfd` |
 | the same at fast process, 125 C, 1.14 and 1.26 V (project rows) | 50 to 300 ps | | | 80 to 100, 69.9 to 79.9 | `pfd` |
 | `divider_range`, at 0.2 V a side (0.15 V at slow), and at slow process -40 C and fast process 125 C, both supplies (project rows) | ≤ 0.5 cycles | 0.006 | 0.010; cold 0.008 | 0.007; hot 0.047 | `divider` |
 | `divider_range`, `runt_free`, `output_swing` at slow transistors with low R and C, and fast transistors with high R and C (`signoff/rc_crossings.toml`) | as above | | 0.026, 48.2%, 516 mVpp | 0.008, 44.9%, 1,043 mVpp | `divider`, `buffer` |
 
-At slow the lowest bands do not start: band 15, and bands 11 to 14 at the low Vctrl points. Bench `osc` reads each frequency over 12 cycles from 2.5 ns and does not check that the swing holds, so its `range_low` figure there (5.434 GHz) is the ringing of band 15 after the bench's kick, not an oscillation. At slow the points that do not start lie below 5.85 GHz and the band search never uses them; 5.85 to 6.15 GHz is covered there by the bands that do start.
+At slow the lowest bands do not start: band 15, and bands 11 to 14 at the low Vctrl points. Bench `osc` reads each frequency over 12 cycles from 2.5 ns and does not check that the swing holds, so its `range_low` figure there (5.443 GHz) is the ringing of band 15 after the bench's kick, not an oscillation. At slow the points that do not start lie below 5.85 GHz and the band search never uses them; 5.85 to 6.15 GHz is covered there by the bands that do start.
 
-The oscillator's tails take `vbg` through a 330 kΩ, 9.5 pF low-pass (`spice/tailbias.spice`, corner 30 to 42 kHz), which `park` bypasses from reset through the band search, so the bias block's noise no longer dominates. The jitter estimate at tt fell from 1.13 to 0.27 ps with that filter. With the present pump it is 0.34 ps, of which the pump gives 0.27 ps, the bias block 0.15 ps, the oscillator's own devices 0.10 ps and the filter's resistors 0.08 ps; at slow and fast it is 0.32 and 0.27 ps (model, estimate; `tsmodel all` on the committed parameter files, from bench `blocks` on 1e07c8c; the pump's noise is measured at trim 10, above the table's trims, so its share reads high; the plot below is of an earlier tree). The model takes the detector's measured charge for each phase error from a curve at trim 8 (page Loop model). Near lock the detector's pulses are not fully formed at the pump's switches, so the curve's small-signal gain is 2.3 to 3.4 times the pump's DC current over the corners (2.29 at tt). The model takes that gain where the loop locks, where the curve's charge cancels the pump's static offset (4 to 7 ps early at the corners), and not about zero error, where the loop never sits. The pump has 4 fixed units and a trim of half units (75 to 217 µA at tt), and its table (trims 1 to 8) holds the bandwidth rows at the corners and at slow process, -40 C, 1.14 V; in bands 7 to 11 tt and fast cannot both have 5% to spare, so `bandwidth_low` has 0.5% of margin at tt (Design failures, "Bandwidth at the loop's lock point"). A detector whose pulses reach the rails was built and withdrawn: its gain near zero error still rose to 1.5 to 7 times the DC current, since the reset adds a few fC when both clocks arrive together, and no pump size held the bandwidth rows with it (Design failures, "Detector and pump at 200 to 500 µA"). A second build found the detector's own part of that excess (a slow node behind its NAND3, the second flip-flop's load, and its reset racing the pulse end) and mended it, so that its pulse-width difference follows the error within 2%, but the pump's dump node still carries charge from one cycle into the next at the top of the window, and bench `blocks` at fast missed the bandwidth rows with it, so it was taken out too (Design failures, "The detector's slope near zero: a second build, also withdrawn"; commit 1cf58ab). The project's row on the detector's linearity therefore stands in `signoff/pending` as not built. The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
+The oscillator's tails take `vbg` through a 330 kΩ, 9.5 pF low-pass (`spice/tailbias.spice`, corner 30 to 42 kHz), which `park` bypasses from reset through the band search, so the bias block's noise no longer dominates. The jitter estimate at tt fell from 1.13 to 0.27 ps with that filter. With the present pump it is 0.34 ps, of which the pump gives 0.28 ps, the bias block 0.15 ps, the oscillator's own devices 0.10 ps and the filter's resistors 0.08 ps; at slow and fast it is 0.32 and 0.27 ps (model, estimate; `tsmodel all` on the committed parameter files, from bench `blocks` on 0828c61; the pump's noise is measured at trim 10, above the table's trims, so its share reads high; the plot below is of an earlier tree). The model takes the detector's measured charge for each phase error from a curve at trim 8 (page Loop model). Near lock the detector's pulses are not fully formed at the pump's switches, so the curve's small-signal gain is 2.3 to 3.4 times the pump's DC current over the corners (2.29 at tt). The model takes that gain where the loop locks, where the curve's charge cancels the pump's static offset (4 to 7 ps early at the corners), and not about zero error, where the loop never sits. The pump has 4 fixed units and a trim of half units (75 to 217 µA at tt), and its table (trims 1 to 7) holds the bandwidth rows at the corners and at slow process, -40 C, 1.14 V; in bands 7 to 11 tt and fast cannot both have 5% to spare, so `bandwidth_low` has 0.2% of margin at tt (Design failures, "Bandwidth at the loop's lock point"). A detector whose pulses reach the rails was built and withdrawn: its gain near zero error still rose to 1.5 to 7 times the DC current, since the reset adds a few fC when both clocks arrive together, and no pump size held the bandwidth rows with it (Design failures, "Detector and pump at 200 to 500 µA"). A second build found the detector's own part of that excess (a slow node behind its NAND3, the second flip-flop's load, and its reset racing the pulse end) and mended it, so that its pulse-width difference follows the error within 2%, but the pump's dump node still carries charge from one cycle into the next at the top of the window, and bench `blocks` at fast missed the bandwidth rows with it, so it was taken out too (Design failures, "The detector's slope near zero: a second build, also withdrawn"; commit 1cf58ab). The project's row on the detector's linearity therefore stands in `signoff/pending` as not built. The model ran the phase step about 90,000 times faster than ngspice ran the settling run (CPU seconds per simulated microsecond, `doc/runs.md`).
 
 The whole loop on transistors needs about 8.6 CPU seconds a simulated nanosecond, so settling it from a 100 ps phase error at every corner passes 30 CPU minutes. Bench `loop` therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and divide-by-30 fitted to transistor runs at the same corner and every other block on transistors, which gives the lock error, and ten reference cycles with every block on transistors, started in lock, which give the count, the sign of the first correction and the power. Beside them it measures what the model's phase step reads (the loop's band, the pump, the detector, the filter and the delays) and compares the model's phase step with the settling run's (`model_error_pct`), and it prints the model's and ngspice's CPU seconds per simulated microsecond on that step. `doc/runs.md` holds each run with its CPU time, `doc/failures.md` the design failures met on the way, `doc/design_review.rst` the review of the plan and `doc/datasheet.md` the block figures. The tank is the one cell drawn so far: 54.40 by 189.00 µm, clean in the kit's DRC deck and matched in LVS, and its extracted netlist, with Magic's fingers merged, is what every oscillator bench simulates.
 
-Bench `spur` measures the oscillator's gain at the corner on the extracted tank, then closes the detector, pump and filter on transistors through a behavioural oscillator with that gain and reads the reference frequency's part of Vctrl as the FM sideband 20·log10(Kvco·A/(2·fref)). Bench `flow` takes the logic through the kit's stock OpenROAD flow (`flow/`) and times the routed block at the slow and fast corners with a 5% derate, one corner a session. Every block's bench has also run at the four crossings of the specification's ranges that the sign-off corners do not reach (`make crossings`, corners in `benches/crossings.toml`): slow process at -40 C, fast process at 125 C and 1.14 V, and slow or fast transistors with the other end's R and C. Three blocks were mended for them. The lock samplers are clocked through a copy of the gates that end the detector's pulse, so their threshold follows the pulse path (70 to 210 ps at every corner and crossing, where the delay cells gave 10 and 0 ps at slow process and -40 C). The divide-by-2's latch pairs are wider than its data pairs, so it toggles at 0.2 V a side everywhere. The output buffer, driven at the least and greatest swing that bench `osc` gives the bands that can lock at each corner, has longer loads and a ring latch held low at full rate by a select pair instead of its kill device. Each mended case is a project row that CI judges: the lock-hit and `divider_range` rows at slow process and -40 C and at fast process and 125 C, at both supply ends, in `signoff/tilesynth.toml`, and at the two crossings of transistors against R and C, which `at` cannot reach, in `signoff/rc_crossings.toml`. The logic bounds every wait on the divider domain, so a divider that stops while locked ends in `cal_fail` and FAULT bit 0 within 22 logic cycles (`doc/logic.md`, "Stopped divider"). Every deck that holds latches, flip-flops or the bias block starts one way: clocks static at t = 0, latches held clear or given a state by `.ic`, and the bias block's own operating point as `.ic`, with no ladder of solver settings (Loop runs, "One start for every deck"). Bench `blocks` now runs at all four crossings and the model locks from a cold start at each (`make model-crossings`, Loop runs, "Model crossings on one start"), and the loop's bandwidth holds at slow process and -40 C (3.25 to 4.06 MHz) and at typical process at -40 and 125 C (3.07 to 4.18 and 3.92 to 5.06 MHz), but misses at the other three: 5.01 to 8.87 MHz with 1.68 dB at fast process and 125 C, 2.21 to 3.74 MHz with 1.79 dB on slow transistors with low R and C and 6.46 to 7.80 MHz with 2.55 dB on fast transistors with high R and C (model, Loop runs, "Bandwidth at the loop's lock point"). Those cases, and one mismatch sample of the buffer at slow process and -40 C that still gives a runt, stand under `crossings` in `signoff/pending`.
+Bench `spur` measures the oscillator's gain at the corner on the extracted tank, then closes the detector, pump and filter on transistors through a behavioural oscillator with that gain and reads the reference frequency's part of Vctrl as the FM sideband 20·log10(Kvco·A/(2·fref)). Bench `flow` takes the logic through the kit's stock OpenROAD flow (`flow/`) and times the routed block at the slow and fast corners with a 5% derate, one corner a session. Every block's bench has also run at the four crossings of the specification's ranges that the sign-off corners do not reach (`make crossings`, corners in `benches/crossings.toml`): slow process at -40 C, fast process at 125 C and 1.14 V, and slow or fast transistors with the other end's R and C. Three blocks were mended for them. The lock samplers are clocked through a copy of the gates that end the detector's pulse, so their threshold follows the pulse path (70 to 210 ps at every corner and crossing, where the delay cells gave 10 and 0 ps at slow process and -40 C). The divide-by-2's latch pairs are wider than its data pairs, so it toggles at 0.2 V a side everywhere. The output buffer, driven at the least and greatest swing that bench `osc` gives the bands that can lock at each corner, has longer loads and a ring latch held low at full rate by a select pair instead of its kill device. Each mended case is a project row that CI judges: the lock-hit and `divider_range` rows at slow process and -40 C and at fast process and 125 C, at both supply ends, in `signoff/tilesynth.toml`, and at the two crossings of transistors against R and C, which `at` cannot reach, in `signoff/rc_crossings.toml`. The logic bounds every wait on the divider domain, so a divider that stops while locked ends in `cal_fail` and FAULT bit 0 within 22 logic cycles (`doc/logic.md`, "Stopped divider"). Every deck that holds latches, flip-flops or the bias block starts one way: clocks static at t = 0, latches held clear or given a state by `.ic`, and the bias block's own operating point as `.ic`, with no ladder of solver settings (Loop runs, "One start for every deck"). Bench `blocks` now runs at all four crossings and the model locks from a cold start at each (`make model-crossings`, Loop runs, "Model crossings on one start"), and the loop's bandwidth holds at slow process and -40 C (3.11 to 4.18 MHz) and at typical process at -40 and 125 C (3.06 to 4.18 and 3.89 to 5.05 MHz), but misses at the other three: 5.00 to 8.83 MHz with 1.67 dB at fast process and 125 C, 2.19 to 3.73 MHz with 1.80 dB on slow transistors with low R and C and 6.19 to 7.82 MHz with 2.57 dB on fast transistors with high R and C (model, Loop runs, "Oscillator curves on the buffer's own load"). Those cases, and one mismatch sample of the buffer at slow process and -40 C that still gives a runt, stand under `crossings` in `signoff/pending`.
 
 ![Oscillator bands](doc/plots/tuning.png)
 
@@ -68,7 +69,7 @@ Bench `spur` measures the oscillator's gain at the corner on the extracted tank,
 
 ## Sign-off
 
-The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. The synthesiser's run (every row of the specification, the project's rows and the three circuit and logic faults) ended in `SIGNOFF PASS` on the clean-clone runs of b3a64c2 and 764684d. On 1e07c8c, with the detector's gain taken at the loop's lock point and the pump of 4 fixed units and half-unit steps, it met 49 of 50 rows and missed `model_agreement` at slow (23.0% against 20): the model's oscillator curve for that band puts 6 GHz 80 mV above where the core on transistors locks, and the higher loop gain that the bandwidth rows now need there makes that show (with the curve moved to the core's lock point the same step gives 15.0%). The row stands in `signoff/pending` until the oscillator curves agree with the loop's own fit, so the synthesiser is not signed off. In the same run the planted pump fault, then one of four fixed units, stopped the model's lock at tt and fast instead of failing `bandwidth_low`; it stays as a listed miss, and the fault entry holds the fixed mirrors at half. The crossings of transistors against R and C have their own configuration, `signoff/rc_crossings.toml` (bench `divider` and bench `buffer` at those two corners), which passed. `signoff/pending`, which the test command prints after both verdicts, lists the listed-miss faults, the unmet `model_agreement`, the cases where a block misses a row at a crossing of the ranges that the sign-off corners do not reach, and the detector linearity and trim range that are not built yet.
+The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. The synthesiser's run (every row of the specification, the project's rows and the three circuit and logic faults) ended in `SIGNOFF PASS` on the clean-clone runs of b3a64c2 and 764684d. On 1e07c8c it missed `model_agreement` at slow (23.0% against 20): the model's oscillator curves stood on a fixed 67 fF stand-in for the output buffer, which at slow outweighs the buffer itself by 22 MHz, and the loop decks drove the bank code through 100 Ω. The oscillator deck now fits its stand-in to the buffer at each corner and every oscillator deck drives the bank code from logic cells; the project row `curve_agreement` holds the model's 6 GHz point within 10 mV of the core's. In the run of 0828c61 `model_agreement` gave 9.8, 11.1 and 17.6% and `curve_agreement` 7.3, 4.0 and 0.7 mV at tt, slow and fast, every row of bench `loop` and bench `blocks` was met and the three faults were caught, but the five rows of bench `osc` at fast gave no value: the fit's run on the buffer stopped on a too-small step at 3 ps and was run again at 2 ps, and signoff voids a run that holds any ngspice error. Taking 2 ps for that run from the start moved the fit by 1.4 fF at band 7 against the 3 ps lanes, so it was not kept, and those five rows stand in `signoff/pending` until a start that does not stop is found. The crossings of transistors against R and C have their own configuration, `signoff/rc_crossings.toml` (bench `divider` and bench `buffer` at those two corners), which passed before; in the run of 0828c61 its divider deck at fast transistors with high R and C ran out of its 30 minutes under the run's load, and it now has 60. `signoff/pending`, which the test command prints after the verdicts, lists the listed-miss faults, the cases where a block misses a row at a crossing of the ranges that the sign-off corners do not reach, and the detector linearity and trim range that are not built yet.
 
 ## Commands
 
@@ -88,4 +89,4 @@ The project needs the `signoff` tool, which judges every figure against the spec
 | `make layout` | draws the tank (`build/layout/tank.gds`), extracts it with Magic and writes the netlist the benches simulate (`build/layout/tank_extracted.spice`) |
 | `make test` | builds the measurements, the model and the layout, runs their tests, runs `signoff run` on `signoff/tank.toml`, `signoff/rc_crossings.toml` and `signoff/tilesynth.toml` side by side and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run of 1e07c8c took 47 minutes on this machine's 8 cores and used 350 CPU minutes (user plus system), against 402 to 430 in the runs of b3a64c2 and 764684d; that is still 170 over the 180 CPU minutes allowed, so on two cores the run would not end inside CI's 120 minutes. The bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.
+CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run of 0828c61 took 120 minutes on this machine's 8 cores and used 887 CPU minutes (user plus system), against 350 to 498 in the runs of 1e07c8c, 89d6ab8 and 0ccd956: the fits of the oscillator's stand-in add runs on the output buffer itself to every run of the oscillator deck, and the machine ran at a load of 30 to 40, which raises every deck's CPU seconds. That is far over the 180 CPU minutes allowed, and at CI's 120 minutes of wall time even on 8 cores. The bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.

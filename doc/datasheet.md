@@ -35,11 +35,11 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest band at Vctrl 0.35 V (GHz), extracted tank | 5.629 | 5.432, ringing of band 15, which does not start (below) | 5.825 | ≤ 5.85 | `osc` |
-| Highest band at Vctrl 0.80 V (GHz), extracted tank | 6.313 | 6.173 | 6.465 | ≥ 6.15 | `osc` |
-| Least overlap of adjacent bands (MHz), extracted tank | 59.7 | 63.7 | 62.5 | ≥ 25 | `osc` |
-| Oscillator gain at 6 GHz, least to most over the bands that reach it (MHz/V), extracted tank | 198 to 284 | 232 to 275 | 268 to 332 | | `osc` |
-| Largest gate voltage of the oscillator's devices (V), extracted tank | 1.36 | 1.20 | 1.54 | ≤ 1.65 | `osc` |
+| Lowest band at Vctrl 0.35 V (GHz), extracted tank | 5.633 | 5.443, ringing of band 15, which does not start (below) | 5.824 | ≤ 5.85 | `osc` |
+| Highest band at Vctrl 0.80 V (GHz), extracted tank | 6.330 | 6.196 | 6.475 | ≥ 6.15 | `osc` |
+| Least overlap of adjacent bands (MHz), extracted tank | 58.8 | 62.6 | 61.5 | ≥ 25 | `osc` |
+| Oscillator gain at 6 GHz, least to most over the bands that reach it (MHz/V), extracted tank | 193 to 268 | 186 to 268 | 266 to 327 | | `osc` |
+| Largest gate voltage of the oscillator's devices (V), extracted tank | 1.37 | 1.20 | 1.55 | ≤ 1.65 | `osc` |
 | Largest drain-source voltage of the oscillator's devices (V), extracted tank | 1.03 | 0.93 | 1.13 | ≤ 1.5 | `osc` |
 | Shortest output pulse through enable, disable and rate changes (%) | 47.7 | 44.4 | 49.0 | ≥ 40 | `buffer` |
 | Least differential output swing at full and half rate (mVpp) | 774 | 513 | 1,062 | ≥ 400 | `buffer` |
@@ -51,13 +51,13 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Bias start-up (ns) | 144 | 233 | 95 | ≤ 300 | `bias` |
 | Park of C1 to 1% (ns) | 181 | 224 | 153 | ≤ 300 | `lpf` |
 | Park switch leak into C1, switch open (nA) | 0.04 | 7.3 | 0.10 | | `lpf` |
-| Reference spur (dBc), `spur` | -82.9 | -82.7 | -84.8 | ≤ -42 | `spur` |
+| Reference spur (dBc), `spur` | -82.9 | -82.8 | -83.2 | ≤ -42 | `spur` |
 | Reference spur, ten mismatch samples at tt (dBc), `spur_mismatch` | -84.6 to -81.3 | | | ≤ -42 | `spur` |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms), model estimate (`jitter`, `jitter_corners`) | 0.34 | 0.32 | 0.27 | ≤ 1.5 | `blocks`, model |
 | Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 0.34 | | | ≤ 1.2 | `blocks`, model |
-| Integrated jitter by source at tt / slow / fast (ps rms), model estimate: pump, bias block, oscillator devices, filter resistors | 0.27, 0.15, 0.10, 0.08 | 0.29, 0.04, 0.08, 0.09 | 0.22, 0.13, 0.08, 0.07 | | `blocks`, model |
+| Integrated jitter by source at tt / slow / fast (ps rms), model estimate: pump, bias block, oscillator devices, filter resistors | 0.28, 0.15, 0.10, 0.08 | 0.29, 0.04, 0.08, 0.09 | 0.22, 0.13, 0.08, 0.07 | | `blocks`, model |
 
-The oscillator's range, overlap and gate-voltage rows are from bench `osc` with the tail filter in (`signoff sim signoff/tilesynth.toml osc --corner C`, the working tree that became 271192a, whose `vco` 894fc96 keeps; Loop runs, "Oscillator tail filter"), and its gain row and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). At slow the lowest bands do not start: band 15, and bands 11 to 14 at the low Vctrl points. Bench `osc` reads each frequency over 12 cycles from 2.5 ns and does not check that the swing holds, so the lowest band's figure there (5.432 GHz) is the ringing of band 15 after the bench's kick, not an oscillation. At slow the points that do not start lie below 5.85 GHz and the band search never uses them; 5.85 to 6.15 GHz is covered there by the bands that do start. The bench drives the bank code through about 1 kΩ, as a logic cell does, and the oscillator's curves, and so the trim table and the bandwidth rows, are measured with that drive. The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal: `tsmodel all` on the parameter files of bench `blocks` at each corner in the sign-off run of 1e07c8c, which equal the committed ones. The pump's noise is measured at trim 10, above the trims the table holds, so its share reads high. The specification states jitter at tt only. The spur rows come from bench `spur` in the same run: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer, lock-hit and guard rows, and the output buffer's ten mismatch samples at tt (46.8 to 48.2%), come from the sign-off run of c39f859 (Loop runs, "Sign-off run of c39f859"); the run of 1e07c8c gave the same figures (Loop runs, "Sign-off run of 1e07c8c").
+The oscillator's range, overlap, gain and device-voltage rows are from bench `osc` in the sign-off run of 0828c61 (Loop runs, "Sign-off run of 0828c61"; at fast as its log printed them, since signoff voided that run for a fit run that stopped and was run again), and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). At slow the lowest bands do not start: band 15, and bands 11 to 14 at the low Vctrl points. Bench `osc` reads each frequency over 12 cycles from 2.5 ns and does not check that the swing holds, so the lowest band's figure there (5.443 GHz) is the ringing of band 15 after the bench's kick, not an oscillation. At slow the points that do not start lie below 5.85 GHz and the band search never uses them; 5.85 to 6.15 GHz is covered there by the bands that do start. The bench drives the bank code from kit logic cells, as the logic does, and loads the tank with a capacitor a side for the output buffer that it fits to the buffer itself at bands 3, 7 and 12 at each corner (55.8 to 67.7 fF over the corners, against the fixed 67 fF used before; Loop runs, "Oscillator curves on the buffer's own load"). The oscillator's curves, and so the trim table and the bandwidth rows, are measured that way, and the project row `curve_agreement` holds the model's 6 GHz point in the loop's preset band within 10 mV of the core's own. The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal: `tsmodel all` on the parameter files of bench `blocks` at each corner in the sign-off run of 0828c61, which equal the committed ones. The pump's noise is measured at trim 10, above the trims the table holds, so its share reads high. The specification states jitter at tt only. The spur rows come from bench `spur` in the same run: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer, lock-hit and guard rows, and the output buffer's ten mismatch samples at tt (46.8 to 48.2%), come from the sign-off run of c39f859 (Loop runs, "Sign-off run of c39f859"); the run of 1e07c8c gave the same figures (Loop runs, "Sign-off run of 1e07c8c").
 
 ## Power at tt
 
@@ -89,9 +89,9 @@ The sign-off corners tie the slow process to 125 C and the fast process to -40 C
 | `divider` | met, 0.006 cycles (0.008 at 1.26 V) | met, 0.016 cycles (0.047 at 1.26 V) | met, 0.026 cycles | met, 0.008 cycles |
 | `osc` | met | met | met | met, range 5.439 to 6.152 GHz |
 | `buffer` | met, 44.6%, 678 mVpp; one of two mismatch samples 1.5%, missed | met, 49.0%, 637 mVpp | met, 48.2%, 516 mVpp | met, 44.9%, 1,043 mVpp |
-| `blocks`, model, at every lock point the band search can leave, detector gain at the loop's lock point | 3.25 to 4.06 MHz, 1.10 dB, met | 5.01 to 8.87 MHz, 1.68 dB, `bandwidth_high` and `peaking` missed | 2.21 to 3.74 MHz, 1.79 dB, `bandwidth_low` and `peaking` missed | 6.46 to 7.80 MHz, 2.55 dB, `bandwidth_high` and `peaking` missed |
+| `blocks`, model, at every lock point the band search can leave, detector gain at the loop's lock point | 3.11 to 4.18 MHz, 1.13 dB, met | 5.00 to 8.83 MHz, 1.67 dB, `bandwidth_high` and `peaking` missed | 2.19 to 3.73 MHz, 1.80 dB, `bandwidth_low` and `peaking` missed | 6.19 to 7.82 MHz, 2.57 dB, `bandwidth_high` and `peaking` missed |
 
-The lock-hit and divider rows at slow process and -40 C and at fast process and 125 C, at both supply ends, are rows of `signoff/tilesynth.toml`, and the divider and buffer rows at the two crossings of transistors against R and C are judged by `signoff/rc_crossings.toml`, so CI runs them. The misses stand under `crossings` in `signoff/pending`, each with what has been tried.
+The lock-hit and divider rows at slow process and -40 C and at fast process and 125 C, at both supply ends, are rows of `signoff/tilesynth.toml`, and the divider and buffer rows at the two crossings of transistors against R and C are judged by `signoff/rc_crossings.toml`, so CI runs them. The misses stand under `crossings` in `signoff/pending`, each with what has been tried. The `osc` row comes from `make crossings` on the deck with the fixed 67 fF stand-in for the output buffer and was not run again on the fitted one; the `blocks` row is from `make model-crossings` on the fitted one, with the present trim table (Loop runs, "Oscillator curves on the buffer's own load").
 
 ## Plots
 

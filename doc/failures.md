@@ -432,3 +432,11 @@ Figures are the model's, on the parameter files that bench `blocks` wrote at the
 - **Still open.** In bands 7 to 11 no trim holds tt and fast together with 5% to spare: with this pump the detector's gain at the lock point is 2.29 at tt and 3.38 at fast, since fast locks 4.8 ps early, on the curve's steepest stretch. The table balances those bands between the two, which leaves `bandwidth_low` 0.5% of margin at tt (band 11, 195.7 MHz) and `bandwidth_high` 2.9% at fast. The model takes one curve, measured at trim 8, for every trim, and between the three pumps the gain at the lock point moved by 3 to 13% at each corner as the current at trim 8 changed, so the margin rests on that one curve.
 - **`model_agreement` missed at slow with the kept pump.** In the sign-off run of 1e07c8c the model's phase step at slow differs from the settling run on transistors by 23.0% of the step (limit 20; 17.3% with the earlier pump). The model's band 3 curve puts 6 GHz at 0.652 V, where the core on transistors locks at 0.572 V with about a fifth more gain; with the curve moved to the core's lock point the same step gives 15.0%. The pump raised that band's loop gain from 6.75 to 7.5 units, which made the curve's error show. Not mended here: the row stands in `signoff/pending` until the oscillator curves agree with the loop's own fit.
 - **The planted pump fault, ported at one of four units, was not caught.** With the pump at 0.25 to 0.74 of its current the model's loop did not lock at tt and fast, so bench `blocks` stopped with an error there, and signoff counts a fault as caught only when a row goes from pass to fail with a value. The fault at half the fixed mirrors, as it was on the earlier pump, is the fault entry; the one-unit case stays as a listed miss.
+
+## The model's oscillator curves away from the core's (benches `osc`, `blocks`, `loop`)
+
+Figures are from hand runs of the oscillator deck at band and Vctrl fixed, 12 ns each, frequency over 6 cycles from each whole ns (schematic blocks, extracted tank; Loop runs, "Oscillator curves on the buffer's own load"), and from bench `loop` at slow.
+
+- **The curves stood on a load the core does not have, and the loop decks drove the bank code harder than the logic does.** `model_agreement` read 23.0% at slow in the sign-off run of 1e07c8c: the model's band 3 curve put 6 GHz at 0.652 V, the core's fit at 0.572 V. The oscillator bench loaded the tank with a fixed 67 fF a side for the output buffer, fitted once at tt. The buffer itself loads the tank less as the swing grows, by a different amount at each corner: it runs 13 to 17 MHz above the stand-in in bands 0, 5 and 7 at tt, 16 to 25 MHz in bands 0, 3, 5 and 7 at slow and 5 to 7 MHz in bands 3, 5 and 7 at fast, and 4, 9 and -1 MHz in band 12. The loop decks also held the bank code through 100 Ω, which keeps the bank switches' gates still at the tank's rate: band 7 at tt and band 12 at fast ran 13 and 14 MHz under a kit logic cell's drive. The two cancelled at tt and added at slow and fast. The core's gate bias still moves the frequency by 0.4 to 3.8 MHz between the bench's read window and 10 ns, the same on either load.
+- **Fix.** The oscillator deck fits its stand-in to the buffer at each corner. At bands 3, 7 and 12 in the middle of the window it runs the buffer itself once and the stand-in at 67 and 50 fF, and takes the capacitance where the stand-in meets the buffer's frequency (55.8 to 61.1 fF at slow, 58.6 to 64.3 at tt, 61.9 to 67.7 at fast); the other bands take it on a line in their code. The bank code comes from kit logic cells in the oscillator deck and in the loop decks, and the loop's oscillator fit has the filter's C3 on Vctrl. A project row, `curve_agreement`, holds the model's 6 GHz point within 10 mV of the core's fitted one in the loop's preset band. Bench `loop` at slow (band 3, trim 7) then gives 3.8 mV and `model_agreement` 11.1%; the figures of the rows at every corner are in Loop runs, "Sign-off run of 7c37e73".
+- **The fit's run on the buffer stopped at fast, and the runs outgrew their time-outs.** In the sign-off run of 0828c61 the fit's run on the buffer in band 3 at fast stopped on a too-small step at vctrl with the 3 ps step; the deck ran it again at 2 ps and printed every figure, but signoff voids a run that holds an ngspice error, so the five rows of bench `osc` at fast gave no value. Not mended: with every fit run at 2 ps band 3 at fast fits 63.3 fF against 61.9, and with the buffer's run alone at 2 ps band 7 fits 62.5 against 63.9 fF, about 2 MHz, against the lanes' 3 ps and the loop's 3.3 ps fit. The five rows stand in `signoff/pending`. Under that run's load bench `osc` needed 32 to 35 minutes a corner (time-out raised to 60 before the run), and the divider deck of `signoff/rc_crossings.toml` at fast transistors with high R and C ran out of its 30 minutes; it now has 60. The whole run was not repeated.

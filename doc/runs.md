@@ -2042,3 +2042,83 @@ CPU and wall time by bench. Bench `loop` prints its own CPU seconds: the oscilla
 The run is 170 CPU minutes over the 180 allowed.
 
 The pump fault at half the fixed mirrors (`tests/faults/pump_mirror.patch`, two of four units), applied to a copy of this tree and run by hand with `signoff sim signoff/tilesynth.toml blocks --corner C` at the three corners side by side (`/tmp` copy, not kept): `model_bw_min_mhz` 1.923 at tt, 2.665 at slow and 1.793 at fast, each a `bandwidth_low` miss, and `tsmodel all` ran to its end at every corner. Not timed.
+
+## Oscillator curves on the buffer's own load
+
+Hand runs of a copy of the oscillator deck (`vco` with the `bias` block, `div2_cml` and the wires of `pll_core`, Vctrl through the filter's R3 and C3) at one band and Vctrl, 12 ns from the deck's kick, on the corner's header and cell netlist that `signoff sim signoff/tilesynth.toml osc --corner C` wrote (schematic blocks, extracted tank), in `/tmp` and not kept. "Buffer" is the output buffer itself, running at full rate as in lock into the sampler's input, as in the loop's oscillator fit; "67 fF" is the fixed stand-in the deck used before. The bank code came through 1 kΩ. The frequency is over 6 cycles from 8 ns, in GHz. The machine ran at a load of 8 to 20 on its 8 cores: 12 ns took 74 to 140 CPU s on the buffer and 13 to 22 s on the stand-in.
+
+| Corner | Band, Vctrl (V) | Buffer | 67 fF | Difference (MHz) |
+|---|---|---|---|---|
+| tt | 0, 0.575 | 6.27588 | 6.25895 | 16.9 |
+| tt | 5, 0.575 | 6.07177 | 6.05709 | 14.7 |
+| tt | 7, 0.613 | 6.01206 | 5.99908 | 13.0 |
+| tt | 10, 0.575 | 5.88740 | 5.88101 | 6.4 |
+| tt | 12, 0.575 | 5.80865 | 5.80458 | 4.1 |
+| tt | 15, 0.575 | 5.69121 | 5.68862 | 2.6 |
+| slow | 0, 0.8 | 6.19828 | 6.17283 | 25.5 |
+| slow | 3, 0.572 | 6.00283 | 5.98051 | 22.3 |
+| slow | 5, 0.575 | 5.91471 | 5.89481 | 19.9 |
+| slow | 7, 0.575 | 5.83387 | 5.81756 | 16.3 |
+| slow | 10, 0.575 | 5.70261 | 5.69219 | 10.4 |
+| slow | 12, 0.5 | 5.58604 | 5.57714 | 8.9 |
+| fast | 3, 0.575 | 6.30063 | 6.29340 | 7.2 |
+| fast | 5, 0.575 | 6.22783 | 6.22159 | 6.2 |
+| fast | 7, 0.575 | 6.16480 | 6.15956 | 5.2 |
+| fast | 10, 0.575 | 6.06290 | 6.06190 | 1.0 |
+| fast | 12, 0.599 | 5.99954 | 6.00076 | -1.2 |
+
+On the stand-in at 40 fF the same points gave 6.05031 (tt, band 7), 6.03512 (slow, band 3) and 6.04455 GHz (fast, band 12).
+
+The bank code's drive, on the stand-in at 67 fF, same window: through 100 Ω, through 1 kΩ and from a kit `sg13g2_buf_1`.
+
+| Corner | Band, Vctrl (V) | 100 Ω | 1 kΩ | `sg13g2_buf_1` |
+|---|---|---|---|---|
+| tt | 7, 0.613 | 5.98578 | 5.99908 | 5.99929 |
+| slow | 3, 0.572 | 5.98010 | 5.98051 | 5.97985 |
+| slow | 12, 0.5 | 5.57674 | 5.57714 | 5.57724 |
+| fast | 12, 0.599 | 5.98692 | 6.00076 | 6.00089 |
+
+Read earlier, over 6 cycles from 3 ns, the buffer's runs stand 3.8 MHz (tt, band 0), 1.1 MHz (tt, band 7), 0.4 MHz (slow, band 3) and 0.5 MHz (fast, band 12) above their reading from 10 ns; at slow, band 3, on the buffer, the frequency read from 38 ns is 6.00204 GHz. At slow, band 3, 0.572 V, the buffer with no C3 on Vctrl and the bank code through 100 Ω, as the loop's oscillator fit had it, gave 6.00098 GHz from 8 ns.
+
+The oscillator deck with the fit (`signoff sim signoff/tilesynth.toml osc --corner slow`, working tree of 7c37e73): the fits give 55.8, 58.1 and 61.1 fF at bands 3, 7 and 12 (buffer 6.0032, 5.8330 and 5.6194 GHz); `range_low` 5.443 GHz, `range_high` 6.196 GHz (6.172 on the 67 fF stand-in), `band_overlap` 62.6 MHz, `device_gate_voltage` 1.202 V and `device_drain_voltage` 0.929 V. Not timed.
+
+Bench `loop` at slow (`signoff sim signoff/tilesynth.toml loop --corner slow`), on the working tree of 7c37e73 before the trim table and the presets were regenerated, so at band 3, trim 7 and a preset of 0.621 V: the oscillator fit gives 6 GHz at 0.567 V with 273 MHz/V, the model's curve at 0.564 V (`curve_lock_mv` 3.77), `model_agreement` 11.15% (worst at cycle 20), `lock_error_ps` 10.50, `power_mw` 22.52, `count_error` 0, `correction_sign` 1. The machine ran at a load of 20 to 54; the three fits took 85.0, 74.0 and 65.1 CPU s, the band's curve 47.7 s.
+
+Parameter files: `make model-params` and `make model-crossings` on the same tree, one after the other, each side by side; then `make model-trimtab` gives 1122_3456_6777_7766 (bands 0 and 1 at trim 6, against 8 and 7 before). The fitted stand-in (fF, bands 3, 7 and 12): tt 58.6, 60.3, 64.3; slow 55.8, 58.1, 61.1; fast 61.9, 63.9, 67.7. `tsmodel all` on the committed files and the new table (model):
+
+| File | Bandwidth (MHz) | Peaking (dB) | Jitter (ps, estimate) |
+|---|---|---|---|
+| tt | 3.006 to 4.199 | 1.30 | 0.340 |
+| slow | 3.673 to 4.858 | 1.03 | 0.321 |
+| fast | 3.604 to 5.797 | 1.36 | 0.275 |
+| slow process, -40 C, 1.14 V | 3.106 to 4.180 | 1.13 | 0.352 |
+| typical process, -40 C | 3.065 to 4.179 | 1.29 | 0.305 |
+| typical process, 125 C | 3.887 to 5.054 | 1.12 | 0.301 |
+| fast process, 125 C, 1.14 V | 5.002 to 8.830 | 1.67 | 0.212 |
+| slow transistors, low R and C | 2.190 to 3.732 | 1.80 | 0.451 |
+| fast transistors, high R and C | 6.187 to 7.821 | 2.57 | 0.165 |
+
+The last three miss as before and stand in `signoff/pending`. `bandwidth_low` at tt keeps 0.2% (band 11 at 195.92 MHz).
+
+## Sign-off run of 0828c61
+
+`.ci/run` on a clean clone of 0828c61 with an empty HOME and the shared folder beside it, 8 cores, under `/usr/bin/time -v`: 1 h 59 min 30 s of wall time, 52,894 s of user and 334 s of system time (887 CPU minutes), exit 2. `SIGNOFF FAIL tilesynth`: spec 46 of 51 in 5,782 s, faults 3 of 3 in 1,208 s. The five rows of bench `osc` at fast gave no value: in the deck's fit of the stand-in, the run on the buffer in band 3 stopped on a too-small step at vctrl at 98 ps with the 3 ps step, and although the deck ran it again at 2 ps and printed every figure, signoff voids a run with any ngspice error. `SIGNOFF FAIL tank` on the same run of bench `osc` (`band_overlap` at fast; DRC, LVS, extraction and the MSB fault passed). `SIGNOFF FAIL rc_crossings`: bench `divider` at fast transistors with high R and C had not finished after 30 minutes under the run's load; the buffer rows passed. Every other row passed. After the run the divider bench of `signoff/rc_crossings.toml` has 60 minutes. Hand runs of the fit on this run's fast deck (`ngspice -D fit_band=K`): with every fit run at 2 ps, band 3 gives 63.30 fF; with the buffer's run alone at 2 ps, 61.86 fF at band 3 (as the retried run) but 62.54 fF at band 7 against 63.90 at 3 ps. The buffer's step moves the fit by about 2 MHz, so the 2 ps start was not kept, and the osc rows at fast stand in `signoff/pending`. The whole run was not repeated. Model rows are `tsmodel` on the run's own parameter files, which equal the committed ones; the jitter is an estimate. The osc rows, bench `blocks` and bench `loop` ran on the schematic blocks with the extracted tank.
+
+| Rows | tt | slow | fast |
+|---|---|---|---|
+| `range_low`, `range_high` (GHz), `band_overlap` (MHz) | 5.633, 6.330, 58.8 | 5.443, 6.196, 62.6 | 5.824, 6.475, 61.5 |
+| oscillator gain at 6 GHz (MHz/V), stand-in fitted at bands 3, 7, 12 (fF) | 193 to 268; 58.6, 60.3, 64.3 | 186 to 268; 55.8, 58.1, 61.1 | 266 to 327; 61.9, 63.9, 67.7 |
+| `bandwidth_low`, `bandwidth_high` (MHz), `peaking` (dB), model | 3.006 to 4.199, 1.30 | 3.673 to 4.858, 1.03 | 3.604 to 5.797, 1.36 |
+| `jitter`, `jitter_corners` (ps), model, estimate | 0.340 | 0.321 | 0.275 |
+| `cold_start`, `reference_return` (µs), `lor_detect` (periods), `holdover` (%), model | 8.159, 8.136, 3.027, 0.066 | 9.093, 9.076, 3.037, 0.109 | 9.564, 9.541, 3.021, 0.065 |
+| loop preset: band, trim, Vctrl (V) | 7, 6, 0.567 | 3, 7, 0.566 | 12, 2, 0.603 |
+| oscillator fit: 6 GHz point (V), gain (MHz/V); the model's 6 GHz point (V) | 0.5709, 270; 0.5636 | 0.5676, 272; 0.5636 | 0.6021, 340; 0.6014 |
+| `curve_agreement` (mV) | 7.29 | 4.02 | 0.71 |
+| `model_agreement` (%), worst cycle | 9.78, 17 | 11.12, 20 | 17.65, 20 |
+| `lock_typical`, `lock_corners` (ps) | 13.48 | 10.52 | 12.02 |
+| `divide_count`, `correction_sign`, `power` (mW) | 0, 1, 28.77 | 0, 1, 22.52 | 0, 1, 35.17 |
+| `spur` (dBc); ten samples at tt | -82.90; -84.63 to -81.25 | -82.76 | -83.17 |
+| `temperature_drift` (mV) | 41.45 | 32.57 | 5.83 |
+| `flow_routed`, `flow_setup`, `flow_hold` | 0, 0.402 ns, 0.061 ns | | |
+
+CPU seconds that the benches print: bench `loop`'s fits 488.2, 474.0 and 475.4 s, settling run 782.6, 811.1 and 730.1 s, ten cycles on transistors 1,642.9, 1,510.4 and 1,540.7 s, block decks 657.4, 623.1 and 663.5 s (tt, slow, fast); bench `blocks` 2,114.6, 2,002.6 and 2,127.7 s of decks, of which the three fits of the stand-in 266.5, 229.8 and 291.0 s. The machine ran at a load of 30 to 40 on its 8 cores for most of the run, so the decks' CPU seconds read high against runs on a quieter machine (bench `blocks` printed 734.8 s of decks at tt in the run of 1e07c8c). Bench `osc` took 32 to 35 minutes of wall time a corner under that load and met every row inside its time-out of 60 minutes. In a run of 7c37e73 just before, with the time-out at 30 minutes, it had reached band 12 to 15 of the sixteen and none of the gain runs when it was stopped at every corner, and that run was then stopped by hand.
