@@ -14,12 +14,9 @@ echo "set num_threads=1" >> .spiceinit
 # The deck prints four points a band only when it runs as a lane (band_first and
 # band_last set), as bench blocks runs it. Two lanes of eight bands run at once, on the
 # stand-in load that the bench's own run fitted (cfit3_ff, cfit7_ff, cfit12_ff).
-fits=()
-for band in 3 7 12; do
-  value=$(awk -v name="cfit${band}_ff" '$1 == name && $2 == "=" { print $3 }' run.log | tail -n 1)
-  [[ "$value" =~ ^[0-9.]+$ ]] || { echo "error: no cfit${band}_ff in $folder/run.log" >&2; exit 1; }
-  fits+=(-D "cfit$band=$value")
-done
+fits=($(awk '$1 ~ /^cfit[0-9]+_ff$/ && $2 == "=" && $3 ~ /^[0-9.]+$/ {
+  band = $1; sub(/^cfit/, "", band); sub(/_ff$/, "", band); printf "-D cfit%s=%s\n", band, $3 }' run.log))
+[ "${#fits[@]}" -gt 0 ] || { echo "error: no fitted stand-in (cfitN_ff) in $folder/run.log" >&2; exit 1; }
 lanes=()
 for lane in 0 1; do
   ( set +e
