@@ -130,9 +130,10 @@ end
 * runs once on the buffer itself (load = 1) and twice on the stand-in (67 and 50 fF a
 * side), each read as the curves are; cbuf is put where a straight line in C through the
 * stand-in's two frequencies meets the buffer's. A band between two fit bands takes
-* cbuf on a straight line in its code, a band outside them the nearer fit band's. Benches
-* blocks and drift run the three fits at once (-D fit_band=K) and give the lanes their
-* results (-D cfit3, cfit7 and cfit12, in fF); run alone, the deck fits all three first.
+* cbuf on a straight line in its code, a band outside them the nearer fit band's. Bench
+* standin runs each fit alone (-D fit_band=K) for make osc-standin, which keeps them in
+* benches/lib/standin.txt; benches osc, blocks and drift give the deck that table's row
+* (-D cfit3, cfit7 and cfit12, in fF). Run alone without them, the deck fits all three first.
 let cfit = vector(16)*0
 let fitc = vector(3)
 let fitc[1] = 67

@@ -172,7 +172,7 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 32
      - Slow corner, band 3: bench ``osc`` puts 6 GHz at 0.621 V on its 67 fF stand-in load read from 2.5 ns, and the loop bench's fit on the real buffer and divider at 0.528 V.
      - serious
-     - The stand-in is fitted to the buffer itself at bands 3, 7 and 12 at each corner, and the bank code comes from logic cells (case 55); parameter files, trim table and drift row taken again. The read window is kept: the gate bias moves the frequency 0.4 to 3.8 MHz more by 10 ns, on either load.
+     - The stand-in is fitted to the buffer itself at bands 3, 7 and 12 for each set of conditions (``make osc-standin``, kept in ``benches/lib/standin.txt``), and the bank code comes from logic cells (case 55); parameter files, trim table and drift row taken again. The read window is kept: the gate bias moves the frequency 0.4 to 3.8 MHz more by 10 ns, on either load.
      - Project row ``curve_agreement`` (10 mV at every corner, bench ``loop``).
    * - 33
      - After lock the die's drift may take Vctrl to within 17.5 mV of the pump's window, where the model gives 2.18 MHz and 1.59 dB in band 10 at tt.
@@ -287,5 +287,5 @@ Severity is *serious* where a row of the specification fails as planned, and *mo
    * - 55
      - ``model_agreement`` 23.0% at slow: the 67 fF stand-in outweighs the buffer by 22 MHz there, and the loop decks' 100 Ω bank drive lowered their bands by up to 14 MHz.
      - serious
-     - Stand-in fitted at each corner; bank code from logic cells.
+     - Stand-in fitted to the buffer once per corner and temperature, kept in a table; bank code from logic cells.
      - ``curve_agreement``, ``model_agreement``.

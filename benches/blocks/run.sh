@@ -27,34 +27,8 @@ end_lanes() {
 trap end_lanes EXIT
 
 source "$(dirname "$0")/../lib/figures.sh"
-
-# A project deck runs as a copy with the corner's header, netlist and upper levels after its
-# title line, in place of its own includes of the project's cells, and with the project's
-# root for $ROOT, as signoff reads it.
-copy_deck() {
-  local source=$1 name=$2 root=$3
-  { head -n 1 "$source"
-    echo ".include header.spice"
-    echo ".include netlist.spice"
-    echo ".include levels.spice"
-    tail -n +2 "$source" | grep -v '^\.include spice/' | sed "s|\$ROOT\b|$root|g"; } > "$name.sp"
-}
-
-# A run fails on a non-zero exit, an aborted analysis or any error line, which is how
-# ngspice reports a measure that found nothing.
-check_run() {
-  local name=$1
-  [ -f "$name.rc" ] && [ "$(cat "$name.rc")" = 0 ] || fail "ngspice failed on $name.sp, see $SIGNOFF_DIR/$name.log"
-  # The oscillator deck runs a transient that stops short once more at a finer step and
-  # says so; every other stop fails the run.
-  if stopped_short "$name.log" || grep -qiE 'fatal|cannot open|could not find' "$name.log"; then
-    fail "$name.sp did not complete, see $SIGNOFF_DIR/$name.log"
-  fi
-  ! start_missed "$name.log" || fail "a start line of $name.sp names no node: $(grep -m1 -i 'non-existent' "$name.log")"
-  if grep -qE '^Error|failed!$' "$name.log"; then
-    fail "$name.sp reported an error: $(grep -m1 -E '^Error' "$name.log")"
-  fi
-}
+source "$(dirname "$0")/../lib/decks.sh"
+source "$(dirname "$0")/../lib/standin.sh"
 
 # Lane of decks run one after another
 run_lane() {
@@ -92,8 +66,6 @@ noise_run() {
 # The sixteen bands run in four lanes of osc_lane_bands each (osc_0 to osc_3); the loop
 # mode's one band runs in osc_step.
 osc_lane_bands=4
-# Bands at which the oscillator's stand-in load is fitted to the output buffer (benches/osc.sp)
-osc_fit_bands="3 7 12"
 osc_log() {
   if [ -n "$step_band" ]; then echo osc_step.log; else echo "osc_$(($1 / osc_lane_bands)).log"; fi
 }
@@ -167,9 +139,11 @@ run_decks() {
   # bands take four lanes and each half of the walk (pfd.sp parts 2 and 3) one of its own.
   # The band for the delay and gate decks is the one nearest 6 GHz. The loop mode runs the
   # preset band, the pump, detector, filter and delays, and part 1 of pfd.sp for the reset.
-  # The oscillator's lanes start once the fits of its stand-in load are done (osc_fit3,
-  # osc_fit7 and osc_fit12, at once), and take their results; the other lanes start first.
-  local osc_lanes=() other_lanes=() fit_lanes=() fit_options=() log lane first band
+  # The oscillator's lanes run on the stand-in load fitted to the output buffer for the
+  # corner's conditions (benches/lib/standin.txt).
+  local osc_lanes=() other_lanes=() fit_options=() log lane first
+  fit_options=($(standin_options "$root" "$SIGNOFF_PROCESS" "$SIGNOFF_RES" "$SIGNOFF_CAP" "$SIGNOFF_VDD" \
+    "$SIGNOFF_TEMP")) || fail "no stand-in fit for the corner's conditions"
   if [ -n "$step_band" ]; then
     { run_lane pump filter detector; simulate pfd pfd -D part=1; } &
     other_lanes+=($!)
@@ -185,19 +159,7 @@ run_decks() {
     { run_lane vmon bias; noise_run "$root"; } &
     other_lanes+=($!)
   fi
-  for band in $osc_fit_bands; do
-    simulate "osc_fit$band" osc -D fit_band="$band" &
-    fit_lanes+=($!)
-  done
-  lanes+=("${fit_lanes[@]}" "${other_lanes[@]}")
-  for lane in "${fit_lanes[@]}"; do
-    wait "$lane" || fail "a fit of the oscillator's stand-in load did not finish"
-  done
-  for band in $osc_fit_bands; do
-    check_run "osc_fit$band"
-    [ "$(figure osc_failures "osc_fit$band.log")" = 0 ] || fail "the oscillator did not start in the fit of band $band"
-    fit_options+=(-D "cfit$band=$(figure "cfit${band}_ff" "osc_fit$band.log")")
-  done
+  lanes+=("${other_lanes[@]}")
   if [ -n "$step_band" ]; then
     simulate osc_step osc -D band_first="$step_band" -D band_last="$step_band" "${fit_options[@]}" &
     osc_lanes+=($!)
@@ -338,12 +300,7 @@ write_params() {
 
 measure_blocks() {
   local root=$1
-  cd "$SIGNOFF_DIR"
-  [ "$SIGNOFF_HEADER" -ef header.spice ] || ln -sf "$SIGNOFF_HEADER" header.spice
-  [ "$SIGNOFF_NETLIST" -ef netlist.spice ] || ln -sf "$SIGNOFF_NETLIST" netlist.spice
-  write_levels "$root" .
-  cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .spiceinit
-  echo "set num_threads=1" >> .spiceinit
+  enter_run_folder "$root"
   run_decks "$root"
   write_params
 }
@@ -366,9 +323,10 @@ print_figures() {
   echo "blocks_band_6ghz = $band_6ghz"
 
   # the oscillator's stand-in load, fitted to the output buffer at each fit band
-  local band
-  for band in $osc_fit_bands; do
-    echo "osc_cfit${band}_ff = $(figure "cfit${band}_ff" "osc_fit$band.log")"
+  local option
+  for option in $(standin_options "$root" "$SIGNOFF_PROCESS" "$SIGNOFF_RES" "$SIGNOFF_CAP" "$SIGNOFF_VDD" \
+      "$SIGNOFF_TEMP"); do
+    [ "$option" = -D ] || echo "osc_${option%%=*}_ff = ${option#*=}"
   done
 
   # figures behind the entries
@@ -389,10 +347,7 @@ print_figures() {
 
 # CPU seconds of each deck that ran, and their sum
 print_cpu() {
-  local name total=0 seconds log names=(bias_op) band
-  for band in $osc_fit_bands; do
-    names+=("osc_fit$band")
-  done
+  local name total=0 seconds log names=(bias_op)
   for log in $(osc_logs); do
     names+=("${log%.log}")
   done
@@ -432,6 +387,7 @@ main() {
   local root
   root=$(cd "$(dirname "$0")/../.." && pwd)
   : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}"
+  : "${SIGNOFF_PROCESS:?}" "${SIGNOFF_RES:?}" "${SIGNOFF_CAP:?}"
   [ -n "$PDK_ROOT" ] || fail "PDK_ROOT is not set"
   local tsmodel=${TSMODEL:-$root/build/model/tsmodel}
   [ -x "$tsmodel" ] || fail "$tsmodel is not built"

@@ -2,6 +2,7 @@
 # Lock point against the monitor's window at both temperature ends, judged by the model
 set -e -o pipefail
 source "$(dirname "$0")/../lib/levels.sh"
+source "$(dirname "$0")/../lib/standin.sh"
 
 fail() {
   echo "error: $*" >&2
@@ -50,30 +51,16 @@ run_deck() {
     END { exit !(seen && !bad) }' "$dir/run.log" || fail "$deck did not run at $temp C, see $dir/run.log"
 }
 
-# Bands at which the oscillator's stand-in load is fitted to the output buffer
-osc_fit_bands="3 7 12"
-
 # oscillator curves and trip points at one end, written as a parameter file
 measure_end() {
   local end=$1 temp=$2
-  # the fits of the oscillator's stand-in load to the output buffer (benches/osc.sp), at
-  # once, beside the monitor
-  local band fit_jobs=() fit_options=()
-  for band in $osc_fit_bands; do
-    run_deck osc "$temp" "$SIGNOFF_DIR/osc-$end-fit$band" -D fit_band="$band" &
-    fit_jobs+=($!)
-  done
+  # the oscillator's stand-in load, fitted to the output buffer at the corner's process, R, C
+  # and VDD at this temperature (benches/lib/standin.txt)
+  local fit_options
+  fit_options=($(standin_options "$root" "$SIGNOFF_PROCESS" "$SIGNOFF_RES" "$SIGNOFF_CAP" "$SIGNOFF_VDD" \
+    "$temp")) || fail "no stand-in fit at $temp C"
   run_deck vmon "$temp" "$SIGNOFF_DIR/vmon-$end" &
   local vmon_job=$!
-  local job
-  for job in "${fit_jobs[@]}"; do
-    wait "$job" || fail "a fit of the oscillator's stand-in load failed at $temp C"
-  done
-  for band in $osc_fit_bands; do
-    [ "$(need osc_failures "$SIGNOFF_DIR/osc-$end-fit$band/run.log")" = 0 ] ||
-      fail "the oscillator did not start in the fit of band $band at $temp C"
-    fit_options+=(-D "cfit$band=$(need "cfit${band}_ff" "$SIGNOFF_DIR/osc-$end-fit$band/run.log")")
-  done
 
   # every band's curve at four points, without the rows of the oscillator bench, in two
   # halves at once (osc-END-low, bands 0 to 7, and osc-END-high)
@@ -164,6 +151,7 @@ band_drift() {
 main() {
   root=$(cd "$(dirname "$0")/../.." && pwd)
   : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}" "${PDK_ROOT:?}"
+  : "${SIGNOFF_PROCESS:?}" "${SIGNOFF_RES:?}" "${SIGNOFF_CAP:?}"
   tsmodel=${TSMODEL:-$root/build/model/tsmodel}
   [ -x "$tsmodel" ] || fail "$tsmodel is not built"
 
@@ -190,7 +178,7 @@ main() {
     echo "vmon_lo_${end}_v = $low"
     echo "vmon_hi_${end}_v = $high"
     awk -v end="$end" -v lo="$low" -v hi="$high" 'BEGIN { printf "window_%s_v = %.4f\n", end, hi - lo }'
-    for deck in osc-$end-fit3 osc-$end-fit7 osc-$end-fit12 osc-$end-low osc-$end-high vmon-$end; do
+    for deck in osc-$end-low osc-$end-high vmon-$end; do
       cpu=$(tail -n 1 "$SIGNOFF_DIR/$deck/cpu.txt")
       [[ "$cpu" =~ ^[0-9]+(\.[0-9]*)?$ ]] || fail "no CPU time for $deck"
       echo "${deck//-/_}_cpu_s = $cpu"

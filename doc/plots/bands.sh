@@ -13,10 +13,9 @@ echo "set num_threads=1" >> .spiceinit
 
 # The deck prints four points a band only when it runs as a lane (band_first and
 # band_last set), as bench blocks runs it. Two lanes of eight bands run at once, on the
-# stand-in load that the bench's own run fitted (cfit3_ff, cfit7_ff, cfit12_ff).
-fits=($(awk '$1 ~ /^cfit[0-9]+_ff$/ && $2 == "=" && $3 ~ /^[0-9.]+$/ {
-  band = $1; sub(/^cfit/, "", band); sub(/_ff$/, "", band); printf "-D cfit%s=%s\n", band, $3 }' run.log))
-[ "${#fits[@]}" -gt 0 ] || { echo "error: no fitted stand-in (cfitN_ff) in $folder/run.log" >&2; exit 1; }
+# stand-in load that the bench's run was given (standin.options, from benches/lib/standin.txt).
+fits=($(grep -E '^-D cfit[0-9]+=[0-9.eE+-]+$' standin.options 2> /dev/null || true))
+[ "${#fits[@]}" -gt 0 ] || { echo "error: no stand-in options (-D cfitN=C) in $folder/standin.options" >&2; exit 1; }
 lanes=()
 for lane in 0 1; do
   ( set +e

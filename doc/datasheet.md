@@ -57,7 +57,7 @@ Corners: tt is typical process at 1.2 V and 27 C, slow is the slow process at 1.
 | Integrated jitter, stretch goal (ps rms), model estimate (`jitter_stretch`) | 0.34 | | | ≤ 1.2 | `blocks`, model |
 | Integrated jitter by source at tt / slow / fast (ps rms), model estimate: pump, bias block, oscillator devices, filter resistors | 0.28, 0.15, 0.10, 0.08 | 0.29, 0.04, 0.08, 0.09 | 0.22, 0.13, 0.08, 0.07 | | `blocks`, model |
 
-The oscillator's range, overlap, gain and device-voltage rows are from bench `osc` in the sign-off run of 0828c61 (Loop runs, "Sign-off run of 0828c61"; at fast as its log printed them, since signoff voided that run for a fit run that stopped and was run again), and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). At slow the lowest bands do not start: band 15, and bands 11 to 14 at the low Vctrl points. Bench `osc` reads each frequency over 12 cycles from 2.5 ns and does not check that the swing holds, so the lowest band's figure there (5.443 GHz) is the ringing of band 15 after the bench's kick, not an oscillation. At slow the points that do not start lie below 5.85 GHz and the band search never uses them; 5.85 to 6.15 GHz is covered there by the bands that do start. The bench drives the bank code from kit logic cells, as the logic does, and loads the tank with a capacitor a side for the output buffer that it fits to the buffer itself at bands 3, 7 and 12 at each corner (55.8 to 67.7 fF over the corners, against the fixed 67 fF used before; Loop runs, "Oscillator curves on the buffer's own load"). The oscillator's curves, and so the trim table and the bandwidth rows, are measured that way, and the project row `curve_agreement` holds the model's 6 GHz point in the loop's preset band within 10 mV of the core's own. The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal: `tsmodel all` on the parameter files of bench `blocks` at each corner in the sign-off run of 0828c61, which equal the committed ones. The pump's noise is measured at trim 10, above the trims the table holds, so its share reads high. The specification states jitter at tt only. The spur rows come from bench `spur` in the same run: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer, lock-hit and guard rows, and the output buffer's ten mismatch samples at tt (46.8 to 48.2%), come from the sign-off run of c39f859 (Loop runs, "Sign-off run of c39f859"); the run of 1e07c8c gave the same figures (Loop runs, "Sign-off run of 1e07c8c").
+The oscillator's range, overlap, gain and device-voltage rows are from bench `osc` in the sign-off run of 0828c61 (Loop runs, "Sign-off run of 0828c61"; at fast from bench `osc` on the table of stand-in fits, Loop runs, "Stand-in fits kept in a table", which gave the figures that the voided run of 0828c61 had printed), and the filter rows from the earlier runs named in Loop runs (29f393e and 551f51c). At slow the lowest bands do not start: band 15, and bands 11 to 14 at the low Vctrl points. Bench `osc` reads each frequency over 12 cycles from 2.5 ns and does not check that the swing holds, so the lowest band's figure there (5.443 GHz) is the ringing of band 15 after the bench's kick, not an oscillation. At slow the points that do not start lie below 5.85 GHz and the band search never uses them; 5.85 to 6.15 GHz is covered there by the bands that do start. The bench drives the bank code from kit logic cells, as the logic does, and loads the tank with a capacitor a side for the output buffer, fitted to the buffer itself at bands 3, 7 and 12 for each corner and temperature by `make osc-standin` (55.8 to 67.7 fF over the corners, against the fixed 67 fF used before; Loop runs, "Oscillator curves on the buffer's own load"). The oscillator's curves, and so the trim table and the bandwidth rows, are measured that way, and the project row `curve_agreement` holds the model's 6 GHz point in the loop's preset band within 10 mV of the core's own. The loop figures on transistors and their runs are in `doc/runs.md`. The jitter rows are one estimate from device noise and simulated sensitivities, judged against the limit and against the stretch goal: `tsmodel all` on the parameter files of bench `blocks` at each corner in the sign-off run of 0828c61, which equal the committed ones. The pump's noise is measured at trim 10, above the trims the table holds, so its share reads high. The specification states jitter at tt only. The spur rows come from bench `spur` in the same run: the oscillator's gain measured at the corner on the extracted tank, then the detector, pump and filter on transistors (schematic) closed through a behavioural oscillator with that gain. The park leak comes from bench `lpf` on the stacked switch (`doc/runs.md`, "Divider and park switch at the crossings"). The output-buffer, lock-hit and guard rows, and the output buffer's ten mismatch samples at tt (46.8 to 48.2%), come from the sign-off run of c39f859 (Loop runs, "Sign-off run of c39f859"); the run of 1e07c8c gave the same figures (Loop runs, "Sign-off run of 1e07c8c").
 
 ## Power at tt
 

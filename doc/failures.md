@@ -438,5 +438,6 @@ Figures are the model's, on the parameter files that bench `blocks` wrote at the
 Figures are from hand runs of the oscillator deck at band and Vctrl fixed, 12 ns each, frequency over 6 cycles from each whole ns (schematic blocks, extracted tank; Loop runs, "Oscillator curves on the buffer's own load"), and from bench `loop` at slow.
 
 - **The curves stood on a load the core does not have, and the loop decks drove the bank code harder than the logic does.** `model_agreement` read 23.0% at slow in the sign-off run of 1e07c8c: the model's band 3 curve put 6 GHz at 0.652 V, the core's fit at 0.572 V. The oscillator bench loaded the tank with a fixed 67 fF a side for the output buffer, fitted once at tt. The buffer itself loads the tank less as the swing grows, by a different amount at each corner: it runs 13 to 17 MHz above the stand-in in bands 0, 5 and 7 at tt, 16 to 25 MHz in bands 0, 3, 5 and 7 at slow and 5 to 7 MHz in bands 3, 5 and 7 at fast, and 4, 9 and -1 MHz in band 12. The loop decks also held the bank code through 100 Ω, which keeps the bank switches' gates still at the tank's rate: band 7 at tt and band 12 at fast ran 13 and 14 MHz under a kit logic cell's drive. The two cancelled at tt and added at slow and fast. The core's gate bias still moves the frequency by 0.4 to 3.8 MHz between the bench's read window and 10 ns, the same on either load.
-- **Fix.** The oscillator deck fits its stand-in to the buffer at each corner. At bands 3, 7 and 12 in the middle of the window it runs the buffer itself once and the stand-in at 67 and 50 fF, and takes the capacitance where the stand-in meets the buffer's frequency (55.8 to 61.1 fF at slow, 58.6 to 64.3 at tt, 61.9 to 67.7 at fast); the other bands take it on a line in their code. The bank code comes from kit logic cells in the oscillator deck and in the loop decks, and the loop's oscillator fit has the filter's C3 on Vctrl. A project row, `curve_agreement`, holds the model's 6 GHz point within 10 mV of the core's fitted one in the loop's preset band. Bench `loop` at slow (band 3, trim 7) then gives 3.8 mV and `model_agreement` 11.1%; the figures of the rows at every corner are in Loop runs, "Sign-off run of 7c37e73".
-- **The fit's run on the buffer stopped at fast, and the runs outgrew their time-outs.** In the sign-off run of 0828c61 the fit's run on the buffer in band 3 at fast stopped on a too-small step at vctrl with the 3 ps step; the deck ran it again at 2 ps and printed every figure, but signoff voids a run that holds an ngspice error, so the five rows of bench `osc` at fast gave no value. Not mended: with every fit run at 2 ps band 3 at fast fits 63.3 fF against 61.9, and with the buffer's run alone at 2 ps band 7 fits 62.5 against 63.9 fF, about 2 MHz, against the lanes' 3 ps and the loop's 3.3 ps fit. The five rows stand in `signoff/pending`. Under that run's load bench `osc` needed 32 to 35 minutes a corner (time-out raised to 60 before the run), and the divider deck of `signoff/rc_crossings.toml` at fast transistors with high R and C ran out of its 30 minutes; it now has 60. The whole run was not repeated.
+- **Fix.** The oscillator deck fits its stand-in to the buffer at each corner. At bands 3, 7 and 12 in the middle of the window it runs the buffer itself once and the stand-in at 67 and 50 fF, and takes the capacitance where the stand-in meets the buffer's frequency (55.8 to 61.1 fF at slow, 58.6 to 64.3 at tt, 61.9 to 67.7 at fast); the other bands take it on a line in their code. The bank code comes from kit logic cells in the oscillator deck and in the loop decks, and the loop's oscillator fit has the filter's C3 on Vctrl. A project row, `curve_agreement`, holds the model's 6 GHz point within 10 mV of the core's fitted one in the loop's preset band. Bench `loop` at slow (band 3, trim 7) then gives 3.8 mV and `model_agreement` 11.1%; the figures of the rows at every corner are in Loop runs, "Sign-off run of 0828c61".
+- **The fit's run on the buffer stopped at fast, and the fits filled the sign-off run.** In the sign-off run of 0828c61 the fit's run on the buffer in band 3 at fast stopped on a too-small step at vctrl with the 3 ps step; the deck ran it again at 2 ps and printed every figure, but signoff voids a run that holds an ngspice error, so the five rows of bench `osc` at fast gave no value. Taking 2 ps for every fit run moved band 3 at fast to 63.3 fF against 61.9, and the buffer's run alone at 2 ps moved band 7 to 62.5 against 63.9 fF, about 2 MHz against the lanes' 3 ps and the loop's 3.3 ps fit, so neither was kept. Every bench that read the curves (`osc` in two configurations, `blocks`, `loop`, `drift` at two temperatures) also fitted again at every corner, six sets of three fits a corner, each with a run on the buffer itself; the run took 120 minutes and 887 CPU minutes, and the next one ran out of CI's time.
+- **Fix.** The fits are made once for each set of conditions by `make osc-standin` (bench `standin`, the deck's fit mode; the retried run at fast is kept there, as bench `blocks` always kept such runs) and committed as `benches/lib/standin.txt`, with its generator named; benches `osc`, `blocks`, `loop` and `drift` read the row of the corner's process, R, C, VDD and temperature and fail on conditions the table lacks. Bench `osc` is a command for that reason (`benches/osc/run.sh`), in both configurations. The fits equal the ones the benches made before, to the printed digit, and bench `osc` at fast, `blocks` at slow and `drift` at fast give the figures of the run of 0828c61 (Loop runs, "Stand-in fits kept in a table"). `curve_agreement` fails if a row goes stale against the core. Under that run's load the divider deck of `signoff/rc_crossings.toml` at fast transistors with high R and C also ran out of its 30 minutes; it has 60.

@@ -2122,3 +2122,31 @@ The last three miss as before and stand in `signoff/pending`. `bandwidth_low` at
 | `flow_routed`, `flow_setup`, `flow_hold` | 0, 0.402 ns, 0.061 ns | | |
 
 CPU seconds that the benches print: bench `loop`'s fits 488.2, 474.0 and 475.4 s, settling run 782.6, 811.1 and 730.1 s, ten cycles on transistors 1,642.9, 1,510.4 and 1,540.7 s, block decks 657.4, 623.1 and 663.5 s (tt, slow, fast); bench `blocks` 2,114.6, 2,002.6 and 2,127.7 s of decks, of which the three fits of the stand-in 266.5, 229.8 and 291.0 s. The machine ran at a load of 30 to 40 on its 8 cores for most of the run, so the decks' CPU seconds read high against runs on a quieter machine (bench `blocks` printed 734.8 s of decks at tt in the run of 1e07c8c). Bench `osc` took 32 to 35 minutes of wall time a corner under that load and met every row inside its time-out of 60 minutes. In a run of 7c37e73 just before, with the time-out at 30 minutes, it had reached band 12 to 15 of the sixteen and none of the gain runs when it was stopped at every corner, and that run was then stopped by hand.
+
+## Stand-in fits kept in a table
+
+`make osc-standin` on the working tree after b106400 with the table change (bench `standin`: the fit mode of the oscillator deck, `-D fit_band=3`, `7` and `12`, on the schematic blocks and the extracted tank), the seven corners side by side on 8 cores: 10.5 minutes of wall time, 3,088 CPU seconds (tt 841.4 at 27, -40 and 125 C; slow 535.6 and fast 584.3 at two temperatures, their own being one of the ends; the crossing corners 258.5 to 296.3 at their own temperature). The run on the buffer in band 3 at fast stopped on a too-small step at 3 ps and was run again at 2 ps, as in the sign-off run of 0828c61; no other fit run stopped. The rows at the sign-off corners' own temperatures equal the fits those benches printed in that run, to the printed digit (fF, bands 3, 7 and 12):
+
+| Conditions | Band 3 | Band 7 | Band 12 |
+|---|---|---|---|
+| tt, 1.2 V, 27 C | 58.5721 | 60.2878 | 64.2563 |
+| tt, 1.2 V, -40 C | 59.1336 | 60.5205 | 64.7365 |
+| tt, 1.2 V, 125 C | 58.8352 | 60.8503 | 64.0190 |
+| ss, high R and C, 1.14 V, 125 C | 55.8150 | 58.0819 | 61.1290 |
+| ss, high R and C, 1.14 V, -40 C | 56.0662 | 57.9539 | 61.9698 |
+| ff, low R and C, 1.26 V, -40 C | 61.8596 | 63.8966 | 67.6612 |
+| ff, low R and C, 1.26 V, 125 C | 62.9639 | 64.1574 | 67.1722 |
+| ff, low R and C, 1.14 V, 125 C | 63.0003 | 63.7814 | 67.2692 |
+| ss, low R and C, 1.14 V, 125 C | 61.4231 | 61.7826 | 65.3223 |
+| ff, high R and C, 1.26 V, -40 C | 57.3379 | 59.9662 | 62.1463 |
+
+Benches on the table, each `signoff sim CONFIG BENCH --corner C` on the same tree, four at once on 8 cores (schematic blocks, extracted tank; model rows from `tsmodel` on the run's own parameter file, jitter an estimate). CPU is `/usr/bin/time`'s user and system time of the whole call.
+
+| Bench, configuration, corner | Figures | CPU s, wall s |
+|---|---|---|
+| `osc`, `signoff/tilesynth.toml`, fast | `range_low` 5.82356 GHz, `range_high` 6.47456 GHz, `band_overlap` 61.49 MHz, `device_gate_voltage` 1.54699 V, `device_drain_voltage` 1.12908 V, every row met | 424, 586 (deck 416.7) |
+| `osc`, `signoff/tank.toml`, fast | `band_overlap` 61.49 MHz, met | 415, 586 (deck 407.3) |
+| `blocks`, `signoff/tilesynth.toml`, slow | 3.67287 to 4.85815 MHz, 1.02882 dB, 0.320559 ps, cold start 9.09285 µs, holdover 0.109283%, every row met | 1,823, 462 (decks 1,794.4) |
+| `drift`, `signoff/tilesynth.toml`, fast | `temperature_drift` 5.82778 mV, met | 1,425, 530 |
+
+Each figure equals that of the sign-off run of 0828c61 to the digits written there; at fast the osc figures equal what that run's voided log printed.

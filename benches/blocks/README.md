@@ -15,7 +15,7 @@ Every deck runs in the run folder, where `header.spice` and `netlist.spice` are 
 
 | Deck | Entries | How |
 |---|---|---|
-| `benches/osc.sp` (copy) | `osc_vctrl_v`, `osc_band0_ghz` ... `osc_band15_ghz` | every band at four control voltages, in four runs of four bands (`ngspice -D band_first=N -D band_last=M`), with the `bias` block and `div2_cml` on the tank, the bank code from kit logic cells, the output buffer's input as a capacitor a side fitted to the buffer itself at the corner, and the filter's R3 and its part of C3 on Vctrl (the rest is in the tank). Three runs go first, at once (`-D fit_band=3`, `7`, `12`, runs `osc_fit3` to `osc_fit12`): each runs its band in the middle of the window on the buffer and on 67 and 50 fF, and gives the capacitor that meets the buffer's frequency (`osc_cfit3_ff` and the others); the lanes take a band's capacitor on a straight line between them |
+| `benches/osc.sp` (copy) | `osc_vctrl_v`, `osc_band0_ghz` ... `osc_band15_ghz` | every band at four control voltages, in four runs of four bands (`ngspice -D band_first=N -D band_last=M`), with the `bias` block and `div2_cml` on the tank, the bank code from kit logic cells, the output buffer's input as a capacitor a side fitted to the buffer itself, and the filter's R3 and its part of C3 on Vctrl (the rest is in the tank). The fits at bands 3, 7 and 12 come from the row of `benches/lib/standin.txt` for the corner's process, R, C, VDD and temperature (`-D cfit3`, `cfit7`, `cfit12`, printed as `osc_cfit3_ff` and the others), which `make osc-standin` writes from the deck's fit mode (bench `standin`); conditions with no row fail the bench. The lanes take a band's capacitor on a straight line between them |
 | `pump.sp` | `cp_up_ua`, `cp_dn_ua` | operating point of the pump at VDD/2 for each trim, UP then DN, with the `bias` block |
 | `filter.sp` | `lpf_r1_ohm`, `lpf_r3_ohm`, `lpf_c1_f`, `lpf_c2_f`, `lpf_c3_f`, `lpf_park_ohm`, `lpf_park_v`, `lpf_leak_na`, `cp_leak_na` | see below |
 | `detector.sp` | `pfd_dead_zone_ps`, `cp_offset_ps`, `pfd_error_ps`, `pfd_charge_ps` | see below |
@@ -61,13 +61,13 @@ With the tank static the divide-by-2's clock pairs are both half on, and its lat
 
 ## Figures
 
-The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), the fitted stand-in capacitors (`osc_cfit3_ff`, `osc_cfit7_ff`, `osc_cfit12_ff`), a few figures behind the entries (the detector and pump's charge gain on each side, `detector_gain_up_ua` and `detector_gain_dn_ua`, the pump's output capacitance `cp_out_f`, the load on Vctrl `vctrl_load_f`, and the divider's period in tank cycles `div_period_cycles`), every figure that `tsmodel all` prints, and the CPU seconds of each deck run (`cpu_osc_fit3_s` ... `cpu_osc_fit12_s`, `cpu_osc_0_s` ... `cpu_osc_3_s`, `cpu_pfd_s`, `cpu_pfd_lag_s`, `cpu_pfd_lead_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It also prints `pfd_hit_zero`, the lock samplers' hits at zero error from part 1 of the `pfd` deck, so that the four lock-hit and guard rows are judged on this bench's runs of that deck. It fails on a deck that ngspice does not finish (an oscillator run that stops short is run once more at a 2 ps step and says so, and only such a stop is passed over), a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
+The bench prints each parameter file entry under its own name (a list entry once for each value, `cp_up_ua_0` ... `cp_up_ua_15`), the band it used for the delays (`blocks_band_6ghz`), the fitted stand-in capacitors (`osc_cfit3_ff`, `osc_cfit7_ff`, `osc_cfit12_ff`), a few figures behind the entries (the detector and pump's charge gain on each side, `detector_gain_up_ua` and `detector_gain_dn_ua`, the pump's output capacitance `cp_out_f`, the load on Vctrl `vctrl_load_f`, and the divider's period in tank cycles `div_period_cycles`), every figure that `tsmodel all` prints, and the CPU seconds of each deck run (`cpu_osc_0_s` ... `cpu_osc_3_s`, `cpu_pfd_s`, `cpu_pfd_lag_s`, `cpu_pfd_lead_s` ...), of the noise decks (`cpu_noise_s`), of all decks together (`cpu_blocks_s`) and of the model (`cpu_model_s`). It also prints `pfd_hit_zero`, the lock samplers' hits at zero error from part 1 of the `pfd` deck, so that the four lock-hit and guard rows are judged on this bench's runs of that deck. It fails on a deck that ngspice does not finish (an oscillator run that stops short is run once more at a 2 ps step and says so, and only such a stop is passed over), a measure that found nothing, a figure that is missing or not a number, a divider that does not divide by 30, a parameter file entry that is not a number, or any error from the model.
 
 `bias_op.sp` runs first, alone, because every deck that holds the `bias` block starts from its point. The other decks run in nine lanes: four bands of the oscillator deck in each of the first four, the pump, filter and detector decks in the fifth, part 1 of the `pfd` deck in the sixth, a half of the `pfd` deck's phase walk in each of the seventh and eighth, and the monitor, bias and noise decks in the ninth. The delay and gate decks follow the oscillator, side by side, on the band its curves give.
 
 ## Loop mode
 
-Bench `loop` runs this script as `run.sh loop`. Beside the corner's transistor loop (the two-run bench, `benches/tworun`), it measures what the model's phase step reads (`tsmodel step`, with the logic held; see the page Loop model, section "Monitor, gate and logic"): the preset band's curve from the oscillator deck run on that band alone (`osc_step`) after the same three fits of its stand-in load, the pump, filter and detector decks, part 1 of the `pfd` deck for the reset width, and the delay deck on the preset band. It writes those entries alone into `params.txt` (its second comment line says so), runs the step, and prints the comparison with the transistor loop, the distance between the model's 6 GHz point in the band and the transistor run's fitted one (`curve_lock_mv`), and the CPU seconds of each deck run. The noise decks, the monitor, bias and gate decks, the phase walk and the other bands' curves serve bench `blocks` alone and do not run here. The transistor loop asks for a higher priority (`renice -n -5`, which is allowed where the run is privileged and otherwise left at the usual one).
+Bench `loop` runs this script as `run.sh loop`. Beside the corner's transistor loop (the two-run bench, `benches/tworun`), it measures what the model's phase step reads (`tsmodel step`, with the logic held; see the page Loop model, section "Monitor, gate and logic"): the preset band's curve from the oscillator deck run on that band alone (`osc_step`) on the same row of stand-in fits, the pump, filter and detector decks, part 1 of the `pfd` deck for the reset width, and the delay deck on the preset band. It writes those entries alone into `params.txt` (its second comment line says so), runs the step, and prints the comparison with the transistor loop, the distance between the model's 6 GHz point in the band and the transistor run's fitted one (`curve_lock_mv`), and the CPU seconds of each deck run. The noise decks, the monitor, bias and gate decks, the phase walk and the other bands' curves serve bench `blocks` alone and do not run here. The transistor loop asks for a higher priority (`renice -n -5`, which is allowed where the run is privileged and otherwise left at the usual one).
 
 ## CPU time at tt
 
