@@ -69,7 +69,7 @@ Bench `spur` measures the oscillator's gain at the corner on the extracted tank,
 
 ## Sign-off
 
-The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. The synthesiser's run (every row of the specification, the project's rows and the three circuit and logic faults) ended in `SIGNOFF PASS` on the clean-clone runs of b3a64c2 and 764684d. On 1e07c8c it missed `model_agreement` at slow (23.0% against 20): the model's oscillator curves stood on a fixed 67 fF stand-in for the output buffer, which at slow outweighs the buffer itself by 22 MHz, and the loop decks drove the bank code through 100 Ω. The oscillator deck's stand-in for the output buffer is fitted to the buffer itself once for each corner and temperature by `make osc-standin` and kept in `benches/lib/standin.txt`, which benches `osc`, `blocks`, `loop` and `drift` read; every oscillator deck drives the bank code from logic cells; the project row `curve_agreement` holds the model's 6 GHz point within 10 mV of the core's. In the run of 0828c61 `model_agreement` gave 9.8, 11.1 and 17.6% and `curve_agreement` 7.3, 4.0 and 0.7 mV at tt, slow and fast, every row of bench `loop` and bench `blocks` was met and the three faults were caught; the five rows of bench `osc` at fast gave no value there, because every bench then fitted the stand-in again and that fit's run on the buffer stopped once at 3 ps, which signoff voids. From the table, bench `osc` at fast meets them (5.824 and 6.475 GHz, 61.5 MHz). The crossings of transistors against R and C have their own configuration, `signoff/rc_crossings.toml` (bench `divider` and bench `buffer` at those two corners), which passed before; in the run of 0828c61 its divider deck at fast transistors with high R and C ran out of its 30 minutes under the run's load, and it now has 60. `signoff/pending`, which the test command prints after the verdicts, lists the listed-miss faults, the cases where a block misses a row at a crossing of the ranges that the sign-off corners do not reach, and the detector linearity and trim range that are not built yet.
+The project needs the `signoff` tool, which judges every figure against the specification's limits (`signoff/tilesynth.limits.toml` and, for the drawn tank, `signoff/tank.limits.toml`, exact copies of the locked files) and the project's own rows (`signoff/tilesynth.toml`, `signoff/tank.toml`). Each `signoff run` ends in its verdict line, and only `SIGNOFF PASS` is signed off. The drawn tank's run (`signoff/tank.toml`: DRC, LVS, the extracted netlist, its band-overlap row and the MSB fault) passes. The synthesiser's run (every row of the specification, the project's rows and the three circuit and logic faults) ended in `SIGNOFF PASS` on the clean-clone runs of b3a64c2 and 764684d. On 1e07c8c it missed `model_agreement` at slow (23.0% against 20): the model's oscillator curves stood on a fixed 67 fF stand-in for the output buffer, which at slow outweighs the buffer itself by 22 MHz, and the loop decks drove the bank code through 100 Ω. The oscillator deck's stand-in for the output buffer is fitted to the buffer itself once for each corner and temperature by `make osc-standin` and kept in `benches/lib/standin.txt`, which benches `osc`, `blocks`, `loop` and `drift` read; every oscillator deck drives the bank code from logic cells; the project row `curve_agreement` holds the model's 6 GHz point within 10 mV of the core's. In the run of 0828c61 `model_agreement` gave 9.8, 11.1 and 17.6% and `curve_agreement` 7.3, 4.0 and 0.7 mV at tt, slow and fast, every row of bench `loop` and bench `blocks` was met and the three faults were caught; the five rows of bench `osc` at fast gave no value there, because every bench then fitted the stand-in again and that fit's run on the buffer stopped once at 3 ps, which signoff voids. With the fits read from the table, the clean-clone run of aa8aa1e ended in `SIGNOFF PASS` for all three configurations: every row of the specification and the project's rows at every corner (bench `osc` at fast 5.824 and 6.475 GHz, 61.5 MHz; `model_agreement` 9.8, 11.1 and 17.6%), and the four faults caught (Loop runs, "Sign-off run of aa8aa1e"). The crossings of transistors against R and C have their own configuration, `signoff/rc_crossings.toml` (bench `divider` and bench `buffer` at those two corners), which passed before; in the run of 0828c61 its divider deck at fast transistors with high R and C ran out of its 30 minutes under the run's load, and it now has 60. `signoff/pending`, which the test command prints after the verdicts, lists the listed-miss faults, the cases where a block misses a row at a crossing of the ranges that the sign-off corners do not reach, and the detector linearity and trim range that are not built yet.
 
 ## Commands
 
@@ -90,4 +90,4 @@ The project needs the `signoff` tool, which judges every figure against the spec
 | `make layout` | draws the tank (`build/layout/tank.gds`), extracts it with Magic and writes the netlist the benches simulate (`build/layout/tank_extracted.spice`) |
 | `make test` | builds the measurements, the model and the layout, runs their tests, runs `signoff run` on `signoff/tank.toml`, `signoff/rc_crossings.toml` and `signoff/tilesynth.toml` side by side and prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run of 0828c61 took 120 minutes on this machine's 8 cores and used 887 CPU minutes (user plus system), against 350 to 498 in the runs of 1e07c8c, 89d6ab8 and 0ccd956: the fits of the oscillator's stand-in add runs on the output buffer itself to every run of the oscillator deck, and the machine ran at a load of 30 to 40, which raises every deck's CPU seconds. That is far over the 180 CPU minutes allowed, and at CI's 120 minutes of wall time even on 8 cores. The bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.
+CI runs `.ci/run`, which installs what the build needs (Debian's cmake, g++, make, libeigen3-dev and doctest-dev; ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow, KLayout, Magic and Netgen from the machine image) and calls `make test`. The whole run of aa8aa1e took 119 minutes on this machine's 8 cores and used 896 CPU minutes (user plus system), against 350 to 498 in the runs of 1e07c8c, 89d6ab8 and 0ccd956 with the same circuits: the stand-in fits, which added runs on the output buffer to every oscillator bench in the run of 0828c61 (887 CPU minutes), are out of the run, but the machine ran its decks about twice as slow per CPU second as in those runs. That is five times the 180 CPU minutes allowed, and at CI's 120 minutes of wall time; the largest parts are bench `buffer` (thirteen runs, 177 CPU minutes), bench `loop` (195), bench `blocks` (95, and run again at the three corners under the planted pump fault, not timed apart) and bench `drift` (73). The bench CPU times are in Loop runs. Block benches can be run alone while designing, for example `signoff sim signoff/tilesynth.toml osc --corner tt`.

@@ -2150,3 +2150,26 @@ Benches on the table, each `signoff sim CONFIG BENCH --corner C` on the same tre
 | `drift`, `signoff/tilesynth.toml`, fast | `temperature_drift` 5.82778 mV, met | 1,425, 530 |
 
 Each figure equals that of the sign-off run of 0828c61 to the digits written there; at fast the osc figures equal what that run's voided log printed.
+
+## Sign-off run of aa8aa1e
+
+`.ci/run` on a clean clone of aa8aa1e with an empty HOME and the shared folder beside it, 8 cores, under `/usr/bin/time -v`: 1 h 58 min 57 s of wall time, 53,412 s of user and 354 s of system time (896 CPU minutes), exit 0. `SIGNOFF PASS tilesynth`: lock 2 of 2, spec 51 of 51 in 6,030 s, faults 3 of 3 in 921 s (`bias_startup` 999.92 ns at fast, `bandwidth_low` 1.803 MHz at fast under the pump fault, `logic_bench` 22 failures). `SIGNOFF PASS tank` (DRC, LVS, spec 2 of 2 in 1,640 s, the MSB fault). `SIGNOFF PASS rc_crossings` (spec 3 of 3 in 1,882 s). The schematic blocks with the extracted tank; model rows from `tsmodel` on the run's own parameter files, which equal the committed ones; the jitter is an estimate. Every figure below equals that of the run of 0828c61 to the digits written there, and the osc rows at fast equal what that run's voided log printed.
+
+| Rows | tt | slow | fast |
+|---|---|---|---|
+| `range_low`, `range_high` (GHz), `band_overlap` (MHz) | 5.633, 6.330, 58.8 | 5.443, 6.196, 62.6 | 5.824, 6.475, 61.5 |
+| `device_gate_voltage`, `device_drain_voltage` (V) | 1.367, 1.028 | 1.202, 0.929 | 1.547, 1.129 |
+| `bandwidth_low`, `bandwidth_high` (MHz), `peaking` (dB), model | 3.006 to 4.199, 1.30 | 3.673 to 4.858, 1.03 | 3.604 to 5.797, 1.36 |
+| `jitter`, `jitter_corners` (ps), model, estimate | 0.340 | 0.321 | 0.275 |
+| `curve_agreement` (mV) | 7.29 | 4.02 | 0.71 |
+| `model_agreement` (%) | 9.78 | 11.12 | 17.65 |
+| `lock_typical`, `lock_corners` (ps) | 13.48 | 10.52 | 12.02 |
+| `divide_count`, `correction_sign`, `power` (mW) | 0, 1, 28.77 | 0, 1, 22.52 | 0, 1, 35.17 |
+| `spur` (dBc); ten samples at tt | -82.90; -84.63 to -81.25 | -82.76 | -83.17 |
+| `runt_free` (%); ten samples at tt | 47.70; 46.84 to 48.18 | 44.36 | 49.02 |
+| `temperature_drift` (mV) | 41.45 | 32.57 | 5.83 |
+| `flow_setup`, `flow_hold` (ns); `logic_bench`, `logic_reset` | 0.402, 0.061; 0, 0 | | |
+
+CPU seconds that the benches print, summed over their runs: `loop` 11,706.5 (per corner the oscillator and divider fits 611.4, 553.7 and 612.9, the settling run 976.9, 1,000.1 and 913.9, the ten cycles on transistors 1,987.7, 1,711.8 and 1,882.8, the block decks 489.3, 486.5 and 479.5; tt, slow, fast); `buffer` 10,590.3 over thirteen runs (1,100.0, 1,053.2 and 1,113.8 at the corners, the ten samples without the power-up part) and 2,152.4 in `signoff/rc_crossings.toml`; `blocks` 5,707.4 (1,918.4, 1,858.7, 1,930.3); `drift` 4,380.1 (1,496.3, 1,407.8, 1,476.1); `osc` 1,322.8 in the synthesiser's configuration and 1,324.1 in the tank's; `spur` 2,124.8 over thirteen runs; `flow` 712. The deck benches print none; the sum over their run folders of the span between the oldest and newest file, wall time beside other benches: `divider` 88 minutes over seven runs and 62 over two in `signoff/rc_crossings.toml`, `pfd` 48 over four, `bias` and `lpf` under one.
+
+The same decks took more CPU than in earlier runs: the monitor deck `vmon.sp` at tt in bench `blocks` 31.7 s here against 13 s in the runs of da12abd (the deck and the bias block unchanged since, one resistor's length in `vmon` changed), and the flow 712 s against 338 s in the run of 43c9d0f (the logic changed since only in the trim table's constants). The runs of 1e07c8c, 89d6ab8 and 0ccd956, with the same circuits, already used 350, 430 and 498 CPU minutes in 47, 57 and 66 minutes of wall time, so the machine's speed per CPU second varies from run to run, and here it ran about twice as slow as in the earliest of them. The run took out the stand-in fits (about 290 CPU s a set of three, six sets a corner before) and still used 896 CPU minutes, five times the 180 allowed, and 119 minutes of wall time, at CI's limit.
