@@ -28,6 +28,8 @@ which is dx/dt = A x + b. A is an RC network's matrix, so its eigenvalues are re
 
 Each band's frequency against Vctrl is a monotone cubic through the `osc_vctrl_v` points and a straight line with the end slope outside them. The slopes are those of PCHIP: the weighted harmonic mean of the two chords at an inner point, and the three-point formula at the ends, kept to at least a tenth of the end chord so that the lines outside still rise. The oscillator runs from `bias_startup_ns` after `en` rises until `en` falls, and `scale_oscillator` multiplies every band for test cases.
 
+The curves are bench `blocks`' runs of the oscillator deck (schematic blocks, extracted tank), with the bank code from kit logic cells and a capacitor a side for the output buffer, fitted to the buffer itself for the corner's conditions (`make osc-standin`, `benches/lib/standin.txt`). Bench `loop` holds the stepped band's 6 GHz point within 10 mV of the one that its transistor oscillator fit gives (project row `curve_agreement`: 7.29, 4.02 and 0.71 mV at tt, slow and fast in the sign-off run of aa8aa1e), and the phase step within 20% of the transistors' (`model_agreement`: 9.78, 11.12 and 17.65% in that run).
+
 The divider counts oscillator cycles. The phase over a stretch between events is the integral of f(band, Vctrl(t)), taken by five-point Gauss-Legendre on pieces no longer than 1 ns or two time constants of the fastest filter mode. When the count reaches 15 or 30 cycles we find the crossing by Newton's method on that integral, bracketed by bisection, to 1e-9 of a cycle. `div_clk` then falls or rises `div_delay_ps` later, plus the fixed-seed uniform jitter of `jitter_divider` when it is set.
 
 ## Detector and pump
