@@ -15,9 +15,6 @@ source "$root/benches/lib/levels.sh"
 source "$root/benches/lib/decks.sh"
 source "$root/benches/lib/processes.sh"
 
-# The bands of the fit, as the deck fits them when run alone
-fit_bands="3 7 12"
-
 jobs=()
 trap 'for job in "${jobs[@]}"; do kill_tree "$job"; done' EXIT
 
@@ -26,6 +23,11 @@ main() {
   : "${SIGNOFF_PROCESS:?}" "${SIGNOFF_RES:?}" "${SIGNOFF_CAP:?}" "${PDK_ROOT:?}"
   enter_run_folder "$root"
   copy_deck "$root/benches/osc.sp" osc "$root"
+
+  # the bands of the fit, as the deck fits them when run alone (its fitbands line)
+  local fit_bands
+  fit_bands=$(sed -n 's/^ *set fitbands = ( \([0-9 ]*[0-9]\) )$/\1/p' osc.sp)
+  [ -n "$fit_bands" ] || fail "no fitbands line in benches/osc.sp"
 
   # every fit at once, one folder a temperature; a later .temp line wins over the header's
   local temps temp band name
